@@ -1,0 +1,40 @@
+# walphase build and tests
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+BUILD := build
+
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
+
+.PHONY: all netlists check test signoff loop clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits without a netlist where HOME has no .xschem, and runs
+# started together need an undo buffer in memory
+$(BUILD)/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) --netlist_filename $(@F) $<
+	@grep -qi '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+include $(wildcard mk/*.mk)
+
+check: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/walphase.toml
+
+test: check signoff
+
+loop: all
+	signoff sim signoff/walphase.toml loop --corner tt
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,75 @@
+obuf testbench: kit tap buffer into obuf, 50 fF load, 533 MHz
+
+.param period=1.876n
+.param edge=50p
+.param start=0.2n
+.csparam period={period}
+.csparam start={start}
+.option method=trap
+
+vdd vdd 0 {vdd}
+vobuf vddo 0 {vdd}
+
+* 533 MHz source and the tap buffer
+vsrc src 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
+rsrc src tapin 50
+xtap tap tapin vdd 0 sg13g2_buf_2
+xwire tap 0 cparasitic c=5f
+
+* the tap also feeds both multiplexers: clock passes it, strobe does not
+xclock 0 0 0 0 0 0 0 tap 0 0 0 0 0 0 0 vdd clock vdd 0 smux
+xstrobe 0 tap 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 strobe vdd 0 smux
+cclock clock 0 5f
+cstrobe strobe 0 5f
+
+xdut tap out vddo 0 obuf
+cload out 0 50f
+
+.tran 1p {start+6*period} 0 5p
+
+.control
+set num_threads=1
+run
+let vh = v(vdd)[0]
+let v50 = 0.5*vh
+let v20 = 0.2*vh
+let v80 = 0.8*vh
+
+* two whole cycles, starting a quarter period before the third rising edge
+let from = start + 3*period - 0.25*period
+let to = from + 2*period
+
+let tin = -1
+let tout = -1
+let r20 = -1
+let r80 = -1
+let f80 = -1
+let f20 = -1
+meas tran tin when v(tap)=$&v50 rise=1 td=$&from > /dev/null
+meas tran tout when v(out)=$&v50 rise=1 td=$&tin > /dev/null
+meas tran r20 when v(out)=$&v20 rise=1 td=$&from > /dev/null
+meas tran r80 when v(out)=$&v80 rise=1 td=$&r20 > /dev/null
+meas tran f80 when v(out)=$&v80 fall=1 td=$&r80 > /dev/null
+meas tran f20 when v(out)=$&v20 fall=1 td=$&f80 > /dev/null
+
+* obuf supply power over two whole cycles, load included
+let current = 0
+meas tran current avg i(vobuf) from=$&from to=$&to > /dev/null
+
+if tin gt 0 and tout gt 0 and r20 gt 0 and r80 gt 0 and f80 gt 0 and f20 gt 0 and current lt 0
+  let delay = (tout - tin)*1e12
+  let rise = (r80 - r20)*1e12
+  let fall = (f20 - f80)*1e12
+  let edge = rise
+  if fall gt rise
+    let edge = fall
+  end
+  let power = -current*vh*1e6
+  echo obuf_delay_ps = $&delay
+  echo obuf_edge_ps = $&edge
+  echo obuf_power_uw = $&power
+else
+  echo obuf: a measure found no edge
+end
+.endc
+.end

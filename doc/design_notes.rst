@@ -1,0 +1,231 @@
+Design notes
+============
+
+The delay stage
+---------------
+
+A stage is a range selector, a coarse node and a fine cell. The range selector is a chain of eight
+``rdu`` units, each three NAND2 gates (forward, exit and return). Code r exits at unit r, so every
+step of the range code adds one forward and one return gate, which is the range unit u. At code 0
+the edge passes only the exit and return gates of unit 0. The return output of unit 0 is the coarse
+node, which carries four ``cdu`` switched loads of a quarter range unit each. The fine cell then
+inverts onto an inner node with 31 switched loads and inverts again onto the stage output. The
+shortest path is therefore four inverting levels, as the budget asked.
+
+Every switched load is an NMOS with its gate on the code line, its drain on the node and its source
+left open. Off, it adds one drain junction and the overlap; on, it adds the channel and the source
+junction. At L = 0.5 µm the off-state costs about a quarter of the step, where a minimum-length
+device costs 0.9 and a PMOS capacitor 0.58. We did not go longer than 0.5 µm, because the kit's PSP
+model is quasi-static and would credit a long channel with charge it cannot move within an edge.
+
+The range code reaches each stage through seven ``relatch`` flip-flops clocked by the stage's own
+tap, that is, its input edge delayed past the stage. The selector then switches only while it is
+quiet. When unit i changes, its forward enable t and exit enable tb must overlap high, or the return
+gate makes a runt. The latch drives t through a fast-rising, slow-falling inverter and tb through a
+NAND of the slave and t, so tb can fall only once t is high, and t stays high until tb is up.
+The coarse and fine codes go straight to their loads. Switched loads do not glitch, and because both
+change at the same instant in every stage, an exchange (coarse +1, fine −K) lands whole.
+
+Each stage holds its own tap buffer (``sg13g2_buf_2``), so the stage output carries exactly the next
+stage's input and one buffer input. The ``drv`` cell copies the fine cell's output inverter, so
+stage 1 sees the slew of any other stage (31.0 ps against 32.6 ps at slow, 20 to 80 %).
+
+Figures of the stage bench (``signoff sim signoff/walphase.toml stage --corner C``, schematic with
+estimated wire loads). Steps and ranges are read from the rising edge, which is the edge the
+detector compares; t0 is the mean of both edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - tt
+     - fast
+     - bound
+   * - t0, shortest path (ps)
+     - 190.7
+     - 136.2
+     - 99.5
+     - < 210 at slow
+   * - t0 rising / falling (ps)
+     - 193.3 / 188.1
+     - 138.1 / 134.3
+     - 100.5 / 98.4
+     -
+   * - range unit u (ps)
+     - 102.7
+     - 74.3
+     - 55.3
+     -
+   * - coarse step, mean / largest (ps)
+     - 25.87 / 26.16
+     - 19.60 / 19.78
+     - 14.41 / 14.67
+     - 4 steps span u
+   * - fine step, mean / largest (ps)
+     - 1.127 / 1.201
+     - 0.849 / 0.930
+     - 0.671 / 0.721
+     - line step ≤ 10 ps
+   * - fine range (ps)
+     - 34.95
+     - 26.33
+     - 20.80
+     -
+   * - fine range over largest coarse step
+     - 1.34
+     - 1.33
+     - 1.42
+     - ≥ 1.1
+   * - fine steps per coarse step (K)
+     - 22.9
+     - 23.1
+     - 21.5
+     -
+   * - (r+1, 0, 0) less (r, 4, 0) (ps)
+     - −2.2
+     - −5.3
+     - −3.0
+     - ≤ 0, no gap
+   * - longest path (ps)
+     - 1053.8
+     - 765.4
+     - 568.4
+     - ≥ 469 at fast
+   * - narrowest output pulse while the range steps (ps)
+     - 932
+     - 916
+     - 880
+     -
+
+Two more points were run once by hand, outside the bench, for t0 alone: ss at 1.14 V and −40 °C
+gives 184.2 ps, so cold is not worse than hot, and ff at 1.14 V and 125 °C gives 126.5 ps.
+A stage holds 279 transistors: 96 in the range units, 140 in the latches, 4 in the coarse loads,
+35 in the fine cell and 4 in the tap buffer.
+
+The TDC uses the same ``rdu`` in exit mode, so its unit tracks the range unit (71.3, 98.2 and
+52.7 ps at tt, slow and fast from the ``tdc`` bench, about 0.96 of u). Its counts at 533, 400 and
+266 MHz are 6, 8 and 12 at tt, 4, 6 and 9 at slow, and 8, 11 and 17 at fast. The controller's
+decode uses t0/u = 14 eighths; the benches give 14.7 (tt), 15.1 (slow) and 14.6 (fast).
+
+Run time of the loop on transistors
+-----------------------------------
+
+The closed loop holds about LOOP_DEVICES PSP transistors, and ngspice evaluates every one of them
+at every Newton iteration, busy or not. We measured that cost before writing the loop deck, with the
+``chain`` bench: 100 inverters (200 transistors) at 533 MHz for 40 ns, TMAX 10 ps, method trap.
+These runs were made with ``signoff sim signoff/walphase.toml chain --corner C`` while other
+simulations shared the machine, so the times carry some load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - time points
+     - Newton iterations
+     - analysis time
+     - per transistor and iteration
+   * - tt
+     - 4277
+     - 16303
+     - 20.4 s
+     - 6.2 µs
+   * - slow
+     - 4277
+     - 15319
+     - 17.7 s
+     - 5.8 µs
+   * - fast
+     - 4277
+     - 16676
+     - 23.1 s
+     - 6.9 µs
+
+A wider probe of 4,000 transistors (20 such chains side by side, 10 ns at tt, run once by hand and
+not kept as a bench) needed 7,560 iterations over 2,311 time points in 271 s, which is 9.0 µs per
+transistor and iteration. The larger matrix costs more per device, so we predict with 9 µs. Neither
+KLU nor a looser ``reltol`` nor Gear integration changed the count of iterations by more than 2 %.
+
+LOOP_PREDICTION
+
+Design failures
+---------------
+
+Each entry gives the symptom, the cause and the fix.
+
+Stage
+~~~~~
+
+**Shortest path too slow.** The first sizing gave t0 = 273 ps at tt. The kit's gates are slow (FO1
+about 26 ps at tt), PMOS capacitor loads were heavy when off, and the path was small against the tap
+buffer and the next stage's input. We scaled the path up, made the static enable devices wide, and
+moved to open-source NMOS loads at L = 0.5 µm, which took t0 at slow from about 235 ps to 191 ps.
+
+**Loads act mainly on one edge.** The fine loads move the falling edge about twice as much as the
+rising edge, and the coarse loads do the opposite. A load switched in by a high line only loads the
+low part of its node's swing, and the coarse node is in phase with the output while the fine node is
+inverted. The fine loads are sized for the rising edge, which the detector compares, and the bench
+reads steps from it. The rising-falling difference runs from −34 ps (coarse 4, fine 0) to +31 ps
+(coarse 0, fine 31) per stage at slow; no row bounds the duty cycle at p8 yet.
+
+**Uneven first range unit.** The first unit gave 209 ps on the rising edge against 68 ps falling,
+because the return gate's ri PMOS was weak. The return gate is now symmetric.
+
+**Latch order.** In the first relatch the slave stuck at 0.49 V, and when the code fell, t dropped
+175 ps before tb rose. The slave keeper drove a skewed output inverter, and the order of t and tb
+hung on switching thresholds. Separate keepers and a NAND that derives tb from the slave and t now
+order the two by logic.
+
+**Range codes without effect in the bench.** Every range run gave t0, because the bench clock starts
+high, so the latch masters are closed at the DC point and came up in any state. The stage bench sets
+each master with ``.ic`` from the code; the loop bench does the same for the slaves of all 56 latches.
+
+**Fine range overstated from a DC start.** Timing the first rising edge after a DC start gave a 6 %
+larger fine range, because the open source nodes sit near vdd at the DC point but reach only about
+vdd − Vt in a real half period. The bench clock starts high, so the timed edge follows a real half
+period.
+
+**DC point.** Plain Newton does not converge on three stages; ``.option noopiter`` does at every
+corner, where source stepping failed once at tt.
+
+TDC
+~~~
+
+**Weak launch edge.** With the larger rdu (about 20 fF on each fi), a ``dfrbpq_1`` launch flop gave
+a 220 ps edge into the chain at slow. The launch flop is a ``dfrbpq_2``, which gives 128 ps.
+
+**Stale ones after a quick re-arm.** The chain clears only from its input, through 88 units. With
+the first rdu (150 ps a unit at slow) a re-arm after one update cycle read three stale ones. With the
+final rdu the same sequence reads clean with about 2 ns to spare. The controller keeps arm low for at
+least one update cycle between counts.
+
+**Bench run time.** The first TDC bench took 9 minutes at tt. KLU and shorter runs brought it to
+about 4 minutes.
+
+Controller
+~~~~~~~~~~
+
+**Livelock after the track turn.** In the controller testbench 39 of 90 frequencies at 266 MHz tt
+never locked. The half-coarse carry can leave fine near 0 at the turn, so the walk down hit a fine
+end before lock, which went back to measure, the same range, the same track and the same turn. After
+a track turn the walk may now cross one coarse boundary before lock, since the turn lies at most
+half a coarse step above the crossing. Preset and kept codes still fall back through measure.
+
+**Reset never seen in Icarus.** The d_cosim shim writes 0 to every input before any process waits,
+so a reset held low from time 0 is never a falling edge, and with uclk stopped in reset the
+controller stayed unknown. The wrapper copies rst_n across at 1 ps.
+
+**Double clocking through a threshold band.** An ``adc_bridge`` with in_low below in_high passes x
+between the thresholds, and Verilog counts 0 to x and x to 1 as two rising edges. Every bridge into
+the controller uses one threshold at vdd/2.
+
+Loop bench
+~~~~~~~~~~
+
+**Operating point and factor time.** The first 3 ns of the loop deck took 263 s, of which the DC
+point (2,777 iterations through gmin and source stepping) took most, and the default solver spent
+81 s factoring. With ``.option klu`` the same 3 ns took 65 s, 2 s of it factoring.
+
+**Latches at power-up.** At the DC point the taps are low, so every slave holds whatever ngspice
+found, often range 7. A first edge through range 7 would be overtaken by the second, and an edge
+would vanish from the line. The loop bench starts each latch at the preset range with ``.ic``.

@@ -1,0 +1,51 @@
+"""Port order of every block, as the levels above instantiate them."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+RANGE = [f"r{index}" for index in range(7)]
+COARSE = [f"c{index}" for index in range(4)]
+FINE = [f"f{index}" for index in range(31)]
+CODES = RANGE + COARSE + FINE
+SUPPLIES = ["vdd", "vss"]
+
+PORTS = {
+    "rdu": ["fi", "fo", "ri", "ro", "t", "tb"],
+    "cdu": ["a", "en"],
+    "fine": ["in", "out"] + FINE,
+    "relatch": ["ck", "d", "q", "qb"],
+    "drv": ["in", "out"],
+    "rx": ["pad", "en", "ck"],
+    "pd": ["ref", "fb", "en", "early", "late", "win"],
+    "div4": ["ck", "rst_n", "uclk"],
+    "smux": [f"p{index}" for index in range(1, 9)] + [f"s{index}" for index in range(8)] + ["out"],
+    "obuf": ["in", "out"],
+    "stage": ["in", "out", "tap"] + CODES,
+    "line": ["in"] + [f"p{index}" for index in range(1, 9)] + [f"t{index}" for index in range(1, 9)] + CODES,
+    "tdc": ["ck", "arm"] + [f"q{index}" for index in range(22)],
+}
+
+
+def subckt_ports(path, name):
+    text = path.read_text().replace("\n+", " ")
+    found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
+    assert found, f"{path} has no .subckt {name}"
+    return [word for word in found[1].split() if "=" not in word]
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_ports(name):
+    leaf = ROOT / "build" / "netlist" / f"{name}.spice"
+    path = leaf if (ROOT / "cells" / f"{name}.sch").exists() else ROOT / "spice" / f"{name}.spice"
+    assert path.exists(), f"{path} is missing (make netlists)"
+    assert subckt_ports(path, name) == PORTS[name] + SUPPLIES
+
+
+def test_top_ports_match_the_loop_bench():
+    from walphase import loop
+
+    assert subckt_ports(ROOT / "spice" / "walphase.spice", "walphase") == loop.PORTS

@@ -1,0 +1,63 @@
+"""Command benches that signoff runs at each corner: model and loop."""
+
+import math
+import sys
+
+from . import deck, loop
+
+REFERENCE_HZ = 533e6
+
+
+def stage_figures(corner):
+    output = deck.run(corner, "stage", deck.compose(corner, "stage bench", deck.bench_body("stage")))
+    found = deck.values(output)
+    wanted = ["t0_ps", "t0_rise_ps", "range_unit_ps", "coarse_step_ps", "coarse_step_max_ps", "fine_step_ps",
+              "fine_range_ps", "fine_cover_ratio", "stage_max_ps", "k_fine_per_coarse"]
+    missing = [name for name in wanted if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise deck.SimulationError(f"the stage bench gave no {missing}")
+    return found
+
+
+def divider_figures(corner):
+    output = deck.run(corner, "div4", deck.compose(corner, "divider bench", deck.bench_body("div4")))
+    found = deck.values(output)
+    if "update_divide_ratio" not in found:
+        raise deck.SimulationError("the divider bench gave no update_divide_ratio")
+    return found
+
+
+def model(corner):
+    stage = stage_figures(corner)
+    divider = divider_figures(corner)
+    return {
+        "stage_min_ps": stage["t0_ps"],
+        "stage_max_ps": stage["stage_max_ps"],
+        "fine_cover_ratio": stage["fine_cover_ratio"],
+        "range_unit_ps": stage["range_unit_ps"],
+        "coarse_step_ps": stage["coarse_step_ps"],
+        "fine_step_ps": stage["fine_step_ps"],
+        "update_divide_ratio": divider["update_divide_ratio"],
+    }
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in ("model", "loop"):
+        print("usage: python3 -m walphase.benches model|loop", file=sys.stderr)
+        return 2
+    corner = deck.Corner()
+    try:
+        if arguments[0] == "model":
+            figures = model(corner)
+        else:
+            figures = loop.run(corner, stage_figures(corner), REFERENCE_HZ)
+    except (deck.SimulationError, ValueError) as error:
+        print(f"{arguments[0]} bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,79 @@
+"""ngspice decks for the command benches, built on the corner that signoff hands over."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"unable to open|undefined parameter|too (few|many) parameters|could not find|"
+                   r"^\s*\S+\s+failed!?\s*$|measure .* failed", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner and files that signoff passes to a command bench through the environment."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.name = environment["SIGNOFF_CORNER"]
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.folder = Path(environment["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SimulationError(f"signoff did not set {missing}; run this through a signoff bench") from None
+        for path in (self.header, self.netlist, self.folder):
+            if not path.exists():
+                raise SimulationError(f"{path} does not exist")
+
+
+def bench_body(name):
+    """A bench deck less its title and .end, with project includes made absolute."""
+    path = ROOT / "benches" / f"{name}.sp"
+    lines = path.read_text().split("\n")[1:]
+    body = []
+    for line in lines:
+        include = re.match(r"""(\.inc\w*)\s+['"]?([^'"\s]+)['"]?\s*$""", line, re.I)
+        if include and not os.path.isabs(include[2]):
+            line = f'{include[1]} "{(path.parent / include[2]).resolve()}"'
+        if line.strip().lower() != ".end":
+            body.append(line)
+    return "\n".join(body)
+
+
+def compose(corner, title, body):
+    # The corner's vdd comes last because the last .param wins over a deck's default.
+    return "\n".join([f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"', body,
+                      f".param vdd={corner.vdd}", ".end", ""])
+
+
+def run(corner, name, text):
+    """Run one deck in the bench's folder and return its log; any ngspice error raises."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
+                              stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    found = ERROR.search(output)
+    if done.returncode != 0 or found:
+        cause = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"{name} at {corner.name}: {cause} (see {log})")
+    return output
+
+
+def values(output):
+    """Every 'name = number' line of a log, the last of each name."""
+    found = {name.lower(): float(number) for name, number in VALUE.findall(output)}
+    if not found:
+        raise SimulationError("the log holds no figure")
+    return found
