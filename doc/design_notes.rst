@@ -219,6 +219,45 @@ controller stayed unknown. The wrapper copies rst_n across at 1 ps.
 between the thresholds, and Verilog counts 0 to x and x to 1 as two rising edges. Every bridge into
 the controller uses one threshold at vdd/2.
 
+Detector and receiver
+~~~~~~~~~~~~~~~~~~~~~
+
+**Flop setup as offset.** A centre flop (D = fb, CK = ref) read late until fb led by 72 ps at tt
+and 108 ps at slow, its setup time. The decisions are now made by three symmetric arbiters of
+cross-coupled kit gates, and kit flops only sample and hold them.
+
+**3.5 ps offset.** The sample-clock chain hung on the ref-side input buffer, whose Miller load
+delayed ref against fb. The chain has its own buffer on the ref pin, with a dummy buffer on fb.
+
+**Lopsided window (−12.5 / +15.5 ps).** The window NOR2 loaded the two arbiter outputs unequally.
+Every arbiter output now drives one ``inv_1``.
+
+**No window and −8 ps offset at ss, −40 °C.** The arbiter outputs sat near threshold for about
+300 ps, and the long-channel ``dlygate4sd3`` sample clock sped up against the logic when cold.
+Sampling is later, through short-channel ``dlygate4sd1``, rank 2 is delayed, and the centre arbiter
+takes the input buffers directly.
+
+**Far boundary moved by the later sampling.** An early fb's falling edge flipped the centre arbiter
+before it was sampled, so late reached T/2 + 0.31 ns at tt. An ``o21ai_1`` centre arbiter with a
+hold signal (ref buffered, about 40 ps later) keeps both inputs up until ref falls. Opposite lock the
+detector now reads early for fb lagging by more than 0.80 ns at tt and 0.76 ns at slow (533 MHz),
+that is T/2 − 0.14 ns and T/2 − 0.18 ns. Track passes over that turn as it passes over T/2, and
+range 0 starts above T/2 at 533 MHz at every corner, so the err rule is unaffected there.
+
+**Window spread over corners.** A plain gate delay spreads 0.72 to 1.5 times over the corners and a
+plain RC ±20 %, and neither fits a 14 to 20 ps half-width. The window is an RC delay (rppd of about
+4.2 kΩ into a 2.2 fF MIM) less a gate delay loaded with a 3.4 fF MIM, which gives 16.5 to 17 ps at
+tt, slow and fast (and 14.5 to 19 ps at the two crossings).
+
+**Runts from a plain enable latch.** A latch on rx en that is simply transparent while the pad is
+low needs an exact delay match to avoid a runt. The en path is a C2MOS flop that updates just after
+the pad falls, one gate after the NAND's clock input has gone low.
+
+**Bench traps.** In ngspice ``>`` inside ``let`` or ``if`` redirects output, so comparisons use
+``gt`` and ``lt``. A vector named ``early`` hid ``v(early)`` in ``meas``. Every ``meas`` prints a
+``name = value`` line that signoff would take as a figure, so the benches send them to /dev/null
+and test a sentinel value.
+
 Loop bench
 ~~~~~~~~~~
 
