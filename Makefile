@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists check test signoff loop clean
+.PHONY: all netlists check test signoff loop plots clean
 
 all: netlists
 
@@ -38,3 +38,7 @@ loop: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Lock transient from the last loop run at tt (needs matplotlib)
+plots:
+	$(PYTHON) -m walphase.plots $(BUILD)/signoff/walphase.sim.loop/spec/loop/tt tt 1.2 doc/lock_transient_tt.png

@@ -111,7 +111,7 @@ decode uses t0/u = 14 eighths; the benches give 14.7 (tt), 15.1 (slow) and 14.6 
 Run time of the loop on transistors
 -----------------------------------
 
-The closed loop holds about LOOP_DEVICES PSP transistors, and ngspice evaluates every one of them
+The closed loop holds 5,028 PSP transistors, and ngspice evaluates every one of them
 at every Newton iteration, busy or not. We measured that cost before writing the loop deck, with the
 ``chain`` bench: 100 inverters (200 transistors) at 533 MHz for 40 ns, TMAX 10 ps, method trap.
 These runs were made with ``signoff sim signoff/walphase.toml chain --corner C`` while other
@@ -143,10 +143,26 @@ simulations shared the machine, so the times carry some load.
 
 A wider probe of 4,000 transistors (20 such chains side by side, 10 ns at tt, run once by hand and
 not kept as a bench) needed 7,560 iterations over 2,311 time points in 271 s, which is 9.0 µs per
-transistor and iteration. The larger matrix costs more per device, so we predict with 9 µs. Neither
-KLU nor a looser ``reltol`` nor Gear integration changed the count of iterations by more than 2 %.
+transistor and iteration. The larger matrix costs more per device, so we predict with 7 to 9 µs. On
+the chain, a looser ``reltol``, a tighter ``trtol`` and Gear integration each changed the count of
+iterations by less than 2 %, so the cost is set by the device evaluations.
 
-LOOP_PREDICTION
+The loop bench first runs the stage bench at the corner to place its preset, then the whole deck for
+150 ns: reset release at 4 ns, measure and check, six maintain steps, lock, and at least 16 reference
+cycles held. A 3 ns probe of that deck with KLU gave 130 time points per ns and 3.4 iterations per
+time point at 37 ms per iteration, which predicts 19,500 time points, 66,000 iterations and 40
+minutes. The first whole run at tt (``signoff sim signoff/walphase.toml loop --corner tt``) took
+21,644 time points and 82,942 iterations, 3,425 s of analysis (57 minutes, of which 3,148 s loading
+device equations and 110 s factoring), or 7.5 µs per transistor and iteration. The run shared the
+machine with other simulations.
+
+So the loop passes 30 minutes a corner, by about a factor of two at tt. We did not shorten it: the
+run covers the measure, the check and the settling, and the 16 cycles after lock. The specification's
+split run is the plan for CI time: a settling run with the behavioural line, detector and divider
+fitted to their benches at the corner (the ``loop_behavioural`` bench is its start), and ten reference
+cycles on transistors alone, started in lock, showing the right count and a correction of the right
+sign. Until it is built, the loop bench runs whole at every corner with a 120-minute limit, and CI
+takes over an hour.
 
 Design failures
 ---------------
@@ -266,5 +282,7 @@ point (2,777 iterations through gmin and source stepping) took most, and the def
 81 s factoring. With ``.option klu`` the same 3 ns took 65 s, 2 s of it factoring.
 
 **Latches at power-up.** At the DC point the taps are low, so every slave holds whatever ngspice
-found, often range 7. A first edge through range 7 would be overtaken by the second, and an edge
-would vanish from the line. The loop bench starts each latch at the preset range with ``.ic``.
+found; a line check put every latch at range 7. The first edge then runs through range 7 until each
+stage's tap has risen once, and the second edge can catch it up, which would take an edge out of the
+line and spoil the pairing of input and output edges. The loop bench starts each latch at the preset
+range with ``.ic``.

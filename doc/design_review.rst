@@ -23,7 +23,10 @@ Findings of the first review
      - blocker
      - With real loads, four inversions give 232 to 237 ps at ss, 1.14 V, 125 °C, over the 210 ps
        limit for the shortest stage path.
-     - STAGE_R1
+     - Budgets rebased on loaded kit gates. The shortest path is four inverting levels (exit and
+       return NAND of range unit 0, fine inverter, output inverter), with wide static enables,
+       open-source NMOS loads at L = 0.5 µm and one tap-buffer input on each stage output.
+       t0 is 190.7 ps at slow, 136.2 ps at tt and 99.5 ps at fast.
      - Stage bench at every corner (``signoff sim ... stage``) and row ``stage_shortest`` from the
        model bench.
    * - R2
@@ -54,7 +57,10 @@ Findings of the first review
    * - R6
      - major
      - Range and coarse codes switching in all stages at one update edge put runts on the phases.
-     - STAGE_R6
+     - Only the range code switches a path, and it reaches each stage through latches clocked by that
+       stage's own tap. The latch orders t and tb so that they overlap high. The coarse code is a
+       switched load like the fine code and needs no latch. The stage bench steps the range on a
+       running stage; the narrowest output pulse is 880 ps at fast.
      - Row ``glitch_free`` (switch bench), not built yet.
    * - R7
      - major
@@ -77,7 +83,8 @@ Findings of the first review
      - The loop run's 15 minutes rested on no count.
      - The cost of a 200-transistor chain is measured at each corner (bench ``chain``), and the loop
        bench prints its own time points and CPU time.
-     - LOOP_R10
+     - Chain bench at every corner; the loop bench prints its time points and CPU time. The loop
+       takes 57 minutes at tt (``doc/design_notes.rst``), so the split run is planned and listed.
    * - R11
      - major
      - At 533 MHz slow the flops' capture offset maps the count to range −1 and raises err in band.
@@ -123,9 +130,12 @@ Cases of the second reading
      - At an exchange the fine loads changed at once while each stage's coarse code waited for its
        latch, so one edge saw new fine and old coarse and moved by four to eight coarse steps.
      - The coarse units are switched loads like the fine ones, so coarse and fine both change at
-       once in every stage and an exchange lands whole. Only the range selector, a path selector,
-       waits for its latch.
-     - Edge displacement during an exchange belongs to the switch bench, not built yet.
+       once in every stage and no edge sees new fine with old coarse. Only the range selector, a
+       path selector, waits for its latch. An edge that is crossing a node while its loads switch
+       is still displaced.
+     - The ``exchange`` bench steps coarse 1, fine 31 to coarse 2, fine 9 and back at four instants
+       over a period while edges are in the line. The steady step is −1.5 ps, but an edge in
+       flight moves by up to 37 ps at tt, over the 14 ps goal, so the case is still open.
    * - S4
      - blocker
      - rx ``en`` had no owner, and either owner breaks standby: driven from the pclk bit it freezes

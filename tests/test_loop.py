@@ -57,11 +57,10 @@ def square(time, edges, width, vdd, ramp=20e-12):
     return np.interp(time, corners, levels)
 
 
-def test_figures_from_a_synthetic_locked_loop(tmp_path):
+def synthetic_loop(tmp_path, offsets):
     period, vdd = 1 / 533e6, 1.2
     time = np.arange(0, 60 * period, 1e-12)
     reference = np.arange(40) * period + 1e-9
-    offsets = np.where(np.arange(40) % 2 == 0, 3e-12, -5e-12)
     output = reference + period + offsets
     uclk = reference[::4] + 50e-12
     columns = {
@@ -82,10 +81,21 @@ def test_figures_from_a_synthetic_locked_loop(tmp_path):
     names = ["time"] + loop.WATCHED
     table = np.column_stack([time] + [columns[name] for name in loop.WATCHED])
     np.savetxt(waves, table[::2], header=" ".join(names), comments="")
-    found = loop.figures(waves, period, vdd)
+    return loop.figures(waves, period, vdd)
+
+
+def test_figures_from_a_synthetic_locked_loop(tmp_path):
+    found = synthetic_loop(tmp_path, np.where(np.arange(40) % 2 == 0, 3e-12, -5e-12))
     assert found["locked"] == 1.0
     assert found["line_delay_periods"] == pytest.approx(1.0, abs=0.01)
     assert found["phase_error_ps"] == pytest.approx(-1.0, abs=0.3)
     assert found["dither_pp_ps"] == pytest.approx(8.0, abs=0.3)
     assert found["strobe_shift_error_ps"] == pytest.approx(4.0, abs=0.3)
     assert found["power_mw"] == pytest.approx(2.4, rel=0.01)
+
+
+def test_a_loop_that_never_settles_is_not_locked(tmp_path):
+    found = synthetic_loop(tmp_path, np.where(np.arange(40) % 2 == 0, 30e-12, -30e-12))
+    assert found["locked"] == 0.0
+    assert "settling_cycle" not in found
+    assert found["dither_pp_ps"] == pytest.approx(60.0, abs=0.3)

@@ -45,18 +45,9 @@ def main(arguments):
     if len(arguments) != 1 or arguments[0] not in ("model", "loop"):
         print("usage: python3 -m walphase.benches model|loop", file=sys.stderr)
         return 2
-    corner = deck.Corner()
-    try:
-        if arguments[0] == "model":
-            figures = model(corner)
-        else:
-            figures = loop.run(corner, stage_figures(corner), REFERENCE_HZ)
-    except (deck.SimulationError, ValueError) as error:
-        print(f"{arguments[0]} bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    if arguments[0] == "model":
+        return deck.emit("model", lambda: model(deck.Corner()))
+    return deck.emit("loop", lambda: loop.run(deck.Corner(), stage_figures(deck.Corner()), REFERENCE_HZ))
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,3 +78,15 @@ def values(output):
     if not found:
         raise SimulationError("the log holds no figure")
     return found
+
+
+def emit(name, compute):
+    """Print a bench's figures as signoff reads them, or say why there are none and fail."""
+    try:
+        figures = compute()
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

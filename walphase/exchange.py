@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import deck, measure
 
 PERIOD = 1.876e-9
 FIRST = 1e-9 + 6.1 * PERIOD
@@ -41,15 +41,8 @@ def figures(path, vdd):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        found = figures(folder / "exchange.txt", float(os.environ["SIGNOFF_VDD"]))
-    except (measure.MeasurementError, KeyError) as error:
-        print(f"exchange bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return deck.emit("exchange", lambda: figures(Path(os.environ["SIGNOFF_DIR"]) / "exchange.txt",
+                                                 float(os.environ["SIGNOFF_VDD"])))
 
 
 if __name__ == "__main__":

@@ -147,7 +147,10 @@ def figures(waves, period, vdd):
     if delays_needed < SETTLED_CYCLES + 8:
         raise measure.MeasurementError(f"only {delays_needed} cycles left the line")
     errors = measure.phase_errors(line_input, line_output, period)
-    settled = measure.settling_cycle(errors, 20e-12, SETTLED_CYCLES)
+    try:
+        settled = {"settling_cycle": float(measure.settling_cycle(errors, 20e-12, SETTLED_CYCLES))}
+    except measure.MeasurementError:
+        settled = {}
     window_start = line_input[len(line_output) - SETTLED_CYCLES]
     window_stop = line_input[len(line_output) - 1] + period / 2
 
@@ -155,8 +158,8 @@ def figures(waves, period, vdd):
     in_window = measure.logic_samples(time, columns["v(uclk)"], columns["v(win)"], vdd)
     error_flag = measure.logic_samples(time, columns["v(uclk)"], columns["v(err)"], vdd)
     last_updates = SETTLED_CYCLES // 4
-    locked = (measure.last_samples_high(updates, last_updates) and measure.last_samples_high(in_window, last_updates)
-              and not any(error_flag))
+    locked = (bool(settled) and measure.last_samples_high(updates, last_updates)
+              and measure.last_samples_high(in_window, last_updates) and not any(error_flag))
 
     clock_edges = measure.crossings(time, columns["v(clock)"], vdd / 2, "rise")
     strobe_edges = measure.crossings(time, columns["v(strobe)"], vdd / 2, "rise")
@@ -168,9 +171,8 @@ def figures(waves, period, vdd):
         "power_mw": measure.supply_power_mw(time, columns["v(vdd)"], columns["i(vsupply)"], window_start, window_stop),
         "strobe_shift_error_ps": measure.strobe_shift_error(clock_edges, strobe_edges, period, window_start,
                                                             window_stop) * 1e12,
-        "settling_cycle": float(settled),
         "lock_updates": float(sum(updates)),
-    }
+    } | settled
 
 
 def run(corner, stage, frequency):
