@@ -107,4 +107,94 @@ xmux_clock t1 t2 t3 t4 t5 t6 t7 t8 select_low select_low select_low select_low s
 xmux_strobe t1 t2 t3 t4 t5 t6 t7 t8 s0_line s1_line s2_line s3_line s4_line s5_line s6_line s7_line strobe_mux vdd vss smux
 xobuf_clock clock_mux clock vdd vss obuf
 xobuf_strobe strobe_mux strobe vdd vss obuf
+
+* wire estimates for a first floorplan: the line of eight stages is about 160 um long,
+* the TDC lies beside it, and the controller at one end
+xwire_ck ck vss cparasitic c=15f
+xwire_r0 r0_line vss cparasitic c=16f
+xwire_r1 r1_line vss cparasitic c=16f
+xwire_r2 r2_line vss cparasitic c=16f
+xwire_r3 r3_line vss cparasitic c=16f
+xwire_r4 r4_line vss cparasitic c=16f
+xwire_r5 r5_line vss cparasitic c=16f
+xwire_r6 r6_line vss cparasitic c=16f
+xwire_c0 c0_line vss cparasitic c=16f
+xwire_c1 c1_line vss cparasitic c=16f
+xwire_c2 c2_line vss cparasitic c=16f
+xwire_c3 c3_line vss cparasitic c=16f
+xwire_f0 f0_line vss cparasitic c=16f
+xwire_f1 f1_line vss cparasitic c=16f
+xwire_f2 f2_line vss cparasitic c=16f
+xwire_f3 f3_line vss cparasitic c=16f
+xwire_f4 f4_line vss cparasitic c=16f
+xwire_f5 f5_line vss cparasitic c=16f
+xwire_f6 f6_line vss cparasitic c=16f
+xwire_f7 f7_line vss cparasitic c=16f
+xwire_f8 f8_line vss cparasitic c=16f
+xwire_f9 f9_line vss cparasitic c=16f
+xwire_f10 f10_line vss cparasitic c=16f
+xwire_f11 f11_line vss cparasitic c=16f
+xwire_f12 f12_line vss cparasitic c=16f
+xwire_f13 f13_line vss cparasitic c=16f
+xwire_f14 f14_line vss cparasitic c=16f
+xwire_f15 f15_line vss cparasitic c=16f
+xwire_f16 f16_line vss cparasitic c=16f
+xwire_f17 f17_line vss cparasitic c=16f
+xwire_f18 f18_line vss cparasitic c=16f
+xwire_f19 f19_line vss cparasitic c=16f
+xwire_f20 f20_line vss cparasitic c=16f
+xwire_f21 f21_line vss cparasitic c=16f
+xwire_f22 f22_line vss cparasitic c=16f
+xwire_f23 f23_line vss cparasitic c=16f
+xwire_f24 f24_line vss cparasitic c=16f
+xwire_f25 f25_line vss cparasitic c=16f
+xwire_f26 f26_line vss cparasitic c=16f
+xwire_f27 f27_line vss cparasitic c=16f
+xwire_f28 f28_line vss cparasitic c=16f
+xwire_f29 f29_line vss cparasitic c=16f
+xwire_f30 f30_line vss cparasitic c=16f
+xwire_t0 t0 vss cparasitic c=8f
+xwire_t1 t1 vss cparasitic c=8f
+xwire_t2 t2 vss cparasitic c=8f
+xwire_t3 t3 vss cparasitic c=8f
+xwire_t4 t4 vss cparasitic c=8f
+xwire_t5 t5 vss cparasitic c=8f
+xwire_t6 t6 vss cparasitic c=8f
+xwire_t7 t7 vss cparasitic c=8f
+xwire_t8 t8 vss cparasitic c=8f
+xwire_s0 s0_line vss cparasitic c=2f
+xwire_s1 s1_line vss cparasitic c=2f
+xwire_s2 s2_line vss cparasitic c=2f
+xwire_s3 s3_line vss cparasitic c=2f
+xwire_s4 s4_line vss cparasitic c=2f
+xwire_s5 s5_line vss cparasitic c=2f
+xwire_s6 s6_line vss cparasitic c=2f
+xwire_s7 s7_line vss cparasitic c=2f
+xwire_arm arm_line vss cparasitic c=5f
+xwire_uclk uclk vss cparasitic c=10f
+xwire_early early vss cparasitic c=10f
+xwire_late late vss cparasitic c=10f
+xwire_win win vss cparasitic c=10f
+xwire_q0 q0 vss cparasitic c=10f
+xwire_q1 q1 vss cparasitic c=10f
+xwire_q2 q2 vss cparasitic c=10f
+xwire_q3 q3 vss cparasitic c=10f
+xwire_q4 q4 vss cparasitic c=10f
+xwire_q5 q5 vss cparasitic c=10f
+xwire_q6 q6 vss cparasitic c=10f
+xwire_q7 q7 vss cparasitic c=10f
+xwire_q8 q8 vss cparasitic c=10f
+xwire_q9 q9 vss cparasitic c=10f
+xwire_q10 q10 vss cparasitic c=10f
+xwire_q11 q11 vss cparasitic c=10f
+xwire_q12 q12 vss cparasitic c=10f
+xwire_q13 q13 vss cparasitic c=10f
+xwire_q14 q14 vss cparasitic c=10f
+xwire_q15 q15 vss cparasitic c=10f
+xwire_q16 q16 vss cparasitic c=10f
+xwire_q17 q17 vss cparasitic c=10f
+xwire_q18 q18 vss cparasitic c=10f
+xwire_q19 q19 vss cparasitic c=10f
+xwire_q20 q20 vss cparasitic c=10f
+xwire_q21 q21 vss cparasitic c=10f
 .ends walphase
