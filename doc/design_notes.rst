@@ -204,6 +204,15 @@ period.
 **DC point.** Plain Newton does not converge on three stages; ``.option noopiter`` does at every
 corner, where source stepping failed once at tt.
 
+**Exchange moves edges in flight.** The ``exchange`` bench at tt steps coarse 1, fine 31 to
+coarse 2, fine 9 and back four times while the line runs at 533 MHz. The steady delays differ by
+1.5 ps, as a seamless exchange should, but the three edges that were inside the line at a switch came
+out 39, 30 and 31 ps off, and the first edge to enter 0.19 T after a switch was still 8 ps off.
+An edge crossing a node while its loads switch sees part of each load. The 8 ps on an edge that
+entered after the switch suggests that the open sources of the loads still hold charge from before
+it. With the coarse line switched one inverter later than the fine lines, the worst edge moved
+18 ps instead. This is not fixed yet: the bench stays in, and the case is listed.
+
 TDC
 ~~~
 

@@ -135,7 +135,8 @@ Cases of the second reading
        is still displaced.
      - The ``exchange`` bench steps coarse 1, fine 31 to coarse 2, fine 9 and back at four instants
        over a period while edges are in the line. The steady step is −1.5 ps, but an edge in
-       flight moves by up to 37 ps at tt, over the 14 ps goal, so the case is still open.
+       flight moves by 30 to 39 ps at tt, where the plan allows two line steps inside a 14 ps
+       window, so the case is still open and listed.
    * - S4
      - blocker
      - rx ``en`` had no owner, and either owner breaks standby: driven from the pclk bit it freezes
