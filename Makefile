@@ -26,7 +26,7 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 include $(wildcard mk/*.mk)
 
 check: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 signoff: all
 	signoff run signoff/walphase.toml

@@ -149,10 +149,11 @@ Cases of the second reading
      - major
      - The kept-code check rejects correct codes near a count boundary (0.36 u off before spread at
        289 MHz fast after 10 °C of cooling), so relock takes 72 cycles.
-     - Still open. The accept window is a parameter of the controller. The relock bench of the model
-       must include references at count boundaries before the window or the TDC's tap spacing is
-       settled.
-     - Row ``relock_standby``, not built yet.
+     - Still open. The accept window is a parameter of the controller, and the TDC's tap spacing
+       is not settled. The case holds as built: over 266 to 533 MHz with a ±10 °C drift the kept-code
+       check rejects 69, 45 and 103 of 536 correct kept codes at tt, slow and fast.
+     - Boundary bench (``make rtl-boundary``, a listed miss in pytest), and row ``relock_standby``
+       of the model, not built yet.
    * - S6
      - major
      - The frequency monitor runs through standby, raises err for a good reference, and can clear

@@ -8,11 +8,11 @@ RTL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 RTL_BUILD := $(BUILD)/rtl
 LOOP_PLANT := $(RTL_BUILD)/loop_behavioural_plant.so
 
-.PHONY: rtl rtl-test synth
+.PHONY: rtl rtl-test rtl-boundary synth
 
 all: rtl
 
-rtl: $(RTL_BUILD)/ctrl_cosim.vvp $(RTL_BUILD)/tb_ctrl.vvp $(LOOP_PLANT)
+rtl: $(RTL_BUILD)/ctrl_cosim.vvp $(RTL_BUILD)/tb_ctrl.vvp $(RTL_BUILD)/tb_boundary.vvp $(LOOP_PLANT)
 
 $(RTL_BUILD)/ctrl_cosim.vvp: rtl/ctrl_cosim.sv rtl/ctrl.sv
 	@mkdir -p $(@D)
@@ -21,6 +21,15 @@ $(RTL_BUILD)/ctrl_cosim.vvp: rtl/ctrl_cosim.sv rtl/ctrl.sv
 $(RTL_BUILD)/tb_ctrl.vvp: tests/rtl/tb_ctrl.sv rtl/sim/plant.sv rtl/ctrl.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s tb_ctrl -o $@ $^
+
+$(RTL_BUILD)/tb_boundary.vvp: tests/rtl/tb_boundary.sv rtl/sim/plant.sv rtl/ctrl.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s tb_boundary -o $@ $^
+
+# Relock from kept codes after a 10 C drift over the band (design review S5);
+# its figures are judged by tests/test_rtl.py
+rtl-boundary: $(RTL_BUILD)/tb_boundary.vvp
+	$(VVP) -n $< | tee $(RTL_BUILD)/tb_boundary.log
 
 # The summary line is missing when vvp stops early
 rtl-test: $(RTL_BUILD)/tb_ctrl.vvp
