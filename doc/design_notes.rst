@@ -236,18 +236,18 @@ end before lock, which went back to measure, the same range, the same track and 
 a track turn the walk may now cross one coarse boundary before lock, since the turn lies at most
 half a coarse step above the crossing. Preset and kept codes still fall back through measure.
 
-**Kept codes rejected at a count boundary, and slow relock after drift.** The boundary bench
-(``make rtl-boundary``: ctrl around the behavioural plant of the controller testbench, every MHz
-from 266 to 533 at the tt, slow and fast stage figures, kept codes of a fresh lock preset after the
-line and TDC have moved by ±1.5 %, that is ±10 °C at 0.15 %/°C) gave 69, 45 and 103 of 536 kept
-codes rejected at tt, slow and fast, and 87, 45 and 180 relocks over 64 reference cycles, the worst
-154. Cause: the count's position is up to a quarter unit from the kept code before the drift adds
-up to 0.13 u, against an accept window of 0.375 u (design review S5). Beyond S5, 19 relocks at tt
-and 79 at fast ran over 64 cycles from accepted codes: at one fine step per update, a 1.5 % drift of
-a long line is 8 or more updates of walk on top of the count and the four in-window updates. The
-bench counts from reset release, which includes the two-cycle reset synchroniser that a standby exit
-may not need. Not fixed yet: the bench stays in as a listed miss, and the case is on the pending
-list.
+**Kept codes rejected at a count boundary.** The boundary bench (``make rtl-boundary``: ctrl
+around the behavioural plant of the controller testbench, every MHz from 266 to 533 at the tt, slow
+and fast stage figures, kept codes of a fresh lock preset after the line and TDC have moved by
+±1.5 %, that is ±10 °C at 0.15 %/°C) gave 69, 45 and 103 of 536 kept codes rejected at tt, slow and
+fast, and 67, 44 and 107 relocks over 64 reference cycles, the worst 148. Cycles are counted from
+the controller's own reset release, past the synchroniser, as a standby exit would start. Cause: the
+count's position is up to a quarter unit from the kept code before the drift adds up to 0.13 u,
+against an accept window of 0.375 u (design review S5). A rejected code goes through range and
+track. Beyond S5, 8 relocks at fast ran over 64 cycles from accepted codes: at one fine step per
+update, the drift of a long line takes many updates of walk on top of the count and the four
+in-window updates. Not fixed yet: the bench stays in as a listed miss, and the case is on the
+pending list.
 
 **Reset never seen in Icarus.** The d_cosim shim writes 0 to every input before any process waits,
 so a reset held low from time 0 is never a falling edge, and with uclk stopped in reset the

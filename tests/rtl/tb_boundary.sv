@@ -5,7 +5,8 @@
 // up to a quarter unit from the kept code before any drift, so the kept-code check
 // of ctrl can reject correct codes and send the relock through range and track
 // (design review S5). The standby relock limit of the specification is 64 reference
-// cycles; this bench counts from reset release with the kept codes preset.
+// cycles; this bench counts from the controller's reset release with the kept codes
+// preset, since standby is not built yet.
 module tb_boundary;
 
   localparam logic [2:0] RANGE = 3'd3;
@@ -55,6 +56,9 @@ module tb_boundary;
     ranged = 1'b0;
     #(line.period / 4.0);
     rst_n = 1'b1;
+    // Counted from the controller's own reset release, past the synchroniser,
+    // as a standby exit would start
+    wait (dut.reset_n === 1'b1);
     start_cycle = ref_cycles;
   endtask
 
