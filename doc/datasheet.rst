@@ -131,4 +131,55 @@ Closed loop
 The ``loop`` bench runs every block as transistors with the controller RTL in Icarus through
 ngspice d_cosim, at 533 MHz, from preset codes six fine steps short of lock.
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure (limit)
+     - slow
+     - tt
+     - fast
+   * - lock reached and held (1)
+     - 1
+     - 1
+     - 1
+   * - line delay in periods (0.95 to 1.05)
+     - 0.9962
+     - 0.9960
+     - 0.9978
+   * - static phase error, mean over the dither (±30 ps)
+     - −7.0
+     - −7.5
+     - −4.1
+   * - dither at the line output, peak to peak (≤ 40 ps)
+     - 10.7
+     - 7.3
+     - 6.7
+   * - supply power at lock (≤ 6 mW at tt)
+     - 2.40
+     - 3.08
+     - 3.83
+   * - strobe after the clock edge, less T/4 (±30 ps)
+     - −11.7
+     - −9.3
+     - −5.9
+   * - first line cycle from which the phase error stays within 20 ps, counted from the first
+       edge through the line
+     - 31
+     - 27
+     - 27
+   * - preset (range, coarse, fine)
+     - (0, 1, 8)
+     - (1, 0, 20)
+     - (2, 1, 7)
+
+From the whole CI run of 2026-12-20 on commit dad4d1c, schematics with estimated wire loads. The
+lock transient at tt of that run is plotted in ``doc/lock_transient_tt.png`` (``python3 -m
+walphase.plots`` on the waveforms the loop bench left in its folder).
+
+Not built or not met yet
+------------------------
+
+The phase-domain model and its rows (one period from every preset, lock time, relock after standby,
+out-of-range references, random jitter), the line bench under mismatch, the switch bench, the
+register port, standby, the frequency monitor, the watchdog, the controller's flow and any layout.
+``signoff/pending`` lists each with its reason.

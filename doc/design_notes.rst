@@ -162,7 +162,9 @@ split run is the plan for CI time: a settling run with the behavioural line, det
 fitted to their benches at the corner (the ``loop_behavioural`` bench is its start), and ten reference
 cycles on transistors alone, started in lock, showing the right count and a correction of the right
 sign. Until it is built, the loop bench runs whole at every corner with a 120-minute limit, and CI
-takes over an hour.
+takes over an hour. In the whole CI run of 2026-12-20 on commit dad4d1c, with the top-level wire
+estimates in, the three corners ran side by side: 2,501 s at slow (16,617 time points), 3,236 s at
+tt (21,479) and 4,855 s at fast (32,566), and ``make test`` took 5,080 s in all.
 
 Design failures
 ---------------
