@@ -26,7 +26,7 @@ checked against a fresh count first.
 ## Results
 
 Figures of the whole CI run of 2026-12-20 on commit dad4d1c (`HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone, 5,080 s), verdict SIGNOFF OPEN: every unmet row and every part not built yet is in
+fresh clone, 5,080 s, and again on commit 6ac42b3 with the same figures), verdict SIGNOFF OPEN: every unmet row and every part not built yet is in
 `signoff/pending`. Transistor figures are from the schematics with estimated wire loads; nothing is
 laid out or extracted yet.
 
