@@ -28,8 +28,14 @@ include $(wildcard mk/*.mk)
 check: all
 	$(PYTHON) -m pytest -q -rxX tests
 
+# Every configuration in signoff/, one after the other
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
 signoff: all
-	signoff run signoff/walphase.toml
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 test: check signoff
 
