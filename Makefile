@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists check test signoff loop plots clean
+.PHONY: all netlists check test signoff loop loop-full plots clean
 
 all: netlists
 
@@ -41,6 +41,16 @@ test: check signoff
 
 loop: all
 	signoff sim signoff/walphase.toml loop --corner tt
+
+# The whole closed loop on transistors, from preset codes six fine steps short of lock to 16
+# cycles held, about an hour a corner; run before a release and recorded in the design notes
+CORNER ?= tt
+LOOP_FULL_CORNERS := $(if $(filter all,$(CORNER)),tt slow fast,$(CORNER))
+
+loop-full: all
+	@for corner in $(LOOP_FULL_CORNERS); do \
+	  WALPHASE_LOOP_RUN=full signoff sim signoff/walphase.toml loop --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

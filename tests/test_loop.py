@@ -1,30 +1,40 @@
-"""The loop bench's own arithmetic: lock code, preset and figures from known waveforms."""
+"""The loop bench's own arithmetic: lock code, start codes and figures from known waveforms."""
 
 import numpy as np
 import pytest
 
-from walphase import deck, loop
+from walphase import deck, loop, measure
 
 STAGE = {"t0_rise_ps": 130.0, "range_unit_ps": 75.0, "coarse_step_ps": 19.0, "fine_step_ps": 0.8}
+PERIOD = 1 / 533e6
+VDD = 1.2
 
 
 def test_lock_code_lands_on_an_eighth_of_the_period():
-    range_code, coarse, fine = loop.lock_code(STAGE, 1 / 533e6)
+    code = loop.lock_code(STAGE, PERIOD)
+    range_code, coarse, fine = code
     delay = (STAGE["t0_rise_ps"] + range_code * STAGE["range_unit_ps"] + coarse * STAGE["coarse_step_ps"]
              + fine * STAGE["fine_step_ps"])
-    assert delay == pytest.approx(1e12 / 533e6 / 8, abs=0.5)
-    assert 6 <= fine <= 29
+    assert delay == pytest.approx(1e12 * PERIOD / 8, abs=0.5)
+    assert -loop.PRESET_OFFSET_STEPS <= fine <= 31 - loop.STEP_FINE_STEPS
 
 
 def test_lock_code_for_a_longer_period_takes_a_higher_range():
-    fast = loop.lock_code(STAGE, 1 / 533e6)
-    slow = loop.lock_code(STAGE, 1 / 266e6)
-    assert slow[0] > fast[0]
+    assert loop.lock_code(STAGE, 1 / 266e6)[0] > loop.lock_code(STAGE, PERIOD)[0]
 
 
 def test_no_lock_code_when_the_line_is_too_short():
     with pytest.raises(deck.SimulationError):
         loop.lock_code(STAGE, 1 / 100e6)
+
+
+def test_code_position_and_shift():
+    code = loop.Code(1, 2, 10)
+    assert code.position(23) == 23 * 6 + 10
+    assert code.shifted(3) == (1, 2, 13)
+    assert code.shifted(-6) == (1, 2, 4)
+    with pytest.raises(deck.SimulationError):
+        code.shifted(22)
 
 
 def test_bits_are_least_significant_first():
@@ -48,6 +58,20 @@ def test_a_clean_log_has_no_error():
     assert not deck.ERROR.search("Circuit: bench\nWarning: vdd is large\nt0_ps = 1\nNo. of Data Rows : 10\n")
 
 
+def test_latch_states_follow_the_code():
+    lines = loop.latch_states(loop.Code(2, 1, 5))
+    assert len(lines) == 8 * 16
+    assert ".ic v(xdut.xline.xstage3.xlatch_r1.s)={vdd}" in lines
+    assert ".ic v(xdut.xline.xstage3.xlatch_r2.s)=0" in lines
+    assert ".ic v(xdut.xline.xstage8.xlatch_c0.s)={vdd}" in lines
+    assert ".ic v(xdut.xline.xstage8.xlatch_c1.s)=0" in lines
+    assert ".ic v(xdut.xline.xstage1.xlatch_f0.s)={vdd}" in lines
+    assert ".ic v(xdut.xline.xstage1.xlatch_f1.s)=0" in lines
+    assert ".ic v(xdut.xline.xstage1.xlatch_f2.s)={vdd}" in lines
+
+
+# Known waveforms
+
 def square(time, edges, width, vdd, ramp=20e-12):
     """Pulses whose 50 % crossings fall exactly on the edges, with linear ramps."""
     corners, levels = [0.0], [0.0]
@@ -57,45 +81,132 @@ def square(time, edges, width, vdd, ramp=20e-12):
     return np.interp(time, corners, levels)
 
 
-def synthetic_loop(tmp_path, offsets):
-    period, vdd = 1 / 533e6, 1.2
-    time = np.arange(0, 60 * period, 1e-12)
-    reference = np.arange(40) * period + 1e-9
-    output = reference + period + offsets
+def level(time, changes, initial=0):
+    """A logic line that takes each (instant, value) of `changes` in turn."""
+    values = np.full_like(time, VDD * initial)
+    for instant, value in changes:
+        values[time >= instant] = VDD * value
+    return values
+
+
+def short_run(tmp_path, offsets, positions, count=9, lock=True, high_time=None, strobe_extra=4e-12):
+    """A short run: line output edges at one period plus `offsets`, the code at each update from
+    `positions`, and the TDC read at the second update."""
+    cycles = len(offsets)
+    time = np.arange(0, (cycles + 2) * PERIOD, 1e-12)
+    reference = np.arange(cycles + 1) * PERIOD + 1e-9
+    output = reference[:cycles] + PERIOD + offsets
     uclk = reference[::4] + 50e-12
+    high = PERIOD / 2 if high_time is None else high_time
     columns = {
-        "v(xdut.p0)": square(time, reference, period / 2, vdd),
-        "v(xdut.p8)": square(time, output, period / 2, vdd),
-        "v(uclk)": square(time, uclk, 2 * period, vdd),
-        "v(lock)": np.where(time > 20 * period, vdd, 0.0),
+        "v(xdut.p0)": square(time, reference, PERIOD / 2, VDD),
+        "v(xdut.p8)": square(time, output, PERIOD / 2, VDD),
+        "v(uclk)": square(time, uclk, 2 * PERIOD, VDD),
+        "v(lock)": np.full_like(time, VDD if lock else 0.0),
         "v(err)": np.zeros_like(time),
-        "v(win)": np.full_like(time, vdd),
-        "v(clock)": square(time, output + 200e-12, period / 2, vdd),
-        "v(strobe)": square(time, output + 200e-12 + period / 4 + 4e-12, period / 2, vdd),
-        "v(vdd)": np.full_like(time, vdd),
+        "v(win)": np.full_like(time, VDD),
+        "v(arm)": level(time, [(uclk[0] + 100e-12, 1), (uclk[1] + 100e-12, 0)]),
+        "v(clock)": square(time, output + 200e-12, high, VDD),
+        "v(strobe)": square(time, output + 200e-12 + PERIOD / 4 + strobe_extra, high, VDD),
+        "v(vdd)": np.full_like(time, VDD),
         "i(vsupply)": np.full_like(time, -2e-3),
     }
-    for index in range(5):
-        columns[f"v(fine_bin{index})"] = np.zeros_like(time)
+    for index in range(22):
+        columns[f"v(q{index})"] = level(time, [(uclk[0] + 1e-9, 1 if index < count else 0)])
+    codes = [divmod(position, 23) for position in positions]
+    changes = {name: [] for name in loop.CODE_BITS}
+    for update, (coarse_total, fine) in enumerate(codes):
+        instant = uclk[update] + 100e-12 if update else 0.0
+        range_code, coarse = divmod(coarse_total, 4)
+        for prefix, value, width in (("range_bin", range_code, 3), ("coarse_bin", coarse, 3), ("fine_bin", fine, 5)):
+            for index in range(width):
+                changes[f"{prefix}{index}"].append((instant, (value >> index) & 1))
+    for name in loop.CODE_BITS:
+        columns[f"v({name})"] = level(time, changes[name])
     waves = tmp_path / "waves.txt"
     names = ["time"] + loop.WATCHED
     table = np.column_stack([time] + [columns[name] for name in loop.WATCHED])
     np.savetxt(waves, table[::2], header=" ".join(names), comments="")
-    return loop.figures(waves, period, vdd)
+    return waves
 
 
-def test_figures_from_a_synthetic_locked_loop(tmp_path):
-    found = synthetic_loop(tmp_path, np.where(np.arange(40) % 2 == 0, 3e-12, -5e-12))
-    assert found["locked"] == 1.0
+def test_hold_figures_from_a_known_dither(tmp_path):
+    offsets = np.where(np.arange(16) % 2 == 0, 3e-12, -5e-12)
+    waves = short_run(tmp_path, offsets, [50] * 5)
+    found = loop.hold_run_figures(waves, PERIOD, VDD)
+    assert found["held"]
     assert found["line_delay_periods"] == pytest.approx(1.0, abs=0.01)
     assert found["phase_error_ps"] == pytest.approx(-1.0, abs=0.3)
     assert found["dither_pp_ps"] == pytest.approx(8.0, abs=0.3)
     assert found["strobe_shift_error_ps"] == pytest.approx(4.0, abs=0.3)
     assert found["power_mw"] == pytest.approx(2.4, rel=0.01)
+    assert found["duty_error_pct"] == pytest.approx(0.0, abs=0.2)
 
 
-def test_a_loop_that_never_settles_is_not_locked(tmp_path):
-    found = synthetic_loop(tmp_path, np.where(np.arange(40) % 2 == 0, 30e-12, -30e-12))
-    assert found["locked"] == 0.0
-    assert "settling_cycle" not in found
-    assert found["dither_pp_ps"] == pytest.approx(60.0, abs=0.3)
+def test_hold_figures_see_a_long_high_time(tmp_path):
+    offsets = np.zeros(16)
+    waves = short_run(tmp_path, offsets, [50] * 5, high_time=0.56 * PERIOD)
+    assert loop.hold_run_figures(waves, PERIOD, VDD)["duty_error_pct"] == pytest.approx(6.0, abs=0.2)
+
+
+def test_lock_dropped_in_a_hold_run_is_seen(tmp_path):
+    waves = short_run(tmp_path, np.zeros(16), [50] * 5, lock=False)
+    assert not loop.hold_run_figures(waves, PERIOD, VDD)["held"]
+
+
+def test_step_figures_read_count_sign_and_errors(tmp_path):
+    offsets = np.repeat([21e-12, 14e-12, 7e-12, 0.0], 4)
+    waves = short_run(tmp_path, offsets, [53, 52, 51, 50, 51], count=9)
+    found = loop.step_run_figures(waves, PERIOD, VDD, loop.Code(0, 2, 7))
+    assert found["count"] == 9
+    assert found["sign"] == -1
+    assert found["held"]
+    assert np.allclose(found["errors"] * 1e12, offsets * 1e12, atol=0.3)
+
+
+def test_a_correction_the_wrong_way_is_seen(tmp_path):
+    waves = short_run(tmp_path, np.full(16, 21e-12), [53, 54, 55, 56, 57])
+    assert loop.step_run_figures(waves, PERIOD, VDD, loop.Code(0, 2, 7))["sign"] == 1
+
+
+def test_tdc_taps_that_are_no_thermometer_fail(tmp_path):
+    waves = short_run(tmp_path, np.zeros(16), [50] * 5)
+    time, columns = measure.read_waveforms(waves, loop.WATCHED)
+    columns["v(q15)"] = np.full_like(time, VDD)
+    with pytest.raises(measure.MeasurementError):
+        loop.tdc_count(time, columns, VDD)
+
+
+def test_a_tdc_that_is_never_read_fails(tmp_path):
+    waves = short_run(tmp_path, np.zeros(16), [50] * 5)
+    time, columns = measure.read_waveforms(waves, loop.WATCHED)
+    columns["v(arm)"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasurementError):
+        loop.tdc_count(time, columns, VDD)
+
+
+def test_settling_cycles_interpolate_the_crossing():
+    errors = np.array([20.0, 20.0, 10.0, 10.0, -2.0, -2.0])
+    # crossing the final mean of -2 between cycles 3 and 4: 12 / 12 of the way
+    assert loop.settling_cycles(errors, -2.0 + 1e-9) == pytest.approx(4.0, abs=0.01)
+    assert loop.settling_cycles(errors, 4.0) == pytest.approx(3.5, abs=0.01)
+
+
+def test_settling_cycles_from_below():
+    assert loop.settling_cycles(np.array([-12.0, -12.0, -4.0, 4.0]), 0.0) == pytest.approx(2.5, abs=0.01)
+
+
+def test_a_step_that_never_settles_fails():
+    with pytest.raises(measure.MeasurementError):
+        loop.settling_cycles(np.array([20.0, 18.0, 16.0]), 0.0)
+
+
+def test_settling_error_is_relative_to_the_model():
+    transistor = np.array([20.0, 20.0, 10.0, 10.0, -1.0])
+    model = np.array([20.0, 20.0, 20.0, 10.0, 10.0, -1.0])
+    error, transistor_cycles, model_cycles = loop.settling_error_pct(transistor, model, 0.0, 0.0)
+    assert transistor_cycles == pytest.approx(3 + 10 / 11, abs=0.01)
+    assert model_cycles == pytest.approx(4 + 10 / 11, abs=0.01)
+    assert error == pytest.approx(100 / (4 + 10 / 11), abs=0.1)
+    reverse, _, _ = loop.settling_error_pct(model, transistor, 0.0, 0.0)
+    assert reverse == pytest.approx(100 / (3 + 10 / 11), abs=0.1)

@@ -340,3 +340,37 @@ def test_logic_samples():
     assert not measure.last_samples_high(samples, 6)
     with pytest.raises(MeasurementError, match="10 samples, 11 are needed"):
         measure.last_samples_high(samples, 11)
+
+
+# Duty cycle and sampling
+
+def test_duty_error_of_known_pulses():
+    period = 2e-9
+    rises = np.arange(6) * period
+    falls = rises + np.array([1.0, 1.0, 1.1, 1.0, 0.94, 1.0]) * 1e-9
+    assert measure.duty_error(rises, falls, period) == pytest.approx(0.05, abs=1e-9)
+    assert measure.duty_error(rises, falls, period, start=3.5 * period) == pytest.approx(0.03, abs=1e-9)
+
+
+def test_duty_error_takes_the_worst_in_either_order():
+    period = 2e-9
+    rises = np.arange(4) * period
+    long_first = rises + np.array([1.2, 0.9, 1.0, 1.0]) * 1e-9
+    short_first = rises + np.array([0.9, 1.2, 1.0, 1.0]) * 1e-9
+    assert measure.duty_error(rises, long_first, period) == pytest.approx(0.1)
+    assert measure.duty_error(rises, short_first, period) == pytest.approx(0.1)
+
+
+def test_duty_error_needs_a_fall_after_every_rise():
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_error(np.array([0.0, 2e-9]), np.array([1e-9]), 2e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_error(np.array([0.0]), np.array([3e-9]), 2e-9)
+
+
+def test_sample_interpolates_and_refuses_outside_instants():
+    time = np.array([0.0, 1.0, 2.0])
+    values = np.array([0.0, 1.0, 3.0])
+    assert measure.sample(time, values, [0.5, 1.5]) == pytest.approx([0.5, 2.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.sample(time, values, [2.5])

@@ -1,12 +1,10 @@
 """Command benches that signoff runs at each corner: model and loop."""
 
 import math
+import os
 import sys
 
 from . import deck, loop
-
-REFERENCE_HZ = 533e6
-
 
 def stage_figures(corner):
     output = deck.run(corner, "stage", deck.compose(corner, "stage bench", deck.bench_body("stage")))
@@ -47,7 +45,9 @@ def main(arguments):
         return 2
     if arguments[0] == "model":
         return deck.emit("model", lambda: model(deck.Corner()))
-    return deck.emit("loop", lambda: loop.run(deck.Corner(), stage_figures(deck.Corner()), REFERENCE_HZ))
+    if os.environ.get("WALPHASE_LOOP_RUN") == "full":
+        return deck.emit("loop", lambda: loop.run_full(deck.Corner(), stage_figures(deck.Corner())))
+    return deck.emit("loop", lambda: loop.run(deck.Corner()))
 
 
 if __name__ == "__main__":

@@ -1,110 +1,146 @@
-"""The closed loop on transistors: walphase with the controller RTL through d_cosim."""
+"""The loop bench: a settling run in the model, then two short runs on transistors started in lock."""
 
+import concurrent.futures
 import os
 import re
+
+import numpy as np
 
 from . import deck, measure
 
 RANGE_LINES = [f"r{index}" for index in range(7)]
 COARSE_LINES = [f"c{index}" for index in range(4)]
-FINE_LINES = [f"f{index}" for index in range(31)]
+FINE_LINES = [f"f{index}" for index in range(5)]
 SELECT_LINES = [f"s{index}" for index in range(8)]
 TDC_LINES = [f"q{index}" for index in range(22)]
 PHASES = [f"ph{index}" for index in range(1, 9)]
+CODE_BITS = ([f"range_bin{index}" for index in range(3)] + [f"coarse_bin{index}" for index in range(3)]
+             + [f"fine_bin{index}" for index in range(5)])
+STATE_BITS = [f"state{index}" for index in range(4)]
 
 PORTS = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + SELECT_LINES
          + ["uclk", "early", "late", "win"] + TDC_LINES + PHASES + ["clock", "strobe", "vdd", "vss"])
 
+# Controller through d_cosim, ports in the order of benches/ctrl_cosim.sv
+CONTROLLER_INPUTS = ["uclk", "rst_n", "early", "late", "win"] + TDC_LINES
+CONTROLLER_OUTPUTS = (["arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + SELECT_LINES + ["rx_en", "pd_en", "lock", "err"]
+                      + CODE_BITS + STATE_BITS)
+
+REFERENCE_HZ = 533e6
 # Fine steps per coarse step: the register's reset value, the same at every corner
 K_FINE_PER_COARSE = 23
-PRESET_OFFSET_STEPS = -6
-RESET_RELEASE_NS = 4.0
-SETTLED_CYCLES = 16
-STOP_NS = 150.0
-TMAX_PS = 10.0
+FINE_CODES = 32
 OUTPUT_LOAD_FF = 50.0
+TMAX_PS = 10.0
 
-WATCHED = ["v(xdut.p0)", "v(xdut.p8)", "v(uclk)", "v(lock)", "v(err)", "v(win)", "v(clock)", "v(strobe)",
-           "v(vdd)", "i(vsupply)"] + [f"v(fine_bin{index})" for index in range(5)]
+# Settling run (model) and the whole run on transistors start six fine steps short of lock
+PRESET_OFFSET_STEPS = -6
+SETTLED_CYCLES = 16
+FULL_RESET_RELEASE_NS = 4.0
+FULL_STOP_NS = 150.0
+
+# Short runs on transistors: the step run starts STEP_FINE_STEPS above the lock code, the hold
+# run at it; both start locked with the background recount due at the first update
+STEP_FINE_STEPS = 3
+SHORT_CYCLES = 16
+HOLD_WINDOW_CYCLES = 8
+FIRST_EDGE_NS = 1.0
+
+WATCHED = (["v(xdut.p0)", "v(xdut.p8)", "v(uclk)", "v(lock)", "v(err)", "v(win)", "v(arm)", "v(clock)", "v(strobe)",
+            "v(vdd)", "i(vsupply)"] + [f"v({name})" for name in CODE_BITS + TDC_LINES])
+
+
+class Code(tuple):
+    """Range, coarse and fine code, with its position in fine steps along the line."""
+
+    def __new__(cls, range_code, coarse, fine):
+        return super().__new__(cls, (int(range_code), int(coarse), int(fine)))
+
+    def position(self, k_value=K_FINE_PER_COARSE):
+        range_code, coarse, fine = self
+        return k_value * (4 * range_code + coarse) + fine
+
+    def shifted(self, steps):
+        """The code `steps` fine steps along, fine kept within its range."""
+        range_code, coarse, fine = self
+        if not 0 <= fine + steps < FINE_CODES:
+            raise deck.SimulationError(f"fine code {fine} has no room for a step of {steps}")
+        return Code(range_code, coarse, fine + steps)
 
 
 def lock_code(stage, period):
-    """The code whose stage delay is nearest T/8, from the stage bench at this corner."""
+    """The code whose stage delay is nearest T/8, from the stage bench at this corner, with room
+    on both sides for the preset and the phase step."""
     target = period * 1e12 / 8 - stage["t0_rise_ps"]
     unit, coarse_step, fine_step = stage["range_unit_ps"], stage["coarse_step_ps"], stage["fine_step_ps"]
+    room_below = max(-PRESET_OFFSET_STEPS, 0)
+    room_above = STEP_FINE_STEPS + 2
     best = None
     for range_code in range(8):
         for coarse in range(5):
             fine = round((target - range_code * unit - coarse * coarse_step) / fine_step)
-            if -PRESET_OFFSET_STEPS <= fine <= 29:
+            if room_below <= fine <= FINE_CODES - 1 - room_above:
                 error = abs(range_code * unit + coarse * coarse_step + fine * fine_step - target)
                 if best is None or error < best[0]:
-                    best = (error, range_code, coarse, fine)
+                    best = (error, Code(range_code, coarse, fine))
     if best is None:
         raise deck.SimulationError(f"no code gives a stage delay of {period * 1e12 / 8:.1f} ps with room to dither")
-    return best[1:]
+    return best[1]
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def controller_lines(preset, k_value, vdd):
-    range_code, coarse, fine = preset
-    lines = [
+def controller_lines(mode, code, vdd):
+    range_code, coarse, fine = code
+    arguments = ["./ctrl_cosim.vvp", f"+{mode}", f"+range={range_code}", f"+coarse={coarse}", f"+fine={fine}"]
+    quoted = " ".join(f'"{argument}"' for argument in arguments)
+    return [
         "* controller: RTL in Icarus through d_cosim",
-        '.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["./ctrl_cosim.vvp"] delay=50p',
+        f".model ctrl_rtl d_cosim simulation=\"ivlng\" sim_args=[{quoted}] delay=50p",
         "* One threshold: a band between in_low and in_high passes x, and Verilog takes 0, x, 1 as two edges",
         f".model to_logic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=5p fall_delay=5p",
         f".model to_volts dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=30p t_fall=30p",
-        ".model tie_high d_pullup",
-        ".model tie_low d_pulldown",
+        f"abridge_in [{' '.join(CONTROLLER_INPUTS)}] [{' '.join(name + '_d' for name in CONTROLLER_INPUTS)}] to_logic",
+        f"actrl [{' '.join(name + '_d' for name in CONTROLLER_INPUTS)}] "
+        f"[{' '.join(name + '_d' for name in CONTROLLER_OUTPUTS)}] ctrl_rtl",
+        f"abridge_out [{' '.join(name + '_d' for name in CONTROLLER_OUTPUTS)}] [{' '.join(CONTROLLER_OUTPUTS)}] to_volts",
     ]
-    sensed = ["uclk", "rst_n", "early", "late", "win"] + TDC_LINES
-    lines.append(f"abridge_in [{' '.join(sensed)}] [{' '.join(name + '_d' for name in sensed)}] to_logic")
-    constants = {}
-    for name, value, width in (("preset_range", range_code, 3), ("preset_coarse", coarse, 3),
-                               ("preset_fine", fine, 5), ("k", k_value, 5)):
-        for index, bit in enumerate(bits(value, width)):
-            constants[f"{name}{index}_d"] = bit
-    constants["preset_en_d"] = 1
-    for node, bit in constants.items():
-        lines.append(f"atie_{node} {node} {'tie_high' if bit else 'tie_low'}")
-    inputs = ([name + "_d" for name in sensed] + ["preset_en_d"] + [f"preset_range{i}_d" for i in range(3)]
-              + [f"preset_coarse{i}_d" for i in range(3)] + [f"preset_fine{i}_d" for i in range(5)]
-              + [f"k{i}_d" for i in range(5)])
-    outputs = (["arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + [f"range_bin{i}" for i in range(3)]
-               + [f"coarse_bin{i}" for i in range(3)] + [f"fine_bin{i}" for i in range(5)]
-               + ["lock", "err"] + [f"state{i}" for i in range(3)] + SELECT_LINES + ["rx_en", "pd_en"])
-    lines.append(f"actrl [{' '.join(inputs)}] [{' '.join(name + '_d' for name in outputs)}] ctrl_rtl")
-    lines.append(f"abridge_out [{' '.join(name + '_d' for name in outputs)}] [{' '.join(outputs)}] to_volts")
-    return lines
 
 
-def latch_states(range_code):
-    """Start every stage's range latch at the preset code: a DC point with the taps low leaves the
-    slaves in any state, and a first edge through range 7 would be overtaken by the second."""
+def latch_states(code):
+    """Start every stage's code latches at the start code. At the DC point the taps are low, so the
+    slaves hold whatever ngspice found, and a first edge through range 7 would be overtaken by the
+    second."""
+    range_code, coarse, fine = code
+    levels = {f"r{unit}": range_code > unit for unit in range(7)}
+    levels |= {f"c{unit}": coarse > unit for unit in range(4)}
+    levels |= {f"f{bit}": bool((fine >> bit) & 1) for bit in range(5)}
     lines = []
     for stage in range(1, 9):
-        for unit in range(7):
-            level = "0" if range_code > unit else "{vdd}"
-            lines.append(f".ic v(xdut.xline.xstage{stage}.xlatch{unit}.s)={level}")
+        for name, high in levels.items():
+            lines.append(f".ic v(xdut.xline.xstage{stage}.xlatch_{name}.s)={'{vdd}' if high else '0'}")
     return lines
 
 
-def compose(corner, preset, period):
+def compose(corner, mode, code, period, stop_ns, waves):
     half = period / 2
+    if mode == "preset":
+        reset = [f"vreset reset_source 0 pwl(0 0 {FULL_RESET_RELEASE_NS}n 0 {FULL_RESET_RELEASE_NS + 0.1}n {{vdd}})"]
+    else:
+        reset = ["vreset reset_source 0 {vdd}"]
     lines = [
         "* supply, sensed for power",
         "vsupply vdd 0 {vdd}",
         "",
         "* reference pad: 50 ohm source, 100 ps edges",
-        f"vreference source 0 pulse(0 {{vdd}} 1n 100p 100p {half - 100e-12:.6g} {period:.6g})",
+        f"vreference source 0 pulse(0 {{vdd}} {FIRST_EDGE_NS}n 100p 100p {half - 100e-12:.6g} {period:.6g})",
         "rreference source pad 50",
         "cpad pad 0 100f",
         "",
         "* host reset, through the host's driver impedance",
-        f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {{vdd}})",
+        *reset,
         "rreset reset_source rst_n 1k",
         "",
         f"xdut {' '.join(PORTS[:-2])} vdd 0 walphase",
@@ -112,21 +148,21 @@ def compose(corner, preset, period):
         "* pins of the PHY",
         *[f"cload_{name} {name} 0 {OUTPUT_LOAD_FF}f" for name in PHASES + ["clock", "strobe"]],
         "",
-        *controller_lines(preset, K_FINE_PER_COARSE, corner.vdd),
+        *controller_lines(mode, code, corner.vdd),
         "",
-        *latch_states(preset[0]),
+        *latch_states(code),
         "",
         "* KLU factors this matrix thirty times faster than the default solver",
         ".option method=trap klu",
         ".control",
-        f"tran 1p {STOP_NS}n 0 {TMAX_PS}p",
+        f"tran 1p {stop_ns:.6g}n 0 {TMAX_PS}p",
         "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata waves.txt {' '.join(WATCHED)}",
+        f"wrdata {waves} {' '.join(WATCHED)}",
         ".endc",
     ]
-    return deck.compose(corner, "walphase closed loop", "\n".join(lines))
+    return deck.compose(corner, f"walphase closed loop, {mode} start", "\n".join(lines))
 
 
 def link_controller(corner):
@@ -140,19 +176,180 @@ def link_controller(corner):
     link.symlink_to(built)
 
 
-def figures(waves, period, vdd):
+def run_decks(corner, decks):
+    """Run named decks side by side, one ngspice thread each; returns each log and its CPU time."""
+    def one(name):
+        before = os.times()
+        output = deck.run(corner, name, decks[name])
+        after = os.times()
+        return output, (after.children_user + after.children_system) - (before.children_user + before.children_system)
+
+    with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
+        futures = {name: pool.submit(one, name) for name in decks}
+    return {name: future.result() for name, future in futures.items()}
+
+
+# Figures of a short run
+
+def code_positions(time, columns, vdd, k_value=K_FINE_PER_COARSE):
+    """Code position in fine steps at each update edge, from the controller's binary code lines."""
+    samples = {name: measure.logic_samples(time, columns["v(uclk)"], columns[f"v({name})"], vdd) for name in CODE_BITS}
+
+    def number(prefix, width):
+        return sum(samples[f"{prefix}{index}"].astype(int) << index for index in range(width))
+
+    return k_value * (4 * number("range_bin", 3) + number("coarse_bin", 3)) + number("fine_bin", 5)
+
+
+def correction_sign(positions, start_position):
+    """Sign of the controller's first move away from the start position: +1 longer, -1 shorter."""
+    positions = np.asarray(positions)
+    moved = np.flatnonzero(positions != start_position)
+    if moved.size == 0:
+        raise measure.MeasurementError(f"the code never moved from position {start_position}")
+    return int(np.sign(positions[moved[0]] - start_position))
+
+
+def tdc_count(time, columns, vdd):
+    """The count the controller read: taps set at the update edge at which it dropped arm."""
+    uclk_edges = measure.crossings(time, columns["v(uclk)"], vdd / 2, "rise")
+    uclk_edges = uclk_edges[(uclk_edges - 20e-12 >= time[0]) & (uclk_edges + 300e-12 <= time[-1])]
+    before = measure.sample(time, columns["v(arm)"], uclk_edges - 20e-12) > vdd / 2
+    after = measure.sample(time, columns["v(arm)"], uclk_edges + 300e-12) > vdd / 2
+    reads = np.flatnonzero(before & ~after)
+    if reads.size == 0:
+        raise measure.MeasurementError("the TDC was never read: arm did not fall at an update edge")
+    edge = uclk_edges[reads[0]] - 20e-12
+    taps = [measure.sample(time, columns[f"v({name})"], np.array([edge]))[0] > vdd / 2 for name in TDC_LINES]
+    count = int(sum(taps))
+    if any(taps[count:]):
+        raise measure.MeasurementError(f"TDC taps are not a thermometer code: {[int(tap) for tap in taps]}")
+    return count
+
+
+def settling_cycles(errors, final_error):
+    """Reference cycles until the phase error first crosses its final mean, interpolated."""
+    errors = np.asarray(errors, dtype=float) - final_error
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("too few phase errors to find the settling of a step")
+    if errors[0] == 0:
+        raise measure.MeasurementError("the run starts without a phase step")
+    crossed = np.flatnonzero(np.sign(errors) != np.sign(errors[0]))
+    if crossed.size == 0:
+        raise measure.MeasurementError("the phase error never crosses its final mean")
+    after = int(crossed[0])
+    return after - 1 + errors[after - 1] / (errors[after - 1] - errors[after])
+
+
+def lock_held(time, columns, vdd):
+    locked = measure.logic_samples(time, columns["v(uclk)"], columns["v(lock)"], vdd)
+    flagged = measure.logic_samples(time, columns["v(uclk)"], columns["v(err)"], vdd)
+    return bool(locked.size and locked.all() and not flagged.any())
+
+
+def step_run_figures(waves, period, vdd, start):
     time, columns = measure.read_waveforms(waves, WATCHED)
-    line_input, line_output = measure.line_edges(time, columns["v(xdut.p0)"], columns["v(xdut.p8)"], vdd / 2)
-    delays_needed = min(len(line_input), len(line_output))
-    if delays_needed < SETTLED_CYCLES + 8:
-        raise measure.MeasurementError(f"only {delays_needed} cycles left the line")
-    errors = measure.phase_errors(line_input, line_output, period)
+    entering, leaving = measure.line_edges(time, columns["v(xdut.p0)"], columns["v(xdut.p8)"], vdd / 2)
+    positions = code_positions(time, columns, vdd)
+    return {
+        "errors": measure.phase_errors(entering, leaving, period),
+        "count": tdc_count(time, columns, vdd),
+        "sign": correction_sign(positions, start.position()),
+        "held": lock_held(time, columns, vdd),
+    }
+
+
+def hold_run_figures(waves, period, vdd):
+    time, columns = measure.read_waveforms(waves, WATCHED)
+    entering, leaving = measure.line_edges(time, columns["v(xdut.p0)"], columns["v(xdut.p8)"], vdd / 2)
+    if len(leaving) < HOLD_WINDOW_CYCLES + 1:
+        raise measure.MeasurementError(f"only {len(leaving)} edges left the line")
+    start = entering[len(leaving) - HOLD_WINDOW_CYCLES]
+    stop = entering[len(leaving) - 1] + period / 2
+    clock = [measure.crossings(time, columns["v(clock)"], vdd / 2, edge) for edge in ("rise", "fall")]
+    strobe = [measure.crossings(time, columns["v(strobe)"], vdd / 2, edge) for edge in ("rise", "fall")]
+    duty = max(measure.duty_error(*clock, period, start, stop), measure.duty_error(*strobe, period, start, stop))
+    return {
+        "held": lock_held(time, columns, vdd),
+        "line_delay_periods": measure.line_delay_periods(entering, leaving, start, stop),
+        "phase_error_ps": measure.static_phase_error(entering, leaving, start, stop) * 1e12,
+        "dither_pp_ps": measure.dither_peak_to_peak(entering, leaving, start, stop) * 1e12,
+        "power_mw": measure.supply_power_mw(time, columns["v(vdd)"], columns["i(vsupply)"], start, stop),
+        "strobe_shift_error_ps": measure.strobe_shift_error(clock[0], strobe[0], period, start, stop) * 1e12,
+        "duty_error_pct": duty * 100,
+    }
+
+
+def settling_error_pct(transistor_errors, model_errors, final_error, model_final_error):
+    transistor = settling_cycles(transistor_errors, final_error)
+    model_cycles = settling_cycles(model_errors, model_final_error)
+    return 100 * abs(transistor - model_cycles) / model_cycles, transistor, model_cycles
+
+
+def run(corner, frequency=REFERENCE_HZ):
+    """Settling run in the model, then the step and hold runs on transistors, side by side."""
+    from . import model
+
+    period = 1 / frequency
+    parameters = model.fit(corner)
+    lock = lock_code(parameters.stage, period)
+    settling = model.settling_run(parameters, frequency, lock.shifted(PRESET_OFFSET_STEPS))
+    start = lock.shifted(STEP_FINE_STEPS)
+    stop_ns = FIRST_EDGE_NS + SHORT_CYCLES * period * 1e9
+
+    link_controller(corner)
+    logs = run_decks(corner, {
+        "step": compose(corner, "locked", start, period, stop_ns, "step.txt"),
+        "hold": compose(corner, "locked", lock, period, stop_ns, "hold.txt"),
+    })
+    step = step_run_figures(corner.folder / "step.txt", period, corner.vdd, start)
+    hold = hold_run_figures(corner.folder / "hold.txt", period, corner.vdd)
+
+    expected_count = model.tdc_count(parameters, period)
+    model_errors = model.phase_step(parameters, frequency, start, SHORT_CYCLES)
+    model_final = model.static_phase_error(parameters, frequency)
+    error_pct, transistor_cycles, model_cycles = settling_error_pct(
+        step["errors"], model_errors, hold["phase_error_ps"] * 1e-12, model_final)
+
+    right_count = step["count"] == expected_count
+    right_sign = step["sign"] == -int(np.sign(STEP_FINE_STEPS))
+    locked = bool(settling["locked"]) and step["held"] and hold["held"] and right_count and right_sign
+    found = {key: value for key, value in hold.items() if key != "held"}
+    found |= {
+        "locked": 1.0 if locked else 0.0,
+        "settling_error_pct": error_pct,
+        "settling_run_locked": 1.0 if settling["locked"] else 0.0,
+        "settling_run_lock_cycles": float(settling["lock_cycles"]),
+        "step_run_lock_held": 1.0 if step["held"] else 0.0,
+        "hold_run_lock_held": 1.0 if hold["held"] else 0.0,
+        "step_run_tdc_count": float(step["count"]),
+        "model_tdc_count": float(expected_count),
+        "step_run_correction_sign": float(step["sign"]),
+        "step_run_settling_cycles": transistor_cycles,
+        "model_settling_cycles": model_cycles,
+        "lock_range": float(lock[0]), "lock_coarse": float(lock[1]), "lock_fine": float(lock[2]),
+    }
+    for name, (output, cpu) in logs.items():
+        points = re.search(r"Transient timepoints\s*=\s*(\d+)", output)
+        found[f"{name}_run_timepoints"] = float(points[1]) if points else float("nan")
+        found[f"{name}_run_cpu_s"] = cpu
+    return found
+
+
+# The whole run on transistors, before a release
+
+def full_run_figures(waves, period, vdd):
+    time, columns = measure.read_waveforms(waves, WATCHED)
+    entering, leaving = measure.line_edges(time, columns["v(xdut.p0)"], columns["v(xdut.p8)"], vdd / 2)
+    if min(len(entering), len(leaving)) < SETTLED_CYCLES + 8:
+        raise measure.MeasurementError(f"only {len(leaving)} cycles left the line")
+    errors = measure.phase_errors(entering, leaving, period)
     try:
         settled = {"settling_cycle": float(measure.settling_cycle(errors, 20e-12, SETTLED_CYCLES))}
     except measure.MeasurementError:
         settled = {}
-    window_start = line_input[len(line_output) - SETTLED_CYCLES]
-    window_stop = line_input[len(line_output) - 1] + period / 2
+    start = entering[len(leaving) - SETTLED_CYCLES]
+    stop = entering[len(leaving) - 1] + period / 2
 
     updates = measure.logic_samples(time, columns["v(uclk)"], columns["v(lock)"], vdd)
     in_window = measure.logic_samples(time, columns["v(uclk)"], columns["v(win)"], vdd)
@@ -161,31 +358,30 @@ def figures(waves, period, vdd):
     locked = (bool(settled) and measure.last_samples_high(updates, last_updates)
               and measure.last_samples_high(in_window, last_updates) and not any(error_flag))
 
-    clock_edges = measure.crossings(time, columns["v(clock)"], vdd / 2, "rise")
-    strobe_edges = measure.crossings(time, columns["v(strobe)"], vdd / 2, "rise")
+    clock = [measure.crossings(time, columns["v(clock)"], vdd / 2, edge) for edge in ("rise", "fall")]
+    strobe = [measure.crossings(time, columns["v(strobe)"], vdd / 2, edge) for edge in ("rise", "fall")]
+    duty = max(measure.duty_error(*clock, period, start, stop), measure.duty_error(*strobe, period, start, stop))
     return {
         "locked": 1.0 if locked else 0.0,
-        "line_delay_periods": measure.line_delay_periods(line_input, line_output, window_start, window_stop),
-        "phase_error_ps": measure.static_phase_error(line_input, line_output, window_start, window_stop) * 1e12,
-        "dither_pp_ps": measure.dither_peak_to_peak(line_input, line_output, window_start, window_stop) * 1e12,
-        "power_mw": measure.supply_power_mw(time, columns["v(vdd)"], columns["i(vsupply)"], window_start, window_stop),
-        "strobe_shift_error_ps": measure.strobe_shift_error(clock_edges, strobe_edges, period, window_start,
-                                                            window_stop) * 1e12,
+        "line_delay_periods": measure.line_delay_periods(entering, leaving, start, stop),
+        "phase_error_ps": measure.static_phase_error(entering, leaving, start, stop) * 1e12,
+        "dither_pp_ps": measure.dither_peak_to_peak(entering, leaving, start, stop) * 1e12,
+        "power_mw": measure.supply_power_mw(time, columns["v(vdd)"], columns["i(vsupply)"], start, stop),
+        "strobe_shift_error_ps": measure.strobe_shift_error(clock[0], strobe[0], period, start, stop) * 1e12,
+        "duty_error_pct": duty * 100,
         "lock_updates": float(sum(updates)),
     } | settled
 
 
-def run(corner, stage, frequency):
+def run_full(corner, stage, frequency=REFERENCE_HZ):
     period = 1 / frequency
-    locked_code = lock_code(stage, period)
-    preset = (locked_code[0], locked_code[1], locked_code[2] + PRESET_OFFSET_STEPS)
+    preset = lock_code(stage, period).shifted(PRESET_OFFSET_STEPS)
     link_controller(corner)
-    before = os.times()
-    output = deck.run(corner, "loop", compose(corner, preset, period))
-    after = os.times()
-    found = figures(corner.folder / "waves.txt", period, corner.vdd)
-    timepoints = re.search(r"Transient timepoints\s*=\s*(\d+)", output)
+    logs = run_decks(corner, {"full": compose(corner, "preset", preset, period, FULL_STOP_NS, "full.txt")})
+    found = full_run_figures(corner.folder / "full.txt", period, corner.vdd)
+    output, cpu = logs["full"]
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", output)
     found["preset_range"], found["preset_coarse"], found["preset_fine"] = map(float, preset)
-    found["loop_timepoints"] = float(timepoints[1]) if timepoints else float("nan")
-    found["loop_cpu_s"] = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    found["full_run_timepoints"] = float(points[1]) if points else float("nan")
+    found["full_run_cpu_s"] = cpu
     return found

@@ -335,6 +335,34 @@ def supply_power_mw(time, voltage, current, start=None, stop=None):
     return mean * 1e3
 
 
+def duty_error(rises, falls, period, start=None, stop=None):
+    """Largest departure of the high time from half a period, as a share of the period, over the
+    pulses that rise in [start, stop). Each rise pairs with the first fall after it."""
+    rises = _edges(rises, "rising")
+    falls = _edges(falls, "falling")
+    if period <= 0:
+        raise MeasurementError(f"period {period} is not positive")
+    rises = rises[_window(rises, start, stop)]
+    if rises.size == 0:
+        raise MeasurementError("no rising edge in the window")
+    after = np.searchsorted(falls, rises, side="right")
+    if after[-1] >= falls.size:
+        raise MeasurementError(f"no falling edge after the rise at {rises[after >= falls.size][0]:.6g} s")
+    high = falls[after] - rises
+    if np.any(high >= period):
+        raise MeasurementError(f"a high time of {high.max():.6g} s is longer than the period")
+    return float(np.max(np.abs(high - period / 2)) / period)
+
+
+def sample(time, values, at):
+    """Values of a waveform at the instants `at`, interpolated."""
+    time, values = _trace(time, values)
+    at = np.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasurementError(f"an instant lies outside the record, {time[0]:.6g} to {time[-1]:.6g} s")
+    return _interpolate(time, values, at)
+
+
 def logic_samples(time, clock, signal, vdd):
     """Logic value of `signal` at each rising clock edge, both read at vdd/2."""
     time, clock = _trace(time, clock)
