@@ -1,4 +1,4 @@
-tdc: one-period count at 266, 400 and 533 MHz
+tdc: one-period counts at 266, 400 and 533 MHz, tap delays and capture offset
 
 .option method=trap
 * KLU runs this deck about twice as fast as the default sparse solver
@@ -8,6 +8,9 @@ tdc: one-period count at 266, 400 and 533 MHz
 .param tfirst=0.1n
 .param tlaunch={tfirst + 1.2n}
 .param tarm={tfirst + 0.3n}
+.param tprobe1=10n
+.param tprobe2=10n
+.param tprobe3=10n
 
 vdd vdd 0 {vdd}
 
@@ -51,6 +54,27 @@ xcq19 q19 0 cparasitic c=3f
 xcq20 q20 0 cparasitic c=3f
 xcq21 q21 0 cparasitic c=3f
 
+* Capture probes. Three more sample flops sit on the TDC's own sample clock and reset, each
+* with its D from a replica tap (an rdu in exit mode, loaded like a chain tap: 20 fF for the
+* next unit's input and 1.3 fF of wire) whose edge the control script places. Each run thus tells on which side of three chosen instants the flops
+* sample, and the runs narrow the capture instant down to a few ps. The three extra clock pins
+* add about 6 fF to the 75 fF sample clock net.
+vprobe1 probesrc1 0 pwl(0 0 {tprobe1} 0 {tprobe1 + tedge} {vdd})
+xprobedrv1 probein1 probesrc1 vdd 0 sg13g2_buf_4
+xprobeunit1 probein1 probefwd1 vdd probed1 0 vdd vdd 0 rdu
+xcprobe1 probed1 0 cparasitic c=21f
+xprobe1 probeq1 xdut.sclk probed1 xdut.rst_n vdd 0 sg13g2_dfrbpq_1
+vprobe2 probesrc2 0 pwl(0 0 {tprobe2} 0 {tprobe2 + tedge} {vdd})
+xprobedrv2 probein2 probesrc2 vdd 0 sg13g2_buf_4
+xprobeunit2 probein2 probefwd2 vdd probed2 0 vdd vdd 0 rdu
+xcprobe2 probed2 0 cparasitic c=21f
+xprobe2 probeq2 xdut.sclk probed2 xdut.rst_n vdd 0 sg13g2_dfrbpq_1
+vprobe3 probesrc3 0 pwl(0 0 {tprobe3} 0 {tprobe3 + tedge} {vdd})
+xprobedrv3 probein3 probesrc3 vdd 0 sg13g2_buf_4
+xprobeunit3 probein3 probefwd3 vdd probed3 0 vdd vdd 0 rdu
+xcprobe3 probed3 0 cparasitic c=21f
+xprobe3 probeq3 xdut.sclk probed3 xdut.rst_n vdd 0 sg13g2_dfrbpq_1
+
 .control
 save v(vdd) v(ck) v(arm) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
 save v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21)
@@ -59,21 +83,42 @@ save v(xdut.chain24) v(xdut.chain28) v(xdut.chain32) v(xdut.chain36) v(xdut.chai
 save v(xdut.chain44) v(xdut.chain48) v(xdut.chain52) v(xdut.chain56) v(xdut.chain60)
 save v(xdut.chain64) v(xdut.chain68) v(xdut.chain72) v(xdut.chain76) v(xdut.chain80)
 save v(xdut.chain84) v(xdut.chain88)
+save v(probed1) v(probed2) v(probed3) v(probeq1) v(probeq2) v(probeq3)
 
+* Capture instant after the capturing ck edge (at the tdc pin), in ps: a tap whose edge
+* arrives no later than that is counted. It is known to lie in [low, high). The first probes
+* are placed on a wide guess, and each run splits what is left into four.
+set low = -300
+set high = 700
+* first guesses: ck source to the tdc pin, and a probe source edge to its D
+set ck_delay = 80
+set probe_delay = 150
+set fitted = 0
+set consistent = 1
+
+* The longest run comes first, since it reaches the most taps for the fit
 foreach freq 266 400 533
   let tper = 1/($freq*1e6)
   alterparam tper = $&tper
-  reset
 
-  * Launch is the second rising ck edge and capture the third. q is read 1.2 ns after
-  * capture, and at 533 MHz 1.2 ns after the next edge instead, where a flop that sampled
+  * Launch is the second rising ck edge and capture the third. q is read 0.8 ns after
+  * capture, and at 533 MHz 0.8 ns after the next edge instead, where a flop that sampled
   * again would show it. tlaunch is the one in the ck source.
   let tlaunch = 0.1e-9 + 1.2e-9
-  let tread = tlaunch + tper + 1.2e-9
+  let tread = tlaunch + tper + 0.8e-9
   if $freq eq 533
     let tread = tread + tper
   end
   let tstop = tread + 0.1e-9
+
+  * Probe sources, placed on the quarters of what is left of the capture interval. A source
+  * crosses vdd/2 half its 50 ps edge after it starts.
+  let span = $high - $low
+  foreach j 1 2 3
+    let at = tlaunch + tper + ($ck_delay + $low + $j*span/4 - $probe_delay - 25)*1e-12
+    alterparam tprobe$j = $&at
+  end
+  reset
   tran 5p $&tstop 0 5p
 
   let vhalf = 0.5*v(vdd)[0]
@@ -91,30 +136,120 @@ foreach freq 266 400 533
   * A count with a zero below a one is no thermometer and is not printed.
   if bubbles eq 0
     echo "tdc_count_$freq = $&count"
+    set count_$freq = "$&count"
   else
     echo "tdc_bubble_$freq: q is not a thermometer"
+    set consistent = 0
   end
 
-  if $freq eq 533
-    meas tran tap1 when v(xdut.chain4)=$&vhalf rise=1 > /dev/null
-    meas tran tap5 when v(xdut.chain20)=$&vhalf rise=1 > /dev/null
-    let unit_ps = (tap5 - tap1)/16*1e12
-    let tap_ps = 4*unit_ps
-    echo "tdc_unit_ps = $&unit_ps"
-    echo "tdc_tap_ps = $&tap_ps"
+  * Edges at the tdc pin
+  meas tran launch when v(ck)=$&vhalf rise=2 > /dev/null
+  meas tran capture when v(ck)=$&vhalf rise=3 > /dev/null
+  let period_ps = (capture - launch)*1e12
+  let delay = (capture - tlaunch - tper)*1e12
+  set ck_delay = "$&delay"
 
-    * Capture offset: the period less the time from the launching ck edge (at the tdc pin)
-    * to the edge reaching the last tap that was captured. Launch clk to Q is inside that
-    * time, so the figure lies between the sample flops' setup less their clock insertion
-    * delay and that plus one tap. Negative means the flops see more than one period.
-    if (count gt 0) and (bubbles eq 0)
-      meas tran launch when v(ck)=$&vhalf rise=2 > /dev/null
-      let node = 4*count
-      meas tran lasttap when v(xdut.chain$&node)=$&vhalf rise=1 > /dev/null
-      let offset_ps = (tper - (lasttap - launch))*1e12
-      echo "tdc_offset_ps = $&offset_ps"
+  * Tap arrivals after the launching edge, by a least-squares line over the taps that the
+  * edge reached in this run. A tap is timed only once its final level is high, since a
+  * failed meas would keep its old value. The last unit drives no further unit, so its
+  * tap, which only tells count 21 from 22, is left out of the fit.
+  let tend = tstop - 1e-12
+  let reached = 0
+  let sum_k = 0
+  let sum_kk = 0
+  let sum_a = 0
+  let sum_ka = 0
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21
+    let node = 4*$k
+    meas tran endlevel find v(xdut.chain$&node) at=$&tend > /dev/null
+    if (endlevel gt vhalf) and (reached eq $k - 1)
+      meas tran arrival when v(xdut.chain$&node)=$&vhalf rise=1 > /dev/null
+      let a = (arrival - launch)*1e12
+      let reached = $k
+      let sum_k = sum_k + $k
+      let sum_kk = sum_kk + $k*$k
+      let sum_a = sum_a + a
+      let sum_ka = sum_ka + $k*a
+      * Bounds on the capture instant from this tap
+      if count eq $k - 1
+        if a - period_ps lt $high
+          let bound = a - period_ps
+          set high = "$&bound"
+        end
+      end
+      if count eq $k
+        if a - period_ps gt $low
+          let bound = a - period_ps
+          set low = "$&bound"
+        end
+      end
     end
   end
+
+  if ($fitted eq 0) and (reached ge 4)
+    let tap = (reached*sum_ka - sum_k*sum_a)/(reached*sum_kk - sum_k*sum_k)
+    let intercept = (sum_a - tap*sum_k)/reached
+    let spread = 0
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21
+      if $k le reached
+        let node = 4*$k
+        meas tran arrival when v(xdut.chain$&node)=$&vhalf rise=1 > /dev/null
+        let departure = abs((arrival - launch)*1e12 - intercept - tap*$k)
+        if departure gt spread
+          let spread = departure
+        end
+      end
+    end
+    set tap_ps = "$&tap"
+    set intercept_ps = "$&intercept"
+    set spread_ps = "$&spread"
+    set fitted = 1
+    let unit = tap/4
+    echo "tdc_unit_ps = $&unit"
+    echo "tdc_tap_ps = $&tap"
+    echo "tdc_tap_spread_ps = $&spread"
+  end
+
+  * Bounds from the probes
+  foreach j 1 2 3
+    meas tran probelevel find v(probeq$j) at=$&tread > /dev/null
+    meas tran probeedge when v(probed$j)=$&vhalf rise=1 > /dev/null
+    meas tran probestart when v(probesrc$j)=$&vhalf rise=1 > /dev/null
+    let d = (probeedge - capture)*1e12
+    if probelevel gt vhalf
+      if d gt $low
+        set low = "$&d"
+      end
+    else
+      if d lt $high
+        set high = "$&d"
+      end
+    end
+    let delay = (probeedge - probestart)*1e12
+    set probe_delay = "$&delay"
+  end
+end
+
+* Offset: count = floor((T - offset) / tap), where a tap k is counted when
+* intercept + k tap <= T + capture instant
+if ($fitted eq 1) and ($consistent eq 1) and ($low lt $high)
+  let capture_ps = ($low + $high)/2
+  let offset = $intercept_ps - capture_ps
+  let resolution = $high - $low
+  echo "tdc_offset_ps = $&offset"
+  echo "tdc_offset_resolution_ps = $&resolution"
+
+  * The counts that the line model gives back, against the ones the flops gave
+  let misses = 0
+  let predicted = floor((1e6/266 - offset)/$tap_ps)
+  let misses = misses + (predicted ne $count_266)
+  let predicted = floor((1e6/400 - offset)/$tap_ps)
+  let misses = misses + (predicted ne $count_400)
+  let predicted = floor((1e6/533 - offset)/$tap_ps)
+  let misses = misses + (predicted ne $count_533)
+  echo "tdc_model_misses = $&misses"
+else
+  echo "tdc_offset_failed: no fit, a bubble, or probes that disagree with the counts"
 end
 .endc
 

@@ -1,4 +1,4 @@
-# Controller RTL: Icarus builds, testbench, synthesis and the loop plant
+# Controller RTL: Icarus builds, testbenches, synthesis and the loop plant
 
 IVERILOG ?= iverilog
 VVP ?= vvp
@@ -6,25 +6,35 @@ YOSYS ?= yosys
 NGSPICE ?= ngspice
 RTL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL_BUILD := $(BUILD)/rtl
+RTL_SOURCES := $(wildcard rtl/*.sv)
 LOOP_PLANT := $(RTL_BUILD)/loop_behavioural_plant.so
 
-.PHONY: rtl rtl-test rtl-boundary synth
+.PHONY: rtl rtl-test rtl-boundary rtl-cosim synth
 
 all: rtl
 
-rtl: $(RTL_BUILD)/ctrl_cosim.vvp $(RTL_BUILD)/tb_ctrl.vvp $(RTL_BUILD)/tb_boundary.vvp $(LOOP_PLANT)
+rtl: $(RTL_BUILD)/ctrl_cosim.vvp $(RTL_BUILD)/tb_ctrl.vvp $(RTL_BUILD)/tb_boundary.vvp \
+  $(RTL_BUILD)/tb_cosim.vvp $(LOOP_PLANT)
 
-$(RTL_BUILD)/ctrl_cosim.vvp: rtl/ctrl_cosim.sv rtl/ctrl.sv
+# The d_cosim shim drives only the first top-level module, hence -s
+$(RTL_BUILD)/ctrl_cosim.vvp: benches/ctrl_cosim.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s ctrl_cosim -o $@ $^
 
-$(RTL_BUILD)/tb_ctrl.vvp: tests/rtl/tb_ctrl.sv rtl/sim/plant.sv rtl/ctrl.sv
+$(RTL_BUILD)/tb_%.vvp: tests/rtl/tb_%.sv rtl/sim/plant.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s tb_ctrl -o $@ $^
+	$(IVERILOG) -g2012 -Wall -s tb_$* -o $@ $^
 
-$(RTL_BUILD)/tb_boundary.vvp: tests/rtl/tb_boundary.sv rtl/sim/plant.sv rtl/ctrl.sv
+$(RTL_BUILD)/tb_cosim.vvp: tests/rtl/tb_cosim.sv benches/ctrl_cosim.sv rtl/sim/plant.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s tb_boundary -o $@ $^
+	$(IVERILOG) -g2012 -Wall -s tb_cosim -o $@ $^
+
+# The wrapper of the transistor runs, started each way the loop deck can start it, around
+# the plant at tt and 533 MHz, where the lock code is (1,0,26)
+rtl-cosim: $(RTL_BUILD)/tb_cosim.vvp
+	$(VVP) -n $< | tee $(RTL_BUILD)/tb_cosim.log
+	$(VVP) -n $< +preset +range=1 +coarse=0 +fine=20 | tee -a $(RTL_BUILD)/tb_cosim.log
+	$(VVP) -n $< +locked +range=1 +coarse=0 +fine=26 | tee -a $(RTL_BUILD)/tb_cosim.log
 
 # Relock from kept codes after a 10 C drift over the band (design review S5);
 # its figures are judged by tests/test_rtl.py
@@ -37,11 +47,13 @@ rtl-test: $(RTL_BUILD)/tb_ctrl.vvp
 	@grep -q '^cases = [0-9]* failures = 0$$' $(RTL_BUILD)/tb_ctrl.log
 	@! grep -q '^FAIL' $(RTL_BUILD)/tb_ctrl.log
 
-synth: rtl/ctrl.sv
+# The netlist in JSON lets the tests check what the detector inputs drive
+synth: $(RTL_SOURCES)
 	@mkdir -p $(RTL_BUILD)
-	$(YOSYS) -q -l $(RTL_BUILD)/synth.log -p "read_slang rtl/ctrl.sv; synth -top ctrl; \
-	  dfflibmap -liberty $(RTL_LIBERTY); abc -liberty $(RTL_LIBERTY); \
-	  tee -o $(RTL_BUILD)/ctrl_stat.txt stat"
+	$(YOSYS) -q -l $(RTL_BUILD)/synth.log -p "read_slang $(RTL_SOURCES); synth -top walphase_ctrl; \
+	  dfflibmap -liberty $(RTL_LIBERTY); abc -liberty $(RTL_LIBERTY); opt_clean; \
+	  tee -o $(RTL_BUILD)/ctrl_stat.txt stat; tee -o $(RTL_BUILD)/ctrl_area.txt stat -liberty $(RTL_LIBERTY); \
+	  read_liberty -lib $(RTL_LIBERTY); write_json $(RTL_BUILD)/walphase_ctrl.json"
 	@grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/ctrl_stat.txt
 
 # vlnggen stops on a header left in its folder, and leaves no .so when the

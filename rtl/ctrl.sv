@@ -1,44 +1,55 @@
 `timescale 1ns / 1ps
 
-// Start-up sequencer and lock detector of the walphase delay line, on the update
-// clock. After reset we measure the reference period with the TDC, take the range
-// from that count (or keep preset codes that agree with it), climb in half coarse
-// steps to the first early-to-late turn, and then follow the detector one fine step
-// per update. A background recount every RECHECK_UPDATES updates catches a line
-// that has slipped to two periods.
+// Sequencer, tracking loop and lock detector of the walphase delay line, on the
+// update clock. We count one reference period with the TDC, check kept or preset
+// codes against that count or pick a range from it, climb in half coarse steps to
+// the first early-to-late turn, and then follow the detector one fine step at a time.
+// A recount every 64 updates, a watchdog and the ends of the TDC table and of the
+// line restart the search or raise err, and no update shortens the line by more
+// than one coarse step.
 module ctrl #(
-  // t0/u and the TDC window at tt; the stage and TDC benches give 14.6 to 15.1
-  // eighths over the corners, and the decode holds within one eighth at 14
-  parameter int T0_EIGHTHS = 14,
-  parameter int OFFSET_EIGHTHS = 0,
-  parameter int FLOOR_EIGHTHS = 4,
-  parameter int CHECK_SIXTEENTHS = 6,
-  parameter int RECHECK_SIXTEENTHS = 16,
   parameter int RECHECK_UPDATES = 64,
-  parameter int LOCK_UPDATES = 4
+  parameter int LOCK_UPDATES = 4,
+  parameter int WATCHDOG_UPDATES = 64,
+  parameter int RUN_STEP = 4,
+  parameter int RANGE_OVERLAP = 4
 ) (
   input  logic        uclk,
-  input  logic        rst_n,
+  input  logic        reset_n,
+
+  // Register block, already synchronised
   input  logic        enable,
+  input  logic        standby,
+  input  logic        override,
+  input  logic        preset,
+  input  logic [2:0]  code_range,
+  input  logic [2:0]  code_coarse,
+  input  logic [4:0]  code_fine,
+  input  logic [4:0]  k,
+  input  logic        monitor_fault,
+
+  // Detector and TDC
   input  logic        early,
   input  logic        late,
   input  logic        win,
   input  logic [21:0] tdc_q,
-  input  logic        preset_en,
-  input  logic [2:0]  preset_range,
-  input  logic [2:0]  preset_coarse,
-  input  logic [4:0]  preset_fine,
-  input  logic [4:0]  k,
   output logic        tdc_arm,
+
+  // Codes to the line
   output logic [6:0]  range_t,
   output logic [3:0]  coarse_t,
-  output logic [30:0] fine_t,
+  output logic [4:0]  fine_b,
+
+  // Status
   output logic [2:0]  range,
   output logic [2:0]  coarse,
   output logic [4:0]  fine,
   output logic        lock,
   output logic        err,
-  output logic [2:0]  state
+  output logic        standby_ack,
+  output logic [2:0]  state,
+  output logic [2:0]  cause,
+  output logic [4:0]  count
 );
 
   localparam logic [2:0] RESET    = 3'd0;
@@ -47,12 +58,22 @@ module ctrl #(
   localparam logic [2:0] RANGE    = 3'd3;
   localparam logic [2:0] TRACK    = 3'd4;
   localparam logic [2:0] MAINTAIN = 3'd5;
-  localparam logic [2:0] ERROR    = 3'd6;
+  localparam logic [2:0] HOLD     = 3'd6;
+  localparam logic [2:0] ERROR    = 3'd7;
+
+  // Bits of cause
+  localparam int TABLE_END = 0;
+  localparam int TRACK_END = 1;
+  localparam int WATCHDOG = 2;
 
   localparam int TIMER_BITS = $clog2(RECHECK_UPDATES);
   localparam int RUN_BITS = $clog2(LOCK_UPDATES + 1);
+  localparam int WATCHDOG_BITS = $clog2(WATCHDOG_UPDATES);
 
-  // Count and code arithmetic
+  // A code is {range, coarse, fine}, 3 + 3 + 5 bits
+  typedef logic [10:0] code_t;
+
+  // TDC count and decode
 
   function automatic logic [4:0] popcount(input logic [21:0] bits);
     logic [4:0] total;
@@ -62,379 +83,641 @@ module ctrl #(
     return total;
   endfunction
 
-  // Line position that the count asks for, in eighths of a range unit
-  function automatic logic signed [9:0] eighths(input logic [4:0] count);
-    return 10'sd4 * $signed({5'd0, count}) + 10'sd2
-         + 10'(OFFSET_EIGHTHS) - 10'(T0_EIGHTHS);
+  // Range for each TDC count, and the window of accepted kept codes in sixteenths of a
+  // range unit above code 0, as {range, low, high}. Built from the TDC and stage benches
+  // at slow, tt and fast with at least an eighth of a range unit to spare at every count;
+  // the margins are tabulated in the design notes. Counts from TABLE_END_COUNT on are
+  // past the line's reach.
+  localparam logic [4:0] TABLE_END_COUNT = 5'd21;
+
+  // Below this count the reference is faster than the shortest line at every corner, so a
+  // late at the bottom of range 0 means err; from it on, that late is the half-period
+  // crossing and is climbed over.
+  localparam logic [4:0] FIRST_REACH_COUNT = 5'd4;
+
+  function automatic logic [18:0] decode(input logic [4:0] count_value);
+    case (count_value)
+      5'd0:  return {3'd0, 8'd1, 8'd0};
+      5'd1:  return {3'd0, 8'd1, 8'd0};
+      5'd2:  return {3'd0, 8'd1, 8'd0};
+      5'd3:  return {3'd0, 8'd1, 8'd0};
+      5'd4:  return {3'd0, 8'd2, 8'd14};
+      5'd5:  return {3'd0, 8'd7, 8'd23};
+      5'd6:  return {3'd0, 8'd14, 8'd31};
+      5'd7:  return {3'd1, 8'd22, 8'd38};
+      5'd8:  return {3'd1, 8'd29, 8'd46};
+      5'd9:  return {3'd2, 8'd37, 8'd54};
+      5'd10: return {3'd2, 8'd44, 8'd62};
+      5'd11: return {3'd3, 8'd52, 8'd70};
+      5'd12: return {3'd3, 8'd59, 8'd77};
+      5'd13: return {3'd4, 8'd67, 8'd85};
+      5'd14: return {3'd4, 8'd74, 8'd93};
+      5'd15: return {3'd5, 8'd82, 8'd100};
+      5'd16: return {3'd5, 8'd89, 8'd108};
+      5'd17: return {3'd6, 8'd97, 8'd116};
+      5'd18: return {3'd6, 8'd104, 8'd118};
+      5'd19: return {3'd7, 8'd1, 8'd0};
+      5'd20: return {3'd7, 8'd1, 8'd0};
+      default: return {3'd7, 8'd1, 8'd0};
+    endcase
   endfunction
 
-  function automatic logic signed [9:0] range_raw(input logic [4:0] count);
-    return (eighths(count) - 10'(FLOOR_EIGHTHS)) >>> 3;
+  function automatic logic [2:0] range_of(input logic [4:0] count_value);
+    logic [18:0] entry;
+    entry = decode(count_value);
+    return entry[18:16];
   endfunction
 
-  function automatic logic [2:0] range_of(input logic [4:0] count);
-    logic signed [9:0] raw;
-    raw = range_raw(count);
-    if (raw < 0)
-      return 3'd0;
-    else if (raw > 7)
-      return 3'd7;
+  function automatic logic [7:0] window_low(input logic [4:0] count_value);
+    logic [18:0] entry;
+    entry = decode(count_value);
+    return entry[15:8];
+  endfunction
+
+  function automatic logic [7:0] window_high(input logic [4:0] count_value);
+    logic [18:0] entry;
+    entry = decode(count_value);
+    return entry[7:0];
+  endfunction
+
+  function automatic logic table_end(input logic [4:0] count_value);
+    return count_value >= TABLE_END_COUNT;
+  endfunction
+
+  // Position of a code in sixteenths of a range unit, times K, against the window of a
+  // count: K (16 r + 4 c) + 4 f must lie within K times the window's ends.
+  function automatic logic agrees(input code_t code, input logic [4:0] count_value,
+                                  input logic [4:0] k_value);
+    logic [12:0] position, low, high;
+    position = 13'(k_value) * 13'({code[10:8], 4'd0} + {4'd0, code[7:5], 2'd0})
+             + 13'({code[4:0], 2'd0});
+    low = 13'(k_value) * 13'(window_low(count_value));
+    high = 13'(k_value) * 13'(window_high(count_value));
+    return position >= low && position <= high;
+  endfunction
+
+  // Code moves
+
+  function automatic logic [5:0] coarse_index(input code_t code);
+    return {1'b0, code[10:8], 2'b00} + {3'b000, code[7:5]};
+  endfunction
+
+  // A step of size fine steps up or down. Where fine runs out we exchange it for a
+  // coarse step, and at a coarse end for a range step, if a carry is allowed. Coarse 4
+  // of range r is longer than coarse 0 of range r+1 by about RANGE_OVERLAP fine steps,
+  // so a range carry lands on coarse 1 or 3 with fine corrected by that much.
+  // Returns {ranged, blocked, carried, code}.
+  function automatic logic [13:0] move(input code_t code, input logic up, input logic [3:0] size,
+                                       input logic carry, input logic [4:0] k_value);
+    logic [2:0] r, c;
+    logic signed [7:0] x, k_signed, overlap;
+    logic blocked, carried, ranged;
+    r = code[10:8];
+    c = code[7:5];
+    ranged = 1'b0;
+    k_signed = $signed({3'b000, k_value});
+    overlap = 8'(RANGE_OVERLAP);
+    if (up)
+      x = $signed({3'b000, code[4:0]}) + $signed({4'b0000, size});
     else
-      return 3'(raw);
+      x = $signed({3'b000, code[4:0]}) - $signed({4'b0000, size});
+    blocked = 1'b0;
+    carried = 1'b0;
+    if (x > 8'sd31) begin
+      if (carry && c < 3'd4) begin
+        c = c + 3'd1;
+        x = x - k_signed;
+        carried = 1'b1;
+      end else if (carry && r < 3'd7) begin
+        r = r + 3'd1;
+        c = 3'd1;
+        x = x + overlap - k_signed;
+        carried = 1'b1;
+        ranged = 1'b1;
+      end else begin
+        blocked = code[4:0] == 5'd31;
+        x = 8'sd31;
+      end
+    end else if (x < 8'sd0) begin
+      if (carry && c > 3'd0) begin
+        c = c - 3'd1;
+        x = x + k_signed;
+        carried = 1'b1;
+      end else if (carry && r > 3'd0) begin
+        r = r - 3'd1;
+        c = 3'd3;
+        x = x - overlap + k_signed;
+        carried = 1'b1;
+        ranged = 1'b1;
+      end else begin
+        blocked = code[4:0] == 5'd0;
+        x = 8'sd0;
+      end
+    end
+    return {ranged, blocked, carried, r, c, x[4:0]};
   endfunction
 
-  function automatic logic too_slow(input logic [4:0] count);
-    return count >= 5'd22 || range_raw(count) > 7;
-  endfunction
-
-  function automatic logic [2:0] clamp_coarse(input logic [2:0] c);
-    return (c > 3'd4) ? 3'd4 : c;
-  endfunction
-
-  // Reset synchroniser
-
-  logic [1:0] reset_pipe;
-  logic       reset_n;
-
-  always_ff @(posedge uclk or negedge rst_n)
-    if (!rst_n)
-      reset_pipe <= 2'b00;
+  // Next code toward a target. A move up is made at once; a move down takes one coarse
+  // step (fine kept) or half a coarse step of fine per update, so that the pulses at the
+  // line output never lose more than a coarse step's worth.
+  function automatic code_t ramp(input code_t code, input code_t target, input logic [3:0] half);
+    logic [5:0] index, target_index;
+    index = coarse_index(code);
+    target_index = coarse_index(target);
+    if (index > target_index + 6'd1 || (index == target_index + 6'd1 && code[4:0] > target[4:0])) begin
+      if (code[7:5] != 3'd0)
+        return {code[10:8], code[7:5] - 3'd1, code[4:0]};
+      else
+        return {code[10:8] - 3'd1, 3'd3, code[4:0]};
+    end else if (index == target_index && code[4:0] > target[4:0] + {1'b0, half})
+      return {code[10:5], code[4:0] - {1'b0, half}};
     else
-      reset_pipe <= {reset_pipe[0], 1'b1};
+      return target;
+  endfunction
 
-  assign reset_n = reset_pipe[1];
+  // Settings
+
+  logic [4:0] k_value;
+  logic [3:0] climb_step, half_step;
+  code_t      register_code;
+
+  // A K below 16 would let a carry leave fine out of range
+  assign k_value = (k < 5'd16) ? 5'd16 : k;
+  assign half_step = k_value[4:1];
+  assign climb_step = (half_step > 4'd12) ? 4'd12 : half_step;
+  assign register_code = {code_range, (code_coarse > 3'd4) ? 3'd4 : code_coarse, code_fine};
+
+  // Detector, registered with no logic in front
+
+  logic early_q, late_q, win_q;
+
+  always_ff @(posedge uclk or negedge reset_n)
+    if (!reset_n) begin
+      early_q <= 1'b0;
+      late_q <= 1'b0;
+      win_q <= 1'b0;
+    end else begin
+      early_q <= early;
+      late_q <= late;
+      win_q <= win;
+    end
 
   // Registers
 
-  logic [2:0]            state_q, state_d;
-  logic [2:0]            range_q, range_d;
-  logic [2:0]            coarse_q, coarse_d;
-  logic [4:0]            fine_q, fine_d;
-  logic [4:0]            count_q, count_d;
-  logic                  arm_q, arm_d;
-  logic                  wait_q, wait_d;
-  logic                  preset_q, preset_d;
-  logic                  first_q, first_d;
-  logic                  seen_early_q, seen_early_d;
-  logic                  swap_q, swap_d;
-  logic                  recheck_q, recheck_d;
-  logic [TIMER_BITS-1:0] timer_q, timer_d;
-  logic [RUN_BITS-1:0]   inside_q, inside_d;
-  logic [RUN_BITS-1:0]   outside_q, outside_d;
-  logic                  lock_q, lock_d;
-  logic                  err_q, err_d;
+  logic [2:0]               state_q, state_d;
+  code_t                    code_q, code_d;
+  code_t                    previous_q;
+  code_t                    target_q, target_d;
+  logic [4:0]               count_q, count_d;
+  logic                     arm_q, arm_d;
+  logic                     keep_q, keep_d;
+  logic                     from_count_q, from_count_d;
+  logic [1:0]               blank_q, blank_d;
+  logic                     first_q, first_d;
+  logic                     stepped_q, stepped_d;
+  logic                     seen_early_q, seen_early_d;
+  logic                     run_q, run_d;
+  logic                     up_q, up_d;
+  logic                     aimed_q, aimed_d;
+  logic [3:0]               step_q, step_d;
+  logic                     swap_q, swap_d;
+  logic [RUN_BITS-1:0]      inside_q, inside_d;
+  logic [RUN_BITS-1:0]      outside_q, outside_d;
+  logic                     lock_q, lock_d;
+  logic                     err_q, err_d;
+  logic [2:0]               cause_q, cause_d;
+  logic [TIMER_BITS-1:0]    timer_q, timer_d;
+  logic                     recount_q, recount_d;
+  logic                     recheck_q, recheck_d;
+  logic [WATCHDOG_BITS-1:0] watchdog_q, watchdog_d;
+  logic                     ack_q, ack_d;
 
-  // Code against count, in half fine steps. With F = K*(4r + c) + f and the
-  // count's position Q8*K/2, the gap 2F - Q8*K needs a single multiplier.
+  // The detector sample in hand tells about the code before the last update, so it is
+  // fresh only when that update left the code alone.
+  logic valid, fresh, up_seen, down_seen;
 
-  logic signed [10:0] gap_eighths;
-  logic signed [16:0] gap, gap_size;
-  logic               check_ok, recheck_ok;
-
-  assign gap_eighths = 11'sd8 * $signed({8'd0, range_q}) + 11'sd2 * $signed({8'd0, coarse_q})
-                     - 11'(eighths(count_q));
-  assign gap = 17'(gap_eighths) * $signed({12'd0, k}) + $signed({11'd0, fine_q, 1'b0});
-  assign gap_size = (gap < 0) ? -gap : gap;
-  assign check_ok = 17'sd2 * gap_size <= 17'(CHECK_SIXTEENTHS) * $signed({12'd0, k});
-  assign recheck_ok = 17'sd2 * gap_size <= 17'(RECHECK_SIXTEENTHS) * $signed({12'd0, k});
-
-  // Half coarse climb of track
-
-  logic [4:0] half;
-  logic [5:0] fine_sum;
-  logic [2:0] climb_range, climb_coarse;
-  logic [4:0] climb_fine;
-  logic       climb_over;
-
-  assign half = (k[4:1] == 4'd0) ? 5'd1 : {1'b0, k[4:1]};
-  assign fine_sum = {1'b0, fine_q} + {1'b0, half};
-
-  always_comb begin
-    climb_range = range_q;
-    climb_coarse = coarse_q;
-    climb_fine = 5'(fine_sum);
-    climb_over = 1'b0;
-    if (coarse_q >= 3'd4) begin
-      if (fine_sum > 6'd31) begin
-        climb_over = range_q == 3'd7;
-        climb_range = range_q + 3'd1;
-        climb_coarse = 3'd0;
-        climb_fine = 5'd0;
-      end
-    end else if (fine_sum >= {1'b0, k}) begin
-      climb_coarse = coarse_q + 3'd1;
-      climb_fine = 5'(fine_sum - {1'b0, k});
-    end
-  end
-
-  // Fine walk of maintain, with the coarse exchange at a fine end
-
-  logic       up, down, exchange_allowed;
-  logic [2:0] walk_coarse;
-  logic [4:0] walk_fine;
-  logic       walk_end, walk_exchange;
-
-  assign up = early && !late;
-  assign down = late && !early;
-  assign exchange_allowed = lock_q || swap_q || state_q == TRACK;
-
-  always_comb begin
-    walk_coarse = coarse_q;
-    walk_fine = fine_q;
-    walk_end = 1'b0;
-    walk_exchange = 1'b0;
-    if (up) begin
-      if (fine_q != 5'd31)
-        walk_fine = fine_q + 5'd1;
-      else if (exchange_allowed && coarse_q < 3'd4) begin
-        walk_coarse = coarse_q + 3'd1;
-        walk_fine = 5'(6'd32 - {1'b0, k});
-        walk_exchange = 1'b1;
-      end else
-        walk_end = 1'b1;
-    end else if (down) begin
-      if (fine_q != 5'd0)
-        walk_fine = fine_q - 5'd1;
-      else if (exchange_allowed && coarse_q != 3'd0) begin
-        walk_coarse = coarse_q - 3'd1;
-        walk_fine = k - 5'd1;
-        walk_exchange = 1'b1;
-      end else
-        walk_end = 1'b1;
-    end
-  end
+  assign valid = blank_q == 2'd0;
+  assign fresh = previous_q == code_q;
+  assign up_seen = early_q && !late_q;
+  assign down_seen = late_q && !early_q;
 
   // Sequencer
 
-  logic go_measure, enter_maintain;
+  logic [13:0]         step_move, climb_move, turn_move;
+  logic                walking, entering, run, aimed, carry, walk, go_measure, go_range;
+  logic [RUN_BITS-1:0] inside_now, outside_now;
+  logic [3:0]          step;
+  code_t               range_target, reset_target;
 
-  always_comb begin
+  always @* begin
     state_d = state_q;
-    range_d = range_q;
-    coarse_d = coarse_q;
-    fine_d = fine_q;
+    code_d = code_q;
+    target_d = target_q;
     count_d = count_q;
     arm_d = arm_q;
-    wait_d = wait_q;
-    preset_d = preset_q;
+    keep_d = keep_q;
+    from_count_d = from_count_q;
+    blank_d = (blank_q != 2'd0) ? blank_q - 2'd1 : 2'd0;
     first_d = first_q;
+    stepped_d = stepped_q;
     seen_early_d = seen_early_q;
+    run_d = run_q;
+    up_d = up_q;
+    aimed_d = aimed_q;
+    step_d = step_q;
     swap_d = swap_q;
-    recheck_d = 1'b0;
-    timer_d = timer_q;
     inside_d = inside_q;
     outside_d = outside_q;
     lock_d = lock_q;
     err_d = err_q;
+    cause_d = cause_q;
+    timer_d = timer_q;
+    recount_d = recount_q;
+    recheck_d = 1'b0;
+    watchdog_d = watchdog_q;
+    ack_d = 1'b0;
     go_measure = 1'b0;
-    enter_maintain = 1'b0;
+    go_range = 1'b0;
+
+    walking = state_q == MAINTAIN || (state_q == CHECK && agrees(code_q, count_q, k_value));
+    entering = 1'b0;
+    inside_now = inside_q;
+    outside_now = outside_q;
+    run = run_q;
+    aimed = aimed_q;
+    step = step_q;
+    carry = 1'b0;
+    walk = 1'b0;
+    reset_target = preset ? register_code : '0;
+    range_target = from_count_q ? {range_of(count_q), 8'd0} : target_q;
+    step_move = '0;
+    climb_move = move(code_q, 1'b1, climb_step, 1'b1, k_value);
+    turn_move = '0;
 
     case (state_q)
       RESET: begin
-        range_d = preset_en ? preset_range : 3'd0;
-        coarse_d = preset_en ? clamp_coarse(preset_coarse) : 3'd0;
-        fine_d = preset_en ? preset_fine : 5'd0;
-        preset_d = preset_en;
         lock_d = 1'b0;
         arm_d = 1'b0;
-        go_measure = enable;
+        code_d = ramp(code_q, reset_target, half_step);
+        if (enable && code_d == reset_target) begin
+          keep_d = preset;
+          go_measure = 1'b1;
+        end
       end
 
       MEASURE: begin
-        if (wait_q) begin
-          count_d = popcount(tdc_q);
-          arm_d = 1'b0;
-          preset_d = 1'b0;
-          state_d = preset_q ? CHECK : RANGE;
-        end else
-          wait_d = 1'b1;
+        count_d = popcount(tdc_q);
+        arm_d = 1'b0;
+        if (keep_q)
+          state_d = CHECK;
+        else
+          go_range = 1'b1;
       end
 
       CHECK: begin
-        if (check_ok) begin
-          enter_maintain = 1'b1;
-          swap_d = 1'b0;
-        end else
-          state_d = RANGE;
+        if (!agrees(code_q, count_q, k_value))
+          go_range = 1'b1;
       end
 
       RANGE: begin
-        if (too_slow(count_q)) begin
+        if (from_count_q && table_end(count_q)) begin
           err_d = 1'b1;
+          cause_d[TABLE_END] = 1'b1;
           state_d = ERROR;
         end else begin
-          range_d = range_of(count_q);
-          coarse_d = 3'd0;
-          fine_d = 5'd0;
-          first_d = 1'b1;
-          seen_early_d = 1'b0;
-          state_d = TRACK;
+          code_d = ramp(code_q, range_target, half_step);
+          target_d = range_target;
+          from_count_d = 1'b0;
+          if (code_d == range_target) begin
+            state_d = TRACK;
+            first_d = 1'b1;
+            seen_early_d = 1'b0;
+            blank_d = 2'd1;
+          end
         end
       end
 
       TRACK: begin
-        first_d = 1'b0;
-        if (down && seen_early_q) begin
-          // The turn lies at most half a coarse step below this code, and a carry
-          // may have just left fine near zero, so we let the walk down cross one
-          // coarse boundary before lock without a fresh count.
-          enter_maintain = 1'b1;
-          coarse_d = walk_coarse;
-          fine_d = walk_fine;
-          swap_d = !walk_exchange;
-        end else if (down && first_q && range_q == 3'd0 && coarse_q == 3'd0
-                     && fine_q == 5'd0) begin
+        if (valid && first_q && down_seen && !stepped_q && code_q[10:8] != 3'd0) begin
+          // Late at the bottom: the range starts above one period, so we step it down
+          first_d = 1'b0;
+          target_d = {code_q[10:8] - 3'd1, 8'd0};
+          stepped_d = 1'b1;
+          state_d = RANGE;
+        end else if (valid && first_q && down_seen && !stepped_q && count_q < FIRST_REACH_COUNT) begin
+          // Late at the bottom of range 0 with a count below the line's reach: too fast
           err_d = 1'b1;
+          cause_d[TRACK_END] = 1'b1;
           state_d = ERROR;
-        end else if (up || down) begin
-          // A late before any early is the half-period crossing and is climbed over
-          if (up)
-            seen_early_d = 1'b1;
-          if (climb_over) begin
-            err_d = 1'b1;
-            state_d = ERROR;
-          end else begin
-            range_d = climb_range;
-            coarse_d = climb_coarse;
-            fine_d = climb_fine;
+        end else if (valid && down_seen && seen_early_q) begin
+          // The turn lies between the last two codes the detector has told us about;
+          // we go halfway between them and halve in from there.
+          turn_move = move(previous_q, 1'b0, {1'b0, climb_step[3:1]}, 1'b1, k_value);
+          code_d = turn_move[10:0];
+          state_d = MAINTAIN;
+          run_d = 1'b0;
+          up_d = 1'b0;
+          step_d = (climb_step + 4'd3) >> 2;
+          swap_d = 1'b1;
+          inside_d = '0;
+          outside_d = '0;
+          timer_d = '0;
+        end else begin
+          // A late before any early is the half-period crossing, and is climbed over
+          if (valid) begin
+            first_d = 1'b0;
+            if (up_seen)
+              seen_early_d = 1'b1;
           end
+          if (climb_move[12]) begin
+            err_d = 1'b1;
+            cause_d[TRACK_END] = 1'b1;
+            state_d = ERROR;
+          end else
+            code_d = climb_move[10:0];
         end
       end
 
-      MAINTAIN: begin
-        if (recheck_q && !recheck_ok) begin
-          lock_d = 1'b0;
-          state_d = RANGE;
-        end else if (walk_end) begin
-          go_measure = 1'b1;
-        end else begin
-          coarse_d = walk_coarse;
-          fine_d = walk_fine;
-          if (walk_exchange)
-            swap_d = 1'b0;
+      MAINTAIN: ;
 
-          // Lock and loss of lock
-          if (win) begin
-            outside_d = '0;
-            if (inside_q < RUN_BITS'(LOCK_UPDATES))
-              inside_d = inside_q + 1'b1;
-            if (inside_q >= RUN_BITS'(LOCK_UPDATES - 1)) begin
-              lock_d = 1'b1;
-              swap_d = 1'b0;
-            end
-          end else begin
-            inside_d = '0;
-            if (outside_q < RUN_BITS'(LOCK_UPDATES))
-              outside_d = outside_q + 1'b1;
-            if (outside_q >= RUN_BITS'(LOCK_UPDATES - 1))
-              lock_d = 1'b0;
-          end
-
-          // Background recount
-          if (arm_q) begin
-            if (wait_q) begin
-              count_d = popcount(tdc_q);
-              arm_d = 1'b0;
-              recheck_d = 1'b1;
-            end else
-              wait_d = 1'b1;
-          end else if (timer_q == TIMER_BITS'(RECHECK_UPDATES - 1)) begin
-            timer_d = '0;
-            arm_d = 1'b1;
-            wait_d = 1'b0;
+      HOLD: begin
+        lock_d = 1'b0;
+        arm_d = 1'b0;
+        recount_d = 1'b0;
+        if (standby)
+          ack_d = 1'b1;
+        else if (override)
+          code_d = ramp(code_q, register_code, half_step);
+        else begin
+          // Released: blank the detector for two updates while the count runs, and
+          // check the codes we kept
+          blank_d = 2'd2;
+          if (enable) begin
+            keep_d = 1'b1;
+            go_measure = 1'b1;
           end else
-            timer_d = timer_q + 1'b1;
+            state_d = RESET;
         end
       end
 
       default: begin
         lock_d = 1'b0;
         arm_d = 1'b0;
+        recount_d = 1'b0;
+        ack_d = standby;
       end
     endcase
+
+    // Maintain. Codes that pass the check enter it in the same update with a run: one
+    // direction, RUN_STEP fine steps every update, until the detector turns. From then on
+    // we step only on a fresh sample, and the code settles to a dither between two
+    // neighbours. One carry is allowed before lock.
+    if (walking) begin
+      entering = state_q == CHECK;
+      inside_now = entering ? '0 : inside_q;
+      outside_now = entering ? '0 : outside_q;
+      run = entering ? 1'b1 : run_q;
+      aimed = entering ? 1'b0 : aimed_q;
+      step = entering ? 4'(RUN_STEP) : step_q;
+      carry = lock_q || (entering ? 1'b1 : swap_q);
+      state_d = MAINTAIN;
+      inside_d = inside_now;
+      outside_d = outside_now;
+      run_d = run;
+      aimed_d = aimed;
+      step_d = step;
+      swap_d = entering ? 1'b1 : swap_q;
+      if (entering)
+        timer_d = '0;
+
+      // Lock and loss of lock
+      if (valid) begin
+        if (win_q) begin
+          outside_d = '0;
+          if (inside_now < RUN_BITS'(LOCK_UPDATES))
+            inside_d = inside_now + 1'b1;
+          if (inside_now >= RUN_BITS'(LOCK_UPDATES - 1))
+            lock_d = 1'b1;
+        end else begin
+          inside_d = '0;
+          if (outside_now < RUN_BITS'(LOCK_UPDATES))
+            outside_d = outside_now + 1'b1;
+          if (outside_now >= RUN_BITS'(LOCK_UPDATES - 1))
+            lock_d = 1'b0;
+        end
+      end
+
+      // Walk
+      if (valid && (up_seen || down_seen)) begin
+        if (run && !aimed && win_q) begin
+          // Already inside_now the window: no run
+          run_d = 1'b0;
+          step_d = 4'd1;
+          up_d = up_seen;
+          if (fresh) begin
+            step_move = move(code_q, up_seen, 4'd1, carry, k_value);
+            walk = 1'b1;
+          end
+        end else if (run && (!aimed || up_seen == up_q)) begin
+          aimed_d = 1'b1;
+          up_d = up_seen;
+          step_move = move(code_q, up_seen, step, carry, k_value);
+          walk = 1'b1;
+        end else if (run) begin
+          // Turn: back to halfway between the last two codes reported
+          turn_move = move(previous_q, up_seen, {1'b0, step[3:1]}, 1'b1, k_value);
+          code_d = turn_move[10:0];
+          run_d = 1'b0;
+          up_d = up_seen;
+          step_d = (step > 4'd4) ? (step + 4'd3) >> 2 : 4'd1;
+        end else if (fresh) begin
+          // Each fresh sample halves the step, down to one fine step
+          step_move = move(code_q, up_seen, step, carry, k_value);
+          walk = 1'b1;
+          up_d = up_seen;
+          step_d = (step > 4'd1) ? (step + 4'd1) >> 1 : 4'd1;
+        end
+      end
+
+      // The range overlap is known to about two fine steps, so a range carry while
+      // locked is followed by a probe of two steps, to stay inside the window.
+      if (walk) begin
+        if (step_move[12])
+          go_measure = 1'b1;
+        else begin
+          code_d = step_move[10:0];
+          if (step_move[11] && !lock_q)
+            swap_d = 1'b0;
+          if (step_move[13] && lock_q)
+            step_d = 4'd2;
+        end
+      end
+
+      if (lock_d && !lock_q) begin
+        run_d = 1'b0;
+        step_d = 4'd1;
+        swap_d = 1'b0;
+      end
+
+      // Background recount, compared with the code in use at the update after
+      if (recount_q) begin
+        count_d = popcount(tdc_q);
+        arm_d = 1'b0;
+        recount_d = 1'b0;
+        recheck_d = 1'b1;
+      end else if (!entering && timer_q == TIMER_BITS'(RECHECK_UPDATES - 1)) begin
+        timer_d = '0;
+        arm_d = 1'b1;
+        recount_d = 1'b1;
+      end else if (!entering)
+        timer_d = timer_q + 1'b1;
+
+      if (recheck_q && !agrees(code_q, count_q, k_value)) begin
+        code_d = code_q;
+        go_measure = 1'b0;
+        lock_d = 1'b0;
+        arm_d = 1'b0;
+        recount_d = 1'b0;
+        go_range = 1'b1;
+      end
+    end
 
     if (go_measure) begin
       lock_d = 1'b0;
       arm_d = 1'b1;
-      wait_d = 1'b0;
+      recount_d = 1'b0;
       state_d = MEASURE;
     end
 
-    if (enter_maintain) begin
-      timer_d = '0;
-      inside_d = '0;
-      outside_d = '0;
-      state_d = MAINTAIN;
+    if (go_range) begin
+      state_d = RANGE;
+      from_count_d = 1'b1;
+      stepped_d = 1'b0;
     end
 
-    if (!enable && state_q != ERROR) begin
+    // Watchdog: lock must come within WATCHDOG_UPDATES of reset, standby exit or a loss
+    // of lock, whatever falls back in between
+    if (state_d == RESET || state_d == HOLD || state_d == ERROR || lock_q)
+      watchdog_d = '0;
+    else if (watchdog_q == WATCHDOG_BITS'(WATCHDOG_UPDATES - 1)) begin
+      err_d = 1'b1;
+      cause_d[WATCHDOG] = 1'b1;
       lock_d = 1'b0;
       arm_d = 1'b0;
-      state_d = RESET;
+      recount_d = 1'b0;
+      state_d = ERROR;
+    end else
+      watchdog_d = watchdog_q + 1'b1;
+
+    // Requests from the register block and the monitor
+    if (!enable) begin
+      err_d = 1'b0;
+      cause_d = '0;
+      lock_d = 1'b0;
+      arm_d = 1'b0;
+      recount_d = 1'b0;
+      if (standby) begin
+        state_d = HOLD;
+        code_d = code_q;
+        ack_d = 1'b1;
+      end else if (state_q != RESET && state_q != HOLD)
+        state_d = RESET;
+    end else if (monitor_fault && state_q != ERROR) begin
+      lock_d = 1'b0;
+      arm_d = 1'b0;
+      recount_d = 1'b0;
+      state_d = ERROR;
+    end else if ((standby || override) && state_q != HOLD && state_q != ERROR) begin
+      lock_d = 1'b0;
+      arm_d = 1'b0;
+      recount_d = 1'b0;
+      code_d = code_q;
+      state_d = HOLD;
     end
   end
 
   always_ff @(posedge uclk or negedge reset_n)
     if (!reset_n) begin
       state_q <= RESET;
-      range_q <= '0;
-      coarse_q <= '0;
-      fine_q <= '0;
+      code_q <= '0;
+      previous_q <= '0;
+      target_q <= '0;
       count_q <= '0;
       arm_q <= 1'b0;
-      wait_q <= 1'b0;
-      preset_q <= 1'b0;
+      keep_q <= 1'b0;
+      from_count_q <= 1'b0;
+      blank_q <= 2'd2;
       first_q <= 1'b0;
+      stepped_q <= 1'b0;
       seen_early_q <= 1'b0;
+      run_q <= 1'b0;
+      up_q <= 1'b0;
+      aimed_q <= 1'b0;
+      step_q <= 4'd1;
       swap_q <= 1'b0;
-      recheck_q <= 1'b0;
-      timer_q <= '0;
       inside_q <= '0;
       outside_q <= '0;
       lock_q <= 1'b0;
       err_q <= 1'b0;
+      cause_q <= '0;
+      timer_q <= '0;
+      recount_q <= 1'b0;
+      recheck_q <= 1'b0;
+      watchdog_q <= '0;
+      ack_q <= 1'b0;
     end else begin
       state_q <= state_d;
-      range_q <= range_d;
-      coarse_q <= coarse_d;
-      fine_q <= fine_d;
+      code_q <= code_d;
+      previous_q <= code_q;
+      target_q <= target_d;
       count_q <= count_d;
       arm_q <= arm_d;
-      wait_q <= wait_d;
-      preset_q <= preset_d;
+      keep_q <= keep_d;
+      from_count_q <= from_count_d;
+      blank_q <= blank_d;
       first_q <= first_d;
+      stepped_q <= stepped_d;
       seen_early_q <= seen_early_d;
+      run_q <= run_d;
+      up_q <= up_d;
+      aimed_q <= aimed_d;
+      step_q <= step_d;
       swap_q <= swap_d;
-      recheck_q <= recheck_d;
-      timer_q <= timer_d;
       inside_q <= inside_d;
       outside_q <= outside_d;
       lock_q <= lock_d;
       err_q <= err_d;
+      cause_q <= cause_d;
+      timer_q <= timer_d;
+      recount_q <= recount_d;
+      recheck_q <= recheck_d;
+      watchdog_q <= watchdog_d;
+      ack_q <= ack_d;
     end
 
-  // Thermometer lines come straight from flops so that they never glitch
+  // Thermometer lines from their own flops, so that they never glitch
 
   always_ff @(posedge uclk or negedge reset_n)
     if (!reset_n) begin
       range_t <= '0;
       coarse_t <= '0;
-      fine_t <= '0;
     end else begin
       for (int i = 0; i < 7; i++)
-        range_t[i] <= range_d > 3'(i);
+        range_t[i] <= code_d[10:8] > 3'(i);
       for (int i = 0; i < 4; i++)
-        coarse_t[i] <= coarse_d > 3'(i);
-      for (int i = 0; i < 31; i++)
-        fine_t[i] <= fine_d > 5'(i);
+        coarse_t[i] <= code_d[7:5] > 3'(i);
     end
 
+  assign fine_b = code_q[4:0];
+  assign range = code_q[10:8];
+  assign coarse = code_q[7:5];
+  assign fine = code_q[4:0];
   assign tdc_arm = arm_q;
-  assign range = range_q;
-  assign coarse = coarse_q;
-  assign fine = fine_q;
   assign lock = lock_q;
   assign err = err_q;
+  assign standby_ack = ack_q;
   assign state = state_q;
+  assign cause = cause_q;
+  assign count = count_q;
 
 endmodule

@@ -1,5 +1,6 @@
 """Controller testbench and synthesis, run through make."""
 
+import json
 import re
 import shutil
 import subprocess
@@ -45,26 +46,16 @@ def test_controller_synthesis():
     assert int(cells.group(1)) > 0
 
 
-class ListedMiss(AssertionError):
-    """A case that fails and stays in, listed in signoff/pending."""
-
-
 BOUNDARY_FIGURES = (
     "boundary_cases",
     "boundary_no_lock",
     "boundary_rejected",
     "boundary_slow_relocks",
+    "boundary_wrong_period",
     "boundary_worst_relock_cycles",
 )
 
 
-@pytest.mark.xfail(
-    raises=ListedMiss,
-    strict=False,
-    reason="listed miss relock_boundaries in signoff/pending: the kept-code check rejects "
-    "correct codes near a count boundary (design review S5), and a 10 C drift can need "
-    "more than 64 reference cycles even from accepted codes",
-)
 def test_relock_at_count_boundaries():
     result, output = run_make("rtl-boundary", ("iverilog", "vvp"))
     assert result.returncode == 0, output[-3000:]
@@ -74,8 +65,42 @@ def test_relock_at_count_boundaries():
         if not found:
             pytest.fail(f"no line '{name} = number', so the bench did not finish:\n{output[-3000:]}")
         figures[name] = int(found.group(1))
-    if figures["boundary_cases"] < 3 * 2 * 268 or figures["boundary_no_lock"]:
-        pytest.fail(f"the bench did not run every case from a lock: {figures}")
-    if figures["boundary_rejected"] or figures["boundary_slow_relocks"]:
-        first = re.search(r"^first_slow_relock: (.*)$", output, re.MULTILINE)
-        raise ListedMiss(f"{figures}; first: {first.group(1) if first else 'not printed'}")
+    first = re.search(r"^first_slow_relock: (.*)$", output, re.MULTILINE)
+    assert figures["boundary_cases"] == 3 * 2 * 268, figures
+    assert figures["boundary_no_lock"] == 0, figures
+    assert figures["boundary_rejected"] == 0, figures
+    assert figures["boundary_wrong_period"] == 0, figures
+    assert figures["boundary_slow_relocks"] == 0, (figures, first.group(1) if first else None)
+    assert figures["boundary_worst_relock_cycles"] <= 64, figures
+
+
+def test_cosim_wrapper_starts():
+    result, output = run_make("rtl-cosim", ("iverilog", "vvp"))
+    assert result.returncode == 0, output[-3000:]
+    for start in ("reset", "preset", "locked"):
+        assert re.search(rf"^PASS cosim {start}:", output, re.MULTILINE), output[-3000:]
+    assert not re.search(r"^FAIL", output, re.MULTILINE), output[-3000:]
+
+
+def test_detector_inputs_registered():
+    """early, late and win each drive one flop's D pin and nothing else (design review V3)."""
+    result, output = run_make("synth", ("yosys",))
+    assert result.returncode == 0, output[-3000:]
+    modules = json.loads((ROOT / "build" / "rtl" / "walphase_ctrl.json").read_text())["modules"]
+    top = modules["walphase_ctrl"]
+
+    def direction(cell_type, pin):
+        return modules[cell_type]["ports"][pin]["direction"]
+
+    for port in ("early", "late", "win"):
+        bits = top["ports"][port]["bits"]
+        assert len(bits) == 1
+        sinks = [
+            (cell["type"], pin)
+            for cell in top["cells"].values()
+            for pin, connected in cell["connections"].items()
+            if direction(cell["type"], pin) == "input" and bits[0] in connected
+        ]
+        assert len(sinks) == 1, (port, sinks)
+        cell_type, pin = sinks[0]
+        assert cell_type.startswith("sg13g2_df") and pin == "D", (port, sinks)

@@ -1,42 +1,39 @@
 `timescale 1ps / 1fs
 
-// Relock from kept codes after a 10 C drift, at every MHz of the band, around the
-// behavioural plant. A reference near a TDC count boundary puts the count's position
-// up to a quarter unit from the kept code before any drift, so the kept-code check
-// of ctrl can reject correct codes and send the relock through range and track
-// (design review S5). The standby relock limit of the specification is 64 reference
-// cycles; this bench counts from the controller's reset release with the kept codes
-// preset, since standby is not built yet.
+// Relock from kept codes after a 10 C drift, at every MHz of the band and every corner,
+// around the behavioural plant. Near a TDC count boundary the count's position lies up
+// to a quarter unit from the kept code before any drift, so this is where a kept-code
+// check rejects correct codes (design review S5). The kept codes are preset as firmware
+// would write them before reset release, and cycles are counted from the controller's
+// own reset release past its synchroniser, as a standby exit would start.
 module tb_boundary;
 
   localparam logic [2:0] RANGE = 3'd3;
   localparam int RELOCK_CYCLES = 64;
+  localparam real PER_DEGREE = 0.0015;
 
   logic        rst_n;
-  logic        enable = 1'b1;
-  logic        preset_en = 1'b0;
-  logic [2:0]  preset_range = '0;
-  logic [2:0]  preset_coarse = '0;
-  logic [4:0]  preset_fine = '0;
-  logic [4:0]  k = 5'd22;
+  // pclk stays low, as in the transistor runs, so the register block stays in reset and
+  // holds what the bench writes into it
+  logic        pclk = 1'b0;
+  logic [7:0]  rdata;
 
-  logic        ref_clk, uclk, early, late, win, tdc_arm, lock, err;
+  logic        ref_clk, uclk, early, late, win, tdc_arm, lock, err, rx_en, pd_en;
   logic [21:0] tdc_q;
   logic [6:0]  range_t;
   logic [3:0]  coarse_t;
-  logic [30:0] fine_t;
-  logic [2:0]  range, coarse, state;
-  logic [4:0]  fine;
+  logic [4:0]  fine_b;
+  logic [7:0]  strobe_sel;
 
-  ctrl dut (
-    .uclk, .rst_n, .enable, .early, .late, .win, .tdc_q, .preset_en, .preset_range,
-    .preset_coarse, .preset_fine, .k, .tdc_arm, .range_t, .coarse_t, .fine_t, .range,
-    .coarse, .fine, .lock, .err, .state
+  walphase_ctrl dut (
+    .rst_n, .uclk, .early, .late, .win, .tdc_q, .tdc_arm, .range_t, .coarse_t, .fine_b,
+    .lock, .err, .pclk, .addr(4'd0), .wdata(8'd0), .we(1'b0), .rdata, .strobe_sel, .rx_en,
+    .pd_en
   );
 
   plant line (
-    .rst_n, .tdc_arm, .range_t, .coarse_t, .fine_t, .ref_clk, .uclk, .early, .late, .win,
-    .tdc_q
+    .rst_n, .rx_en, .tdc_arm, .range_t, .coarse_t, .fine_b, .ref_clk, .uclk, .early, .late,
+    .win, .tdc_q
   );
 
   int ref_cycles = 0;
@@ -47,18 +44,21 @@ module tb_boundary;
     ref_cycles++;
 
   always @(posedge uclk)
-    if (state === RANGE)
+    if (dut.core.state === RANGE)
       ranged = 1'b1;
 
-  task automatic restart();
+  task automatic restart(input bit preset, input logic [10:0] code);
     rst_n = 1'b0;
+    #1;
+    dut.registers.control_q = preset ? 4'b1001 : 4'b0001;
+    dut.registers.range_q = code[10:8];
+    dut.registers.coarse_q = code[7:5];
+    dut.registers.fine_q = code[4:0];
     repeat (8) @(posedge ref_clk);
     ranged = 1'b0;
     #(line.period / 4.0);
     rst_n = 1'b1;
-    // Counted from the controller's own reset release, past the synchroniser,
-    // as a standby exit would start
-    wait (dut.reset_n === 1'b1);
+    wait (dut.uclk_reset_n === 1'b1);
     start_cycle = ref_cycles;
   endtask
 
@@ -68,27 +68,32 @@ module tb_boundary;
     cycles = ref_cycles - start_cycle;
   endtask
 
-  // Stage delay at code 0 and range unit of each corner, in ps, as in the
-  // controller testbench, with the fine steps per coarse step of the stage bench
-  real corner_t0[3] = '{135.0, 200.0, 97.0};
-  real corner_unit[3] = '{75.0, 110.0, 54.0};
-  int  corner_steps[3] = '{23, 23, 22};
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Stage and TDC bench figures of each corner, in ps, as in the controller testbench
+  real corner_t0[3] = '{138.1, 193.3, 100.5};
+  real corner_unit[3] = '{74.3, 102.7, 55.3};
+  real corner_coarse[3] = '{19.90, 26.225, 14.575};
+  real corner_fine[3] = '{0.849, 1.127, 0.671};
+  real corner_tap[3] = '{285.0, 392.68, 210.55};
+  real corner_offset[3] = '{84.4, 122.3, 59.1};
   string corner_name[3] = '{"tt", "slow", "fast"};
   real drifts[2] = '{-10.0, 10.0};
-
-  // Line delay change per degree, as in the specification's budget
-  localparam real PER_DEGREE = 0.0015;
 
   int cases = 0;
   int rejected = 0;
   int slow_relocks = 0;
+  int wrong_period = 0;
   int no_lock = 0;
   int worst = 0;
   string first = "";
   int corner_rejected[3] = '{0, 0, 0};
   int corner_slow[3] = '{0, 0, 0};
-  int corner_slow_accepted[3] = '{0, 0, 0};
   int corner_worst[3] = '{0, 0, 0};
+  int corner_low[3] = '{99, 99, 99};
+  int corner_high[3] = '{0, 0, 0};
 
   initial begin
     rst_n = 1'b0;
@@ -96,28 +101,33 @@ module tb_boundary;
       foreach (drifts[d])
         for (int mhz = 266; mhz <= 533; mhz++) begin
           int cycles;
+          logic [10:0] kept;
           line.t0 = corner_t0[c];
           line.unit = corner_unit[c];
-          line.steps = corner_steps[c];
-          k = 5'(corner_steps[c]);
+          line.coarse_step = corner_coarse[c];
+          line.fine_step = corner_fine[c];
+          line.tdc_tap = corner_tap[c];
+          line.tdc_offset = corner_offset[c];
           line.period = 1.0e6 / real'(mhz);
           line.scale = 1.0;
-          preset_en = 1'b0;
-          restart();
+          restart(1'b0, '0);
           wait_lock(400, cycles);
           repeat (8) @(posedge uclk);
           if (lock !== 1'b1) begin
             no_lock++;
             continue;
           end
-          preset_range = range;
-          preset_coarse = coarse;
-          preset_fine = fine;
-          preset_en = 1'b1;
+
+          // Kept codes written with CTRL.preset before the reset release
+          kept = {dut.core.range, dut.core.coarse, dut.core.fine};
           line.scale = 1.0 + PER_DEGREE * drifts[d];
-          restart();
+          restart(1'b1, kept);
           wait_lock(400, cycles);
           cases++;
+          if (dut.core.count < corner_low[c])
+            corner_low[c] = dut.core.count;
+          if (dut.core.count > corner_high[c])
+            corner_high[c] = dut.core.count;
           if (cycles > worst)
             worst = cycles;
           if (cycles > corner_worst[c])
@@ -126,27 +136,29 @@ module tb_boundary;
             rejected++;
             corner_rejected[c]++;
           end
+          if (lock === 1'b1 && magnitude(line.line_delay() - line.period) > line.period / 4.0)
+            wrong_period++;
           if (cycles > RELOCK_CYCLES || lock !== 1'b1) begin
             slow_relocks++;
             corner_slow[c]++;
-            if (!ranged)
-              corner_slow_accepted[c]++;
             if (first == "")
               first = $sformatf("%s %0d MHz %+0.0f C: count %0d, kept (%0d,%0d,%0d), %s, relock in %0d cycles",
-                                corner_name[c], mhz, drifts[d], dut.count_q, preset_range,
-                                preset_coarse, preset_fine,
-                                ranged ? "rejected" : "accepted", cycles);
+                                corner_name[c], mhz, drifts[d], dut.core.count, kept[10:8],
+                                kept[7:5], kept[4:0], ranged ? "rejected" : "accepted", cycles);
           end
         end
     for (int c = 0; c < 3; c++)
-      $display("%s: %0d of %0d kept codes rejected, %0d relocks over %0d cycles (%0d from accepted codes), worst %0d cycles",
-               corner_name[c], corner_rejected[c], 2 * 268, corner_slow[c], RELOCK_CYCLES,
-               corner_slow_accepted[c], corner_worst[c]);
+      $display("%s: counts %0d to %0d, %0d of %0d kept codes rejected, %0d relocks over %0d cycles, worst %0d cycles",
+               corner_name[c], corner_low[c], corner_high[c], corner_rejected[c], 2 * 268,
+               corner_slow[c], RELOCK_CYCLES, corner_worst[c]);
+    if (first == "")
+      first = "none";
     $display("first_slow_relock: %s", first);
     $display("boundary_cases = %0d", cases);
     $display("boundary_no_lock = %0d", no_lock);
     $display("boundary_rejected = %0d", rejected);
     $display("boundary_slow_relocks = %0d", slow_relocks);
+    $display("boundary_wrong_period = %0d", wrong_period);
     $display("boundary_worst_relock_cycles = %0d", worst);
     $finish;
   end

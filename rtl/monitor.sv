@@ -1,0 +1,129 @@
+`timescale 1ns / 1ps
+
+// Reference frequency monitor. A Gray counter runs on uclk, and the pclk side counts its
+// steps over windows of 128 pclk cycles and flags a count outside the thresholds, or a
+// counter that stands still for 16 pclk cycles (a stopped reference). The monitor is held
+// cleared while the loop is disabled, in standby or in reset, and after a release it lets
+// the receiver and divider start before it opens a full window.
+module monitor #(
+  parameter int WINDOW_CYCLES = 128,
+  parameter int SETTLE_CYCLES = 8,
+  parameter int STOPPED_CYCLES = 16
+) (
+  input  logic       uclk,
+  input  logic       uclk_reset_n,
+  input  logic       pclk,
+  input  logic       reset_n,
+  input  logic       enable,
+  input  logic       hold,
+  input  logic [7:0] low,
+  input  logic [7:0] high,
+  output logic       err,
+  output logic [1:0] cause,
+  output logic [7:0] count
+);
+
+  localparam int BITS = 10;
+
+  // Gray counter on uclk
+
+  logic [BITS-1:0] binary_q, binary_d, gray_q;
+
+  assign binary_d = binary_q + 1'b1;
+
+  always_ff @(posedge uclk or negedge uclk_reset_n)
+    if (!uclk_reset_n) begin
+      binary_q <= '0;
+      gray_q <= '0;
+    end else begin
+      binary_q <= binary_d;
+      gray_q <= binary_d ^ (binary_d >> 1);
+    end
+
+  // Into pclk. Only one bit of a Gray code moves per uclk edge, so every sample is a
+  // count that the counter did hold.
+
+  logic [BITS-1:0] meta, gray_sync, gray_last, now;
+
+  always_ff @(posedge pclk or negedge reset_n)
+    if (!reset_n) begin
+      meta <= '0;
+      gray_sync <= '0;
+      gray_last <= '0;
+    end else begin
+      meta <= gray_q;
+      gray_sync <= meta;
+      gray_last <= gray_sync;
+    end
+
+  always @* begin
+    now[BITS-1] = gray_sync[BITS-1];
+    for (int i = BITS - 2; i >= 0; i--)
+      now[i] = now[i+1] ^ gray_sync[i];
+  end
+
+  // Windows
+
+  localparam int CYCLE_BITS = $clog2(WINDOW_CYCLES);
+  localparam int IDLE_BITS = $clog2(STOPPED_CYCLES);
+
+  logic                  counting_q;
+  logic [CYCLE_BITS-1:0] cycle_q;
+  logic [IDLE_BITS-1:0]  idle_q;
+  logic [BITS-1:0]       base_q, steps;
+  logic                  low_q, high_q;
+
+  assign steps = now - base_q;
+
+  always_ff @(posedge pclk or negedge reset_n)
+    if (!reset_n) begin
+      counting_q <= 1'b0;
+      cycle_q <= '0;
+      idle_q <= '0;
+      base_q <= '0;
+      count <= '0;
+      low_q <= 1'b0;
+      high_q <= 1'b0;
+    end else begin
+      if (!enable) begin
+        low_q <= 1'b0;
+        high_q <= 1'b0;
+      end
+
+      if (!enable || hold) begin
+        counting_q <= 1'b0;
+        cycle_q <= '0;
+        idle_q <= '0;
+      end else if (!counting_q) begin
+        // Settle after a release
+        cycle_q <= cycle_q + 1'b1;
+        if (cycle_q == CYCLE_BITS'(SETTLE_CYCLES - 1)) begin
+          counting_q <= 1'b1;
+          cycle_q <= '0;
+          base_q <= now;
+        end
+      end else begin
+        cycle_q <= cycle_q + 1'b1;
+        if (cycle_q == CYCLE_BITS'(WINDOW_CYCLES - 1)) begin
+          base_q <= now;
+          count <= (steps > BITS'(255)) ? 8'd255 : steps[7:0];
+          if (steps < BITS'(low))
+            low_q <= 1'b1;
+          if (steps > BITS'(high))
+            high_q <= 1'b1;
+        end
+
+        // Stopped reference
+        if (gray_sync != gray_last)
+          idle_q <= '0;
+        else if (idle_q == IDLE_BITS'(STOPPED_CYCLES - 1))
+          low_q <= 1'b1;
+        else
+          idle_q <= idle_q + 1'b1;
+      end
+    end
+
+  assign err = low_q || high_q;
+  assign cause = {high_q, low_q};
+
+endmodule
