@@ -144,16 +144,16 @@ module ctrl #(
     return count_value >= TABLE_END_COUNT;
   endfunction
 
-  // Position of a code in sixteenths of a range unit, times K, against the window of a
-  // count: K (16 r + 4 c) + 4 f must lie within K times the window's ends.
-  function automatic logic agrees(input code_t code, input logic [4:0] count_value,
-                                  input logic [4:0] k_value);
-    logic [12:0] position, low, high;
-    position = 13'(k_value) * 13'({code[10:8], 4'd0} + {4'd0, code[7:5], 2'd0})
-             + 13'({code[4:0], 2'd0});
-    low = 13'(k_value) * 13'(window_low(count_value));
-    high = 13'(k_value) * 13'(window_high(count_value));
-    return position >= low && position <= high;
+  // Position of a code in 64ths of a range unit, 64 r + 16 c + 16 f / K, where 16 / K is
+  // f times 1024 / K over 64, and 1024 / K comes from a table
+  function automatic logic [6:0] reciprocal(input logic [4:0] k_value);
+    return 7'((11'd1024 + {6'd0, k_value[4:1]}) / {6'd0, k_value});
+  endfunction
+
+  function automatic logic [9:0] position(input code_t code, input logic [6:0] per_k);
+    logic [11:0] fine_part;
+    fine_part = {7'd0, code[4:0]} * {5'd0, per_k};
+    return {1'b0, code[10:8], 6'd0} + {3'd0, code[7:5], 4'd0} + {4'd0, fine_part[11:6]};
   endfunction
 
   // Code moves
@@ -238,6 +238,7 @@ module ctrl #(
   // Settings
 
   logic [4:0] k_value;
+  logic [6:0] inverse_k;
   logic [3:0] climb_step, half_step;
   code_t      register_code;
 
@@ -292,14 +293,30 @@ module ctrl #(
   logic [WATCHDOG_BITS-1:0] watchdog_q, watchdog_d;
   logic                     ack_q, ack_d;
 
+  // The check compares the position of the code in use one update ago with the window of
+  // the count, which keeps the multiplier out of the sequencer's path. The code does not
+  // move between a count and its check, and a recount's window is wider than a step.
+  logic [9:0] position_q;
+
+  always_ff @(posedge uclk or negedge reset_n)
+    if (!reset_n) begin
+      inverse_k <= reciprocal(5'd23);
+      position_q <= '0;
+    end else begin
+      inverse_k <= reciprocal(k_value);
+      position_q <= position(code_q, inverse_k);
+    end
+
   // The detector sample in hand tells about the code before the last update, so it is
   // fresh only when that update left the code alone.
-  logic valid, fresh, up_seen, down_seen;
+  logic valid, fresh, up_seen, down_seen, agreed;
 
   assign valid = blank_q == 2'd0;
   assign fresh = previous_q == code_q;
   assign up_seen = early_q && !late_q;
   assign down_seen = late_q && !early_q;
+  assign agreed = position_q >= {window_low(count_q), 2'b00}
+               && position_q <= {window_high(count_q), 2'b11};
 
   // Sequencer
 
@@ -339,7 +356,7 @@ module ctrl #(
     go_measure = 1'b0;
     go_range = 1'b0;
 
-    walking = state_q == MAINTAIN || (state_q == CHECK && agrees(code_q, count_q, k_value));
+    walking = state_q == MAINTAIN || (state_q == CHECK && agreed);
     entering = 1'b0;
     inside_now = inside_q;
     outside_now = outside_q;
@@ -375,7 +392,7 @@ module ctrl #(
       end
 
       CHECK: begin
-        if (!agrees(code_q, count_q, k_value))
+        if (!agreed)
           go_range = 1'b1;
       end
 
@@ -572,7 +589,7 @@ module ctrl #(
       end else if (!entering)
         timer_d = timer_q + 1'b1;
 
-      if (recheck_q && !agrees(code_q, count_q, k_value)) begin
+      if (recheck_q && !agreed) begin
         code_d = code_q;
         go_measure = 1'b0;
         lock_d = 1'b0;
