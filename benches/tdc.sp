@@ -55,24 +55,28 @@ xcq20 q20 0 cparasitic c=3f
 xcq21 q21 0 cparasitic c=3f
 
 * Capture probes. Three more sample flops sit on the TDC's own sample clock and reset, each
-* with its D from a replica tap (an rdu in exit mode, loaded like a chain tap: 20 fF for the
-* next unit's input and 1.3 fF of wire) whose edge the control script places. Each run thus tells on which side of three chosen instants the flops
+* with its D from a replica tap (an rdu in exit mode, loaded like a chain tap by the next
+* unit and 1.3 fF of wire) whose edge the control script places. A plain capacitor in place
+* of the next unit moved the offset by 11 ps at slow, so the unit stays. Each run thus tells on which side of three chosen instants the flops
 * sample, and the runs narrow the capture instant down to a few ps. The three extra clock pins
 * add about 6 fF to the 75 fF sample clock net.
 vprobe1 probesrc1 0 pwl(0 0 {tprobe1} 0 {tprobe1 + tedge} {vdd})
 xprobedrv1 probein1 probesrc1 vdd 0 sg13g2_buf_4
 xprobeunit1 probein1 probefwd1 vdd probed1 0 vdd vdd 0 rdu
-xcprobe1 probed1 0 cparasitic c=21f
+xprobeload1 probed1 probeloadfwd1 vdd probeloadout1 0 vdd vdd 0 rdu
+xcprobe1 probed1 0 cparasitic c=1.3f
 xprobe1 probeq1 xdut.sclk probed1 xdut.rst_n vdd 0 sg13g2_dfrbpq_1
 vprobe2 probesrc2 0 pwl(0 0 {tprobe2} 0 {tprobe2 + tedge} {vdd})
 xprobedrv2 probein2 probesrc2 vdd 0 sg13g2_buf_4
 xprobeunit2 probein2 probefwd2 vdd probed2 0 vdd vdd 0 rdu
-xcprobe2 probed2 0 cparasitic c=21f
+xprobeload2 probed2 probeloadfwd2 vdd probeloadout2 0 vdd vdd 0 rdu
+xcprobe2 probed2 0 cparasitic c=1.3f
 xprobe2 probeq2 xdut.sclk probed2 xdut.rst_n vdd 0 sg13g2_dfrbpq_1
 vprobe3 probesrc3 0 pwl(0 0 {tprobe3} 0 {tprobe3 + tedge} {vdd})
 xprobedrv3 probein3 probesrc3 vdd 0 sg13g2_buf_4
 xprobeunit3 probein3 probefwd3 vdd probed3 0 vdd vdd 0 rdu
-xcprobe3 probed3 0 cparasitic c=21f
+xprobeload3 probed3 probeloadfwd3 vdd probeloadout3 0 vdd vdd 0 rdu
+xcprobe3 probed3 0 cparasitic c=1.3f
 xprobe3 probeq3 xdut.sclk probed3 xdut.rst_n vdd 0 sg13g2_dfrbpq_1
 
 .control
@@ -101,11 +105,12 @@ foreach freq 266 400 533
   let tper = 1/($freq*1e6)
   alterparam tper = $&tper
 
-  * Launch is the second rising ck edge and capture the third. q is read 0.8 ns after
-  * capture, and at 533 MHz 0.8 ns after the next edge instead, where a flop that sampled
-  * again would show it. tlaunch is the one in the ck source.
+  * Launch is the second rising ck edge and capture the third. q is read 1.2 ns after
+  * capture, which leaves a probe sampling near its threshold time to settle at slow, and
+  * at 533 MHz 1.2 ns after the next edge instead, where a flop that sampled again would
+  * show it. tlaunch is the one in the ck source.
   let tlaunch = 0.1e-9 + 1.2e-9
-  let tread = tlaunch + tper + 0.8e-9
+  let tread = tlaunch + tper + 1.2e-9
   if $freq eq 533
     let tread = tread + tper
   end

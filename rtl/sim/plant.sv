@@ -25,7 +25,7 @@ module plant (
   real fine_step = 0.849;
   real window = 17.0;
   real tdc_tap = 285.0;
-  real tdc_offset = 81.1;
+  real tdc_offset = 84.4;
   real scale = 1.0;
   bit  running = 1'b1;
   bit  dead_fine = 1'b0;

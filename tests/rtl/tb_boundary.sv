@@ -77,8 +77,8 @@ module tb_boundary;
   real corner_unit[3] = '{74.3, 102.7, 55.3};
   real corner_coarse[3] = '{19.90, 26.225, 14.575};
   real corner_fine[3] = '{0.849, 1.127, 0.671};
-  real corner_tap[3] = '{285.0, 392.68, 210.55};
-  real corner_offset[3] = '{84.4, 122.3, 59.1};
+  real corner_tap[3] = '{285.0, 392.68, 210.69};
+  real corner_offset[3] = '{84.4, 122.3, 58.0};
   string corner_name[3] = '{"tt", "slow", "fast"};
   real drifts[2] = '{-10.0, 10.0};
 
