@@ -84,10 +84,10 @@ module ctrl #(
   endfunction
 
   // Range for each TDC count, and the window of accepted kept codes in sixteenths of a
-  // range unit above code 0, as {range, low, high}. Built from the TDC and stage benches
-  // at slow, tt and fast with at least an eighth of a range unit to spare at every count;
-  // the margins are tabulated in the design notes. Counts from TABLE_END_COUNT on are
-  // past the line's reach.
+  // range unit above code 0, as {range, low, high}. The table is made by build_table in
+  // tests/test_decode.py from the TDC and stage bench figures at slow, tt and fast, and a
+  // test checks that it is the one here. Counts from TABLE_END_COUNT on are past the
+  // line's reach.
   localparam logic [4:0] TABLE_END_COUNT = 5'd21;
 
   // Below this count the reference is faster than the shortest line at every corner, so a
@@ -147,7 +147,25 @@ module ctrl #(
   // Position of a code in 64ths of a range unit, 64 r + 16 c + 16 f / K, where 16 / K is
   // f times 1024 / K over 64, and 1024 / K comes from a table
   function automatic logic [6:0] reciprocal(input logic [4:0] k_value);
-    return 7'((11'd1024 + {6'd0, k_value[4:1]}) / {6'd0, k_value});
+    case (k_value)
+      5'd16: return 7'd64;
+      5'd17: return 7'd60;
+      5'd18: return 7'd57;
+      5'd19: return 7'd54;
+      5'd20: return 7'd51;
+      5'd21: return 7'd49;
+      5'd22: return 7'd47;
+      5'd23: return 7'd45;
+      5'd24: return 7'd43;
+      5'd25: return 7'd41;
+      5'd26: return 7'd39;
+      5'd27: return 7'd38;
+      5'd28: return 7'd37;
+      5'd29: return 7'd35;
+      5'd30: return 7'd34;
+      5'd31: return 7'd33;
+      default: return 7'd64;
+    endcase
   endfunction
 
   function automatic logic [9:0] position(input code_t code, input logic [6:0] per_k);
@@ -455,6 +473,7 @@ module ctrl #(
         end
       end
 
+      // Maintain follows the case, since a passed check enters it in the same update
       MAINTAIN: ;
 
       HOLD: begin
@@ -527,7 +546,7 @@ module ctrl #(
       // Walk
       if (valid && (up_seen || down_seen)) begin
         if (run && !aimed && win_q) begin
-          // Already inside_now the window: no run
+          // Already inside the window: no run
           run_d = 1'b0;
           step_d = 4'd1;
           up_d = up_seen;

@@ -72,7 +72,9 @@ module tb_boundary;
     return value < 0.0 ? -value : value;
   endfunction
 
-  // Stage and TDC bench figures of each corner, in ps, as in the controller testbench
+  // Stage and TDC bench figures of each corner, in ps, as in the controller testbench. The
+  // coarse step is a quarter of the range unit plus the bench's overlap of coarse 4 over the
+  // next range.
   real corner_t0[3] = '{138.1, 193.3, 100.5};
   real corner_unit[3] = '{74.3, 102.7, 55.3};
   real corner_coarse[3] = '{19.90, 26.225, 14.575};

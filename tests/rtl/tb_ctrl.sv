@@ -178,7 +178,8 @@ module tb_ctrl;
     value = rdata;
   endtask
 
-  // Corners: stage bench (rising edge) and TDC bench figures, in ps
+  // Corners: stage bench (rising edge) and TDC bench figures, in ps. The coarse step is a
+  // quarter of the range unit plus the bench's overlap of coarse 4 over the next range.
 
   localparam int TT = 0;
   localparam int SLOW = 1;

@@ -1,0 +1,608 @@
+Controller notes
+================
+
+The controller
+--------------
+
+``walphase_ctrl`` holds three parts. The sequencer ``ctrl`` runs on the update clock (uclk, the
+reference divided by four) and sets the range, coarse and fine codes of the line. The register
+block ``regs`` and the frequency monitor ``monitor`` run on the host clock (pclk, up to
+100 MHz), because standby stops uclk and a stopped reference must still be flagged. Single bits
+cross between the domains through two-flop synchronisers, and multi-bit values through a
+two-flop synchroniser that passes a word on only when both flops agree. The sequencer leaves
+reset on the third uclk edge, so that the settings it reads have been sampled by then; the
+uclk-side synchronisers leave reset with ``rst_n`` itself.
+
+``lock`` and ``err`` are uclk flops gated by one pclk flop each: lock is the sequencer's lock
+and not the monitor's error, err is the sequencer's error or the monitor's. That is the only
+place where a pclk signal reaches a pin of the uclk domain, and it is needed because a stopped
+reference must clear lock and raise err while uclk stands still.
+
+.. list-table:: Ports of walphase_ctrl
+   :header-rows: 1
+
+   * - port
+     - dir
+     - domain
+     - meaning
+   * - rst_n
+     - in
+     - async
+     - system reset, active low, synchronised into each domain
+   * - uclk
+     - in
+     - uclk
+     - update clock, reference / 4
+   * - early, late, win
+     - in
+     - uclk
+     - detector outputs, each into one flop with no logic in front
+   * - tdc_q[21:0]
+     - in
+     - uclk
+     - TDC taps, thermometer
+   * - tdc_arm
+     - out
+     - uclk
+     - TDC arm, high for one update per count
+   * - range_t[6:0], coarse_t[3:0]
+     - out
+     - uclk
+     - range and coarse codes, thermometer, from flops
+   * - fine_b[4:0]
+     - out
+     - uclk
+     - fine code, binary, from flops
+   * - lock, err
+     - out
+     - uclk, gated from pclk
+     - status pins
+   * - pclk
+     - in
+     - pclk
+     - host clock
+   * - addr[3:0], wdata[7:0], we
+     - in
+     - pclk
+     - register write port
+   * - rdata[7:0]
+     - out
+     - pclk
+     - read data, combinational from addr
+   * - strobe_sel[7:0]
+     - out
+     - pclk
+     - one-hot strobe select from flops, bit 0 = p1, p2 after reset
+   * - rx_en, pd_en
+     - out
+     - pclk
+     - receiver and detector enables, from one flop, low in standby
+
+.. list-table:: Registers (8 bits each)
+   :header-rows: 1
+
+   * - addr
+     - name
+     - bits
+     - reset
+   * - 0
+     - CTRL
+     - [0] enable, [1] standby, [2] override, [3] preset
+     - enable 1, others 0
+   * - 1
+     - RANGE
+     - [2:0] write: override or preset code; read: code in use
+     - 0
+   * - 2
+     - COARSE
+     - [2:0] same (values above 4 are taken as 4)
+     - 0
+   * - 3
+     - FINE
+     - [4:0] same
+     - 0
+   * - 4
+     - STROBE
+     - [2:0] strobe phase, 0 = p1 .. 7 = p8
+     - 1
+   * - 5
+     - K
+     - [4:0] fine steps per coarse step (values below 16 are taken as 16)
+     - 23
+   * - 6
+     - MON_LOW
+     - least uclk count in 128 pclk cycles
+     - 82
+   * - 7
+     - MON_HIGH
+     - largest uclk count in 128 pclk cycles
+     - 176
+   * - 8
+     - STATUS
+     - [0] lock, [1] err, [2] standby acknowledged, [5:3] state
+     - read only
+   * - 9
+     - CAUSE
+     - [0] monitor low or stopped, [1] monitor high, [2] TDC table end, [3] track end,
+       [4] watchdog
+     - read only
+   * - 10
+     - COUNT
+     - [4:0] last TDC count
+     - read only
+   * - 11
+     - MONITOR
+     - last monitor count, 255 at most
+     - read only
+
+err and CAUSE clear only by reset or by clearing enable. Clearing enable also walks the codes
+down to zero, one coarse step per update.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - code
+     - what happens
+   * - RESET
+     - 0
+     - codes walk down to zero, or up to the preset codes when CTRL.preset is set; with enable
+       set it arms the TDC and goes to MEASURE
+   * - MEASURE
+     - 1
+     - the count is read one update after arm; kept, preset or override codes go to CHECK,
+       others to RANGE
+   * - CHECK
+     - 2
+     - the code's position must lie in the window of the count; if it does, maintain starts in
+       the same update, otherwise RANGE
+   * - RANGE
+     - 3
+     - the code walks to the bottom of the range the count gives (or one range lower after a
+       late at the first track update); a count of 21 or more is err (table end)
+   * - TRACK
+     - 4
+     - the code climbs by K/2 fine steps (at most 12) every update, carrying into coarse and
+       range, to the first early-to-late turn, then halfway back between the last two codes
+       judged
+   * - MAINTAIN
+     - 5
+     - bang-bang walk, lock after 4 in-window samples in a row and lost after 4 out of window,
+       a recount every 64 updates
+   * - HOLD
+     - 6
+     - standby (codes held, acknowledged) or override (codes walk to the register values)
+   * - ERROR
+     - 7
+     - codes held, lock low, until enable is cleared
+
+Latency
+~~~~~~~
+
+early, late and win go into flops at each uclk edge, and the sequencer reads those flops at the
+next edge. The detector sample that the flops hold at edge n was made on the line edges launched
+after edge n-1, which already carry the code written at edge n-1. So a decision at update n
+judges the code written at update n-2: two updates of latency, where the first design had one.
+The model must use the same rule.
+
+Maintain therefore moves only on a fresh sample, one taken while the code had not changed for a
+whole update. At lock the code alternates between two neighbouring fine codes, each held for two
+updates, and a steady walk makes one fine step every second update. Before the first turn after a
+check the walk is a run: it moves RUN_STEP (4) fine steps every update without waiting, and when a
+sample turns it goes back halfway between the last two codes judged. After that each fresh sample
+halves the step, down to one. Track works the same way with K/2 steps and starts halving at
+ceil(K/8). After a range carry while locked the next step is two fine steps, because the range
+overlap is only known to about two fine steps.
+
+TDC transfer and range decode
+-----------------------------
+
+The TDC bench (``benches/tdc.sp``) now prints the transfer: the mean tap from a least-squares line
+through the arrival of the edge at each tap after the launching reference edge, the largest
+departure of a tap from that line, and the capture offset, so that the count is
+floor((T - offset) / tap), clipped to 0 .. 22. The last unit drives no further unit, so its tap,
+which only tells count 21 from 22, is left out of the fit.
+
+The offset needs the instant at which the sample flops capture. Three extra sample flops sit on the
+TDC's own sample clock and reset, each with its D from a replica tap (an rdu loaded like a chain
+tap) whose edge the control script places. Each run tells on which side of three chosen instants
+the flops sample; the count of each run bounds the same instant, and the three runs narrow it to
+a resolution of 9 to 16 ps. The three extra flops add about 6 fF to the 75 fF sample clock.
+``tdc_model_misses`` counts the three frequencies whose count the line model does not give back.
+
+.. list-table:: TDC bench, schematic with estimated wire loads, ``signoff sim signoff/walphase.toml tdc --corner C``
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - tt
+     - fast
+   * - tdc_unit_ps
+     - 98.17
+     - 71.25
+     - 52.67
+   * - tdc_tap_ps
+     - 392.68
+     - 285.00
+     - 210.69
+   * - tdc_tap_spread_ps
+     - 0.10
+     - 0.15
+     - 0.17
+   * - tdc_offset_ps
+     - 122.3
+     - 84.4
+     - 58.0
+   * - tdc_offset_resolution_ps
+     - 14.4
+     - 15.5
+     - 9.4
+   * - counts at 266 / 400 / 533 MHz
+     - 9 / 6 / 4
+     - 12 / 8 / 6
+     - 17 / 11 / 8
+   * - tdc_model_misses
+     - 0
+     - 0
+     - 0
+   * - CPU time
+     - 214 s
+     - 222 s
+     - 213 s
+
+The old deck took 186 s at tt on the same machine, so the transfer costs about 15 % more. The
+runs shared the machine with other work, so the times carry some load.
+
+The decode is built by ``build_table`` in ``tests/test_decode.py`` from these figures and from
+the stage bench's rising-edge t0 and range unit (193.3 / 102.7 ps at slow, 138.1 / 74.3 ps at
+tt, 100.5 / 55.3 ps at fast), and a test checks that ``rtl/ctrl.sv`` holds exactly that table.
+For every count N, the shortest period that gives it is N tap + offset, less half the offset's
+resolution. The range is the highest one whose bottom, t0 + r u, lies at least 0.225 u below an
+eighth of that period at every corner: one eighth of a range unit as margin, and 0.1 u of room
+for the stage figures to move when every code goes through the per-stage latches. Counts below
+the table give range 0. Counts from 21 on are past the longest line at some corner and raise err
+(table end).
+
+The margin in the table below is that distance in range units, at the shortest period of each
+count. At range 0 it is no choice of the decode, since range 0 is the bottom of the line, and
+counts 0 to 3 lie above the band at every corner. Height is where the longest period of the count
+lies above the bottom, so track climbs at most 1.66 u. Band gives the band frequencies (MHz) that
+give the count at each corner.
+
+.. list-table:: Decode, margin and height in range units
+   :header-rows: 1
+
+   * - count
+     - range
+     - window (u)
+     - margin slow / tt / fast
+     - height slow / tt / fast
+     - band slow; tt; fast
+   * - 0 to 3
+     - 0
+     - none
+     - below 0
+     - below 0.24
+     - none
+   * - 4
+     - 0
+     - 0.125 to 0.875
+     - 0.17 / 0.19 / 0.21
+     - 0.67 / 0.69 / 0.71
+     - 478-533; none; none
+   * - 5
+     - 0
+     - 0.438 to 1.375
+     - 0.65 / 0.67 / 0.68
+     - 1.14 / 1.17 / 1.18
+     - 402-481; none; none
+   * - 6
+     - 0
+     - 0.938 to 1.875
+     - 1.13 / 1.15 / 1.16
+     - 1.62 / 1.65 / 1.66
+     - 347-405; 479-533; none
+   * - 7
+     - 1
+     - 1.375 to 2.375
+     - 0.60 / 0.63 / 0.64
+     - 1.10 / 1.13 / 1.13
+     - 306-349; 422-483; none
+   * - 8
+     - 1
+     - 1.875 to 2.875
+     - 1.08 / 1.11 / 1.11
+     - 1.58 / 1.61 / 1.61
+     - 273-307; 376-424; 510-533
+   * - 9
+     - 2
+     - 2.312 to 3.312
+     - 0.56 / 0.59 / 0.59
+     - 1.05 / 1.09 / 1.09
+     - 266-274; 340-379; 461-513
+   * - 10
+     - 2
+     - 2.812 to 3.812
+     - 1.04 / 1.07 / 1.07
+     - 1.53 / 1.57 / 1.56
+     - none; 310-342; 420-463
+   * - 11
+     - 3
+     - 3.312 to 4.312
+     - 0.52 / 0.54 / 0.54
+     - 1.01 / 1.05 / 1.04
+     - none; 285-311; 386-422
+   * - 12
+     - 3
+     - 3.750 to 4.812
+     - 0.99 / 1.02 / 1.02
+     - 1.49 / 1.53 / 1.52
+     - none; 266-286; 357-387
+   * - 13
+     - 4
+     - 4.250 to 5.250
+     - 0.47 / 0.50 / 0.49
+     - 0.97 / 1.01 / 0.99
+     - none; none; 332-358
+   * - 14
+     - 4
+     - 4.688 to 5.750
+     - 0.95 / 0.98 / 0.97
+     - 1.44 / 1.49 / 1.47
+     - none; none; 310-333
+   * - 15
+     - 5
+     - 5.188 to 6.250
+     - 0.43 / 0.46 / 0.45
+     - 0.92 / 0.97 / 0.94
+     - none; none; 291-311
+   * - 16
+     - 5
+     - 5.625 to 6.688
+     - 0.91 / 0.94 / 0.92
+     - 1.40 / 1.45 / 1.42
+     - none; none; 274-292
+   * - 17
+     - 6
+     - 6.125 to 7.188
+     - 0.38 / 0.42 / 0.40
+     - 0.88 / 0.93 / 0.90
+     - none; none; 266-275
+   * - 18
+     - 6
+     - 6.562 to 7.375
+     - 0.86 / 0.90 / 0.88
+     - 1.36 / 1.41 / 1.37
+     - none
+   * - 19
+     - 7
+     - none
+     - 0.34 / 0.38 / 0.35
+     - 0.83 / 0.89 / 0.85
+     - none
+   * - 20
+     - 7
+     - none
+     - 0.82 / 0.86 / 0.83
+     - 1.31 / 1.37 / 1.33
+     - none
+
+The smallest margin above range 0 is 0.34 u (count 19 at slow), and 0.38 u among the counts of
+the band (count 17 at slow). So the bottom of a range may sit 15 ps (fast), 22 ps (tt) or 26 ps
+(slow) per stage higher than the bench figures say at count 17 before its margin falls below an
+eighth, which is about 3 % of t0 + 6 u. A larger move is caught by the step-down: a late at the
+first track sample above range 0 walks the range one down and starts track again.
+
+At range 0 a late at the first sample means one of two things. With a count below 4 the
+reference is faster than the shortest line at every corner (the shortest period of count 4 is
+above 8 t0 at each), and that is err (track end). From count 4 on the line's bottom lies below one
+period, so the late is the half-period crossing and track climbs over it, as it does after a
+step-down.
+
+Kept, preset and override codes
+-------------------------------
+
+A code that the sequencer did not find itself is accepted when its position,
+r + c / 4 + f / 4K in range units, lies in the window of the fresh count. The windows hold every
+code that locked in band (widened to the monitor's 258 to 549 MHz) and then drifted by 1.5 %
+(10 °C) either way at any corner, plus 0.08 u for the nominal position against the line's and
+1/16 u on each side. The position is computed in 64ths of a range unit from a table of 1024 / K
+and registered, so the check uses the position of the code one update old; the code does not
+move between a count and its check, and no window is narrower than a step. An accepted code can
+walk at most the fine range and one carry (0.6 u) before lock, and every window lies at least
+0.725 u below the two-period position of its count, so an accepted code never reaches two periods:
+it locks at one or falls back to measure, range and track.
+
+After a passed check one carry (coarse exchange or range carry) is allowed before lock, as after
+a track turn, and the walk starts as a run in the direction of the first sample (unless that
+sample is already inside the window). Standby exit and override release blank the detector for
+two updates, which the count covers anyway.
+
+Code moves
+----------
+
+No update shortens the line by more than one coarse step. Codes move down by one coarse step per
+update with fine kept (from coarse 0 to coarse 3 of the range below, which is shorter than a
+coarse step by the range overlap), then by at most K/2 fine steps per update. This ramp serves
+RANGE after a fall-back, a failed recount or a failed check, the step-down, override, and the
+walk to zero when enable is cleared. A turn in a run or in track goes back at most 1.5 times a
+step of 12 fine steps. Only the asynchronous reset moves the codes further at once.
+
+While locked a fine end is an exchange (coarse plus or minus 1, fine minus or plus K), and at a
+coarse end a range carry: coarse 4 of range r to coarse 1 of range r + 1 and back from coarse 0 to
+coarse 3 of the range below, with fine corrected by RANGE_OVERLAP (4 fine steps). The stage
+bench gives (r+1, 0, 0) less (r, 4, 0) as -2.2, -5.3 and -3.0 ps at slow, tt and fast, that is
+2.0, 6.2 and 4.5 fine steps, so a range carry lands within about two fine steps.
+
+Standby, monitor and watchdog
+-----------------------------
+
+Setting CTRL.standby raises a request to the sequencer, which goes to HOLD with its codes held
+and lock low and then acknowledges. rx_en and pd_en fall only when the request and the
+acknowledge are both seen in pclk. Clearing the bit raises them at the next pclk edge, since uclk
+cannot run before. A release stays pending until the sequencer has dropped its acknowledge, so a
+quick set, clear and set again never meets a stale acknowledge. On exit the sequencer measures,
+checks the kept codes, and maintains or goes to range and track.
+
+The monitor counts a 10-bit Gray counter on uclk over windows of 128 pclk cycles. A count below
+MON_LOW or above MON_HIGH, or a counter that stands still for 16 pclk cycles, raises err and
+clears lock. The monitor is held cleared while enable is low, while standby is requested and
+while rx_en is low, and after a release it waits 8 pclk cycles for the receiver and divider before
+it opens a full window. The sequencer sees the monitor's error through a synchroniser and goes to
+ERROR.
+
+The watchdog counts updates while lock is low outside RESET, HOLD and ERROR, and raises err after
+64. A loss of lock starts it from zero, a fall-back before lock does not, so a loop that cycles
+between measure, range and track without locking ends in err.
+
+A reference just outside the band can lock at one period before the first monitor window after
+reset or standby exit closes (1.36 µs at 100 MHz pclk); err then rises and lock falls. Far outside
+the band the TDC table end or the track ends raise err before any lock (1000, 160 and 100 MHz in
+the testbench).
+
+Transistor-loop wrapper
+-----------------------
+
+``benches/ctrl_cosim.sv`` wraps ``walphase_ctrl`` for ngspice's d_cosim with Icarus and is built
+by make to ``build/rtl/ctrl_cosim.vvp``. Its ports, in order, are the inputs uclk, rst_n, early,
+late, win and tdc_q[0:21], and the outputs tdc_arm, range_t[0:6], coarse_t[0:3], fine_b[0:4],
+strobe_sel[0:7], rx_en, pd_en, lock, err, range[0:2], coarse[0:2], fine[0:4] and state[0:2]. Bit 0
+of each vector is listed first. pclk is held low, so the register block stays in its reset.
+
+With no plusarg it starts from rst_n. ``+preset +range=R +coarse=C +fine=F`` writes the codes and
+CTRL.preset into the register block at 2 ps, so the sequencer measures and checks them before it
+tracks. ``+locked +range=R +coarse=C +fine=F`` starts the sequencer in maintain, locked, with
+those codes, the in-window run full and the recount due at the first update; rst_n is not used
+then. ``make rtl-cosim`` runs all three around the behavioural plant at tt, 533 MHz.
+
+Results
+-------
+
+All runs are of the RTL in Icarus 13 around the behavioural plant (``rtl/sim/plant.sv``), which
+takes its stage figures from the stage bench and its count from the TDC bench's transfer, never
+from the line's own unit. Its coarse step is a quarter of the range unit plus the bench's range
+overlap (19.90, 26.225 and 14.575 ps at tt, slow and fast).
+
+.. list-table:: Testbenches
+   :header-rows: 1
+
+   * - run
+     - result
+   * - ``make rtl-test`` (``tests/rtl/tb_ctrl.sv``)
+     - 60 cases, 0 failures, 13 calibration-fail cases, 37 output bits never unknown; 50 s
+   * - lock from reset, every MHz of 266 to 533 at slow, tt and fast
+     - 804 of 804 lock at one period; slowest 130 reference cycles (slow)
+   * - same, every 3 MHz, line at 20 and 26 fine steps per coarse step, K = 23
+     - 540 of 540; slowest 138 reference cycles
+   * - standby with a 10 °C drift, every 7 MHz, both signs, each corner
+     - 234 of 234 relock; slowest 56 reference cycles after the sequencer sees the release
+   * - ``make rtl-boundary`` (``tests/rtl/tb_boundary.sv``)
+     - 1608 relocks from preset kept codes after ±10 °C, every MHz at each corner: 0 rejected,
+       0 over 64 cycles, 0 away from one period; worst 48 (tt), 60 (slow), 52 (fast) reference
+       cycles from the sequencer's reset release; 52 s
+   * - largest shortening in one update, whole controller testbench
+     - 1.000 coarse step
+   * - ``make rtl-cosim``
+     - reset: lock in 104 reference cycles; preset six steps off: checked, lock in 56; locked:
+       lock held, recount made
+
+The boundary relock depends on RANGE_OVERLAP matching the stage. With the plant's coarse step at
+the bench's mean (an overlap of 0.7 fine steps at slow instead of 2.0), 4 of the 1608 relocks took
+68 to 76 cycles at slow, all at 292 and 293 MHz where the run carries from range 1 into range 2.
+
+``make synth`` (Yosys with ``read_slang``, sg13g2_stdcell typical library) gives 2815 cells. A
+timing run with OpenSTA on that netlist at the slow library (1.08 V, 125 °C), ideal clocks, uclk at
+7.5 ns and 2 ns of input delay on the detector and TDC pins, gave 1.27 ns of setup slack; it was
+run once by hand and is no sign-off of the flow rows.
+
+Design failures
+---------------
+
+**Preset codes lost in the synchronisers.** A preset start checked code 0 and tracked. The
+sequencer left reset on the second uclk edge, before the code registers had passed the bus
+synchroniser. The sequencer now leaves reset on the third edge, the uclk-side synchronisers leave
+reset with rst_n, and the bus synchroniser passes a word when its two flops agree.
+
+**Range carry the wrong way.** The first range carry took the overlap off fine, where coarse 4 of
+range r is longer than coarse 0 of range r + 1 and the overlap must be added. Found by working the
+carry through by hand before it ran.
+
+**Lock lost at a range carry at slow.** Drifting through a range boundary while locked at
+300 MHz, slow, the carry landed two fine steps off (18 ps at the line) on top of the dither, and
+lock fell for 4 updates. After a range carry while locked the next step is now two fine steps.
+
+**Late at range 0 on a short count.** With the step-down rule, a count six taps short at 266 MHz
+gave range 0 whose bottom is below half a period, and the first late raised err. A late at the
+bottom of range 0 is err only for counts below 4 now.
+
+**Slow relock after a carry in a run.** At slow, 292 MHz, a run from (1,4,25) carried into range 2
+with the overlap off by about three fine steps, the turn landed 39 ps late, and the walk at one
+step per two updates took 76 cycles. Letting the step double while the detector keeps its
+direction overshot and made 84 of 1608 first locks fail, so it was dropped. With the plant's range
+overlap taken from the stage bench the case relocks in 60 cycles.
+
+**Check in the timing path.** The first kept-code check multiplied the code and the window by K
+inside the sequencer's path: -0.38 ns at the slow library. The position is now registered from a
+table of 1024 / K, which left 1.27 ns.
+
+**Testbench drift too fast.** The range-carry case first drifted the line by 0.02 % a reference
+cycle, faster than one fine step per two updates can follow at fast. Thermal drift is orders of
+magnitude slower, so the case drifts by 0.005 % a cycle.
+
+**Capture offset only bounded.** The old bench took the offset from the last captured tap, which
+bounds it within a tap. The probe flops now give it to 9 to 16 ps. The first probe placement
+missed by 25 ps, half the source edge, and a plain capacitor in place of the next unit on the
+probe's replica tap moved the offset by 11 ps at slow, so the replica keeps a real unit. The last
+chain tap, which drives no further unit, departed 9 ps from the fitted line at fast, and is left
+out of the fit.
+
+Design review cases
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - fix as built
+     - covered by
+   * - V1
+     - decode from the TDC bench's transfer and the stage bench's t0 and u, 0.225 u of margin
+       at every count and corner, step-down on a late at the first track sample
+     - ``tests/test_decode.py``; tb_ctrl cases 1, 10 (every MHz at each corner) and 11 (count two
+       taps long)
+   * - V2
+     - one carry allowed after a passed check
+     - tb_ctrl case 21; boundary bench
+   * - V3
+     - early, late and win into flops with no logic in front; two updates of latency
+     - ``test_detector_inputs_registered`` on the synthesised netlist
+   * - V5
+     - ramp of at most one coarse step per update
+     - tb_ctrl case 12 (largest shortening over the whole bench)
+   * - S1
+     - range carry and borrow while locked
+     - tb_ctrl case 5 at each corner
+   * - S5
+     - basin windows that hold drifted codes, a run of 4 fine steps to the first turn
+     - boundary bench, no listed miss; tb_ctrl case 13
+   * - R3
+     - every standby exit, override release and preset checked against a fresh count
+     - tb_ctrl cases 3, 14 and 19
+   * - R4
+     - register block, standby and monitor on pclk; lock and err gated from pclk
+     - tb_ctrl cases 13, 15 and 17
+   * - R5
+     - monitor over 128 pclk cycles with MON_LOW and MON_HIGH
+     - tb_ctrl cases 15, 16 and 20
+   * - R9
+     - watchdog of 64 updates
+     - tb_ctrl case 18 (dead fine stage, gap above range 1)
+   * - S4
+     - rx_en and pd_en fall only on the acknowledge, rise only on the bit
+     - tb_ctrl case 13 (handshake checked in every standby)
+   * - S6
+     - monitor held in standby, reset and disable, full window after release
+     - tb_ctrl case 17
