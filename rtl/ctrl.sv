@@ -285,7 +285,8 @@ module ctrl #(
 
   logic [2:0]               state_q, state_d;
   code_t                    code_q, code_d;
-  code_t                    previous_q;
+  code_t                    previous_q, earlier_q;
+  logic                     win_before_q;
   code_t                    target_q, target_d;
   logic [4:0]               count_q, count_d;
   logic                     arm_q, arm_d;
@@ -310,6 +311,8 @@ module ctrl #(
   logic                     recheck_q, recheck_d;
   logic [WATCHDOG_BITS-1:0] watchdog_q, watchdog_d;
   logic                     ack_q, ack_d;
+  logic                     kept_check_q, kept_check_d;
+  logic [9:0]               check_position_q, check_position_d;
 
   // The check compares the position of the code in use one update ago with the window of
   // the count, which keeps the multiplier out of the sequencer's path. The code does not
@@ -333,13 +336,16 @@ module ctrl #(
   assign fresh = previous_q == code_q;
   assign up_seen = early_q && !late_q;
   assign down_seen = late_q && !early_q;
-  assign agreed = position_q >= {window_low(count_q), 2'b00}
-               && position_q <= {window_high(count_q), 2'b11};
+  logic [9:0] checked_position;
+
+  assign checked_position = kept_check_q ? check_position_q : position_q;
+  assign agreed = checked_position >= {window_low(count_q), 2'b00}
+               && checked_position <= {window_high(count_q), 2'b11};
 
   // Sequencer
 
   logic [13:0]         step_move, climb_move, turn_move;
-  logic                walking, entering, run, aimed, carry, walk, go_measure, go_range;
+  logic                walking, exiting, entering, run, aimed, carry, walk, go_measure, go_range;
   logic [RUN_BITS-1:0] inside_now, outside_now;
   logic [3:0]          step;
   code_t               range_target, reset_target;
@@ -371,10 +377,13 @@ module ctrl #(
     recheck_d = 1'b0;
     watchdog_d = watchdog_q;
     ack_d = 1'b0;
+    kept_check_d = kept_check_q;
+    check_position_d = check_position_q;
     go_measure = 1'b0;
     go_range = 1'b0;
 
-    walking = state_q == MAINTAIN || (state_q == CHECK && agreed);
+    exiting = state_q == HOLD && !standby && !override && enable;
+    walking = state_q == MAINTAIN || (state_q == CHECK && agreed) || exiting;
     entering = 1'b0;
     inside_now = inside_q;
     outside_now = outside_q;
@@ -484,16 +493,10 @@ module ctrl #(
           ack_d = 1'b1;
         else if (override)
           code_d = ramp(code_q, register_code, half_step);
-        else begin
-          // Released: blank the detector for two updates while the count runs, and
-          // check the codes we kept
-          blank_d = 2'd2;
-          if (enable) begin
-            keep_d = 1'b1;
-            go_measure = 1'b1;
-          end else
-            state_d = RESET;
-        end
+        else if (!enable)
+          state_d = RESET;
+        // Released: maintain starts at once with a run, as after a passed check, while a
+        // count runs for the check of the codes we kept (see below)
       end
 
       default: begin
@@ -509,7 +512,7 @@ module ctrl #(
     // we step only on a fresh sample, and the code settles to a dither between two
     // neighbours. One carry is allowed before lock.
     if (walking) begin
-      entering = state_q == CHECK;
+      entering = state_q == CHECK || exiting;
       inside_now = entering ? '0 : inside_q;
       outside_now = entering ? '0 : outside_q;
       run = entering ? 1'b1 : run_q;
@@ -560,12 +563,21 @@ module ctrl #(
           step_move = move(code_q, up_seen, step, carry, k_value);
           walk = 1'b1;
         end else if (run) begin
-          // Turn: back to halfway between the last two codes reported
-          turn_move = move(previous_q, up_seen, {1'b0, step[3:1]}, 1'b1, k_value);
-          code_d = turn_move[10:0];
+          // Turn: back to whichever of the last two codes judged was inside the window,
+          // or else halfway between them. That may undo the run's carry, so one carry
+          // is allowed again.
           run_d = 1'b0;
           up_d = up_seen;
+          swap_d = 1'b1;
           step_d = (step > 4'd4) ? (step + 4'd3) >> 2 : 4'd1;
+          if (win_q && !win_before_q)
+            code_d = previous_q;
+          else if (!win_q && win_before_q)
+            code_d = earlier_q;
+          else begin
+            turn_move = move(previous_q, up_seen, {1'b0, step[3:1]}, 1'b1, k_value);
+            code_d = turn_move[10:0];
+          end
         end else if (fresh) begin
           // Each fresh sample halves the step, down to one fine step
           step_move = move(code_q, up_seen, step, carry, k_value);
@@ -595,8 +607,15 @@ module ctrl #(
         swap_d = 1'b0;
       end
 
-      // Background recount, compared with the code in use at the update after
-      if (recount_q) begin
+      // Background recount, compared with the code in use at the update after. On a release
+      // from standby or override the first count starts at once, and is compared with the
+      // position of the code that was kept, since the run may have moved it meanwhile.
+      if (exiting) begin
+        arm_d = 1'b1;
+        recount_d = 1'b1;
+        kept_check_d = 1'b1;
+        check_position_d = position_q;
+      end else if (recount_q) begin
         count_d = popcount(tdc_q);
         arm_d = 1'b0;
         recount_d = 1'b0;
@@ -607,6 +626,9 @@ module ctrl #(
         recount_d = 1'b1;
       end else if (!entering)
         timer_d = timer_q + 1'b1;
+
+      if (recheck_q)
+        kept_check_d = 1'b0;
 
       if (recheck_q && !agreed) begin
         code_d = code_q;
@@ -677,6 +699,8 @@ module ctrl #(
       state_q <= RESET;
       code_q <= '0;
       previous_q <= '0;
+      earlier_q <= '0;
+      win_before_q <= 1'b0;
       target_q <= '0;
       count_q <= '0;
       arm_q <= 1'b0;
@@ -701,10 +725,14 @@ module ctrl #(
       recheck_q <= 1'b0;
       watchdog_q <= '0;
       ack_q <= 1'b0;
+      kept_check_q <= 1'b0;
+      check_position_q <= '0;
     end else begin
       state_q <= state_d;
       code_q <= code_d;
       previous_q <= code_q;
+      earlier_q <= previous_q;
+      win_before_q <= win_q;
       target_q <= target_d;
       count_q <= count_d;
       arm_q <= arm_d;
@@ -729,6 +757,8 @@ module ctrl #(
       recheck_q <= recheck_d;
       watchdog_q <= watchdog_d;
       ack_q <= ack_d;
+      kept_check_q <= kept_check_d;
+      check_position_q <= check_position_d;
     end
 
   // Thermometer lines from their own flops, so that they never glitch

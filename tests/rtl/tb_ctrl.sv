@@ -104,9 +104,14 @@ module tb_ctrl;
       line.scale = line.scale * (1.0 + drift);
   end
 
+  // Kept codes compared with a fresh count
+  bit kept_checked = 1'b0;
+
   always @(posedge uclk) begin
     if (!$isunknown(dut.core.state))
       visited[dut.core.state] = 1'b1;
+    if (dut.core.recheck_q === 1'b1 && dut.core.kept_check_q === 1'b1)
+      kept_checked = 1'b1;
     if (lock === 1'b1) begin
       lock_seen = 1'b1;
       if (watch && magnitude(delay_error()) > line.period / 4.0)
@@ -310,9 +315,10 @@ module tb_ctrl;
   // Standby with the codes kept: entry handshake, drift, exit and relock. Relock cycles
   // are counted from the update at which the controller sees the release.
   task automatic standby_relock(input real degrees, input int standby_ns, output bit ok,
-                                output string reason, output int cycles);
+                                output string reason, output int cycles,
+                                output int from_enable);
     bit early_gate, handshake;
-    int release_cycle, held_cycles;
+    int release_cycle, enable_cycle;
     logic [10:0] kept;
     real worst;
     bit held;
@@ -332,12 +338,15 @@ module tb_ctrl;
     visited = '0;
     two_period = 0;
     write_register(CTRL, ENABLE);
+    wait (rx_en === 1'b1);
+    enable_cycle = ref_cycles;
     repeat (2) @(posedge pclk);
     handshake = handshake && rx_en === 1'b1;
     wait (dut.core.standby === 1'b0);
     release_cycle = ref_cycles;
     start_cycle = release_cycle;
     wait_lock(400, cycles);
+    from_enable = cycles + release_cycle - enable_cycle;
     hold(HOLD_UPDATES, held, worst);
     ok = !early_gate && handshake && held && cycles <= RELOCK_CYCLES && two_period == 0;
     reason = $sformatf("kept (%0d,%0d,%0d), %+.0f C, relock in %0d reference cycles at %s, %s, worst error %.1f ps%s%s",
@@ -651,19 +660,21 @@ module tb_ctrl;
                        first_miss));
     end
 
-    // 13: standby with the codes kept, a 10 C drift, and relock
+    // 13: standby with the codes kept, a 10 C drift either way, and relock, at every MHz
     for (int c = TT; c <= FAST; c++) begin
-      int misses = 0, slowest = 0, cycles, runs = 0;
+      int misses = 0, slowest = 0, slowest_enable = 0, cycles, from_enable = 0, runs = 0;
       string first_miss = "";
-      for (int mhz = 266; mhz <= 533; mhz += 7)
+      for (int mhz = 266; mhz <= 533; mhz++)
         for (int sign = -1; sign <= 1; sign += 2) begin
           corner(c, real'(mhz));
           lock_from_reset(ok, reason, cycles);
           if (ok)
-            standby_relock(10.0 * sign, 200, ok, reason, cycles);
+            standby_relock(10.0 * sign, 200, ok, reason, cycles, from_enable);
           runs++;
           if (cycles > slowest)
             slowest = cycles;
+          if (from_enable > slowest_enable)
+            slowest_enable = from_enable;
           if (!ok) begin
             if (misses == 0)
               first_miss = $sformatf(", first at %0d MHz: %s", mhz, reason);
@@ -671,8 +682,8 @@ module tb_ctrl;
           end
         end
       report($sformatf("13 standby relock after 10 C %s", corner_name[c]), misses == 0,
-             $sformatf("%0d of %0d relocks missed, slowest %0d reference cycles from the release%s",
-                       misses, runs, slowest, first_miss));
+             $sformatf("%0d of %0d relocks missed, slowest %0d reference cycles from the release seen by the sequencer, %0d from rx_en%s",
+                       misses, runs, slowest, slowest_enable, first_miss));
     end
 
     // 14: the reference moves from 266 to 533 MHz across standby
@@ -801,11 +812,12 @@ module tb_ctrl;
       read_register(RANGE_REGISTER, value);
       followed = followed && value[2:0] == code[10:8];
       visited = '0;
+      kept_checked = 1'b0;
       write_register(CTRL, ENABLE);
       start_cycle = ref_cycles;
       wait_lock(400, cycles);
       hold(HOLD_UPDATES, held, worst);
-      ok = ok && followed && held && visited[CHECK] && !visited[TRACK];
+      ok = ok && followed && held && kept_checked && !visited[TRACK];
       report("19 override tt 400 MHz", ok,
              $sformatf("override (%0d,%0d,%0d) %s, relock in %0d reference cycles at %s, worst error %.1f ps",
                        code[10:8], code[7:5], code[4:0], choose(followed, "held", "not held"),
