@@ -174,7 +174,8 @@ Sequencer
        a recount every 64 updates
    * - HOLD
      - 6
-     - standby (codes held, acknowledged) or override (codes walk to the register values)
+     - standby (codes held, acknowledged) or override (codes walk to the register values); on
+       release maintain starts at once while a count runs for the check
    * - ERROR
      - 7
      - codes held, lock low, until enable is cleared
@@ -191,11 +192,13 @@ The model must use the same rule.
 Maintain therefore moves only on a fresh sample, one taken while the code had not changed for a
 whole update. At lock the code alternates between two neighbouring fine codes, each held for two
 updates, and a steady walk makes one fine step every second update. Before the first turn after a
-check the walk is a run: it moves RUN_STEP (4) fine steps every update without waiting, and when a
-sample turns it goes back halfway between the last two codes judged. After that each fresh sample
-halves the step, down to one. Track works the same way with K/2 steps and starts halving at
-ceil(K/8). After a range carry while locked the next step is two fine steps, because the range
-overlap is only known to about two fine steps.
+check or a release the walk is a run: it moves RUN_STEP (4) fine steps every update without
+waiting. When a sample turns, the run goes back to whichever of the last two codes judged was
+inside the detector's window, or halfway between them when both or neither were, and one carry
+is allowed again, since that jump may undo the run's carry. After that each fresh sample halves
+the step, down to one. Track climbs the same way with K/2 steps, goes back halfway at its turn
+and starts halving at a quarter of its step. After a range carry while locked the next step is
+two fine steps, because the range overlap is only known to about two fine steps.
 
 TDC transfer and range decode
 -----------------------------
@@ -418,8 +421,16 @@ it locks at one or falls back to measure, range and track.
 
 After a passed check one carry (coarse exchange or range carry) is allowed before lock, as after
 a track turn, and the walk starts as a run in the direction of the first sample (unless that
-sample is already inside the window). Standby exit and override release blank the detector for
-two updates, which the count covers anyway.
+sample is already inside the window).
+
+A release from standby or override does not wait for the count (an override release waits only
+until the code has stopped moving). The sequencer sees the request
+drop two uclk edges after uclk has come back, so the line and detector have run that long and
+the two updates of blanking are spent in the synchroniser. Maintain starts with a run at once,
+the TDC is armed in the same update, and the count is compared at the second update with the
+position of the code that was kept. If it fails, lock has not risen yet (four in-window samples
+are needed), and the run has moved the code by at most two steps of four fine steps before the
+sequencer goes to range and track.
 
 Code moves
 ----------
@@ -492,31 +503,34 @@ overlap (19.90, 26.225 and 14.575 ps at tt, slow and fast).
    * - run
      - result
    * - ``make rtl-test`` (``tests/rtl/tb_ctrl.sv``)
-     - 60 cases, 0 failures, 13 calibration-fail cases, 37 output bits never unknown; 50 s
+     - 60 cases, 0 failures, 13 calibration-fail cases, 37 output bits never unknown; 79 s
    * - lock from reset, every MHz of 266 to 533 at slow, tt and fast
      - 804 of 804 lock at one period; slowest 130 reference cycles (slow)
    * - same, every 3 MHz, line at 20 and 26 fine steps per coarse step, K = 23
      - 540 of 540; slowest 138 reference cycles
-   * - standby with a 10 °C drift, every 7 MHz, both signs, each corner
-     - 234 of 234 relock; slowest 56 reference cycles after the sequencer sees the release
+   * - standby with a 10 °C drift, every MHz, both signs, each corner
+     - 1608 of 1608 relock with the kept codes; slowest 44 reference cycles after the sequencer
+       sees the release, 52 after rx_en rises (slow)
    * - ``make rtl-boundary`` (``tests/rtl/tb_boundary.sv``)
      - 1608 relocks from preset kept codes after ±10 °C, every MHz at each corner: 0 rejected,
-       0 over 64 cycles, 0 away from one period; worst 48 (tt), 60 (slow), 52 (fast) reference
-       cycles from the sequencer's reset release; 52 s
+       0 over 64 cycles, 0 away from one period; worst 48 (tt), 52 (slow), 52 (fast) reference
+       cycles from the sequencer's reset release; 24 s
    * - largest shortening in one update, whole controller testbench
      - 1.000 coarse step
    * - ``make rtl-cosim``
      - reset: lock in 104 reference cycles; preset six steps off: checked, lock in 56; locked:
-       lock held, recount made
+       lock held, recount made; 3 s
 
 The boundary relock depends on RANGE_OVERLAP matching the stage. With the plant's coarse step at
-the bench's mean (an overlap of 0.7 fine steps at slow instead of 2.0), 4 of the 1608 relocks took
-68 to 76 cycles at slow, all at 292 and 293 MHz where the run carries from range 1 into range 2.
+the bench's mean (an overlap of 0.7 fine steps at slow instead of 2.0, run once by hand) the
+worst relock of the boundary bench is 60 cycles at slow, where the run carries into the next
+range.
 
-``make synth`` (Yosys with ``read_slang``, sg13g2_stdcell typical library) gives 2815 cells. A
-timing run with OpenSTA on that netlist at the slow library (1.08 V, 125 °C), ideal clocks, uclk at
-7.5 ns and 2 ns of input delay on the detector and TDC pins, gave 1.27 ns of setup slack; it was
-run once by hand and is no sign-off of the flow rows.
+``make synth`` (Yosys with ``read_slang``, sg13g2_stdcell typical library) gives 2854 cells, 4 s.
+A timing run with OpenSTA on that netlist at the slow library (1.08 V, 125 °C), ideal clocks,
+uclk at 7.5 ns and 2 ns of input delay on the detector and TDC pins, gave 1.02 ns of setup slack
+on uclk (0.64 ns on an earlier netlist of the same logic, through a walk's fine end into the next
+state). It was run by hand, unplaced and without derate, and is no sign-off of the flow rows.
 
 Design failures
 ---------------
@@ -541,8 +555,19 @@ bottom of range 0 is err only for counts below 4 now.
 **Slow relock after a carry in a run.** At slow, 292 MHz, a run from (1,4,25) carried into range 2
 with the overlap off by about three fine steps, the turn landed 39 ps late, and the walk at one
 step per two updates took 76 cycles. Letting the step double while the detector keeps its
-direction overshot and made 84 of 1608 first locks fail, so it was dropped. With the plant's range
-overlap taken from the stage bench the case relocks in 60 cycles.
+direction overshot and made 84 of 1608 first locks fail, so it was dropped. The turn now goes
+back to the code judged inside the window where there is one, which took the worst boundary
+relock at slow from 60 to 52 cycles.
+
+**Fall-back after a run's turn.** In the standby sweep at every MHz, 14 relocks at tt and slow took
+124 to 148 cycles. The run had used its one carry, the turn jumped back across that carry, and
+the next step toward lock needed a carry again, so the walk fell back to measure, range and
+track. A turn allows one carry again.
+
+**Standby relock counted from rx_en.** With the count and check ahead of the walk, relock after
+standby was 60 cycles from the sequencer's release but 68 from rx_en at slow, since uclk must
+start and the request must pass its synchroniser first. The walk now starts at the release while
+the count runs, which took the slowest standby relock to 52 cycles from rx_en.
 
 **Check in the timing path.** The first kept-code check multiplied the code and the window by K
 inside the sequencer's path: -0.38 ns at the slow library. The position is now registered from a
@@ -586,8 +611,9 @@ Design review cases
      - range carry and borrow while locked
      - tb_ctrl case 5 at each corner
    * - S5
-     - basin windows that hold drifted codes, a run of 4 fine steps to the first turn
-     - boundary bench, no listed miss; tb_ctrl case 13
+     - windows that hold every drifted code, a run of 4 fine steps to the first turn that starts
+       at a release while the count runs
+     - boundary bench, no listed miss; tb_ctrl case 13 (standby at every MHz)
    * - R3
      - every standby exit, override release and preset checked against a fresh count
      - tb_ctrl cases 3, 14 and 19

@@ -382,7 +382,8 @@ module ctrl #(
     go_measure = 1'b0;
     go_range = 1'b0;
 
-    exiting = state_q == HOLD && !standby && !override && enable;
+    // A release waits for an override ramp to settle, so that the check sees the code kept
+    exiting = state_q == HOLD && !standby && !override && enable && fresh;
     walking = state_q == MAINTAIN || (state_q == CHECK && agreed) || exiting;
     entering = 1'b0;
     inside_now = inside_q;

@@ -1,11 +1,6 @@
 `timescale 1ps / 1fs
 
-// Relock from kept codes after a 10 C drift, at every MHz of the band and every corner,
-// around the behavioural plant. Near a TDC count boundary the count's position lies up
-// to a quarter unit from the kept code before any drift, so this is where a kept-code
-// check rejects correct codes (design review S5). The kept codes are preset as firmware
-// would write them before reset release, and cycles are counted from the controller's
-// own reset release past its synchroniser, as a standby exit would start.
+// Relock from kept codes after a 10 C drift, at every MHz of the band and every corner
 module tb_boundary;
 
   localparam logic [2:0] RANGE = 3'd3;
@@ -120,7 +115,8 @@ module tb_boundary;
             continue;
           end
 
-          // Kept codes written with CTRL.preset before the reset release
+          // Kept codes written with CTRL.preset before the reset release. Near a TDC count
+          // boundary the count's position lies furthest from them.
           kept = {dut.core.range, dut.core.coarse, dut.core.fine};
           line.scale = 1.0 + PER_DEGREE * drifts[d];
           restart(1'b1, kept);
