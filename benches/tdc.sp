@@ -55,11 +55,11 @@ xcq20 q20 0 cparasitic c=3f
 xcq21 q21 0 cparasitic c=3f
 
 * Capture probes. Three more sample flops sit on the TDC's own sample clock and reset, each
-* with its D from a replica tap (an rdu in exit mode, loaded like a chain tap by the next
-* unit and 1.3 fF of wire) whose edge the control script places. A plain capacitor in place
-* of the next unit moved the offset by 11 ps at slow, so the unit stays. Each run thus tells on which side of three chosen instants the flops
-* sample, and the runs narrow the capture instant down to a few ps. The three extra clock pins
-* add about 6 fF to the 75 fF sample clock net.
+* with its D from a replica tap (an rdu in exit mode, loaded like a chain tap by the next unit
+* and 1.3 fF of wire) whose edge the control script places. Each run tells on which side of
+* three chosen instants the flops sample, and the runs narrow the capture instant down to a
+* few ps. A plain capacitor in place of the next unit moved the offset by 11 ps at slow, so the
+* unit stays. The three extra clock pins add about 6 fF to the 75 fF sample clock net.
 vprobe1 probesrc1 0 pwl(0 0 {tprobe1} 0 {tprobe1 + tedge} {vdd})
 xprobedrv1 probein1 probesrc1 vdd 0 sg13g2_buf_4
 xprobeunit1 probein1 probefwd1 vdd probed1 0 vdd vdd 0 rdu
