@@ -1,20 +1,18 @@
-# Controller RTL: Icarus builds, testbenches, synthesis and the loop plant
+# Controller RTL: Icarus builds, testbenches and synthesis
 
 IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
-NGSPICE ?= ngspice
 RTL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL_BUILD := $(BUILD)/rtl
 RTL_SOURCES := $(wildcard rtl/*.sv)
-LOOP_PLANT := $(RTL_BUILD)/loop_behavioural_plant.so
 
 .PHONY: rtl rtl-test rtl-boundary rtl-cosim synth
 
 all: rtl
 
 rtl: $(RTL_BUILD)/ctrl_cosim.vvp $(RTL_BUILD)/tb_ctrl.vvp $(RTL_BUILD)/tb_boundary.vvp \
-  $(RTL_BUILD)/tb_cosim.vvp $(LOOP_PLANT)
+  $(RTL_BUILD)/tb_cosim.vvp
 
 # The d_cosim shim drives only the first top-level module, hence -s
 $(RTL_BUILD)/ctrl_cosim.vvp: benches/ctrl_cosim.sv $(RTL_SOURCES)
@@ -55,13 +53,3 @@ synth: $(RTL_SOURCES)
 	  tee -o $(RTL_BUILD)/ctrl_stat.txt stat; tee -o $(RTL_BUILD)/ctrl_area.txt stat -liberty $(RTL_LIBERTY); \
 	  read_liberty -lib $(RTL_LIBERTY); write_json $(RTL_BUILD)/walphase_ctrl.json"
 	@grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/ctrl_stat.txt
-
-# vlnggen stops on a header left in its folder, and leaves no .so when the
-# build fails, so each build gets a fresh folder
-$(LOOP_PLANT): benches/loop_behavioural_plant.v
-	rm -rf $(RTL_BUILD)/plant
-	mkdir -p $(RTL_BUILD)/plant
-	cd $(RTL_BUILD)/plant && $(NGSPICE) vlnggen -- --timing -Wno-ASCRANGE $(abspath $<) \
-	  > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	@test -f $(RTL_BUILD)/plant/loop_behavioural_plant.so || { cat $(RTL_BUILD)/plant/vlnggen.log; exit 1; }
-	cp $(RTL_BUILD)/plant/loop_behavioural_plant.so $@

@@ -16,7 +16,7 @@ TDC_LINES = [f"q{index}" for index in range(22)]
 PHASES = [f"ph{index}" for index in range(1, 9)]
 CODE_BITS = ([f"range_bin{index}" for index in range(3)] + [f"coarse_bin{index}" for index in range(3)]
              + [f"fine_bin{index}" for index in range(5)])
-STATE_BITS = [f"state{index}" for index in range(4)]
+STATE_BITS = [f"state{index}" for index in range(3)]
 
 PORTS = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + SELECT_LINES
          + ["uclk", "early", "late", "win"] + TDC_LINES + PHASES + ["clock", "strobe", "vdd", "vss"])
