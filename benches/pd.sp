@@ -1,40 +1,82 @@
-pd testbench: fb swept past ref in 1 ps steps at 533 MHz
+pd testbench: fb swept past ref in 1 ps steps at 533 MHz, both from tap buffers loaded as in the line
 
-* The fb source runs 1 ps per cycle slower than ref, so cycle k of the
-* sweep sees fb - ref = -40 ps + k ps. Two cycles fill both flop ranks first.
+* The fb source runs 1 ps per cycle slower than ref, so cycle k of the sweep
+* sees fb - ref = -24 ps + k ps at the sources. Both paths are the same, so
+* that is also fb - ref at the detector. Two cycles fill both flop ranks first.
 .param period=1.876n
 .param edge=50p
 .param start=1n
 .param step=1p
 .option method=trap
+.option klu
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+vsel_low sel_low 0 0
+vsel_high sel_high 0 {vdd}
 
-* sources and tap buffers
+* sources, each into a copy of the stage output driver
 vref sref 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
-vfb sfb 0 pulse(0 {vdd} {start-42*step} {edge} {edge} {period/2-edge} {period+step})
-rref sref tref 50
-rfb sfb tfb 50
-xtapref ref tref vdd 0 sg13g2_buf_2
-xtapfb fb tfb vdd 0 sg13g2_buf_2
-xwireref ref 0 cparasitic c=5f
-xwirefb fb 0 cparasitic c=5f
+vfb sfb 0 pulse(0 {vdd} {start-26*step} {edge} {edge} {period/2-edge} {period+step})
+rref sref dref 50
+rfb sfb dfb 50
+xdrvref dref pref vdd 0 drv
+xdrvfb dfb pfb vdd 0 drv
+
+* phase nodes carry the next stage's input and the tap buffer
+xnextref pref nextref_fwd vdd nextref_ret 0 vdd vdd 0 rdu
+xnextfb pfb nextfb_fwd vdd nextfb_ret 0 vdd vdd 0 rdu
+xtapref ref pref vdd 0 sg13g2_buf_2
+xtapfb fb pfb vdd 0 sg13g2_buf_2
+
+* Every tap carries the stage's code latches, an output buffer into the pin, the
+* clock and strobe multiplexers and its wire. In the line a tap is selected in the
+* clock multiplexer and not in the strobe one, so here each tap is selected in one
+* of two shared multiplexers and unselected in the other.
+xlatchref0 ref 0 latchref_q0 latchref_qb0 vdd 0 relatch
+xlatchref1 ref 0 latchref_q1 latchref_qb1 vdd 0 relatch
+xlatchref2 ref 0 latchref_q2 latchref_qb2 vdd 0 relatch
+xlatchref3 ref 0 latchref_q3 latchref_qb3 vdd 0 relatch
+xlatchref4 ref 0 latchref_q4 latchref_qb4 vdd 0 relatch
+xlatchref5 ref 0 latchref_q5 latchref_qb5 vdd 0 relatch
+xlatchref6 ref 0 latchref_q6 latchref_qb6 vdd 0 relatch
+xobufref ref phref vdd 0 obuf
+cpinref phref 0 50f
+xwireref ref 0 cparasitic c=8f
+
+xlatchfb0 fb 0 latchfb_q0 latchfb_qb0 vdd 0 relatch
+xlatchfb1 fb 0 latchfb_q1 latchfb_qb1 vdd 0 relatch
+xlatchfb2 fb 0 latchfb_q2 latchfb_qb2 vdd 0 relatch
+xlatchfb3 fb 0 latchfb_q3 latchfb_qb3 vdd 0 relatch
+xlatchfb4 fb 0 latchfb_q4 latchfb_qb4 vdd 0 relatch
+xlatchfb5 fb 0 latchfb_q5 latchfb_qb5 vdd 0 relatch
+xlatchfb6 fb 0 latchfb_q6 latchfb_qb6 vdd 0 relatch
+xobuffb fb phfb vdd 0 obuf
+cpinfb phfb 0 50f
+xwirefb fb 0 cparasitic c=8f
+
+xmuxfb ref 0 0 0 0 0 0 fb sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_high
++ muxfb vdd 0 smux
+xmuxref fb 0 0 0 0 0 0 ref sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_high
++ muxref vdd 0 smux
+xmuxfb_wire muxfb 0 cparasitic c=5f
+xmuxref_wire muxref 0 cparasitic c=5f
 
 xdut ref fb en early late win vdd 0 pd
 
-* decision loads in the controller
-cearly early 0 5f
-clate late 0 5f
-cwin win 0 5f
+* decision wires to the controller's input flops
+xwire_early early 0 cparasitic c=10f
+xwire_late late 0 cparasitic c=10f
+xwire_win win 0 cparasitic c=10f
 
-.tran 1p 159n 0 5p
+* A 10 ps step limit gave the same turn and window as 5 ps at tt, in 60 % of the time
+.tran 1p 99n 0 10p
 
 .control
 set num_threads=1
 run
 let vm = v(vdd)[0]/2
-let ncycles = 81
+let ncycles = 49
 let offset = vector(ncycles)
 let is_early = vector(ncycles)
 let is_late = vector(ncycles)
@@ -84,6 +126,7 @@ while k lt ncycles
   if is_early[before] and not is_early[k]
     let turns = turns + 1
     let turn_at = middle
+    let turn_cycle = k
   end
   if is_early[k] and not is_early[before]
     let bad = bad + 1
@@ -91,10 +134,12 @@ while k lt ncycles
   if in_window[k] and not in_window[before]
     let opens = opens + 1
     let open_at = middle
+    let open_cycle = k
   end
   if in_window[before] and not in_window[k]
     let closes = closes + 1
     let close_at = middle
+    let close_cycle = k
   end
   let k = k + 1
 end
@@ -107,11 +152,51 @@ while k lt ncycles
 end
 
 if turns eq 1 and opens eq 1 and closes eq 1 and bad eq 0
-  let half = (close_at - open_at)/2
-  echo pd_offset_ps = $&turn_at
-  echo pd_window_lo_ps = $&open_at
-  echo pd_window_hi_ps = $&close_at
-  echo pd_window_half_ps = $&half
+  * Latency: from the falling ref edge at the detector to each output's move
+  * in the cycle where that output changes, the slowest of the four.
+  let nturn = turn_cycle + 3
+  let nopen = open_cycle + 3
+  let nclose = close_cycle + 3
+  let fall_turn = -1
+  let fall_open = -1
+  let fall_close = -1
+  let early_moves = -1
+  let late_moves = -1
+  let win_opens = -1
+  let win_closes = -1
+  meas tran fall_turn when v(ref)=$&vm fall=$&nturn > /dev/null
+  meas tran fall_open when v(ref)=$&vm fall=$&nopen > /dev/null
+  meas tran fall_close when v(ref)=$&vm fall=$&nclose > /dev/null
+  meas tran early_moves when v(early)=$&vm fall=1 td=$&fall_turn > /dev/null
+  meas tran late_moves when v(late)=$&vm rise=1 td=$&fall_turn > /dev/null
+  meas tran win_opens when v(win)=$&vm rise=1 td=$&fall_open > /dev/null
+  meas tran win_closes when v(win)=$&vm fall=1 td=$&fall_close > /dev/null
+  let latency = vector(4)
+  let latency[0] = early_moves - fall_turn
+  let latency[1] = late_moves - fall_turn
+  let latency[2] = win_opens - fall_open
+  let latency[3] = win_closes - fall_close
+  let tap_ref = -1
+  let tap_in = -1
+  meas tran tap_in when v(dref)=$&vm rise=3 > /dev/null
+  meas tran tap_ref when v(ref)=$&vm rise=3 > /dev/null
+  let tap_delay = (tap_ref - tap_in)*1e12
+  let ref_high = -1
+  meas tran ref_high trig v(ref) val=$&vm rise=3 targ v(ref) val=$&vm fall=3 > /dev/null
+  if vecmin(latency) gt 0 and vecmax(latency) lt 1e-9 and tap_delay gt 0 and ref_high gt 0
+    let half = (close_at - open_at)/2
+    let pd_latency_ps = vecmax(latency)*1e12
+    let pd_ref_high_ps = ref_high*1e12
+    echo pd_offset_ps = $&turn_at
+    echo pd_window_lo_ps = $&open_at
+    echo pd_window_hi_ps = $&close_at
+    echo pd_window_half_ps = $&half
+    echo pd_latency_ps = $&pd_latency_ps
+    echo pd_tap_delay_ps = $&tap_delay
+    echo pd_ref_high_ps = $&pd_ref_high_ps
+  else
+    echo pd: output moves not found after the falling ref edge
+  end
 else
   echo pd: no clean sweep, early turns $&turns, window opens $&opens, closes $&closes, bad cycles $&bad
 end

@@ -4,6 +4,7 @@ import math
 import sys
 
 from . import deck, loop
+from . import model as phase_model
 
 REFERENCE_HZ = 533e6
 
@@ -28,17 +29,7 @@ def divider_figures(corner):
 
 
 def model(corner):
-    stage = stage_figures(corner)
-    divider = divider_figures(corner)
-    return {
-        "stage_min_ps": stage["t0_ps"],
-        "stage_max_ps": stage["stage_max_ps"],
-        "fine_cover_ratio": stage["fine_cover_ratio"],
-        "range_unit_ps": stage["range_unit_ps"],
-        "coarse_step_ps": stage["coarse_step_ps"],
-        "fine_step_ps": stage["fine_step_ps"],
-        "update_divide_ratio": divider["update_divide_ratio"],
-    }
+    return phase_model.bench(corner)
 
 
 def main(arguments):

@@ -1,0 +1,268 @@
+"""The plant around walphase_ctrl in Icarus, through cocotb: reference, line, detector, TDC and divider."""
+
+import heapq
+import itertools
+import math
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Event, FallingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from .plant import Line, PlantError
+
+PCLK_NS = 10
+TDC_Q_DELAY_PS = 200.0
+
+# Register map
+CTRL, RANGE, COARSE, FINE, STROBE, K, MON_LOW, MON_HIGH, STATUS, CAUSE, COUNT, MONITOR = range(12)
+ENABLE, STANDBY, OVERRIDE, PRESET = 1, 2, 4, 8
+
+OUTPUTS = ["tdc_arm", "range_t", "coarse_t", "fine_b", "strobe_sel", "rx_en", "pd_en", "lock", "err", "rdata"]
+
+
+class CaseError(RuntimeError):
+    """The controller gave an output that the plant cannot take, such as an unknown bit."""
+
+
+def thermometer(value, width, name):
+    count = bin(value).count("1")
+    if value != (1 << count) - 1 or count > width:
+        raise CaseError(f"{name} {value:0{width}b} is not a thermometer code")
+    return count
+
+
+def level(signal, name):
+    value = signal.value
+    if not value.is_resolvable:
+        raise CaseError(f"{name} is {value}")
+    return int(value)
+
+
+class Update:
+    __slots__ = ("cycle", "time", "code", "lock", "err", "periods")
+
+    def __init__(self, cycle, time, code, lock, err, periods):
+        self.cycle, self.time, self.code, self.lock, self.err, self.periods = cycle, time, code, lock, err, periods
+
+
+class Loop:
+    """Runs the plant in simulated time beside the controller. Times are plant picoseconds from the
+    loop's start; the simulator follows them to the nearest picosecond."""
+
+    def __init__(self, dut, parameters, frequency_mhz, start_code=(0, 0, 0), capture_ps=None):
+        self.dut = dut
+        self.parameters = parameters
+        self.period_ps = 1e6 / frequency_mhz
+        self.capture_ps = capture_ps
+        self.line = Line(parameters.line, start_code)
+        self.stopped = False
+        self.resumed = Event()
+        self.events = []
+        self.sequence = itertools.count()
+        self.origin = None
+        self.cycle = 0
+        self.cycle_waiters = []
+        self.divider = 0
+        self.reference = {}
+        self.updates = []
+        self.update_hooks = []
+        self.tdc_step = 0
+        self.tdc_launch = 0.0
+        self.arm = 0
+        self.pd_enabled = 1
+        self.fault = None
+        self.task = None
+
+    # Time
+
+    def now(self):
+        return get_sim_time("ps") - self.origin
+
+    def at(self, time, kind, data=None):
+        heapq.heappush(self.events, (time, next(self.sequence), kind, data))
+
+    async def engine(self):
+        self.origin = get_sim_time("ps")
+        self.at(0.0, "ref", 0)
+        while True:
+            if not self.events:
+                self.resumed.clear()
+                await self.resumed.wait()
+                continue
+            time, _, kind, data = heapq.heappop(self.events)
+            step = round(time - self.now())
+            if step > 0:
+                await Timer(step, unit="ps")
+            try:
+                getattr(self, f"on_{kind}")(time, data)
+            except (CaseError, PlantError) as error:
+                self.fault = f"{error} at {time / 1000:.3f} ns"
+                for waiter in self.cycle_waiters:
+                    waiter[1].set()
+                return
+
+    def start(self):
+        self.task = cocotb.start_soon(self.engine())
+
+    def halt(self):
+        if self.task is not None:
+            self.task.cancel()
+            self.task = None
+
+    # Reference edges: line, divider, TDC and detector all run from the receiver's output
+
+    def on_ref(self, time, index):
+        self.cycle = index
+        self.reference[index] = (time, self.period_ps)
+        running = level(self.dut.rx_en, "rx_en")
+        if running:
+            self.line.launch(index, time, self.period_ps)
+            self.line.advance(time)
+            self.divide(time)
+            self.count(time)
+            self.at(time + self.period_ps / 2 + self.parameters.detector.latency_ps, "detector", index)
+        if not level(self.dut.pd_en, "pd_en") or not running:
+            self.decision(False, False, False)
+        for waiter in [waiter for waiter in self.cycle_waiters if waiter[0] <= index]:
+            waiter[1].set()
+            self.cycle_waiters.remove(waiter)
+        if not self.stopped:
+            self.at(time + self.period_ps, "ref", index + 1)
+
+    def divide(self, time):
+        if not level(self.dut.rst_n, "rst_n"):
+            self.divider = 0
+            self.dut.uclk.value = 0
+            return
+        self.divider = (self.divider + 1) % 4
+        edge = time - self.parameters.tap_delay_ps + self.parameters.uclk_delay_ps
+        if self.divider == 2:
+            self.at(edge, "uclk", 1)
+        elif self.divider == 0:
+            self.at(edge, "uclk", 0)
+
+    def on_uclk(self, time, value):
+        if not level(self.dut.rst_n, "rst_n"):
+            value = 0
+        self.dut.uclk.value = value
+        if value:
+            self.at(time + self.parameters.code_delay_ps, "codes")
+
+    def on_codes(self, time, _):
+        dut = self.dut
+        code = (thermometer(level(dut.range_t, "range_t"), 7, "range_t"),
+                thermometer(level(dut.coarse_t, "coarse_t"), 4, "coarse_t"),
+                level(dut.fine_b, "fine_b"))
+        self.line.advance(time)
+        self.line.set_code(time, code)
+        self.arm = level(dut.tdc_arm, "tdc_arm")
+        if not self.arm:
+            self.tdc_step = 0
+            dut.tdc_q.value = 0
+        lock, err = level(dut.lock, "lock"), level(dut.err, "err")
+        delay = self.line.last_delay(time)
+        periods = delay[0] / delay[1] if delay else math.nan
+        update = Update(self.cycle, time, code, lock, err, periods)
+        self.updates.append(update)
+        for hook in self.update_hooks:
+            hook(update)
+
+    def count(self, time):
+        if not self.arm:
+            return
+        if self.tdc_step == 0:
+            self.tdc_launch = time
+            self.tdc_step = 1
+        elif self.tdc_step == 1:
+            scale = self.parameters.line.range_drift.scale(self.line.offset)
+            taps = self.parameters.tdc.count(time - self.tdc_launch, scale, self.capture_ps)
+            self.at(time + TDC_Q_DELAY_PS, "tdc", (1 << taps) - 1)
+            self.tdc_step = 2
+
+    def on_tdc(self, time, bits):
+        if self.arm:
+            self.dut.tdc_q.value = bits
+
+    def on_detector(self, time, index):
+        if not level(self.dut.pd_en, "pd_en"):
+            self.decision(False, False, False)
+            return
+        self.line.advance(time)
+        reference, period = self.reference[index]
+        self.decision(*self.parameters.detector.decide(self.line.output_near(reference, period)))
+
+    def decision(self, early, late, win):
+        self.dut.early.value = int(early)
+        self.dut.late.value = int(late)
+        self.dut.win.value = int(win)
+
+    # What a case changes
+
+    def set_frequency(self, frequency_mhz):
+        self.period_ps = 1e6 / frequency_mhz
+
+    def stop(self):
+        self.stopped = True
+        self.events = [event for event in self.events if event[2] != "ref"]
+        heapq.heapify(self.events)
+
+    def restart(self, delay_ps=0.0):
+        if self.stopped:
+            self.stopped = False
+            self.at(self.now() + delay_ps, "ref", self.cycle + 1)
+            self.resumed.set()
+
+    def drift(self, offset):
+        self.line.advance(self.now())
+        self.line.offset = offset
+
+    async def cycles(self, count):
+        """Wait for count more reference edges; returns False when the engine stopped on a fault."""
+        waiter = (self.cycle + count, Event())
+        self.cycle_waiters.append(waiter)
+        await waiter[1].wait()
+        return self.fault is None
+
+    # Host port
+
+    async def write(self, address, value):
+        dut = self.dut
+        await FallingEdge(dut.pclk)
+        dut.addr.value = address
+        dut.wdata.value = value
+        dut.we.value = 1
+        await FallingEdge(dut.pclk)
+        dut.we.value = 0
+
+    async def read(self, address):
+        await FallingEdge(self.dut.pclk)
+        self.dut.addr.value = address
+        await Timer(1, unit="ns")
+        return level(self.dut.rdata, "rdata")
+
+
+async def power_on(dut):
+    """Clock the host port and hold reset with every input at a known level."""
+    dut.rst_n.value = 0
+    dut.uclk.value = 0
+    dut.early.value = 0
+    dut.late.value = 0
+    dut.win.value = 0
+    dut.tdc_q.value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    dut.we.value = 0
+    Clock(dut.pclk, PCLK_NS, unit="ns").start()
+    await Timer(5 * PCLK_NS, unit="ns")
+
+
+def unknown_bits(dut, names=OUTPUTS):
+    """Output bits that are not 0 or 1, and the number of bits looked at."""
+    unknown = total = 0
+    for name in names:
+        value = getattr(dut, name).value
+        total += len(value)
+        unknown += sum(1 for bit in str(value) if bit not in "01")
+    return unknown, total
+

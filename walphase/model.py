@@ -1,0 +1,347 @@
+"""Phase-domain model of walphase: block figures at the corner, then the controller RTL closing the loop."""
+
+import os
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import cosim, deck, fit as fitting
+from .plant import COARSE_CODES, FINE_CODES, RANGES, Parameters
+
+BAND_MHZ = (266.0, 533.0)
+DRIFT_C = 10.0
+HOLD_CYCLES = 16
+LOCK_LIMIT = 200
+RELOCK_LIMIT = 64
+DECKS_AT_ONCE = 4
+
+DRIFT_CONTROL = """
+.control
+let half = vsup / 2
+compose rcodes values 0 7 0 0
+compose ccodes values 0 0 4 0
+compose fcodes values 0 0 0 31
+compose tmaxps values 5 10 10 5
+let ncodes = length(rcodes)
+let rise = vector(ncodes)
+let failed = 0
+let loaded = -1
+let n = 0
+while n lt ncodes
+  let r = rcodes[n]
+  let c = ccodes[n]
+  let f = fcodes[n]
+  let tmax = tmaxps[n] * 1e-12
+  if r ne loaded
+    alterparam rcode = $&r
+    reset
+    let loaded = r
+  end
+  alter vcoarse dc = $&c
+  alter vfine dc = $&f
+  let tstop = 1.6n + 110p * r + 40p * c
+  tran 2p $&tstop 0 $&tmax
+  let dr = 0
+  meas tran dr trig v(s1) val=$&half rise=1 targ v(s2) val=$&half rise=1 > /dev/null
+  if dr gt 0
+    let rise[n] = dr * 1e12
+  else
+    echo "drift run: no edge at range $&r coarse $&c fine $&f"
+    let failed = failed + 1
+  end
+  let n = n + 1
+end
+if failed eq 0
+  let t0 = rise[0]
+  let range_span = rise[1] - rise[0]
+  let coarse_span = rise[2] - rise[0]
+  let fine_span = rise[3] - rise[0]
+  echo "drift_t0_ps = $&t0"
+  echo "drift_range_span_ps = $&range_span"
+  echo "drift_coarse_span_ps = $&coarse_span"
+  echo "drift_fine_span_ps = $&fine_span"
+end
+.endc
+"""
+
+
+# Block benches at the corner
+
+def drift_deck(corner, offset):
+    """The stage bench's circuit at the corner's temperature plus offset, timing four codes."""
+    body = deck.bench_body("stage")
+    circuit = []
+    for line in body.split("\n"):
+        if line.strip().lower().startswith(".control"):
+            break
+        circuit.append(line)
+    else:
+        raise deck.SimulationError("the stage bench has no .control block to replace")
+    text = "\n".join(circuit) + DRIFT_CONTROL + f".temp {corner.temp + offset:g}\n"
+    return deck.compose(corner, f"stage at {corner.temp + offset:g} C", text)
+
+
+def block_decks(corner):
+    decks = {name: deck.compose(corner, f"{name} bench", deck.bench_body(name)) for name in ("pd", "tdc", "stage", "div4")}
+    for name, offset in (("drift_cold", -DRIFT_C), ("drift_nominal", 0.0), ("drift_hot", DRIFT_C)):
+        decks[name] = drift_deck(corner, offset)
+    return decks
+
+
+def run_blocks(corner):
+    """Every block deck, up to four ngspice runs at once; figures by deck name."""
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    decks = block_decks(corner)
+    with ThreadPoolExecutor(DECKS_AT_ONCE) as pool:
+        logs = {name: pool.submit(deck.run, corner, name, text) for name, text in decks.items()}
+        return {name: deck.values(log.result()) for name, log in logs.items()}
+
+
+def parameters_from(corner_name, figures):
+    """Model parameters from the block figures, each part from its own bench."""
+    try:
+        line = fitting.fit_line(fitting.stage_points(figures["stage"]))
+        line = fitting.with_drift(line, fitting.parts(figures["drift_cold"]), fitting.parts(figures["drift_nominal"]),
+                                  fitting.parts(figures["drift_hot"]), DRIFT_C)
+        return Parameters(
+            corner=corner_name, line=line, tdc=fitting.fit_tdc(figures["tdc"]),
+            detector=fitting.fit_detector(figures["pd"]), divide_ratio=fitting.divide_ratio(figures["div4"]),
+            uclk_delay_ps=fitting.figure(figures["div4"], "uclk_delay_ps"),
+            tap_delay_ps=fitting.figure(figures["pd"], "pd_tap_delay_ps"), sources=figures)
+    except KeyError as missing:
+        raise fitting.FitError(f"no figures from the {missing} bench") from None
+
+
+def fit(corner):
+    """Run the block benches at the corner and fit the model to them."""
+    return parameters_from(corner.name, run_blocks(corner))
+
+
+# Codes and periods
+
+def line_ps(parameters, code, offset=0.0):
+    return parameters.line.line_ps(code, offset)
+
+
+def every_code():
+    return [(r, c, f) for r in range(RANGES) for c in range(COARSE_CODES) for f in range(FINE_CODES)]
+
+
+def nearest_code(parameters, delay_ps):
+    """The code whose line delay lies nearest delay_ps, with its error."""
+    return min(((abs(line_ps(parameters, code) - delay_ps), code) for code in every_code()))
+
+
+def boundary_cases(parameters):
+    """Periods either side of every TDC count boundary in the band, for the middle and both ends of
+    the capture offset that the TDC counts allow: (period ps, capture ps)."""
+    tdc = parameters.tdc
+    shortest, longest = 1e6 / BAND_MHZ[1], 1e6 / BAND_MHZ[0]
+    found = []
+    for count in range(1, 23):
+        for capture, sides in ((tdc.capture_low_ps, (1.0,)), (tdc.capture_ps, (-1.0, 1.0)),
+                               (tdc.capture_high_ps, (-1.0,))):
+            period = tdc.boundary_ps(count, capture)
+            for side in sides:
+                if shortest <= period + side <= longest:
+                    found.append((period + side, capture))
+    return found
+
+
+def frequency_grid(step_mhz):
+    count = int(round((BAND_MHZ[1] - BAND_MHZ[0]) / step_mhz))
+    return [BAND_MHZ[0] + index * (BAND_MHZ[1] - BAND_MHZ[0]) / count for index in range(count + 1)]
+
+
+def lock_cases(parameters):
+    """From reset across the band and at every count boundary, and from presets: every code at both
+    ends of the band, the codes nearest two periods, one and a half and half a period at every
+    frequency of the grid, the worst first."""
+    cases = []
+    grid = frequency_grid(3.0)
+    for frequency in grid:
+        period = 1e6 / frequency
+        for multiple in (2.0, 1.5, 0.5):
+            error, code = nearest_code(parameters, multiple * period)
+            if error < parameters.line.fine_ps[-1] * 8:
+                cases.append({"kind": "lock", "frequency": frequency, "preset": list(code),
+                              "name": f"{frequency:.1f} MHz preset {code} near {multiple:g} T"})
+    for frequency in BAND_MHZ:
+        for code in every_code():
+            cases.append({"kind": "lock", "frequency": frequency, "preset": list(code),
+                          "name": f"{frequency:.1f} MHz preset {code}"})
+    for frequency in grid:
+        cases.append({"kind": "lock", "frequency": frequency, "preset": None, "name": f"{frequency:.1f} MHz reset"})
+    for period, capture in boundary_cases(parameters):
+        cases.append({"kind": "lock", "frequency": 1e6 / period, "preset": None, "capture_ps": capture,
+                      "name": f"{1e6 / period:.2f} MHz reset, capture {capture:.0f} ps"})
+    return cases
+
+
+def relock_cases(parameters):
+    cases = []
+    frequencies = [(frequency, None) for frequency in frequency_grid(6.0)]
+    frequencies += [(1e6 / period, capture) for period, capture in boundary_cases(parameters)]
+    for frequency, capture in frequencies:
+        for drift in (DRIFT_C, -DRIFT_C):
+            cases.append({"kind": "relock", "frequency": frequency, "drift": drift, "capture_ps": capture,
+                          "name": f"{frequency:.2f} MHz standby {drift:+g} C"
+                                  + (f", capture {capture:.0f} ps" if capture is not None else "")})
+    return cases
+
+
+def range_cases():
+    cases = [{"kind": "range", "action": "reset", "frequency": frequency, "name": f"{frequency:g} MHz from reset"}
+             for frequency in (150.0, 200.0, 250.0, 560.0, 600.0, 700.0, 1000.0)]
+    cases += [{"kind": "range", "action": "stop", "frequency": frequency, "name": f"stopped after lock at {frequency:g} MHz"}
+              for frequency in (266.0, 533.0)]
+    cases += [{"kind": "range", "action": "jump", "frequency": start, "target": target,
+               "name": f"{start:g} to {target:g} MHz while locked"}
+              for start, target in ((400.0, 560.0), (400.0, 250.0), (533.0, 1000.0), (266.0, 150.0))]
+    return cases
+
+
+# Figures
+
+def lock_figures(results, limit=LOCK_LIMIT):
+    """wrong_period_locks, lock_cycles and the count of in-band cases that never locked. A case with
+    no lock counts as lock_cycles of its whole run, so that it can never pass for a quick lock."""
+    wrong = sum(1 for result in results if result.get("wrong_period") or result.get("fault"))
+    slowest, unlocked = 0, 0
+    for result in results:
+        if result.get("locked") and result.get("lock_cycles") is not None:
+            slowest = max(slowest, result["lock_cycles"])
+        else:
+            unlocked += 1
+            slowest = max(slowest, 3 * limit)
+    return {"wrong_period_locks": float(wrong), "lock_cases": float(len(results)), "lock_cycles": float(slowest),
+            "lock_failures": float(unlocked)}
+
+
+def relock_figures(results, limit=RELOCK_LIMIT):
+    slowest, failed = 0, 0
+    for result in results:
+        if result.get("relocked") and result.get("relock_cycles") is not None and not result.get("wrong_period"):
+            slowest = max(slowest, result["relock_cycles"])
+        else:
+            failed += 1
+            slowest = max(slowest, 3 * limit)
+    return {"relock_cycles": float(slowest), "relock_cases": float(len(results)), "relock_failures": float(failed)}
+
+
+def range_figures(results):
+    misses = sum(1 for result in results if result.get("miss", True) or result.get("fault"))
+    return {"range_error_misses": float(misses), "range_error_cases": float(len(results))}
+
+
+def worst_first(results, cases, key, count=5):
+    """The names of the worst cases, for the log."""
+    scored = sorted(zip(results, cases), key=lambda pair: key(pair[0]), reverse=True)
+    return [f"{case['name']}: {result}" for result, case in scored[:count]]
+
+
+def random_jitter(corner, parameters):
+    """rj_strobe_ps, an estimate from device noise, at the slow corner only."""
+    if corner.name != "slow":
+        return {}
+    try:
+        from . import jitter
+    except ImportError:
+        print("model: rj_strobe_ps is not computed, the jitter estimate is not built yet", file=sys.stderr)
+        return {}
+    return {"rj_strobe_ps": float(jitter.strobe_rj_ps(corner, parameters))}
+
+
+def bench(corner):
+    started = time.monotonic()
+    before = os.times()
+    parameters = fit(corner)
+    blocks_done = time.monotonic()
+
+    stage = parameters.sources["stage"]
+    figures = {
+        "stage_min_ps": fitting.figure(stage, "t0_ps"),
+        "stage_max_ps": fitting.figure(stage, "stage_max_ps"),
+        "fine_cover_ratio": fitting.figure(stage, "fine_cover_ratio"),
+        "update_divide_ratio": float(parameters.divide_ratio),
+    }
+
+    locks, relocks, ranges = lock_cases(parameters), relock_cases(parameters), range_cases()
+    cases = locks + relocks + ranges
+    try:
+        results, adapter = cosim.run(corner.folder / "model", parameters, cases)
+    except cosim.CosimError as error:
+        raise deck.SimulationError(str(error)) from None
+    lock_results = results[:len(locks)]
+    relock_results = results[len(locks):len(locks) + len(relocks)]
+    range_results = results[len(locks) + len(relocks):]
+    figures |= lock_figures(lock_results)
+    figures |= relock_figures(relock_results)
+    figures |= range_figures(range_results)
+    figures |= random_jitter(corner, parameters)
+
+    # fitted parameters and run times, for the record
+    figures |= {
+        "model_t0_ps": parameters.line.t0_ps,
+        "model_range_unit_ps": parameters.line.range_ps[-1] / (RANGES - 1),
+        "model_fine_range_ps": parameters.line.fine_ps[-1],
+        "model_line_residual_ps": parameters.line.residual_ps,
+        "model_tdc_capture_ps": parameters.tdc.capture_ps,
+        "model_tdc_capture_spread_ps": (parameters.tdc.capture_high_ps - parameters.tdc.capture_low_ps) / 2,
+        "model_drift_ppm_per_c": parameters.line.range_drift.linear * 1e6,
+        "model_controller_adapter": float(adapter),
+        "model_block_s": blocks_done - started,
+        "model_rtl_s": time.monotonic() - blocks_done,
+    }
+    after = os.times()
+    figures["model_cpu_s"] = (after.children_user + after.children_system + after.user + after.system
+                              - before.children_user - before.children_system - before.user - before.system)
+
+    log = corner.folder / "model_cases.txt"
+    with open(log, "w") as out:
+        for result, case in zip(results, cases):
+            out.write(f"{case['name']}: {result}\n")
+    worst = worst_first(lock_results, locks, lambda result: (bool(result.get("wrong_period")),
+                                                             result.get("lock_cycles") or 10 ** 6 * (not result.get("locked"))))
+    for line in worst:
+        print(f"model: {line}", file=sys.stderr)
+    return figures
+
+
+# Runs for the loop bench
+
+def scratch(folder):
+    return Path(folder) if folder is not None else Path(tempfile.mkdtemp(prefix="walphase_model_"))
+
+
+def settling_run(parameters, frequency, preset, folder=None):
+    """The RTL from preset codes (range, coarse, fine) at frequency (Hz) through measure, check and
+    maintain, until lock has held for 16 reference cycles. Returns locked, the lock time in reference
+    cycles, the final code and the phase error at the line output (ps) of every reference cycle from
+    the preset's start."""
+    case = {"kind": "lock", "frequency": frequency / 1e6, "preset": list(preset), "errors": True,
+            "name": "settling"}
+    (result,), _ = cosim.run(scratch(folder), parameters, [case], processes=1)
+    if result.get("fault"):
+        raise cosim.CosimError(f"settling run: {result['fault']}")
+    return {"locked": bool(result["locked"]), "lock_cycles": result["lock_cycles"],
+            "final_code": tuple(result["final_code"]), "errors_ps": result["errors"]}
+
+
+def phase_step(parameters, frequency, start_code, cycles, folder=None):
+    """The model at frequency (Hz) started locked at start_code, as the transistor short run starts
+    with +locked; the phase error at the line output (ps) of each reference cycle."""
+    case = {"kind": "step", "frequency": frequency / 1e6, "start": list(start_code), "cycles": int(cycles),
+            "name": "phase step"}
+    (result,), _ = cosim.run(scratch(folder), parameters, [case], processes=1)
+    if result.get("fault"):
+        raise cosim.CosimError(f"phase step: {result['fault']}")
+    return result["errors"]
+
+
+def one_period_code(parameters, frequency_mhz):
+    """The code nearest one period, for tests and presets."""
+    return nearest_code(parameters, 1e6 / frequency_mhz)[1]
+
