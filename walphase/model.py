@@ -161,9 +161,9 @@ def lock_cases(parameters):
     frequency of the grid, the worst first."""
     cases = []
     grid = frequency_grid(3.0)
-    for frequency in grid:
-        period = 1e6 / frequency
-        for multiple in (2.0, 1.5, 0.5):
+    for multiple in (2.0, 1.5, 0.5):
+        for frequency in grid:
+            period = 1e6 / frequency
             error, code = nearest_code(parameters, multiple * period)
             if error < parameters.line.fine_ps[-1] * 8:
                 cases.append({"kind": "lock", "frequency": frequency, "preset": list(code),
