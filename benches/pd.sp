@@ -95,7 +95,14 @@ while k lt ncycles
     echo pd: edge $&nedge not found
     quit 1
   end
-  let tsample = tn - 100e-12
+  * Read the decision at the next falling ref edge at the detector: the outputs
+  * have then had a whole period since theirs, and the next one has not moved them.
+  let tsample = -1
+  meas tran tsample when v(ref)=$&vm fall=$&next > /dev/null
+  if tsample lt 0
+    echo pd: falling edge $&next not found
+    quit 1
+  end
   let e = -1
   let l = -1
   let w = -1
