@@ -159,10 +159,12 @@ in-band cases that never lock are the other side of V1: at 287.7 MHz (tt), 289.8
 398.5 MHz (fast) track runs out at the top of range 7 and raises err, and at 440.6 MHz (slow) and
 479.0 MHz (fast) the loop is still hunting when the case ends. The slow relocks are design review S5
 and V2: kept codes are rejected near a count boundary, or accepted codes fall back through measure.
-The range misses are the frequency monitor that the adapter lacks: 560 MHz locks at one period and
-keeps lock, and a stopped reference leaves lock high. The cases of 150 MHz from reset, and of 266 to
-150 MHz and 533 to 1000 MHz while locked, do raise err at every corner, from the TDC table end and
-the bottom of range 0.
+The range misses are mostly the frequency monitor that the adapter lacks: 560 and 600 MHz lock at
+one period and keep lock, and a stopped reference leaves lock high. Only the TDC table end, track
+ends and the bottom of range 0 raise err here: at 150 and 1000 MHz from reset and 266 to 150 MHz at
+tt, at 150 and 200 MHz from reset and 266 to 150 MHz at fast, and at 700 MHz from reset at slow. At
+slow, 250 and 1000 MHz from reset and 400 to 250 MHz while locked also let lock rise at two
+periods, which a monitor's err would follow but not prevent.
 
 Fitted parameters
 -----------------
