@@ -85,9 +85,23 @@ def test_summary_figures_give_the_exact_points():
     assert line.line_ps((7, 4, 31)) / 8 == pytest.approx(765.4, abs=line.residual_ps + 1e-9)
 
 
-def test_named_points_win_over_summary_figures():
-    found = figures("stage_summary.txt") | {"rise_r0_c0_f16_ps": 150.0, "rise_r3_c0_f0_ps": 360.0}
-    assert fit.stage_points(found) == [(0, 0, 16, 150.0), (3, 0, 0, 360.0)]
+def test_named_points_join_the_summary_and_replace_it_at_the_same_code():
+    found = figures("stage_summary.txt") | {"rise_r0_c0_f16_ps": 150.0, "rise_r0_c0_f0_ps": 138.5}
+    rebuilt = {tuple(point[:3]): point[3] for point in fit.stage_points(found)}
+    assert rebuilt[(0, 0, 16)] == 150.0
+    assert rebuilt[(0, 0, 0)] == 138.5
+    assert rebuilt[(7, 0, 0)] == pytest.approx(138.0 + 7 * 74.3)
+    assert len(rebuilt) == 9
+
+
+def test_named_points_alone_serve_without_a_summary():
+    named = {f"rise_r{r}_c{c}_f{f}_ps": delay for r, c, f, delay in points("stage_points.txt")}
+    assert fit.stage_points(named) == sorted(points("stage_points.txt"))
+
+
+def test_a_garbled_named_point_fails():
+    with pytest.raises(fit.FitError):
+        fit.stage_points(figures("stage_summary.txt") | {"rise_r0_c0_f16_ps": math.inf})
 
 
 def test_summary_without_a_figure_fails():

@@ -30,32 +30,40 @@ def figure(figures, name):
 def stage_points(figures):
     """Rising-edge delays (range, coarse, fine, ps) of one stage.
 
-    Named points (rise_r0_c0_f16_ps) are taken as they are. Without them, the points that the stage
-    bench's summary figures pin down exactly are rebuilt from those figures.
+    The points that the stage bench's summary figures pin down exactly are rebuilt from them, and
+    named points (rise_r0_c0_f16_ps) join them, replacing any at the same code.
     """
-    named = []
+    named = {}
     for name, value in figures.items():
         found = POINT.match(name)
         if found:
             if not math.isfinite(value):
                 raise FitError(f"{name} is {value}")
-            named.append((int(found[1]), int(found[2]), int(found[3]), float(value)))
-    if named:
-        return sorted(named)
+            named[(int(found[1]), int(found[2]), int(found[3]))] = float(value)
+    try:
+        points = summary_points(figures)
+    except FitError:
+        if not named:
+            raise
+        points = {}
+    points.update(named)
+    return sorted((*code, delay) for code, delay in points.items())
 
+
+def summary_points(figures):
     t0 = figure(figures, "t0_rise_ps")
     fine_range = figure(figures, "fine_range_ps")
     coarse_range = figure(figures, "coarse_range_ps")
-    return [
-        (0, 0, 0, t0),
-        (0, 0, 1, t0 + figure(figures, "fine_step_first_ps")),
-        (0, 0, FINE_CODES - 2, t0 + fine_range - figure(figures, "fine_step_last_ps")),
-        (0, 0, FINE_CODES - 1, t0 + fine_range),
-        (0, COARSE_CODES - 1, 0, t0 + coarse_range),
-        (1, 0, 0, t0 + coarse_range + figure(figures, "range_overlap_ps")),
-        (RANGES - 1, 0, 0, t0 + (RANGES - 1) * figure(figures, "range_unit_ps")),
-        (RANGES - 1, COARSE_CODES - 1, FINE_CODES - 1, figure(figures, "stage_max_ps")),
-    ]
+    return {
+        (0, 0, 0): t0,
+        (0, 0, 1): t0 + figure(figures, "fine_step_first_ps"),
+        (0, 0, FINE_CODES - 2): t0 + fine_range - figure(figures, "fine_step_last_ps"),
+        (0, 0, FINE_CODES - 1): t0 + fine_range,
+        (0, COARSE_CODES - 1, 0): t0 + coarse_range,
+        (1, 0, 0): t0 + coarse_range + figure(figures, "range_overlap_ps"),
+        (RANGES - 1, 0, 0): t0 + (RANGES - 1) * figure(figures, "range_unit_ps"),
+        (RANGES - 1, COARSE_CODES - 1, FINE_CODES - 1): figure(figures, "stage_max_ps"),
+    }
 
 
 def fit_line(points):
