@@ -20,14 +20,6 @@ def stage_figures(corner):
     return found
 
 
-def divider_figures(corner):
-    output = deck.run(corner, "div4", deck.compose(corner, "divider bench", deck.bench_body("div4")))
-    found = deck.values(output)
-    if "update_divide_ratio" not in found:
-        raise deck.SimulationError("the divider bench gave no update_divide_ratio")
-    return found
-
-
 def model(corner):
     return phase_model.bench(corner)
 

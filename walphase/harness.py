@@ -70,7 +70,6 @@ class Loop:
         self.tdc_step = 0
         self.tdc_launch = 0.0
         self.arm = 0
-        self.pd_enabled = 1
         self.fault = None
         self.task = None
 

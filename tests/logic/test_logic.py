@@ -7,7 +7,7 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from walphase import fit, scenarios
+from walphase import fit, model, scenarios
 from walphase.harness import (CTRL, COARSE, ENABLE, FINE, OVERRIDE, RANGE, STANDBY, STROBE, power_on,
                               unknown_bits, level)
 from walphase.plant import Parameters
@@ -212,8 +212,7 @@ def range_gap(parameters):
 
 def unreachable_frequency(parameters, low=300.0, high=500.0):
     """A frequency in the band whose period no code reaches within 40 ps of line delay."""
-    codes = [(r, c, f) for r in range(8) for c in range(5) for f in range(32)]
-    delays = sorted(parameters.line.line_ps(code) for code in codes)
+    delays = sorted(parameters.line.line_ps(code) for code in model.every_code())
     best = None
     for step in range(int((high - low) * 4) + 1):
         frequency = low + step / 4
@@ -280,7 +279,7 @@ async def logic_bench(dut):
         await lock_band(bench, name, parameters)
 
     worst = (7, 4, 31)
-    double = scenarios_code(tt, 2 * 1e6 / 533.0)
+    double = model.nearest_code(tt, 2 * 1e6 / 533.0)[1]
     await preset_case(bench, "preset at the longest code, slow 266 MHz", corners["slow"], 266.0, worst)
     await preset_case(bench, "preset at two periods, tt 533 MHz", tt, 533.0, double)
 
@@ -302,7 +301,3 @@ async def logic_bench(dut):
     with open(os.environ["LOGIC_RESULTS"], "w") as target:
         json.dump(summary, target, indent=1)
 
-
-def scenarios_code(parameters, delay_ps):
-    codes = [(r, c, f) for r in range(8) for c in range(5) for f in range(32)]
-    return min(codes, key=lambda code: abs(parameters.line.line_ps(code) - delay_ps))
