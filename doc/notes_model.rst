@@ -17,7 +17,7 @@ on its own tap edge, that is, when edge k − 1 left it:
 
     D(r, c, f) = t0 + R[r] + C[c] + F[f]
 
-The code is whatever the controller drove at that instant. Its outputs are read one code delay
+The code is whatever the controller drove at that instant (the tap buffer's own delay is left out). Its outputs are read one code delay
 (0.3 ns, the controller flop and the line buffer, not benched) after each update edge. The phase
 error of an edge is its line delay less the period, e_k(8) − r_k − T.
 
@@ -46,7 +46,9 @@ Fits
 
 Every figure comes from a deck that the model bench runs at the corner it is given, up to four
 ngspice runs at once: the stage, TDC, detector and divider benches, and three short runs of the
-stage bench's circuit at −10, 0 and +10 °C (t0, range span, coarse span and fine span).
+stage bench's circuit at −10, 0 and +10 °C from the corner (t0, range span, coarse span and fine
+span). At slow and fast these runs reach 135 °C and −50 °C, outside the specification's range,
+since they only give the delay's slope there.
 
 * Line: a least-squares fit of D over the stage points that move one code alone. Range and coarse
   codes without a point are interpolated linearly, and fine codes by a monotone cubic (the fine
@@ -225,6 +227,36 @@ The drift is much smaller than the 0.15 %/°C that the plan assumed. At tt the r
 519.1 to 522.6 ps between 17 and 37 °C, and the fine span by 0.2 %. A 10 °C drift therefore moves the
 line by 12 ps at 266 MHz, well inside one detector window, and relock time is set by the relock path
 rather than by the walk.
+
+Calls from the loop bench
+-------------------------
+
+``walphase/model.py`` gives the loop bench three functions. Frequencies are in hertz and phase
+errors in picoseconds, one a reference cycle, line delay less the period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - call
+     - what it runs
+     - returns
+   * - ``fit(corner)``
+     - the block decks at the corner, and the fits
+     - ``Parameters``, with every deck's figures in ``sources``
+   * - ``settling_run(parameters, frequency, preset)``
+     - reset, then the preset written with CTRL.preset, through measure, check and maintain until
+       lock has held 16 reference cycles (600 cycles at most)
+     - ``locked``, ``lock_cycles`` from the preset's enable write, ``final_code`` and ``errors_ps``
+       from that write on
+   * - ``phase_step(parameters, frequency, start_code, cycles)``
+     - the sequencer put in maintain, locked at start_code, with the in-window run full and the
+       recount due at the first update, and the line starting empty at start_code
+     - ``errors_ps`` from the first reference edge
+
+In ``phase_step`` the first update edge comes one reference edge after the first edge enters the
+line, so it reads the decision of a cycle whose fb edge has not arrived yet, which is late. The
+transistor run starts with the divider and the detector flops wherever the operating point left
+them, so the two runs should be compared from the second update on.
 
 Cases of the model bench
 ------------------------

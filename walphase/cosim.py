@@ -1,7 +1,7 @@
 """Build the controller for Icarus and run model cases on it through cocotb, several simulators at once."""
 
 import json
-import os
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,6 +25,13 @@ def controller_sources():
         if not path.is_file():
             raise CosimError(f"{path} is missing")
     return [ADAPTER, sequencer], True
+
+
+def importable(*folders):
+    """The runner hands the simulator this process's sys.path as PYTHONPATH, whatever extra_env says."""
+    for folder in reversed([str(ROOT), *map(str, folders)]):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
 
 
 def runner():
@@ -56,9 +63,7 @@ def run_chunk(build_folder, folder, parameters, cases, module):
     job.write_text(json.dumps({"parameters": parameters.to_dict(), "cases": cases}))
     if results.exists():
         results.unlink()
-    environment = {"WALPHASE_CASES": str(job), "WALPHASE_RESULTS": str(results),
-                   "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
-                   "COCOTB_LOG_LEVEL": "WARNING"}
+    environment = {"WALPHASE_CASES": str(job), "WALPHASE_RESULTS": str(results), "COCOTB_LOG_LEVEL": "WARNING"}
     try:
         runner().test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build_folder, test_dir=folder,
                       extra_env=environment, log_file=folder / "sim.log", results_xml=str(folder / "results.xml"))
@@ -76,6 +81,7 @@ def run(folder, parameters, cases, processes=PROCESSES, module="walphase.scenari
     """Every case, split over up to `processes` simulators; results in the order of the cases."""
     if not cases:
         raise CosimError("no cases to run")
+    importable()
     folder = Path(folder)
     build_folder = folder / "build"
     build_folder.mkdir(parents=True, exist_ok=True)

@@ -18,12 +18,12 @@ def main():
     results = folder / "results.json"
     if results.exists():
         results.unlink()
+    cosim.importable(ROOT / "tests" / "logic")
     try:
         adapter = cosim.build(folder / "build")
         cosim.runner().test(test_module="test_logic", hdl_toplevel=cosim.TOP, hdl_toplevel_lang="verilog",
                             build_dir=folder / "build", test_dir=folder,
                             extra_env={"LOGIC_CORNERS": str(CORNERS), "LOGIC_RESULTS": str(results),
-                                       "PYTHONPATH": f"{ROOT}:{ROOT / 'tests' / 'logic'}",
                                        "COCOTB_LOG_LEVEL": "WARNING"},
                             log_file=folder / "sim.log", results_xml=str(folder / "results.xml"))
     except (cosim.CosimError, SystemExit) as error:
