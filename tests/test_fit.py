@@ -121,6 +121,18 @@ def test_tdc_capture_is_the_middle_of_what_the_counts_allow():
         assert tdc.count(1e6 / megahertz) == count
 
 
+def test_tdc_capture_timed_by_probes_is_taken_within_the_counts():
+    tdc = fit.fit_tdc(figures("tdc_probed.txt"))
+    assert tdc.capture_ps == 120.0
+    assert (tdc.capture_low_ps, tdc.capture_high_ps) == (110.0, 130.0)
+    assert tdc.count(1e6 / 533) == 6
+
+
+def test_tdc_capture_timed_by_probes_outside_the_counts_fails():
+    with pytest.raises(fit.FitError):
+        fit.fit_tdc(figures("tdc_probed_disagree.txt"))
+
+
 def test_tdc_counts_that_disagree_fail():
     with pytest.raises(fit.FitError):
         fit.fit_tdc(figures("tdc_disagree.txt"))

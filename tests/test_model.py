@@ -160,3 +160,20 @@ def test_phase_step_from_a_long_code_walks_back(tmp_path):
     assert len(errors) >= 38
     assert errors[0] == pytest.approx(LINE.line_ps(start) - 1e6 / 533, abs=0.5)
     assert errors[0] > 20 and abs(errors[-1]) < abs(errors[0])
+
+
+def test_tdc_count_takes_the_period_in_seconds():
+    assert model.tdc_count(PARAMETERS, 1 / 533e6) == 6
+    assert model.tdc_count(PARAMETERS, 1 / 266e6) == 12
+
+
+def test_parameters_without_stage_figures_say_so():
+    with pytest.raises(ValueError):
+        PARAMETERS.stage
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_static_phase_error_lies_within_a_line_step_of_the_offset(tmp_path):
+    error = model.static_phase_error(PARAMETERS, 533e6, folder=tmp_path)
+    line_step = 8 * LINE.fine_ps[1]
+    assert abs(error - PARAMETERS.detector.offset_ps) <= line_step

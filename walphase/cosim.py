@@ -65,7 +65,8 @@ def run_chunk(build_folder, folder, parameters, cases, module):
         results.unlink()
     environment = {"WALPHASE_CASES": str(job), "WALPHASE_RESULTS": str(results), "COCOTB_LOG_LEVEL": "WARNING"}
     try:
-        runner().test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build_folder, test_dir=folder,
+        runner().test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build_folder,
+                      test_dir=folder,
                       extra_env=environment, log_file=folder / "sim.log", results_xml=str(folder / "results.xml"))
     except SystemExit as error:
         raise CosimError(f"the simulation in {folder} stopped: {error}") from None

@@ -11,6 +11,9 @@ from .plant import COARSE_CODES, FINE_CODES, RANGES, TDC_TAPS, DetectorFit, Drif
 POINT = re.compile(r"^rise_r(\d+)_c(\d+)_f(\d+)_ps$")
 COUNT = re.compile(r"^tdc_count_(\d+)$")
 
+# Rounding of the bench's printed figures
+SLACK_PS = 0.5
+
 
 class FitError(ValueError):
     """Bench figures that are missing, garbled or inconsistent."""
@@ -148,7 +151,9 @@ def fit_tdc(figures):
     """Tap and capture offset from the counts at several periods.
 
     A count N at period T means N taps fit and N + 1 do not: T - (N + 1) tap < capture <= T - N tap.
-    The capture offset is the middle of what every count allows.
+    Where the bench also times the capture instant with its probes (tdc_offset_ps with
+    tdc_offset_resolution_ps), that offset is taken and must agree with the counts. Otherwise the
+    capture offset is the middle of what every count allows.
     """
     tap = figure(figures, "tdc_tap_ps")
     if tap <= 0:
@@ -172,7 +177,18 @@ def fit_tdc(figures):
         raise FitError(f"{len(counts)} TDC counts, at least 2 are needed")
     if not low < high:
         raise FitError(f"the TDC counts {sorted(counts)} disagree with a tap of {tap} ps")
-    return TdcFit(tap, (low + high) / 2, low, high)
+    if "tdc_offset_resolution_ps" not in figures:
+        return TdcFit(tap, (low + high) / 2, low, high)
+
+    offset = figure(figures, "tdc_offset_ps")
+    resolution = figure(figures, "tdc_offset_resolution_ps")
+    if resolution < 0:
+        raise FitError(f"TDC offset resolution of {resolution} ps")
+    if not low - SLACK_PS <= offset <= high + SLACK_PS:
+        raise FitError(f"the TDC's capture offset {offset} ps lies outside the {low:.1f} to {high:.1f} ps "
+                       f"that its counts allow")
+    low, high = max(low, offset - resolution / 2), min(high, offset + resolution / 2)
+    return TdcFit(tap, min(max(offset, low), high), low, high)
 
 
 # Detector and divider

@@ -84,7 +84,8 @@ def drift_deck(corner, offset):
 
 
 def block_decks(corner):
-    decks = {name: deck.compose(corner, f"{name} bench", deck.bench_body(name)) for name in ("pd", "tdc", "stage", "div4")}
+    decks = {name: deck.compose(corner, f"{name} bench", deck.bench_body(name))
+             for name in ("pd", "tdc", "stage", "div4")}
     for name, offset in (("drift_cold", -DRIFT_C), ("drift_nominal", 0.0), ("drift_hot", DRIFT_C)):
         decks[name] = drift_deck(corner, offset)
     return decks
@@ -195,8 +196,8 @@ def relock_cases(parameters):
 def range_cases():
     cases = [{"kind": "range", "action": "reset", "frequency": frequency, "name": f"{frequency:g} MHz from reset"}
              for frequency in (150.0, 200.0, 250.0, 560.0, 600.0, 700.0, 1000.0)]
-    cases += [{"kind": "range", "action": "stop", "frequency": frequency, "name": f"stopped after lock at {frequency:g} MHz"}
-              for frequency in (266.0, 533.0)]
+    cases += [{"kind": "range", "action": "stop", "frequency": frequency,
+               "name": f"stopped after lock at {frequency:g} MHz"} for frequency in (266.0, 533.0)]
     cases += [{"kind": "range", "action": "jump", "frequency": start, "target": target,
                "name": f"{start:g} to {target:g} MHz while locked"}
               for start, target in ((400.0, 560.0), (400.0, 250.0), (533.0, 1000.0), (266.0, 150.0))]
@@ -303,9 +304,10 @@ def bench(corner):
     with open(log, "w") as out:
         for result, case in zip(results, cases):
             out.write(f"{case['name']}: {result}\n")
-    worst = worst_first(lock_results, locks, lambda result: (bool(result.get("wrong_period")),
-                                                             result.get("lock_cycles") or 10 ** 6 * (not result.get("locked"))))
-    for line in worst:
+    def badness(result):
+        return bool(result.get("wrong_period")), not result.get("locked"), result.get("lock_cycles") or 0
+
+    for line in worst_first(lock_results, locks, badness):
         print(f"model: {line}", file=sys.stderr)
     return figures
 
@@ -339,6 +341,20 @@ def phase_step(parameters, frequency, start_code, cycles, folder=None):
     if result.get("fault"):
         raise cosim.CosimError(f"phase step: {result['fault']}")
     return result["errors"]
+
+
+def tdc_count(parameters, period):
+    """The model's TDC count of one period (s)."""
+    return parameters.tdc.count(period * 1e12)
+
+
+def static_phase_error(parameters, frequency, cycles=160, folder=None):
+    """Mean phase error (ps) of the model at frequency (Hz) over the last 64 of `cycles` reference
+    cycles, started locked at the code nearest one period."""
+    errors = phase_step(parameters, frequency, one_period_code(parameters, frequency / 1e6), cycles, folder)
+    if len(errors) < 64:
+        raise cosim.CosimError(f"{len(errors)} phase errors from the model, 64 are needed")
+    return sum(errors[-64:]) / 64
 
 
 def one_period_code(parameters, frequency_mhz):

@@ -140,6 +140,13 @@ class Parameters:
         if self.divide_ratio != 4:
             raise PlantError(f"update divide ratio {self.divide_ratio}, the model needs 4")
 
+    @property
+    def stage(self):
+        """The stage bench's figures at the corner."""
+        if "stage" not in self.sources:
+            raise PlantError("the parameters hold no stage bench figures")
+        return self.sources["stage"]
+
     def to_dict(self):
         return asdict(self)
 
