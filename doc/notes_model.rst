@@ -297,6 +297,11 @@ uclk stopped with lock still high. The adapter now acknowledges standby, and so 
 only once the sequencer is in reset with lock low, which is the rule for the register block in the
 design review (S4).
 
+**Host writes lost after reset.** Run against the controller with its own register block, the first
+write after reset release was lost: a preset's disabling write and the strobe select's first write
+took no effect. The host port's reset synchroniser holds the registers for two pclk edges after
+rst_n rises. The harness now waits four pclk cycles after the release before any host access.
+
 **Detector decisions read one cycle late at slow.** With the detector's inputs driven from loaded
 tap buffers, its outputs at slow move 734 ps after the falling ref edge, that is after the old sample
 point 100 ps before the next source edge, so each decision was read in the next cycle and the

@@ -12,6 +12,7 @@ from cocotb.utils import get_sim_time
 from .plant import Line, PlantError
 
 PCLK_NS = 10
+HOST_RESET_CYCLES = 4
 TDC_Q_DELAY_PS = 200.0
 
 # Register map
@@ -72,6 +73,7 @@ class Loop:
         self.arm = 0
         self.fault = None
         self.task = None
+        self.released_ns = None
 
     # Time
 
@@ -225,8 +227,20 @@ class Loop:
 
     # Host port
 
+    def release(self):
+        self.dut.rst_n.value = 1
+        self.released_ns = get_sim_time("ns")
+
+    async def host_ready(self):
+        """The host port takes writes only once its reset synchroniser has let go."""
+        if self.released_ns is not None:
+            wait = self.released_ns + HOST_RESET_CYCLES * PCLK_NS - get_sim_time("ns")
+            if wait > 0:
+                await Timer(round(wait), unit="ns")
+
     async def write(self, address, value):
         dut = self.dut
+        await self.host_ready()
         await FallingEdge(dut.pclk)
         dut.addr.value = address
         dut.wdata.value = value
@@ -235,6 +249,7 @@ class Loop:
         dut.we.value = 0
 
     async def read(self, address):
+        await self.host_ready()
         await FallingEdge(self.dut.pclk)
         self.dut.addr.value = address
         await Timer(1, unit="ns")

@@ -79,7 +79,7 @@ async def begin(dut, parameters, frequency, start_code=(0, 0, 0), capture_ps=Non
     loop = Loop(dut, parameters, frequency, start_code, capture_ps)
     loop.start()
     await loop.cycles(RESET_CYCLES)
-    dut.rst_n.value = 1
+    loop.release()
     return loop
 
 

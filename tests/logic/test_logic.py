@@ -237,20 +237,24 @@ async def calibration_fails(bench, title, parameters):
 
 
 async def overrides(bench, parameters):
+    """Override codes reach the line and read back; on release the sequencer takes the code as one it
+    did not find itself and relocks at one period."""
     loop, watch = await bench.lock(parameters, 400.0)
+    watch.close()
     code = (3, 2, 17)
     await loop.write(RANGE, code[0])
     await loop.write(COARSE, code[1])
     await loop.write(FINE, code[2])
     await loop.write(CTRL, ENABLE | OVERRIDE)
-    await loop.cycles(16)
+    await loop.cycles(64)
     driven = loop.updates[-1].code
     read = (await loop.read(RANGE), await loop.read(COARSE), await loop.read(FINE))
     await loop.write(CTRL, ENABLE)
-    await loop.cycles(16)
-    released = loop.updates[-1].code
-    ok = driven == code and read == code and released != code
-    bench.report("register override", ok, f"wrote {code}, line took {driven}, read back {read}, after release {released}")
+    watch = scenarios.Watch(loop, loop.cycle)
+    await scenarios.settle(loop, watch, 600)
+    ok = driven == code and read == code and good_lock(watch, loop)
+    bench.report("register override", ok,
+                 f"wrote {code}, line took {driven}, read back {read}; after release {described(watch, loop)}")
     loop.halt()
 
 
