@@ -240,9 +240,16 @@ errors in picoseconds, one a reference cycle, line delay less the period.
    * - call
      - what it runs
      - returns
-   * - ``fit(corner)``
-     - the block decks at the corner, and the fits
-     - ``Parameters``, with every deck's figures in ``sources``
+   * - ``fit(corner, drift=True)``
+     - the block decks at the corner, and the fits; ``drift=False`` leaves out the three
+       temperature runs, which the loop bench does not need
+     - ``Parameters``, with every deck's figures in ``sources`` and the stage bench's in ``stage``
+   * - ``tdc_count(parameters, period)``
+     - the fitted TDC at a period in seconds
+     - the count
+   * - ``static_phase_error(parameters, frequency)``
+     - the model started locked at the code nearest one period, 160 reference cycles
+     - mean phase error of the last 64 cycles
    * - ``settling_run(parameters, frequency, preset)``
      - reset, then the preset written with CTRL.preset, through measure, check and maintain until
        lock has held 16 reference cycles (600 cycles at most)

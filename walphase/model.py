@@ -83,18 +83,19 @@ def drift_deck(corner, offset):
     return deck.compose(corner, f"stage at {corner.temp + offset:g} C", text)
 
 
-def block_decks(corner):
+def block_decks(corner, drift=True):
     decks = {name: deck.compose(corner, f"{name} bench", deck.bench_body(name))
              for name in ("pd", "tdc", "stage", "div4")}
-    for name, offset in (("drift_cold", -DRIFT_C), ("drift_nominal", 0.0), ("drift_hot", DRIFT_C)):
-        decks[name] = drift_deck(corner, offset)
+    if drift:
+        for name, offset in (("drift_cold", -DRIFT_C), ("drift_nominal", 0.0), ("drift_hot", DRIFT_C)):
+            decks[name] = drift_deck(corner, offset)
     return decks
 
 
-def run_blocks(corner):
+def run_blocks(corner, drift=True):
     """Every block deck, up to four ngspice runs at once; figures by deck name."""
     os.environ.setdefault("OMP_NUM_THREADS", "1")
-    decks = block_decks(corner)
+    decks = block_decks(corner, drift)
     with ThreadPoolExecutor(DECKS_AT_ONCE) as pool:
         logs = {name: pool.submit(deck.run, corner, name, text) for name, text in decks.items()}
         return {name: deck.values(log.result()) for name, log in logs.items()}
@@ -104,8 +105,10 @@ def parameters_from(corner_name, figures):
     """Model parameters from the block figures, each part from its own bench."""
     try:
         line = fitting.fit_line(fitting.stage_points(figures["stage"]))
-        line = fitting.with_drift(line, fitting.parts(figures["drift_cold"]), fitting.parts(figures["drift_nominal"]),
-                                  fitting.parts(figures["drift_hot"]), DRIFT_C)
+        if any(name.startswith("drift") for name in figures):
+            line = fitting.with_drift(line, fitting.parts(figures["drift_cold"]),
+                                      fitting.parts(figures["drift_nominal"]), fitting.parts(figures["drift_hot"]),
+                                      DRIFT_C)
         return Parameters(
             corner=corner_name, line=line, tdc=fitting.fit_tdc(figures["tdc"]),
             detector=fitting.fit_detector(figures["pd"]), divide_ratio=fitting.divide_ratio(figures["div4"]),
@@ -115,9 +118,10 @@ def parameters_from(corner_name, figures):
         raise fitting.FitError(f"no figures from the {missing} bench") from None
 
 
-def fit(corner):
-    """Run the block benches at the corner and fit the model to them."""
-    return parameters_from(corner.name, run_blocks(corner))
+def fit(corner, drift=True):
+    """Run the block benches at the corner and fit the model to them. Without drift the three
+    temperature runs of the stage are left out, and the line keeps its delay over temperature."""
+    return parameters_from(corner.name, run_blocks(corner, drift))
 
 
 # Codes and periods
