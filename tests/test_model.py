@@ -196,3 +196,11 @@ def test_parameters_without_drift_runs_keep_the_delay_over_temperature():
     del figures["div4"]
     with pytest.raises(ValueError):
         model.parameters_from("tt", figures)
+
+
+@pytest.mark.parametrize("code", [(8, 0, 0), (0, 5, 0), (0, 0, 32)])
+def test_runs_refuse_a_code_outside_the_line(code, tmp_path):
+    with pytest.raises(ValueError):
+        model.settling_run(PARAMETERS, 533e6, code, folder=tmp_path)
+    with pytest.raises(ValueError):
+        model.phase_step(PARAMETERS, 533e6, code, 10, folder=tmp_path)

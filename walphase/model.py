@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cosim, deck, fit as fitting
-from .plant import COARSE_CODES, FINE_CODES, RANGES, Parameters
+from .plant import COARSE_CODES, FINE_CODES, RANGES, Parameters, PlantError, check_code
 
 BAND_MHZ = (266.0, 533.0)
 DRIFT_C = 10.0
@@ -327,7 +327,7 @@ def settling_run(parameters, frequency, preset, folder=None):
     maintain, until lock has held for 16 reference cycles. Returns locked, the lock time in reference
     cycles, the final code and the phase error at the line output (ps) of every reference cycle from
     the preset's start."""
-    case = {"kind": "lock", "frequency": frequency / 1e6, "preset": list(preset), "errors": True,
+    case = {"kind": "lock", "frequency": frequency / 1e6, "preset": list(check_code(preset)), "errors": True,
             "name": "settling"}
     (result,), _ = cosim.run(scratch(folder), parameters, [case], processes=1)
     if result.get("fault"):
@@ -339,8 +339,10 @@ def settling_run(parameters, frequency, preset, folder=None):
 def phase_step(parameters, frequency, start_code, cycles, folder=None):
     """The model at frequency (Hz) started locked at start_code, as the transistor short run starts
     with +locked; the phase error at the line output (ps) of each reference cycle."""
-    case = {"kind": "step", "frequency": frequency / 1e6, "start": list(start_code), "cycles": int(cycles),
-            "name": "phase step"}
+    if cycles < 1:
+        raise PlantError(f"a phase step of {cycles} cycles")
+    case = {"kind": "step", "frequency": frequency / 1e6, "start": list(check_code(start_code)),
+            "cycles": int(cycles), "name": "phase step"}
     (result,), _ = cosim.run(scratch(folder), parameters, [case], processes=1)
     if result.get("fault"):
         raise cosim.CosimError(f"phase step: {result['fault']}")
