@@ -69,7 +69,7 @@ Results
 -------
 
 Figures of the model bench (``signoff sim signoff/walphase.toml model --corner C`` on commit
-a1073dd, schematic with estimated wire loads). The controller in these runs is today's sequencer
+a1073dd, and again on 1f19a53 with the same figures, schematic with estimated wire loads). The controller in these runs is today's sequencer
 (``rtl/ctrl.sv``) behind the test adapter ``tests/logic/adapter/walphase_ctrl.sv``, which has the
 agreed ports and register map but no frequency monitor and no watchdog. The rows of the model are
 therefore those of that sequencer, and will move when ``rtl/walphase_ctrl.sv`` replaces the adapter.
@@ -137,21 +137,21 @@ therefore those of that sequencer, and will move when ``rtl/walphase_ctrl.sv`` r
      - 10 of 13
      - 10 of 13
      - 0, ≥ 4
-   * - wall time, block decks and RTL (s)
-     - 386 + 52
-     - 368 + 32
-     - 422 + 48
+   * - wall time on 1f19a53, block decks and RTL (s)
+     - 283 + 60
+     - 182 + 16
+     - 412 + 48
      -
-   * - CPU time, ngspice, Icarus and Python (s)
-     - 788
-     - 823
-     - 850
+   * - CPU time on 1f19a53, ngspice, Icarus and Python (s)
+     - 800
+     - 732
+     - 938
      -
 
-The wall times were taken with the machine's load average at 9 to 14 on 8 cores. An earlier run at tt
-with less load took 192 s for the block decks and 19 s for the RTL. The block decks take about 13
-core-minutes a corner: stage 3, TDC 3.5, detector 3.2, the three drift runs 2 and the divider a few
-seconds. Cases are dealt over four Icarus runs and take about 25 ms each.
+The wall times were taken with other simulations sharing the machine (load average 7 to 14 on
+8 cores). The block decks take 12 to 15 core-minutes a corner: stage about 3, TDC 3.5, detector
+3.2, the three drift runs 2 and the divider a few seconds. Cases are dealt over four Icarus runs and
+take about 25 ms each.
 
 The two wrong-period locks at slow are design review V1 as the model finds it. At 315.4 and
 327.3 MHz, one picosecond of period from a count boundary and with the capture offset at either end
