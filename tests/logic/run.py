@@ -21,7 +21,7 @@ def main():
     cosim.importable(ROOT / "tests" / "logic")
     try:
         adapter = cosim.build(folder / "build")
-        cosim.runner().test(test_module="test_logic", hdl_toplevel=cosim.TOP, hdl_toplevel_lang="verilog",
+        cosim.runner().test(test_module="logic_cases", hdl_toplevel=cosim.TOP, hdl_toplevel_lang="verilog",
                             build_dir=folder / "build", test_dir=folder,
                             extra_env={"LOGIC_CORNERS": str(CORNERS), "LOGIC_RESULTS": str(results),
                                        "COCOTB_LOG_LEVEL": "WARNING"},
