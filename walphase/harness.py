@@ -58,7 +58,6 @@ class Loop:
         self.capture_ps = capture_ps
         self.line = Line(parameters.line, start_code)
         self.stopped = False
-        self.resumed = Event()
         self.events = []
         self.sequence = itertools.count()
         self.origin = None
@@ -86,11 +85,8 @@ class Loop:
     async def engine(self):
         self.origin = get_sim_time("ps")
         self.at(0.0, "ref", 0)
-        while True:
-            if not self.events:
-                self.resumed.clear()
-                await self.resumed.wait()
-                continue
+        # A stopped reference leaves no events, and the engine ends
+        while self.events:
             time, _, kind, data = heapq.heappop(self.events)
             step = round(time - self.now())
             if step > 0:
@@ -107,9 +103,9 @@ class Loop:
         self.task = cocotb.start_soon(self.engine())
 
     def halt(self):
-        if self.task is not None:
+        if self.task is not None and not self.task.done():
             self.task.cancel()
-            self.task = None
+        self.task = None
 
     # Reference edges: line, divider, TDC and detector all run from the receiver's output
 
@@ -207,12 +203,6 @@ class Loop:
         self.stopped = True
         self.events = [event for event in self.events if event[2] != "ref"]
         heapq.heapify(self.events)
-
-    def restart(self, delay_ps=0.0):
-        if self.stopped:
-            self.stopped = False
-            self.at(self.now() + delay_ps, "ref", self.cycle + 1)
-            self.resumed.set()
 
     def drift(self, offset):
         self.line.advance(self.now())
