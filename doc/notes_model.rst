@@ -261,7 +261,7 @@ errors in picoseconds, one a reference cycle, line delay less the period.
      - ``errors_ps`` from the first reference edge
 
 In ``phase_step`` the first update edge comes one reference edge after the first edge enters the
-line, so it reads the decision of a cycle whose fb edge has not arrived yet, which is late. The
+line, so it can read the decision of a cycle whose fb edge has not arrived yet, which is late. The
 transistor run starts with the divider and the detector flops wherever the operating point left
 them, so the two runs should be compared from the second update on.
 
