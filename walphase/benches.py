@@ -5,6 +5,7 @@ import os
 import sys
 
 from . import deck, loop
+from . import model as phase_model
 
 def stage_figures(corner):
     output = deck.run(corner, "stage", deck.compose(corner, "stage bench", deck.bench_body("stage")))
@@ -17,26 +18,8 @@ def stage_figures(corner):
     return found
 
 
-def divider_figures(corner):
-    output = deck.run(corner, "div4", deck.compose(corner, "divider bench", deck.bench_body("div4")))
-    found = deck.values(output)
-    if "update_divide_ratio" not in found:
-        raise deck.SimulationError("the divider bench gave no update_divide_ratio")
-    return found
-
-
 def model(corner):
-    stage = stage_figures(corner)
-    divider = divider_figures(corner)
-    return {
-        "stage_min_ps": stage["t0_ps"],
-        "stage_max_ps": stage["stage_max_ps"],
-        "fine_cover_ratio": stage["fine_cover_ratio"],
-        "range_unit_ps": stage["range_unit_ps"],
-        "coarse_step_ps": stage["coarse_step_ps"],
-        "fine_step_ps": stage["fine_step_ps"],
-        "update_divide_ratio": divider["update_divide_ratio"],
-    }
+    return phase_model.bench(corner)
 
 
 def main(arguments):
