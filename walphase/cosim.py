@@ -7,7 +7,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "walphase_ctrl"
-ADAPTER = ROOT / "tests" / "logic" / "adapter" / "walphase_ctrl.sv"
 PROCESSES = 4
 
 
@@ -16,15 +15,11 @@ class CosimError(RuntimeError):
 
 
 def controller_sources():
-    """The controller RTL, or the test adapter around the sequencer while rtl/walphase_ctrl.sv is missing."""
-    top = ROOT / "rtl" / "walphase_ctrl.sv"
-    if top.is_file():
-        return [path for path in sorted((ROOT / "rtl").glob("*.sv")) if path.name != "ctrl_cosim.sv"], False
-    sequencer = ROOT / "rtl" / "ctrl.sv"
-    for path in (ADAPTER, sequencer):
-        if not path.is_file():
-            raise CosimError(f"{path} is missing")
-    return [ADAPTER, sequencer], True
+    """The controller RTL, every module of rtl/."""
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.stem == TOP for path in sources):
+        raise CosimError(f"rtl/{TOP}.sv is missing")
+    return sources
 
 
 def importable(*folders):
@@ -43,7 +38,7 @@ def runner():
 
 
 def build(folder):
-    sources, adapter = controller_sources()
+    sources = controller_sources()
     folder = Path(folder)
     log = folder / "build.log"
     try:
@@ -53,7 +48,6 @@ def build(folder):
         raise CosimError(f"Icarus could not build {TOP} (see {log}): {error}") from None
     except Exception as error:
         raise CosimError(f"Icarus could not build {TOP} (see {log}): {error}") from None
-    return adapter
 
 
 def run_chunk(build_folder, folder, parameters, cases, module):
@@ -86,7 +80,7 @@ def run(folder, parameters, cases, processes=PROCESSES, module="walphase.scenari
     folder = Path(folder)
     build_folder = folder / "build"
     build_folder.mkdir(parents=True, exist_ok=True)
-    adapter = build(build_folder)
+    build(build_folder)
     count = min(processes, len(cases))
     # Deal the cases round robin, so that every simulator gets its share of the slow ones
     chunks = [cases[index::count] for index in range(count)]
@@ -97,4 +91,4 @@ def run(folder, parameters, cases, processes=PROCESSES, module="walphase.scenari
     results = [None] * len(cases)
     for index, part in enumerate(parts):
         results[index::count] = part
-    return results, adapter
+    return results

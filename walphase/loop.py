@@ -291,7 +291,7 @@ def run(corner, frequency=REFERENCE_HZ):
     from . import model
 
     period = 1 / frequency
-    parameters = model.fit(corner)
+    parameters = model.fit(corner, drift=False)
     lock = lock_code(parameters.stage, period)
     settling = model.settling_run(parameters, frequency, lock.shifted(PRESET_OFFSET_STEPS))
     start = lock.shifted(STEP_FINE_STEPS)
@@ -309,7 +309,7 @@ def run(corner, frequency=REFERENCE_HZ):
     model_errors = model.phase_step(parameters, frequency, start, SHORT_CYCLES)
     model_final = model.static_phase_error(parameters, frequency)
     error_pct, transistor_cycles, model_cycles = settling_error_pct(
-        step["errors"], model_errors, hold["phase_error_ps"] * 1e-12, model_final)
+        step["errors"] * 1e12, model_errors, hold["phase_error_ps"], model_final)
 
     right_count = step["count"] == expected_count
     right_sign = step["sign"] == -int(np.sign(STEP_FINE_STEPS))

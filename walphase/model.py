@@ -276,7 +276,7 @@ def bench(corner):
     locks, relocks, ranges = lock_cases(parameters), relock_cases(parameters), range_cases()
     cases = locks + relocks + ranges
     try:
-        results, adapter = cosim.run(corner.folder / "model", parameters, cases)
+        results = cosim.run(corner.folder / "model", parameters, cases)
     except cosim.CosimError as error:
         raise deck.SimulationError(str(error)) from None
     lock_results = results[:len(locks)]
@@ -296,7 +296,6 @@ def bench(corner):
         "model_tdc_capture_ps": parameters.tdc.capture_ps,
         "model_tdc_capture_spread_ps": (parameters.tdc.capture_high_ps - parameters.tdc.capture_low_ps) / 2,
         "model_drift_ppm_per_c": parameters.line.range_drift.linear * 1e6,
-        "model_controller_adapter": float(adapter),
         "model_block_s": blocks_done - started,
         "model_rtl_s": time.monotonic() - blocks_done,
     }
@@ -329,7 +328,7 @@ def settling_run(parameters, frequency, preset, folder=None):
     the preset's start."""
     case = {"kind": "lock", "frequency": frequency / 1e6, "preset": list(check_code(preset)), "errors": True,
             "name": "settling"}
-    (result,), _ = cosim.run(scratch(folder), parameters, [case], processes=1)
+    (result,) = cosim.run(scratch(folder), parameters, [case], processes=1)
     if result.get("fault"):
         raise cosim.CosimError(f"settling run: {result['fault']}")
     return {"locked": bool(result["locked"]), "lock_cycles": result["lock_cycles"],
@@ -343,7 +342,7 @@ def phase_step(parameters, frequency, start_code, cycles, folder=None):
         raise PlantError(f"a phase step of {cycles} cycles")
     case = {"kind": "step", "frequency": frequency / 1e6, "start": list(check_code(start_code)),
             "cycles": int(cycles), "name": "phase step"}
-    (result,), _ = cosim.run(scratch(folder), parameters, [case], processes=1)
+    (result,) = cosim.run(scratch(folder), parameters, [case], processes=1)
     if result.get("fault"):
         raise cosim.CosimError(f"phase step: {result['fault']}")
     return result["errors"]

@@ -214,27 +214,15 @@ async def step_case(dut, parameters, case):
 def start_locked(dut, code):
     """Put the sequencer in maintain, locked at code, with the in-window run full and the background
     recount due at the first update, as the transistor short run starts with +locked. This writes
-    the sequencer's own registers, as benches/ctrl_cosim.sv does, for the controller or for the test
-    adapter, whichever is built."""
+    the sequencer's own registers, as benches/ctrl_cosim.sv does."""
     range_code, coarse, fine = code
     core = dut.core
+    packed = (range_code << 8) | (coarse << 5) | fine
     core.range_t.value = (1 << range_code) - 1
     core.coarse_t.value = (1 << coarse) - 1
     core.state_q.value = 5
     core.lock_q.value = 1
-    try:
-        packed = (range_code << 8) | (coarse << 5) | fine
-        core.code_q.value = packed
-    except AttributeError:
-        core.reset_pipe.value = 3
-        core.range_q.value = range_code
-        core.coarse_q.value = coarse
-        core.fine_q.value = fine
-        core.fine_t.value = (1 << fine) - 1
-        core.inside_q.value = 4
-        core.timer_q.value = 63
-        dut.enable_pipe.value = 3
-        return
+    core.code_q.value = packed
     dut.uclk_reset.pipe.value = (1 << len(dut.uclk_reset.pipe)) - 1
     core.previous_q.value = packed
     core.inside_q.value = int(core.LOCK_UPDATES.value)

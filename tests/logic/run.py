@@ -20,7 +20,7 @@ def main():
         results.unlink()
     cosim.importable(ROOT / "tests" / "logic")
     try:
-        adapter = cosim.build(folder / "build")
+        cosim.build(folder / "build")
         cosim.runner().test(test_module="logic_cases", hdl_toplevel=cosim.TOP, hdl_toplevel_lang="verilog",
                             build_dir=folder / "build", test_dir=folder,
                             extra_env={"LOGIC_CORNERS": str(CORNERS), "LOGIC_RESULTS": str(results),
@@ -38,8 +38,6 @@ def main():
     cases = summary["results"]
     for case in cases:
         print(f"{'PASS' if case['ok'] else 'FAIL'} {case['name']}: {case['reason']}")
-    if adapter:
-        print("note: the controller is the test adapter around rtl/ctrl.sv, since rtl/walphase_ctrl.sv is missing")
     print(f"failures = {sum(1 for case in cases if not case['ok'])}")
     print(f"cases = {len(cases)}")
     print(f"calibration_fail_cases = {summary['calibration_fail_cases']}")
