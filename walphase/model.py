@@ -248,15 +248,11 @@ def worst_first(results, cases, key, count=5):
 
 
 def random_jitter(corner, parameters):
-    """rj_strobe_ps, an estimate from device noise, at the slow corner only."""
+    """rj_strobe_ps and its parts by block, an estimate from device noise, at the slow corner only."""
     if corner.name != "slow":
         return {}
-    try:
-        from . import jitter
-    except ImportError:
-        print("model: rj_strobe_ps is not computed, the jitter estimate is not built yet", file=sys.stderr)
-        return {}
-    return {"rj_strobe_ps": float(jitter.strobe_rj_ps(corner, parameters))}
+    from . import jitter
+    return jitter.strobe_jitter(corner, parameters.stage)
 
 
 def bench(corner):
