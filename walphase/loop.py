@@ -111,16 +111,16 @@ def controller_lines(mode, code, vdd):
 
 def latch_states(code):
     """Start every stage's code latches at the start code. At the DC point the taps are low, so the
-    slaves hold whatever ngspice found, and a first edge through range 7 would be overtaken by the
-    second."""
+    latches hold whatever ngspice found, and a first edge through range 7 would be overtaken by the
+    second. A latch's node s holds the inverse of its code bit."""
     range_code, coarse, fine = code
-    levels = {f"r{unit}": range_code > unit for unit in range(7)}
-    levels |= {f"c{unit}": coarse > unit for unit in range(4)}
-    levels |= {f"f{bit}": bool((fine >> bit) & 1) for bit in range(5)}
+    levels = {f"xlatch{unit}": range_code > unit for unit in range(7)}
+    levels |= {f"xlatch_c{unit}": coarse > unit for unit in range(4)}
+    levels |= {f"xlatch_f{bit}": bool((fine >> bit) & 1) for bit in range(5)}
     lines = []
     for stage in range(1, 9):
         for name, high in levels.items():
-            lines.append(f".ic v(xdut.xline.xstage{stage}.xlatch_{name}.s)={'{vdd}' if high else '0'}")
+            lines.append(f".ic v(xdut.xline.xstage{stage}.{name}.s)={'0' if high else '{vdd}'}")
     return lines
 
 
