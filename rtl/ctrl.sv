@@ -2,11 +2,10 @@
 
 // Sequencer, tracking loop and lock detector of the walphase delay line, on the
 // update clock. We count one reference period with the TDC, check kept or preset
-// codes against that count or pick a range from it, climb in half coarse steps to
-// the first early-to-late turn, and then follow the detector one fine step at a time.
-// A recount every 64 updates, a watchdog and the ends of the TDC table and of the
-// line restart the search or raise err, and no update shortens the line by more
-// than one coarse step.
+// codes against that count or ramp down to a start code taken from it, climb to the
+// first early-to-late turn, and then follow the detector one fine step at a time.
+// Recounts, a watchdog and the ends of the TDC table and of the line restart the search
+// or raise err, and no update shortens the line by more than one coarse step.
 module ctrl #(
   parameter int RECHECK_UPDATES = 64,
   parameter int LOCK_UPDATES = 4,
@@ -83,65 +82,73 @@ module ctrl #(
     return total;
   endfunction
 
-  // Range for each TDC count, and the window of accepted kept codes in sixteenths of a
-  // range unit above code 0, as {range, low, high}. The table is made by build_table in
-  // tests/test_decode.py from the TDC and stage bench figures at slow, tt and fast, and a
-  // test checks that it is the one here. Counts from TABLE_END_COUNT on are past the
-  // line's reach.
+  // Start code for each TDC count, and the window of accepted kept codes in sixteenths of
+  // a range unit above code 0, as {range, coarse, low, high}. The table is made by
+  // build_table in tests/test_decode.py from the TDC and stage bench figures at slow, tt
+  // and fast, and a test checks that it is the one here. Counts from TABLE_END_COUNT on
+  // are past the line's reach.
   localparam logic [4:0] TABLE_END_COUNT = 5'd21;
 
-  // Below this count the reference is faster than the shortest line at every corner, so a
-  // late at the bottom of range 0 means err; from it on, that late is the half-period
-  // crossing and is climbed over.
+  // Below LOW_END_COUNT the bottom of range 0 may lie more than one and a half periods out,
+  // where the detector reads early and track would climb to two periods, so such counts
+  // are err as well. Below FIRST_REACH_COUNT the reference is faster than the shortest line
+  // at every corner, so a late at the bottom of range 0 means err; from it on, that late is
+  // the half-period crossing and is climbed over.
+  localparam logic [4:0] LOW_END_COUNT = 5'd3;
   localparam logic [4:0] FIRST_REACH_COUNT = 5'd4;
 
-  function automatic logic [18:0] decode(input logic [4:0] count_value);
+  // From FIRST_REACH_COUNT on, every code up to NEAR_START coarse steps above the start
+  // code (fine at any value) lies below one and a half periods at every corner, so an early
+  // there means the line is shorter than one period.
+  localparam logic [5:0] NEAR_START = 6'd2;
+
+  function automatic logic [21:0] decode(input logic [4:0] count_value);
     case (count_value)
-      5'd0:  return {3'd0, 8'd1, 8'd0};
-      5'd1:  return {3'd0, 8'd1, 8'd0};
-      5'd2:  return {3'd0, 8'd1, 8'd0};
-      5'd3:  return {3'd0, 8'd1, 8'd0};
-      5'd4:  return {3'd0, 8'd2, 8'd14};
-      5'd5:  return {3'd0, 8'd7, 8'd22};
-      5'd6:  return {3'd0, 8'd15, 8'd30};
-      5'd7:  return {3'd1, 8'd22, 8'd38};
-      5'd8:  return {3'd1, 8'd30, 8'd46};
-      5'd9:  return {3'd2, 8'd37, 8'd53};
-      5'd10: return {3'd2, 8'd45, 8'd61};
-      5'd11: return {3'd3, 8'd53, 8'd69};
-      5'd12: return {3'd3, 8'd60, 8'd77};
-      5'd13: return {3'd4, 8'd68, 8'd84};
-      5'd14: return {3'd4, 8'd75, 8'd92};
-      5'd15: return {3'd5, 8'd83, 8'd100};
-      5'd16: return {3'd5, 8'd90, 8'd107};
-      5'd17: return {3'd6, 8'd98, 8'd115};
-      5'd18: return {3'd6, 8'd105, 8'd118};
-      5'd19: return {3'd7, 8'd1, 8'd0};
-      5'd20: return {3'd7, 8'd1, 8'd0};
-      default: return {3'd7, 8'd1, 8'd0};
+      5'd0:  return {3'd0, 3'd0, 8'd1, 8'd0};
+      5'd1:  return {3'd0, 3'd0, 8'd1, 8'd0};
+      5'd2:  return {3'd0, 3'd0, 8'd1, 8'd0};
+      5'd3:  return {3'd0, 3'd0, 8'd1, 8'd0};
+      5'd4:  return {3'd0, 3'd0, 8'd2, 8'd14};
+      5'd5:  return {3'd0, 3'd1, 8'd7, 8'd22};
+      5'd6:  return {3'd0, 3'd3, 8'd15, 8'd30};
+      5'd7:  return {3'd1, 3'd1, 8'd22, 8'd38};
+      5'd8:  return {3'd1, 3'd3, 8'd30, 8'd46};
+      5'd9:  return {3'd2, 3'd1, 8'd37, 8'd53};
+      5'd10: return {3'd2, 3'd3, 8'd45, 8'd61};
+      5'd11: return {3'd3, 3'd1, 8'd53, 8'd69};
+      5'd12: return {3'd3, 3'd2, 8'd60, 8'd77};
+      5'd13: return {3'd4, 3'd0, 8'd68, 8'd84};
+      5'd14: return {3'd4, 3'd2, 8'd75, 8'd92};
+      5'd15: return {3'd5, 3'd0, 8'd83, 8'd100};
+      5'd16: return {3'd5, 3'd2, 8'd90, 8'd107};
+      5'd17: return {3'd6, 3'd0, 8'd98, 8'd115};
+      5'd18: return {3'd6, 3'd2, 8'd105, 8'd118};
+      5'd19: return {3'd7, 3'd0, 8'd1, 8'd0};
+      5'd20: return {3'd7, 3'd2, 8'd1, 8'd0};
+      default: return {3'd7, 3'd0, 8'd1, 8'd0};
     endcase
   endfunction
 
-  function automatic logic [2:0] range_of(input logic [4:0] count_value);
-    logic [18:0] entry;
+  function automatic logic [5:0] start_of(input logic [4:0] count_value);
+    logic [21:0] entry;
     entry = decode(count_value);
-    return entry[18:16];
+    return entry[21:16];
   endfunction
 
   function automatic logic [7:0] window_low(input logic [4:0] count_value);
-    logic [18:0] entry;
+    logic [21:0] entry;
     entry = decode(count_value);
     return entry[15:8];
   endfunction
 
   function automatic logic [7:0] window_high(input logic [4:0] count_value);
-    logic [18:0] entry;
+    logic [21:0] entry;
     entry = decode(count_value);
     return entry[7:0];
   endfunction
 
   function automatic logic table_end(input logic [4:0] count_value);
-    return count_value >= TABLE_END_COUNT;
+    return count_value >= TABLE_END_COUNT || count_value < LOW_END_COUNT;
   endfunction
 
   // Position of a code in 64ths of a range unit, 64 r + 16 c + 16 f / K, where 16 / K is
@@ -236,9 +243,10 @@ module ctrl #(
   endfunction
 
   // Next code toward a target. A move up is made at once; a move down takes one coarse
-  // step (fine kept) or half a coarse step of fine per update, so that the pulses at the
-  // line output never lose more than a coarse step's worth.
-  function automatic code_t ramp(input code_t code, input code_t target, input logic [3:0] half);
+  // step (fine kept) or three quarters of K fine steps per update, so that the pulses at
+  // the line output never lose more than a coarse step's worth. The fine steps near code 0
+  // are the largest, and K of them there come to 1.09 coarse steps at fast.
+  function automatic code_t ramp(input code_t code, input code_t target, input logic [4:0] fine_step);
     logic [5:0] index, target_index;
     index = coarse_index(code);
     target_index = coarse_index(target);
@@ -247,8 +255,8 @@ module ctrl #(
         return {code[10:8], code[7:5] - 3'd1, code[4:0]};
       else
         return {code[10:8] - 3'd1, 3'd3, code[4:0]};
-    end else if (index == target_index && code[4:0] > target[4:0] + {1'b0, half})
-      return {code[10:5], code[4:0] - {1'b0, half}};
+    end else if (index == target_index && {1'b0, code[4:0]} > {1'b0, target[4:0]} + {1'b0, fine_step})
+      return {code[10:5], code[4:0] - fine_step};
     else
       return target;
   endfunction
@@ -257,13 +265,28 @@ module ctrl #(
 
   logic [4:0] k_value;
   logic [6:0] inverse_k;
-  logic [3:0] climb_step, half_step;
+  logic [3:0] climb_step;
+  logic [4:0] ramp_step;
   code_t      register_code;
 
-  // A K below 16 would let a carry leave fine out of range
-  assign k_value = (k < 5'd16) ? 5'd16 : k;
-  assign half_step = k_value[4:1];
-  assign climb_step = (half_step > 4'd12) ? 4'd12 : half_step;
+  // K and the steps taken from it are registered, which keeps them out of the sequencer's
+  // path; a new K takes effect one update later. A K below 16 would let a carry leave fine
+  // out of range.
+  logic [4:0] k_clamped;
+
+  assign k_clamped = (k < 5'd16) ? 5'd16 : k;
+
+  always_ff @(posedge uclk or negedge reset_n)
+    if (!reset_n) begin
+      k_value <= 5'd23;
+      climb_step <= 4'd11;
+      ramp_step <= 5'd18;
+    end else begin
+      k_value <= k_clamped;
+      climb_step <= (k_clamped[4:1] > 4'd12) ? 4'd12 : k_clamped[4:1];
+      ramp_step <= k_clamped - {2'b00, k_clamped[4:2]};
+    end
+
   assign register_code = {code_range, (code_coarse > 3'd4) ? 3'd4 : code_coarse, code_fine};
 
   // Detector, registered with no logic in front
@@ -289,6 +312,7 @@ module ctrl #(
   logic                     win_before_q;
   code_t                    target_q, target_d;
   logic [4:0]               count_q, count_d;
+  logic [5:0]               start_q;
   logic                     arm_q, arm_d;
   logic                     keep_q, keep_d;
   logic                     from_count_q, from_count_d;
@@ -344,8 +368,11 @@ module ctrl #(
 
   // Sequencer
 
-  logic [13:0]         step_move, climb_move, turn_move;
-  logic                walking, exiting, entering, run, aimed, carry, walk, go_measure, go_range;
+  logic [13:0]         step_move, climb_move, turn_move, resume_move;
+  logic [5:0]          judged_index, start_index;
+  logic                near_start, near, judged_start, judged_above, settle;
+  logic [3:0]          settle_step;
+  logic                walking, exiting, entering, left, run, aimed, carry, walk, go_measure, go_range;
   logic [RUN_BITS-1:0] inside_now, outside_now;
   logic [3:0]          step;
   code_t               range_target, reset_target;
@@ -386,6 +413,7 @@ module ctrl #(
     exiting = state_q == HOLD && !standby && !override && enable && fresh;
     walking = state_q == MAINTAIN || (state_q == CHECK && agreed) || exiting;
     entering = 1'b0;
+    left = 1'b0;
     inside_now = inside_q;
     outside_now = outside_q;
     run = run_q;
@@ -394,16 +422,28 @@ module ctrl #(
     carry = 1'b0;
     walk = 1'b0;
     reset_target = preset ? register_code : '0;
-    range_target = from_count_q ? {range_of(count_q), 8'd0} : target_q;
+    range_target = from_count_q ? {start_q, 5'd0} : target_q;
     step_move = '0;
     climb_move = move(code_q, 1'b1, climb_step, 1'b1, k_value);
     turn_move = '0;
+    resume_move = move(previous_q, 1'b1, climb_step, 1'b1, k_value);
+    settle = 1'b0;
+    settle_step = 4'd1;
+    judged_index = coarse_index(previous_q);
+    start_index = coarse_index(range_target);
+    near_start = judged_index <= start_index + NEAR_START
+              && (judged_index > start_index
+                  || (judged_index == start_index && previous_q[4:0] > range_target[4:0]));
+    near = valid && near_start && count_q >= FIRST_REACH_COUNT;
+    judged_start = previous_q == target_q;
+    judged_above = judged_index > coarse_index(code_q)
+                || (judged_index == coarse_index(code_q) && previous_q[4:0] > code_q[4:0]);
 
     case (state_q)
       RESET: begin
         lock_d = 1'b0;
         arm_d = 1'b0;
-        code_d = ramp(code_q, reset_target, half_step);
+        code_d = ramp(code_q, reset_target, ramp_step);
         if (enable && code_d == reset_target) begin
           keep_d = preset;
           go_measure = 1'b1;
@@ -429,52 +469,69 @@ module ctrl #(
           err_d = 1'b1;
           cause_d[TABLE_END] = 1'b1;
           state_d = ERROR;
+        end else if (near && win_q) begin
+          // A code of the ramp judged inside the window close above the start is at one
+          // period, so maintain starts from it
+          code_d = previous_q;
+          settle = 1'b1;
+        end else if (near && up_seen) begin
+          // A ramp that reads early close above the start is already below one period, so
+          // track climbs from the code judged instead of from the start
+          code_d = resume_move[10:0];
+          target_d = range_target;
+          from_count_d = 1'b0;
+          state_d = TRACK;
+          first_d = 1'b0;
+          seen_early_d = 1'b1;
         end else begin
-          code_d = ramp(code_q, range_target, half_step);
+          code_d = ramp(code_q, range_target, ramp_step);
           target_d = range_target;
           from_count_d = 1'b0;
           if (code_d == range_target) begin
             state_d = TRACK;
             first_d = 1'b1;
             seen_early_d = 1'b0;
-            blank_d = 2'd1;
           end
         end
       end
 
+      // The first sample of the start code decides the step-down. Samples of the ramp's
+      // last codes arrive before it and count as in RANGE.
       TRACK: begin
-        if (valid && first_q && down_seen && !stepped_q && code_q[10:8] != 3'd0) begin
-          // Late at the bottom: the range starts above one period, so we step it down
+        if (valid && first_q && judged_start && down_seen && !stepped_q && target_q != '0) begin
+          // Late at the start: the start code may lie above one period, so we step down one
+          // range, or to code 0 from inside range 0
           first_d = 1'b0;
-          target_d = {code_q[10:8] - 3'd1, 8'd0};
+          target_d = (target_q[10:8] != 3'd0) ? {target_q[10:8] - 3'd1, target_q[7:5], 5'd0} : '0;
           stepped_d = 1'b1;
           state_d = RANGE;
-        end else if (valid && first_q && down_seen && !stepped_q && count_q < FIRST_REACH_COUNT) begin
+        end else if (valid && first_q && judged_start && down_seen && !stepped_q
+                     && count_q < FIRST_REACH_COUNT) begin
           // Late at the bottom of range 0 with a count below the line's reach: too fast
           err_d = 1'b1;
           cause_d[TRACK_END] = 1'b1;
           state_d = ERROR;
+        end else if (valid && win_q && (up_seen || seen_early_q || near)) begin
+          // The code judged lies inside the window, so maintain starts from it
+          code_d = previous_q;
+          settle = 1'b1;
         end else if (valid && down_seen && seen_early_q) begin
           // The turn lies between the last two codes the detector has told us about;
           // we go halfway between them and halve in from there.
           turn_move = move(previous_q, 1'b0, {1'b0, climb_step[3:1]}, 1'b1, k_value);
           code_d = turn_move[10:0];
-          state_d = MAINTAIN;
-          run_d = 1'b0;
-          up_d = 1'b0;
-          step_d = (climb_step + 4'd3) >> 2;
-          swap_d = 1'b1;
-          inside_d = '0;
-          outside_d = '0;
-          timer_d = '0;
+          settle = 1'b1;
+          settle_step = (climb_step + 4'd3) >> 2;
         end else begin
           // A late before any early is the half-period crossing, and is climbed over
-          if (valid) begin
+          if (valid && judged_start)
             first_d = 1'b0;
-            if (up_seen)
-              seen_early_d = 1'b1;
-          end
-          if (climb_move[12]) begin
+          if (valid && up_seen)
+            seen_early_d = 1'b1;
+          if (near && up_seen && judged_above) begin
+            first_d = 1'b0;
+            code_d = resume_move[10:0];
+          end else if (climb_move[12]) begin
             err_d = 1'b1;
             cause_d[TRACK_END] = 1'b1;
             state_d = ERROR;
@@ -493,7 +550,7 @@ module ctrl #(
         if (standby)
           ack_d = 1'b1;
         else if (override)
-          code_d = ramp(code_q, register_code, half_step);
+          code_d = ramp(code_q, register_code, ramp_step);
         else if (!enable)
           state_d = RESET;
         // Released: maintain starts at once with a run, as after a passed check, while a
@@ -507,6 +564,18 @@ module ctrl #(
         ack_d = standby;
       end
     endcase
+
+    // Track and the ramp hand over to maintain with a step that halves from settle_step
+    if (settle) begin
+      state_d = MAINTAIN;
+      run_d = 1'b0;
+      up_d = 1'b0;
+      step_d = settle_step;
+      swap_d = 1'b1;
+      inside_d = '0;
+      outside_d = '0;
+      timer_d = '0;
+    end
 
     // Maintain. Codes that pass the check enter it in the same update with a run: one
     // direction, RUN_STEP fine steps every update, until the detector turns. From then on
@@ -531,6 +600,7 @@ module ctrl #(
         timer_d = '0;
 
       // Lock and loss of lock
+      left = valid && !win_q && outside_now == RUN_BITS'(LOCK_UPDATES - 1);
       if (valid) begin
         if (win_q) begin
           outside_d = '0;
@@ -580,23 +650,30 @@ module ctrl #(
             code_d = turn_move[10:0];
           end
         end else if (fresh) begin
-          // Each fresh sample halves the step, down to one fine step
-          step_move = move(code_q, up_seen, step, carry, k_value);
+          // Each fresh sample halves the step, down to one fine step. Inside the window we
+          // step by one, since a larger step can leave it.
+          step_move = move(code_q, up_seen, win_q ? 4'd1 : step, carry, k_value);
           walk = 1'b1;
           up_d = up_seen;
-          step_d = (step > 4'd1) ? (step + 4'd1) >> 1 : 4'd1;
+          step_d = (step > 4'd1 && !win_q) ? (step + 4'd1) >> 1 : 4'd1;
         end
       end
 
-      // The range overlap is known to about two fine steps, so a range carry while
-      // locked is followed by a probe of two steps, to stay inside the window.
+      // A carry lands only within the error of K or of the range overlap, which can be
+      // more than the window. Before lock we therefore count in-window samples afresh from
+      // there, so that lock never rises on samples of the code before. The range overlap
+      // is known to about two fine steps, so a range carry while locked is followed by a
+      // probe of two steps.
       if (walk) begin
         if (step_move[12])
           go_measure = 1'b1;
         else begin
           code_d = step_move[10:0];
-          if (step_move[11] && !lock_q)
+          if (step_move[11] && !lock_q) begin
             swap_d = 1'b0;
+            inside_d = '0;
+            lock_d = 1'b0;
+          end
           if (step_move[13] && lock_q)
             step_d = 4'd2;
         end
@@ -610,7 +687,10 @@ module ctrl #(
 
       // Background recount, compared with the code in use at the update after. On a release
       // from standby or override the first count starts at once, and is compared with the
-      // position of the code that was kept, since the run may have moved it meanwhile.
+      // position of the code that was kept, since the run may have moved it meanwhile. A
+      // loss of lock, or as long a spell outside the window before lock, recounts at once:
+      // a reference that jumped past 1.5 periods reads early, and the walk would climb to
+      // two periods well before the timer ran out.
       if (exiting) begin
         arm_d = 1'b1;
         recount_d = 1'b1;
@@ -621,7 +701,7 @@ module ctrl #(
         arm_d = 1'b0;
         recount_d = 1'b0;
         recheck_d = 1'b1;
-      end else if (!entering && timer_q == TIMER_BITS'(RECHECK_UPDATES - 1)) begin
+      end else if (!entering && (left || timer_q == TIMER_BITS'(RECHECK_UPDATES - 1))) begin
         timer_d = '0;
         arm_d = 1'b1;
         recount_d = 1'b1;
@@ -648,10 +728,13 @@ module ctrl #(
       state_d = MEASURE;
     end
 
+    // A failed check takes its first ramp step at once, since the count is already in hand
     if (go_range) begin
       state_d = RANGE;
       from_count_d = 1'b1;
       stepped_d = 1'b0;
+      if (state_q != MEASURE)
+        code_d = ramp(code_q, {start_q, 5'd0}, ramp_step);
     end
 
     // Watchdog: lock must come within WATCHDOG_UPDATES of reset, standby exit or a loss
@@ -704,6 +787,7 @@ module ctrl #(
       win_before_q <= 1'b0;
       target_q <= '0;
       count_q <= '0;
+      start_q <= '0;
       arm_q <= 1'b0;
       keep_q <= 1'b0;
       from_count_q <= 1'b0;
@@ -736,6 +820,7 @@ module ctrl #(
       win_before_q <= win_q;
       target_q <= target_d;
       count_q <= count_d;
+      start_q <= start_of(count_d);
       arm_q <= arm_d;
       keep_q <= keep_d;
       from_count_q <= from_count_d;
