@@ -660,8 +660,8 @@ module ctrl #(
       end
 
       // A carry lands only within the error of K or of the range overlap, which can be
-      // more than the window. Before lock we therefore count in-window samples afresh from
-      // there, so that lock never rises on samples of the code before. The range overlap
+      // more than the window. Before lock we therefore hold the in-window count back, so
+      // that lock cannot rise before the first sample of the new code. The range overlap
       // is known to about two fine steps, so a range carry while locked is followed by a
       // probe of two steps.
       if (walk) begin
@@ -671,8 +671,9 @@ module ctrl #(
           code_d = step_move[10:0];
           if (step_move[11] && !lock_q) begin
             swap_d = 1'b0;
-            inside_d = '0;
             lock_d = 1'b0;
+            if (inside_d > RUN_BITS'(LOCK_UPDATES - 2))
+              inside_d = RUN_BITS'(LOCK_UPDATES - 2);
           end
           if (step_move[13] && lock_q)
             step_d = 4'd2;
