@@ -158,20 +158,21 @@ Sequencer
    * - CHECK
      - 2
      - the code's position must lie in the window of the count; if it does, maintain starts in
-       the same update, otherwise RANGE
+       the same update, otherwise RANGE with its first ramp step in this update
    * - RANGE
      - 3
-     - the code walks to the bottom of the range the count gives (or one range lower after a
-       late at the first track update); a count of 21 or more is err (table end)
+     - the code ramps to the start code the count gives (or one range lower after a late at
+       the start); a count below 3 or of 21 or more is err (table end). A ramp code close
+       above the start that reads early hands over to TRACK, one inside the window to MAINTAIN
    * - TRACK
      - 4
      - the code climbs by K/2 fine steps (at most 12) every update, carrying into coarse and
        range, to the first early-to-late turn, then halfway back between the last two codes
-       judged
+       judged; a code judged inside the window ends the climb there
    * - MAINTAIN
      - 5
      - bang-bang walk, lock after 4 in-window samples in a row and lost after 4 out of window,
-       a recount every 64 updates
+       a recount every 64 updates and at once when 4 samples in a row fall outside the window
    * - HOLD
      - 6
      - standby (codes held, acknowledged) or override (codes walk to the register values); on
@@ -196,9 +197,15 @@ check or a release the walk is a run: it moves RUN_STEP (4) fine steps every upd
 waiting. When a sample turns, the run goes back to whichever of the last two codes judged was
 inside the detector's window, or halfway between them when both or neither were, and one carry
 is allowed again, since that jump may undo the run's carry. After that each fresh sample halves
-the step, down to one. Track climbs the same way with K/2 steps, goes back halfway at its turn
-and starts halving at a quarter of its step. After a range carry while locked the next step is
-two fine steps, because the range overlap is only known to about two fine steps.
+the step, down to one, and a sample inside the window always gives a step of one. Track climbs
+the same way with K/2 steps, goes back halfway at its turn and starts halving at a quarter of its
+step. When the code it judges is already inside the window, track goes back to that code
+instead. After a range carry while locked the next step is two fine steps, because the range
+overlap is only known to about two fine steps.
+
+A carry lands only within the error of K, or of the range overlap, which can exceed the window.
+So a carry before lock holds the count of in-window samples back to two, and lock cannot rise
+before the first sample of the code after the carry.
 
 TDC transfer and range decode
 -----------------------------
@@ -263,147 +270,172 @@ The decode is built by ``build_table`` in ``tests/test_decode.py`` from these fi
 the stage bench's rising-edge t0 and range unit (193.3 / 102.7 ps at slow, 138.1 / 74.3 ps at
 tt, 100.5 / 55.3 ps at fast), and a test checks that ``rtl/ctrl.sv`` holds exactly that table.
 For every count N, the shortest period that gives it is N tap + offset, less half the offset's
-resolution. The range is the highest one whose bottom, t0 + r u, lies at least 0.225 u below an
-eighth of that period at every corner: one eighth of a range unit as margin, and 0.1 u of room
-for the stage figures to move when every code goes through the per-stage latches. Counts below
-the table give range 0. Counts from 21 on are past the longest line at some corner and raise err
-(table end).
+resolution. The start code is the highest (range, coarse) whose delay, t0 + r u + c times the
+largest coarse step, lies at least 0.225 u below an eighth of that period at every corner: one
+eighth of a range unit as margin, and 0.1 u of room for the stage figures to move when every code
+goes through the per-stage latches. The first decode gave whole ranges only, and so started track
+up to a range unit lower than it had to. Counts 0 to 2 and counts from 21 on raise err (table
+end), the first because the reference is far above the band, the second because it is past the
+longest line at some corner.
 
 The margin in the table below is that distance in range units, at the shortest period of each
-count. At range 0 it is no choice of the decode, since range 0 is the bottom of the line, and
-counts 0 to 3 lie above the band at every corner. Height is where the longest period of the count
-lies above the bottom, so track climbs at most 1.66 u. Band gives the band frequencies (MHz) that
-give the count at each corner.
+count. At start (0, 0) it is no choice of the decode, since that is the bottom of the line. Height
+is where the longest period of the count lies above the start, so track climbs at most 1.01 u.
+Band gives the band frequencies (MHz) that give the count at each corner.
 
 .. list-table:: Decode, margin and height in range units
    :header-rows: 1
 
    * - count
-     - range
+     - start (range, coarse)
      - window (u)
      - margin slow / tt / fast
      - height slow / tt / fast
      - band slow; tt; fast
-   * - 0 to 3
-     - 0
+   * - 0 to 2
+     - err
      - none
-     - below 0
-     - below 0.24
+     - below -0.7
+     - below -0.2
+     - none
+   * - 3
+     - (0, 0)
+     - none
+     - -0.31 / -0.29 / -0.27
+     - 0.19 / 0.21 / 0.23
      - none
    * - 4
-     - 0
+     - (0, 0)
      - 0.125 to 0.875
      - 0.17 / 0.19 / 0.21
      - 0.67 / 0.69 / 0.71
      - 478-533; none; none
    * - 5
-     - 0
+     - (0, 1)
      - 0.438 to 1.375
-     - 0.65 / 0.67 / 0.68
-     - 1.14 / 1.17 / 1.18
+     - 0.39 / 0.40 / 0.42
+     - 0.89 / 0.91 / 0.92
      - 402-481; none; none
    * - 6
-     - 0
+     - (0, 3)
      - 0.938 to 1.875
-     - 1.13 / 1.15 / 1.16
-     - 1.62 / 1.65 / 1.66
+     - 0.36 / 0.35 / 0.36
+     - 0.86 / 0.85 / 0.86
      - 347-405; 479-533; none
    * - 7
-     - 1
+     - (1, 1)
      - 1.375 to 2.375
-     - 0.60 / 0.63 / 0.64
-     - 1.10 / 1.13 / 1.13
+     - 0.35 / 0.36 / 0.37
+     - 0.84 / 0.87 / 0.87
      - 306-349; 422-483; none
    * - 8
-     - 1
+     - (1, 3)
      - 1.875 to 2.875
-     - 1.08 / 1.11 / 1.11
-     - 1.58 / 1.61 / 1.61
+     - 0.32 / 0.31 / 0.32
+     - 0.81 / 0.81 / 0.81
      - 273-307; 376-424; 510-533
    * - 9
-     - 2
+     - (2, 1)
      - 2.312 to 3.312
-     - 0.56 / 0.59 / 0.59
-     - 1.05 / 1.09 / 1.09
+     - 0.30 / 0.32 / 0.32
+     - 0.80 / 0.82 / 0.82
      - 266-274; 340-379; 461-513
    * - 10
-     - 2
+     - (2, 3)
      - 2.812 to 3.812
-     - 1.04 / 1.07 / 1.07
-     - 1.53 / 1.57 / 1.56
+     - 0.27 / 0.27 / 0.27
+     - 0.77 / 0.77 / 0.77
      - none; 310-342; 420-463
    * - 11
-     - 3
+     - (3, 1)
      - 3.312 to 4.312
-     - 0.52 / 0.54 / 0.54
-     - 1.01 / 1.05 / 1.04
+     - 0.26 / 0.28 / 0.28
+     - 0.76 / 0.78 / 0.77
      - none; 285-311; 386-422
    * - 12
-     - 3
+     - (3, 2)
      - 3.750 to 4.812
-     - 0.99 / 1.02 / 1.02
-     - 1.49 / 1.53 / 1.52
+     - 0.48 / 0.49 / 0.49
+     - 0.98 / 1.00 / 0.98
      - none; 266-286; 357-387
    * - 13
-     - 4
+     - (4, 0)
      - 4.250 to 5.250
      - 0.47 / 0.50 / 0.49
      - 0.97 / 1.01 / 0.99
      - none; none; 332-358
    * - 14
-     - 4
+     - (4, 2)
      - 4.688 to 5.750
-     - 0.95 / 0.98 / 0.97
-     - 1.44 / 1.49 / 1.47
+     - 0.44 / 0.45 / 0.44
+     - 0.94 / 0.96 / 0.94
      - none; none; 310-333
    * - 15
-     - 5
+     - (5, 0)
      - 5.188 to 6.250
      - 0.43 / 0.46 / 0.45
      - 0.92 / 0.97 / 0.94
      - none; none; 291-311
    * - 16
-     - 5
+     - (5, 2)
      - 5.625 to 6.688
-     - 0.91 / 0.94 / 0.92
-     - 1.40 / 1.45 / 1.42
+     - 0.40 / 0.41 / 0.39
+     - 0.89 / 0.91 / 0.89
      - none; none; 274-292
    * - 17
-     - 6
+     - (6, 0)
      - 6.125 to 7.188
      - 0.38 / 0.42 / 0.40
      - 0.88 / 0.93 / 0.90
      - none; none; 266-275
    * - 18
-     - 6
+     - (6, 2)
      - 6.562 to 7.375
-     - 0.86 / 0.90 / 0.88
-     - 1.36 / 1.41 / 1.37
+     - 0.35 / 0.37 / 0.34
+     - 0.85 / 0.87 / 0.84
      - none
    * - 19
-     - 7
+     - (7, 0)
      - none
      - 0.34 / 0.38 / 0.35
      - 0.83 / 0.89 / 0.85
      - none
    * - 20
-     - 7
+     - (7, 2)
      - none
-     - 0.82 / 0.86 / 0.83
-     - 1.31 / 1.37 / 1.33
+     - 0.31 / 0.33 / 0.30
+     - 0.80 / 0.83 / 0.79
      - none
 
-The smallest margin above range 0 is 0.34 u (count 19 at slow), and 0.38 u among the counts of
-the band (count 17 at slow). So the bottom of a range may sit 15 ps (fast), 22 ps (tt) or 26 ps
-(slow) per stage higher than the bench figures say at count 17 before its margin falls below an
-eighth, which is about 3 % of t0 + 6 u. A larger move is caught by the step-down: a late at the
-first track sample above range 0 walks the range one down and starts track again.
+The smallest margin above (0, 0) is 0.26 u (count 11 at slow), and 0.27 u at tt and at fast
+(count 10). So a start may sit 14 ps (slow), 11 ps (tt) or 8 ps (fast) per stage higher than the
+bench figures say before its margin falls below an eighth, which is about 3 % of t0 + 2.8 u. A
+larger move is caught by the step-down: a late at the first sample of the start walks one range
+down (or to code 0 from a start inside range 0) and starts track again. The model was run with
+the whole line 4 % longer and 4 % shorter, and with t0 alone or the range and coarse steps alone
+4 % off, at each corner: no lock at other than one period, and every lock within 189 cycles.
 
-At range 0 a late at the first sample means one of two things. With a count below 4 the
-reference is faster than the shortest line at every corner (the shortest period of count 4 is
-above 8 t0 at each), and that is err (track end). From count 4 on the line's bottom lies below one
-period, so the late is the half-period crossing and track climbs over it, as it does after a
-step-down.
+At (0, 0) a late at the first sample means one of two things. With a count below 4 the reference
+is faster than the shortest line at every corner (the shortest period of count 4 is above 8 t0 at
+each), and that is err (track end). From count 4 on the line's bottom lies below one period, so
+the late is the half-period crossing and track climbs over it, as it does after a step-down.
+
+Counts 0 to 2 are err because there the bottom of the line may lie beyond one and a half periods,
+where the detector reads early, and track would climb to two periods. At 1000 MHz, slow, the count
+is 2 and the bottom of the line lies at 1.55 T. From count 3 on, 8 (t0 + 0.225 u) lies below
+1.5 times the shortest period at every corner, and the bottom of the line itself lies at most at
+1.20 T (slow), 1.19 T (tt) and 1.17 T (fast). The longest period of count 2 is 1308 ps at slow,
+1.3 taps short of the monitor's upper threshold (549 MHz) and 1.45 taps short of 533 MHz, and at
+tt and fast it is 3 and 5 taps short, so no reference inside the monitor's band gives it. We chose
+count 3 rather than 4, the lowest count of the band, as the limit because count 3 cannot reach two
+periods either, and the wider gap to the band leaves the stage and TDC figures room to move.
+
+While the ramp comes down toward the start it passes the one-period crossing from above. From
+count 4 on, every code up to NEAR_START (2) coarse steps above the start, at any fine code, lies
+below 1.5 T at every corner with 0.31 u to spare beyond the 0.225 u rule. An early on such a code
+therefore means the line is shorter than one period, and track climbs from that code instead of
+from the start. A code there judged inside the window is at one period, and maintain starts from
+it. Both save the rest of the ramp and the climb back, about 4 updates from the top of the line.
 
 Kept, preset and override codes
 -------------------------------
@@ -437,10 +469,20 @@ Code moves
 
 No update shortens the line by more than one coarse step. Codes move down by one coarse step per
 update with fine kept (from coarse 0 to coarse 3 of the range below, which is shorter than a
-coarse step by the range overlap), then by at most K/2 fine steps per update. This ramp serves
-RANGE after a fall-back, a failed recount or a failed check, the step-down, override, and the
-walk to zero when enable is cleared. A turn in a run or in track goes back at most 1.5 times a
-step of 12 fine steps. Only the asynchronous reset moves the codes further at once.
+coarse step by the range overlap), then by at most K - K/4 fine steps per update (18 for K = 23).
+A whole K of fine steps is not used because the fine steps near code 0 are the largest: in the
+model's fit, fine 23 less fine 0 is 1.09 coarse steps at fast and 1.01 at tt and slow, while 18
+of them come to 0.80 to 0.86. This ramp serves RANGE after a fall-back, a failed recount or a
+failed check, the step-down, override, and the walk to zero when enable is cleared. A turn in a
+run or in track goes back at most 1.5 times a step of 12 fine steps, and track's return to a code
+judged inside the window goes back one climb step. Only the asynchronous reset moves the codes
+further at once. Over every lock, relock and range case of the model bench at each corner, no
+update shortened the fitted line by more than 1.000 of its smallest coarse step.
+
+From the top of the line to a start of (0, 0) the ramp takes 34 updates at slow (32 coarse steps
+and 23 fine steps, 33.0 coarse steps of delay in all), which is the least that one coarse step
+per update allows. Of the 200 cycles of the lock-time row that leaves about 16 updates for the
+host write to cross into uclk, the count, the check and the search.
 
 While locked a fine end is an exchange (coarse plus or minus 1, fine minus or plus K), and at a
 coarse end a range carry: coarse 4 of range r to coarse 1 of range r + 1 and back from coarse 0 to
@@ -469,10 +511,20 @@ The watchdog counts updates while lock is low outside RESET, HOLD and ERROR, and
 64. A loss of lock starts it from zero, a fall-back before lock does not, so a loop that cycles
 between measure, range and track without locking ends in err.
 
+Besides the recount every 64 updates, maintain recounts at once when 4 samples in a row fall
+outside the window, which while locked is the loss of lock. A reference that jumps far enough
+leaves the line between 1.5 and 2 periods, where the detector reads early, and the walk would
+otherwise climb to two periods and lock there before the timer ran out (533 to 1000 MHz at slow
+reaches 2 T in about 28 updates). The count then fails its check or is err.
+
 A reference just outside the band can lock at one period before the first monitor window after
 reset or standby exit closes (1.36 µs at 100 MHz pclk); err then rises and lock falls. Far outside
 the band the TDC table end or the track ends raise err before any lock (1000, 160 and 100 MHz in
 the testbench).
+
+A jump to exactly twice the frequency while locked keeps the line inside the window at two
+periods, and lock stays high until the next timed recount finds the new count. In the logic bench
+(266 to 532 MHz at tt) that takes 222 reference cycles.
 
 Transistor-loop wrapper
 -----------------------
@@ -503,34 +555,88 @@ overlap (19.90, 26.225 and 14.575 ps at tt, slow and fast).
    * - run
      - result
    * - ``make rtl-test`` (``tests/rtl/tb_ctrl.sv``)
-     - 60 cases, 0 failures, 13 calibration-fail cases, 37 output bits never unknown; 79 s
+     - 60 cases, 0 failures, 13 calibration-fail cases, 37 output bits never unknown; 84 s
    * - lock from reset, every MHz of 266 to 533 at slow, tt and fast
-     - 804 of 804 lock at one period; slowest 130 reference cycles (slow)
+     - 804 of 804 lock at one period; slowest 94 reference cycles (fast)
    * - same, every 3 MHz, line at 20 and 26 fine steps per coarse step, K = 23
-     - 540 of 540; slowest 138 reference cycles
+     - 540 of 540; slowest 110 reference cycles (slow, 26 steps)
    * - standby with a 10 °C drift, every MHz, both signs, each corner
      - 1608 of 1608 relock with the kept codes; slowest 44 reference cycles after the sequencer
-       sees the release, 52 after rx_en rises (slow)
+       sees the release, 51 after rx_en rises (fast)
    * - ``make rtl-boundary`` (``tests/rtl/tb_boundary.sv``)
      - 1608 relocks from preset kept codes after ±10 °C, every MHz at each corner: 0 rejected,
-       0 over 64 cycles, 0 away from one period; worst 48 (tt), 52 (slow), 52 (fast) reference
-       cycles from the sequencer's reset release; 24 s
+       0 over 64 cycles, 0 away from one period; worst 48 (tt), 48 (slow), 52 (fast) reference
+       cycles from the sequencer's reset release; 22 s
    * - largest shortening in one update, whole controller testbench
      - 1.000 coarse step
    * - ``make rtl-cosim``
-     - reset: lock in 104 reference cycles; preset six steps off: checked, lock in 56; locked:
-       lock held, recount made; 3 s
+     - reset: lock in 68 reference cycles; preset six steps off: checked, lock in 56; locked:
+       lock held, recount made; under 1 s
 
 The boundary relock depends on RANGE_OVERLAP matching the stage. With the plant's coarse step at
 the bench's mean (an overlap of 0.7 fine steps at slow instead of 2.0, run once by hand) the
 worst relock of the boundary bench is 60 cycles at slow, where the run carries into the next
 range.
 
-``make synth`` (Yosys with ``read_slang``, sg13g2_stdcell typical library) gives 2854 cells, 4 s.
+``make synth`` (Yosys with ``read_slang``, sg13g2_stdcell typical library) gives 3410 cells, 5 s.
 A timing run with OpenSTA on that netlist at the slow library (1.08 V, 125 °C), ideal clocks,
-uclk at 7.5 ns and 2 ns of input delay on the detector and TDC pins, gave 1.02 ns of setup slack
-on uclk (0.64 ns on an earlier netlist of the same logic, through a walk's fine end into the next
-state). It was run by hand, unplaced and without derate, and is no sign-off of the flow rows.
+uclk at 7.5 ns and 2 ns of input delay on the detector and TDC pins, gave 1.05 ns of setup slack
+on uclk (1.02 ns before the start codes and the ramp's hand-over). It was run by hand, unplaced
+and without derate, and is no sign-off of the flow rows.
+
+The logic bench (``python3 tests/logic/run.py``, the controller around the model's plant with the
+typed-in figures of each corner) gives failures = 0, cases = 18, calibration_fail_cases = 2,
+unknown_outputs = 0 and reset_output_bits = 37, in 8 s.
+
+The model bench gives, with this controller (``signoff sim signoff/walphase.toml model --corner C``
+on commit f1feea1, schematic with estimated wire loads):
+
+.. list-table:: Model bench, controller rows
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - tt
+     - fast
+     - limit
+   * - wrong_period_locks
+     - 0
+     - 0
+     - 0
+     - 0
+   * - lock_cases
+     - 2893
+     - 2927
+     - 2884
+     - ≥ 51
+   * - lock_cycles
+     - 189
+     - 175
+     - 150
+     - ≤ 200
+   * - relock_cycles
+     - 23
+     - 39
+     - 23
+     - ≤ 64
+   * - range_error_misses of range_error_cases
+     - 0 of 13
+     - 0 of 13
+     - 0 of 13
+     - 0, ≥ 4
+   * - wall time, block decks and RTL (s)
+     - 269 + 34
+     - 229 + 29
+     - 233 + 23
+     -
+   * - CPU time, ngspice, Icarus and Python (s)
+     - 1096
+     - 909
+     - 863
+     -
+
+The slowest locks are presets at the top of the line at 533 MHz. The runs shared the machine
+with other simulations.
 
 Design failures
 ---------------
@@ -584,6 +690,43 @@ probe's replica tap moved the offset by 11 ps at slow, so the replica keeps a re
 chain tap, which drives no further unit, departed 9 ps from the fitted line at fast, and is left
 out of the fit.
 
+**Lock from the top of the line over 200 cycles.** In the model bench, presets at the top of the
+line at 533 MHz locked in 238 (tt), 224 (slow) and 217 (fast) reference cycles. The ramp's coarse
+part already moved one coarse step per update; only its fine part moved half a step, which cost
+one update. The rest went after the ramp: it ran down through the one-period crossing to the
+bottom of the range, and track then climbed up to 1.66 u back to it. At slow the ramp alone is
+34 updates of the 50 that 200 cycles allow, and that is the least one coarse step per update
+permits. We now take start codes with a coarse part from the count, let the ramp move K - K/4
+fine steps, take the first ramp step in the update of a failed check, hand the ramp over to track
+(or maintain) when a code close above the start reads early (or inside the window), end track on
+a code judged inside the window, and step by one inside the window. Lock from the top of the line
+now takes 189 (slow), 175 (tt) and 150 (fast) cycles.
+
+**Two-period lock at 1000 MHz, slow.** From reset, and after a jump from 533 MHz while locked,
+lock rose at two periods before the monitor's first window closed. The count is 2, and range 0
+starts at 1.55 T, where the detector reads early, so track climbed to 2 T. While locked the line
+went to 1.88 T, read early, and the walk was climbing to 2 T before the 64-update recount. Counts
+below 3 are now err, and maintain recounts at once after 4 samples in a row outside the window,
+so the jump now ends in err (table end) two updates after the loss of lock.
+
+**Lock lost after a mismatched exchange.** In the sweep with the line at 26 fine steps per coarse
+step and K = 23 at slow, 2 of 90 locks were lost at once. The walk made a one-step exchange from
+inside the window, the exchange landed 3 fine steps (26 ps) off, and lock rose on the samples of
+the code before. Holding the code at a fine end inside the window instead made the locked drift
+cases leave the window at the next exchange, so it was dropped. A carry before lock now holds the
+in-window count back, so lock waits for the first sample of the new code.
+
+**Timing through the new steps.** The first netlist with the start codes had 0.37 ns of setup slack
+at the slow library, through K to the ramp's fine step and through the count's decode to the
+ramp's target. K and the steps taken from it are now registered, and so is the start code next to
+the count, which gave 1.05 ns.
+
+**Slow relock not reproduced.** The relock figures of an earlier trial of the model (100 cycles at
+slow, three cases after -10 °C) did not come back on this worktree's stage and model: the model
+bench gave 23 cycles at slow before and after the changes above, with no case over 64. With the
+line's drift forced to 0.15 %/°C in every part, ten times the fitted figure at slow, the worst
+relock was 44 (slow), 49 (tt) and 47 (fast) cycles.
+
 Design review cases
 -------------------
 
@@ -594,8 +737,9 @@ Design review cases
      - fix as built
      - covered by
    * - V1
-     - decode from the TDC bench's transfer and the stage bench's t0 and u, 0.225 u of margin
-       at every count and corner, step-down on a late at the first track sample
+     - decode from the TDC bench's transfer and the stage bench's t0 and u, start codes 0.225 u
+       below one period at every count and corner, step-down on a late at the first sample of
+       the start, counts below 3 err
      - ``tests/test_decode.py``; tb_ctrl cases 1, 10 (every MHz at each corner) and 11 (count two
        taps long)
    * - V2
@@ -605,8 +749,9 @@ Design review cases
      - early, late and win into flops with no logic in front; two updates of latency
      - ``test_detector_inputs_registered`` on the synthesised netlist
    * - V5
-     - ramp of at most one coarse step per update
-     - tb_ctrl case 12 (largest shortening over the whole bench)
+     - ramp of at most one coarse step, or K - K/4 fine steps, per update
+     - tb_ctrl case 12 (largest shortening over the whole bench); 1.000 coarse step at most in
+       the model's lock, relock and range cases at each corner
    * - S1
      - range carry and borrow while locked
      - tb_ctrl case 5 at each corner
