@@ -4,156 +4,345 @@
 * gmin stepping.
 .option method=trap noopiter
 .csparam vsup={vdd}
-.param rcode=0
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* 533 MHz clock through 50 ohm. It starts high, so the first falling edge
-* leaves a stage that has settled and the rising edge after it sees the same
-* history as in a running line.
-Vclk clk 0 pulse({vdd} 0 50p 30p 30p 907p 1875p)
+* Clock through 50 ohm; the bench writes its waveform for each run. It
+* starts high, so the first falling edge leaves stages that have settled.
+Vclk clk 0 pwl(0 {vdd})
 Rclk clk drive 50
 Xdrv drive s0 vdd vss drv
 
 * conditioning stage, stage under test, load stage
-Xcond s0 s1 tap1 vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vss stage
-Xdut s1 s2 tap2 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3
-+ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30
-+ vdd vss stage
-Xload s2 s3 tap3 vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vss stage
+Xcond s0 s1 tap1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss stage
+Xdut s1 s2 tap2 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vss stage
+Xload s2 s3 tap3 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss stage
 
-* codes of the stage under test, as numbers
-Vrange range step {rcode}
-Vstep step 0 pulse(0 0 0 50p 50p 1n 2n)
-Vcoarse coarse 0 0
-Vfine fine 0 0
 .include stage_lines.inc
 
 .control
 let half = vsup / 2
+compose weights values 1 2 4 8 16 32
 
-* Code sweep. Every code is a fresh run from the DC point, and the first
-* falling and rising edges are timed at half supply from the stage input to
-* its output. The loop locks on rising edges, so steps and ranges are read
-* from the rising edge. The fine steps are taken at both ends of the code,
-* with the mean from the whole range, because the 31 loads are identical and
-* the step shrinks smoothly along the code. Runs that resolve fine steps use
-* a 5 ps time step limit, the others 10 ps.
-compose rcodes values 0 0 0 0 0 0 0 0 0 1 2 3 4 5 6 7 7
-compose ccodes values 0 1 2 3 4 0 0 0 0 0 0 0 0 0 0 0 4
-compose fcodes values 0 0 0 0 0 0 1 30 31 0 0 0 0 0 0 0 31
-compose tmaxps values 10 10 10 10 10 5 5 5 5 10 10 10 10 10 10 10 10
-let ncodes = length(rcodes)
-let rise = vector(ncodes)
-let fall = vector(ncodes)
+* results, made here in the const plot so that they outlive each run's plot
 let failed = 0
-let loaded = -1
-let n = 0
-while n lt ncodes
-  let r = rcodes[n]
-  let c = ccodes[n]
-  let f = fcodes[n]
-  let tmax = tmaxps[n] * 1e-12
-  if r ne loaded
-    alterparam rcode = $&r
-    reset
-    let loaded = r
+let rise0 = 0
+let fall0 = 0
+let rise1 = 0
+let fall1 = 0
+let rise2 = 0
+let fall2 = 0
+let load_margin = 0
+let load_pulse = 0
+let overlap_up = 0
+let overlap_down = 0
+let narrowest = 0
+
+* Each run steps the codes once a period on a running stage, as the controller
+* does: the code lines change a quarter period before a rising clock edge, the
+* stage's own latches take them as that edge leaves the stage, and the next
+* falling and rising edges are timed at half supply. Point 0 of each run is
+* code 0 from the DC point.
+*   run 0, 533 MHz: code 0 and the fine points for the model
+*   run 1, 533 MHz: coarse 1 to 3, a range step up, and back down to coarse 4
+*   for two periods, the first of which shows whether the range selector has
+*   settled before the falling edge
+*   run 2: ranges 1 to 7 and the longest path. From range 5 on, the stage and
+*   its code load no longer fit in half a 533 MHz period at slow, so those
+*   periods are 2.5 ns.
+* The delay error of a run grows with its time step limit: 6 ps stays within
+* 0.25 ps of a 2.5 ps run, 10 ps gives 0.7 ps more. Run 0 sets t0 and the fine
+* steps at 6 ps; the other runs give differences from their own code 0, and
+* their points are printed on top of run 0's code 0.
+compose range0 values 0 0 0 0 0 0 0 0
+compose coarse0 values 0 0 0 0 0 0 0 0
+compose fine0 values 0 1 2 4 8 16 30 31
+compose period0 values 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9
+compose range1 values 0 0 0 0 1 0 0
+compose coarse1 values 0 1 2 3 0 4 4
+compose fine1 values 0 0 0 0 0 0 0
+compose period1 values 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9
+compose range2 values 0 1 2 3 4 5 6 7 7
+compose coarse2 values 0 0 0 0 0 0 0 0 4
+compose fine2 values 0 0 0 0 0 0 0 0 31
+compose period2 values 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 2.5e-9 2.5e-9 2.5e-9
+
+let run = 0
+while run lt 3
+  if run eq 0
+    let rcodes = range0
+    let ccodes = coarse0
+    let fcodes = fine0
+    let periods = period0
+    let tmax = 6p
+    let tail = 700p
   end
-  alter vcoarse dc = $&c
-  alter vfine dc = $&f
-  let tstop = 1.6n + 110p * r + 40p * c
+  if run eq 1
+    let rcodes = range1
+    let ccodes = coarse1
+    let fcodes = fine1
+    let periods = period1
+    let tmax = 10p
+    let tail = 700p
+  end
+  if run eq 2
+    let rcodes = range2
+    let ccodes = coarse2
+    let fcodes = fine2
+    let periods = period2
+    let tmax = 20p
+    let tail = 1500p
+  end
+  let npoints = length(rcodes)
+
+  * clock: point j has its own period, high and low halves alike, 30 ps edges
+  let fall_at = vector(npoints)
+  let rise_at = vector(npoints)
+  let clock = vector(8 * npoints + 2)
+  let clock[0] = 0
+  let clock[1] = vsup
+  let edge_at = 50p
+  let j = 0
+  while j lt npoints
+    let half_low = periods[j] / 2 - 30p
+    let fall_at[j] = edge_at
+    let rise_at[j] = edge_at + 30p + half_low
+    let clock[8 * j + 2] = fall_at[j]
+    let clock[8 * j + 3] = vsup
+    let clock[8 * j + 4] = fall_at[j] + 30p
+    let clock[8 * j + 5] = 0
+    let clock[8 * j + 6] = rise_at[j]
+    let clock[8 * j + 7] = 0
+    let clock[8 * j + 8] = rise_at[j] + 30p
+    let clock[8 * j + 9] = vsup
+    let edge_at = rise_at[j] + 30p + half_low
+    let j = j + 1
+  end
+  alter vclk pwl = clock
+
+  * code line waveforms
+  let line = 0
+  while line lt 16
+    let wave = vector(4 * npoints - 2)
+    let j = 0
+    while j lt npoints
+      if line lt 7
+        let bit = rcodes[j] gt line
+      else
+        if line lt 11
+          let bit = ccodes[j] gt (line - 7)
+        else
+          let k = line - 11
+          let bit = floor(fcodes[j] / weights[k]) - 2 * floor(fcodes[j] / weights[k + 1])
+        end
+      end
+      if j eq 0
+        let wave[1] = bit * vsup
+      else
+        let change = rise_at[j - 1] - periods[j - 1] / 4
+        let wave[4 * j - 2] = change
+        let wave[4 * j - 1] = wave[4 * j - 3]
+        let wave[4 * j] = change + 20p
+        let wave[4 * j + 1] = bit * vsup
+      end
+      let j = j + 1
+    end
+    if line lt 7
+      let k = line
+      set source = vr$&k
+    else
+      if line lt 11
+        let k = line - 7
+        set source = vc$&k
+      else
+        let k = line - 11
+        set source = vf$&k
+      end
+    end
+    alter $source pwl = wave
+    let line = line + 1
+  end
+
+  let tstop = rise_at[npoints - 1] + tail
   tran 2p $&tstop 0 $&tmax
-  let dr = 0
-  let df = 0
-  meas tran dr trig v(s1) val=$&half rise=1 targ v(s2) val=$&half rise=1
-  meas tran df trig v(s1) val=$&half fall=1 targ v(s2) val=$&half fall=1
-  if dr gt 0 and df gt 0
-    let rise[n] = dr * 1e12
-    let fall[n] = df * 1e12
-  else
-    echo "stage bench: no edge at range $&r coarse $&c fine $&f"
-    let failed = failed + 1
+
+  * Point j is timed on falling edge j and rising edge j of the clock. The
+  * output edges are found in order, each after the one before it, so a runt
+  * shows up as a short pulse.
+  let in_fall = vector(npoints)
+  let in_rise = vector(npoints)
+  let out_fall = vector(npoints)
+  let out_rise = vector(npoints)
+  let after = 0
+  let j = 0
+  while j lt npoints
+    let from = fall_at[j] - 10p
+    let found = -1
+    meas tran found when v(s1)=$&half fall=1 td=$&from > /dev/null
+    let in_fall[j] = found
+    let found = -1
+    meas tran found when v(s2)=$&half fall=1 td=$&after > /dev/null
+    let out_fall[j] = found
+    let after = found
+    let from = rise_at[j] - 10p
+    let found = -1
+    meas tran found when v(s1)=$&half rise=1 td=$&from > /dev/null
+    let in_rise[j] = found
+    let found = -1
+    meas tran found when v(s2)=$&half rise=1 td=$&after > /dev/null
+    let out_rise[j] = found
+    let after = found
+    if in_fall[j] le 0 or out_fall[j] le 0 or in_rise[j] le 0 or out_rise[j] le 0
+      echo "stage bench: an edge is missing in run $&run at point $&j"
+      let const.failed = const.failed + 1
+      let after = in_rise[j]
+    end
+    let j = j + 1
   end
-  let n = n + 1
+
+  * every output edge must follow its own input edge, before the next one
+  let j = 0
+  while j lt npoints
+    if out_fall[j] le in_fall[j] or out_fall[j] ge in_rise[j] or out_rise[j] le in_rise[j]
+      echo "stage bench: output edge out of order in run $&run at point $&j"
+      let const.failed = const.failed + 1
+    end
+    let j = j + 1
+  end
+  let fall = (out_fall - in_fall) * 1e12
+  let rise = (out_rise - in_rise) * 1e12
+
+  if run eq 0
+    let const.rise0 = rise
+    let const.fall0 = fall
+
+    * Fine bits 3 and 4 switch at point 5: the load gates must have settled
+    * before the falling edge enters the stage.
+    let from = rise_at[4]
+    let pulse_up = -1
+    let pulse_down = -1
+    let on4_up = -1
+    let on3_down = -1
+    let high90 = 0.9 * vsup
+    let low10 = 0.1 * vsup
+    meas tran pulse_up when v(xdut.pulse)=$&half rise=1 td=$&from > /dev/null
+    meas tran pulse_down when v(xdut.pulse)=$&half fall=1 td=$&from > /dev/null
+    meas tran on4_up when v(xdut.xfine.on4)=$&high90 rise=1 td=$&from > /dev/null
+    meas tran on3_down when v(xdut.xfine.on3)=$&low10 fall=1 td=$&from > /dev/null
+    if pulse_up le 0 or pulse_down le pulse_up or on4_up le 0 or on3_down le 0
+      echo "stage bench: the fine loads did not switch at point 5"
+      let const.failed = const.failed + 1
+    end
+    let settled = on4_up
+    if on3_down gt settled
+      let settled = on3_down
+    end
+    let const.load_margin = in_fall[5] - settled
+    let const.load_pulse = pulse_down - pulse_up
+  end
+
+  if run eq 1
+    let const.rise1 = rise
+    let const.fall1 = fall
+
+    * range latch 0 going up at point 4 and down at point 5
+    let from = rise_at[3]
+    let tup = -1
+    let tbdown = -1
+    meas tran tup when v(xdut.t0)=$&half rise=1 td=$&from > /dev/null
+    meas tran tbdown when v(xdut.tb0)=$&half fall=1 td=$&from > /dev/null
+    let from = rise_at[4]
+    let tbup = -1
+    let tdown = -1
+    meas tran tbup when v(xdut.tb0)=$&half rise=1 td=$&from > /dev/null
+    meas tran tdown when v(xdut.t0)=$&half fall=1 td=$&from > /dev/null
+    if tup le 0 or tbdown le 0 or tbup le 0 or tdown le 0
+      echo "stage bench: range latch 0 did not switch"
+      let const.failed = const.failed + 1
+    end
+
+    * narrowest output pulse from the period before the step to the end
+    let narrowest = 1
+    let j = 3
+    while j lt npoints
+      let low_width = out_rise[j] - out_fall[j]
+      if low_width lt narrowest
+        let narrowest = low_width
+      end
+      if j gt 3
+        let high_width = out_fall[j] - out_rise[j - 1]
+        if high_width lt narrowest
+          let narrowest = high_width
+        end
+      end
+      let j = j + 1
+    end
+    let const.overlap_up = tbdown - tup
+    let const.overlap_down = tdown - tbup
+    let const.narrowest = narrowest
+  end
+
+  if run eq 2
+    let const.rise2 = rise
+    let const.fall2 = fall
+  end
+  let run = run + 1
 end
 
-* Range 0 to 1 and back on a running stage. Each step is taken by the first
-* rising tap edge after it, and t0 and tb0 must overlap high.
-alterparam rcode = 0
-reset
-alter @vstep[pulse] = [ 0 1 200p 50p 50p 1.9n 20n ]
-alter vcoarse dc = 0
-alter vfine dc = 0
-tran 2p 4.5n 0 10p
-let tup = 0
-let tbdown = 0
-let tbup = 0
-let tdown = 0
-meas tran tup when v(xdut.t0)=$&half rise=1
-meas tran tbdown when v(xdut.tb0)=$&half fall=1
-meas tran tbup when v(xdut.tb0)=$&half rise=1
-meas tran tdown when v(xdut.t0)=$&half fall=1
-if tup le 0 or tbdown le 0 or tbup le 0 or tdown le 0
-  echo "stage bench: range latch 0 did not switch"
-  let failed = failed + 1
-end
-let high1 = 0
-let low1 = 0
-let high2 = 0
-meas tran high1 trig v(s2) val=$&half rise=1 targ v(s2) val=$&half fall=2
-meas tran low1 trig v(s2) val=$&half fall=2 targ v(s2) val=$&half rise=2
-meas tran high2 trig v(s2) val=$&half rise=2 targ v(s2) val=$&half fall=3
-let narrowest = high1
-if low1 lt narrowest
-  let narrowest = low1
-end
-if high2 lt narrowest
-  let narrowest = high2
-end
-if narrowest le 0
-  echo "stage bench: output pulse not found"
-  let failed = failed + 1
-end
-
+setplot const
 if failed eq 0
-  let t0_rise_ps = rise[5]
-  let t0_fall_ps = fall[5]
-  let t0_ps = (rise[5] + fall[5]) / 2
+  let t0_rise_ps = rise0[0]
+  let t0_fall_ps = fall0[0]
+  let t0_ps = (rise0[0] + fall0[0]) / 2
   let stage_min_ps = t0_ps
-  let ranges = rise[8,15]
-  let ranges[0] = rise[0]
-  let units = ranges[1,7] - ranges[0,6]
-  let range_unit_ps = (rise[15] - rise[0]) / 7
-  let range_unit_min_ps = vecmin(units)
-  let range_unit_max_ps = vecmax(units)
-  let range_unit_fall_ps = (fall[15] - fall[0]) / 7
-  let coarse_steps = rise[1,4] - rise[0,3]
-  let coarse_range_ps = rise[4] - rise[0]
+
+  * run 1 on top of run 0's code 0: coarse 1, 2, 3, range 1, coarse 4
+  let rise1 = rise1 - rise1[0] + rise0[0]
+  let fall1 = fall1 - fall1[0] + fall0[0]
+  let coarse_points = vector(5)
+  let coarse_points[0] = rise1[0]
+  let coarse_points[1] = rise1[1]
+  let coarse_points[2] = rise1[2]
+  let coarse_points[3] = rise1[3]
+  let coarse_points[4] = rise1[6]
+  let coarse_steps = coarse_points[1,4] - coarse_points[0,3]
+  let coarse_range_ps = rise1[6] - rise1[0]
   let coarse_step_ps = coarse_range_ps / 4
   let coarse_step_max_ps = vecmax(coarse_steps)
-  let coarse_range_fall_ps = fall[4] - fall[0]
-  let fine_first_ps = rise[6] - rise[5]
-  let fine_last_ps = rise[8] - rise[7]
+  let coarse_range_fall_ps = fall1[6] - fall1[0]
+  let range_overlap_ps = rise1[4] - rise1[6]
+  let range_down_fall_error_ps = fall1[5] - fall1[6]
+
+  let fine_first_ps = rise0[1] - rise0[0]
+  let fine_last_ps = rise0[7] - rise0[6]
   let fine_step_max_ps = fine_first_ps
   if fine_last_ps gt fine_first_ps
     let fine_step_max_ps = fine_last_ps
   end
-  let fine_range_ps = rise[8] - rise[5]
+  let fine_range_ps = rise0[7] - rise0[0]
   let fine_step_ps = fine_range_ps / 31
-  let fine_range_fall_ps = fall[8] - fall[5]
+  let fine_range_fall_ps = fall0[7] - fall0[0]
   let fine_cover_ratio = fine_range_ps / coarse_step_max_ps
   let k_fine_per_coarse = coarse_step_ps / fine_step_ps
-  let range_overlap_ps = rise[9] - rise[4]
-  let stage_max_ps = rise[16]
-  let stage_max_fall_ps = fall[16]
-  let relatch_overlap_up_ps = (tbdown - tup) * 1e12
-  let relatch_overlap_down_ps = (tdown - tbup) * 1e12
+
+  * run 2 on top of run 0's code 0: ranges 1 to 7, then the longest path
+  let rise2 = rise2 - rise2[0] + rise0[0]
+  let fall2 = fall2 - fall2[0] + fall0[0]
+  let units = rise2[1,7] - rise2[0,6]
+  let range_unit_ps = (rise2[7] - rise2[0]) / 7
+  let range_unit_min_ps = vecmin(units)
+  let range_unit_max_ps = vecmax(units)
+  let range_unit_fall_ps = (fall2[7] - fall2[0]) / 7
+  let stage_max_ps = rise2[8]
+  let stage_max_fall_ps = fall2[8]
+
+  let relatch_overlap_up_ps = overlap_up * 1e12
+  let relatch_overlap_down_ps = overlap_down * 1e12
   let code_step_min_pulse_ps = narrowest * 1e12
+  let load_pulse_ps = load_pulse * 1e12
+  let code_load_margin_ps = load_margin * 1e12
+
   echo "t0_ps = $&t0_ps"
   echo "t0_rise_ps = $&t0_rise_ps"
   echo "t0_fall_ps = $&t0_fall_ps"
@@ -175,13 +364,62 @@ if failed eq 0
   echo "fine_cover_ratio = $&fine_cover_ratio"
   echo "k_fine_per_coarse = $&k_fine_per_coarse"
   echo "range_overlap_ps = $&range_overlap_ps"
+  echo "range_down_fall_error_ps = $&range_down_fall_error_ps"
   echo "stage_max_ps = $&stage_max_ps"
   echo "stage_max_fall_ps = $&stage_max_fall_ps"
   echo "relatch_overlap_up_ps = $&relatch_overlap_up_ps"
   echo "relatch_overlap_down_ps = $&relatch_overlap_down_ps"
   echo "code_step_min_pulse_ps = $&code_step_min_pulse_ps"
+  echo "load_pulse_ps = $&load_pulse_ps"
+  echo "code_load_margin_ps = $&code_load_margin_ps"
+
+  * every code point, both edges, for the model's fit
+  set pc = _c
+  set pf = _f
+  set pp = _ps
+  let run = 0
+  while run lt 3
+    if run eq 0
+      let rcodes = range0
+      let ccodes = coarse0
+      let fcodes = fine0
+      let rise = rise0
+      let fall = fall0
+      let j = 0
+    end
+    if run eq 1
+      let rcodes = range1
+      let ccodes = coarse1
+      let fcodes = fine1
+      let rise = rise1
+      let fall = fall1
+      let j = 1
+    end
+    if run eq 2
+      let rcodes = range2
+      let ccodes = coarse2
+      let fcodes = fine2
+      let rise = rise2
+      let fall = fall2
+      let j = 2
+    end
+    while j lt length(rcodes)
+      if run eq 1 and j eq 5
+        let j = 6
+      end
+      let r = rcodes[j]
+      let c = ccodes[j]
+      let f = fcodes[j]
+      let value = rise[j]
+      echo rise_r$&r$pc$&c$pf$&f$pp = $&value
+      let value = fall[j]
+      echo fall_r$&r$pc$&c$pf$&f$pp = $&value
+      let j = j + 1
+    end
+    let run = run + 1
+  end
 else
-  echo "stage bench: $&failed measures failed, no figures printed"
+  echo "stage bench: $&failed checks failed, no figures printed"
 end
 .endc
 .end

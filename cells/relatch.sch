@@ -4,94 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {local ck inverter} 90 -320 0 0 0.2 0.2 {}
-T {local ck inverter} 90 -140 0 0 0.2 0.2 {}
-T {master gate, minimum} 490 -320 0 0 0.2 0.2 {}
-T {master gate, minimum} 490 -140 0 0 0.2 0.2 {}
-T {drives the slave through its gate} 890 -320 0 0 0.2 0.2 {}
-T {ratio as MPmi} 890 -140 0 0 0.2 0.2 {}
-T {weak keeper, long L} 1290 -320 0 0 0.2 0.2 {}
-T {weak keeper, long L} 1290 -140 0 0 0.2 0.2 {}
-T {slave gate, overdrives the keeper} 1690 -320 0 0 0.2 0.2 {}
-T {slave gate, overdrives the keeper} 1690 -140 0 0 0.2 0.2 {}
-T {drives the qb gate} 2090 -320 0 0 0.2 0.2 {}
-T {drives the qb gate} 2090 -140 0 0 0.2 0.2 {}
-T {weak keeper, long L} 2490 -320 0 0 0.2 0.2 {}
-T {weak keeper, long L} 2490 -140 0 0 0.2 0.2 {}
-T {fast rise into the t gate} 2890 -320 0 0 0.2 0.2 {}
-T {minimum: slow fall keeps t high until tb is up} 2890 -140 0 0 0.2 0.2 {}
-T {fast rise into the tb gate} 3290 -320 0 0 0.2 0.2 {}
-T {as MPqa} 3690 -320 0 0 0.2 0.2 {}
-T {narrow stack: slow fall of tb after t is up} 3290 -140 0 0 0.2 0.2 {}
-T {as MNqa} 3690 -140 0 0 0.2 0.2 {}
-T {q = d and qb = NAND(sb, q): when a range unit changes, its t and tb are both high for a while, so the return gate never sees both low} 0 150 0 0 0.25 0.25 {}
-C {devices/ipin.sym} -600 -600 0 0 {name=p1 lab=ck}
-C {devices/ipin.sym} -600 -560 0 0 {name=p2 lab=d}
-C {devices/opin.sym} -600 -520 0 0 {name=p3 lab=q}
-C {devices/opin.sym} -600 -480 0 0 {name=p4 lab=qb}
-C {devices/iopin.sym} -600 -440 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -600 -400 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPc
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l8 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l9 sig_type=std_logic lab=ckb}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MNc
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l11 sig_type=std_logic lab=ckb}
-C {devices/lab_pin.sym} -20 -120 0 0 {name=l12 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 20 -90 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MNm
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l15 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l16 sig_type=std_logic lab=ckb}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l17 sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -120 0 0 {name=MPm
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 -150 0 1 {name=l19 sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} 380 -120 0 0 {name=l20 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 420 -90 0 1 {name=l21 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 420 -120 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MPmi
-l=0.13u
-w=1u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -330 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=l24 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 820 -270 0 1 {name=l25 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 820 -300 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=MNmi
+C {devices/ipin.sym} -600 -600 0 0 {name=p1 lab=g}
+C {devices/ipin.sym} -600 -560 0 0 {name=p2 lab=gb}
+C {devices/ipin.sym} -600 -520 0 0 {name=p3 lab=d}
+C {devices/opin.sym} -600 -480 0 0 {name=p4 lab=q}
+C {devices/opin.sym} -600 -440 0 0 {name=p5 lab=qb}
+C {devices/iopin.sym} -600 -400 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -600 -360 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MNg
 l=0.13u
 w=0.5u
 ng=1
@@ -99,47 +19,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -150 0 1 {name=l27 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 780 -120 0 0 {name=l28 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 820 -90 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 -120 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPmk
-l=0.5u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l32 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l33 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 1220 -300 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=MNmk
-l=0.5u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -150 0 1 {name=l35 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 1180 -120 0 0 {name=l36 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 1220 -90 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 -120 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -300 0 0 {name=MNs
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 -330 0 1 {name=l39 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 1580 -300 0 0 {name=l40 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 1620 -270 0 1 {name=l41 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 1620 -300 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -120 0 0 {name=MPs
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l8 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} -20 -120 0 0 {name=l9 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l10 sig_type=std_logic lab=d}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l11 sig_type=std_logic lab=vss}
+T {pass gate, overdrives the keeper and the NAND gate load within the pulse} 90 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPg
 l=0.13u
 w=0.5u
 ng=1
@@ -147,11 +32,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -150 0 1 {name=l43 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 1580 -120 0 0 {name=l44 sig_type=std_logic lab=ckb}
-C {devices/lab_pin.sym} 1620 -90 0 1 {name=l45 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 1620 -120 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MPsi
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l12 sig_type=std_logic lab=d}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l13 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l14 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l15 sig_type=std_logic lab=vdd}
+T {pass gate, overdrives the keeper and the NAND gate load within the pulse} 90 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPs
 l=0.13u
 w=0.9u
 ng=2
@@ -159,11 +45,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -330 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 -300 0 0 {name=l48 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 2020 -270 0 1 {name=l49 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 2020 -300 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=MNsi
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l17 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l18 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l19 sig_type=std_logic lab=vdd}
+T {drives the t gate and the keeper} 490 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=MNs
 l=0.13u
 w=0.6u
 ng=1
@@ -171,11 +58,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -150 0 1 {name=l51 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 1980 -120 0 0 {name=l52 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 2020 -90 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 -120 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MPsk
+C {devices/lab_pin.sym} 420 -150 0 1 {name=l20 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 380 -120 0 0 {name=l21 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 420 -90 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 -120 0 1 {name=l23 sig_type=std_logic lab=vss}
+T {ratio as MPs} 490 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MPk
 l=0.5u
 w=0.15u
 ng=1
@@ -183,11 +71,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 -330 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 -300 0 0 {name=l56 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 2420 -270 0 1 {name=l57 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 2420 -300 0 1 {name=l58 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -120 0 0 {name=MNsk
+C {devices/lab_pin.sym} 820 -330 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l25 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 820 -270 0 1 {name=l26 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 820 -300 0 1 {name=l27 sig_type=std_logic lab=vdd}
+T {weak keeper, long L} 890 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=MNk
 l=0.5u
 w=0.15u
 ng=1
@@ -195,11 +84,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 -150 0 1 {name=l59 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 2380 -120 0 0 {name=l60 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 2420 -90 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 -120 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -300 0 0 {name=MPq
+C {devices/lab_pin.sym} 820 -150 0 1 {name=l28 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 780 -120 0 0 {name=l29 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 820 -90 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 -120 0 1 {name=l31 sig_type=std_logic lab=vss}
+T {weak keeper, long L} 890 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPq
 l=0.13u
 w=1.5u
 ng=2
@@ -207,23 +97,25 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 -330 0 1 {name=l63 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2780 -300 0 0 {name=l64 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 2820 -270 0 1 {name=l65 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 2820 -300 0 1 {name=l66 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -120 0 0 {name=MNq
+C {devices/lab_pin.sym} 1220 -330 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l33 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l34 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1220 -300 0 1 {name=l35 sig_type=std_logic lab=vdd}
+T {fast rise into the t gate} 1290 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=MNq
 l=0.13u
-w=0.15u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 -150 0 1 {name=l67 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 2780 -120 0 0 {name=l68 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 2820 -90 0 1 {name=l69 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2820 -120 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -300 0 0 {name=MPqa
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l36 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1180 -120 0 0 {name=l37 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 1220 -90 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -120 0 1 {name=l39 sig_type=std_logic lab=vss}
+T {t falls one stage after tb rises, and settles before the falling edge arrives} 1290 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MPqa
 l=0.13u
 w=1.5u
 ng=2
@@ -231,11 +123,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3220 -330 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3180 -300 0 0 {name=l72 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 3220 -270 0 1 {name=l73 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 3220 -300 0 1 {name=l74 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -300 0 0 {name=MPqb
+C {devices/lab_pin.sym} 1620 -330 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=l41 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=l42 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1620 -300 0 1 {name=l43 sig_type=std_logic lab=vdd}
+T {fast rise into the tb gate} 1690 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MPqb
 l=0.13u
 w=1.5u
 ng=2
@@ -243,11 +136,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3620 -330 0 1 {name=l75 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3580 -300 0 0 {name=l76 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 3620 -270 0 1 {name=l77 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 3620 -300 0 1 {name=l78 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -120 0 0 {name=MNqa
+C {devices/lab_pin.sym} 2020 -330 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 -300 0 0 {name=l45 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2020 -270 0 1 {name=l46 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 2020 -300 0 1 {name=l47 sig_type=std_logic lab=vdd}
+T {as MPqa} 2090 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -120 0 0 {name=MNqa
 l=0.13u
 w=0.3u
 ng=1
@@ -255,11 +149,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3220 -150 0 1 {name=l79 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 3180 -120 0 0 {name=l80 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 3220 -90 0 1 {name=l81 sig_type=std_logic lab=nq}
-C {devices/lab_pin.sym} 3220 -120 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -120 0 0 {name=MNqb
+C {devices/lab_pin.sym} 1620 -150 0 1 {name=l48 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1580 -120 0 0 {name=l49 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1620 -90 0 1 {name=l50 sig_type=std_logic lab=nq}
+C {devices/lab_pin.sym} 1620 -120 0 1 {name=l51 sig_type=std_logic lab=vss}
+T {narrow stack: slow fall of tb after t is up} 1690 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=MNqb
 l=0.13u
 w=0.3u
 ng=1
@@ -267,7 +162,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3620 -150 0 1 {name=l83 sig_type=std_logic lab=nq}
-C {devices/lab_pin.sym} 3580 -120 0 0 {name=l84 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 3620 -90 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3620 -120 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 -150 0 1 {name=l52 sig_type=std_logic lab=nq}
+C {devices/lab_pin.sym} 1980 -120 0 0 {name=l53 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2020 -90 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 -120 0 1 {name=l55 sig_type=std_logic lab=vss}
+T {as MNqa} 2090 -140 0 0 0.2 0.2 {}
+T {transparent while g is high; q = d and qb = NAND(sb, q): when a range unit changes, its t and tb are both high for a while, so the return gate never sees both low} 0 150 0 0 0.25 0.25 {}

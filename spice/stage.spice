@@ -1,8 +1,6 @@
 * walphase delay stage
 
-.subckt stage in out tap r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3
-+ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30
-+ vdd vss
+.subckt stage in out tap r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vss
 
 * range selector
 Xunit0 in fwd0 ret1 coarse t0 tb0 vdd vss rdu
@@ -14,24 +12,46 @@ Xunit5 fwd4 fwd5 ret6 ret5 t5 tb5 vdd vss rdu
 Xunit6 fwd5 fwd6 ret7 ret6 t6 tb6 vdd vss rdu
 Xunit7 fwd6 fwd7 vdd ret7 vss vdd vdd vss rdu
 
-* range latches, clocked once the rising edge has left the stage
-Xlatch0 tap r0 t0 tb0 vdd vss relatch
-Xlatch1 tap r1 t1 tb1 vdd vss relatch
-Xlatch2 tap r2 t2 tb2 vdd vss relatch
-Xlatch3 tap r3 t3 tb3 vdd vss relatch
-Xlatch4 tap r4 t4 tb4 vdd vss relatch
-Xlatch5 tap r5 t5 tb5 vdd vss relatch
-Xlatch6 tap r6 t6 tb6 vdd vss relatch
+* code load pulse, once the rising edge has left the stage
+* The tap sees one inverter here, so the line input's replica tap can copy
+* this load exactly with two kit inverters.
+Xtap_in tap_b tap vdd vss sg13g2_inv_1
+Xtap_copy tap_d tap_b vdd vss sg13g2_inv_2
+Xdelay1 delay1 tap_d vdd vss sg13g2_inv_1
+Xdelay2 delay2 delay1 vdd vss sg13g2_inv_1
+Xdelay3 delay3 delay2 vdd vss sg13g2_inv_1
+Xdelay4 delay4 delay3 vdd vss sg13g2_inv_1
+Xdelay5 delay5 delay4 vdd vss sg13g2_inv_1
+Xgate gate_b tap_d delay5 vdd vss sg13g2_nand2_2
+Xpulse pulse gate_b vdd vss sg13g2_inv_4
+Xpulse_b pulse_b pulse vdd vss sg13g2_inv_4
+
+* code latches
+Xlatch0 pulse pulse_b r0 t0 tb0 vdd vss relatch
+Xlatch1 pulse pulse_b r1 t1 tb1 vdd vss relatch
+Xlatch2 pulse pulse_b r2 t2 tb2 vdd vss relatch
+Xlatch3 pulse pulse_b r3 t3 tb3 vdd vss relatch
+Xlatch4 pulse pulse_b r4 t4 tb4 vdd vss relatch
+Xlatch5 pulse pulse_b r5 t5 tb5 vdd vss relatch
+Xlatch6 pulse pulse_b r6 t6 tb6 vdd vss relatch
+Xlatch_c0 pulse pulse_b c0 coarse_b0 vdd vss clatch
+Xlatch_c1 pulse pulse_b c1 coarse_b1 vdd vss clatch
+Xlatch_c2 pulse pulse_b c2 coarse_b2 vdd vss clatch
+Xlatch_c3 pulse pulse_b c3 coarse_b3 vdd vss clatch
+Xlatch_f0 pulse pulse_b f0 fine_b0 vdd vss clatch
+Xlatch_f1 pulse pulse_b f1 fine_b1 vdd vss clatch
+Xlatch_f2 pulse pulse_b f2 fine_b2 vdd vss clatch
+Xlatch_f3 pulse pulse_b f3 fine_b3 vdd vss clatch
+Xlatch_f4 pulse pulse_b f4 fine_b4 vdd vss clatch
 
 * coarse loads
-Xcoarse0 coarse c0 vdd vss cdu
-Xcoarse1 coarse c1 vdd vss cdu
-Xcoarse2 coarse c2 vdd vss cdu
-Xcoarse3 coarse c3 vdd vss cdu
+Xcoarse0 coarse coarse_b0 vdd vss cdu
+Xcoarse1 coarse coarse_b1 vdd vss cdu
+Xcoarse2 coarse coarse_b2 vdd vss cdu
+Xcoarse3 coarse coarse_b3 vdd vss cdu
 
 * fine stage and tap buffer
-Xfine coarse out f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30
-+ vdd vss fine
+Xfine coarse out fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 vdd vss fine
 Xtap tap out vdd vss sg13g2_buf_2
 
 * wire estimates
@@ -65,4 +85,15 @@ XCt5 t5 vss cparasitic C=1f
 XCtb5 tb5 vss cparasitic C=1f
 XCt6 t6 vss cparasitic C=1f
 XCtb6 tb6 vss cparasitic C=1f
+XCpulse pulse vss cparasitic C=3f
+XCpulse_b pulse_b vss cparasitic C=3f
+XCcoarse_b0 coarse_b0 vss cparasitic C=1f
+XCcoarse_b1 coarse_b1 vss cparasitic C=1f
+XCcoarse_b2 coarse_b2 vss cparasitic C=1f
+XCcoarse_b3 coarse_b3 vss cparasitic C=1f
+XCfine_b0 fine_b0 vss cparasitic C=1f
+XCfine_b1 fine_b1 vss cparasitic C=1f
+XCfine_b2 fine_b2 vss cparasitic C=1f
+XCfine_b3 fine_b3 vss cparasitic C=1f
+XCfine_b4 fine_b4 vss cparasitic C=1f
 .ends stage

@@ -9,15 +9,16 @@ ROOT = Path(__file__).resolve().parent.parent
 
 RANGE = [f"r{index}" for index in range(7)]
 COARSE = [f"c{index}" for index in range(4)]
-FINE = [f"f{index}" for index in range(31)]
+FINE = [f"f{index}" for index in range(5)]
 CODES = RANGE + COARSE + FINE
 SUPPLIES = ["vdd", "vss"]
 
 PORTS = {
     "rdu": ["fi", "fo", "ri", "ro", "t", "tb"],
-    "cdu": ["a", "en"],
-    "fine": ["in", "out"] + FINE,
-    "relatch": ["ck", "d", "q", "qb"],
+    "cdu": ["a", "enb"],
+    "fine": ["in", "out"] + [f"fb{index}" for index in range(5)],
+    "relatch": ["g", "gb", "d", "q", "qb"],
+    "clatch": ["g", "gb", "d", "qb"],
     "drv": ["in", "out"],
     "rx": ["pad", "en", "ck"],
     "pd": ["ref", "fb", "en", "early", "late", "win"],
@@ -43,6 +44,15 @@ def test_ports(name):
     path = leaf if (ROOT / "cells" / f"{name}.sch").exists() else ROOT / "spice" / f"{name}.spice"
     assert path.exists(), f"{path} is missing (make netlists)"
     assert subckt_ports(path, name) == PORTS[name] + SUPPLIES
+
+
+TOP = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + CODES + [f"s{index}" for index in range(8)]
+       + ["uclk", "early", "late", "win"] + [f"q{index}" for index in range(22)]
+       + [f"ph{index}" for index in range(1, 9)] + ["clock", "strobe"])
+
+
+def test_top_ports():
+    assert subckt_ports(ROOT / "spice" / "walphase.spice", "walphase") == TOP + SUPPLIES
 
 
 def test_top_ports_match_the_loop_bench():
