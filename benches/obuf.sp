@@ -14,13 +14,20 @@ vobuf vddo 0 {vdd}
 vsrc src 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
 rsrc src tapin 50
 xtap tap tapin vdd 0 sg13g2_buf_2
-xwire tap 0 cparasitic c=5f
+xwire tap 0 cparasitic c=8f
 
-* the tap also feeds both multiplexers: clock passes it, strobe does not
-xclock 0 0 0 0 0 0 0 tap 0 0 0 0 0 0 0 vdd clock vdd 0 smux
-xstrobe 0 tap 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 strobe vdd 0 smux
-cclock clock 0 5f
-cstrobe strobe 0 5f
+* the rest of a tap's load: its stage's code load pulse, the input inverters
+* of both multiplexers and the detector's input buffers (or their copies)
+xpulse_in tap_b tap vdd 0 sg13g2_inv_1
+xpulse_copy tap_d tap_b vdd 0 sg13g2_inv_2
+xclock_in clock_b tap vdd 0 sg13g2_inv_1
+xclock_d clock_d clock_b vdd 0 sg13g2_inv_2
+xclock_w clock_w clock_b vdd 0 sg13g2_inv_1
+xstrobe_in strobe_b tap vdd 0 sg13g2_inv_1
+xstrobe_d strobe_d strobe_b vdd 0 sg13g2_inv_2
+xstrobe_w strobe_w strobe_b vdd 0 sg13g2_inv_1
+xpd_in pd_r tap vdd 0 sg13g2_buf_1
+xpd_clk pd_c tap vdd 0 sg13g2_buf_1
 
 xdut tap out vddo 0 obuf
 cload out 0 50f
@@ -41,12 +48,16 @@ let to = from + 2*period
 
 let tin = -1
 let tout = -1
+let tin_fall = -1
+let tout_fall = -1
 let r20 = -1
 let r80 = -1
 let f80 = -1
 let f20 = -1
 meas tran tin when v(tap)=$&v50 rise=1 td=$&from > /dev/null
 meas tran tout when v(out)=$&v50 rise=1 td=$&tin > /dev/null
+meas tran tin_fall when v(tap)=$&v50 fall=1 td=$&tin > /dev/null
+meas tran tout_fall when v(out)=$&v50 fall=1 td=$&tin_fall > /dev/null
 meas tran r20 when v(out)=$&v20 rise=1 td=$&from > /dev/null
 meas tran r80 when v(out)=$&v80 rise=1 td=$&r20 > /dev/null
 meas tran f80 when v(out)=$&v80 fall=1 td=$&r80 > /dev/null
@@ -56,7 +67,7 @@ meas tran f20 when v(out)=$&v20 fall=1 td=$&f80 > /dev/null
 let current = 0
 meas tran current avg i(vobuf) from=$&from to=$&to > /dev/null
 
-if tin gt 0 and tout gt 0 and r20 gt 0 and r80 gt 0 and f80 gt 0 and f20 gt 0 and current lt 0
+if tin gt 0 and tout gt 0 and tin_fall gt 0 and tout_fall gt 0 and r20 gt 0 and r80 gt 0 and f80 gt 0 and f20 gt 0 and current lt 0
   let delay = (tout - tin)*1e12
   let rise = (r80 - r20)*1e12
   let fall = (f20 - f80)*1e12
@@ -65,7 +76,9 @@ if tin gt 0 and tout gt 0 and r20 gt 0 and r80 gt 0 and f80 gt 0 and f20 gt 0 an
     let edge = fall
   end
   let power = -current*vh*1e6
+  let shift = ((tout_fall - tin_fall) - (tout - tin))*1e12
   echo obuf_delay_ps = $&delay
+  echo obuf_fall_less_rise_ps = $&shift
   echo obuf_edge_ps = $&edge
   echo obuf_power_uw = $&power
 else
