@@ -12,8 +12,6 @@ pd testbench: fb swept past ref in 1 ps steps at 533 MHz, both from tap buffers 
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vsel_low sel_low 0 0
-vsel_high sel_high 0 {vdd}
 
 * sources, each into a copy of the stage output driver
 vref sref 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
@@ -29,38 +27,32 @@ xnextfb pfb nextfb_fwd vdd nextfb_ret 0 vdd vdd 0 rdu
 xtapref ref pref vdd 0 sg13g2_buf_2
 xtapfb fb pfb vdd 0 sg13g2_buf_2
 
-* Every tap carries the stage's code latches, an output buffer into the pin, the
-* clock and strobe multiplexers and its wire. In the line a tap is selected in the
-* clock multiplexer and not in the strobe one, so here each tap is selected in one
-* of two shared multiplexers and unselected in the other.
-xlatchref0 ref 0 latchref_q0 latchref_qb0 vdd 0 relatch
-xlatchref1 ref 0 latchref_q1 latchref_qb1 vdd 0 relatch
-xlatchref2 ref 0 latchref_q2 latchref_qb2 vdd 0 relatch
-xlatchref3 ref 0 latchref_q3 latchref_qb3 vdd 0 relatch
-xlatchref4 ref 0 latchref_q4 latchref_qb4 vdd 0 relatch
-xlatchref5 ref 0 latchref_q5 latchref_qb5 vdd 0 relatch
-xlatchref6 ref 0 latchref_q6 latchref_qb6 vdd 0 relatch
-xobufref ref phref vdd 0 obuf
+* Every tap carries what t0 carries in walphase.spice: an output buffer into the pin,
+* the inverter of the stage's code load pulse and those of the clock and strobe
+* multiplexers with their own loads, the detector's input, and its wire.
+xref_obuf ref phref vdd 0 obuf
 cpinref phref 0 50f
+xref_pulse_in ref_pulse_b ref vdd 0 sg13g2_inv_1
+xref_pulse_copy ref_pulse_d ref_pulse_b vdd 0 sg13g2_inv_2
+xref_clock_in ref_clock_b ref vdd 0 sg13g2_inv_1
+xref_clock_d ref_clock_d ref_clock_b vdd 0 sg13g2_inv_2
+xref_clock_w ref_clock_w ref_clock_b vdd 0 sg13g2_inv_1
+xref_strobe_in ref_strobe_b ref vdd 0 sg13g2_inv_1
+xref_strobe_d ref_strobe_d ref_strobe_b vdd 0 sg13g2_inv_2
+xref_strobe_w ref_strobe_w ref_strobe_b vdd 0 sg13g2_inv_1
 xwireref ref 0 cparasitic c=8f
 
-xlatchfb0 fb 0 latchfb_q0 latchfb_qb0 vdd 0 relatch
-xlatchfb1 fb 0 latchfb_q1 latchfb_qb1 vdd 0 relatch
-xlatchfb2 fb 0 latchfb_q2 latchfb_qb2 vdd 0 relatch
-xlatchfb3 fb 0 latchfb_q3 latchfb_qb3 vdd 0 relatch
-xlatchfb4 fb 0 latchfb_q4 latchfb_qb4 vdd 0 relatch
-xlatchfb5 fb 0 latchfb_q5 latchfb_qb5 vdd 0 relatch
-xlatchfb6 fb 0 latchfb_q6 latchfb_qb6 vdd 0 relatch
-xobuffb fb phfb vdd 0 obuf
+xfb_obuf fb phfb vdd 0 obuf
 cpinfb phfb 0 50f
+xfb_pulse_in fb_pulse_b fb vdd 0 sg13g2_inv_1
+xfb_pulse_copy fb_pulse_d fb_pulse_b vdd 0 sg13g2_inv_2
+xfb_clock_in fb_clock_b fb vdd 0 sg13g2_inv_1
+xfb_clock_d fb_clock_d fb_clock_b vdd 0 sg13g2_inv_2
+xfb_clock_w fb_clock_w fb_clock_b vdd 0 sg13g2_inv_1
+xfb_strobe_in fb_strobe_b fb vdd 0 sg13g2_inv_1
+xfb_strobe_d fb_strobe_d fb_strobe_b vdd 0 sg13g2_inv_2
+xfb_strobe_w fb_strobe_w fb_strobe_b vdd 0 sg13g2_inv_1
 xwirefb fb 0 cparasitic c=8f
-
-xmuxfb ref 0 0 0 0 0 0 fb sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_high
-+ muxfb vdd 0 smux
-xmuxref fb 0 0 0 0 0 0 ref sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_high
-+ muxref vdd 0 smux
-xmuxfb_wire muxfb 0 cparasitic c=5f
-xmuxref_wire muxref 0 cparasitic c=5f
 
 xdut ref fb en early late win vdd 0 pd
 

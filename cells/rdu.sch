@@ -6,7 +6,7 @@ S {}
 E {}
 T {forward  fo = NAND(fi, t)} 0 -420 0 0 0.3 0.3 {}
 T {sized with the stack below for the shortest path} 90 -320 0 0 0.2 0.2 {}
-T {static enable, so minimum} 490 -320 0 0 0.2 0.2 {}
+T {lifts fo within a half period when the range steps down} 490 -320 0 0 0.2 0.2 {}
 T {fi on top, next to the output} 90 -140 0 0 0.2 0.2 {}
 T {wide static bottom device shortens the stack} 490 -140 0 0 0.2 0.2 {}
 T {exit  x = NAND(fi, tb)} 800 -420 0 0 0.3 0.3 {}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 20 -270 0 1 {name=l11 sig_type=std_logic lab=fo}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPf2
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -633,7 +633,7 @@ module tb_ctrl;
             misses++;
           end
         end
-        report($sformatf("10 sweep %s, %0d fine steps per coarse step, K 23", corner_name[c], steps),
+        report($sformatf("10 sweep %s, %0d fine steps per coarse step, K 24", corner_name[c], steps),
                misses == 0, $sformatf("%0d of 90 frequencies missed, slowest lock %0d reference cycles%s",
                                       misses, slowest, first_miss));
       end
@@ -858,7 +858,7 @@ module tb_ctrl;
       // Same line delay, written with fine near its top and coarse one lower
       if (code[7:5] > 0 && code[4:0] < 5'd6) begin
         code[7:5] = code[7:5] - 3'd1;
-        code[4:0] = code[4:0] + 5'd23 - 5'd6;
+        code[4:0] = code[4:0] + 5'd24 - 5'd6;
       end else
         code[4:0] = 5'd28;
       preset_start(code);
