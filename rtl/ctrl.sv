@@ -247,17 +247,21 @@ module ctrl #(
   // the line output never lose more than a coarse step's worth. The fine steps near code 0
   // are the largest, and K of them there come to 1.09 coarse steps at fast.
   function automatic code_t ramp(input code_t code, input code_t target, input logic [4:0] fine_step);
-    logic [5:0] index, target_index;
+    logic [5:0] index, target_index, reach, lower;
     index = coarse_index(code);
     target_index = coarse_index(target);
+    // (r, 4) and (r + 1, 0) share an index but differ by the range overlap, which may be
+    // negative, so a move across the range boundary first walks fine down to the target's
+    reach = (code[10:8] == target[10:8]) ? {1'b0, fine_step} : 6'd0;
     if (index > target_index + 6'd1 || (index == target_index + 6'd1 && code[4:0] > target[4:0])) begin
       if (code[7:5] != 3'd0)
         return {code[10:8], code[7:5] - 3'd1, code[4:0]};
       else
         return {code[10:8] - 3'd1, 3'd3, code[4:0]};
-    end else if (index == target_index && {1'b0, code[4:0]} > {1'b0, target[4:0]} + {1'b0, fine_step})
-      return {code[10:5], code[4:0] - fine_step};
-    else
+    end else if (index == target_index && {1'b0, code[4:0]} > {1'b0, target[4:0]} + reach) begin
+      lower = {1'b0, code[4:0]} - {1'b0, fine_step};
+      return {code[10:5], (code[4:0] < fine_step || lower < {1'b0, target[4:0]}) ? target[4:0] : lower[4:0]};
+    end else
       return target;
   endfunction
 
@@ -278,8 +282,8 @@ module ctrl #(
 
   always_ff @(posedge uclk or negedge reset_n)
     if (!reset_n) begin
-      k_value <= 5'd23;
-      climb_step <= 4'd11;
+      k_value <= 5'd24;
+      climb_step <= 4'd12;
       ramp_step <= 5'd18;
     end else begin
       k_value <= k_clamped;
