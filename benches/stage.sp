@@ -15,9 +15,11 @@ Rclk clk drive 50
 Xdrv drive s0 vdd vss drv
 
 * conditioning stage, stage under test, load stage
-Xcond s0 s1 tap1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss stage
+* All three share the code, as neighbours in the line do: the edge that reaches a stage comes
+* from a stage at its own code, whose fine loads slow that edge.
+Xcond s0 s1 tap1 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vss stage
 Xdut s1 s2 tap2 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vss stage
-Xload s2 s3 tap3 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss stage
+Xload s2 s3 tap3 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vss stage
 
 .include stage_lines.inc
 
@@ -48,9 +50,9 @@ let narrowest = 0
 *   run 1, 533 MHz: coarse 1 to 3, a range step up, and back down to coarse 4
 *   for two periods, the first of which shows whether the range selector has
 *   settled before the falling edge
-*   run 2: ranges 1 to 7 and the longest path. From range 5 on, the stage and
-*   its code load no longer fit in half a 533 MHz period at slow, so those
-*   periods are 2.5 ns.
+*   run 2: ranges 1 to 7 and the longest path. From range 6 on, the conditioning
+*   stage and the stage under test, both at the code, and the code load no
+*   longer fit in half a 533 MHz period at slow, so those periods are 3 ns.
 * The delay error of a run grows with its time step limit: 6 ps stays within
 * 0.25 ps of a 2.5 ps run, 10 ps gives 0.7 ps more. Run 0 sets t0 and the fine
 * steps at 6 ps; the other runs give differences from their own code 0, and
@@ -66,7 +68,7 @@ compose period1 values 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.8
 compose range2 values 0 1 2 3 4 5 6 7 7
 compose coarse2 values 0 0 0 0 0 0 0 0 4
 compose fine2 values 0 0 0 0 0 0 0 0 31
-compose period2 values 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 2.5e-9 2.5e-9 2.5e-9
+compose period2 values 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 3e-9 3e-9 3e-9
 
 let run = 0
 while run lt 3
@@ -92,7 +94,7 @@ while run lt 3
     let fcodes = fine2
     let periods = period2
     let tmax = 20p
-    let tail = 1500p
+    let tail = 2500p
   end
   let npoints = length(rcodes)
 

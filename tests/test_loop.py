@@ -113,7 +113,7 @@ def short_run(tmp_path, offsets, positions, count=9, lock=True, high_time=None, 
     }
     for index in range(22):
         columns[f"v(q{index})"] = level(time, [(uclk[0] + 1e-9, 1 if index < count else 0)])
-    codes = [divmod(position, 23) for position in positions]
+    codes = [divmod(position, loop.K_FINE_PER_COARSE) for position in positions]
     changes = {name: [] for name in loop.CODE_BITS}
     for update, (coarse_total, fine) in enumerate(codes):
         instant = uclk[update] + 100e-12 if update else 0.0
@@ -156,7 +156,7 @@ def test_lock_dropped_in_a_hold_run_is_seen(tmp_path):
 
 def test_step_figures_read_count_sign_and_errors(tmp_path):
     offsets = np.repeat([21e-12, 14e-12, 7e-12, 0.0], 4)
-    waves = short_run(tmp_path, offsets, [53, 52, 51, 50, 51], count=9)
+    waves = short_run(tmp_path, offsets, [55, 54, 53, 52, 53], count=9)
     found = loop.step_run_figures(waves, PERIOD, VDD, loop.Code(0, 2, 7))
     assert found["count"] == 9
     assert found["sign"] == -1
@@ -165,7 +165,7 @@ def test_step_figures_read_count_sign_and_errors(tmp_path):
 
 
 def test_a_correction_the_wrong_way_is_seen(tmp_path):
-    waves = short_run(tmp_path, np.full(16, 21e-12), [53, 54, 55, 56, 57])
+    waves = short_run(tmp_path, np.full(16, 21e-12), [55, 56, 57, 58, 59])
     assert loop.step_run_figures(waves, PERIOD, VDD, loop.Code(0, 2, 7))["sign"] == 1
 
 
@@ -185,28 +185,49 @@ def test_a_tdc_that_is_never_read_fails(tmp_path):
         loop.tdc_count(time, columns, VDD)
 
 
-def test_settling_cycles_interpolate_the_crossing():
-    errors = np.array([20.0, 20.0, 10.0, 10.0, -2.0, -2.0])
-    # crossing the final mean of -2 between cycles 3 and 4: 12 / 12 of the way
-    assert loop.settling_cycles(errors, -2.0 + 1e-9) == pytest.approx(4.0, abs=0.01)
-    assert loop.settling_cycles(errors, 4.0) == pytest.approx(3.5, abs=0.01)
+def test_settling_cycles_interpolate_the_half_way_crossing():
+    errors = np.array([30.0, 20.0, 20.0, 8.0, 8.0, 0.0])
+    # half way from 20 to 0 is 10, crossed between cycles 2 and 3: 10 / 12 of the way
+    assert loop.settling_cycles(errors, 0.0) == pytest.approx(2 + 10 / 12, abs=0.01)
+    # a final mean of 4 puts half way at 12, crossed 8 / 12 of the way
+    assert loop.settling_cycles(errors, 4.0) == pytest.approx(2 + 8 / 12, abs=0.01)
 
 
 def test_settling_cycles_from_below():
-    assert loop.settling_cycles(np.array([-12.0, -12.0, -4.0, 4.0]), 0.0) == pytest.approx(2.5, abs=0.01)
+    assert loop.settling_cycles(np.array([-5.0, -12.0, -12.0, -4.0, 4.0]), 0.0) == pytest.approx(2.75, abs=0.01)
+
+
+def test_settling_cycles_skip_the_cycle_from_the_dc_point():
+    assert loop.settling_cycles(np.array([-50.0, 20.0, 20.0, 8.0]), 0.0) == pytest.approx(2 + 10 / 12, abs=0.01)
 
 
 def test_a_step_that_never_settles_fails():
     with pytest.raises(measure.MeasurementError):
-        loop.settling_cycles(np.array([20.0, 18.0, 16.0]), 0.0)
+        loop.settling_cycles(np.array([20.0, 18.0, 16.0, 15.0]), 0.0)
+    with pytest.raises(measure.MeasurementError):
+        loop.settling_cycles(np.array([20.0, 18.0]), 0.0)
+    with pytest.raises(measure.MeasurementError):
+        loop.settling_cycles(np.array([20.0, 18.0, np.nan, 0.0]), 0.0)
 
 
 def test_settling_error_is_relative_to_the_model():
-    transistor = np.array([20.0, 20.0, 10.0, 10.0, -1.0])
-    model = np.array([20.0, 20.0, 20.0, 10.0, 10.0, -1.0])
+    transistor = np.array([0.0, 20.0, 20.0, 8.0, 8.0])
+    model = np.array([0.0, 20.0, 20.0, 20.0, 8.0])
     error, transistor_cycles, model_cycles = loop.settling_error_pct(transistor, model, 0.0, 0.0)
-    assert transistor_cycles == pytest.approx(3 + 10 / 11, abs=0.01)
-    assert model_cycles == pytest.approx(4 + 10 / 11, abs=0.01)
-    assert error == pytest.approx(100 / (4 + 10 / 11), abs=0.1)
+    assert transistor_cycles == pytest.approx(2 + 10 / 12, abs=0.01)
+    assert model_cycles == pytest.approx(3 + 10 / 12, abs=0.01)
+    assert error == pytest.approx(100 / (3 + 10 / 12), abs=0.1)
     reverse, _, _ = loop.settling_error_pct(model, transistor, 0.0, 0.0)
-    assert reverse == pytest.approx(100 / (3 + 10 / 11), abs=0.1)
+    assert reverse == pytest.approx(100 / (2 + 10 / 12), abs=0.1)
+
+
+def test_probe_error_is_the_mean_of_whole_cycles(tmp_path):
+    errors = np.array([40.0, 12.0, 14.0, 13.0, 13.0, 13.0, 13.0, 13.0]) * 1e-12
+    waves = short_run(tmp_path, errors, [loop.Code(0, 4, 20).position()] * 2)
+    assert loop.probe_error(waves, PERIOD, VDD, loop.Code(0, 4, 20)) == pytest.approx(13e-12, abs=0.3e-12)
+
+
+def test_a_probe_whose_code_moved_fails(tmp_path):
+    waves = short_run(tmp_path, np.zeros(8), [loop.Code(0, 4, 20).position(), loop.Code(0, 4, 19).position()])
+    with pytest.raises(measure.MeasurementError):
+        loop.probe_error(waves, PERIOD, VDD, loop.Code(0, 4, 20))

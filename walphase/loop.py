@@ -41,8 +41,9 @@ FULL_STOP_NS = 150.0
 
 # Short runs on transistors: the step run starts STEP_FINE_STEPS above the lock code, the hold
 # run at it; both start locked with the background recount due at the first update
-STEP_FINE_STEPS = 3
-SHORT_CYCLES = 16
+STEP_FINE_STEPS = 1
+PROBE_CYCLES = 3
+SHORT_CYCLES = 10
 HOLD_WINDOW_CYCLES = 8
 FIRST_EDGE_NS = 1.0
 
@@ -228,17 +229,39 @@ def tdc_count(time, columns, vdd):
 
 
 def settling_cycles(errors, final_error):
-    """Reference cycles until the phase error first crosses its final mean, interpolated."""
-    errors = np.asarray(errors, dtype=float) - final_error
-    if errors.size < 2 or not np.all(np.isfinite(errors)):
+    """Reference cycles until the phase error has come half way from its first whole cycle (cycle 1)
+    to its final mean, interpolated. Cycle 0 leaves the line from the DC point and is skipped."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 3 or not np.all(np.isfinite(errors)):
         raise measure.MeasurementError("too few phase errors to find the settling of a step")
-    if errors[0] == 0:
+    half = (errors[1] + final_error) / 2
+    offsets = errors - half
+    if offsets[1] == 0:
         raise measure.MeasurementError("the run starts without a phase step")
-    crossed = np.flatnonzero(np.sign(errors) != np.sign(errors[0]))
+    crossed = np.flatnonzero(np.sign(offsets[2:]) != np.sign(offsets[1])) + 2
     if crossed.size == 0:
-        raise measure.MeasurementError("the phase error never crosses its final mean")
+        raise measure.MeasurementError("the phase error never comes half way to its final mean")
     after = int(crossed[0])
-    return after - 1 + errors[after - 1] / (errors[after - 1] - errors[after])
+    return after - 1 + offsets[after - 1] / (offsets[after - 1] - offsets[after])
+
+
+def probe_error(waves, period, vdd, start):
+    """Mean phase error (s) of the whole cycles of a probe run, before the controller moves the code."""
+    time, columns = measure.read_waveforms(waves, WATCHED)
+    entering, leaving = measure.line_edges(time, columns["v(xdut.p0)"], columns["v(xdut.p8)"], vdd / 2)
+    errors = measure.phase_errors(entering, leaving, period)
+    if errors.size < 2:
+        raise measure.MeasurementError(f"the probe run left {errors.size} edges at the line output")
+    positions = code_positions(time, columns, vdd)
+    if np.any(positions != start.position()):
+        raise measure.MeasurementError("the controller moved the code during the probe run")
+    return float(np.mean(errors[1:]))
+
+
+def in_window(time, columns, vdd):
+    """The detector's window at every update edge after the first, whose decision comes from the DC point."""
+    window = measure.logic_samples(time, columns["v(uclk)"], columns["v(win)"], vdd)
+    return bool(window.size > 1 and window[1:].all())
 
 
 def lock_held(time, columns, vdd):
@@ -271,6 +294,7 @@ def hold_run_figures(waves, period, vdd):
     duty = max(measure.duty_error(*clock, period, start, stop), measure.duty_error(*strobe, period, start, stop))
     return {
         "held": lock_held(time, columns, vdd),
+        "in_window": in_window(time, columns, vdd),
         "line_delay_periods": measure.line_delay_periods(entering, leaving, start, stop),
         "phase_error_ps": measure.static_phase_error(entering, leaving, start, stop) * 1e12,
         "dither_pp_ps": measure.dither_peak_to_peak(entering, leaving, start, stop) * 1e12,
@@ -287,21 +311,32 @@ def settling_error_pct(transistor_errors, model_errors, final_error, model_final
 
 
 def run(corner, frequency=REFERENCE_HZ):
-    """Settling run in the model, then the step and hold runs on transistors, side by side."""
+    """Probe run on transistors at the model's lock code, settling run in the model corrected by the
+    probe, then the step and hold runs on transistors, side by side."""
     from . import model
 
     period = 1 / frequency
-    parameters = model.fit(corner, drift=False)
-    lock = lock_code(parameters.stage, period)
+    stop_ns = FIRST_EDGE_NS + SHORT_CYCLES * period * 1e9
+    fitted = model.fit(corner, drift=False)
+    link_controller(corner)
+
+    # The stage bench does not see the line's own loads and drive, so the line's delay at the model's
+    # lock code comes from a short run of the whole deck, and moves the model's t0 to match.
+    guess = lock_code(fitted.stage, period)
+    probe_stop_ns = FIRST_EDGE_NS + PROBE_CYCLES * period * 1e9
+    probe_logs = run_decks(corner, {"probe": compose(corner, "locked", guess, period, probe_stop_ns, "probe.txt")})
+    probe_ps = probe_error(corner.folder / "probe.txt", period, corner.vdd, guess) * 1e12
+    line_offset_ps = probe_ps - (model.line_ps(fitted, guess) - period * 1e12)
+    parameters = model.with_line_offset(fitted, line_offset_ps)
+    lock = model_lock_code(parameters, period)
+
     settling = model.settling_run(parameters, frequency, lock.shifted(PRESET_OFFSET_STEPS))
     start = lock.shifted(STEP_FINE_STEPS)
-    stop_ns = FIRST_EDGE_NS + SHORT_CYCLES * period * 1e9
-
-    link_controller(corner)
     logs = run_decks(corner, {
         "step": compose(corner, "locked", start, period, stop_ns, "step.txt"),
         "hold": compose(corner, "locked", lock, period, stop_ns, "hold.txt"),
     })
+    logs |= probe_logs
     step = step_run_figures(corner.folder / "step.txt", period, corner.vdd, start)
     hold = hold_run_figures(corner.folder / "hold.txt", period, corner.vdd)
 
@@ -313,8 +348,9 @@ def run(corner, frequency=REFERENCE_HZ):
 
     right_count = step["count"] == expected_count
     right_sign = step["sign"] == -int(np.sign(STEP_FINE_STEPS))
-    locked = bool(settling["locked"]) and step["held"] and hold["held"] and right_count and right_sign
-    found = {key: value for key, value in hold.items() if key != "held"}
+    locked = (bool(settling["locked"]) and step["held"] and hold["held"] and hold["in_window"]
+              and right_count and right_sign)
+    found = {key: value for key, value in hold.items() if key not in ("held", "in_window")}
     found |= {
         "locked": 1.0 if locked else 0.0,
         "settling_error_pct": error_pct,
@@ -322,11 +358,14 @@ def run(corner, frequency=REFERENCE_HZ):
         "settling_run_lock_cycles": float(settling["lock_cycles"]),
         "step_run_lock_held": 1.0 if step["held"] else 0.0,
         "hold_run_lock_held": 1.0 if hold["held"] else 0.0,
+        "hold_run_in_window": 1.0 if hold["in_window"] else 0.0,
         "step_run_tdc_count": float(step["count"]),
         "model_tdc_count": float(expected_count),
         "step_run_correction_sign": float(step["sign"]),
         "step_run_settling_cycles": transistor_cycles,
         "model_settling_cycles": model_cycles,
+        "probe_run_phase_error_ps": probe_ps,
+        "line_offset_ps": line_offset_ps,
         "lock_range": float(lock[0]), "lock_coarse": float(lock[1]), "lock_fine": float(lock[2]),
     }
     for name, (output, cpu) in logs.items():
@@ -334,6 +373,24 @@ def run(corner, frequency=REFERENCE_HZ):
         found[f"{name}_run_timepoints"] = float(points[1]) if points else float("nan")
         found[f"{name}_run_cpu_s"] = cpu
     return found
+
+
+def model_lock_code(parameters, period):
+    """The code whose line delay in the model lies nearest one period, with room on both sides of
+    its fine code for the preset and the phase step."""
+    from . import model
+
+    room_below = max(-PRESET_OFFSET_STEPS, 0)
+    room_above = STEP_FINE_STEPS + 2
+    best = None
+    for code in model.every_code():
+        if room_below <= code[2] <= FINE_CODES - 1 - room_above:
+            error = abs(model.line_ps(parameters, code) - period * 1e12)
+            if best is None or error < best[0]:
+                best = (error, Code(*code))
+    if best is None:
+        raise deck.SimulationError("no code of the model has room to dither")
+    return best[1]
 
 
 # The whole run on transistors, before a release

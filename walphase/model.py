@@ -1,5 +1,6 @@
 """Phase-domain model of walphase: block figures at the corner, then the controller RTL closing the loop."""
 
+import dataclasses
 import os
 import sys
 import tempfile
@@ -8,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cosim, deck, fit as fitting
-from .plant import COARSE_CODES, FINE_CODES, RANGES, Parameters, PlantError, check_code
+from .plant import COARSE_CODES, FINE_CODES, RANGES, STAGES, Parameters, PlantError, check_code
 
 BAND_MHZ = (266.0, 533.0)
 DRIFT_C = 10.0
@@ -20,44 +21,111 @@ DECKS_AT_ONCE = 4
 DRIFT_CONTROL = """
 .control
 let half = vsup / 2
-compose rcodes values 0 7 0 0
+compose weights values 1 2 4 8 16 32
+
+* code 0 from the DC point, then fine 31, coarse 4 and range 7, one period each;
+* range 7 gets 3 ns because two stages at that code do not fit in half a 533 MHz
+* period at slow
+compose rcodes values 0 0 0 7
 compose ccodes values 0 0 4 0
-compose fcodes values 0 0 0 31
-compose tmaxps values 5 10 10 5
-let ncodes = length(rcodes)
-let rise = vector(ncodes)
-let failed = 0
-let loaded = -1
-let n = 0
-while n lt ncodes
-  let r = rcodes[n]
-  let c = ccodes[n]
-  let f = fcodes[n]
-  let tmax = tmaxps[n] * 1e-12
-  if r ne loaded
-    alterparam rcode = $&r
-    reset
-    let loaded = r
+compose fcodes values 0 31 0 0
+compose periods values 1.875e-9 1.875e-9 1.875e-9 3e-9
+let npoints = length(rcodes)
+
+* clock with 30 ps edges, starting high
+let fall_at = vector(npoints)
+let rise_at = vector(npoints)
+let clock = vector(8 * npoints + 2)
+let clock[0] = 0
+let clock[1] = vsup
+let edge_at = 50p
+let j = 0
+while j lt npoints
+  let half_low = periods[j] / 2 - 30p
+  let fall_at[j] = edge_at
+  let rise_at[j] = edge_at + 30p + half_low
+  let clock[8 * j + 2] = fall_at[j]
+  let clock[8 * j + 3] = vsup
+  let clock[8 * j + 4] = fall_at[j] + 30p
+  let clock[8 * j + 5] = 0
+  let clock[8 * j + 6] = rise_at[j]
+  let clock[8 * j + 7] = 0
+  let clock[8 * j + 8] = rise_at[j] + 30p
+  let clock[8 * j + 9] = vsup
+  let edge_at = rise_at[j] + 30p + half_low
+  let j = j + 1
+end
+alter vclk pwl = clock
+
+* code lines change a quarter period before the rising edge that loads them
+let line = 0
+while line lt 16
+  let wave = vector(4 * npoints - 2)
+  let j = 0
+  while j lt npoints
+    if line lt 7
+      let bit = rcodes[j] gt line
+    else
+      if line lt 11
+        let bit = ccodes[j] gt (line - 7)
+      else
+        let k = line - 11
+        let bit = floor(fcodes[j] / weights[k]) - 2 * floor(fcodes[j] / weights[k + 1])
+      end
+    end
+    if j eq 0
+      let wave[1] = bit * vsup
+    else
+      let change = rise_at[j - 1] - periods[j - 1] / 4
+      let wave[4 * j - 2] = change
+      let wave[4 * j - 1] = wave[4 * j - 3]
+      let wave[4 * j] = change + 20p
+      let wave[4 * j + 1] = bit * vsup
+    end
+    let j = j + 1
   end
-  alter vcoarse dc = $&c
-  alter vfine dc = $&f
-  let tstop = 1.6n + 110p * r + 40p * c
-  tran 2p $&tstop 0 $&tmax
-  let dr = 0
-  meas tran dr trig v(s1) val=$&half rise=1 targ v(s2) val=$&half rise=1 > /dev/null
-  if dr gt 0
-    let rise[n] = dr * 1e12
+  if line lt 7
+    let k = line
+    set source = vr$&k
   else
-    echo "drift run: no edge at range $&r coarse $&c fine $&f"
-    let failed = failed + 1
+    if line lt 11
+      let k = line - 7
+      set source = vc$&k
+    else
+      let k = line - 11
+      set source = vf$&k
+    end
   end
-  let n = n + 1
+  alter $source pwl = wave
+  let line = line + 1
+end
+
+let tstop = rise_at[npoints - 1] + 2500p
+tran 2p $&tstop 0 10p
+
+* rising edge of each point, input to output
+let rise = vector(npoints)
+let failed = 0
+let j = 0
+while j lt npoints
+  let from = rise_at[j] - 10p
+  let in_rise = -1
+  let out_rise = -1
+  meas tran in_rise when v(s1)=$&half rise=1 td=$&from > /dev/null
+  meas tran out_rise when v(s2)=$&half rise=1 td=$&in_rise > /dev/null
+  if in_rise le 0 or out_rise le in_rise
+    echo "drift run: no edge at point $&j"
+    let failed = failed + 1
+  else
+    let rise[j] = (out_rise - in_rise) * 1e12
+  end
+  let j = j + 1
 end
 if failed eq 0
   let t0 = rise[0]
-  let range_span = rise[1] - rise[0]
+  let fine_span = rise[1] - rise[0]
   let coarse_span = rise[2] - rise[0]
-  let fine_span = rise[3] - rise[0]
+  let range_span = rise[3] - rise[0]
   echo "drift_t0_ps = $&t0"
   echo "drift_range_span_ps = $&range_span"
   echo "drift_coarse_span_ps = $&coarse_span"
@@ -128,6 +196,14 @@ def fit(corner, drift=True):
 
 def line_ps(parameters, code, offset=0.0):
     return parameters.line.line_ps(code, offset)
+
+
+def with_line_offset(parameters, line_offset_ps):
+    """The parameters with the line's delay moved by line_offset_ps at every code, through t0."""
+    t0_ps = parameters.line.t0_ps + line_offset_ps / STAGES
+    if not t0_ps > 0:
+        raise PlantError(f"a line offset of {line_offset_ps:.1f} ps leaves t0 at {t0_ps:.1f} ps")
+    return dataclasses.replace(parameters, line=dataclasses.replace(parameters.line, t0_ps=t0_ps))
 
 
 def every_code():

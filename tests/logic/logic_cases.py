@@ -196,6 +196,51 @@ async def out_of_band(bench, title, parameters, frequency, start=None):
     loop.halt()
 
 
+async def wander_across_range(bench, name, parameters, frequency=396.0, margin=3):
+    """The reference wanders slowly while locked, toward the nearer range boundary of the code that
+    lock found, `margin` line steps past it and back, so that the exchange carries into the next
+    range or borrows from it. Lock must hold at every update. The way back may stay in the new range,
+    whose codes overlap the old one's."""
+    title = f"wander across a range boundary while locked, {name}"
+    loop, watch = await bench.lock(parameters, frequency)
+    watch.close()
+    if not good_lock(watch, loop):
+        bench.report(title, False, f"no first lock: {described(watch, loop)}")
+        loop.halt()
+        return
+
+    # fine steps to the next carry up and to the next borrow down, at the controller's K of 24
+    range_code, coarse, fine = loop.updates[-1].code
+    up = (model.COARSE_CODES - 1 - coarse) * 24 + (model.FINE_CODES - 1 - fine) + 1
+    down = coarse * 24 + fine + 1
+    if range_code == model.RANGES - 1 or (range_code > 0 and down < up):
+        direction, steps = -1.0, down + margin
+    else:
+        direction, steps = 1.0, up + margin
+
+    # a quarter of a line step per update, slower than the loop's one step per update
+    line_step_ps = model.STAGES * parameters.line.fine_ps[-1] / (len(parameters.line.fine_ps) - 1)
+    moves = [direction * line_step_ps / 4] * (4 * steps) + [-direction * line_step_ps / 4] * (4 * steps)
+    period_ps = 1e6 / frequency
+    ranges, dropped, first = set(), 0, None
+    watch = scenarios.Watch(loop, loop.cycle)
+    for move in moves:
+        period_ps += move
+        loop.set_frequency(1e6 / period_ps)
+        await loop.cycles(4)
+        last = loop.updates[-1]
+        ranges.add(last.code[0])
+        if not last.lock:
+            dropped += 1
+            first = first or f"{last.code} at {last.periods:.4f} periods"
+    crossed = len(ranges) > 1
+    ok = dropped == 0 and crossed and not watch.err and not watch.wrong and loop.fault is None
+    bench.report(title, ok, f"locked at {(range_code, coarse, fine)}, {steps} line steps "
+                 f"{'down' if direction < 0 else 'up'} and back: ranges {sorted(ranges)}, lock low at {dropped} "
+                 f"of {len(moves)} updates" + (f", first {first}" if first else "") + f", err {watch.err}")
+    loop.halt()
+
+
 def dead_fine(parameters):
     line = dataclasses.replace(parameters.line, fine_ps=(0.0,) * len(parameters.line.fine_ps))
     return dataclasses.replace(parameters, line=line)
@@ -292,6 +337,8 @@ async def logic_bench(dut):
     await standby_frequency(bench, tt)
     await stopped(bench, tt)
     await jump_in_band(bench, tt)
+    for name in ("tt", "slow"):
+        await wander_across_range(bench, name, corners[name])
     await out_of_band(bench, "400 to 600 MHz while locked", tt, 600.0, start=400.0)
     await out_of_band(bench, "250 MHz from reset", tt, 250.0)
     await out_of_band(bench, "560 MHz from reset", tt, 560.0)

@@ -189,12 +189,12 @@ module tb_ctrl;
   localparam int TT = 0;
   localparam int SLOW = 1;
   localparam int FAST = 2;
-  real corner_t0[3] = '{138.1, 193.3, 100.5};
-  real corner_unit[3] = '{74.3, 102.7, 55.3};
-  real corner_coarse[3] = '{19.90, 26.225, 14.575};
-  real corner_fine[3] = '{0.849, 1.127, 0.671};
-  real corner_tap[3] = '{285.0, 392.68, 210.69};
-  real corner_offset[3] = '{84.4, 122.3, 58.0};
+  real corner_t0[3] = '{138.16, 193.42, 100.64};
+  real corner_unit[3] = '{76.52, 104.86, 57.47};
+  real corner_coarse[3] = '{19.62, 25.89, 14.40};
+  real corner_fine[3] = '{0.774, 1.034, 0.611};
+  real corner_tap[3] = '{285.87, 393.69, 211.32};
+  real corner_offset[3] = '{84.3, 118.5, 64.4};
   string corner_name[3] = '{"tt", "slow", "fast"};
 
   task automatic corner(input int index, input real mhz);
