@@ -50,7 +50,7 @@ let narrowest = 0
 *   run 1, 533 MHz: coarse 1 to 3, a range step up, and back down to coarse 4
 *   for two periods, the first of which shows whether the range selector has
 *   settled before the falling edge
-*   run 2: ranges 1 to 7 and the longest path. From range 6 on, the conditioning
+*   run 2: ranges 1 to 7 and the longest path. From range 4 on, the conditioning
 *   stage and the stage under test, both at the code, and the code load no
 *   longer fit in half a 533 MHz period at slow, so those periods are 3 ns.
 * The delay error of a run grows with its time step limit: 6 ps stays within
@@ -68,7 +68,7 @@ compose period1 values 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.8
 compose range2 values 0 1 2 3 4 5 6 7 7
 compose coarse2 values 0 0 0 0 0 0 0 0 4
 compose fine2 values 0 0 0 0 0 0 0 0 31
-compose period2 values 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 3e-9 3e-9 3e-9
+compose period2 values 1.875e-9 1.875e-9 1.875e-9 1.875e-9 3e-9 3e-9 3e-9 3e-9 3e-9
 
 let run = 0
 while run lt 3

@@ -282,9 +282,9 @@ module ctrl #(
 
   always_ff @(posedge uclk or negedge reset_n)
     if (!reset_n) begin
-      k_value <= 5'd24;
-      climb_step <= 4'd12;
-      ramp_step <= 5'd18;
+      k_value <= 5'd21;
+      climb_step <= 4'd10;
+      ramp_step <= 5'd16;
     end else begin
       k_value <= k_clamped;
       climb_step <= (k_clamped[4:1] > 4'd12) ? 4'd12 : k_clamped[4:1];

@@ -69,7 +69,7 @@ module regs (
       coarse_q <= '0;
       fine_q <= '0;
       strobe_q <= 3'd1;
-      k_q <= 5'd24;
+      k_q <= 5'd21;
       low_q <= 8'd82;
       high_q <= 8'd176;
     end else if (we)

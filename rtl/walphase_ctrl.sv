@@ -121,7 +121,7 @@ module walphase_ctrl (
   bus_synchroniser #(.WIDTH(11)) code_sync (
     .clk(uclk), .reset_n(rst_n), .d({code_range, code_coarse, code_fine}),
     .q({code_range_u, code_coarse_u, code_fine_u}));
-  bus_synchroniser #(.WIDTH(5), .RESET_VALUE(5'd24)) k_sync (
+  bus_synchroniser #(.WIDTH(5), .RESET_VALUE(5'd21)) k_sync (
     .clk(uclk), .reset_n(rst_n), .d(k), .q(k_u));
 
   // Sequencer on uclk

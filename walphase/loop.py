@@ -28,7 +28,7 @@ CONTROLLER_OUTPUTS = (["arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + SELECT
 
 REFERENCE_HZ = 533e6
 # Fine steps per coarse step: the register's reset value, the same at every corner
-K_FINE_PER_COARSE = 24
+K_FINE_PER_COARSE = 21
 FINE_CODES = 32
 OUTPUT_LOAD_FF = 50.0
 TMAX_PS = 10.0

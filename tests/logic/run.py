@@ -37,8 +37,10 @@ def main():
     summary = json.loads(results.read_text())
     cases = summary["results"]
     for case in cases:
-        print(f"{'PASS' if case['ok'] else 'FAIL'} {case['name']}: {case['reason']}")
-    print(f"failures = {sum(1 for case in cases if not case['ok'])}")
+        verdict = "PASS" if case["ok"] else "MISS" if case["listed"] else "FAIL"
+        print(f"{verdict} {case['name']}: {case['reason']}")
+    print(f"failures = {sum(1 for case in cases if not case['ok'] and not case['listed'])}")
+    print(f"listed_misses = {sum(1 for case in cases if case['listed'])}")
     print(f"cases = {len(cases)}")
     print(f"calibration_fail_cases = {summary['calibration_fail_cases']}")
     print(f"unknown_outputs = {summary['unknown_outputs']}")

@@ -71,9 +71,9 @@ module tb_boundary;
   // coarse step is a quarter of the range unit plus the bench's overlap of coarse 4 over the
   // next range.
   real corner_t0[3] = '{138.16, 193.42, 100.64};
-  real corner_unit[3] = '{76.52, 104.86, 57.47};
-  real corner_coarse[3] = '{19.62, 25.89, 14.40};
-  real corner_fine[3] = '{0.774, 1.034, 0.611};
+  real corner_unit[3] = '{76.31, 104.5, 57.48};
+  real corner_coarse[3] = '{19.67, 25.94, 14.46};
+  real corner_fine[3] = '{0.906, 1.222, 0.718};
   real corner_tap[3] = '{285.87, 393.69, 211.32};
   real corner_offset[3] = '{84.3, 118.5, 64.4};
   string corner_name[3] = '{"tt", "slow", "fast"};

@@ -190,9 +190,9 @@ module tb_ctrl;
   localparam int SLOW = 1;
   localparam int FAST = 2;
   real corner_t0[3] = '{138.16, 193.42, 100.64};
-  real corner_unit[3] = '{76.52, 104.86, 57.47};
-  real corner_coarse[3] = '{19.62, 25.89, 14.40};
-  real corner_fine[3] = '{0.774, 1.034, 0.611};
+  real corner_unit[3] = '{76.31, 104.5, 57.48};
+  real corner_coarse[3] = '{19.67, 25.94, 14.46};
+  real corner_fine[3] = '{0.906, 1.222, 0.718};
   real corner_tap[3] = '{285.87, 393.69, 211.32};
   real corner_offset[3] = '{84.3, 118.5, 64.4};
   string corner_name[3] = '{"tt", "slow", "fast"};
@@ -618,7 +618,7 @@ module tb_ctrl;
 
     // 10: the line's fine step off the K register, every 3 MHz
     for (int c = TT; c <= FAST; c++)
-      for (int steps = 20; steps <= 26; steps += 6) begin
+      for (int steps = 19; steps <= 23; steps += 4) begin
         int misses = 0, slowest = 0, cycles;
         string first_miss = "";
         for (int mhz = 266; mhz <= 533; mhz += 3) begin
@@ -633,7 +633,7 @@ module tb_ctrl;
             misses++;
           end
         end
-        report($sformatf("10 sweep %s, %0d fine steps per coarse step, K 24", corner_name[c], steps),
+        report($sformatf("10 sweep %s, %0d fine steps per coarse step, K 21", corner_name[c], steps),
                misses == 0, $sformatf("%0d of 90 frequencies missed, slowest lock %0d reference cycles%s",
                                       misses, slowest, first_miss));
       end
@@ -858,7 +858,7 @@ module tb_ctrl;
       // Same line delay, written with fine near its top and coarse one lower
       if (code[7:5] > 0 && code[4:0] < 5'd6) begin
         code[7:5] = code[7:5] - 3'd1;
-        code[4:0] = code[4:0] + 5'd24 - 5'd6;
+        code[4:0] = code[4:0] + 5'd21 - 5'd6;
       end else
         code[4:0] = 5'd28;
       preset_start(code);
