@@ -156,7 +156,8 @@ def test_lock_dropped_in_a_hold_run_is_seen(tmp_path):
 
 def test_step_figures_read_count_sign_and_errors(tmp_path):
     offsets = np.repeat([21e-12, 14e-12, 7e-12, 0.0], 4)
-    waves = short_run(tmp_path, offsets, [55, 54, 53, 52, 53], count=9)
+    start = loop.Code(0, 2, 7).position()
+    waves = short_run(tmp_path, offsets, [start, start - 1, start - 2, start - 3, start - 2], count=9)
     found = loop.step_run_figures(waves, PERIOD, VDD, loop.Code(0, 2, 7))
     assert found["count"] == 9
     assert found["sign"] == -1
@@ -165,7 +166,8 @@ def test_step_figures_read_count_sign_and_errors(tmp_path):
 
 
 def test_a_correction_the_wrong_way_is_seen(tmp_path):
-    waves = short_run(tmp_path, np.full(16, 21e-12), [55, 56, 57, 58, 59])
+    start = loop.Code(0, 2, 7).position()
+    waves = short_run(tmp_path, np.full(16, 21e-12), [start, start + 1, start + 2, start + 3, start + 4])
     assert loop.step_run_figures(waves, PERIOD, VDD, loop.Code(0, 2, 7))["sign"] == 1
 
 
