@@ -268,6 +268,7 @@ def test_worst_spacing(spacings, name, excursion):
     assert worst.error == pytest.approx(abs(excursion) * PS, abs=1e-15)
     assert worst.excursion == pytest.approx(excursion * PS, abs=1e-15)
     assert worst.name == name
+    assert worst.interval == (8 if name == "p1-p8" else int(name[4]))
 
     # the period taken from p1 is the same
     assert measure.worst_spacing(phase_edges(spacings)).error == pytest.approx(worst.error, abs=1e-15)
@@ -280,6 +281,60 @@ def test_worst_spacing_finds_its_cycle():
     worst = measure.worst_spacing(phases, PERIOD)
     assert (worst.name, worst.cycle) == ("p5-p4", 2)
     assert worst.error == pytest.approx(12 * PS, abs=1e-15)
+
+
+def closed_cycle(spacings_ps, first=100 * PS):
+    """One cycle of p1..p8 and the next edge at p1, one period after the first."""
+    phases = [np.array([edges[0]]) for edges in phase_edges(spacings_ps, cycles=1)]
+    phases = [phase + first - 100 * PS for phase in phases]
+    phases[0] = np.append(phases[0], phases[0][0] + PERIOD)
+    return phases
+
+
+@pytest.mark.parametrize("late, early", [(3, 5), (5, 3)])
+def test_worst_spacing_of_one_closed_cycle(late, early):
+    # p(late+1) comes 11 ps late and p(early+1) 4 ps early: the spacings around each edge move
+    # by that much, and the wrap takes what is left of the period
+    spacings = [NOMINAL] * 7
+    spacings[late - 1] += 11
+    spacings[late] -= 11
+    spacings[early - 1] -= 4
+    spacings[early] += 4
+    worst = measure.worst_spacing(closed_cycle(spacings), PERIOD)
+    assert worst.error == pytest.approx(11 * PS, abs=1e-15)
+    assert worst.interval in (late, late + 1)
+    assert worst.cycle == 0
+
+
+def test_worst_spacing_wrap_of_a_short_line():
+    # A line 9 ps short of one period puts every inner spacing near T/8 and the 9 ps in the wrap.
+    spacings = [NOMINAL - 9 / 8] * 7
+    phases = closed_cycle(spacings)
+    phases[7] = phases[7] - 9 / 8 * PS
+    worst = measure.worst_spacing(phases, PERIOD)
+    assert (worst.name, worst.interval) == ("p1-p8", 8)
+    assert worst.excursion == pytest.approx(9 * PS, abs=1e-15)
+
+    # the same edges with the period taken from the two edges of p1
+    assert measure.worst_spacing(phases).excursion == pytest.approx(9 * PS, abs=1e-15)
+
+
+def test_worst_spacing_closed_wrap_counts_in_the_last_cycle():
+    phases = phase_edges([NOMINAL] * 7, cycles=3)
+    phases[0] = np.append(phases[0], phases[0][-1] + PERIOD - 13 * PS)
+    worst = measure.worst_spacing(phases, PERIOD)
+    assert (worst.name, worst.cycle) == ("p1-p8", 2)
+    assert worst.excursion == pytest.approx(-13 * PS, abs=1e-15)
+
+
+def test_worst_spacing_rejects_unclosed_lists():
+    phases = closed_cycle([NOMINAL] * 7)
+    with pytest.raises(MeasurementError, match="no wrap spacing"):
+        measure.worst_spacing([phases[0][:1]] + phases[1:], PERIOD)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        measure.worst_spacing([np.append(phases[0], phases[0][-1] + PERIOD)] + phases[1:], PERIOD)
+    with pytest.raises(MeasurementError, match="no p5 edges"):
+        measure.worst_spacing(phases[:4] + [np.array([])] + phases[5:], PERIOD)
 
 
 def test_worst_spacing_rejects_bad_lists():

@@ -21,6 +21,7 @@ class WorstSpacing(NamedTuple):
     excursion: float  # the same spacing - T/8, signed (s)
     name: str  # e.g. "p3-p2", or "p1-p8" for the wrap into the next cycle
     cycle: int
+    interval: int  # 1 for p1 to p2 up to 7 for p7 to p8, and 8 for the wrap
 
 
 # Waveform files
@@ -285,34 +286,36 @@ def strobe_shift_error(clock_edges, strobe_edges, period=None, start=None, stop=
 def worst_spacing(phases, period=None):
     """Largest departure of an adjacent phase spacing from T/8, wrap included.
 
-    `phases` holds the rising edges of p1 to p8, cycle by cycle aligned. The
-    period defaults to that of p1.
+    `phases` holds the rising edges of p1 to p8, cycle by cycle aligned. p1 may hold one edge
+    more than the others, the one that closes the wrap of the last cycle; otherwise the last
+    cycle has no wrap. The period defaults to that of p1.
     """
     if len(phases) != 8:
         raise MeasurementError(f"{len(phases)} phase edge lists, 8 are needed")
     lists = [_edges(edges, f"p{number}") for number, edges in enumerate(phases, 1)]
-    counts = {edges.size for edges in lists}
-    if len(counts) != 1:
+    cycles = lists[1].size
+    if any(edges.size != cycles for edges in lists[2:]) or lists[0].size not in (cycles, cycles + 1):
         raise MeasurementError(f"phase edge lists differ in length: {[edges.size for edges in lists]}")
-    edges = np.vstack(lists)
-    if edges.shape[1] < 2:
-        raise MeasurementError("one cycle of phases gives no wrap spacing, at least 2 are needed")
+    following = lists[0][1:]
+    if following.size == 0:
+        raise MeasurementError("one cycle of phases gives no wrap spacing, p1 needs the next edge")
+    edges = np.vstack([lists[0][:cycles]] + lists[1:])
     if period is None:
-        period = mean_period(edges[0])
+        period = mean_period(lists[0])
 
     inner = edges[1:] - edges[:-1]
-    wrap = edges[0, 1:] - edges[7, :-1]
+    wrap = following - edges[7, :following.size]
     if np.any(inner <= 0) or np.any(wrap <= 0):
         raise MeasurementError("phase edges are out of order, the lists are not aligned by cycle")
 
-    # one row per spacing, the wrap last with a cycle fewer
-    excursion = np.full((8, edges.shape[1]), np.nan)
+    # one row per spacing, the wrap last, a cycle short where p1 has no edge to close it
+    excursion = np.full((8, cycles), np.nan)
     excursion[:7] = inner - period / 8
-    excursion[7, :-1] = wrap - period / 8
+    excursion[7, :wrap.size] = wrap - period / 8
     row, cycle = np.unravel_index(np.nanargmax(np.abs(excursion)), excursion.shape)
     name = f"p{row + 2}-p{row + 1}" if row < 7 else "p1-p8"
     value = float(excursion[row, cycle])
-    return WorstSpacing(abs(value), value, name, int(cycle))
+    return WorstSpacing(abs(value), value, name, int(cycle), int(row) + 1)
 
 
 # Supply and logic
