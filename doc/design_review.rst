@@ -61,7 +61,9 @@ Findings of the first review
        stage's own tap. The latch orders t and tb so that they overlap high. The coarse code is a
        switched load like the fine code and needs no latch. The stage bench steps the range on a
        running stage; the narrowest output pulse is 880 ps at fast.
-     - Row ``glitch_free`` (switch bench), not built yet.
+     - Row ``glitch_free`` (switch bench), missed at tt and slow: a code bit that rises is not
+       always written into the stage latches from the top level's ``sg13g2_buf_1`` code lines, so
+       a move can land as a partial code (``doc/notes_switch.rst``).
    * - R7
      - major
      - The spacing budget left out the wrap interval, stage 1's input slew and quantization.

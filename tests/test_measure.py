@@ -374,3 +374,108 @@ def test_sample_interpolates_and_refuses_outside_instants():
     assert measure.sample(time, values, [0.5, 1.5]) == pytest.approx([0.5, 2.0])
     with pytest.raises(measure.MeasurementError):
         measure.sample(time, values, [2.5])
+
+
+# Pulses and edge delays
+
+def clock_with_runt(time, runt_start, runt_width, high):
+    """A 533 MHz clock with one extra pulse of the given width cut into a half period."""
+    rises = 200 * PS + PERIOD * np.arange(5)
+    falls = rises + PERIOD / 2
+    if high:
+        rises, falls = np.append(rises, runt_start), np.append(falls, runt_start + runt_width)
+    else:
+        falls, rises = np.append(falls, runt_start), np.append(rises, runt_start + runt_width)
+    return square(time, np.sort(rises), np.sort(falls))
+
+
+def test_narrowest_pulse_finds_a_runt():
+    time = grid(10 * NS)
+    # a 300 ps high pulse in the low half of the second cycle
+    wave = clock_with_runt(time, 200 * PS + 1.75 * PERIOD - 150 * PS, 300 * PS, high=True)
+    found = measure.narrowest_pulse(time, wave, VDD / 2)
+    assert found.width == pytest.approx(300 * PS, abs=0.5 * PS)
+    assert found.high
+    assert found.start == pytest.approx(200 * PS + 1.75 * PERIOD - 150 * PS, abs=0.5 * PS)
+
+
+def test_narrowest_pulse_finds_a_low_runt():
+    time = grid(10 * NS)
+    wave = clock_with_runt(time, 200 * PS + 2.2 * PERIOD, 120 * PS, high=False)
+    found = measure.narrowest_pulse(time, wave, VDD / 2)
+    assert found.width == pytest.approx(120 * PS, abs=0.5 * PS)
+    assert not found.high
+
+
+@pytest.mark.parametrize("first, second", [(700, 800), (800, 700)])
+def test_narrowest_pulse_in_either_order(first, second):
+    time = grid(8 * NS)
+    rises = np.array([500.0, 2500.0, 4500.0, 6500.0]) * PS
+    falls = rises + np.array([first, 1000.0, second, 1000.0]) * PS
+    found = measure.narrowest_pulse(time, square(time, rises, falls), VDD / 2)
+    assert found.width == pytest.approx(700 * PS, abs=0.5 * PS)
+    assert found.start == pytest.approx(rises[0] if first < second else rises[2], abs=0.5 * PS)
+
+
+def test_pulses_keep_to_the_window():
+    time = grid(8 * NS)
+    rises = np.array([500.0, 2500.0, 4500.0, 6500.0]) * PS
+    falls = rises + np.array([300.0, 1000.0, 1000.0, 1000.0]) * PS
+    wave = square(time, rises, falls)
+    found = measure.pulses(time, wave, VDD / 2, start=1 * NS)
+    assert len(found) == 5
+    assert found[0].width == pytest.approx(1000 * PS, abs=0.5 * PS)
+    assert not found[1].high and found[1].width == pytest.approx(1000 * PS, abs=0.5 * PS)
+
+
+def test_pulses_need_edges():
+    time = grid(4 * NS)
+    with pytest.raises(MeasurementError, match="no rise crossing"):
+        measure.narrowest_pulse(time, np.zeros_like(time), VDD / 2)
+    with pytest.raises(MeasurementError, match="no whole pulse"):
+        measure.narrowest_pulse(time, square(time, [500 * PS], [2500 * PS]), VDD / 2, start=1 * NS)
+    wave = square(time, [500 * PS], [2500 * PS])
+    wave[100] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.narrowest_pulse(time, wave, VDD / 2)
+    with pytest.raises(MeasurementError, match="differ in shape"):
+        measure.narrowest_pulse(time, wave[:-1], VDD / 2)
+
+
+def test_edge_delays_known_answer():
+    references = 1 * NS + PERIOD * np.arange(8)
+    delays = np.full(8, 2300 * PS)
+    delays[3:5] += 20 * PS
+    delays[5] -= 7 * PS
+    found = measure.edge_delays(references, references + delays, PERIOD)
+    assert found == pytest.approx(delays - PERIOD, abs=1e-16)
+    assert measure.peak_to_peak(found) == pytest.approx(27 * PS, abs=1e-16)
+
+    # the window takes output edges by their own time
+    later = measure.edge_delays(references, references + delays, PERIOD, start=references[5] + delays[5])
+    assert later.size == 3
+    assert measure.peak_to_peak(later) == pytest.approx(7 * PS, abs=1e-16)
+
+
+def test_edge_delays_stay_together_across_a_period():
+    references = 1 * NS + PERIOD * np.arange(6)
+    # delays either side of two whole periods, so the last edge before an output alternates
+    delays = 2 * PERIOD + np.array([-5.0, 4.0, -6.0, 3.0, 0.0, -1.0]) * PS
+    found = measure.edge_delays(references, references + delays, PERIOD)
+    assert measure.peak_to_peak(found) == pytest.approx(10 * PS, abs=1e-15)
+
+
+def test_edge_delays_refuse_bad_edges():
+    references = 1 * NS + PERIOD * np.arange(4)
+    with pytest.raises(MeasurementError, match="before every reference"):
+        measure.edge_delays(references, references - 100 * PS, PERIOD)
+    with pytest.raises(MeasurementError, match="no output edges"):
+        measure.edge_delays(references, [], PERIOD)
+    with pytest.raises(MeasurementError, match="not in increasing order"):
+        measure.edge_delays(references, references[::-1] + 2 * NS, PERIOD)
+    with pytest.raises(MeasurementError, match="no output edge in the window"):
+        measure.edge_delays(references, references + 2 * NS, PERIOD, start=20 * NS)
+    with pytest.raises(MeasurementError, match="at least 2"):
+        measure.peak_to_peak([1.0])
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.peak_to_peak([1.0, np.nan])

@@ -16,6 +16,12 @@ class MeasurementError(ValueError):
     """A waveform or edge list that cannot give the figure asked for."""
 
 
+class Pulse(NamedTuple):
+    width: float  # s
+    high: bool
+    start: float  # s, the edge that opens the pulse
+
+
 class WorstSpacing(NamedTuple):
     error: float  # largest |spacing - T/8| (s)
     excursion: float  # the same spacing - T/8, signed (s)
@@ -313,6 +319,67 @@ def worst_spacing(phases, period=None):
     name = f"p{row + 2}-p{row + 1}" if row < 7 else "p1-p8"
     value = float(excursion[row, cycle])
     return WorstSpacing(abs(value), value, name, int(cycle))
+
+
+# Pulses and edge delays
+
+def pulses(time, values, level, start=None, stop=None, hysteresis=0.02):
+    """Every whole pulse, high and low, whose edges both lie in [start, stop].
+
+    The narrow band keeps a runt that only just crosses the level as a pulse of its own.
+    """
+    rises = crossings(time, values, level, "rise", hysteresis)
+    falls = crossings(time, values, level, "fall", hysteresis)
+    edges = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(rises.size, dtype=bool), np.zeros(falls.size, dtype=bool)))
+    order = np.argsort(edges, kind="stable")
+    edges, rising = edges[order], rising[order]
+    if np.any(rising[1:] == rising[:-1]):
+        twice = edges[1:][rising[1:] == rising[:-1]][0]
+        raise MeasurementError(f"two edges of one kind in a row at {twice:.6g} s")
+
+    inside = _window(edges, start, None)
+    if stop is not None:
+        inside &= edges <= stop
+    edges, rising = edges[inside], rising[inside]
+    if edges.size < 2:
+        raise MeasurementError(f"{edges.size} edges in the window, no whole pulse")
+    return [Pulse(float(edges[index + 1] - edges[index]), bool(rising[index]), float(edges[index]))
+            for index in range(edges.size - 1)]
+
+
+def narrowest_pulse(time, values, level, start=None, stop=None, hysteresis=0.02):
+    """The narrowest whole pulse, high or low, in [start, stop]."""
+    return min(pulses(time, values, level, start, stop, hysteresis), key=lambda pulse: pulse.width)
+
+
+def edge_delays(reference_edges, output_edges, period, start=None, stop=None):
+    """Delay (s) of each output edge in [start, stop) from the last reference edge before it.
+
+    Whole periods are taken off so that delays near a multiple of the period stay together,
+    which holds as long as the delay moves by less than half a period.
+    """
+    references = _edges(reference_edges, "reference")
+    outputs = _edges(output_edges, "output")
+    if period <= 0:
+        raise MeasurementError(f"period {period} is not positive")
+    outputs = outputs[_window(outputs, start, stop)]
+    if outputs.size == 0:
+        raise MeasurementError("no output edge in the window")
+    before = np.searchsorted(references, outputs, side="right") - 1
+    if before[0] < 0:
+        raise MeasurementError(f"output edge at {outputs[0]:.6g} s comes before every reference edge")
+    delays = outputs - references[before]
+    return delays - period * np.round((delays - delays[0]) / period)
+
+
+def peak_to_peak(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasurementError(f"{values.size} values, at least 2 are needed for a peak to peak")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("values hold NaN or inf")
+    return float(values.max() - values.min())
 
 
 # Supply and logic

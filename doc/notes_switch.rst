@@ -1,0 +1,211 @@
+Code moves on a running line
+============================
+
+Every stage takes its range, coarse and fine code through pulsed latches clocked by its own tap,
+so a stage changes its code only after its rising edge has left it. The switch bench checks what
+that buys on the whole top level (``spice/walphase.spice``, every block as transistors) at
+533 MHz: no runt on any output while the codes make the controller's largest moves and the strobe
+select changes (row ``glitch_free``), and no edge moved by a seamless exchange (row
+``dither_exchange``).
+
+The bench is ``python3 -m walphase.switch``, bench ``switch`` in ``signoff/walphase.toml``. It runs
+the stage bench at the corner, places the 533 MHz lock code with ``loop.lock_code``, and then runs
+two decks side by side, the glitch run and the exchange run.
+
+The deck
+--------
+
+The reference comes from a 50 Ω source with 100 ps edges into the pad, as in the loop deck, and
+every phase, clock and strobe pin carries 50 fF. The controller is replaced by a code player
+(``benches/switch_codes.sv``, Icarus through ``d_cosim``). It puts out one code per update edge
+from a list, so the code lines change together at the rising edge of ``uclk``, 50 ps after it,
+with 30 ps edges into the kit buffers of the top level, just as the controller's flops drive
+them. ``rx_en`` and ``pd_en`` are high and ``arm`` is low. The host reset is let go a cycle and a
+half before the reference edge at which a run wants its first update, because ``div4`` raises
+``uclk`` on the second ``ck`` edge after the release. The bench checks that ``uclk`` rose just
+after the planned reference edges and fails otherwise.
+
+The strobe select comes from the host's clock domain, so the bench may choose its instant. The
+player changes it a quarter period after a given rising edge of ``ph2``, that is, in the middle of
+p2's high time. Every latch of the line and both multiplexers' enable latches start at the run's
+first code and select with ``.ic``.
+
+At 533 MHz the line holds one period, so an edge is always inside the line when a move lands. Which
+stage sees the new code with which edge is decided by the stage latches, and the bench leaves it
+to them.
+
+The moves
+---------
+
+``rtl/ctrl.sv`` changes the codes at most once per update, and with K = 24 after reset its
+largest moves are:
+
+* the exchange at a fine end, coarse +1 with fine −K, and coarse −1 with fine +K;
+* the ramp down, one coarse step per update with fine kept (or 18 fine steps within a coarse
+  step, which is the smaller step at every corner);
+* the carry into the range code at coarse 4 (range +1, coarse 1, fine corrected by the range
+  overlap), and its way back, the ramp that goes at once to a target less than a coarse step
+  below (range −1, coarse 4);
+* the climb of 12 fine steps, the largest lengthening step, which is a range step up where
+  coarse is at 4.
+
+A ramp up to a target goes at once whatever its size, but the controller only makes it in
+acquisition, from below the start code of the count. We leave it out, because clock and strobe
+are built from rising edges, so their high time is four stage delays. A line one range unit off
+one period therefore has a low time of T/2 − 4u (641 ps at tt) in every cycle. That is a matter of
+the code, not of a glitch.
+
+The glitch run starts at the code nearest the lock code from which a climb carries into the next
+range, if that lies within a coarse step of it, and at the lock code otherwise. Updates come at
+reference edges 4, 8 and 12, and the select changes at edges 2, 6 and 10.
+
+.. list-table:: Glitch run
+   :header-rows: 1
+
+   * - reference edge
+     - move
+   * - 2
+     - select p2 to p3 while p2 is high
+   * - 4
+     - climb of 12 fine steps (into the next range where the start is at coarse 4)
+   * - 6
+     - select p3 back to p2
+   * - 8
+     - ramp back to the start (range −1 and coarse 1 to 4 after a range carry)
+   * - 10
+     - select p2 to p6 while p2 is high
+   * - 12
+     - ramp one coarse step down
+
+The exchange run starts at the code nearest the lock code at which fine has K steps to give, and
+exchanges at reference edge 3 and back at edge 7. It makes no other move.
+
+.. list-table:: Codes of each run, (range, coarse, fine)
+   :header-rows: 1
+
+   * - corner
+     - lock code
+     - glitch run
+     - exchange run
+   * - tt
+     - (0, 4, 23)
+     - (0, 4, 23), (1, 1, 15), (0, 4, 23), (0, 3, 23)
+     - (1, 0, 26), (1, 1, 2), (1, 0, 26)
+   * - slow
+     - (0, 1, 15)
+     - (0, 1, 15), (0, 1, 27), (0, 1, 15), (0, 0, 15)
+     - (0, 1, 24), (0, 2, 0), (0, 1, 24)
+   * - fast
+     - (2, 1, 7)
+     - (1, 4, 30), (2, 1, 22), (1, 4, 30), (1, 3, 30)
+     - (2, 0, 31), (2, 1, 7), (2, 0, 31)
+
+At slow, 533 MHz locks at coarse 1 of range 0, three coarse steps below the nearest range carry.
+The loop never steps its range there at this frequency, and the glitch run moves coarse and fine
+only.
+
+Figures
+-------
+
+Both runs leave out the outputs of the first two reference edges, because the line starts from
+its DC point, where the open sources of the fine loads sit near vdd.
+
+``min_pulse_ps`` is the narrowest whole pulse, high or low, on ph1 to ph8, clock and strobe, over
+both runs from reference edge 2 to the end. Edges are the crossings of vdd/2 with a band of 2 % of
+the swing, so a runt that only just crosses half supply still counts as a pulse. The bench prints
+the narrowest pulse of every output in each run, and names on its log the output, the level and
+the last move before the narrowest one.
+
+``exchange_pp_ps`` is the largest of four peak-to-peak spreads over the exchange run from
+reference edge 2 on: the delay of each rising edge of clock and of strobe from the last rising edge
+at the pad before it, and the same for falling edges from the pad's falling edges. Whole periods
+are taken off, so the spread is that of the delay, which the exchange should leave alone.
+
+``walphase/measure.py`` holds ``pulses``, ``narrowest_pulse``, ``edge_delays`` and
+``peak_to_peak``, with known-answer tests in ``tests/test_measure.py``. ``tests/test_switch.py``
+checks the moves against the controller's arithmetic and the lists that the player reads.
+
+Results
+-------
+
+Every figure below is from ``signoff sim signoff/walphase.toml switch --corner C``, schematics
+with estimated wire loads, run one corner at a time on a machine that other simulations shared.
+The tt run still had the exchange at reference edges 3 and 7 and a delay window that started at
+the pad's edge 2; its exchange figures were taken again from that run's waveforms with the final
+window (output edges from the second rising edge of the multiplexer's phase on). The glitch run and
+all slow and fast figures are from the bench as it stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``min_pulse_ps`` (≥ 650)
+     - narrowest pulse
+     - ``exchange_pp_ps`` (≤ 40)
+     - CPU, bench total (stage bench)
+     - wall
+   * - tt
+     - 482.6
+     - ph7 high, glitch run, after the climb into range 1
+     - 181.4
+     - 2,594 s (about 300 s)
+     - 1,594 s
+   * - slow
+     - 623.7
+     - ph8 high, exchange run, after the exchange back
+     - 63.4
+     - 2,687 s (312 s)
+     - 1,704 s
+   * - fast
+     - FASTPULSE
+     - FASTWHERE
+     - FASTPP
+     - FASTCPU
+     - FASTWALL
+
+Both rows miss at tt and slow. The cause is one fault of the stage, below, and the figures say
+little yet about the switching itself. Where the codes did land whole, the outputs kept their
+pulses: at slow the glitch run's climb, ramp, coarse step and select changes gave 756 ps at ph8,
+762 ps at the clock and 798 ps at the strobe. At tt the strobe's narrowest pulse (664 ps, high)
+is four stage delays at the partial code that the climb left (164.8 ps a stage), not a runt of
+the select change that came just before it.
+
+The bench needs about 43 to 45 CPU minutes a corner, five times the 8 we aimed at. Each run spends
+about 130 s on its DC point and 30 to 40 s per nanosecond of transient, and the stage bench takes
+5 minutes of it to place the lock code. We found no cheaper lock code in the time. Timing only
+the codes near the lock code in one 533 MHz transient of the stage bench's circuit would cut that
+part to about a minute. The runs themselves are sized by the controller, which moves once an
+update, four reference cycles.
+
+Failures found
+--------------
+
+**Rising code bits not written into the stage latches.** At tt the climb from (0, 4, 23) to
+(1, 1, 15) landed as (0, 1, 7): every stage took the bits that fell (coarse 4 to 1, fine bit 4) and
+none took those that rose (range bit 0, fine bit 3). The falling edge of that cycle saw a stage
+three coarse steps short, so one high pulse lost about 65 ps a stage, 455 ps at ph7. In the
+exchange run the exchange to (1, 1, 2) landed whole, but the way back left fine bits 3 and 4 low in
+every stage, so the line ended 175 ps short. At slow some rising bits came through a cycle late
+and some not at all (fine bit 2 on the ramp back).
+
+We ran the bare line once by hand, outside the bench and not kept: the eight stages at tt with
+their code lines through the same kit buffers, the same exchange and back. The fine line rises to
+1.04 to 1.17 V, but during each stage's 123 ps load pulse the latch node ``sb`` only reaches
+0.72 V and then falls back under the keeper. A zero is written through the latch's NMOS pass
+device at once. The coarse lines, which enter through ``sg13g2_buf_2``, were written both ways.
+The stage bench drives its code lines from ideal sources, so it never saw this.
+
+We propose to make the write of a one robust in the latch itself (a wider PMOS pass device, a
+small first inverter on ``sb`` ahead of the large load driver, a weaker keeper, or a longer pulse),
+and to have the stage bench drive its code lines through ``sg13g2_buf_1`` with eight latches on
+each line. Driving the range and fine lines with ``sg13g2_buf_2`` at the top level would help too,
+but it would leave the latch's margin unknown. The cells, the top level and the controller are
+unchanged here, and the rows stay open in ``signoff/pending``.
+
+**Static step of the exchange.** Apart from the fault above, the exchange at tt moved the clock's
+and the strobe's edges by about 22 ps (stage delays 236.6 to 233.9 ps). The 24 fine steps from 26
+to 2 are 22 ps of a stage against a 19.6 ps coarse step. This fits inside the row by itself.
+
+**Bench traps.** ngspice reads a word after ``=`` in ``sim_args`` as a parameter, so the player
+takes a run number and builds its file names itself. Icarus has no automatic variables in a fork,
+so the delayed select change is its own process.

@@ -44,8 +44,11 @@ laid out or extracted yet.
 | strobe_quarter: strobe after clock, less T/4 (ps) | ±30 | −11.7 | −9.3 | −5.9 | schematic, loop bench |
 | logic_bench: failed checks, of 32 cases | 0 | | 0 | | RTL in Icarus, controller testbench |
 | one_period_model, lock_sweep, lock_time, relock_standby, out_of_range, random_jitter, model_agreement | | | | | phase-domain model not built yet |
-| phase_spacing, glitch_free | | | | | line and switch benches not built yet |
+| phase_spacing | | | | | line bench not built yet |
 | flow rows of the controller | | | | | OpenROAD flow not built yet |
+
+The switch bench (rows glitch_free and dither_exchange) was run after that CI run, one corner at a
+time, and both rows miss at tt and slow; its figures and their cause are in `doc/notes_switch.rst`.
 
 The loop bench starts from preset codes six fine steps short of lock, goes through the TDC check,
 and holds lock for at least 16 reference cycles; its run took 2,501 s (slow), 3,236 s (tt) and
