@@ -3,10 +3,11 @@ strobe path testbench: pad to strobe through one stage at a lock code
 * The script that runs this deck appends the subckts path_stage (a stage with
 * its code lines tied at the lock code) and next_input (the next stage's first
 * range unit at that code), the charge kicks, the control section, and its own
-* period and start.
+* period, start and lag.
 .param period=1.876n
 .param edge=100p
 .param start=0.5n
+.param lag=0
 .option method=trap
 
 vdd vdd 0 {vdd}
@@ -39,18 +40,78 @@ xpins_t0 t0 0 cparasitic c=25f
 * The stage under test stands in the place of stage 2, driven by the line
 * driver as stage 1 is and loaded as stage 2 is: the next stage's input and
 * its own tap.
-xstage p0 p1 t1 vdd 0 path_stage
-xnext p1 vdd 0 next_input
+xstage p0 p2 t2 vdd 0 path_stage
+xnext p2 vdd 0 next_input
 
-* tap loads: phase output, clock and strobe multiplexers, wire
-xobuf1 t1 ph1 vdd 0 obuf
-cload_ph1 ph1 0 50f
-xwire_t1 t1 0 cparasitic c=8f
-xmux_clock 0 t1 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd clock_mux vdd 0 smux
-xmux_strobe 0 t1 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 strobe_mux vdd 0 smux
+* t2 loads as in the IP: phase output, detector input copies, both multiplexers, wire
+xobuf2 t2 ph2 vdd 0 obuf
+cload_ph2 ph2 0 50f
+xpd_copy_in2 pd_copy_r2 t2 vdd 0 sg13g2_buf_1
+xpd_copy_clock2 pd_copy_c2 t2 vdd 0 sg13g2_buf_1
+xwire_t2 t2 0 cparasitic c=8f
+
+* The other seven taps are made here from kit cells, each from its own 50 ohm
+* source placed lag plus a multiple of period/8 after the pad, so they rise in
+* the order and spacing of a locked line. The script sets lag so that t6
+* rises half a period after t2.
+vphase1 phase_source1 0 pulse(0 {vdd} {start+lag+7*period/8} {edge} {edge} {period/2-edge} {period})
+vphase3 phase_source3 0 pulse(0 {vdd} {start+lag+1*period/8} {edge} {edge} {period/2-edge} {period})
+vphase4 phase_source4 0 pulse(0 {vdd} {start+lag+2*period/8} {edge} {edge} {period/2-edge} {period})
+vphase5 phase_source5 0 pulse(0 {vdd} {start+lag+3*period/8} {edge} {edge} {period/2-edge} {period})
+vphase6 phase_source6 0 pulse(0 {vdd} {start+lag+4*period/8} {edge} {edge} {period/2-edge} {period})
+vphase7 phase_source7 0 pulse(0 {vdd} {start+lag+5*period/8} {edge} {edge} {period/2-edge} {period})
+vphase8 phase_source8 0 pulse(0 {vdd} {start+lag+6*period/8} {edge} {edge} {period/2-edge} {period})
+rphase1 phase_source1 phase_input1 50
+rphase3 phase_source3 phase_input3 50
+rphase4 phase_source4 phase_input4 50
+rphase5 phase_source5 phase_input5 50
+rphase6 phase_source6 phase_input6 50
+rphase7 phase_source7 phase_input7 50
+rphase8 phase_source8 phase_input8 50
+xphase1 phase_input1 t1 ph1 vdd 0 bench_tap
+xphase3 phase_input3 t3 ph3 vdd 0 bench_tap
+xphase4 phase_input4 t4 ph4 vdd 0 bench_tap
+xphase5 phase_input5 t5 ph5 vdd 0 bench_tap
+xphase6 phase_input6 t6 ph6 vdd 0 bench_tap
+xphase7 phase_input7 t7 ph7 vdd 0 bench_tap
+xphase8 phase_input8 t8 ph8 vdd 0 bench_tap
+
+* strobe on t2 through its select buffers, clock on t8 as in the IP
+xtie_high select_high vdd 0 sg13g2_tiehi
+xtie_low select_low vdd 0 sg13g2_tielo
+xbuf_s0 s0_line 0 vdd 0 sg13g2_buf_1
+xbuf_s1 s1_line vdd vdd 0 sg13g2_buf_1
+xbuf_s2 s2_line 0 vdd 0 sg13g2_buf_1
+xbuf_s3 s3_line 0 vdd 0 sg13g2_buf_1
+xbuf_s4 s4_line 0 vdd 0 sg13g2_buf_1
+xbuf_s5 s5_line 0 vdd 0 sg13g2_buf_1
+xbuf_s6 s6_line 0 vdd 0 sg13g2_buf_1
+xbuf_s7 s7_line 0 vdd 0 sg13g2_buf_1
+xwire_s0 s0_line 0 cparasitic c=2f
+xwire_s1 s1_line 0 cparasitic c=2f
+xwire_s2 s2_line 0 cparasitic c=2f
+xwire_s3 s3_line 0 cparasitic c=2f
+xwire_s4 s4_line 0 cparasitic c=2f
+xwire_s5 s5_line 0 cparasitic c=2f
+xwire_s6 s6_line 0 cparasitic c=2f
+xwire_s7 s7_line 0 cparasitic c=2f
+xmux_clock t1 t2 t3 t4 t5 t6 t7 t8 select_low select_low select_low select_low select_low select_low select_low select_high clock_mux vdd 0 smux
+xmux_strobe t1 t2 t3 t4 t5 t6 t7 t8 s0_line s1_line s2_line s3_line s4_line s5_line s6_line s7_line strobe_mux vdd 0 smux
 xobuf_clock clock_mux clock vdd 0 obuf
 xobuf_strobe strobe_mux strobe vdd 0 obuf
 cload_clock clock 0 50f
 cload_strobe strobe 0 50f
+
+* a tap buffer with the loads of a stage tap in the IP
+.subckt bench_tap in tap phase vdd vss
+xbuffer tap in vdd vss sg13g2_buf_2
+xpulse_in pulse_b tap vdd vss sg13g2_inv_1
+xpulse_copy pulse_d pulse_b vdd vss sg13g2_inv_2
+xpd_copy_in pd_copy_r tap vdd vss sg13g2_buf_1
+xpd_copy_clock pd_copy_c tap vdd vss sg13g2_buf_1
+xobuf tap phase vdd vss obuf
+cload phase vss 50f
+xwire tap vss cparasitic c=8f
+.ends bench_tap
 
 .end

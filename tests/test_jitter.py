@@ -15,7 +15,9 @@ CASES = Path(__file__).parent / "cases" / "jitter"
 PS = 1e-12
 FC = 1e-15
 VDD = 1.2
-OBSERVERS = ("t0", "xnext.ret", "ph1", "strobe")
+OBSERVERS = {"rise": {0: ("t0", "rise"), 1: ("xnext.ret", "rise"), 2: ("ph2", "rise"), 3: ("strobe", "rise")},
+             "fall": {2: ("ph6", "rise"), 3: ("strobe", "fall")}}
+RISING = ("t0", "xnext.ret", "ph2", "strobe")
 
 
 # Integration over the band
@@ -116,7 +118,7 @@ def test_bias_instants_out_of_order_fail():
 # Sensitivity from synthetic kick responses
 
 CYCLES = 8
-BASE = {"t0": 300 * PS, "xnext.ret": 600 * PS, "ph1": 900 * PS, "strobe": 1100 * PS}
+BASE = {"t0": 300 * PS, "xnext.ret": 600 * PS, "ph2": 900 * PS, "ph6": 900 * PS, "strobe": 1100 * PS}
 
 
 def trapezoid(time, rises, falls, ramp=40 * PS):
@@ -129,16 +131,27 @@ def trapezoid(time, rises, falls, ramp=40 * PS):
 
 
 def write_kick_waves(path, shifts):
-    """Pad and observers over CYCLES cycles; shifts[(edge, observer)][cycle] moves one edge (s)."""
+    """Pad and observers over CYCLES cycles; shifts[(edge, observer)][cycle] moves one edge (s).
+
+    An observer's own edge follows the pad edge that it observes, and its other edge comes half a
+    period after that, unmoved.
+    """
     time = np.arange(0.0, jitter.cycle_start(CYCLES) + 1.5 * jitter.PERIOD, 1 * PS)
-    pad_rise = jitter.cycle_start(np.arange(CYCLES + 1)) + 50 * PS
-    pad_fall = pad_rise + jitter.PERIOD / 2
-    columns = {"v(pad)": trapezoid(time, pad_rise, pad_fall, ramp=100 * PS)}
-    for observer in OBSERVERS:
-        moved = {edge: np.array([shifts.get((edge, observer), {}).get(cycle, 0.0) for cycle in range(CYCLES + 1)])
-                 for edge in jitter.EDGES}
-        columns[f"v({observer})"] = trapezoid(time, pad_rise + BASE[observer] + moved["rise"],
-                                              pad_fall + BASE[observer] + moved["fall"])
+    pad = {"rise": jitter.cycle_start(np.arange(CYCLES + 1)) + 50 * PS}
+    pad["fall"] = pad["rise"] + jitter.PERIOD / 2
+    columns = {"v(pad)": trapezoid(time, pad["rise"], pad["fall"], ramp=100 * PS)}
+    for net in BASE:
+        own, unmoved = {}, {}
+        for edge in jitter.EDGES:
+            for observer, polarity in OBSERVERS[edge].values():
+                if observer == net:
+                    moved = np.array([shifts.get((edge, net), {}).get(cycle, 0.0) for cycle in range(CYCLES + 1)])
+                    unmoved[polarity] = pad[edge] + BASE[net]
+                    own[polarity] = unmoved[polarity] + moved
+        for polarity, other in (("rise", "fall"), ("fall", "rise")):
+            if polarity not in own:
+                own[polarity] = unmoved[other] + jitter.PERIOD / 2
+        columns[f"v({net})"] = trapezoid(time, own["rise"], own["fall"])
     table = np.column_stack([time] + list(columns.values()))
     np.savetxt(path, table, header="time " + " ".join(columns), comments="", fmt="%.9e")
     return path
@@ -157,38 +170,52 @@ def add(shifts, edge, observers, cycle, value):
 def test_kick_sensitivities_from_observer_differences(tmp_path):
     shifts = {}
     # cycle 4, rising edge: segment 0 (+2 ps for 1 fC), segment 1 (-1 ps for 0.5 fC), segment 3 (+0.75 ps for -0.25 fC)
-    add(shifts, "rise", OBSERVERS, 4, 2 * PS)
-    add(shifts, "rise", OBSERVERS[1:], 4, -1 * PS)
-    add(shifts, "rise", OBSERVERS[3:], 4, 0.75 * PS)
-    # cycle 5, falling edge: a boundary kick of segment 0 read at the next stage (-1 ps for 2 fC),
+    add(shifts, "rise", RISING, 4, 2 * PS)
+    add(shifts, "rise", RISING[1:], 4, -1 * PS)
+    add(shifts, "rise", RISING[3:], 4, 0.75 * PS)
+    # cycle 5, rising edge: a boundary kick of segment 0 read at the next stage (-1 ps for 2 fC),
     # which moves t0 otherwise
-    add(shifts, "fall", OBSERVERS[:1], 5, 0.3 * PS)
-    add(shifts, "fall", OBSERVERS[1:], 5, -1 * PS)
+    add(shifts, "rise", RISING[:1], 5, 0.3 * PS)
+    add(shifts, "rise", RISING[1:], 5, -1 * PS)
+    # cycle 5, strobe's fall: segment 3 read against ph6 (-1.2 ps for 2 fC), ph6 moved 0.3 ps
+    add(shifts, "fall", ("ph6",), 5, 0.3 * PS)
+    add(shifts, "fall", ("strobe",), 5, -0.9 * PS)
     waves = write_kick_waves(tmp_path / "kicks.txt", shifts)
 
     kicks = [kick("rise", 4, 1 * FC, ("t0", None)),
              kick("rise", 4, 0.5 * FC, ("xnext.ret", "t0")),
-             kick("rise", 4, -0.25 * FC, ("strobe", "ph1")),
-             kick("fall", 5, 2 * FC, ("xnext.ret", None)),
-             kick("fall", 4, 1 * FC, ("strobe", "ph1"))]
+             kick("rise", 4, -0.25 * FC, ("strobe", "ph2")),
+             kick("rise", 5, 2 * FC, ("xnext.ret", None)),
+             kick("fall", 5, 2 * FC, ("strobe", "ph6")),
+             kick("fall", 4, 1 * FC, ("strobe", "ph6"))]
     found = jitter.sensitivities(kicks, jitter.observed_shifts(waves, OBSERVERS, CYCLES, VDD))
-    expected = [2e3, -2e3, -3e3, -0.5e3, 0.0]
+    expected = [2e3, -2e3, -3e3, -0.5e3, -0.6e3, 0.0]
     for each, value in zip(found, expected):
         assert each.sensitivity == pytest.approx(value, abs=1e-3 * 1e3)
 
 
 def test_a_shift_on_the_falling_edge_leaves_the_rising_edge(tmp_path):
     shifts = {}
-    add(shifts, "fall", OBSERVERS, 4, 3 * PS)
+    add(shifts, "fall", ("strobe",), 4, 3 * PS)
     waves = write_kick_waves(tmp_path / "kicks.txt", shifts)
     observed = jitter.observed_shifts(waves, OBSERVERS, CYCLES, VDD)
     assert observed[("fall", "strobe")][4] == pytest.approx(3 * PS, abs=1e-15)
     assert observed[("rise", "strobe")][4] == pytest.approx(0.0, abs=1e-15)
+    assert observed[("fall", "ph6")][4] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_the_made_tap_is_timed_by_its_rise(tmp_path):
+    shifts = {}
+    add(shifts, "fall", ("ph6",), 4, 2 * PS)
+    waves = write_kick_waves(tmp_path / "kicks.txt", shifts)
+    observed = jitter.observed_shifts(waves, OBSERVERS, CYCLES, VDD)
+    assert observed[("fall", "ph6")][4] == pytest.approx(2 * PS, abs=1e-15)
+    assert observed[("fall", "strobe")][4] == pytest.approx(0.0, abs=1e-15)
 
 
 def test_quiet_cycles_that_disagree_fail(tmp_path):
     shifts = {}
-    add(shifts, "rise", OBSERVERS[3:], CYCLES - 1, 0.5 * PS)
+    add(shifts, "rise", RISING[3:], CYCLES - 1, 0.5 * PS)
     waves = write_kick_waves(tmp_path / "kicks.txt", shifts)
     with pytest.raises(MeasurementError, match="quiet"):
         jitter.observed_shifts(waves, OBSERVERS, CYCLES, VDD)
@@ -196,7 +223,7 @@ def test_quiet_cycles_that_disagree_fail(tmp_path):
 
 def test_a_kick_beyond_an_eighth_of_a_period_fails(tmp_path):
     shifts = {}
-    add(shifts, "rise", OBSERVERS, 5, 300 * PS)
+    add(shifts, "rise", RISING, 5, 300 * PS)
     waves = write_kick_waves(tmp_path / "kicks.txt", shifts)
     with pytest.raises(MeasurementError):
         jitter.observed_shifts(waves, OBSERVERS, CYCLES, VDD)
@@ -212,7 +239,7 @@ def test_missing_or_garbled_kick_waves_fail(tmp_path):
 def test_kick_waves_without_an_observer_fail(tmp_path):
     waves = write_kick_waves(tmp_path / "kicks.txt", {})
     with pytest.raises(MeasurementError):
-        jitter.observed_shifts(waves, OBSERVERS + ("p9",), CYCLES, VDD)
+        jitter.observed_shifts(waves, {**OBSERVERS, "fall": {**OBSERVERS["fall"], 1: ("p9", "rise")}}, CYCLES, VDD)
 
 
 def test_twin_kicks_give_their_mean():
@@ -230,17 +257,22 @@ def test_twin_kicks_give_their_mean():
 
 # Kick schedule
 
-def node(net, segment, boundary=False, floats=False, dead_end=False):
+def node(net, segment, boundary=False, floats=False, dead_end=False, edges=("rise",)):
     return jitter.Node(net, "block", segment, [net], 1 * FC, floats, dead_end, boundary,
-                       {edge: (0.0, 100 * PS) for edge in jitter.EDGES})
+                       {edge: (0.0, 100 * PS) for edge in edges})
+
+
+def plan_of(nodes):
+    return SimpleNamespace(path=SimpleNamespace(observers=OBSERVERS), nodes=nodes,
+                           instants=lambda each, edge: np.linspace(*each.windows[edge],
+                                                                   3 if each.dead_end else jitter.KICKS_PER_NODE))
 
 
 def test_schedule_keeps_segments_apart():
     nodes = [node("a", 0), node("p0", 0, boundary=True), node("b", 1), node("s", 1, floats=True, dead_end=True),
-             node("p1", 1, boundary=True), node("c", 2), node("d", 3, floats=True)]
-    plan = SimpleNamespace(path=SimpleNamespace(observers=OBSERVERS), nodes=nodes,
-                           instants=lambda each, edge: np.linspace(*each.windows[edge],
-                                                                   3 if each.dead_end else jitter.KICKS_PER_NODE))
+             node("p2", 1, boundary=True), node("c", 2), node("d", 3, floats=True, edges=jitter.EDGES),
+             node("e", 3, edges=("fall",))]
+    plan = plan_of(nodes)
     rows = jitter.schedule(plan)
     placed = [each for row in rows for each in row]
     assert len(placed) == len(jitter.kicks_of(plan, "rise")) + len(jitter.kicks_of(plan, "fall"))
@@ -253,10 +285,18 @@ def test_schedule_keeps_segments_apart():
                 later = row if each.edge == "rise" else (rows[index + 1] if index + 1 < len(rows) else [])
                 other = "fall" if each.edge == "rise" else "rise"
                 assert not [kick for kick in later if kick.edge == other and each.node.segment in kick.segments]
-    boundary = [each for each in placed if each.node.net == "p1"]
-    assert all(each.segments == (1, 2) and each.observers == ("ph1", "t0") for each in boundary)
+    boundary = [each for each in placed if each.node.net == "p2"]
+    assert all(each.segments == (1, 2) and each.observers == ("ph2", "t0") for each in boundary)
     assert all(each.observers == ("xnext.ret", None) for each in placed if each.node.net == "p0")
-    assert all(each.observers == ("strobe", "ph1") for each in placed if each.node.net == "d")
+    for edge, reference in (("rise", "ph2"), ("fall", "ph6")):
+        assert all(each.observers == ("strobe", reference) for each in placed if each.node.net == "d" and each.edge == edge)
+    assert {each.edge for each in placed if each.node.net == "e"} == {"fall"}
+    assert {each.edge for each in placed if each.node.net == "a"} == {"rise"}
+
+
+def test_a_line_node_kicked_on_the_strobe_fall_fails():
+    with pytest.raises(JitterError, match="observers"):
+        jitter.kicks_of(plan_of([node("b", 1, edges=("fall",))]), "fall")
 
 
 # Device noise
@@ -365,7 +405,7 @@ def test_a_missing_netlist_fails(tmp_path):
 # Worse edge
 
 def totals(rise, fall):
-    found = {(block, edge): [0.0, 0.0] for block in jitter.INSTANCES_ON_PATH for edge in jitter.EDGES}
+    found = {(block, edge): [0.0, 0.0] for edge in jitter.EDGES for block in jitter.INSTANCES_ON_PATH[edge]}
     found[("smux", "rise")] = [0.0, rise]
     found[("obuf", "fall")] = [0.0, fall]
     return found
@@ -385,8 +425,67 @@ def test_the_worse_edge_is_reported_in_either_order(rise, fall):
 def test_an_inverting_observer_fails(tmp_path):
     waves = write_kick_waves(tmp_path / "kicks.txt", {})
     time, columns = jitter.measure.read_waveforms(waves)
-    columns["v(ph1)"] = VDD - columns["v(ph1)"]
+    columns["v(ph2)"] = VDD - columns["v(ph2)"]
     np.savetxt(waves, np.column_stack([time] + list(columns.values())), header="time " + " ".join(columns),
                comments="", fmt="%.9e")
     with pytest.raises(MeasurementError, match="order"):
         jitter.observed_shifts(waves, OBSERVERS, CYCLES, VDD)
+
+
+# Blocks on each strobe edge
+
+def measured(values):
+    found = {(block, edge): [0.0, 0.0] for block in jitter.SEGMENTS for edge in jitter.EDGES}
+    found.update(values)
+    return found
+
+
+def test_stages_count_twice_on_the_rise_and_six_times_on_the_fall():
+    found = jitter.on_path(measured({("stage", "rise"): [1.0, 3.0], ("stage", "fall"): [100.0, 100.0]}))
+    assert found[("stage", "rise")] == [2.0, 6.0]
+    assert found[("stage", "fall")] == [6.0, 18.0]
+
+
+@pytest.mark.parametrize("block", ["rx", "drv", "tap"])
+def test_line_blocks_carry_both_strobe_edges_on_their_rise(block):
+    found = jitter.on_path(measured({(block, "rise"): [2.0, 5.0], (block, "fall"): [7.0, 11.0]}))
+    assert found[(block, "rise")] == [2.0, 5.0]
+    assert found[(block, "fall")] == [2.0, 5.0]
+
+
+@pytest.mark.parametrize("block", ["smux", "obuf"])
+def test_output_blocks_count_on_their_own_edge(block):
+    found = jitter.on_path(measured({(block, "rise"): [2.0, 5.0], (block, "fall"): [7.0, 11.0]}))
+    assert found[(block, "rise")] == [2.0, 5.0]
+    assert found[(block, "fall")] == [7.0, 11.0]
+
+
+# Made taps
+
+def tap_waves(errors=None):
+    """t2 and the made taps as a locked line places them, one of them moved by errors[net] (s)."""
+    time = np.arange(0.0, jitter.cycle_start(7), 1 * PS)
+    first = {"t2": jitter.cycle_start(1) + 300 * PS}
+    for net, eighths in jitter.MADE_TAPS.items():
+        first[net] = first["t2"] + eighths * jitter.PERIOD / 8 + (errors or {}).get(net, 0.0)
+    rises = {net: start + jitter.PERIOD * np.arange(5) for net, start in first.items()}
+    columns = {net: trapezoid(time, edges, edges + jitter.PERIOD / 2) for net, edges in rises.items()}
+    return SimpleNamespace(time=time, columns=columns)
+
+
+def test_made_taps_in_place_pass():
+    jitter.check_taps(tap_waves(), jitter.cycle_start(2), VDD)
+
+
+@pytest.mark.parametrize("net, error", [("t6", 20 * PS), ("t1", -20 * PS), ("t4", jitter.PERIOD / 4)])
+def test_a_made_tap_out_of_place_fails(net, error):
+    with pytest.raises(JitterError, match=net):
+        jitter.check_taps(tap_waves({net: error}), jitter.cycle_start(2), VDD)
+
+
+def test_a_rising_crossing_skips_a_fall():
+    time = np.arange(0.0, 1e-9, 1 * PS)
+    values = trapezoid(time, [600 * PS], [200 * PS]) + VDD
+    assert jitter.crossing_after(time, values, VDD / 2, 0.0) == pytest.approx(200 * PS, abs=1 * PS)
+    assert jitter.crossing_after(time, values, VDD / 2, 0.0, rising=True) == pytest.approx(600 * PS, abs=1 * PS)
+    assert jitter.crossing_after(time, values, VDD / 2, 700 * PS, rising=True) is None

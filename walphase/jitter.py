@@ -33,6 +33,7 @@ SWITCHING_FRACTION = 0.25
 FULL_SWING = 0.8
 OFF_VOLTS = 0.2
 QUIET_TOLERANCE = 0.1e-12
+PHASE_TOLERANCE = 10e-12
 KICK_TOLERANCE = 0.1
 NOISE_FREQUENCIES = np.array([1e4, 1e5, 1e6, 1e7, 1e8, 1e9])
 NOISE_FIT_TOLERANCE = 0.1
@@ -45,11 +46,20 @@ EDGES = ("rise", "fall")
 # blocks of the strobe path, by instance in the path bench
 BLOCKS = {"xrx": "rx", "xdrv": "drv", "xstage": "stage", "xmux_strobe": "smux", "xobuf_strobe": "obuf"}
 TAP_INSTANCE = "xstage.xstage.xtap"
-# Stages 1 and 2 carry the edge to p2 and the bench holds one of them, so the stage counts twice.
-# Only stage 2's tap is on the strobe path.
-INSTANCES_ON_PATH = {"rx": 1, "drv": 1, "stage": 2, "tap": 1, "smux": 1, "obuf": 1}
-# segments of the path, read at t0, the next stage's first unit, ph1 and the strobe pin
+LINE_BLOCKS = ("rx", "drv", "stage", "tap")
+# With the strobe on p2, t2 rising sets the strobe and t6 rising resets it, so the reference's
+# rising edge carries both: through stages 1 and 2 to the strobe's rise, through stages 1 to 6
+# to its fall. The bench holds one stage and one tap, measured on the pad's rising edge.
+INSTANCES_ON_PATH = {"rise": {"rx": 1, "drv": 1, "stage": 2, "tap": 1, "smux": 1, "obuf": 1},
+                     "fall": {"rx": 1, "drv": 1, "stage": 6, "tap": 1, "smux": 1, "obuf": 1}}
+# the bench edge that carries each block to each strobe edge
+CARRIED_BY = {edge: {block: "rise" if block in LINE_BLOCKS else edge for block in INSTANCES_ON_PATH[edge]}
+              for edge in EDGES}
+# segments of the path, read at t0, the next stage's first unit, ph2 (ph6 on the fall) and the strobe pin
 SEGMENTS = {"rx": 0, "drv": 0, "stage": 1, "tap": 2, "smux": 3, "obuf": 3}
+# Where each edge enters the path in the bench: the pad's rise, and the rise of the made tap t6.
+ENTRIES = {"rise": "pad", "fall": "t6"}
+MADE_TAPS = {f"t{index}": (index - 2) % 8 for index in (1, 3, 4, 5, 6, 7, 8)}
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -233,6 +243,7 @@ class StrobePath:
     devices: list
     everything: list
     wires: dict
+    lag: float = 0.0
 
     @classmethod
     def build(cls, corner, code):
@@ -253,7 +264,7 @@ class StrobePath:
             if device.name.startswith(TAP_INSTANCE + "."):
                 device.block = "tap"
         devices = [device for device in everything if device.block != "load"]
-        missing = sorted(set(INSTANCES_ON_PATH) - {device.block for device in devices})
+        missing = sorted(set(SEGMENTS) - {device.block for device in devices})
         if missing:
             raise JitterError(f"the path bench holds no transistors of {missing}")
         wires = {}
@@ -264,12 +275,18 @@ class StrobePath:
 
     @property
     def observers(self):
-        # Every observer must follow the pad's polarity. Two gates after the stage output, the next
-        # stage's units turn the edge back below range 2 and pass it on above.
-        return ("t0", "xnext.fwd1" if self.code[0] > 1 else "xnext.ret", "ph1", "strobe")
+        """Observer of each segment on each edge, as (net, the net's own edge)."""
+        # Every observer of the rising edge must follow the pad's polarity. Two gates after the
+        # stage output, the next stage's units turn the edge back below range 2 and pass it on above.
+        following = "xnext.fwd1" if self.code[0] > 1 else "xnext.ret"
+        return {"rise": {0: ("t0", "rise"), 1: (following, "rise"), 2: ("ph2", "rise"), 3: ("strobe", "rise")},
+                "fall": {2: ("ph6", "rise"), 3: ("strobe", "fall")}}
+
+    def observer_nets(self):
+        return sorted({net for edge in EDGES for net, _ in self.observers[edge].values()})
 
     def compose(self, title, lines):
-        timing = [f".param period={PERIOD:.9g}", f".param start={START:.9g}"]
+        timing = [f".param period={PERIOD:.9g}", f".param start={START:.9g}", f".param lag={self.lag:.9g}"]
         return deck.compose(self.corner, title, self.body + "\n".join(lines + timing))
 
     def nets(self):
@@ -299,8 +316,39 @@ class Waveforms:
         return values.min(), values.max()
 
 
+def rises_after(waves, net, after, vdd):
+    found = crossing_after(waves.time, waves.columns[net], vdd / 2, after, rising=True)
+    if found is None:
+        raise JitterError(f"{net} does not rise after {after * 1e9:.3f} ns")
+    return found
+
+
+def tap_lag(path):
+    """Lag (s) of the made taps that puts t6's rise half a period after t2's, from a short run with none."""
+    path.lag = 0.0
+    nets = ["pad", "t2", "t6"]
+    lines = [".option klu", ".control", f"tran 1p {cycle_start(SETTLE_CYCLES + 1):.6g} 0 {TMAX}",
+             "set wr_singlescale", "set wr_vecnames", "wrdata jitter_timing.txt " + " ".join(f"v({net})" for net in nets),
+             ".endc"]
+    deck.run(path.corner, "jitter_timing", path.compose("strobe path, tap timing", lines))
+    waves = Waveforms(path.corner.folder / "jitter_timing.txt", nets, path.corner.vdd)
+    t2 = rises_after(waves, "t2", cycle_start(SETTLE_CYCLES - 1), path.corner.vdd)
+    t6 = rises_after(waves, "t6", t2, path.corner.vdd)
+    return (t2 + PERIOD / 2 - t6) % PERIOD
+
+
+def check_taps(reference, start, vdd):
+    """Every made tap must rise its multiple of period/8 after t2, as in a locked line."""
+    t2 = rises_after(reference, "t2", start, vdd)
+    for net, eighths in MADE_TAPS.items():
+        error = rises_after(reference, net, t2 + eighths * PERIOD / 8 - PERIOD / 16, vdd) - t2 - eighths * PERIOD / 8
+        if abs(error) > PHASE_TOLERANCE:
+            raise JitterError(f"{net} rises {error * 1e12:.1f} ps away from its place after t2")
+
+
 def reference_run(path):
-    nets = ["pad"] + [net for net in path.nets() if net != "pad"] + [net for net in path.observers if net not in path.nets()]
+    nets = ["pad"] + [net for net in path.nets() if net != "pad"]
+    nets += [net for net in path.observer_nets() + list(MADE_TAPS) if net not in nets]
     lines = [".option klu", ".control", f"tran 1p {cycle_start(SETTLE_CYCLES + 2):.6g} 0 {TMAX}",
              "set wr_singlescale", "set wr_vecnames", "wrdata jitter_reference.txt " + " ".join(f"v({net})" for net in nets),
              ".endc"]
@@ -323,11 +371,13 @@ class Node:
     windows: dict = field(default_factory=dict)
 
 
-def crossing_after(time, values, level, after):
-    """First time after `after` at which `values` crosses `level`, either way, or None."""
+def crossing_after(time, values, level, after, rising=None):
+    """First time after `after` at which `values` crosses `level`, either way unless rising is set, or None."""
     start = np.searchsorted(time, after)
     above = values[start:] > level
     flips = np.flatnonzero(above[1:] != above[:-1])
+    if rising is not None:
+        flips = flips[above[flips + 1] == rising]
     if flips.size == 0:
         return None
     index = start + flips[0]
@@ -360,14 +410,25 @@ class Plan:
         self.node_of = {member: node for node in self.nodes for member in node.members}
         self.pad = {edge: crossing_after(reference.time, reference.columns["pad"], self.vdd / 2,
                                          self.start + (0 if edge == "rise" else PERIOD / 2)) for edge in EDGES}
+        check_taps(reference, self.start, self.vdd)
+        self.entry = {edge: rises_after(reference, ENTRIES[edge], self.pad[edge] - PERIOD / 8, self.vdd)
+                      for edge in EDGES}
         for edge in EDGES:
             self.place(edge)
+            measured = {node.block for node in self.nodes if edge in node.windows}
+            missing = sorted({block for blocks in CARRIED_BY.values() for block, carrier in blocks.items()
+                              if carrier == edge} - measured)
+            if missing:
+                raise JitterError(f"the {edge} edge from {ENTRIES[edge]} passes no node of {missing}")
 
     def off(self, device):
         time = self.reference.time[self.reference.time >= self.start]
         gate, drain, source = (self.reference.at(net, time) for net in (device.gate, device.drain, device.source))
         drive = gate - np.minimum(drain, source) if device.kind == "n" else np.maximum(drain, source) - gate
-        return drive.max() < OFF_VOLTS
+        # A stack node between two off devices can be coupled beyond the rails, so a gate held at
+        # its off rail also marks the device off.
+        held = gate.max() < OFF_VOLTS if device.kind == "n" else gate.min() > self.vdd - OFF_VOLTS
+        return held or drive.max() < OFF_VOLTS
 
     def switching(self, net):
         if net in RAILS:
@@ -395,10 +456,12 @@ class Plan:
         self.cone = cone & set(touching)
         quiet = {other for net in self.cone for _, other in touching[net] if other not in RAILS and other not in self.cone}
 
-        # A full-swing net with more than one device on it is driven through the edge. Stack nodes
+        # A full-swing net with more than one device on it and a channel to a rail is driven through
+        # the edge. Stack nodes (some swing nearly rail to rail, as the multiplexer's set stack does)
         # and the open sources of switched loads follow the driven nets beside them, and those
         # without a static device to a rail float between edges, keeping a kick for the next edge.
         self.driven = {net for net in self.cone if len(touching[net]) > 1
+                       and any(other in RAILS for _, other in touching[net])
                        and self.swing[net][1] - self.swing[net][0] > FULL_SWING * self.vdd}
 
         def anchored(net):
@@ -440,23 +503,25 @@ class Plan:
         return total
 
     def place(self, edge):
-        """Window of every node on one edge, from the start of its drivers' swing to the end of its loads'."""
+        """Window of every node that one edge passes, from the start of its drivers' swing to the end of its loads'."""
         time = self.reference.time
+        entry = ENTRIES[edge]
 
         def with_stack(net):
             return [net] + [other for _, other in self.touching[net] if other not in self.driven and other not in RAILS]
 
-        # Middle crossings of the driven nets, walking forward from the pad. Nets that only wiggle
-        # as their neighbours switch say nothing about when the edge passes.
-        moments = {"pad": self.pad[edge]}
-        pending = set(self.driven) - {"pad"}
+        # Middle crossings of the driven nets, walking forward from the entry. Nets that only wiggle
+        # as their neighbours switch say nothing about when the edge passes. Nets that the walk does
+        # not reach switch on the other edge or close a multiplexer window, and take no kicks here.
+        moments = {entry: self.entry[edge]}
+        pending = set(self.driven) - {entry}
         before = {net: {device.gate for inner in with_stack(net) for device, _ in self.touching[inner]}
-                  & (self.driven | {"pad"}) for net in pending}
+                  & (self.driven | {entry}) for net in pending}
         slack = min(100e-12, PERIOD / 8)
         while pending:
             ready = [net for net in pending if before[net] & set(moments)]
             if not ready:
-                raise JitterError(f"the {edge} edge does not reach {sorted(pending)[:4]} from the pad")
+                break
             for net in ready:
                 earliest = min(moments[other] for other in before[net] & set(moments))
                 low, high = self.swing[net]
@@ -464,10 +529,12 @@ class Plan:
                 if moments[net] is None:
                     raise JitterError(f"{net} does not switch on the {edge} edge")
             pending -= set(ready)
+        if "strobe" not in moments:
+            raise JitterError(f"the {edge} edge from {entry} does not reach the strobe")
 
         # 10 % to 90 % of each driven net's own swing
         own = {}
-        for net in self.driven | {"pad"}:
+        for net in moments:
             values = self.reference.columns[net]
             low, high = self.swing[net]
             direction = 1 if np.interp(moments[net] + 1e-12, time, values) > (low + high) / 2 else -1
@@ -478,23 +545,24 @@ class Plan:
             return [net] if net in self.driven else [other for _, other in self.touching.get(net, []) if other in self.driven]
 
         windows = {}
-        for net in self.driven:
+        for net in set(moments) - {entry}:
             drivers = [device.gate for inner in with_stack(net) for device, _ in self.touching[inner] if device.gate in own]
             loads = [load for device in self.devices if device.gate == net
                      for channel in (device.drain, device.source) if channel in self.cone
-                     for load in driven_beside(channel)]
+                     for load in driven_beside(channel) if load in own]
             windows[net] = (min([own[net][0]] + [own[driver][0] for driver in drivers]),
                             max([own[net][1]] + [own[load][1] for load in loads]))
         for node in self.nodes:
             # the driven nets beside the node, else beside its stack, else those driving its gates
-            beside = [windows[net] for net in driven_beside(node.net)]
+            beside = [windows[net] for net in driven_beside(node.net) if net in windows]
             if not beside:
-                beside = [windows[net] for inner in with_stack(node.net) for net in driven_beside(inner)]
+                beside = [windows[net] for inner in with_stack(node.net) for net in driven_beside(inner)
+                          if net in windows]
             if not beside:
                 beside = [windows[device.gate] for inner in with_stack(node.net)
                           for device, _ in self.touching[inner] if device.gate in windows]
             if not beside:
-                raise JitterError(f"{node.net} has no driven net beside it to time its kicks")
+                continue
             first, last = min(window[0] for window in beside), max(window[1] for window in beside)
             node.windows[edge] = (first - LEAD * (last - first), last + TRAIL * (last - first))
 
@@ -507,7 +575,8 @@ class Plan:
         found = []
         for edge in EDGES:
             for device in self.devices:
-                nodes = [self.node_of[net] for net in (device.drain, device.source) if net in self.node_of]
+                nodes = [self.node_of[net] for net in (device.drain, device.source)
+                         if net in self.node_of and edge in self.node_of[net].windows]
                 if nodes:
                     instants = np.unique(np.concatenate([self.instants(node, edge) for node in nodes]))
                     found.append((device, edge, np.sort(np.concatenate([instants, (instants[1:] + instants[:-1]) / 2]))))
@@ -540,13 +609,17 @@ def kicks_of(plan, edge):
     observer further on, and the next segment stays quiet. The open sources of switched loads
     hold a fraction of a femtofarad and little noise charge, so they get fewer kicks and no twin.
     """
-    observers = plan.path.observers
+    observers = plan.path.observers[edge]
     kicks = []
     for node in plan.nodes:
+        if edge not in node.windows:
+            continue
         instants = list(plan.instants(node, edge))
         twins = [] if node.dead_end else [(instants[len(instants) // 2], -1)]
         last = node.segment + 1 if node.boundary else node.segment
-        read = (observers[last], observers[node.segment - 1] if node.segment > 0 else None)
+        if last not in observers or (node.segment > 0 and node.segment - 1 not in observers):
+            raise JitterError(f"{node.net} in segment {node.segment} has no observers on the {edge} edge")
+        read = (observers[last][0], observers[node.segment - 1][0] if node.segment > 0 else None)
         for instant, sign in [(instant, 1) for instant in instants] + twins:
             kicks.append(Kick(node, edge, instant, sign * node.charge, read, tuple(range(node.segment, last + 1))))
     # boundary kicks first, then the crowded segments
@@ -608,13 +681,18 @@ def kick_lines(path, kicks, cycles, waves):
         lines.append(f"ikick{index} 0 {net} pwl({' '.join(corners)})")
     lines += ["", ".option klu", ".control", f"tran 1p {cycle_start(cycles) + 0.6 * PERIOD:.6g} 0 {TMAX}",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {waves} v(pad) " + " ".join(f"v({observer})" for observer in path.observers), ".endc"]
+              f"wrdata {waves} v(pad) " + " ".join(f"v({net})" for net in path.observer_nets()), ".endc"]
     return lines
 
 
 def observed_shifts(waves, observers, cycles, vdd):
-    """Shift (s) of each observer's edge in each cycle from its mean over the deck's two quiet cycles."""
-    time, columns = measure.read_waveforms(waves, ["v(pad)"] + [f"v({observer})" for observer in observers])
+    """Shift (s) of each observer's edge in each cycle from its mean over the deck's two quiet cycles.
+
+    observers gives for each edge the observer of each segment as (net, the net's own edge). Each
+    edge is timed from the pad's edge of the same name, and the made taps keep the pad's timing.
+    """
+    nets = sorted({net for edge in EDGES for net, _ in observers[edge].values()})
+    time, columns = measure.read_waveforms(waves, ["v(pad)"] + [f"v({net})" for net in nets])
     quiet = [SETTLE_CYCLES, cycles - 1]
     latencies = {}
     for edge in EDGES:
@@ -622,17 +700,17 @@ def observed_shifts(waves, observers, cycles, vdd):
         if pad.size < cycles:
             raise measure.MeasurementError(f"{waves}: {pad.size} {edge} edges at the pad, {cycles} expected")
         pad = pad[:cycles]
-        for observer in observers:
-            edges = measure.crossings(time, columns[f"v({observer})"], vdd / 2, edge)
+        for net, polarity in observers[edge].values():
+            edges = measure.crossings(time, columns[f"v({net})"], vdd / 2, polarity)
             following = np.searchsorted(edges, pad)
             if np.any(following[SETTLE_CYCLES:] >= edges.size):
-                raise measure.MeasurementError(f"{waves}: {observer} lost a {edge} edge")
-            latencies[(edge, observer)] = edges[np.minimum(following, edges.size - 1)] - pad
+                raise measure.MeasurementError(f"{waves}: {net} lost a {polarity} edge")
+            latencies[(edge, net)] = edges[np.minimum(following, edges.size - 1)] - pad
 
-    # An observer that inverts the edge pairs each pad edge with a later edge of the other kind,
-    # half a period late, so it falls out of the path's order.
+    # An observer of the wrong polarity pairs each pad edge with a later edge, about half a period
+    # late, so it falls out of the path's order.
     for edge in EDGES:
-        order = [latencies[(edge, observer)][quiet].mean() for observer in observers]
+        order = [latencies[(edge, observers[edge][segment][0])][quiet].mean() for segment in sorted(observers[edge])]
         if np.any(np.diff(order) <= 0):
             raise measure.MeasurementError(f"{waves}: the observers' {edge} edges come out of order, one inverts")
 
@@ -829,14 +907,14 @@ def band_jitter(flicker_weight_squared, white_variance, low=LOW_HZ, high=REFEREN
 
 
 def combine(plan, kicks, biases, noise, twin="mean"):
-    """Flicker weight squared (s^2) and white variance (s^2) of each block and edge."""
+    """Flicker weight squared (s^2) and white variance (s^2) of each block and strobe edge."""
     by_node = {}
     for kick in kicks:
         by_node.setdefault((kick.node.net, kick.edge), []).append(kick)
     by_device = {}
     for bias in biases:
         by_device.setdefault((bias.device.name, bias.edge), []).append(bias)
-    totals = {(block, edge): [0.0, 0.0] for block in INSTANCES_ON_PATH for edge in EDGES}
+    measured = {(block, edge): [0.0, 0.0] for block in SEGMENTS for edge in EDGES}
     for (_, edge), points in by_device.items():
         device = points[0].device
         points.sort(key=lambda bias: bias.instant)
@@ -846,17 +924,24 @@ def combine(plan, kicks, biases, noise, twin="mean"):
                                          np.array([noise[bias.copy][0] for bias in points]),
                                          np.array([noise[bias.copy][1] for bias in points]),
                                          np.array([bias.sign for bias in points]))
-        totals[(device.block, edge)][0] += INSTANCES_ON_PATH[device.block] * weight ** 2
-        totals[(device.block, edge)][1] += INSTANCES_ON_PATH[device.block] * variance
-    return totals
+        measured[(device.block, edge)][0] += weight ** 2
+        measured[(device.block, edge)][1] += variance
+    return on_path(measured)
+
+
+def on_path(measured):
+    """Each block's part of each strobe edge: its bench figures on the edge that carries it, once for
+    every time it stands on that edge's path."""
+    return {(block, edge): [count * value for value in measured[(block, CARRIED_BY[edge][block])]]
+            for edge in EDGES for block, count in INSTANCES_ON_PATH[edge].items()}
 
 
 def figures(totals):
     """The strobe's jitter on its worse edge, both edges, and the worse edge's parts by block and kind."""
     edges = {}
     for edge in EDGES:
-        flicker = sum(totals[(block, edge)][0] for block in INSTANCES_ON_PATH)
-        white = sum(totals[(block, edge)][1] for block in INSTANCES_ON_PATH)
+        flicker = sum(totals[(block, edge)][0] for block in INSTANCES_ON_PATH[edge])
+        white = sum(totals[(block, edge)][1] for block in INSTANCES_ON_PATH[edge])
         edges[edge] = (band_jitter(flicker, white), band_jitter(flicker, 0.0), band_jitter(0.0, white))
     worst = max(EDGES, key=lambda edge: edges[edge][0])
     found = {"rj_strobe_ps": edges[worst][0] * 1e12,
@@ -864,7 +949,7 @@ def figures(totals):
              "rj_strobe_fall_ps": edges["fall"][0] * 1e12,
              "rj_flicker_ps": edges[worst][1] * 1e12,
              "rj_thermal_ps": edges[worst][2] * 1e12}
-    for block in INSTANCES_ON_PATH:
+    for block in INSTANCES_ON_PATH[worst]:
         flicker, white = totals[(block, worst)]
         found[f"rj_{block}_ps"] = band_jitter(flicker, white) * 1e12
         found[f"rj_{block}_flicker_fs2"] = flicker * 1e30
@@ -883,6 +968,7 @@ def strobe_jitter(corner, stage=None):
         from .benches import stage_figures
         stage = stage_figures(corner)
     path = StrobePath.build(corner, loop.lock_code(stage, PERIOD))
+    path.lag = tap_lag(path)
     plan = Plan(path, reference_run(path))
 
     lines, biases, copies = noise_lines(plan, plan.biases())
@@ -913,7 +999,7 @@ def strobe_jitter(corner, stage=None):
 
     after = os.times()
     return found | {"rj_kicks": float(len(kicks)), "rj_kick_spread": spread,
-                    "rj_range": float(path.code[0]), "rj_coarse": float(path.code[1]), "rj_fine": float(path.code[2]),
+                    "rj_lag_ps": path.lag * 1e12, "rj_range": float(path.code[0]), "rj_coarse": float(path.code[1]), "rj_fine": float(path.code[2]),
                     "rj_cpu_s": (after.children_user + after.children_system)
                     - (before.children_user + before.children_system)}
 
