@@ -117,7 +117,8 @@ def test_bias_instants_out_of_order_fail():
 
 # Sensitivity from synthetic kick responses
 
-CYCLES = 8
+CYCLES = jitter.SETTLE_CYCLES + 5
+FIRST = jitter.SETTLE_CYCLES + 1
 BASE = {"t0": 300 * PS, "xnext.ret": 600 * PS, "ph2": 900 * PS, "ph6": 900 * PS, "strobe": 1100 * PS}
 
 
@@ -169,25 +170,25 @@ def add(shifts, edge, observers, cycle, value):
 
 def test_kick_sensitivities_from_observer_differences(tmp_path):
     shifts = {}
-    # cycle 4, rising edge: segment 0 (+2 ps for 1 fC), segment 1 (-1 ps for 0.5 fC), segment 3 (+0.75 ps for -0.25 fC)
-    add(shifts, "rise", RISING, 4, 2 * PS)
-    add(shifts, "rise", RISING[1:], 4, -1 * PS)
-    add(shifts, "rise", RISING[3:], 4, 0.75 * PS)
-    # cycle 5, rising edge: a boundary kick of segment 0 read at the next stage (-1 ps for 2 fC),
+    # first kicked cycle, rising edge: segment 0 (+2 ps for 1 fC), segment 1 (-1 ps for 0.5 fC), segment 3 (+0.75 ps for -0.25 fC)
+    add(shifts, "rise", RISING, FIRST, 2 * PS)
+    add(shifts, "rise", RISING[1:], FIRST, -1 * PS)
+    add(shifts, "rise", RISING[3:], FIRST, 0.75 * PS)
+    # the next cycle, rising edge: a boundary kick of segment 0 read at the next stage (-1 ps for 2 fC),
     # which moves t0 otherwise
-    add(shifts, "rise", RISING[:1], 5, 0.3 * PS)
-    add(shifts, "rise", RISING[1:], 5, -1 * PS)
-    # cycle 5, strobe's fall: segment 3 read against ph6 (-1.2 ps for 2 fC), ph6 moved 0.3 ps
-    add(shifts, "fall", ("ph6",), 5, 0.3 * PS)
-    add(shifts, "fall", ("strobe",), 5, -0.9 * PS)
+    add(shifts, "rise", RISING[:1], FIRST + 1, 0.3 * PS)
+    add(shifts, "rise", RISING[1:], FIRST + 1, -1 * PS)
+    # the next cycle, strobe's fall: segment 3 read against ph6 (-1.2 ps for 2 fC), ph6 moved 0.3 ps
+    add(shifts, "fall", ("ph6",), FIRST + 1, 0.3 * PS)
+    add(shifts, "fall", ("strobe",), FIRST + 1, -0.9 * PS)
     waves = write_kick_waves(tmp_path / "kicks.txt", shifts)
 
-    kicks = [kick("rise", 4, 1 * FC, ("t0", None)),
-             kick("rise", 4, 0.5 * FC, ("xnext.ret", "t0")),
-             kick("rise", 4, -0.25 * FC, ("strobe", "ph2")),
-             kick("rise", 5, 2 * FC, ("xnext.ret", None)),
-             kick("fall", 5, 2 * FC, ("strobe", "ph6")),
-             kick("fall", 4, 1 * FC, ("strobe", "ph6"))]
+    kicks = [kick("rise", FIRST, 1 * FC, ("t0", None)),
+             kick("rise", FIRST, 0.5 * FC, ("xnext.ret", "t0")),
+             kick("rise", FIRST, -0.25 * FC, ("strobe", "ph2")),
+             kick("rise", FIRST + 1, 2 * FC, ("xnext.ret", None)),
+             kick("fall", FIRST + 1, 2 * FC, ("strobe", "ph6")),
+             kick("fall", FIRST, 1 * FC, ("strobe", "ph6"))]
     found = jitter.sensitivities(kicks, jitter.observed_shifts(waves, OBSERVERS, CYCLES, VDD))
     expected = [2e3, -2e3, -3e3, -0.5e3, -0.6e3, 0.0]
     for each, value in zip(found, expected):
@@ -196,21 +197,21 @@ def test_kick_sensitivities_from_observer_differences(tmp_path):
 
 def test_a_shift_on_the_falling_edge_leaves_the_rising_edge(tmp_path):
     shifts = {}
-    add(shifts, "fall", ("strobe",), 4, 3 * PS)
+    add(shifts, "fall", ("strobe",), FIRST, 3 * PS)
     waves = write_kick_waves(tmp_path / "kicks.txt", shifts)
     observed = jitter.observed_shifts(waves, OBSERVERS, CYCLES, VDD)
-    assert observed[("fall", "strobe")][4] == pytest.approx(3 * PS, abs=1e-15)
-    assert observed[("rise", "strobe")][4] == pytest.approx(0.0, abs=1e-15)
-    assert observed[("fall", "ph6")][4] == pytest.approx(0.0, abs=1e-15)
+    assert observed[("fall", "strobe")][FIRST] == pytest.approx(3 * PS, abs=1e-15)
+    assert observed[("rise", "strobe")][FIRST] == pytest.approx(0.0, abs=1e-15)
+    assert observed[("fall", "ph6")][FIRST] == pytest.approx(0.0, abs=1e-15)
 
 
 def test_the_made_tap_is_timed_by_its_rise(tmp_path):
     shifts = {}
-    add(shifts, "fall", ("ph6",), 4, 2 * PS)
+    add(shifts, "fall", ("ph6",), FIRST, 2 * PS)
     waves = write_kick_waves(tmp_path / "kicks.txt", shifts)
     observed = jitter.observed_shifts(waves, OBSERVERS, CYCLES, VDD)
-    assert observed[("fall", "ph6")][4] == pytest.approx(2 * PS, abs=1e-15)
-    assert observed[("fall", "strobe")][4] == pytest.approx(0.0, abs=1e-15)
+    assert observed[("fall", "ph6")][FIRST] == pytest.approx(2 * PS, abs=1e-15)
+    assert observed[("fall", "strobe")][FIRST] == pytest.approx(0.0, abs=1e-15)
 
 
 def test_quiet_cycles_that_disagree_fail(tmp_path):
@@ -223,7 +224,7 @@ def test_quiet_cycles_that_disagree_fail(tmp_path):
 
 def test_a_kick_beyond_an_eighth_of_a_period_fails(tmp_path):
     shifts = {}
-    add(shifts, "rise", RISING, 5, 300 * PS)
+    add(shifts, "rise", RISING, FIRST, 300 * PS)
     waves = write_kick_waves(tmp_path / "kicks.txt", shifts)
     with pytest.raises(MeasurementError):
         jitter.observed_shifts(waves, OBSERVERS, CYCLES, VDD)
@@ -292,6 +293,13 @@ def test_schedule_keeps_segments_apart():
         assert all(each.observers == ("strobe", reference) for each in placed if each.node.net == "d" and each.edge == edge)
     assert {each.edge for each in placed if each.node.net == "e"} == {"fall"}
     assert {each.edge for each in placed if each.node.net == "a"} == {"rise"}
+
+
+@pytest.mark.parametrize("floats, cycles", [(False, jitter.SETTLE_CYCLES + 2 + 7), (True, jitter.SETTLE_CYCLES + 3 + 7)])
+def test_a_deck_ending_on_a_floating_fall_waits_a_cycle(floats, cycles, monkeypatch):
+    monkeypatch.setattr(jitter, "DECKS", 1)
+    decks = jitter.kick_decks(plan_of([node("e", 3, floats=floats, edges=("fall",))]))
+    assert [each[1] for each in decks] == [cycles]
 
 
 def test_a_line_node_kicked_on_the_strobe_fall_fails():

@@ -16,7 +16,7 @@ REFERENCE_HZ = 533e6
 PERIOD = 1 / REFERENCE_HZ
 LOW_HZ = 10e3
 START = 0.5e-9
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 4
 TMAX = "5p"
 DECKS = 4
 
@@ -664,7 +664,10 @@ def kick_decks(plan):
         for index, row in enumerate(part):
             for kick in row:
                 kick.cycle = SETTLE_CYCLES + 1 + index
-        decks.append(([kick for row in part for kick in row], SETTLE_CYCLES + 2 + len(part)))
+        # A floating node kicked on the last fall would carry its charge into the quiet cycle, so
+        # such a deck waits one more cycle.
+        spare = any(kick.node.floats and kick.edge == "fall" for kick in part[-1])
+        decks.append(([kick for row in part for kick in row], SETTLE_CYCLES + 2 + len(part) + spare))
     return decks
 
 
