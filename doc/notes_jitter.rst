@@ -4,10 +4,34 @@ Random jitter at the strobe output
 The random jitter of the strobe is an estimate, built from simulated sensitivities and device
 noise. ngspice has no periodic noise analysis and its devices are silent in transient, so we
 cannot simulate jitter directly, and we never quote the jitter of a noiseless run as random
-jitter. The estimate covers the blocks that carry the strobe's edge: the receiver ``rx`` from a
-50 Ω source with 100 ps edges, the line driver ``drv``, stages 1 and 2 at the 533 MHz lock code,
-stage 2's tap buffer, the strobe multiplexer ``smux`` and the output buffer ``obuf`` into 50 fF.
-Everything here is from the schematics with estimated wire loads.
+jitter. Everything here is from the schematics with estimated wire loads.
+
+The multiplexer builds the strobe from rising edges only. With the strobe on p2 (the select after
+reset), the rising edge of t2 sets it and the rising edge of t6 resets it, while t4 and t8 close the
+set and reset windows. Both strobe edges therefore start as a rising edge of the reference. The
+estimate covers the blocks on each edge's path:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - strobe rise
+     - strobe fall
+   * - receiver ``rx`` (from a 50 Ω source with 100 ps edges), driver ``drv``
+     - once, rising
+     - once, rising
+   * - stages at the 533 MHz lock code
+     - stages 1 and 2, rising
+     - stages 1 to 6, rising
+   * - tap buffer
+     - t2, rising
+     - t6, rising
+   * - strobe multiplexer ``smux``
+     - set from t2
+     - reset from t6
+   * - output buffer ``obuf`` into 50 fF
+     - rising output
+     - falling output
 
 ``strobe_jitter(corner, stage)`` in ``walphase/jitter.py`` makes the estimate at a corner.
 ``stage`` holds the stage bench's figures at that corner, from which ``loop.lock_code`` places the
@@ -28,31 +52,57 @@ noise density at the bias of instant τ is S(f, τ) = A(τ)/f + B(τ), then on o
   edge-time spectrum G²/f with G = ∫ (Γ_s − Γ_d) sign(I) √A dτ, where I is the channel current.
 
 The jitter of an edge is then the square root of G² ln(266.5 MHz / 10 kHz) plus the white
-variance (less the sliver below 10 kHz), summed over the devices of each block. We take the
-worse of the rising and the falling edge.
+variance (less the sliver below 10 kHz), summed over the devices of each block and over the
+blocks of the edge's path, each counted as often as it stands on that path (``INSTANCES_ON_PATH``
+in ``jitter.py``). We take the worse of the rising and the falling edge.
+
+The bench holds one stage and one tap and measures them on the pad's rising edge. The strobe's
+fall uses those same figures, six stages' worth, because in the IP it is carried by the rising
+edges of stages 1 to 6 and of tap 6 (``CARRIED_BY``). Only the multiplexer and the output buffer
+are measured on the strobe's falling edge itself.
 
 Path bench
 ~~~~~~~~~~
 
 ``benches/jitter_path.sp`` holds the pad source, the receiver with its clock loads (divider, TDC
-clock buffer, wire), the driver with the replica tap on the line input, one stage at the lock code
-with the next stage's first two units and fine input as its load, the tap loads (phase output,
-clock and strobe multiplexers, wire) and the strobe multiplexer on p2 with its output buffer. The
-stage stands in the place of stage 2. Stage 1 sees the same input slew (``drv`` copies a stage's
-output driver) and the same load, so we count the stage's noise twice. Only stage 2's tap is on
-the strobe path.
+clock buffer, wire), the driver with the replica tap on the line input, and one stage at the lock
+code with the next stage's first two units and fine input as its load. The stage stands in the
+place of stage 2, so its tap is t2. t2 carries the loads that every tap carries in the IP: the
+phase output buffer into 50 fF, the two copies of the detector's input buffers, the wire, and the
+inputs of both multiplexers. The strobe multiplexer selects p2 through the kit select buffers of
+the top level, and the clock multiplexer beside it selects p8 through the kit tie cells, as in the
+IP. The strobe's output buffer drives 50 fF.
 
-The script writes the code ties, the kicks and the control section, and sets the period to
-1/533 MHz. Transients use ``.option klu`` and a 5 ps step limit.
+The multiplexers also need t1 and t3 to t8. The bench makes them: each comes from its own 50 Ω
+source with 100 ps edges into a kit ``sg13g2_buf_2`` (the stage's tap buffer) that carries a tap's
+loads (the code pulse inverter pair, the detector input copies, an output buffer into 50 fF and
+the wire). Tap k rises ``lag`` plus (k − 2) · T/8 after the pad, modulo a period. A short run
+(``jitter_timing``, five cycles) first finds the lag that puts t6's rise half a period after t2's,
+and the reference run fails if any made tap is more than 10 ps away from its place. The made
+taps, the select buffers, the tie cells and the clock multiplexer are loads only: their devices
+are never kicked and are not counted as noise sources.
+
+Stage 1 sees the same input slew as the stage under test (``drv`` copies a stage's output driver)
+and the same load, and so do stages 3 to 6, so the stage's figures stand for all six. The
+tap buffer's figures stand for t2 and t6.
+
+The script writes the code ties, the lag, the kicks and the control section, and sets the period
+to 1/533 MHz. Transients use ``.option klu`` and a 5 ps step limit.
 
 Reference run and windows
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A reference run of five cycles saves every net of the path's transistors. From the fourth cycle
+A reference run of six cycles saves every net of the path's transistors. From the fifth cycle
 the script finds the devices that are ever on, walks back from the strobe pin through nets that
 swing more than a quarter of the supply, and takes those nets and the stack nodes beside them as
-the nodes to kick. Nets with the same waveform and the same devices (the 14 on-loads of the fine
-stage at slow) share one node.
+the nodes to kick. Nets with the same waveform and the same devices share one node. A device
+whose gate stays at its off rail counts as off, even where coupling drives a floating stack node
+beyond the rail (the unselected channels of the multiplexer do that).
+
+Each edge is then followed forward from where it enters the bench: the pad's rise for the strobe's
+rise, and t6's rise for the strobe's fall. A node takes kicks on an edge only if that edge reaches
+it. The nets that close the multiplexer's windows (t4 and t8 through their inverters) switch at
+other times and take none.
 
 Each node gets a window on each edge: from 10 % of the swing of the nets that drive it to 90 % of
 the swing of the nets that it drives, opened a quarter of its length earlier and a tenth later. A
@@ -67,33 +117,40 @@ with the charge reversed. A kick is a 4 ps triangle of current sized to move its
 30 mV, but not below 0.1 fC. The open sources of the fine and coarse loads hold a fraction of a
 femtofarad, so they get four kicks and no twin.
 
-One cycle takes one kick on each edge in each of four segments, each read at its own observer:
+One cycle takes one kick in each segment on the strobe's rise and one on its fall, each read at
+its own observer:
 
 .. list-table::
    :header-rows: 1
 
    * - segment
      - blocks
-     - read as
+     - strobe rise, read as
+     - strobe fall, read as
    * - 0
      - rx, drv
      - t0 (replica tap)
+     - not kicked
    * - 1
      - stage
      - next stage's unit less t0
+     - not kicked
    * - 2
      - tap
-     - ph1 less the next stage's unit
+     - ph2 less the next stage's unit
+     - not kicked
    * - 3
      - smux, obuf
-     - strobe less ph1
+     - strobe's rise less ph2
+     - strobe's fall less ph6's rise
 
-A kick on the last net of a segment (p0, p1, t1) changes the shape of the edge entering the next
-segment, so it is read one observer further on and that segment stays quiet in its cycle. A
+The rise is timed from the pad's rise and the fall from the pad's fall, which the made taps
+follow. A kick on the last net of a segment (p0, p2, t2) changes the shape of the edge entering
+the next segment, so it is read one observer further on and that segment stays quiet in its cycle. A
 floating node (the multiplexer's stack nodes, the open load sources) keeps part of a kick's charge
 for the next edge, so its segment stays quiet on that edge. The kick cycles are shared over four
-decks that run side by side; each deck settles for three cycles and has a quiet cycle at each end
-as its reference. A deck fails if its quiet cycles differ by more than 0.1 ps, if a kick moves an
+decks, which the model bench runs side by side. Each deck settles for four cycles and has a quiet
+cycle at each end as its reference. A deck fails if its quiet cycles differ by more than 0.1 ps, if a kick moves an
 edge by more than T/8, or if its observers come out of path order.
 
 Device noise
@@ -109,114 +166,59 @@ which we count in full as white, so the white level errs high.
 Results
 -------
 
-Runs of ``strobe_jitter`` on commit 86ca0a6, with the header, netlist and stage figures that
-``signoff sim signoff/walphase.toml model --corner C`` wrote, three kick decks side by side (the
-limit while designing; the model bench runs four). Model estimate from ``.noise``, schematic with
-estimated wire loads.
+There is no figure for the reworked multiplexer yet. We ran ``strobe_jitter`` at slow on the
+code of commit fccf0ba (the spare cycle that commit adds did not apply to the decks of this run),
+with the header, netlist and stage figures that ``signoff sim signoff/walphase.toml model --corner
+slow`` wrote, and one ngspice at a time. That model bench run itself stopped at its drift run,
+before the estimate. Model estimate from ``.noise``, schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - slow
-     - tt
-   * - lock code (range, coarse, fine)
-     - 0, 1, 14
-     - 1, 0, 26
-   * - rj_strobe_ps, worse edge (ps rms)
-     - 0.596
-     - 0.373
-   * - rising edge (ps rms)
-     - 0.552
-     - 0.332
-   * - falling edge (ps rms)
-     - 0.596
-     - 0.373
-   * - thermal part (ps rms)
-     - 0.548
-     - 0.340
-   * - flicker part, 10 kHz to 266.5 MHz (ps rms)
-     - 0.234
-     - 0.154
-   * - kicks
-     - 310
-     - 380
-   * - run time, wall / CPU (s)
-     - 188 / 453
-     - 267 / 610
+   * - step (slow, lock code 0, 1, 15)
+     - result
+     - run time (s)
+   * - timing run, five cycles
+     - t6 placed half a period after t2
+     - 103
+   * - reference run, six cycles
+     - every made tap within 10 ps of its place. The strobe rises 1384.1 ps after the pad's
+       rise and falls 1398.7 ps after the pad's fall, and both repeat within 0.006 ps from the
+       fifth cycle to the sixth
+     - 133
+   * - device noise
+     - 40 nodes, 43 node and edge pairs to kick, 286 kicks in four decks of 29 to 30 rows
+     - 4
+   * - kick deck 1 of 4, 36 cycles
+     - failed: the strobe's rise in its two quiet cycles differs by 0.186 ps (limit 0.1 ps)
+     - 978
+   * - kick decks 2 to 4
+     - not run (stopped after deck 1 failed)
+     - none
 
-The specification's limit is 4 ps at slow, and the estimate is well inside it. The plan's
-budget (about 1 ps thermal and 1.5 ps flicker) was a hand estimate; the simulated flicker is far
-lower, because each gate sees its flicker only as a slow change of its own drive, tens of
-femtoseconds a gate.
+The line's observers agree within 0.02 ps between the quiet cycles, so the residue is in the
+multiplexer and its output buffer. In the same deck, the strobe's rise less ph2 also moved by up
+to 0.6 ps in cycles with no kick of their own in that segment (cycles 20 to 33). Two causes fit
+and were not told apart: multiplexer nodes that are not marked as floating but carry a fall kick
+to the next rise, and kicks on the stage output and the tap that change t2's edge shape, which
+ph2 and the multiplexer's set input see differently. Until the cause is found, the multiplexer's
+readings on the rise are suspect, and the quiet-cycle check rightly fails.
 
-Breakdown by block
-~~~~~~~~~~~~~~~~~~
+The run time is the second open point. The estimate cost 453 s of CPU at slow on the earlier
+bench. One kick cycle now costs about 27 s (about 1250 transistors, with both multiplexers of 282
+devices switching), so the whole estimate would cost about 4100 s.
 
-On the worse (falling) edge. The stage row holds both stages. The flicker coefficient h gives the
-edge-time spectrum h/f, and the white level is one-sided, spread from 0 to 266.5 MHz.
+Open issues
+~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-
-   * - block
-     - slow (ps rms)
-     - slow h (fs²)
-     - slow white (fs²/Hz)
-     - tt (ps rms)
-     - tt h (fs²)
-     - tt white (fs²/Hz)
-   * - rx
-     - 0.226
-     - 766
-     - 1.63e-4
-     - 0.141
-     - 308
-     - 6.28e-5
-   * - drv
-     - 0.131
-     - 300
-     - 5.34e-5
-     - 0.078
-     - 120
-     - 1.81e-5
-   * - stage (two)
-     - 0.246
-     - 842
-     - 1.95e-4
-     - 0.188
-     - 562
-     - 1.11e-4
-   * - tap
-     - 0.271
-     - 831
-     - 2.44e-4
-     - 0.157
-     - 326
-     - 7.99e-5
-   * - smux
-     - 0.351
-     - 1859
-     - 3.91e-4
-     - 0.206
-     - 697
-     - 1.33e-4
-   * - obuf
-     - 0.171
-     - 762
-     - 8.09e-5
-     - 0.104
-     - 317
-     - 2.86e-5
-
-The multiplexer leads because its output node is driven through two series devices and moves
-slowly (about 250 ps from 10 % to 90 % at slow), so its stack devices see a large sensitivity for
-a long time. The tap buffer follows for the same reason: it drives the phase output, both
-multiplexers and the stage's seven latches.
-
-For a phase-noise plot, the phase spectrum is (2π · 533 MHz)² times the edge-time spectrum. At
-slow the sum of the blocks gives −115 dBc/Hz at 10 kHz, −134 dBc/Hz at 1 MHz and a white floor
-near −142 dBc/Hz, with the flicker corner at 4.8 MHz.
+* Find what moves the strobe's rise in unkicked cycles (zero-charge kicks on the multiplexer's
+  nodes on the fall, and on p2 and the tap on the rise, would tell the two causes apart), then
+  keep the affected segment quiet on the following edge or in the same cycle.
+* Bring the CPU time back to the earlier 453 s. Splitting the stage and the multiplexer into more
+  segments (with observers at the coarse node and at the multiplexer's output) would cut the rows,
+  which are now 119 in all. The rows are set by the stage on the rise (11 nodes) and the multiplexer on both
+  edges (12 and 11 nodes).
+* Redo the checks below on the new bench.
 
 Checks
 ~~~~~~
@@ -224,7 +226,7 @@ Checks
 .. list-table::
    :header-rows: 1
 
-   * - check
+   * - check (earlier bench, commit 86ca0a6, not rerun)
      - result
    * - kicks per node 6, 8 and 12, slow
      - 0.594, 0.610 and 0.611 ps, so six kicks read about 2.5 % low (runs before the last changes
@@ -244,9 +246,9 @@ Tracking by the loop
 We take no credit for the loop, so the estimate is that of the open path. The detector compares
 t0 with t8, so the noise of ``rx`` and ``drv`` is common to both of its inputs and the loop cannot
 see it. Stage noise reaches the detector as the sum over eight stages, and a correction moves
-every stage alike. Even perfect tracking of a slow stage wander would leave p2 with three
-quarters of the wander of stages 1 and 2 and add a quarter of that of stages 3 to 8, so the
-stage part's variance would only fall from 2σ² to 1.5σ². The loop is bang-bang and steps one line
+every stage alike. Even perfect tracking of a slow stage wander would move every tap by its share
+of the line's total wander, so the stage part's variance would fall from 2σ² to 1.5σ² on the
+strobe's rise (p2) and from 6σ² to 1.5σ² on its fall (p6). The loop is bang-bang and steps one line
 step (eight fine steps, 9.0 ps at slow) per update at a quarter of the reference, so it follows a
 sub-picosecond wander only in the average of its dither, within a bandwidth far below the update
 rate, and we have shown no transfer for it. The loop's own dither is excluded from this row, and
@@ -263,13 +265,38 @@ What is left out
 * Charge that a floating node keeps to the next edge: the devices around it are off then, so its
   noise is small, and it is not counted.
 * Noise outside each node's window, where Γ is taken as zero.
+* The noise of the made taps t1 and t3 to t8, of the select buffers and of the clock multiplexer.
+  Only t6 is on a strobe edge's path, and its tap buffer is counted through the figures of t2.
 
-After the stage and multiplexer change (binary fine code, per-stage code latches, clock and
-strobe built from rising edges), the strobe's falling edge will be cleared by p6, through six
-stages and another tap. The bench and the figures must be redone then.
+These parts are approximated:
+
+* Stages 1 and 3 to 6 take the figures of the stage under test. They see the same code, input
+  slew and load.
+* Tap 6 takes the figures of tap 2, measured into the multiplexer's set input. A kick on t2 itself
+  is read at the strobe's rise, so its effect on the edge shape passes the four inverters of the
+  set input rather than the three of the reset input.
+* The made t6 is driven from a 50 Ω source through a kit buffer rather than from a stage output,
+  so its edge shape into the reset input differs a little from that of a real tap.
+* Flicker of one device is counted on each strobe edge on its own. The rise and the fall share
+  stages 1 and 2, so their flicker is correlated, which matters for the duty cycle and not for
+  the jitter of either edge.
 
 Failures met
 ------------
+
+**Unselected channels kicked.** The stack nodes of the seven unselected multiplexer channels were
+coupled below ground and above the supply, so their enable devices did not read as off and the
+walk took 28 floating nodes beside the output node. A device whose gate stays at its off rail now
+counts as off.
+
+**Set stack node taken as driven.** The node between the multiplexer's enable and set devices
+swings 0.92 V at slow, just above the full-swing threshold, and as a driven net it cut the walk
+from the set input to the output node. A driven net must now have a device to a rail.
+
+**Quiet cycles 0.125 ps apart.** With three settling cycles the strobe's rise still moved by
+0.065 ps from the fourth cycle to the fifth (the multiplexer's select latches settle after the
+made taps start), and the first kick deck failed its quiet-cycle check. Decks now settle for four
+cycles.
 
 **Quiet cycles 1 ps apart.** The last quiet cycle of a kick deck disagreed with the first by
 1 ps at the strobe. The multiplexer's stack nodes float between edges and kept the charge of
