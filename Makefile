@@ -37,7 +37,10 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: check signoff
+# The tests and the sign-off run side by side, since the sign-off keeps every core busy and the
+# tests need one
+test: all
+	$(MAKE) --no-print-directory -j2 check signoff
 
 loop: all
 	signoff sim signoff/walphase.toml loop --corner tt

@@ -9,22 +9,25 @@ xrx pad rx_on ck vdd vss rx
 xdrv ck p0 vdd vss drv
 
 * code lines enter through kit buffers
-xbuf_r0 r0_line r0 vdd vss sg13g2_buf_1
-xbuf_r1 r1_line r1 vdd vss sg13g2_buf_1
-xbuf_r2 r2_line r2 vdd vss sg13g2_buf_1
-xbuf_r3 r3_line r3 vdd vss sg13g2_buf_1
-xbuf_r4 r4_line r4 vdd vss sg13g2_buf_1
-xbuf_r5 r5_line r5 vdd vss sg13g2_buf_1
-xbuf_r6 r6_line r6 vdd vss sg13g2_buf_1
+* buf_4 on range and fine: each line writes a one through the pass gates of eight latches
+* within a 120 ps load pulse, and buf_1 let the line sag under that charge so the latch
+* kept its zero (switch bench). The coarse lines' buf_2 wrote both ways.
+xbuf_r0 r0_line r0 vdd vss sg13g2_buf_4
+xbuf_r1 r1_line r1 vdd vss sg13g2_buf_4
+xbuf_r2 r2_line r2 vdd vss sg13g2_buf_4
+xbuf_r3 r3_line r3 vdd vss sg13g2_buf_4
+xbuf_r4 r4_line r4 vdd vss sg13g2_buf_4
+xbuf_r5 r5_line r5 vdd vss sg13g2_buf_4
+xbuf_r6 r6_line r6 vdd vss sg13g2_buf_4
 xbuf_c0 c0_line c0 vdd vss sg13g2_buf_2
 xbuf_c1 c1_line c1 vdd vss sg13g2_buf_2
 xbuf_c2 c2_line c2 vdd vss sg13g2_buf_2
 xbuf_c3 c3_line c3 vdd vss sg13g2_buf_2
-xbuf_f0 f0_line f0 vdd vss sg13g2_buf_1
-xbuf_f1 f1_line f1 vdd vss sg13g2_buf_1
-xbuf_f2 f2_line f2 vdd vss sg13g2_buf_1
-xbuf_f3 f3_line f3 vdd vss sg13g2_buf_1
-xbuf_f4 f4_line f4 vdd vss sg13g2_buf_1
+xbuf_f0 f0_line f0 vdd vss sg13g2_buf_4
+xbuf_f1 f1_line f1 vdd vss sg13g2_buf_4
+xbuf_f2 f2_line f2 vdd vss sg13g2_buf_4
+xbuf_f3 f3_line f3 vdd vss sg13g2_buf_4
+xbuf_f4 f4_line f4 vdd vss sg13g2_buf_4
 xbuf_s0 s0_line s0 vdd vss sg13g2_buf_1
 xbuf_s1 s1_line s1 vdd vss sg13g2_buf_1
 xbuf_s2 s2_line s2 vdd vss sg13g2_buf_1

@@ -323,14 +323,6 @@ def worst_first(results, cases, key, count=5):
     return [f"{case['name']}: {result}" for result, case in scored[:count]]
 
 
-def random_jitter(corner, parameters):
-    """rj_strobe_ps and its parts by block, an estimate from device noise, at the slow corner only."""
-    if corner.name != "slow":
-        return {}
-    from . import jitter
-    return jitter.strobe_jitter(corner, parameters.stage)
-
-
 def bench(corner):
     started = time.monotonic()
     before = os.times()
@@ -357,7 +349,6 @@ def bench(corner):
     figures |= lock_figures(lock_results)
     figures |= relock_figures(relock_results)
     figures |= range_figures(range_results)
-    figures |= random_jitter(corner, parameters)
 
     # fitted parameters and run times, for the record
     figures |= {

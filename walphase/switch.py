@@ -39,7 +39,7 @@ SELECT_START = 1  # p2
 RUN_NUMBERS = {"glitch": 1, "exchange": 2}
 
 
-# The controller's moves (move() and ramp() of rtl/ctrl.sv). Its largest, with K = 24:
+# The controller's moves (move() and ramp() of rtl/ctrl.sv). Its largest, with K = 21:
 #   exchange at a fine end: coarse +1 with fine -K, and coarse -1 with fine +K
 #   ramp down: one coarse step an update with fine kept, across a range boundary as
 #     (r, 0, f) to (r - 1, 3, f), or RAMP_STEP fine steps within a coarse step
