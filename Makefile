@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists check test signoff loop loop-full plots clean
+.PHONY: all netlists check test signoff $(SIGNOFF_RUNS) loop loop-full plots clean
 
 all: netlists
 
@@ -28,19 +28,21 @@ include $(wildcard mk/*.mk)
 check: all
 	$(PYTHON) -m pytest -q -rxX tests
 
-# Every configuration in signoff/, one after the other
+# Every configuration in signoff/
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-signoff: all
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+SIGNOFF_RUNS := $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
 
-# The tests and the sign-off run side by side, since the sign-off keeps every core busy and the
-# tests need one
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: all
+	signoff run signoff/$*.toml
+
+# The tests and every configuration's sign-off run side by side, since the sign-off keeps every
+# core busy and the tests need one
 test: all
-	$(MAKE) --no-print-directory -j2 check signoff
+	$(MAKE) --no-print-directory -j4 check $(SIGNOFF_RUNS)
 
 loop: all
 	signoff sim signoff/walphase.toml loop --corner tt

@@ -36,9 +36,9 @@ Pins of the analog top (``spice/walphase.spice``)
    * - ``c0`` to ``c3``
      - in
      - coarse code, thermometer
-   * - ``f0`` to ``f30``
+   * - ``f0`` to ``f4``
      - in
-     - fine code, thermometer
+     - fine code, binary (f0 least significant)
    * - ``s0`` to ``s7``
      - in
      - strobe select, one-hot (s1 selects p2)
@@ -61,8 +61,12 @@ Pins of the analog top (``spice/walphase.spice``)
      - supply
      - 1.2 V
 
-The controller (``rtl/ctrl.sv``) runs on ``uclk`` and drives the code, arm and select pins through
-kit buffers inside the top. Its register port, standby and frequency monitor are not built yet.
+The controller (``rtl/walphase_ctrl.sv`` around ``rtl/ctrl.sv``) runs on ``uclk`` and drives the
+code, arm and select pins through kit buffers inside the top. Its register block, standby and
+frequency monitor run on ``pclk`` (up to 100 MHz) with synchronisers into the ``uclk`` domain; the
+registers are described in ``doc/notes_ctrl.rst``. Each stage takes every code through latches of
+its own, loaded after its rising edge has left it. K, the fine steps per coarse step of an exchange,
+resets to 21.
 
 Block figures
 -------------

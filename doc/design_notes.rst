@@ -156,15 +156,41 @@ minutes. The first whole run at tt (``signoff sim signoff/walphase.toml loop --c
 device equations and 110 s factoring), or 7.5 µs per transistor and iteration. The run shared the
 machine with other simulations.
 
-So the loop passes 30 minutes a corner, by about a factor of two at tt. We did not shorten it: the
-run covers the measure, the check and the settling, and the 16 cycles after lock. The specification's
-split run is the plan for CI time: a settling run with the behavioural line, detector and divider
-fitted to their benches at the corner (the ``loop_behavioural`` bench is its start), and ten reference
-cycles on transistors alone, started in lock, showing the right count and a correction of the right
-sign. Until it is built, the loop bench runs whole at every corner with a 120-minute limit, and CI
-takes over an hour. In the whole CI run of 2026-12-20 on commit dad4d1c, with the top-level wire
-estimates in, the three corners ran side by side: 2,501 s at slow (16,617 time points), 3,236 s at
-tt (21,479) and 4,855 s at fast (32,566), and ``make test`` took 5,080 s in all.
+So the whole loop passes 30 minutes a corner, by about a factor of two at tt, and CI runs the
+specification's split run instead. The whole run stays as ``make loop-full`` (one corner, or
+``CORNER=all``), run before a release; its record is below.
+
+The split run
+-------------
+
+The loop bench (``python3 -m walphase.benches loop``) makes four runs at the corner, each named in
+its figures.
+
+1. The block decks of the model (stage, TDC, detector, divider) fit the phase-domain model, without
+   the drift runs.
+2. A probe run on transistors: the whole deck for three reference cycles, started at the model's
+   lock code with the controller in maintain and lock high (``+locked``). It gives the line's delay
+   at that code, and the model's line moves by the difference (``line_offset_ps``). The model's
+   lock code then sets the code of the short runs.
+3. The settling run in the model: the controller RTL in Icarus around the fitted line, detector,
+   TDC and divider, from a preset six fine steps short of lock through the TDC check to lock
+   (``settling_run_locked``, ``settling_run_lock_cycles``).
+4. Two short runs on transistors, side by side, ten reference cycles each, started in lock. The
+   step run starts one fine step long: it shows the TDC count that the controller reads against
+   the model's count, a correction of the right sign, and the settling of that step, which the
+   model's own run of the same step is compared with (``settling_error_pct``, the cycles until the
+   phase error has come half way from its first whole cycle to its final mean). The hold run starts
+   at the lock code and gives the rows at lock: line delay, static phase error, dither, power,
+   strobe shift and duty cycle, over its last eight cycles, with the detector in its window at every
+   update.
+
+``locked`` is 1 only if the settling run locked, both short runs held lock, the hold run stayed in
+the window, the count was right and the correction had the right sign.
+
+The probe exists because the stage bench does not predict the line exactly. At tt on commit
+563e5a2 the model's lock code, (0, 4, 23), gave a line 41.5 ps long on transistors, out of the
+detector's window. Most of that came from the stage bench, whose stage under test was driven from a
+stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, about 2 ps a stage.
 
 Design failures
 ---------------
@@ -184,7 +210,8 @@ rising edge, and the coarse loads do the opposite. A load switched in by a high 
 low part of its node's swing, and the coarse node is in phase with the output while the fine node is
 inverted. The fine loads are sized for the rising edge, which the detector compares, and the bench
 reads steps from it. The rising-falling difference runs from −34 ps (coarse 4, fine 0) to +31 ps
-(coarse 0, fine 31) per stage at slow; no row bounds the duty cycle at p8 yet.
+(coarse 0, fine 31) per stage at slow. Clock and strobe are therefore built from rising edges
+only (design review V4), and row ``duty_cycle`` holds their duty cycle at lock.
 
 **Uneven first range unit.** The first unit gave 209 ps on the rising edge against 68 ps falling,
 because the return gate's ri PMOS was weak. The return gate is now symmetric.
@@ -197,6 +224,25 @@ order the two by logic.
 **Range codes without effect in the bench.** Every range run gave t0, because the bench clock starts
 high, so the latch masters are closed at the DC point and came up in any state. The stage bench sets
 each master with ``.ic`` from the code; the loop bench does the same for the slaves of all 56 latches.
+
+**Stage driven from a stage at code 0.** The loop's first split run at tt found the line 41.5 ps
+long at the model's lock code, and one fine code moved the line by 7.3 ps where the bench's fine
+step gave 6.2 ps. The stage bench drove the stage under test from a stage at code 0, whose output
+edge is fast. In the line every stage is driven by a stage at its own code, whose fine loads slow
+that edge, and the next stage's delay depends on it. The conditioning and load stages of the bench
+now take the code of the stage under test, and run 2 gives two stages at the longest codes 3 ns
+periods. The fine step went from 0.774 to 0.906 ps at tt (1.034 to 1.222 ps at slow, 0.611 to
+0.718 ps at fast), and the fine steps per coarse step from 25.4 to 21.7 (21.2 at slow, 20.1 at
+fast), so K now resets to 21. t0 and the range unit did not move.
+
+**Code lines too weak to write a one.** The switch bench found moves landing as partial codes: at
+tt a climb from (0, 4, 23) to (1, 1, 15) landed as (0, 1, 7) in every stage. A bit that fell was
+written, one that rose was not. Each range and fine line fed the pass gates of eight latches from an
+``sg13g2_buf_1``, and when a load pulse opened, the line sagged under the charge of the latch node
+and its output inverter, so the node reached 0.72 V in the 123 ps pulse and the keeper took it back.
+The coarse lines, on ``sg13g2_buf_2``, were written both ways. Range and fine lines now have
+``sg13g2_buf_4``. The switch bench has not been rerun since, and the stage bench still drives its
+code lines from ideal sources, so the latch's own margin is not known yet.
 
 **Fine range overstated from a DC start.** Timing the first rising edge after a DC start gave a 6 %
 larger fine range, because the open source nodes sit near vdd at the DC point but reach only about
@@ -213,7 +259,8 @@ out 39, 30 and 31 ps off, and the first edge to enter 0.19 T after a switch was 
 An edge crossing a node while its loads switch sees part of each load. The 8 ps on an edge that
 entered after the switch suggests that the open sources of the loads still hold charge from before
 it. With the coarse line switched one inverter later than the fine lines, the worst edge moved
-18 ps instead. This is not fixed yet: the bench stays in, and the case is listed.
+18 ps instead. Every code now reaches each stage through a latch of its own (design review S3),
+and the switch bench measures the exchange at a lock code in place of the exchange bench.
 
 TDC
 ~~~
@@ -248,8 +295,17 @@ count's position is up to a quarter unit from the kept code before the drift add
 against an accept window of 0.375 u (design review S5). A rejected code goes through range and
 track. Beyond S5, 8 relocks at fast ran over 64 cycles from accepted codes: at one fine step per
 update, the drift of a long line takes many updates of walk on top of the count and the four
-in-window updates. Not fixed yet: the bench stays in as a listed miss, and the case is on the
-pending list.
+in-window updates. After the fixes V1, V2 and S5 of the design review, and at the reworked stage's
+figures, the bench rejects 2 of 1,608 kept codes and 4 relocks take over 64 cycles (worst 84), each
+through a range carry (below). The bench stays in as a listed miss.
+
+**Range carry lands off.** The logic bench's wander across a range boundary while locked at tt
+drops lock for 8 of 48 updates after the carry into range 2 lands at 1.011 periods. A carry lands on
+coarse 1 of the next range with fine corrected by a fixed overlap of 4 fine steps, but the range
+units of the stage differ by up to 10 ps a stage (71.6 to 81.5 ps at tt), so the landing can be up
+to about 50 ps off, outside the window, and maintain walks back one step an update. The case is a
+listed miss of the logic bench; the case at slow passes, and the controller testbench's cases 5, 10
+and 13 show the same on its one-unit plant.
 
 **Reset never seen in Icarus.** The d_cosim shim writes 0 to every input before any process waits,
 so a reset held low from time 0 is never a falling edge, and with uclk stopped in reset the
@@ -310,3 +366,26 @@ found; a line check put every latch at range 7. The first edge then runs through
 stage's tap has risen once, and the second edge can catch it up, which would take an edge out of the
 line and spoil the pairing of input and output edges. The loop bench starts each latch at the preset
 range with ``.ic``.
+
+**Lock code from the stage bench alone.** The first split run at tt started the short runs at the
+lock code of the stage bench's figures, 41.5 ps long on transistors, so the detector was out of its
+window in every update. A probe run of three cycles now measures the line at that code and moves the
+model's line before the lock code is taken (the split run above).
+
+Model
+~~~~~
+
+**Drift runs without their deck.** The model's three temperature runs of the stage reused the
+control section of the first stage bench, which set codes with ``alterparam``; the reworked bench
+drives its code lines from sources, and the drift runs failed at every corner. They now carry their
+own control section with the reworked bench's code waveforms: code 0, fine 31, coarse 4 and range 7,
+one period each.
+
+**Random jitter estimate broken by the rising-edge multiplexer.** The path bench tied every
+multiplexer input but the selected one low, so the strobe never fell once ``smux`` was built from
+rising edges, and the estimate stopped at slow. The path bench now drives the multiplexer as the
+IP does, with the strobe's fall counted through six stages on their rising edge. Its first kick deck
+at slow fails the estimate's own quiet-cycle check (0.186 ps between two unkicked cycles against
+0.1 ps), and the whole estimate would take about 4,100 s of CPU, so it is out of the model bench
+until both are mended, and row ``random_jitter`` is pending.
+

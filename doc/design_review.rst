@@ -35,25 +35,29 @@ Findings of the first review
        533 MHz slow.
      - Track climbs from below one period and exits only on the first early-to-late turn. Every
        preset code is checked against a fresh TDC count before maintain.
-     - Logic testbench cases 2 and 3 (``tests/rtl``). Row ``one_period_model`` is not built yet.
+     - Logic testbench cases 2 and 3 (``tests/rtl``), the logic bench's presets at the longest code
+       and at two periods, and row ``one_period_model`` (model bench, every preset code).
    * - R3
      - blocker
      - Locked at 266 MHz, standby, reference moved to 533 MHz: kept codes give a line of exactly 2T.
      - The preset path measures and checks kept codes before maintain. Standby itself is not built
        yet.
-     - Logic testbench case 3. Rows ``relock_standby`` and ``one_period_model`` are not built yet.
+     - Logic testbench case 3, the logic bench's frequency change across standby, and rows
+       ``relock_standby`` and ``one_period_model`` (model bench).
    * - R4
      - blocker
      - Standby stops uclk, so a register port on uclk can never clear standby.
-     - Not built yet. The register port, standby and the monitor belong to the pclk domain.
-     - Not covered yet (logic bench standby case, row ``standby_power``).
+     - The register block, standby and the monitor run on pclk, with synchronisers into the
+       uclk domain, so the standby bit clears with uclk stopped.
+     - Logic bench standby cases. The stretch row ``standby_power`` has no bench yet.
    * - R5
      - blocker
      - The TDC cannot tell 560 MHz at fast from 533 MHz at slow, so out-of-band references lock.
-     - Not built yet (pclk-domain frequency monitor). The TDC table end and the track ends raise err
+     - A frequency monitor on pclk counts reference edges against its thresholds. The TDC table end
+       and the track ends raise err
        in the controller.
      - Logic testbench cases 7 and 8 for the table and track ends. Rows ``out_of_range`` and
-       ``out_of_range_cases`` are not built yet.
+       ``out_of_range_cases`` (model bench) and the logic bench's cases out of the band.
    * - R6
      - major
      - Range and coarse codes switching in all stages at one update edge put runts on the phases.
@@ -69,17 +73,18 @@ Findings of the first review
      - The spacing budget left out the wrap interval, stage 1's input slew and quantization.
      - A drv copy of the stage output driver feeds stage 1, every stage output carries the next
        stage and one tap buffer, and the line input has a replica tap buffer with the same loads.
-     - Row ``phase_spacing`` (line bench, 20 mismatch samples), not built yet.
+     - Row ``phase_spacing`` (line bench, 20 mismatch samples), built and missed at tt (listed).
    * - R8
      - major
      - A fine end while locked fell back to half-coarse tracking and moved p8 by 93 ps with lock high.
      - While locked a fine end is a seamless exchange (coarse ±1, fine ∓K in one update).
-     - Logic testbench case 4. The model drift case is not built yet.
+     - Logic testbench case 4 and row ``relock_standby`` (model bench, drift of either sign).
    * - R9
      - major
      - A dead fine stage or a gap between ranges cycles forever with neither lock nor err.
-     - Not built yet (watchdog).
-     - Row ``logic_calibration_fail``, not built yet.
+     - A watchdog raises err when no lock comes within 64 updates of reset, standby exit or a
+       fall-back.
+     - Row ``logic_calibration_fail`` (logic bench: a dead fine stage and a gap between ranges).
    * - R10
      - major
      - The loop run's 15 minutes rested on no count.
@@ -135,31 +140,141 @@ Cases of the second reading
        once in every stage and no edge sees new fine with old coarse. Only the range selector, a
        path selector, waits for its latch. An edge that is crossing a node while its loads switch
        is still displaced.
-     - The ``exchange`` bench steps coarse 1, fine 31 to coarse 2, fine 9 and back at four instants
-       over a period while edges are in the line. The steady step is −1.5 ps, but an edge in
-       flight moves by 30 to 39 ps at tt, where the plan allows two line steps inside a 14 ps
-       window, so the case is still open and listed.
+     - The ``exchange`` bench of the time showed edges in flight moved by 30 to 39 ps at tt. The
+       fix that followed is S3 in the review of the first loop below.
    * - S4
      - blocker
      - rx ``en`` had no owner, and either owner breaks standby: driven from the pclk bit it freezes
        ctrl in maintain with lock high, driven from ctrl it can never be released.
-     - Not built yet. The rule for the register block is that ``en`` stays high until ctrl
+     - Built as planned: ``en`` stays high until ctrl
        acknowledges standby with codes held and lock low, and only the pclk standby bit raises it
        again on release.
-     - Logic bench standby case, not built yet.
+     - Logic bench standby cases.
    * - S5
      - major
      - The kept-code check rejects correct codes near a count boundary (0.36 u off before spread at
        289 MHz fast after 10 °C of cooling), so relock takes 72 cycles.
-     - Still open. The accept window is a parameter of the controller, and the TDC's tap spacing
-       is not settled. The case holds as built: over 266 to 533 MHz with a ±10 °C drift the kept-code
-       check rejects 69, 45 and 103 of 536 correct kept codes at tt, slow and fast.
+     - The check decodes from the measured TDC transfer (V1 below), and a passed check may walk
+       with climb steps and exchange (V2, S5 below). The boundary bench now rejects 2 of 1,608
+       correct kept codes.
      - Boundary bench (``make rtl-boundary``, a listed miss in pytest), and row ``relock_standby``
-       of the model, not built yet.
+       of the model.
    * - S6
      - major
      - The frequency monitor runs through standby, raises err for a good reference, and can clear
        lock just after a good relock.
-     - Not built yet. The rule for the monitor is that it is held cleared during standby and reset,
+     - Built as planned: the monitor is held cleared during standby and reset,
        and starts a full window on pclk at release.
-     - Logic bench standby case, not built yet.
+     - Logic bench standby cases.
+
+Review of the first loop on transistors
+---------------------------------------
+
+The landed design of the first loop on transistors was read again by two reviewers with no part in
+it, one on the controller and its testbenches, one on the netlists, benches and notes. Their cases
+V1 to V8, with S1, S3 and S5 carried over from the second reading, are below. The runs named in the
+last column are those of the CI run recorded in the design notes, unless the entry names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - V1
+     - blocker
+     - The range decode assumed a TDC tap of exactly 4u and t0/u of 14 eighths, so near some count
+       boundaries the range's bottom lay above one period (err in band at fast) or locked at 2T
+       (slow, 314 MHz).
+     - The decode table is built from the measured TDC transfer (tap over unit, t0/u and the
+       capture offset of every corner) with at least an eighth of margin, and a late on the first
+       track update above range 0 steps the range down. The model's TDC is fitted to the TDC bench,
+       never to the line's unit.
+     - Rows ``one_period_model`` and ``lock_sweep`` of the model bench at tt, slow and fast, whose
+       cases include both sides of every count boundary in the band; the logic bench's lock across
+       the band at three corners' figures.
+   * - V2
+     - major
+     - A passed check cleared the exchange permission, so a drift that walks fine to an end went
+       back through measure, range and track (92 cycles at tt, 272 MHz).
+     - One exchange is allowed after a passed check, as after a track turn.
+     - Row ``relock_standby`` of the model bench at every corner, and the boundary bench, whose
+       remaining misses come from the range carry (see S1) and are listed.
+   * - V3
+     - major
+     - early, late and win fed about 60 flops through logic with 1 ns of slack left at slow.
+     - The three are registered first in ``walphase_ctrl`` with no logic in front, and the model
+       counts the extra update of latency.
+     - Rows ``model_agreement`` (loop bench, latency included in the model's phase step) and the
+       flow rows, whose input constraint waits for the flow script (pending).
+   * - V4
+     - major
+     - Falling edges followed the code unlike rising ones, so the clock's duty cycle at lock was
+       51 to 57 %, and an exchange moved every falling edge at p8 by about 210 ps.
+     - Clock and strobe are built from rising edges only: ``smux`` sets its output on the rising
+       edge of the selected phase and resets it on the rising edge four phases later.
+     - Row ``duty_cycle`` (loop bench, hold run at the lock code, every corner). Row
+       ``dither_exchange`` times both edges of clock and strobe in the switch bench (pending).
+   * - V5
+     - major
+     - A code move that shortens the line by Δ a stage takes 8Δ from one high pulse at p8; a range
+       step down left a 522 ps pulse.
+     - The controller ramps down: at most one coarse step, or three quarters of K fine steps, in
+       one update.
+     - Controller testbench case 12 (a listed miss at 1.03 coarse steps on its plant) and row
+       ``glitch_free`` with the controller's own largest moves in the switch bench (pending).
+   * - V6
+     - major
+     - t0 and t8 carried the detector's buffers and t1 to t7 did not, and the dummy multiplexer on
+       t0 had every select low.
+     - Every tap from t0 to t8 carries the same gates: the tap buffer's output loads of the phase
+       output buffer, the code load pulse, both multiplexers' input inverters and the detector's
+       two buffers, with copies where a tap has no such block.
+     - Row ``phase_spacing`` (line bench, run outside CI and pending: 0.9 ps nominal, 21.4 ps
+       worst of 20 mismatch samples at tt) and row ``strobe_quarter`` (loop bench).
+   * - V7
+     - major
+     - The strobe select switched without retiming, so p2 to p3 while p2 was high left a runt.
+     - ``smux`` retimes each select inside the cell: the old phase is dropped and the new one taken
+       only while neither drives the output.
+     - The select changes p2 to p3 while p2 is high and p2 to p6 in the switch bench (pending with
+       row ``glitch_free``).
+   * - V8
+     - major
+     - Benches drove and loaded blocks unlike the IP: the detector from 5 fF, the exchange at
+       0.78 T.
+     - The detector bench drives its inputs from loaded tap buffers and loads them as t0 and t8
+       are loaded. The stage bench drives the stage from a stage at its own code and loads it with
+       one, which was found wanting in this round (the fine step of the line is 17 % larger than
+       the old bench gave; see the design notes). The switch bench exchanges at a lock code.
+     - Detector, stage and switch benches; the loop bench's probe run, which shows how far the
+       model's line still lies from the transistors at the lock code.
+   * - S1
+     - major
+     - A locked loop drifting across a range boundary dropped lock and reacquired through measure,
+       range and track.
+     - While locked, the exchange carries into the range code at coarse 4 and borrows from it at
+       coarse 0, landing on coarse 1 or 3 with fine corrected by a fixed overlap of 4 fine steps.
+       The range units differ by up to 10 ps a stage, so a carry can land up to 50 ps off, and lock
+       drops while maintain walks back.
+     - Logic bench case of a wander across a range boundary while locked: passes at slow, a listed
+       miss at tt (lock low for 8 of 48 updates); controller testbench case 5 (listed).
+   * - S3
+     - major
+     - An exchange moved edges in flight by 30 to 39 ps at tt.
+     - Every code reaches each stage through latches clocked by the stage's own load pulse: seven
+       range latches, four coarse latches and a binary fine code of five bits with grouped loads,
+       16 latches a stage where a thermometer fine code would take 42. The switch bench found that
+       the top level's ``sg13g2_buf_1`` code lines could not write a one into eight latches within
+       the load pulse; range and fine lines now have ``sg13g2_buf_4``, not yet rerun.
+     - Row ``dither_exchange`` (switch bench, pending).
+   * - S5
+     - major
+     - After V2, 10 °C of drift still needed more fine updates than 64 cycles allow.
+     - After a passed check the walk climbs in steps of K/2 (at most 12) fine steps until the
+       detector turns, then halves its step.
+     - Row ``relock_standby`` of the model bench at every corner, at count boundaries and both drift
+       signs; the boundary bench at the plan's 0.15 %/°C (listed misses).

@@ -108,7 +108,7 @@ reference must clear lock and raise err while uclk stands still.
    * - 5
      - K
      - [4:0] fine steps per coarse step (values below 16 are taken as 16)
-     - 23
+     - 21
    * - 6
      - MON_LOW
      - least uclk count in 128 pclk cycles
@@ -546,8 +546,15 @@ Results
 
 All runs are of the RTL in Icarus 13 around the behavioural plant (``rtl/sim/plant.sv``), which
 takes its stage figures from the stage bench and its count from the TDC bench's transfer, never
-from the line's own unit. Its coarse step is a quarter of the range unit plus the bench's range
-overlap (19.90, 26.225 and 14.575 ps at tt, slow and fast).
+from the line's own unit. Its coarse step was a quarter of the range unit plus the bench's range
+overlap (19.90, 26.225 and 14.575 ps at tt, slow and fast), with K = 23.
+
+The table below is from the first stage's figures. On the reworked stage's figures (coarse steps of
+19.67, 25.94 and 14.46 ps and fine steps of 0.906, 1.222 and 0.718 ps, driven from a stage at its
+own code) and with K = 21, nine cases fail: range carries land 2 to 5 fine steps off (cases 5, 10
+and 13), the dead fine stage at 400 MHz is not flagged within 74 cycles (case 18), and a ramp step
+shortens the line by 1.03 coarse steps (case 12). They are listed misses in ``tests/test_rtl.py``,
+and the design notes give the cause.
 
 .. list-table:: Testbenches
    :header-rows: 1
