@@ -67,7 +67,8 @@ Findings of the first review
      - The spacing budget left out the wrap interval, stage 1's input slew and quantization.
      - A drv copy of the stage output driver feeds stage 1, every stage output carries the next
        stage and one tap buffer, and the line input has a replica tap buffer with the same loads.
-     - Row ``phase_spacing`` (line bench, 20 mismatch samples), not built yet.
+     - Row ``phase_spacing`` (line bench, 20 mismatch samples). Missed under mismatch, 21.4 ps at tt
+       (Phase spacing of the line).
    * - R8
      - major
      - A fine end while locked fell back to half-coarse tracking and moved p8 by 93 ps with lock high.
