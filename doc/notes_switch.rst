@@ -157,13 +157,18 @@ all slow and fast figures are from the bench as it stands.
      - 2,687 s (312 s)
      - 1,704 s
    * - fast
-     - FASTPULSE
-     - FASTWHERE
-     - FASTPP
-     - FASTCPU
-     - FASTWALL
+     - not measured
+     - exchange run alone: 819.1 ps, ph8 high, after the exchange back
+     - 138.4
+     - not known
+     - over 1,870 s
 
-Both rows miss at tt and slow. The cause is one fault of the stage, below, and the figures say
+The fast run was stopped from outside the bench after 31 minutes, while its glitch run was still
+in the transient, so fast has no ``min_pulse_ps`` and no verdict. Its exchange run had finished
+(1,465 s of ngspice), and the fast figures above were taken from that run's waveforms with the
+bench's own functions. The fast corner must be run again.
+
+Both rows miss at tt and slow, and the exchange misses at fast. The cause is one fault of the stage, below, and the figures say
 little yet about the switching itself. Where the codes did land whole, the outputs kept their
 pulses: at slow the glitch run's climb, ramp, coarse step and select changes gave 756 ps at ph8,
 762 ps at the clock and 798 ps at the strobe. At tt the strobe's narrowest pulse (664 ps, high)
@@ -185,8 +190,9 @@ Failures found
 none took those that rose (range bit 0, fine bit 3). The falling edge of that cycle saw a stage
 three coarse steps short, so one high pulse lost about 65 ps a stage, 455 ps at ph7. In the
 exchange run the exchange to (1, 1, 2) landed whole, but the way back left fine bits 3 and 4 low in
-every stage, so the line ended 175 ps short. At slow some rising bits came through a cycle late
-and some not at all (fine bit 2 on the ramp back).
+every stage, so the line ended 175 ps short. At fast the same way back, (2, 1, 7) to (2, 0, 31),
+left fine bits 3 and 4 low as well (stage delay 218.3 ps against 235.5 ps before the exchange). At
+slow some rising bits came through a cycle late and some not at all (fine bit 2 on the ramp back).
 
 We ran the bare line once by hand, outside the bench and not kept: the eight stages at tt with
 their code lines through the same kit buffers, the same exchange and back. The fine line rises to

@@ -48,7 +48,7 @@ laid out or extracted yet.
 | flow rows of the controller | | | | | OpenROAD flow not built yet |
 
 The switch bench (rows glitch_free and dither_exchange) was run after that CI run, one corner at a
-time, and both rows miss at tt and slow; its figures and their cause are in `doc/notes_switch.rst`.
+time, and both rows miss at tt and slow, the exchange at fast as well; its figures and their cause are in `doc/notes_switch.rst`.
 
 The loop bench starts from preset codes six fine steps short of lock, goes through the TDC check,
 and holds lock for at least 16 reference cycles; its run took 2,501 s (slow), 3,236 s (tt) and
