@@ -297,15 +297,20 @@ track. Beyond S5, 8 relocks at fast ran over 64 cycles from accepted codes: at o
 update, the drift of a long line takes many updates of walk on top of the count and the four
 in-window updates. After the fixes V1, V2 and S5 of the design review, and at the reworked stage's
 figures, the bench rejects 2 of 1,608 kept codes and 4 relocks take over 64 cycles (worst 84), each
-through a range carry (below). The bench stays in as a listed miss.
+through a range carry (below). With the range overlap at 1 fine step every relock of the bench is
+within 64 cycles (worst 60), and 2 correct kept codes are still rejected, a listed miss.
 
-**Range carry lands off.** The logic bench's wander across a range boundary while locked at tt
-drops lock for 8 of 48 updates after the carry into range 2 lands at 1.011 periods. A carry lands on
-coarse 1 of the next range with fine corrected by a fixed overlap of 4 fine steps, but the range
-units of the stage differ by up to 10 ps a stage (71.6 to 81.5 ps at tt), so the landing can be up
-to about 50 ps off, outside the window, and maintain walks back one step an update. The case is a
-listed miss of the logic bench; the case at slow passes, and the controller testbench's cases 5, 10
-and 13 show the same on its one-unit plant.
+**Range carry lands off.** With the reworked stage's figures the model bench at tt gave relocks of
+77 and 86 cycles (266.00 and 393.43 MHz, −10 °C), each through a range carry, and the logic bench's
+wander across a range boundary while locked at tt dropped lock for 8 of 48 updates. A carry lands
+on coarse 1 of the next range with fine corrected by a fixed overlap, but the seven range units of
+a stage differ by up to 10 ps (71.6 to 81.5 ps at tt), so the overlap differs from boundary to
+boundary, and 4 fine steps landed up to 64, 80 and 47 ps off at tt, slow and fast. An overlap of
+1 fine step gives the smallest worst landing at every corner (44, 50 and 40 ps), and with it the
+model's worst relock is 62, 23 and 27 cycles (the model run on the block decks of the CI run, with
+the controller rebuilt) and the controller testbench's carry cases pass. The wander case at tt
+still drops lock for 4 of 48 updates and stays a listed miss of the logic bench; the case at slow
+passes.
 
 **Reset never seen in Icarus.** The d_cosim shim writes 0 to every input before any process waits,
 so a reset held low from time 0 is never a falling edge, and with uclk stopped in reset the

@@ -202,8 +202,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - A passed check cleared the exchange permission, so a drift that walks fine to an end went
        back through measure, range and track (92 cycles at tt, 272 MHz).
      - One exchange is allowed after a passed check, as after a track turn.
-     - Row ``relock_standby`` of the model bench at every corner, and the boundary bench, whose
-       remaining misses come from the range carry (see S1) and are listed.
+     - Row ``relock_standby`` of the model bench at every corner, and the boundary bench (every
+       relock within 64 cycles; 2 correct kept codes rejected, listed).
    * - V3
      - major
      - early, late and win fed about 60 flops through logic with 1 ns of slack left at slow.
@@ -258,11 +258,12 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - A locked loop drifting across a range boundary dropped lock and reacquired through measure,
        range and track.
      - While locked, the exchange carries into the range code at coarse 4 and borrows from it at
-       coarse 0, landing on coarse 1 or 3 with fine corrected by a fixed overlap of 4 fine steps.
-       The range units differ by up to 10 ps a stage, so a carry can land up to 50 ps off, and lock
-       drops while maintain walks back.
+       coarse 0, landing on coarse 1 or 3 with fine corrected by a fixed overlap of 1 fine step,
+       the value with the smallest worst landing over the stage bench's boundaries. The range units
+       differ by up to 10 ps a stage, so a carry can still land up to 50 ps off, and lock drops for
+       a few updates while maintain walks back.
      - Logic bench case of a wander across a range boundary while locked: passes at slow, a listed
-       miss at tt (lock low for 8 of 48 updates); controller testbench case 5 (listed).
+       miss at tt (lock low for 4 of 48 updates); controller testbench case 5 passes.
    * - S3
      - major
      - An exchange moved edges in flight by 30 to 39 ps at tt.
@@ -278,4 +279,4 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - After a passed check the walk climbs in steps of K/2 (at most 12) fine steps until the
        detector turns, then halves its step.
      - Row ``relock_standby`` of the model bench at every corner, at count boundaries and both drift
-       signs; the boundary bench at the plan's 0.15 %/°C (listed misses).
+       signs; the boundary bench at the plan's 0.15 %/°C, every relock within 64 cycles.

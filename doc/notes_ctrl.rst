@@ -486,9 +486,13 @@ host write to cross into uclk, the count, the check and the search.
 
 While locked a fine end is an exchange (coarse plus or minus 1, fine minus or plus K), and at a
 coarse end a range carry: coarse 4 of range r to coarse 1 of range r + 1 and back from coarse 0 to
-coarse 3 of the range below, with fine corrected by RANGE_OVERLAP (4 fine steps). The stage
-bench gives (r+1, 0, 0) less (r, 4, 0) as -2.2, -5.3 and -3.0 ps at slow, tt and fast, that is
-2.0, 6.2 and 4.5 fine steps, so a range carry lands within about two fine steps.
+coarse 3 of the range below, with fine corrected by RANGE_OVERLAP (1 fine step). The reworked
+stage bench gives (r+1, 0, 0) less (r, 4, 0) at the first boundary as -2.1, -5.4 and -2.8 ps at
+slow, tt and fast, but the seven range units of a stage differ by up to 10 ps (71.6 to 81.5 ps at
+tt), so the overlap differs from boundary to boundary. Over every boundary of the stage bench's
+figures, 1 fine step gives the smallest worst landing error at the three corners: 44, 50 and 40 ps
+of line delay at tt, slow and fast, against 64, 80 and 47 ps for the 4 fine steps used before. That
+is still outside the detector's window, so lock can drop for a few updates after a carry.
 
 Standby, monitor and watchdog
 -----------------------------
@@ -551,10 +555,9 @@ overlap (19.90, 26.225 and 14.575 ps at tt, slow and fast), with K = 23.
 
 The table below is from the first stage's figures. On the reworked stage's figures (coarse steps of
 19.67, 25.94 and 14.46 ps and fine steps of 0.906, 1.222 and 0.718 ps, driven from a stage at its
-own code) and with K = 21, nine cases fail: range carries land 2 to 5 fine steps off (cases 5, 10
-and 13), the dead fine stage at 400 MHz is not flagged within 74 cycles (case 18), and a ramp step
-shortens the line by 1.03 coarse steps (case 12). They are listed misses in ``tests/test_rtl.py``,
-and the design notes give the cause.
+own code), with K = 21 and RANGE_OVERLAP at 1, two cases fail: the dead fine stage at 400 MHz is
+not flagged within 70 cycles (case 18), and a ramp step shortens the line by 1.03 coarse steps
+(case 12). They are listed misses in ``tests/test_rtl.py``.
 
 .. list-table:: Testbenches
    :header-rows: 1
@@ -580,10 +583,9 @@ and the design notes give the cause.
      - reset: lock in 68 reference cycles; preset six steps off: checked, lock in 56; locked:
        lock held, recount made; under 1 s
 
-The boundary relock depends on RANGE_OVERLAP matching the stage. With the plant's coarse step at
-the bench's mean (an overlap of 0.7 fine steps at slow instead of 2.0, run once by hand) the
-worst relock of the boundary bench is 60 cycles at slow, where the run carries into the next
-range.
+The boundary relock depends on RANGE_OVERLAP matching the stage. On the reworked stage's figures
+with RANGE_OVERLAP at 1 the boundary bench relocks every case within 64 cycles (worst 60) and
+rejects 2 of 1,608 correct kept codes; with 4 it had 4 relocks over 64 cycles (worst 84).
 
 ``make synth`` (Yosys with ``read_slang``, sg13g2_stdcell typical library) gives 3410 cells, 5 s.
 A timing run with OpenSTA on that netlist at the slow library (1.08 V, 125 °C), ideal clocks,

@@ -11,7 +11,7 @@ module ctrl #(
   parameter int LOCK_UPDATES = 4,
   parameter int WATCHDOG_UPDATES = 64,
   parameter int RUN_STEP = 4,
-  parameter int RANGE_OVERLAP = 4
+  parameter int RANGE_OVERLAP = 1
 ) (
   input  logic        uclk,
   input  logic        reset_n,
@@ -190,7 +190,10 @@ module ctrl #(
   // A step of size fine steps up or down. Where fine runs out we exchange it for a
   // coarse step, and at a coarse end for a range step, if a carry is allowed. Coarse 4
   // of range r is longer than coarse 0 of range r+1 by about RANGE_OVERLAP fine steps,
-  // so a range carry lands on coarse 1 or 3 with fine corrected by that much.
+  // so a range carry lands on coarse 1 or 3 with fine corrected by that much. The range
+  // units differ by up to 10 ps a stage, and 1 gives the smallest worst landing over the
+  // stage bench's boundaries at the three corners (44, 50 and 40 ps of line at tt, slow
+  // and fast, against 64, 80 and 47 ps for 4).
   // Returns {ranged, blocked, carried, code}.
   function automatic logic [13:0] move(input code_t code, input logic up, input logic [3:0] size,
                                        input logic carry, input logic [4:0] k_value);

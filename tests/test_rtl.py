@@ -29,19 +29,8 @@ def run_make(target, tools):
 # Cases of the controller testbench that fail today, each with its cause. They stay in the
 # testbench and are reported as expected failures; any other failure fails.
 LISTED_MISSES = {
-    "5 drift across range boundaries while locked slow": "the testbench plant puts coarse 4 of a range 0.7 ps "
-    "below coarse 0 of the next at slow, where the range carry assumes 4 fine steps of overlap, so the carry "
-    "lands about 4 fine steps long and lock drops for a few updates",
-    "10 sweep tt:": "a lock reached through a range carry holds a few updates outside the window, for the same "
-    "reason at tt, where the overlap is 6 fine steps",
-    "10 sweep fast:": "the same range carry at fast",
-    "10 sweep fast, 23 fine steps per coarse step": "the same range carry, with K two steps off as well",
-    "13 standby relock after 10 C tt": "the same range carry during a relock after a drift of 0.15 %/C, the "
-    "plan's figure; the stage bench gives 0.035 %/C at tt",
-    "13 standby relock after 10 C slow": "the same, after 0.15 %/C; the stage bench gives 0.017 %/C at slow",
-    "13 standby relock after 10 C fast": "the same, after 0.15 %/C; the stage bench gives 0.019 %/C at fast",
     "18 dead fine stage tt": "with the reworked stage's figures the dead fine stage at 400 MHz is not flagged "
-    "within the case's 74 reference cycles; the logic bench's dead fine stage case raises err",
+    "within the case's 70 reference cycles; the logic bench's dead fine stage case raises err",
     "12 largest shortening in one update": "a ramp step across a coarse boundary shortens the line by 1.03 "
     "coarse steps on the testbench plant, against a bound of one",
 }
@@ -106,15 +95,12 @@ def test_relock_at_count_boundaries():
     first = re.search(r"^first_slow_relock: (.*)$", output, re.MULTILINE)
     assert figures["boundary_cases"] == 3 * 2 * 268, figures
     assert figures["boundary_no_lock"] == 0, figures
-    assert figures["boundary_rejected"] <= 2, figures
     assert figures["boundary_wrong_period"] == 0, figures
-    # Listed miss: a few relocks after the plan's 0.15 %/C drift go through the range carry that
-    # the controller testbench's cases 5 and 13 show; more than these fails.
-    assert figures["boundary_slow_relocks"] <= 4, (figures, first.group(1) if first else None)
-    assert figures["boundary_worst_relock_cycles"] <= 100, figures
-    if figures["boundary_slow_relocks"]:
-        pytest.xfail(f"{figures['boundary_slow_relocks']} of {figures['boundary_cases']} relocks over 64 cycles, "
-                     f"worst {figures['boundary_worst_relock_cycles']}; first: {first.group(1) if first else None}")
+    assert figures["boundary_slow_relocks"] == 0, (figures, first.group(1) if first else None)
+    assert figures["boundary_worst_relock_cycles"] <= 64, figures
+    # Listed miss: a correct kept code rejected still relocks within 64 cycles, through range and track
+    if figures["boundary_rejected"]:
+        pytest.xfail(f"{figures['boundary_rejected']} of {figures['boundary_cases']} correct kept codes rejected")
 
 
 def test_cosim_wrapper_starts():

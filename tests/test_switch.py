@@ -22,8 +22,8 @@ def test_controller_settings_after_reset():
     ((1, 2, 10), True, 1, (1, 2, 11)),
     ((1, 2, 31), True, 1, (1, 3, 11)),        # exchange at the top of fine
     ((1, 3, 0), False, 1, (1, 2, 20)),       # and at the bottom
-    ((0, 4, 23), True, 10, (1, 1, 16)),      # climb carried into the next range
-    ((1, 0, 2), False, 6, (0, 3, 13)),       # borrow from the range below
+    ((0, 4, 23), True, 10, (1, 1, 13)),      # climb carried into the next range
+    ((1, 0, 2), False, 6, (0, 3, 16)),       # borrow from the range below
     ((7, 4, 31), True, 1, (7, 4, 31)),       # top of the line
     ((0, 0, 0), False, 1, (0, 0, 0)),        # bottom of the line
 ])
@@ -59,7 +59,7 @@ def test_exchange_run_swaps_k_fine_steps_for_a_coarse_step():
 
 def test_glitch_run_at_tt_steps_the_range():
     run = switch.glitch_run(TT, Code(0, 4, 23))
-    assert run.codes == [(0, 4, 23), (1, 1, 16), (0, 4, 23), (0, 3, 23)]
+    assert run.codes == [(0, 4, 23), (1, 1, 13), (0, 4, 23), (0, 3, 23)]
     assert [select for _, select in run.selects] == [1, 2, 1, 5]
     # every select change comes between two updates, and nothing happens after the stop
     updates = [run.update_edge(update) for update in range(1, len(run.codes))]
@@ -78,7 +78,7 @@ def test_lists_for_the_player(tmp_path):
     run = switch.glitch_run(TT, Code(0, 4, 23))
     switch.write_lists(corner, run)
     number = switch.RUN_NUMBERS["glitch"]
-    assert (tmp_path / f"codes{number}.hex").read_text().split() == ["097", "130", "097", "077"]
+    assert (tmp_path / f"codes{number}.hex").read_text().split() == ["097", "12d", "097", "077"]
     # p2 edge n + 1 belongs to reference edge n
     assert (tmp_path / f"selects{number}.hex").read_text().split() == ["001", "032", "071", "0b5"]
 

@@ -20,7 +20,7 @@ TMAX_PS = 20.0
 K = loop.K_FINE_PER_COARSE
 CLIMB_STEP = min(K // 2, 12)
 RAMP_STEP = K - K // 4
-RANGE_OVERLAP = 4
+RANGE_OVERLAP = 1
 FINE_TOP = loop.FINE_CODES - 1
 
 # The host reset is let go a cycle and a half before the reference edge at which a run wants
@@ -43,7 +43,7 @@ RUN_NUMBERS = {"glitch": 1, "exchange": 2}
 #   exchange at a fine end: coarse +1 with fine -K, and coarse -1 with fine +K
 #   ramp down: one coarse step an update with fine kept, across a range boundary as
 #     (r, 0, f) to (r - 1, 3, f), or RAMP_STEP fine steps within a coarse step
-#   carry into the range code at coarse 4: range +1, coarse 1, fine + size + 4 - K, and back
+#   carry into the range code at coarse 4: range +1, coarse 1, fine + size + 1 - K, and back
 #     by the ramp at once (range -1, coarse 4) or by a borrow at coarse 0 (range -1, coarse 3)
 #   lengthening: a climb of CLIMB_STEP fine steps, a range step up where coarse is at 4; a ramp
 #     up to a target goes at once, but only in acquisition, from below the count's start code

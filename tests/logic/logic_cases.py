@@ -34,7 +34,7 @@ def corner_parameters(name):
 # rather than failures.
 LISTED_MISSES = {
     "wander across a range boundary while locked, tt": "range units differ by up to 10 ps a stage at tt, "
-    "so a range carry lands up to 50 ps from the code it leaves and lock drops while maintain walks back",
+    "so a range carry lands up to 44 ps from the code it leaves and lock drops while maintain walks back",
 }
 
 

@@ -60,28 +60,41 @@ rejected in 217 of 1,608 cases (design review S5).
 
 ## Running it
 
-The main job, the closed loop on transistors at the typical corner with its figures:
-
-    python3 -m pip install -r requirements.txt && make loop
-
 The tests and the whole sign-off, as CI runs them:
 
     python3 -m pip install -r requirements.txt && make test
 
-The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Verilator, xschem,
-Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row
-of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF
-OPEN means that everything that failed is listed in `signoff/pending`.
+`make test` runs pytest (the measurements' known-answer tests, the controller testbenches in
+Icarus, synthesis in Yosys) beside `signoff run` on every configuration in `signoff/`:
+`signoff/walphase.toml` holds every row of the specification and `signoff/stage.toml` the stage
+that is to be drawn. In `signoff/walphase.toml` the `model` bench runs the stage, TDC, detector and
+divider decks at the corner and then the phase-domain model with the controller RTL in Icarus; the
+`loop` bench runs the specification's split run (a probe and two ten-cycle runs on transistors, and
+a settling run in the model); the `logic` bench runs the cocotb cases around the model.
+
+Other jobs:
+
+    make loop                          # the loop bench at tt alone
+    make loop-full CORNER=tt           # the whole 150 ns loop on transistors (or CORNER=all), before a release
+    signoff sim benches/design.toml BENCH --corner C   # a block bench while designing (stage, tdc,
+                                       # rx, pd, div4, smux, obuf, chain, line, switch), also at the
+                                       # crossings slow_cold, fast_hot_low, fast_wcs and slow_bcs
+
+The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, xschem, Yosys,
+Python with numpy, scipy, pytest and cocotb, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`,
+the sign-off tool that judges every row of the specification. Its last line is the verdict, and only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells: rdu, cdu, fine, relatch, drv, rx, pd, div4, smux, obuf |
+| `cells/` | xschem leaf cells: rdu, cdu, fine, relatch, clatch, drv, rx, pd, div4, smux, obuf |
 | `spice/` | SPICE levels above the leaves: stage, line, tdc, walphase |
 | `rtl/` | controller in SystemVerilog, and its wrapper for ngspice d_cosim |
-| `benches/` | ngspice block benches and the behavioural loop |
-| `walphase/` | Python: waveform measurements and the model and loop benches |
-| `tests/` | pytest, the controller testbench, test inputs in `tests/cases/` |
+| `benches/` | ngspice block benches, the design benches' configuration and the d_cosim wrappers |
+| `walphase/` | Python: measurements, the phase-domain model, and the model, loop, line, switch and jitter benches |
+| `tests/` | pytest, the controller testbenches, the logic bench, planted faults in `tests/faults/`, test inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the list of open items |
 | `doc/` | design notes and the design review |
