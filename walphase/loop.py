@@ -1,7 +1,6 @@
 """The loop bench: a settling run in the model, then two short runs on transistors started in lock."""
 
 import concurrent.futures
-import os
 import re
 
 import numpy as np
@@ -178,12 +177,12 @@ def link_controller(corner):
 
 
 def run_decks(corner, decks):
-    """Run named decks side by side, one ngspice thread each; returns each log and its CPU time."""
+    """Run named decks side by side, one ngspice thread each; returns each log and its analysis time
+    as ngspice counts it, since the CPU time of the process would hold its neighbours' too."""
     def one(name):
-        before = os.times()
         output = deck.run(corner, name, decks[name])
-        after = os.times()
-        return output, (after.children_user + after.children_system) - (before.children_user + before.children_system)
+        found = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", output)
+        return output, float(found[1]) if found else float("nan")
 
     with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
         futures = {name: pool.submit(one, name) for name in decks}
@@ -371,7 +370,7 @@ def run(corner, frequency=REFERENCE_HZ):
     for name, (output, cpu) in logs.items():
         points = re.search(r"Transient timepoints\s*=\s*(\d+)", output)
         found[f"{name}_run_timepoints"] = float(points[1]) if points else float("nan")
-        found[f"{name}_run_cpu_s"] = cpu
+        found[f"{name}_run_analysis_s"] = cpu
     return found
 
 
@@ -440,5 +439,5 @@ def run_full(corner, stage, frequency=REFERENCE_HZ):
     points = re.search(r"Transient timepoints\s*=\s*(\d+)", output)
     found["preset_range"], found["preset_coarse"], found["preset_fine"] = map(float, preset)
     found["full_run_timepoints"] = float(points[1]) if points else float("nan")
-    found["full_run_cpu_s"] = cpu
+    found["full_run_analysis_s"] = cpu
     return found
