@@ -170,8 +170,11 @@ its figures.
    the drift runs.
 2. A probe run on transistors: the whole deck for three reference cycles, started at the model's
    lock code with the controller in maintain and lock high (``+locked``). It gives the line's delay
-   at that code, and the model's line moves by the difference (``line_offset_ps``). The model's
-   lock code then sets the code of the short runs.
+   at that code (``probe_run_phase_error_ps``). The lock code of the short runs keeps the probe's
+   range and coarse code and moves fine by that error over the model's line step, and the model's
+   line moves by the difference (``line_offset_ps``). A first version took a new lock code from the
+   corrected model; at fast that landed in another range, where the model's error differs, and
+   the hold run sat 18 ps short, outside the window.
 3. The settling run in the model: the controller RTL in Icarus around the fitted line, detector,
    TDC and divider, from a preset six fine steps short of lock through the TDC check to lock
    (``settling_run_locked``, ``settling_run_lock_cycles``).

@@ -233,3 +233,21 @@ def test_a_probe_whose_code_moved_fails(tmp_path):
     waves = short_run(tmp_path, np.zeros(8), [loop.Code(0, 4, 20).position(), loop.Code(0, 4, 19).position()])
     with pytest.raises(measure.MeasurementError):
         loop.probe_error(waves, PERIOD, VDD, loop.Code(0, 4, 20))
+
+
+class LinearLine:
+    """A stand-in for the model's parameters: 7 ps of line for every fine step of the position."""
+
+    def __init__(self, step_ps=7.0):
+        self.step_ps = step_ps
+
+
+def test_probe_correction_moves_fine_by_the_error_over_the_step(monkeypatch):
+    from walphase import model
+    monkeypatch.setattr(model, "line_ps", lambda parameters, code: parameters.step_ps * loop.Code(*code).position())
+    probed = loop.Code(2, 1, 12)
+    assert loop.probe_correction(LinearLine(), probed, 15.0) == (2, 1, 10)
+    assert loop.probe_correction(LinearLine(), probed, -24.0) == (2, 1, 15)
+    assert loop.probe_correction(LinearLine(), probed, 3.0) == probed
+    with pytest.raises(deck.SimulationError):
+        loop.probe_correction(LinearLine(-7.0), probed, 3.0)

@@ -42,6 +42,7 @@ FULL_STOP_NS = 150.0
 # run at it; both start locked with the background recount due at the first update
 STEP_FINE_STEPS = 1
 PROBE_CYCLES = 3
+PROBE_ROOM_STEPS = 4
 SHORT_CYCLES = 10
 HOLD_WINDOW_CYCLES = 8
 FIRST_EDGE_NS = 1.0
@@ -320,14 +321,16 @@ def run(corner, frequency=REFERENCE_HZ):
     link_controller(corner)
 
     # The stage bench does not see the line's own loads and drive, so the line's delay at the model's
-    # lock code comes from a short run of the whole deck, and moves the model's t0 to match.
-    guess = lock_code(fitted.stage, period)
+    # lock code comes from a short run of the whole deck. The lock code keeps the probe's range and
+    # coarse code, whose error the probe has measured, and moves fine by that error over the line
+    # step; the model's t0 moves to match.
+    guess = model_lock_code(fitted, period, PROBE_ROOM_STEPS)
     probe_stop_ns = FIRST_EDGE_NS + PROBE_CYCLES * period * 1e9
     probe_logs = run_decks(corner, {"probe": compose(corner, "locked", guess, period, probe_stop_ns, "probe.txt")})
     probe_ps = probe_error(corner.folder / "probe.txt", period, corner.vdd, guess) * 1e12
+    lock = probe_correction(fitted, guess, probe_ps)
     line_offset_ps = probe_ps - (model.line_ps(fitted, guess) - period * 1e12)
     parameters = model.with_line_offset(fitted, line_offset_ps)
-    lock = model_lock_code(parameters, period)
 
     settling = model.settling_run(parameters, frequency, lock.shifted(PRESET_OFFSET_STEPS))
     start = lock.shifted(STEP_FINE_STEPS)
@@ -374,13 +377,13 @@ def run(corner, frequency=REFERENCE_HZ):
     return found
 
 
-def model_lock_code(parameters, period):
+def model_lock_code(parameters, period, room=0):
     """The code whose line delay in the model lies nearest one period, with room on both sides of
-    its fine code for the preset and the phase step."""
+    its fine code for the preset and the phase step, and `room` fine steps more."""
     from . import model
 
-    room_below = max(-PRESET_OFFSET_STEPS, 0)
-    room_above = STEP_FINE_STEPS + 2
+    room_below = max(-PRESET_OFFSET_STEPS, 0) + room
+    room_above = STEP_FINE_STEPS + 2 + room
     best = None
     for code in model.every_code():
         if room_below <= code[2] <= FINE_CODES - 1 - room_above:
@@ -390,6 +393,17 @@ def model_lock_code(parameters, period):
     if best is None:
         raise deck.SimulationError("no code of the model has room to dither")
     return best[1]
+
+
+def probe_correction(parameters, probed, error_ps):
+    """The code whose line lies nearest one period, from a probe's phase error (ps, line long when
+    positive) at the probed code: fine moves by the error over the model's line step there."""
+    from . import model
+
+    step_ps = model.line_ps(parameters, probed.shifted(1)) - model.line_ps(parameters, probed)
+    if not step_ps > 0:
+        raise deck.SimulationError(f"the model's line step at {tuple(probed)} is {step_ps:.2f} ps")
+    return probed.shifted(-int(round(error_ps / step_ps)))
 
 
 # The whole run on transistors, before a release
