@@ -166,11 +166,14 @@ which we count in full as white, so the white level errs high.
 Results
 -------
 
-There is no figure for the reworked multiplexer yet. We ran ``strobe_jitter`` at slow on the
+There is no figure for the reworked multiplexer yet, and the model bench does not call the
+estimate until the quiet-cycle check passes and its run time is back near the earlier 453 s, so
+row ``random_jitter`` is pending. ``python3 -m walphase.jitter`` runs it alone. We ran ``strobe_jitter`` at slow on the
 code of commit fccf0ba (the spare cycle that commit adds did not apply to the decks of this run),
 with the header, netlist and stage figures that ``signoff sim signoff/walphase.toml model --corner
 slow`` wrote, and one ngspice at a time. That model bench run itself stopped at its drift run,
-before the estimate. Model estimate from ``.noise``, schematic with estimated wire loads.
+before the estimate, because the drift runs still used the first stage bench's control section
+(mended since). Model estimate from ``.noise``, schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
