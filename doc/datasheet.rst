@@ -68,122 +68,31 @@ registers are described in ``doc/notes_ctrl.rst``. Each stage takes every code t
 its own, loaded after its rising edge has left it. K, the fine steps per coarse step of an exchange,
 resets to 21.
 
-Block figures
--------------
+Figures
+-------
 
-From the block benches, ``signoff sim signoff/walphase.toml BENCH --corner C`` on the schematics.
+Every figure below is from the whole CI run of CIRUN, on the schematics with estimated wire loads.
+Block figures are from the decks that the model bench runs at each corner; the model rows are the
+phase-domain model fitted to those decks, with the controller RTL in Icarus; the loop rows are the
+specification's split run, whose transistor runs start in lock (a three-cycle probe, then ten
+cycles one fine step off lock and ten at lock) and whose settling run is the model's.
 
-.. list-table::
-   :header-rows: 1
+DATASHEET_TABLES
 
-   * - figure
-     - slow
-     - tt
-     - fast
-   * - stage shortest path t0 (ps)
-     - 190.7
-     - 136.2
-     - 99.5
-   * - stage longest path (ps)
-     - 1053.8
-     - 765.4
-     - 568.4
-   * - range unit / coarse step / fine step (ps)
-     - 102.7 / 25.9 / 1.13
-     - 74.3 / 19.6 / 0.85
-     - 55.3 / 14.4 / 0.67
-   * - fine range over largest coarse step
-     - 1.34
-     - 1.33
-     - 1.42
-   * - TDC unit (ps)
-     - 98.2
-     - 71.3
-     - 52.7
-   * - TDC count at 533 / 400 / 266 MHz
-     - 4 / 6 / 9
-     - 6 / 8 / 12
-     - 8 / 11 / 17
-   * - detector offset (ps)
-     - −0.5
-     - −0.5
-     - 0.5
-   * - detector window half-width (ps)
-     - 17
-     - 17
-     - 16.5
-   * - receiver delay (ps), duty cycle (%)
-     - 249.8, 50.2
-     - 184.1, 50.1
-     - 141.1, 49.9
-   * - multiplexer delay (ps), spread over inputs (ps)
-     - 236.8, 1.8
-     - 162.2, 1.4
-     - 116.7, 0.9
-   * - output buffer delay into 50 fF (ps), edge 20 to 80 % (ps)
-     - 170.7, 59.0
-     - 120.6, 42.2
-     - 87.3, 31.2
-   * - update clock divide ratio
-     - 4
-     - 4
-     - 4
+The logic bench (cocotb on Icarus around the model's plant, typed-in figures of each corner) ran
+20 cases with no failure and one listed miss (a wander across a range boundary while locked at
+tt, where lock drops for 4 of 48 updates after the range carry), two cases where calibration
+cannot succeed (err, never lock), and no unknown output bit of 37 in or after reset.
 
-Closed loop
------------
+The whole loop on transistors for 150 ns from preset codes, ``make loop-full``, is recorded in the
+design notes. The lock transient in ``doc/lock_transient_tt.png`` is from the whole run at tt of
+2026-12-20 on commit dad4d1c, an earlier design (``python3 -m walphase.plots`` on its waveforms).
 
-The ``loop`` bench runs every block as transistors with the controller RTL in Icarus through
-ngspice d_cosim, at 533 MHz, from preset codes six fine steps short of lock.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure (limit)
-     - slow
-     - tt
-     - fast
-   * - lock reached and held (1)
-     - 1
-     - 1
-     - 1
-   * - line delay in periods (0.95 to 1.05)
-     - 0.9962
-     - 0.9960
-     - 0.9978
-   * - static phase error, mean over the dither (±30 ps)
-     - −7.0
-     - −7.5
-     - −4.1
-   * - dither at the line output, peak to peak (≤ 40 ps)
-     - 10.7
-     - 7.3
-     - 6.7
-   * - supply power at lock (≤ 6 mW at tt)
-     - 2.40
-     - 3.08
-     - 3.83
-   * - strobe after the clock edge, less T/4 (±30 ps)
-     - −11.7
-     - −9.3
-     - −5.9
-   * - first line cycle from which the phase error stays within 20 ps, counted from the first
-       edge through the line
-     - 31
-     - 27
-     - 27
-   * - preset (range, coarse, fine)
-     - (0, 1, 8)
-     - (1, 0, 20)
-     - (2, 1, 7)
-
-From the whole CI run of 2026-12-20 on commit dad4d1c, schematics with estimated wire loads. The
-lock transient at tt of that run is plotted in ``doc/lock_transient_tt.png`` (``python3 -m
-walphase.plots`` on the waveforms the loop bench left in its folder).
-
-Not built or not met yet
+Not met or not built yet
 ------------------------
 
-The phase-domain model and its rows (one period from every preset, lock time, relock after standby,
-out-of-range references, random jitter), the line bench under mismatch, the switch bench, the
-register port, standby, the frequency monitor, the watchdog, the controller's flow and any layout.
-``signoff/pending`` lists each with its reason.
+Random jitter (the estimate for the rising-edge strobe multiplexer is not in the model bench yet),
+phase spacing under mismatch (21.4 ps at tt against 15 ps, line bench outside CI), the switch
+bench's rows (run outside CI; missed at tt and slow before the code-line drivers were fixed), the
+controller's flow, the stretch benches and any layout. ``signoff/pending`` lists each with its
+reason.

@@ -30,73 +30,13 @@ Each stage holds its own tap buffer (``sg13g2_buf_2``), so the stage output carr
 stage's input and one buffer input. The ``drv`` cell copies the fine cell's output inverter, so
 stage 1 sees the slew of any other stage (31.0 ps against 32.6 ps at slow, 20 to 80 %).
 
-Figures of the stage bench (``signoff sim signoff/walphase.toml stage --corner C``, schematic with
-estimated wire loads). Steps and ranges are read from the rising edge, which is the edge the
-detector compares; t0 is the mean of both edges.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - slow
-     - tt
-     - fast
-     - bound
-   * - t0, shortest path (ps)
-     - 190.7
-     - 136.2
-     - 99.5
-     - < 210 at slow
-   * - t0 rising / falling (ps)
-     - 193.3 / 188.1
-     - 138.1 / 134.3
-     - 100.5 / 98.4
-     -
-   * - range unit u (ps)
-     - 102.7
-     - 74.3
-     - 55.3
-     -
-   * - coarse step, mean / largest (ps)
-     - 25.87 / 26.16
-     - 19.60 / 19.78
-     - 14.41 / 14.67
-     - 4 steps span u
-   * - fine step, mean / largest (ps)
-     - 1.127 / 1.201
-     - 0.849 / 0.930
-     - 0.671 / 0.721
-     - line step ≤ 10 ps
-   * - fine range (ps)
-     - 34.95
-     - 26.33
-     - 20.80
-     -
-   * - fine range over largest coarse step
-     - 1.34
-     - 1.33
-     - 1.42
-     - ≥ 1.1
-   * - fine steps per coarse step (K)
-     - 22.9
-     - 23.1
-     - 21.5
-     -
-   * - (r+1, 0, 0) less (r, 4, 0) (ps)
-     - −2.2
-     - −5.3
-     - −3.0
-     - ≤ 0, no gap
-   * - longest path (ps)
-     - 1053.8
-     - 765.4
-     - 568.4
-     - ≥ 469 at fast
-   * - narrowest output pulse while the range steps (ps)
-     - 932
-     - 916
-     - 880
-     -
+The stage bench (``signoff sim benches/design.toml stage --corner C``) drives the stage under test
+from a stage at its own code and loads it with a third, as neighbours in the line do. Steps and
+ranges are read from the rising edge, which the detector compares, and t0 is the mean of both
+edges. Its figures at each corner, from the CI run, are in the datasheet. At tt the fine step is
+0.906 ps (a line step of 7.2 ps), the coarse step 19.67 ps and the range unit 76.3 ps, so K, the
+fine steps per coarse step, is 21.7 (21.2 at slow, 20.1 at fast), and the controller's K resets
+to 21.
 
 Two more points were run once by hand, outside the bench, for t0 alone: ss at 1.14 V and −40 °C
 gives 184.2 ps, so cold is not worse than hot, and ff at 1.14 V and 125 °C gives 126.5 ps.
@@ -106,7 +46,7 @@ A stage holds 279 transistors: 96 in the range units, 140 in the latches, 4 in t
 The TDC uses the same ``rdu`` in exit mode, so its unit tracks the range unit (71.3, 98.2 and
 52.7 ps at tt, slow and fast from the ``tdc`` bench, about 0.96 of u). Its counts at 533, 400 and
 266 MHz are 6, 8 and 12 at tt, 4, 6 and 9 at slow, and 8, 11 and 17 at fast. The controller's
-decode uses t0/u = 14 eighths; the benches give 14.7 (tt), 15.1 (slow) and 14.6 (fast).
+range decode is built from this measured transfer, t0/u and the capture offset (design review V1).
 
 Run time of the loop on transistors
 -----------------------------------
@@ -194,6 +134,28 @@ The probe exists because the stage bench does not predict the line exactly. At t
 563e5a2 the model's lock code, (0, 4, 23), gave a line 41.5 ps long on transistors, out of the
 detector's window. Most of that came from the stage bench, whose stage under test was driven from a
 stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, about 2 ps a stage.
+
+Time of each bench in CI
+------------------------
+
+The whole CI run of CIRUN (``.ci/run`` in a fresh clone with an empty HOME, 8 cores) took
+CITIME. ``make test`` runs pytest beside ``signoff run`` on each configuration. signoff runs every
+bench and corner at once, and the planted faults after them. The times are wall times of each
+bench and corner, taken from its run folder, with the machine shared by everything else that ran.
+
+BENCH_TIMES
+
+That is over the 45 minutes that CI must keep to, and the aim of 30. The machine is
+oversubscribed while the block decks of the model and loop benches run side by side (up to 24
+ngspice runs on 8 cores), and the three loop benches, whose two ten-cycle runs on transistors take
+about 15 to 20 minutes each, set the end of the spec part. The planted TDC fault then reruns the
+model bench at every corner. The line and switch benches are kept out of CI for now: their 60
+mismatch samples and three corners would add about 3 and 2.2 CPU hours.
+
+Whole loop on transistors
+-------------------------
+
+LOOP_FULL
 
 Design failures
 ---------------

@@ -25,38 +25,24 @@ checked against a fresh count first.
 
 ## Results
 
-Figures of the whole CI run of 2026-12-20 on commit dad4d1c (`HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone, 5,080 s, and again on commit 6ac42b3 with the same figures), verdict SIGNOFF OPEN: every unmet row and every part not built yet is in
+Figures of the whole CI run of CIRUN (`HOME=$(mktemp -d) bash .ci/run` in a fresh clone,
+CITIME), verdict SIGNOFF OPEN: every unmet row and every part not built yet is in
 `signoff/pending`. Transistor figures are from the schematics with estimated wire loads; nothing is
-laid out or extracted yet.
+laid out or extracted yet. Model figures come from the phase-domain model fitted to the block
+benches of the same run at each corner, with the controller RTL in Icarus.
 
-| row | limit | slow | tt | fast | from |
-|---|---|---|---|---|---|
-| stage_shortest: shortest stage path (ps) | ≤ 210 | 190.7 | 136.2 | 99.5 | schematic, stage bench |
-| stage_longest: longest stage path (ps) | ≥ 469 | 1053.8 | 765.4 | 568.4 | schematic, stage bench |
-| fine_overlap: fine range over largest coarse step | ≥ 1.1 | 1.34 | 1.33 | 1.42 | schematic, stage bench |
-| update_clock: reference cycles per update | 4 | 4 | 4 | 4 | schematic, div4 bench |
-| lock_tt, lock_corners: lock reached and held at 533 MHz | 1 | 1 | 1 | 1 | schematic, loop bench |
-| one_period_transistors: line delay (periods) | 0.95 to 1.05 | 0.9962 | 0.9960 | 0.9978 | schematic, loop bench |
-| static_phase_error: mean over the dither (ps) | ±30 | −7.0 | −7.5 | −4.1 | schematic, loop bench |
-| dither: peak to peak at the line output (ps) | ≤ 40 | 10.7 | 7.3 | 6.7 | schematic, loop bench |
-| power: supply power at lock (mW) | ≤ 6 at tt | 2.40 | 3.08 | 3.83 | schematic, loop bench |
-| strobe_quarter: strobe after clock, less T/4 (ps) | ±30 | −11.7 | −9.3 | −5.9 | schematic, loop bench |
-| logic_bench: failed checks, of 32 cases | 0 | | 0 | | RTL in Icarus, controller testbench |
-| one_period_model, lock_sweep, lock_time, relock_standby, out_of_range, random_jitter, model_agreement | | | | | phase-domain model not built yet |
-| phase_spacing | | | | | line bench not built yet |
-| flow rows of the controller | | | | | OpenROAD flow not built yet |
+RESULTS_TABLE
 
-The switch bench (rows glitch_free and dither_exchange) was run after that CI run, one corner at a
-time, and both rows miss at tt and slow; its figures and their cause are in `doc/notes_switch.rst`.
+Rows not in the table are open: `random_jitter` (the estimate for the rising-edge strobe
+multiplexer is not in the model bench yet), `phase_spacing`, `glitch_free` and `dither_exchange`
+(the line and switch benches run outside CI: the line misses under mismatch, 21.4 ps at tt against
+15 ps, and the switch bench missed at tt and slow before the code-line drivers were fixed, not rerun
+since), and the seven flow rows of the controller (no flow script yet). The reasons are in
+`signoff/pending`, and the design notes hold every bench's time in that run.
 
-The loop bench starts from preset codes six fine steps short of lock, goes through the TDC check,
-and holds lock for at least 16 reference cycles; its run took 2,501 s (slow), 3,236 s (tt) and
-4,855 s (fast) of ngspice time in that run. The boundary bench of the controller (RTL around a
-behavioural plant) is a listed miss: near a TDC count boundary, kept codes after a 10 °C drift are
-rejected in 217 of 1,608 cases (design review S5).
-
-![Lock transient at tt, same run, schematic](doc/lock_transient_tt.png)
+The loop figures are the specification's split run: a three-cycle probe and two ten-cycle runs on
+transistors, started in lock, and a settling run in the model. The whole 150 ns run on transistors
+(`make loop-full`) is recorded in the design notes.
 
 ## Running it
 
