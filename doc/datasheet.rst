@@ -71,13 +71,143 @@ resets to 21.
 Figures
 -------
 
-Every figure below is from the whole CI run of CIRUN, on the schematics with estimated wire loads.
+Every figure below is from the whole CI run of 2026-12-21 on commit ec20bb7, on the schematics with estimated wire loads.
 Block figures are from the decks that the model bench runs at each corner; the model rows are the
 phase-domain model fitted to those decks, with the controller RTL in Icarus; the loop rows are the
 specification's split run, whose transistor runs start in lock (a three-cycle probe, then ten
 cycles one fine step off lock and ten at lock) and whose settling run is the model's.
 
-DATASHEET_TABLES
+.. list-table:: Block figures (model bench's decks, schematic)
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - tt
+     - fast
+   * - stage shortest path t0, mean of both edges (ps)
+     - 190.8
+     - 136.3
+     - 99.6
+   * - stage longest path (ps)
+     - 1073.0
+     - 782.8
+     - 581.0
+   * - range unit / coarse step / fine step (ps)
+     - 104.5 / 25.94 / 1.222
+     - 76.3 / 19.67 / 0.906
+     - 57.5 / 14.46 / 0.718
+   * - fine steps per coarse step
+     - 21.2
+     - 21.7
+     - 20.1
+   * - fine range over largest coarse step
+     - 1.44
+     - 1.41
+     - 1.51
+   * - narrowest output pulse while the range steps (ps)
+     - 851
+     - 872
+     - 895
+   * - TDC tap (ps), capture offset (ps)
+     - 393.7, 118.5
+     - 285.9, 84.3
+     - 211.3, 64.4
+   * - TDC count at 533 / 400 / 266 MHz
+     - 4 / 6 / 9
+     - 6 / 8 / 12
+     - 8 / 11 / 17
+   * - detector offset, window (ps)
+     - -0.5, -16.5 to 17.5
+     - -0.5, -16.5 to 17.5
+     - 0.5, -16.5 to 16.5
+   * - update clock divide ratio
+     - 4
+     - 4
+     - 4
+
+.. list-table:: Phase-domain model (model bench)
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - tt
+     - fast
+   * - locks at other than one period, every preset code and count boundary (0)
+     - 0
+     - 0
+     - 0
+   * - cases of frequency and preset code (≥ 51)
+     - 2896
+     - 2929
+     - 2891
+   * - reference cycles from reset to lock, worst (≤ 200)
+     - 189
+     - 165
+     - 149
+   * - reference cycles to relock after standby with 10 °C of drift, worst (≤ 64)
+     - 23
+     - 62
+     - 27
+   * - out-of-band references without err or with a wrong lock (0), of cases (≥ 4)
+     - 0 of 13
+     - 0 of 13
+     - 0 of 13
+   * - line drift of the stage over temperature (ppm/°C)
+     - 177
+     - 345
+     - 191
+
+.. list-table:: Closed loop, split run (loop bench)
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - tt
+     - fast
+   * - lock reached and held (1)
+     - 1
+     - 1
+     - 1
+   * - line delay in periods (0.95 to 1.05)
+     - 0.9968
+     - 0.9966
+     - 0.9999
+   * - static phase error, mean over the dither (±30 ps)
+     - -6.0
+     - -6.4
+     - -0.2
+   * - dither at the line output, peak to peak (≤ 40 ps)
+     - 10.1
+     - 8.0
+     - 6.8
+   * - supply power at lock (≤ 6 mW at tt)
+     - 4.15
+     - 5.08
+     - 6.22
+   * - strobe after the clock edge, less T/4 (±30 ps)
+     - 2.5
+     - 2.4
+     - -1.3
+   * - duty cycle error of clock and strobe (≤ 3 %)
+     - 1.16
+     - 0.28
+     - 1.12
+   * - model against transistors on a one-step phase step (≤ 20 %)
+     - 7.3
+     - 7.9
+     - 2.8
+   * - TDC count read on transistors / in the model
+     - 4 / 4
+     - 6 / 6
+     - 8 / 8
+   * - probe: line error at the model's lock code (ps)
+     - 8.2
+     - 11.8
+     - 2.4
+   * - lock code (range, coarse, fine)
+     - (0, 1, 12)
+     - (0, 4, 17)
+     - (2, 1, 10)
 
 The logic bench (cocotb on Icarus around the model's plant, typed-in figures of each corner) ran
 20 cases with no failure and one listed miss (a wander across a range boundary while locked at

@@ -138,12 +138,51 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of CIRUN (``.ci/run`` in a fresh clone with an empty HOME, 8 cores) took
+The whole CI run of 2026-12-21 on commit ec20bb7 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores) took
 CITIME. ``make test`` runs pytest beside ``signoff run`` on each configuration. signoff runs every
 bench and corner at once, and the planted faults after them. The times are wall times of each
 bench and corner, taken from its run folder, with the machine shared by everything else that ran.
+The stage configuration's bench ran beside the rest, and the faults ran last (FAULT_TIME).
 
-BENCH_TIMES
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - wall time (s)
+   * - stage (stage)
+     - fast
+     - 1146
+   * - stage (stage)
+     - slow
+     - 1122
+   * - stage (stage)
+     - tt
+     - 1168
+   * - logic (walphase)
+     - no corner
+     - 62
+   * - pytest (beside the sign-off)
+     - no corner
+     - 858
+   * - loop (walphase)
+     - fast
+     - 3028
+   * - loop (walphase)
+     - slow
+     - 2466
+   * - loop (walphase)
+     - tt
+     - 2535
+   * - model (walphase)
+     - fast
+     - 1300
+   * - model (walphase)
+     - slow
+     - 1271
+   * - model (walphase)
+     - tt
+     - 1284
 
 That is over the 45 minutes that CI must keep to, and the aim of 30. The machine is
 oversubscribed while the block decks of the model and loop benches run side by side (up to 24
@@ -155,7 +194,14 @@ mismatch samples and three corners would add about 3 and 2.2 CPU hours.
 Whole loop on transistors
 -------------------------
 
-LOOP_FULL
+``make loop-full CORNER=tt`` ran on 2026-12-21 on commit 05c276e, in a fresh clone with an empty
+HOME, while two CI runs shared the machine (up to 27 runs on 8 cores). It failed: the loop bench's
+120-minute limit stopped it before the 150 ns transient ended (the transient had run for about
+110 minutes of wall time), so it gave no figures. Commit 05c276e differs from the final design in
+the controller's range overlap (4 fine steps, now 1), in the loop bench's short runs, which the
+whole run does not use, and in nothing else that it simulates. The last whole runs that finished are
+those of 2026-12-20 on commit dad4d1c, an earlier design (above). The whole run must be repeated on
+an idle machine before a release; it is listed in ``signoff/pending``.
 
 Design failures
 ---------------

@@ -25,13 +25,38 @@ checked against a fresh count first.
 
 ## Results
 
-Figures of the whole CI run of CIRUN (`HOME=$(mktemp -d) bash .ci/run` in a fresh clone,
+Figures of the whole CI run of 2026-12-21 on commit ec20bb7 (`HOME=$(mktemp -d) bash .ci/run` in a fresh clone,
 CITIME), verdict SIGNOFF OPEN: every unmet row and every part not built yet is in
 `signoff/pending`. Transistor figures are from the schematics with estimated wire loads; nothing is
 laid out or extracted yet. Model figures come from the phase-domain model fitted to the block
 benches of the same run at each corner, with the controller RTL in Icarus.
 
-RESULTS_TABLE
+| row | limit | slow | tt | fast | from |
+|---|---|---|---|---|---|
+| stage_shortest (ps) | ≤ 210 | 190.8 | 136.3 | 99.57 | schematic, model bench's block decks |
+| stage_longest (ps) | ≥ 469 | 1073 | 782.8 | 581 | schematic, model bench's block decks |
+| fine_overlap | ≥ 1.1 | 1.44 | 1.41 | 1.51 | schematic, model bench's block decks |
+| update_clock | 4 | 4 | 4 | 4 | schematic, model bench's block decks |
+| one_period_model | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
+| lock_sweep | ≥ 51 | 2896 | 2929 | 2891 | model, fitted to the block decks (schematic) |
+| lock_time (cycles) | ≤ 200 | 189 | 165 | 149 | model, fitted to the block decks (schematic) |
+| relock_standby (cycles) | ≤ 64 | 23 | 62 | 27 | model, fitted to the block decks (schematic) |
+| out_of_range | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
+| out_of_range_cases | ≥ 4 | 13 | 13 | 13 | model, fitted to the block decks (schematic) |
+| lock_tt | ≥ 1 |  | 1 |  | schematic, loop bench (split run) |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | schematic, loop bench (split run) |
+| one_period_transistors | 0.95 to 1.05 | 0.997 | 0.997 | 1 | schematic, loop bench (split run) |
+| static_phase_error (ps) | ±30 | −6.03 | −6.4 | −0.184 | schematic, loop bench (split run) |
+| dither (ps) | ≤ 40 | 10.12 | 7.99 | 6.78 | schematic, loop bench (split run) |
+| power (mW) | ≤ 6 |  | 5.08 |  | schematic, loop bench (split run) |
+| strobe_quarter (ps) | ±30 | 2.49 | 2.44 | −1.25 | schematic, loop bench (split run) |
+| duty_cycle (%) | ≤ 3 | 1.16 | 0.277 | 1.12 | schematic, loop bench (split run) |
+| model_agreement (%) | ≤ 20 | 7.33 | 7.88 | 2.76 | schematic, loop bench (split run) |
+| logic_bench | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
+| logic_cases | ≥ 8 |  | 20 |  | RTL in Icarus, logic bench |
+| logic_calibration_fail | ≥ 1 |  | 2 |  | RTL in Icarus, logic bench |
+| logic_reset | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
+| logic_reset_coverage | ≥ 16 |  | 37 |  | RTL in Icarus, logic bench |
 
 Rows not in the table are open: `random_jitter` (the estimate for the rising-edge strobe
 multiplexer is not in the model bench yet), `phase_spacing`, `glitch_free` and `dither_exchange`
