@@ -139,10 +139,10 @@ Time of each bench in CI
 ------------------------
 
 The whole CI run of 2026-12-21 on commit ec20bb7 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores) took
-CITIME. ``make test`` runs pytest beside ``signoff run`` on each configuration. signoff runs every
+3,585 s, 59.8 minutes. ``make test`` runs pytest beside ``signoff run`` on each configuration. signoff runs every
 bench and corner at once, and the planted faults after them. The times are wall times of each
 bench and corner, taken from its run folder, with the machine shared by everything else that ran.
-The stage configuration's bench ran beside the rest, and the faults ran last (FAULT_TIME).
+The stage configuration's bench ran beside the rest, and the faults ran last (550 s for the two faults).
 
 .. list-table::
    :header-rows: 1

@@ -26,7 +26,7 @@ checked against a fresh count first.
 ## Results
 
 Figures of the whole CI run of 2026-12-21 on commit ec20bb7 (`HOME=$(mktemp -d) bash .ci/run` in a fresh clone,
-CITIME), verdict SIGNOFF OPEN: every unmet row and every part not built yet is in
+3,585 s, 59.8 minutes), verdict SIGNOFF OPEN: every unmet row and every part not built yet is in
 `signoff/pending`. Transistor figures are from the schematics with estimated wire loads; nothing is
 laid out or extracted yet. Model figures come from the phase-domain model fitted to the block
 benches of the same run at each corner, with the controller RTL in Icarus.
