@@ -90,3 +90,15 @@ def emit(name, compute):
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
     return 0
+
+
+def link_built(corner, name):
+    """Link a compiled model from build/rtl into the run folder. ngspice lowers the case of
+    sim_args, so d_cosim finds it there under a plain lower-case name."""
+    built = ROOT / "build" / "rtl" / name
+    if not built.is_file():
+        raise SimulationError(f"{built} is missing: run make")
+    link = corner.folder / name
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(built)

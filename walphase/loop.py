@@ -167,14 +167,7 @@ def compose(corner, mode, code, period, stop_ns, waves):
 
 
 def link_controller(corner):
-    """ngspice lowers the case of sim_args, so the compiled RTL is linked in under a lower-case name."""
-    built = deck.ROOT / "build" / "rtl" / "ctrl_cosim.vvp"
-    if not built.is_file():
-        raise deck.SimulationError(f"{built} is missing: run make")
-    link = corner.folder / "ctrl_cosim.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(built)
+    deck.link_built(corner, "ctrl_cosim.vvp")
 
 
 def run_decks(corner, decks):

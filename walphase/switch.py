@@ -251,13 +251,7 @@ def write_lists(corner, run):
 
 
 def link_player(corner):
-    built = deck.ROOT / "build" / "rtl" / "switch_codes.vvp"
-    if not built.is_file():
-        raise deck.SimulationError(f"{built} is missing: run make")
-    link = corner.folder / "switch_codes.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(built)
+    deck.link_built(corner, "switch_codes.vvp")
 
 
 # Figures
