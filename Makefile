@@ -48,13 +48,13 @@ loop: all
 	signoff sim signoff/walphase.toml loop --corner tt
 
 # The whole closed loop on transistors, from preset codes six fine steps short of lock to 16
-# cycles held, about an hour a corner; run before a release and recorded in the design notes
+# cycles held, about two hours a corner; run before a release and recorded in the design notes
 CORNER ?= tt
 LOOP_FULL_CORNERS := $(if $(filter all,$(CORNER)),tt slow fast,$(CORNER))
 
 loop-full: all
 	@for corner in $(LOOP_FULL_CORNERS); do \
-	  WALPHASE_LOOP_RUN=full signoff sim signoff/walphase.toml loop --corner $$corner || exit 1; \
+	  signoff sim benches/design.toml loop_full --corner $$corner || exit 1; \
 	done
 
 clean:

@@ -1,7 +1,6 @@
 """Command benches that signoff runs at each corner: model and loop."""
 
 import math
-import os
 import sys
 
 from . import deck, loop
@@ -23,12 +22,12 @@ def model(corner):
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("model", "loop"):
-        print("usage: python3 -m walphase.benches model|loop", file=sys.stderr)
+    if len(arguments) != 1 or arguments[0] not in ("model", "loop", "loop-full"):
+        print("usage: python3 -m walphase.benches model|loop|loop-full", file=sys.stderr)
         return 2
     if arguments[0] == "model":
         return deck.emit("model", lambda: model(deck.Corner()))
-    if os.environ.get("WALPHASE_LOOP_RUN") == "full":
+    if arguments[0] == "loop-full":
         return deck.emit("loop", lambda: loop.run_full(deck.Corner(), stage_figures(deck.Corner())))
     return deck.emit("loop", lambda: loop.run(deck.Corner()))
 
