@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists check test signoff $(SIGNOFF_RUNS) loop loop-full plots clean
+.PHONY: all netlists check test signoff $(SIGNOFF_RUNS) loop loop-full crossings plots clean
 
 all: netlists
 
@@ -56,6 +56,23 @@ loop-full: all
 	@for corner in $(LOOP_FULL_CORNERS); do \
 	  signoff sim benches/design.toml loop_full --corner $$corner || exit 1; \
 	done
+
+# Each block's own bench at the crossings of the specification's ranges, once before the corners
+# count as closed; a bench's corners run one after another, since they share its run folder
+CROSSINGS := slow_cold fast_hot_low fast_wcs slow_bcs
+CROSSING_BENCHES := stage tdc rx pd div4 smux obuf
+CROSSING_RUNS := $(CROSSING_BENCHES:%=crossings-%)
+
+.PHONY: $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): crossings-%: all
+	@mkdir -p $(BUILD)/crossings
+	@failed=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/design.toml $* --corner $$corner > $(BUILD)/crossings/$*-$$corner.log 2>&1 \
+	    || { echo "$* at $$corner failed, see $(BUILD)/crossings/$*-$$corner.log"; failed=1; }; \
+	done; exit $$failed
 
 clean:
 	rm -rf $(BUILD)

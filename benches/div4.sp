@@ -31,7 +31,8 @@ xwire ck 0 cparasitic c=20f
 * uclk: controller clock root and its wire
 cuclk uclk 0 10f
 
-.tran 1p {start+46*period} 0 5p
+* 10 ps steps move the uclk delay by 0.7 ps from a 5 ps run
+.tran 1p {start+46*period} 0 10p
 
 .control
 set num_threads=1

@@ -123,8 +123,9 @@ foreach freq 266 400 533
     let at = tlaunch + tper + ($ck_delay + $low + $j*span/4 - $probe_delay - 25)*1e-12
     alterparam tprobe$j = $&at
   end
+  * A 7 ps step limit puts the tap delay within 0.12 % of a 5 ps run at tt, at 57 % of its time
   reset
-  tran 5p $&tstop 0 5p
+  tran 7p $&tstop 0 7p
 
   let vhalf = 0.5*v(vdd)[0]
   let count = 0
