@@ -25,8 +25,9 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 
 include $(wildcard mk/*.mk)
 
+# pytest gives way to the sign-off's runs on transistors when both run
 check: all
-	$(PYTHON) -m pytest -q -rxX tests
+	nice -n 5 $(PYTHON) -m pytest -q -rxX tests
 
 # Every configuration in signoff/
 CONFIGS := $(wildcard signoff/*.toml)

@@ -236,18 +236,29 @@ def test_a_probe_whose_code_moved_fails(tmp_path):
 
 
 class LinearLine:
-    """A stand-in for the model's parameters: 7 ps of line for every fine step of the position."""
+    """A stand-in for the fitted line: 7 ps of line for every fine step of the position."""
 
     def __init__(self, step_ps=7.0):
         self.step_ps = step_ps
 
+    def line_ps(self, code):
+        return self.step_ps * loop.Code(*code).position()
 
-def test_probe_correction_moves_fine_by_the_error_over_the_step(monkeypatch):
-    from walphase import model
-    monkeypatch.setattr(model, "line_ps", lambda parameters, code: parameters.step_ps * loop.Code(*code).position())
+
+def test_probe_correction_moves_fine_by_the_error_over_the_step():
     probed = loop.Code(2, 1, 12)
     assert loop.probe_correction(LinearLine(), probed, 15.0) == (2, 1, 10)
     assert loop.probe_correction(LinearLine(), probed, -24.0) == (2, 1, 15)
     assert loop.probe_correction(LinearLine(), probed, 3.0) == probed
     with pytest.raises(deck.SimulationError):
         loop.probe_correction(LinearLine(-7.0), probed, 3.0)
+
+
+def test_model_lock_code_is_the_nearest_with_room_to_dither():
+    line = LinearLine()
+    code = loop.model_lock_code(line, PERIOD, room=4)
+    assert abs(line.line_ps(code) - PERIOD * 1e12) <= 3.5
+    assert 6 + 4 <= code[2] <= 31 - 3 - 4
+    assert loop.model_lock_code(line, 2 * PERIOD, room=4).position() > code.position()
+    with pytest.raises(deck.SimulationError):
+        loop.model_lock_code(line, PERIOD, room=20)

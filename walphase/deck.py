@@ -56,14 +56,17 @@ def compose(corner, title, body):
                       f".param vdd={corner.vdd}", ".end", ""])
 
 
-def run(corner, name, text):
-    """Run one deck in the bench's folder and return its log; any ngspice error raises."""
+def run(corner, name, text, niceness=0):
+    """Run one deck in the bench's folder and return its log; any ngspice error raises. A niceness
+    above 0 lets other runs go first."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(text)
+    command = ["ngspice", "-b", deck.name]
+    if niceness:
+        command = ["nice", "-n", str(niceness)] + command
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
-                              stderr=subprocess.STDOUT)
+        done = subprocess.run(command, cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     found = ERROR.search(output)
     if done.returncode != 0 or found:

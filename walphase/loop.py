@@ -6,6 +6,7 @@ import re
 import numpy as np
 
 from . import deck, measure
+from . import fit as fitting
 
 RANGE_LINES = [f"r{index}" for index in range(7)]
 COARSE_LINES = [f"c{index}" for index in range(4)]
@@ -31,6 +32,7 @@ K_FINE_PER_COARSE = 21
 FINE_CODES = 32
 OUTPUT_LOAD_FF = 50.0
 TMAX_PS = 10.0
+BACKGROUND_NICENESS = 5
 
 # Settling run (model) and the whole run on transistors start six fine steps short of lock
 PRESET_OFFSET_STEPS = -6
@@ -313,19 +315,30 @@ def run(corner, frequency=REFERENCE_HZ):
 
     period = 1 / frequency
     stop_ns = FIRST_EDGE_NS + SHORT_CYCLES * period * 1e9
-    fitted = model.fit(corner, drift=False)
     link_controller(corner)
 
-    # The stage bench does not see the line's own loads and drive, so the line's delay at the model's
-    # lock code comes from a short run of the whole deck. The lock code keeps the probe's range and
-    # coarse code, whose error the probe has measured, and moves fine by that error over the line
-    # step; the model's t0 moves to match.
-    guess = model_lock_code(fitted, period, PROBE_ROOM_STEPS)
-    probe_stop_ns = FIRST_EDGE_NS + PROBE_CYCLES * period * 1e9
-    probe_logs = run_decks(corner, {"probe": compose(corner, "locked", guess, period, probe_stop_ns, "probe.txt")})
+    # The probe needs the line alone, so it starts when the stage deck ends. The TDC, detector and
+    # divider decks are needed only after it, and give way to the chain of runs on transistors,
+    # which sets the end of CI.
+    decks = model.block_decks(corner, drift=False)
+    with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
+        blocks = {name: pool.submit(deck.run, corner, name, text, 0 if name == "stage" else BACKGROUND_NICENESS)
+                  for name, text in decks.items()}
+        line = fitting.fit_line(fitting.stage_points(deck.values(blocks["stage"].result())))
+
+        # The stage bench does not see the line's own loads and drive, so the line's delay at the
+        # model's lock code comes from a short run of the whole deck. The lock code keeps the probe's
+        # range and coarse code, whose error the probe has measured, and moves fine by that error
+        # over the line step; the model's t0 moves to match.
+        guess = model_lock_code(line, period, PROBE_ROOM_STEPS)
+        probe_stop_ns = FIRST_EDGE_NS + PROBE_CYCLES * period * 1e9
+        probe_logs = run_decks(corner, {"probe": compose(corner, "locked", guess, period, probe_stop_ns, "probe.txt")})
+        figures = {name: deck.values(output.result()) for name, output in blocks.items()}
+
+    fitted = model.parameters_from(corner.name, figures)
     probe_ps = probe_error(corner.folder / "probe.txt", period, corner.vdd, guess) * 1e12
-    lock = probe_correction(fitted, guess, probe_ps)
-    line_offset_ps = probe_ps - (model.line_ps(fitted, guess) - period * 1e12)
+    lock = probe_correction(line, guess, probe_ps)
+    line_offset_ps = probe_ps - (line.line_ps(guess) - period * 1e12)
     parameters = model.with_line_offset(fitted, line_offset_ps)
 
     settling = model.settling_run(parameters, frequency, lock.shifted(PRESET_OFFSET_STEPS))
@@ -373,8 +386,8 @@ def run(corner, frequency=REFERENCE_HZ):
     return found
 
 
-def model_lock_code(parameters, period, room=0):
-    """The code whose line delay in the model lies nearest one period, with room on both sides of
+def model_lock_code(line, period, room=0):
+    """The code whose delay in the fitted line lies nearest one period, with room on both sides of
     its fine code for the preset and the phase step, and `room` fine steps more."""
     from . import model
 
@@ -383,7 +396,7 @@ def model_lock_code(parameters, period, room=0):
     best = None
     for code in model.every_code():
         if room_below <= code[2] <= FINE_CODES - 1 - room_above:
-            error = abs(model.line_ps(parameters, code) - period * 1e12)
+            error = abs(line.line_ps(code) - period * 1e12)
             if best is None or error < best[0]:
                 best = (error, Code(*code))
     if best is None:
@@ -391,18 +404,14 @@ def model_lock_code(parameters, period, room=0):
     return best[1]
 
 
-def probe_correction(parameters, probed, error_ps):
+def probe_correction(line, probed, error_ps):
     """The code whose line lies nearest one period, from a probe's phase error (ps, line long when
-    positive) at the probed code: fine moves by the error over the model's line step there."""
-    from . import model
-
-    step_ps = model.line_ps(parameters, probed.shifted(1)) - model.line_ps(parameters, probed)
+    positive) at the probed code: fine moves by the error over the fitted line's step there."""
+    step_ps = line.line_ps(probed.shifted(1)) - line.line_ps(probed)
     if not step_ps > 0:
         raise deck.SimulationError(f"the model's line step at {tuple(probed)} is {step_ps:.2f} ps")
     return probed.shifted(-int(round(error_ps / step_ps)))
 
-
-# The whole run on transistors, before a release
 
 def full_run_figures(waves, period, vdd):
     time, columns = measure.read_waveforms(waves, WATCHED)

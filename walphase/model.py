@@ -17,6 +17,8 @@ HOLD_CYCLES = 16
 LOCK_LIMIT = 200
 RELOCK_LIMIT = 64
 DECKS_AT_ONCE = 4
+# The model's decks give way to the loop bench's chain of runs, which sets the end of CI
+MODEL_NICENESS = 5
 
 DRIFT_CONTROL = """
 .control
@@ -160,12 +162,12 @@ def block_decks(corner, drift=True):
     return decks
 
 
-def run_blocks(corner, drift=True):
+def run_blocks(corner, drift=True, niceness=0):
     """Every block deck, up to four ngspice runs at once; figures by deck name."""
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     decks = block_decks(corner, drift)
     with ThreadPoolExecutor(DECKS_AT_ONCE) as pool:
-        logs = {name: pool.submit(deck.run, corner, name, text) for name, text in decks.items()}
+        logs = {name: pool.submit(deck.run, corner, name, text, niceness) for name, text in decks.items()}
         return {name: deck.values(log.result()) for name, log in logs.items()}
 
 
@@ -186,10 +188,10 @@ def parameters_from(corner_name, figures):
         raise fitting.FitError(f"no figures from the {missing} bench") from None
 
 
-def fit(corner, drift=True):
+def fit(corner, drift=True, niceness=0):
     """Run the block benches at the corner and fit the model to them. Without drift the three
     temperature runs of the stage are left out, and the line keeps its delay over temperature."""
-    return parameters_from(corner.name, run_blocks(corner, drift))
+    return parameters_from(corner.name, run_blocks(corner, drift, niceness))
 
 
 # Codes and periods
@@ -326,7 +328,7 @@ def worst_first(results, cases, key, count=5):
 def bench(corner):
     started = time.monotonic()
     before = os.times()
-    parameters = fit(corner)
+    parameters = fit(corner, niceness=MODEL_NICENESS)
     blocks_done = time.monotonic()
 
     stage = parameters.sources["stage"]
