@@ -73,6 +73,7 @@ $(CROSSING_RUNS): crossings-%: all
 	@failed=0; for corner in $(CROSSINGS); do \
 	  signoff sim benches/design.toml $* --corner $$corner > $(BUILD)/crossings/$*-$$corner.log 2>&1 \
 	    || { echo "$* at $$corner failed, see $(BUILD)/crossings/$*-$$corner.log"; failed=1; }; \
+	  cp $(BUILD)/signoff/design.sim.$*/spec/$*/$$corner/run.log $(BUILD)/crossings/$*-$$corner.run.log || failed=1; \
 	done; exit $$failed
 
 clean:

@@ -202,10 +202,13 @@ meas tran before when v(strobe_out)=$&vm cross=1 td=$&last > /dev/null
 let last = before
 let count = 0
 let final = stop - period
+* Each search starts 1 ps after the last crossing, because one that starts at the crossing itself
+* can find that crossing again, and the loop would not end.
 while last gt 0 and last lt final
   let next = -1
-  meas tran next when v(strobe_out)=$&vm cross=1 td=$&last > /dev/null
-  if next gt 0
+  let after = last + 1p
+  meas tran next when v(strobe_out)=$&vm cross=1 td=$&after > /dev/null
+  if next gt last
     let count = count + 1
     if next - last lt narrowest
       let narrowest = next - last
@@ -213,6 +216,7 @@ while last gt 0 and last lt final
   else
     echo "smux bench: the strobe stopped switching"
     let failed = failed + 1
+    let next = -1
   end
   let last = next
 end

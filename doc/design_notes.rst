@@ -97,7 +97,21 @@ device equations and 110 s factoring), or 7.5 µs per transistor and iteration. 
 machine with other simulations.
 
 So the whole loop passes 30 minutes a corner, by about a factor of two at tt, and CI runs the
-specification's split run instead. The whole run stays as ``make loop-full`` (one corner, or
+specification's split run instead.
+
+The controller's bridges are XSPICE devices, and ngspice lowers trtol from 7 to 1 for the whole deck
+when it holds one. ``set xtrtol=7`` keeps the default. We compared both on a copy of the tt hold
+deck of commit ec20bb7, cut to five reference cycles and run by hand, one at a time beside other
+runs. With TMAX 10 ps, trtol 7 took 4,395 Newton iterations over 1,122 time points against 4,981
+over 1,205, and its phase errors and clock and strobe edges stayed within 0.4 ps and 0.8 ps of the
+trtol 1 run. The time step is set by TMAX almost everywhere (about 107 points per ns). A longer
+TMAX does not pay: at 20 ps, trtol 1 moved the edges by 0.5 ps but saved only 10 % of the
+points, and trtol 2, 3 and 7 with TMAX 15 to 40 ps moved the clock edges by 5 to 21 ps. The loop
+decks keep TMAX 10 ps with trtol 7. Between the loop bench at tt in the CI run of commit ec20bb7
+and ``signoff sim signoff/walphase.toml loop --corner tt`` on commit 5c05d2d (both with other runs
+on the machine), the probe run went from 517 s to 305 s and each ten-cycle run from about 960 s to
+650 s of ngspice's analysis time, and the figures at lock moved by at most 0.5 ps (static phase
+error −5.9 against −6.4 ps). The whole run stays as ``make loop-full`` (one corner, or
 ``CORNER=all``), run before a release; its record is below.
 
 The split run
@@ -107,7 +121,9 @@ The loop bench (``python3 -m walphase.benches loop``) makes four runs at the cor
 its figures.
 
 1. The block decks of the model (stage, TDC, detector, divider) fit the phase-domain model, without
-   the drift runs.
+   the drift runs. The probe needs the fitted line alone, so it starts as soon as the stage deck
+   ends, and the other three decks run beside it at lower priority (``nice`` 5), as do the model
+   bench's decks and pytest. The chain of stage deck, probe and short runs is the longest in CI.
 2. A probe run on transistors: the whole deck for three reference cycles, started at the model's
    lock code with the controller in maintain and lock high (``+locked``). It gives the line's delay
    at that code (``probe_run_phase_error_ps``). The lock code of the short runs keeps the probe's
@@ -202,6 +218,92 @@ the controller's range overlap (4 fine steps, now 1), in the loop bench's short 
 whole run does not use, and in nothing else that it simulates. The last whole runs that finished are
 those of 2026-12-20 on commit dad4d1c, an earlier design (above). The whole run must be repeated on
 an idle machine before a release; it is listed in ``signoff/pending``.
+
+Crossings
+---------
+
+Each block bench ran once at the four crossings that the specification's ranges allow, with
+``make crossings`` on commit d3a713a (``signoff sim benches/design.toml BENCH --corner C``,
+schematics with estimated wire loads, beside other runs): ss at 1.14 V and −40 °C (``slow_cold``),
+ff at 1.14 V and 125 °C (``fast_hot_low``), and the passives against the transistors, ff with the
+wcs resistors and capacitors at 1.26 V and −40 °C (``fast_wcs``) and ss with bcs at 1.14 V and
+125 °C (``slow_bcs``). Every bench gave its figures at every crossing, and no block stopped
+working.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_cold
+     - fast_hot_low
+     - fast_wcs
+     - slow_bcs
+   * - stage t0 (ps), at most 210
+     - 184.3
+     - 126.5
+     - 100.2
+     - 189.5
+   * - stage longest path (ps), at least 469
+     - 1028
+     - 736
+     - 584
+     - 1067
+   * - fine range over largest coarse step, at least 1.1
+     - 1.58
+     - 1.57
+     - 1.51
+     - 1.43
+   * - fine steps per coarse step
+     - 19.6
+     - 19.3
+     - 20.1
+     - 21.3
+   * - fine loads settled ahead of the next falling edge (ps)
+     - 119
+     - 412
+     - 510
+     - 145
+   * - narrowest output pulse while the range steps (ps)
+     - 789
+     - 892
+     - 895
+     - 853
+   * - TDC unit (ps), count at 533 / 400 / 266 MHz
+     - 96.0, 4 / 6 / 9
+     - 66.8, 6 / 9 / 13
+     - 53.2, 8 / 11 / 17
+     - 98.0, 4 / 6 / 9
+   * - TDC counts the fitted transfer misses
+     - 0
+     - 0
+     - 0
+     - 0
+   * - detector offset, window half-width (ps)
+     - −0.5, 19
+     - 0.5, 14.5
+     - 0.5, 20.5
+     - −0.5, 13.5
+   * - detector latency (ps)
+     - 701
+     - 456
+     - 368
+     - 704
+   * - receiver delay (ps), duty (%)
+     - 243, 50.2
+     - 172, 49.8
+     - 143, 49.9
+     - 246, 50.2
+   * - update clock divide ratio, uclk delay (ps)
+     - 4, 380
+     - 4, 241
+     - 4, 196
+     - 4, 379
+
+t0 stays under 210 ps at every crossing, the worst being slow_bcs at 189.5 ps (190.8 ps at slow).
+K is 21 after reset, and at fast_hot_low a coarse step is 19.3 fine steps, so an exchange there
+moves each stage by about 1.5 ps. The window is narrowest at slow_bcs (13.5 ps), where the line
+step is about 10 ps, so a loop dithering about lock stays inside it. The loop, line and switch
+benches were not run at the crossings.
 
 Design failures
 ---------------
