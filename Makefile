@@ -79,6 +79,6 @@ $(CROSSING_RUNS): crossings-%: all
 clean:
 	rm -rf $(BUILD)
 
-# Lock transient from the last loop run at tt (needs matplotlib)
+# Lock transient from the last whole loop run at tt (make loop-full; needs matplotlib)
 plots:
-	$(PYTHON) -m walphase.plots $(BUILD)/signoff/walphase.sim.loop/spec/loop/tt tt 1.2 doc/lock_transient_tt.png
+	$(PYTHON) -m walphase.plots $(BUILD)/signoff/design.sim.loop_full/spec/loop_full/tt tt 1.2 doc/lock_transient_tt.png

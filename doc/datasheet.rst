@@ -214,15 +214,22 @@ The logic bench (cocotb on Icarus around the model's plant, typed-in figures of 
 tt, where lock drops for 4 of 48 updates after the range carry), two cases where calibration
 cannot succeed (err, never lock), and no unknown output bit of 37 in or after reset.
 
-The whole loop on transistors for 150 ns from preset codes, ``make loop-full``, is recorded in the
-design notes. The lock transient in ``doc/lock_transient_tt.png`` is from the whole run at tt of
-2026-12-20 on commit dad4d1c, an earlier design (``python3 -m walphase.plots`` on its waveforms).
+The whole loop on transistors for 150 ns from preset codes (``make loop-full``) ran at tt on
+2026-12-21 on commit 5c05d2d, whose circuits and controller are those of this design: it locked,
+with a static phase error of −2.8 ps, a dither of 7.0 ps and 4.63 mW at lock (schematic). Its lock
+transient is in ``doc/lock_transient_tt.png`` and its record in the design notes.
+
+The switch bench (``benches/design.toml``, outside CI) ran at tt, slow and fast on commit 5c05d2d
+(schematic): the narrowest output pulse while the codes make the controller's largest moves and the
+strobe select changes was 794.8, 705.9 and 791.7 ps (row ``glitch_free``, at least 650 ps), and the
+exchange moved the clock and strobe edges by 11.4, 30.0 and 10.7 ps peak to peak (row
+``dither_exchange``, at most 40 ps).
 
 Not met or not built yet
 ------------------------
 
 Random jitter (the estimate for the rising-edge strobe multiplexer is not in the model bench yet),
 phase spacing under mismatch (21.4 ps at tt against 15 ps, line bench outside CI), the switch
-bench's rows (run outside CI; missed at tt and slow before the code-line drivers were fixed), the
-controller's flow, the stretch benches and any layout. ``signoff/pending`` lists each with its
-reason.
+bench's rows (met, but run outside CI), the smux's duty cycle at the slow-cold and fast-hot
+crossings, the controller's flow, the stretch benches and any layout. ``signoff/pending`` lists each
+with its reason.

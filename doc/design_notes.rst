@@ -210,25 +210,71 @@ mismatch samples and three corners would add about 3 and 2.2 CPU hours.
 Whole loop on transistors
 -------------------------
 
-``make loop-full CORNER=tt`` ran on 2026-12-21 on commit 05c276e, in a fresh clone with an empty
-HOME, while two CI runs shared the machine (up to 27 runs on 8 cores). It failed: the loop bench's
-120-minute limit stopped it before the 150 ns transient ended (the transient had run for about
-110 minutes of wall time), so it gave no figures. Commit 05c276e differs from the final design in
-the controller's range overlap (4 fine steps, now 1), in the loop bench's short runs, which the
-whole run does not use, and in nothing else that it simulates. The last whole runs that finished are
-those of 2026-12-20 on commit dad4d1c, an earlier design (above). The whole run must be repeated on
-an idle machine before a release; it is listed in ``signoff/pending``.
+``make loop-full CORNER=tt`` ran on 2026-12-21 on commit 5c05d2d, in a fresh clone, beside other
+simulations (the switch bench, the crossings and loop bench runs, up to nine runs on 8 cores). The
+circuits and the controller of that commit are those of the final design; later commits changed
+benches and documents only. The run passed. It took 4,406 s of wall time, of which ngspice's
+analysis took 4,181.5 s over 16,120 time points (150 ns), after the stage bench had placed the
+preset.
+
+The preset was (1, 0, 16), six fine steps short of the stage bench's lock code, with the reset
+released at 4 ns. The controller measured, stepped and locked. Every figure below is over the last
+16 reference cycles, from the schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - whole run, tt
+     - split run, tt (loop bench on commit 5c05d2d)
+   * - locked (lock and window high at the last four updates, err never)
+     - 1
+     - 1
+   * - line delay (periods)
+     - 0.9985
+     - 0.9968
+   * - static phase error (ps)
+     - −2.8
+     - −5.9
+   * - dither, peak to peak (ps)
+     - 7.0
+     - 7.8
+   * - supply power (mW)
+     - 4.63
+     - 5.08
+   * - strobe shift less a quarter period (ps)
+     - 2.5
+     - 2.0
+   * - duty error (% of the period)
+     - 0.69
+     - 0.26
+   * - cycle from which the phase error stays within 20 ps
+     - 36
+     - not measured
+
+The lock transient is in ``doc/lock_transient_tt.png`` (``make plots`` on this run). The fine code
+climbs in steps of four from 16 to 28, where the line is 29 ps long (cycles 32 to 35), steps back to
+24, and dithers between 23 and 24 from cycle 43, between phase errors of +1.1 and −5.9 ps. Lock
+rises at the 15th update. The figures at lock of the two runs agree within the line's fine step of
+7 ps. Their supply power differs by 0.45 mW, which we have not traced.
+
+The first try, on commit 05c276e the same day, shared the machine with two CI runs (up to 27 runs
+on 8 cores), and the loop bench's 120-minute limit stopped it before the transient ended, with no
+figures. The whole run is now bench ``loop_full`` of ``benches/design.toml``, with four hours a
+corner, and slow and fast remain to be run before a release.
 
 Crossings
 ---------
 
 Each block bench ran once at the four crossings that the specification's ranges allow, with
-``make crossings`` on commit d3a713a (``signoff sim benches/design.toml BENCH --corner C``,
+``make crossings`` on commit d3a713a, the smux bench again on commit 60f1251 after the fix below
+(``signoff sim benches/design.toml BENCH --corner C``,
 schematics with estimated wire loads, beside other runs): ss at 1.14 V and −40 °C (``slow_cold``),
 ff at 1.14 V and 125 °C (``fast_hot_low``), and the passives against the transistors, ff with the
 wcs resistors and capacitors at 1.26 V and −40 °C (``fast_wcs``) and ss with bcs at 1.14 V and
 125 °C (``slow_bcs``). Every bench gave its figures at every crossing, and no block stopped
-working.
+working. The smux bench first ran past signoff's 30-minute limit at slow_cold, from a fault of the
+bench (a pulse search that never ended, under the design failures below).
 
 .. list-table::
    :header-rows: 1
@@ -298,8 +344,27 @@ working.
      - 4, 241
      - 4, 196
      - 4, 379
+   * - smux clock high time less four stage delays (ps)
+     - 51.8
+     - −48.7
+     - −18.3
+     - 17.0
+   * - smux narrowest strobe pulse across select changes (ps)
+     - 875.9
+     - 882.5
+     - 919.1
+     - 903.9
 
 t0 stays under 210 ps at every crossing, the worst being slow_bcs at 189.5 ps (190.8 ps at slow).
+
+The smux misses in one respect. It sets the clock on the rising edge of p8 and clears it on the
+rising edge of p4, and the two paths match at tt (0.05 ps in the same bench) but not at the
+crossings. At slow_cold the high time is 51.8 ps (3.2 % of the period) longer than four stage
+delays, and at fast_hot_low 48.7 ps shorter, against 19.6 ps at slow, −18.7 ps at fast, and
+−18.3 and 17.0 ps at fast_wcs and slow_bcs. Row ``duty_cycle`` (3 %) holds at the corners, where
+the loop bench gives 0.3 to 1.2 %, but may miss at the two crossings of temperature and supply.
+The smux is not mended yet, and this is listed in ``signoff/pending``.
+
 K is 21 after reset, and at fast_hot_low a coarse step is 19.3 fine steps, so an exchange there
 moves each stage by about 1.5 ps. The window is narrowest at slow_bcs (13.5 ps), where the line
 step is about 10 ps, so a loop dithering about lock stays inside it. The loop, line and switch
@@ -354,8 +419,9 @@ written, one that rose was not. Each range and fine line fed the pass gates of e
 ``sg13g2_buf_1``, and when a load pulse opened, the line sagged under the charge of the latch node
 and its output inverter, so the node reached 0.72 V in the 123 ps pulse and the keeper took it back.
 The coarse lines, on ``sg13g2_buf_2``, were written both ways. Range and fine lines now have
-``sg13g2_buf_4``. The switch bench has not been rerun since, and the stage bench still drives its
-code lines from ideal sources, so the latch's own margin is not known yet.
+``sg13g2_buf_4``. Rerun on commit 5c05d2d, the switch bench landed every code whole at tt, slow
+and fast. The stage bench still drives its code lines from ideal sources, so the latch's own
+margin against a weaker line is not known.
 
 **Fine range overstated from a DC start.** Timing the first rising edge after a DC start gave a 6 %
 larger fine range, because the open source nodes sit near vdd at the DC point but reach only about
@@ -471,6 +537,12 @@ the pad falls, one gate after the NAND's clock input has gone low.
 ``gt`` and ``lt``. A vector named ``early`` hid ``v(early)`` in ``meas``. Every ``meas`` prints a
 ``name = value`` line that signoff would take as a figure, so the benches send them to /dev/null
 and test a sentinel value.
+
+**A pulse search that never ended.** At slow_cold the smux bench was still running when signoff
+stopped it after 30 minutes, with its transient done after five. Its walk along the strobe's
+crossings searched each next crossing from the last one, and there ``meas`` returned the last one
+again (10.9745 ns, over and over, in a copy of the deck that printed the walk). Each search now
+starts 1 ps after the last crossing, and a search that does not move on fails the bench.
 
 Loop bench
 ~~~~~~~~~~

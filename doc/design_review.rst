@@ -65,9 +65,9 @@ Findings of the first review
        stage's own tap. The latch orders t and tb so that they overlap high. The coarse code is a
        switched load like the fine code and needs no latch. The stage bench steps the range on a
        running stage; the narrowest output pulse is 880 ps at fast.
-     - Row ``glitch_free`` (switch bench), missed at tt and slow: a code bit that rises is not
-       always written into the stage latches from the top level's ``sg13g2_buf_1`` code lines, so
-       a move can land as a partial code (``doc/notes_switch.rst``).
+     - Row ``glitch_free`` (switch bench, outside CI): 794.8, 705.9 and 791.7 ps at tt, slow and
+       fast on commit 5c05d2d, after the code lines moved to ``sg13g2_buf_4``
+       (``doc/notes_switch.rst``).
    * - R7
      - major
      - The spacing budget left out the wrap interval, stage 1's input slew and quantization.
@@ -218,7 +218,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - Clock and strobe are built from rising edges only: ``smux`` sets its output on the rising
        edge of the selected phase and resets it on the rising edge four phases later.
      - Row ``duty_cycle`` (loop bench, hold run at the lock code, every corner). Row
-       ``dither_exchange`` times both edges of clock and strobe in the switch bench (pending).
+       ``dither_exchange`` times both edges of clock and strobe in the switch bench (outside CI,
+       met at tt, slow and fast on commit 5c05d2d).
    * - V5
      - major
      - A code move that shortens the line by Δ a stage takes 8Δ from one high pulse at p8; a range
@@ -226,7 +227,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - The controller ramps down: at most one coarse step, or three quarters of K fine steps, in
        one update.
      - Controller testbench case 12 (a listed miss at 1.03 coarse steps on its plant) and row
-       ``glitch_free`` with the controller's own largest moves in the switch bench (pending).
+       ``glitch_free`` with the controller's own largest moves in the switch bench (outside CI, met
+       at tt, slow and fast on commit 5c05d2d).
    * - V6
      - major
      - t0 and t8 carried the detector's buffers and t1 to t7 did not, and the dummy multiplexer on
@@ -241,8 +243,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - The strobe select switched without retiming, so p2 to p3 while p2 was high left a runt.
      - ``smux`` retimes each select inside the cell: the old phase is dropped and the new one taken
        only while neither drives the output.
-     - The select changes p2 to p3 while p2 is high and p2 to p6 in the switch bench (pending with
-       row ``glitch_free``).
+     - The select changes p2 to p3 while p2 is high and p2 to p6 in the switch bench (row
+       ``glitch_free``, outside CI, met at tt, slow and fast on commit 5c05d2d).
    * - V8
      - major
      - Benches drove and loaded blocks unlike the IP: the detector from 5 fF, the exchange at
@@ -271,8 +273,9 @@ last column are those of the CI run recorded in the design notes, unless the ent
        range latches, four coarse latches and a binary fine code of five bits with grouped loads,
        16 latches a stage where a thermometer fine code would take 42. The switch bench found that
        the top level's ``sg13g2_buf_1`` code lines could not write a one into eight latches within
-       the load pulse; range and fine lines now have ``sg13g2_buf_4``, not yet rerun.
-     - Row ``dither_exchange`` (switch bench, pending).
+       the load pulse; range and fine lines now have ``sg13g2_buf_4``.
+     - Row ``dither_exchange`` (switch bench, outside CI): 11.4, 30.0 and 10.7 ps at tt, slow and
+       fast on commit 5c05d2d.
    * - S5
      - major
      - After V2, 10 °C of drift still needed more fine updates than 64 cycles allow.

@@ -8,7 +8,8 @@ that buys on the whole top level (``spice/walphase.spice``, every block as trans
 select changes (row ``glitch_free``), and no edge moved by a seamless exchange (row
 ``dither_exchange``).
 
-The bench is ``python3 -m walphase.switch``, bench ``switch`` in ``signoff/walphase.toml``. It runs
+The bench is ``python3 -m walphase.switch``, bench ``switch`` in ``benches/design.toml``, which
+runs outside CI (``signoff sim benches/design.toml switch --corner C``). It runs
 the stage bench at the corner, places the 533 MHz lock code with ``loop.lock_code``, and then runs
 two decks side by side, the glitch run and the exchange run.
 
@@ -37,16 +38,16 @@ to them.
 The moves
 ---------
 
-``rtl/ctrl.sv`` changes the codes at most once per update, and with K = 24 after reset its
+``rtl/ctrl.sv`` changes the codes at most once per update, and with K = 21 after reset its
 largest moves are:
 
 * the exchange at a fine end, coarse +1 with fine −K, and coarse −1 with fine +K;
-* the ramp down, one coarse step per update with fine kept (or 18 fine steps within a coarse
+* the ramp down, one coarse step per update with fine kept (or 16 fine steps within a coarse
   step, which is the smaller step at every corner);
 * the carry into the range code at coarse 4 (range +1, coarse 1, fine corrected by the range
   overlap), and its way back, the ramp that goes at once to a target less than a coarse step
   below (range −1, coarse 4);
-* the climb of 12 fine steps, the largest lengthening step, which is a range step up where
+* the climb of 10 fine steps, the largest lengthening step, which is a range step up where
   coarse is at 4.
 
 A ramp up to a target goes at once whatever its size, but the controller only makes it in
@@ -67,7 +68,7 @@ reference edges 4, 8 and 12, and the select changes at edges 2, 6 and 10.
    * - 2
      - select p2 to p3 while p2 is high
    * - 4
-     - climb of 12 fine steps (into the next range where the start is at coarse 4)
+     - climb of 10 fine steps (into the next range where the start is at coarse 4)
    * - 6
      - select p3 back to p2
    * - 8
@@ -79,30 +80,6 @@ reference edges 4, 8 and 12, and the select changes at edges 2, 6 and 10.
 
 The exchange run starts at the code nearest the lock code at which fine has K steps to give, and
 exchanges at reference edge 3 and back at edge 7. It makes no other move.
-
-.. list-table:: Codes of each run, (range, coarse, fine)
-   :header-rows: 1
-
-   * - corner
-     - lock code
-     - glitch run
-     - exchange run
-   * - tt
-     - (0, 4, 23)
-     - (0, 4, 23), (1, 1, 15), (0, 4, 23), (0, 3, 23)
-     - (1, 0, 26), (1, 1, 2), (1, 0, 26)
-   * - slow
-     - (0, 1, 15)
-     - (0, 1, 15), (0, 1, 27), (0, 1, 15), (0, 0, 15)
-     - (0, 1, 24), (0, 2, 0), (0, 1, 24)
-   * - fast
-     - (2, 1, 7)
-     - (1, 4, 30), (2, 1, 22), (1, 4, 30), (1, 3, 30)
-     - (2, 0, 31), (2, 1, 7), (2, 0, 31)
-
-At slow, 533 MHz locks at coarse 1 of range 0, three coarse steps below the nearest range carry.
-The loop never steps its range there at this frequency, and the glitch run moves coarse and fine
-only.
 
 Figures
 -------
@@ -128,12 +105,30 @@ checks the moves against the controller's arithmetic and the lists that the play
 Results
 -------
 
-Every figure below is from ``signoff sim signoff/walphase.toml switch --corner C``, schematics
-with estimated wire loads, run one corner at a time on a machine that other simulations shared.
-The tt run still had the exchange at reference edges 3 and 7 and a delay window that started at
-the pad's edge 2; its exchange figures were taken again from that run's waveforms with the final
-window (output edges from the second rising edge of the multiplexer's phase on). The glitch run and
-all slow and fast figures are from the bench as it stands.
+Every figure below is from ``signoff sim benches/design.toml switch --corner C`` on commit
+5c05d2d, with the range and fine code lines on ``sg13g2_buf_4``, schematics with estimated wire
+loads, one corner at a time on a machine that other simulations shared. K is 21, so the climb is
+10 fine steps and the exchange moves fine by 21.
+
+.. list-table:: Codes of each run, (range, coarse, fine)
+   :header-rows: 1
+
+   * - corner
+     - glitch run
+     - exchange run
+   * - tt
+     - (0, 4, 22), climb to (1, 1, 12), ramp back to (0, 4, 22), then to (0, 3, 22)
+     - (1, 0, 22), (1, 1, 1), (1, 0, 22)
+   * - slow
+     - (0, 1, 12), climb to (0, 1, 22), ramp back to (0, 1, 12), then to (0, 0, 12)
+     - (0, 0, 31), (0, 1, 10), (0, 0, 31)
+   * - fast
+     - (1, 4, 26), climb to (2, 1, 16), ramp back to (1, 4, 26), then to (1, 3, 26)
+     - (2, 0, 26), (2, 1, 5), (2, 0, 26)
+
+At slow, 533 MHz locks at coarse 1 of range 0, three coarse steps below the nearest range carry.
+The loop never steps its range there at this frequency, and the glitch run moves coarse and fine
+only.
 
 .. list-table::
    :header-rows: 1
@@ -142,45 +137,65 @@ all slow and fast figures are from the bench as it stands.
      - ``min_pulse_ps`` (≥ 650)
      - narrowest pulse
      - ``exchange_pp_ps`` (≤ 40)
-     - CPU, bench total (stage bench)
-     - wall
+     - CPU, bench total
+   * - tt
+     - 794.8
+     - ph7 high, glitch run, after the ramp one coarse step down
+     - 11.4 (clock falling edges)
+     - 2,082 s
+   * - slow
+     - 705.9
+     - ph8 low, exchange run, after the exchange
+     - 30.0 (clock rising edges)
+     - 2,114 s
+   * - fast
+     - 791.7
+     - strobe low, glitch run, after the climb into range 2
+     - 10.7 (clock rising edges)
+     - 2,991 s
+
+Both rows are met at every corner, and every code that the player wrote landed whole in every
+stage. At tt the narrowest pulse follows the ramp one coarse step down, which takes about
+8 × 19.7 ps from one high pulse (design review V5). At slow it is a low pulse at ph8 just after the
+exchange, and at fast a low pulse of the strobe after the climb. Over both runs the clock's
+narrowest pulse was 814 ps and the strobe's 792 ps. The exchange spread at slow comes from one clock edge, the first after
+the exchange, which arrives 24 ps early (1,099 ps from the pad against 1,124 to 1,129 ps before and
+after). That edge met the first stages at the old code and the later ones at the new, and at slow
+the 21 fine steps from 31 down to 10 (which are the smaller steps of the fine range) and the coarse
+step they stand in for differ by about 2 ps a stage. The rows stay in ``signoff/pending`` only
+because the bench runs outside CI: at 2,100 to 3,000 CPU seconds a corner, its three corners
+would add about 7,200 CPU seconds to a CI run that must fit 45 minutes on 8 cores.
+
+Earlier runs of the bench as first built, before the code-line drivers were fixed (``signoff sim
+signoff/walphase.toml switch --corner C`` with K = 24, schematics, on a shared machine), missed
+both rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``min_pulse_ps`` (≥ 650)
+     - narrowest pulse
+     - ``exchange_pp_ps`` (≤ 40)
    * - tt
      - 482.6
      - ph7 high, glitch run, after the climb into range 1
      - 181.4
-     - 2,594 s (about 300 s)
-     - 1,594 s
    * - slow
      - 623.7
      - ph8 high, exchange run, after the exchange back
      - 63.4
-     - 2,687 s (312 s)
-     - 1,704 s
    * - fast
-     - not measured
+     - not measured (the run was stopped from outside)
      - exchange run alone: 819.1 ps, ph8 high, after the exchange back
      - 138.4
-     - not known
-     - over 1,870 s
 
-The fast run was stopped from outside the bench after 31 minutes, while its glitch run was still
-in the transient, so fast has no ``min_pulse_ps`` and no verdict. Its exchange run had finished
-(1,465 s of ngspice), and the fast figures above were taken from that run's waveforms with the
-bench's own functions. The fast corner must be run again.
+The cause was one fault of the stage's code lines, below.
 
-Both rows miss at tt and slow, and the exchange misses at fast. The cause is one fault of the stage, below, and the figures say
-little yet about the switching itself. Where the codes did land whole, the outputs kept their
-pulses: at slow the glitch run's climb, ramp, coarse step and select changes gave 756 ps at ph8,
-762 ps at the clock and 798 ps at the strobe. At tt the strobe's narrowest pulse (664 ps, high)
-is four stage delays at the partial code that the climb left (164.8 ps a stage), not a runt of
-the select change that came just before it.
-
-The bench needs about 43 to 45 CPU minutes a corner, five times the 8 we aimed at. Each run spends
-about 130 s on its DC point and 30 to 40 s per nanosecond of transient, and the stage bench takes
-5 minutes of it to place the lock code. We found no cheaper lock code in the time. Timing only
-the codes near the lock code in one 533 MHz transient of the stage bench's circuit would cut that
-part to about a minute. The runs themselves are sized by the controller, which moves once an
-update, four reference cycles.
+The bench needs 35 to 50 CPU minutes a corner. Each run spends about 130 s on its DC point and
+30 to 40 s per nanosecond of transient, and the stage bench takes 4 to 5 minutes of it to place
+the lock code. The runs themselves are sized by the controller, which moves once an update, four
+reference cycles.
 
 Failures found
 --------------
@@ -201,12 +216,10 @@ their code lines through the same kit buffers, the same exchange and back. The f
 device at once. The coarse lines, which enter through ``sg13g2_buf_2``, were written both ways.
 The stage bench drives its code lines from ideal sources, so it never saw this.
 
-We propose to make the write of a one robust in the latch itself (a wider PMOS pass device, a
-small first inverter on ``sb`` ahead of the large load driver, a weaker keeper, or a longer pulse),
-and to have the stage bench drive its code lines through ``sg13g2_buf_1`` with eight latches on
-each line. Driving the range and fine lines with ``sg13g2_buf_2`` at the top level would help too,
-but it would leave the latch's margin unknown. The cells, the top level and the controller are
-unchanged here, and the rows stay open in ``signoff/pending``.
+The range and fine lines now leave the top level's kit buffers through ``sg13g2_buf_4``, as the
+coarse lines' ``sg13g2_buf_2`` already wrote both ways, and the reruns above land every code whole.
+The latch itself is unchanged, and the stage bench still drives its code lines from ideal sources,
+so the latch's own write margin against a weaker line has not been measured.
 
 **Static step of the exchange.** Apart from the fault above, the exchange at tt moved the clock's
 and the strobe's edges by about 22 ps (stage delays 236.6 to 233.9 ps). The 24 fine steps from 26

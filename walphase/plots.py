@@ -1,4 +1,4 @@
-"""Lock transient of a loop run, drawn from the waveforms the loop bench leaves in its folder."""
+"""Lock transient of the whole loop run, drawn from the waveforms it leaves in its folder."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,7 @@ from . import loop, measure  # noqa: E402
 
 
 def lock_transient(folder, corner, vdd, frequency, output):
-    time, columns = measure.read_waveforms(Path(folder) / "waves.txt", loop.WATCHED)
+    time, columns = measure.read_waveforms(Path(folder) / "full.txt", loop.WATCHED)
     entering, leaving = measure.line_edges(time, columns["v(xdut.p0)"], columns["v(xdut.p8)"], vdd / 2)
     errors = measure.phase_errors(entering, leaving, 1 / frequency) * 1e12
     cycles = range(len(errors))
