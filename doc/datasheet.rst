@@ -71,7 +71,7 @@ resets to 21.
 Figures
 -------
 
-Every figure below is from the whole CI run of 2026-12-21 on commit ec20bb7, on the schematics with estimated wire loads.
+Every figure below is from the whole CI run of 2026-12-21 on commit 0c065be, on the schematics with estimated wire loads.
 Block figures are from the decks that the model bench runs at each corner; the model rows are the
 phase-domain model fitted to those decks, with the controller RTL in Icarus; the loop rows are the
 specification's split run, whose transistor runs start in lock (a three-cycle probe, then ten
@@ -109,9 +109,9 @@ cycles one fine step off lock and ten at lock) and whose settling run is the mod
      - 872
      - 895
    * - TDC tap (ps), capture offset (ps)
-     - 393.7, 118.5
-     - 285.9, 84.3
-     - 211.3, 64.4
+     - 393.9, 130.2
+     - 286.2, 84.3
+     - 211.8, 62.2
    * - TDC count at 533 / 400 / 266 MHz
      - 4 / 6 / 9
      - 6 / 8 / 12
@@ -145,9 +145,9 @@ cycles one fine step off lock and ten at lock) and whose settling run is the mod
      - 165
      - 149
    * - reference cycles to relock after standby with 10 °C of drift, worst (≤ 64)
-     - 23
-     - 62
      - 27
+     - 62
+     - 24
    * - out-of-band references without err or with a wrong lock (0), of cases (≥ 4)
      - 0 of 13
      - 0 of 13
@@ -170,44 +170,44 @@ cycles one fine step off lock and ten at lock) and whose settling run is the mod
      - 1
    * - line delay in periods (0.95 to 1.05)
      - 0.9968
-     - 0.9966
-     - 0.9999
+     - 0.9968
+     - 0.9977
    * - static phase error, mean over the dither (±30 ps)
      - -6.0
-     - -6.4
-     - -0.2
+     - -5.9
+     - -4.4
    * - dither at the line output, peak to peak (≤ 40 ps)
      - 10.1
-     - 8.0
-     - 6.8
+     - 7.8
+     - 5.9
    * - supply power at lock (≤ 6 mW at tt)
      - 4.15
      - 5.08
-     - 6.22
+     - 6.28
    * - strobe after the clock edge, less T/4 (±30 ps)
      - 2.5
-     - 2.4
-     - -1.3
+     - 2.0
+     - 2.0
    * - duty cycle error of clock and strobe (≤ 3 %)
      - 1.16
-     - 0.28
-     - 1.12
+     - 0.26
+     - 1.08
    * - model against transistors on a one-step phase step (≤ 20 %)
      - 7.3
-     - 7.9
-     - 2.8
+     - 8.1
+     - 10.1
    * - TDC count read on transistors / in the model
      - 4 / 4
      - 6 / 6
      - 8 / 8
    * - probe: line error at the model's lock code (ps)
-     - 8.2
-     - 11.8
-     - 2.4
+     - 8.1
+     - 11.9
+     - 10.0
    * - lock code (range, coarse, fine)
      - (0, 1, 12)
      - (0, 4, 17)
-     - (2, 1, 10)
+     - (2, 1, 8)
 
 The logic bench (cocotb on Icarus around the model's plant, typed-in figures of each corner) ran
 20 cases with no failure and one listed miss (a wander across a range boundary while locked at

@@ -154,11 +154,12 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of 2026-12-21 on commit ec20bb7 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores) took
-3,585 s, 59.8 minutes. ``make test`` runs pytest beside ``signoff run`` on each configuration. signoff runs every
-bench and corner at once, and the planted faults after them. The times are wall times of each
-bench and corner, taken from its run folder, with the machine shared by everything else that ran.
-The stage configuration's bench ran beside the rest, and the faults ran last (550 s for the two faults).
+The whole CI run of 2026-12-21 on commit 0c065be (``.ci/run`` in a fresh clone with an empty HOME,
+8 cores, no other simulation on the machine) took 2,480 s, 41.3 minutes, within the 45 minutes
+that CI must keep to but over the aim of 30. ``make test`` runs pytest beside ``signoff run`` on
+each configuration. signoff runs every bench and corner at once, and the planted faults after them
+(424 s for the two). The times are wall times of each bench and corner, taken from its run
+folder, with the machine shared by everything else that ran.
 
 .. list-table::
    :header-rows: 1
@@ -168,44 +169,54 @@ The stage configuration's bench ran beside the rest, and the faults ran last (55
      - wall time (s)
    * - stage (stage)
      - fast
-     - 1146
+     - 527
    * - stage (stage)
      - slow
-     - 1122
+     - 525
    * - stage (stage)
      - tt
-     - 1168
+     - 535
    * - logic (walphase)
      - no corner
-     - 62
-   * - pytest (beside the sign-off)
+     - 25
+   * - pytest (beside the sign-off, at lower priority)
      - no corner
-     - 858
+     - 992
    * - loop (walphase)
      - fast
-     - 3028
+     - 2049
    * - loop (walphase)
      - slow
-     - 2466
+     - 2012
    * - loop (walphase)
      - tt
-     - 2535
+     - 2032
    * - model (walphase)
      - fast
-     - 1300
+     - 1240
    * - model (walphase)
      - slow
-     - 1271
+     - 1248
    * - model (walphase)
      - tt
-     - 1284
+     - 1258
+   * - planted faults (walphase, the model bench at three corners and the logic bench)
+     - every corner
+     - 424
 
-That is over the 45 minutes that CI must keep to, and the aim of 30. The machine is
-oversubscribed while the block decks of the model and loop benches run side by side (up to 24
-ngspice runs on 8 cores), and the three loop benches, whose two ten-cycle runs on transistors take
-about 15 to 20 minutes each, set the end of the spec part. The planted TDC fault then reruns the
-model bench at every corner. The line and switch benches are kept out of CI for now: their 60
-mismatch samples and three corners would add about 3 and 2.2 CPU hours.
+The spec part of the walphase run took 2,050 s, set by the three loop benches. Each loop bench's
+stage deck ended about 9 minutes in, its probe run about 9 minutes later (430 to 473 s of
+ngspice's analysis time), and its two ten-cycle runs 865 to 927 s after that. The model benches
+ended at 21 minutes, behind the loop benches' chains as intended.
+
+The run before, on commit ec20bb7, took 3,585 s. Four changes brought it down, each measured as
+described above or in the bench's comment: trtol kept at 7 in the loop decks; the TDC deck's time
+step limit from 5 to 7 ps (its tap delay within 0.12 % of the 5 ps run at tt; the capture offset
+at slow moved from 118.5 to 130.2 ps, within the 12.6 to 15.5 ps that its probes resolve) and the
+divider deck's from 5 to 10 ps (its uclk delay within 0.7 ps); the loop bench's probe started as
+soon as its stage deck ends; and the model bench's decks, the loop bench's other block decks and
+pytest at ``nice`` 5, so that the loop benches' chains go first. The line and switch benches stay
+out of CI: their 60 mismatch samples and three corners would add about 3 and 2 CPU hours.
 
 Whole loop on transistors
 -------------------------

@@ -91,8 +91,9 @@ Findings of the first review
      - The loop run's 15 minutes rested on no count.
      - The cost of a 200-transistor chain is measured at each corner (bench ``chain``), and the loop
        bench prints its own time points and CPU time.
-     - Chain bench at every corner; the loop bench prints its time points and CPU time. The loop
-       takes 57 minutes at tt (``doc/design_notes.rst``), so the split run is planned and listed.
+     - Chain bench at every corner; the loop bench prints its time points and CPU time. The whole
+       loop takes 73 minutes at tt (``make loop-full``), so CI runs the split run, and the CI run of
+       commit 0c065be took 41.3 minutes (``doc/design_notes.rst``).
    * - R11
      - major
      - At 533 MHz slow the flops' capture offset maps the count to range −1 and raises err in band.

@@ -3,8 +3,9 @@ Phase spacing of the line
 
 The line bench measures how evenly the eight phases divide the period once the loop holds the line
 at one period of 533 MHz. It is a command bench, ``python3 -m walphase.line``, that signoff runs
-once for each corner and mismatch sample. Everything here is from the schematics with estimated
-wire loads.
+once for each corner and mismatch sample. It is bench ``line`` of ``benches/design.toml`` and runs
+outside CI (``signoff sim benches/design.toml line --corner C --samples 20``). Everything here is
+from the schematics with estimated wire loads.
 
 The deck
 --------
@@ -60,7 +61,8 @@ Results
 -------
 
 The limit is the specification's 15 ps at every corner. The sample figures are from
-``signoff sim signoff/walphase.toml line --corner C -j 2`` (20 mismatch samples, seeds 1 to 20),
+``signoff sim signoff/walphase.toml line --corner C -j 2`` (20 mismatch samples, seeds 1 to 20,
+when the bench was still in that configuration),
 and the nominal ones from the same with ``--samples 0``. All are from the schematics, with the
 deck of commit 02b3a87. The slow and fast nominal runs started from an earlier start code and took
 three runs each.

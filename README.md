@@ -25,8 +25,8 @@ checked against a fresh count first.
 
 ## Results
 
-Figures of the whole CI run of 2026-12-21 on commit ec20bb7 (`HOME=$(mktemp -d) bash .ci/run` in a fresh clone,
-3,585 s, 59.8 minutes), verdict SIGNOFF OPEN: every unmet row and every part not built yet is in
+Figures of the whole CI run of 2026-12-21 on commit 0c065be (`HOME=$(mktemp -d) bash .ci/run` in a fresh clone,
+2,480 s, 41.3 minutes), verdict SIGNOFF OPEN: every unmet row and every part not built yet is in
 `signoff/pending`. Transistor figures are from the schematics with estimated wire loads; nothing is
 laid out or extracted yet. Model figures come from the phase-domain model fitted to the block
 benches of the same run at each corner, with the controller RTL in Icarus.
@@ -34,24 +34,24 @@ benches of the same run at each corner, with the controller RTL in Icarus.
 | row | limit | slow | tt | fast | from |
 |---|---|---|---|---|---|
 | stage_shortest (ps) | ≤ 210 | 190.8 | 136.3 | 99.57 | schematic, model bench's block decks |
-| stage_longest (ps) | ≥ 469 | 1073 | 782.8 | 581 | schematic, model bench's block decks |
+| stage_longest (ps) | ≥ 469 | 1073 | 782.8 | 581.0 | schematic, model bench's block decks |
 | fine_overlap | ≥ 1.1 | 1.44 | 1.41 | 1.51 | schematic, model bench's block decks |
 | update_clock | 4 | 4 | 4 | 4 | schematic, model bench's block decks |
 | one_period_model | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
 | lock_sweep | ≥ 51 | 2896 | 2929 | 2891 | model, fitted to the block decks (schematic) |
 | lock_time (cycles) | ≤ 200 | 189 | 165 | 149 | model, fitted to the block decks (schematic) |
-| relock_standby (cycles) | ≤ 64 | 23 | 62 | 27 | model, fitted to the block decks (schematic) |
+| relock_standby (cycles) | ≤ 64 | 27 | 62 | 24 | model, fitted to the block decks (schematic) |
 | out_of_range | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
 | out_of_range_cases | ≥ 4 | 13 | 13 | 13 | model, fitted to the block decks (schematic) |
 | lock_tt | ≥ 1 |  | 1 |  | schematic, loop bench (split run) |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | schematic, loop bench (split run) |
-| one_period_transistors | 0.95 to 1.05 | 0.997 | 0.997 | 1 | schematic, loop bench (split run) |
-| static_phase_error (ps) | ±30 | −6.03 | −6.4 | −0.184 | schematic, loop bench (split run) |
-| dither (ps) | ≤ 40 | 10.12 | 7.99 | 6.78 | schematic, loop bench (split run) |
+| one_period_transistors | 0.95 to 1.05 | 0.997 | 0.997 | 0.998 | schematic, loop bench (split run) |
+| static_phase_error (ps) | ±30 | −6.05 | −5.95 | −4.38 | schematic, loop bench (split run) |
+| dither (ps) | ≤ 40 | 10.08 | 7.81 | 5.88 | schematic, loop bench (split run) |
 | power (mW) | ≤ 6 |  | 5.08 |  | schematic, loop bench (split run) |
-| strobe_quarter (ps) | ±30 | 2.49 | 2.44 | −1.25 | schematic, loop bench (split run) |
-| duty_cycle (%) | ≤ 3 | 1.16 | 0.277 | 1.12 | schematic, loop bench (split run) |
-| model_agreement (%) | ≤ 20 | 7.33 | 7.88 | 2.76 | schematic, loop bench (split run) |
+| strobe_quarter (ps) | ±30 | 2.52 | 2.04 | 1.99 | schematic, loop bench (split run) |
+| duty_cycle (%) | ≤ 3 | 1.16 | 0.259 | 1.08 | schematic, loop bench (split run) |
+| model_agreement (%) | ≤ 20 | 7.32 | 8.11 | 10.10 | schematic, loop bench (split run) |
 | logic_bench | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
 | logic_cases | ≥ 8 |  | 20 |  | RTL in Icarus, logic bench |
 | logic_calibration_fail | ≥ 1 |  | 2 |  | RTL in Icarus, logic bench |
@@ -59,15 +59,17 @@ benches of the same run at each corner, with the controller RTL in Icarus.
 | logic_reset_coverage | ≥ 16 |  | 37 |  | RTL in Icarus, logic bench |
 
 Rows not in the table are open: `random_jitter` (the estimate for the rising-edge strobe
-multiplexer is not in the model bench yet), `phase_spacing`, `glitch_free` and `dither_exchange`
-(the line and switch benches run outside CI: the line misses under mismatch, 21.4 ps at tt against
-15 ps, and the switch bench missed at tt and slow before the code-line drivers were fixed, not rerun
-since), and the seven flow rows of the controller (no flow script yet). The reasons are in
-`signoff/pending`, and the design notes hold every bench's time in that run.
+multiplexer is not in the model bench yet), `phase_spacing` (the line bench runs outside CI and
+misses under mismatch, 21.4 ps at tt against 15 ps), `glitch_free` and `dither_exchange` (met by the
+switch bench at tt, slow and fast on commit 5c05d2d, 705.9 ps or more against 650 ps and 30.0 ps or
+less against 40 ps, but run outside CI for its time), and the seven flow rows of the controller (no
+flow script yet). The reasons are in `signoff/pending`, and the design notes hold every bench's time
+in that run and the blocks' figures at the crossings of the ranges.
 
 The loop figures are the specification's split run: a three-cycle probe and two ten-cycle runs on
 transistors, started in lock, and a settling run in the model. The whole 150 ns run on transistors
-(`make loop-full`) is recorded in the design notes.
+(`make loop-full`) locked at tt on commit 5c05d2d, with a static phase error of −2.8 ps and a
+dither of 7.0 ps (schematic), and is recorded in the design notes.
 
 ## Running it
 
@@ -87,9 +89,10 @@ Other jobs:
 
     make loop                          # the loop bench at tt alone
     make loop-full CORNER=tt           # the whole 150 ns loop on transistors (or CORNER=all), before a release
+    make -j4 crossings                 # each block bench at the four crossings of the ranges
     signoff sim benches/design.toml BENCH --corner C   # a block bench while designing (stage, tdc,
-                                       # rx, pd, div4, smux, obuf, chain, line, switch), also at the
-                                       # crossings slow_cold, fast_hot_low, fast_wcs and slow_bcs
+                                       # rx, pd, div4, smux, obuf, chain, line, switch, loop_full),
+                                       # also at the crossings slow_cold, fast_hot_low, fast_wcs and slow_bcs
 
 The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, xschem, Yosys,
 Python with numpy, scipy, pytest and cocotb, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`,
