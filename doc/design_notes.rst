@@ -374,7 +374,10 @@ crossings. At slow_cold the high time is 51.8 ps (3.2 % of the period) longer th
 delays, and at fast_hot_low 48.7 ps shorter, against 19.6 ps at slow, −18.7 ps at fast, and
 −18.3 and 17.0 ps at fast_wcs and slow_bcs. Row ``duty_cycle`` (3 %) holds at the corners, where
 the loop bench gives 0.3 to 1.2 %, but may miss at the two crossings of temperature and supply.
-The smux is not mended yet, and this is listed in ``signoff/pending``.
+In ``cells/smux.sch`` the set path is an NMOS stack behind four inverters and the clear path a
+PMOS stack behind three, so the two follow the NMOS and PMOS drives apart over process,
+temperature and supply, which fits the signs seen. A clear path of the same kind as the set path
+would track it. The smux is not mended yet, and this is listed in ``signoff/pending``.
 
 K is 21 after reset, and at fast_hot_low a coarse step is 19.3 fine steps, so an exchange there
 moves each stage by about 1.5 ps. The window is narrowest at slow_bcs (13.5 ps), where the line

@@ -186,3 +186,41 @@ def test_spacing_figures_need_a_line_that_starts_full(tmp_path):
     path.write_text("\n".join(text))
     with pytest.raises(measure.MeasurementError, match=r"v\(xdut.t0\)'\] start low"):
         line.spacing_figures(path, watched, VDD, PERIOD)
+
+
+# A DC point that source stepping misses
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = VDD
+
+
+def test_a_missed_dc_point_is_tried_again_with_gmin_stepping(tmp_path, monkeypatch):
+    runs = []
+
+    def run(corner, name, text):
+        runs.append((name, "gminsteps=0" in text))
+        if len(runs) == 1:
+            (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise deck.SimulationError(f"{name}: Error")
+        return ""
+
+    monkeypatch.setattr(line, "compose", lambda corner, code, stop_ns, waves, gmin_stepping=False: (
+        "gminsteps=0" if not gmin_stepping else "gmin", ["v(ph1)"]))
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(line, "spacing_figures", lambda waves, watched, vdd, period: {"waves": waves.name})
+    found = line.measure_code(FakeCorner(tmp_path), loop.Code(0, 4, 17), 2, 5.0)
+    assert runs == [("line_2", True), ("line_2_gmin", False)]
+    assert found["waves"] == "line_2_gmin.txt"
+
+
+def test_any_other_failure_is_not_tried_again(tmp_path, monkeypatch):
+    def run(corner, name, text):
+        (tmp_path / f"{name}.log").write_text("Error: timestep too small\n")
+        raise deck.SimulationError(f"{name}: Error")
+
+    monkeypatch.setattr(line, "compose", lambda corner, code, stop_ns, waves, gmin_stepping=False: ("", []))
+    monkeypatch.setattr(deck, "run", run)
+    with pytest.raises(deck.SimulationError):
+        line.measure_code(FakeCorner(tmp_path), loop.Code(0, 4, 17), 1, 5.0)

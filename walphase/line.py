@@ -78,7 +78,7 @@ def line_top(path):
     return "\n".join([".subckt walphase_line " + " ".join(ports), *kept, *copies(), ".ends walphase_line"]), ports
 
 
-def compose(corner, code, stop_ns, waves):
+def compose(corner, code, stop_ns, waves, gmin_stepping=False):
     period = 1 / REFERENCE_HZ
     half = period / 2
     subckt, ports = line_top(corner.netlist)
@@ -115,7 +115,7 @@ def compose(corner, code, stop_ns, waves):
         ".ic v(xdut.xrx.s)={vdd}",
         "",
         "* Source stepping finds the DC point in a third of the iterations of gmin stepping.",
-        ".option method=trap klu noopiter gminsteps=0",
+        ".option method=trap klu noopiter" + ("" if gmin_stepping else " gminsteps=0"),
         ".control",
         f"tran 1p {stop_ns:.6g}n 0 {TMAX_PS:g}p",
         "rusage all",
@@ -150,7 +150,16 @@ def measure_code(corner, code, number, stop_ns):
     name = f"line_{number}"
     text, watched = compose(corner, code, stop_ns, f"{name}.txt")
     before = os.times()
-    deck.run(corner, name, text)
+    try:
+        deck.run(corner, name, text)
+    except deck.SimulationError:
+        # Where source stepping alone misses the DC point (fast sample 16 did), gmin stepping goes first
+        # in a second try.
+        if "operating point could not be simulated" not in (corner.folder / f"{name}.log").read_text():
+            raise
+        name = f"line_{number}_gmin"
+        text, watched = compose(corner, code, stop_ns, f"{name}.txt", gmin_stepping=True)
+        deck.run(corner, name, text)
     after = os.times()
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     found = spacing_figures(corner.folder / f"{name}.txt", watched, corner.vdd, 1 / REFERENCE_HZ)
