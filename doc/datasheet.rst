@@ -229,7 +229,7 @@ Not met or not built yet
 ------------------------
 
 Random jitter (the estimate for the rising-edge strobe multiplexer is not in the model bench yet),
-phase spacing under mismatch (21.4 ps at tt against 15 ps, line bench outside CI), the switch
-bench's rows (met, but run outside CI), the smux's duty cycle at the slow-cold and fast-hot
-crossings, the controller's flow, the stretch benches and any layout. ``signoff/pending`` lists each
-with its reason.
+phase spacing under mismatch (21.4 ps at tt and 27.8 ps at slow against 15 ps, 13.3 ps at fast, line
+bench outside CI), the switch bench's rows (met, but run outside CI), the smux's duty cycle at the
+slow-cold and fast-hot crossings, the controller's flow, the stretch benches and any layout.
+``signoff/pending`` lists each with its reason.

@@ -74,7 +74,7 @@ Findings of the first review
      - A drv copy of the stage output driver feeds stage 1, every stage output carries the next
        stage and one tap buffer, and the line input has a replica tap buffer with the same loads.
      - Row ``phase_spacing`` (line bench, 20 mismatch samples). Missed under mismatch, 21.4 ps at tt
-       (design note Phase spacing of the line).
+       and 27.8 ps at slow, met at fast with 13.3 ps (design note Phase spacing of the line).
    * - R8
      - major
      - A fine end while locked fell back to half-coarse tracking and moved p8 by 93 ps with lock high.
@@ -238,7 +238,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
        output buffer, the code load pulse, both multiplexers' input inverters and the detector's
        two buffers, with copies where a tap has no such block.
      - Row ``phase_spacing`` (line bench, run outside CI and pending: 0.9 ps nominal, 21.4 ps
-       worst of 20 mismatch samples at tt) and row ``strobe_quarter`` (loop bench).
+       worst of 20 mismatch samples at tt, 27.8 ps at slow, 13.3 ps at fast) and row
+       ``strobe_quarter`` (loop bench).
    * - V7
      - major
      - The strobe select switched without retiming, so p2 to p3 while p2 was high left a runt.

@@ -60,12 +60,14 @@ of the second and third, stage by stage.
 Results
 -------
 
-The limit is the specification's 15 ps at every corner. The sample figures are from
-``signoff sim signoff/walphase.toml line --corner C -j 2`` (20 mismatch samples, seeds 1 to 20,
-when the bench was still in that configuration),
-and the nominal ones from the same with ``--samples 0``. All are from the schematics, with the
-deck of commit 02b3a87. The slow and fast nominal runs started from an earlier start code and took
-three runs each.
+The limit is the specification's 15 ps at every corner. The tt samples are from
+``signoff sim signoff/walphase.toml line --corner tt -j 2`` (20 mismatch samples, seeds 1 to 20,
+when the bench was still in that configuration) on the deck of commit 02b3a87, and the nominal
+figures from the same with ``--samples 0``. The slow and fast samples are from ``signoff sim
+benches/design.toml line --corner C --samples 20`` on commits 8ba707c (slow) and 191c2ee (fast,
+after the fix for a missed DC point below), whose line and top level are those of 02b3a87 with the
+range and fine code lines on ``sg13g2_buf_4``. All are from the schematics. The slow and fast
+nominal runs started from an earlier start code and took three runs each.
 
 .. list-table::
    :header-rows: 1
@@ -75,25 +77,28 @@ three runs each.
      - nominal lock code, line delay error (ps)
      - worst of 20 samples (ps)
      - samples over 15 ps
+     - median of 20 samples (ps)
    * - tt
      - 0.89 (wrap)
      - 0 4 17, −0.65
      - 21.4 (sample 2, ph5 to ph6)
      - 4
+     - not kept
    * - slow
      - 0.23 (wrap)
      - 0 1 12, −0.01
-     - 27.8 (sample 2, ph5 to ph6), of samples 1 to 4 only
-     - 3 of 4
+     - 27.8 (sample 2, ph5 to ph6)
+     - 9
+     - 13.9
    * - fast
      - 1.06 (wrap)
      - 2 1 8, −1.12
-     - not run
-     - not run
+     - 13.3 (sample 17, ph5 to ph6)
+     - 0
+     - 7.3
 
-The slow run of 20 samples stopped after four samples, when its processes were ended from outside
-the bench, and the fast samples have not been run. Their figures are still to be made with the same
-command. The row misses at tt and at slow. With no mismatch every inner interval is within 0.3 ps of
+The row misses at tt and at slow and is met at fast, where every delay is shortest, and we expect
+its spread in picoseconds to shrink with it. With no mismatch every inner interval is within 0.3 ps of
 T/8, so the tap loads are equal and the nominal figure is the wrap, the line's residual against the
 period. The 20 samples at tt range from 5.3 to 21.4 ps, and their lock codes spread over fine 15 to
 19. Over those samples the 140 inner intervals spread 6.7 ps rms about T/8, and the wraps 5.4 ps
@@ -170,7 +175,11 @@ the pad one period and a half before the edge that closes the wrap reaches ph1.
 Failures and fixes
 ------------------
 
-**Row missed.** Symptom: 21.4 ps at tt under mismatch, limit 15 ps. Cause: mismatch of the stages
+**DC point missed at fast.** Fast sample 16 stopped at its second run: source stepping, the only
+DC method the deck allowed, failed, and so did ngspice's transient start. A run whose DC point is
+missed is now tried again with gmin stepping first, which found it.
+
+**Row missed.** Symptom: 21.4 ps at tt and 27.8 ps at slow under mismatch, limit 15 ps. Cause: mismatch of the stages
 and of the output paths, mostly the kit's length and width spread (see above). Not fixed.
 
 **First edge slow from the DC point.** The first rising edge after a DC point with the line low

@@ -58,13 +58,14 @@ benches of the same run at each corner, with the controller RTL in Icarus.
 | logic_reset | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
 | logic_reset_coverage | ≥ 16 |  | 37 |  | RTL in Icarus, logic bench |
 
-Rows not in the table are open: `random_jitter` (the estimate for the rising-edge strobe
-multiplexer is not in the model bench yet), `phase_spacing` (the line bench runs outside CI and
-misses under mismatch, 21.4 ps at tt against 15 ps), `glitch_free` and `dither_exchange` (met by the
-switch bench at tt, slow and fast on commit 5c05d2d, 705.9 ps or more against 650 ps and 30.0 ps or
-less against 40 ps, but run outside CI for its time), and the seven flow rows of the controller (no
-flow script yet). The reasons are in `signoff/pending`, and the design notes hold every bench's time
-in that run and the blocks' figures at the crossings of the ranges.
+Rows not in the table are open: `random_jitter` (the estimate for the rising-edge strobe multiplexer
+is not in the model bench yet), `phase_spacing` (the line bench runs outside CI and misses under
+mismatch, 21.4 ps at tt and 27.8 ps at slow against 15 ps, and meets it at fast), `glitch_free` and
+`dither_exchange` (met by the switch bench at tt, slow and fast on commit 5c05d2d, 705.9 ps or more
+against 650 ps and 30.0 ps or less against 40 ps, but run outside CI for its time), and the seven
+flow rows of the controller (no flow script yet). The reasons are in `signoff/pending`, and the
+design notes hold every bench's time in that run and the blocks' figures at the crossings of the
+ranges.
 
 The loop figures are the specification's split run: a three-cycle probe and two ten-cycle runs on
 transistors, started in lock, and a settling run in the model. The whole 150 ns run on transistors
