@@ -49,7 +49,7 @@ loop: all
 	signoff sim signoff/walphase.toml loop --corner tt
 
 # The whole closed loop on transistors, from preset codes six fine steps short of lock to 16
-# cycles held, about two hours a corner; run before a release and recorded in the design notes
+# cycles held, about 75 minutes at tt; run before a release and recorded in the design notes
 CORNER ?= tt
 LOOP_FULL_CORNERS := $(if $(filter all,$(CORNER)),tt slow fast,$(CORNER))
 

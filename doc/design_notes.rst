@@ -433,8 +433,8 @@ written, one that rose was not. Each range and fine line fed the pass gates of e
 ``sg13g2_buf_1``, and when a load pulse opened, the line sagged under the charge of the latch node
 and its output inverter, so the node reached 0.72 V in the 123 ps pulse and the keeper took it back.
 The coarse lines, on ``sg13g2_buf_2``, were written both ways. Range and fine lines now have
-``sg13g2_buf_4``. Rerun on commit 5c05d2d, the switch bench landed every code whole at tt, slow
-and fast. The stage bench still drives its code lines from ideal sources, so the latch's own
+``sg13g2_buf_4``. Rerun on commit 5c05d2d, the switch bench met both of its rows at tt, slow and
+fast. The stage bench still drives its code lines from ideal sources, so the latch's own
 margin against a weaker line is not known.
 
 **Fine range overstated from a DC start.** Timing the first rising edge after a DC start gave a 6 %

@@ -154,17 +154,18 @@ only.
      - 10.7 (clock rising edges)
      - 2,991 s
 
-Both rows are met at every corner, and every code that the player wrote landed whole in every
-stage. At tt the narrowest pulse follows the ramp one coarse step down, which takes about
-8 × 19.7 ps from one high pulse (design review V5). At slow it is a low pulse at ph8 just after the
-exchange, and at fast a low pulse of the strobe after the climb. Over both runs the clock's
-narrowest pulse was 814 ps and the strobe's 792 ps. The exchange spread at slow comes from one clock edge, the first after
-the exchange, which arrives 24 ps early (1,099 ps from the pad against 1,124 to 1,129 ps before and
-after). That edge met the first stages at the old code and the later ones at the new, and at slow
-the 21 fine steps from 31 down to 10 (which are the smaller steps of the fine range) and the coarse
-step they stand in for differ by about 2 ps a stage. The rows stay in ``signoff/pending`` only
-because the bench runs outside CI: at 2,100 to 3,000 CPU seconds a corner, its three corners
-would add about 7,200 CPU seconds to a CI run that must fit 45 minutes on 8 cores.
+Both rows are met at every corner. At tt the narrowest pulse follows the ramp one coarse step down,
+which takes about 8 × 19.7 ps from one high pulse (design review V5). At slow it is a low pulse at
+ph8 just after the exchange, and at fast a low pulse of the strobe after the climb. Over both runs
+the clock's narrowest pulse was 814 ps and the strobe's 792 ps. The exchange spread at slow comes
+from one clock edge, the first after the exchange, which arrives 24 ps early (1,099 ps from the pad
+against 1,124 to 1,129 ps before and after). We have not traced the cause. An edge that meets the
+first stages at the old code and the later ones at the new sees, in each of the later stages, the
+difference between the coarse step and the 21 fine steps that stand in for it, which the stage
+bench's slow figures put between 0.3 and 2.8 ps (a 25.9 ps coarse step against fine steps of 1.1 to
+1.22 ps). The rows stay in ``signoff/pending`` only because the bench runs outside CI: at 2,100 to
+3,000 CPU seconds a corner, its three corners would add about 7,200 CPU seconds to a CI run that
+must fit 45 minutes on 8 cores.
 
 Earlier runs of the bench as first built, before the code-line drivers were fixed (``signoff sim
 signoff/walphase.toml switch --corner C`` with K = 24, schematics, on a shared machine), missed
@@ -217,7 +218,7 @@ device at once. The coarse lines, which enter through ``sg13g2_buf_2``, were wri
 The stage bench drives its code lines from ideal sources, so it never saw this.
 
 The range and fine lines now leave the top level's kit buffers through ``sg13g2_buf_4``, as the
-coarse lines' ``sg13g2_buf_2`` already wrote both ways, and the reruns above land every code whole.
+coarse lines' ``sg13g2_buf_2`` already wrote both ways, and the reruns above meet both rows.
 The latch itself is unchanged, and the stage bench still drives its code lines from ideal sources,
 so the latch's own write margin against a weaker line has not been measured.
 

@@ -159,7 +159,7 @@ def compose(corner, mode, code, period, stop_ns, waves):
         ".option method=trap klu",
         ".control",
         "* The bridges would cut trtol to 1 for the whole deck. At 7, the step limit keeps edges within",
-        "* 0.4 ps of a trtol 1 run in a 5-cycle hold run at tt, on 12 % fewer iterations.",
+        "* 0.8 ps of a trtol 1 run in a 5-cycle hold run at tt, on 12 % fewer iterations.",
         "set xtrtol=7",
         f"tran 1p {stop_ns:.6g}n 0 {TMAX_PS}p",
         "rusage all",
