@@ -154,11 +154,11 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of 2026-12-21 on commit 0c065be (``.ci/run`` in a fresh clone with an empty HOME,
-8 cores, no other simulation on the machine) took 2,480 s, 41.3 minutes, within the 45 minutes
+The whole CI run of 2026-12-21 on commit dc3ae49 (``.ci/run`` in a fresh clone with an empty HOME,
+8 cores, no other simulation on the machine) took 2,210 s, 36.8 minutes, within the 45 minutes
 that CI must keep to but over the aim of 30. ``make test`` runs pytest beside ``signoff run`` on
 each configuration. signoff runs every bench and corner at once, and the planted faults after them
-(424 s for the two). The times are wall times of each bench and corner, taken from its run
+(480 s for the two). The times are wall times of each bench and corner, taken from its run
 folder, with the machine shared by everything else that ran.
 
 .. list-table::
@@ -169,45 +169,46 @@ folder, with the machine shared by everything else that ran.
      - wall time (s)
    * - stage (stage)
      - fast
-     - 527
+     - 512
    * - stage (stage)
      - slow
-     - 525
+     - 485
    * - stage (stage)
      - tt
-     - 535
+     - 520
    * - logic (walphase)
      - no corner
-     - 25
+     - 23
    * - pytest (beside the sign-off, at lower priority)
      - no corner
-     - 992
+     - 819
    * - loop (walphase)
      - fast
-     - 2049
+     - 1722
    * - loop (walphase)
      - slow
-     - 2012
+     - 1649
    * - loop (walphase)
      - tt
-     - 2032
+     - 1681
    * - model (walphase)
      - fast
-     - 1240
+     - 1018
    * - model (walphase)
      - slow
-     - 1248
+     - 954
    * - model (walphase)
      - tt
-     - 1258
+     - 1035
    * - planted faults (walphase, the model bench at three corners and the logic bench)
      - every corner
-     - 424
+     - 480
 
-The spec part of the walphase run took 2,050 s, set by the three loop benches. Each loop bench's
-stage deck ended about 9 minutes in, its probe run about 9 minutes later (430 to 473 s of
-ngspice's analysis time), and its two ten-cycle runs 865 to 927 s after that. The model benches
-ended at 21 minutes, behind the loop benches' chains as intended.
+The spec part of the walphase run took 1,723 s, set by the three loop benches. Each loop bench's
+stage deck ended about 8.5 minutes in, its probe run about 6.5 minutes later (269 to 321 s of
+ngspice's analysis time), and its two ten-cycle runs 741 to 762 s after that. The model benches
+ended at 16 to 17 minutes, behind the loop benches' chains as intended. The CI run before it, on
+commit 0c065be with the same circuits and benches, took 2,480 s with the same figures.
 
 The run before, on commit ec20bb7, took 3,585 s. Four changes brought it down, each measured as
 described above or in the bench's comment: trtol kept at 7 in the loop decks; the TDC deck's time

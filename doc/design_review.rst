@@ -93,7 +93,7 @@ Findings of the first review
        bench prints its own time points and CPU time.
      - Chain bench at every corner; the loop bench prints its time points and CPU time. The whole
        loop takes 73 minutes at tt (``make loop-full``), so CI runs the split run, and the CI run of
-       commit 0c065be took 41.3 minutes (``doc/design_notes.rst``).
+       commit dc3ae49 took 36.8 minutes (``doc/design_notes.rst``).
    * - R11
      - major
      - At 533 MHz slow the flops' capture offset maps the count to range −1 and raises err in band.
