@@ -26,8 +26,10 @@ NAND of the slave and t, so tb can fall only once t is high, and t stays high un
 The coarse and fine codes go straight to their loads. Switched loads do not glitch, and because both
 change at the same instant in every stage, an exchange (coarse +1, fine −K) lands whole.
 
-Each stage holds its own tap buffer (``sg13g2_buf_2``), so the stage output carries exactly the next
-stage's input and one buffer input. The ``drv`` cell copies the fine cell's output inverter, so
+Each stage holds its own tap buffer (``tapbuf``), so the stage output carries exactly the next
+stage's input and one buffer input. ``tapbuf`` has the input gate of the kit ``sg13g2_buf_2`` that
+it replaced (1.64 µm), skewed towards the NMOS that pulls on the rising edge, and an output stage of
+repeated devices (phase spacing, below). The ``drv`` cell copies the fine cell's output inverter, so
 stage 1 sees the slew of any other stage (31.0 ps against 32.6 ps at slow, 20 to 80 %).
 
 The stage bench (``signoff sim benches/design.toml stage --corner C``) drives the stage under test

@@ -105,7 +105,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells: rdu, cdu, fine, relatch, clatch, drv, rx, pd, div4, smux, obuf |
+| `cells/` | xschem leaf cells: rdu, cdu, fine, tapbuf, relatch, clatch, drv, rx, pd, div4, smux, obuf |
 | `spice/` | SPICE levels above the leaves: stage, line, tdc, walphase |
 | `rtl/` | controller in SystemVerilog, and its wrapper for ngspice d_cosim |
 | `benches/` | ngspice block benches, the design benches' configuration and the d_cosim wrappers |
