@@ -279,7 +279,7 @@ Crossings
 ---------
 
 Each block bench ran once at the four crossings that the specification's ranges allow, with
-``make crossings`` on commit d3a713a, the smux bench again on commit 60f1251 after the fix below
+``make crossings`` on commit d3a713a, the smux bench again on commit fa51ad4 after its redesign below
 (``signoff sim benches/design.toml BENCH --corner C``,
 schematics with estimated wire loads, beside other runs): ss at 1.14 V and −40 °C (``slow_cold``),
 ff at 1.14 V and 125 °C (``fast_hot_low``), and the passives against the transistors, ff with the
@@ -357,28 +357,38 @@ bench (a pulse search that never ended, under the design failures below).
      - 4, 196
      - 4, 379
    * - smux clock high time less four stage delays (ps)
-     - 51.8
-     - −48.7
-     - −18.3
-     - 17.0
+     - −6.3
+     - 2.4
+     - 3.3
+     - −5.5
+   * - smux duty error, worst of clock and strobe (% of the period)
+     - 0.33
+     - 0.17
+     - 0.33
+     - 0.29
    * - smux narrowest strobe pulse across select changes (ps)
-     - 875.9
-     - 882.5
-     - 919.1
-     - 903.9
+     - 935.5
+     - 934.8
+     - 931.9
+     - 934.8
 
 t0 stays under 210 ps at every crossing, the worst being slow_bcs at 189.5 ps (190.8 ps at slow).
 
-The smux misses in one respect. It sets the clock on the rising edge of p8 and clears it on the
-rising edge of p4, and the two paths match at tt (0.05 ps in the same bench) but not at the
-crossings. At slow_cold the high time is 51.8 ps (3.2 % of the period) longer than four stage
-delays, and at fast_hot_low 48.7 ps shorter, against 19.6 ps at slow, −18.7 ps at fast, and
-−18.3 and 17.0 ps at fast_wcs and slow_bcs. Row ``duty_cycle`` (3 %) holds at the corners, where
-the loop bench gives 0.3 to 1.2 %, but may miss at the two crossings of temperature and supply.
-In ``cells/smux.sch`` the set path is an NMOS stack behind four inverters and the clear path a
-PMOS stack behind three, so the two follow the NMOS and PMOS drives apart over process,
-temperature and supply, which fits the signs seen. A clear path of the same kind as the set path
-would track it. The smux is not mended yet, and this is listed in ``signoff/pending``.
+The smux rows come from its redesigned cell (commit fa51ad4), which pulls two nodes low through the
+same NMOS stack for set and clear, as described under the design failures below. Its clock high time
+now stays within 6.3 ps of four stage delays at every corner of its bench: 3.1 ps at tt, −5.3 ps at
+slow and 3.6 ps at fast (``signoff sim benches/design.toml smux --corner C`` on the same commit, two
+runs at a time beside other simulations), and the crossings above. The bench's duty figure, the
+worst of the clock and of every strobe select, is at most 0.33 % at any of the seven corners.
+
+The new cell is slower, 470 ps from the tap's rising edge to the multiplexer's output at tt against
+363 ps, because both edges now pass the stack, two inverters, the latch and two readout inverters.
+Clock and strobe pass the same cell, so the strobe shift stays small (−2.4 ps at tt against 0.2 ps
+before), and no row holds the delay itself. It also holds 302 transistors against 282. In a short
+deck of the clock multiplexer alone (two periods at tt, run by hand and not kept) the deck drew 703
+µW against 634 µW with the old cell, so the two multiplexers add about 0.14 mW to the loop's supply.
+Row ``duty_cycle`` is judged by the loop bench, which has not run on the new cell, and neither have
+the line and switch benches.
 
 K is 21 after reset, and at fast_hot_low a coarse step is 19.3 fine steps, so an exchange there
 moves each stage by about 1.5 ps. The window is narrowest at slow_bcs (13.5 ps), where the line
@@ -558,6 +568,35 @@ stopped it after 30 minutes, with its transient done after five. Its walk along 
 crossings searched each next crossing from the last one, and there ``meas`` returned the last one
 again (10.9745 ns, over and over, in a copy of the deck that printed the walk). Each search now
 starts 1 ps after the last crossing, and a search that does not move on fails the bench.
+
+Multiplexer
+~~~~~~~~~~~
+
+**High time drifting at the crossings.** On commit 60f1251 the clock's high time was 0.05 ps from
+four stage delays at tt in the smux bench, but 51.8 ps long at slow_cold and 48.7 ps short at
+fast_hot_low. The set path was an NMOS stack behind four inverters and the clear path a PMOS stack
+behind three, so the two edges followed the NMOS and PMOS drives apart. Now the set pulls xset low
+and the clear pulls xclear low, each through the same three-NMOS stack, which pf of its own tap
+opens and pe two taps later closes. Each node passes two equal inverters (sb, cb) into a NAND latch
+(q, qb). In the latch the clear costs one NMOS stage more than the set, because q can fall only once
+qb has risen. The first readout inverter behind q therefore has a weak pull-down (0.3 µm against 1
+µm of PMOS), whose slow fall adds a matching NMOS delay to the set. Both edges then pass the same
+sum of NMOS and PMOS delays, and an inverter on qb copies the readout's load.
+
+**Latch fed from the slow nodes.** In the first version the latch took xset and xclear directly and
+drove the output buffer. The clear's extra stage then switched on a slow edge with little overdrive,
+and in the short deck of the clock alone the high time was 22 ps long at tt and 89 ps long at
+slow_cold. The inverters in front of the latch and the readout behind it brought both under 6 ps in
+the same deck.
+
+**Restore cut by a select change.** Both versions so far pulled xset and xclear back up through two
+PMOS in each branch, gated by the branch's enable. The smux bench at slow_cold on the second (a
+schematic that was not committed) found a 643 ps strobe pulse. A branch's enable changes while
+p(k+2) is high and p(k+3) low, which is when its restore of xset starts, so a select change could
+leave xset low and hold the next clear off until the new branch restored it. The restores are now
+two weak PMOS pull-ups (0.3 µm) with their gates at ground, one on each node, which depend on no
+enable and draw current only while a window is open. The narrowest pulse is now at least 931.9 ps at
+every corner.
 
 Loop bench
 ~~~~~~~~~~
