@@ -10,7 +10,7 @@ C {devices/iopin.sym} -600 -520 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -600 -480 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MN0
 l=0.13u
-w=0.9u
+w=0.64u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -20,10 +20,10 @@ C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {MN0: 0.9u, wide side of the input on the rising edge the phases use} 40 -380 0 0 0.2 0.2 {}
+T {MN0: 0.64u as in the kit buf_2, so t0 keeps its load} 40 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP0
 l=0.13u
-w=0.74u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l7 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {MP0: 0.74u, input gate 1.64u as the kit buf_2, so t0 keeps its load} 340 -380 0 0 0.2 0.2 {}
+T {MP0: 1u as in the kit buf_2, so the tap keeps its duty cycle} 340 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MN1a
 l=0.13u
 w=1.5u
@@ -113,6 +113,6 @@ C {devices/lab_pin.sym} 1200 -100 0 1 {name=l33 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1200 -40 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {0.3 fF: wire between the stages} 1240 -80 0 0 0.2 0.2 {}
 T {Tap buffer of a stage, and of the line input's replica tap. In place of the kit buf_2: the same} -600 -900 0 0 0.25 0.25 {}
-T {input gate, skewed to the NMOS, which pulls on the rising edge, and an output stage of repeated} -600 -860 0 0 0.25 0.25 {}
-T {devices three times buf_2's for the output buffer's larger input, so the phase path spreads less} -600 -820 0 0 0.25 0.25 {}
-T {(phase spacing).} -600 -780 0 0 0.25 0.25 {}
+T {input stage, and an output stage of repeated devices three times buf_2's for the output buffer's} -600 -860 0 0 0.25 0.25 {}
+T {larger input, so the phase path spreads less (phase spacing). An input stage skewed to the NMOS} -600 -820 0 0 0.25 0.25 {}
+T {cut every phase's low time by about 100 ps at slow, so the input stage stays balanced.} -600 -780 0 0 0.25 0.25 {}
