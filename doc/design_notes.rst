@@ -27,9 +27,8 @@ The coarse and fine codes go straight to their loads. Switched loads do not glit
 change at the same instant in every stage, an exchange (coarse +1, fine −K) lands whole.
 
 Each stage holds its own tap buffer (``tapbuf``), so the stage output carries exactly the next
-stage's input and one buffer input. ``tapbuf`` has the input gate of the kit ``sg13g2_buf_2`` that
-it replaced (1.64 µm), skewed towards the NMOS that pulls on the rising edge, and an output stage of
-repeated devices (phase spacing, below). The ``drv`` cell copies the fine cell's output inverter, so
+stage's input and one buffer input. ``tapbuf`` has the input stage of the kit ``sg13g2_buf_2`` that
+it replaced, and an output stage of repeated devices three times as large (phase spacing, below). The ``drv`` cell copies the fine cell's output inverter, so
 stage 1 sees the slew of any other stage (31.0 ps against 32.6 ps at slow, 20 to 80 %).
 
 The stage bench (``signoff sim benches/design.toml stage --corner C``) drives the stage under test
@@ -389,8 +388,12 @@ Clock and strobe pass the same cell, so the strobe shift stays small (−2.4 ps 
 before), and no row holds the delay itself. It also holds 302 transistors against 282. In a short
 deck of the clock multiplexer alone (two periods at tt, run by hand and not kept) the deck drew 703
 µW against 634 µW with the old cell, so the two multiplexers add about 0.14 mW to the loop's supply.
-Row ``duty_cycle`` is judged by the loop bench, which has not run on the new cell, and neither have
-the line and switch benches.
+The output buffer behind the multiplexer then grew for the phase spacing (commit e696bc9, see
+Phase spacing of the line), and its input is now 13.5 µm of gate against 3 µm. The smux bench on
+commit d5c3d92 gives a high time of −5.7 ps at tt and −14.0 ps at slow_cold (duty errors of 0.30
+and 0.74 %), and a delay of 493 and 680 ps, so the readout's balance moved by about 8 ps but holds.
+We did not resize the readout for the larger load, and the other five corners of the smux bench
+were not run again.
 
 K is 21 after reset, and at fast_hot_low a coarse step is 19.3 fine steps, so an exchange there
 moves each stage by about 1.5 ps. The window is narrowest at slow_bcs (13.5 ps), where the line
@@ -599,6 +602,35 @@ leave xset low and hold the next clear off until the new branch restored it. The
 two weak PMOS pull-ups (0.3 µm) with their gates at ground, one on each node, which depend on no
 enable and draw current only while a window is open. The narrowest pulse is now at least 931.9 ps at
 every corner.
+
+Phase paths
+~~~~~~~~~~~
+
+**Phase spacing missed under mismatch.** The line bench gave 21.4 ps at tt and 27.8 ps at slow
+over 20 samples, against 15 ps. The kit draws a length and width spread once per device, 1.5 % of
+the drive at L = 0.13 µm however wide the device is, and threshold spread on top. Each interval
+took the spread of one stage and of two output paths (tap buffer and ``obuf``), and the output
+paths were long and had small input stages. The wide path devices of ``rdu``, ``fine`` and
+``cdu`` are now two repeated devices each, the tap buffer is our own ``tapbuf`` with buf_2's input
+gate (at first skewed to the NMOS) and a larger output stage, and ``obuf`` is six repeated devices in each place with an input
+stage four and a half times its first one. The worst samples were then 11.6, 14.5 and 8.1 ps at
+tt, slow and fast (Phase spacing of the line, where the attempts are recorded), and 19.9 ps at
+slow once the tap buffer's input stage was balanced again (next entry), which misses.
+
+**Phase outputs' low time cut by a skewed tap buffer.** In the switch bench at slow on commit
+11f5f10 the narrowest pulse was 625.3 ps (low, at ph8, limit 650) and the exchange moved clock and
+strobe by 56.2 ps (limit 40), against 705.9 and 30.0 ps on commit 5c05d2d. Every phase's narrowest
+low pulse was about 100 ps shorter, from ph1 on. The tap buffer's input stage had been skewed to
+the NMOS (0.9 µm against 0.74 µm) to speed the rising edge, so the tap fell late. In a deck of one
+output path at slow (run by hand, not kept) the high time at the pin was 1,038.8 ps for a 938 ps
+input, and 944.7 ps with buf_2's input stage (0.64 µm and 1 µm), which ``tapbuf`` now has again
+(commit d5c3d92).
+
+**Stage bench edge after its window.** After that change the stage bench at slow stopped with an
+edge missing at the last point of its second run, where the conditioning stage and the stage under
+test both sit at coarse 4 and the run waited 700 ps after its last clock edge. With 1 ns the run
+passes. We did not keep the waveform of the failed run, so that the edge was merely late is our
+reading of it.
 
 Loop bench
 ~~~~~~~~~~

@@ -237,8 +237,10 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - Every tap from t0 to t8 carries the same gates: the tap buffer's output loads of the phase
        output buffer, the code load pulse, both multiplexers' input inverters and the detector's
        two buffers, with copies where a tap has no such block.
-     - Row ``phase_spacing`` (line bench, run outside CI and pending: 0.9 ps nominal, 21.4 ps
-       worst of 20 mismatch samples at tt, 27.8 ps at slow, 13.3 ps at fast) and row
+     - Row ``phase_spacing`` (line bench, run outside CI and pending: on commit d5c3d92 19.9 ps worst
+       of 20 mismatch samples at slow, 13.8 ps worst of 6 at tt; before the phase paths were
+       rebuilt, 0.9 ps nominal and 21.4, 27.8 and 13.3 ps at tt, slow and fast), and
+       ``tests/test_line.py``, which checks that every tap carries the same gates, and row
        ``strobe_quarter`` (loop bench).
    * - V7
      - major

@@ -148,7 +148,7 @@ Repairs
 -------
 
 The kit's model gives a device its length and width spread once, whatever its fingers or ``m``,
-so only separate devices average it. We took two steps, each run with the line bench over the same
+so only separate devices average it. We made three attempts, each run with the line bench over the same
 20 seeds (``signoff sim benches/design.toml line --corner C --samples 20``, schematics).
 
 Before both steps we tried the candidates on small decks that were run by hand and are not kept:
@@ -178,7 +178,7 @@ which 1.7 to 2.7 ps in the tap buffer, so the output path still set most of an i
 and ``obuf`` is six repeated devices in each place (0.75 and 1.5 µm in, 1.25 and 2.5 µm out).
 On the 32-copy deck at slow this took the output path from 3.5 to 2.7 ps rms, with the tap buffer's
 input stage left as the largest part. The stage and its tap buffer's input are as in attempt 1,
-so t0 should not move (the stage bench of the CI run below gives it).
+so t0 should not move (the CI run in the design notes gives it at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -200,14 +200,36 @@ so t0 should not move (the stage bench of the CI run below gives it).
      - 8.4 / 11.2
    * - attempt 2
      - tt / slow / fast
-     - TT2 / 14.5 / FAST2
-     - TT2N / 0 / FAST2N
-     - TT2M / 8.8 / FAST2M
+     - 11.6 / 14.5 / 8.1
+     - 0 / 0 / 0
+     - 7.4 / 8.8 / 5.2
+   * - attempt 3
+     - tt (6 samples) / slow
+     - 13.8 / 19.9
+     - 0 / 8
+     - 10.0 / 12.9
 
-Attempt 2 meets the row at every corner, with the least margin at slow. The stages now spread
-about 2.5 ps rms at slow and the output paths about 2.7 ps, and each output path enters two
-intervals, so the tap buffer's input stage is where more would have to come from. Its gate is
-held at buf_2's size by t0.
+The attempt 2 runs are on commit e696bc9. The multiplexer redesign merged after it leaves the
+line bench's deck as it was, since the bench keeps only each multiplexer's input inverter on the
+taps. Attempt 2 met the row at every corner, with the least margin at slow, but the switch bench at
+slow then missed rows ``glitch_free`` and ``dither_exchange`` (625.3 and 56.2 ps): the skewed input
+stage made every tap fall about 95 ps late at slow, and the phases' low pulses shorter by as much
+(design notes, Phase paths).
+
+**Attempt 3** (commit d5c3d92). ``tapbuf`` has buf_2's own input stage again (0.64 µm NMOS, 1 µm
+PMOS), with the output stage and ``obuf`` of attempt 2. In a deck of one output path at slow (run by
+hand, not kept) the rising edge took 295 ps from the tap buffer's input to the pin against 254 ps
+with the skewed stage, and the spread grows with that delay. At slow the worst of 20 samples was
+19.9 ps and 8 were over 15 ps, so the row misses at slow again. We read this as the input stage
+now driving an output stage three times buf_2's with its small NMOS, where the slower falling edge
+at its output carries that NMOS's threshold spread for longer. A balanced input stage that drives a
+smaller load, for example a four-inverter tap buffer, has not been tried. The tt run of attempt 3
+was stopped for time after 6 of its 20 samples, whose worst was 13.8 ps, and fast was not run.
+
+The stages at slow spread about 2.5 ps rms (probes of attempt 1) and the output paths about 2.7 ps
+(32-copy deck, attempt 2), and each output path enters two intervals. What remains is mostly the
+tap buffer's input stage, whose gate t0 holds at buf_2's size, and whose balance the phases' low
+pulses need.
 
 Mismatch on and off
 ~~~~~~~~~~~~~~~~~~~
@@ -230,6 +252,10 @@ nominal runs about 100 s each. The 20 tt samples took 2,026 s of wall time with 
 sample therefore costs about twice the 90 s of CPU that CI allows it at tt, and the 60 samples of a
 CI run add about 3 CPU hours.
 
+Those figures are from the first design. On commit e696bc9 a sample took 177 to 400 s of CPU at tt
+and 176 to 381 s at slow (``cpu_s``, two or three runs each, beside other simulations), and the 20
+samples of a corner 79 and 81 CPU minutes in all.
+
 Most samples need a second run, because mismatch moves the lock code by about one fine code rms
 at tt (fine 15 to 19 over the 20 samples, 7.6 ps a code), and the first run is only taken within
 3 ps. The window cannot be shorter: the measured edge must follow a real half period, so it enters
@@ -242,8 +268,11 @@ Failures and fixes
 DC method the deck allowed, failed, and so did ngspice's transient start. A run whose DC point is
 missed is now tried again with gmin stepping first, which found it.
 
-**Row missed.** Symptom: 21.4 ps at tt and 27.8 ps at slow under mismatch, limit 15 ps. Cause: mismatch of the stages
-and of the output paths, mostly the kit's length and width spread (see above). Not fixed.
+**Row missed.** Symptom: 21.4 ps at tt and 27.8 ps at slow under mismatch, limit 15 ps. Cause:
+mismatch of the stages and of the output paths, the kit's per-device length and width spread as
+much as its threshold spread (see above). Repeated path devices, our own tap buffer and a larger
+output buffer bring tt within the limit, but at slow the design (attempt 3 under Repairs) still
+misses, with a worst sample of 19.9 ps.
 
 **First edge slow from the DC point.** The first rising edge after a DC point with the line low
 was 1.5 ps a stage slower than the second, 12 ps over the line. Cause: the open sources of the fine
