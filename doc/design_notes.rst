@@ -35,8 +35,8 @@ The stage bench (``signoff sim benches/design.toml stage --corner C``) drives th
 from a stage at its own code and loads it with a third, as neighbours in the line do. Steps and
 ranges are read from the rising edge, which the detector compares, and t0 is the mean of both
 edges. Its figures at each corner, from the CI run, are in the datasheet. At tt the fine step is
-0.906 ps (a line step of 7.2 ps), the coarse step 19.67 ps and the range unit 76.3 ps, so K, the
-fine steps per coarse step, is 21.7 (21.2 at slow, 20.1 at fast), and the controller's K resets
+0.913 ps (a line step of 7.3 ps), the coarse step 19.66 ps and the range unit 77.8 ps, so K, the
+fine steps per coarse step, is 21.5 (21.1 at slow, 19.9 at fast), and the controller's K resets
 to 21.
 
 Two more points were run once by hand, outside the bench, for t0 alone: ss at 1.14 V and −40 °C
