@@ -1,4 +1,4 @@
-obuf testbench: tap buffer into obuf, 50 fF load, 533 MHz
+obuf testbench: kit tap buffer into obuf, 50 fF load, 533 MHz
 
 .param period=1.876n
 .param edge=50p
@@ -13,7 +13,7 @@ vobuf vddo 0 {vdd}
 * 533 MHz source and the tap buffer
 vsrc src 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
 rsrc src tapin 50
-xtap tap tapin vdd 0 tapbuf
+xtap tap tapin vdd 0 sg13g2_buf_2
 xwire tap 0 cparasitic c=8f
 
 * the rest of a tap's load: its stage's code load pulse, the input inverters

@@ -24,8 +24,8 @@ xdrvfb dfb pfb vdd 0 drv
 * phase nodes carry the next stage's input and the tap buffer
 xnextref pref nextref_fwd vdd nextref_ret 0 vdd vdd 0 rdu
 xnextfb pfb nextfb_fwd vdd nextfb_ret 0 vdd vdd 0 rdu
-xtapref ref pref vdd 0 tapbuf
-xtapfb fb pfb vdd 0 tapbuf
+xtapref ref pref vdd 0 sg13g2_buf_2
+xtapfb fb pfb vdd 0 sg13g2_buf_2
 
 * Every tap carries what t0 carries in walphase.spice: an output buffer into the pin,
 * the inverter of the stage's code load pulse and those of the clock and strobe

@@ -33,14 +33,14 @@ r8 src8 a8 50
 
 * tap buffers and tap wires; each tap also carries a phase output buffer in
 * the IP, given here as its input capacitance
-xtap1 t1 a1 vdd 0 tapbuf
-xtap2 t2 a2 vdd 0 tapbuf
-xtap3 t3 a3 vdd 0 tapbuf
-xtap4 t4 a4 vdd 0 tapbuf
-xtap5 t5 a5 vdd 0 tapbuf
-xtap6 t6 a6 vdd 0 tapbuf
-xtap7 t7 a7 vdd 0 tapbuf
-xtap8 t8 a8 vdd 0 tapbuf
+xtap1 t1 a1 vdd 0 sg13g2_buf_2
+xtap2 t2 a2 vdd 0 sg13g2_buf_2
+xtap3 t3 a3 vdd 0 sg13g2_buf_2
+xtap4 t4 a4 vdd 0 sg13g2_buf_2
+xtap5 t5 a5 vdd 0 sg13g2_buf_2
+xtap6 t6 a6 vdd 0 sg13g2_buf_2
+xtap7 t7 a7 vdd 0 sg13g2_buf_2
+xtap8 t8 a8 vdd 0 sg13g2_buf_2
 xwire1 t1 0 cparasitic c=8f
 xwire2 t2 0 cparasitic c=8f
 xwire3 t3 0 cparasitic c=8f

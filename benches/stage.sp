@@ -86,7 +86,7 @@ while run lt 3
     let fcodes = fine1
     let periods = period1
     let tmax = 10p
-    let tail = 1000p
+    let tail = 700p
   end
   if run eq 2
     let rcodes = range2

@@ -71,7 +71,7 @@ resets to 21.
 Figures
 -------
 
-Every figure below is from the whole CI run of 2026-12-22 on commit 09b2228, on the schematics with estimated wire loads.
+Every figure below is from the whole CI run of 2026-12-21 on commit dc3ae49, on the schematics with estimated wire loads.
 Block figures are from the decks that the model bench runs at each corner; the model rows are the
 phase-domain model fitted to those decks, with the controller RTL in Icarus; the loop rows are the
 specification's split run, whose transistor runs start in lock (a three-cycle probe, then ten
@@ -85,35 +85,35 @@ cycles one fine step off lock and ten at lock) and whose settling run is the mod
      - tt
      - fast
    * - stage shortest path t0, mean of both edges (ps)
-     - 194.4
-     - 138.8
-     - 101.4
+     - 190.8
+     - 136.3
+     - 99.6
    * - stage longest path (ps)
-     - 1093.2
-     - 795.5
-     - 596.5
+     - 1073.0
+     - 782.8
+     - 581.0
    * - range unit / coarse step / fine step (ps)
-     - 126.6 / 25.95 / 1.231
-     - 77.8 / 19.66 / 0.913
-     - 58.8 / 14.40 / 0.722
+     - 104.5 / 25.94 / 1.222
+     - 76.3 / 19.67 / 0.906
+     - 57.5 / 14.46 / 0.718
    * - fine steps per coarse step
-     - 21.1
-     - 21.5
-     - 19.9
+     - 21.2
+     - 21.7
+     - 20.1
    * - fine range over largest coarse step
-     - 1.46
-     - 1.42
-     - 1.52
+     - 1.44
+     - 1.41
+     - 1.51
    * - narrowest output pulse while the range steps (ps)
-     - 768
-     - 873
-     - 896
+     - 851
+     - 872
+     - 895
    * - TDC tap (ps), capture offset (ps)
-     - 403.7, 126.4
-     - 293.1, 90.8
-     - 216.6, 61.8
+     - 393.9, 130.2
+     - 286.2, 84.3
+     - 211.8, 62.2
    * - TDC count at 533 / 400 / 266 MHz
-     - 4 / 5 / 8
+     - 4 / 6 / 9
      - 6 / 8 / 12
      - 8 / 11 / 17
    * - detector offset, window (ps)
@@ -137,25 +137,25 @@ cycles one fine step off lock and ten at lock) and whose settling run is the mod
      - 0
      - 0
    * - cases of frequency and preset code (≥ 51)
-     - 2890
-     - 2931
      - 2896
+     - 2929
+     - 2891
    * - reference cycles from reset to lock, worst (≤ 200)
      - 189
-     - 177
-     - 183
+     - 165
+     - 149
    * - reference cycles to relock after standby with 10 °C of drift, worst (≤ 64)
-     - 23
-     - 39
-     - 26
+     - 27
+     - 62
+     - 24
    * - out-of-band references without err or with a wrong lock (0), of cases (≥ 4)
      - 0 of 13
      - 0 of 13
      - 0 of 13
    * - line drift of the stage over temperature (ppm/°C)
-     - 184
-     - 326
-     - 188
+     - 177
+     - 345
+     - 191
 
 .. list-table:: Closed loop, split run (loop bench)
    :header-rows: 1
@@ -169,68 +169,67 @@ cycles one fine step off lock and ten at lock) and whose settling run is the mod
      - 1
      - 1
    * - line delay in periods (0.95 to 1.05)
-     - 0.9973
-     - 0.9959
-     - 0.9999
+     - 0.9968
+     - 0.9968
+     - 0.9977
    * - static phase error, mean over the dither (±30 ps)
-     - -5.1
-     - -7.7
-     - -0.3
+     - -6.0
+     - -5.9
+     - -4.4
    * - dither at the line output, peak to peak (≤ 40 ps)
      - 10.1
-     - 8.0
-     - 5.5
+     - 7.8
+     - 5.9
    * - supply power at lock (≤ 6 mW at tt)
-     - 4.84
-     - 5.96
-     - 7.30
+     - 4.15
+     - 5.08
+     - 6.28
    * - strobe after the clock edge, less T/4 (±30 ps)
-     - 1.0
-     - 4.4
-     - -2.0
+     - 2.5
+     - 2.0
+     - 2.0
    * - duty cycle error of clock and strobe (≤ 3 %)
-     - 0.67
-     - 0.52
-     - 0.21
+     - 1.16
+     - 0.26
+     - 1.08
    * - model against transistors on a one-step phase step (≤ 20 %)
-     - 1.1
-     - 5.7
-     - 0.1
+     - 7.3
+     - 8.1
+     - 10.1
    * - TDC count read on transistors / in the model
      - 4 / 4
      - 6 / 6
      - 8 / 8
    * - probe: line error at the model's lock code (ps)
-     - 8.8
-     - 10.9
-     - -26.1
+     - 8.1
+     - 11.9
+     - 10.0
    * - lock code (range, coarse, fine)
-     - (0, 1, 9)
-     - (0, 4, 14)
-     - (2, 0, 23)
+     - (0, 1, 12)
+     - (0, 4, 17)
+     - (2, 1, 8)
 
 The logic bench (cocotb on Icarus around the model's plant, typed-in figures of each corner) ran
 20 cases with no failure and one listed miss (a wander across a range boundary while locked at
 tt, where lock drops for 4 of 48 updates after the range carry), two cases where calibration
 cannot succeed (err, never lock), and no unknown output bit of 37 in or after reset.
 
-The whole loop on transistors for 150 ns from preset codes (``make loop-full``) LOOPFULLTEXT
+The whole loop on transistors for 150 ns from preset codes (``make loop-full``) ran at tt on
+2026-12-21 on commit 5c05d2d, whose circuits and controller are those of this design: it locked,
+with a static phase error of −2.8 ps, a dither of 7.0 ps and 4.63 mW at lock (schematic). Its lock
+transient is in ``doc/lock_transient_tt.png`` and its record in the design notes.
 
-The switch bench (``benches/design.toml``, outside CI) ran at tt, slow and fast on commit d5c3d92
+The switch bench (``benches/design.toml``, outside CI) ran at tt, slow and fast on commit 5c05d2d
 (schematic): the narrowest output pulse while the codes make the controller's largest moves and the
-strobe select changes was 799.5, 720.2 and 826.0 ps (row ``glitch_free``, at least 650 ps), and
-the exchange moved the clock and strobe edges by 23.1, 31.6 and 12.0 ps peak to peak (row
+strobe select changes was 794.8, 705.9 and 791.7 ps (row ``glitch_free``, at least 650 ps), and the
+exchange moved the clock and strobe edges by 11.4, 30.0 and 10.7 ps peak to peak (row
 ``dither_exchange``, at most 40 ps).
-
-The line bench (``benches/design.toml``, outside CI, 20 mismatch samples) gave a worst adjacent
-phase spacing error of 19.9 ps at slow on commit d5c3d92 (row ``phase_spacing``, at most 15 ps),
-and 13.8 ps over the 6 samples run at tt. Its record of three attempts is in the notes on the
-phase spacing of the line.
 
 Not met or not built yet
 ------------------------
 
 Random jitter (the estimate for the rising-edge strobe multiplexer is not in the model bench yet),
-phase spacing under mismatch at slow (19.9 ps against 15 ps, line bench outside CI), the switch
-bench's rows (met, but run outside CI), the controller's flow, the stretch benches and any layout.
+phase spacing under mismatch (21.4 ps at tt and 27.8 ps at slow against 15 ps, 13.3 ps at fast, line
+bench outside CI), the switch bench's rows (met, but run outside CI), the smux's duty cycle at the
+slow-cold and fast-hot crossings, the controller's flow, the stretch benches and any layout.
 ``signoff/pending`` lists each with its reason.

@@ -26,17 +26,16 @@ NAND of the slave and t, so tb can fall only once t is high, and t stays high un
 The coarse and fine codes go straight to their loads. Switched loads do not glitch, and because both
 change at the same instant in every stage, an exchange (coarse +1, fine −K) lands whole.
 
-Each stage holds its own tap buffer (``tapbuf``), so the stage output carries exactly the next
-stage's input and one buffer input. ``tapbuf`` has the input stage of the kit ``sg13g2_buf_2`` that
-it replaced, and an output stage of repeated devices three times as large (phase spacing, below). The ``drv`` cell copies the fine cell's output inverter, so
+Each stage holds its own tap buffer (``sg13g2_buf_2``), so the stage output carries exactly the next
+stage's input and one buffer input. The ``drv`` cell copies the fine cell's output inverter, so
 stage 1 sees the slew of any other stage (31.0 ps against 32.6 ps at slow, 20 to 80 %).
 
 The stage bench (``signoff sim benches/design.toml stage --corner C``) drives the stage under test
 from a stage at its own code and loads it with a third, as neighbours in the line do. Steps and
 ranges are read from the rising edge, which the detector compares, and t0 is the mean of both
 edges. Its figures at each corner, from the CI run, are in the datasheet. At tt the fine step is
-0.913 ps (a line step of 7.3 ps), the coarse step 19.66 ps and the range unit 77.8 ps, so K, the
-fine steps per coarse step, is 21.5 (21.1 at slow, 19.9 at fast), and the controller's K resets
+0.906 ps (a line step of 7.2 ps), the coarse step 19.67 ps and the range unit 76.3 ps, so K, the
+fine steps per coarse step, is 21.7 (21.2 at slow, 20.1 at fast), and the controller's K resets
 to 21.
 
 Two more points were run once by hand, outside the bench, for t0 alone: ss at 1.14 V and −40 °C
@@ -276,11 +275,33 @@ on 8 cores), and the loop bench's 120-minute limit stopped it before the transie
 figures. The whole run is now bench ``loop_full`` of ``benches/design.toml``, with four hours a
 corner, and slow and fast remain to be run before a release.
 
+Phase paths and multiplexer, not merged
+---------------------------------------
+
+Branch ``phase-paths`` (commit 38a8e72) holds a rework that is not part of this design, because its
+CI run failed. It builds the stage's wide path devices, the tap buffer and ``obuf`` from repeated
+devices, since the kit draws a length and width spread once per device, and it redesigns the smux
+so that set and clear pass the same NMOS stack. Its own notes record each step and its runs.
+
+* Line bench, 20 mismatch samples, worst adjacent spacing error: 11.6, 14.5 and 8.1 ps at tt, slow
+  and fast with a tap buffer whose input stage was skewed to the NMOS (commit e696bc9), and 19.9 ps
+  at slow (8 of 20 over 15 ps) once that stage was balanced again (commit d5c3d92), because the skew
+  made every tap fall about 95 ps late at slow and the switch bench then missed both its rows.
+* Switch bench on commit d5c3d92: narrowest pulse 799.5, 720.2 and 826.0 ps, exchange spread 23.1,
+  31.6 and 12.0 ps at tt, slow and fast, both rows met.
+* Smux bench: clock high time within 6.3 ps of four stage delays at all seven corners (commit
+  fa51ad4), and within 14.0 ps at slow_cold with the larger ``obuf`` (commit d5c3d92).
+* CI on commit 09b2228 (``.ci/run`` in a fresh clone, empty HOME, with the whole loop run sharing
+  one core): every row that CI runs was met, supply power 5.96 mW at tt against 6, but the planted
+  TDC fault was no longer caught and the run took 2,921 s (48.7 minutes). The fault moved
+  ``relock_standby`` at tt from 62 to 82 cycles before; on the branch the design relocks in 39
+  cycles at tt and 37 with the fault, so the fault has to be aimed anew.
+
 Crossings
 ---------
 
 Each block bench ran once at the four crossings that the specification's ranges allow, with
-``make crossings`` on commit d3a713a, the smux bench again on commit fa51ad4 after its redesign below
+``make crossings`` on commit d3a713a, the smux bench again on commit 60f1251 after the fix below
 (``signoff sim benches/design.toml BENCH --corner C``,
 schematics with estimated wire loads, beside other runs): ss at 1.14 V and −40 °C (``slow_cold``),
 ff at 1.14 V and 125 °C (``fast_hot_low``), and the passives against the transistors, ff with the
@@ -358,42 +379,29 @@ bench (a pulse search that never ended, under the design failures below).
      - 4, 196
      - 4, 379
    * - smux clock high time less four stage delays (ps)
-     - −6.3
-     - 2.4
-     - 3.3
-     - −5.5
-   * - smux duty error, worst of clock and strobe (% of the period)
-     - 0.33
-     - 0.17
-     - 0.33
-     - 0.29
+     - 51.8
+     - −48.7
+     - −18.3
+     - 17.0
    * - smux narrowest strobe pulse across select changes (ps)
-     - 935.5
-     - 934.8
-     - 931.9
-     - 934.8
+     - 875.9
+     - 882.5
+     - 919.1
+     - 903.9
 
 t0 stays under 210 ps at every crossing, the worst being slow_bcs at 189.5 ps (190.8 ps at slow).
 
-The smux rows come from its redesigned cell (commit fa51ad4), which pulls two nodes low through the
-same NMOS stack for set and clear, as described under the design failures below. Its clock high time
-now stays within 6.3 ps of four stage delays at every corner of its bench: 3.1 ps at tt, −5.3 ps at
-slow and 3.6 ps at fast (``signoff sim benches/design.toml smux --corner C`` on the same commit, two
-runs at a time beside other simulations), and the crossings above. The bench's duty figure, the
-worst of the clock and of every strobe select, is at most 0.33 % at any of the seven corners.
-
-The new cell is slower, 470 ps from the tap's rising edge to the multiplexer's output at tt against
-363 ps, because both edges now pass the stack, two inverters, the latch and two readout inverters.
-Clock and strobe pass the same cell, so the strobe shift stays small (−2.4 ps at tt against 0.2 ps
-before), and no row holds the delay itself. It also holds 302 transistors against 282. In a short
-deck of the clock multiplexer alone (two periods at tt, run by hand and not kept) the deck drew 703
-µW against 634 µW with the old cell, so the two multiplexers add about 0.14 mW to the loop's supply.
-The output buffer behind the multiplexer then grew for the phase spacing (commit e696bc9, see
-Phase spacing of the line), and its input is now 13.5 µm of gate against 3 µm. The smux bench on
-commit d5c3d92 gives a high time of −5.7 ps at tt and −14.0 ps at slow_cold (duty errors of 0.30
-and 0.74 %), and a delay of 493 and 680 ps, so the readout's balance moved by about 8 ps but holds.
-We did not resize the readout for the larger load, and the other five corners of the smux bench
-were not run again.
+The smux misses in one respect. It sets the clock on the rising edge of p8 and clears it on the
+rising edge of p4, and the two paths match at tt (0.05 ps in the same bench) but not at the
+crossings. At slow_cold the high time is 51.8 ps (3.2 % of the period) longer than four stage
+delays, and at fast_hot_low 48.7 ps shorter, against 19.6 ps at slow, −18.7 ps at fast, and
+−18.3 and 17.0 ps at fast_wcs and slow_bcs. Row ``duty_cycle`` (3 %) holds at the corners, where
+the loop bench gives 0.3 to 1.2 %, but may miss at the two crossings of temperature and supply.
+In ``cells/smux.sch`` the set path is an NMOS stack behind four inverters and the clear path a
+PMOS stack behind three, so the two follow the NMOS and PMOS drives apart over process,
+temperature and supply, which fits the signs seen. A clear path of the same kind as the set path
+would track it. The smux is not mended in this design (a mended one is on branch ``phase-paths``), and
+this is listed in ``signoff/pending``.
 
 K is 21 after reset, and at fast_hot_low a coarse step is 19.3 fine steps, so an exchange there
 moves each stage by about 1.5 ps. The window is narrowest at slow_bcs (13.5 ps), where the line
@@ -573,64 +581,6 @@ stopped it after 30 minutes, with its transient done after five. Its walk along 
 crossings searched each next crossing from the last one, and there ``meas`` returned the last one
 again (10.9745 ns, over and over, in a copy of the deck that printed the walk). Each search now
 starts 1 ps after the last crossing, and a search that does not move on fails the bench.
-
-Multiplexer
-~~~~~~~~~~~
-
-**High time drifting at the crossings.** On commit 60f1251 the clock's high time was 0.05 ps from
-four stage delays at tt in the smux bench, but 51.8 ps long at slow_cold and 48.7 ps short at
-fast_hot_low. The set path was an NMOS stack behind four inverters and the clear path a PMOS stack
-behind three, so the two edges followed the NMOS and PMOS drives apart. Now the set pulls xset low
-and the clear pulls xclear low, each through the same three-NMOS stack, which pf of its own tap
-opens and pe two taps later closes. Each node passes two equal inverters (sb, cb) into a NAND latch
-(q, qb). In the latch the clear costs one NMOS stage more than the set, because q can fall only once
-qb has risen. The first readout inverter behind q therefore has a weak pull-down (0.3 µm against 1
-µm of PMOS), whose slow fall adds a matching NMOS delay to the set. Both edges then pass the same
-sum of NMOS and PMOS delays, and an inverter on qb copies the readout's load.
-
-**Latch fed from the slow nodes.** In the first version the latch took xset and xclear directly and
-drove the output buffer. The clear's extra stage then switched on a slow edge with little overdrive,
-and in the short deck of the clock alone the high time was 22 ps long at tt and 89 ps long at
-slow_cold. The inverters in front of the latch and the readout behind it brought both under 6 ps in
-the same deck.
-
-**Restore cut by a select change.** Both versions so far pulled xset and xclear back up through two
-PMOS in each branch, gated by the branch's enable. The smux bench at slow_cold on the second (a
-schematic that was not committed) found a 643 ps strobe pulse. A branch's enable changes while
-p(k+2) is high and p(k+3) low, which is when its restore of xset starts, so a select change could
-leave xset low and hold the next clear off until the new branch restored it. The restores are now
-two weak PMOS pull-ups (0.3 µm) with their gates at ground, one on each node, which depend on no
-enable and draw current only while a window is open. The narrowest pulse is now at least 931.9 ps at
-every corner.
-
-Phase paths
-~~~~~~~~~~~
-
-**Phase spacing missed under mismatch.** The line bench gave 21.4 ps at tt and 27.8 ps at slow
-over 20 samples, against 15 ps. The kit draws a length and width spread once per device, 1.5 % of
-the drive at L = 0.13 µm however wide the device is, and threshold spread on top. Each interval
-took the spread of one stage and of two output paths (tap buffer and ``obuf``), and the output
-paths were long and had small input stages. The wide path devices of ``rdu``, ``fine`` and
-``cdu`` are now two repeated devices each, the tap buffer is our own ``tapbuf`` with buf_2's input
-gate (at first skewed to the NMOS) and a larger output stage, and ``obuf`` is six repeated devices in each place with an input
-stage four and a half times its first one. The worst samples were then 11.6, 14.5 and 8.1 ps at
-tt, slow and fast (Phase spacing of the line, where the attempts are recorded), and 19.9 ps at
-slow once the tap buffer's input stage was balanced again (next entry), which misses.
-
-**Phase outputs' low time cut by a skewed tap buffer.** In the switch bench at slow on commit
-11f5f10 the narrowest pulse was 625.3 ps (low, at ph8, limit 650) and the exchange moved clock and
-strobe by 56.2 ps (limit 40), against 705.9 and 30.0 ps on commit 5c05d2d. Every phase's narrowest
-low pulse was about 100 ps shorter, from ph1 on. The tap buffer's input stage had been skewed to
-the NMOS (0.9 µm against 0.74 µm) to speed the rising edge, so the tap fell late. In a deck of one
-output path at slow (run by hand, not kept) the high time at the pin was 1,038.8 ps for a 938 ps
-input, and 944.7 ps with buf_2's input stage (0.64 µm and 1 µm), which ``tapbuf`` now has again
-(commit d5c3d92).
-
-**Stage bench edge after its window.** After that change the stage bench at slow stopped with an
-edge missing at the last point of its second run, where the conditioning stage and the stage under
-test both sit at coarse 4 and the run waited 700 ps after its last clock edge. With 1 ns the run
-passes. We did not keep the waveform of the failed run, so that the edge was merely late is our
-reading of it.
 
 Loop bench
 ~~~~~~~~~~

@@ -65,9 +65,9 @@ Findings of the first review
        stage's own tap. The latch orders t and tb so that they overlap high. The coarse code is a
        switched load like the fine code and needs no latch. The stage bench steps the range on a
        running stage; the narrowest output pulse is 880 ps at fast.
-     - Row ``glitch_free`` (switch bench, outside CI): 799.5, 720.2 and 826.0 ps at tt, slow and
-       fast on commit d5c3d92 (794.8, 705.9 and 791.7 ps on commit 5c05d2d, after the code lines
-       moved to ``sg13g2_buf_4``; see the notes on the switch bench).
+     - Row ``glitch_free`` (switch bench, outside CI): 794.8, 705.9 and 791.7 ps at tt, slow and
+       fast on commit 5c05d2d, after the code lines moved to ``sg13g2_buf_4``
+       (``doc/notes_switch.rst``).
    * - R7
      - major
      - The spacing budget left out the wrap interval, stage 1's input slew and quantization.
@@ -220,9 +220,7 @@ last column are those of the CI run recorded in the design notes, unless the ent
        edge of the selected phase and resets it on the rising edge four phases later.
      - Row ``duty_cycle`` (loop bench, hold run at the lock code, every corner). Row
        ``dither_exchange`` times both edges of clock and strobe in the switch bench (outside CI,
-       met at tt, slow and fast on commit d5c3d92). The smux sets and clears through the same NMOS
-       stack since commit fa51ad4, so its high time tracks four stage delays at the crossings too
-       (smux bench, within 14.0 ps at slow_cold on commit d5c3d92).
+       met at tt, slow and fast on commit 5c05d2d).
    * - V5
      - major
      - A code move that shortens the line by Δ a stage takes 8Δ from one high pulse at p8; a range
@@ -231,7 +229,7 @@ last column are those of the CI run recorded in the design notes, unless the ent
        one update.
      - Controller testbench case 12 (a listed miss at 1.03 coarse steps on its plant) and row
        ``glitch_free`` with the controller's own largest moves in the switch bench (outside CI, met
-       at tt, slow and fast on commit d5c3d92).
+       at tt, slow and fast on commit 5c05d2d).
    * - V6
      - major
      - t0 and t8 carried the detector's buffers and t1 to t7 did not, and the dummy multiplexer on
@@ -239,10 +237,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - Every tap from t0 to t8 carries the same gates: the tap buffer's output loads of the phase
        output buffer, the code load pulse, both multiplexers' input inverters and the detector's
        two buffers, with copies where a tap has no such block.
-     - Row ``phase_spacing`` (line bench, run outside CI and pending: on commit d5c3d92 19.9 ps worst
-       of 20 mismatch samples at slow, 13.8 ps worst of 6 at tt; before the phase paths were
-       rebuilt, 0.9 ps nominal and 21.4, 27.8 and 13.3 ps at tt, slow and fast), and
-       ``tests/test_line.py``, which checks that every tap carries the same gates, and row
+     - Row ``phase_spacing`` (line bench, run outside CI and pending: 0.9 ps nominal, 21.4 ps
+       worst of 20 mismatch samples at tt, 27.8 ps at slow, 13.3 ps at fast) and row
        ``strobe_quarter`` (loop bench).
    * - V7
      - major
@@ -250,7 +246,7 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - ``smux`` retimes each select inside the cell: the old phase is dropped and the new one taken
        only while neither drives the output.
      - The select changes p2 to p3 while p2 is high and p2 to p6 in the switch bench (row
-       ``glitch_free``, outside CI, met at tt, slow and fast on commit d5c3d92).
+       ``glitch_free``, outside CI, met at tt, slow and fast on commit 5c05d2d).
    * - V8
      - major
      - Benches drove and loaded blocks unlike the IP: the detector from 5 fF, the exchange at
@@ -280,8 +276,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
        16 latches a stage where a thermometer fine code would take 42. The switch bench found that
        the top level's ``sg13g2_buf_1`` code lines could not write a one into eight latches within
        the load pulse; range and fine lines now have ``sg13g2_buf_4``.
-     - Row ``dither_exchange`` (switch bench, outside CI): 23.1, 31.6 and 12.0 ps at tt, slow and
-       fast on commit d5c3d92 (11.4, 30.0 and 10.7 ps on commit 5c05d2d).
+     - Row ``dither_exchange`` (switch bench, outside CI): 11.4, 30.0 and 10.7 ps at tt, slow and
+       fast on commit 5c05d2d.
    * - S5
      - major
      - After V2, 10 °C of drift still needed more fine updates than 64 cycles allow.

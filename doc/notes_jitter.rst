@@ -74,7 +74,7 @@ the top level, and the clock multiplexer beside it selects p8 through the kit ti
 IP. The strobe's output buffer drives 50 fF.
 
 The multiplexers also need t1 and t3 to t8. The bench makes them: each comes from its own 50 Ω
-source with 100 ps edges into a ``tapbuf`` (the stage's tap buffer) that carries a tap's
+source with 100 ps edges into a kit ``sg13g2_buf_2`` (the stage's tap buffer) that carries a tap's
 loads (the code pulse inverter pair, the detector input copies, an output buffer into 50 fF and
 the wire). Tap k rises ``lag`` plus (k − 2) · T/8 after the pad, modulo a period. A short run
 (``jitter_timing``, five cycles) first finds the lag that puts t6's rise half a period after t2's,

@@ -57,12 +57,10 @@ receiver's enable latch is preset on, the line is full at the DC point, and the 
 follows a real low half period. A run of three periods at tt showed the first edge within 0.02 ps
 of the second and third, stage by stage.
 
-First design
-------------
+Results
+-------
 
-The limit is the specification's 15 ps at every corner. In the first design the stage's path
-devices were single multi-finger devices, the tap buffer was a kit ``sg13g2_buf_2`` and ``obuf``
-had a 1 µm NMOS and 2 µm PMOS input stage. The tt samples are from
+The limit is the specification's 15 ps at every corner. The tt samples are from
 ``signoff sim signoff/walphase.toml line --corner tt -j 2`` (20 mismatch samples, seeds 1 to 20,
 when the bench was still in that configuration) on the deck of commit 02b3a87, and the nominal
 figures from the same with ``--samples 0``. The slow and fast samples are from ``signoff sim
@@ -106,8 +104,8 @@ period. The 20 samples at tt range from 5.3 to 21.4 ps, and their lock codes spr
 19. Over those samples the 140 inner intervals spread 6.7 ps rms about T/8, and the wraps 5.4 ps
 rms.
 
-Where the mismatch came from
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Where the mismatch comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We probed every stage output and tap of tt sample 2 at its lock code (a copy of its deck with more
 nets written, run by hand). Each interval is the next stage's delay plus the difference of the two
@@ -142,94 +140,12 @@ to zero, the same seed gave 1.4 ps rms for the stages, 1.1 ps for the tap buffer
 sample each is thin, but it points at the length and width spread for the stages. The ``obuf``
 input stage (1 µm NMOS and 2 µm PMOS) is small enough for its threshold spread to count as well.
 
-The repairs below follow from this.
-
-Repairs
--------
-
-The kit's model gives a device its length and width spread once, whatever its fingers or ``m``,
-so only separate devices average it. We made three attempts, each run with the line bench over the same
-20 seeds (``signoff sim benches/design.toml line --corner C --samples 20``, schematics).
-
-Before both steps we tried the candidates on small decks that were run by hand and are not kept:
-32 copies of the output path (tap buffer, a tap's loads, ``obuf`` into 50 fF) in one deck with
-mismatch, and copies of the line deck with more nets written. With the kit's length and width terms
-set to zero the stages spread 1.4 to 1.7 ps rms at tt against 1.9 to 4.5 ps, and with the
-threshold and mobility terms set to zero 2.0 to 3.1 ps. The output path spread 2.2 to 3.3 ps and
-1.5 to 2.4 ps in the same two cases against 3.6 to 5.1 ps. Both terms count in both parts, and
-splitting ``obuf`` into repeated devices of the same total size did not help by itself, because
-the split devices carry more drain area and the buffer got slower.
-
-**Attempt 1** (working tree that became commit e696bc9, with the smaller output devices given
-here). Every path device with four fingers in ``rdu`` (MPf1, MNf2, MPx1, MNx2, MPr1, MPr2) and in
-``fine`` (MP1, MP2), and the coarse load switch of ``cdu``, became two repeated devices of two
-fingers, which keeps their drain area. The tap buffer became our own ``tapbuf`` with buf_2's input
-gate (1.64 µm) skewed towards the NMOS (0.9 µm against 0.74 µm) and an output stage of two 1 µm
-NMOS and two 1.5 µm PMOS. ``obuf`` got twice its input stage (four 0.5 µm NMOS and four 1 µm PMOS)
-and four 1.25 µm NMOS and four 2.5 µm PMOS for its output. t0 at slow went from 190.8 to 194.7 ps
-(stage bench on the same tree), within the architecture's 200 ps budget. The tt samples had a
-worst of 13.0 ps and none over 15. At slow the worst was 16.3 ps and 2 of 20 were over 15.
-
-At slow, probes of six samples of that run (copies of their decks with every stage output and
-tap written) gave 1.9 to 3.4 ps rms for the stages and 2.7 to 4.4 ps for the output paths, of
-which 1.7 to 2.7 ps in the tap buffer, so the output path still set most of an interval's spread.
-
-**Attempt 2** (commit e696bc9). ``tapbuf`` drives with three 1.5 µm NMOS and three 2.25 µm PMOS,
-and ``obuf`` is six repeated devices in each place (0.75 and 1.5 µm in, 1.25 and 2.5 µm out).
-On the 32-copy deck at slow this took the output path from 3.5 to 2.7 ps rms, with the tap buffer's
-input stage left as the largest part. The stage and its tap buffer's input are as in attempt 1,
-so t0 should not move (the CI run in the design notes gives it at every corner).
-
-.. list-table::
-   :header-rows: 1
-
-   * - design
-     - corner
-     - worst of 20 samples (ps)
-     - samples over 15 ps
-     - median (ps)
-   * - first design
-     - tt / slow / fast
-     - 21.4 / 27.8 / 13.3
-     - 4 / 9 / 0
-     - not kept / 13.9 / 7.3
-   * - attempt 1
-     - tt / slow
-     - 13.0 / 16.3
-     - 0 / 2
-     - 8.4 / 11.2
-   * - attempt 2
-     - tt / slow / fast
-     - 11.6 / 14.5 / 8.1
-     - 0 / 0 / 0
-     - 7.4 / 8.8 / 5.2
-   * - attempt 3
-     - tt (6 samples) / slow
-     - 13.8 / 19.9
-     - 0 / 8
-     - 10.0 / 12.9
-
-The attempt 2 runs are on commit e696bc9. The multiplexer redesign merged after it leaves the
-line bench's deck as it was, since the bench keeps only each multiplexer's input inverter on the
-taps. Attempt 2 met the row at every corner, with the least margin at slow, but the switch bench at
-slow then missed rows ``glitch_free`` and ``dither_exchange`` (625.3 and 56.2 ps): the skewed input
-stage made every tap fall about 95 ps late at slow, and the phases' low pulses shorter by as much
-(design notes, Phase paths).
-
-**Attempt 3** (commit d5c3d92). ``tapbuf`` has buf_2's own input stage again (0.64 µm NMOS, 1 µm
-PMOS), with the output stage and ``obuf`` of attempt 2. In a deck of one output path at slow (run by
-hand, not kept) the rising edge took 295 ps from the tap buffer's input to the pin against 254 ps
-with the skewed stage, and the spread grows with that delay. At slow the worst of 20 samples was
-19.9 ps and 8 were over 15 ps, so the row misses at slow again. We read this as the input stage
-now driving an output stage three times buf_2's with its small NMOS, where the slower falling edge
-at its output carries that NMOS's threshold spread for longer. A balanced input stage that drives a
-smaller load, for example a four-inverter tap buffer, has not been tried. The tt run of attempt 3
-was stopped for time after 6 of its 20 samples, whose worst was 13.8 ps, and fast was not run.
-
-The stages at slow spread about 2.5 ps rms (probes of attempt 1) and the output paths about 2.7 ps
-(32-copy deck, attempt 2), and each output path enters two intervals. What remains is mostly the
-tap buffer's input stage, whose gate t0 holds at buf_2's size, and whose balance the phases' low
-pulses need.
+What we expect to help, not tried yet: ``obuf`` and the tap buffer built from several repeated
+instances, which averages every term including the length spread, and the stage's path devices at
+a longer length or as repeated instances. A larger tap buffer or a slower stage path moves t0,
+which is 190.7 ps at slow against the 195 ps that it must stay under. These changes were tried on
+branch ``phase-paths`` and are not merged (design notes, Phase paths and multiplexer, not merged),
+so the row stays open here.
 
 Mismatch on and off
 ~~~~~~~~~~~~~~~~~~~
@@ -252,10 +168,6 @@ nominal runs about 100 s each. The 20 tt samples took 2,026 s of wall time with 
 sample therefore costs about twice the 90 s of CPU that CI allows it at tt, and the 60 samples of a
 CI run add about 3 CPU hours.
 
-Those figures are from the first design. On commit e696bc9 a sample took 177 to 400 s of CPU at tt
-and 176 to 381 s at slow (``cpu_s``, two or three runs each, beside other simulations), and the 20
-samples of a corner 79 and 81 CPU minutes in all.
-
 Most samples need a second run, because mismatch moves the lock code by about one fine code rms
 at tt (fine 15 to 19 over the 20 samples, 7.6 ps a code), and the first run is only taken within
 3 ps. The window cannot be shorter: the measured edge must follow a real half period, so it enters
@@ -268,11 +180,8 @@ Failures and fixes
 DC method the deck allowed, failed, and so did ngspice's transient start. A run whose DC point is
 missed is now tried again with gmin stepping first, which found it.
 
-**Row missed.** Symptom: 21.4 ps at tt and 27.8 ps at slow under mismatch, limit 15 ps. Cause:
-mismatch of the stages and of the output paths, the kit's per-device length and width spread as
-much as its threshold spread (see above). Repeated path devices, our own tap buffer and a larger
-output buffer bring tt within the limit, but at slow the design (attempt 3 under Repairs) still
-misses, with a worst sample of 19.9 ps.
+**Row missed.** Symptom: 21.4 ps at tt and 27.8 ps at slow under mismatch, limit 15 ps. Cause: mismatch of the stages
+and of the output paths, mostly the kit's length and width spread (see above). Not fixed in this design (branch ``phase-paths``).
 
 **First edge slow from the DC point.** The first rising edge after a DC point with the line low
 was 1.5 ps a stage slower than the second, 12 ps over the line. Cause: the open sources of the fine

@@ -105,66 +105,12 @@ checks the moves against the controller's arithmetic and the lists that the play
 Results
 -------
 
-The figures below are from ``signoff sim benches/design.toml switch --corner C`` on commit
-d5c3d92, after the phase paths were rebuilt for the phase spacing and the multiplexer was
-redesigned (design notes), schematics with estimated wire loads, the three corners at once on a
-machine that other simulations shared. K is 21.
+Every figure below is from ``signoff sim benches/design.toml switch --corner C`` on commit
+5c05d2d, with the range and fine code lines on ``sg13g2_buf_4``, schematics with estimated wire
+loads, one corner at a time on a machine that other simulations shared. K is 21, so the climb is
+10 fine steps and the exchange moves fine by 21.
 
 .. list-table:: Codes of each run, (range, coarse, fine)
-   :header-rows: 1
-
-   * - corner
-     - glitch run
-     - exchange run
-   * - tt
-     - (0, 4, 22), climb to (1, 1, 12), ramp back to (0, 4, 22), then to (0, 3, 22)
-     - (1, 0, 21), (1, 1, 0), (1, 0, 21)
-   * - slow
-     - (0, 1, 9), climb to (0, 1, 19), ramp back to (0, 1, 9), then to (0, 0, 9)
-     - (0, 0, 30), (0, 1, 9), (0, 0, 30)
-   * - fast
-     - (1, 4, 22), climb to (2, 1, 12), ramp back to (1, 4, 22), then to (1, 3, 22)
-     - (2, 0, 21), (2, 1, 0), (2, 0, 21)
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - ``min_pulse_ps`` (≥ 650)
-     - narrowest pulse
-     - ``exchange_pp_ps`` (≤ 40)
-     - CPU, bench total
-   * - tt
-     - 799.5
-     - ph8 low, exchange run, after the exchange back
-     - 23.1 (clock rising edges)
-     - 3,301 s
-   * - slow
-     - 720.2
-     - ph8 low, exchange run, after the exchange back
-     - 31.6 (clock rising edges)
-     - 2,555 s
-   * - fast
-     - 826.0
-     - strobe low, glitch run, after the climb into range 2
-     - 12.0 (clock rising edges)
-     - 3,870 s
-
-Both rows are met at every corner. At tt and slow the narrowest pulse is a low pulse at ph8 after
-the exchange back, and at fast a low pulse of the strobe after the climb into range 2. The exchange
-spread comes from the clock's rising edges at every corner. At tt and slow the clock's falling
-edges and both edges of the strobe stay within 4.3 ps, and at fast within 8.7 ps. The rows stay in
-``signoff/pending`` only because the bench runs outside CI: at 2,500 to 3,900 CPU seconds a corner,
-its three corners would add about 9,700 CPU seconds to a CI run that must fit 45 minutes on 8
-cores.
-
-On commit 11f5f10, between the two changes to the tap buffer, the bench at slow missed both rows:
-625.3 ps (ph8 low, exchange run) and 56.2 ps. Its tap buffer's skewed input stage made every tap
-fall about 95 ps late, and every phase's low pulse shorter by as much (design notes, Phase paths).
-
-The previous design (commit 5c05d2d, kit buf_2 as tap buffer and the first multiplexer) gave:
-
-.. list-table:: Codes of each run on commit 5c05d2d, (range, coarse, fine)
    :header-rows: 1
 
    * - corner
@@ -208,7 +154,7 @@ only.
      - 10.7 (clock rising edges)
      - 2,991 s
 
-Both rows were met at every corner. At tt the narrowest pulse followed the ramp one coarse step down,
+Both rows are met at every corner. At tt the narrowest pulse follows the ramp one coarse step down,
 which takes about 8 × 19.7 ps from one high pulse (design review V5). At slow it is a low pulse at
 ph8 just after the exchange, and at fast a low pulse of the strobe after the climb. Over both runs
 the clock's narrowest pulse was 814 ps and the strobe's 792 ps. The exchange spread at slow comes
@@ -217,7 +163,9 @@ against 1,124 to 1,129 ps before and after). We have not traced the cause. An ed
 first stages at the old code and the later ones at the new sees, in each of the later stages, the
 difference between the coarse step and the 21 fine steps that stand in for it, which the stage
 bench's slow figures put between 0.3 and 2.8 ps (a 25.9 ps coarse step against fine steps of 1.1 to
-1.22 ps).
+1.22 ps). The rows stay in ``signoff/pending`` only because the bench runs outside CI: at 2,100 to
+3,000 CPU seconds a corner, its three corners would add about 7,200 CPU seconds to a CI run that
+must fit 45 minutes on 8 cores.
 
 Earlier runs of the bench as first built, before the code-line drivers were fixed (``signoff sim
 signoff/walphase.toml switch --corner C`` with K = 24, schematics, on a shared machine), missed

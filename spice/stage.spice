@@ -50,9 +50,9 @@ Xcoarse1 coarse coarse_b1 vdd vss cdu
 Xcoarse2 coarse coarse_b2 vdd vss cdu
 Xcoarse3 coarse coarse_b3 vdd vss cdu
 
-* fine stage and tap buffer; tapbuf has the kit buf_2's input gate and repeated devices (phase spacing)
+* fine stage and tap buffer
 Xfine coarse out fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 vdd vss fine
-Xtap tap out vdd vss tapbuf
+Xtap tap out vdd vss sg13g2_buf_2
 
 * wire estimates
 XCcoarse coarse vss cparasitic C=1f

@@ -24,10 +24,9 @@ def instances(text):
 
 
 def tap_loads(found, tap):
-    """Gates on a tap as (cell, pin), less its driver (the first pin of a kit cell and of the tap
-    buffer is its output)."""
+    """Gates on a tap as (cell, pin), less its driver (a kit cell's first pin is its output)."""
     return Counter((cell, pins.index(tap)) for pins, cell in found.values()
-                   if tap in pins and cell != "line" and not ((cell.startswith("sg13g2_") or cell == "tapbuf") and pins[0] == tap))
+                   if tap in pins and cell != "line" and not (cell.startswith("sg13g2_") and pins[0] == tap))
 
 
 def test_every_tap_carries_the_same_gates():

@@ -25,7 +25,6 @@ PORTS = {
     "div4": ["ck", "rst_n", "uclk"],
     "smux": [f"p{index}" for index in range(1, 9)] + [f"s{index}" for index in range(8)] + ["out"],
     "obuf": ["in", "out"],
-    "tapbuf": ["x", "a"],
     "stage": ["in", "out", "tap"] + CODES,
     "line": ["in"] + [f"p{index}" for index in range(1, 9)] + [f"t{index}" for index in range(1, 9)] + CODES,
     "tdc": ["ck", "arm"] + [f"q{index}" for index in range(22)],

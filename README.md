@@ -33,25 +33,25 @@ benches of the same run at each corner, with the controller RTL in Icarus.
 
 | row | limit | slow | tt | fast | from |
 |---|---|---|---|---|---|
-| stage_shortest (ps) | ≤ 210 | 194.4 | 138.8 | 101.4 | schematic, model bench's block decks |
-| stage_longest (ps) | ≥ 469 | 1093.2 | 795.5 | 596.5 | schematic, model bench's block decks |
-| fine_overlap | ≥ 1.1 | 1.46 | 1.42 | 1.52 | schematic, model bench's block decks |
+| stage_shortest (ps) | ≤ 210 | 190.8 | 136.3 | 99.57 | schematic, model bench's block decks |
+| stage_longest (ps) | ≥ 469 | 1073 | 782.8 | 581.0 | schematic, model bench's block decks |
+| fine_overlap | ≥ 1.1 | 1.44 | 1.41 | 1.51 | schematic, model bench's block decks |
 | update_clock | 4 | 4 | 4 | 4 | schematic, model bench's block decks |
 | one_period_model | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
-| lock_sweep | ≥ 51 | 2890 | 2931 | 2896 | model, fitted to the block decks (schematic) |
-| lock_time (cycles) | ≤ 200 | 189 | 177 | 183 | model, fitted to the block decks (schematic) |
-| relock_standby (cycles) | ≤ 64 | 23 | 39 | 26 | model, fitted to the block decks (schematic) |
+| lock_sweep | ≥ 51 | 2896 | 2929 | 2891 | model, fitted to the block decks (schematic) |
+| lock_time (cycles) | ≤ 200 | 189 | 165 | 149 | model, fitted to the block decks (schematic) |
+| relock_standby (cycles) | ≤ 64 | 27 | 62 | 24 | model, fitted to the block decks (schematic) |
 | out_of_range | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
 | out_of_range_cases | ≥ 4 | 13 | 13 | 13 | model, fitted to the block decks (schematic) |
 | lock_tt | ≥ 1 |  | 1 |  | schematic, loop bench (split run) |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | schematic, loop bench (split run) |
-| one_period_transistors | 0.95 to 1.05 | 0.997 | 0.996 | 1 | schematic, loop bench (split run) |
-| static_phase_error (ps) | ±30 | −5.12 | −7.69 | −0.276 | schematic, loop bench (split run) |
-| dither (ps) | ≤ 40 | 10.12 | 7.98 | 5.54 | schematic, loop bench (split run) |
-| power (mW) | ≤ 6 |  | 5.96 |  | schematic, loop bench (split run) |
-| strobe_quarter (ps) | ±30 | 0.955 | 4.4 | −1.97 | schematic, loop bench (split run) |
-| duty_cycle (%) | ≤ 3 | 0.672 | 0.521 | 0.208 | schematic, loop bench (split run) |
-| model_agreement (%) | ≤ 20 | 1.1 | 5.7 | 0.116 | schematic, loop bench (split run) |
+| one_period_transistors | 0.95 to 1.05 | 0.997 | 0.997 | 0.998 | schematic, loop bench (split run) |
+| static_phase_error (ps) | ±30 | −6.05 | −5.95 | −4.38 | schematic, loop bench (split run) |
+| dither (ps) | ≤ 40 | 10.08 | 7.81 | 5.88 | schematic, loop bench (split run) |
+| power (mW) | ≤ 6 |  | 5.08 |  | schematic, loop bench (split run) |
+| strobe_quarter (ps) | ±30 | 2.52 | 2.04 | 1.99 | schematic, loop bench (split run) |
+| duty_cycle (%) | ≤ 3 | 1.16 | 0.259 | 1.08 | schematic, loop bench (split run) |
+| model_agreement (%) | ≤ 20 | 7.32 | 8.11 | 10.10 | schematic, loop bench (split run) |
 | logic_bench | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
 | logic_cases | ≥ 8 |  | 20 |  | RTL in Icarus, logic bench |
 | logic_calibration_fail | ≥ 1 |  | 2 |  | RTL in Icarus, logic bench |
@@ -59,16 +59,18 @@ benches of the same run at each corner, with the controller RTL in Icarus.
 | logic_reset_coverage | ≥ 16 |  | 37 |  | RTL in Icarus, logic bench |
 
 Rows not in the table are open: `random_jitter` (the estimate for the rising-edge strobe multiplexer
-is not in the model bench yet), `phase_spacing` (the line bench runs outside CI, and on commit
-d5c3d92 misses at slow under mismatch, 19.9 ps against 15 ps, after three recorded attempts),
-`glitch_free` and `dither_exchange` (met by the switch bench at tt, slow and fast on commit d5c3d92,
-720.2 ps or more against 650 ps and 31.6 ps or less against 40 ps, but run outside CI for its time),
-and the seven flow rows of the controller (no flow script yet). The reasons are in
-`signoff/pending`, and the design notes hold every bench's time in that run and the blocks' figures
-at the crossings of the ranges.
+is not in the model bench yet), `phase_spacing` (the line bench runs outside CI and misses under
+mismatch, 21.4 ps at tt and 27.8 ps at slow against 15 ps, and meets it at fast), `glitch_free` and
+`dither_exchange` (met by the switch bench at tt, slow and fast on commit 5c05d2d, 705.9 ps or more
+against 650 ps and 30.0 ps or less against 40 ps, but run outside CI for its time), and the seven
+flow rows of the controller (no flow script yet). The reasons are in `signoff/pending`, and the
+design notes hold every bench's time in that run and the blocks' figures at the crossings of the
+ranges.
 
 The loop figures are the specification's split run: a three-cycle probe and two ten-cycle runs on
-transistors, started in lock, and a settling run in the model. LOOPFULLREADME
+transistors, started in lock, and a settling run in the model. The whole 150 ns run on transistors
+(`make loop-full`) locked at tt on commit 5c05d2d, with a static phase error of −2.8 ps and a
+dither of 7.0 ps (schematic), and is recorded in the design notes.
 
 ## Running it
 
@@ -103,7 +105,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells: rdu, cdu, fine, tapbuf, relatch, clatch, drv, rx, pd, div4, smux, obuf |
+| `cells/` | xschem leaf cells: rdu, cdu, fine, relatch, clatch, drv, rx, pd, div4, smux, obuf |
 | `spice/` | SPICE levels above the leaves: stage, line, tdc, walphase |
 | `rtl/` | controller in SystemVerilog, and its wrapper for ngspice d_cosim |
 | `benches/` | ngspice block benches, the design benches' configuration and the d_cosim wrappers |
