@@ -71,7 +71,7 @@ resets to 21.
 Figures
 -------
 
-Every figure below is from the whole CI run of 2026-12-21 on commit dc3ae49, on the schematics with estimated wire loads.
+Every figure below is from the whole CI run of 2026-12-22 on commit 5e2238d, on the schematics with estimated wire loads.
 Block figures are from the decks that the model bench runs at each corner; the model rows are the
 phase-domain model fitted to those decks, with the controller RTL in Icarus; the loop rows are the
 specification's split run, whose transistor runs start in lock (a three-cycle probe, then ten

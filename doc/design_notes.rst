@@ -154,8 +154,8 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of 2026-12-21 on commit dc3ae49 (``.ci/run`` in a fresh clone with an empty HOME,
-8 cores, no other simulation on the machine) took 2,210 s, 36.8 minutes, within the 45 minutes
+The whole CI run of 2026-12-22 on commit 5e2238d (``.ci/run`` in a fresh clone with an empty HOME,
+8 cores, no other simulation on the machine) took 2,194 s, 36.6 minutes, within the 45 minutes
 that CI must keep to but over the aim of 30. ``make test`` runs pytest beside ``signoff run`` on
 each configuration. signoff runs every bench and corner at once, and the planted faults after them
 (480 s for the two). The times are wall times of each bench and corner, taken from its run
@@ -169,48 +169,49 @@ folder, with the machine shared by everything else that ran.
      - wall time (s)
    * - stage (stage)
      - fast
-     - 512
+     - 472
    * - stage (stage)
      - slow
-     - 485
+     - 446
    * - stage (stage)
      - tt
-     - 520
+     - 491
    * - logic (walphase)
      - no corner
      - 23
    * - pytest (beside the sign-off, at lower priority)
      - no corner
-     - 819
+     - 816
    * - loop (walphase)
      - fast
-     - 1722
+     - 1708
    * - loop (walphase)
      - slow
-     - 1649
+     - 1680
    * - loop (walphase)
      - tt
-     - 1681
+     - 1690
    * - model (walphase)
      - fast
+     - 1052
+   * - model (walphase)
+     - slow
      - 1018
    * - model (walphase)
-     - slow
-     - 954
-   * - model (walphase)
      - tt
-     - 1035
+     - 1085
    * - planted faults (walphase, the model bench at three corners and the logic bench)
      - every corner
      - 480
 
-The spec part of the walphase run took 1,723 s, set by the three loop benches. Each loop bench's
+The spec part of the walphase run took 1,708 s, set by the three loop benches. In the run on
+commit dc3ae49, with the same circuits and benches and the same figures (2,210 s in all), each loop bench's
 stage deck ended about 8.5 minutes in, its probe run about 6.5 minutes later (269 to 321 s of
 ngspice's analysis time), and its two ten-cycle runs 741 to 762 s after that. The model benches
-ended at 16 to 17 minutes, behind the loop benches' chains as intended. The CI run before it, on
-commit 0c065be with the same circuits and benches, took 2,480 s with the same figures.
+ended at 16 to 17 minutes, behind the loop benches' chains as intended. The CI run on commit
+0c065be, with the same circuits and benches, took 2,480 s with the same figures.
 
-The run before, on commit ec20bb7, took 3,585 s. Four changes brought it down, each measured as
+An earlier run, on commit ec20bb7, took 3,585 s. Four changes brought it down, each measured as
 described above or in the bench's comment: trtol kept at 7 in the loop decks; the TDC deck's time
 step limit from 5 to 7 ps (its tap delay within 0.12 % of the 5 ps run at tt; the capture offset
 at slow moved from 118.5 to 130.2 ps, within the 12.6 to 15.5 ps that its probes resolve) and the

@@ -181,7 +181,8 @@ DC method the deck allowed, failed, and so did ngspice's transient start. A run 
 missed is now tried again with gmin stepping first, which found it.
 
 **Row missed.** Symptom: 21.4 ps at tt and 27.8 ps at slow under mismatch, limit 15 ps. Cause: mismatch of the stages
-and of the output paths, mostly the kit's length and width spread (see above). Not fixed in this design (branch ``phase-paths``).
+and of the output paths, mostly the kit's length and width spread (see above). Not fixed in this
+design (branch ``phase-paths``).
 
 **First edge slow from the DC point.** The first rising edge after a DC point with the line low
 was 1.5 ps a stage slower than the second, 12 ps over the line. Cause: the open sources of the fine

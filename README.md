@@ -25,8 +25,8 @@ checked against a fresh count first.
 
 ## Results
 
-Figures of the whole CI run of 2026-12-21 on commit dc3ae49 (`HOME=$(mktemp -d) bash .ci/run` in a fresh clone,
-2,210 s, 36.8 minutes), verdict SIGNOFF OPEN: every unmet row and every part not built yet is in
+Figures of the whole CI run of 2026-12-22 on commit 5e2238d (`HOME=$(mktemp -d) bash .ci/run` in a fresh clone,
+2,194 s, 36.6 minutes), verdict SIGNOFF OPEN: every unmet row and every part not built yet is in
 `signoff/pending`. Transistor figures are from the schematics with estimated wire loads; nothing is
 laid out or extracted yet. Model figures come from the phase-domain model fitted to the block
 benches of the same run at each corner, with the controller RTL in Icarus.
