@@ -5,7 +5,9 @@
 // codes against that count or ramp down to a start code taken from it, climb to the
 // first early-to-late turn, and then follow the detector one fine step at a time.
 // Recounts, a watchdog and the ends of the TDC table and of the line restart the search
-// or raise err, and no update shortens the line by more than one coarse step.
+// or raise err, and no update shortens the line by more than one coarse step. Every
+// update that moves the code toggles load, which opens the stages' code latches for two
+// reference cycles once the new code has settled on the lines.
 module ctrl #(
   parameter int RECHECK_UPDATES = 64,
   parameter int LOCK_UPDATES = 4,
@@ -38,6 +40,7 @@ module ctrl #(
   output logic [6:0]  range_t,
   output logic [3:0]  coarse_t,
   output logic [4:0]  fine_b,
+  output logic        load,
 
   // Status
   output logic [2:0]  range,
@@ -868,7 +871,21 @@ module ctrl #(
         coarse_t[i] <= code_d[7:5] > 3'(i);
     end
 
+  // Load toggle. The first update after reset toggles too, so that the reset code
+  // reaches latches that came up in any state.
+  logic load_q, loaded_q;
+
+  always_ff @(posedge uclk or negedge reset_n)
+    if (!reset_n) begin
+      load_q <= 1'b0;
+      loaded_q <= 1'b0;
+    end else begin
+      load_q <= load_q ^ (code_d != code_q || !loaded_q);
+      loaded_q <= 1'b1;
+    end
+
   assign fine_b = code_q[4:0];
+  assign load = load_q;
   assign range = code_q[10:8];
   assign coarse = code_q[7:5];
   assign fine = code_q[4:0];

@@ -17,6 +17,7 @@ module walphase_ctrl (
   output logic [6:0]  range_t,
   output logic [3:0]  coarse_t,
   output logic [4:0]  fine_b,
+  output logic        load,
   output logic        lock,
   output logic        err,
 
@@ -150,6 +151,7 @@ module walphase_ctrl (
     .range_t,
     .coarse_t,
     .fine_b,
+    .load,
     .range,
     .coarse,
     .fine,

@@ -1,6 +1,6 @@
 * walphase delay stage
 
-.subckt stage in out tap r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vss
+.subckt stage in out tap r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 ld vdd vss
 
 * range selector
 Xunit0 in fwd0 ret1 coarse t0 tb0 vdd vss rdu
@@ -12,11 +12,18 @@ Xunit5 fwd4 fwd5 ret6 ret5 t5 tb5 vdd vss rdu
 Xunit6 fwd5 fwd6 ret7 ret6 t6 tb6 vdd vss rdu
 Xunit7 fwd6 fwd7 vdd ret7 vss vdd vdd vss rdu
 
-* code load pulse, once the rising edge has left the stage
+* code load pulse, once the rising edge has left the stage, while ld is high
 * The tap sees one inverter here, so the line input's replica tap can copy
-* this load exactly with two kit inverters.
+* this load exactly with two kit gates. While ld is low the delay chain is quiet.
+* A nand3_1 in place of the pulse's nand2_2 was too weak to pull gate_b through
+* the inverter's threshold within the pulse. ld opens one reference cycle after
+* the codes move and closes two cycles later (load_window), so every stage takes
+* one whole code in that window and none while a code line moves: at 533 MHz the
+* codes have settled about 1.2 ns (slow) before ld rises and ld falls 1.5 ns
+* before they can move again, and at 266 MHz both margins double.
 Xtap_in tap_b tap vdd vss sg13g2_inv_1
-Xtap_copy tap_d tap_b vdd vss sg13g2_inv_2
+Xld_b ld_b ld vdd vss sg13g2_inv_1
+Xtap_copy tap_d tap_b ld_b vdd vss sg13g2_nor2_2
 Xdelay1 delay1 tap_d vdd vss sg13g2_inv_1
 Xdelay2 delay2 delay1 vdd vss sg13g2_inv_1
 Xdelay3 delay3 delay2 vdd vss sg13g2_inv_1

@@ -1,6 +1,6 @@
 * walphase: eight-phase DLL
 
-.subckt walphase pad rx_en rst_n pd_en arm r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 s0 s1 s2 s3 s4
+.subckt walphase pad rx_en rst_n pd_en arm r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 load s0 s1 s2 s3 s4
 + s5 s6 s7 uclk early late win q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
 + q21 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 clock strobe vdd vss
 
@@ -9,9 +9,9 @@ xrx pad rx_on ck vdd vss rx
 xdrv ck p0 vdd vss drv
 
 * code lines enter through kit buffers
-* buf_4 on range and fine: each line writes a one through the pass gates of eight latches
-* within a 120 ps load pulse, and buf_1 let the line sag under that charge so the latch
-* kept its zero (switch bench). The coarse lines' buf_2 wrote both ways.
+* buf_4 on every code line and on the load enable: each line writes a one through the pass
+* gates of eight latches within a 120 ps load pulse, and buf_1 let the line sag under that
+* charge so the latch kept its zero (switch bench). One buffer for all keeps their delays equal.
 xbuf_r0 r0_line r0 vdd vss sg13g2_buf_4
 xbuf_r1 r1_line r1 vdd vss sg13g2_buf_4
 xbuf_r2 r2_line r2 vdd vss sg13g2_buf_4
@@ -19,15 +19,22 @@ xbuf_r3 r3_line r3 vdd vss sg13g2_buf_4
 xbuf_r4 r4_line r4 vdd vss sg13g2_buf_4
 xbuf_r5 r5_line r5 vdd vss sg13g2_buf_4
 xbuf_r6 r6_line r6 vdd vss sg13g2_buf_4
-xbuf_c0 c0_line c0 vdd vss sg13g2_buf_2
-xbuf_c1 c1_line c1 vdd vss sg13g2_buf_2
-xbuf_c2 c2_line c2 vdd vss sg13g2_buf_2
-xbuf_c3 c3_line c3 vdd vss sg13g2_buf_2
+xbuf_c0 c0_line c0 vdd vss sg13g2_buf_4
+xbuf_c1 c1_line c1 vdd vss sg13g2_buf_4
+xbuf_c2 c2_line c2 vdd vss sg13g2_buf_4
+xbuf_c3 c3_line c3 vdd vss sg13g2_buf_4
 xbuf_f0 f0_line f0 vdd vss sg13g2_buf_4
 xbuf_f1 f1_line f1 vdd vss sg13g2_buf_4
 xbuf_f2 f2_line f2 vdd vss sg13g2_buf_4
 xbuf_f3 f3_line f3 vdd vss sg13g2_buf_4
 xbuf_f4 f4_line f4 vdd vss sg13g2_buf_4
+
+* load enable: two reference cycles from the first ck edge after the controller's toggle
+xbuf_load load_in load vdd vss sg13g2_buf_1
+xload_window ck rst_line load_in load_open vdd vss load_window
+xbuf_ld ld_line load_open vdd vss sg13g2_buf_4
+
+* strobe select and controls
 xbuf_s0 s0_line s0 vdd vss sg13g2_buf_1
 xbuf_s1 s1_line s1 vdd vss sg13g2_buf_1
 xbuf_s2 s2_line s2 vdd vss sg13g2_buf_1
@@ -43,15 +50,16 @@ xbuf_rst_n rst_line rst_n vdd vss sg13g2_buf_1
 
 * delay line
 xline p0 p1 p2 p3 p4 p5 p6 p7 p8 t1 t2 t3 t4 t5 t6 t7 t8 r0_line r1_line r2_line r3_line r4_line
-+ r5_line r6_line c0_line c1_line c2_line c3_line f0_line f1_line f2_line f3_line f4_line vdd vss line
++ r5_line r6_line c0_line c1_line c2_line c3_line f0_line f1_line f2_line f3_line f4_line ld_line vdd vss line
 
 * replica tap on the line input, loaded as a stage tap is
 xtap0 t0 p0 vdd vss sg13g2_buf_2
 xdummy_obuf t0 dummy_phase vdd vss obuf
 * The code load pulse and each multiplexer meet a tap with one kit inverter,
-* so their copies here stop at that inverter and its own load.
+* so their copies here stop at that inverter and its own load (the pulse's NOR
+* held open, as its stage's is while ld is high).
 xdummy_pulse_in dummy_tap_b t0 vdd vss sg13g2_inv_1
-xdummy_pulse_copy dummy_tap_d dummy_tap_b vdd vss sg13g2_inv_2
+xdummy_pulse_copy dummy_tap_d dummy_tap_b vss vdd vss sg13g2_nor2_2
 xdummy_clock_in dummy_clock_b t0 vdd vss sg13g2_inv_1
 xdummy_clock_d dummy_clock_d dummy_clock_b vdd vss sg13g2_inv_2
 xdummy_clock_w dummy_clock_w dummy_clock_b vdd vss sg13g2_inv_1
@@ -117,6 +125,7 @@ xwire_f1 f1_line vss cparasitic c=16f
 xwire_f2 f2_line vss cparasitic c=16f
 xwire_f3 f3_line vss cparasitic c=16f
 xwire_f4 f4_line vss cparasitic c=16f
+xwire_ld ld_line vss cparasitic c=16f
 xwire_t0 t0 vss cparasitic c=8f
 xwire_t1 t1 vss cparasitic c=8f
 xwire_t2 t2 vss cparasitic c=8f

@@ -53,7 +53,7 @@ def test_top_keeps_the_line_path_and_leaves_out_the_rest():
     wires_gone = {name for name in whole - kept - set(line.LEFT_OUT)}
     assert wires_gone == {f"xwire_{net}" for net in ["early", "late", "win", "arm"] + loop.TDC_LINES
                           + loop.SELECT_LINES}
-    assert ports == ["pad", "rx_en", "rst_n"] + loop.RANGE_LINES + loop.COARSE_LINES + loop.FINE_LINES + ["uclk"] \
+    assert ports == ["pad", "rx_en", "rst_n"] + loop.RANGE_LINES + loop.COARSE_LINES + loop.FINE_LINES + ["load", "uclk"] \
         + loop.PHASES + ["vdd", "vss"]
 
 

@@ -25,8 +25,9 @@ PORTS = {
     "div4": ["ck", "rst_n", "uclk"],
     "smux": [f"p{index}" for index in range(1, 9)] + [f"s{index}" for index in range(8)] + ["out"],
     "obuf": ["in", "out"],
-    "stage": ["in", "out", "tap"] + CODES,
-    "line": ["in"] + [f"p{index}" for index in range(1, 9)] + [f"t{index}" for index in range(1, 9)] + CODES,
+    "load_window": ["ck", "rst_n", "load", "en"],
+    "stage": ["in", "out", "tap"] + CODES + ["ld"],
+    "line": ["in"] + [f"p{index}" for index in range(1, 9)] + [f"t{index}" for index in range(1, 9)] + CODES + ["ld"],
     "tdc": ["ck", "arm"] + [f"q{index}" for index in range(22)],
 }
 
@@ -46,7 +47,7 @@ def test_ports(name):
     assert subckt_ports(path, name) == PORTS[name] + SUPPLIES
 
 
-TOP = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + CODES + [f"s{index}" for index in range(8)]
+TOP = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + CODES + ["load"] + [f"s{index}" for index in range(8)]
        + ["uclk", "early", "late", "win"] + [f"q{index}" for index in range(22)]
        + [f"ph{index}" for index in range(1, 9)] + ["clock", "strobe"])
 

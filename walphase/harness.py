@@ -19,7 +19,7 @@ TDC_Q_DELAY_PS = 200.0
 CTRL, RANGE, COARSE, FINE, STROBE, K, MON_LOW, MON_HIGH, STATUS, CAUSE, COUNT, MONITOR = range(12)
 ENABLE, STANDBY, OVERRIDE, PRESET = 1, 2, 4, 8
 
-OUTPUTS = ["tdc_arm", "range_t", "coarse_t", "fine_b", "strobe_sel", "rx_en", "pd_en", "lock", "err", "rdata"]
+OUTPUTS = ["tdc_arm", "range_t", "coarse_t", "fine_b", "load", "strobe_sel", "rx_en", "pd_en", "lock", "err", "rdata"]
 
 
 class CaseError(RuntimeError):
@@ -70,6 +70,7 @@ class Loop:
         self.tdc_step = 0
         self.tdc_launch = 0.0
         self.arm = 0
+        self.load = 0
         self.fault = None
         self.task = None
         self.released_ns = None
@@ -151,8 +152,13 @@ class Loop:
         code = (thermometer(level(dut.range_t, "range_t"), 7, "range_t"),
                 thermometer(level(dut.coarse_t, "coarse_t"), 4, "coarse_t"),
                 level(dut.fine_b, "fine_b"))
-        self.line.advance(time)
-        self.line.set_code(time, code)
+        load = level(dut.load, "load")
+        if code != self.line.codes[-1] and load == self.load:
+            raise CaseError(f"the code moved to {code} without a load toggle")
+        if load != self.load:
+            self.load = load
+            self.line.advance(time)
+            self.line.set_code(self.load_window(time), code)
         self.arm = level(dut.tdc_arm, "tdc_arm")
         if not self.arm:
             self.tdc_step = 0
@@ -164,6 +170,14 @@ class Loop:
         self.updates.append(update)
         for hook in self.update_hooks:
             hook(update)
+
+    def load_window(self, time):
+        """When the stages start to take a code that reached their lines at `time`: the window
+        flops sample the load toggle on the next edge of the receiver's clock, one tap delay ahead
+        of the reference edges of this plant."""
+        last = self.reference[self.cycle][0] - self.parameters.tap_delay_ps
+        edges = math.floor((time - last) / self.period_ps) + 1
+        return last + edges * self.period_ps + self.parameters.load_delay_ps
 
     def count(self, time):
         if not self.arm:

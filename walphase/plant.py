@@ -134,6 +134,9 @@ class Parameters:
     tap_delay_ps: float
     # Controller flop and code line buffer after an update edge; no bench measures it yet
     code_delay_ps: float = 300.0
+    # Reference edge to the open load window at the stages: the window flop, its XOR and the
+    # enable line's buffer; no bench measures it yet
+    load_delay_ps: float = 250.0
     sources: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -160,7 +163,8 @@ class Parameters:
         return cls(corner=data["corner"], line=LineFit(**line), tdc=TdcFit(**data["tdc"]),
                    detector=DetectorFit(**data["detector"]), divide_ratio=data["divide_ratio"],
                    uclk_delay_ps=data["uclk_delay_ps"], tap_delay_ps=data["tap_delay_ps"],
-                   code_delay_ps=data["code_delay_ps"], sources=dict(data.get("sources", {})))
+                   code_delay_ps=data["code_delay_ps"], load_delay_ps=data.get("load_delay_ps", 250.0),
+                   sources=dict(data.get("sources", {})))
 
 
 def check_code(code):

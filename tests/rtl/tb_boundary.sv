@@ -13,7 +13,7 @@ module tb_boundary;
   logic        pclk = 1'b0;
   logic [7:0]  rdata;
 
-  logic        ref_clk, uclk, early, late, win, tdc_arm, lock, err, rx_en, pd_en;
+  logic        ref_clk, uclk, early, late, win, tdc_arm, load, lock, err, rx_en, pd_en;
   logic [21:0] tdc_q;
   logic [6:0]  range_t;
   logic [3:0]  coarse_t;
@@ -22,7 +22,7 @@ module tb_boundary;
 
   walphase_ctrl dut (
     .rst_n, .uclk, .early, .late, .win, .tdc_q, .tdc_arm, .range_t, .coarse_t, .fine_b,
-    .lock, .err, .pclk, .addr(4'd0), .wdata(8'd0), .we(1'b0), .rdata, .strobe_sel, .rx_en,
+    .load, .lock, .err, .pclk, .addr(4'd0), .wdata(8'd0), .we(1'b0), .rdata, .strobe_sel, .rx_en,
     .pd_en
   );
 

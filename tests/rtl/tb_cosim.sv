@@ -5,7 +5,7 @@
 module tb_cosim;
 
   logic        rst_n;
-  logic        ref_clk, uclk, early, late, win, tdc_arm, lock, err, rx_en, pd_en;
+  logic        ref_clk, uclk, early, late, win, tdc_arm, load, lock, err, rx_en, pd_en;
   logic [21:0] tdc_q;
   logic [6:0]  range_t;
   logic [3:0]  coarse_t;
@@ -21,7 +21,7 @@ module tb_cosim;
 
   ctrl_cosim wrapper (
     .uclk, .rst_n, .early, .late, .win, .tdc_q(tdc_lines), .tdc_arm, .range_t(range_lines),
-    .coarse_t(coarse_lines), .fine_b(fine_lines), .strobe_sel(select_lines), .rx_en, .pd_en,
+    .coarse_t(coarse_lines), .fine_b(fine_lines), .load, .strobe_sel(select_lines), .rx_en, .pd_en,
     .lock, .err, .range, .coarse, .fine, .state
   );
 

@@ -41,7 +41,7 @@ module tb_ctrl;
   logic        we = 1'b0;
   logic [7:0]  rdata;
 
-  logic        ref_clk, uclk, early, late, win, tdc_arm, lock, err, rx_en, pd_en;
+  logic        ref_clk, uclk, early, late, win, tdc_arm, load, lock, err, rx_en, pd_en;
   logic [21:0] tdc_q;
   logic [6:0]  range_t;
   logic [3:0]  coarse_t;
@@ -50,7 +50,7 @@ module tb_ctrl;
 
   walphase_ctrl dut (
     .rst_n, .uclk, .early, .late, .win, .tdc_q, .tdc_arm, .range_t, .coarse_t, .fine_b,
-    .lock, .err, .pclk, .addr, .wdata, .we, .rdata, .strobe_sel, .rx_en, .pd_en
+    .load, .lock, .err, .pclk, .addr, .wdata, .we, .rdata, .strobe_sel, .rx_en, .pd_en
   );
 
   plant line (
@@ -141,13 +141,13 @@ module tb_ctrl;
   end
 
   // Bit by bit, since Icarus gets $isunknown of a wide concatenation wrong
-  localparam int OUTPUT_BITS = $bits({tdc_arm, range_t, coarse_t, fine_b, lock, err, rdata,
+  localparam int OUTPUT_BITS = $bits({tdc_arm, range_t, coarse_t, fine_b, load, lock, err, rdata,
                                       strobe_sel, rx_en, pd_en});
 
   function automatic int unknown_bits();
     logic [OUTPUT_BITS-1:0] outputs;
     int total = 0;
-    outputs = {tdc_arm, range_t, coarse_t, fine_b, lock, err, rdata, strobe_sel, rx_en, pd_en};
+    outputs = {tdc_arm, range_t, coarse_t, fine_b, load, lock, err, rdata, strobe_sel, rx_en, pd_en};
     for (int i = 0; i < OUTPUT_BITS; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         total++;
