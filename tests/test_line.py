@@ -1,3 +1,4 @@
+import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from walphase import deck, line, loop, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "walphase.spice"
+CASES = ROOT / "tests" / "cases" / "line"
 PS = 1e-12
 NS = 1e-9
 VDD = 1.2
@@ -68,6 +70,180 @@ def test_top_must_hold_what_it_leaves_out(tmp_path):
         line.line_top(empty)
 
 
+# Spacing against the line's own delay
+
+def edges_from(errors_ps, delay_ps, first_ps=400.0):
+    edges = [first_ps]
+    for error in errors_ps[:7]:
+        edges.append(edges[-1] + delay_ps / 8 + error)
+    return np.array(edges) * PS
+
+
+def test_spacings_divide_the_own_delay():
+    delay = PERIOD + 24 * PS
+    errors = line.spacing_errors(edges_from([0] * 8, delay / PS), delay)
+    assert np.abs(errors).max() < 1e-6 * PS
+
+
+@pytest.mark.parametrize("errors_ps, interval, excursion_ps", [
+    ([5, 0, 0, -7, 0, 0, 0, 2], 4, -7),
+    ([-7, 0, 0, 5, 0, 0, 0, 2], 1, -7),
+    ([3, 0, 0, 0, 0, -1, 0, -2], 1, 3),
+    ([0, 1, 0, 0, 0, 0, 2, -3], 8, -3),
+    ([0, -1, 0, 0, 0, 0, -2, 3], 8, 3),
+])
+def test_worst_spacing_in_either_order(errors_ps, interval, excursion_ps):
+    delay = PERIOD - 12 * PS
+    errors = line.spacing_errors(edges_from(errors_ps, delay / PS), delay)
+    assert errors / PS == pytest.approx(errors_ps, abs=1e-6)
+    worst = line.worst_spacing(errors)
+    assert worst.interval == interval
+    assert worst.excursion == pytest.approx(excursion_ps * PS, abs=1e-6 * PS)
+    assert worst.error == pytest.approx(abs(excursion_ps) * PS, abs=1e-6 * PS)
+
+
+def test_spacing_errors_refuse_what_is_not_one_edge_a_phase():
+    edges = edges_from([0] * 8, PERIOD / PS)
+    with pytest.raises(measure.MeasurementError, match="8 phases"):
+        line.spacing_errors(edges[:7], PERIOD)
+    with pytest.raises(measure.MeasurementError, match="8 phases"):
+        line.spacing_errors(np.append(edges[:7], np.nan), PERIOD)
+    with pytest.raises(measure.MeasurementError, match="not a delay"):
+        line.spacing_errors(edges, -PERIOD)
+    with pytest.raises(measure.MeasurementError, match="out of order"):
+        line.spacing_errors(edges[[0, 1, 3, 2, 4, 5, 6, 7]], PERIOD)
+    with pytest.raises(measure.MeasurementError, match="out of order"):
+        line.spacing_errors(edges, PERIOD / 2)
+
+
+# Waveforms of one run (tests/cases/line, written by make_cases.py there)
+
+WATCHED = ["v(xdut.t0)", "v(xdut.t8)"] + [f"v({name})" for name in loop.PHASES]
+SOURCE_RISE_NS = 0.1 + PERIOD / 2 / NS
+
+
+def test_known_run():
+    # line 16 ps long, ph2 to ph3 6 ps long, ph3 to ph4 4 ps short, the wrap 2 ps short
+    found = line.spacing_figures(CASES / "skewed.txt", WATCHED, VDD, PERIOD)
+    assert found["line_delay_error_ps"] == pytest.approx(16.0, abs=1e-3)
+    assert found["spacing"].interval == 2
+    assert found["spacing"].excursion / PS == pytest.approx(6.0, abs=1e-3)
+    ph8_ns = 1.65 + 7 * (PERIOD / NS + 0.016) / 8 + 0.002
+    assert found["lead_ns"] == pytest.approx(ph8_ns - SOURCE_RISE_NS - PERIOD / NS - 0.016, abs=1e-6)
+
+
+def test_known_run_worst_at_the_wrap():
+    # line 10 ps short; five spacings 2 ps long and one 1 ps long, so the wrap is 11 ps short
+    found = line.spacing_figures(CASES / "wrap.txt", WATCHED, VDD, PERIOD)
+    assert found["line_delay_error_ps"] == pytest.approx(-10.0, abs=1e-3)
+    assert found["spacing"].interval == 8
+    assert found["spacing"].excursion / PS == pytest.approx(-11.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("case, watched, fault", [
+    ("garbled.txt", WATCHED, "not a number"),
+    ("no_ph5.txt", WATCHED, r"no column \['v\(ph5\)'\]"),
+    ("absent.txt", WATCHED, "no such file"),
+    ("starts_low.txt", WATCHED, r"\['v\(ph3\)'\] start low"),
+    ("skewed.txt", ["v(xdut.t0)", "v(xdut.t8)"] + [f"v({name})" for name in loop.PHASES[:7]], "does not watch"),
+])
+def test_broken_runs_fail(case, watched, fault):
+    with pytest.raises(measure.MeasurementError, match=fault):
+        line.spacing_figures(CASES / case, watched, VDD, PERIOD)
+
+
+def test_a_run_that_ends_before_t8_rises_bounds_the_line():
+    with pytest.raises(line.RunTooShort, match=r"at least \+50.0 ps off one period"):
+        line.spacing_figures(CASES / "t8_late.txt", WATCHED, VDD, PERIOD)
+
+
+def test_a_run_that_ends_before_ph8_rises_fails():
+    with pytest.raises(line.RunTooShort, match="ph8 has not risen"):
+        line.spacing_figures(CASES / "ph8_late.txt", WATCHED, VDD, PERIOD)
+
+
+# The lock code table
+
+class FakeCorner:
+    def __init__(self, folder, name="tt"):
+        self.folder = folder
+        self.name = name
+        self.vdd = VDD
+        self.header = folder / "header.spice"
+        self.header.write_text(".lib cornerMOSlv.lib mos_tt\n")
+
+
+def fake_run(monkeypatch, error_ps=None, raised=None):
+    stops = []
+
+    def measure_code(corner, code, name, stop_s):
+        stops.append(stop_s)
+        if raised:
+            raise raised
+        spacing = line.Spacing(7 * PS, -7 * PS, 5)
+        return {"line_delay_error_ps": error_ps, "spacing": spacing, "lead_ns": 0.5, "cpu_s": 30.0, "analysis_s": 20.0}
+
+    monkeypatch.setattr(line, "measure_code", measure_code)
+    return stops
+
+
+@pytest.mark.parametrize("error_ps", [-line.STALE_PS + 0.5, line.STALE_PS - 0.5])
+def test_a_sample_within_the_bound_passes(tmp_path, monkeypatch, error_ps):
+    stops = fake_run(monkeypatch, error_ps)
+    figures = line.run(FakeCorner(tmp_path))
+    code, lead_ns = line.LOCK_CODES["tt"]
+    assert figures["spacing_error_ps"] == pytest.approx(7.0) and figures["spacing_excursion_ps"] == pytest.approx(-7.0)
+    assert figures["worst_interval"] == 5 and figures["line_delay_error_ps"] == error_ps
+    assert (figures["lock_range"], figures["lock_coarse"], figures["lock_fine"]) == tuple(code)
+    assert figures["cpu_s"] == 30.0
+    # the run lasts until ph8 of a line at the bound has risen
+    assert stops[0] > SOURCE_RISE_NS * NS + PERIOD + line.STALE_PS * PS + lead_ns * NS
+
+
+@pytest.mark.parametrize("error_ps", [-line.STALE_PS - 0.5, line.STALE_PS + 0.5])
+def test_a_stale_table_fails(tmp_path, monkeypatch, error_ps):
+    fake_run(monkeypatch, error_ps)
+    with pytest.raises(line.StaleTable, match="renew LOCK_CODES"):
+        line.run(FakeCorner(tmp_path))
+
+
+def test_a_line_too_long_for_the_run_is_a_stale_table(tmp_path, monkeypatch):
+    fake_run(monkeypatch, raised=line.RunTooShort("t8 has not risen"))
+    with pytest.raises(line.StaleTable, match="t8 has not risen.*renew LOCK_CODES"):
+        line.run(FakeCorner(tmp_path))
+
+
+def test_a_corner_not_in_the_table_fails(tmp_path, monkeypatch):
+    fake_run(monkeypatch, 0.0)
+    with pytest.raises(line.StaleTable, match="no code for corner slow_cold"):
+        line.run(FakeCorner(tmp_path, "slow_cold"))
+
+
+def test_the_bench_exits_non_zero_on_a_stale_table(tmp_path, monkeypatch, capsys):
+    fake_run(monkeypatch, line.STALE_PS + 10)
+    monkeypatch.setattr(deck, "Corner", lambda: FakeCorner(tmp_path))
+    assert line.main([]) == 1
+    assert "renew LOCK_CODES" in capsys.readouterr().err
+
+
+def test_the_table_holds_every_corner_of_the_rows():
+    limits = tomllib.loads((ROOT / "signoff" / "walphase.limits.toml").read_text())
+    assert {corner["name"] for corner in limits["corner"]} <= set(line.LOCK_CODES)
+    for code, lead_ns in line.LOCK_CODES.values():
+        assert 0 <= code[2] < loop.FINE_CODES and 0.2 < lead_ns < 1.5
+
+
+def test_the_code_search_refuses_a_mismatch_sample(tmp_path):
+    corner = FakeCorner(tmp_path)
+    corner.header.write_text(".lib cornerMOSlv.lib mos_tt_mismatch\n")
+    with pytest.raises(deck.SimulationError, match="nominal"):
+        line.find_code(corner)
+
+
+def test_table_line():
+    assert line.table_line("slow", loop.Code(0, 1, 12), 0.7712) == '    "slow": (loop.Code(0, 1, 12), 0.772),'
+
+
 # The code search
 
 def linear_line(step, lock_fine, code_base=(0, 4)):
@@ -123,77 +299,9 @@ def test_fitted_step():
     assert line.fitted_step(dict(list(measured.items())[:1])) is None
 
 
-# Waveforms of one run
-
-def ramp_wave(time, rises, falls, start_high, ramp=30 * PS):
-    wave = np.full_like(time, 1.0 if start_high else 0.0)
-    for edge in rises:
-        wave += np.clip((time - edge) / ramp + 0.5, 0.0, 1.0)
-    for edge in falls:
-        wave -= np.clip((time - edge) / ramp + 0.5, 0.0, 1.0)
-    return VDD * wave
-
-
-def write_run(path, t0_rise, line_error, spacings_ps, ph1_rises=2):
-    """A run as the bench writes it: every net starts high, falls, then rises once, ph1 twice."""
-    time = np.arange(0, 4.2 * NS, 2 * PS)
-    t8_rise = t0_rise + PERIOD + line_error
-    first = t0_rise + 0.37 * NS
-    phase_rises = first + np.concatenate(([0.0], np.cumsum(spacings_ps))) * PS
-    columns = {"v(xdut.t0)": ramp_wave(time, [t0_rise, t0_rise + PERIOD], [t0_rise - PERIOD / 2], True),
-               "v(xdut.t8)": ramp_wave(time, [t8_rise], [t8_rise - PERIOD / 2], True)}
-    for index, rise in enumerate(phase_rises):
-        rises = [rise, rise + PERIOD][:ph1_rises] if index == 0 else [rise]
-        columns[f"v(ph{index + 1})"] = ramp_wave(time, rises, [rise - PERIOD / 2] + [rise + PERIOD / 2][:len(rises) - 1],
-                                                 True)
-    header = " ".join(["time"] + list(columns))
-    rows = np.column_stack([time] + list(columns.values()))
-    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.12g}" for value in row) for row in rows) + "\n")
-    return list(columns)
-
-
-def test_spacing_figures_known_answer(tmp_path):
-    nominal = PERIOD / 8 / PS
-    spacings = [nominal] * 7
-    spacings[2] += 6.0  # p4 late by 6 ps and p5 by 2 ps
-    spacings[3] -= 4.0
-    path = tmp_path / "run.txt"
-    watched = write_run(path, 1.3 * NS, -8.0 * PS, spacings)
-    found = line.spacing_figures(path, watched, VDD, PERIOD)
-    assert found["line_delay_error_ps"] == pytest.approx(-8.0, abs=0.01)
-    worst = found["worst"]
-    assert worst.error == pytest.approx(6 * PS, abs=0.01 * PS)
-    assert worst.interval == 3 and worst.excursion > 0
-    assert found["ph1_second_ns"] == pytest.approx((1.3 + 0.37) + PERIOD / NS, abs=1e-5)
-
-
-def test_spacing_figures_need_the_wrap_and_every_net(tmp_path):
-    path = tmp_path / "run.txt"
-    watched = write_run(path, 1.3 * NS, 0.0, [PERIOD / 8 / PS] * 7, ph1_rises=1)
-    with pytest.raises(measure.MeasurementError, match="ph1 rose 1 times"):
-        line.spacing_figures(path, watched, VDD, PERIOD)
-    watched = write_run(path, 1.3 * NS, 0.0, [PERIOD / 8 / PS] * 7)
-    with pytest.raises(measure.MeasurementError, match="no column"):
-        line.spacing_figures(path, watched + ["v(ph9)"], VDD, PERIOD)
-
-
-def test_spacing_figures_need_a_line_that_starts_full(tmp_path):
-    path = tmp_path / "run.txt"
-    watched = write_run(path, 1.3 * NS, 0.0, [PERIOD / 8 / PS] * 7)
-    text = path.read_text().split("\n")
-    first = text[1].split()
-    text[1] = " ".join(first[:1] + ["0"] + first[2:])
-    path.write_text("\n".join(text))
-    with pytest.raises(measure.MeasurementError, match=r"v\(xdut.t0\)'\] start low"):
-        line.spacing_figures(path, watched, VDD, PERIOD)
-
-
 # A DC point that source stepping misses
 
-class FakeCorner:
-    def __init__(self, folder):
-        self.folder = folder
-        self.vdd = VDD
+ANALYSIS_LOG = "Total analysis time (seconds) = 21.5\n"
 
 
 def test_a_missed_dc_point_is_tried_again_with_gmin_stepping(tmp_path, monkeypatch):
@@ -204,15 +312,15 @@ def test_a_missed_dc_point_is_tried_again_with_gmin_stepping(tmp_path, monkeypat
         if len(runs) == 1:
             (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
             raise deck.SimulationError(f"{name}: Error")
-        return ""
+        return ANALYSIS_LOG
 
-    monkeypatch.setattr(line, "compose", lambda corner, code, stop_ns, waves, gmin_stepping=False: (
+    monkeypatch.setattr(line, "compose", lambda corner, code, stop_s, waves, gmin_stepping=False: (
         "gminsteps=0" if not gmin_stepping else "gmin", ["v(ph1)"]))
     monkeypatch.setattr(deck, "run", run)
     monkeypatch.setattr(line, "spacing_figures", lambda waves, watched, vdd, period: {"waves": waves.name})
-    found = line.measure_code(FakeCorner(tmp_path), loop.Code(0, 4, 17), 2, 5.0)
-    assert runs == [("line_2", True), ("line_2_gmin", False)]
-    assert found["waves"] == "line_2_gmin.txt"
+    found = line.measure_code(FakeCorner(tmp_path), loop.Code(0, 4, 17), "line", 3.5 * NS)
+    assert runs == [("line", True), ("line_gmin", False)]
+    assert found["waves"] == "line_gmin.txt" and found["analysis_s"] == 21.5
 
 
 def test_any_other_failure_is_not_tried_again(tmp_path, monkeypatch):
@@ -220,7 +328,14 @@ def test_any_other_failure_is_not_tried_again(tmp_path, monkeypatch):
         (tmp_path / f"{name}.log").write_text("Error: timestep too small\n")
         raise deck.SimulationError(f"{name}: Error")
 
-    monkeypatch.setattr(line, "compose", lambda corner, code, stop_ns, waves, gmin_stepping=False: ("", []))
+    monkeypatch.setattr(line, "compose", lambda corner, code, stop_s, waves, gmin_stepping=False: ("", []))
     monkeypatch.setattr(deck, "run", run)
-    with pytest.raises(deck.SimulationError):
-        line.measure_code(FakeCorner(tmp_path), loop.Code(0, 4, 17), 1, 5.0)
+    with pytest.raises(deck.SimulationError, match="line: Error"):
+        line.measure_code(FakeCorner(tmp_path), loop.Code(0, 4, 17), "line", 3.5 * NS)
+
+
+def test_a_log_without_its_analysis_time_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(line, "compose", lambda corner, code, stop_s, waves, gmin_stepping=False: ("", []))
+    monkeypatch.setattr(deck, "run", lambda corner, name, text: "Total iterations = 2012\n")
+    with pytest.raises(deck.SimulationError, match="no analysis time"):
+        line.measure_code(FakeCorner(tmp_path), loop.Code(0, 4, 17), "line", 3.5 * NS)

@@ -1,8 +1,10 @@
-"""The line bench: spacing of the eight phases at the code that the loop holds at 533 MHz."""
+"""The line bench: spacing of the eight phases at the 533 MHz lock code, one rising edge through the line."""
 
+import math
 import os
 import re
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -11,6 +13,7 @@ from . import deck, loop, measure
 REFERENCE_HZ = 533e6
 TMAX_PS = 10.0
 OUTPUT_LOAD_FF = 50.0
+FIRST_FALL_PS = 100.0
 
 # Blocks of the top level that the bench leaves out. What stays of them are the gates on the nets
 # that they share with the line, copied as walphase.spice itself copies them onto t0 (the
@@ -19,18 +22,44 @@ OUTPUT_LOAD_FF = 50.0
 LEFT_OUT = ["xtdc", "xpd", "xmux_clock", "xmux_strobe", "xobuf_clock", "xobuf_strobe", "xtie_high", "xtie_low",
             "xbuf_arm", "xbuf_pd_en"] + [f"xbuf_s{index}" for index in range(8)]
 
-# The search starts from the lock code of this bench's nominal run at the corner, with the line
-# step per fine code seen there (ps). loop.lock_code() on the stage bench's figures lands ten fine
-# codes short at tt, which costs two more runs. The last figure is the time from the second rising
-# edge at the pad to its arrival at ph1 (ns), which ends the first run.
-START = {
-    "tt": (loop.Code(0, 4, 17), 7.6, 0.8),
-    "slow": (loop.Code(0, 1, 12), 10.1, 1.0),
-    "fast": (loop.Code(2, 1, 8), 6.2, 0.68),
+
+# Lock code of the nominal design at each corner, and the time (ns) from the rising edge at the
+# reference source to its arrival at ph8, less the line delay. Both come from bench line_code.
+LOCK_CODES = {
+    "tt": (loop.Code(0, 4, 17), 0.497),
+    "slow": (loop.Code(0, 1, 12), 0.688),
+    "fast": (loop.Code(2, 1, 8), 0.368),
 }
-FIRST_FALL_PS = 100.0
+RENEW = ("renew LOCK_CODES in walphase/line.py from bench line_code of benches/design.toml "
+         "(python3 -m walphase.line code) at each corner")
+
+# A sample whose line delay is further than this from one period fails. Mismatch moves the line
+# by about 12 ps rms, and a table left behind by a design change by far more.
+STALE_PS = 40.0
+SETTLE_PS = 30.0
+
+# Code search on the nominal design
+SEARCH_STEP_PS = 7.6
+SEARCH_REACH_PS = 400.0
+SEARCH_LEAD_NS = 1.2
 ACCEPT_STEPS = 0.4
-MOST_RUNS = 4
+MOST_RUNS = 5
+
+ANALYSIS = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+
+
+class StaleTable(deck.SimulationError):
+    pass
+
+
+class RunTooShort(measure.MeasurementError):
+    pass
+
+
+class Spacing(NamedTuple):
+    error: float  # largest |spacing - D/8| (s)
+    excursion: float  # the same spacing - D/8, signed (s)
+    interval: int  # 1 for ph1 to ph2 up to 7 for ph7 to ph8, and 8 for the wrap
 
 
 def copies():
@@ -78,7 +107,12 @@ def line_top(path):
     return "\n".join([".subckt walphase_line " + " ".join(ports), *kept, *copies(), ".ends walphase_line"]), ports
 
 
-def compose(corner, code, stop_ns, waves, gmin_stepping=False):
+def source_rise(period):
+    """Time (s) at which the reference source's first rising edge crosses half the supply."""
+    return FIRST_FALL_PS * 1e-12 + period / 2
+
+
+def compose(corner, code, stop_s, waves, gmin_stepping=False):
     period = 1 / REFERENCE_HZ
     half = period / 2
     subckt, ports = line_top(corner.netlist)
@@ -117,7 +151,7 @@ def compose(corner, code, stop_ns, waves, gmin_stepping=False):
         "* Source stepping finds the DC point in a third of the iterations of gmin stepping.",
         ".option method=trap klu noopiter" + ("" if gmin_stepping else " gminsteps=0"),
         ".control",
-        f"tran 1p {stop_ns:.6g}n 0 {TMAX_PS:g}p",
+        f"tran 1p {stop_s * 1e9:.6g}n 0 {TMAX_PS:g}p",
         "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -127,44 +161,129 @@ def compose(corner, code, stop_ns, waves, gmin_stepping=False):
     return deck.compose(corner, f"walphase line, code {range_code} {coarse} {fine}", "\n".join(lines)), watched
 
 
+# Spacing against the line's own delay
+
+def spacing_errors(phase_edges, delay):
+    """The spacings ph1 to ph2 up to ph7 to ph8, and the wrap from ph8 to ph1 + delay, each less
+    delay / 8 (s). The loop trims the line as a whole, so the spacings divide its own delay."""
+    edges = np.asarray(phase_edges, dtype=float)
+    if edges.shape != (8,) or not np.all(np.isfinite(edges)):
+        raise measure.MeasurementError(f"one rising edge at each of the 8 phases is needed, not {edges.tolist()}")
+    if not (math.isfinite(delay) and delay > 0):
+        raise measure.MeasurementError(f"line delay {delay!r} s is not a delay")
+    spacings = np.append(np.diff(edges), edges[0] + delay - edges[-1])
+    if np.any(spacings <= 0):
+        raise measure.MeasurementError(f"phase edges out of order for a line delay of {delay:.6g} s: "
+                                       f"spacings {spacings.tolist()}")
+    return spacings - delay / 8
+
+
+def worst_spacing(errors):
+    index = int(np.argmax(np.abs(errors)))
+    return Spacing(abs(float(errors[index])), float(errors[index]), index + 1)
+
+
+def first_rise(time, columns, name, level):
+    """The first rising edge (s) of a net that starts high, or None where it fell and has not risen
+    again by the end of the record."""
+    values = columns[name]
+    if not values.min() < level:
+        raise measure.MeasurementError(f"{name} never falls, so the run holds no edge through the line")
+    try:
+        return float(measure.crossings(time, values, level, "rise")[0])
+    except measure.MeasurementError:
+        return None
+
+
 def spacing_figures(waves, watched, vdd, period):
-    """Line delay of the first rising edge from t0 to t8, and the spacing of its phases, the wrap
-    closed by the next edge at ph1."""
+    """Line delay of the first rising edge from t0 to t8, where the detector compares, and the
+    spacing of its eight phases against that delay."""
+    unwatched = [name for name in ["v(xdut.t0)", "v(xdut.t8)"] + [f"v({name})" for name in loop.PHASES]
+                 if name not in watched]
+    if unwatched:
+        raise measure.MeasurementError(f"the run does not watch {unwatched}")
     time, columns = measure.read_waveforms(waves, watched)
     level = vdd / 2
     low = [name for name in watched if columns[name][0] < level]
     if low:
         raise measure.MeasurementError(f"{low} start low, so the first edge does not follow a real half period")
-    entering = measure.crossings(time, columns["v(xdut.t0)"], level, "rise")
-    leaving = measure.crossings(time, columns["v(xdut.t8)"], level, "rise")
-    delay = measure.line_delays(entering, leaving)[0]
 
-    phases = [measure.crossings(time, columns[f"v({name})"], level, "rise") for name in loop.PHASES]
-    if phases[0].size < 2:
-        raise measure.MeasurementError(f"ph1 rose {phases[0].size} times, the wrap needs 2")
-    worst = measure.worst_spacing([phases[0][:2]] + [edges[:1] for edges in phases[1:]], period)
-    return {"line_delay_error_ps": (delay - period) * 1e12, "worst": worst, "ph1_second_ns": phases[0][1] * 1e9}
+    entering = first_rise(time, columns, "v(xdut.t0)", level)
+    if entering is None:
+        raise measure.MeasurementError("t0 has not risen by the end of the run")
+    leaving = first_rise(time, columns, "v(xdut.t8)", level)
+    if leaving is None:
+        shortest = time[-1] - entering
+        raise RunTooShort(f"t8 has not risen {shortest * 1e12:.1f} ps after t0, so the line delay is at least "
+                          f"{(shortest - period) * 1e12:+.1f} ps off one period")
+    delay = leaving - entering
+
+    phases = []
+    for name in loop.PHASES:
+        edge = first_rise(time, columns, f"v({name})", level)
+        if edge is None:
+            raise RunTooShort(f"{name} has not risen by the end of the run at {time[-1] * 1e9:.4g} ns, "
+                              f"{(time[-1] - source_rise(period) - delay) * 1e9:.3f} ns after the source "
+                              "edge less the line delay")
+        phases.append(edge)
+
+    errors = spacing_errors(phases, delay)
+    return {"line_delay_error_ps": (delay - period) * 1e12, "spacing": worst_spacing(errors),
+            "lead_ns": (phases[-1] - source_rise(period) - delay) * 1e9}
 
 
-def measure_code(corner, code, number, stop_ns):
-    name = f"line_{number}"
-    text, watched = compose(corner, code, stop_ns, f"{name}.txt")
+def measure_code(corner, code, name, stop_s):
+    text, watched = compose(corner, code, stop_s, f"{name}.txt")
     before = os.times()
     try:
-        deck.run(corner, name, text)
+        output = deck.run(corner, name, text)
     except deck.SimulationError:
         # Where source stepping alone misses the DC point (fast sample 16 did), gmin stepping goes first
         # in a second try.
         if "operating point could not be simulated" not in (corner.folder / f"{name}.log").read_text():
             raise
-        name = f"line_{number}_gmin"
-        text, watched = compose(corner, code, stop_ns, f"{name}.txt", gmin_stepping=True)
-        deck.run(corner, name, text)
+        name = f"{name}_gmin"
+        text, watched = compose(corner, code, stop_s, f"{name}.txt", gmin_stepping=True)
+        output = deck.run(corner, name, text)
     after = os.times()
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    analysis = ANALYSIS.search(output)
+    if not analysis:
+        raise deck.SimulationError(f"{name}.log holds no analysis time")
     found = spacing_figures(corner.folder / f"{name}.txt", watched, corner.vdd, 1 / REFERENCE_HZ)
-    return found | {"cpu_s": cpu}
+    return found | {"cpu_s": cpu, "analysis_s": float(analysis[1])}
 
+
+# The bench: one run at the table's code
+
+def run(corner):
+    period = 1 / REFERENCE_HZ
+    if corner.name not in LOCK_CODES:
+        raise StaleTable(f"LOCK_CODES holds no code for corner {corner.name}: {RENEW}")
+    code, lead_ns = LOCK_CODES[corner.name]
+    stop = source_rise(period) + period + (STALE_PS + SETTLE_PS) * 1e-12 + lead_ns * 1e-9
+    try:
+        found = measure_code(corner, code, "line", stop)
+    except RunTooShort as error:
+        raise StaleTable(f"{error}; the table's code {tuple(code)} or lead {lead_ns} ns no longer fits: {RENEW}")
+    error = found["line_delay_error_ps"]
+    if abs(error) > STALE_PS:
+        raise StaleTable(f"the line delay at the table's code {tuple(code)} is {error:+.1f} ps off one period, "
+                         f"beyond the {STALE_PS:g} ps that mismatch can explain: {RENEW}")
+
+    worst = found["spacing"]
+    return {
+        "spacing_error_ps": worst.error * 1e12,
+        "spacing_excursion_ps": worst.excursion * 1e12,
+        "worst_interval": float(worst.interval),
+        "line_delay_error_ps": error,
+        "lock_range": float(code[0]), "lock_coarse": float(code[1]), "lock_fine": float(code[2]),
+        "cpu_s": found["cpu_s"],
+        "analysis_s": found["analysis_s"],
+    }
+
+
+# The nominal lock code, at design time
 
 def fitted_step(measured):
     """Line step per fine code (ps) from the runs so far, or None after one run."""
@@ -201,40 +320,50 @@ def search(measure_at, start, step):
         code = best.shifted(jump) if jump and best.shifted(jump) not in measured else toward
 
 
-def run(corner):
+def table_line(corner_name, code, lead_ns):
+    return f'    "{corner_name}": (loop.Code({code[0]}, {code[1]}, {code[2]}), {math.ceil(lead_ns * 1000) / 1000:.3f}),'
+
+
+def find_code(corner):
+    if "mismatch" in corner.header.read_text().lower():
+        raise deck.SimulationError("the lock code table is the nominal design's: run line_code with --samples 0")
     period = 1 / REFERENCE_HZ
-    start, step, lead_ns = START.get(corner.name, (START["tt"][0], START["tt"][1], 1.2))
-    stop_ns = (FIRST_FALL_PS * 1e-12 + 1.5 * period) * 1e9 + lead_ns
-    stops = []
-
-    def measure_at(code, number):
-        found = measure_code(corner, code, number, stops[-1] if stops else stop_ns)
-        # The second edge at ph1 moves by an eighth of the line's change, so later runs stop just after it.
-        stops.append(found["ph1_second_ns"] + 0.05)
-        return found
-
-    best, measured, step = search(measure_at, start, step)
+    start = LOCK_CODES.get(corner.name, LOCK_CODES["tt"])[0]
+    stop = source_rise(period) + period + SEARCH_REACH_PS * 1e-12 + SEARCH_LEAD_NS * 1e-9
+    best, measured, step = search(lambda code, number: measure_code(corner, code, f"line_code_{number}", stop),
+                                  start, SEARCH_STEP_PS)
     found = measured[best]
-    worst = found["worst"]
     figures = {
-        "spacing_error_ps": worst.error * 1e12,
-        "spacing_excursion_ps": worst.excursion * 1e12,
-        "worst_interval": float(worst.interval),
-        "line_delay_error_ps": found["line_delay_error_ps"],
         "lock_range": float(best[0]), "lock_coarse": float(best[1]), "lock_fine": float(best[2]),
+        "line_delay_error_ps": found["line_delay_error_ps"],
+        "spacing_error_ps": found["spacing"].error * 1e12,
+        "worst_interval": float(found["spacing"].interval),
+        "lead_ns": found["lead_ns"],
         "runs": float(len(measured)),
         "cpu_s": sum(run["cpu_s"] for run in measured.values()),
     }
     if len(measured) > 1:
         figures["line_step_ps"] = step
-    return figures
+    return figures, table_line(corner.name, best, found["lead_ns"])
 
 
 def main(arguments):
-    if arguments:
-        print("usage: python3 -m walphase.line", file=sys.stderr)
-        return 2
-    return deck.emit("line", lambda: run(deck.Corner()))
+    if not arguments:
+        return deck.emit("line", lambda: run(deck.Corner()))
+    if arguments == ["code"]:
+        table = []
+
+        def compute():
+            figures, line = find_code(deck.Corner())
+            table.append(line)
+            return figures
+
+        status = deck.emit("line_code", compute)
+        for line in table:
+            print(f"LOCK_CODES entry: {line.strip()}")
+        return status
+    print("usage: python3 -m walphase.line [code]", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":
