@@ -11,7 +11,10 @@ import numpy as np
 from . import deck, loop, measure
 
 REFERENCE_HZ = 533e6
-TMAX_PS = 10.0
+# A 12.5 ps step limit moves the nominal spacing error by 0.06 ps from a 10 ps one, on 15 % fewer
+# iterations (15 ps moved it by 0.6 ps at fast). The line comes out up to 8 ps longer, so the lock
+# codes are found at the same limit.
+TMAX_PS = 12.5
 OUTPUT_LOAD_FF = 50.0
 FIRST_FALL_PS = 100.0
 
@@ -26,9 +29,9 @@ LEFT_OUT = ["xtdc", "xpd", "xmux_clock", "xmux_strobe", "xobuf_clock", "xobuf_st
 # Lock code of the nominal design at each corner, and the time (ns) from the rising edge at the
 # reference source to its arrival at ph8, less the line delay. Both come from bench line_code.
 LOCK_CODES = {
-    "tt": (loop.Code(0, 4, 17), 0.497),
+    "tt": (loop.Code(0, 4, 17), 0.498),
     "slow": (loop.Code(0, 1, 12), 0.688),
-    "fast": (loop.Code(2, 1, 8), 0.368),
+    "fast": (loop.Code(2, 1, 7), 0.369),
 }
 RENEW = ("renew LOCK_CODES in walphase/line.py from bench line_code of benches/design.toml "
          "(python3 -m walphase.line code) at each corner")
