@@ -25,7 +25,6 @@ FIRST_FALL_PS = 100.0
 LEFT_OUT = ["xtdc", "xpd", "xmux_clock", "xmux_strobe", "xobuf_clock", "xobuf_strobe", "xtie_high", "xtie_low",
             "xbuf_arm", "xbuf_pd_en"] + [f"xbuf_s{index}" for index in range(8)]
 
-
 # Lock code of the nominal design at each corner, and the time (ns) from the rising edge at the
 # reference source to its arrival at ph8, less the line delay. Both come from bench line_code.
 LOCK_CODES = {
@@ -36,9 +35,10 @@ LOCK_CODES = {
 RENEW = ("renew LOCK_CODES in walphase/line.py from bench line_code of benches/design.toml "
          "(python3 -m walphase.line code) at each corner")
 
-# A sample whose line delay is further than this from one period fails. Mismatch moves the line
-# by about 12 ps rms, and a table left behind by a design change by far more.
-STALE_PS = 40.0
+# A sample whose line delay is further than this from one period fails, since the table must be
+# stale. Mismatch moves the line by about 12 ps rms at a fixed code, so this is five sigma, and
+# three coarse steps of a stage.
+STALE_PS = 60.0
 SETTLE_PS = 30.0
 
 # Code search on the nominal design
