@@ -13,6 +13,9 @@ smux testbench: clock and strobe built from rising edges, and select changes
 .option method=trap
 
 vdd vdd 0 {vdd}
+* each multiplexer on a supply of its own, for its current
+vclock_supply vdd_clock 0 {vdd}
+vstrobe_supply vdd_strobe 0 {vdd}
 
 vph1 src1 0 pulse(0 {vdd} {start+1*period/8} {edge} {edge} {period/2+skew-edge} {period})
 vph2 src2 0 pulse(0 {vdd} {start+2*period/8} {edge} {edge} {period/2-skew-edge} {period})
@@ -31,42 +34,84 @@ r6 src6 a6 50
 r7 src7 a7 50
 r8 src8 a8 50
 
-* tap buffers and tap wires; each tap also carries a phase output buffer in
-* the IP, given here as its input capacitance
+* Tap buffers with every other load that a tap carries in the IP: the stage's
+* load pulse inverter and the NOR behind it (ld low), the phase output buffer
+* with its pin, the detector's two input buffers (copies on t1 to t7), and the
+* tap wire.
 xtap1 t1 a1 vdd 0 sg13g2_buf_2
-xtap2 t2 a2 vdd 0 sg13g2_buf_2
-xtap3 t3 a3 vdd 0 sg13g2_buf_2
-xtap4 t4 a4 vdd 0 sg13g2_buf_2
-xtap5 t5 a5 vdd 0 sg13g2_buf_2
-xtap6 t6 a6 vdd 0 sg13g2_buf_2
-xtap7 t7 a7 vdd 0 sg13g2_buf_2
-xtap8 t8 a8 vdd 0 sg13g2_buf_2
+xpulse_in1 pulse_b1 t1 vdd 0 sg13g2_inv_1
+xpulse_copy1 pulse_d1 pulse_b1 vdd vdd 0 sg13g2_nor2_2
+xphase1 t1 ph1 vdd 0 obuf
+cphase1 ph1 0 50f
+xdetector_in1 detector_r1 t1 vdd 0 sg13g2_buf_1
+xdetector_clk1 detector_c1 t1 vdd 0 sg13g2_buf_1
 xwire1 t1 0 cparasitic c=8f
+xtap2 t2 a2 vdd 0 sg13g2_buf_2
+xpulse_in2 pulse_b2 t2 vdd 0 sg13g2_inv_1
+xpulse_copy2 pulse_d2 pulse_b2 vdd vdd 0 sg13g2_nor2_2
+xphase2 t2 ph2 vdd 0 obuf
+cphase2 ph2 0 50f
+xdetector_in2 detector_r2 t2 vdd 0 sg13g2_buf_1
+xdetector_clk2 detector_c2 t2 vdd 0 sg13g2_buf_1
 xwire2 t2 0 cparasitic c=8f
+xtap3 t3 a3 vdd 0 sg13g2_buf_2
+xpulse_in3 pulse_b3 t3 vdd 0 sg13g2_inv_1
+xpulse_copy3 pulse_d3 pulse_b3 vdd vdd 0 sg13g2_nor2_2
+xphase3 t3 ph3 vdd 0 obuf
+cphase3 ph3 0 50f
+xdetector_in3 detector_r3 t3 vdd 0 sg13g2_buf_1
+xdetector_clk3 detector_c3 t3 vdd 0 sg13g2_buf_1
 xwire3 t3 0 cparasitic c=8f
+xtap4 t4 a4 vdd 0 sg13g2_buf_2
+xpulse_in4 pulse_b4 t4 vdd 0 sg13g2_inv_1
+xpulse_copy4 pulse_d4 pulse_b4 vdd vdd 0 sg13g2_nor2_2
+xphase4 t4 ph4 vdd 0 obuf
+cphase4 ph4 0 50f
+xdetector_in4 detector_r4 t4 vdd 0 sg13g2_buf_1
+xdetector_clk4 detector_c4 t4 vdd 0 sg13g2_buf_1
 xwire4 t4 0 cparasitic c=8f
+xtap5 t5 a5 vdd 0 sg13g2_buf_2
+xpulse_in5 pulse_b5 t5 vdd 0 sg13g2_inv_1
+xpulse_copy5 pulse_d5 pulse_b5 vdd vdd 0 sg13g2_nor2_2
+xphase5 t5 ph5 vdd 0 obuf
+cphase5 ph5 0 50f
+xdetector_in5 detector_r5 t5 vdd 0 sg13g2_buf_1
+xdetector_clk5 detector_c5 t5 vdd 0 sg13g2_buf_1
 xwire5 t5 0 cparasitic c=8f
+xtap6 t6 a6 vdd 0 sg13g2_buf_2
+xpulse_in6 pulse_b6 t6 vdd 0 sg13g2_inv_1
+xpulse_copy6 pulse_d6 pulse_b6 vdd vdd 0 sg13g2_nor2_2
+xphase6 t6 ph6 vdd 0 obuf
+cphase6 ph6 0 50f
+xdetector_in6 detector_r6 t6 vdd 0 sg13g2_buf_1
+xdetector_clk6 detector_c6 t6 vdd 0 sg13g2_buf_1
 xwire6 t6 0 cparasitic c=8f
+xtap7 t7 a7 vdd 0 sg13g2_buf_2
+xpulse_in7 pulse_b7 t7 vdd 0 sg13g2_inv_1
+xpulse_copy7 pulse_d7 pulse_b7 vdd vdd 0 sg13g2_nor2_2
+xphase7 t7 ph7 vdd 0 obuf
+cphase7 ph7 0 50f
+xdetector_in7 detector_r7 t7 vdd 0 sg13g2_buf_1
+xdetector_clk7 detector_c7 t7 vdd 0 sg13g2_buf_1
 xwire7 t7 0 cparasitic c=8f
+xtap8 t8 a8 vdd 0 sg13g2_buf_2
+xpulse_in8 pulse_b8 t8 vdd 0 sg13g2_inv_1
+xpulse_copy8 pulse_d8 pulse_b8 vdd vdd 0 sg13g2_nor2_2
+xphase8 t8 ph8 vdd 0 obuf
+cphase8 ph8 0 50f
+xdetector_in8 detector_r8 t8 vdd 0 sg13g2_buf_1
+xdetector_clk8 detector_c8 t8 vdd 0 sg13g2_buf_1
 xwire8 t8 0 cparasitic c=8f
-cob1 t1 0 4f
-cob2 t2 0 4f
-cob3 t3 0 4f
-cob4 t4 0 4f
-cob5 t5 0 4f
-cob6 t6 0 4f
-cob7 t7 0 4f
-cob8 t8 0 4f
 
 * clock multiplexer, p8 tied
-xclock t1 t2 t3 t4 t5 t6 t7 t8 0 0 0 0 0 0 0 vdd clock vdd 0 smux
+xclock t1 t2 t3 t4 t5 t6 t7 t8 0 0 0 0 0 0 0 vdd clock vdd_clock 0 smux
 xclockbuf clock clock_out vdd 0 obuf
 cclock clock_out 0 50f
 
 * strobe multiplexer: its select walks every phase and every kind of change
 * (one phase on or back, half a period, across p8 to p1), and each change
 * lands at another eighth of the period
-xs t1 t2 t3 t4 t5 t6 t7 t8 s0 s1 s2 s3 s4 s5 s6 s7 strobe vdd 0 smux
+xs t1 t2 t3 t4 t5 t6 t7 t8 s0 s1 s2 s3 s4 s5 s6 s7 strobe vdd_strobe 0 smux
 xstrobebuf strobe strobe_out vdd 0 obuf
 cstrobe strobe_out 0 50f
 vs0 s0 0 pwl(0 0)
@@ -78,12 +123,15 @@ vs5 s5 0 pwl(0 0)
 vs6 s6 0 pwl(0 0)
 vs7 s7 0 pwl(0 0)
 
-* Each enable latch starts at its select, as after a settled reset; the
-* enable is the inverse of the latch node hold.
+* Each branch's enable latch starts at its select, as after a settled reset;
+* the enable is the inverse of the latch node hold.
 .ic v(xclock.hold7)=0 v(xclock.hold0)={vdd} v(xclock.hold1)={vdd} v(xclock.hold2)={vdd}
 .ic v(xclock.hold3)={vdd} v(xclock.hold4)={vdd} v(xclock.hold5)={vdd} v(xclock.hold6)={vdd}
 .ic v(xs.hold1)=0 v(xs.hold0)={vdd} v(xs.hold2)={vdd} v(xs.hold3)={vdd}
 .ic v(xs.hold4)={vdd} v(xs.hold5)={vdd} v(xs.hold6)={vdd} v(xs.hold7)={vdd}
+* Each output latch starts cleared. Its two sides are alike, and the operating
+* point can otherwise leave it halfway, which gives a first pulse of any width.
+.ic v(xclock.xout.q)=0 v(xs.xout.q)=0
 
 .control
 set num_threads=1
@@ -123,9 +171,11 @@ let stop = start + (4 + 5 * segments) * period
 tran 1p $&stop 0 15p
 
 * Rising-edge build: the clock's high time against the interval from p8
-* rising to p4 rising at the taps, which is four stage delays.
+* rising to p4 rising at the taps, which is four stage delays. It is taken on
+* the third clock pulse, because the first one still carries a few picoseconds
+* of the start from the operating point.
 let failed = 0
-let from = start + period
+let from = start + 2 * period
 let t8up = -1
 let t4up = -1
 let up = -1
@@ -145,6 +195,18 @@ let clock_high_error = (down - up) - four_stage
 let clock_delay = clock_mux - t8up
 let pin_delay = up - t8up
 let duty_worst = abs(clock_high_error)
+
+* supply of the clock multiplexer over eight whole periods, before any
+* select change; the strobe multiplexer is its twin
+let supply_from = start + 2 * period
+let supply_to = supply_from + 8 * period
+let clock_current = 1
+meas tran clock_current avg i(vclock_supply) from=$&supply_from to=$&supply_to > /dev/null
+if clock_current ge 0
+  echo "smux bench: no supply current"
+  let failed = failed + 1
+end
+let supply_power = -clock_current * vh
 
 * strobe on p2 a quarter period after the clock, before any change
 let s2up = -1
@@ -225,6 +287,41 @@ if count lt 6 * segments
   let failed = failed + 1
 end
 
+* Longest and shortest high pulse at the strobe pin from the first change on.
+* A select change may leave out pulses but never lengthen or cut one.
+let longest = 0
+let shortest = period
+let last = change[0] - period
+let pulses = 0
+while last gt 0 and last lt final
+  let rise = -1
+  let fall = -1
+  meas tran rise when v(strobe_out)=$&vm rise=1 td=$&last > /dev/null
+  if rise gt last and rise lt final
+    meas tran fall when v(strobe_out)=$&vm fall=1 td=$&rise > /dev/null
+    if fall gt rise
+      let pulses = pulses + 1
+      if fall - rise gt longest
+        let longest = fall - rise
+      end
+      if fall - rise lt shortest
+        let shortest = fall - rise
+      end
+      let last = fall + 1p
+    else
+      echo "smux bench: the strobe stayed high"
+      let failed = failed + 1
+      let last = -1
+    end
+  else
+    let last = -1
+  end
+end
+if pulses lt 3 * segments
+  echo "smux bench: too few strobe pulses"
+  let failed = failed + 1
+end
+
 if failed eq 0
   let smux_delay_ps = clock_delay * 1e12
   let smux_delay_spread_ps = (vecmax(delays) - vecmin(delays)) * 1e12
@@ -239,7 +336,13 @@ if failed eq 0
   echo "clock_high_error_ps = $&clock_high_error_ps"
   echo "smux_duty_error_pct = $&smux_duty_error_pct"
   echo "strobe_shift_error_ps = $&strobe_shift_error_ps"
+  let strobe_longest_high_ps = longest * 1e12
+  let strobe_shortest_high_ps = shortest * 1e12
+  let smux_supply_uw = supply_power * 1e6
   echo "strobe_min_pulse_ps = $&strobe_min_pulse_ps"
+  echo "strobe_longest_high_ps = $&strobe_longest_high_ps"
+  echo "strobe_shortest_high_ps = $&strobe_shortest_high_ps"
+  echo "smux_supply_uw = $&smux_supply_uw"
 else
   echo "smux bench: $&failed checks failed, no figures printed"
 end
