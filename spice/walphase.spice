@@ -62,10 +62,10 @@ xdummy_pulse_in dummy_tap_b t0 vdd vss sg13g2_inv_1
 xdummy_pulse_copy dummy_tap_d dummy_tap_b vss vdd vss sg13g2_nor2_2
 xdummy_clock_in dummy_clock_b t0 vdd vss sg13g2_inv_1
 xdummy_clock_d dummy_clock_d dummy_clock_b vdd vss sg13g2_inv_2
-xdummy_clock_w dummy_clock_w dummy_clock_b vdd vss sg13g2_inv_1
+xdummy_clock_wire dummy_clock_b vss cparasitic c=2f
 xdummy_strobe_in dummy_strobe_b t0 vdd vss sg13g2_inv_1
 xdummy_strobe_d dummy_strobe_d dummy_strobe_b vdd vss sg13g2_inv_2
-xdummy_strobe_w dummy_strobe_w dummy_strobe_b vdd vss sg13g2_inv_1
+xdummy_strobe_wire dummy_strobe_b vss cparasitic c=2f
 
 * t1 to t7 carry copies of the detector's input buffers on t0 and t8
 xdummy_pd_in1 dummy_pd_r1 t1 vdd vss sg13g2_buf_1

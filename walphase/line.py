@@ -76,7 +76,7 @@ def copies():
         for mux in ("clock", "strobe"):
             lines += [f"x{mux}_in{tap} {mux}_b{tap} t{tap} vdd vss sg13g2_inv_1",
                       f"x{mux}_d{tap} {mux}_d{tap} {mux}_b{tap} vdd vss sg13g2_inv_2",
-                      f"x{mux}_w{tap} {mux}_w{tap} {mux}_b{tap} vdd vss sg13g2_inv_1"]
+                      f"x{mux}_wire{tap} {mux}_b{tap} vss cparasitic c=2f"]
     return lines
 
 
