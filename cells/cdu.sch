@@ -10,8 +10,8 @@ C {devices/iopin.sym} -600 -520 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -600 -480 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -150 0 0 {name=MPD
 l=0.13u
-w=9.5u
-ng=4
+w=4.75u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -51,3 +51,17 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l16 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l17 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {Gate on the driven line, drain on a, source open, so only the shared drain loads a when off. L = 0.5u for the on/off ratio while the channel still charges within an edge. W sets a quarter range unit.} 90 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 750 0 0 {name=MPDb
+l=0.13u
+w=4.75u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -380 720 0 1 {name=l5_MPDb sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -420 750 0 0 {name=l6_MPDb sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} -380 780 0 1 {name=l7_MPDb sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} -380 750 0 1 {name=l8_MPDb sig_type=std_logic lab=vdd}
+T {MPDb: second half of MPD, drawn as its own device} -310 730 0 0 0.2 0.2 {}
+T {Wide path devices are two devices of two fingers each, which keeps the drain area. The kit draws one length and width spread per device, not per finger, so only separate devices average it.} -600 -900 0 0 0.25 0.25 {}

@@ -15,8 +15,8 @@ C {devices/iopin.sym} -600 -320 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -600 -280 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1
 l=0.13u
-w=4.68u
-ng=4
+w=2.34u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 20 -120 0 1 {name=l17 sig_type=std_logic lab=vss}
 T {ratio as MP1} 90 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MP2
 l=0.13u
-w=5.85u
-ng=4
+w=2.925u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -582,3 +582,30 @@ C {devices/lab_pin.sym} 2520 470 0 1 {name=l198 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 2480 500 0 0 {name=l199 sig_type=std_logic lab=on4}
 C {devices/lab_pin.sym} 2520 530 0 1 {name=l200 sig_type=std_logic lab=fs30}
 C {devices/lab_pin.sym} 2520 500 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP1b
+l=0.13u
+w=2.34u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l10_MP1b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l11_MP1b sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l12_MP1b sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l13_MP1b sig_type=std_logic lab=vdd}
+T {MP1b: second half of MP1, drawn as its own device} 90 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MP2b
+l=0.13u
+w=2.925u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 570 0 1 {name=l18_MP2b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l19_MP2b sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 520 630 0 1 {name=l20_MP2b sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 520 600 0 1 {name=l21_MP2b sig_type=std_logic lab=vdd}
+T {MP2b: second half of MP2, drawn as its own device} 590 580 0 0 0.2 0.2 {}
+T {Wide path devices are two devices of two fingers each, which keeps the drain area. The kit draws one length and width spread per device, not per finger, so only separate devices average it.} -600 -900 0 0 0.25 0.25 {}
