@@ -1,4 +1,4 @@
-obuf testbench: kit tap buffer into obuf, 50 fF load, 533 MHz
+obuf testbench: tap buffer into obuf, 50 fF load, 533 MHz
 
 .param period=1.876n
 .param edge=50p
@@ -13,13 +13,15 @@ vobuf vddo 0 {vdd}
 * 533 MHz source and the tap buffer
 vsrc src 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
 rsrc src tapin 50
-xtap tap tapin vdd 0 sg13g2_buf_2
+xtap tap tap_early tapin vdd 0 tapbuf
 xwire tap 0 cparasitic c=8f
 
-* the rest of a tap's load: its stage's code load pulse, the input inverters
-* of both multiplexers and the detector's input buffers (or their copies)
-xpulse_in tap_b tap vdd 0 sg13g2_inv_1
-xpulse_copy tap_d tap_b vdd 0 sg13g2_inv_2
+* the code load pulse's input on the tap buffer's second inverter, its NOR held open
+xpulse_in tap_b tap_early vdd 0 sg13g2_inv_2
+xpulse_copy tap_d tap_b 0 vdd 0 sg13g2_nor2_2
+
+* the rest of a tap's load: the input inverters of both multiplexers and the
+* detector's input buffers (or their copies)
 xclock_in clock_b tap vdd 0 sg13g2_inv_1
 xclock_d clock_d clock_b vdd 0 sg13g2_inv_2
 xclock_w clock_w clock_b vdd 0 sg13g2_inv_1

@@ -13,15 +13,18 @@ Xunit6 fwd5 fwd6 ret7 ret6 t6 tb6 vdd vss rdu
 Xunit7 fwd6 fwd7 vdd ret7 vss vdd vdd vss rdu
 
 * code load pulse, once the rising edge has left the stage, while ld is high
-* The tap sees one inverter here, so the line input's replica tap can copy
-* this load exactly with two kit gates. While ld is low the delay chain is quiet.
+* The pulse takes the tap buffer's second inverter, so the tap carries no gate
+* whose load moves with ld, and the line input's replica tap copies this load
+* there. While ld is low the delay chain is quiet. An inv_2 there, not an inv_1,
+* settles the fine loads 14 ps sooner at slow, since early is a slower node than
+* a kit buffer's output.
 * A nand3_1 in place of the pulse's nand2_2 was too weak to pull gate_b through
 * the inverter's threshold within the pulse. ld opens one reference cycle after
 * the codes move and closes two cycles later (load_window), so every stage takes
 * one whole code in that window and none while a code line moves: at 533 MHz the
 * codes have settled about 1.2 ns (slow) before ld rises and ld falls 1.5 ns
 * before they can move again, and at 266 MHz both margins double.
-Xtap_in tap_b tap vdd vss sg13g2_inv_1
+Xtap_in tap_b tap_early vdd vss sg13g2_inv_2
 Xld_b ld_b ld vdd vss sg13g2_inv_1
 Xtap_copy tap_d tap_b ld_b vdd vss sg13g2_nor2_2
 Xdelay1 delay1 tap_d vdd vss sg13g2_inv_1
@@ -59,7 +62,7 @@ Xcoarse3 coarse coarse_b3 vdd vss cdu
 
 * fine stage and tap buffer
 Xfine coarse out fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 vdd vss fine
-Xtap tap out vdd vss sg13g2_buf_2
+Xtap tap tap_early out vdd vss tapbuf
 
 * wire estimates
 XCcoarse coarse vss cparasitic C=1f

@@ -53,12 +53,12 @@ xline p0 p1 p2 p3 p4 p5 p6 p7 p8 t1 t2 t3 t4 t5 t6 t7 t8 r0_line r1_line r2_line
 + r5_line r6_line c0_line c1_line c2_line c3_line f0_line f1_line f2_line f3_line f4_line ld_line vdd vss line
 
 * replica tap on the line input, loaded as a stage tap is
-xtap0 t0 p0 vdd vss sg13g2_buf_2
+xtap0 t0 t0_early p0 vdd vss tapbuf
 xdummy_obuf t0 dummy_phase vdd vss obuf
-* The code load pulse and each multiplexer meet a tap with one kit inverter,
-* so their copies here stop at that inverter and its own load (the pulse's NOR
-* held open, as its stage's is while ld is high).
-xdummy_pulse_in dummy_tap_b t0 vdd vss sg13g2_inv_1
+* The code load pulse meets the tap buffer's second inverter, and each multiplexer
+* meets a tap, with one kit inverter, so their copies here stop at that inverter
+* and its own load (the pulse's NOR held open, as its stage's is while ld is high).
+xdummy_pulse_in dummy_tap_b t0_early vdd vss sg13g2_inv_2
 xdummy_pulse_copy dummy_tap_d dummy_tap_b vss vdd vss sg13g2_nor2_2
 xdummy_clock_in dummy_clock_b t0 vdd vss sg13g2_inv_1
 xdummy_clock_d dummy_clock_d dummy_clock_b vdd vss sg13g2_inv_2

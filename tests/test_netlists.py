@@ -25,6 +25,7 @@ PORTS = {
     "div4": ["ck", "rst_n", "uclk"],
     "smux": [f"p{index}" for index in range(1, 9)] + [f"s{index}" for index in range(8)] + ["out"],
     "obuf": ["in", "out"],
+    "tapbuf": ["x", "early", "a"],
     "load_window": ["ck", "rst_n", "load", "en"],
     "stage": ["in", "out", "tap"] + CODES + ["ld"],
     "line": ["in"] + [f"p{index}" for index in range(1, 9)] + [f"t{index}" for index in range(1, 9)] + CODES + ["ld"],
