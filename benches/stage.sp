@@ -51,9 +51,10 @@ let narrowest = 0
 *   run 1, 533 MHz: coarse 1 to 3, a range step up, and back down to coarse 4
 *   for two periods, the first of which shows whether the range selector has
 *   settled before the falling edge
-*   run 2: ranges 1 to 7 and the longest path. From range 4 on, the conditioning
+*   run 2: ranges 1 to 7 and the longest path. From range 3 on, the conditioning
 *   stage and the stage under test, both at the code, and the code load no
-*   longer fit in half a 533 MHz period at slow, so those periods are 3 ns.
+*   longer fit in a 533 MHz period at slow (the load pulse would take the next
+*   point's code), so those periods are 3.5 ns.
 * The delay error of a run grows with its time step limit: 6 ps stays within
 * 0.25 ps of a 2.5 ps run, 10 ps gives 0.7 ps more. Run 0 sets t0 and the fine
 * steps at 6 ps; the other runs give differences from their own code 0, and
@@ -69,7 +70,7 @@ compose period1 values 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9 1.8
 compose range2 values 0 1 2 3 4 5 6 7 7
 compose coarse2 values 0 0 0 0 0 0 0 0 4
 compose fine2 values 0 0 0 0 0 0 0 0 31
-compose period2 values 1.875e-9 1.875e-9 1.875e-9 1.875e-9 3e-9 3e-9 3e-9 3e-9 3e-9
+compose period2 values 1.875e-9 1.875e-9 1.875e-9 3.5e-9 3.5e-9 3.5e-9 3.5e-9 3.5e-9 3.5e-9
 
 let run = 0
 while run lt 3
@@ -87,7 +88,7 @@ while run lt 3
     let fcodes = fine1
     let periods = period1
     let tmax = 10p
-    let tail = 700p
+    let tail = 1000p
   end
   if run eq 2
     let rcodes = range2
