@@ -12,7 +12,7 @@ C {devices/iopin.sym} -600 -1040 0 0 {name=p5 lab=vss}
 T {Tap buffer: the kit buf_2's input stage, then three tapered stages of repeated devices} -600 -1400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MP0
 l=0.13u
-w=0.84u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -670 0 1 {name=l_MP0_s sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l_MP0_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -700 0 0 {name=MN0
 l=0.13u
-w=0.8u
+w=0.64u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -34,11 +34,11 @@ C {devices/lab_pin.sym} 320 -730 0 1 {name=l_MN0_d sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 280 -700 0 0 {name=l_MN0_g sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 320 -670 0 1 {name=l_MN0_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -700 0 1 {name=l_MN0_b sig_type=std_logic lab=vss}
-T {0.84u: the kit buf_2's gate area, shifted to the NMOS} 40 -780 0 0 0.2 0.2 {}
-T {0.8u: it times the rising edge, so its threshold spread counts} 340 -820 0 0 0.2 0.2 {}
+T {1u as in the kit buf_2, balanced for the taps' duty cycle} 40 -780 0 0 0.2 0.2 {}
+T {0.64u as in the kit buf_2, so the stage output keeps its load} 340 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=MP1a
 l=0.13u
-w=0.5u
+w=0.56u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 820 -670 0 1 {name=l_MP1a_s sig_type=std_logic lab=early
 C {devices/lab_pin.sym} 820 -700 0 1 {name=l_MP1a_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=MP1b
 l=0.13u
-w=0.5u
+w=0.56u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 820 -470 0 1 {name=l_MP1b_s sig_type=std_logic lab=early
 C {devices/lab_pin.sym} 820 -500 0 1 {name=l_MP1b_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MP1c
 l=0.13u
-w=0.5u
+w=0.56u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 820 -270 0 1 {name=l_MP1c_s sig_type=std_logic lab=early
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l_MP1c_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MP1d
 l=0.13u
-w=0.5u
+w=0.56u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 820 -70 0 1 {name=l_MP1d_s sig_type=std_logic lab=early}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l_MP1d_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -700 0 0 {name=MN1a
 l=0.13u
-w=0.45u
+w=0.37u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1120 -670 0 1 {name=l_MN1a_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -700 0 1 {name=l_MN1a_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -500 0 0 {name=MN1b
 l=0.13u
-w=0.45u
+w=0.37u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 1120 -470 0 1 {name=l_MN1b_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -500 0 1 {name=l_MN1b_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=MN1c
 l=0.13u
-w=0.45u
+w=0.37u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 1120 -270 0 1 {name=l_MN1c_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=l_MN1c_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MN1d
 l=0.13u
-w=0.45u
+w=0.37u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -132,8 +132,8 @@ C {devices/lab_pin.sym} 1120 -130 0 1 {name=l_MN1d_d sig_type=std_logic lab=earl
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l_MN1d_g sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 1120 -70 0 1 {name=l_MN1d_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -100 0 1 {name=l_MN1d_b sig_type=std_logic lab=vss}
-T {4 x 0.5u: the input stage sees buf_2's own load} 840 -780 0 0 0.2 0.2 {}
-T {4 x 0.45u: gives back the falling edge that the input stage loses} 1140 -820 0 0 0.2 0.2 {}
+T {4 x 0.56u: the input stage sees buf_2's own load} 840 -780 0 0 0.2 0.2 {}
+T {4 x 0.37u, same ratio as the kit inverters} 1140 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=MP2a
 l=0.13u
 w=0.9u

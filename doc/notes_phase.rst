@@ -151,6 +151,11 @@ are ``signoff sim benches/design.toml BENCH --corner C``. The line bench at slow
      - commit 6adb032
      - worst 21.1 ps (sample 16, ph5 to ph6), 1 of 20 over 15 ps, median 9.3 ps, lock codes 0 1 8
        to 0 1 10, 108 to 193 s of CPU a sample
+   * - line bench, slow, samples 1 to 14
+     - attempt 2 (commit eab7539)
+     - worst 15.5 ps (sample 1, against 14.4 ps on commit 6adb032), 1 over 15 ps; samples 1 to 14
+       gave 15.5, 14.2, 8.0, 11.2, 11.2, 11.6, 3.2, 7.7, 9.7, 5.0, 9.6, 9.0, 5.3 and 4.6 ps, and
+       the run was stopped for time before 15 to 20
    * - line deck at tt, nominal, power over its last period
      - kit buf_2 (commit a30daec)
      - 2.788 mW
@@ -174,8 +179,8 @@ In a deck of 40 output paths at slow with mismatch (run by hand, two seeds), the
 ``early``. With the mismatch of one stage on at a time, the first stage gave 2.5 ps, the second
 1.0 to 1.4 ps, each later stage and each ``obuf`` stage under 1 ps.
 
-Attempt 2 (commit after 6adb032) moves the first stage's gate area towards the NMOS (0.8 µm NMOS,
-0.84 µm PMOS, the same 1.64 µm as buf_2) and gives the falling edge back in the second stage
+Attempt 2 (commit eab7539) moved the first stage's gate area towards the NMOS (0.8 µm NMOS,
+0.84 µm PMOS, the same 1.64 µm as buf_2) and gave the falling edge back in the second stage
 (4 × 0.45 µm NMOS, 4 × 0.5 µm PMOS). In the 40-path deck this took the path from 2.7 to 2.5 ps rms
 and the pin's high time at slow from 924 to 929 ps (913 ps with buf_2 and the small ``obuf``).
 
@@ -207,4 +212,5 @@ tap by 3 to 6 ps with ``ld`` at slow (see above), so it was not used.
 
 **Row still missed at slow.** Symptom: 21.1 ps in one sample of 20. Cause: the tap buffer's
 first stage, whose gate area t0 holds at buf_2's size (t0 is 194.6 ps at slow against 195 ps).
-Attempt 2 is recorded above with its figures where it ran.
+Attempt 2 did no better at slow in the samples it reached (see Runs), so the balanced first
+stage stays.
