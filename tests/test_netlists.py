@@ -28,6 +28,7 @@ PORTS = {
                     "xclear", "set_foot", "clear_foot"],
     "smux_out": [f"enb{index}" for index in range(8)] + ["idle", "out", "xset", "xclear", "set_foot", "clear_foot"],
     "obuf": ["in", "out"],
+    "tapbuf": ["x", "early", "a"],
     "load_window": ["ck", "rst_n", "load", "en"],
     "stage": ["in", "out", "tap"] + CODES + ["ld"],
     "line": ["in"] + [f"p{index}" for index in range(1, 9)] + [f"t{index}" for index in range(1, 9)] + CODES + ["ld"],
