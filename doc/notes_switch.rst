@@ -1,134 +1,183 @@
 Code moves on a running line
 ============================
 
-Every stage takes its range, coarse and fine code through pulsed latches clocked by its own tap,
-so a stage changes its code only after its rising edge has left it. The switch bench checks what
-that buys on the whole top level (``spice/walphase.spice``, every block as transistors) at
-533 MHz: no runt on any output while the codes make the controller's largest moves and the strobe
-select changes (row ``glitch_free``), and no edge moved by a seamless exchange (row
-``dither_exchange``).
+Every stage takes its range, coarse and fine code through pulsed latches. The pulse follows the
+stage's own rising edge, and fires only while the load enable ``ld`` is high. The controller
+toggles ``load`` at every update that moves the code, and ``load_window`` opens ``ld`` on the next
+reference edge for two reference cycles. So a stage should change its code only after its edge has
+left it, and only once the code lines have settled. The switch bench checks what that buys on the
+top level at 533 MHz: no runt on any output while the codes make the controller's largest moves and
+the strobe select changes (row ``glitch_free``), and no edge moved by a seamless exchange or a range
+carry, whatever the instant of the move within the period (row ``dither_exchange``, design review
+M3).
 
-The bench is ``python3 -m walphase.switch``, bench ``switch`` in ``benches/design.toml``, which
-runs outside CI (``signoff sim benches/design.toml switch --corner C``). It runs
-the stage bench at the corner, places the 533 MHz lock code with ``loop.lock_code``, and then runs
-two decks side by side, the glitch run and the exchange run.
+The bench is ``python3 -m walphase.switch``, bench ``switch`` of ``signoff/walphase.toml``, so it
+runs in CI at tt, slow and fast. While designing, run it one corner at a time with ``signoff sim
+signoff/walphase.toml switch --corner C --out DIR``. It runs its decks side by side, one ngspice
+thread each, at ``nice`` 5 so that the loop bench's chain goes first. ``WALPHASE_SWITCH_JOBS=2``
+runs at most two at once.
 
 The deck
 --------
 
-The reference comes from a 50 Ω source with 100 ps edges into the pad, as in the loop deck, and
-every phase, clock and strobe pin carries 50 fF. The controller is replaced by a code player
-(``benches/switch_codes.sv``, Icarus through ``d_cosim``). It puts out one code per update edge
-from a list, so the code lines change together at the rising edge of ``uclk``, 50 ps after it,
-with 30 ps edges into the kit buffers of the top level, just as the controller's flops drive
-them. ``rx_en`` and ``pd_en`` are high and ``arm`` is low. The host reset is let go a cycle and a
-half before the reference edge at which a run wants its first update, because ``div4`` raises
-``uclk`` on the second ``ck`` edge after the release. The bench checks that ``uclk`` rose just
-after the planned reference edges and fails otherwise.
+Each deck is the top level cut down to what the outputs see, as the line bench builds it.
+``switch_top()`` reads the ``walphase`` subcircuit from the netlist that signoff hands over and
+leaves out the TDC, the detector and the buffer of ``arm``. What they put on shared nets stays as a
+copy: the TDC's reference buffer on ``ck`` and the detector's two ``sg13g2_buf_1`` on t0 and on t8.
+The receiver, driver, line, replica tap, divider, load window, both multiplexers with their output
+buffers, the eight phase buffers, every code and control buffer and every wire estimate on a kept
+net are the top level's own, so a change to a cell or to ``walphase.spice`` reaches the bench
+without an edit. ``tests/test_switch.py`` checks that every tap from t0 to t8 carries the same
+gates.
 
-The strobe select comes from the host's clock domain, so the bench may choose its instant. The
-player changes it a quarter period after a given rising edge of ``ph2``, that is, in the middle of
-p2's high time. Every latch of the line and both multiplexers' enable latches start at the run's
-first code and select with ``.ic``.
+The controller's outputs (range, coarse and fine lines, ``load``, strobe select, ``rx_en``,
+``pd_en``, ``rst_n``) are PWL sources with 30 ps edges through 100 Ω into the top level's kit
+buffers, as the controller's flops would drive them. A code move changes its lines and toggles
+``load`` at the same instant. The reference comes from a 50 Ω source with 100 ps edges, and every
+phase, clock and strobe pin carries 50 fF.
 
-At 533 MHz the line holds one period, so an edge is always inside the line when a move lands. Which
-stage sees the new code with which edge is decided by the stage latches, and the bench leaves it
-to them.
+Every stage latch starts at the deck's first code and both multiplexers' enable latches at their
+selects, with ``.ic``. ``select_states()`` reads the multiplexer's latch nodes (``hold0`` to
+``hold7``) from its own subcircuit and fails if they are not there, so a redesigned multiplexer
+shows up at once. The receiver's enable latch starts on, since it passes the enable only on the
+pad's edges and would otherwise let the first reference edge by. The host reset is let go half a
+nanosecond before the first reference edge, which clears the load window and the divider.
+
+The deck is run with a 20 ps step limit. A deck of three updates at tt gave the clock's and
+strobe's delay spreads within 2 ps and every narrowest pulse within 7 ps of the same deck at 10 ps,
+on 45 % fewer time points. The line came out 18 ps longer in all. A limit of 30 or 40 ps saved no
+time point, and ``trtol`` at 14 made the line 70 ps longer and the strobe's spread 10 ps wider.
 
 The moves
 ---------
 
-``rtl/ctrl.sv`` changes the codes at most once per update, and with K = 21 after reset its
-largest moves are:
+``rtl/ctrl.sv`` changes the codes at most once per update, four reference cycles. With K = 21
+after reset its largest moves are the exchange at a fine end (coarse +1 with fine −K, and back), the
+carry into the range code at coarse 4 (range +1, coarse 1, fine corrected by the range overlap),
+the ramp down by one coarse step, and the climb of 10 fine steps. ``move()`` and ``ramp()`` of
+the bench follow the RTL's functions, and the tests hold them to the controller's arithmetic.
 
-* the exchange at a fine end, coarse +1 with fine −K, and coarse −1 with fine +K;
-* the ramp down, one coarse step per update with fine kept (or 16 fine steps within a coarse
-  step, which is the smaller step at every corner);
-* the carry into the range code at coarse 4 (range +1, coarse 1, fine corrected by the range
-  overlap), and its way back, the ramp that goes at once to a target less than a coarse step
-  below (range −1, coarse 4);
-* the climb of 10 fine steps, the largest lengthening step, which is a range step up where
-  coarse is at 4.
+The codes are taken near the lock code of the line bench's nominal run at the corner (its table
+``START``), with the stage bench's range unit, coarse step and fine step from CI:
 
-A ramp up to a target goes at once whatever its size, but the controller only makes it in
-acquisition, from below the start code of the count. We leave it out, because clock and strobe
-are built from rising edges, so their high time is four stage delays. A line one range unit off
-one period therefore has a low time of T/2 − 4u (641 ps at tt) in every cycle. That is a matter of
-the code, not of a glitch.
+* The exchange starts at the code nearest the lock code at which fine has K steps to give.
+* The range carry starts at the nearest code (r, 4, 31), from which one fine step up carries.
+  It runs only where that lies within a coarse step of the lock code. At slow, 533 MHz locks at
+  coarse 1 of range 0, three coarse steps below any range carry, so the loop never carries its
+  range there at this frequency and no carry deck runs.
+* The climb starts at the code nearest the lock code from which it carries into the next range,
+  if that lies within a coarse step of it, and at the lock code otherwise. The ramp takes it back,
+  and then one coarse step down.
 
-The glitch run starts at the code nearest the lock code from which a climb carries into the next
-range, if that lies within a coarse step of it, and at the lock code otherwise. Updates come at
-reference edges 4, 8 and 12, and the select changes at edges 2, 6 and 10.
-
-.. list-table:: Glitch run
+.. list-table:: Codes of each deck, (range, coarse, fine)
    :header-rows: 1
 
-   * - reference edge
-     - move
-   * - 2
-     - select p2 to p3 while p2 is high
-   * - 4
-     - climb of 10 fine steps (into the next range where the start is at coarse 4)
-   * - 6
-     - select p3 back to p2
-   * - 8
-     - ramp back to the start (range −1 and coarse 1 to 4 after a range carry)
-   * - 10
-     - select p2 to p6 while p2 is high
-   * - 12
-     - ramp one coarse step down
+   * - corner
+     - glitch deck
+     - exchange decks
+     - carry decks
+   * - tt
+     - (0, 4, 22), climb to (1, 1, 12), back, then (0, 3, 22)
+     - (1, 0, 21) to (1, 1, 0) and back
+     - (0, 4, 31) to (1, 1, 12) and back
+   * - slow
+     - (0, 1, 12), climb to (0, 1, 22), back, then (0, 0, 12)
+     - (0, 0, 31) to (0, 1, 10) and back
+     - none
+   * - fast
+     - (1, 4, 28), climb to (2, 1, 18), back, then (1, 3, 28)
+     - (2, 0, 28) to (2, 1, 7) and back
+     - (1, 4, 31) to (2, 1, 12) and back
 
-The exchange run starts at the code nearest the lock code at which fine has K steps to give, and
-exchanges at reference edge 3 and back at edge 7. It makes no other move.
+Instants are counted in periods from the start of a reference edge at the source. The first move
+of every deck comes at reference edge 3, and the others follow at the controller's update rate.
+
+.. list-table:: Decks
+   :header-rows: 1
+
+   * - deck
+     - moves
+     - reference edges
+   * - glitch
+     - climb, ramp back and ramp down at instants 0, 3/8 and 6/8; the strobe select from p2 to p3,
+       back, and from p2 to p6, each two cycles after an update, in the middle of p2's high time
+     - 3 to 17.8
+   * - exchange1, exchange2
+     - the exchange and its way back one update later, at instants 0 to 3/8 and 4/8 to 7/8, the next
+       instant an update and an eighth of a period after the way back
+     - 3 to 35.9
+   * - carry1, carry2
+     - the same for the range carry
+     - 3 to 35.9
+
+So every instant of the eight sees both the move and its way back. Note that ``load_window``
+samples the toggle on ``ck``, so ``ld`` opens at the same point of the reference cycle whatever the
+instant of the move. The instant sets only which reference edge opens it and how long the code
+lines have settled by then.
 
 Figures
 -------
 
-Both runs leave out the outputs of the first two reference edges, because the line starts from
-its DC point, where the open sources of the fine loads sit near vdd.
+The outputs of the first two reference edges are left out, because the line starts from its DC
+point, where the open sources of the fine loads sit near vdd.
 
-``min_pulse_ps`` is the narrowest whole pulse, high or low, on ph1 to ph8, clock and strobe, over
-both runs from reference edge 2 to the end. Edges are the crossings of vdd/2 with a band of 2 % of
-the swing, so a runt that only just crosses half supply still counts as a pulse. The bench prints
-the narrowest pulse of every output in each run, and names on its log the output, the level and
-the last move before the narrowest one.
+.. list-table::
+   :header-rows: 1
 
-``exchange_pp_ps`` is the largest of four peak-to-peak spreads over the exchange run from
-reference edge 2 on: the delay of each rising edge of clock and of strobe from the last rising edge
-at the pad before it, and the same for falling edges from the pad's falling edges. Whole periods
-are taken off, so the spread is that of the delay, which the exchange should leave alone.
+   * - figure
+     - meaning
+   * - ``min_pulse_ps``
+     - narrowest whole pulse, high or low, at ph1 to ph8, clock and strobe, over every deck from
+       the third reference edge on; edges are the crossings of vdd/2 with a band of 2 % of the swing
+   * - ``exchange_pp_ps``
+     - the largest peak-to-peak spread over the exchange and carry decks of the delay of clock and
+       strobe from the reference, rising edges from rising and falling from falling, whole periods
+       taken off
+   * - ``exchange_moves_pp_ps``, ``carry_moves_pp_ps``
+     - the same over the exchange decks and over the carry decks alone
+   * - ``code_instants``, ``moves``
+     - instants swept for each kind of move, and moves run (code moves and select changes)
+   * - ``min_pulse_output``, ``min_pulse_high``, ``min_pulse_deck``, ``min_pulse_move``
+     - where the narrowest pulse is: output 1 to 10 (ph1 to ph8, clock, strobe), its level, the
+       deck (glitch, exchange1, exchange2, carry1, carry2) and the last move before it; the log
+       names them
+   * - ``settled_to_ld_ps``
+     - the least time from the last moving code line within 10 % of the supply of its new level,
+       at the stages' latch inputs, to ``ld`` rising
+   * - ``ld_to_next_move_ps``
+     - the least time from ``ld`` falling to the first code line leaving its level for the next move
+   * - ``lock_error_ps``
+     - the worst error of the lock code that the decks' start codes imply (below)
+   * - ``DECK_timepoints``, ``DECK_analysis_s``, ``cpu_s``
+     - each deck's time points and ngspice analysis time, and the bench's CPU time
 
-``walphase/measure.py`` holds ``pulses``, ``narrowest_pulse``, ``edge_delays`` and
-``peak_to_peak``, with known-answer tests in ``tests/test_measure.py``. ``tests/test_switch.py``
-checks the moves against the controller's arithmetic and the lists that the player reads.
+Each deck also gives its narrowest pulse, its four spreads and its largest step of line delay
+from one code to the next. The log lists the moves and the line delay of each code state.
+
+The bench fails when a deck fails or a move does not land:
+
+* Every stage's sixteen latches are read (``meas``) just before the next code move and at the end
+  of the deck, and must hold the move's code.
+* ``ld`` must rise once after each code move and fall once.
+* A select change must come while the old phase is high, and two periods later the strobe must
+  follow the new phase with the multiplexer's delay of the old one, within T/16.
+* The line delay at each deck's start code must lie within four line fine steps of what the
+  tables give, from the lock code and the stage figures. Otherwise the lock code has moved and the
+  tables must follow it.
+
+``walphase/measure.py`` holds the pulse and delay measures, with known-answer tests in
+``tests/test_measure.py``. ``tests/test_switch.py`` checks the moves against the controller's
+arithmetic, the instant schedule, the deck's top level and selects, and holds the bench's own
+measures (settling, leaving, load windows, state delays, latch reads, select checks, the narrowest
+pulse over decks, the tables' check) to known answers, with inputs in ``tests/cases/switch/``.
 
 Results
 -------
 
-Every figure below is from ``signoff sim benches/design.toml switch --corner C`` on commit
-5c05d2d, with the range and fine code lines on ``sg13g2_buf_4``, schematics with estimated wire
-loads, one corner at a time on a machine that other simulations shared. K is 21, so the climb is
-10 fine steps and the exchange moves fine by 21.
-
-.. list-table:: Codes of each run, (range, coarse, fine)
-   :header-rows: 1
-
-   * - corner
-     - glitch run
-     - exchange run
-   * - tt
-     - (0, 4, 22), climb to (1, 1, 12), ramp back to (0, 4, 22), then to (0, 3, 22)
-     - (1, 0, 22), (1, 1, 1), (1, 0, 22)
-   * - slow
-     - (0, 1, 12), climb to (0, 1, 22), ramp back to (0, 1, 12), then to (0, 0, 12)
-     - (0, 0, 31), (0, 1, 10), (0, 0, 31)
-   * - fast
-     - (1, 4, 26), climb to (2, 1, 16), ramp back to (1, 4, 26), then to (1, 3, 26)
-     - (2, 0, 26), (2, 1, 5), (2, 0, 26)
-
-At slow, 533 MHz locks at coarse 1 of range 0, three coarse steps below the nearest range carry.
-The loop never steps its range there at this frequency, and the glitch run moves coarse and fine
-only.
+Every figure below is from the schematics with estimated wire loads, from ``WALPHASE_SWITCH_JOBS=2
+signoff sim signoff/walphase.toml switch --corner C`` on a machine that other simulations shared:
+tt and slow on commit 15e9c5c, fast on commit 9bd8cef. The two commits differ only in the fast
+corner's lock code. Row ``dither_exchange`` is missed at every corner, and row ``glitch_free`` at tt and slow.
 
 .. list-table::
    :header-rows: 1
@@ -137,95 +186,140 @@ only.
      - ``min_pulse_ps`` (≥ 650)
      - narrowest pulse
      - ``exchange_pp_ps`` (≤ 40)
-     - CPU, bench total
+     - exchange decks alone
+     - carry decks alone
    * - tt
-     - 794.8
-     - ph7 high, glitch run, after the ramp one coarse step down
-     - 11.4 (clock falling edges)
-     - 2,082 s
+     - 562.6
+     - ph8 high, glitch deck, after the climb to (1, 1, 12)
+     - 246.6 (clock rising edges, carry decks)
+     - 63.8
+     - 246.6
    * - slow
-     - 705.9
-     - ph8 low, exchange run, after the exchange
-     - 30.0 (clock rising edges)
-     - 2,114 s
+     - 645.2
+     - ph8 low, exchange2 deck, after the exchange to (0, 1, 10)
+     - 93.2 (clock rising edges)
+     - 93.2
+     - not run
    * - fast
-     - 791.7
-     - strobe low, glitch run, after the climb into range 2
-     - 10.7 (clock rising edges)
-     - 2,991 s
+     - 728.1
+     - clock low, glitch deck, after the ramp back to (1, 4, 23)
+     - 239.3 (clock rising edges, carry decks)
+     - 50.3
+     - 239.3
 
-Both rows are met at every corner. At tt the narrowest pulse follows the ramp one coarse step down,
-which takes about 8 × 19.7 ps from one high pulse (design review V5). At slow it is a low pulse at
-ph8 just after the exchange, and at fast a low pulse of the strobe after the climb. Over both runs
-the clock's narrowest pulse was 814 ps and the strobe's 792 ps. The exchange spread at slow comes
-from one clock edge, the first after the exchange, which arrives 24 ps early (1,099 ps from the pad
-against 1,124 to 1,129 ps before and after). We have not traced the cause. An edge that meets the
-first stages at the old code and the later ones at the new sees, in each of the later stages, the
-difference between the coarse step and the 21 fine steps that stand in for it, which the stage
-bench's slow figures put between 0.3 and 2.8 ps (a 25.9 ps coarse step against fine steps of 1.1 to
-1.22 ps). The rows stay in ``signoff/pending`` only because the bench runs outside CI: at 2,100 to
-3,000 CPU seconds a corner, its three corners would add about 7,200 CPU seconds to a CI run that
-must fit 45 minutes on 8 cores.
+Every move landed: each stage held each code by the next move, at every instant. The line delay
+of each code state shows the static steps. At tt the exchange lengthens the line by 1 to 4 ps, the
+range carry shortens it by 21 ps (1,990 to 1,969 ps), the climb lengthens it by 47 ps and the ramp
+one coarse step down shortens it by 162 ps. At slow the exchange lengthens the line by 4 ps. At
+fast the exchange shortens it by 4 to 10 ps and the range carry lengthens it by 9 ps.
 
-Earlier runs of the bench as first built, before the code-line drivers were fixed (``signoff sim
-signoff/walphase.toml switch --corner C`` with K = 24, schematics, on a shared machine), missed
-both rows:
-
-.. list-table::
+.. list-table:: Load window, least over every move of every deck
    :header-rows: 1
 
    * - corner
-     - ``min_pulse_ps`` (≥ 650)
-     - narrowest pulse
-     - ``exchange_pp_ps`` (≤ 40)
+     - code lines settled to ``ld`` rising (ps)
+     - ``ld`` falling to the next code move (ps)
+     - ``ld`` high (ps)
    * - tt
-     - 482.6
-     - ph7 high, glitch run, after the climb into range 1
-     - 181.4
+     - 503.7
+     - 1,571.2
+     - 3,676.9 to 3,725.4
    * - slow
-     - 623.7
-     - ph8 high, exchange run, after the exchange back
-     - 63.4
+     - 679.6
+     - 1,380.8
+     - 3,645.8 to 3,713.2
    * - fast
-     - not measured (the run was stopped from outside)
-     - exchange run alone: 819.1 ps, ph8 high, after the exchange back
-     - 138.4
+     - 384.0
+     - 1,701.2
+     - 3,701.2 to 3,735.0
 
-The cause was one fault of the stage's code lines, below.
+The least settling margin comes where the toggle just makes a reference edge, so that ``ld`` opens
+about one flop and one buffer delay later. Both margins are positive at every instant, so the code
+lines never move while ``ld`` is high. The failures below come from how the stages open, not from
+the window's timing.
 
-The bench needs 35 to 50 CPU minutes a corner. Each run spends about 130 s on its DC point and
-30 to 40 s per nanosecond of transient, and the stage bench takes 4 to 5 minutes of it to place
-the lock code. The runs themselves are sized by the controller, which moves once an update, four
-reference cycles.
+Run time
+~~~~~~~~
+
+.. list-table:: ngspice's time points and analysis time of each deck (s), and the bench's CPU time
+   :header-rows: 1
+
+   * - corner
+     - glitch
+     - exchange1
+     - exchange2
+     - carry1
+     - carry2
+     - ``cpu_s``
+   * - tt
+     - 2,087, 262
+     - 4,023, 524
+     - 4,087, 506
+     - 4,035, 470
+     - 4,095, 470
+     - 2,305
+   * - slow
+     - 2,070, 229
+     - 3,997, 405
+     - 4,055, 409
+     - not run
+     - not run
+     - 1,081
+   * - fast
+     - 2,633, 310
+     - 5,086, 580
+     - 5,170, 573
+     - 5,069, 550
+     - 5,175, 551
+     - 2,630
+
+A deck costs about 13 s of CPU a reference cycle and 30 s to parse and find its DC point. The
+sweeps set the cost: sixteen moves of each kind, one update apart, are 64 cycles, and the
+glitch deck and each deck's first three and last four cycles add the rest. That is 1.5 times the
+1,500 s a corner that CI can give the bench at tt, and more at fast. With one deck for each kind of
+sweep the bench would save about 250 s a corner, and each sweep deck would take twice as long.
 
 Failures found
 --------------
 
-**Rising code bits not written into the stage latches.** At tt the climb from (0, 4, 23) to
-(1, 1, 15) landed as (0, 1, 7): every stage took the bits that fell (coarse 4 to 1, fine bit 4) and
-none took those that rose (range bit 0, fine bit 3). The falling edge of that cycle saw a stage
-three coarse steps short, so one high pulse lost about 65 ps a stage, 455 ps at ph7. In the
-exchange run the exchange to (1, 1, 2) landed whole, but the way back left fine bits 3 and 4 low in
-every stage, so the line ended 175 ps short. At fast the same way back, (2, 1, 7) to (2, 0, 31),
-left fine bits 3 and 4 low as well (stage delay 218.3 ps against 235.5 ps before the exchange). At
-slow some rising bits came through a cycle late and some not at all (fine bit 2 on the ramp back).
+**Stages that open on ld's edge latch a mixed code.** Symptom: at tt every exchange shortened
+one transit of the line by 58 ps and the next by 20 ps, at every instant of the move, so the clock's
+rising edges spread by 63.8 ps. Every range carry shortened a transit by about 230 ps, and the climb
+across the range boundary left a 562.6 ps high pulse at ph8. At slow the exchange to (0, 1, 10)
+shortened one transit by 76 ps and the next by 21 ps. At fast the exchange shortened one transit
+by 47 ps and the range carry one by up to 232 ps.
 
-We ran the bare line once by hand, outside the bench and not kept: the eight stages at tt with
-their code lines through the same kit buffers, the same exchange and back. The fine line rises to
-1.04 to 1.17 V, but during each stage's 123 ps load pulse the latch node ``sb`` only reaches
-0.72 V and then falls back under the keeper. A zero is written through the latch's NMOS pass
-device at once. The coarse lines, which enter through ``sg13g2_buf_2``, were written both ways.
-The stage bench drives its code lines from ideal sources, so it never saw this.
+Cause: the stage's pulse is ``tap`` and ``ld``, so when ``ld`` rises every stage whose tap is high
+fires at once, mid-way through its high time, rather than after its own rising edge. At 533 MHz
+that is three or four stages. We probed a short exchange deck at tt by hand (two moves at instant
+0, 20 ps step limit, run outside the bench). Stages 1, 6, 7 and 8 pulsed together when ``ld`` rose.
+The four latches of ``c0`` had to be written to one at once, ``c0``'s line sagged from 1.2 to
+1.0 V, and in those stages the latch took the falling fine bits but not the rising coarse bit. They
+held (1, 0, 0), 21 fine steps short, and each ran 14 to 21 ps fast until its next pulse, after the
+next edge, wrote the one. A one is the latch's weak write: the earlier bench found no rising bit
+written at all while the range and fine lines were on ``sg13g2_buf_1``. Every instant of
+the move gives the same result, because ``load_window`` samples the toggle on ``ck`` and ``ld``
+always opens at the same point of the reference cycle.
 
-The range and fine lines now leave the top level's kit buffers through ``sg13g2_buf_4``, as the
-coarse lines' ``sg13g2_buf_2`` already wrote both ways, and the reruns above meet both rows.
-The latch itself is unchanged, and the stage bench still drives its code lines from ideal sources,
-so the latch's own write margin against a weaker line has not been measured.
+Fix, not made here since the stage is not part of this bench: each stage should take ``ld`` only
+while its tap is low, for example through a kit latch transparent on ``tap_b``, so that its first
+pulse in a window follows its own rising edge and the stages open one at a time, T/8 apart. We ran
+this once at tt on a copy of the netlist with ``sg13g2_dlhq_1`` between ``ld`` and the stage's
+inverter of it (not part of any commit): FIXRESULT The latch's write margin for a one
+against a line driven as in the top level is still not measured by the stage bench, whose code
+lines are ideal sources.
 
-**Static step of the exchange.** Apart from the fault above, the exchange at tt moved the clock's
-and the strobe's edges by about 22 ps (stage delays 236.6 to 233.9 ps). The 24 fine steps from 26
-to 2 are 22 ps of a stage against a 19.6 ps coarse step. This fits inside the row by itself.
+**Stale lock code at fast.** The first run at fast failed the bench's check of its tables: every
+deck's start code gave a line 27 to 33 ps longer than the lock code (2, 1, 8) of the line bench's
+nominal run implied, about five fine steps. The 20 ps step limit accounts for about 18 ps of it
+at tt. The bench now keeps its own lock codes, with (2, 1, 3) at fast.
 
-**Bench traps.** ngspice reads a word after ``=`` in ``sim_args`` as a parameter, so the player
-takes a run number and builds its file names itself. Icarus has no automatic variables in a fork,
-so the delayed select change is its own process.
+Earlier bench
+-------------
+
+The bench before this one played the codes at one instant from a Verilog player through
+``d_cosim`` in two long decks of the whole top level, before the load enable existed. On commit
+5c05d2d (``signoff sim benches/design.toml switch --corner C``, schematics) it met both rows: the
+narrowest pulse was 794.8, 705.9 and 791.7 ps and the exchange spread 11.4, 30.0 and 10.7 ps at tt,
+slow and fast, at 2,100 to 3,000 CPU seconds a corner. It drove no ``load``, so it no longer runs
+on the present top level.

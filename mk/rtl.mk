@@ -12,16 +12,12 @@ RTL_SOURCES := $(wildcard rtl/*.sv)
 all: rtl
 
 rtl: $(RTL_BUILD)/ctrl_cosim.vvp $(RTL_BUILD)/tb_ctrl.vvp $(RTL_BUILD)/tb_boundary.vvp \
-  $(RTL_BUILD)/tb_cosim.vvp $(RTL_BUILD)/switch_codes.vvp
+  $(RTL_BUILD)/tb_cosim.vvp
 
 # The d_cosim shim drives only the first top-level module, hence -s
 $(RTL_BUILD)/ctrl_cosim.vvp: benches/ctrl_cosim.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s ctrl_cosim -o $@ $^
-
-$(RTL_BUILD)/switch_codes.vvp: benches/switch_codes.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s switch_codes -o $@ $^
 
 $(RTL_BUILD)/tb_%.vvp: tests/rtl/tb_%.sv rtl/sim/plant.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)

@@ -1,18 +1,29 @@
-"""The switch bench's moves and lists, against the controller's own arithmetic."""
+"""The switch bench: its moves against the controller's arithmetic, its schedule, its deck and its
+measurements."""
 
-import types
+from collections import Counter
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from walphase import deck, switch
+from walphase import deck, line, loop, measure, switch
 from walphase.loop import Code
 
-# Stage figures of the stage bench at tt and slow, as far as the runs use them
-TT = {"t0_rise_ps": 138.16, "range_unit_ps": 76.519, "coarse_step_ps": 19.62, "fine_step_ps": 0.77374,
-      "coarse_step_max_ps": 19.819, "fine_step_first_ps": 0.785}
-SLOW = {"t0_rise_ps": 193.42, "range_unit_ps": 104.86, "coarse_step_ps": 25.887, "fine_step_ps": 1.0339,
-        "coarse_step_max_ps": 26.289, "fine_step_first_ps": 1.022}
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "switch"
+TOP = ROOT / "spice" / "walphase.spice"
+PS = 1e-12
+NS = 1e-9
+VDD = 1.2
+PERIOD = switch.PERIOD
 
+TT = switch.corner_figures("tt")
+SLOW = switch.corner_figures("slow")
+FAST = switch.corner_figures("fast")
+
+
+# The controller's arithmetic
 
 def test_controller_settings_after_reset():
     assert (switch.K, switch.CLIMB_STEP, switch.RAMP_STEP) == (21, 10, 16)
@@ -22,6 +33,7 @@ def test_controller_settings_after_reset():
     ((1, 2, 10), True, 1, (1, 2, 11)),
     ((1, 2, 31), True, 1, (1, 3, 11)),        # exchange at the top of fine
     ((1, 3, 0), False, 1, (1, 2, 20)),       # and at the bottom
+    ((0, 4, 31), True, 1, (1, 1, 12)),       # range carry while locked
     ((0, 4, 23), True, 10, (1, 1, 13)),      # climb carried into the next range
     ((1, 0, 2), False, 6, (0, 3, 16)),       # borrow from the range below
     ((7, 4, 31), True, 1, (7, 4, 31)),       # top of the line
@@ -42,47 +54,406 @@ def test_move_without_carry_stops_at_the_fine_end():
     ((0, 1, 0), (1, 2, 5), (1, 2, 5)),       # up at once
     ((1, 2, 30), (1, 2, 0), (1, 2, 14)),     # ramp_step fine steps
     ((1, 2, 10), (1, 2, 0), (1, 2, 0)),      # fine step past the target stops there
-    ((1, 1, 15), (0, 4, 23), (0, 4, 23)),    # less than a coarse step away: at once
+    ((1, 1, 12), (0, 4, 31), (0, 4, 31)),    # back from a range carry: at once
 ])
 def test_ramp_as_the_controller_makes_it(code, target, stepped):
     assert switch.ramp(Code(*code), Code(*target)) == stepped
 
 
-def test_exchange_run_swaps_k_fine_steps_for_a_coarse_step():
-    run = switch.exchange_run(TT, Code(0, 4, 23))
-    start, exchanged, back = run.codes
-    assert start == (1, 0, 26) and back == start
-    assert exchanged == (start[0], start[1] + 1, start[2] - switch.K)
-    assert [event.edge for event in run.events] == [run.update_edge(1), run.update_edge(2)]
-    assert run.selects == [(0, switch.SELECT_START)]
+# Codes near lock
+
+def test_exchange_swaps_k_fine_steps_for_a_coarse_step():
+    for figures in (TT, SLOW, FAST):
+        plans = switch.exchange_plans(figures)
+        start = plans[0].code
+        assert start[2] >= switch.K and start[1] < 4
+        assert {tuple(each.code) for plan in plans for each in plan.moves} == {
+            (start[0], start[1] + 1, start[2] - switch.K), tuple(start)}
+    assert switch.exchange_start(TT) == (1, 0, 21)
 
 
-def test_glitch_run_at_tt_steps_the_range():
-    run = switch.glitch_run(TT, Code(0, 4, 23))
-    assert run.codes == [(0, 4, 23), (1, 1, 13), (0, 4, 23), (0, 3, 23)]
-    assert [select for _, select in run.selects] == [1, 2, 1, 5]
-    # every select change comes between two updates, and nothing happens after the stop
-    updates = [run.update_edge(update) for update in range(1, len(run.codes))]
-    assert all(edge not in updates for edge, _ in run.selects[1:])
-    assert max(event.edge for event in run.events) < run.stop_edge
-
-
-def test_glitch_run_keeps_to_the_lock_code_far_from_a_range_carry():
+def test_carry_runs_where_the_loop_carries_at_533_mhz():
+    carries = switch.carry_plans(TT)
+    assert carries[0].code == (0, 4, 31)
+    assert {tuple(each.code) for plan in carries for each in plan.moves} == {(1, 1, 12), (0, 4, 31)}
+    assert switch.carry_plans(FAST)[0].code == (1, 4, 31)
     # at slow, 533 MHz locks at coarse 1 of range 0, three coarse steps below any range carry
-    run = switch.glitch_run(SLOW, Code(0, 1, 15))
-    assert run.codes == [(0, 1, 15), (0, 1, 25), (0, 1, 15), (0, 0, 15)]
+    assert switch.carry_start(SLOW) is None and switch.carry_plans(SLOW) == []
 
 
-def test_lists_for_the_player(tmp_path):
-    corner = types.SimpleNamespace(folder=tmp_path)
-    run = switch.glitch_run(TT, Code(0, 4, 23))
-    switch.write_lists(corner, run)
-    number = switch.RUN_NUMBERS["glitch"]
-    assert (tmp_path / f"codes{number}.hex").read_text().split() == ["097", "12d", "097", "077"]
-    # p2 edge n + 1 belongs to reference edge n
-    assert (tmp_path / f"selects{number}.hex").read_text().split() == ["001", "032", "071", "0b5"]
+def test_glitch_moves_at_tt_step_the_range():
+    plan = switch.glitch_plan(TT)
+    codes = [each.code for index, each in enumerate(plan.moves) if switch.is_code_move(plan, index)]
+    assert plan.code == (0, 4, 22)
+    assert codes == [(1, 1, 12), (0, 4, 22), (0, 3, 22)]
+    assert [each.select for each in plan.moves] == [1, 2, 2, 1, 1, 5]
+
+
+def test_glitch_moves_keep_to_the_lock_code_far_from_a_range_carry():
+    plan = switch.glitch_plan(SLOW)
+    assert plan.code == SLOW.lock
+    assert [each.code for each in plan.moves][::2] == [(0, 1, 22), (0, 1, 12), (0, 0, 12)]
+
+
+def test_select_changes_come_between_updates_while_p2_is_high():
+    plan = switch.glitch_plan(TT)
+    updates = [each.edge for index, each in enumerate(plan.moves) if switch.is_code_move(plan, index)]
+    selects = [each for index, each in enumerate(plan.moves) if not switch.is_code_move(plan, index)]
+    assert [each.edge for each in selects] == [edge + 2 for edge in updates]
+    # p2 rises a quarter period after ph1's lead, and is high for half a period
+    p2 = TT.ph1_lead_ns * NS / PERIOD + 1 / 8
+    assert all(0.1 < (each.instant - p2) % 1 < 0.4 for each in selects)
+    assert max(switch.move_time(each.edge, each.instant) for each in plan.moves) < switch.move_time(plan.stop_edge, 0)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(deck.SimulationError, match="slow_cold"):
+        switch.corner_figures("slow_cold")
 
 
 def test_no_code_fits_fails():
     with pytest.raises(deck.SimulationError):
         switch.nearest(TT, [], 100.0)
+
+
+# Instants
+
+def test_eight_instants_span_one_period():
+    instants = switch.sweep_instants()
+    assert len(instants) == 8
+    assert instants[0] == 0 and np.allclose(np.diff(instants), 1 / 8) and instants[-1] < 1
+
+
+@pytest.mark.parametrize("plans", [switch.exchange_plans(TT), switch.carry_plans(FAST)])
+def test_every_move_and_its_way_back_at_every_instant(plans):
+    start = plans[0].code
+    made = Counter()
+    for plan in plans:
+        times = [switch.move_time(each.edge, each.instant) for each in plan.moves]
+        gaps = np.diff(times) / PERIOD
+        # one update between a move and its way back, and an update and an eighth to the next
+        assert np.allclose(gaps[0::2], switch.UPDATE_CYCLES)
+        assert np.allclose(gaps[1::2], switch.UPDATE_CYCLES + 1 / 8)
+        assert plan.moves[0].edge == switch.FIRST_MOVE_EDGE
+        made.update((each.instant, each.code == start) for each in plan.moves)
+    assert made == Counter({(instant, back): 1 for instant in switch.sweep_instants() for back in (False, True)})
+
+
+# Deck
+
+def test_load_toggles_with_every_code_move_and_only_then():
+    plan = switch.glitch_plan(TT)
+    changes = switch.changes(plan)
+    toggles = [at for net, at, _ in changes if net == "load"]
+    code_moves = [switch.move_time(each.edge, each.instant) for index, each in enumerate(plan.moves)
+                  if switch.is_code_move(plan, index)]
+    assert toggles == code_moves
+    assert [level for net, _, level in changes if net == "load"] == [True, False, True]
+    # the climb from (0, 4, 22) to (1, 1, 12): r0 rises, c1 to c3 fall, fine bits 1, 3 and 4 move
+    first = {net for net, at, _ in changes if at == code_moves[0] and net != "load"}
+    assert first == {"r0", "c1", "c2", "c3", "f1", "f3", "f4"}
+
+
+def test_pwl_edges_and_static_levels():
+    assert switch.pwl(True, []) == "{vdd}"
+    text = switch.pwl(False, [(2 * NS, True), (5 * NS, False)])
+    assert text == "pwl(0.000000n 0 2.000000n 0 2.030000n {vdd} 5.000000n {vdd} 5.030000n 0)"
+
+
+def instances(text):
+    found = {}
+    for entry in text.replace("\n+", " ").split("\n"):
+        words = entry.split()
+        if words and words[0].lower().startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            found[words[0].lower()] = (nets[:-1], nets[-1])
+    return found
+
+
+def tap_loads(found, tap):
+    """Gates on a tap as (cell, pin), less its driver (a kit cell's first pin is its output)."""
+    return Counter((cell, pins.index(tap)) for pins, cell in found.values()
+                   if tap in pins and cell != "line" and not (cell.startswith("sg13g2_") and pins[0] == tap))
+
+
+def test_top_keeps_what_the_outputs_see_and_copies_the_rest():
+    text, ports = switch.switch_top(TOP)
+    kept = instances(text)
+    assert not set(kept) & set(switch.LEFT_OUT)
+    assert {"xrx", "xdrv", "xline", "xtap0", "xdiv", "xload_window", "xbuf_load", "xbuf_ld", "xmux_clock",
+            "xmux_strobe", "xobuf_clock", "xobuf_strobe"} <= set(kept)
+    assert {f"xbuf_{net}" for net in switch.CODE_LINES + loop.SELECT_LINES} <= set(kept)
+    assert {name for name in instances(TOP.read_text()) if name.startswith("xwire_")} - set(kept) == {
+        f"xwire_{net}" for net in ["early", "late", "win", "arm"] + loop.TDC_LINES}
+    assert ports == (["pad", "rx_en", "rst_n", "pd_en"] + switch.CODE_LINES + ["load"] + loop.SELECT_LINES
+                     + ["uclk"] + loop.PHASES + ["clock", "strobe", "vdd", "vss"])
+    # the copies are the line bench's for the TDC and the detector
+    assert switch.copies() == line.copies()[:len(switch.copies())]
+
+
+def test_every_tap_carries_the_same_gates():
+    text, _ = switch.switch_top(TOP)
+    found = instances(text)
+    stage = instances((ROOT / "spice" / "stage.spice").read_text())
+    inside = tap_loads(stage, "tap")
+    reference = tap_loads(found, "t0")
+    for tap in range(1, 9):
+        loads = tap_loads(found, f"t{tap}") + inside
+        # the multiplexers' inputs on t1 to t8 stand where t0 has their copies
+        copied = Counter({("sg13g2_inv_1", 1): 2})
+        assert loads - Counter({("smux", tap - 1): 2}) == reference - copied, f"t{tap} is loaded unlike t0"
+
+
+def test_top_must_hold_what_it_leaves_out(tmp_path):
+    renamed = tmp_path / "walphase.spice"
+    renamed.write_text(TOP.read_text().replace("xtdc ", "xcounter "))
+    with pytest.raises(deck.SimulationError, match="xtdc"):
+        switch.switch_top(renamed)
+
+
+def test_select_latches_are_read_from_the_multiplexer():
+    netlist = (CASES / "smux_holds.spice").read_text()
+    lines = switch.select_states(netlist, [("xmux_clock", 7), ("xmux_strobe", 1)])
+    assert len(lines) == 16
+    assert ".ic v(xdut.xmux_strobe.hold1)=0" in lines and ".ic v(xdut.xmux_strobe.hold2)={vdd}" in lines
+    assert ".ic v(xdut.xmux_clock.hold7)=0" in lines and ".ic v(xdut.xmux_clock.hold1)={vdd}" in lines
+    with pytest.raises(deck.SimulationError, match="hold0 to hold7"):
+        switch.select_states(netlist.replace("hold3", "keep3"), [("xmux_strobe", 1)])
+    with pytest.raises(deck.SimulationError, match="no .subckt smux"):
+        switch.select_states("* nothing\n", [("xmux_strobe", 1)])
+
+
+def test_latches_are_read_before_the_next_code_move():
+    plan = switch.exchange_plans(TT)[0]
+    reads = switch.reads(plan)
+    assert len(reads) == len(plan.moves)
+    times = [switch.move_time(each.edge, each.instant) for each in plan.moves]
+    for (at, code), after, each in zip(reads, times[1:] + [switch.move_time(plan.stop_edge, 0)], plan.moves):
+        assert at == pytest.approx(after - switch.READ_BEFORE_PS * PS) and code == each.code
+
+
+# Measurements
+
+def ramp_wave(time, start, width, low, high):
+    return low + (high - low) * np.clip((time - start) / width, 0.0, 1.0)
+
+
+GRID = np.arange(0, 4001) * 1 * PS
+
+
+@pytest.mark.parametrize("low, high", [(0.0, VDD), (VDD, 0.0)])
+def test_settled_at_either_edge(low, high):
+    wave = ramp_wave(GRID, 1 * NS, 100 * PS, low, high)
+    # 0.1 vdd of band is reached 90 ps into a 100 ps ramp
+    assert switch.settled_at(GRID, wave, high, 0.1 * VDD, 0.5 * NS, 3 * NS) == pytest.approx(1.09 * NS, abs=0.01 * PS)
+
+
+def test_settled_at_takes_the_last_excursion():
+    wave = ramp_wave(GRID, 1 * NS, 100 * PS, 0.0, VDD)
+    wave[(GRID > 1.5 * NS) & (GRID < 1.6 * NS)] = 0.5 * VDD
+    assert switch.settled_at(GRID, wave, VDD, 0.1 * VDD, 0.5 * NS, 3 * NS) == pytest.approx(1.6 * NS, abs=1 * PS)
+
+
+def test_settled_at_fails_without_a_move_or_a_settling():
+    wave = ramp_wave(GRID, 1 * NS, 100 * PS, 0.0, VDD)
+    with pytest.raises(measure.MeasurementError, match="stays within"):
+        switch.settled_at(GRID, wave, VDD, 0.1 * VDD, 2 * NS, 3 * NS)
+    with pytest.raises(measure.MeasurementError, match="has not settled"):
+        switch.settled_at(GRID, wave, VDD, 0.1 * VDD, 0.5 * NS, 1.05 * NS)
+
+
+@pytest.mark.parametrize("low, high", [(0.0, VDD), (VDD, 0.0)])
+def test_left_at_either_edge(low, high):
+    wave = ramp_wave(GRID, 2 * NS, 100 * PS, low, high)
+    assert switch.left_at(GRID, wave, low, 0.1 * VDD, 1 * NS, 3 * NS) == pytest.approx(2.01 * NS, abs=0.01 * PS)
+
+
+def test_left_at_fails_when_already_away_or_never_leaving():
+    wave = ramp_wave(GRID, 2 * NS, 100 * PS, 0.0, VDD)
+    with pytest.raises(measure.MeasurementError, match="already away"):
+        switch.left_at(GRID, wave, 0.0, 0.1 * VDD, 2.5 * NS, 3 * NS)
+    with pytest.raises(measure.MeasurementError, match="stays within"):
+        switch.left_at(GRID, wave, 0.0, 0.1 * VDD, 0.1 * NS, 1.9 * NS)
+
+
+def window_plan():
+    """From (1, 0, 21) to (1, 1, 0) and back, one update apart: c0 and fine bits 0, 2 and 4 move."""
+    start, exchanged = Code(1, 0, 21), Code(1, 1, 0)
+    moves = [switch.Move(3, 0.0, exchanged, 1, "exchange"), switch.Move(7, 0.0, start, 1, "back")]
+    return switch.Plan("test", start, 1, moves, 11.0, "exchange")
+
+
+def window_columns(plan, slow_line, opened_after, high_for):
+    """Code lines with 50 ps edges, one of them with 100 ps edges, and an ld pulse after each move."""
+    time = np.arange(0, int(round(switch.move_time(plan.stop_edge, 0) / PS)) + 1) * PS
+    columns = {f"v(xdut.{net}_line)": np.zeros_like(time) for net in switch.CODE_LINES}
+    levels = switch.levels(plan.code, plan.select)
+    for net in switch.CODE_LINES:
+        wave = np.full_like(time, VDD if levels[net] else 0.0)
+        before = levels[net]
+        for each in plan.moves:
+            after = switch.levels(each.code, each.select)[net]
+            if after != before:
+                at = switch.move_time(each.edge, each.instant)
+                width = 100 * PS if net == slow_line else 50 * PS
+                wave = np.where(time >= at, ramp_wave(time, at, width, VDD if before else 0.0, VDD if after else 0.0),
+                                wave)
+            before = after
+        columns[f"v(xdut.{net}_line)"] = wave
+    ld = np.zeros_like(time)
+    for each in plan.moves:
+        at = switch.move_time(each.edge, each.instant) + opened_after
+        ld += ramp_wave(time, at - 15 * PS, 30 * PS, 0.0, VDD) - ramp_wave(time, at + high_for - 15 * PS, 30 * PS,
+                                                                            0.0, VDD)
+    columns["v(xdut.ld_line)"] = ld
+    return time, columns
+
+
+@pytest.mark.parametrize("slow_line", ["c0", "f4"])
+def test_load_window_margins(slow_line):
+    plan = window_plan()
+    opened_after, high_for = 600 * PS, 2 * PERIOD
+    time, columns = window_columns(plan, slow_line, opened_after, high_for)
+    windows = switch.load_windows(time, columns, VDD, plan)
+    first, second = [switch.move_time(each.edge, each.instant) for each in plan.moves]
+    # the slowest line sets the settling, 90 ps into its 100 ps edge, whichever it is
+    assert windows[0].settled == pytest.approx(first + 90 * PS, abs=0.1 * PS)
+    assert windows[0].opened == pytest.approx(first + opened_after, abs=0.1 * PS)
+    assert windows[0].closed - windows[0].opened == pytest.approx(high_for, abs=0.1 * PS)
+    # the first line to leave sets the next move, 5 ps into a 50 ps edge
+    assert windows[0].next_move == pytest.approx(second + 5 * PS, abs=0.1 * PS)
+    assert windows[1].next_move is None
+
+
+def test_load_window_must_open_once_for_each_move():
+    plan = window_plan()
+    time, columns = window_columns(plan, "c0", 600 * PS, 2 * PERIOD)
+    extra = columns["v(xdut.ld_line)"].copy()
+    late = (time > switch.move_time(plan.stop_edge, 0) - 0.5 * NS) & (time < switch.move_time(plan.stop_edge, 0) - 0.3 * NS)
+    extra[late] = VDD
+    with pytest.raises(measure.MeasurementError, match="ld rose 3"):
+        switch.load_windows(time, columns | {"v(xdut.ld_line)": extra}, VDD, plan)
+    before = window_plan()._replace(moves=[each._replace(edge=each.edge + 1) for each in plan.moves])
+    with pytest.raises(measure.MeasurementError, match="does not open after"):
+        switch.load_windows(time, columns, VDD, before)
+
+
+def test_state_delays_take_the_transits_between_windows():
+    entering = np.arange(12) * PERIOD
+    delays = np.full(12, 1880 * PS)
+    delays[5:] = 1900 * PS
+    delays[4] = 1820 * PS  # the transit in flight when ld opens
+    leaving = entering + delays
+    window = switch.Window(settled=0.0, opened=4.5 * PERIOD, closed=6.5 * PERIOD, next_move=None)
+    states = switch.state_delays(entering, leaving, [window], 20 * PERIOD)
+    # the start state from the third edge, up to ld opening; the moved state once it has closed
+    assert states[0] == pytest.approx(1880 * PS)
+    assert states[1] == pytest.approx(1900 * PS)
+    closed_late = window._replace(closed=11.5 * PERIOD)
+    assert switch.state_delays(entering, leaving, [closed_late], 12 * PERIOD)[1] is None
+
+
+def read_values(plan, wrong=None):
+    """The latch reads that a deck's log would give, with one latch flipped at `wrong` (read,
+    stage, latch)."""
+    values = {}
+    for number, (_, code) in enumerate(switch.reads(plan), 1):
+        wanted = switch.levels(code, plan.select)
+        bits = {f"xlatch{unit}": wanted[f"r{unit}"] for unit in range(7)}
+        bits |= {f"xlatch_c{unit}": wanted[f"c{unit}"] for unit in range(4)}
+        bits |= {f"xlatch_f{bit}": wanted[f"f{bit}"] for bit in range(5)}
+        for stage in range(1, 9):
+            for latch, bit in bits.items():
+                if (number, stage, latch) == wrong:
+                    bit = not bit
+                values[switch.read_name(number, stage, latch)] = 0.0 if bit else VDD
+    return values
+
+
+def test_every_stage_must_hold_each_code():
+    plan = window_plan()
+    assert switch.check_landed(read_values(plan), plan, VDD) == 2
+    with pytest.raises(measure.MeasurementError, match=r"\(1, 1, 0\) did not land, stage 6 holds \['c0'\]"):
+        switch.check_landed(read_values(plan, (1, 6, "xlatch_c0")), plan, VDD)
+    with pytest.raises(measure.MeasurementError, match=r"\(1, 0, 21\) did not land, stage 8 holds \['f4'\]"):
+        switch.check_landed(read_values(plan, (2, 8, "xlatch_f4")), plan, VDD)
+    missing = read_values(plan)
+    del missing[switch.read_name(2, 3, "xlatch5")]
+    with pytest.raises(KeyError):
+        switch.check_landed(missing, plan, VDD)
+
+
+def test_latch_reads_from_a_log():
+    plan = window_plan()._replace(moves=window_plan().moves[:1], stop_edge=7.0)
+    values = deck.values((CASES / "reads.log").read_text())
+    assert switch.check_landed(values, plan, VDD) == 1
+    garbled = deck.values((CASES / "reads_stage4_c0.log").read_text())
+    with pytest.raises(measure.MeasurementError, match=r"stage 4 holds \['c0'\]"):
+        switch.check_landed(garbled, plan, VDD)
+
+
+def phase_columns(select_after, change_at, strobe_delay=300 * PS, stop=12 * PERIOD):
+    """Eight phases T/8 apart, and a strobe that follows p2 and, from two periods after a select
+    change, the phase `select_after`."""
+    time = np.arange(0, int(round(stop / PS)) + 1) * PS
+    columns = {}
+    for index, name in enumerate(loop.PHASES):
+        rises = np.arange(1, 12) * PERIOD + index * PERIOD / 8
+        columns[f"v({name})"] = sum(ramp_wave(time, rise - 15 * PS, 30 * PS, 0.0, VDD)
+                                    - ramp_wave(time, rise + PERIOD / 2 - 15 * PS, 30 * PS, 0.0, VDD)
+                                    for rise in rises)
+    rises = []
+    for cycle in range(1, 12):
+        select = 1 if cycle * PERIOD < change_at + PERIOD else select_after
+        rises.append(cycle * PERIOD + select * PERIOD / 8 + strobe_delay)
+    columns["v(strobe)"] = sum(ramp_wave(time, rise - 15 * PS, 30 * PS, 0.0, VDD)
+                               - ramp_wave(time, rise + PERIOD / 2 - 15 * PS, 30 * PS, 0.0, VDD) for rise in rises)
+    return time, columns
+
+
+def select_plan(at):
+    """A change from p2 to p6 at `at`, in periods from the phases' first cycle."""
+    instant = at - switch.FIRST_EDGE_NS * NS / PERIOD - 4
+    return switch.Plan("select", Code(0, 1, 12), 1, [switch.Move(4, instant, Code(0, 1, 12), 5, "to p6")], 11.0,
+                       "glitch")
+
+
+def test_select_change_while_p2_is_high():
+    # p2 is high from 0.125 to 0.625 of each period
+    plan = select_plan(4.3)
+    time, columns = phase_columns(5, 4.3 * PERIOD)
+    switch.select_checks(time, columns, VDD, plan)
+    time, stuck = phase_columns(1, 4.3 * PERIOD)
+    with pytest.raises(measure.MeasurementError, match="follows its phase"):
+        switch.select_checks(time, stuck, VDD, plan)
+    with pytest.raises(measure.MeasurementError, match="while ph2 was low"):
+        switch.select_checks(time, columns, VDD, select_plan(4.8))
+
+
+def test_narrowest_pulse_over_every_deck():
+    glitch, exchange = switch.glitch_plan(TT), switch.exchange_plans(TT)[0]
+    narrow = {name: measure.Pulse(900 * PS, True, 10 * NS) for name in switch.OUTPUTS}
+    for first, second in ((700, 800), (800, 700)):
+        found = {"glitch": {"narrowest": narrow | {"ph7": measure.Pulse(first * PS, True, 12 * NS)}},
+                 "exchange1": {"narrowest": narrow | {"clock": measure.Pulse(second * PS, False, 9 * NS)}}}
+        plan, name, pulse = switch.narrowest(found, [glitch, exchange])
+        assert pulse.width == 700 * PS
+        assert (plan.name, name) == (("glitch", "ph7") if first < second else ("exchange1", "clock"))
+
+
+def test_move_before_an_instant():
+    plan = window_plan()
+    first, second = [switch.move_time(each.edge, each.instant) for each in plan.moves]
+    assert switch.move_before(plan, first - 1 * PS) is None
+    assert switch.move_before(plan, first + 1 * PS) == 0
+    assert switch.move_before(plan, second + 1 * PS) == 1
+
+
+@pytest.mark.parametrize("errors, worst", [((3, -12), -12), ((-12, 3), -12), ((12, -3), 12)])
+def test_tables_checked_against_every_deck(errors, worst):
+    plans = [switch.glitch_plan(TT), switch.exchange_plans(TT)[0]]
+    found = {plan.name: {"lock_error": error * PS} for plan, error in zip(plans, errors)}
+    assert switch.check_tables(found, plans, TT) == pytest.approx(worst * PS)
+    stale = {plan.name: {"lock_error": 40 * PS} for plan in plans}
+    with pytest.raises(measure.MeasurementError, match="lock code has moved"):
+        switch.check_tables(stale, plans, TT)

@@ -1,5 +1,7 @@
-"""The switch bench: the top level at 533 MHz while its codes make the controller's largest moves."""
+"""The switch bench: short decks of the top level at 533 MHz in which the codes make the
+controller's largest moves, a range carry and the seamless exchange, at eight instants of the period."""
 
+import concurrent.futures
 import os
 import re
 import sys
@@ -7,13 +9,18 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import benches, deck, loop, measure
+from . import deck, line, loop, measure
 from .loop import Code
 
 PERIOD = 1 / loop.REFERENCE_HZ
 FIRST_EDGE_NS = 1.0
-# 50 steps a cycle would do for a frequency; edges take their own steps below this
+
+# A deck of three updates at tt with a 20 ps step limit gave the clock's and strobe's delay
+# spreads within 2 ps and every narrowest pulse within 7 ps of a 10 ps limit, on 45 % fewer
+# time points, and a line 18 ps longer in all. A limit of 30 or 40 ps saved no time point.
 TMAX_PS = 20.0
+OUTPUTS = loop.PHASES + ["clock", "strobe"]
+CODE_LINES = loop.RANGE_LINES + loop.COARSE_LINES + loop.FINE_LINES
 
 # Controller settings after reset (rtl/ctrl.sv): K, climb_step = min(K / 2, 12),
 # ramp_step = K - K / 4, and the range overlap that a range carry corrects by
@@ -23,20 +30,74 @@ RAMP_STEP = K - K // 4
 RANGE_OVERLAP = 1
 FINE_TOP = loop.FINE_CODES - 1
 
-# The host reset is let go a cycle and a half before the reference edge at which a run wants
-# its first update, because div4 raises uclk on the second ck edge after the release.
-RESET_LEAD_CYCLES = 1.5
+# Controller outputs as its flops drive them
+FLOP_EDGE_PS = 30.0
+FLOP_OHMS = 100.0
+
+# Moves
 UPDATE_CYCLES = 4
-
-# Outputs of the first two reference edges are left out, because the line starts from its
-# DC point, where the open sources of the fine loads sit near vdd.
-SETTLE_EDGES = 2
-TAIL_CYCLES = 3.5
-
-OUTPUTS = loop.PHASES + ["clock", "strobe"]
-WATCHED = ["v(pad)", "v(uclk)", "v(xdut.p0)", "v(xdut.p8)"] + [f"v({name})" for name in OUTPUTS]
+INSTANTS = 8
+SWEEP_DECKS = 2
+FIRST_MOVE_EDGE = 3
+TAIL_CYCLES = 4.0
+GLITCH_INSTANTS = (0, 3 / 8, 6 / 8)
 SELECT_START = 1  # p2
-RUN_NUMBERS = {"glitch": 1, "exchange": 2}
+CLOCK_SELECT = 7  # p8, tied in the top level
+
+# Outputs of the first two reference edges are left out, because the line starts from its DC
+# point, where the open sources of the fine loads sit near vdd.
+SETTLE_EDGES = 2
+
+# A move has landed once every stage's latches hold its code. They are read this long before
+# the next move, and at the end of the deck.
+READ_BEFORE_PS = 50.0
+
+# A code line has settled once it is within this share of the supply from its rail.
+SETTLE_BAND = 0.1
+
+# The decks give way to the loop bench's chain of runs, which sets the end of CI.
+NICENESS = loop.BACKGROUND_NICENESS
+JOBS_VARIABLE = "WALPHASE_SWITCH_JOBS"
+
+# The moves are placed near the lock code at each corner, the code whose line delay in these
+# decks lies nearest one period. The line bench's nominal runs gave the codes at tt and slow, and
+# (2, 1, 8) at fast, which these decks found 27 to 33 ps long. The stage figures (ps) are the
+# range unit, coarse step and fine step of the stage bench in CI, and the lead (ns) runs from a
+# rising edge at the pad to its arrival at ph1, less whole periods, from the line bench.
+CORNERS = {
+    "tt": (Code(0, 4, 17), 76.3, 19.67, 0.906, 0.8),
+    "slow": (Code(0, 1, 12), 104.5, 25.94, 1.222, 1.0),
+    "fast": (Code(2, 1, 3), 57.5, 14.46, 0.718, 0.68),
+}
+
+# A deck whose start code's line delay is further than this from what the tables predict
+# fails: the lock code has moved, and the tables must follow it.
+STALE_LINE_STEPS = 4
+
+
+class Figures(NamedTuple):
+    lock: Code
+    range_unit_ps: float
+    coarse_step_ps: float
+    fine_step_ps: float
+    ph1_lead_ns: float  # from a rising edge at the pad to its arrival at ph1, less whole periods
+
+
+def corner_figures(name):
+    if name not in CORNERS:
+        raise deck.SimulationError(f"the switch bench has no codes for corner {name}; add it to its tables")
+    return Figures(*CORNERS[name])
+
+
+def stage_delay_ps(figures, code):
+    """A code's stage delay (ps) above code (0, 0, 0)."""
+    range_code, coarse, fine = code
+    return range_code * figures.range_unit_ps + coarse * figures.coarse_step_ps + fine * figures.fine_step_ps
+
+
+def line_offset_ps(figures, code):
+    """The line delay of a code less that of the lock code, from the stage figures."""
+    return 8 * (stage_delay_ps(figures, code) - stage_delay_ps(figures, figures.lock))
 
 
 # The controller's moves (move() and ramp() of rtl/ctrl.sv). Its largest, with K = 21:
@@ -85,128 +146,304 @@ def ramp(code, target, fine_step=RAMP_STEP):
     return Code(*target)
 
 
-# Moves of the two runs
-
-class Event(NamedTuple):
-    edge: int  # reference edge at which the move is made
-    name: str
-
-
-class Run(NamedTuple):
-    name: str
-    codes: list  # one per update, the first from the start
-    selects: list  # (reference edge, select), the first at edge 0
-    events: list
-    first_update: int  # reference edge
-    stop_edge: float
-
-    def update_edge(self, update):
-        return self.first_update + (update - 1) * UPDATE_CYCLES
-
-
-def stage_delay_ps(stage, code):
-    range_code, coarse, fine = code
-    return (stage["t0_rise_ps"] + range_code * stage["range_unit_ps"] + coarse * stage["coarse_step_ps"]
-            + fine * stage["fine_step_ps"])
-
-
-def nearest(stage, codes, target_ps):
+def nearest(figures, codes, target_ps):
     codes = list(codes)
     if not codes:
         raise deck.SimulationError("no code fits the move")
-    return min(codes, key=lambda code: abs(stage_delay_ps(stage, code) - target_ps))
+    return min(codes, key=lambda code: abs(stage_delay_ps(figures, code) - target_ps))
 
 
-def exchange_run(stage, lock):
-    """An exchange and its return at the code nearest the lock code where fine has K steps to
-    give: coarse +1 with fine -K, and back."""
-    start = nearest(stage, (Code(r, c, f) for r in range(8) for c in range(4) for f in range(K, FINE_TOP + 1)),
-                    stage_delay_ps(stage, lock))
+# Plans
+
+class Move(NamedTuple):
+    edge: int  # reference edge, counted from the first
+    instant: float  # in periods after that edge starts at the reference source
+    code: Code  # after the move; a select change keeps the code
+    select: int  # strobe select after the move
+    name: str
+
+
+class Plan(NamedTuple):
+    name: str
+    code: Code
+    select: int
+    moves: list
+    stop_edge: float
+    kind: str  # glitch, exchange or carry
+
+
+def move_time(edge, instant):
+    return FIRST_EDGE_NS * 1e-9 + (edge + instant) * PERIOD
+
+
+def is_code_move(plan, index):
+    before = plan.moves[index - 1].code if index else plan.code
+    return plan.moves[index].code != before
+
+
+def sweep_instants(count=INSTANTS):
+    return [index / count for index in range(count)]
+
+
+def sweep(name, kind, start, moved, instants, first_edge=FIRST_MOVE_EDGE):
+    """A move and its way back at each instant in turn, one update apart. The way back and the
+    next move are an update and the step between instants apart."""
+    moves = []
+    edge = first_edge
+    for instant in instants:
+        moves.append(Move(edge, instant, moved, SELECT_START, f"{kind} to {tuple(moved)}"))
+        moves.append(Move(edge + UPDATE_CYCLES, instant, start, SELECT_START, f"{kind} back to {tuple(start)}"))
+        edge += 2 * UPDATE_CYCLES
+    last = moves[-1]
+    return Plan(name, start, SELECT_START, moves, last.edge + last.instant + TAIL_CYCLES, kind)
+
+
+def split(instants, parts=SWEEP_DECKS):
+    size = -(-len(instants) // parts)
+    return [instants[index:index + size] for index in range(0, len(instants), size)]
+
+
+def exchange_start(figures):
+    """The code nearest the lock code at which fine has K steps to give and coarse one to take."""
+    codes = (Code(r, c, f) for r in range(8) for c in range(4) for f in range(K, FINE_TOP + 1))
+    return nearest(figures, codes, stage_delay_ps(figures, figures.lock))
+
+
+def carry_start(figures):
+    """The code nearest the lock code from which one fine step up carries into the next range,
+    or None where that lies more than a coarse step from it: the loop then never carries its
+    range at 533 MHz at this corner."""
+    codes = [Code(r, 4, FINE_TOP) for r in range(7)]
+    start = nearest(figures, codes, stage_delay_ps(figures, figures.lock))
+    if abs(stage_delay_ps(figures, start) - stage_delay_ps(figures, figures.lock)) > figures.coarse_step_ps:
+        return None
+    return start
+
+
+def exchange_plans(figures):
+    start = exchange_start(figures)
     exchanged = Code(start[0], start[1] + 1, start[2] - K)
-    first = 4
-    events = [Event(first, f"exchange to {exchanged}"), Event(first + UPDATE_CYCLES, f"exchange back to {start}")]
-    return Run("exchange", [start, exchanged, start], [(0, SELECT_START)], events, first,
-               first + UPDATE_CYCLES + TAIL_CYCLES)
+    return [sweep(f"exchange{number}", "exchange", start, exchanged, instants)
+            for number, instants in enumerate(split(sweep_instants()), 1)]
 
 
-def glitch_run(stage, lock):
+def carry_plans(figures):
+    start = carry_start(figures)
+    if start is None:
+        return []
+    carried = move(start, True, 1)
+    if carried[0] != start[0] + 1:
+        raise deck.SimulationError(f"one step up from {tuple(start)} gives {tuple(carried)}, not a range carry")
+    return [sweep(f"carry{number}", "carry", start, carried, instants)
+            for number, instants in enumerate(split(sweep_instants()), 1)]
+
+
+def p2_high_instant(figures):
+    """The middle of p2's high time, in periods after a reference edge."""
+    return (figures.ph1_lead_ns * 1e-9 / PERIOD + 1 / 8 + 1 / 4) % 1
+
+
+def glitch_plan(figures):
     """A climb of CLIMB_STEP fine steps (the largest lengthening step), the ramp back, and the
     ramp's largest shortening step, with the strobe select moving between updates. The climb
     starts from the code nearest the lock code at which it carries into the next range, if that
     lies within a coarse step of it; otherwise the loop never steps its range at 533 MHz, and
     the climb starts at the lock code."""
-    target = stage_delay_ps(stage, lock)
-    start = nearest(stage, (Code(r, 4, f) for r in range(7) for f in range(loop.FINE_CODES - CLIMB_STEP,
-                                                                         FINE_TOP + 1)), target)
-    if abs(stage_delay_ps(stage, start) - target) > stage["coarse_step_ps"]:
-        start = Code(*lock)
+    lock = figures.lock
+    target = stage_delay_ps(figures, lock)
+    start = nearest(figures, (Code(r, 4, f) for r in range(7) for f in range(loop.FINE_CODES - CLIMB_STEP,
+                                                                             FINE_TOP + 1)), target)
+    if abs(stage_delay_ps(figures, start) - target) > figures.coarse_step_ps:
+        start = lock
     climbed = move(start, True, CLIMB_STEP)
     back = ramp(climbed, start)
     if back != start:
-        raise deck.SimulationError(f"a ramp back from {climbed} gives {back}, not {start}")
+        raise deck.SimulationError(f"a ramp back from {tuple(climbed)} gives {tuple(back)}, not {tuple(start)}")
     crossing = "across the range boundary " if climbed[0] != start[0] else ""
 
     # The larger of the ramp's two shortening steps: one coarse step, or RAMP_STEP fine steps
-    # at the bottom of the fine code, where they are largest.
-    coarse_ps = stage["coarse_step_max_ps"]
-    fine_ps = RAMP_STEP * stage["fine_step_first_ps"]
-    if coarse_ps >= fine_ps:
+    # at the bottom of the fine code.
+    if figures.coarse_step_ps >= RAMP_STEP * figures.fine_step_ps:
         shorter = ramp(start, Code(0, 0, 0))
+        shortening = f"ramp one coarse step down to {tuple(shorter)}"
     else:
         shorter = ramp(start, Code(start[0], start[1], 0))
-    if shorter[:2] != start[:2]:
-        shortening = f"ramp one coarse step down to {shorter}"
-    else:
-        shortening = f"ramp {start[2] - shorter[2]} fine steps down to {shorter}"
+        shortening = f"ramp {start[2] - shorter[2]} fine steps down to {tuple(shorter)}"
 
-    # Each select change comes two cycles before an update, a quarter period after p2 rises
-    first = 4
-    edges = [first + update * UPDATE_CYCLES for update in range(3)]
-    events = [Event(edges[0], f"climb of {CLIMB_STEP} fine steps to {climbed}"),
-              Event(edges[1], f"ramp back {crossing}to {back}"),
-              Event(edges[2], shortening)]
-    selects = [(0, SELECT_START)]
-    for edge, (select, name) in zip(edges, [(2, "select p2 to p3 while p2 is high"), (1, "select p3 back to p2"),
-                                            (5, "select p2 to p6 while p2 is high")]):
-        selects.append((edge - UPDATE_CYCLES // 2, select))
-        events.append(Event(edge - UPDATE_CYCLES // 2, name))
-    events.sort()
-    return Run("glitch", [start, climbed, back, shorter], selects, events, first, edges[-1] + TAIL_CYCLES)
+    # Each select change comes between two updates, in the middle of p2's high time
+    edges = [FIRST_MOVE_EDGE + update * UPDATE_CYCLES for update in range(3)]
+    select_instant = p2_high_instant(figures)
+    moves = []
+    select = SELECT_START
+    steps = zip(edges, GLITCH_INSTANTS, [climbed, back, shorter],
+                [f"climb of {CLIMB_STEP} fine steps {crossing}to {tuple(climbed)}", f"ramp back to {tuple(back)}",
+                 shortening],
+                [(2, "select p2 to p3 while p2 is high"), (1, "select p3 back to p2"),
+                 (5, "select p2 to p6 while p2 is high")])
+    for edge, instant, code, name, (new_select, select_name) in steps:
+        moves.append(Move(edge, instant, code, select, name))
+        select = new_select
+        moves.append(Move(edge + UPDATE_CYCLES // 2, select_instant, code, select, select_name))
+    last = moves[-1]
+    return Plan("glitch", start, SELECT_START, moves, last.edge + last.instant + TAIL_CYCLES, "glitch")
+
+
+def plans(figures):
+    return [glitch_plan(figures)] + exchange_plans(figures) + carry_plans(figures)
 
 
 # Deck
 
-def player_lines(run, vdd):
-    inputs = ["uclk", "ph2"]
-    outputs = loop.RANGE_LINES + loop.COARSE_LINES + loop.FINE_LINES + loop.SELECT_LINES + ["rx_en", "pd_en", "arm"]
-    arguments = ["./switch_codes.vvp", f"+run={RUN_NUMBERS[run.name]}", f"+select_delay={round(PERIOD / 4 * 1e12)}"]
-    quoted = " ".join(f'"{argument}"' for argument in arguments)
-    return [
-        "* code player in place of the controller's code flops, through d_cosim",
-        f".model player d_cosim simulation=\"ivlng\" sim_args=[{quoted}] delay=50p",
-        f".model to_logic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=5p fall_delay=5p",
-        f".model to_volts dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=30p t_fall=30p",
-        f"abridge_in [{' '.join(inputs)}] [{' '.join(name + '_d' for name in inputs)}] to_logic",
-        f"aplayer [{' '.join(name + '_d' for name in inputs)}] [{' '.join(name + '_d' for name in outputs)}] player",
-        f"abridge_out [{' '.join(name + '_d' for name in outputs)}] [{' '.join(outputs)}] to_volts",
-    ]
+LEFT_OUT = ["xtdc", "xpd", "xbuf_arm"]
 
 
-def select_states(select):
-    """Start both multiplexers' enable latches at their selects; a latch's node hold is low when
-    its phase is taken."""
-    lines = []
-    for mux, chosen in (("xmux_clock", 7), ("xmux_strobe", select)):
-        for line in range(8):
-            lines.append(f".ic v(xdut.{mux}.hold{line})={'0' if line == chosen else '{vdd}'}")
+def copies():
+    """What the TDC and the detector put on the nets that they share with the rest."""
+    lines = ["* TDC input: its reference buffer", "xtdc_ck tdc_ckb ck vdd vss sg13g2_buf_2", "",
+             "* detector inputs on t0 and t8"]
+    for tap in ("t0", "t8"):
+        lines += [f"xpd_in_{tap} pd_r_{tap} {tap} vdd vss sg13g2_buf_1",
+                  f"xpd_clk_{tap} pd_c_{tap} {tap} vdd vss sg13g2_buf_1"]
     return lines
 
 
-def compose(corner, run):
+def switch_top(path):
+    """The top level in the netlist at `path` as the subcircuit walphase_switch, less LEFT_OUT,
+    the wire estimates of nets that only those blocks used, and the ports that lead nowhere."""
+    text = path.read_text().replace("\n+", " ")
+    found = re.search(r"(?ims)^\.subckt\s+walphase\s+(.*?)$(.*?)^\.ends", text)
+    if not found:
+        raise deck.SimulationError(f"{path} has no .subckt walphase")
+    ports, body = found[1].split(), found[2].split("\n")
+
+    def name(entry):
+        return entry.split()[0].lower() if entry.split() else ""
+
+    missing = set(LEFT_OUT) - {name(entry) for entry in body}
+    if missing:
+        raise deck.SimulationError(f"{path} no longer holds {sorted(missing)}; the switch bench must follow it")
+    kept = [entry for entry in body if name(entry) not in LEFT_OUT]
+    blocks = [entry for entry in kept if name(entry).startswith("x") and "cparasitic" not in entry.lower()]
+    used = {net for entry in blocks + copies() if name(entry).startswith("x") for net in line.nets(entry)}
+
+    # A wire estimate on a net that no block drives any more would float at the DC point.
+    kept = [entry for entry in kept if "cparasitic" not in entry.lower() or line.nets(entry)[0] in used]
+    ports = [port for port in ports if port in used]
+    return "\n".join([".subckt walphase_switch " + " ".join(ports), *kept, *copies(), ".ends walphase_switch"]), ports
+
+
+def subcircuit(text, name):
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text.replace("\n+", " "))
+    if not found:
+        raise deck.SimulationError(f"the netlist has no .subckt {name}")
+    return found[1].split(), found[2]
+
+
+def select_states(netlist, selects):
+    """.ic lines that start each multiplexer's enable latches at its select, as (instance,
+    select) pairs. A branch's node hold is low while its phase is taken. The node names are
+    read from the multiplexer's own subcircuit, so a redesign that renames them fails here."""
+    _, body = subcircuit(netlist, "smux")
+    holds = sorted({int(number) for number in re.findall(r"\bhold(\d+)\b", body)})
+    if holds != list(range(8)):
+        raise deck.SimulationError(f"smux holds latch nodes {holds}, not hold0 to hold7; the switch bench must follow it")
+    return [f".ic v(xdut.{instance}.hold{branch})={'0' if branch == select else '{vdd}'}"
+            for instance, select in selects for branch in holds]
+
+
+def levels(code, select):
+    range_code, coarse, fine = code
+    found = {f"r{index}": range_code > index for index in range(7)}
+    found |= {f"c{index}": coarse > index for index in range(4)}
+    found |= {f"f{index}": bool((fine >> index) & 1) for index in range(5)}
+    found |= {f"s{index}": index == select for index in range(8)}
+    return found
+
+
+def changes(plan):
+    """Every change of a controller output as (net, time, new level), the load toggle with
+    each code move."""
+    found = []
+    now = levels(plan.code, plan.select)
+    load = False
+    for index, each in enumerate(plan.moves):
+        at = move_time(each.edge, each.instant)
+        after = levels(each.code, each.select)
+        found += [(net, at, after[net]) for net in after if after[net] != now[net]]
+        if is_code_move(plan, index):
+            load = not load
+            found.append(("load", at, load))
+        now = after
+    return found
+
+
+def pwl(start, steps):
+    if not steps:
+        return "{vdd}" if start else "0"
+    points = [(0.0, start)]
+    for at, level in steps:
+        points += [(at, points[-1][1]), (at + FLOP_EDGE_PS * 1e-12, level)]
+    return "pwl(" + " ".join(f"{at * 1e9:.6f}n {'{vdd}' if level else '0'}" for at, level in points) + ")"
+
+
+def source_lines(plan):
+    start = levels(plan.code, plan.select) | {"load": False, "rx_en": True, "pd_en": True}
+    steps = {net: [] for net in start}
+    for net, at, level in changes(plan):
+        steps[net].append((at, level))
+    lines = []
+    for net in start:
+        lines += [f"v{net} {net}_flop 0 {pwl(start[net], steps[net])}", f"r{net} {net}_flop {net} {FLOP_OHMS:g}"]
+
+    # The host reset, let go before the first reference edge
+    release = FIRST_EDGE_NS * 1e-9 / 2
+    lines += [f"vrst_n rst_n_flop 0 {pwl(False, [(release, True)])}", f"rrst_n rst_n_flop rst_n {FLOP_OHMS:g}"]
+    return lines
+
+
+def latch_node(stage, latch):
+    return f"v(xdut.xline.xstage{stage}.{latch}.s)"
+
+
+LATCHES = ([f"xlatch{unit}" for unit in range(7)] + [f"xlatch_c{unit}" for unit in range(4)]
+           + [f"xlatch_f{bit}" for bit in range(5)])
+
+
+def reads(plan):
+    """The instants at which the stages' latches are read, each with the code they must hold."""
+    found = []
+    for index, each in enumerate(plan.moves):
+        if not is_code_move(plan, index):
+            continue
+        later = [move_time(other.edge, other.instant) for other in plan.moves[index + 1:]
+                 if other.code != each.code]
+        until = later[0] if later else move_time(plan.stop_edge, 0)
+        found.append((until - READ_BEFORE_PS * 1e-12, each.code))
+    return found
+
+
+def read_name(number, stage, latch):
+    return f"read{number}_{stage}_{latch.removeprefix('xlatch').lstrip('_')}"
+
+
+def watched():
+    return (["v(pad)", "v(xdut.t0)", "v(xdut.t8)", "v(xdut.ld_line)"]
+            + [f"v(xdut.{net}_line)" for net in CODE_LINES] + [f"v({name})" for name in OUTPUTS])
+
+
+def compose(corner, plan, top=None, gmin_stepping=False):
+    subckt, ports = top or switch_top(corner.netlist)
+    netlist = corner.netlist.read_text()
+    stop_ns = move_time(plan.stop_edge, 0) * 1e9
     half = PERIOD / 2
-    release = FIRST_EDGE_NS + (run.first_update - RESET_LEAD_CYCLES) * PERIOD * 1e9
-    stop_ns = FIRST_EDGE_NS + run.stop_edge * PERIOD * 1e9
+    measures = []
+    for number, (at, _) in enumerate(reads(plan), 1):
+        for stage in range(1, 9):
+            measures += [f"meas tran {read_name(number, stage, latch)} find {latch_node(stage, latch)} at={at:.6e}"
+                         for latch in LATCHES]
     lines = [
+        subckt,
+        "",
         "vsupply vdd 0 {vdd}",
         "",
         "* reference pad: 50 ohm source, 100 ps edges",
@@ -214,94 +451,255 @@ def compose(corner, run):
         "rreference source pad 50",
         "cpad pad 0 100f",
         "",
-        "* host reset through the host's driver impedance",
-        f"vreset reset_source 0 pwl(0 0 {release:.4f}n 0 {release + 0.1:.4f}n {{vdd}})",
-        "rreset reset_source rst_n 1k",
+        "* controller outputs: its flops' edges through their output resistance into the top level's kit buffers",
+        *source_lines(plan),
         "",
-        f"xdut {' '.join(loop.PORTS[:-2])} vdd 0 walphase",
+        f"xdut {' '.join(ports[:-2])} vdd 0 walphase_switch",
         "",
         "* pins of the PHY",
-        *[f"cload_{name} {name} 0 {loop.OUTPUT_LOAD_FF}f" for name in OUTPUTS],
+        *[f"cload_{name} {name} 0 {loop.OUTPUT_LOAD_FF:g}f" for name in OUTPUTS],
         "",
-        *player_lines(run, corner.vdd),
+        *loop.latch_states(plan.code),
+        *select_states(netlist, [("xmux_clock", CLOCK_SELECT), ("xmux_strobe", plan.select)]),
         "",
-        *loop.latch_states(run.codes[0]),
-        *select_states(run.selects[0][1]),
+        "* The receiver's enable passes a master-slave latch on the pad's edges, and would let the",
+        "* first reference edge by. It starts on, as after a real reset.",
+        ".ic v(xdut.xrx.m)=0 v(xdut.xrx.s)={vdd}",
         "",
-        "* Plain Newton does not find this DC point, so it goes straight to gmin stepping",
-        ".option method=trap klu noopiter",
+        "* Source stepping first, as in the line bench, and gmin stepping where it misses",
+        ".option method=trap klu noopiter" + ("" if gmin_stepping else " gminsteps=0"),
         ".control",
-        f"tran 1p {stop_ns:.6g}n 0 {TMAX_PS}p",
+        f"tran 1p {stop_ns:.6g}n 0 {TMAX_PS:g}p",
         "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {run.name}.txt {' '.join(WATCHED)}",
+        f"wrdata {plan.name}.txt {' '.join(watched())}",
+        *measures,
         ".endc",
     ]
-    return deck.compose(corner, f"walphase switch bench, {run.name} run", "\n".join(lines))
+    return deck.compose(corner, f"walphase switch bench, {plan.name} deck", "\n".join(lines))
 
 
-def write_lists(corner, run):
-    """The player's lists: codes as {range, coarse, fine}, selects as {phase edge, select}.
-    Phase edge n of p2 belongs to reference edge n - 1."""
-    codes = [f"{(r << 8) | (c << 5) | f:03x}" for r, c, f in run.codes]
-    selects = [f"{((edge + 1 if edge else 0) << 4) | select:03x}" for edge, select in run.selects]
-    (corner.folder / f"codes{RUN_NUMBERS[run.name]}.hex").write_text("\n".join(codes) + "\n")
-    (corner.folder / f"selects{RUN_NUMBERS[run.name]}.hex").write_text("\n".join(selects) + "\n")
+def run_deck(corner, plan, top):
+    try:
+        return deck.run(corner, plan.name, compose(corner, plan, top), NICENESS)
+    except deck.SimulationError:
+        if "operating point could not be simulated" not in (corner.folder / f"{plan.name}.log").read_text():
+            raise
+        return deck.run(corner, plan.name, compose(corner, plan, top, gmin_stepping=True), NICENESS)
 
 
-def link_player(corner):
-    deck.link_built(corner, "switch_codes.vvp")
+def run_decks(corner, planned, top):
+    """Run the decks side by side, one ngspice thread each, and return each log by name."""
+    jobs = int(os.environ.get(JOBS_VARIABLE, len(planned)))
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(jobs, len(planned)))) as pool:
+        futures = {plan.name: pool.submit(run_deck, corner, plan, top) for plan in planned}
+    return {name: future.result() for name, future in futures.items()}
 
 
-# Figures
+# Measurements
 
-def reference_edges(time, columns, vdd):
-    return [measure.crossings(time, columns["v(pad)"], vdd / 2, edge) for edge in ("rise", "fall")]
-
-
-def check_updates(time, columns, vdd, run):
-    """uclk must rise where the moves were planned, or the codes moved elsewhere in the cycle."""
-    rises = measure.crossings(time, columns["v(uclk)"], vdd / 2, "rise")
-    pad = reference_edges(time, columns, vdd)[0]
-    planned = [run.update_edge(update) for update in range(1, len(run.codes))]
-    found = [rises[(rises > pad[edge]) & (rises < pad[edge] + PERIOD / 2)] for edge in planned]
-    if any(edges.size != 1 for edges in found):
-        raise measure.MeasurementError(f"{run.name} run: uclk does not rise just after reference edges {planned}")
-
-
-def glitch_figures(path, vdd, run):
-    time, columns = measure.read_waveforms(path, WATCHED)
-    check_updates(time, columns, vdd, run)
-    pad = reference_edges(time, columns, vdd)[0]
-    start = pad[SETTLE_EDGES]
-    narrowest = {name: measure.narrowest_pulse(time, columns[f"v({name})"], vdd / 2, start)
-                 for name in OUTPUTS}
-    return narrowest, pad
+def settled_at(time, values, final, band, start, stop):
+    """The last instant in [start, stop] at which `values` is further than `band` from `final`,
+    interpolated to the band's edge."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    if inside.size < 2:
+        raise measure.MeasurementError(f"no samples from {start:.6g} to {stop:.6g} s")
+    away = inside[np.abs(values[inside] - final) > band]
+    if away.size == 0:
+        raise measure.MeasurementError(f"the signal stays within {band:g} of {final:g} from {start:.6g} s on")
+    last = away[-1]
+    if last == inside[-1]:
+        raise measure.MeasurementError(f"the signal has not settled to {final:g} by {stop:.6g} s")
+    edge = final + np.sign(values[last] - final) * band
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
 
 
-def event_before(run, pad, instant):
-    """The last move or select change made before an instant, or None."""
-    made = [event for event in run.events if pad[event.edge] < instant]
+def left_at(time, values, level, band, start, stop):
+    """The first instant in [start, stop] at which `values` is further than `band` from `level`,
+    interpolated to the band's edge."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    if inside.size < 2:
+        raise measure.MeasurementError(f"no samples from {start:.6g} to {stop:.6g} s")
+    away = inside[np.abs(values[inside] - level) > band]
+    if away.size == 0:
+        raise measure.MeasurementError(f"the signal stays within {band:g} of {level:g} from {start:.6g} to {stop:.6g} s")
+    first = away[0]
+    if first == inside[0]:
+        raise measure.MeasurementError(f"the signal is already away from {level:g} at {start:.6g} s")
+    edge = level + np.sign(values[first] - level) * band
+    fraction = (edge - values[first - 1]) / (values[first] - values[first - 1])
+    return float(time[first - 1] + fraction * (time[first] - time[first - 1]))
+
+
+def held_code(values, number, stage, vdd):
+    """The code that one stage's latches held at read `number`; a latch's node s is low for a one."""
+    bits = {latch: values[read_name(number, stage, latch)] < vdd / 2 for latch in LATCHES}
+    found = {f"r{unit}": bits[f"xlatch{unit}"] for unit in range(7)}
+    found |= {f"c{unit}": bits[f"xlatch_c{unit}"] for unit in range(4)}
+    found |= {f"f{bit}": bits[f"xlatch_f{bit}"] for bit in range(5)}
+    return found
+
+
+def check_landed(values, plan, vdd):
+    """Every stage must hold each move's code by the next move; the moves that landed."""
+    landed = 0
+    for number, (at, code) in enumerate(reads(plan), 1):
+        wanted = {net: level for net, level in levels(code, plan.select).items() if net in CODE_LINES}
+        for stage in range(1, 9):
+            held = held_code(values, number, stage, vdd)
+            wrong = sorted(net for net in wanted if held[net] != wanted[net])
+            if wrong:
+                raise measure.MeasurementError(
+                    f"{plan.name} deck: code {tuple(code)} did not land, stage {stage} holds {wrong} wrong "
+                    f"at {at * 1e9:.3f} ns")
+        landed += 1
+    return landed
+
+
+def code_moves(plan):
+    return [(index, each) for index, each in enumerate(plan.moves) if is_code_move(plan, index)]
+
+
+def moving_lines(before, after):
+    old, new = levels(before, 0), levels(after, 0)
+    return [net for net in CODE_LINES if old[net] != new[net]]
+
+
+class Window(NamedTuple):
+    settled: float  # last code line within the band of its new level (s)
+    opened: float  # ld rises (s)
+    closed: float  # ld falls (s)
+    next_move: float  # first code line leaves its level for the next move, or None (s)
+
+
+def load_windows(time, columns, vdd, plan):
+    """The load window of each code move, against the code lines at the stages' latch inputs."""
+    level, band = vdd / 2, SETTLE_BAND * vdd
+    rises = measure.crossings(time, columns["v(xdut.ld_line)"], level, "rise")
+    falls = measure.crossings(time, columns["v(xdut.ld_line)"], level, "fall")
+    moves = code_moves(plan)
+    if rises.size != len(moves) or falls.size != len(moves):
+        raise measure.MeasurementError(f"{plan.name} deck: ld rose {rises.size} and fell {falls.size} times "
+                                       f"for {len(moves)} code moves")
+    windows = []
+    before = plan.code
+    starts = [move_time(each.edge, each.instant) for _, each in moves]
+    for number, (index, each) in enumerate(moves):
+        at = starts[number]
+        if not at < rises[number] < falls[number]:
+            raise measure.MeasurementError(f"{plan.name} deck: ld does not open after the move at {at * 1e9:.3f} ns")
+        lines = moving_lines(before, each.code)
+        wanted = levels(each.code, 0)
+        settled = max(settled_at(time, columns[f"v(xdut.{net}_line)"], vdd if wanted[net] else 0.0, band, at,
+                                 rises[number]) for net in lines)
+        following = None
+        if number + 1 < len(moves):
+            later = moves[number + 1][1]
+            then = starts[number + 1]
+            following = min(left_at(time, columns[f"v(xdut.{net}_line)"], vdd if wanted[net] else 0.0, band,
+                                    then - PERIOD / 8, then + PERIOD)
+                            for net in moving_lines(each.code, later.code))
+        windows.append(Window(settled, float(rises[number]), float(falls[number]), following))
+        before = each.code
+    return windows
+
+
+def state_delays(entering, leaving, windows, stop):
+    """Line delay of each code state, the start code's and each move's, or None where no transit
+    fits: the mean over the transits that enter the line once ld has closed on the state and
+    leave it before ld opens again. ld opens every stage whose tap is high at once, so a transit
+    still in the line then may meet the next code."""
+    delays = measure.line_delays(entering, leaving)
+    entering, leaving = entering[:delays.size], leaving[:delays.size]
+    begins = [entering[SETTLE_EDGES]] + [window.closed for window in windows]
+    ends = [window.opened for window in windows] + [stop]
+    found = []
+    for begin, end in zip(begins, ends):
+        chosen = (entering >= begin) & (leaving <= end)
+        found.append(float(np.mean(delays[chosen])) if chosen.any() else None)
+    return found
+
+
+def move_before(plan, instant):
+    """The index of the last move made before an instant, or None."""
+    made = [index for index, each in enumerate(plan.moves) if move_time(each.edge, each.instant) < instant]
     return made[-1] if made else None
 
 
-def exchange_figures(path, vdd, run):
-    time, columns = measure.read_waveforms(path, WATCHED)
-    check_updates(time, columns, vdd, run)
-    rises, falls = reference_edges(time, columns, vdd)
-    spreads = {}
-    for name, phase in (("clock", "ph8"), ("strobe", loop.PHASES[SELECT_START])):
-        # The line starts empty, so rising edge n of the phase that a multiplexer takes belongs
-        # to reference edge n, and the multiplexer's own edges of that cycle follow it.
-        start = measure.crossings(time, columns[f"v({phase})"], vdd / 2, "rise")[SETTLE_EDGES]
-        for edge, references in (("rise", rises), ("fall", falls)):
-            outputs = measure.crossings(time, columns[f"v({name})"], vdd / 2, edge)
-            delays = measure.edge_delays(references, outputs, PERIOD, start)
-            spreads[f"{name}_{edge}"] = (measure.peak_to_peak(delays), delays.size, float(np.mean(delays)))
+def select_checks(time, columns, vdd, plan):
+    """Every select change must come while the old phase is high, and the strobe must follow the
+    new phase two periods later with the multiplexer's delay of the old one."""
+    level = vdd / 2
+    strobe = measure.crossings(time, columns["v(strobe)"], level, "rise")
+    phases = {index: measure.crossings(time, columns[f"v({name})"], level, "rise")
+              for index, name in enumerate(loop.PHASES)}
+
+    def delay(select, edge):
+        before = phases[select][phases[select] < edge]
+        if before.size == 0:
+            raise measure.MeasurementError(f"no rising edge of {loop.PHASES[select]} before the strobe's at {edge:.6g} s")
+        return edge - before[-1]
+
+    select = plan.select
+    for each in plan.moves:
+        if each.select == select:
+            continue
+        at = move_time(each.edge, each.instant)
+        if measure.sample(time, columns[f"v({loop.PHASES[select]})"], [at])[0] < level:
+            raise measure.MeasurementError(f"{plan.name} deck: {each.name} came while {loop.PHASES[select]} was low")
+        old = delay(select, strobe[strobe < at][-1])
+        later = strobe[strobe > at + 2 * PERIOD]
+        if later.size == 0:
+            raise measure.MeasurementError(f"{plan.name} deck: no strobe edge after {each.name}")
+        new = delay(each.select, later[0])
+        if abs(new - old) > PERIOD / 16:
+            raise measure.MeasurementError(f"{plan.name} deck: after {each.name} the strobe follows its phase "
+                                           f"{new * 1e12:.0f} ps late against {old * 1e12:.0f} ps before")
+        select = each.select
+
+
+def deck_figures(path, values, plan, figures, vdd):
+    time, columns = measure.read_waveforms(path, watched())
+    level = vdd / 2
+    rises = measure.crossings(time, columns["v(pad)"], level, "rise")
+    falls = measure.crossings(time, columns["v(pad)"], level, "fall")
     start = rises[SETTLE_EDGES]
-    narrowest = {name: measure.narrowest_pulse(time, columns[f"v({name})"], vdd / 2, start) for name in OUTPUTS}
-    return spreads, narrowest, rises
+    found = {"landed": check_landed(values, plan, vdd)}
+
+    windows = load_windows(time, columns, vdd, plan)
+    found["windows"] = windows
+    entering, leaving = measure.line_edges(time, columns["v(xdut.t0)"], columns["v(xdut.t8)"], level)
+    states = state_delays(entering, leaving, windows, time[-1])
+    if states[0] is None:
+        raise measure.MeasurementError(f"{plan.name} deck: no transit of the line at the start code")
+    found["states"] = states
+    found["lock_error"] = states[0] - PERIOD - line_offset_ps(figures, plan.code) * 1e-12
+
+    found["narrowest"] = {name: measure.narrowest_pulse(time, columns[f"v({name})"], level, start)
+                          for name in OUTPUTS}
+    if plan.kind == "glitch":
+        select_checks(time, columns, vdd, plan)
+    else:
+        spreads = {}
+        for name, phase in (("clock", loop.PHASES[CLOCK_SELECT]), ("strobe", loop.PHASES[plan.select])):
+            begin = measure.crossings(time, columns[f"v({phase})"], level, "rise")[SETTLE_EDGES]
+            for edge, references in (("rise", rises), ("fall", falls)):
+                outputs = measure.crossings(time, columns[f"v({name})"], level, edge)
+                delays = measure.edge_delays(references, outputs, PERIOD, begin)
+                spreads[f"{name}_{edge}"] = measure.peak_to_peak(delays)
+        found["spreads"] = spreads
+    return found
+
+
+def log_figure(output, label):
+    found = re.search(rf"{label}\s*=\s*([\d.]+)", output)
+    if not found:
+        raise deck.SimulationError(f"the log gives no {label}")
+    return float(found[1])
 
 
 def children_cpu_s():
@@ -309,77 +707,104 @@ def children_cpu_s():
     return times.children_user + times.children_system
 
 
-def log_figure(output, label):
-    found = re.search(rf"{label}\s*=\s*([\d.]+)", output)
-    return float(found[1]) if found else float("nan")
+def check_tables(found, planned, figures):
+    """Every deck's start code against the lock code of the tables; a line too far from what
+    they give means the lock code has moved. Returns the worst error (s)."""
+    limit = STALE_LINE_STEPS * 8 * figures.fine_step_ps * 1e-12
+    worst = 0.0
+    for plan in planned:
+        error = found[plan.name]["lock_error"]
+        if abs(error) > limit:
+            raise measure.MeasurementError(
+                f"{plan.name} deck: the line at {tuple(plan.code)} is {error * 1e12:+.1f} ps off what the tables "
+                f"give for lock code {tuple(figures.lock)}; the lock code has moved, so the tables must follow it")
+        worst = max(worst, error, key=abs)
+    return worst
+
+
+def narrowest(found, planned):
+    """The narrowest pulse over every deck and output, as (plan, output, pulse)."""
+    return min(((plan, name, pulse) for plan in planned for name, pulse in found[plan.name]["narrowest"].items()),
+               key=lambda entry: entry[2].width)
 
 
 def run(corner):
     started = children_cpu_s()
-    stage = benches.stage_figures(corner)
-    stage_cpu = children_cpu_s() - started
-    lock = loop.lock_code(stage, PERIOD)
-    runs = [glitch_run(stage, lock), exchange_run(stage, lock)]
+    figures = corner_figures(corner.name)
+    planned = plans(figures)
+    top = switch_top(corner.netlist)
+    logs = run_decks(corner, planned, top)
+    found = {plan.name: deck_figures(corner.folder / f"{plan.name}.txt", deck.values(logs[plan.name]), plan, figures,
+                                     corner.vdd)
+             for plan in planned}
+    lock_error = check_tables(found, planned, figures)
 
-    link_player(corner)
-    for each in runs:
-        write_lists(corner, each)
-    logs = loop.run_decks(corner, {each.name: compose(corner, each) for each in runs})
-    glitch, exchange = runs
-
-    narrowest, pad = glitch_figures(corner.folder / "glitch.txt", corner.vdd, glitch)
-    spreads, exchange_narrowest, exchange_pad = exchange_figures(corner.folder / "exchange.txt", corner.vdd,
-                                                                 exchange)
-
-    # Narrowest pulse over both runs, and the move that made it
-    worst_name, worst_run, worst_pulse, worst_pad = None, None, None, None
-    for name in OUTPUTS:
-        for each, found, edges in ((glitch, narrowest, pad), (exchange, exchange_narrowest, exchange_pad)):
-            if worst_pulse is None or found[name].width < worst_pulse.width:
-                worst_name, worst_run, worst_pulse, worst_pad = name, each, found[name], edges
-    cause = event_before(worst_run, worst_pad, worst_pulse.start + worst_pulse.width)
-
-    figures = {
-        "min_pulse_ps": worst_pulse.width * 1e12,
-        "exchange_pp_ps": max(spread for spread, _, _ in spreads.values()) * 1e12,
-        "min_pulse_output": float(OUTPUTS.index(worst_name) + 1),
-        "min_pulse_high": 1.0 if worst_pulse.high else 0.0,
-        "min_pulse_at_ns": worst_pulse.start * 1e9,
-        "min_pulse_move": float(worst_run.events.index(cause) + 1) if cause else 0.0,
-        "min_pulse_exchange_run": 1.0 if worst_run is exchange else 0.0,
+    plan, name, pulse = narrowest(found, planned)
+    cause = move_before(plan, pulse.start + pulse.width)
+    swept = [each for each in planned if each.kind != "glitch"]
+    kinds = sorted({each.kind for each in swept})
+    spreads = {kind: max(max(found[each.name]["spreads"].values()) for each in swept if each.kind == kind)
+               for kind in kinds}
+    instants = {kind: len({move.instant for each in swept if each.kind == kind for move in each.moves})
+                for kind in ("exchange", "carry")}
+    windows = [window for each in planned for window in found[each.name]["windows"]]
+    results = {
+        "min_pulse_ps": pulse.width * 1e12,
+        "exchange_pp_ps": max(spreads.values()) * 1e12,
+        "code_instants": float(min(count for count in instants.values() if count)),
+        "moves": float(sum(len(each.moves) for each in planned)),
+        "min_pulse_output": float(OUTPUTS.index(name) + 1),
+        "min_pulse_high": 1.0 if pulse.high else 0.0,
+        "min_pulse_deck": float(planned.index(plan) + 1),
+        "min_pulse_move": float(cause + 1) if cause is not None else 0.0,
     }
-    for name in OUTPUTS:
-        figures[f"glitch_{name}_min_ps"] = narrowest[name].width * 1e12
-        figures[f"exchange_{name}_min_ps"] = exchange_narrowest[name].width * 1e12
-    for key, (spread, count, mean) in spreads.items():
-        figures[f"exchange_{key}_pp_ps"] = spread * 1e12
-        figures[f"exchange_{key}_edges"] = float(count)
-        figures[f"exchange_{key}_delay_ps"] = mean * 1e12
-    for label, code in (("lock", lock), ("glitch_start", glitch.codes[0]), ("exchange_start", exchange.codes[0])):
-        figures[f"{label}_range"], figures[f"{label}_coarse"], figures[f"{label}_fine"] = map(float, code)
-    # Two runs side by side share the children's CPU count, so each run gives its own
-    # ngspice time, and the bench its total.
-    for name, (output, _) in logs.items():
-        figures[f"{name}_run_timepoints"] = log_figure(output, "Transient timepoints")
-        figures[f"{name}_run_elapsed_s"] = log_figure(output, r"Total elapsed time \(seconds\)")
-    figures["stage_bench_cpu_s"] = stage_cpu
-    figures["cpu_s"] = children_cpu_s() - started
+    for kind, spread in spreads.items():
+        results[f"{kind}_moves_pp_ps"] = spread * 1e12
+    for kind, count in instants.items():
+        results[f"{kind}_instants"] = float(count)
+    results["settled_to_ld_ps"] = min(window.opened - window.settled for window in windows) * 1e12
+    results["ld_to_next_move_ps"] = min(window.next_move - window.closed for window in windows
+                                        if window.next_move is not None) * 1e12
+    results["ld_high_min_ps"] = min(window.closed - window.opened for window in windows) * 1e12
+    results["ld_high_max_ps"] = max(window.closed - window.opened for window in windows) * 1e12
+    results["lock_error_ps"] = lock_error * 1e12
+    for each in planned:
+        deck_found = found[each.name]
+        results[f"{each.name}_min_pulse_ps"] = min(entry.width for entry in deck_found["narrowest"].values()) * 1e12
+        for key, spread in deck_found.get("spreads", {}).items():
+            results[f"{each.name}_{key}_pp_ps"] = spread * 1e12
+        states = deck_found["states"]
+        steps = [after - before for before, after in zip(states, states[1:]) if None not in (before, after)]
+        if steps:
+            results[f"{each.name}_line_step_ps"] = max(steps, key=abs) * 1e12
+        results[f"{each.name}_timepoints"] = log_figure(logs[each.name], "Transient timepoints")
+        results[f"{each.name}_analysis_s"] = log_figure(logs[each.name], r"Total analysis time \(seconds\)")
+    results["lock_range"], results["lock_coarse"], results["lock_fine"] = map(float, figures.lock)
+    results["cpu_s"] = children_cpu_s() - started
 
     # The moves in words, for the log
-    for each in runs:
-        print(f"{each.name} run from {each.codes[0]}:", file=sys.stderr)
-        for number, event in enumerate(each.events, 1):
-            print(f"  move {number} at reference edge {event.edge}: {event.name}", file=sys.stderr)
-    where = f"after move {worst_run.events.index(cause) + 1} of the {worst_run.name} run ({cause.name})" if cause \
-        else f"in the {worst_run.name} run before any move"
-    print(f"narrowest pulse: {worst_pulse.width * 1e12:.1f} ps {'high' if worst_pulse.high else 'low'} "
-          f"at {worst_name}, {where}", file=sys.stderr)
-    return figures
+    if not instants["carry"]:
+        print("no range carry lies within a coarse step of the lock code, so the loop never carries its range "
+              "at 533 MHz at this corner and no carry deck runs", file=sys.stderr)
+    for each in planned:
+        print(f"{each.name} deck from {tuple(each.code)}:", file=sys.stderr)
+        for number, step in enumerate(each.moves, 1):
+            print(f"  move {number} at reference edge {step.edge} + {step.instant:.3f} T: {step.name}",
+                  file=sys.stderr)
+        states = ", ".join("-" if delay is None else f"{delay * 1e12:.1f}" for delay in found[each.name]["states"])
+        print(f"  line delay of each code state (ps): {states}", file=sys.stderr)
+    where = f"after move {cause + 1} ({plan.moves[cause].name})" if cause is not None else "before any move"
+    print(f"narrowest pulse: {pulse.width * 1e12:.1f} ps {'high' if pulse.high else 'low'} at {name}, "
+          f"{plan.name} deck, {where}", file=sys.stderr)
+    return results
 
 
-def main():
+def main(arguments):
+    if arguments:
+        print("usage: python3 -m walphase.switch", file=sys.stderr)
+        return 2
     return deck.emit("switch", lambda: run(deck.Corner()))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
