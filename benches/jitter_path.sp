@@ -31,7 +31,7 @@ xwire_ck ck 0 cparasitic c=15f
 
 * replica tap on the line input; its dummy multiplexer, seven dummy latches
 * and the detector input are lumped
-xtap0 t0 p0 vdd 0 sg13g2_buf_2
+xtap0 t0 t0_early p0 vdd 0 tapbuf
 xobuf0 t0 ph0 vdd 0 obuf
 cload_ph0 ph0 0 50f
 xwire_t0 t0 0 cparasitic c=8f
@@ -104,9 +104,10 @@ cload_strobe strobe 0 50f
 
 * a tap buffer with the loads of a stage tap in the IP
 .subckt bench_tap in tap phase vdd vss
-xbuffer tap in vdd vss sg13g2_buf_2
-xpulse_in pulse_b tap vdd vss sg13g2_inv_1
-xpulse_copy pulse_d pulse_b vdd vss sg13g2_inv_2
+xbuffer tap early in vdd vss tapbuf
+xpulse_in pulse_b early vdd vss sg13g2_inv_2
+xpulse_copy pulse_d pulse_b vss vdd vss sg13g2_nor2_2
+xld_hold ld_s vss pulse_b vdd vss sg13g2_dlhq_1
 xpd_copy_in pd_copy_r tap vdd vss sg13g2_buf_1
 xpd_copy_clock pd_copy_c tap vdd vss sg13g2_buf_1
 xobuf tap phase vdd vss obuf

@@ -17,17 +17,19 @@ xtap tap tap_early tapin vdd 0 tapbuf
 xwire tap 0 cparasitic c=8f
 
 * the code load pulse's input on the tap buffer's second inverter, its NOR held open
+* and the gate of its ld latch
 xpulse_in tap_b tap_early vdd 0 sg13g2_inv_2
 xpulse_copy tap_d tap_b 0 vdd 0 sg13g2_nor2_2
+xld_hold ld_s 0 tap_b vdd 0 sg13g2_dlhq_1
 
 * the rest of a tap's load: the input inverters of both multiplexers and the
 * detector's input buffers (or their copies)
 xclock_in clock_b tap vdd 0 sg13g2_inv_1
 xclock_d clock_d clock_b vdd 0 sg13g2_inv_2
-xclock_w clock_w clock_b vdd 0 sg13g2_inv_1
+xclock_w clock_b 0 cparasitic c=2f
 xstrobe_in strobe_b tap vdd 0 sg13g2_inv_1
 xstrobe_d strobe_d strobe_b vdd 0 sg13g2_inv_2
-xstrobe_w strobe_w strobe_b vdd 0 sg13g2_inv_1
+xstrobe_w strobe_b 0 cparasitic c=2f
 xpd_in pd_r tap vdd 0 sg13g2_buf_1
 xpd_clk pd_c tap vdd 0 sg13g2_buf_1
 

@@ -24,8 +24,13 @@ Xunit7 fwd6 fwd7 vdd ret7 vss vdd vdd vss rdu
 * one whole code in that window and none while a code line moves: at 533 MHz the
 * codes have settled about 1.2 ns (slow) before ld rises and ld falls 1.5 ns
 * before they can move again, and at 266 MHz both margins double.
+* ld passes a latch that is open only while the tap is low, so a stage whose tap
+* is high when ld rises waits for its next rising edge: the stages then load one
+* after another with the edge, never three or four at once, whose latches sagged
+* the coarse line and kept a rising coarse bit out.
 Xtap_in tap_b tap_early vdd vss sg13g2_inv_2
-Xld_b ld_b ld vdd vss sg13g2_inv_1
+Xld_hold ld_s ld tap_b vdd vss sg13g2_dlhq_1
+Xld_b ld_b ld_s vdd vss sg13g2_inv_1
 Xtap_copy tap_d tap_b ld_b vdd vss sg13g2_nor2_2
 Xdelay1 delay1 tap_d vdd vss sg13g2_inv_1
 Xdelay2 delay2 delay1 vdd vss sg13g2_inv_1

@@ -60,6 +60,7 @@ xdummy_obuf t0 dummy_phase vdd vss obuf
 * and its own load (the pulse's NOR held open, as its stage's is while ld is high).
 xdummy_pulse_in dummy_tap_b t0_early vdd vss sg13g2_inv_2
 xdummy_pulse_copy dummy_tap_d dummy_tap_b vss vdd vss sg13g2_nor2_2
+xdummy_ld_hold dummy_ld_s vss dummy_tap_b vdd vss sg13g2_dlhq_1
 xdummy_clock_in dummy_clock_b t0 vdd vss sg13g2_inv_1
 xdummy_clock_d dummy_clock_d dummy_clock_b vdd vss sg13g2_inv_2
 xdummy_clock_wire dummy_clock_b vss cparasitic c=2f
