@@ -128,6 +128,23 @@ def latch_states(code):
     return lines
 
 
+# Multiplexer selects at the start: the clock takes phase 8, the strobe the register block's
+# reset select, phase 2
+CLOCK_SELECT = 7
+STROBE_RESET_SELECT = 1
+
+
+def mux_states():
+    """Start each multiplexer's enable latches at its select. At the DC point every tap is low,
+    and the latches hold whatever ngspice found, so a branch other than the selected one could
+    start enabled, or none. A branch's node hold is low while its phase is taken."""
+    lines = []
+    for instance, select in (("xmux_clock", CLOCK_SELECT), ("xmux_strobe", STROBE_RESET_SELECT)):
+        lines += [f".ic v(xdut.{instance}.hold{branch})={'0' if branch == select else '{vdd}'}"
+                  for branch in range(8)]
+    return lines
+
+
 def compose(corner, mode, code, period, stop_ns, waves):
     half = period / 2
     if mode == "preset":
@@ -155,6 +172,7 @@ def compose(corner, mode, code, period, stop_ns, waves):
         *controller_lines(mode, code, corner.vdd),
         "",
         *latch_states(code),
+        *mux_states(),
         "",
         "* KLU factors this matrix thirty times faster than the default solver",
         ".option method=trap klu",
