@@ -629,8 +629,11 @@ module ctrl #(
 
       // Walk
       if (valid && (up_seen || down_seen)) begin
-        if (run && !aimed && win_q) begin
-          // Already inside the window: no run
+        if (run && !aimed && win_q && previous_q == earlier_q) begin
+          // Already inside the window: no run. The sample in hand tells about previous_q, but
+          // where that code came with the update before, the sample's edge may be the one
+          // that the stages' load window split, old code in some stages and new in the rest
+          // (a line far from one period), and its window says nothing: we run instead.
           run_d = 1'b0;
           step_d = 4'd1;
           up_d = up_seen;
