@@ -69,7 +69,7 @@ def test_exchange_swaps_k_fine_steps_for_a_coarse_step():
         assert start[2] >= switch.K and start[1] < 4
         assert {tuple(each.code) for plan in plans for each in plan.moves} == {
             (start[0], start[1] + 1, start[2] - switch.K), tuple(start)}
-    assert switch.exchange_start(TT) == (1, 0, 21)
+    assert switch.exchange_start(TT) == (0, 3, 31)
 
 
 def test_carry_runs_where_the_loop_carries_at_533_mhz():
@@ -92,7 +92,7 @@ def test_glitch_moves_at_tt_step_the_range():
 def test_glitch_moves_keep_to_the_lock_code_far_from_a_range_carry():
     plan = switch.glitch_plan(SLOW)
     assert plan.code == SLOW.lock
-    assert [each.code for each in plan.moves][::2] == [(0, 1, 22), (0, 1, 12), (0, 0, 12)]
+    assert [each.code for each in plan.moves][::2] == [(0, 1, 19), (0, 1, 9), (0, 0, 9)]
 
 
 def test_select_changes_come_between_updates_while_p2_is_high():

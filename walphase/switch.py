@@ -60,14 +60,16 @@ NICENESS = loop.BACKGROUND_NICENESS
 JOBS_VARIABLE = "WALPHASE_SWITCH_JOBS"
 
 # The moves are placed near the lock code at each corner, the code whose line delay in these
-# decks lies nearest one period. The line bench's nominal runs gave the codes at tt and slow, and
-# (2, 1, 8) at fast, which these decks found 27 to 33 ps long. The stage figures (ps) are the
-# range unit, coarse step and fine step of the stage bench in CI, and the lead (ns) runs from a
-# rising edge at the pad to its arrival at ph1, less whole periods, from the line bench.
+# decks lies nearest one period. The line bench's nominal runs (line_code) gave the codes at tt
+# and slow. At fast these decks found its code about four fine steps long (27 to 33 ps at
+# (2, 1, 8), where line_code then gave (2, 1, 7)), so they take four fine steps less than its
+# (2, 1, 1). The stage figures (ps) are the range unit, coarse step and fine step of the stage
+# bench, and the lead (ns) runs from a rising edge at the pad to its arrival at ph1, less whole
+# periods, moved with the line bench's lead.
 CORNERS = {
-    "tt": (Code(0, 4, 17), 76.3, 19.67, 0.906, 0.8),
-    "slow": (Code(0, 1, 12), 104.5, 25.94, 1.222, 1.0),
-    "fast": (Code(2, 1, 3), 57.5, 14.46, 0.718, 0.68),
+    "tt": (Code(0, 4, 14), 77.98, 19.66, 0.914, 0.83),
+    "slow": (Code(0, 1, 9), 107.09, 25.95, 1.233, 1.04),
+    "fast": (Code(2, 0, 17), 58.96, 14.40, 0.722, 0.70),
 }
 
 # A deck whose start code's line delay is further than this from what the tables predict
