@@ -39,6 +39,11 @@ Pins of the analog top (``spice/walphase.spice``)
    * - ``f0`` to ``f4``
      - in
      - fine code, binary (f0 least significant)
+   * - ``load``
+     - in
+     - load enable: a toggle with each code move opens every stage's code latches for two
+       reference cycles, from the first reference edge after it; the codes must stand still from
+       the toggle until the window closes
    * - ``s0`` to ``s7``
      - in
      - strobe select, one-hot (s1 selects p2)
@@ -65,7 +70,10 @@ The controller (``rtl/walphase_ctrl.sv`` around ``rtl/ctrl.sv``) runs on ``uclk`
 code, arm and select pins through kit buffers inside the top. Its register block, standby and
 frequency monitor run on ``pclk`` (up to 100 MHz) with synchronisers into the ``uclk`` domain; the
 registers are described in ``doc/notes_ctrl.rst``. Each stage takes every code through latches of
-its own, loaded after its rising edge has left it. K, the fine steps per coarse step of an exchange,
+its own, loaded after its rising edge has left it, and only inside the load window that ``load``
+opens: the controller toggles ``load`` with the code at an update, a window of two reference
+cycles opens at the next reference edge, and each stage then loads on its own first rising edge in
+that window, so the stages load one after another and never while a code line moves. K, the fine steps per coarse step of an exchange,
 resets to 21.
 
 Figures

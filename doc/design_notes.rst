@@ -276,27 +276,92 @@ on 8 cores), and the loop bench's 120-minute limit stopped it before the transie
 figures. The whole run is now bench ``loop_full`` of ``benches/design.toml``, with four hours a
 corner, and slow and fast remain to be run before a release.
 
-Phase paths and multiplexer, not merged
+Phase paths, multiplexer and code loads
 ---------------------------------------
 
-Branch ``phase-paths`` (commit 38a8e72) holds a rework that is not part of this design, because its
-CI run failed. It builds the stage's wide path devices, the tap buffer and ``obuf`` from repeated
-devices, since the kit draws a length and width spread once per device, and it redesigns the smux
-so that set and clear pass the same NMOS stack. Its own notes record each step and its runs.
+This design takes the rework of the phase paths and the multiplexer into the stage before it is
+drawn, with a load enable for the codes. The parts, each with its own notes:
 
-* Line bench, 20 mismatch samples, worst adjacent spacing error: 11.6, 14.5 and 8.1 ps at tt, slow
-  and fast with a tap buffer whose input stage was skewed to the NMOS (commit e696bc9), and 19.9 ps
-  at slow (8 of 20 over 15 ps) once that stage was balanced again (commit d5c3d92), because the skew
-  made every tap fall about 95 ps late at slow and the switch bench then missed both its rows.
-* Switch bench on commit d5c3d92: narrowest pulse 799.5, 720.2 and 826.0 ps, exchange spread 23.1,
-  31.6 and 12.0 ps at tt, slow and fast, both rows met.
-* Smux bench: clock high time within 6.3 ps of four stage delays at all seven corners (commit
-  fa51ad4), and within 14.0 ps at slow_cold with the larger ``obuf`` (commit d5c3d92).
-* CI on commit 09b2228 (``.ci/run`` in a fresh clone, empty HOME, with the whole loop run sharing
-  one core): every row that CI runs was met, supply power 5.96 mW at tt against 6, but the planted
-  TDC fault was no longer caught and the run took 2,921 s (48.7 minutes). The fault moved
-  ``relock_standby`` at tt from 62 to 82 cycles before; on the branch the design relocks in 39
-  cycles at tt and 37 with the fault, so the fault has to be aimed anew.
+* Code loads (``doc/notes_switch.rst`` for the bench): the controller toggles ``load`` with every
+  code move, ``load_window`` turns the toggle into a window of two reference cycles from the first
+  reference edge after it, every range, coarse and fine line has an ``sg13g2_buf_4``, and each
+  stage takes ``ld`` through a latch open only while its tap is low, so that the stages load one
+  after another with the edge.
+* Phase paths (``doc/notes_phase.rst``): the stage's wide path devices and ``obuf`` are repeated
+  instances, and ``tapbuf`` keeps buf_2's input stage and tapers through repeated inverters, with
+  the load pulse taken from its second inverter.
+* Multiplexer (``doc/notes_smux.rst``): set and clear pass the same NMOS stacks, the select is taken
+  through two latches after the clear, and the eight branches are one leaf cell instanced eight
+  times.
+
+Figures of this design, from the schematics with estimated wire loads, each from a run of
+``signoff sim`` on commit 71931c4 (the stage, line and switch benches, the loop bench at the
+crossings) or on 728c98b (the model bench, whose circuits are the same):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - tt
+     - fast
+   * - stage t0 (ps), stage bench
+     - 194.61
+     - 138.93
+     - 101.47
+   * - code load margin in the stage bench (ps)
+     - 23.6
+     - 274.3
+     - 452.3
+   * - line bench lock code, from ``line_code``
+     - (0, 1, 9)
+     - (0, 4, 14)
+     - (2, 1, 1)
+   * - phase spacing, worst of 20 mismatch samples (ps), at most 15
+     - 20.6 (2 over)
+     - 16.6 (1 over)
+     - 8.5
+   * - narrowest output pulse while codes move (ps), at least 650
+     - 729.1
+     - 785.7
+     - FASTPULSE
+   * - exchange and range carry spread (ps), at most 40
+     - 5.1 (no carry at slow)
+     - 15.7
+     - FASTEX
+   * - codes settled before ld rises (ps), switch bench
+     - 674
+     - 499
+     - FASTSETTLE
+   * - ld falls before the next move (ps), switch bench
+     - 1386
+     - 1575
+     - FASTFALL
+   * - lock_time, relock_standby (cycles), model bench
+     - 189, 23
+     - 168, 53
+     - 166, 26
+
+The switch bench swept eight instants of the code change for the exchange, and for the range carry
+at tt and fast; at slow the lock code lies three coarse steps below any range carry, so the loop
+never carries its range at 533 MHz there and the bench runs none.
+
+Phase spacing is still missed at slow and tt. The attempts so far, each with its run:
+
+1. Repeated stage and obuf devices and the tapered ``tapbuf`` (commit f2f499e): 21.1 ps at slow,
+   1 of 20 samples over, with the searching line bench of that time.
+2. ``tapbuf``'s input stage skewed to the NMOS at buf_2's gate area (commit eab7539): 15.5 ps over
+   14 samples at slow, no better, and the tap's fall moved; reverted (commit 6b3adf7).
+3. The same paths with the stages' ``ld`` latch, in the one-run line bench now in CI: 20.6 ps at
+   slow (2 of 20 over), 16.6 ps at tt (1 of 20), 8.5 ps at fast.
+
+Before these, the first rework (branch ``phase-paths``, commits e696bc9 and d5c3d92) reached
+14.5 ps at slow only with a skewed input stage that made every tap fall about 95 ps late, which
+broke the switch bench's rows, and 19.9 ps once balanced. What is left is the kit's per-device
+spread of the tap buffer's input stage (2.5 ps rms of the 2.7 ps of a path at slow in a deck of 40
+paths, ``doc/notes_phase.rst``), which is buf_2's own and sits on the stage output, where more gate
+lengthens t0, which has 0.4 ps of room at slow. The row stays in ``signoff/pending`` with these
+figures.
 
 Crossings
 ---------
@@ -462,6 +527,24 @@ The coarse lines, on ``sg13g2_buf_2``, were written both ways. Range and fine li
 fast. The stage bench still drives its code lines from ideal sources, so the latch's own
 margin against a weaker line is not known.
 
+**Load pulse too weak through a NAND3.** With the load enable, the first pulse gate was an
+``sg13g2_nand3_1`` of the tap copy, its delayed inverse and ``ld``. At slow it did not pull the
+pulse's inner node through the next inverter's threshold within the pulse, and no latch was
+written. The pulse is a ``nor2_2`` of the inverted tap and the inverted ``ld``, then the five
+inverters of the delay and an ``sg13g2_nand2_2``, as before the enable.
+
+**Stages loading all at once on the edge of ld.** The switch bench (its first version in CI form,
+at tt) found moves landing as mixed codes once the load window gated the pulses: an exchange spread
+64 ps and a range carry 246 ps. When ``ld`` rose, every stage whose tap was high at that instant
+fired its pulse at once, since the pulse's NOR saw its tap already high; three or four stages then
+wrote 16 latches each together, the coarse line sagged from 1.2 to about 1.0 V, and a rising coarse
+bit was not written. Each stage now takes ``ld`` through an ``sg13g2_dlhq_1`` that is open only
+while its tap is low, so a stage whose tap is high waits for its next rising edge, and the stages
+load one after another with the edge, T/8 apart. On a copy of the netlist at tt the exchange then
+spread 25.9 ps with the narrowest pulse at 793 ps; the switch bench runs of this design are in
+Phase paths, multiplexer and code loads above. The latch's gate sits on the tap buffer's second
+inverter beside the pulse's own input, and the line input's replica tap carries a copy of it.
+
 **Fine range overstated from a DC start.** Timing the first rising edge after a DC start gave a 6 %
 larger fine range, because the open source nodes sit near vdd at the DC point but reach only about
 vdd − Vt in a real half period. The bench clock starts high, so the timed edge follows a real half
@@ -530,6 +613,18 @@ the controller rebuilt) and the controller testbench's carry cases pass. The wan
 still drops lock for 4 of 48 updates and stays a listed miss of the logic bench; the case at slow
 passes.
 
+**A run skipped on a split edge.** After the load enable, the model bench at fast missed
+``lock_time`` (600 cycles, the case's limit): a preset of (2, 2, 7) at 533 MHz, 8.9 % long, passed
+its check and then walked down one fine step every other update until the watchdog raised err.
+The load window opens a reference cycle after a move, so with the line far from one period the
+sample in hand at the check came from the edge that the stages were loading under, the first
+stages at the old code (0, 0, 0) and the rest at the preset, and that edge happened to land inside
+the detector's window. Maintain took it as "already inside the window" and skipped its run. A run
+is now skipped only when the sample's code also stood through the update before it
+(``previous_q == earlier_q``); otherwise the run starts. The case then locks in 64 cycles, and the
+model bench gives ``lock_time`` 168, 189 and 166 cycles at tt, slow and fast (runs of
+``signoff sim signoff/walphase.toml model`` on commit 728c98b).
+
 **Reset never seen in Icarus.** The d_cosim shim writes 0 to every input before any process waits,
 so a reset held low from time 0 is never a falling edge, and with uclk stopped in reset the
 controller stayed unknown. The wrapper copies rst_n across at 1 ps.
@@ -595,6 +690,14 @@ found; a line check put every latch at range 7. The first edge then runs through
 stage's tap has risen once, and the second edge can catch it up, which would take an edge out of the
 line and spoil the pairing of input and output edges. The loop bench starts each latch at the preset
 range with ``.ic``.
+
+**No strobe at slow from the multiplexers' start.** The CI run on commit ba28e12 stopped the loop
+bench at slow with no strobe edge for the clock edge at 3.3 ns. The multiplexers built from rising
+edges keep each branch's enable in a latch whose node ``hold`` ngspice sets at the DC point, where
+every tap is low, so the strobe's multiplexer could start with no branch enabled. The loop decks
+now start each multiplexer's latches at its select with ``.ic`` (the clock on p8, the strobe on the
+register block's reset select, p2), as the smux and switch benches do; the loop bench at slow then
+locked with a duty error of 1.00 %.
 
 **Lock code from the stage bench alone.** The first split run at tt started the short runs at the
 lock code of the stage bench's figures, 41.5 ps long on transistors, so the detector was out of its
