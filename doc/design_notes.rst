@@ -324,19 +324,19 @@ crossings) or on 728c98b (the model bench, whose circuits are the same):
    * - narrowest output pulse while codes move (ps), at least 650
      - 729.1
      - 785.7
-     - FASTPULSE
+     - 846.6
    * - exchange and range carry spread (ps), at most 40
      - 5.1 (no carry at slow)
      - 15.7
-     - FASTEX
+     - 20.2
    * - codes settled before ld rises (ps), switch bench
      - 674
      - 499
-     - FASTSETTLE
+     - 381
    * - ld falls before the next move (ps), switch bench
      - 1386
      - 1575
-     - FASTFALL
+     - 1703
    * - lock_time, relock_standby (cycles), model bench
      - 189, 23
      - 168, 53

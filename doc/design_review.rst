@@ -285,3 +285,75 @@ last column are those of the CI run recorded in the design notes, unless the ent
        detector turns, then halves its step.
      - Row ``relock_standby`` of the model bench at every corner, at count boundaries and both drift
        signs; the boundary bench at the plan's 0.15 %/°C, every relock within 64 cycles.
+
+Review of the model, the controller and the corners
+---------------------------------------------------
+
+The landed design was read again by one reviewer with no part in it, who also ran the controller
+RTL on the model fitted at tt, slow and fast on cases that no bench held. Of the ten findings, M3
+to M6 and M10 sit in the stage, its code path, the outputs and the packages, and are below. M1,
+M2 and M7 to M9 (the harmonic check, the monitor's resolution, the relock margin with the planted
+TDC fault, the range carry while locked, and the random jitter estimate) are not built yet; the
+rows and the fault that they bear on are in ``signoff/pending``. The runs named are runs of
+``signoff sim`` on commit 71931c4 (schematics with estimated wire loads) unless the entry names
+another; the CI run recorded in the design notes repeats those of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - M3
+     - major
+     - A stage could latch a mixed code: the eight load pulses covered half the period, and the
+       coarse lines had smaller buffers than the range and fine lines. The switch bench played
+       every code at one instant.
+     - The controller toggles ``load`` with every code move; ``load_window`` opens ``ld`` for two
+       reference cycles from the first reference edge after the toggle; each stage takes ``ld``
+       through a latch open only while its tap is low, so the stages load one after another
+       behind the edge; every range, coarse and fine line has an ``sg13g2_buf_4``. The model
+       places a code at the stages at the window's opening, and the cosim wrapper and the loop
+       decks carry ``load``. Maintain skips a run only on a sample of a code that stood two
+       updates, since the window can split the first edge after a move.
+     - Rows ``glitch_free`` and ``dither_exchange`` (switch bench in CI, eight instants of the
+       period for the exchange and the range carry): narrowest pulse 729.1, 785.7 and 846.6 ps,
+       spread 5.1, 15.7 and 20.2 ps at slow, tt and fast; codes settled at least 381 ps before
+       ``ld`` rises, and ``ld`` down at least 1,386 ps before the next move, at 533 MHz.
+   * - M4
+     - major
+     - Phase spacing missed under mismatch, mostly from the kit's per-device spread in the tap
+       buffer and the output paths.
+     - Stage path devices and ``obuf`` built from repeated instances, and ``tapbuf``: buf_2's input
+       stage, then repeated, tapered inverters, with the load pulse taken from its second
+       inverter.
+     - Row ``phase_spacing`` (line bench in CI, 20 fixed-seed samples a corner, one run each at
+       the corner's lock code): 20.6, 16.6 and 8.5 ps at slow, tt and fast against 15 ps, missed
+       at slow and tt and in ``signoff/pending`` with three recorded attempts (design notes,
+       Phase paths, multiplexer and code loads).
+   * - M5
+     - major
+     - The clock's high time parted from four stage delays by 51.8 and −48.7 ps at the crossings
+       of temperature and supply, and the loop bench's duty error reached 3.12 % at ss, 1.14 V,
+       −40 °C.
+     - Set and clear through the same NMOS stacks (``smux``: eight ``smux_branch`` cells and one
+       ``smux_out``), the select taken through two latches after the clear.
+     - Smux bench at the seven corners of ``benches/design.toml`` with the tap buffers of the
+       stage: clock high time within SMUXWORST ps of four stage delays (limit 18.76 ps, 1 % of the
+       period). Row ``duty_cycle`` of the loop bench at the two crossings: 1.73 % at ss, 1.14 V,
+       −40 °C and 0.20 % at ff, 1.14 V, 125 °C.
+   * - M6
+     - major
+     - Row power left out the controller, and each stage's load pulse fired on every reference
+       edge.
+     - The load window gates the pulses to two cycles after a move. The controller's power from
+       the routed design is not built yet (the flow rows in ``signoff/pending``).
+     - Row ``power`` of the loop bench at tt: POWERTT mW in the CI run.
+   * - M10
+     - minor
+     - ``make plots`` imported matplotlib, which ``requirements.txt`` did not list.
+     - Listed; the imports of every module were read against ``requirements.txt``.
+     - ``tests/test_plots.py`` imports the plot script in CI's fresh install.

@@ -19,11 +19,15 @@ Xunit7 fwd6 fwd7 vdd ret7 vss vdd vdd vss rdu
 * settles the fine loads 14 ps sooner at slow, since early is a slower node than
 * a kit buffer's output.
 * A nand3_1 in place of the pulse's nand2_2 was too weak to pull gate_b through
-* the inverter's threshold within the pulse. ld opens one reference cycle after
-* the codes move and closes two cycles later (load_window), so every stage takes
-* one whole code in that window and none while a code line moves: at 533 MHz the
-* codes have settled about 1.2 ns (slow) before ld rises and ld falls 1.5 ns
-* before they can move again, and at 266 MHz both margins double.
+* the inverter's threshold within the pulse. ld opens at the first reference edge
+* after the codes move and closes two cycles later (load_window), so every stage
+* takes one whole code in that window and none while a code line moves. At
+* 533 MHz the switch bench, sweeping the move over the period, found the code
+* lines settled at least 381 ps (fast), 499 ps (tt) and 674 ps (slow) before ld
+* rises, and ld down at least 1,386 ps (slow) before the next move. The codes
+* settle a fixed time after the update edge while the window is counted in
+* reference edges, so at 266 MHz each margin grows by the 1.88 ns that the period
+* grows.
 * ld passes a latch that is open only while the tap is low, so a stage whose tap
 * is high when ld rises waits for its next rising edge: the stages then load one
 * after another with the edge, never three or four at once, whose latches sagged
