@@ -91,8 +91,9 @@ neighbour towards one period has been run. It refuses a header with mismatch mod
    ...
    LOCK_CODES entry: "slow": (loop.Code(0, 1, 12), 0.688),
 
-The table holds these entries, found by ``line_code`` at commit fd273e6 (whose circuits are those
-of a30daec):
+The table holds these entries, found by ``line_code`` on commit 728c98b, with each stage's load
+latch and the stages' and tap buffers' repeated devices (runs of ``signoff sim benches/design.toml
+line_code --corner C``):
 
 .. list-table::
    :header-rows: 1
@@ -104,23 +105,26 @@ of a30daec):
      - source to ph8, less D (ns)
      - nominal spacing error (ps)
    * - tt
-     - 0 4 17
-     - +1.21
+     - 0 4 14
+     - +0.91
      - 8.0
-     - 0.498
-     - 0.35 (wrap)
+     - 0.525
+     - 0.52 (ph1 to ph2)
    * - slow
-     - 0 1 12
-     - +1.32
-     - 10.2
-     - 0.688
-     - 0.31 (wrap)
+     - 0 1 9
+     - +3.17
+     - 10.4
+     - 0.728
+     - 0.33 (wrap)
    * - fast
-     - 2 1 7
-     - +1.14
-     - 5.4
-     - 0.369
-     - 0.43 (ph7 to ph8)
+     - 2 1 1
+     - −2.17
+     - 6.5
+     - 0.388
+     - 0.67 (ph7 to ph8)
+
+The entries found at commit fd273e6, before those changes, were (0, 4, 17), (0, 1, 12) and
+(2, 1, 7).
 
 The line steps were fitted by searches that ran two codes, at tt and slow with a 15 ps step
 limit and at fast with 12.5 ps.
@@ -319,10 +323,10 @@ with it, so the bench keeps ``.ic``.
 Results
 -------
 
-These are the 20 samples at each corner, from ``signoff sim signoff/walphase.toml line --corner C
--j 2`` on commit fd273e6. Its stale bound was 40 ps, and commit 5db0ba4 only widened it to 60 ps
-and so the run by 20 ps. The two-sample runs at 5db0ba4 gave the same figures to the last digit
-for samples 1 and 2 at each corner.
+These are the 20 samples at each corner of the design with each stage's load latch and the
+repeated path devices, from ``signoff sim signoff/walphase.toml line --corner C`` on commit 71931c4
+(eight samples at a time, beside other runs). The CI run recorded in the design notes runs the
+same samples.
 
 .. list-table::
    :header-rows: 1
@@ -330,26 +334,23 @@ for samples 1 and 2 at each corner.
    * - corner
      - worst of 20 (ps)
      - samples over 15 ps
-     - median of 20 (ps)
      - line delay error over 20 (ps)
    * - tt
-     - 22.9 (sample 9, ph1 to ph2)
-     - 3
-     - 10.1
-     - −21.2 to +22.5
+     - 16.6 (sample 20)
+     - 1
+     - −23.9 to +17.2
    * - slow
-     - 29.6 (sample 9, ph1 to ph2)
-     - 7
-     - 12.0
-     - −21.7 to +19.1
+     - 20.6 (sample 20)
+     - 2
+     - −17.1 to +18.6
    * - fast
-     - 14.8 (sample 9, ph1 to ph2)
+     - 8.5 (sample 20)
      - 0
-     - 7.2
-     - −12.4 to +12.7
+     - −16.7 to +4.9
 
-The row misses at tt and slow and is met at fast. Sample 9 is the worst at every corner, in the
-same interval. No sample needed the DC retry with gmin stepping.
+The row misses at tt and slow and is met at fast. On commit fd273e6, before the repeated devices
+and the tap buffer, the same bench gave 22.9 ps at tt (3 over), 29.6 ps at slow (7 over) and
+14.8 ps at fast.
 
 Earlier results
 ---------------

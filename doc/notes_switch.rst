@@ -174,10 +174,9 @@ pulse over decks, the tables' check) to known answers, with inputs in ``tests/ca
 Results
 -------
 
-Every figure below is from the schematics with estimated wire loads, from ``WALPHASE_SWITCH_JOBS=2
-signoff sim signoff/walphase.toml switch --corner C`` on a machine that other simulations shared:
-tt and slow on commit 15e9c5c, fast on commit 9bd8cef. The two commits differ only in the fast
-corner's lock code. Row ``dither_exchange`` is missed at every corner, and row ``glitch_free`` at tt and slow.
+Every figure below is from the schematics with estimated wire loads, from ``signoff sim
+signoff/walphase.toml switch --corner C`` on commit 71931c4 (five decks side by side, on a machine
+that other simulations shared). Both rows are met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -189,29 +188,28 @@ corner's lock code. Row ``dither_exchange`` is missed at every corner, and row `
      - exchange decks alone
      - carry decks alone
    * - tt
-     - 562.6
-     - ph8 high, glitch deck, after the climb to (1, 1, 12)
-     - 246.6 (clock rising edges, carry decks)
-     - 63.8
-     - 246.6
+     - 785.7
+     - ph8 high, exchange1 deck
+     - 15.7 (carry decks)
+     - 3.9
+     - 15.7
    * - slow
-     - 645.2
-     - ph8 low, exchange2 deck, after the exchange to (0, 1, 10)
-     - 93.2 (clock rising edges)
-     - 93.2
+     - 729.1
+     - ph8 low, exchange2 deck
+     - 5.1
+     - 5.1
      - not run
    * - fast
-     - 728.1
-     - clock low, glitch deck, after the ramp back to (1, 4, 23)
-     - 239.3 (clock rising edges, carry decks)
-     - 50.3
-     - 239.3
+     - 846.6
+     - ph8 low, carry1 deck
+     - 20.2 (carry decks)
+     - 12.2
+     - 20.2
 
-Every move landed: each stage held each code by the next move, at every instant. The line delay
-of each code state shows the static steps. At tt the exchange lengthens the line by 1 to 4 ps, the
-range carry shortens it by 21 ps (1,990 to 1,969 ps), the climb lengthens it by 47 ps and the ramp
-one coarse step down shortens it by 162 ps. At slow the exchange lengthens the line by 4 ps. At
-fast the exchange shortens it by 4 to 10 ps and the range carry lengthens it by 9 ps.
+Every move landed: each stage held each code by the next move, at every instant. At slow the lock
+code (0, 1, 9) lies three coarse steps below any range carry, so the loop never carries its range
+at 533 MHz there and the bench runs no carry decks; ``code_instants`` is 8 and ``moves`` 38 at tt
+and fast, 22 at slow.
 
 .. list-table:: Load window, least over every move of every deck
    :header-rows: 1
@@ -221,63 +219,35 @@ fast the exchange shortens it by 4 to 10 ps and the range carry lengthens it by 
      - ``ld`` falling to the next code move (ps)
      - ``ld`` high (ps)
    * - tt
-     - 503.7
-     - 1,571.2
-     - 3,676.9 to 3,725.4
+     - 499.2
+     - 1,574.6
+     - 3,678.2 to 3,726.9
    * - slow
-     - 679.6
-     - 1,380.8
-     - 3,645.8 to 3,713.2
+     - 674.0
+     - 1,385.7
+     - 3,646.6 to 3,714.3
    * - fast
-     - 384.0
-     - 1,701.2
-     - 3,701.2 to 3,735.0
+     - 381.1
+     - 1,703.1
+     - 3,701.6 to 3,735.2
 
 The least settling margin comes where the toggle just makes a reference edge, so that ``ld`` opens
 about one flop and one buffer delay later. Both margins are positive at every instant, so the code
-lines never move while ``ld`` is high. The failures below come from how the stages open, not from
-the window's timing.
+lines never move while ``ld`` is high.
+
+The first runs of this bench, before each stage took ``ld`` through its latch (tt and slow on
+commit 15e9c5c, fast on commit 9bd8cef), missed both rows: narrowest pulse 562.6, 645.2 and
+728.1 ps, spread 246.6, 93.2 and 239.3 ps at tt, slow and fast (the failure below).
 
 Run time
 ~~~~~~~~
 
-.. list-table:: ngspice's time points and analysis time of each deck (s), and the bench's CPU time
-   :header-rows: 1
-
-   * - corner
-     - glitch
-     - exchange1
-     - exchange2
-     - carry1
-     - carry2
-     - ``cpu_s``
-   * - tt
-     - 2,087, 262
-     - 4,023, 524
-     - 4,087, 506
-     - 4,035, 470
-     - 4,095, 470
-     - 2,305
-   * - slow
-     - 2,070, 229
-     - 3,997, 405
-     - 4,055, 409
-     - not run
-     - not run
-     - 1,081
-   * - fast
-     - 2,633, 310
-     - 5,086, 580
-     - 5,170, 573
-     - 5,069, 550
-     - 5,175, 551
-     - 2,630
-
-A deck costs about 13 s of CPU a reference cycle and 30 s to parse and find its DC point. The
-sweeps set the cost: sixteen moves of each kind, one update apart, are 64 cycles, and the
-glitch deck and each deck's first three and last four cycles add the rest. That is 1.5 times the
-1,500 s a corner that CI can give the bench at tt, and more at fast. With one deck for each kind of
-sweep the bench would save about 250 s a corner, and each sweep deck would take twice as long.
+ngspice's time points and analysis time of each deck on commit 71931c4 at fast: glitch 2,791 and
+443 s, exchange1 5,477 and 835 s, exchange2 5,533 and 854 s, carry1 5,411 and 788 s, carry2 5,483
+and 799 s; ``cpu_s`` 3,972. At tt the glitch deck took 307 s and exchange1 722 s; at slow the
+glitch deck 537 s and exchange1 868 s. The decks run side by side, so a corner takes about as
+long as its longest deck in wall time when cores are free. The whole CI run's time of each corner
+is in the design notes.
 
 Failures found
 --------------
@@ -301,18 +271,18 @@ written at all while the range and fine lines were on ``sg13g2_buf_1``. Every in
 the move gives the same result, because ``load_window`` samples the toggle on ``ck`` and ``ld``
 always opens at the same point of the reference cycle.
 
-Fix, not made here since the stage is not part of this bench: each stage should take ``ld`` only
-while its tap is low, for example through a kit latch transparent on ``tap_b``, so that its first
-pulse in a window follows its own rising edge and the stages open one at a time, T/8 apart. We ran
-this once at tt on a copy of the netlist with ``sg13g2_dlhq_1`` between ``ld`` and the stage's
-inverter of it (not part of any commit): FIXRESULT The latch's write margin for a one
-against a line driven as in the top level is still not measured by the stage bench, whose code
-lines are ideal sources.
+Fix: each stage takes ``ld`` through an ``sg13g2_dlhq_1`` open only while its tap is low
+(``spice/stage.spice``), so that its first pulse in a window follows its own rising edge and the
+stages open one at a time, T/8 apart. On a copy of the netlist at tt the exchange deck then gave
+a narrowest pulse of 793 ps and a spread of 25.9 ps, and the bench on the design with the latch
+met both rows at every corner (Results). The latch's write margin for a one against a line driven
+as in the top level is still not measured by the stage bench, whose code lines are ideal sources.
 
 **Stale lock code at fast.** The first run at fast failed the bench's check of its tables: every
 deck's start code gave a line 27 to 33 ps longer than the lock code (2, 1, 8) of the line bench's
 nominal run implied, about five fine steps. The 20 ps step limit accounts for about 18 ps of it
-at tt. The bench now keeps its own lock codes, with (2, 1, 3) at fast.
+at tt. The bench now keeps its own lock codes: those of ``line_code`` at tt and slow, and four
+fine steps less at fast, (2, 0, 17) against ``line_code``'s (2, 1, 1) on commit 71931c4.
 
 Earlier bench
 -------------

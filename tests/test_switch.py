@@ -125,18 +125,24 @@ def test_eight_instants_span_one_period():
 
 
 @pytest.mark.parametrize("plans", [switch.exchange_plans(TT), switch.carry_plans(FAST)])
-def test_every_move_and_its_way_back_at_every_instant(plans):
+def test_one_code_change_at_every_instant_each_way_at_alternate_ones(plans):
     start = plans[0].code
     made = Counter()
     for plan in plans:
         times = [switch.move_time(each.edge, each.instant) for each in plan.moves]
         gaps = np.diff(times) / PERIOD
-        # one update between a move and its way back, and an update and an eighth to the next
-        assert np.allclose(gaps[0::2], switch.UPDATE_CYCLES)
-        assert np.allclose(gaps[1::2], switch.UPDATE_CYCLES + 1 / 8)
+        # an update and an eighth between changes: never two in one update
+        assert np.allclose(gaps, switch.UPDATE_CYCLES + 1 / 8)
         assert plan.moves[0].edge == switch.FIRST_MOVE_EDGE
+        assert plan.moves[-1].code == start
         made.update((each.instant, each.code == start) for each in plan.moves)
-    assert made == Counter({(instant, back): 1 for instant in switch.sweep_instants() for back in (False, True)})
+    instants = switch.sweep_instants()
+    assert made == Counter({(instant, index % 2 == 1): 1 for index, instant in enumerate(instants)})
+
+
+def test_a_sweep_deck_with_an_odd_count_of_instants_fails():
+    with pytest.raises(deck.SimulationError, match="even"):
+        switch.sweep("exchange1", "exchange", Code(1, 0, 21), Code(1, 1, 0), [0, 1 / 8, 2 / 8])
 
 
 # Deck

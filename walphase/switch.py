@@ -188,14 +188,23 @@ def sweep_instants(count=INSTANTS):
 
 
 def sweep(name, kind, start, moved, instants, first_edge=FIRST_MOVE_EDGE):
-    """A move and its way back at each instant in turn, one update apart. The way back and the
-    next move are an update and the step between instants apart."""
+    """One code change at each instant in turn, one update and the step between instants apart:
+    the move at the first instant, its way back at the next, and so on, so the eight instants of
+    a kind's two decks take the move at 0, 2/8, 4/8, 6/8 and the way back at 1/8, 3/8, 5/8, 7/8.
+    load_window opens ld at the same point of the reference cycle whatever the instant, so the
+    instant sets only which edge opens it and how long the lines have settled by then, and one
+    change at each instant covers both; it takes half the cycles of a move and its way back at
+    every instant. An even number of instants a deck ends it at its start code."""
+    if len(instants) % 2:
+        raise deck.SimulationError(f"a sweep deck needs an even number of instants, not {len(instants)}")
     moves = []
     edge = first_edge
-    for instant in instants:
-        moves.append(Move(edge, instant, moved, SELECT_START, f"{kind} to {tuple(moved)}"))
-        moves.append(Move(edge + UPDATE_CYCLES, instant, start, SELECT_START, f"{kind} back to {tuple(start)}"))
-        edge += 2 * UPDATE_CYCLES
+    for index, instant in enumerate(instants):
+        if index % 2 == 0:
+            moves.append(Move(edge, instant, moved, SELECT_START, f"{kind} to {tuple(moved)}"))
+        else:
+            moves.append(Move(edge, instant, start, SELECT_START, f"{kind} back to {tuple(start)}"))
+        edge += UPDATE_CYCLES
     last = moves[-1]
     return Plan(name, start, SELECT_START, moves, last.edge + last.instant + TAIL_CYCLES, kind)
 
