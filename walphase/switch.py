@@ -37,7 +37,10 @@ FLOP_OHMS = 100.0
 # Moves
 UPDATE_CYCLES = 4
 INSTANTS = 8
-SWEEP_DECKS = 2
+# One deck for each kind of sweep: with one change an instant a sweep is 33 cycles, and a second
+# deck would add its own lead, tail and DC point (about 7.5 cycles) for a shorter wall time that CI,
+# with every core busy, does not get; glitch, exchange and carry then make eight decks in all.
+SWEEP_DECKS = 1
 FIRST_MOVE_EDGE = 3
 TAIL_CYCLES = 4.0
 GLITCH_INSTANTS = (0, 3 / 8, 6 / 8)
