@@ -524,7 +524,39 @@ Row ``duty_cycle`` now holds at both crossings, where the earlier multiplexer ga
      - clock high error (ps)
      - narrowest strobe pulse across select changes (ps)
      - supply of one multiplexer (µW)
-SMUXROWS
+   * - tt
+     - −2.28
+     - 934.1
+     - 422
+   * - slow
+     - −13.35
+     - 923.9
+     - 367
+   * - fast
+     - +1.80
+     - 935.2
+     - 486
+   * - slow_cold
+     - −12.29
+     - 923.0
+     - 365
+   * - fast_hot_low
+     - +1.97
+     - 934.8
+     - 398
+   * - fast_wcs
+     - +2.08
+     - 935.2
+     - 496
+   * - slow_bcs
+     - −13.01
+     - 923.7
+     - 359
+
+The high time is within 13.4 ps of four stage delays at every corner, 0.71 % of the period. It
+runs short at the three slow corners (−12.3 to −13.4 ps), where the same bench with the kit's
+``buf_2`` in place of the tap buffers gave −3.9 to −5.0 ps (``doc/notes_smux.rst``); the change
+comes with the tap buffers and their load pulse copies, and its cause was not traced further here.
 
 Design failures
 ---------------

@@ -342,7 +342,7 @@ another; the CI run recorded in the design notes repeats those of CI.
      - Set and clear through the same NMOS stacks (``smux``: eight ``smux_branch`` cells and one
        ``smux_out``), the select taken through two latches after the clear.
      - Smux bench at the seven corners of ``benches/design.toml`` with the tap buffers of the
-       stage: clock high time within SMUXWORST ps of four stage delays (limit 18.76 ps, 1 % of the
+       stage: clock high time within 13.4 ps of four stage delays (limit 18.76 ps, 1 % of the
        period). Row ``duty_cycle`` of the loop bench at the two crossings: 1.73 % at ss, 1.14 V,
        −40 °C and 0.20 % at ff, 1.14 V, 125 °C.
    * - M6

@@ -237,6 +237,18 @@ schematics with estimated wire loads, with no mismatch.
      - 485
      - 351
 
+With the stage's tap buffers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's taps were then built as the stage's are, each a ``tapbuf`` with the load pulse's
+inverter, its NOR and the ``ld`` latch's gate on the buffer's second inverter. On commit 71931c4
+(``signoff sim benches/design.toml smux --corner C``, schematics, beside other runs) the clock's
+high time less four stage delays was −2.28 ps at tt, −13.35 at slow, +1.80 at fast, −12.29 at
+slow_cold, +1.97 at fast_hot_low, +2.08 at fast_wcs and −13.01 ps at slow_bcs, within the 18.76 ps
+at every corner; the narrowest strobe pulse across select changes 923.0 ps (slow_cold), and one
+multiplexer's supply 421.5 µW at tt.
+
+
 The cell of commit a30daec, run in the same bench at tt (the bench of commit b0cb5bf without the
 start of the output latch, which that cell does not have), gives a clock high time 0.55 ps from four
 stage delays, a delay of 375 ps, a longest strobe high time of 3,059.4 ps (design failures below)

@@ -102,18 +102,21 @@ of every deck comes at reference edge 3, and the others follow at the controller
      - climb, ramp back and ramp down at instants 0, 3/8 and 6/8; the strobe select from p2 to p3,
        back, and from p2 to p6, each two cycles after an update, in the middle of p2's high time
      - 3 to 17.8
-   * - exchange1, exchange2
-     - the exchange and its way back one update later, at instants 0 to 3/8 and 4/8 to 7/8, the next
-       instant an update and an eighth of a period after the way back
+   * - exchange
+     - one code change at each of the instants 0 to 7/8, an update and an eighth of a period
+       apart: the exchange at 0, 2/8, 4/8 and 6/8, its way back at 1/8, 3/8, 5/8 and 7/8
      - 3 to 35.9
-   * - carry1, carry2
+   * - carry
      - the same for the range carry
      - 3 to 35.9
 
-So every instant of the eight sees both the move and its way back. Note that ``load_window``
-samples the toggle on ``ck``, so ``ld`` opens at the same point of the reference cycle whatever the
-instant of the move. The instant sets only which reference edge opens it and how long the code
-lines have settled by then.
+``load_window`` samples the toggle on ``ck``, so ``ld`` opens at the same point of the reference
+cycle whatever the instant of the move. The instant sets only which reference edge opens it and
+how long the code lines have settled by then, so one change at each instant covers the sweep, and
+each way of the move meets four instants spread over the period. The first version of this bench
+made the move and its way back at every instant (sixteen changes a kind, in two decks a kind); the
+runs of that version are under Results. One change an instant halves the sweep's cycles, and one
+deck a kind saves a second lead, tail and DC point, for the time that CI can give the bench.
 
 Figures
 -------
@@ -139,7 +142,7 @@ point, where the open sources of the fine loads sit near vdd.
      - instants swept for each kind of move, and moves run (code moves and select changes)
    * - ``min_pulse_output``, ``min_pulse_high``, ``min_pulse_deck``, ``min_pulse_move``
      - where the narrowest pulse is: output 1 to 10 (ph1 to ph8, clock, strobe), its level, the
-       deck (glitch, exchange1, exchange2, carry1, carry2) and the last move before it; the log
+       deck (glitch, exchange1, carry1) and the last move before it; the log
        names them
    * - ``settled_to_ld_ps``
      - the least time from the last moving code line within 10 % of the supply of its new level,
@@ -175,8 +178,46 @@ Results
 -------
 
 Every figure below is from the schematics with estimated wire loads, from ``signoff sim
-signoff/walphase.toml switch --corner C`` on commit 71931c4 (five decks side by side, on a machine
-that other simulations shared). Both rows are met at every corner.
+signoff/walphase.toml switch --corner C``, the three corners side by side on an otherwise idle
+machine, on commit 87177c7 (one change an instant, one deck a kind). Both rows are met at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``min_pulse_ps`` (≥ 650)
+     - ``exchange_pp_ps`` (≤ 40)
+     - exchange deck alone
+     - carry deck alone
+     - codes settled to ``ld`` rising, ``ld`` falling to the next move (ps)
+     - ``cpu_s``
+   * - tt
+     - 785.0
+     - 15.6
+     - 3.7
+     - 15.6
+     - 540.8, 1,805.2
+     - 2,080
+   * - slow
+     - 729.0
+     - 5.0
+     - 5.0
+     - not run
+     - 731.2, 1,611.8
+     - 1,155
+   * - fast
+     - 846.7
+     - 19.6
+     - 10.7
+     - 19.6
+     - 406.9, 1,934.8
+     - 2,269
+
+The first version of the sweep, with the move and its way back at every instant in two decks a
+kind, ran on commit 71931c4 (five decks side by side, on a machine that other simulations
+shared), with the same codes. It also met both rows at every corner, and its figures are below;
+its narrowest pulses and spreads agree with the present version's within 0.7 ps.
 
 .. list-table::
    :header-rows: 1
@@ -242,12 +283,13 @@ commit 15e9c5c, fast on commit 9bd8cef), missed both rows: narrowest pulse 562.6
 Run time
 ~~~~~~~~
 
-ngspice's time points and analysis time of each deck on commit 71931c4 at fast: glitch 2,791 and
-443 s, exchange1 5,477 and 835 s, exchange2 5,533 and 854 s, carry1 5,411 and 788 s, carry2 5,483
-and 799 s; ``cpu_s`` 3,972. At tt the glitch deck took 307 s and exchange1 722 s; at slow the
-glitch deck 537 s and exchange1 868 s. The decks run side by side, so a corner takes about as
-long as its longest deck in wall time when cores are free. The whole CI run's time of each corner
-is in the design notes.
+ngspice's time points and analysis time of each deck on commit 87177c7: at tt glitch 2,248 and
+359 s, exchange 4,395 and 641 s, carry 4,465 and 640 s; at slow glitch 2,076 and 319 s, exchange
+4,052 and 557 s; at fast glitch 2,791 and 482 s, exchange 5,532 and 861 s, carry 5,519 and 807 s.
+The bench's CPU time was 2,080, 1,155 and 2,269 s at tt, slow and fast, against 4,017, 2,040 and
+4,292 s for the first version of the sweep in the CI run of commit 5692468, where it shared the
+machine with the rest of CI. The decks of a corner run side by side, and the whole CI run's time of
+each corner is in the design notes.
 
 Failures found
 --------------
