@@ -79,11 +79,14 @@ resets to 21.
 Figures
 -------
 
-Every figure below is from the whole CI run of 2026-12-22 on commit 5e2238d, on the schematics with estimated wire loads.
-Block figures are from the decks that the model bench runs at each corner; the model rows are the
-phase-domain model fitted to those decks, with the controller RTL in Icarus; the loop rows are the
-specification's split run, whose transistor runs start in lock (a three-cycle probe, then ten
-cycles one fine step off lock and ten at lock) and whose settling run is the model's.
+Every figure below is from the whole CI run of 2026-12-22 on commit c7a33cd, on the schematics
+with estimated wire loads. Block figures are from the decks that the model bench runs at each
+corner; the model rows are the phase-domain model fitted to those decks, with the controller RTL in
+Icarus; the loop rows are the specification's split run, whose transistor runs start in lock (a
+three-cycle probe, then ten cycles one fine step off lock and ten at lock) and whose settling run
+is the model's; the switch rows are short decks of the top level at 533 MHz in which the codes make
+the controller's largest moves, and the exchange and a range carry come at eight instants of the
+period (no range carry at slow, where 533 MHz locks three coarse steps below one).
 
 .. list-table:: Block figures (model bench's decks, schematic)
    :header-rows: 1
@@ -93,41 +96,45 @@ cycles one fine step off lock and ten at lock) and whose settling run is the mod
      - tt
      - fast
    * - stage shortest path t0, mean of both edges (ps)
-     - 190.8
-     - 136.3
-     - 99.6
+     - 194.61
+     - 138.93
+     - 101.47
    * - stage longest path (ps)
-     - 1073.0
-     - 782.8
-     - 581.0
+     - 1093.8
+     - 796.6
+     - 596.8
    * - range unit / coarse step / fine step (ps)
-     - 104.5 / 25.94 / 1.222
-     - 76.3 / 19.67 / 0.906
-     - 57.5 / 14.46 / 0.718
+     - 107.1 / 25.95 / 1.233
+     - 78.0 / 19.66 / 0.914
+     - 59.0 / 14.40 / 0.722
    * - fine steps per coarse step
-     - 21.2
-     - 21.7
-     - 20.1
+     - 21.1
+     - 21.5
+     - 19.9
    * - fine range over largest coarse step
-     - 1.44
-     - 1.41
-     - 1.51
+     - 1.46
+     - 1.43
+     - 1.52
    * - narrowest output pulse while the range steps (ps)
-     - 851
+     - 765
      - 872
-     - 895
+     - 896
+   * - code load margin (ps)
+     - 23.6
+     - 274.3
+     - 452.3
    * - TDC tap (ps), capture offset (ps)
-     - 393.9, 130.2
-     - 286.2, 84.3
-     - 211.8, 62.2
+     - 403.7, 126.4
+     - 293.1, 90.8
+     - 216.6, 61.8
    * - TDC count at 533 / 400 / 266 MHz
-     - 4 / 6 / 9
+     - 4 / 5 / 8
      - 6 / 8 / 12
      - 8 / 11 / 17
    * - detector offset, window (ps)
-     - -0.5, -16.5 to 17.5
-     - -0.5, -16.5 to 17.5
-     - 0.5, -16.5 to 16.5
+     - −0.5, −16.5 to 17.5
+     - −0.5, −16.5 to 17.5
+     - 0.5, −16.5 to 16.5
    * - update clock divide ratio
      - 4
      - 4
@@ -145,25 +152,25 @@ cycles one fine step off lock and ten at lock) and whose settling run is the mod
      - 0
      - 0
    * - cases of frequency and preset code (≥ 51)
+     - 2890
+     - 2931
      - 2896
-     - 2929
-     - 2891
    * - reference cycles from reset to lock, worst (≤ 200)
      - 189
-     - 165
-     - 149
+     - 168
+     - 166
    * - reference cycles to relock after standby with 10 °C of drift, worst (≤ 64)
-     - 27
-     - 62
-     - 24
+     - 23
+     - 53
+     - 26
    * - out-of-band references without err or with a wrong lock (0), of cases (≥ 4)
      - 0 of 13
      - 0 of 13
      - 0 of 13
    * - line drift of the stage over temperature (ppm/°C)
-     - 177
-     - 345
-     - 191
+     - 183
+     - 328
+     - 186
 
 .. list-table:: Closed loop, split run (loop bench)
    :header-rows: 1
@@ -177,67 +184,96 @@ cycles one fine step off lock and ten at lock) and whose settling run is the mod
      - 1
      - 1
    * - line delay in periods (0.95 to 1.05)
-     - 0.9968
-     - 0.9968
-     - 0.9977
+     - 0.9990
+     - 0.9974
+     - 0.9982
    * - static phase error, mean over the dither (±30 ps)
-     - -6.0
-     - -5.9
-     - -4.4
+     - −1.8
+     - −4.8
+     - −3.4
    * - dither at the line output, peak to peak (≤ 40 ps)
-     - 10.1
+     - 10.3
      - 7.8
-     - 5.9
+     - 5.8
    * - supply power at lock (≤ 6 mW at tt)
-     - 4.15
-     - 5.08
-     - 6.28
+     - 4.56
+     - 5.62
+     - 6.88
    * - strobe after the clock edge, less T/4 (±30 ps)
-     - 2.5
-     - 2.0
-     - 2.0
+     - −2.3
+     - 0.2
+     - −1.4
    * - duty cycle error of clock and strobe (≤ 3 %)
-     - 1.16
-     - 0.26
-     - 1.08
+     - 1.00
+     - 0.55
+     - 0.57
    * - model against transistors on a one-step phase step (≤ 20 %)
+     - 0.3
      - 7.3
-     - 8.1
-     - 10.1
+     - 8.7
    * - TDC count read on transistors / in the model
      - 4 / 4
      - 6 / 6
      - 8 / 8
    * - probe: line error at the model's lock code (ps)
-     - 8.1
-     - 11.9
-     - 10.0
+     - 10.8
+     - 12.5
+     - −24.9
    * - lock code (range, coarse, fine)
-     - (0, 1, 12)
-     - (0, 4, 17)
-     - (2, 1, 8)
+     - (0, 1, 9)
+     - (0, 4, 14)
+     - (2, 0, 22)
+
+.. list-table:: Code moves at 533 MHz (switch bench)
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - tt
+     - fast
+   * - narrowest output pulse while the codes move and the select changes (≥ 650 ps)
+     - 729.0
+     - 785.0
+     - 846.7
+   * - clock and strobe delay over exchanges and range carries, peak to peak (≤ 40 ps)
+     - 5.0
+     - 15.6
+     - 19.6
+   * - instants of the code change swept, moves run
+     - 8, 14
+     - 8, 22
+     - 8, 22
+   * - code lines settled before ld rises (ps)
+     - 731
+     - 541
+     - 407
+   * - ld down before the next move (ps)
+     - 1612
+     - 1805
+     - 1935
 
 The logic bench (cocotb on Icarus around the model's plant, typed-in figures of each corner) ran
 20 cases with no failure and one listed miss (a wander across a range boundary while locked at
 tt, where lock drops for 4 of 48 updates after the range carry), two cases where calibration
-cannot succeed (err, never lock), and no unknown output bit of 37 in or after reset.
+cannot succeed (err, never lock), and no unknown output bit of 38 in or after reset.
 
 The whole loop on transistors for 150 ns from preset codes (``make loop-full``) ran at tt on
-2026-12-21 on commit 5c05d2d, whose circuits and controller are those of this design: it locked,
-with a static phase error of −2.8 ps, a dither of 7.0 ps and 4.63 mW at lock (schematic). Its lock
-transient is in ``doc/lock_transient_tt.png`` and its record in the design notes.
+2026-12-21 on commit 5c05d2d, before the load enable, the tap buffers and the present multiplexer:
+it locked, with a static phase error of −2.8 ps, a dither of 7.0 ps and 4.63 mW at lock
+(schematic). Its lock transient is in ``doc/lock_transient_tt.png`` and its record in the design
+notes. It has not been run on this design.
 
-The switch bench (``benches/design.toml``, outside CI) ran at tt, slow and fast on commit 5c05d2d
-(schematic): the narrowest output pulse while the codes make the controller's largest moves and the
-strobe select changes was 794.8, 705.9 and 791.7 ps (row ``glitch_free``, at least 650 ps), and the
-exchange moved the clock and strobe edges by 11.4, 30.0 and 10.7 ps peak to peak (row
-``dither_exchange``, at most 40 ps).
+Phase spacing under mismatch (line bench, 20 fixed-seed samples at the corner's lock code, no
+per-phase trim): worst adjacent spacing error 16.6 ps at tt in the CI run (1 of 20 samples over
+15 ps), and 20.6 ps at slow (2 over) and 8.5 ps at fast in runs of ``signoff sim`` on commit
+71931c4; the row is missed at tt and slow.
 
 Not met or not built yet
 ------------------------
 
 Random jitter (the estimate for the rising-edge strobe multiplexer is not in the model bench yet),
-phase spacing under mismatch (21.4 ps at tt and 27.8 ps at slow against 15 ps, 13.3 ps at fast, line
-bench outside CI), the switch bench's rows (met, but run outside CI), the smux's duty cycle at the
-slow-cold and fast-hot crossings, the controller's flow, the stretch benches and any layout.
-``signoff/pending`` lists each with its reason.
+phase spacing under mismatch at tt and slow (above), the controller's flow and the IP's total power
+with it, the stretch benches and any layout; ``signoff/pending`` lists each with its reason. The
+design review's findings M1, M2 and M7 to M9 (a lock held at two periods after a frequency jump,
+the monitor's resolution, the relock margin, the range carry while locked and the random jitter)
+are not built yet (``doc/design_review.rst``).

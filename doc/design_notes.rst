@@ -154,12 +154,13 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of 2026-12-22 on commit 5e2238d (``.ci/run`` in a fresh clone with an empty HOME,
-8 cores, no other simulation on the machine) took 2,194 s, 36.6 minutes, within the 45 minutes
+The whole CI run of 2026-12-22 on commit c7a33cd (``.ci/run`` in a fresh clone with an empty HOME,
+8 cores, no other simulation on the machine) took 2,481 s, 41.3 minutes, within the 45 minutes
 that CI must keep to but over the aim of 30. ``make test`` runs pytest beside ``signoff run`` on
-each configuration. signoff runs every bench and corner at once, and the planted faults after them
-(480 s for the two). The times are wall times of each bench and corner, taken from its run
-folder, with the machine shared by everything else that ran.
+each configuration. signoff runs every bench and corner at once, and the planted faults after them.
+The spec part of the walphase run took 2,210 s and its faults 268 s. The times are wall times of
+each bench and corner, taken from its run folder, with the machine shared by everything else that
+ran; the line bench's tt samples start as threads free up, from the start of the run.
 
 .. list-table::
    :header-rows: 1
@@ -168,43 +169,65 @@ folder, with the machine shared by everything else that ran.
      - corner
      - wall time (s)
    * - stage (stage)
-     - fast
-     - 472
+     - tt
+     - 358
    * - stage (stage)
      - slow
-     - 446
+     - 362
    * - stage (stage)
+     - fast
+     - 375
+   * - model (walphase)
      - tt
-     - 491
+     - 854
+   * - model (walphase)
+     - slow
+     - 819
+   * - model (walphase)
+     - fast
+     - 867
+   * - loop (walphase)
+     - tt
+     - 1,388
+   * - loop (walphase)
+     - slow
+     - 1,333
+   * - loop (walphase)
+     - fast
+     - 1,401
+   * - line (walphase), 20 mismatch samples, each
+     - tt
+     - 61 to 318, 2,237 in all
+   * - switch (walphase)
+     - tt
+     - 1,184
+   * - switch (walphase)
+     - slow
+     - 1,065
+   * - switch (walphase)
+     - fast
+     - 1,262
    * - logic (walphase)
      - no corner
-     - 23
+     - 10
    * - pytest (beside the sign-off, at lower priority)
      - no corner
-     - 816
-   * - loop (walphase)
-     - fast
-     - 1708
-   * - loop (walphase)
-     - slow
-     - 1680
-   * - loop (walphase)
-     - tt
-     - 1690
-   * - model (walphase)
-     - fast
-     - 1052
-   * - model (walphase)
-     - slow
-     - 1018
-   * - model (walphase)
-     - tt
-     - 1085
+     - 497
    * - planted faults (walphase, the model bench at three corners and the logic bench)
      - every corner
-     - 480
+     - 268
 
-The spec part of the walphase run took 1,708 s, set by the three loop benches. In the run on
+The switch bench starts about 15 minutes in, once the model benches free their threads (signoff
+runs the benches in the order of the specification's rows, eight at a time), and ends the spec
+part. The CI run before it, on commit 5692468, ran the switch bench's first sweep (the move and its
+way back at every instant, two decks a kind): its three corners took 1,761, 1,589 and 1,759 s and
+4,017, 2,040 and 4,292 s of CPU, the spec part 2,788 s, and CI 3,105 s, 51.7 minutes, over the
+limit. One change an instant and one deck a kind (commits 8d02ef0 and 87177c7) brought the
+bench's CPU to 2,152, 1,203 and 2,329 s in the run above, with both of its rows within 0.7 ps of
+the first sweep's figures.
+
+Earlier runs, before the line and switch benches were in CI: the CI run on commit 5e2238d took
+2,194 s, and the spec part of its walphase run 1,708 s, set by the three loop benches. In the run on
 commit dc3ae49, with the same circuits and benches and the same figures (2,210 s in all), each loop bench's
 stage deck ended about 8.5 minutes in, its probe run about 6.5 minutes later (269 to 321 s of
 ngspice's analysis time), and its two ten-cycle runs 741 to 762 s after that. The model benches
@@ -225,8 +248,9 @@ Whole loop on transistors
 
 ``make loop-full CORNER=tt`` ran on 2026-12-21 on commit 5c05d2d, in a fresh clone, beside other
 simulations (the switch bench, the crossings and loop bench runs, up to nine runs on 8 cores). The
-circuits and the controller of that commit are those of the final design; later commits changed
-benches and documents only. The run passed. It took 4,406 s of wall time, of which ngspice's
+circuits and the controller of that commit came before the load enable, the tap buffers and the
+present multiplexer, and the whole run has not been repeated on them; it is due before a release.
+The run passed. It took 4,406 s of wall time, of which ngspice's
 analysis took 4,181.5 s over 16,120 time points (150 ns), after the stage bench had placed the
 preset.
 

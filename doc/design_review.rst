@@ -320,9 +320,11 @@ another; the CI run recorded in the design notes repeats those of CI.
        decks carry ``load``. Maintain skips a run only on a sample of a code that stood two
        updates, since the window can split the first edge after a move.
      - Rows ``glitch_free`` and ``dither_exchange`` (switch bench in CI, eight instants of the
-       period for the exchange and the range carry): narrowest pulse 729.1, 785.7 and 846.6 ps,
-       spread 5.1, 15.7 and 20.2 ps at slow, tt and fast; codes settled at least 381 ps before
-       ``ld`` rises, and ``ld`` down at least 1,386 ps before the next move, at 533 MHz.
+       period for the exchange and the range carry), in the CI run of commit c7a33cd: narrowest
+       pulse 729.0, 785.0 and 846.7 ps, spread 5.0, 15.6 and 19.6 ps at slow, tt and fast. The
+       first sweep of the bench (the move and its way back at every instant, commit 71931c4)
+       found the code lines settled at least 381 ps before ``ld`` rises and ``ld`` down at least
+       1,386 ps before the next move, at 533 MHz.
    * - M4
      - major
      - Phase spacing missed under mismatch, mostly from the kit's per-device spread in the tap
@@ -330,10 +332,11 @@ another; the CI run recorded in the design notes repeats those of CI.
      - Stage path devices and ``obuf`` built from repeated instances, and ``tapbuf``: buf_2's input
        stage, then repeated, tapered inverters, with the load pulse taken from its second
        inverter.
-     - Row ``phase_spacing`` (line bench in CI, 20 fixed-seed samples a corner, one run each at
-       the corner's lock code): 20.6, 16.6 and 8.5 ps at slow, tt and fast against 15 ps, missed
-       at slow and tt and in ``signoff/pending`` with three recorded attempts (design notes,
-       Phase paths, multiplexer and code loads).
+     - Row ``phase_spacing`` (line bench, 20 fixed-seed samples, one run each at the corner's
+       lock code; CI runs the row's samples at tt, and slow and fast ran with ``signoff sim``):
+       20.6, 16.6 and 8.5 ps at slow, tt and fast against 15 ps, missed at slow and tt and in
+       ``signoff/pending`` with three recorded attempts (design notes, Phase paths, multiplexer
+       and code loads).
    * - M5
      - major
      - The clock's high time parted from four stage delays by 51.8 and −48.7 ps at the crossings
@@ -351,7 +354,10 @@ another; the CI run recorded in the design notes repeats those of CI.
        edge.
      - The load window gates the pulses to two cycles after a move. The controller's power from
        the routed design is not built yet (the flow rows in ``signoff/pending``).
-     - Row ``power`` of the loop bench at tt: POWERTT mW in the CI run.
+     - Row ``power`` of the loop bench at tt: 5.62 mW in the CI run of commit c7a33cd, against
+       5.08 mW on commit 5e2238d. The tap buffers and the larger ``obuf`` add an estimated
+       0.58 mW (``doc/notes_phase.rst``, decks of two output paths), and gating the pulses saves
+       some of that back; no run splits the two.
    * - M10
      - minor
      - ``make plots`` imported matplotlib, which ``requirements.txt`` did not list.

@@ -325,8 +325,8 @@ Results
 
 These are the 20 samples at each corner of the design with each stage's load latch and the
 repeated path devices, from ``signoff sim signoff/walphase.toml line --corner C`` on commit 71931c4
-(eight samples at a time, beside other runs). The CI run recorded in the design notes runs the
-same samples.
+(eight samples at a time, beside other runs). In CI the sign-off runs this row's 20 samples at
+tt alone, so the figures at slow and fast are these runs'.
 
 .. list-table::
    :header-rows: 1

@@ -25,52 +25,55 @@ checked against a fresh count first.
 
 ## Results
 
-Figures of the whole CI run of 2026-12-22 on commit 5e2238d (`HOME=$(mktemp -d) bash .ci/run` in a fresh clone,
-2,194 s, 36.6 minutes), verdict SIGNOFF OPEN: every unmet row and every part not built yet is in
-`signoff/pending`. Transistor figures are from the schematics with estimated wire loads; nothing is
-laid out or extracted yet. Model figures come from the phase-domain model fitted to the block
-benches of the same run at each corner, with the controller RTL in Icarus.
+Figures of the whole CI run of 2026-12-22 on commit c7a33cd (`HOME=$(mktemp -d) bash .ci/run` in a
+fresh clone, 2,481 s, 41.3 minutes), verdict SIGNOFF OPEN: every unmet row and every part not built
+yet is in `signoff/pending`. Transistor figures are from the schematics with estimated wire loads;
+nothing is laid out or extracted yet. Model figures come from the phase-domain model fitted to the
+block benches of the same run at each corner, with the controller RTL in Icarus.
 
 | row | limit | slow | tt | fast | from |
 |---|---|---|---|---|---|
-| stage_shortest (ps) | ≤ 210 | 190.8 | 136.3 | 99.57 | schematic, model bench's block decks |
-| stage_longest (ps) | ≥ 469 | 1073 | 782.8 | 581.0 | schematic, model bench's block decks |
-| fine_overlap | ≥ 1.1 | 1.44 | 1.41 | 1.51 | schematic, model bench's block decks |
+| stage_shortest (ps) | ≤ 210 | 194.6 | 138.9 | 101.5 | schematic, model bench's block decks |
+| stage_longest (ps) | ≥ 469 | 1094 | 796.6 | 596.8 | schematic, model bench's block decks |
+| fine_overlap | ≥ 1.1 | 1.46 | 1.43 | 1.52 | schematic, model bench's block decks |
 | update_clock | 4 | 4 | 4 | 4 | schematic, model bench's block decks |
 | one_period_model | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
-| lock_sweep | ≥ 51 | 2896 | 2929 | 2891 | model, fitted to the block decks (schematic) |
-| lock_time (cycles) | ≤ 200 | 189 | 165 | 149 | model, fitted to the block decks (schematic) |
-| relock_standby (cycles) | ≤ 64 | 27 | 62 | 24 | model, fitted to the block decks (schematic) |
+| lock_sweep | ≥ 51 | 2890 | 2931 | 2896 | model, fitted to the block decks (schematic) |
+| lock_time (cycles) | ≤ 200 | 189 | 168 | 166 | model, fitted to the block decks (schematic) |
+| relock_standby (cycles) | ≤ 64 | 23 | 53 | 26 | model, fitted to the block decks (schematic) |
 | out_of_range | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
 | out_of_range_cases | ≥ 4 | 13 | 13 | 13 | model, fitted to the block decks (schematic) |
 | lock_tt | ≥ 1 |  | 1 |  | schematic, loop bench (split run) |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | schematic, loop bench (split run) |
-| one_period_transistors | 0.95 to 1.05 | 0.997 | 0.997 | 0.998 | schematic, loop bench (split run) |
-| static_phase_error (ps) | ±30 | −6.05 | −5.95 | −4.38 | schematic, loop bench (split run) |
-| dither (ps) | ≤ 40 | 10.08 | 7.81 | 5.88 | schematic, loop bench (split run) |
-| power (mW) | ≤ 6 |  | 5.08 |  | schematic, loop bench (split run) |
-| strobe_quarter (ps) | ±30 | 2.52 | 2.04 | 1.99 | schematic, loop bench (split run) |
-| duty_cycle (%) | ≤ 3 | 1.16 | 0.259 | 1.08 | schematic, loop bench (split run) |
-| model_agreement (%) | ≤ 20 | 7.32 | 8.11 | 10.10 | schematic, loop bench (split run) |
+| one_period_transistors | 0.95 to 1.05 | 0.999 | 0.997 | 0.998 | schematic, loop bench (split run) |
+| static_phase_error (ps) | ±30 | −1.84 | −4.84 | −3.36 | schematic, loop bench (split run) |
+| dither (ps) | ≤ 40 | 10.27 | 7.76 | 5.84 | schematic, loop bench (split run) |
+| power (mW) | ≤ 6 |  | 5.62 |  | schematic, loop bench (split run) |
+| strobe_quarter (ps) | ±30 | −2.28 | 0.18 | −1.40 | schematic, loop bench (split run) |
+| duty_cycle (%) | ≤ 3 | 1.00 | 0.55 | 0.57 | schematic, loop bench (split run) |
+| model_agreement (%) | ≤ 20 | 0.27 | 7.30 | 8.74 | schematic, loop bench (split run) |
+| phase_spacing (ps), missed | ≤ 15 | 20.6 | 16.6 | 8.5 | schematic, line bench, 20 mismatch samples (tt in CI; slow and fast by `signoff sim` on commit 71931c4) |
+| glitch_free (ps) | ≥ 650 | 729.0 | 785.0 | 846.7 | schematic, switch bench |
+| dither_exchange (ps) | ≤ 40 | 5.04 | 15.62 | 19.55 | schematic, switch bench |
 | logic_bench | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
 | logic_cases | ≥ 8 |  | 20 |  | RTL in Icarus, logic bench |
 | logic_calibration_fail | ≥ 1 |  | 2 |  | RTL in Icarus, logic bench |
 | logic_reset | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
-| logic_reset_coverage | ≥ 16 |  | 37 |  | RTL in Icarus, logic bench |
+| logic_reset_coverage | ≥ 16 |  | 38 |  | RTL in Icarus, logic bench |
 
-Rows not in the table are open: `random_jitter` (the estimate for the rising-edge strobe multiplexer
-is not in the model bench yet), `phase_spacing` (the line bench runs outside CI and misses under
-mismatch, 21.4 ps at tt and 27.8 ps at slow against 15 ps, and meets it at fast), `glitch_free` and
-`dither_exchange` (met by the switch bench at tt, slow and fast on commit 5c05d2d, 705.9 ps or more
-against 650 ps and 30.0 ps or less against 40 ps, but run outside CI for its time), and the seven
-flow rows of the controller (no flow script yet). The reasons are in `signoff/pending`, and the
-design notes hold every bench's time in that run and the blocks' figures at the crossings of the
-ranges.
+Rows not met or not built: `phase_spacing` (missed at tt and slow under mismatch, with three
+recorded attempts in the design notes), `random_jitter` (the estimate for the rising-edge strobe
+multiplexer is not in the model bench yet), and the seven flow rows of the controller (no flow
+script yet). The planted TDC fault no longer moves the row it was aimed at and is to be aimed
+anew. The reasons are in `signoff/pending`, and the design notes hold every bench's time in that
+run and the loop and multiplexer figures at the crossings of the ranges (duty error 1.73 % at ss,
+1.14 V, −40 °C and 0.20 % at ff, 1.14 V, 125 °C).
 
 The loop figures are the specification's split run: a three-cycle probe and two ten-cycle runs on
 transistors, started in lock, and a settling run in the model. The whole 150 ns run on transistors
-(`make loop-full`) locked at tt on commit 5c05d2d, with a static phase error of −2.8 ps and a
-dither of 7.0 ps (schematic), and is recorded in the design notes.
+(`make loop-full`) locked at tt on commit 5c05d2d, before the load enable, the tap buffers and the
+present multiplexer, with a static phase error of −2.8 ps and a dither of 7.0 ps (schematic); it
+is recorded in the design notes and has not been run on this design.
 
 ## Running it
 
@@ -84,7 +87,9 @@ Icarus, synthesis in Yosys) beside `signoff run` on every configuration in `sign
 that is to be drawn. In `signoff/walphase.toml` the `model` bench runs the stage, TDC, detector and
 divider decks at the corner and then the phase-domain model with the controller RTL in Icarus; the
 `loop` bench runs the specification's split run (a probe and two ten-cycle runs on transistors, and
-a settling run in the model); the `logic` bench runs the cocotb cases around the model.
+a settling run in the model); the `line` bench runs one transistor run of the line a mismatch
+sample; the `switch` bench runs short decks of the top level in which the codes move; the `logic`
+bench runs the cocotb cases around the model.
 
 Other jobs:
 
@@ -92,7 +97,7 @@ Other jobs:
     make loop-full CORNER=tt           # the whole 150 ns loop on transistors (or CORNER=all), before a release
     make -j4 crossings                 # each block bench at the four crossings of the ranges
     signoff sim benches/design.toml BENCH --corner C   # a block bench while designing (stage, tdc,
-                                       # rx, pd, div4, smux, obuf, chain, line, switch, loop_full),
+                                       # rx, pd, div4, smux, obuf, chain, line_code, loop_full),
                                        # also at the crossings slow_cold, fast_hot_low, fast_wcs and slow_bcs
 
 The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, xschem, Yosys,
@@ -105,8 +110,8 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells: rdu, cdu, fine, relatch, clatch, drv, rx, pd, div4, smux, obuf |
-| `spice/` | SPICE levels above the leaves: stage, line, tdc, walphase |
+| `cells/` | xschem leaf cells: rdu, cdu, fine, relatch, clatch, tapbuf, drv, rx, pd, div4, load_window, smux_branch, smux_out, obuf |
+| `spice/` | SPICE levels above the leaves: stage, line, smux, tdc, walphase |
 | `rtl/` | controller in SystemVerilog, and its wrapper for ngspice d_cosim |
 | `benches/` | ngspice block benches, the design benches' configuration and the d_cosim wrappers |
 | `walphase/` | Python: measurements, the phase-domain model, and the model, loop, line, switch and jitter benches |
