@@ -226,6 +226,9 @@ limit. One change an instant and one deck a kind (commits 8d02ef0 and 87177c7) b
 bench's CPU to 2,152, 1,203 and 2,329 s in the run above, with both of its rows within 0.7 ps of
 the first sweep's figures.
 
+The CI run on commit 5bd5bb8, which changed only documents and ``signoff/pending`` after c7a33cd,
+took 2,513 s (41.9 minutes; spec 2,226 s, faults 283 s) with the same figures.
+
 Earlier runs, before the line and switch benches were in CI: the CI run on commit 5e2238d took
 2,194 s, and the spec part of its walphase run 1,708 s, set by the three loop benches. In the run on
 commit dc3ae49, with the same circuits and benches and the same figures (2,210 s in all), each loop bench's
