@@ -116,7 +116,7 @@ how long the code lines have settled by then, so one change at each instant cove
 each way of the move meets four instants spread over the period. The first version of this bench
 made the move and its way back at every instant (sixteen changes a kind, in two decks a kind); the
 runs of that version are under Results. One change an instant halves the sweep's cycles, and one
-deck a kind saves a second lead, tail and DC point, for the time that CI can give the bench.
+deck a kind saves a second deck's first cycles, tail and DC point, for the time that CI can give the bench.
 
 Figures
 -------

@@ -129,7 +129,7 @@ def test_known_run():
     assert found["spacing"].interval == 2
     assert found["spacing"].excursion / PS == pytest.approx(6.0, abs=1e-3)
     ph8_ns = 1.65 + 7 * (PERIOD / NS + 0.016) / 8 + 0.002
-    assert found["lead_ns"] == pytest.approx(ph8_ns - SOURCE_RISE_NS - PERIOD / NS - 0.016, abs=1e-6)
+    assert found["arrival_ns"] == pytest.approx(ph8_ns - SOURCE_RISE_NS - PERIOD / NS - 0.016, abs=1e-6)
 
 
 def test_known_run_worst_at_the_wrap():
@@ -181,7 +181,7 @@ def fake_run(monkeypatch, error_ps=None, raised=None):
         if raised:
             raise raised
         spacing = line.Spacing(7 * PS, -7 * PS, 5)
-        return {"line_delay_error_ps": error_ps, "spacing": spacing, "lead_ns": 0.5, "cpu_s": 30.0, "analysis_s": 20.0}
+        return {"line_delay_error_ps": error_ps, "spacing": spacing, "arrival_ns": 0.5, "cpu_s": 30.0, "analysis_s": 20.0}
 
     monkeypatch.setattr(line, "measure_code", measure_code)
     return stops
@@ -191,13 +191,13 @@ def fake_run(monkeypatch, error_ps=None, raised=None):
 def test_a_sample_within_the_bound_passes(tmp_path, monkeypatch, error_ps):
     stops = fake_run(monkeypatch, error_ps)
     figures = line.run(FakeCorner(tmp_path))
-    code, lead_ns = line.LOCK_CODES["tt"]
+    code, arrival_ns = line.LOCK_CODES["tt"]
     assert figures["spacing_error_ps"] == pytest.approx(7.0) and figures["spacing_excursion_ps"] == pytest.approx(-7.0)
     assert figures["worst_interval"] == 5 and figures["line_delay_error_ps"] == error_ps
     assert (figures["lock_range"], figures["lock_coarse"], figures["lock_fine"]) == tuple(code)
     assert figures["cpu_s"] == 30.0
     # the run lasts until ph8 of a line at the bound has risen
-    assert stops[0] > SOURCE_RISE_NS * NS + PERIOD + line.STALE_PS * PS + lead_ns * NS
+    assert stops[0] > SOURCE_RISE_NS * NS + PERIOD + line.STALE_PS * PS + arrival_ns * NS
 
 
 @pytest.mark.parametrize("error_ps", [-line.STALE_PS - 0.5, line.STALE_PS + 0.5])
@@ -229,8 +229,8 @@ def test_the_bench_exits_non_zero_on_a_stale_table(tmp_path, monkeypatch, capsys
 def test_the_table_holds_every_corner_of_the_rows():
     limits = tomllib.loads((ROOT / "signoff" / "walphase.limits.toml").read_text())
     assert {corner["name"] for corner in limits["corner"]} <= set(line.LOCK_CODES)
-    for code, lead_ns in line.LOCK_CODES.values():
-        assert 0 <= code[2] < loop.FINE_CODES and 0.2 < lead_ns < 1.5
+    for code, arrival_ns in line.LOCK_CODES.values():
+        assert 0 <= code[2] < loop.FINE_CODES and 0.2 < arrival_ns < 1.5
 
 
 def test_the_code_search_refuses_a_mismatch_sample(tmp_path):

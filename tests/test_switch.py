@@ -100,8 +100,8 @@ def test_select_changes_come_between_updates_while_p2_is_high():
     updates = [each.edge for index, each in enumerate(plan.moves) if switch.is_code_move(plan, index)]
     selects = [each for index, each in enumerate(plan.moves) if not switch.is_code_move(plan, index)]
     assert [each.edge for each in selects] == [edge + 2 for edge in updates]
-    # p2 rises a quarter period after ph1's lead, and is high for half a period
-    p2 = TT.ph1_lead_ns * NS / PERIOD + 1 / 8
+    # p2 rises a quarter period after ph1's arrival, and is high for half a period
+    p2 = TT.ph1_arrival_ns * NS / PERIOD + 1 / 8
     assert all(0.1 < (each.instant - p2) % 1 < 0.4 for each in selects)
     assert max(switch.move_time(each.edge, each.instant) for each in plan.moves) < switch.move_time(plan.stop_edge, 0)
 

@@ -27,7 +27,7 @@ KICK_VOLTS = 0.03
 # Smaller kicks drown in the run's own edge noise of about 0.02 ps.
 KICK_LEAST = 0.1e-15
 # A net held by a weak driver keeps a kick for a while before it moves, so windows open early.
-LEAD = 0.25
+BEFORE = 0.25
 TRAIL = 0.1
 SWITCHING_FRACTION = 0.25
 FULL_SWING = 0.8
@@ -566,7 +566,7 @@ class Plan:
             if not beside:
                 continue
             first, last = min(window[0] for window in beside), max(window[1] for window in beside)
-            node.windows[edge] = (first - LEAD * (last - first), last + TRAIL * (last - first))
+            node.windows[edge] = (first - BEFORE * (last - first), last + TRAIL * (last - first))
 
     def instants(self, node, edge):
         return np.linspace(*node.windows[edge], KICKS_DEAD_END if node.dead_end else KICKS_PER_NODE)

@@ -44,7 +44,7 @@ SETTLE_PS = 30.0
 # Code search on the nominal design
 SEARCH_STEP_PS = 7.6
 SEARCH_REACH_PS = 400.0
-SEARCH_LEAD_NS = 1.2
+SEARCH_ARRIVAL_NS = 1.2
 ACCEPT_STEPS = 0.4
 MOST_RUNS = 5
 
@@ -87,7 +87,7 @@ def nets(line):
 
 def line_top(path):
     """The top level in the netlist at `path` as the subcircuit walphase_line, less LEFT_OUT, the
-    wire estimates of nets that only those blocks used, and the ports that lead nowhere."""
+    wire estimates of nets that only those blocks used, and the ports that go nowhere."""
     text = path.read_text().replace("\n+", " ")
     found = re.search(r"(?ims)^\.subckt\s+walphase\s+(.*?)$(.*?)^\.ends", text)
     if not found:
@@ -232,7 +232,7 @@ def spacing_figures(waves, watched, vdd, period):
 
     errors = spacing_errors(phases, delay)
     return {"line_delay_error_ps": (delay - period) * 1e12, "spacing": worst_spacing(errors),
-            "lead_ns": (phases[-1] - source_rise(period) - delay) * 1e9}
+            "arrival_ns": (phases[-1] - source_rise(period) - delay) * 1e9}
 
 
 def measure_code(corner, code, name, stop_s):
@@ -263,12 +263,12 @@ def run(corner):
     period = 1 / REFERENCE_HZ
     if corner.name not in LOCK_CODES:
         raise StaleTable(f"LOCK_CODES holds no code for corner {corner.name}: {RENEW}")
-    code, lead_ns = LOCK_CODES[corner.name]
-    stop = source_rise(period) + period + (STALE_PS + SETTLE_PS) * 1e-12 + lead_ns * 1e-9
+    code, arrival_ns = LOCK_CODES[corner.name]
+    stop = source_rise(period) + period + (STALE_PS + SETTLE_PS) * 1e-12 + arrival_ns * 1e-9
     try:
         found = measure_code(corner, code, "line", stop)
     except RunTooShort as error:
-        raise StaleTable(f"{error}; the table's code {tuple(code)} or lead {lead_ns} ns no longer fits: {RENEW}")
+        raise StaleTable(f"{error}; the table's code {tuple(code)} or arrival {arrival_ns} ns no longer fits: {RENEW}")
     error = found["line_delay_error_ps"]
     if abs(error) > STALE_PS:
         raise StaleTable(f"the line delay at the table's code {tuple(code)} is {error:+.1f} ps off one period, "
@@ -323,8 +323,8 @@ def search(measure_at, start, step):
         code = best.shifted(jump) if jump and best.shifted(jump) not in measured else toward
 
 
-def table_line(corner_name, code, lead_ns):
-    return f'    "{corner_name}": (loop.Code({code[0]}, {code[1]}, {code[2]}), {math.ceil(lead_ns * 1000) / 1000:.3f}),'
+def table_line(corner_name, code, arrival_ns):
+    return f'    "{corner_name}": (loop.Code({code[0]}, {code[1]}, {code[2]}), {math.ceil(arrival_ns * 1000) / 1000:.3f}),'
 
 
 def find_code(corner):
@@ -332,7 +332,7 @@ def find_code(corner):
         raise deck.SimulationError("the lock code table is the nominal design's: run line_code with --samples 0")
     period = 1 / REFERENCE_HZ
     start = LOCK_CODES.get(corner.name, LOCK_CODES["tt"])[0]
-    stop = source_rise(period) + period + SEARCH_REACH_PS * 1e-12 + SEARCH_LEAD_NS * 1e-9
+    stop = source_rise(period) + period + SEARCH_REACH_PS * 1e-12 + SEARCH_ARRIVAL_NS * 1e-9
     best, measured, step = search(lambda code, number: measure_code(corner, code, f"line_code_{number}", stop),
                                   start, SEARCH_STEP_PS)
     found = measured[best]
@@ -341,13 +341,13 @@ def find_code(corner):
         "line_delay_error_ps": found["line_delay_error_ps"],
         "spacing_error_ps": found["spacing"].error * 1e12,
         "worst_interval": float(found["spacing"].interval),
-        "lead_ns": found["lead_ns"],
+        "arrival_ns": found["arrival_ns"],
         "runs": float(len(measured)),
         "cpu_s": sum(run["cpu_s"] for run in measured.values()),
     }
     if len(measured) > 1:
         figures["line_step_ps"] = step
-    return figures, table_line(corner.name, best, found["lead_ns"])
+    return figures, table_line(corner.name, best, found["arrival_ns"])
 
 
 def main(arguments):

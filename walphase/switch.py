@@ -38,7 +38,7 @@ FLOP_OHMS = 100.0
 UPDATE_CYCLES = 4
 INSTANTS = 8
 # One deck for each kind of sweep: with one change an instant a sweep is 33 cycles, and a second
-# deck would add its own lead, tail and DC point (about 7.5 cycles) for a shorter wall time that CI,
+# deck would add its own first cycles, tail and DC point (about 7.5 cycles) for a shorter wall time that CI,
 # with every core busy, does not get; glitch, exchange and carry then make eight decks in all.
 SWEEP_DECKS = 1
 FIRST_MOVE_EDGE = 3
@@ -67,8 +67,8 @@ JOBS_VARIABLE = "WALPHASE_SWITCH_JOBS"
 # and slow. At fast these decks found its code about four fine steps long (27 to 33 ps at
 # (2, 1, 8), where line_code then gave (2, 1, 7)), so they take four fine steps less than its
 # (2, 1, 1). The stage figures (ps) are the range unit, coarse step and fine step of the stage
-# bench, and the lead (ns) runs from a rising edge at the pad to its arrival at ph1, less whole
-# periods, moved with the line bench's lead.
+# bench, and the arrival (ns) runs from a rising edge at the pad to ph1, less whole periods,
+# moved with the line bench's arrival.
 CORNERS = {
     "tt": (Code(0, 4, 14), 77.98, 19.66, 0.914, 0.83),
     "slow": (Code(0, 1, 9), 107.09, 25.95, 1.233, 1.04),
@@ -85,7 +85,7 @@ class Figures(NamedTuple):
     range_unit_ps: float
     coarse_step_ps: float
     fine_step_ps: float
-    ph1_lead_ns: float  # from a rising edge at the pad to its arrival at ph1, less whole periods
+    ph1_arrival_ns: float  # from a rising edge at the pad to its arrival at ph1, less whole periods
 
 
 def corner_figures(name):
@@ -254,7 +254,7 @@ def carry_plans(figures):
 
 def p2_high_instant(figures):
     """The middle of p2's high time, in periods after a reference edge."""
-    return (figures.ph1_lead_ns * 1e-9 / PERIOD + 1 / 8 + 1 / 4) % 1
+    return (figures.ph1_arrival_ns * 1e-9 / PERIOD + 1 / 8 + 1 / 4) % 1
 
 
 def glitch_plan(figures):
@@ -323,7 +323,7 @@ def copies():
 
 def switch_top(path):
     """The top level in the netlist at `path` as the subcircuit walphase_switch, less LEFT_OUT,
-    the wire estimates of nets that only those blocks used, and the ports that lead nowhere."""
+    the wire estimates of nets that only those blocks used, and the ports that go nowhere."""
     text = path.read_text().replace("\n+", " ")
     found = re.search(r"(?ims)^\.subckt\s+walphase\s+(.*?)$(.*?)^\.ends", text)
     if not found:
