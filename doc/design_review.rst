@@ -65,9 +65,8 @@ Findings of the first review
        stage's own tap. The latch orders t and tb so that they overlap high. The coarse code is a
        switched load like the fine code and needs no latch. The stage bench steps the range on a
        running stage; the narrowest output pulse is 880 ps at fast.
-     - Row ``glitch_free`` (switch bench, outside CI): 794.8, 705.9 and 791.7 ps at tt, slow and
-       fast on commit 5c05d2d, after the code lines moved to ``sg13g2_buf_4``
-       (``doc/notes_switch.rst``).
+     - Row ``glitch_free`` (switch bench, in CI): 785.0, 729.0 and 846.7 ps at tt, slow and fast
+       in the CI run of commit c7a33cd (``doc/notes_switch.rst``).
    * - R7
      - major
      - The spacing budget left out the wrap interval, stage 1's input slew and quantization.
@@ -219,8 +218,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - Clock and strobe are built from rising edges only: ``smux`` sets its output on the rising
        edge of the selected phase and resets it on the rising edge four phases later.
      - Row ``duty_cycle`` (loop bench, hold run at the lock code, every corner). Row
-       ``dither_exchange`` times both edges of clock and strobe in the switch bench (outside CI,
-       met at tt, slow and fast on commit 5c05d2d).
+       ``dither_exchange`` times both edges of clock and strobe in the switch bench (in CI, met at
+       tt, slow and fast in the CI run of commit c7a33cd).
    * - V5
      - major
      - A code move that shortens the line by Δ a stage takes 8Δ from one high pulse at p8; a range
@@ -228,8 +227,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - The controller ramps down: at most one coarse step, or three quarters of K fine steps, in
        one update.
      - Controller testbench case 12 (a listed miss at 1.03 coarse steps on its plant) and row
-       ``glitch_free`` with the controller's own largest moves in the switch bench (outside CI, met
-       at tt, slow and fast on commit 5c05d2d).
+       ``glitch_free`` with the controller's own largest moves in the switch bench (in CI, met at
+       tt, slow and fast in the CI run of commit c7a33cd).
    * - V6
      - major
      - t0 and t8 carried the detector's buffers and t1 to t7 did not, and the dummy multiplexer on
@@ -237,16 +236,16 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - Every tap from t0 to t8 carries the same gates: the tap buffer's output loads of the phase
        output buffer, the code load pulse, both multiplexers' input inverters and the detector's
        two buffers, with copies where a tap has no such block.
-     - Row ``phase_spacing`` (line bench, run outside CI and pending: 0.9 ps nominal, 21.4 ps
-       worst of 20 mismatch samples at tt, 27.8 ps at slow, 13.3 ps at fast) and row
-       ``strobe_quarter`` (loop bench).
+     - Row ``phase_spacing`` (line bench, pending: 16.6 ps worst of 20 mismatch samples at tt in
+       the CI run of commit c7a33cd, 20.6 ps at slow and 8.5 ps at fast by ``signoff sim`` on
+       commit 71931c4) and row ``strobe_quarter`` (loop bench).
    * - V7
      - major
      - The strobe select switched without retiming, so p2 to p3 while p2 was high left a runt.
      - ``smux`` retimes each select inside the cell: the old phase is dropped and the new one taken
        only while neither drives the output.
      - The select changes p2 to p3 while p2 is high and p2 to p6 in the switch bench (row
-       ``glitch_free``, outside CI, met at tt, slow and fast on commit 5c05d2d).
+       ``glitch_free``, in CI, met at tt, slow and fast in the CI run of commit c7a33cd).
    * - V8
      - major
      - Benches drove and loaded blocks unlike the IP: the detector from 5 fF, the exchange at
@@ -276,8 +275,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
        16 latches a stage where a thermometer fine code would take 42. The switch bench found that
        the top level's ``sg13g2_buf_1`` code lines could not write a one into eight latches within
        the load pulse; range and fine lines now have ``sg13g2_buf_4``.
-     - Row ``dither_exchange`` (switch bench, outside CI): 11.4, 30.0 and 10.7 ps at tt, slow and
-       fast on commit 5c05d2d.
+     - Row ``dither_exchange`` (switch bench, in CI): 15.6, 5.0 and 19.6 ps at tt, slow and fast
+       in the CI run of commit c7a33cd.
    * - S5
      - major
      - After V2, 10 °C of drift still needed more fine updates than 64 cycles allow.
@@ -291,10 +290,8 @@ Review of the model, the controller and the corners
 
 The landed design was read again by one reviewer with no part in it, who also ran the controller
 RTL on the model fitted at tt, slow and fast on cases that no bench held. Of the ten findings, M3
-to M6 and M10 sit in the stage, its code path, the outputs and the packages, and are below. M1,
-M2 and M7 to M9 (the harmonic check, the monitor's resolution, the relock margin with the planted
-TDC fault, the range carry while locked, and the random jitter estimate) are not built yet; the
-rows and the fault that they bear on are in ``signoff/pending``. The runs named are runs of
+to M6 and M10 sit in the stage, its code path, the outputs and the packages. M1, M2 and M7 to
+M9 are not fixed yet; their lines say what runs today and that no test covers the fix. The runs named are runs of
 ``signoff sim`` on commit 71931c4 (schematics with estimated wire loads) unless the entry names
 another; the CI run recorded in the design notes repeats those of CI.
 
@@ -358,6 +355,42 @@ another; the CI run recorded in the design notes repeats those of CI.
        5.08 mW on commit 5e2238d. The tap buffers and the larger ``obuf`` add an estimated
        0.58 mW (``doc/notes_phase.rst``, decks of two output paths), and gating the pulses saves
        some of that back; no run splits the two.
+   * - M1
+     - blocker
+     - A reference that jumps to twice its frequency while locked leaves the line at two periods
+       inside the window, with lock high until the timed recount (53 to 55 updates); 1.5 times
+       holds lock for 4 updates at slow and fast.
+     - Not built yet (a harmonic check on a tap copy mid-line).
+     - None yet. The logic bench's case of 266 to 532 MHz while locked runs and shows the fault
+       (lock high at two periods for 222 cycles), and passes only because it checks the relock
+       after it.
+   * - M2
+     - major
+     - References 2 to 4 % outside the band lock at one period with err low: one monitor count is
+       1.2 %, and the thresholds sit at 256 and 550 MHz.
+     - Not built yet (a longer count window and thresholds within 1 % of the band edges).
+     - None yet. Rows ``out_of_range`` and ``out_of_range_cases`` of the model bench run cases at
+       150 to 250 and 560 to 1,000 MHz only, none 1 % outside an edge.
+   * - M7
+     - major
+     - relock_standby had two cycles of margin at tt, and the planted TDC fault was caught only
+       through them.
+     - Not built yet. The margin at tt is now 11 cycles (53 against 64) after the controller change
+       of M3, and the fault is no longer caught; it is listed in ``signoff/pending``.
+     - Row ``relock_standby`` (model bench, CI run of commit c7a33cd: 23, 53 and 26 cycles at slow,
+       tt and fast); no test yet catches the fault.
+   * - M8
+     - major
+     - A locked loop wandering across a range boundary at tt lands up to 44 ps off and drops lock
+       for 4 of 48 updates.
+     - Not built yet.
+     - The logic bench's wander case at tt, still a listed miss, and at slow, which passes; none
+       at fast.
+   * - M9
+     - major
+     - Row random_jitter has no figure.
+     - Not built yet.
+     - None yet; the row is in ``signoff/pending``.
    * - M10
      - minor
      - ``make plots`` imported matplotlib, which ``requirements.txt`` did not list.
