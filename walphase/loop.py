@@ -134,15 +134,13 @@ CLOCK_SELECT = 7
 STROBE_RESET_SELECT = 1
 
 
-def mux_states():
-    """Start each multiplexer's enable latches at its select. At the DC point every tap is low,
-    and the latches hold whatever ngspice found, so a branch other than the selected one could
-    start enabled, or none. A branch's node hold is low while its phase is taken."""
-    lines = []
-    for instance, select in (("xmux_clock", CLOCK_SELECT), ("xmux_strobe", STROBE_RESET_SELECT)):
-        lines += [f".ic v(xdut.{instance}.hold{branch})={'0' if branch == select else '{vdd}'}"
-                  for branch in range(8)]
-    return lines
+def mux_states(selects=(("xmux_clock", CLOCK_SELECT), ("xmux_strobe", STROBE_RESET_SELECT))):
+    """Start each multiplexer's enable latches at its select, for (instance, select) pairs. At the
+    DC point every tap is low, and the latches hold whatever ngspice found, so a branch other than
+    the selected one could start enabled, or none. A branch's node hold is low while its phase is
+    taken."""
+    return [f".ic v(xdut.{instance}.hold{branch})={'0' if branch == select else '{vdd}'}"
+            for instance, select in selects for branch in range(8)]
 
 
 def compose(corner, mode, code, period, stop_ns, waves):

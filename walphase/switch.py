@@ -44,8 +44,8 @@ SWEEP_DECKS = 1
 FIRST_MOVE_EDGE = 3
 TAIL_CYCLES = 4.0
 GLITCH_INSTANTS = (0, 3 / 8, 6 / 8)
-SELECT_START = 1  # p2
-CLOCK_SELECT = 7  # p8, tied in the top level
+SELECT_START = loop.STROBE_RESET_SELECT  # p2
+CLOCK_SELECT = loop.CLOCK_SELECT  # p8, tied in the top level
 
 # Outputs of the first two reference edges are left out, because the line starts from its DC
 # point, where the open sources of the fine loads sit near vdd.
@@ -361,8 +361,7 @@ def select_states(netlist, selects):
     holds = sorted({int(number) for number in re.findall(r"\bhold(\d+)\b", body)})
     if holds != list(range(8)):
         raise deck.SimulationError(f"smux holds latch nodes {holds}, not hold0 to hold7; the switch bench must follow it")
-    return [f".ic v(xdut.{instance}.hold{branch})={'0' if branch == select else '{vdd}'}"
-            for instance, select in selects for branch in holds]
+    return loop.mux_states(selects)
 
 
 def levels(code, select):
