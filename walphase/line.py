@@ -85,9 +85,10 @@ def nets(line):
     return words[:-1]
 
 
-def line_top(path):
-    """The top level in the netlist at `path` as the subcircuit walphase_line, less LEFT_OUT, the
-    wire estimates of nets that only those blocks used, and the ports that go nowhere."""
+def cut_top(path, bench, left_out, copied):
+    """The top level in the netlist at `path` as the subcircuit walphase_BENCH, less the instances
+    left_out, with the lines `copied` in their place, the wire estimates of nets that only those
+    blocks used taken out, and the ports that go nowhere."""
     text = path.read_text().replace("\n+", " ")
     found = re.search(r"(?ims)^\.subckt\s+walphase\s+(.*?)$(.*?)^\.ends", text)
     if not found:
@@ -97,17 +98,23 @@ def line_top(path):
     def name(line):
         return line.split()[0].lower() if line.split() else ""
 
-    missing = set(LEFT_OUT) - {name(line) for line in body}
+    missing = set(left_out) - {name(line) for line in body}
     if missing:
-        raise deck.SimulationError(f"{path} no longer holds {sorted(missing)}; the line bench must follow it")
-    kept = [line for line in body if name(line) not in LEFT_OUT]
+        raise deck.SimulationError(f"{path} no longer holds {sorted(missing)}; the {bench} bench must follow it")
+    kept = [line for line in body if name(line) not in left_out]
     blocks = [line for line in kept if name(line).startswith("x") and "cparasitic" not in line.lower()]
-    used = {net for line in blocks + copies() if name(line).startswith("x") for net in nets(line)}
+    used = {net for line in blocks + copied if name(line).startswith("x") for net in nets(line)}
 
     # A wire estimate on a net that no block drives any more would float at the DC point.
     kept = [line for line in kept if "cparasitic" not in line.lower() or nets(line)[0] in used]
     ports = [port for port in ports if port in used]
-    return "\n".join([".subckt walphase_line " + " ".join(ports), *kept, *copies(), ".ends walphase_line"]), ports
+    subckt = f"walphase_{bench}"
+    return "\n".join([f".subckt {subckt} " + " ".join(ports), *kept, *copied, f".ends {subckt}"]), ports
+
+
+def line_top(path):
+    """The top level as the subcircuit walphase_line, less LEFT_OUT, with their copies."""
+    return cut_top(path, "line", LEFT_OUT, copies())
 
 
 def source_rise(period):

@@ -322,28 +322,8 @@ def copies():
 
 
 def switch_top(path):
-    """The top level in the netlist at `path` as the subcircuit walphase_switch, less LEFT_OUT,
-    the wire estimates of nets that only those blocks used, and the ports that go nowhere."""
-    text = path.read_text().replace("\n+", " ")
-    found = re.search(r"(?ims)^\.subckt\s+walphase\s+(.*?)$(.*?)^\.ends", text)
-    if not found:
-        raise deck.SimulationError(f"{path} has no .subckt walphase")
-    ports, body = found[1].split(), found[2].split("\n")
-
-    def name(entry):
-        return entry.split()[0].lower() if entry.split() else ""
-
-    missing = set(LEFT_OUT) - {name(entry) for entry in body}
-    if missing:
-        raise deck.SimulationError(f"{path} no longer holds {sorted(missing)}; the switch bench must follow it")
-    kept = [entry for entry in body if name(entry) not in LEFT_OUT]
-    blocks = [entry for entry in kept if name(entry).startswith("x") and "cparasitic" not in entry.lower()]
-    used = {net for entry in blocks + copies() if name(entry).startswith("x") for net in line.nets(entry)}
-
-    # A wire estimate on a net that no block drives any more would float at the DC point.
-    kept = [entry for entry in kept if "cparasitic" not in entry.lower() or line.nets(entry)[0] in used]
-    ports = [port for port in ports if port in used]
-    return "\n".join([".subckt walphase_switch " + " ".join(ports), *kept, *copies(), ".ends walphase_switch"]), ports
+    """The top level as the subcircuit walphase_switch, less LEFT_OUT, with their copies."""
+    return line.cut_top(path, "switch", LEFT_OUT, copies())
 
 
 def subcircuit(text, name):
