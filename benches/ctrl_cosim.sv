@@ -2,7 +2,7 @@
 
 // walphase_ctrl for ngspice's d_cosim on Icarus, with the host port idle and pclk low
 //
-// Inputs, in order: uclk, rst_n, early, late, win, tdc_q[0:21].
+// Inputs, in order: uclk, rst_n, early, late, win, line_long, line_short, tdc_q[0:21].
 // Outputs, in order: tdc_arm, range_t[0:6], coarse_t[0:3], fine_b[0:4], load, strobe_sel[0:7],
 // rx_en, pd_en, lock, err, range[0:2], coarse[0:2], fine[0:4], state[0:2].
 //
@@ -26,6 +26,8 @@ module ctrl_cosim (
   input  logic        early,
   input  logic        late,
   input  logic        win,
+  input  logic        line_long,
+  input  logic        line_short,
   input  logic [0:21] tdc_q,
   output logic        tdc_arm,
   output logic [0:6]  range_t,
@@ -95,6 +97,8 @@ module ctrl_cosim (
     .early,
     .late,
     .win,
+    .line_long,
+    .line_short,
     .tdc_q      (tdc_bits),
     .tdc_arm,
     .range_t    (range_lines),

@@ -57,12 +57,16 @@ xfb_strobe_d fb_strobe_d fb_strobe_b vdd 0 sg13g2_inv_2
 xfb_strobe_w fb_strobe_b 0 cparasitic c=2f
 xwirefb fb 0 cparasitic c=8f
 
-xdut ref fb en early late win vdd 0 pd
+* harmonic check inputs held at one period (tap 3 low, tap 5 high); its flops still
+* load the detector's clocks
+xdut ref fb en 0 vdd early late win line_long line_short vdd 0 pd
 
 * decision wires to the controller's input flops
 xwire_early early 0 cparasitic c=10f
 xwire_late late 0 cparasitic c=10f
 xwire_win win 0 cparasitic c=10f
+xwire_line_long line_long 0 cparasitic c=10f
+xwire_line_short line_short 0 cparasitic c=10f
 
 * A 10 ps step limit gave the same turn and window as 5 ps at tt, in 60 % of the time
 .tran 1p 99n 0 10p

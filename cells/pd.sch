@@ -13,6 +13,12 @@ C {lab_pin.sym} -1660 -1340 2 0 {name=l_p_fb sig_type=std_logic lab=fb}
 C {ipin.sym} -1700 -1280 0 0 {name=p_en lab=en}
 N -1700 -1280 -1660 -1280 {lab=en}
 C {lab_pin.sym} -1660 -1280 2 0 {name=l_p_en sig_type=std_logic lab=en}
+C {ipin.sym} -1700 -1220 0 0 {name=p_h3 lab=h3}
+N -1700 -1220 -1660 -1220 {lab=h3}
+C {lab_pin.sym} -1660 -1220 2 0 {name=l_p_h3 sig_type=std_logic lab=h3}
+C {ipin.sym} -1700 -1160 0 0 {name=p_h5 lab=h5}
+N -1700 -1160 -1660 -1160 {lab=h5}
+C {lab_pin.sym} -1660 -1160 2 0 {name=l_p_h5 sig_type=std_logic lab=h5}
 C {opin.sym} 3000 -1220 0 0 {name=p_early lab=early}
 N 2960 -1220 3000 -1220 {lab=early}
 C {lab_pin.sym} 2960 -1220 0 0 {name=l_p_early sig_type=std_logic lab=early}
@@ -22,6 +28,12 @@ C {lab_pin.sym} 2960 -1160 0 0 {name=l_p_late sig_type=std_logic lab=late}
 C {opin.sym} 3000 -1100 0 0 {name=p_win lab=win}
 N 2960 -1100 3000 -1100 {lab=win}
 C {lab_pin.sym} 2960 -1100 0 0 {name=l_p_win sig_type=std_logic lab=win}
+C {opin.sym} 3000 -1040 0 0 {name=p_line_long lab=line_long}
+N 2960 -1040 3000 -1040 {lab=line_long}
+C {lab_pin.sym} 2960 -1040 0 0 {name=l_p_line_long sig_type=std_logic lab=line_long}
+C {opin.sym} 3000 -980 0 0 {name=p_line_short lab=line_short}
+N 2960 -980 3000 -980 {lab=line_short}
+C {lab_pin.sym} 2960 -980 0 0 {name=l_p_line_short sig_type=std_logic lab=line_short}
 C {iopin.sym} -1700 -1040 0 0 {name=p_vdd lab=vdd}
 N -1700 -1040 -1660 -1040 {lab=vdd}
 C {lab_pin.sym} -1660 -1040 2 0 {name=l_p_vdd sig_type=std_logic lab=vdd}
@@ -415,3 +427,58 @@ C {lab_pin.sym} 2520 140 0 0 {name=l_xlate_B sig_type=std_logic lab=en}
 N 2660 120 2680 120 {lab=late}
 C {lab_pin.sym} 2680 120 2 0 {name=l_xlate_X sig_type=std_logic lab=late}
 T {and2_1: late low in standby} 2660 80 0 0 0.3 0.3 {}
+T {harmonic check: tap 3 high or tap 5 low on t0's rise puts the line outside 0.8 to 4/3 of a period} 1400 460 0 0 0.4 0.4 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 900 0 0 {name=xh5_n VDD=vdd VSS=vss prefix=sg13g2_}
+N 1260 900 1240 900 {lab=h5}
+C {lab_pin.sym} 1240 900 0 0 {name=l_xh5_n_A sig_type=std_logic lab=h5}
+N 1340 900 1360 900 {lab=h5_n}
+C {lab_pin.sym} 1360 900 2 0 {name=l_xh5_n_Y sig_type=std_logic lab=h5_n}
+T {inv_1: a low tap 5 reads 1, so a cleared flop means no news} 1260 860 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 600 0 0 {name=xharm1_long VDD=vdd VSS=vss prefix=sg13g2_}
+N 1510 580 1490 580 {lab=rc}
+C {lab_pin.sym} 1490 580 0 0 {name=l_xharm1_long_CLK sig_type=std_logic lab=rc}
+N 1510 600 1490 600 {lab=h3}
+C {lab_pin.sym} 1490 600 0 0 {name=l_xharm1_long_D sig_type=std_logic lab=h3}
+N 1510 620 1490 620 {lab=en}
+C {lab_pin.sym} 1490 620 0 0 {name=l_xharm1_long_RESET_B sig_type=std_logic lab=en}
+N 1690 580 1710 580 {lab=long1}
+C {lab_pin.sym} 1710 580 2 0 {name=l_xharm1_long_Q sig_type=std_logic lab=long1}
+N 1690 600 1710 600 {lab=nc5}
+C {lab_pin.sym} 1710 600 2 0 {name=l_xharm1_long_Q_N sig_type=std_logic lab=nc5}
+T {dfrbp_1: samples on the detector's own t0 clock} 1660 560 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 600 0 0 {name=xharm2_long VDD=vdd VSS=vss prefix=sg13g2_}
+N 2010 580 1990 580 {lab=ck2}
+C {lab_pin.sym} 1990 580 0 0 {name=l_xharm2_long_CLK sig_type=std_logic lab=ck2}
+N 2010 600 1990 600 {lab=long1}
+C {lab_pin.sym} 1990 600 0 0 {name=l_xharm2_long_D sig_type=std_logic lab=long1}
+N 2010 620 1990 620 {lab=en}
+C {lab_pin.sym} 1990 620 0 0 {name=l_xharm2_long_RESET_B sig_type=std_logic lab=en}
+N 2190 580 2210 580 {lab=line_long}
+C {lab_pin.sym} 2210 580 2 0 {name=l_xharm2_long_Q sig_type=std_logic lab=line_long}
+N 2190 600 2210 600 {lab=nc6}
+C {lab_pin.sym} 2210 600 2 0 {name=l_xharm2_long_Q_N sig_type=std_logic lab=nc6}
+T {dfrbp_1: moves half a period from uclk, like win} 2160 560 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 900 0 0 {name=xharm1_short VDD=vdd VSS=vss prefix=sg13g2_}
+N 1510 880 1490 880 {lab=rc}
+C {lab_pin.sym} 1490 880 0 0 {name=l_xharm1_short_CLK sig_type=std_logic lab=rc}
+N 1510 900 1490 900 {lab=h5_n}
+C {lab_pin.sym} 1490 900 0 0 {name=l_xharm1_short_D sig_type=std_logic lab=h5_n}
+N 1510 920 1490 920 {lab=en}
+C {lab_pin.sym} 1490 920 0 0 {name=l_xharm1_short_RESET_B sig_type=std_logic lab=en}
+N 1690 880 1710 880 {lab=short1}
+C {lab_pin.sym} 1710 880 2 0 {name=l_xharm1_short_Q sig_type=std_logic lab=short1}
+N 1690 900 1710 900 {lab=nc7}
+C {lab_pin.sym} 1710 900 2 0 {name=l_xharm1_short_Q_N sig_type=std_logic lab=nc7}
+T {dfrbp_1: samples on the detector's own t0 clock} 1660 860 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 900 0 0 {name=xharm2_short VDD=vdd VSS=vss prefix=sg13g2_}
+N 2010 880 1990 880 {lab=ck2}
+C {lab_pin.sym} 1990 880 0 0 {name=l_xharm2_short_CLK sig_type=std_logic lab=ck2}
+N 2010 900 1990 900 {lab=short1}
+C {lab_pin.sym} 1990 900 0 0 {name=l_xharm2_short_D sig_type=std_logic lab=short1}
+N 2010 920 1990 920 {lab=en}
+C {lab_pin.sym} 1990 920 0 0 {name=l_xharm2_short_RESET_B sig_type=std_logic lab=en}
+N 2190 880 2210 880 {lab=line_short}
+C {lab_pin.sym} 2210 880 2 0 {name=l_xharm2_short_Q sig_type=std_logic lab=line_short}
+N 2190 900 2210 900 {lab=nc8}
+C {lab_pin.sym} 2210 900 2 0 {name=l_xharm2_short_Q_N sig_type=std_logic lab=nc8}
+T {dfrbp_1: en low clears both ranks for standby} 2160 860 0 0 0.3 0.3 {}

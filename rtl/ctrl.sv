@@ -36,6 +36,10 @@ module ctrl #(
   input  logic [21:0] tdc_q,
   output logic        tdc_arm,
 
+  // Harmonic check, sampled on t0 and retimed half a period later like the detector
+  input  logic        line_long,
+  input  logic        line_short,
+
   // Codes to the line
   output logic [6:0]  range_t,
   output logic [3:0]  coarse_t,
@@ -663,12 +667,21 @@ module ctrl #(
             code_d = turn_move[10:0];
           end
         end else if (fresh) begin
-          // Each fresh sample halves the step, down to one fine step. Inside the window we
-          // step by one, since a larger step can leave it.
+          // A fresh sample that turns us round halves the step, down to one fine step. Inside
+          // the window we step by one, since a larger step can leave it.
           step_move = move(code_q, up_seen, win_q ? 4'd1 : step, carry, k_value);
           walk = 1'b1;
           up_d = up_seen;
-          step_d = (step > 4'd1 && !win_q) ? (step + 4'd1) >> 1 : 4'd1;
+          if (win_q)
+            step_d = 4'd1;
+          else if (up_seen != up_q && step > 4'd1)
+            step_d = (step + 4'd1) >> 1;
+        end else if (!win_q && up_seen == up_q) begin
+          // Outside the window, a sample that asks for the way we went last time is acted
+          // on at once: the code it tells about lay further out, so we go on at most one
+          // step past the window's edge, which is narrower than the window.
+          step_move = move(code_q, up_seen, step, carry, k_value);
+          walk = 1'b1;
         end
       end
 
@@ -688,8 +701,8 @@ module ctrl #(
             if (inside_d > RUN_BITS'(LOCK_UPDATES - 2))
               inside_d = RUN_BITS'(LOCK_UPDATES - 2);
           end
-          if (step_move[13] && lock_q)
-            step_d = 4'd2;
+          if (step_move[13])
+            step_d = 4'd4;
         end
       end
 
@@ -732,6 +745,17 @@ module ctrl #(
         arm_d = 1'b0;
         recount_d = 1'b0;
         go_range = 1'b1;
+      end
+
+      // Harmonic check. Tap 3 high or tap 5 low at t0's rise puts the line outside 0.8 to
+      // 4/3 of a period, where the detector's window can pass for lock (a reference that
+      // jumped while locked), so lock drops in this update and we recount. The flags
+      // change half a period away from uclk, and the first update after a release is
+      // skipped, since the line has just refilled.
+      if (state_q == MAINTAIN && (line_long || line_short)) begin
+        code_d = code_q;
+        go_range = 1'b0;
+        go_measure = 1'b1;
       end
     end
 

@@ -1,7 +1,7 @@
 * walphase: eight-phase DLL
 
 .subckt walphase pad rx_en rst_n pd_en arm r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 load s0 s1 s2 s3 s4
-+ s5 s6 s7 uclk early late win q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
++ s5 s6 s7 uclk early late win line_long line_short q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
 + q21 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 clock strobe vdd vss
 
 * receiver and line driver
@@ -85,7 +85,9 @@ xdummy_pd_in7 dummy_pd_r7 t7 vdd vss sg13g2_buf_1
 xdummy_pd_clk7 dummy_pd_c7 t7 vdd vss sg13g2_buf_1
 
 * detector, update clock, TDC
-xpd t0 t8 pd_on early late win vdd vss pd
+* The harmonic check in the detector samples the copies of its input buffer on t3 and t5,
+* so no tap gains a load
+xpd t0 t8 pd_on dummy_pd_r3 dummy_pd_r5 early late win line_long line_short vdd vss pd
 xdiv ck rst_line uclk vdd vss div4
 xtdc ck arm_line q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 vdd vss tdc
 
@@ -149,6 +151,8 @@ xwire_uclk uclk vss cparasitic c=10f
 xwire_early early vss cparasitic c=10f
 xwire_late late vss cparasitic c=10f
 xwire_win win vss cparasitic c=10f
+xwire_line_long line_long vss cparasitic c=10f
+xwire_line_short line_short vss cparasitic c=10f
 xwire_q0 q0 vss cparasitic c=10f
 xwire_q1 q1 vss cparasitic c=10f
 xwire_q2 q2 vss cparasitic c=10f

@@ -89,7 +89,7 @@ def level(time, changes, initial=0):
     return values
 
 
-def short_run(tmp_path, offsets, positions, count=9, lock=True, high_time=None, strobe_extra=4e-12):
+def short_run(tmp_path, offsets, positions, count=9, lock=True, high_time=None, strobe_extra=4e-12, tap3_late=0.0):
     """A short run: line output edges at one period plus `offsets`, the code at each update from
     `positions`, and the TDC read at the second update."""
     cycles = len(offsets)
@@ -110,6 +110,13 @@ def short_run(tmp_path, offsets, positions, count=9, lock=True, high_time=None, 
         "v(strobe)": square(time, output + 200e-12 + PERIOD / 4 + strobe_extra, high, VDD),
         "v(vdd)": np.full_like(time, VDD),
         "i(vsupply)": np.full_like(time, -2e-3),
+        "v(line_long)": np.zeros_like(time),
+        "v(line_short)": np.zeros_like(time),
+        loop.HARMONIC_CLOCK: square(time, reference, PERIOD / 2, VDD),
+        "v(xdut.dummy_pd_r3)": square(time, np.append(reference[0] - 5 * PERIOD / 8, reference + 3 * PERIOD / 8)
+                                      + tap3_late, PERIOD / 2, VDD),
+        "v(xdut.dummy_pd_r5)": square(time, np.append(reference[0] - 3 * PERIOD / 8, reference + 5 * PERIOD / 8),
+                                      PERIOD / 2, VDD),
     }
     for index in range(22):
         columns[f"v(q{index})"] = level(time, [(uclk[0] + 1e-9, 1 if index < count else 0)])
@@ -141,6 +148,18 @@ def test_hold_figures_from_a_known_dither(tmp_path):
     assert found["strobe_shift_error_ps"] == pytest.approx(4.0, abs=0.3)
     assert found["power_mw"] == pytest.approx(2.4, rel=0.01)
     assert found["duty_error_pct"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_harmonic_check_at_one_period(tmp_path):
+    found = loop.hold_run_figures(short_run(tmp_path, np.zeros(16), [50] * 5), PERIOD, VDD)
+    assert found["harmonic_flags"] == 0
+    assert found["harmonic_margin_ps"] == pytest.approx(PERIOD / 8 * 1e12, abs=1.0)
+
+
+def test_harmonic_margin_follows_a_late_tap(tmp_path):
+    waves = short_run(tmp_path, np.zeros(16), [50] * 5, tap3_late=100e-12)
+    assert loop.hold_run_figures(waves, PERIOD, VDD)["harmonic_margin_ps"] == pytest.approx(
+        PERIOD / 8 * 1e12 - 100, abs=1.0)
 
 
 def test_hold_figures_see_a_long_high_time(tmp_path):

@@ -21,7 +21,7 @@ PORTS = {
     "clatch": ["g", "gb", "d", "qb"],
     "drv": ["in", "out"],
     "rx": ["pad", "en", "ck"],
-    "pd": ["ref", "fb", "en", "early", "late", "win"],
+    "pd": ["ref", "fb", "en", "h3", "h5", "early", "late", "win", "line_long", "line_short"],
     "div4": ["ck", "rst_n", "uclk"],
     "smux": [f"p{index}" for index in range(1, 9)] + [f"s{index}" for index in range(8)] + ["out"],
     "smux_branch": ["tap", "pe2", "pd4", "pe4", "pd6", "pe6", "s", "idle", "pb", "pd", "pe", "enb", "hold", "xset",
@@ -52,7 +52,7 @@ def test_ports(name):
 
 
 TOP = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + CODES + ["load"] + [f"s{index}" for index in range(8)]
-       + ["uclk", "early", "late", "win"] + [f"q{index}" for index in range(22)]
+       + ["uclk", "early", "late", "win", "line_long", "line_short"] + [f"q{index}" for index in range(22)]
        + [f"ph{index}" for index in range(1, 9)] + ["clock", "strobe"])
 
 

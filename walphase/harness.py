@@ -14,6 +14,10 @@ from .plant import Line, PlantError
 PCLK_NS = 10
 HOST_RESET_CYCLES = 4
 TDC_Q_DELAY_PS = 200.0
+# The harmonic flops sample tap 3 and tap 5 on t0's rise, each through a copy of the
+# detector's input buffer: tap 3 is high from 4/3 of a period up, tap 5 low below 0.8
+HARMONIC_LONG_TAP = 3
+HARMONIC_SHORT_TAP = 5
 
 # Register map
 CTRL, RANGE, COARSE, FINE, STROBE, K, MON_LOW, MON_HIGH, STATUS, CAUSE, COUNT, MONITOR = range(12)
@@ -119,9 +123,12 @@ class Loop:
             self.line.advance(time)
             self.divide(time)
             self.count(time)
+            sample = (self.line.tap_high(HARMONIC_LONG_TAP, time), not self.line.tap_high(HARMONIC_SHORT_TAP, time))
             self.at(time + self.period_ps / 2 + self.parameters.detector.latency_ps, "detector", index)
+            self.at(time + self.period_ps / 2 + self.parameters.detector.latency_ps, "harmonic", sample)
         if not level(self.dut.pd_en, "pd_en") or not running:
             self.decision(False, False, False)
+            self.harmonic(False, False)
         for waiter in [waiter for waiter in self.cycle_waiters if waiter[0] <= index]:
             waiter[1].set()
             self.cycle_waiters.remove(waiter)
@@ -203,6 +210,15 @@ class Loop:
         reference, period = self.reference[index]
         self.decision(*self.parameters.detector.decide(self.line.output_near(reference, period)))
 
+    def on_harmonic(self, time, sample):
+        if not level(self.dut.pd_en, "pd_en"):
+            sample = (False, False)
+        self.harmonic(*sample)
+
+    def harmonic(self, long, short):
+        self.dut.line_long.value = int(long)
+        self.dut.line_short.value = int(short)
+
     def decision(self, early, late, win):
         self.dut.early.value = int(early)
         self.dut.late.value = int(late)
@@ -267,6 +283,8 @@ async def power_on(dut):
     dut.early.value = 0
     dut.late.value = 0
     dut.win.value = 0
+    dut.line_long.value = 0
+    dut.line_short.value = 0
     dut.tdc_q.value = 0
     dut.addr.value = 0
     dut.wdata.value = 0

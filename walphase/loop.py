@@ -19,10 +19,10 @@ CODE_BITS = ([f"range_bin{index}" for index in range(3)] + [f"coarse_bin{index}"
 STATE_BITS = [f"state{index}" for index in range(3)]
 
 PORTS = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + ["load"] + SELECT_LINES
-         + ["uclk", "early", "late", "win"] + TDC_LINES + PHASES + ["clock", "strobe", "vdd", "vss"])
+         + ["uclk", "early", "late", "win", "line_long", "line_short"] + TDC_LINES + PHASES + ["clock", "strobe", "vdd", "vss"])
 
 # Controller through d_cosim, ports in the order of benches/ctrl_cosim.sv
-CONTROLLER_INPUTS = ["uclk", "rst_n", "early", "late", "win"] + TDC_LINES
+CONTROLLER_INPUTS = ["uclk", "rst_n", "early", "late", "win", "line_long", "line_short"] + TDC_LINES
 CONTROLLER_OUTPUTS = (["arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + ["load"] + SELECT_LINES
                       + ["rx_en", "pd_en", "lock", "err"]
                       + CODE_BITS + STATE_BITS)
@@ -50,8 +50,13 @@ SHORT_CYCLES = 10
 HOLD_WINDOW_CYCLES = 8
 FIRST_EDGE_NS = 1.0
 
+# The harmonic check's clock in the detector and the tap 3 and tap 5 copies that it samples
+HARMONIC_CLOCK = "v(xdut.xpd.rc)"
+HARMONIC_INPUTS = {"v(xdut.dummy_pd_r3)": "low", "v(xdut.dummy_pd_r5)": "high"}
+
 WATCHED = (["v(xdut.p0)", "v(xdut.p8)", "v(uclk)", "v(lock)", "v(err)", "v(win)", "v(arm)", "v(clock)", "v(strobe)",
-            "v(vdd)", "i(vsupply)"] + [f"v({name})" for name in CODE_BITS + TDC_LINES])
+            "v(vdd)", "i(vsupply)", "v(line_long)", "v(line_short)", HARMONIC_CLOCK, *HARMONIC_INPUTS]
+           + [f"v({name})" for name in CODE_BITS + TDC_LINES])
 
 
 class Code(tuple):
@@ -285,6 +290,29 @@ def lock_held(time, columns, vdd):
     return bool(locked.size and locked.all() and not flagged.any())
 
 
+def harmonic_figures(time, columns, vdd, start, stop):
+    """The harmonic check at one period: updates at which either flag was high, and the least time
+    from a sampling edge to an edge of the tap copy that it samples, each copy at its right level."""
+    flags = (measure.logic_samples(time, columns["v(uclk)"], columns["v(line_long)"], vdd)
+             | measure.logic_samples(time, columns["v(uclk)"], columns["v(line_short)"], vdd))
+    clock = measure.crossings(time, columns[HARMONIC_CLOCK], vdd / 2, "rise")
+    clock = clock[(clock >= start) & (clock <= stop)]
+    if clock.size == 0:
+        raise measure.MeasurementError("no harmonic check clock edge in the hold window")
+    margin = np.inf
+    for name, expected in HARMONIC_INPUTS.items():
+        levels = measure.sample(time, columns[name], clock) > vdd / 2
+        if np.any(levels != (expected == "high")):
+            return {"harmonic_flags": float(flags.sum()), "harmonic_margin_ps": 0.0}
+        edges = np.sort(np.concatenate([measure.crossings(time, columns[name], vdd / 2, edge)
+                                        for edge in ("rise", "fall")]))
+        if edges.size == 0:
+            raise measure.MeasurementError(f"{name} never moved in the hold run")
+        nearest = np.min(np.abs(edges[None, :] - clock[:, None]), axis=1)
+        margin = min(margin, float(nearest.min()))
+    return {"harmonic_flags": float(flags.sum()), "harmonic_margin_ps": margin * 1e12}
+
+
 def step_run_figures(waves, period, vdd, start):
     time, columns = measure.read_waveforms(waves, WATCHED)
     entering, leaving = measure.line_edges(time, columns["v(xdut.p0)"], columns["v(xdut.p8)"], vdd / 2)
@@ -316,7 +344,7 @@ def hold_run_figures(waves, period, vdd):
         "power_mw": measure.supply_power_mw(time, columns["v(vdd)"], columns["i(vsupply)"], start, stop),
         "strobe_shift_error_ps": measure.strobe_shift_error(clock[0], strobe[0], period, start, stop) * 1e12,
         "duty_error_pct": duty * 100,
-    }
+    } | harmonic_figures(time, columns, vdd, start, stop)
 
 
 def settling_error_pct(transistor_errors, model_errors, final_error, model_final_error):
@@ -377,7 +405,7 @@ def run(corner, frequency=REFERENCE_HZ):
     right_count = step["count"] == expected_count
     right_sign = step["sign"] == -int(np.sign(STEP_FINE_STEPS))
     locked = (bool(settling["locked"]) and step["held"] and hold["held"] and hold["in_window"]
-              and right_count and right_sign)
+              and hold["harmonic_flags"] == 0 and right_count and right_sign)
     found = {key: value for key, value in hold.items() if key not in ("held", "in_window")}
     found |= {
         "locked": 1.0 if locked else 0.0,

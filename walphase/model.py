@@ -263,6 +263,19 @@ def lock_cases(parameters):
     return cases
 
 
+# Jumps of the reference inside the band while locked, each followed by the jump back
+JUMPS = ((266.0, 532.0), (266.5, 533.0), (300.0, 450.0), (355.0, 532.5), (266.0, 399.0), (532.0, 266.0),
+         (533.0, 266.5), (450.0, 300.0), (400.0, 266.7))
+
+
+def jump_cases():
+    """Twice, one and a half times and half the frequency, and back, each at four instants
+    of the update cycle."""
+    return [{"kind": "jump", "frequency": start, "targets": [target, start], "offset": offset,
+             "name": f"{start:g} to {target:g} MHz and back while locked, instant {offset} of 4"}
+            for start, target in JUMPS for offset in range(4)]
+
+
 def relock_cases(parameters):
     cases = []
     frequencies = [(frequency, None) for frequency in frequency_grid(6.0)]
@@ -339,7 +352,7 @@ def bench(corner):
         "update_divide_ratio": float(parameters.divide_ratio),
     }
 
-    locks, relocks, ranges = lock_cases(parameters), relock_cases(parameters), range_cases()
+    locks, relocks, ranges = lock_cases(parameters) + jump_cases(), relock_cases(parameters), range_cases()
     cases = locks + relocks + ranges
     try:
         results = cosim.run(corner.folder / "model", parameters, cases)
@@ -349,6 +362,10 @@ def bench(corner):
     relock_results = results[len(locks):len(locks) + len(relocks)]
     range_results = results[len(locks) + len(relocks):]
     figures |= lock_figures(lock_results)
+    jumps = [result for result, case in zip(lock_results, locks) if case["kind"] == "jump"]
+    figures |= {"jump_cases": float(len(jumps)),
+                "jump_wrong_updates": float(max(result.get("wrong_updates") or 0 for result in jumps)),
+                "jump_relock_cycles": float(max(result.get("lock_cycles") or 3 * LOCK_LIMIT for result in jumps))}
     figures |= relock_figures(relock_results)
     figures |= range_figures(range_results)
 

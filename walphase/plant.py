@@ -223,6 +223,15 @@ class Line:
         while self.flight and len(self.flight[0].times) > STAGES:
             self.done.append(self.flight.popleft())
 
+    def tap_high(self, tap, time):
+        """Level of tap `tap` (0 is the line input) at `time`. A rising edge at a tap is followed
+        by its fall half the edge's own period later, as the stages delay both edges alike."""
+        for edges in (reversed(self.flight), reversed(self.done)):
+            for edge in edges:
+                if len(edge.times) > tap and edge.times[tap] <= time:
+                    return time - edge.times[tap] < edge.period_ps / 2
+        return False
+
     def output_near(self, reference, period_ps):
         """fb less ref for the line output edge nearest the reference edge, or None when no edge lies
         within half a period of it."""

@@ -94,7 +94,7 @@ async def apply_preset(loop, preset):
 
 
 def quiet(dut):
-    for name in ("uclk", "early", "late", "win", "tdc_q", "we"):
+    for name in ("uclk", "early", "late", "win", "line_long", "line_short", "tdc_q", "we"):
         getattr(dut, name).value = 0
 
 
@@ -126,6 +126,40 @@ async def lock_case(dut, parameters, case):
     if case.get("errors"):
         result["errors"] = [error for index, error in loop.line.phase_errors() if index >= start]
         result["first_cycle"] = start
+    loop.halt()
+    return result
+
+
+async def jump_case(dut, parameters, case):
+    """Locked at one frequency, the reference jumps to each target in turn, a few reference
+    cycles after an update, and the loop must lock again at one period. Counted: every update
+    after the first one following a jump at which lock is high with the line at other than
+    one period."""
+    loop = await begin(dut, parameters, case["frequency"], capture_ps=case.get("capture_ps"))
+    first = Watch(loop, loop.cycle)
+    await settle(loop, first, LOCK_LIMIT_CYCLES)
+    first.close()
+    if not first.held:
+        loop.halt()
+        return outcome(loop, first, reason="no lock before the jump")
+
+    wrong, relock, held = 0, [], True
+    for target in case["targets"]:
+        if case.get("offset"):
+            await loop.cycles(case["offset"])
+        jumped = len(loop.updates)
+        loop.set_frequency(target)
+        watch = Watch(loop, loop.cycle)
+        await settle(loop, watch, LOCK_LIMIT_CYCLES)
+        watch.close()
+        wrong += sum(1 for update in loop.updates[jumped + 1:] if update.lock and not one_period(update))
+        held = held and watch.held
+        relock.append(watch.cycles_to_lock() if watch.held else None)
+        if not watch.held:
+            break
+    result = outcome(loop, first, relock_cycles=relock)
+    result.update({"locked": held, "lock_cycles": max(relock) if held else None, "wrong_period": wrong,
+                   "wrong_updates": wrong})
     loop.halt()
     return result
 
@@ -230,7 +264,7 @@ def start_locked(dut, code):
     core.timer_q.value = (1 << len(core.timer_q)) - 1
 
 
-KINDS = {"lock": lock_case, "relock": relock_case, "range": range_case, "step": step_case}
+KINDS = {"lock": lock_case, "jump": jump_case, "relock": relock_case, "range": range_case, "step": step_case}
 
 
 async def run_case(dut, parameters, case):

@@ -32,10 +32,7 @@ def corner_parameters(name):
 
 # Cases that fail today, each with its cause. They run and print, and count as listed misses
 # rather than failures.
-LISTED_MISSES = {
-    "wander across a range boundary while locked, tt": "range units differ by up to 10 ps a stage at tt, "
-    "so a range carry lands up to 44 ps from the code it leaves and lock drops while maintain walks back",
-}
+LISTED_MISSES = {}
 
 
 class Bench:
@@ -351,7 +348,7 @@ async def logic_bench(dut):
     await standby_frequency(bench, tt)
     await stopped(bench, tt)
     await jump_in_band(bench, tt)
-    for name in ("tt", "slow"):
+    for name in ("tt", "slow", "fast"):
         await wander_across_range(bench, name, corners[name])
     await out_of_band(bench, "400 to 600 MHz while locked", tt, 600.0, start=400.0)
     await out_of_band(bench, "250 MHz from reset", tt, 250.0)
