@@ -1,12 +1,12 @@
 `timescale 1ns / 1ps
 
 // Reference frequency monitor. A Gray counter runs on uclk, and the pclk side counts its
-// steps over windows of 128 pclk cycles and flags a count outside the thresholds, or a
+// steps over windows of 512 pclk cycles and flags a count outside the thresholds, or a
 // counter that stands still for 16 pclk cycles (a stopped reference). The monitor is held
 // cleared while the loop is disabled, in standby or in reset, and after a release it lets
 // the receiver and divider start before it opens a full window.
 module monitor #(
-  parameter int WINDOW_CYCLES = 128,
+  parameter int WINDOW_CYCLES = 512,
   parameter int SETTLE_CYCLES = 8,
   parameter int STOPPED_CYCLES = 16
 ) (
@@ -16,14 +16,15 @@ module monitor #(
   input  logic       reset_n,
   input  logic       enable,
   input  logic       hold,
-  input  logic [7:0] low,
-  input  logic [7:0] high,
+  input  logic [9:0] low,
+  input  logic [9:0] high,
   output logic       err,
   output logic [1:0] cause,
-  output logic [7:0] count
+  output logic [9:0] count
 );
 
-  localparam int BITS = 10;
+  // Two bits beyond the count, so that the steps of a window wrap only above 3.2 GHz
+  localparam int BITS = 12;
 
   // Gray counter on uclk
 
@@ -106,7 +107,7 @@ module monitor #(
         cycle_q <= cycle_q + 1'b1;
         if (cycle_q == CYCLE_BITS'(WINDOW_CYCLES - 1)) begin
           base_q <= now;
-          count <= (steps > BITS'(255)) ? 8'd255 : steps[7:0];
+          count <= (steps > BITS'(1023)) ? 10'd1023 : steps[9:0];
           if (steps < BITS'(low))
             low_q <= 1'b1;
           if (steps > BITS'(high))

@@ -23,8 +23,8 @@ module regs (
   output logic [2:0] code_coarse,
   output logic [4:0] code_fine,
   output logic [4:0] k,
-  output logic [7:0] monitor_low,
-  output logic [7:0] monitor_high,
+  output logic [9:0] monitor_low,
+  output logic [9:0] monitor_high,
   output logic [7:0] strobe_sel,
   output logic       rx_en,
   output logic       pd_en,
@@ -39,7 +39,7 @@ module regs (
   input  logic [2:0] state,
   input  logic [4:0] cause,
   input  logic [4:0] count,
-  input  logic [7:0] monitor_count
+  input  logic [9:0] monitor_count
 );
 
   localparam logic [3:0] CTRL     = 4'd0;
@@ -54,11 +54,19 @@ module regs (
   localparam logic [3:0] CAUSE    = 4'd9;
   localparam logic [3:0] COUNT    = 4'd10;
   localparam logic [3:0] MONITOR  = 4'd11;
+  localparam logic [3:0] MON_FRACTION = 4'd12;
+
+  // The monitor counts uclk over 512 pclk cycles in 10 bits, so that one count is 0.3 % at
+  // 266 MHz. MON_LOW, MON_HIGH and MONITOR hold the upper 8 bits and keep their old units
+  // (uclk cycles per 128 pclk cycles), and MON_FRACTION holds the quarters below them. At a
+  // 100 MHz pclk the reset thresholds of 339 and 686 flag a reference below 264.8 MHz or
+  // above 535.9 MHz, so a count one off at a band edge is never flagged and one 1 % outside
+  // always is.
 
   logic [3:0] control_q;
   logic [2:0] range_q, coarse_q, strobe_q;
   logic [4:0] fine_q, k_q;
-  logic [7:0] low_q, high_q;
+  logic [9:0] low_q, high_q;
 
   // Writes
 
@@ -70,8 +78,8 @@ module regs (
       fine_q <= '0;
       strobe_q <= 3'd1;
       k_q <= 5'd21;
-      low_q <= 8'd82;
-      high_q <= 8'd176;
+      low_q <= 10'd339;
+      high_q <= 10'd686;
     end else if (we)
       case (addr)
         CTRL:     control_q <= wdata[3:0];
@@ -80,8 +88,12 @@ module regs (
         FINE:     fine_q <= wdata[4:0];
         STROBE:   strobe_q <= wdata[2:0];
         K:        k_q <= wdata[4:0];
-        MON_LOW:  low_q <= wdata;
-        MON_HIGH: high_q <= wdata;
+        MON_LOW:  low_q[9:2] <= wdata;
+        MON_HIGH: high_q[9:2] <= wdata;
+        MON_FRACTION: begin
+          low_q[1:0] <= wdata[1:0];
+          high_q[1:0] <= wdata[3:2];
+        end
         default: ;
       endcase
 
@@ -139,12 +151,13 @@ module regs (
       FINE:     rdata = {3'd0, fine_in_use};
       STROBE:   rdata = {5'd0, strobe_q};
       K:        rdata = {3'd0, k_q};
-      MON_LOW:  rdata = low_q;
-      MON_HIGH: rdata = high_q;
+      MON_LOW:  rdata = low_q[9:2];
+      MON_HIGH: rdata = high_q[9:2];
       STATUS:   rdata = {2'd0, state, standby_ack, err, lock};
       CAUSE:    rdata = {3'd0, cause};
       COUNT:    rdata = {3'd0, count};
-      MONITOR:  rdata = monitor_count;
+      MONITOR:  rdata = monitor_count[9:2];
+      MON_FRACTION: rdata = {2'd0, monitor_count[1:0], high_q[1:0], low_q[1:0]};
       default:  rdata = 8'd0;
     endcase
 

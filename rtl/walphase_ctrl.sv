@@ -46,7 +46,7 @@ module walphase_ctrl (
   logic       enable, standby, override, preset;
   logic [2:0] code_range, code_coarse;
   logic [4:0] code_fine, k;
-  logic [7:0] monitor_low, monitor_high, monitor_count;
+  logic [9:0] monitor_low, monitor_high, monitor_count;
   logic       monitor_err;
   logic [1:0] monitor_cause;
 

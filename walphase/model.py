@@ -276,13 +276,16 @@ def relock_cases(parameters):
 
 
 def range_cases():
+    # 1 % outside each band edge
+    below, above = round(BAND_MHZ[0] * 0.99, 2), round(BAND_MHZ[1] * 1.01, 2)
     cases = [{"kind": "range", "action": "reset", "frequency": frequency, "name": f"{frequency:g} MHz from reset"}
-             for frequency in (150.0, 200.0, 250.0, 560.0, 600.0, 700.0, 1000.0)]
+             for frequency in (150.0, 200.0, 250.0, below, above, 560.0, 600.0, 700.0, 1000.0)]
     cases += [{"kind": "range", "action": "stop", "frequency": frequency,
                "name": f"stopped after lock at {frequency:g} MHz"} for frequency in (266.0, 533.0)]
     cases += [{"kind": "range", "action": "jump", "frequency": start, "target": target,
                "name": f"{start:g} to {target:g} MHz while locked"}
-              for start, target in ((400.0, 560.0), (400.0, 250.0), (533.0, 1000.0), (266.0, 150.0))]
+              for start, target in ((400.0, 560.0), (400.0, 250.0), (400.0, below), (400.0, above), (533.0, 1000.0),
+                                    (266.0, 150.0))]
     return cases
 
 

@@ -13,7 +13,7 @@ from .plant import Parameters
 HOLD_CYCLES = 16
 RESET_CYCLES = 8
 LOCK_LIMIT_CYCLES = 600
-MONITOR_WINDOW_NS = 128 * 10
+MONITOR_WINDOW_NS = 512 * 10
 
 
 def one_period(update):

@@ -8,13 +8,17 @@ import cocotb
 from cocotb.triggers import Timer
 
 from walphase import fit, model, scenarios
-from walphase.harness import (CTRL, COARSE, ENABLE, FINE, OVERRIDE, RANGE, STANDBY, STROBE, power_on,
+from walphase.harness import (CTRL, COARSE, ENABLE, FINE, MONITOR, OVERRIDE, RANGE, STANDBY, STROBE, power_on,
                               unknown_bits, level)
 from walphase.plant import Drift, Parameters
 
 LOCK_CYCLES = 200
 RELOCK_CYCLES = 64
 WINDOW_NS = scenarios.MONITOR_WINDOW_NS
+MON_FRACTION = 12
+
+# uclk counts in a monitor window for each MHz of the reference
+COUNTS_PER_MHZ = WINDOW_NS / 4 / 1000
 
 
 def corner_parameters(name):
@@ -177,6 +181,24 @@ async def stopped(bench, parameters):
     bench.report("reference stops while locked", watch.held and err and not lock,
                  f"first lock held {watch.held}; two monitor windows after the stop err {err}, lock {lock}")
     loop.halt()
+
+
+async def band_edges(bench, name, parameters, windows=4):
+    """References at the band edges lock and keep err low over several monitor windows, and the
+    monitor's count reads within one of the reference's own."""
+    misses, counts = [], []
+    for frequency in model.BAND_MHZ:
+        loop, watch = await bench.lock(parameters, frequency)
+        await Timer(windows * WINDOW_NS, unit="ns")
+        err, lock = level(bench.dut.err, "err"), level(bench.dut.lock, "lock")
+        count = 4 * await loop.read(MONITOR) + (await loop.read(MON_FRACTION) >> 4 & 3)
+        counts.append(f"{frequency:g} MHz {count}")
+        if not good_lock(watch, loop) or watch.err or err or not lock or abs(count - frequency * COUNTS_PER_MHZ) > 1:
+            misses.append(f"{frequency:g} MHz: err {err}, lock {lock}, count {count}, {described(watch, loop)}")
+        loop.halt()
+    bench.report(f"band edges held over {windows} monitor windows, {name}", not misses,
+                 f"counts {', '.join(counts)} against {COUNTS_PER_MHZ:g} a MHz"
+                 + (f"; {'; '.join(misses)}" if misses else ""))
 
 
 async def jump_in_band(bench, parameters):
@@ -356,6 +378,10 @@ async def logic_bench(dut):
     await out_of_band(bench, "400 to 600 MHz while locked", tt, 600.0, start=400.0)
     await out_of_band(bench, "250 MHz from reset", tt, 250.0)
     await out_of_band(bench, "560 MHz from reset", tt, 560.0)
+    for name, parameters in corners.items():
+        await band_edges(bench, name, parameters)
+    await out_of_band(bench, "263.34 MHz from reset, 1 % below the band", tt, 263.34)
+    await out_of_band(bench, "538.33 MHz from reset, 1 % above the band", tt, 538.33)
     await calibration_fails(bench, "dead fine stage", dead_fine(tt))
     await calibration_fails(bench, "gap between ranges", range_gap(tt))
     await overrides(bench, tt)

@@ -31,7 +31,7 @@ module tb_ctrl;
   localparam int LOCK_CYCLES = 200;
   localparam int RELOCK_CYCLES = 64;
   localparam int HOLD_UPDATES = 16;
-  localparam int WINDOW_PCLK = 128;
+  localparam int WINDOW_PCLK = 512;
   localparam real PER_DEGREE = 0.0015;
 
   logic        rst_n;
