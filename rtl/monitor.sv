@@ -1,12 +1,13 @@
 `timescale 1ns / 1ps
 
 // Reference frequency monitor. A Gray counter runs on uclk, and the pclk side counts its
-// steps over windows of 512 pclk cycles and flags a count outside the thresholds, or a
-// counter that stands still for 16 pclk cycles (a stopped reference). The monitor is held
-// cleared while the loop is disabled, in standby or in reset, and after a release it lets
-// the receiver and divider start before it opens a full window.
+// steps over the last 512 pclk cycles, every 64 cycles, and flags a count outside the
+// thresholds, or a counter that stands still for 16 pclk cycles (a stopped reference). The
+// monitor is held cleared while the loop is disabled, in standby or in reset, and after a
+// release it lets the receiver and divider start and then fills a whole window.
 module monitor #(
   parameter int WINDOW_CYCLES = 512,
+  parameter int SLICES = 8,
   parameter int SETTLE_CYCLES = 8,
   parameter int STOPPED_CYCLES = 16
 ) (
@@ -63,23 +64,31 @@ module monitor #(
       now[i] = now[i+1] ^ gray_sync[i];
   end
 
-  // Windows
+  // Windows. A window closes at the end of every slice, from the sample taken a whole window
+  // before, so that a reference which leaves the band is flagged at most a window and a slice
+  // after it left, and not after two windows as with windows end to end.
 
-  localparam int CYCLE_BITS = $clog2(WINDOW_CYCLES);
+  localparam int SLICE_CYCLES = WINDOW_CYCLES / SLICES;
+  localparam int CYCLE_BITS = $clog2(SLICE_CYCLES);
+  localparam int SLOT_BITS = $clog2(SLICES);
   localparam int IDLE_BITS = $clog2(STOPPED_CYCLES);
 
-  logic                  counting_q;
-  logic [CYCLE_BITS-1:0] cycle_q;
-  logic [IDLE_BITS-1:0]  idle_q;
-  logic [BITS-1:0]       base_q, steps;
-  logic                  low_q, high_q;
+  logic                        counting_q, full_q;
+  logic [CYCLE_BITS-1:0]       cycle_q;
+  logic [SLOT_BITS-1:0]        slot_q;
+  logic [IDLE_BITS-1:0]        idle_q;
+  logic [SLICES-1:0][BITS-1:0] base_q;
+  logic [BITS-1:0]             steps;
+  logic                        low_q, high_q;
 
-  assign steps = now - base_q;
+  assign steps = now - base_q[slot_q];
 
   always_ff @(posedge pclk or negedge reset_n)
     if (!reset_n) begin
       counting_q <= 1'b0;
+      full_q <= 1'b0;
       cycle_q <= '0;
+      slot_q <= '0;
       idle_q <= '0;
       base_q <= '0;
       count <= '0;
@@ -93,7 +102,9 @@ module monitor #(
 
       if (!enable || hold) begin
         counting_q <= 1'b0;
+        full_q <= 1'b0;
         cycle_q <= '0;
+        slot_q <= '0;
         idle_q <= '0;
       end else if (!counting_q) begin
         // Settle after a release
@@ -101,17 +112,24 @@ module monitor #(
         if (cycle_q == CYCLE_BITS'(SETTLE_CYCLES - 1)) begin
           counting_q <= 1'b1;
           cycle_q <= '0;
-          base_q <= now;
+          base_q[0] <= now;
+          slot_q <= SLOT_BITS'(1);
         end
       end else begin
         cycle_q <= cycle_q + 1'b1;
-        if (cycle_q == CYCLE_BITS'(WINDOW_CYCLES - 1)) begin
-          base_q <= now;
-          count <= (steps > BITS'(1023)) ? 10'd1023 : steps[9:0];
-          if (steps < BITS'(low))
-            low_q <= 1'b1;
-          if (steps > BITS'(high))
-            high_q <= 1'b1;
+        if (cycle_q == CYCLE_BITS'(SLICE_CYCLES - 1)) begin
+          base_q[slot_q] <= now;
+          slot_q <= slot_q + 1'b1;
+          if (slot_q == SLOT_BITS'(SLICES - 1))
+            full_q <= 1'b1;
+
+          if (full_q) begin
+            count <= (steps > BITS'(1023)) ? 10'd1023 : steps[9:0];
+            if (steps < BITS'(low))
+              low_q <= 1'b1;
+            if (steps > BITS'(high))
+              high_q <= 1'b1;
+          end
         end
 
         // Stopped reference

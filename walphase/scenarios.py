@@ -175,7 +175,13 @@ async def range_case(dut, parameters, case):
             loop.stop()
         else:
             loop.set_frequency(case["target"])
-    await Timer(case.get("windows", 4) * MONITOR_WINDOW_NS, unit="ns")
+
+    # Time to err in windows, to a 64th
+    err_windows = None
+    for check in range(1, case.get("windows", 4) * 64 + 1):
+        await Timer(MONITOR_WINDOW_NS / 64, unit="ns")
+        if err_windows is None and level(dut.err, "err"):
+            err_windows = check / 64
     err, lock = level(dut.err, "err"), level(dut.lock, "lock")
     reasons = []
     if not err:
@@ -188,7 +194,7 @@ async def range_case(dut, parameters, case):
     if loop.fault:
         reasons.append(loop.fault)
     result = outcome(loop, watch, miss=bool(reasons), reason="; ".join(reasons) or None, err_end=bool(err),
-                     lock_end=bool(lock))
+                     lock_end=bool(lock), err_windows=err_windows)
     loop.halt()
     return result
 
