@@ -69,7 +69,11 @@ Pins of the analog top (``spice/walphase.spice``)
 The controller (``rtl/walphase_ctrl.sv`` around ``rtl/ctrl.sv``) runs on ``uclk`` and drives the
 code, arm and select pins through kit buffers inside the top. Its register block, standby and
 frequency monitor run on ``pclk`` (up to 100 MHz) with synchronisers into the ``uclk`` domain; the
-registers are described in ``doc/notes_ctrl.rst``. Each stage takes every code through latches of
+registers are described in ``doc/notes_ctrl.rst``. The monitor counts ``uclk`` over the last 512
+``pclk`` cycles, every 64 cycles. With its reset thresholds and a 100 MHz ``pclk`` it never flags a
+reference inside the band, flags one 1 % or more outside it (below 263.34 or above 538.33 MHz)
+within a window and a slice (5.76 µs) of the change, and flags a stopped one within 16 ``pclk``
+cycles and the synchronisers. Each stage takes every code through latches of
 its own, loaded after its rising edge has left it, and only inside the load window that ``load``
 opens: the controller toggles ``load`` with the code at an update, a window of two reference
 cycles opens at the next reference edge, and each stage then loads on its own first rising edge in

@@ -111,12 +111,12 @@ reference must clear lock and raise err while uclk stands still.
      - 21
    * - 6
      - MON_LOW
-     - least uclk count in 128 pclk cycles
-     - 82
+     - least monitor count, upper 8 bits
+     - 84
    * - 7
      - MON_HIGH
-     - largest uclk count in 128 pclk cycles
-     - 176
+     - largest monitor count, upper 8 bits
+     - 171
    * - 8
      - STATUS
      - [0] lock, [1] err, [2] standby acknowledged, [5:3] state
@@ -132,8 +132,12 @@ reference must clear lock and raise err while uclk stands still.
      - read only
    * - 11
      - MONITOR
-     - last monitor count, 255 at most
+     - last monitor count, upper 8 bits (255 at most)
      - read only
+   * - 12
+     - MON_FRACTION
+     - lower 2 bits: [1:0] of MON_LOW, [3:2] of MON_HIGH, [5:4] of MONITOR (read only)
+     - 3 in [1:0], 2 in [3:2]
 
 err and CAUSE clear only by reset or by clearing enable. Clearing enable also walks the codes
 down to zero, one coarse step per update.
@@ -504,12 +508,56 @@ cannot run before. A release stays pending until the sequencer has dropped its a
 quick set, clear and set again never meets a stale acknowledge. On exit the sequencer measures,
 checks the kept codes, and maintains or goes to range and track.
 
-The monitor counts a 10-bit Gray counter on uclk over windows of 128 pclk cycles. A count below
-MON_LOW or above MON_HIGH, or a counter that stands still for 16 pclk cycles, raises err and
-clears lock. The monitor is held cleared while enable is low, while standby is requested and
-while rx_en is low, and after a release it waits 8 pclk cycles for the receiver and divider before
-it opens a full window. The sequencer sees the monitor's error through a synchroniser and goes to
-ERROR.
+The monitor counts the steps of a 12-bit Gray counter on uclk over a window of 512 pclk cycles
+(5.12 µs at 100 MHz). The window slides: every 64 pclk cycles the monitor compares the counter
+with its sample of 512 cycles before, one of eight that it keeps. A count below the low threshold
+or above the high one, or a counter that stands still for 16 pclk cycles, raises err and clears
+lock. The monitor is held cleared while enable is low, while standby is requested and while rx_en
+is low, and after a release it waits 8 pclk cycles for the receiver and divider and then fills a
+whole window before it compares. The sequencer sees the monitor's error through a synchroniser and
+goes to ERROR.
+
+A reference f gives a count of f / 4 × 512 / f_pclk, 1.28 a MHz at 100 MHz, and because a sample
+of the Gray counter can be one step behind, a window reads within one count of it. One count is
+then 0.29 % at 266 MHz. The thresholds and the count have 10 bits. MON_LOW, MON_HIGH and MONITOR
+hold the upper 8, so they keep their earlier unit (uclk cycles per 128 pclk cycles), and
+MON_FRACTION holds the two bits below each. The reset thresholds are 339 (MON_LOW 84, fraction 3)
+and 686 (MON_HIGH 171, fraction 2), and a count below 339 or above 686 is flagged:
+
+.. list-table:: Monitor counts at 100 MHz pclk
+   :header-rows: 1
+
+   * - reference (MHz)
+     - count
+     - read
+     - flagged
+   * - 263.34, 1 % below the band
+     - 337.1
+     - 337 or 338
+     - always
+   * - 266
+     - 340.5
+     - 340 or 341
+     - never
+   * - 533
+     - 682.2
+     - 682 or 683
+     - never
+   * - 538.33, 1 % above the band
+     - 689.1
+     - 689 or 690
+     - always
+
+Between 264.1 and 264.8 MHz and between 535.9 and 536.7 MHz a reference may or may not be
+flagged. For another pclk the counts scale with its period, and each threshold must lie between
+the band edge's count and the count 1 % outside, one count clear of both. Below about 68 MHz the
+count 1 % above the band no longer fits in 10 bits. The thresholds should be written while enable
+is low, because a window that closes between two of the writes compares against a mix of old and
+new bits, and an err from it holds until enable is cleared.
+
+The first window closes 520 pclk cycles after reset or standby exit (5.2 µs at 100 MHz), and a
+reference that leaves the band is flagged at most a window and a slice after it left, once the
+first window wholly after the change closes. With windows end to end that took up to two windows.
 
 The watchdog counts updates while lock is low outside RESET, HOLD and ERROR, and raises err after
 64. A loss of lock starts it from zero, a fall-back before lock does not, so a loop that cycles
@@ -522,9 +570,42 @@ otherwise climb to two periods and lock there before the timer ran out (533 to 1
 reaches 2 T in about 28 updates). The count then fails its check or is err.
 
 A reference just outside the band can lock at one period before the first monitor window after
-reset or standby exit closes (1.36 µs at 100 MHz pclk); err then rises and lock falls. Far outside
-the band the TDC table end or the track ends raise err before any lock (1000, 160 and 100 MHz in
-the testbench).
+reset or standby exit closes, or for a window and a slice after it jumps out of the band while
+locked; err then rises and lock falls. Far outside the band the TDC table end or the track ends
+raise err before any lock (1000, 160 and 100 MHz in the testbench).
+
+The model bench at tt (``signoff sim signoff/walphase.toml model --corner tt`` on commit 94f4217,
+the model fitted to the schematic's block decks) ends every one of its 17 out-of-band cases with
+err high and lock low, with no lock at other than one period. The logic bench on the same commit
+(``signoff sim signoff/walphase.toml logic``) holds lock with err low at both band edges over four
+windows at each corner, and flags 263.34 and 538.33 MHz from reset.
+
+.. list-table:: Monitor cases on commit 94f4217
+   :header-rows: 1
+
+   * - case
+     - bench
+     - result
+   * - 263.34 and 538.33 MHz from reset
+     - model, tt
+     - err 1.03 windows after the reset release
+   * - 400 to 263.34 and 400 to 538.33 MHz while locked
+     - model, tt
+     - err 1.11 windows after the jump
+   * - 400 to 250 and 400 to 560 MHz while locked
+     - model, tt
+     - err 0.98 windows after the jump
+   * - reference stopped after lock at 266 and 533 MHz
+     - model, tt
+     - err 0.05 windows after the stop
+   * - 266 and 533 MHz, four windows after lock
+     - logic, each corner
+     - err low, lock held, counts 341 and 682
+   * - 263.34 and 538.33 MHz from reset
+     - logic, tt
+     - err high and lock low after three windows
+
+The model bench times err to a 64th of a window.
 
 A jump to exactly twice the frequency while locked keeps the line inside the window at two
 periods, and lock stays high until the next timed recount finds the new count. In the logic bench
@@ -774,9 +855,10 @@ Design review cases
    * - R4
      - register block, standby and monitor on pclk; lock and err gated from pclk
      - tb_ctrl cases 13, 15 and 17
-   * - R5
-     - monitor over 128 pclk cycles with MON_LOW and MON_HIGH
-     - tb_ctrl cases 15, 16 and 20
+   * - R5, M2
+     - monitor over the last 512 pclk cycles every 64, with 10-bit thresholds at 339 and 686
+     - tb_ctrl cases 15, 16 and 20; logic bench band edges at each corner and 1 % outside each
+       edge; model bench range cases 1 % outside each edge
    * - R9
      - watchdog of 64 updates
      - tb_ctrl case 18 (dead fine stage, gap above range 1)
