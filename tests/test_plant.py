@@ -134,3 +134,33 @@ def test_drift_refuses_a_missing_value():
 def test_line_fit_refuses_a_short_table():
     with pytest.raises(PlantError):
         LineFit(100.0, (0.0, 80.0), FIT.coarse_ps, FIT.fine_ps)
+
+
+def test_dead_fine_stage_leaves_coarse_and_range():
+    dead = FIT.with_dead_fine()
+    assert dead.stage_ps((2, 3, 31)) == FIT.stage_ps((2, 3, 0))
+    assert dead.stage_ps((2, 3, 0)) == 100.0 + 160.0 + 60.0
+    assert FIT.stage_ps((2, 3, 31)) == 100.0 + 160.0 + 60.0 + 31.0
+
+
+def test_gap_lengthens_only_the_ranges_above():
+    gapped = FIT.with_gap(1, 60.0)
+    assert gapped.stage_ps((1, 4, 31)) == FIT.stage_ps((1, 4, 31))
+    assert gapped.stage_ps((2, 0, 0)) == FIT.stage_ps((2, 0, 0)) + 60.0
+    assert gapped.stage_ps((7, 0, 0)) == FIT.stage_ps((7, 0, 0)) + 60.0
+    # range 1 reaches 291 ps, 31 ps past the bottom of range 2, which the gap takes to 29 ps above it
+    assert gapped.stage_ps((2, 0, 0)) - gapped.stage_ps((1, 4, 31)) == pytest.approx(29.0)
+
+
+@pytest.mark.parametrize("below, gap", [(7, 60.0), (-1, 60.0), (1, 0.0), (1, float("nan"))])
+def test_gap_refuses_what_the_line_cannot_have(below, gap):
+    with pytest.raises(PlantError):
+        FIT.with_gap(below, gap)
+
+
+def test_fine_scale_moves_fine_alone():
+    scaled = FIT.with_fine_scale(0.5)
+    assert scaled.stage_ps((3, 2, 20)) == FIT.stage_ps((3, 2, 0)) + 10.0
+    assert scaled.coarse_ps == FIT.coarse_ps and scaled.range_ps == FIT.range_ps
+    with pytest.raises(PlantError):
+        FIT.with_fine_scale(0.0)

@@ -224,6 +224,8 @@ class Loop:
 
     async def cycles(self, count):
         """Wait for count more reference edges; returns False when the engine stopped on a fault."""
+        if self.fault is not None:
+            return False
         waiter = (self.cycle + count, Event())
         self.cycle_waiters.append(waiter)
         await waiter[1].wait()

@@ -3,7 +3,7 @@
 import bisect
 import math
 from collections import deque
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 
 STAGES = 8
 RANGES = 8
@@ -70,6 +70,28 @@ class LineFit:
 
     def line_ps(self, code, offset=0.0):
         return STAGES * self.stage_ps(code, offset)
+
+    # Faults and variants of the line, for the logic bench
+
+    def with_dead_fine(self):
+        """The line with its fine stages stuck, so that no fine code moves the delay."""
+        return replace(self, fine_ps=(0.0,) * FINE_CODES)
+
+    def with_gap(self, below, gap_ps):
+        """Every range above `below` longer by gap_ps a stage. Where gap_ps is more than the overlap of
+        the two ranges, no code reaches the delays between them."""
+        if not 0 <= below < RANGES - 1:
+            raise PlantError(f"a gap above range {below} leaves no range above it")
+        if not (math.isfinite(gap_ps) and gap_ps > 0):
+            raise PlantError(f"a gap of {gap_ps} ps")
+        table = tuple(value + (gap_ps if code > below else 0.0) for code, value in enumerate(self.range_ps))
+        return replace(self, range_ps=table)
+
+    def with_fine_scale(self, factor):
+        """Every fine step times factor, coarse and range as they were."""
+        if not (math.isfinite(factor) and factor > 0):
+            raise PlantError(f"a fine step scale of {factor}")
+        return replace(self, fine_ps=tuple(value * factor for value in self.fine_ps))
 
 
 @dataclass(frozen=True)
