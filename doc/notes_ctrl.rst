@@ -523,8 +523,8 @@ reaches 2 T in about 28 updates). The count then fails its check or is err.
 
 A reference just outside the band can lock at one period before the first monitor window after
 reset or standby exit closes (1.36 µs at 100 MHz pclk); err then rises and lock falls. Far outside
-the band the TDC table end or the track ends raise err before any lock (1000, 160 and 100 MHz in
-the testbench).
+the band the TDC table end or the track ends raise err before any lock (1000, 160 and 100 MHz at
+tt in the controller testbench on its own Verilog plant, since retired).
 
 A jump to exactly twice the frequency while locked keeps the line inside the window at two
 periods, and lock stays high until the next timed recount finds the new count. In the logic bench
@@ -543,59 +543,99 @@ With no plusarg it starts from rst_n. ``+preset +range=R +coarse=C +fine=F`` wri
 CTRL.preset into the register block at 2 ps, so the sequencer measures and checks them before it
 tracks. ``+locked +range=R +coarse=C +fine=F`` starts the sequencer in maintain, locked, with
 those codes, the in-window run full and the recount due at the first update; rst_n is not used
-then. ``make rtl-cosim`` runs all three around the behavioural plant at tt, 533 MHz.
+then. ``make rtl`` builds the wrapper alone, and ``tests/test_rtl.py`` checks that it builds without
+a warning. The logic bench runs all three starts around the model's plant at tt, 533 MHz, through
+a thin top (``tests/logic/cosim_wrapper_top.sv``) that turns each vector to bit 0 on the right,
+as the plant takes them.
 
 Results
 -------
 
-All runs are of the RTL in Icarus 13 around the behavioural plant (``rtl/sim/plant.sv``), which
-takes its stage figures from the stage bench and its count from the TDC bench's transfer, never
-from the line's own unit. Its coarse step was a quarter of the range unit plus the bench's range
-overlap (19.90, 26.225 and 14.575 ps at tt, slow and fast), with K = 23.
+The controller runs in Icarus 13 through cocotb around the model's plant (``walphase/plant.py``
+and ``walphase/harness.py``), the plant that the model bench uses too. The logic bench
+(``signoff sim signoff/walphase.toml logic``, which runs ``python3 tests/logic/run.py``) takes
+the block figures of each corner typed in from the stage, TDC, detector and divider benches
+(``tests/cases/logic/corners.json``, schematic with estimated wire loads). Its cases are in three
+modules, run side by side, three simulators at most:
 
-The table below is from the first stage's figures. On the reworked stage's figures (coarse steps of
-19.67, 25.94 and 14.46 ps and fine steps of 0.906, 1.222 and 0.718 ps, driven from a stage at its
-own code), with K = 21 and RANGE_OVERLAP at 1, two cases fail: the dead fine stage at 400 MHz is
-not flagged within 70 cycles (case 18), and a ramp step shortens the line by 1.03 coarse steps
-(case 12). They are listed misses in ``tests/test_rtl.py``.
-
-.. list-table:: Testbenches
+.. list-table:: Logic bench
    :header-rows: 1
 
-   * - run
-     - result
-   * - ``make rtl-test`` (``tests/rtl/tb_ctrl.sv``)
-     - 60 cases, 0 failures, 13 calibration-fail cases, 37 output bits never unknown; 84 s
-   * - lock from reset, every MHz of 266 to 533 at slow, tt and fast
-     - 804 of 804 lock at one period; slowest 94 reference cycles (fast)
-   * - same, every 3 MHz, line at 20 and 26 fine steps per coarse step, K = 23
-     - 540 of 540; slowest 110 reference cycles (slow, 26 steps)
-   * - standby with a 10 °C drift, every MHz, both signs, each corner
-     - 1608 of 1608 relock with the kept codes; slowest 44 reference cycles after the sequencer
-       sees the release, 51 after rx_en rises (fast)
-   * - ``make rtl-boundary`` (``tests/rtl/tb_boundary.sv``)
-     - 1608 relocks from preset kept codes after ±10 °C, every MHz at each corner: 0 rejected,
-       0 over 64 cycles, 0 away from one period; worst 48 (tt), 48 (slow), 52 (fast) reference
-       cycles from the sequencer's reset release; 22 s
-   * - largest shortening in one update, whole controller testbench
-     - 1.000 coarse step
-   * - ``make rtl-cosim``
-     - reset: lock in 68 reference cycles; preset six steps off: checked, lock in 56; locked:
-       lock held, recount made; under 1 s
+   * - module
+     - cases
+   * - ``tests/logic/logic_cases.py``
+     - reset, lock across the band at each corner, presets at the longest code and at two
+       periods, standby with drift and with a frequency change, a stopped reference, a jump to
+       twice the frequency, a wander across a range boundary, references out of band, a dead fine
+       stage and a range gap at frequencies that no code reaches, override, strobe select
+   * - ``tests/logic/controller_cases.py``
+     - presets six fine steps off lock and near a fine end, override one coarse step off lock,
+       register readback, counts moved by the TDC's capture offset (two and six taps short, two
+       taps long at each corner), drift through the fine ends and across range boundaries while
+       locked, the reference doubling while locked at each corner, the standby handshake and a
+       frequency change across standby at each corner, the monitor through standby, a stopped
+       reference flagged within one monitor window, a dead fine stage at 400 MHz and a gap of
+       60 ps a stage above range 1, enable cleared after err, the band every 3 MHz with 19 and
+       23 fine steps a coarse step at K = 21, and the largest shortening of the line in one update
+   * - ``tests/logic/wrapper_cases.py``
+     - the transistor-loop wrapper's reset, preset and locked starts
 
-The boundary relock depends on RANGE_OVERLAP matching the stage. On the reworked stage's figures
-with RANGE_OVERLAP at 1 the boundary bench relocks every case within 64 cycles (worst 60) and
-rejects 2 of 1,608 correct kept codes; with 4 it had 4 relocks over 64 cycles (worst 84).
+The plant's faults and variants (a dead fine stage, a gap above a range, a scaled fine step) are
+options of the line fit, and a shifted TDC capture offset is an option of the loop. The largest
+shortening is taken from the codes of every update of ``controller_cases.py`` on a sound line, at
+the corner's own temperature, against the line's largest coarse step.
+
+On commit d0c88a9 the logic bench gave failures = 0, listed_misses = 4, cases = 59,
+calibration_fail_cases = 6, unknown_outputs = 0 and reset_output_bits = 38, in 13 s of wall time
+and 27 s of CPU. Some of its figures:
+
+.. list-table:: Logic bench, model's plant with typed-in schematic figures, commit d0c88a9
+   :header-rows: 1
+
+   * - case
+     - result
+   * - the band every 3 MHz, 19 and 23 fine steps a coarse step, K = 21, each corner
+     - 540 of 540 lock at one period; slowest 106 reference cycles (slow, 23 steps)
+   * - count two taps long, every 20 MHz from 270 to 530 MHz, each corner
+     - 42 of 42 lock, every one after a step down
+   * - standby with ±10 °C at 400 MHz, each corner
+     - 6 of 6 with the handshake right; relock in 13 to 16 reference cycles from the release that
+       the sequencer sees, 20 to 23 from rx_en
+   * - reference doubled while locked, each corner
+     - lock falls 55 to 57 updates after the change; relock in 58 to 102 reference cycles
+   * - 266 to 533 MHz across standby, each corner
+     - kept codes rejected every time; lock in 79 to 125 reference cycles
+   * - wrapper starts at tt, 533 MHz
+     - reset: lock in 69 reference cycles; preset (1,0,20): checked, lock in 57; locked at
+       (1,0,26): lock held, recount made
+
+Four cases are listed misses, each printed with its cause:
+
+- Wander across a range boundary while locked at tt (``logic_cases.py``): the range units differ
+  by up to 10 ps a stage, so a carry lands up to 44 ps of line off, and lock is low for 4 of 48
+  updates.
+- Drift across range boundaries while locked at fast, 300 MHz: the borrow from range 5 into range
+  4 lands 36 ps of line long, and lock is low for 5 updates (worst error 38.1 ps).
+- Dead fine stage at tt, 400 MHz: without fine steps the line at (2,1,x) lies 5.3 ps from one
+  period, inside the detector window, so lock at one period is right and the case's err cannot
+  come. The logic bench's dead fine stage at 446.25 MHz, where no code is within 40 ps, raises
+  err.
+- Largest shortening in one update: a ramp step from (6,0,0) to (5,3,0) at fast shortens the line
+  by 1.248 of its largest coarse step. A step from coarse 0 of a range to coarse 3 of the range
+  below shortens it by that range unit less three coarse steps, which the stage bench's range
+  units take to 1.18 (tt), 1.19 (slow) and 1.25 (fast) coarse steps at their worst boundary.
+
+Relock from kept codes at every TDC count boundary is the model bench's relock cases: ±10 °C at
+both ends and the middle of the TDC's capture offset, beside a grid every 6 MHz. They judge the
+relock time and the period, but they do not count kept codes that fail their check and go through
+range and track. The retired boundary bench did, on its own plant: 2 of 1,608 correct kept codes
+rejected, every relock within 64 cycles, worst 60 (``make rtl-boundary`` on commit 82417f6).
 
 ``make synth`` (Yosys with ``read_slang``, sg13g2_stdcell typical library) gives 3410 cells, 5 s.
 A timing run with OpenSTA on that netlist at the slow library (1.08 V, 125 °C), ideal clocks,
 uclk at 7.5 ns and 2 ns of input delay on the detector and TDC pins, gave 1.05 ns of setup slack
 on uclk (1.02 ns before the start codes and the ramp's hand-over). It was run by hand, unplaced
 and without derate, and is no sign-off of the flow rows.
-
-The logic bench (``python3 tests/logic/run.py``, the controller around the model's plant with the
-typed-in figures of each corner) gives failures = 0, cases = 18, calibration_fail_cases = 2,
-unknown_outputs = 0 and reset_output_bits = 37, in 8 s.
 
 The model bench gives, with this controller (``signoff sim signoff/walphase.toml model --corner C``
 on commit f1feea1, schematic with estimated wire loads):
@@ -749,40 +789,46 @@ Design review cases
      - decode from the TDC bench's transfer and the stage bench's t0 and u, start codes 0.225 u
        below one period at every count and corner, step-down on a late at the first sample of
        the start, counts below 3 err
-     - ``tests/test_decode.py``; tb_ctrl cases 1, 10 (every MHz at each corner) and 11 (count two
-       taps long)
+     - ``tests/test_decode.py``; the model bench's lock cases at every count boundary; logic bench
+       cases of lock across the band and of counts two taps long at each corner
    * - V2
      - one carry allowed after a passed check
-     - tb_ctrl case 21; boundary bench
+     - logic bench case of an exchange after a passed check; the model bench's relock cases
    * - V3
      - early, late and win into flops with no logic in front; two updates of latency
      - ``test_detector_inputs_registered`` on the synthesised netlist
    * - V5
      - ramp of at most one coarse step, or K - K/4 fine steps, per update
-     - tb_ctrl case 12 (largest shortening over the whole bench); 1.000 coarse step at most in
-       the model's lock, relock and range cases at each corner
+     - logic bench case of the largest shortening in one update, a listed miss (1.248 coarse
+       steps at fast, from a range unit longer than three coarse steps)
    * - S1
      - range carry and borrow while locked
-     - tb_ctrl case 5 at each corner
+     - logic bench wander cases at tt (a listed miss) and slow, and drift across range
+       boundaries at fast (a listed miss)
    * - S5
      - windows that hold every drifted code, a run of 4 fine steps to the first turn that starts
        at a release while the count runs
-     - boundary bench, no listed miss; tb_ctrl case 13 (standby at every MHz)
+     - the model bench's relock cases at every count boundary, which do not count kept codes
+       rejected; logic bench standby cases
    * - R3
      - every standby exit, override release and preset checked against a fresh count
-     - tb_ctrl cases 3, 14 and 19
+     - logic bench cases of a preset at two periods, a frequency change across standby at each
+       corner and an override one coarse step off lock
    * - R4
      - register block, standby and monitor on pclk; lock and err gated from pclk
-     - tb_ctrl cases 13, 15 and 17
+     - logic bench cases of the standby handshake, a stopped reference and the monitor through
+       standby
    * - R5
      - monitor over 128 pclk cycles with MON_LOW and MON_HIGH
-     - tb_ctrl cases 15, 16 and 20
+     - logic bench cases of a stopped reference, references out of band and register readback;
+       the model bench's range cases
    * - R9
      - watchdog of 64 updates
-     - tb_ctrl case 18 (dead fine stage, gap above range 1)
+     - logic bench cases of a dead fine stage and of range gaps (at 400 MHz the dead fine stage
+       is a listed miss, since a coarse code lies inside the window there)
    * - S4
      - rx_en and pd_en fall only on the acknowledge, rise only on the bit
-     - tb_ctrl case 13 (handshake checked in every standby)
+     - logic bench cases of the standby handshake, at each corner and ±10 °C
    * - S6
      - monitor held in standby, reset and disable, full window after release
-     - tb_ctrl case 17
+     - logic bench case of the monitor through standby
