@@ -351,6 +351,7 @@ module ctrl #(
   logic                     ack_q, ack_d;
   logic                     kept_check_q, kept_check_d;
   logic [9:0]               check_position_q, check_position_d;
+  logic                     maintained_q;
 
   // The check compares the position of the code in use one update ago with the window of
   // the count, which keeps the multiplier out of the sequencer's path. The code does not
@@ -676,7 +677,7 @@ module ctrl #(
             step_d = 4'd1;
           else if (up_seen != up_q && step > 4'd1)
             step_d = (step + 4'd1) >> 1;
-        end else if (!win_q && up_seen == up_q) begin
+        end else if (!win_q && up_seen == up_q && step == 4'd1) begin
           // Outside the window, a sample that asks for the way we went last time is acted
           // on at once: the code it tells about lay further out, so we go on at most one
           // step past the window's edge, which is narrower than the window.
@@ -750,9 +751,9 @@ module ctrl #(
       // Harmonic check. Tap 3 high or tap 5 low at t0's rise puts the line outside 0.8 to
       // 4/3 of a period, where the detector's window can pass for lock (a reference that
       // jumped while locked), so lock drops in this update and we recount. The flags
-      // change half a period away from uclk, and the first update after a release is
-      // skipped, since the line has just refilled.
-      if (state_q == MAINTAIN && (line_long || line_short)) begin
+      // change half a period away from uclk. They count only from the second update in
+      // maintain, since after a release the line refills and its first samples read short.
+      if (state_q == MAINTAIN && maintained_q && (line_long || line_short)) begin
         code_d = code_q;
         go_range = 1'b0;
         go_measure = 1'b1;
@@ -850,6 +851,7 @@ module ctrl #(
       ack_q <= 1'b0;
       kept_check_q <= 1'b0;
       check_position_q <= '0;
+      maintained_q <= 1'b0;
     end else begin
       state_q <= state_d;
       code_q <= code_d;
@@ -883,6 +885,7 @@ module ctrl #(
       ack_q <= ack_d;
       kept_check_q <= kept_check_d;
       check_position_q <= check_position_d;
+      maintained_q <= state_q == MAINTAIN;
     end
 
   // Thermometer lines from their own flops, so that they never glitch

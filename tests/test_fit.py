@@ -170,3 +170,9 @@ def test_drift_runs_give_each_part_its_own_law():
     assert line.stage_ps((0, 0, 0), 10.0) == pytest.approx(140.0 * 1.02)
     with pytest.raises(fit.FitError):
         fit.parts({name: value for name, value in nominal.items() if name != "drift_t0_ps"})
+
+
+def test_model_fit_needs_the_probed_offset():
+    with pytest.raises(fit.FitError, match="timed no capture offset"):
+        fit.fit_tdc(figures("tdc_counts.txt"), probed=True)
+    assert fit.fit_tdc(figures("tdc_probed.txt"), probed=True).capture_ps > 0

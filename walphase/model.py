@@ -180,7 +180,7 @@ def parameters_from(corner_name, figures):
                                       fitting.parts(figures["drift_nominal"]), fitting.parts(figures["drift_hot"]),
                                       DRIFT_C)
         return Parameters(
-            corner=corner_name, line=line, tdc=fitting.fit_tdc(figures["tdc"]),
+            corner=corner_name, line=line, tdc=fitting.fit_tdc(figures["tdc"], probed=True),
             detector=fitting.fit_detector(figures["pd"]), divide_ratio=fitting.divide_ratio(figures["div4"]),
             uclk_delay_ps=fitting.figure(figures["div4"], "uclk_delay_ps"),
             tap_delay_ps=fitting.figure(figures["pd"], "pd_tap_delay_ps"), sources=figures)

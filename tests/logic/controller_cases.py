@@ -14,7 +14,7 @@ from walphase.harness import (CAUSE, COARSE, COUNT, CTRL, ENABLE, FINE, MONITOR,
 
 RELOCK_CYCLES = 64
 LOCK_CYCLES = 200
-WINDOW_PCLK = 128
+WINDOW_PCLK = scenarios.MONITOR_WINDOW_NS // 10
 STATES = ("reset", "measure", "check", "range", "track", "maintain", "hold", "error")
 
 # Cases that fail today, each with its cause. They run and print, and count as listed misses

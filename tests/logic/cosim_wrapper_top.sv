@@ -7,6 +7,8 @@ module cosim_wrapper_top (
   input  logic        early,
   input  logic        late,
   input  logic        win,
+  input  logic        line_long,
+  input  logic        line_short,
   input  logic [21:0] tdc_q,
   output logic        tdc_arm,
   output logic [6:0]  range_t,
@@ -45,7 +47,7 @@ module cosim_wrapper_top (
   end
 
   ctrl_cosim wrapper (
-    .uclk, .rst_n, .early, .late, .win, .tdc_q(tdc_lines), .tdc_arm, .range_t(range_lines),
+    .uclk, .rst_n, .early, .late, .win, .line_long, .line_short, .tdc_q(tdc_lines), .tdc_arm, .range_t(range_lines),
     .coarse_t(coarse_lines), .fine_b(fine_lines), .load, .strobe_sel(select_lines), .rx_en, .pd_en,
     .lock, .err, .range(range_in_use), .coarse(coarse_in_use), .fine(fine_in_use), .state(state_lines)
   );
