@@ -68,17 +68,15 @@ rphase5 phase_source5 phase_input5 50
 rphase6 phase_source6 phase_input6 50
 rphase7 phase_source7 phase_input7 50
 rphase8 phase_source8 phase_input8 50
-xphase1 phase_input1 t1 ph1 vdd 0 bench_tap
-xphase3 phase_input3 t3 ph3 vdd 0 bench_tap
-xphase4 phase_input4 t4 ph4 vdd 0 bench_tap
-xphase5 phase_input5 t5 ph5 vdd 0 bench_tap
-xphase6 phase_input6 t6 ph6 vdd 0 bench_tap
-xphase7 phase_input7 t7 ph7 vdd 0 bench_tap
-xphase8 phase_input8 t8 ph8 vdd 0 bench_tap
+xphase1 phase_input1 t1 vdd 0 bench_tap
+xphase3 phase_input3 t3 vdd 0 bench_tap
+xphase4 phase_input4 t4 vdd 0 bench_tap
+xphase5 phase_input5 t5 vdd 0 bench_tap
+xphase6 phase_input6 t6 vdd 0 bench_tap
+xphase7 phase_input7 t7 vdd 0 bench_tap
+xphase8 phase_input8 t8 vdd 0 bench_tap
 
-* strobe on t2 through its select buffers, clock on t8 as in the IP
-xtie_high select_high vdd 0 sg13g2_tiehi
-xtie_low select_low vdd 0 sg13g2_tielo
+* strobe on t2 through its select buffers, as in the IP
 xbuf_s0 s0_line 0 vdd 0 sg13g2_buf_1
 xbuf_s1 s1_line vdd vdd 0 sg13g2_buf_1
 xbuf_s2 s2_line 0 vdd 0 sg13g2_buf_1
@@ -95,24 +93,31 @@ xwire_s4 s4_line 0 cparasitic c=2f
 xwire_s5 s5_line 0 cparasitic c=2f
 xwire_s6 s6_line 0 cparasitic c=2f
 xwire_s7 s7_line 0 cparasitic c=2f
-xmux_clock t1 t2 t3 t4 t5 t6 t7 t8 select_low select_low select_low select_low select_low select_low select_low select_high clock_mux vdd 0 smux
 xmux_strobe t1 t2 t3 t4 t5 t6 t7 t8 s0_line s1_line s2_line s3_line s4_line s5_line s6_line s7_line strobe_mux vdd 0 smux
-xobuf_clock clock_mux clock vdd 0 obuf
 xobuf_strobe strobe_mux strobe vdd 0 obuf
-cload_clock clock 0 50f
 cload_strobe strobe 0 50f
 
-* a tap buffer with the loads of a stage tap in the IP
-.subckt bench_tap in tap phase vdd vss
+* The clock multiplexer (on t8 in the IP) is a load only: each tap sees the input
+* inverter of its branch, an sg13g2_inv_1 (1.86 um of gate, about 4 fF). It is
+* lumped, which halves the bench's cost with the made taps' loads below.
+xclock_in1 t1 0 cparasitic c=4f
+xclock_in2 t2 0 cparasitic c=4f
+xclock_in3 t3 0 cparasitic c=4f
+xclock_in4 t4 0 cparasitic c=4f
+xclock_in5 t5 0 cparasitic c=4f
+xclock_in6 t6 0 cparasitic c=4f
+xclock_in7 t7 0 cparasitic c=4f
+xclock_in8 t8 0 cparasitic c=4f
+
+* a tap buffer with the loads of a stage tap in the IP, lumped: the made taps are
+* loads only, so their own loads are their gates' capacitance (12 L + 0.6 fF per
+* um of gate width). On tap: the phase output buffer (8.1 um, 17.5 fF), the two
+* detector input copies (sg13g2_buf_1, 1.39 um each, 6 fF) and the wire (8 fF).
+* On early: the code pulse inverter (sg13g2_inv_2, 3.72 um, 8 fF).
+.subckt bench_tap in tap vdd vss
 xbuffer tap early in vdd vss tapbuf
-xpulse_in pulse_b early vdd vss sg13g2_inv_2
-xpulse_copy pulse_d pulse_b vss vdd vss sg13g2_nor2_2
-xld_hold ld_s vss pulse_b vdd vss sg13g2_dlhq_1
-xpd_copy_in pd_copy_r tap vdd vss sg13g2_buf_1
-xpd_copy_clock pd_copy_c tap vdd vss sg13g2_buf_1
-xobuf tap phase vdd vss obuf
-cload phase vss 50f
-xwire tap vss cparasitic c=8f
+xloads tap vss cparasitic c=31.5f
+xpulse_in early vss cparasitic c=8f
 .ends bench_tap
 
 .end

@@ -263,10 +263,12 @@ def node(net, segment, boundary=False, floats=False, dead_end=False, edges=("ris
                        {edge: (0.0, 100 * PS) for edge in edges})
 
 
-def plan_of(nodes):
-    return SimpleNamespace(path=SimpleNamespace(observers=OBSERVERS), nodes=nodes,
-                           instants=lambda each, edge: np.linspace(*each.windows[edge],
-                                                                   3 if each.dead_end else jitter.KICKS_PER_NODE))
+def plan_of(nodes, every=True):
+    """A plan whose nodes take three kicks each, floating ones too unless every is False."""
+    def kicked(each, edge):
+        return edge in each.windows if every else jitter.Plan.kicked(None, each, edge)
+    return SimpleNamespace(path=SimpleNamespace(observers=OBSERVERS), nodes=nodes, kicked=kicked,
+                           instants=lambda each, edge: np.linspace(*each.windows[edge], 3))
 
 
 def test_schedule_keeps_segments_apart():
@@ -295,11 +297,55 @@ def test_schedule_keeps_segments_apart():
     assert {each.edge for each in placed if each.node.net == "a"} == {"rise"}
 
 
-@pytest.mark.parametrize("floats, cycles", [(False, jitter.SETTLE_CYCLES + 2 + 7), (True, jitter.SETTLE_CYCLES + 3 + 7)])
-def test_a_deck_ending_on_a_floating_fall_waits_a_cycle(floats, cycles, monkeypatch):
-    monkeypatch.setattr(jitter, "DECKS", 1)
-    decks = jitter.kick_decks(plan_of([node("e", 3, floats=floats, edges=("fall",))]))
-    assert [each[1] for each in decks] == [cycles]
+@pytest.mark.parametrize("rows, floats, apart", [(3, False, 4), (3, True, 8), (5, False, 8), (7, False, 8), (2, True, 4)])
+def test_the_quiet_cycles_stand_a_multiple_of_the_divider_apart(rows, floats, apart, monkeypatch):
+    monkeypatch.setattr(jitter, "KICKS_LEAST", 1)
+    nodes = [node("e", 3, floats=floats, edges=("fall",))]
+    plan = SimpleNamespace(path=SimpleNamespace(observers=OBSERVERS), nodes=nodes, kicked=lambda each, edge: edge in each.windows,
+                           instants=lambda each, edge: np.linspace(*each.windows[edge], rows))
+    kicks, cycles = jitter.kick_run(plan)
+    assert len(kicks) == rows
+    assert [each.cycle for each in kicks] == list(range(jitter.SETTLE_CYCLES + 1, jitter.SETTLE_CYCLES + 1 + rows))
+    assert cycles - 1 - jitter.SETTLE_CYCLES == apart
+    assert apart % jitter.DIVIDER_CYCLES == 0
+
+
+def test_a_run_of_too_many_or_too_few_kicks_fails():
+    many = [node(f"n{index}", 3) for index in range(jitter.KICKS_MOST // 3 + 1)]
+    with pytest.raises(JitterError, match="kicks"):
+        jitter.kick_run(plan_of(many))
+    with pytest.raises(JitterError, match="kicks"):
+        jitter.kick_run(plan_of(many[:2]))
+
+
+def test_floating_nodes_and_dead_ends_take_no_kick():
+    nodes = [node("a", 0), node("s", 1, floats=True, dead_end=True), node("d", 3, floats=True), node("o", 1, dead_end=True)]
+    plan = plan_of(nodes, every=False)
+    assert {each.node.net for each in jitter.kicks_of(plan, "rise")} == {"a"}
+
+
+def test_one_twin_on_the_largest_node_of_each_line_segment():
+    nodes = [node("a", 0), node("b", 0), node("c", 1), node("p2", 1, boundary=True), node("d", 3)]
+    nodes[1].charge = 2 * FC
+    plan = plan_of(nodes)
+    assert jitter.twinned(plan, "rise") == {"b", "c"}
+    assert jitter.twinned(plan, "fall") == set()
+    reversed_ = [each.node.net for each in jitter.kicks_of(plan, "rise") if each.charge < 0]
+    assert sorted(reversed_) == ["b", "c"]
+
+
+def test_a_single_kick_stands_for_its_window():
+    window = (100 * PS, 300 * PS)
+    each = SimpleNamespace(net="x", windows={"rise": window})
+    plan = SimpleNamespace(node_of={"x": each})
+    kicks = {("x", "rise"): [jitter.Kick(each, "rise", 200 * PS, 1 * FC, (), (), sensitivity=3.0),
+                             jitter.Kick(each, "rise", 200 * PS, -1 * FC, (), (), sensitivity=5.0)]}
+    instants, values = jitter.gamma(kicks, "x", "rise", plan)
+    assert list(instants) == list(window)
+    assert list(values) == [4.0, 4.0]
+    variance, _ = jitter.device_jitter(NONE, (instants, values), [0.0, 400 * PS], [0.0, 0.0], [1e-24, 1e-24], [1, 1],
+                                       points=4001)
+    assert variance == pytest.approx(0.5 * 16.0 * 1e-24 * 200 * PS, rel=1e-2)
 
 
 def test_a_line_node_kicked_on_the_strobe_fall_fails():

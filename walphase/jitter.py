@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,12 +17,23 @@ REFERENCE_HZ = 533e6
 PERIOD = 1 / REFERENCE_HZ
 LOW_HZ = 10e3
 START = 0.5e-9
-SETTLE_CYCLES = 4
+# The timing run reads t2 in its third cycle, and the reference run takes its windows and bias
+# points from its third and fourth: a few tenths of a picosecond of settling left there moves no
+# window. The kick run counts more settling cycles, since its quiet cycles must agree to 0.1 ps:
+# at slow the strobe's fall still moves 0.03 ps from the fourth cycle to the twentieth and 0.014 ps
+# from the eighth.
+TIMING_SETTLE = 2
+REFERENCE_SETTLE = 2
+SETTLE_CYCLES = 8
+# The divider on ck moves every edge of the path by a few hundredths of a picosecond in a pattern
+# of four cycles, so the kick run's quiet cycles stand a multiple of four cycles apart.
+DIVIDER_CYCLES = 4
 TMAX = "5p"
-DECKS = 4
 
-KICKS_PER_NODE = 6
-KICKS_DEAD_END = 4
+# One kick run of 20 to 50 kicks (its cost is about 12 s of CPU a cycle at slow)
+KICKS_LEAST, KICKS_MOST = 20, 50
+# Noise bias points over each node's window
+BIAS_POINTS = 7
 KICK_WIDTH = 4e-12
 KICK_VOLTS = 0.03
 # Smaller kicks drown in the run's own edge noise of about 0.02 ps.
@@ -55,7 +67,7 @@ INSTANCES_ON_PATH = {"rise": {"rx": 1, "drv": 1, "stage": 2, "tap": 1, "smux": 1
 # the bench edge that carries each block to each strobe edge
 CARRIED_BY = {edge: {block: "rise" if block in LINE_BLOCKS else edge for block in INSTANCES_ON_PATH[edge]}
               for edge in EDGES}
-# segments of the path, read at t0, the next stage's first unit, ph2 (ph6 on the fall) and the strobe pin
+# segments of the path, read at t0, the next stage's first unit, ph2 (the made t6 on the fall) and the strobe pin
 SEGMENTS = {"rx": 0, "drv": 0, "stage": 1, "tap": 2, "smux": 3, "obuf": 3}
 # Where each edge enters the path in the bench: the pad's rise, and the rise of the made tap t6.
 ENTRIES = {"rise": "pad", "fall": "t6"}
@@ -282,7 +294,7 @@ class StrobePath:
         # stage output, the next stage's units turn the edge back below range 2 and pass it on above.
         following = "xnext.fwd1" if self.code[0] > 1 else "xnext.ret"
         return {"rise": {0: ("t0", "rise"), 1: (following, "rise"), 2: ("ph2", "rise"), 3: ("strobe", "rise")},
-                "fall": {2: ("ph6", "rise"), 3: ("strobe", "fall")}}
+                "fall": {2: ("t6", "rise"), 3: ("strobe", "fall")}}
 
     def observer_nets(self):
         return sorted({net for edge in EDGES for net, _ in self.observers[edge].values()})
@@ -329,12 +341,12 @@ def tap_lag(path):
     """Lag (s) of the made taps that puts t6's rise half a period after t2's, from a short run with none."""
     path.lag = 0.0
     nets = ["pad", "t2", "t6"]
-    lines = [".option klu", ".control", f"tran 1p {cycle_start(SETTLE_CYCLES + 1):.6g} 0 {TMAX}",
+    lines = [".option klu", ".control", f"tran 1p {cycle_start(TIMING_SETTLE + 1):.6g} 0 {TMAX}",
              "set wr_singlescale", "set wr_vecnames", "wrdata jitter_timing.txt " + " ".join(f"v({net})" for net in nets),
              ".endc"]
-    deck.run(path.corner, "jitter_timing", path.compose("strobe path, tap timing", lines))
+    deck.run(path.corner, "jitter_timing", path.compose("random jitter estimate: strobe path, tap timing", lines))
     waves = Waveforms(path.corner.folder / "jitter_timing.txt", nets, path.corner.vdd)
-    t2 = rises_after(waves, "t2", cycle_start(SETTLE_CYCLES - 1), path.corner.vdd)
+    t2 = rises_after(waves, "t2", cycle_start(TIMING_SETTLE - 1), path.corner.vdd)
     t6 = rises_after(waves, "t6", t2, path.corner.vdd)
     return (t2 + PERIOD / 2 - t6) % PERIOD
 
@@ -351,10 +363,10 @@ def check_taps(reference, start, vdd):
 def reference_run(path):
     nets = ["pad"] + [net for net in path.nets() if net != "pad"]
     nets += [net for net in path.observer_nets() + list(MADE_TAPS) if net not in nets]
-    lines = [".option klu", ".control", f"tran 1p {cycle_start(SETTLE_CYCLES + 2):.6g} 0 {TMAX}",
+    lines = [".option klu", ".control", f"tran 1p {cycle_start(REFERENCE_SETTLE + 2):.6g} 0 {TMAX}",
              "set wr_singlescale", "set wr_vecnames", "wrdata jitter_reference.txt " + " ".join(f"v({net})" for net in nets),
              ".endc"]
-    deck.run(path.corner, "jitter_reference", path.compose("strobe path, reference run", lines))
+    deck.run(path.corner, "jitter_reference", path.compose("random jitter estimate: strobe path, reference run", lines))
     return Waveforms(path.corner.folder / "jitter_reference.txt", nets, path.corner.vdd)
 
 
@@ -405,7 +417,7 @@ class Plan:
         self.path = path
         self.reference = reference
         self.vdd = path.corner.vdd
-        self.start, self.stop = cycle_start(SETTLE_CYCLES), cycle_start(SETTLE_CYCLES + 2)
+        self.start, self.stop = cycle_start(REFERENCE_SETTLE), cycle_start(REFERENCE_SETTLE + 2)
         self.swing = {net: reference.span(net, self.start, self.stop) for net in reference.columns}
         self.devices = [device for device in path.devices if not self.off(device)]
         self.nodes = self.find_nodes()
@@ -566,22 +578,34 @@ class Plan:
             if not beside:
                 continue
             first, last = min(window[0] for window in beside), max(window[1] for window in beside)
-            node.windows[edge] = (first - BEFORE * (last - first), last + TRAIL * (last - first))
+            first, last = first - BEFORE * (last - first), last + TRAIL * (last - first)
+            # Charge put on after the strobe has crossed its middle cannot move that crossing, so a
+            # window ends there, and a node whose window opens later takes no kick on this edge.
+            if first < moments["strobe"]:
+                node.windows[edge] = (first, min(last, moments["strobe"]))
+
+    def kicked(self, node, edge):
+        """Whether a node takes a kick on an edge. Floating nodes and dead ends (stack nodes, the open
+        sources of switched loads, the multiplexer's feet) follow the driven nets beside them and are
+        not kicked: their sensitivity counts as zero, as a rail's, so of a stack of two devices the
+        one between the driven net and the stack node counts in full and the other not at all."""
+        return edge in node.windows and not node.floats and not node.dead_end
 
     def instants(self, node, edge):
-        return np.linspace(*node.windows[edge], KICKS_DEAD_END if node.dead_end else KICKS_PER_NODE)
+        """One kick, in the middle of the window; its sensitivity stands for the whole window."""
+        return np.array([sum(node.windows[edge]) / 2])
 
     def biases(self):
-        """Each device with a channel end on a node, and the instants of each edge at which to take its noise:
-        the kick instants of its nodes and halfway between them."""
+        """Each device with a channel end on a kicked node, and the instants of each edge at which to take
+        its noise: BIAS_POINTS over each such node's window."""
         found = []
         for edge in EDGES:
             for device in self.devices:
                 nodes = [self.node_of[net] for net in (device.drain, device.source)
-                         if net in self.node_of and edge in self.node_of[net].windows]
+                         if net in self.node_of and self.kicked(self.node_of[net], edge)]
                 if nodes:
-                    instants = np.unique(np.concatenate([self.instants(node, edge) for node in nodes]))
-                    found.append((device, edge, np.sort(np.concatenate([instants, (instants[1:] + instants[:-1]) / 2]))))
+                    instants = np.unique(np.concatenate([np.linspace(*node.windows[edge], BIAS_POINTS) for node in nodes]))
+                    found.append((device, edge, instants))
         return found
 
 
@@ -600,24 +624,37 @@ class Kick:
 
     @property
     def offset(self):
-        return self.instant - cycle_start(SETTLE_CYCLES)
+        return self.instant - cycle_start(REFERENCE_SETTLE)
+
+
+def twinned(plan, edge):
+    """The nodes that take a reversed twin of their kick on an edge: on the strobe's rise, the largest
+    node of each line segment, where the multiplexer's segment leaves rows free."""
+    if edge != "rise":
+        return set()
+    chosen = {}
+    for node in plan.nodes:
+        if node.segment < 3 and not node.boundary and plan.kicked(node, edge):
+            if node.segment not in chosen or node.charge > chosen[node.segment].charge:
+                chosen[node.segment] = node
+    return {node.net for node in chosen.values()}
 
 
 def kicks_of(plan, edge):
-    """Every kick of one edge: each node at its instants, and at its middle instant again reversed.
+    """Every kick of one edge: each kicked node at its instants, and a few nodes again reversed.
 
     A kick in segment s shows at observer s less observer s - 1. A kick on the last net of a
     segment changes the shape of the edge that enters the next segment, so it is read one
-    observer further on, and the next segment stays quiet. The open sources of switched loads
-    hold a fraction of a femtofarad and little noise charge, so they get fewer kicks and no twin.
+    observer further on, and the next segment stays quiet.
     """
     observers = plan.path.observers[edge]
+    twins_on = twinned(plan, edge)
     kicks = []
     for node in plan.nodes:
-        if edge not in node.windows:
+        if not plan.kicked(node, edge):
             continue
         instants = list(plan.instants(node, edge))
-        twins = [] if node.dead_end else [(instants[len(instants) // 2], -1)]
+        twins = [(instants[len(instants) // 2], -1)] if node.net in twins_on else []
         last = node.segment + 1 if node.boundary else node.segment
         if last not in observers or (node.segment > 0 and node.segment - 1 not in observers):
             raise JitterError(f"{node.net} in segment {node.segment} has no observers on the {edge} edge")
@@ -656,21 +693,22 @@ def schedule(plan):
     return rows
 
 
-def kick_decks(plan):
-    """The rows shared out over the decks: each deck settles, runs a quiet cycle, its rows and a last quiet cycle."""
+def kick_run(plan):
+    """All rows in one run: it settles SETTLE_CYCLES cycles, runs a quiet cycle, its rows and a last quiet
+    cycle a multiple of DIVIDER_CYCLES after the first. Returns the kicks and the run's cycle count."""
     rows = schedule(plan)
-    share = math.ceil(len(rows) / DECKS)
-    decks = []
-    for first in range(0, len(rows), share):
-        part = rows[first:first + share]
-        for index, row in enumerate(part):
-            for kick in row:
-                kick.cycle = SETTLE_CYCLES + 1 + index
-        # A floating node kicked on the last fall would carry its charge into the quiet cycle, so
-        # such a deck waits one more cycle.
-        spare = any(kick.node.floats and kick.edge == "fall" for kick in part[-1])
-        decks.append(([kick for row in part for kick in row], SETTLE_CYCLES + 2 + len(part) + spare))
-    return decks
+    kicks = [kick for row in rows for kick in row]
+    if not KICKS_LEAST <= len(kicks) <= KICKS_MOST:
+        raise JitterError(f"{len(kicks)} kicks in the run, {KICKS_LEAST} to {KICKS_MOST} wanted")
+    for index, row in enumerate(rows):
+        for kick in row:
+            kick.cycle = SETTLE_CYCLES + 1 + index
+    # A floating node kicked on the last fall would carry its charge into the quiet cycle, so the
+    # run then waits one more cycle.
+    spare = bool(rows) and any(kick.node.floats and kick.edge == "fall" for kick in rows[-1])
+    apart = len(rows) + 1 + spare
+    apart += -apart % DIVIDER_CYCLES
+    return kicks, SETTLE_CYCLES + apart + 1
 
 
 def kick_lines(path, kicks, cycles, waves):
@@ -750,7 +788,7 @@ def gamma(kicks, net, edge, plan, twin="mean"):
     if node is None:
         return np.array([]), np.array([])
     values = {}
-    for kick in kicks[(node.net, edge)]:
+    for kick in kicks.get((node.net, edge), []):
         values.setdefault(kick.instant, {})[kick.charge > 0] = kick.sensitivity
     chosen = []
     for instant in sorted(values):
@@ -759,6 +797,9 @@ def gamma(kicks, net, edge, plan, twin="mean"):
             chosen.append((pair[True] + pair[False]) / 2)
         else:
             chosen.append(pair[False] if len(pair) == 2 and twin == "reversed" else pair[True])
+    if len(chosen) == 1:
+        # one kick in the middle of the window stands for the whole window
+        return np.array(node.windows[edge]), np.array(chosen * 2)
     return np.array(sorted(values)), np.array(chosen)
 
 
@@ -966,47 +1007,49 @@ def strobe_jitter(corner, stage=None):
     """Random jitter estimate at the strobe output at a corner, with its parts by block.
 
     stage holds the stage bench's figures at the corner, which place the 533 MHz lock code;
-    without them the stage bench runs first.
+    without them the stage bench runs first. Four runs in a chain: the tap timing (three cycles),
+    the reference (four), then the device noise beside one kick run of 20 to 50 kicks.
     """
-    before = os.times()
+    before, started = os.times(), time.monotonic()
     if stage is None:
         from .benches import stage_figures
         stage = stage_figures(corner)
     path = StrobePath.build(corner, loop.lock_code(stage, PERIOD))
     path.lag = tap_lag(path)
     plan = Plan(path, reference_run(path))
-
     lines, biases, copies = noise_lines(plan, plan.biases())
-    deck.run(corner, "jitter_noise", deck.compose(corner, "strobe path device noise",
-                                                  deck.bench_body("jitter_noise") + "\n".join(lines)))
-    noise = device_noise(corner.folder / "noise_spectra.raw", copies)
+    kicks, cycles = kick_run(plan)
 
-    decks = kick_decks(plan)
+    def run_noise():
+        deck.run(corner, "jitter_noise", deck.compose(corner, "random jitter estimate: strobe path device noise",
+                                                      deck.bench_body("jitter_noise") + "\n".join(lines)))
+        return device_noise(corner.folder / "noise_spectra.raw", copies)
 
-    def run_kicks(index):
-        kicks, cycles = decks[index]
-        waves = f"jitter_kicks{index}.txt"
-        deck.run(corner, f"jitter_kicks{index}",
-                 path.compose("strobe path with charge kicks", kick_lines(path, kicks, cycles, waves)))
+    def run_kicks():
+        waves = "jitter_kicks.txt"
+        deck.run(corner, "jitter_kicks",
+                 path.compose("random jitter estimate: strobe path with charge kicks", kick_lines(path, kicks, cycles, waves)))
         return sensitivities(kicks, observed_shifts(corner.folder / waves, path.observers, cycles, corner.vdd))
 
-    with ThreadPoolExecutor(len(decks)) as pool:
-        kicks = [kick for done in pool.map(run_kicks, range(len(decks))) for kick in done]
-    write_sensitivities(corner.folder / "jitter_sensitivities.txt", plan, kicks)
+    with ThreadPoolExecutor(2) as pool:
+        noise, kicked = pool.submit(run_noise), pool.submit(run_kicks)
+        noise, kicked = noise.result(), kicked.result()
+    write_sensitivities(corner.folder / "jitter_sensitivities.txt", plan, kicked)
 
     # The figure must barely move when the reversed kicks stand in for their forward twins, or
     # the forward ones for the mean, or the kicks are not small enough.
-    found = figures(combine(plan, kicks, biases, noise))
-    spread = max(abs(figures(combine(plan, kicks, biases, noise, twin))["rj_strobe_ps"] / found["rj_strobe_ps"] - 1)
+    found = figures(combine(plan, kicked, biases, noise))
+    spread = max(abs(figures(combine(plan, kicked, biases, noise, twin))["rj_strobe_ps"] / found["rj_strobe_ps"] - 1)
                  for twin in ("forward", "reversed"))
     if spread > KICK_TOLERANCE:
         raise measure.MeasurementError(f"the estimate moves by {spread:.0%} between forward and reversed kicks")
 
     after = os.times()
-    return found | {"rj_kicks": float(len(kicks)), "rj_kick_spread": spread,
+    return found | {"rj_kicks": float(len(kicked)), "rj_kick_cycles": float(cycles), "rj_kick_spread": spread,
                     "rj_lag_ps": path.lag * 1e12, "rj_range": float(path.code[0]), "rj_coarse": float(path.code[1]), "rj_fine": float(path.code[2]),
                     "rj_cpu_s": (after.children_user + after.children_system)
-                    - (before.children_user + before.children_system)}
+                    - (before.children_user + before.children_system),
+                    "rj_wall_s": time.monotonic() - started}
 
 
 def main():

@@ -8,7 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cosim, deck, fit as fitting
+from . import cosim, deck, fit as fitting, jitter
 from .plant import COARSE_CODES, FINE_CODES, RANGES, STAGES, Parameters, PlantError, check_code
 
 BAND_MHZ = (266.0, 533.0)
@@ -351,6 +351,9 @@ def bench(corner):
     figures |= lock_figures(lock_results)
     figures |= relock_figures(relock_results)
     figures |= range_figures(range_results)
+    # random jitter estimate at the strobe (row random_jitter, slow only), on the stage figures above
+    if corner.name == "slow":
+        figures |= jitter.strobe_jitter(corner, stage)
 
     # fitted parameters and run times, for the record
     figures |= {
