@@ -341,11 +341,18 @@ def test_a_single_kick_stands_for_its_window():
     kicks = {("x", "rise"): [jitter.Kick(each, "rise", 200 * PS, 1 * FC, (), (), sensitivity=3.0),
                              jitter.Kick(each, "rise", 200 * PS, -1 * FC, (), (), sensitivity=5.0)]}
     instants, values = jitter.gamma(kicks, "x", "rise", plan)
-    assert list(instants) == list(window)
-    assert list(values) == [4.0, 4.0]
-    variance, _ = jitter.device_jitter(NONE, (instants, values), [0.0, 400 * PS], [0.0, 0.0], [1e-24, 1e-24], [1, 1],
-                                       points=4001)
+    assert list(instants) == [100 * PS, 200 * PS, 300 * PS]
+    assert list(values) == [0.0, 4.0, 0.0]
+    flat = jitter.gamma(kicks, "x", "rise", plan, shape="flat")
+    assert list(flat[0]) == list(window)
+    assert list(flat[1]) == [4.0, 4.0]
+    arguments = ([0.0, 400 * PS], [1e-14, 1e-14], [1e-24, 1e-24], [1, 1])
+    variance, weight = jitter.device_jitter(NONE, (instants, values), *arguments, points=4001)
+    assert variance == pytest.approx(0.5 * 16.0 * 1e-24 * 200 * PS / 3, rel=1e-2)
+    assert weight == pytest.approx(4.0 * 1e-7 * 200 * PS / 2, rel=1e-2)
+    variance, weight = jitter.device_jitter(NONE, flat, *arguments, points=4001)
     assert variance == pytest.approx(0.5 * 16.0 * 1e-24 * 200 * PS, rel=1e-2)
+    assert weight == pytest.approx(4.0 * 1e-7 * 200 * PS, rel=1e-2)
 
 
 def test_a_line_node_kicked_on_the_strobe_fall_fails():

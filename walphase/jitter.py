@@ -592,7 +592,7 @@ class Plan:
         return edge in node.windows and not node.floats and not node.dead_end
 
     def instants(self, node, edge):
-        """One kick, in the middle of the window; its sensitivity stands for the whole window."""
+        """One kick, in the middle of the window (see gamma for the window it stands for)."""
         return np.array([sum(node.windows[edge]) / 2])
 
     def biases(self):
@@ -778,11 +778,13 @@ def sensitivities(kicks, shifts):
     return kicks
 
 
-def gamma(kicks, net, edge, plan, twin="mean"):
+def gamma(kicks, net, edge, plan, twin="mean", shape="triangle"):
     """Sensitivity (s/C) of the strobe edge to charge on a net, at its kick instants.
 
     Where a reversed kick shares an instant with a forward one, twin takes their mean (which
-    cancels the kicks' second-order error), the forward or the reversed one.
+    cancels the kicks' second-order error), the forward or the reversed one. A single kick in the
+    middle of the node's window stands for the window: as the peak of a triangle that falls to
+    zero at the window's ends, or with shape "flat" over the whole window, which bounds it.
     """
     node = plan.node_of.get(net)
     if node is None:
@@ -798,8 +800,10 @@ def gamma(kicks, net, edge, plan, twin="mean"):
         else:
             chosen.append(pair[False] if len(pair) == 2 and twin == "reversed" else pair[True])
     if len(chosen) == 1:
-        # one kick in the middle of the window stands for the whole window
-        return np.array(node.windows[edge]), np.array(chosen * 2)
+        first, last = node.windows[edge]
+        if shape == "flat":
+            return np.array([first, last]), np.array(chosen * 2)
+        return np.array([first, sorted(values)[0], last]), np.array([0.0, chosen[0], 0.0])
     return np.array(sorted(values)), np.array(chosen)
 
 
@@ -952,7 +956,7 @@ def band_jitter(flicker_weight_squared, white_variance, low=LOW_HZ, high=REFEREN
     return math.sqrt(flicker_weight_squared * math.log(high / low) + white_variance * (high - low) / (rate / 2))
 
 
-def combine(plan, kicks, biases, noise, twin="mean"):
+def combine(plan, kicks, biases, noise, twin="mean", shape="triangle"):
     """Flicker weight squared (s^2) and white variance (s^2) of each block and strobe edge."""
     by_node = {}
     for kick in kicks:
@@ -964,8 +968,8 @@ def combine(plan, kicks, biases, noise, twin="mean"):
     for (_, edge), points in by_device.items():
         device = points[0].device
         points.sort(key=lambda bias: bias.instant)
-        variance, weight = device_jitter(gamma(by_node, device.drain, edge, plan, twin),
-                                         gamma(by_node, device.source, edge, plan, twin),
+        variance, weight = device_jitter(gamma(by_node, device.drain, edge, plan, twin, shape),
+                                         gamma(by_node, device.source, edge, plan, twin, shape),
                                          [bias.instant for bias in points],
                                          np.array([noise[bias.copy][0] for bias in points]),
                                          np.array([noise[bias.copy][1] for bias in points]),
@@ -1043,9 +1047,11 @@ def strobe_jitter(corner, stage=None):
                  for twin in ("forward", "reversed"))
     if spread > KICK_TOLERANCE:
         raise measure.MeasurementError(f"the estimate moves by {spread:.0%} between forward and reversed kicks")
+    # the same kicks with each one's sensitivity held over its whole window, a bound on the estimate
+    bound = figures(combine(plan, kicked, biases, noise, shape="flat"))["rj_strobe_ps"]
 
     after = os.times()
-    return found | {"rj_kicks": float(len(kicked)), "rj_kick_cycles": float(cycles), "rj_kick_spread": spread,
+    return found | {"rj_strobe_flat_bound_ps": bound, "rj_kicks": float(len(kicked)), "rj_kick_cycles": float(cycles), "rj_kick_spread": spread,
                     "rj_lag_ps": path.lag * 1e12, "rj_range": float(path.code[0]), "rj_coarse": float(path.code[1]), "rj_fine": float(path.code[2]),
                     "rj_cpu_s": (after.children_user + after.children_system)
                     - (before.children_user + before.children_system),
