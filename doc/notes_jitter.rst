@@ -33,10 +33,17 @@ estimate covers the blocks on each edge's path:
      - rising output
      - falling output
 
-``strobe_jitter(corner, stage)`` in ``walphase/jitter.py`` makes the estimate at a corner.
-``stage`` holds the stage bench's figures at that corner, from which ``loop.lock_code`` places the
-533 MHz lock code; without them the stage bench runs first. It returns the figures of the table
-below, and raises on any failed simulation, missing edge or unreadable file.
+``strobe_jitter(corner, stage)`` in ``walphase/jitter.py`` makes the estimate at a corner. The
+model bench (``python3 -m walphase.benches model``, ``walphase/model.py``) calls it at slow only,
+after its lock, relock and range figures, with the stage figures it already has, from which
+``loop.lock_code`` places the 533 MHz lock code; run alone (``python3 -m walphase.jitter``) it runs
+the stage bench first. It returns the figures of the tables below (``rj_strobe_ps`` is row
+``random_jitter``), and raises on any failed simulation, failed check, missing edge or unreadable
+file, which fails the model bench.
+
+Every figure here is a model estimate from ``.noise`` and charge kicks on the schematic with
+estimated wire loads, not a simulated jitter. Its decks and their logs say so in their titles
+("random jitter estimate: ...").
 
 Method
 ------
@@ -61,6 +68,27 @@ fall uses those same figures, six stages' worth, because in the IP it is carried
 edges of stages 1 to 6 and of tap 6 (``CARRIED_BY``). Only the multiplexer and the output buffer
 are measured on the strobe's falling edge itself.
 
+The estimate is four ngspice runs in a chain, one thread each and at most two at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - cycles
+     - gives
+   * - ``jitter_timing``
+     - 3
+     - the made taps' lag, from t2's rise in the second cycle
+   * - ``jitter_reference``
+     - 4
+     - nodes, windows and bias points, from the third and fourth cycles
+   * - ``jitter_noise`` (``.option sparse``), beside the kick run
+     - none
+     - each device's flicker and white noise at its bias points
+   * - ``jitter_kicks``, one transient
+     - 25
+     - eight settling cycles, a quiet cycle, 14 rows of kicks (46 kicks), a quiet cycle
+
 Path bench
 ~~~~~~~~~~
 
@@ -70,17 +98,23 @@ code with the next stage's first two units and fine input as its load. The stage
 place of stage 2, so its tap is t2. t2 carries the loads that every tap carries in the IP: the
 phase output buffer into 50 fF, the two copies of the detector's input buffers, the wire, and the
 inputs of both multiplexers. The strobe multiplexer selects p2 through the kit select buffers of
-the top level, and the clock multiplexer beside it selects p8 through the kit tie cells, as in the
-IP. The strobe's output buffer drives 50 fF.
+the top level. The strobe's output buffer drives 50 fF.
 
-The multiplexers also need t1 and t3 to t8. The bench makes them: each comes from its own 50 Ω
-source with 100 ps edges into a kit ``sg13g2_buf_2`` (the stage's tap buffer) that carries a tap's
-loads (the code pulse inverter pair, the detector input copies, an output buffer into 50 fF and
-the wire). Tap k rises ``lag`` plus (k − 2) · T/8 after the pad, modulo a period. A short run
-(``jitter_timing``, five cycles) first finds the lag that puts t6's rise half a period after t2's,
-and the reference run fails if any made tap is more than 10 ps away from its place. The made
-taps, the select buffers, the tie cells and the clock multiplexer are loads only: their devices
-are never kicked and are not counted as noise sources.
+The multiplexer also needs t1 and t3 to t8. The bench makes them: each comes from its own 50 Ω
+source with 100 ps edges into the stage's tap buffer (``tapbuf``). Tap k rises ``lag`` plus
+(k − 2) · T/8 after the pad, modulo a period. The timing run finds the lag that puts t6's rise
+half a period after t2's, and the reference run fails if any made tap is more than 10 ps away from
+its place.
+
+The made taps and the clock multiplexer are loads only: their devices are never kicked and are
+not counted as noise sources. To fit the model bench's time, they are lumped, which takes the
+bench from about 2,270 transistors to about 1,370 and a cycle at slow from about 20 s to 12 s of
+CPU. A made tap's own loads (the code pulse inverter on its early node, the detector input
+copies, the phase output buffer and the wire) become their gate capacitance, 8 fF on the early
+node and 31.5 fF on the tap, at 12 L + 0.6 fF per µm of gate width. The clock multiplexer (on t8
+in the IP) becomes the input inverter of its branch on each tap, an ``sg13g2_inv_1`` of 1.86 µm,
+4 fF. The lumped loads lose their Miller part, so the made taps rise about 19 ps sooner against
+t2 at slow (lag 564.7 ps against 583.6 ps), which the timing run takes up.
 
 Stage 1 sees the same input slew as the stage under test (``drv`` copies a stage's output driver)
 and the same load, and so do stages 3 to 6, so the stage's figures stand for all six. The
@@ -92,33 +126,32 @@ to 1/533 MHz. Transients use ``.option klu`` and a 5 ps step limit.
 Reference run and windows
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A reference run of six cycles saves every net of the path's transistors. From the fifth cycle
+A reference run of four cycles saves every net of the path's transistors. From the third cycle
 the script finds the devices that are ever on, walks back from the strobe pin through nets that
 swing more than a quarter of the supply, and takes those nets and the stack nodes beside them as
-the nodes to kick. Nets with the same waveform and the same devices share one node. A device
-whose gate stays at its off rail counts as off, even where coupling drives a floating stack node
-beyond the rail (the unselected channels of the multiplexer do that).
+nodes. Nets with the same waveform and the same devices share one node. A device whose gate
+stays at its off rail counts as off, even where coupling drives a floating stack node beyond the
+rail (the unselected channels of the multiplexer do that). The third cycle is a few tenths of a
+picosecond from settled (see the kick run below), which moves no window.
 
 Each edge is then followed forward from where it enters the bench: the pad's rise for the strobe's
-rise, and t6's rise for the strobe's fall. A node takes kicks on an edge only if that edge reaches
-it. The nets that close the multiplexer's windows (t4 and t8 through their inverters) switch at
-other times and take none.
+rise, and t6's rise for the strobe's fall. A node takes a kick on an edge only if that edge
+reaches it. The nets that close the multiplexer's windows (t4 and t8 through their inverters)
+switch at other times and take none.
 
 Each node gets a window on each edge: from 10 % of the swing of the nets that drive it to 90 % of
 the swing of the nets that it drives, opened a quarter of its length earlier and a tenth later. A
 node that only follows its neighbours (a stack node or the open source of a switched load) takes
-their window. The steady-current check below shows that the windows hold the sensitivity.
+their window. Charge put on after the strobe has crossed its middle cannot move that crossing,
+so a window ends at the strobe's crossing, and a node whose window opens later takes no kick on
+that edge (at slow: the multiplexer's clear-side nodes cb and cx on the rise, and sb and sx on
+the fall).
 
 Kicks
 ~~~~~
 
-Every node is kicked at six instants evenly over its window, and once more at its middle instant
-with the charge reversed. A kick is a 4 ps triangle of current sized to move its node by about
-30 mV, but not below 0.1 fC. The open sources of the fine and coarse loads hold a fraction of a
-femtofarad, so they get four kicks and no twin.
-
-One cycle takes one kick in each segment on the strobe's rise and one on its fall, each read at
-its own observer:
+All kicks are in one transient. One cycle takes at most one kick in each segment on the strobe's
+rise and one on its fall, each read at its own observer:
 
 .. list-table::
    :header-rows: 1
@@ -142,86 +175,133 @@ its own observer:
    * - 3
      - smux, obuf
      - strobe's rise less ph2
-     - strobe's fall less ph6's rise
+     - strobe's fall less t6's rise
 
 The rise is timed from the pad's rise and the fall from the pad's fall, which the made taps
 follow. A kick on the last net of a segment (p0, p2, t2) changes the shape of the edge entering
-the next segment, so it is read one observer further on and that segment stays quiet in its cycle. A
-floating node (the multiplexer's stack nodes, the open load sources) keeps part of a kick's charge
-for the next edge, so its segment stays quiet on that edge. The kick cycles are shared over four
-decks, which the model bench runs side by side. Each deck settles for four cycles and has a quiet
-cycle at each end as its reference. A deck fails if its quiet cycles differ by more than 0.1 ps, if a kick moves an
-edge by more than T/8, or if its observers come out of path order.
+the next segment, so it is read one observer further on and that segment stays quiet in its
+cycle. The multiplexer's segment sets the number of rows: 13 nodes on the rise and 13 on the
+fall at slow, in 14 rows.
+
+Sized by counts to fit the model bench (``KICKS_LEAST`` to ``KICKS_MOST``, 20 to 50, or the
+estimate fails):
+
+* Each kicked node takes one kick, in the middle of its window on each edge, and that one
+  sensitivity stands for the whole window (``gamma``). A node's sensitivity falls off towards its
+  window's ends (the windows are wide on purpose, see Failures met), so this reads high: the check
+  below with five kicks over each window measures by how much.
+* Floating nodes and dead ends (the multiplexer's stack nodes and its set and clear feet, the
+  open sources of the fine and coarse loads) follow the driven nets beside them and take no kick.
+  Their sensitivity counts as zero, as a rail's, so of a stack of two devices the one between the
+  driven net and the stack node counts in full and the other not at all. In series both carry one
+  current, so this is near the noise of the pair.
+* On the strobe's rise, the largest node of each line segment (ck, coarse, xb at slow) takes a
+  reversed twin of its kick in a free slot of its segment. The estimate fails if it moves by more
+  than 10 % when the reversed kicks stand in for their forward twins, or the forward ones for the
+  mean.
+
+A kick is a 4 ps triangle of current sized to move its node by about 30 mV, but not below 0.1 fC.
+The run settles for eight cycles (``SETTLE_CYCLES``), then has a quiet cycle, the rows, and a last
+quiet cycle a multiple of four cycles after the first (``DIVIDER_CYCLES``): the divider on ck moves
+every edge of the path by a few hundredths of a picosecond in a pattern of four cycles. The run
+fails if its quiet cycles differ by more than 0.1 ps at any observer (``QUIET_TOLERANCE``), if a
+kick moves an edge by more than T/8, or if its observers come out of path order.
 
 Device noise
 ~~~~~~~~~~~~
 
-``benches/jitter_noise.sp`` holds one copy of each transistor for each distinct bias: at the kick
-instants of its nodes and halfway between them, with every terminal held by a source at the
-reference run's voltage. The drain currents are summed into one output with unit gain, so
-``.noise`` (with ``.option sparse``, since KLU breaks it) lists each copy's own noise. Each
-density is fitted as A/f + B + C f² over 10 kHz to 1 GHz. The rising part is induced gate noise,
-which we count in full as white, so the white level errs high.
+``benches/jitter_noise.sp`` holds one copy of each transistor with a channel end on a kicked node
+for each distinct bias: at seven instants evenly over each such node's window on each edge, with
+every terminal held by a source at the reference run's voltage. The drain currents are summed
+into one output with unit gain, so ``.noise`` (with ``.option sparse``, since KLU breaks it) lists
+each copy's own noise. Each density is fitted as A/f + B + C f² over 10 kHz to 1 GHz. The rising
+part is induced gate noise, which we count in full as white, so the white level errs high. The
+noise run takes a few seconds beside the kick run.
 
 Results
 -------
 
-There is no figure for the reworked multiplexer yet, and the model bench does not call the
-estimate until the quiet-cycle check passes and its run time is back near the earlier 453 s, so
-row ``random_jitter`` is pending. ``python3 -m walphase.jitter`` runs it alone. We ran ``strobe_jitter`` at slow on the
-code of commit fccf0ba (the spare cycle that commit adds did not apply to the decks of this run),
-with the header, netlist and stage figures that ``signoff sim signoff/walphase.toml model --corner
-slow`` wrote, and one ngspice at a time. That model bench run itself stopped at its drift run,
-before the estimate, because the drift runs still used the first stage bench's control section
-(mended since). Model estimate from ``.noise``, schematic with estimated wire loads.
+Run: ``signoff sim signoff/walphase.toml model --corner slow`` from the project's root, on commit
+9351a5c (the code, bench and tests of this note; the note itself came after), schematic with
+estimated wire loads. Model estimate from ``.noise``, not a simulated jitter. Lock code
+(range, coarse, fine) 0, 1, 9, made taps' lag 564.7 ps.
 
 .. list-table::
    :header-rows: 1
 
-   * - step (slow, lock code 0, 1, 15)
-     - result
-     - run time (s)
-   * - timing run, five cycles
-     - t6 placed half a period after t2
-     - 103
-   * - reference run, six cycles
-     - every made tap within 10 ps of its place. The strobe rises 1384.1 ps after the pad's
-       rise and falls 1398.7 ps after the pad's fall, and both repeat within 0.006 ps from the
-       fifth cycle to the sixth
-     - 133
-   * - device noise
-     - 40 nodes, 43 node and edge pairs to kick, 286 kicks in four decks of 29 to 30 rows
-     - 4
-   * - kick deck 1 of 4, 36 cycles
-     - failed: the strobe's rise in its two quiet cycles differs by 0.186 ps (limit 0.1 ps)
-     - 978
-   * - kick decks 2 to 4
-     - not run (stopped after deck 1 failed)
-     - none
+   * - figure (slow)
+     - estimate
+   * - ``rj_strobe_ps``, worse edge, 10 kHz to 266.5 MHz (row ``random_jitter``, at most 4 ps rms)
+     - 0.849 ps rms (falling edge)
+   * - ``rj_strobe_rise_ps``, ``rj_strobe_fall_ps``
+     - 0.834 and 0.849 ps rms
+   * - thermal and flicker parts of the worse edge
+     - 0.802 and 0.280 ps rms
+   * - ``rj_strobe_flat_bound_ps``: each kick held flat over its window, a bound
+     - 1.576 ps rms
+   * - kicks, kick run cycles
+     - 46, 25
+   * - reversed kicks for their forward twins, or forward for the mean (fails above 10 %)
+     - the estimate moves by 0.26%
+   * - quiet cycles 8 and 24 of the kick run (fails above 0.1 ps)
+     - at most 0.040 ps apart (the strobe's rise; its fall 0.021 ps, the line's observers 0.014 to 0.023 ps)
+   * - CPU and wall time of the estimate (``rj_cpu_s``, ``rj_wall_s``), at most two ngspice at once
+     - 353 s and 352 s
+   * - the whole model bench at slow (``model_cpu_s``; wall time from ``time``)
+     - 1065 s of CPU, 9 min 37 s (3 min 29 s without the estimate, 697 s of CPU)
 
-The line's observers agree within 0.02 ps between the quiet cycles, so the residue is in the
-multiplexer and its output buffer. In the same deck, the strobe's rise less ph2 also moved by up
-to 0.6 ps in cycles with no kick of their own in that segment (cycles 20 to 33). Two causes fit
-and were not told apart: multiplexer nodes that are not marked as floating but carry a fall kick
-to the next rise, and kicks on the stage output and the tap that change t2's edge shape, which
-ph2 and the multiplexer's set input see differently. Until the cause is found, the multiplexer's
-readings on the rise are suspect, and the quiet-cycle check rightly fails.
+``model_rtl_s`` in the same run now includes the estimate, as it is timed from the end of the
+block decks to the end of the bench.
 
-The run time is the second open point. The estimate cost 453 s of CPU at slow on the earlier
-bench. One kick cycle now costs about 27 s (about 1250 transistors, with both multiplexers of 282
-devices switching), so the whole estimate would cost about 4100 s.
+Breakdown by block
+~~~~~~~~~~~~~~~~~~
 
-Open issues
-~~~~~~~~~~~
+On the worse (falling) edge, each block counted as often as it stands on that edge's path
+(stages 1 to 6). The flicker coefficient h gives the edge-time spectrum h/f, and the white level
+is one-sided, spread from 0 to 266.5 MHz. The parts add in power.
 
-* Find what moves the strobe's rise in unkicked cycles (zero-charge kicks on the multiplexer's
-  nodes on the fall, and on p2 and the tap on the rise, would tell the two causes apart), then
-  keep the affected segment quiet on the following edge or in the same cycle.
-* Bring the CPU time back to the earlier 453 s. Splitting the stage and the multiplexer into more
-  segments (with observers at the coarse node and at the multiplexer's output) would cut the rows,
-  which are now 119 in all. The rows are set by the stage on the rise (11 nodes) and the multiplexer on both
-  edges (12 and 11 nodes).
-* Redo the checks below on the new bench.
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - ps rms
+     - h (fs²)
+     - white (fs²/Hz)
+   * - rx
+     - 0.214
+     - 270
+     - 0.000162
+   * - drv
+     - 0.121
+     - 78
+     - 5.16e-05
+   * - stage (six)
+     - 0.459
+     - 2612
+     - 0.000689
+   * - tap (t6)
+     - 0.242
+     - 577
+     - 0.000197
+   * - smux
+     - 0.623
+     - 4144
+     - 0.0013
+   * - obuf
+     - 0.059
+     - 35
+     - 1.15e-05
+   * - strobe, fall (all blocks)
+     - 0.849
+     - 7716
+     - 0.00241
+
+Steps of the estimate in that run (wall time; each run is one ngspice thread): timing run 38 s,
+reference run 53 s, then the noise run (2 s) beside the kick run (261 s).
+
+The rising edge's breakdown (two stages, tap t2) is in Checks. Against the limit of 4 ps the
+estimate leaves a margin of nearly five times, and even its flat bound (1.58 ps) is well inside.
+The multiplexer is the largest part on both edges, then the six stages on the fall.
 
 Checks
 ~~~~~~
@@ -229,19 +309,32 @@ Checks
 .. list-table::
    :header-rows: 1
 
-   * - check (earlier bench, commit 86ca0a6, not rerun)
+   * - check (slow, same reference run and noise, commit 9351a5c's bench)
      - result
-   * - kicks per node 6, 8 and 12, slow
-     - 0.594, 0.610 and 0.611 ps, so six kicks read about 2.5 % low (runs before the last changes
-       to the window timing and the next stage's load, which moved the six-kick figure by
-       0.001 ps)
-   * - reversed kicks in place of forward ones, or forward in place of their mean
-     - the estimate moves by 0.35 % (slow) and 0.34 % (tt); ``strobe_jitter`` fails above 10 %
-   * - kicks of zero charge at the same instants (two decks of an earlier schedule, slow)
-     - apparent shifts of 0.023 ps rms, at most 0.09 ps
-   * - steady current of ±2 µA into a node against ∫ Γ dτ from the kicks, slow
-     - ratio 0.93 to 1.12 on padb, ck, coarse, t1, the multiplexer's output node and obuf's
-       middle node, both edges
+   * - five kicks evenly over each window, ends included (215 kicks in three runs of 33 to 37
+       cycles, 25 s of CPU a cycle with three side by side), against one kick as a triangle
+     - 0.902 ps rising and 0.784 ps falling, against 0.834 and
+       0.849 ps: the one-kick estimate is 8 % low on the rise and 8 % high on
+       the fall. By block on the rise: rx 0.205 against 0.214, drv 0.107 against
+       0.121, two stages 0.265 against 0.265, tap 0.225 against 0.242, smux 0.793 against 0.710,
+       obuf 0.099 against 0.057 ps (five kicks first)
+   * - one kick held flat over its window
+     - 1.576 ps, 1.75 times the five-kick figure; by block on the rise 1.2 (obuf) to
+       2.2 (drv) times
+   * - quiet cycles in the three five-kick runs (37, 37 and 33 cycles, eight settling)
+     - all within 0.1 ps
+   * - unkicked run of 20 cycles, full bench before the loads were lumped, observers against
+       their last cycle
+     - the strobe's rise moves 0.30, 0.08 and 0.03 ps in cycles 2 to 4, then stays within
+       ±0.04 ps in a pattern of four cycles that every observer shares (the divider on ck). The
+       strobe's fall settles slowly: 0.029 ps in cycle 4, 0.014 in cycle 8, 0.003 in cycle 16.
+       The line's observers stay within ±0.05 ps from cycle 2
+   * - tap timing run of three cycles against five
+     - lag 583.576 against 583.583 ps (full bench)
+
+Earlier checks on the bench of commit 86ca0a6 (another multiplexer, several decks, six kicks a
+node), not rerun: kicks of zero charge showed apparent shifts of 0.023 ps rms, at most 0.09 ps;
+a steady current of ±2 µA into a node against ∫ Γ dτ from the kicks gave ratios of 0.93 to 1.12.
 
 Tracking by the loop
 --------------------
@@ -267,11 +360,19 @@ What is left out
   carry no current, so they add only thermal noise on a few femtofarads, which is not simulated.
 * Charge that a floating node keeps to the next edge: the devices around it are off then, so its
   noise is small, and it is not counted.
-* Noise outside each node's window, where Γ is taken as zero.
+* Noise outside each node's window, where Γ is taken as zero, and after the strobe's crossing.
+* The sensitivity of floating nodes and dead ends, which take no kick and count as rails (see
+  Kicks).
 * The noise of the made taps t1 and t3 to t8, of the select buffers and of the clock multiplexer.
   Only t6 is on a strobe edge's path, and its tap buffer is counted through the figures of t2.
+  The made taps' own loads and the clock multiplexer are lumped capacitors.
 
 These parts are approximated:
+
+* Each node's sensitivity over its window is one kick in its middle, taken as the peak of a
+  triangle. At slow this is within 8 % of five kicks over each window on each strobe edge, and
+  within 0.02 to 0.09 ps in every block (Checks); ``rj_strobe_flat_bound_ps`` holds the same
+  kicks flat over their windows, which bounds it.
 
 * Stages 1 and 3 to 6 take the figures of the stage under test. They see the same code, input
   slew and load.
@@ -286,6 +387,18 @@ These parts are approximated:
 
 Failures met
 ------------
+
+**Quiet cycles 0.186 ps apart, and 4,100 s of CPU.** With four settling cycles the first of four
+kick decks (36 cycles, several hundred kicks, floating multiplexer nodes kicked) failed its
+quiet-cycle check at slow. An unkicked run of 20 cycles showed what settles: the strobe's fall
+still moves 0.029 ps from the fourth cycle (0.014 ps from the eighth), and the divider on ck moves
+every observer by up to ±0.04 ps in a pattern of four cycles. The kick run now settles eight
+cycles, its quiet cycles stand a multiple of four cycles apart, and floating nodes take no kick,
+so no kick leaves charge behind; its quiet cycles agree within 0.04 ps (the 0.1 ps tolerance is
+unchanged). The unkicked run alone does not reach 0.186 ps, so the rest was most likely charge
+that kicked floating nodes carried on, not shown apart. The cost came down by one kick a node in
+one run (46 kicks), four-cycle timing and reference runs, and lumped made-tap and clock
+multiplexer loads.
 
 **Unselected channels kicked.** The stack nodes of the seven unselected multiplexer channels were
 coupled below ground and above the supply, so their enable devices did not read as off and the
