@@ -183,13 +183,17 @@ def test_parameters_without_drift_runs_keep_the_delay_over_temperature():
     stage = {"t0_rise_ps": 138.0, "fine_step_first_ps": 0.93, "fine_step_last_ps": 0.78, "fine_range_ps": 26.3,
              "coarse_range_ps": 78.4, "range_overlap_ps": -5.2, "range_unit_ps": 74.3, "stage_max_ps": 765.4}
     figures = {"stage": stage,
-               "tdc": {"tdc_tap_ps": 285.0, "tdc_count_266": 12, "tdc_count_533": 6},
+               "tdc": {"tdc_tap_ps": 285.0, "tdc_count_266": 12, "tdc_count_533": 6, "tdc_offset_ps": 84.4,
+                       "tdc_offset_resolution_ps": 15.5},
                "pd": {"pd_offset_ps": -0.5, "pd_window_lo_ps": -16.5, "pd_window_hi_ps": 17.5,
                       "pd_latency_ps": 516.0, "pd_tap_delay_ps": 184.0},
                "div4": {"update_divide_ratio": 4, "uclk_delay_ps": 271.0}}
     parameters = model.parameters_from("tt", figures)
     assert parameters.line.stage_ps((1, 2, 3), 10.0) == parameters.line.stage_ps((1, 2, 3))
     assert parameters.stage is stage
+    unprobed = figures | {"tdc": {"tdc_tap_ps": 285.0, "tdc_count_266": 12, "tdc_count_533": 6}}
+    with pytest.raises(ValueError, match="timed no capture offset"):
+        model.parameters_from("tt", unprobed)
     partial = figures | {"drift_cold": {"drift_t0_ps": 137.0}}
     with pytest.raises(ValueError):
         model.parameters_from("tt", partial)

@@ -164,3 +164,15 @@ def test_fine_scale_moves_fine_alone():
     assert scaled.coarse_ps == FIT.coarse_ps and scaled.range_ps == FIT.range_ps
     with pytest.raises(PlantError):
         FIT.with_fine_scale(0.0)
+
+
+@pytest.mark.parametrize("period, tap3, tap5", [(800.0, False, True), (533.3, True, True), (400.0, True, False),
+                                                (1600.0, False, False)])
+def test_tap_levels_at_the_reference_edge_tell_the_line_in_periods(period, tap3, tap5):
+    # code 0 gives a line of 800 ps: one, one and a half, two and half a period
+    line = Line(FIT, (0, 0, 0))
+    for index in range(12):
+        line.launch(index, index * period, period)
+        line.advance(index * period)
+    now = 11 * period
+    assert (line.tap_high(3, now), line.tap_high(5, now)) == (tap3, tap5)

@@ -371,7 +371,9 @@ def bench(corner):
                 "jump_relock_cycles": float(max(result.get("lock_cycles") or 3 * LOCK_LIMIT for result in jumps))}
     figures |= relock_figures(relock_results)
     figures |= range_figures(range_results)
-    # random jitter estimate at the strobe (row random_jitter, slow only), on the stage figures above
+    rtl_done = time.monotonic()
+
+    # Random jitter estimate at the strobe, slow only
     if corner.name == "slow":
         figures |= jitter.strobe_jitter(corner, stage)
 
@@ -385,7 +387,8 @@ def bench(corner):
         "model_tdc_capture_spread_ps": (parameters.tdc.capture_high_ps - parameters.tdc.capture_low_ps) / 2,
         "model_drift_ppm_per_c": parameters.line.range_drift.linear * 1e6,
         "model_block_s": blocks_done - started,
-        "model_rtl_s": time.monotonic() - blocks_done,
+        "model_rtl_s": rtl_done - blocks_done,
+        "model_jitter_s": time.monotonic() - rtl_done,
     }
     after = os.times()
     figures["model_cpu_s"] = (after.children_user + after.children_system + after.user + after.system
