@@ -710,7 +710,10 @@ update, the drift of a long line takes many updates of walk on top of the count 
 in-window updates. After the fixes V1, V2 and S5 of the design review, and at the reworked stage's
 figures, the bench rejects 2 of 1,608 kept codes and 4 relocks take over 64 cycles (worst 84), each
 through a range carry (below). With the range overlap at 1 fine step every relock of the bench is
-within 64 cycles (worst 60), and 2 correct kept codes are still rejected, a listed miss.
+within 64 cycles (worst 60), and 2 correct kept codes are still rejected, a listed miss. The
+boundary bench and the controller testbench ran on a Verilog plant of their own, which was retired
+on commit d0c88a9; their cases run on the model's plant in the logic bench, and the sweep of kept
+codes through the preset path is not among them (``signoff/pending``).
 
 **Range carry lands off.** With the reworked stage's figures the model bench at tt gave relocks of
 77 and 86 cycles (266.00 and 393.43 MHz, −10 °C), each through a range carry, and the logic bench's
@@ -721,8 +724,10 @@ boundary, and 4 fine steps landed up to 64, 80 and 47 ps off at tt, slow and fas
 1 fine step gives the smallest worst landing at every corner (44, 50 and 40 ps), and with it the
 model's worst relock is 62, 23 and 27 cycles (the model run on the block decks of the CI run, with
 the controller rebuilt) and the controller testbench's carry cases pass. The wander case at tt
-still drops lock for 4 of 48 updates and stays a listed miss of the logic bench; the case at slow
-passes.
+still dropped lock for 4 of 48 updates. Since then a carry leaves a step of three and maintain walks
+at once on a sample that agrees with its last move (``doc/notes_ctrl.rst``, Code moves), and the
+wander case holds lock at every update at tt, slow and fast, with the model's worst relock at 45,
+23 and 25 cycles.
 
 **A run skipped on a split edge.** After the load enable, the model bench at fast missed
 ``lock_time`` (600 cycles, the case's limit): a preset of (2, 2, 7) at 533 MHz, 8.9 % long, passed
@@ -735,6 +740,30 @@ is now skipped only when the sample's code also stood through the update before 
 (``previous_q == earlier_q``); otherwise the run starts. The case then locks in 64 cycles, and the
 model bench gives ``lock_time`` 168, 189 and 166 cycles at tt, slow and fast (runs of
 ``signoff sim signoff/walphase.toml model`` on commit 728c98b).
+
+**Lock held at two periods.** Locked at 266 MHz, a reference that jumped to 532 MHz left the line
+at exactly two periods, inside the detector's window, and lock stayed high there for 55 to 59
+updates until the timed recount (the model's jump cases at tt on the logic bench's figures; 53 to
+55 in the design review's runs); a jump of one and a half times held it for 2 updates. Nothing in
+the loop sees the line's length in periods once the TDC has placed the range. A harmonic check in
+the detector now samples the tap 3 and tap 5 buffer copies on t0's rise, and maintain drops lock and
+recounts when either says that the line is outside 0.8 to 4/3 of a period (``doc/notes_ctrl.rst``,
+Harmonic check). The jump cases of the model bench count 0 updates locked at other than one period
+at tt, slow and fast.
+
+**Harmonic flags on a refilling line.** The first build of the check acted from the first update
+in maintain. In the transistor runs' locked start, and after a standby release, the line is still
+filling at the first samples, tap 5 reads low, and the logic bench's wrapper case at tt dropped
+lock at once and recounted (lock from cycle 26 instead of 2). The flags now count only from the
+second update in maintain.
+
+**A stale sample sent the walk past its target.** To speed the walk back after a carry, maintain
+first acted on every sample outside the window that asked for the way the last move went. After
+track's turn, with a step of three, the sample in hand came from the code before the turn, and the
+walk went three steps past one period; at slow with the TDC two taps long (410 MHz) it then spent
+four samples outside the window, recounted, was sent back by the wrong count, and looped until the
+watchdog. The rule now holds only at a step of one fine step, where it can overshoot the window's
+edge by one step at most.
 
 **Reset never seen in Icarus.** The d_cosim shim writes 0 to every input before any process waits,
 so a reset held low from time 0 is never a falling edge, and with uclk stopped in reset the
@@ -824,11 +853,23 @@ drives its code lines from sources, and the drift runs failed at every corner. T
 own control section with the reworked bench's code waveforms: code 0, fine 31, coarse 4 and range 7,
 one period each.
 
+**Random jitter estimate out of the model bench.** At slow the first kick deck failed the
+estimate's own quiet-cycle check (0.186 ps between two unkicked cycles against 0.1 ps), and the
+estimate needed about 4,100 s of CPU over four decks of about 290 kicks. The quiet cycles came after
+only four settling cycles, while the strobe's fall was still settling (0.029 ps at cycle 4), and
+the divider on ck moves every edge by up to 0.04 ps in a four-cycle pattern. Kicked floating nodes
+of the multiplexer probably carried charge on; an unkicked run alone reaches only 0.04 ps. The
+estimate is now one kick run of 46 kicks, one per driven node, read as a triangle over its window
+(within 8 % of five kicks a window), with no kicks on floating nodes, eight settling cycles and
+quiet cycles four cycles apart. The made taps' and the clock multiplexer's loads are lumped, and
+the timing and reference runs are shorter. It runs in the model bench at slow (0.849 ps rms, an
+estimate, on commit 9351a5c; ``doc/notes_jitter.rst``) for about 353 s of CPU and wall time.
+
 **Random jitter estimate broken by the rising-edge multiplexer.** The path bench tied every
 multiplexer input but the selected one low, so the strobe never fell once ``smux`` was built from
 rising edges, and the estimate stopped at slow. The path bench now drives the multiplexer as the
 IP does, with the strobe's fall counted through six stages on their rising edge. Its first kick deck
 at slow fails the estimate's own quiet-cycle check (0.186 ps between two unkicked cycles against
 0.1 ps), and the whole estimate would take about 4,100 s of CPU, so it is out of the model bench
-until both are mended, and row ``random_jitter`` is pending.
+until both are mended (the entry above).
 

@@ -496,7 +496,18 @@ slow, tt and fast, but the seven range units of a stage differ by up to 10 ps (7
 tt), so the overlap differs from boundary to boundary. Over every boundary of the stage bench's
 figures, 1 fine step gives the smallest worst landing error at the three corners: 44, 50 and 40 ps
 of line delay at tt, slow and fast, against 64, 80 and 47 ps for the 4 fine steps used before. That
-is still outside the detector's window, so lock can drop for a few updates after a carry.
+is still outside the detector's window, so maintain must walk back quickly after a carry.
+
+Two rules bring it back before lock can drop (4 updates outside the window). A range carry leaves
+a step of three fine steps, halved only where a fresh sample turns the walk round. And outside the
+window at a step of one, a sample that asks for the way the last move went is acted on at once,
+without waiting for a sample of the new code: the code it tells about lay further out, so the walk
+goes at most one step past the window's edge, and the window is several steps wide. A walk with a
+larger step still waits for fresh samples, since a stale sample from before a turn would send it
+past the target (the logic bench's case of a count two taps long at slow and 410 MHz did that and
+recounted until the watchdog). The logic bench's wander across a range boundary now holds lock at
+every update at tt, slow and fast, and the worst relock after standby fell from 53 to 45 cycles at
+tt in the model.
 
 Standby, monitor and watchdog
 -----------------------------
@@ -608,9 +619,56 @@ windows at each corner, and flags 263.34 and 538.33 MHz from reset.
 
 The model bench times err to a 64th of a window.
 
-A jump to exactly twice the frequency while locked keeps the line inside the window at two
-periods, and lock stays high until the next timed recount finds the new count. In the logic bench
-(266 to 532 MHz at tt) that takes 222 reference cycles.
+Harmonic check
+~~~~~~~~~~~~~~
+
+A reference that jumps to twice its frequency while locked leaves the line at exactly two periods,
+where the detector sits in its window, and before the harmonic check lock stayed high there until
+the next timed recount (53 to 55 updates in the model at every corner). The detector therefore
+samples two taps on t0's rise. Its own clock buffer on t0 (``rc``) clocks two kit flops, whose D
+inputs are the copies of the detector's input buffer that already sit on t3 and t5, so no tap
+gains a load. A second rank on the detector's mid-cycle clock (``ck2``) moves the flags half a
+period away from uclk, as ``win`` is. With the line at m periods, tap k sampled at t0's rise shows
+t0 as it was k·m/8 periods earlier, high in the first half of a period, which gives these levels:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line in periods
+     - tap 3 at t0's rise
+     - tap 5 at t0's rise
+     - flag
+   * - below 0.8
+     - low
+     - low
+     - ``line_short``
+   * - 0.8 to 4/3
+     - low
+     - high
+     - none
+   * - 4/3 to 1.6
+     - high
+     - high
+     - ``line_long``
+   * - 1.6 to 8/3
+     - high
+     - low
+     - both
+
+At one period each sample lies an eighth of a period from the nearest edge of its tap (234 ps at
+533 MHz), and at one and a half periods tap 3 lies a sixteenth of a period inside its high time.
+Within the band a reference can only jump by up to a factor of two, so the line never reaches the
+next pass band at 8/3 periods. The flops' reset is ``en``, so both flags are low in standby; tap 5
+enters its flop through an inverter, so that a cleared flop reads as no news.
+
+In maintain a flag drops lock in the same update and recounts, like a loss of lock. The flags
+count only from the second update in maintain: after a release, and after the transistor runs'
+locked start, the line refills and its first samples read short. The model bench's jump cases lock
+at one frequency, jump to twice, one and a half and half of it and back, each at four instants of
+the update cycle (36 cases a corner), and count every update after the first one following a jump
+at which lock is high with the line at other than one period. That count is 0 at every corner;
+without the check the same cases gave 55 to 59 updates at two periods and 2 at one and a half, at
+tt on the logic bench's figures.
 
 Transistor-loop wrapper
 -----------------------

@@ -288,6 +288,22 @@ def relock_cases(parameters):
     return cases
 
 
+def kept_cases(parameters):
+    """Kept codes preset after a drift of either sign, either side of every count boundary."""
+    return [{"kind": "kept", "frequency": 1e6 / period, "drift": drift, "capture_ps": capture,
+             "name": f"{1e6 / period:.2f} MHz kept code preset after {drift:+g} C, capture {capture:.0f} ps"}
+            for period, capture in boundary_cases(parameters) for drift in (DRIFT_C, -DRIFT_C)]
+
+
+def kept_figures(results):
+    """Kept codes that the check sent to a range search, and the slowest lock after a preset."""
+    slowest = max((result.get("relock_cycles") or 3 * LOCK_LIMIT) if result.get("relocked") else 3 * LOCK_LIMIT
+                  for result in results)
+    return {"kept_cases": float(len(results)),
+            "kept_rejected": float(sum(1 for result in results if result.get("rejected") or result.get("fault"))),
+            "kept_lock_cycles": float(slowest)}
+
+
 def range_cases():
     # 1 % outside each band edge
     below, above = round(BAND_MHZ[0] * 0.99, 2), round(BAND_MHZ[1] * 1.01, 2)
@@ -356,14 +372,16 @@ def bench(corner):
     }
 
     locks, relocks, ranges = lock_cases(parameters) + jump_cases(), relock_cases(parameters), range_cases()
-    cases = locks + relocks + ranges
+    kept = kept_cases(parameters)
+    cases = locks + relocks + ranges + kept
     try:
         results = cosim.run(corner.folder / "model", parameters, cases)
     except cosim.CosimError as error:
         raise deck.SimulationError(str(error)) from None
     lock_results = results[:len(locks)]
     relock_results = results[len(locks):len(locks) + len(relocks)]
-    range_results = results[len(locks) + len(relocks):]
+    range_results = results[len(locks) + len(relocks):len(locks) + len(relocks) + len(ranges)]
+    kept_results = results[len(locks) + len(relocks) + len(ranges):]
     figures |= lock_figures(lock_results)
     jumps = [result for result, case in zip(lock_results, locks) if case["kind"] == "jump"]
     figures |= {"jump_cases": float(len(jumps)),
@@ -371,6 +389,7 @@ def bench(corner):
                 "jump_relock_cycles": float(max(result.get("lock_cycles") or 3 * LOCK_LIMIT for result in jumps))}
     figures |= relock_figures(relock_results)
     figures |= range_figures(range_results)
+    figures |= kept_figures(kept_results)
     rtl_done = time.monotonic()
 
     # Random jitter estimate at the strobe, slow only

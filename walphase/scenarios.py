@@ -13,6 +13,8 @@ from .plant import Parameters
 HOLD_CYCLES = 16
 RESET_CYCLES = 8
 LOCK_LIMIT_CYCLES = 600
+# The sequencer's range search, where a failed check goes
+RANGE_STATE = 3
 MONITOR_WINDOW_NS = 512 * 10
 
 
@@ -192,6 +194,31 @@ async def relock_case(dut, parameters, case):
     return result
 
 
+async def kept_case(dut, parameters, case):
+    """Firmware keeps the code of a lock, disables the loop, and after a drift presets the kept
+    code: the check must take it (no range search) and lock must follow."""
+    loop = await begin(dut, parameters, case["frequency"], capture_ps=case.get("capture_ps"))
+    first = Watch(loop, loop.cycle)
+    await settle(loop, first, LOCK_LIMIT_CYCLES)
+    first.close()
+    if not first.held:
+        loop.halt()
+        return outcome(loop, first, relocked=False, relock_cycles=None, reason="no first lock")
+
+    kept = loop.updates[-1].code
+    await loop.write(CTRL, 0)
+    loop.drift(case["drift"])
+    states = []
+    loop.update_hooks.append(lambda update: states.append(int(dut.core.state_q.value)))
+    start = await apply_preset(loop, kept)
+    watch = Watch(loop, start)
+    await settle(loop, watch, LOCK_LIMIT_CYCLES)
+    result = outcome(loop, watch, relocked=watch.held, relock_cycles=watch.cycles_to_lock(),
+                     rejected=RANGE_STATE in states, kept=list(kept))
+    loop.halt()
+    return result
+
+
 async def range_case(dut, parameters, case):
     """A reference out of band from reset, or one that stops or leaves the band while locked. It must
     end with err high, lock low, and no lock at other than one period on the way."""
@@ -270,7 +297,8 @@ def start_locked(dut, code):
     core.timer_q.value = (1 << len(core.timer_q)) - 1
 
 
-KINDS = {"lock": lock_case, "jump": jump_case, "relock": relock_case, "range": range_case, "step": step_case}
+KINDS = {"lock": lock_case, "jump": jump_case, "relock": relock_case, "kept": kept_case, "range": range_case,
+         "step": step_case}
 
 
 async def run_case(dut, parameters, case):
