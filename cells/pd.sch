@@ -428,17 +428,48 @@ N 2660 120 2680 120 {lab=late}
 C {lab_pin.sym} 2680 120 2 0 {name=l_xlate_X sig_type=std_logic lab=late}
 T {and2_1: late low in standby} 2660 80 0 0 0.3 0.3 {}
 T {harmonic check: tap 3 high or tap 5 low on t0's rise puts the line outside 0.8 to 4/3 of a period} 1400 460 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 900 0 0 {name=xh5_n VDD=vdd VSS=vss prefix=sg13g2_}
-N 1260 900 1240 900 {lab=h5}
-C {lab_pin.sym} 1240 900 0 0 {name=l_xh5_n_A sig_type=std_logic lab=h5}
-N 1340 900 1360 900 {lab=h5_n}
-C {lab_pin.sym} 1360 900 2 0 {name=l_xh5_n_Y sig_type=std_logic lab=h5_n}
-T {inv_1: a low tap 5 reads 1, so a cleared flop means no news} 1260 860 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 600 0 0 {name=xh3_1 VDD=vdd VSS=vss prefix=sg13g2_}
+N 760 600 740 600 {lab=h3}
+C {lab_pin.sym} 740 600 0 0 {name=l_xh3_1_A sig_type=std_logic lab=h3}
+N 840 600 860 600 {lab=h3_1}
+C {lab_pin.sym} 860 600 2 0 {name=l_xh3_1_Y sig_type=std_logic lab=h3_1}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 950 600 0 0 {name=xh3_2 VDD=vdd VSS=vss prefix=sg13g2_}
+N 910 600 890 600 {lab=h3_1}
+C {lab_pin.sym} 890 600 0 0 {name=l_xh3_2_A sig_type=std_logic lab=h3_1}
+N 990 600 1010 600 {lab=h3_2}
+C {lab_pin.sym} 1010 600 2 0 {name=l_xh3_2_Y sig_type=std_logic lab=h3_2}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 600 0 0 {name=xh3_3 VDD=vdd VSS=vss prefix=sg13g2_}
+N 1060 600 1040 600 {lab=h3_2}
+C {lab_pin.sym} 1040 600 0 0 {name=l_xh3_3_A sig_type=std_logic lab=h3_2}
+N 1140 600 1160 600 {lab=h3_3}
+C {lab_pin.sym} 1160 600 2 0 {name=l_xh3_3_Y sig_type=std_logic lab=h3_3}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1250 600 0 0 {name=xh3_4 VDD=vdd VSS=vss prefix=sg13g2_}
+N 1210 600 1190 600 {lab=h3_3}
+C {lab_pin.sym} 1190 600 0 0 {name=l_xh3_4_A sig_type=std_logic lab=h3_3}
+N 1290 600 1310 600 {lab=h3_d}
+C {lab_pin.sym} 1310 600 2 0 {name=l_xh3_4_Y sig_type=std_logic lab=h3_d}
+T {four inv_1: the tap copies reach the flops as late as rc, which drives the detector's delay line too} 800 520 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 900 0 0 {name=xh5_1 VDD=vdd VSS=vss prefix=sg13g2_}
+N 760 900 740 900 {lab=h5}
+C {lab_pin.sym} 740 900 0 0 {name=l_xh5_1_A sig_type=std_logic lab=h5}
+N 840 900 860 900 {lab=h5_1}
+C {lab_pin.sym} 860 900 2 0 {name=l_xh5_1_Y sig_type=std_logic lab=h5_1}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 950 900 0 0 {name=xh5_2 VDD=vdd VSS=vss prefix=sg13g2_}
+N 910 900 890 900 {lab=h5_1}
+C {lab_pin.sym} 890 900 0 0 {name=l_xh5_2_A sig_type=std_logic lab=h5_1}
+N 990 900 1010 900 {lab=h5_2}
+C {lab_pin.sym} 1010 900 2 0 {name=l_xh5_2_Y sig_type=std_logic lab=h5_2}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 900 0 0 {name=xh5_3 VDD=vdd VSS=vss prefix=sg13g2_}
+N 1060 900 1040 900 {lab=h5_2}
+C {lab_pin.sym} 1040 900 0 0 {name=l_xh5_3_A sig_type=std_logic lab=h5_2}
+N 1140 900 1160 900 {lab=h5_d}
+C {lab_pin.sym} 1160 900 2 0 {name=l_xh5_3_Y sig_type=std_logic lab=h5_d}
+T {three inv_1: a low tap 5 reads 1, so a cleared flop means no news} 800 820 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 600 0 0 {name=xharm1_long VDD=vdd VSS=vss prefix=sg13g2_}
 N 1510 580 1490 580 {lab=rc}
 C {lab_pin.sym} 1490 580 0 0 {name=l_xharm1_long_CLK sig_type=std_logic lab=rc}
-N 1510 600 1490 600 {lab=h3}
-C {lab_pin.sym} 1490 600 0 0 {name=l_xharm1_long_D sig_type=std_logic lab=h3}
+N 1510 600 1490 600 {lab=h3_d}
+C {lab_pin.sym} 1490 600 0 0 {name=l_xharm1_long_D sig_type=std_logic lab=h3_d}
 N 1510 620 1490 620 {lab=en}
 C {lab_pin.sym} 1490 620 0 0 {name=l_xharm1_long_RESET_B sig_type=std_logic lab=en}
 N 1690 580 1710 580 {lab=long1}
@@ -461,8 +492,8 @@ T {dfrbp_1: moves half a period from uclk, like win} 2160 560 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 900 0 0 {name=xharm1_short VDD=vdd VSS=vss prefix=sg13g2_}
 N 1510 880 1490 880 {lab=rc}
 C {lab_pin.sym} 1490 880 0 0 {name=l_xharm1_short_CLK sig_type=std_logic lab=rc}
-N 1510 900 1490 900 {lab=h5_n}
-C {lab_pin.sym} 1490 900 0 0 {name=l_xharm1_short_D sig_type=std_logic lab=h5_n}
+N 1510 900 1490 900 {lab=h5_d}
+C {lab_pin.sym} 1490 900 0 0 {name=l_xharm1_short_D sig_type=std_logic lab=h5_d}
 N 1510 920 1490 920 {lab=en}
 C {lab_pin.sym} 1490 920 0 0 {name=l_xharm1_short_RESET_B sig_type=std_logic lab=en}
 N 1690 880 1710 880 {lab=short1}

@@ -113,10 +113,10 @@ def short_run(tmp_path, offsets, positions, count=9, lock=True, high_time=None, 
         "v(line_long)": np.zeros_like(time),
         "v(line_short)": np.zeros_like(time),
         loop.HARMONIC_CLOCK: square(time, reference, PERIOD / 2, VDD),
-        "v(xdut.dummy_pd_r3)": square(time, np.append(reference[0] - 5 * PERIOD / 8, reference + 3 * PERIOD / 8)
-                                      + tap3_late, PERIOD / 2, VDD),
-        "v(xdut.dummy_pd_r5)": square(time, np.append(reference[0] - 3 * PERIOD / 8, reference + 5 * PERIOD / 8),
-                                      PERIOD / 2, VDD),
+        "v(xdut.xpd.h3_d)": square(time, np.append(reference[0] - 5 * PERIOD / 8, reference + 3 * PERIOD / 8)
+                                   + tap3_late, PERIOD / 2, VDD),
+        "v(xdut.xpd.h5_d)": square(time, np.append(reference[0] - 7 * PERIOD / 8, reference + PERIOD / 8),
+                                   PERIOD / 2, VDD),
     }
     for index in range(22):
         columns[f"v(q{index})"] = level(time, [(uclk[0] + 1e-9, 1 if index < count else 0)])

@@ -50,9 +50,10 @@ SHORT_CYCLES = 10
 HOLD_WINDOW_CYCLES = 8
 FIRST_EDGE_NS = 1.0
 
-# The harmonic check's clock in the detector and the tap 3 and tap 5 copies that it samples
+# The harmonic check's clock in the detector and its flops' inputs from tap 3 and from tap 5,
+# inverted, with their levels at one period
 HARMONIC_CLOCK = "v(xdut.xpd.rc)"
-HARMONIC_INPUTS = {"v(xdut.dummy_pd_r3)": "low", "v(xdut.dummy_pd_r5)": "high"}
+HARMONIC_INPUTS = {"v(xdut.xpd.h3_d)": "low", "v(xdut.xpd.h5_d)": "low"}
 
 WATCHED = (["v(xdut.p0)", "v(xdut.p8)", "v(uclk)", "v(lock)", "v(err)", "v(win)", "v(arm)", "v(clock)", "v(strobe)",
             "v(vdd)", "i(vsupply)", "v(line_long)", "v(line_short)", HARMONIC_CLOCK, *HARMONIC_INPUTS]
@@ -291,10 +292,11 @@ def lock_held(time, columns, vdd):
 
 
 def harmonic_figures(time, columns, vdd, start, stop):
-    """The harmonic check at one period: updates at which either flag was high, and the least time
-    from a sampling edge to an edge of the tap copy that it samples, each copy at its right level."""
+    """The harmonic check at one period: updates after the first at which either flag was high (the
+    first samples a line still filling, and the controller skips it), and the least time from a
+    sampling edge to an edge of a flop's input, each input at its right level."""
     flags = (measure.logic_samples(time, columns["v(uclk)"], columns["v(line_long)"], vdd)
-             | measure.logic_samples(time, columns["v(uclk)"], columns["v(line_short)"], vdd))
+             | measure.logic_samples(time, columns["v(uclk)"], columns["v(line_short)"], vdd))[1:]
     clock = measure.crossings(time, columns[HARMONIC_CLOCK], vdd / 2, "rise")
     clock = clock[(clock >= start) & (clock <= stop)]
     if clock.size == 0:
