@@ -713,7 +713,10 @@ through a range carry (below). With the range overlap at 1 fine step every reloc
 within 64 cycles (worst 60), and 2 correct kept codes are still rejected, a listed miss. The
 boundary bench and the controller testbench ran on a Verilog plant of their own, which was retired
 on commit d0c88a9; their cases run on the model's plant in the logic bench, and the sweep of kept
-codes through the preset path is not among them (``signoff/pending``).
+codes is now the model bench's kept-code cases: a lock, the loop disabled, a drift of ±10 °C with
+the fitted drift (smaller than the plan's 0.15 %/°C), and the kept code preset, at both sides of
+every count boundary and three capture offsets. None is rejected at tt, slow or fast, and the
+slowest lock after the preset write takes 58, 59 and 47 cycles.
 
 **Range carry lands off.** With the reworked stage's figures the model bench at tt gave relocks of
 77 and 86 cycles (266.00 and 393.43 MHz, −10 °C), each through a range carry, and the logic bench's

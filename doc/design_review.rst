@@ -7,6 +7,13 @@ the plan. A second reading of the plan and the specification later found six mor
 This table keeps each finding with the fix as built and the test or run that covers it. Where the
 part is not built yet, the table says so, and the item is on ``signoff/pending``.
 
+The controller testbench (``tests/rtl``) and the boundary bench ran the controller on a Verilog
+plant of their own, which was retired on commit d0c88a9. Each of their cases that the logic bench
+lacked now runs on the model's plant in the logic bench under the same number and name
+(``tests/logic/controller_cases.py``), and the boundary bench's sweep of kept codes is the model
+bench's kept-code cases at every count boundary. Entries below that name a testbench case mean
+that case as it runs now.
+
 Findings of the first review
 ----------------------------
 
@@ -156,10 +163,10 @@ Cases of the second reading
      - The kept-code check rejects correct codes near a count boundary (0.36 u off before spread at
        289 MHz fast after 10 °C of cooling), so relock takes 72 cycles.
      - The check decodes from the measured TDC transfer (V1 below), and a passed check may walk
-       with climb steps and exchange (V2, S5 below). The boundary bench now rejects 2 of 1,608
-       correct kept codes.
-     - Boundary bench (``make rtl-boundary``, a listed miss in pytest), and row ``relock_standby``
-       of the model.
+       with climb steps and exchange (V2, S5 below). The boundary bench rejected 2 of 1,608
+       correct kept codes on its retired plant.
+     - The model bench's kept codes preset after a drift of either sign at every count boundary
+       (``kept_rejected``: none at tt, slow and fast), and row ``relock_standby`` of the model.
    * - S6
      - major
      - The frequency monitor runs through standby, raises err for a good reference, and can clear
@@ -202,8 +209,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - A passed check cleared the exchange permission, so a drift that walks fine to an end went
        back through measure, range and track (92 cycles at tt, 272 MHz).
      - One exchange is allowed after a passed check, as after a track turn.
-     - Row ``relock_standby`` of the model bench at every corner, and the boundary bench (every
-       relock within 64 cycles; 2 correct kept codes rejected, listed).
+     - Row ``relock_standby`` of the model bench at every corner, and the model bench's kept-code
+       cases at every count boundary.
    * - V3
      - major
      - early, late and win fed about 60 flops through logic with 1 ns of slack left at slow.
@@ -226,7 +233,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
        step down left a 522 ps pulse.
      - The controller ramps down: at most one coarse step, or three quarters of K fine steps, in
        one update.
-     - Controller testbench case 12 (a listed miss at 1.03 coarse steps on its plant) and row
+     - Controller case 12 of the logic bench (a listed miss at 1.248 coarse steps at fast on the
+       model's plant, whose range units differ by up to 9 ps a stage) and row
        ``glitch_free`` with the controller's own largest moves in the switch bench (in CI, met at
        tt, slow and fast in the CI run of commit c7a33cd).
    * - V6
@@ -283,15 +291,16 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - After a passed check the walk climbs in steps of K/2 (at most 12) fine steps until the
        detector turns, then halves its step.
      - Row ``relock_standby`` of the model bench at every corner, at count boundaries and both drift
-       signs; the boundary bench at the plan's 0.15 %/°C, every relock within 64 cycles.
+       signs; the model bench's kept codes preset after a drift at every count boundary, none
+       rejected.
 
 Review of the model, the controller and the corners
 ---------------------------------------------------
 
 The landed design was read again by one reviewer with no part in it, who also ran the controller
 RTL on the model fitted at tt, slow and fast on cases that no bench held. Of the ten findings, M3
-to M6 and M10 sit in the stage, its code path, the outputs and the packages. M1, M2 and M7 to
-M9 are not fixed yet; their lines say what runs today and that no test covers the fix. The runs named are runs of
+to M6 and M10 sit in the stage, its code path, the outputs and the packages, and M1, M2 and M7 to
+M9 in the detector, the controller and the model bench. The runs named are runs of
 ``signoff sim`` on commit 71931c4 (schematics with estimated wire loads) unless the entry names
 another; the CI run recorded in the design notes repeats those of CI.
 
@@ -360,37 +369,54 @@ another; the CI run recorded in the design notes repeats those of CI.
      - A reference that jumps to twice its frequency while locked leaves the line at two periods
        inside the window, with lock high until the timed recount (53 to 55 updates); 1.5 times
        holds lock for 4 updates at slow and fast.
-     - Not built yet (a harmonic check on a tap copy mid-line).
-     - None yet. The logic bench's case of 266 to 532 MHz while locked runs and shows the fault
-       (lock high at two periods for 222 cycles), and passes only because it checks the relock
-       after it.
+     - A harmonic check in the detector: two kit flops on the detector's clock buffer of t0 sample
+       the copies of its input buffer on t3 and t5 (through inverter chains that match the clock
+       buffer's delay), a second rank on the mid-cycle clock retimes them, and maintain drops lock
+       and recounts when the line is outside 0.8 to 4/3 of a period. The model and the logic
+       bench's plant carry it, and so do the cosim wrapper and the loop decks.
+     - Row ``one_period_model`` of the model bench, which now holds 36 jump cases a corner (twice,
+       one and a half times and half the frequency and back, at four instants of the update
+       cycle) and counts every update after the first one following a jump with lock high at other
+       than one period: 0 at tt, slow and fast (CI run in the design notes). The loop bench's hold
+       run on transistors checks that neither flag rises at one period and times the flops' inputs
+       against their clock (``harmonic_flags``, ``harmonic_margin_ps``).
    * - M2
      - major
      - References 2 to 4 % outside the band lock at one period with err low: one monitor count is
        1.2 %, and the thresholds sit at 256 and 550 MHz.
-     - Not built yet (a longer count window and thresholds within 1 % of the band edges).
-     - None yet. Rows ``out_of_range`` and ``out_of_range_cases`` of the model bench run cases at
-       150 to 250 and 560 to 1,000 MHz only, none 1 % outside an edge.
+     - The monitor counts uclk over the last 512 pclk cycles, closing a window every 64 (0.29 % a
+       count at 266 MHz), against 10-bit thresholds at 339 and 686 counts (264.8 and 535.9 MHz
+       for a 100 MHz pclk), with MON_FRACTION for the two low bits.
+     - Rows ``out_of_range`` and ``out_of_range_cases`` of the model bench with 263.34 and
+       538.33 MHz from reset and as jumps from 400 MHz while locked at every corner: 0 misses of 17
+       cases; the logic bench's cases at both band edges at each corner (err low over four windows).
    * - M7
      - major
      - relock_standby had two cycles of margin at tt, and the planted TDC fault was caught only
        through them.
-     - Not built yet. The margin at tt is now 11 cycles (53 against 64) after the controller change
-       of M3, and the fault is no longer caught; it is listed in ``signoff/pending``.
-     - Row ``relock_standby`` (model bench, CI run of commit c7a33cd: 23, 53 and 26 cycles at slow,
-       tt and fast); no test yet catches the fault.
+     - Maintain walks back faster after a carry (a range carry leaves a step of three, and at a
+       step of one a sample that agrees with the last move is acted on at once). The planted TDC
+       fault now numbers the sample flops from the launch node (every count a tap high), and the
+       model bench needs the capture offset that the TDC bench's probes time, which a TDC whose
+       counts disagree with its own timing cannot give.
+     - Row ``relock_standby`` at every corner, count boundary and drift sign: 45, 23 and 25 cycles
+       at tt, slow and fast against the plan's 52. The fault run fails row ``one_period_model``
+       with the planted TDC fault at every corner. Kept codes preset after a drift at every count
+       boundary (model bench, ``kept_rejected``): none rejected.
    * - M8
      - major
      - A locked loop wandering across a range boundary at tt lands up to 44 ps off and drops lock
        for 4 of 48 updates.
-     - Not built yet.
-     - The logic bench's wander case at tt, still a listed miss, and at slow, which passes; none
-       at fast.
+     - The walk of M7: after the carry the code is back in the window before four samples have
+       fallen outside it.
+     - The logic bench's wander case at tt, slow and fast, with lock high at every update and no
+       listed miss.
    * - M9
      - major
      - Row random_jitter has no figure.
-     - Not built yet.
-     - None yet; the row is in ``signoff/pending``.
+     - One kick run of 46 kicks settled for eight cycles before its quiet-cycle check, beside
+       ``.noise`` under the sparse solver, in the model bench at slow.
+     - Row ``random_jitter`` in CI: 0.849 ps rms at slow, an estimate (``doc/notes_jitter.rst``).
    * - M10
      - minor
      - ``make plots`` imported matplotlib, which ``requirements.txt`` did not list.

@@ -767,9 +767,11 @@ Four cases are listed misses, each printed with its cause:
 
 Relock from kept codes at every TDC count boundary is the model bench's relock cases: ±10 °C at
 both ends and the middle of the TDC's capture offset, beside a grid every 6 MHz. They judge the
-relock time and the period, but they do not count kept codes that fail their check and go through
-range and track. The retired boundary bench did, on its own plant: 2 of 1,608 correct kept codes
-rejected, every relock within 64 cycles, worst 60 (``make rtl-boundary`` on commit 82417f6).
+relock time and the period. The model bench's kept-code cases count the kept codes that fail
+their check and go through range and track: each locks, disables the loop, drifts by ±10 °C and
+presets the kept code, at both sides of every count boundary. None is rejected at tt, slow or
+fast on the parameters fitted by ``signoff sim signoff/walphase.toml model`` on commit 5365c69.
+The retired boundary bench, on its own plant at the plan's 0.15 %/°C, rejected 2 of 1,608.
 
 ``make synth`` (Yosys with ``read_slang``, sg13g2_stdcell typical library) gives 3410 cells, 5 s.
 A timing run with OpenSTA on that netlist at the slow library (1.08 V, 125 °C), ideal clocks,
