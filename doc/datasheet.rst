@@ -73,7 +73,10 @@ registers are described in ``doc/notes_ctrl.rst``. The monitor counts ``uclk`` o
 ``pclk`` cycles, every 64 cycles. With its reset thresholds and a 100 MHz ``pclk`` it never flags a
 reference inside the band, flags one 1 % or more outside it (below 263.34 or above 538.33 MHz)
 within a window and a slice (5.76 µs) of the change, and flags a stopped one within 16 ``pclk``
-cycles and the synchronisers. Each stage takes every code through latches of
+cycles and the synchronisers. A harmonic check in the detector samples taps 3 and 5 on t0's rise;
+when they place the line outside 0.8 to 4/3 of a period (a reference that jumped to twice, one and
+a half times or half its frequency while locked), lock falls in that update and the controller
+recounts, so lock is never held at other than one period. Each stage takes every code through latches of
 its own, loaded after its rising edge has left it, and only inside the load window that ``load``
 opens: the controller toggles ``load`` with the code at an update, a window of two reference
 cycles opens at the next reference edge, and each stage then loads on its own first rising edge in
@@ -272,12 +275,39 @@ per-phase trim): worst adjacent spacing error 16.6 ps at tt in the CI run (1 of 
 15 ps), and 20.6 ps at slow (2 over) and 8.5 ps at fast in runs of ``signoff sim`` on commit
 71931c4; the row is missed at tt and slow.
 
+Random jitter
+-------------
+
+Added random jitter at the strobe output is an estimate, not a simulated jitter: device noise from
+``.noise`` at the bias points of a cycle, weighted by the impulse sensitivity from 46 charge kicks
+in one transient, integrated from 10 kHz to half the reference (``doc/notes_jitter.rst``). At slow
+and 533 MHz it is 0.849 ps rms on the strobe's falling edge and 0.834 ps on its rising edge
+(limit 4 ps), on the schematic with estimated wire loads. The blocks add in power:
+
+.. list-table:: Random jitter estimate by block, slow, strobe fall (model bench)
+   :header-rows: 1
+
+   * - block
+     - ps rms
+   * - receiver (rx)
+     - 0.214
+   * - line driver (drv)
+     - 0.121
+   * - six stages
+     - 0.459
+   * - tap buffer (t6)
+     - 0.242
+   * - strobe multiplexer (smux)
+     - 0.623
+   * - output buffer (obuf)
+     - 0.059
+   * - strobe, fall
+     - 0.849
+
+The thermal part is 0.802 ps and the flicker part 0.280 ps.
+
 Not met or not built yet
 ------------------------
 
-Random jitter (the estimate for the rising-edge strobe multiplexer is not in the model bench yet),
-phase spacing under mismatch at tt and slow (above), the controller's flow and the IP's total power
-with it, the stretch benches and any layout; ``signoff/pending`` lists each with its reason. The
-design review's findings M1, M2 and M7 to M9 (a lock held at two periods after a frequency jump,
-the monitor's resolution, the relock margin, the range carry while locked and the random jitter)
-are not built yet (``doc/design_review.rst``).
+Phase spacing under mismatch at tt and slow (above), the controller's flow and the IP's total
+power with it, the stretch benches and any layout; ``signoff/pending`` lists each with its reason.

@@ -62,10 +62,9 @@ block benches of the same run at each corner, with the controller RTL in Icarus.
 | logic_reset_coverage | ≥ 16 |  | 38 |  | RTL in Icarus, logic bench |
 
 Rows not met or not built: `phase_spacing` (missed at tt and slow under mismatch, with three
-recorded attempts in the design notes), `random_jitter` (the estimate for the rising-edge strobe
-multiplexer is not in the model bench yet), and the seven flow rows of the controller (no flow
-script yet). The planted TDC fault no longer moves the row it was aimed at and is to be aimed
-anew. The reasons are in `signoff/pending`, and the design notes hold every bench's time in that
+recorded attempts in the design notes) and the seven flow rows of the controller (no flow script
+yet). `random_jitter` is a model estimate from `.noise` and charge kicks, labelled so wherever it
+appears. The reasons are in `signoff/pending`, and the design notes hold every bench's time in that
 run and the loop and multiplexer figures at the crossings of the ranges (duty error 1.73 % at ss,
 1.14 V, −40 °C and 0.20 % at ff, 1.14 V, 125 °C).
 
@@ -81,8 +80,8 @@ The tests and the whole sign-off, as CI runs them:
 
     python3 -m pip install -r requirements.txt && make test
 
-`make test` runs pytest (the measurements' known-answer tests, the controller testbenches in
-Icarus, synthesis in Yosys) beside `signoff run` on every configuration in `signoff/`:
+`make test` runs pytest (the measurements' known-answer tests, the build of the controller's
+d_cosim wrapper, synthesis in Yosys) beside `signoff run` on every configuration in `signoff/`:
 `signoff/walphase.toml` holds every row of the specification and `signoff/stage.toml` the stage
 that is to be drawn. In `signoff/walphase.toml` the `model` bench runs the stage, TDC, detector and
 divider decks at the corner and then the phase-domain model with the controller RTL in Icarus; the
@@ -115,6 +114,6 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 | `rtl/` | controller in SystemVerilog, and its wrapper for ngspice d_cosim |
 | `benches/` | ngspice block benches, the design benches' configuration and the d_cosim wrappers |
 | `walphase/` | Python: measurements, the phase-domain model, and the model, loop, line, switch and jitter benches |
-| `tests/` | pytest, the controller testbenches, the logic bench, planted faults in `tests/faults/`, test inputs in `tests/cases/` |
+| `tests/` | pytest, the logic bench (its own cases, the controller cases and the wrapper's starts, on the model's plant), planted faults in `tests/faults/`, test inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the list of open items |
 | `doc/` | design notes and the design review |
