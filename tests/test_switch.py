@@ -190,7 +190,7 @@ def test_top_keeps_what_the_outputs_see_and_copies_the_rest():
             "xmux_strobe", "xobuf_clock", "xobuf_strobe"} <= set(kept)
     assert {f"xbuf_{net}" for net in switch.CODE_LINES + loop.SELECT_LINES} <= set(kept)
     assert {name for name in instances(TOP.read_text()) if name.startswith("xwire_")} - set(kept) == {
-        f"xwire_{net}" for net in ["early", "late", "win", "arm"] + loop.TDC_LINES}
+        f"xwire_{net}" for net in ["early", "late", "win", "line_long", "line_short", "arm"] + loop.TDC_LINES}
     assert ports == (["pad", "rx_en", "rst_n", "pd_en"] + switch.CODE_LINES + ["load"] + loop.SELECT_LINES
                      + ["uclk"] + loop.PHASES + ["clock", "strobe", "vdd", "vss"])
     # the copies are the line bench's for the TDC and the detector
