@@ -288,7 +288,7 @@ Cases of the model bench
    * - range_error_misses, range_error_cases
      - 150, 200, 250, 560, 600, 700 and 1000 MHz from reset; stopped after lock at 266 and 533 MHz;
        400 to 560, 400 to 250, 533 to 1000 and 266 to 150 MHz while locked
-     - err high and lock low four monitor windows (5.1 µs) after the start or the change, with no
+     - err high and lock low four monitor windows (20.5 µs) after the start or the change, with no
        lock at other than one period on the way
 
 A case that never locks counts as three times the limit in lock_cycles or relock_cycles, so that a

@@ -20,7 +20,8 @@ CORNERS = {
                  tap=210.69, offset=58.0, resolution=9.4),
 }
 BAND_PS = (1e6 / 533, 1e6 / 266)
-# The monitor's thresholds lie 3 % outside the band
+# The band that kept codes are built for: wider than the monitor's reset thresholds (264.8 and
+# 535.9 MHz), so the windows also hold for thresholds that firmware moves out by up to 3 %
 MONITOR_BAND_PS = (1e6 / 549, 1e6 / 258)
 DRIFT = 0.015
 MARGIN = 1 / 8
