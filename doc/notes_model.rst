@@ -265,6 +265,11 @@ line, so it can read the decision of a cycle whose fb edge has not arrived yet, 
 transistor run starts with the divider and the detector flops wherever the operating point left
 them, so the two runs should be compared from the second update on.
 
+The plant's detector also gives the harmonic check's two flags. At every reference edge it reads
+taps 3 and 5 of the line as they stand (a tap is high for half the period of the edge that last
+rose on it) and hands the flags to the controller half a period later with the detector's latency,
+as the detector's second rank does.
+
 Cases of the model bench
 ------------------------
 
@@ -282,12 +287,23 @@ Cases of the model bench
      - a rise of lock with the line at other than one period, or lock still high there at the end;
        lock time from reset release (or from the preset's enable write) to the first update of a lock
        that then holds for 16 reference cycles at one period
+   * - the same, jump cases
+     - locked at 266, 266.5, 300, 355, 400, 450, 532 or 533 MHz, a jump to twice, one and a half
+       times or half the frequency and back, each at four instants of the update cycle (36 cases)
+     - every update after the first one following a jump with lock high at other than one period;
+       the lock after each jump, timed from the jump
+   * - kept_rejected, kept_lock_cycles
+     - lock, the loop disabled, ±10 °C, and the kept code preset, either side of every count
+       boundary at three capture offsets
+     - a kept code that the check sends to a range search; reference cycles from the preset's
+       enable write to a lock that holds
    * - relock_cycles
      - lock from reset, standby, +10 °C or −10 °C, exit; every 6 MHz and at every count boundary
      - reference cycles from the receiver's restart to a lock that holds, at one period
    * - range_error_misses, range_error_cases
-     - 150, 200, 250, 560, 600, 700 and 1000 MHz from reset; stopped after lock at 266 and 533 MHz;
-       400 to 560, 400 to 250, 533 to 1000 and 266 to 150 MHz while locked
+     - 150, 200, 250, 263.34, 538.33, 560, 600, 700 and 1000 MHz from reset; stopped after lock at
+       266 and 533 MHz; 400 to 560, 400 to 250, 400 to 263.34, 400 to 538.33, 533 to 1000 and 266 to
+       150 MHz while locked
      - err high and lock low four monitor windows (20.5 µs) after the start or the change, with no
        lock at other than one period on the way
 
