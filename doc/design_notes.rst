@@ -154,13 +154,15 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of 2026-12-22 on commit c7a33cd (``.ci/run`` in a fresh clone with an empty HOME,
-8 cores, no other simulation on the machine) took 2,481 s, 41.3 minutes, within the 45 minutes
+The whole CI run of 2026-12-22 on commit 7fb5416 (``.ci/run`` in a fresh clone with an empty HOME,
+8 cores, no other simulation on the machine) took 2,538 s, 42.3 minutes, within the 45 minutes
 that CI must keep to but over the aim of 30. ``make test`` runs pytest beside ``signoff run`` on
 each configuration. signoff runs every bench and corner at once, and the planted faults after them.
-The spec part of the walphase run took 2,210 s and its faults 268 s. The times are wall times of
-each bench and corner, taken from its run folder, with the machine shared by everything else that
-ran; the line bench's tt samples start as threads free up, from the start of the run.
+The spec part of the walphase run took 2,277 s and its faults 258 s. The run ended with the fault
+run's verdict on the planted TDC fault, which is now in ``signoff/pending``; nothing else changed
+before the run that followed. The times are wall times of each bench and corner, taken from its
+run folder, with the machine shared by everything else that ran; the line bench's tt samples start
+as threads free up, from the start of the run.
 
 .. list-table::
    :header-rows: 1
@@ -170,56 +172,65 @@ ran; the line bench's tt samples start as threads free up, from the start of the
      - wall time (s)
    * - stage (stage)
      - tt
-     - 358
+     - 355
    * - stage (stage)
      - slow
-     - 362
+     - 357
    * - stage (stage)
      - fast
-     - 375
+     - 360
    * - model (walphase)
      - tt
-     - 854
-   * - model (walphase)
+     - 896
+   * - model (walphase), with the random jitter estimate (468 s)
      - slow
-     - 819
+     - 1,365
    * - model (walphase)
      - fast
-     - 867
+     - 902
    * - loop (walphase)
      - tt
-     - 1,388
+     - 1,418
    * - loop (walphase)
      - slow
-     - 1,333
+     - 1,402
    * - loop (walphase)
      - fast
-     - 1,401
+     - 1,453
    * - line (walphase), 20 mismatch samples, each
      - tt
-     - 61 to 318, 2,237 in all
+     - 58 to 327, 2,271 in all
    * - switch (walphase)
      - tt
-     - 1,184
+     - 1,176
    * - switch (walphase)
      - slow
-     - 1,065
+     - 1,047
    * - switch (walphase)
      - fast
-     - 1,262
+     - 1,271
    * - logic (walphase)
      - no corner
-     - 10
+     - 28
    * - pytest (beside the sign-off, at lower priority)
      - no corner
-     - 497
+     - 128
    * - planted faults (walphase, the model bench at three corners and the logic bench)
      - every corner
-     - 268
+     - 258
 
-The switch bench starts about 15 minutes in, once the model benches free their threads (signoff
-runs the benches in the order of the specification's rows, eight at a time), and ends the spec
-part. The CI run before it, on commit 5692468, ran the switch bench's first sweep (the move and its
+The switch bench starts about 17 minutes in, once the model benches at tt and fast free their
+threads (signoff runs the benches in the order of the specification's rows, eight at a time), and
+ends the spec part 38 minutes in. The model bench at slow ends about 23 minutes in, while the
+switch bench runs, so its jitter estimate does not set the end of the run. The planted TDC fault
+stops each model bench once the TDC fit fails, which keeps the fault run short; a fault run that
+reran the whole model bench at slow, with its jitter estimate, would add about 8 minutes.
+
+The CI run on commit c7a33cd, before the harmonic check, the monitor's window, the jitter
+estimate and the moved controller cases, took 2,481 s (41.3 minutes; spec 2,210 s, faults 268 s),
+with the switch bench at 1,184, 1,065 and 1,262 s.
+
+The CI run before c7a33cd, on commit 5692468, ran the switch bench's first sweep (the move and its
 way back at every instant, two decks a kind): its three corners took 1,761, 1,589 and 1,759 s and
 4,017, 2,040 and 4,292 s of CPU, the spec part 2,788 s, and CI 3,105 s, 51.7 minutes, over the
 limit. One change an instant and one deck a kind (commits 8d02ef0 and 87177c7) brought the

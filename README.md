@@ -11,14 +11,16 @@ measuring the period first: a TDC built from replica range units counts one refe
 range code is set from the count so that the line starts below one period, and a fixed-step search
 climbs to the first early-to-late crossing. A bang-bang detector then holds the line there one fine
 step at a time, and its dead-zone window tells lock. Codes the controller did not find itself are
-checked against a fresh count first.
+checked against a fresh count first. While locked, a harmonic check in the detector samples taps 3
+and 5 on the line input's rise, and a reference that jumps so that the line no longer spans one
+period drops lock at once and starts a new count.
 
 ```
  ref_in ──► rx ──┬──► drv ─► stage1 ─► stage2 ─► … ─► stage8
    (pad)         │     │        │ t1      │ t2            │ t8
                  │   tap0       ▼         ▼               ▼
                  │     │      obuf ×8 (50 fF), smux ×2 ─► obuf ─► clock, strobe
-                 │     └──────────────► pd ◄──────────────┘ early, late, win
+                 │     └──────────────► pd ◄──────────────┘ early, late, win, line_long, line_short
                  ├──► div4 ── uclk ──► ctrl (RTL) ──► range, coarse, fine codes to every stage
                  └──► tdc (88 replica range units, 22 taps) ── count ──► ctrl
 ```
