@@ -86,7 +86,7 @@ resets to 21.
 Figures
 -------
 
-Every figure below is from the whole CI run of 2026-12-22 on commit c7a33cd, on the schematics
+Every figure below is from the whole CI run of 2026-12-22 on commit 7fb5416, on the schematics
 with estimated wire loads. Block figures are from the decks that the model bench runs at each
 corner; the model rows are the phase-domain model fitted to those decks, with the controller RTL in
 Icarus; the loop rows are the specification's split run, whose transistor runs start in lock (a
@@ -154,26 +154,26 @@ period (no range carry at slow, where 533 MHz locks three coarse steps below one
      - slow
      - tt
      - fast
-   * - locks at other than one period, every preset code and count boundary (0)
+   * - locks at other than one period, every preset code, count boundary and jump (0)
      - 0
      - 0
      - 0
    * - cases of frequency and preset code (≥ 51)
-     - 2890
-     - 2931
-     - 2896
+     - 2926
+     - 2967
+     - 2932
    * - reference cycles from reset to lock, worst (≤ 200)
-     - 189
-     - 168
-     - 166
+     - 188
+     - 176
+     - 175
    * - reference cycles to relock after standby with 10 °C of drift, worst (≤ 64)
      - 23
-     - 53
-     - 26
+     - 45
+     - 25
    * - out-of-band references without err or with a wrong lock (0), of cases (≥ 4)
-     - 0 of 13
-     - 0 of 13
-     - 0 of 13
+     - 0 of 17
+     - 0 of 17
+     - 0 of 17
    * - line drift of the stage over temperature (ppm/°C)
      - 183
      - 328
@@ -203,9 +203,9 @@ period (no range carry at slow, where 533 MHz locks three coarse steps below one
      - 7.8
      - 5.8
    * - supply power at lock (≤ 6 mW at tt)
-     - 4.56
-     - 5.62
-     - 6.88
+     - 4.66
+     - 5.73
+     - 7.01
    * - strobe after the clock edge, less T/4 (±30 ps)
      - −2.3
      - 0.2
@@ -226,6 +226,11 @@ period (no range carry at slow, where 533 MHz locks three coarse steps below one
      - 10.8
      - 12.5
      - −24.9
+   * - harmonic check at lock: flags raised after the first update / least time from its clock
+       to an edge of a flop's input (ps)
+     - 0 / 122
+     - 0 / 192
+     - 0 / 148
    * - lock code (range, coarse, fine)
      - (0, 1, 9)
      - (0, 4, 14)

@@ -661,6 +661,17 @@ Within the band a reference can only jump by up to a factor of two, so the line 
 next pass band at 8/3 periods. The flops' reset is ``en``, so both flags are low in standby; tap 5
 enters its flop through an inverter, so that a cleared flop reads as no news.
 
+On transistors the loop bench's hold run at 533 MHz, at the lock code, checks the flags and times
+the flops' inputs against their clock (CI run on commit 7fb5416). No flag rose after the first
+update at any corner, and the nearest edge of a flop's input lay 193, 122 and 148 ps from the
+clock edge at tt, slow and fast, against T/8 = 234 ps. At slow and fast the nearest edge is tap 3's
+fall before the clock: its four inverters outrun the loaded clock buffer there by about 112 and
+86 ps, which widens the one-and-a-half-period case (tap 3 high with T/16 + 112 ps to spare) and
+narrows the one-period case. Three inverters would balance the two better; that has not been run.
+The hold run covers the 533 MHz lock code only. At lower frequencies the eighth of a period grows
+(470 ps at 266 MHz) while the buffer delays stay, so the margins grow with the period, but no
+transistor run covers those codes.
+
 In maintain a flag drops lock in the same update and recounts, like a loss of lock. The flags
 count only from the second update in maintain: after a release, and after the transistor runs'
 locked start, the line refills and its first samples read short. The model bench's jump cases lock

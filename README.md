@@ -27,9 +27,10 @@ period drops lock at once and starts a new count.
 
 ## Results
 
-Figures of the whole CI run of 2026-12-22 on commit c7a33cd (`HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone, 2,481 s, 41.3 minutes), verdict SIGNOFF OPEN: every unmet row and every part not built
-yet is in `signoff/pending`. Transistor figures are from the schematics with estimated wire loads;
+Figures of the whole CI run of 2026-12-22 on commit 7fb5416 (`HOME=$(mktemp -d) bash .ci/run` in a
+fresh clone, 2,538 s, 42.3 minutes). The run on commit 0b0564d, which adds only the pending row of
+the planted TDC fault and documents, repeats them with the verdict SIGNOFF OPEN: every unmet row
+and every part not built yet is in `signoff/pending`. Transistor figures are from the schematics with estimated wire loads;
 nothing is laid out or extracted yet. Model figures come from the phase-domain model fitted to the
 block benches of the same run at each corner, with the controller RTL in Icarus.
 
@@ -39,18 +40,19 @@ block benches of the same run at each corner, with the controller RTL in Icarus.
 | stage_longest (ps) | ≥ 469 | 1094 | 796.6 | 596.8 | schematic, model bench's block decks |
 | fine_overlap | ≥ 1.1 | 1.46 | 1.43 | 1.52 | schematic, model bench's block decks |
 | update_clock | 4 | 4 | 4 | 4 | schematic, model bench's block decks |
-| one_period_model | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
-| lock_sweep | ≥ 51 | 2890 | 2931 | 2896 | model, fitted to the block decks (schematic) |
-| lock_time (cycles) | ≤ 200 | 189 | 168 | 166 | model, fitted to the block decks (schematic) |
-| relock_standby (cycles) | ≤ 64 | 23 | 53 | 26 | model, fitted to the block decks (schematic) |
+| one_period_model | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic), with 36 jump cases a corner |
+| lock_sweep | ≥ 51 | 2926 | 2967 | 2932 | model, fitted to the block decks (schematic) |
+| lock_time (cycles) | ≤ 200 | 188 | 176 | 175 | model, fitted to the block decks (schematic) |
+| relock_standby (cycles) | ≤ 64 | 23 | 45 | 25 | model, fitted to the block decks (schematic) |
 | out_of_range | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
-| out_of_range_cases | ≥ 4 | 13 | 13 | 13 | model, fitted to the block decks (schematic) |
+| out_of_range_cases | ≥ 4 | 17 | 17 | 17 | model, fitted to the block decks (schematic) |
+| random_jitter (ps rms) | ≤ 4 | 0.849 |  |  | model estimate from `.noise` and charge kicks (schematic) |
 | lock_tt | ≥ 1 |  | 1 |  | schematic, loop bench (split run) |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | schematic, loop bench (split run) |
 | one_period_transistors | 0.95 to 1.05 | 0.999 | 0.997 | 0.998 | schematic, loop bench (split run) |
 | static_phase_error (ps) | ±30 | −1.84 | −4.84 | −3.36 | schematic, loop bench (split run) |
 | dither (ps) | ≤ 40 | 10.27 | 7.76 | 5.84 | schematic, loop bench (split run) |
-| power (mW) | ≤ 6 |  | 5.62 |  | schematic, loop bench (split run) |
+| power (mW) | ≤ 6 |  | 5.73 |  | schematic, loop bench (split run) |
 | strobe_quarter (ps) | ±30 | −2.28 | 0.18 | −1.40 | schematic, loop bench (split run) |
 | duty_cycle (%) | ≤ 3 | 1.00 | 0.55 | 0.57 | schematic, loop bench (split run) |
 | model_agreement (%) | ≤ 20 | 0.27 | 7.30 | 8.74 | schematic, loop bench (split run) |
@@ -58,14 +60,15 @@ block benches of the same run at each corner, with the controller RTL in Icarus.
 | glitch_free (ps) | ≥ 650 | 729.0 | 785.0 | 846.7 | schematic, switch bench |
 | dither_exchange (ps) | ≤ 40 | 5.04 | 15.62 | 19.55 | schematic, switch bench |
 | logic_bench | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
-| logic_cases | ≥ 8 |  | 20 |  | RTL in Icarus, logic bench |
-| logic_calibration_fail | ≥ 1 |  | 2 |  | RTL in Icarus, logic bench |
+| logic_cases | ≥ 8 |  | 65 |  | RTL in Icarus, logic bench |
+| logic_calibration_fail | ≥ 1 |  | 6 |  | RTL in Icarus, logic bench |
 | logic_reset | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
 | logic_reset_coverage | ≥ 16 |  | 38 |  | RTL in Icarus, logic bench |
 
 Rows not met or not built: `phase_spacing` (missed at tt and slow under mismatch, with three
 recorded attempts in the design notes) and the seven flow rows of the controller (no flow script
-yet). `random_jitter` is a model estimate from `.noise` and charge kicks, labelled so wherever it
+yet). The planted TDC fault stops the model bench instead of moving a row, and is open there too.
+`random_jitter` is a model estimate from `.noise` and charge kicks, labelled so wherever it
 appears. The reasons are in `signoff/pending`, and the design notes hold every bench's time in that
 run and the loop and multiplexer figures at the crossings of the ranges (duty error 1.73 % at ss,
 1.14 V, −40 °C and 0.20 % at ff, 1.14 V, 125 °C).
