@@ -377,7 +377,7 @@ another; the CI run recorded in the design notes repeats those of CI.
      - Row ``one_period_model`` of the model bench, which now holds 36 jump cases a corner (twice,
        one and a half times and half the frequency and back, at four instants of the update
        cycle) and counts every update after the first one following a jump with lock high at other
-       than one period: 0 at tt, slow and fast (CI run in the design notes). The loop bench's hold
+       than one period: 0 at tt, slow and fast (CI run on commit 7fb5416). The loop bench's hold
        run on transistors checks that neither flag rises at one period and times the flops' inputs
        against their clock (``harmonic_flags``, ``harmonic_margin_ps``).
    * - M2
@@ -400,9 +400,13 @@ another; the CI run recorded in the design notes repeats those of CI.
        model bench needs the capture offset that the TDC bench's probes time, which a TDC whose
        counts disagree with its own timing cannot give.
      - Row ``relock_standby`` at every corner, count boundary and drift sign: 45, 23 and 25 cycles
-       at tt, slow and fast against the plan's 52. The fault run fails row ``one_period_model``
-       with the planted TDC fault at every corner. Kept codes preset after a drift at every count
-       boundary (model bench, ``kept_rejected``): none rejected.
+       at tt, slow and fast against the plan's 52 (CI run on commit 7fb5416). Kept codes preset
+       after a drift at every count boundary (model bench, ``kept_rejected``): none rejected. The
+       planted TDC fault is not caught yet: it stops the model bench at every corner, and the
+       fault run does not count a row left without a value as moved. With the model fitted to
+       the faulty counts alone, relock_standby at tt goes from 45 to 95 cycles, but a fault run
+       aimed there reruns the model bench at slow with the jitter estimate, about 8 minutes that
+       CI does not have. The fault is open in ``signoff/pending``.
    * - M8
      - major
      - A locked loop wandering across a range boundary at tt lands up to 44 ps off and drops lock
