@@ -226,6 +226,10 @@ switch bench runs, so its jitter estimate does not set the end of the run. The p
 stops each model bench once the TDC fit fails, which keeps the fault run short; a fault run that
 reran the whole model bench at slow, with its jitter estimate, would add about 8 minutes.
 
+The CI run that followed, on commit 0b0564d (the planted TDC fault's row in ``signoff/pending``
+and documents), took 2,569 s (42.8 minutes; spec 2,290 s, faults 277 s, pytest 115 s) with the
+same figures and the verdict SIGNOFF OPEN.
+
 The CI run on commit c7a33cd, before the harmonic check, the monitor's window, the jitter
 estimate and the moved controller cases, took 2,481 s (41.3 minutes; spec 2,210 s, faults 268 s),
 with the switch bench at 1,184, 1,065 and 1,262 s.
