@@ -117,6 +117,18 @@ def outcome(loop, watch, **extra):
     return result
 
 
+async def first_lock(dut, parameters, case):
+    """A fresh plant at the case's frequency, run until lock has held; returns the loop and its
+    closed watch. A loop that did not lock is halted."""
+    loop = await begin(dut, parameters, case["frequency"], capture_ps=case.get("capture_ps"))
+    first = Watch(loop, loop.cycle)
+    await settle(loop, first, LOCK_LIMIT_CYCLES)
+    first.close()
+    if not first.held:
+        loop.halt()
+    return loop, first
+
+
 async def lock_case(dut, parameters, case):
     loop = await begin(dut, parameters, case["frequency"], capture_ps=case.get("capture_ps"))
     start = loop.cycle
@@ -137,12 +149,8 @@ async def jump_case(dut, parameters, case):
     cycles after an update, and the loop must lock again at one period. Counted: every update
     after the first one following a jump at which lock is high with the line at other than
     one period."""
-    loop = await begin(dut, parameters, case["frequency"], capture_ps=case.get("capture_ps"))
-    first = Watch(loop, loop.cycle)
-    await settle(loop, first, LOCK_LIMIT_CYCLES)
-    first.close()
+    loop, first = await first_lock(dut, parameters, case)
     if not first.held:
-        loop.halt()
         return outcome(loop, first, reason="no lock before the jump")
 
     wrong, relock, held = 0, [], True
@@ -167,12 +175,8 @@ async def jump_case(dut, parameters, case):
 
 
 async def relock_case(dut, parameters, case):
-    loop = await begin(dut, parameters, case["frequency"], capture_ps=case.get("capture_ps"))
-    first = Watch(loop, loop.cycle)
-    await settle(loop, first, LOCK_LIMIT_CYCLES)
-    first.close()
+    loop, first = await first_lock(dut, parameters, case)
     if not first.held:
-        loop.halt()
         return outcome(loop, first, relocked=False, relock_cycles=None, reason="no lock before standby")
 
     await loop.write(CTRL, ENABLE | STANDBY)
@@ -197,12 +201,8 @@ async def relock_case(dut, parameters, case):
 async def kept_case(dut, parameters, case):
     """Firmware keeps the code of a lock, disables the loop, and after a drift presets the kept
     code: the check must take it (no range search) and lock must follow."""
-    loop = await begin(dut, parameters, case["frequency"], capture_ps=case.get("capture_ps"))
-    first = Watch(loop, loop.cycle)
-    await settle(loop, first, LOCK_LIMIT_CYCLES)
-    first.close()
+    loop, first = await first_lock(dut, parameters, case)
     if not first.held:
-        loop.halt()
         return outcome(loop, first, relocked=False, relock_cycles=None, reason="no first lock")
 
     kept = loop.updates[-1].code
