@@ -742,7 +742,7 @@ boundary, and 4 fine steps landed up to 64, 80 and 47 ps off at tt, slow and fas
 1 fine step gives the smallest worst landing at every corner (44, 50 and 40 ps), and with it the
 model's worst relock is 62, 23 and 27 cycles (the model run on the block decks of the CI run, with
 the controller rebuilt) and the controller testbench's carry cases pass. The wander case at tt
-still dropped lock for 4 of 48 updates. Since then a carry leaves a step of three and maintain walks
+still dropped lock for 4 of 48 updates. Since then a carry leaves a step of four and maintain walks
 at once on a sample that agrees with its last move (``doc/notes_ctrl.rst``, Code moves), and the
 wander case holds lock at every update at tt, slow and fast, with the model's worst relock at 45,
 23 and 25 cycles.

@@ -394,7 +394,7 @@ another; the CI run recorded in the design notes repeats those of CI.
      - major
      - relock_standby had two cycles of margin at tt, and the planted TDC fault was caught only
        through them.
-     - Maintain walks back faster after a carry (a range carry leaves a step of three, and at a
+     - Maintain walks back faster after a carry (a range carry leaves a step of four, and at a
        step of one a sample that agrees with the last move is acted on at once). The planted TDC
        fault now numbers the sample flops from the launch node (every count a tap high), and the
        model bench needs the capture offset that the TDC bench's probes time, which a TDC whose

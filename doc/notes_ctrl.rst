@@ -499,7 +499,7 @@ of line delay at tt, slow and fast, against 64, 80 and 47 ps for the 4 fine step
 is still outside the detector's window, so maintain must walk back quickly after a carry.
 
 Two rules bring it back before lock can drop (4 updates outside the window). A range carry leaves
-a step of three fine steps, halved only where a fresh sample turns the walk round. And outside the
+a step of four fine steps, halved only where a fresh sample turns the walk round. And outside the
 window at a step of one, a sample that asks for the way the last move went is acted on at once,
 without waiting for a sample of the new code: the code it tells about lay further out, so the walk
 goes at most one step past the window's edge, and the window is several steps wide. A walk with a

@@ -688,9 +688,9 @@ module ctrl #(
 
       // A carry lands only within the error of K or of the range overlap, which can be
       // more than the window. Before lock we therefore hold the in-window count back, so
-      // that lock cannot rise before the first sample of the new code. The range overlap
-      // is known to about two fine steps, so a range carry while locked is followed by a
-      // probe of two steps.
+      // that lock cannot rise before the first sample of the new code. A range carry can
+      // land several fine steps off (the range units differ), so the walk after it starts
+      // with a step of four, halved on each turn.
       if (walk) begin
         if (step_move[12])
           go_measure = 1'b1;
