@@ -228,7 +228,8 @@ reran the whole model bench at slow, with its jitter estimate, would add about 8
 
 The CI run that followed, on commit 0b0564d (the planted TDC fault's row in ``signoff/pending``
 and documents), took 2,569 s (42.8 minutes; spec 2,290 s, faults 277 s, pytest 115 s) with the
-same figures and the verdict SIGNOFF OPEN.
+same figures and the verdict SIGNOFF OPEN. The last CI run, on commit e9c4982 (the model cases'
+first lock written once), took 2,548 s (42.5 minutes) with the same figures and verdict.
 
 The CI run on commit c7a33cd, before the harmonic check, the monitor's window, the jitter
 estimate and the moved controller cases, took 2,481 s (41.3 minutes; spec 2,210 s, faults 268 s),
