@@ -172,7 +172,8 @@ def test_drift_runs_give_each_part_its_own_law():
         fit.parts({name: value for name, value in nominal.items() if name != "drift_t0_ps"})
 
 
-def test_model_fit_needs_the_probed_offset():
-    with pytest.raises(fit.FitError, match="timed no capture offset"):
-        fit.fit_tdc(figures("tdc_counts.txt"), probed=True)
-    assert fit.fit_tdc(figures("tdc_probed.txt"), probed=True).capture_ps > 0
+def test_tdc_without_probes_takes_the_middle_of_its_counts():
+    counted = fit.fit_tdc(figures("tdc_counts.txt"))
+    assert counted.capture_ps == (counted.capture_low_ps + counted.capture_high_ps) / 2
+    probed = fit.fit_tdc(figures("tdc_probed.txt"))
+    assert counted.capture_low_ps <= probed.capture_ps <= counted.capture_high_ps

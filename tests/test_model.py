@@ -192,8 +192,9 @@ def test_parameters_without_drift_runs_keep_the_delay_over_temperature():
     assert parameters.line.stage_ps((1, 2, 3), 10.0) == parameters.line.stage_ps((1, 2, 3))
     assert parameters.stage is stage
     unprobed = figures | {"tdc": {"tdc_tap_ps": 285.0, "tdc_count_266": 12, "tdc_count_533": 6}}
-    with pytest.raises(ValueError, match="timed no capture offset"):
-        model.parameters_from("tt", unprobed)
+    # without the probes' offset the counts alone place the capture, in the middle of what they allow
+    counted = model.parameters_from("tt", unprobed).tdc
+    assert counted.capture_ps == (counted.capture_low_ps + counted.capture_high_ps) / 2
     partial = figures | {"drift_cold": {"drift_t0_ps": 137.0}}
     with pytest.raises(ValueError):
         model.parameters_from("tt", partial)

@@ -1,5 +1,7 @@
 """ngspice decks for the command benches, built on the corner that signoff hands over."""
 
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -73,6 +75,49 @@ def run(corner, name, text, niceness=0):
         cause = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"{name} at {corner.name}: {cause} (see {log})")
     return output
+
+
+def shared_key(corner, name, text):
+    """What a deck's run depends on: its text less the lines that include the run folder's own header
+    and cells, the header, and the cells less their comment lines, which name the bench."""
+    digest = hashlib.sha256(corner.header.read_bytes())
+    for line in corner.netlist.read_text().splitlines():
+        if not line.startswith("*"):
+            digest.update(line.encode() + b"\n")
+    own = {f'.include "{corner.header}"', f'.include "{corner.netlist}"'}
+    for line in text.splitlines():
+        if line.strip() not in own:
+            digest.update(line.encode() + b"\n")
+    return f"{name}-{digest.hexdigest()[:24]}"
+
+
+def run_shared(corner, name, text, niceness=0):
+    """Run a block deck once for all the command benches of one sign-off run at a corner.
+
+    The model and loop benches fit the model to the same block decks at a corner. The first bench to
+    ask for a deck runs it in its own folder while the other waits, then takes a copy of its log,
+    headed by the folder it came from. The store lies in the sign-off run's spec folder, which
+    signoff empties at every run, so no run reads another run's decks. A run that fails leaves
+    nothing in the store, and the bench that waited runs the deck itself."""
+    store = corner.folder.parent.parent / "shared_decks"
+    store.mkdir(exist_ok=True)
+    key = shared_key(corner, name, text)
+    kept = store / f"{key}.log"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.exists():
+            output = kept.read_text(errors="replace")
+            source = (store / f"{key}.from").read_text().strip()
+            (corner.folder / f"{name}.sp").write_text(text)
+            (corner.folder / f"{name}.log").write_text(f"* a copy of {source}, the same deck run for another bench\n"
+                                                       + output)
+            return output
+        output = run(corner, name, text, niceness)
+        (store / f"{key}.from").write_text(str(corner.folder / f"{name}.log") + "\n")
+        written = store / f"{key}.part"
+        written.write_text(output)
+        written.replace(kept)
+        return output
 
 
 def values(output):

@@ -147,14 +147,14 @@ def with_drift(line, cold, nominal, hot, span=10.0):
 
 # TDC
 
-def fit_tdc(figures, probed=False):
+def fit_tdc(figures):
     """Tap and capture offset from the counts at several periods.
 
     A count N at period T means N taps fit and N + 1 do not: T - (N + 1) tap < capture <= T - N tap.
     Where the bench also times the capture instant with its probes (tdc_offset_ps with
-    tdc_offset_resolution_ps), that offset is taken and must agree with the counts. Otherwise the
-    capture offset is the middle of what every count allows, unless `probed` asks for the probes'
-    offset, as the model does: counts alone leave it open by up to a tap.
+    tdc_offset_resolution_ps), that offset narrows what the counts allow and must agree with them.
+    The TDC bench prints no offset when its probes disagree with its counts; then the capture
+    offset is the middle of what every count allows, since the counts are what the controller reads.
     """
     tap = figure(figures, "tdc_tap_ps")
     if tap <= 0:
@@ -179,9 +179,6 @@ def fit_tdc(figures, probed=False):
     if not low < high:
         raise FitError(f"the TDC counts {sorted(counts)} disagree with a tap of {tap} ps")
     if "tdc_offset_resolution_ps" not in figures:
-        if probed:
-            raise FitError("the TDC bench timed no capture offset: its probes disagree with its counts, "
-                           "or a count was no thermometer code")
         return TdcFit(tap, (low + high) / 2, low, high)
 
     offset = figure(figures, "tdc_offset_ps")

@@ -33,7 +33,6 @@ K_FINE_PER_COARSE = 21
 FINE_CODES = 32
 OUTPUT_LOAD_FF = 50.0
 TMAX_PS = 10.0
-BACKGROUND_NICENESS = 5
 
 # Settling run (model) and the whole run on transistors start six fine steps short of lock
 PRESET_OFFSET_STEPS = -6
@@ -365,12 +364,11 @@ def run(corner, frequency=REFERENCE_HZ):
     link_controller(corner)
 
     # The probe needs the line alone, so it starts when the stage deck ends. The TDC, detector and
-    # divider decks are needed only after it, and give way to the chain of runs on transistors,
-    # which sets the end of CI.
+    # divider decks are needed only after it. The model bench at the corner runs the same four decks,
+    # and each is run once for both.
     decks = model.block_decks(corner, drift=False)
     with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
-        blocks = {name: pool.submit(deck.run, corner, name, text, 0 if name == "stage" else BACKGROUND_NICENESS)
-                  for name, text in decks.items()}
+        blocks = {name: pool.submit(model.run_block, corner, name, text) for name, text in decks.items()}
         line = fitting.fit_line(fitting.stage_points(deck.values(blocks["stage"].result())))
 
         # The stage bench does not see the line's own loads and drive, so the line's delay at the

@@ -17,8 +17,9 @@ HOLD_CYCLES = 16
 LOCK_LIMIT = 200
 RELOCK_LIMIT = 64
 DECKS_AT_ONCE = 4
-# The model's decks give way to the loop bench's chain of runs, which sets the end of CI
-MODEL_NICENESS = 5
+# The four decks that the model and loop benches share at a corner; the stage's drift runs are the
+# model's own
+SHARED_DECKS = ("pd", "tdc", "stage", "div4")
 
 DRIFT_CONTROL = """
 .control
@@ -162,13 +163,18 @@ def block_decks(corner, drift=True):
     return decks
 
 
-def run_blocks(corner, drift=True, niceness=0):
-    """Every block deck, up to four ngspice runs at once; figures by deck name."""
+def run_block(corner, name, text, niceness=0):
+    """One block deck; the decks that the loop bench runs too are run once for both."""
+    if name in SHARED_DECKS:
+        return deck.run_shared(corner, name, text, niceness)
+    return deck.run(corner, name, text, niceness)
+
+
+def submit_blocks(pool, corner, drift=True, niceness=0):
+    """Every block deck on the pool; the log of each by deck name, as futures."""
     os.environ.setdefault("OMP_NUM_THREADS", "1")
-    decks = block_decks(corner, drift)
-    with ThreadPoolExecutor(DECKS_AT_ONCE) as pool:
-        logs = {name: pool.submit(deck.run, corner, name, text, niceness) for name, text in decks.items()}
-        return {name: deck.values(log.result()) for name, log in logs.items()}
+    return {name: pool.submit(run_block, corner, name, text, niceness)
+            for name, text in block_decks(corner, drift).items()}
 
 
 def parameters_from(corner_name, figures):
@@ -180,18 +186,12 @@ def parameters_from(corner_name, figures):
                                       fitting.parts(figures["drift_nominal"]), fitting.parts(figures["drift_hot"]),
                                       DRIFT_C)
         return Parameters(
-            corner=corner_name, line=line, tdc=fitting.fit_tdc(figures["tdc"], probed=True),
+            corner=corner_name, line=line, tdc=fitting.fit_tdc(figures["tdc"]),
             detector=fitting.fit_detector(figures["pd"]), divide_ratio=fitting.divide_ratio(figures["div4"]),
             uclk_delay_ps=fitting.figure(figures["div4"], "uclk_delay_ps"),
             tap_delay_ps=fitting.figure(figures["pd"], "pd_tap_delay_ps"), sources=figures)
     except KeyError as missing:
         raise fitting.FitError(f"no figures from the {missing} bench") from None
-
-
-def fit(corner, drift=True, niceness=0):
-    """Run the block benches at the corner and fit the model to them. Without drift the three
-    temperature runs of the stage are left out, and the line keeps its delay over temperature."""
-    return parameters_from(corner.name, run_blocks(corner, drift, niceness))
 
 
 # Codes and periods
@@ -360,9 +360,23 @@ def worst_first(results, cases, key, count=5):
 def bench(corner):
     started = time.monotonic()
     before = os.times()
-    parameters = fit(corner, niceness=MODEL_NICENESS)
-    blocks_done = time.monotonic()
+    # At slow the random jitter estimate needs only the stage deck, so it starts once that ends and
+    # runs beside the other decks and the controller's cases.
+    with ThreadPoolExecutor(DECKS_AT_ONCE) as pool, ThreadPoolExecutor(1) as side:
+        logs = submit_blocks(pool, corner)
+        estimate = None
+        if corner.name == "slow":
+            estimate = side.submit(lambda: jitter.strobe_jitter(corner, deck.values(logs["stage"].result())))
+        parameters = parameters_from(corner.name, {name: deck.values(log.result()) for name, log in logs.items()})
+        blocks_done = time.monotonic()
+        figures, rtl_done = cases_figures(corner, parameters)
+        if estimate is not None:
+            figures |= estimate.result()
+    return figures | record_figures(parameters, started, before, blocks_done, rtl_done)
 
+
+def cases_figures(corner, parameters):
+    """The stage's rows from its deck, and the controller's cases around the fitted model."""
     stage = parameters.sources["stage"]
     figures = {
         "stage_min_ps": fitting.figure(stage, "t0_ps"),
@@ -392,27 +406,6 @@ def bench(corner):
     figures |= kept_figures(kept_results)
     rtl_done = time.monotonic()
 
-    # Random jitter estimate at the strobe, slow only
-    if corner.name == "slow":
-        figures |= jitter.strobe_jitter(corner, stage)
-
-    # fitted parameters and run times, for the record
-    figures |= {
-        "model_t0_ps": parameters.line.t0_ps,
-        "model_range_unit_ps": parameters.line.range_ps[-1] / (RANGES - 1),
-        "model_fine_range_ps": parameters.line.fine_ps[-1],
-        "model_line_residual_ps": parameters.line.residual_ps,
-        "model_tdc_capture_ps": parameters.tdc.capture_ps,
-        "model_tdc_capture_spread_ps": (parameters.tdc.capture_high_ps - parameters.tdc.capture_low_ps) / 2,
-        "model_drift_ppm_per_c": parameters.line.range_drift.linear * 1e6,
-        "model_block_s": blocks_done - started,
-        "model_rtl_s": rtl_done - blocks_done,
-        "model_jitter_s": time.monotonic() - rtl_done,
-    }
-    after = os.times()
-    figures["model_cpu_s"] = (after.children_user + after.children_system + after.user + after.system
-                              - before.children_user - before.children_system - before.user - before.system)
-
     log = corner.folder / "model_cases.txt"
     with open(log, "w") as out:
         for result, case in zip(results, cases):
@@ -422,6 +415,29 @@ def bench(corner):
 
     for line in worst_first(lock_results, locks, badness):
         print(f"model: {line}", file=sys.stderr)
+    return figures, rtl_done
+
+
+def record_figures(parameters, started, before, blocks_done, rtl_done):
+    """The fitted parameters and run times, for the record."""
+    figures = {
+        "model_t0_ps": parameters.line.t0_ps,
+        "model_range_unit_ps": parameters.line.range_ps[-1] / (RANGES - 1),
+        "model_fine_range_ps": parameters.line.fine_ps[-1],
+        "model_line_residual_ps": parameters.line.residual_ps,
+        "model_tdc_capture_ps": parameters.tdc.capture_ps,
+        "model_tdc_capture_spread_ps": (parameters.tdc.capture_high_ps - parameters.tdc.capture_low_ps) / 2,
+        # 1 when the TDC bench's probes timed the capture offset, 0 when its counts alone placed it
+        "model_tdc_probed": 1.0 if "tdc_offset_resolution_ps" in parameters.sources["tdc"] else 0.0,
+        "model_drift_ppm_per_c": parameters.line.range_drift.linear * 1e6,
+        "model_block_s": blocks_done - started,
+        "model_rtl_s": rtl_done - blocks_done,
+        # the wait for the random jitter estimate after the cases, at slow
+        "model_jitter_s": time.monotonic() - rtl_done,
+    }
+    after = os.times()
+    figures["model_cpu_s"] = (after.children_user + after.children_system + after.user + after.system
+                              - before.children_user - before.children_system - before.user - before.system)
     return figures
 
 

@@ -58,8 +58,9 @@ READ_BEFORE_PS = 50.0
 # A code line has settled once it is within this share of the supply from its rail.
 SETTLE_BAND = 0.1
 
-# The decks give way to the loop bench's chain of runs, which sets the end of CI.
-NICENESS = loop.BACKGROUND_NICENESS
+# The switch bench starts once the model benches free their places in the sign-off run and sets
+# the end of CI, so its decks run at the same priority as the others.
+NICENESS = 0
 JOBS_VARIABLE = "WALPHASE_SWITCH_JOBS"
 
 # The moves are placed near the lock code at each corner, the code whose line delay in these
