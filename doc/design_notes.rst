@@ -122,8 +122,10 @@ its figures.
 
 1. The block decks of the model (stage, TDC, detector, divider) fit the phase-domain model, without
    the drift runs. The probe needs the fitted line alone, so it starts as soon as the stage deck
-   ends, and the other three decks run beside it at lower priority (``nice`` 5), as do the model
-   bench's decks and pytest. The chain of stage deck, probe and short runs is the longest in CI.
+   ends, and the other three decks run beside it. The model bench at the corner runs the same
+   four decks, and each runs once for both (``deck.run_shared``): the first bench to ask runs it
+   and the other takes a copy of its log, headed by the folder it came from; the store lies in
+   the sign-off run's spec folder, which signoff empties at every run.
 2. A probe run on transistors: the whole deck for three reference cycles, started at the model's
    lock code with the controller in maintain and lock high (``+locked``). It gives the line's delay
    at that code (``probe_run_phase_error_ps``). The lock code of the short runs keeps the probe's

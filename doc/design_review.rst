@@ -396,17 +396,20 @@ another; the CI run recorded in the design notes repeats those of CI.
        through them.
      - Maintain walks back faster after a carry (a range carry leaves a step of four, and at a
        step of one a sample that agrees with the last move is acted on at once). The planted TDC
-       fault now numbers the sample flops from the launch node (every count a tap high), and the
-       model bench needs the capture offset that the TDC bench's probes time, which a TDC whose
-       counts disagree with its own timing cannot give.
+       fault now numbers the sample flops from the launch node (every count a tap high). The model
+       bench fits its TDC to the counts, as the controller reads them, and takes the capture offset
+       that the TDC bench's probes time only where it agrees with them.
      - Row ``relock_standby`` at every corner, count boundary and drift sign: 45, 23 and 25 cycles
        at tt, slow and fast against the plan's 52 (CI run on commit 7fb5416). Kept codes preset
        after a drift at every count boundary (model bench, ``kept_rejected``): none rejected. The
-       planted TDC fault is not caught yet: it stops the model bench at every corner, and the
-       fault run does not count a row left without a value as moved. With the model fitted to
-       the faulty counts alone, relock_standby at tt goes from 45 to 95 cycles, but a fault run
-       aimed there reruns the model bench at slow with the jitter estimate, about 8 minutes that
-       CI does not have. The fault is open in ``signoff/pending``.
+       planted TDC fault is aimed at ``relock_standby``: on a copy with the fault, ``signoff sim``
+       of the model bench at tt (commit 9af0262) fitted the TDC to the faulty counts, rejected 26
+       of 48 kept codes and relocked in 95 cycles against the limit of 64 and 45 without the
+       fault, since a rejected code relocks through a whole search. The catch no longer rests on
+       a margin of two cycles: it holds while a whole search takes longer than 64 cycles, which
+       the search's climb sets. one_period_model and lock_sweep do not move under this fault,
+       since the harmonic check and the search keep every lock at one period; the fault run of
+       CI checks the catch at every corner.
    * - M8
      - major
      - A locked loop wandering across a range boundary at tt lands up to 44 ps off and drops lock

@@ -14,7 +14,8 @@ M3).
 The bench is ``python3 -m walphase.switch``, bench ``switch`` of ``signoff/walphase.toml``, so it
 runs in CI at tt, slow and fast. While designing, run it one corner at a time with ``signoff sim
 signoff/walphase.toml switch --corner C --out DIR``. It runs its decks side by side, one ngspice
-thread each, at ``nice`` 5 so that the loop bench's chain goes first. ``WALPHASE_SWITCH_JOBS=2``
+thread each, at the same priority as the other benches, since it starts once the model benches
+free their places in the sign-off run and sets the end of CI. ``WALPHASE_SWITCH_JOBS=2``
 runs at most two at once.
 
 The deck
