@@ -33,11 +33,13 @@ estimate covers the blocks on each edge's path:
      - rising output
      - falling output
 
-``strobe_jitter(corner, stage)`` in ``walphase/jitter.py`` makes the estimate at a corner. The
-model bench (``python3 -m walphase.benches model``, ``walphase/model.py``) calls it at slow only,
-after its lock, relock and range figures, with the stage figures it already has, from which
-``loop.lock_code`` places the 533 MHz lock code; run alone (``python3 -m walphase.jitter``) it runs
-the stage bench first. It returns the figures of the tables below (``rj_strobe_ps`` is row
+``strobe_jitter(corner, code)`` in ``walphase/jitter.py`` makes the estimate at a corner, at the
+line's 533 MHz lock code. By default that code is the whole line's lock code at the corner from
+bench line_code (``line.LOCK_CODES``), which the line and switch benches take too; at slow it is
+(0, 1, 9), the code that the stage figures placed before. The model bench (``python3 -m
+walphase.benches model``, ``walphase/model.py``) calls it at slow only, from its start, beside its
+block decks and the controller's cases, so that no deck waits for another; run alone it is
+``python3 -m walphase.jitter``. It returns the figures of the tables below (``rj_strobe_ps`` is row
 ``random_jitter``), and raises on any failed simulation, failed check, missing edge or unreadable
 file, which fails the model bench.
 

@@ -1007,18 +1007,21 @@ def figures(totals):
     return found
 
 
-def strobe_jitter(corner, stage=None):
+def strobe_jitter(corner, code=None):
     """Random jitter estimate at the strobe output at a corner, with its parts by block.
 
-    stage holds the stage bench's figures at the corner, which place the 533 MHz lock code;
-    without them the stage bench runs first. Four runs in a chain: the tap timing (three cycles),
-    the reference (four), then the device noise beside one kick run of 20 to 50 kicks.
+    code is the line's lock code at 533 MHz; by default the whole line's lock code at the corner
+    from bench line_code, which the line and switch benches take too (line.LOCK_CODES), so the
+    estimate needs no other deck first. Four runs in a chain: the tap timing (three cycles), the
+    reference (four), then the device noise beside one kick run of 20 to 50 kicks.
     """
     before, started = os.times(), time.monotonic()
-    if stage is None:
-        from .benches import stage_figures
-        stage = stage_figures(corner)
-    path = StrobePath.build(corner, loop.lock_code(stage, PERIOD))
+    if code is None:
+        from .line import LOCK_CODES, RENEW
+        if corner.name not in LOCK_CODES:
+            raise JitterError(f"no lock code for corner {corner.name}: {RENEW}")
+        code = LOCK_CODES[corner.name][0]
+    path = StrobePath.build(corner, code)
     path.lag = tap_lag(path)
     plan = Plan(path, reference_run(path))
     lines, biases, copies = noise_lines(plan, plan.biases())

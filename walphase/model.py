@@ -360,13 +360,11 @@ def worst_first(results, cases, key, count=5):
 def bench(corner):
     started = time.monotonic()
     before = os.times()
-    # At slow the random jitter estimate needs only the stage deck, so it starts once that ends and
-    # runs beside the other decks and the controller's cases.
+    # At slow the random jitter estimate, which takes the line's lock code from bench line_code,
+    # runs from the start beside the block decks and the controller's cases.
     with ThreadPoolExecutor(DECKS_AT_ONCE) as pool, ThreadPoolExecutor(1) as side:
+        estimate = side.submit(jitter.strobe_jitter, corner) if corner.name == "slow" else None
         logs = submit_blocks(pool, corner)
-        estimate = None
-        if corner.name == "slow":
-            estimate = side.submit(lambda: jitter.strobe_jitter(corner, deck.values(logs["stage"].result())))
         parameters = parameters_from(corner.name, {name: deck.values(log.result()) for name, log in logs.items()})
         blocks_done = time.monotonic()
         figures, rtl_done = cases_figures(corner, parameters)
@@ -432,7 +430,7 @@ def record_figures(parameters, started, before, blocks_done, rtl_done):
         "model_drift_ppm_per_c": parameters.line.range_drift.linear * 1e6,
         "model_block_s": blocks_done - started,
         "model_rtl_s": rtl_done - blocks_done,
-        # the wait for the random jitter estimate after the cases, at slow
+        # the wait for the random jitter estimate after the cases, at slow; its own time is rj_wall_s
         "model_jitter_s": time.monotonic() - rtl_done,
     }
     after = os.times()
