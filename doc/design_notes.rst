@@ -886,6 +886,17 @@ quiet cycles four cycles apart. The made taps' and the clock multiplexer's loads
 the timing and reference runs are shorter. It runs in the model bench at slow (0.849 ps rms, an
 estimate, on commit 9351a5c; ``doc/notes_jitter.rst``) for about 353 s of CPU and wall time.
 
+**A planted TDC fault that stopped the model bench.** The fault that numbers the TDC's sample flops
+from the launch node (every count a tap high) stopped the model bench at every corner in the CI run
+on commit 7fb5416, and the fault run counts a bench without figures as no catch. The model asked
+for the capture offset that the TDC bench's probes time, and a TDC whose counts disagree with its
+own timing prints none. The model now fits its TDC to the counts, as the controller reads them,
+and narrows the capture offset with the probes' only where they agree (``model_tdc_probed`` says
+which). On the faulty copy at tt it rejects 26 of 48 kept codes and relock_standby goes from 45 to
+95 cycles, so the fault is aimed at that row. Its fault run reruns the model bench at slow with the
+random jitter estimate, so the estimate now starts at the model bench's start, from the line's lock
+code of bench line_code, instead of after the cases.
+
 **Random jitter estimate broken by the rising-edge multiplexer.** The path bench tied every
 multiplexer input but the selected one low, so the strobe never fell once ``smux`` was built from
 rising edges, and the estimate stopped at slow. The path bench now drives the multiplexer as the

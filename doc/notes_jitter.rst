@@ -252,8 +252,11 @@ estimated wire loads. Model estimate from ``.noise``, not a simulated jitter. Lo
    * - the whole model bench at slow (``model_cpu_s``; wall time from ``time``)
      - 1065 s of CPU, 9 min 37 s (3 min 29 s without the estimate, 697 s of CPU)
 
-``model_rtl_s`` in the same run now includes the estimate, as it is timed from the end of the
-block decks to the end of the bench.
+Those times are of the estimate run after the model's cases. It now runs from the model bench's
+start beside the block decks: ``signoff sim`` of the model bench at slow on commit 1fac0ba took
+5 min 18 s of wall time alone on the machine, against 9 min 37 s, with the same estimate
+(0.8492 ps rms). ``model_jitter_s`` is the wait for the estimate after the cases, and
+``rj_wall_s`` its own time.
 
 Breakdown by block
 ~~~~~~~~~~~~~~~~~~

@@ -45,7 +45,8 @@ Fits
 ----
 
 Every figure comes from a deck that the model bench runs at the corner it is given, up to four
-ngspice runs at once: the stage, TDC, detector and divider benches, and three short runs of the
+ngspice runs at once (the loop bench at the corner takes the same four block decks, and each runs
+once for both): the stage, TDC, detector and divider benches, and three short runs of the
 stage bench's circuit at −10, 0 and +10 °C from the corner (t0, range span, coarse span and fine
 span). At slow and fast these runs reach 135 °C and −50 °C, outside the specification's range,
 since they only give the delay's slope there.
@@ -57,8 +58,11 @@ since they only give the delay's slope there.
   those figures pin down exactly: (0,0,0), (0,0,1), (0,0,30), (0,0,31), (0,4,0), (1,0,0), (7,0,0)
   and (7,4,31). Named points (``rise_r0_c0_f16_ps``) replace them as soon as the bench prints them.
 * TDC: a count N at period T means capture lies in (T − (N + 1) tap, T − N tap]. The counts at 266,
-  400 and 533 MHz narrow that to one interval, and the model takes its middle. The bench's
-  tdc_offset_ps adds nothing to this, since the flops' setup inside it is not known.
+  400 and 533 MHz narrow that to one interval. Where the bench's probes time the capture instant
+  (``tdc_offset_ps`` within ``tdc_offset_resolution_ps``) and agree with the counts, the model takes
+  that offset within the interval; where they disagree the bench prints no offset, and the model
+  takes the interval's middle, since the counts are what the controller reads
+  (``model_tdc_probed`` is 1 or 0).
 * Detector: offset, window edges, latency and the tap delay come from the detector bench, which
   drives ref and fb as the line does. Each input comes from a copy of the stage's output driver,
   through a node carrying the next stage's input, and a kit tap buffer loaded by seven code
