@@ -69,7 +69,7 @@ Pins of the analog top (``spice/walphase.spice``)
 The controller (``rtl/walphase_ctrl.sv`` around ``rtl/ctrl.sv``) runs on ``uclk`` and drives the
 code, arm and select pins through kit buffers inside the top. Its register block, standby and
 frequency monitor run on ``pclk`` (up to 100 MHz) with synchronisers into the ``uclk`` domain; the
-registers are described in ``doc/notes_ctrl.rst``. The monitor counts ``uclk`` over the last 512
+registers are described in "Controller notes". The monitor counts ``uclk`` over the last 512
 ``pclk`` cycles, every 64 cycles. With its reset thresholds and a 100 MHz ``pclk`` it never flags a
 reference inside the band, flags one 1 % or more outside it (below 263.34 or above 538.33 MHz)
 within a window and a slice (5.76 µs) of the change, and flags a stopped one within 16 ``pclk``
@@ -86,7 +86,8 @@ resets to 21.
 Figures
 -------
 
-Every figure below is from the whole CI run of 2026-12-22 on commit 7fb5416, on the schematics
+Every figure below is from the whole CI run of 2026-12-23 on commit 548ac80 (the run on commit
+7fb5416 gave the same figures), on the schematics
 with estimated wire loads. Block figures are from the decks that the model bench runs at each
 corner; the model rows are the phase-domain model fitted to those decks, with the controller RTL in
 Icarus; the loop rows are the specification's split run, whose transistor runs start in lock (a
@@ -285,7 +286,7 @@ Random jitter
 
 Added random jitter at the strobe output is an estimate, not a simulated jitter: device noise from
 ``.noise`` at the bias points of a cycle, weighted by the impulse sensitivity from 46 charge kicks
-in one transient, integrated from 10 kHz to half the reference (``doc/notes_jitter.rst``). At slow
+in one transient, integrated from 10 kHz to half the reference (the notes "Random jitter at the strobe output"). At slow
 and 533 MHz it is 0.849 ps rms on the strobe's falling edge and 0.834 ps on its rising edge
 (limit 4 ps), on the schematic with estimated wire loads. The blocks add in power:
 

@@ -156,15 +156,14 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of 2026-12-22 on commit 7fb5416 (``.ci/run`` in a fresh clone with an empty HOME,
-8 cores, no other simulation on the machine) took 2,538 s, 42.3 minutes, within the 45 minutes
-that CI must keep to but over the aim of 30. ``make test`` runs pytest beside ``signoff run`` on
-each configuration. signoff runs every bench and corner at once, and the planted faults after them.
-The spec part of the walphase run took 2,277 s and its faults 258 s. The run ended with the fault
-run's verdict on the planted TDC fault, which is now in ``signoff/pending``; nothing else changed
-before the run that followed. The times are wall times of each bench and corner, taken from its
-run folder, with the machine shared by everything else that ran; the line bench's tt samples start
-as threads free up, from the start of the run.
+The whole CI run of 2026-12-23 on commit 548ac80 (``.ci/run`` in a fresh clone with an empty HOME,
+8 cores, no other simulation on the machine) took 2,546 s, 42.4 minutes, within the 45 minutes
+that CI must keep to but over the aim of 30; its verdict was SIGNOFF OPEN, with every fault caught.
+``make test`` runs pytest beside ``signoff run`` on each configuration. signoff runs the benches in
+the order of the specification's rows, eight runs at a time, and the planted faults after them.
+The spec part of the walphase run took 2,076 s and its faults 468 s. The times are wall times of
+each bench and corner, from the birth of its run folder to its last file, with the machine shared
+by everything else that ran.
 
 .. list-table::
    :header-rows: 1
@@ -172,66 +171,61 @@ as threads free up, from the start of the run.
    * - bench
      - corner
      - wall time (s)
-   * - stage (stage)
-     - tt
-     - 355
-   * - stage (stage)
-     - slow
-     - 357
-   * - stage (stage)
-     - fast
-     - 360
+   * - stage (stage), whole sign-off run
+     - tt, slow, fast
+     - 432
    * - model (walphase)
      - tt
-     - 896
-   * - model (walphase), with the random jitter estimate (468 s)
+     - 482
+   * - model (walphase), with the random jitter estimate (``rj_wall_s`` 620 s)
      - slow
-     - 1,365
+     - 623
    * - model (walphase)
      - fast
-     - 902
+     - 491
    * - loop (walphase)
      - tt
-     - 1,418
+     - 1,605
    * - loop (walphase)
      - slow
-     - 1,402
+     - 1,590
    * - loop (walphase)
      - fast
-     - 1,453
+     - 1,601
    * - line (walphase), 20 mismatch samples, each
      - tt
-     - 58 to 327, 2,271 in all
-   * - switch (walphase)
+     - 49 to 352, 2,332 in all
+   * - switch (walphase), from 710 s
      - tt
-     - 1,176
-   * - switch (walphase)
+     - 1,268
+   * - switch (walphase), from 723 s
      - slow
-     - 1,047
-   * - switch (walphase)
+     - 1,123
+   * - switch (walphase), from 754 s
      - fast
-     - 1,271
+     - 1,322
    * - logic (walphase)
      - no corner
-     - 28
-   * - pytest (beside the sign-off, at lower priority)
+     - 46
+   * - pytest (beside the sign-off, at ``nice`` 5)
      - no corner
-     - 128
-   * - planted faults (walphase, the model bench at three corners and the logic bench)
+     - 153
+   * - planted faults (walphase: the model bench at three corners for the TDC fault, the logic bench for the other)
      - every corner
-     - 258
+     - 468
 
-The switch bench starts about 17 minutes in, once the model benches at tt and fast free their
-threads (signoff runs the benches in the order of the specification's rows, eight at a time), and
-ends the spec part 38 minutes in. The model bench at slow ends about 23 minutes in, while the
-switch bench runs, so its jitter estimate does not set the end of the run. The planted TDC fault
-stops each model bench once the TDC fit fails, which keeps the fault run short; a fault run that
-reran the whole model bench at slow, with its jitter estimate, would add about 8 minutes.
+The model and loop benches at a corner now share their four block decks, so the model benches at
+tt and fast end about 8 minutes in, against about 15 before. The line bench's samples, next in
+order, then take their places, and the switch bench starts 12 to 13 minutes in, against 15 to 16,
+and ends the spec part at 34.6 minutes. Its decks now run at the same priority as the rest, so the
+loop benches, which no longer set the end, end at about 27 minutes against 24. The planted TDC fault
+now reruns the whole model bench at every corner; with the jitter estimate running from the model
+bench's start, the fault run took 468 s against 258 s when the fault stopped the bench early.
 
-The CI run that followed, on commit 0b0564d (the planted TDC fault's row in ``signoff/pending``
-and documents), took 2,569 s (42.8 minutes; spec 2,290 s, faults 277 s, pytest 115 s) with the
-same figures and the verdict SIGNOFF OPEN. The last CI run, on commit e9c4982 (the model cases'
-first lock written once), took 2,548 s (42.5 minutes) with the same figures and verdict.
+The CI runs before this one, on commits 7fb5416, 0b0564d and e9c4982 (the harmonic check, the
+monitor's window, the jitter estimate after the model's cases, and the planted TDC fault stopping
+the model bench), took 2,538, 2,569 and 2,548 s with the same figures: spec 2,277 to 2,290 s, faults
+258 to 277 s, the switch bench starting about 16 minutes in.
 
 The CI run on commit c7a33cd, before the harmonic check, the monitor's window, the jitter
 estimate and the moved controller cases, took 2,481 s (41.3 minutes; spec 2,210 s, faults 268 s),
@@ -327,15 +321,15 @@ Phase paths, multiplexer and code loads
 This design takes the rework of the phase paths and the multiplexer into the stage before it is
 drawn, with a load enable for the codes. The parts, each with its own notes:
 
-* Code loads (``doc/notes_switch.rst`` for the bench): the controller toggles ``load`` with every
+* Code loads (the notes "Code moves on a running line" for the bench): the controller toggles ``load`` with every
   code move, ``load_window`` turns the toggle into a window of two reference cycles from the first
   reference edge after it, every range, coarse and fine line has an ``sg13g2_buf_4``, and each
   stage takes ``ld`` through a latch open only while its tap is low, so that the stages load one
   after another with the edge.
-* Phase paths (``doc/notes_phase.rst``): the stage's wide path devices and ``obuf`` are repeated
+* Phase paths (the notes "Phase paths"): the stage's wide path devices and ``obuf`` are repeated
   instances, and ``tapbuf`` keeps buf_2's input stage and tapers through repeated inverters, with
   the load pulse taken from its second inverter.
-* Multiplexer (``doc/notes_smux.rst``): set and clear pass the same NMOS stacks, the select is taken
+* Multiplexer (the notes "Clock and strobe multiplexer"): set and clear pass the same NMOS stacks, the select is taken
   through two latches after the clear, and the eight branches are one leaf cell instanced eight
   times.
 
@@ -404,7 +398,7 @@ Before these, the first rework (branch ``phase-paths``, commits e696bc9 and d5c3
 14.5 ps at slow only with a skewed input stage that made every tap fall about 95 ps late, which
 broke the switch bench's rows, and 19.9 ps once balanced. What is left is the kit's per-device
 spread of the tap buffer's input stage (2.5 ps rms of the 2.7 ps of a path at slow in a deck of 40
-paths, ``doc/notes_phase.rst``), which is buf_2's own and sits on the stage output, where more gate
+paths, the notes "Phase paths"), which is buf_2's own and sits on the stage output, where more gate
 lengthens t0, which has 0.4 ps of room at slow. The row stays in ``signoff/pending`` with these
 figures.
 
@@ -600,7 +594,7 @@ Row ``duty_cycle`` now holds at both crossings, where the earlier multiplexer ga
 
 The high time is within 13.4 ps of four stage delays at every corner, 0.71 % of the period. It
 runs short at the three slow corners (−12.3 to −13.4 ps), where the same bench with the kit's
-``buf_2`` in place of the tap buffers gave −3.9 to −5.0 ps (``doc/notes_smux.rst``); the change
+``buf_2`` in place of the tap buffers gave −3.9 to −5.0 ps (the notes "Clock and strobe multiplexer"); the change
 comes with the tap buffers and their load pulse copies, and its cause was not traced further here.
 
 Design failures
@@ -746,7 +740,7 @@ boundary, and 4 fine steps landed up to 64, 80 and 47 ps off at tt, slow and fas
 model's worst relock is 62, 23 and 27 cycles (the model run on the block decks of the CI run, with
 the controller rebuilt) and the controller testbench's carry cases pass. The wander case at tt
 still dropped lock for 4 of 48 updates. Since then a carry leaves a step of four and maintain walks
-at once on a sample that agrees with its last move (``doc/notes_ctrl.rst``, Code moves), and the
+at once on a sample that agrees with its last move ("Controller notes", Code moves), and the
 wander case holds lock at every update at tt, slow and fast, with the model's worst relock at 45,
 23 and 25 cycles.
 
@@ -768,7 +762,7 @@ updates until the timed recount (the model's jump cases at tt on the logic bench
 55 in the design review's runs); a jump of one and a half times held it for 2 updates. Nothing in
 the loop sees the line's length in periods once the TDC has placed the range. A harmonic check in
 the detector now samples the tap 3 and tap 5 buffer copies on t0's rise, and maintain drops lock and
-recounts when either says that the line is outside 0.8 to 4/3 of a period (``doc/notes_ctrl.rst``,
+recounts when either says that the line is outside 0.8 to 4/3 of a period ("Controller notes",
 Harmonic check). The jump cases of the model bench count 0 updates locked at other than one period
 at tt, slow and fast.
 
@@ -884,7 +878,7 @@ estimate is now one kick run of 46 kicks, one per driven node, read as a triangl
 (within 8 % of five kicks a window), with no kicks on floating nodes, eight settling cycles and
 quiet cycles four cycles apart. The made taps' and the clock multiplexer's loads are lumped, and
 the timing and reference runs are shorter. It runs in the model bench at slow (0.849 ps rms, an
-estimate, on commit 9351a5c; ``doc/notes_jitter.rst``) for about 353 s of CPU and wall time.
+estimate, on commit 9351a5c; the notes "Random jitter at the strobe output") for about 353 s of CPU and wall time.
 
 **A planted TDC fault that stopped the model bench.** The fault that numbers the TDC's sample flops
 from the launch node (every count a tap high) stopped the model bench at every corner in the CI run

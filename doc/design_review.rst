@@ -73,7 +73,7 @@ Findings of the first review
        switched load like the fine code and needs no latch. The stage bench steps the range on a
        running stage; the narrowest output pulse is 880 ps at fast.
      - Row ``glitch_free`` (switch bench, in CI): 785.0, 729.0 and 846.7 ps at tt, slow and fast
-       in the CI run of commit c7a33cd (``doc/notes_switch.rst``).
+       in the CI run of commit c7a33cd (the notes "Code moves on a running line").
    * - R7
      - major
      - The spacing budget left out the wrap interval, stage 1's input slew and quantization.
@@ -99,7 +99,7 @@ Findings of the first review
        bench prints its own time points and CPU time.
      - Chain bench at every corner; the loop bench prints its time points and CPU time. The whole
        loop takes 73 minutes at tt (``make loop-full``), so CI runs the split run, and the CI run of
-       commit dc3ae49 took 36.8 minutes (``doc/design_notes.rst``).
+       commit dc3ae49 took 36.8 minutes ("Design notes").
    * - R11
      - major
      - At 533 MHz slow the flops' capture offset maps the count to range −1 and raises err in band.
@@ -362,7 +362,7 @@ another; the CI run recorded in the design notes repeats those of CI.
        the routed design is not built yet (the flow rows in ``signoff/pending``).
      - Row ``power`` of the loop bench at tt: 5.62 mW in the CI run of commit c7a33cd, against
        5.08 mW on commit 5e2238d. The tap buffers and the larger ``obuf`` add an estimated
-       0.58 mW (``doc/notes_phase.rst``, decks of two output paths), and gating the pulses saves
+       0.58 mW (the notes "Phase paths", decks of two output paths), and gating the pulses saves
        some of that back; no run splits the two.
    * - M1
      - blocker
@@ -377,7 +377,7 @@ another; the CI run recorded in the design notes repeats those of CI.
      - Row ``one_period_model`` of the model bench, which now holds 36 jump cases a corner (twice,
        one and a half times and half the frequency and back, at four instants of the update
        cycle) and counts every update after the first one following a jump with lock high at other
-       than one period: 0 at tt, slow and fast (CI run on commit 7fb5416). The loop bench's hold
+       than one period: 0 at tt, slow and fast (CI runs on commits 7fb5416 and 548ac80). The loop bench's hold
        run on transistors checks that neither flag rises at one period and times the flops' inputs
        against their clock (``harmonic_flags``, ``harmonic_margin_ps``).
    * - M2
@@ -400,7 +400,7 @@ another; the CI run recorded in the design notes repeats those of CI.
        bench fits its TDC to the counts, as the controller reads them, and takes the capture offset
        that the TDC bench's probes time only where it agrees with them.
      - Row ``relock_standby`` at every corner, count boundary and drift sign: 45, 23 and 25 cycles
-       at tt, slow and fast against the plan's 52 (CI run on commit 7fb5416). Kept codes preset
+       at tt, slow and fast against the plan's 52 (CI runs on commits 7fb5416 and 548ac80). Kept codes preset
        after a drift at every count boundary (model bench, ``kept_rejected``): none rejected. The
        planted TDC fault is aimed at ``relock_standby``: on a copy with the fault, ``signoff sim``
        of the model bench at tt (commit 9af0262) fitted the TDC to the faulty counts, rejected 26
@@ -408,8 +408,8 @@ another; the CI run recorded in the design notes repeats those of CI.
        fault, since a rejected code relocks through a whole search. The catch no longer rests on
        a margin of two cycles: it holds while a whole search takes longer than 64 cycles, which
        the search's climb sets. one_period_model and lock_sweep do not move under this fault,
-       since the harmonic check and the search keep every lock at one period; the fault run of
-       CI checks the catch at every corner.
+       since the harmonic check and the search keep every lock at one period. The fault run of
+       the CI run on commit 548ac80 caught it: 93 to 95 cycles at tt, slow and fast.
    * - M8
      - major
      - A locked loop wandering across a range boundary at tt lands up to 44 ps off and drops lock
@@ -423,7 +423,7 @@ another; the CI run recorded in the design notes repeats those of CI.
      - Row random_jitter has no figure.
      - One kick run of 46 kicks settled for eight cycles before its quiet-cycle check, beside
        ``.noise`` under the sparse solver, in the model bench at slow.
-     - Row ``random_jitter`` in CI: 0.849 ps rms at slow, an estimate (``doc/notes_jitter.rst``).
+     - Row ``random_jitter`` in CI: 0.849 ps rms at slow, an estimate (the notes "Random jitter at the strobe output").
    * - M10
      - minor
      - ``make plots`` imported matplotlib, which ``requirements.txt`` did not list.

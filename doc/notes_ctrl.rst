@@ -662,7 +662,7 @@ next pass band at 8/3 periods. The flops' reset is ``en``, so both flags are low
 enters its flop through an inverter, so that a cleared flop reads as no news.
 
 On transistors the loop bench's hold run at 533 MHz, at the lock code, checks the flags and times
-the flops' inputs against their clock (CI run on commit 7fb5416). No flag rose after the first
+the flops' inputs against their clock (CI runs on commits 7fb5416 and 548ac80, the same figures). No flag rose after the first
 update at any corner, and the nearest edge of a flop's input lay 193, 122 and 148 ps from the
 clock edge at tt, slow and fast, against T/8 = 234 ps. At slow and fast the nearest edge is tap 3's
 fall before the clock: its four inverters outrun the loaded clock buffer there by about 112 and

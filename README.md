@@ -27,10 +27,10 @@ period drops lock at once and starts a new count.
 
 ## Results
 
-Figures of the whole CI run of 2026-12-22 on commit 7fb5416 (`HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone, 2,538 s, 42.3 minutes). The run on commit 0b0564d, which adds only the pending row of
-the planted TDC fault and documents, repeats them with the verdict SIGNOFF OPEN: every unmet row
-and every part not built yet is in `signoff/pending`. Transistor figures are from the schematics with estimated wire loads;
+Figures of the whole CI run of 2026-12-23 on commit 548ac80 (`HOME=$(mktemp -d) bash .ci/run` in a
+fresh clone, 2,546 s, 42.4 minutes), with the verdict SIGNOFF OPEN: every unmet row and every part
+not built yet is in `signoff/pending`, and both planted faults are caught. The earlier runs on
+commits 7fb5416 and e9c4982 gave the same figures. Transistor figures are from the schematics with estimated wire loads;
 nothing is laid out or extracted yet. Model figures come from the phase-domain model fitted to the
 block benches of the same run at each corner, with the controller RTL in Icarus.
 
@@ -67,7 +67,8 @@ block benches of the same run at each corner, with the controller RTL in Icarus.
 
 Rows not met or not built: `phase_spacing` (missed at tt and slow under mismatch, with three
 recorded attempts in the design notes) and the seven flow rows of the controller (no flow script
-yet). The planted TDC fault stops the model bench instead of moving a row, and is open there too.
+yet). The planted TDC fault moves `relock_standby` to 93 to 95 cycles at the three corners, over
+its limit of 64, and the planted logic fault fails `logic_bench`.
 `random_jitter` is a model estimate from `.noise` and charge kicks, labelled so wherever it
 appears. The reasons are in `signoff/pending`, and the design notes hold every bench's time in that
 run and the loop and multiplexer figures at the crossings of the ranges (duty error 1.73 % at ss,
