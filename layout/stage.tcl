@@ -304,7 +304,7 @@ proc alternate {a b nf} {
 # The return and exit gates sit at the west end, next to the coarse node, and the forward
 # gate at the east end.
 proc draw_rdu {} {
-    begin_cell rdu {nf 0 fo 1 fi 3 x 4 nx 5 nr 6 ro 7 ri 8 tb 12 t 13}
+    begin_cell rdu {nr 0 nf 1 nx 2 fo 3 t 4 fi 5 tb 6 ri 8 ro 11 x 13}
 
     set p 1.5
     place p pr2 p 3.9 0.13 4
@@ -349,7 +349,7 @@ proc draw_rdu {} {
     gate nf2 t
 
     # Neighbours meet on the fi and ri rows
-    jog fo 3 [expr {$width - 0.75}] $width
+    jog fo 5 [expr {$width - 0.75}] $width
     jog ro 8 0.75 0
 
     set ::anchor(rdu,t) [gate_x nf2]
@@ -357,7 +357,7 @@ proc draw_rdu {} {
     finish_cell $width {fi w ri e t w tb w}
     label_track fi 0.1
     label_track ri [expr {$width - 0.1}]
-    label_port fo metal3 [expr {$width - 0.1}] [track_y 3]
+    label_port fo metal3 [expr {$width - 0.1}] [track_y 5]
     label_port ro metal3 0.1 [track_y 8]
     label_track t 0.1
     label_track tb 0.1
@@ -369,7 +369,7 @@ proc draw_rdu {} {
 # Both inverters sit at the east end, where the coarse node arrives, and the 31 switched
 # loads run west from them in groups that share one gate bar.
 proc draw_fine {} {
-    begin_cell fine {n 0 on0 1 on1 2 on2 3 on3 4 on4 5 fb4 6 fb3 7 in 8 fb2 9 fb1 10 fb0 11 out 13}
+    begin_cell fine {n 0 on0 2 on1 3 on2 4 on3 5 on4 6 fb4 7 in 8 fb3 9 fb2 10 fb1 11 fb0 12 out 13}
 
     set n 0.6
     foreach {name m} {nd4 16 nd3 8 nd2 4 nd1 2 nd0 1} {
@@ -420,8 +420,8 @@ proc draw_fine {} {
     }
     pins ml_on0 {n -}
     gate ml_on0 on0
-    pins n2 {out vss out}
-    pins n1 {n vss n}
+    pins n2 {vss out vss}
+    pins n1 {vss n vss}
     pins p2 {vdd out vdd out vdd}
     pins p1 {vdd n vdd n vdd}
     gate n2 n
@@ -432,7 +432,7 @@ proc draw_fine {} {
     foreach i {0 1 2 3 4} {
         set ::anchor(fine,fb$i) [gate_x nd$i]
     }
-    set ::anchor(fine,out) [strip_x n2 0]
+    set ::anchor(fine,out) [strip_x n2 1]
     finish_cell $width {in e}
     label_track in [expr {$width - 0.1}]
     foreach net {out fb0 fb1 fb2 fb3 fb4} {
@@ -445,7 +445,7 @@ proc draw_fine {} {
 
 # Coarse load
 proc draw_cdu {} {
-    begin_cell cdu {on 0 a 8 enb 13}
+    begin_cell cdu {on 0 s 3 a 8 enb 13}
     set n 0.6
     place n mnd n 1.42 0.13 2
     place n mc n 3.12 0.5 2
@@ -454,7 +454,7 @@ proc draw_cdu {} {
     set width [snap [expr {max($p, $n) + 0.6}]]
 
     pins mnd {on vss on}
-    pins mc {a - a}
+    pins mc {s a s}
     pins mpd {vdd on vdd on vdd}
     gate mnd enb
     gate mpd enb
@@ -471,7 +471,7 @@ proc draw_cdu {} {
 
 # Tap buffer
 proc draw_tapbuf {} {
-    begin_cell tapbuf {early 2 xb 3 ab 4 x 5 a 13}
+    begin_cell tapbuf {early 2 xb 4 ab 6 x 8 a 13}
     set n 0.6
     place n n0 n 0.64 0.13 1
     place n n1 n 1.48 0.13 4
@@ -515,7 +515,7 @@ proc draw_tapbuf {} {
 
 # Range latch
 proc draw_relatch {} {
-    begin_cell relatch {g 0 gb 1 d 2 sb 3 s 4 nq 5 qb 12 q 13}
+    begin_cell relatch {g 0 d 2 sb 4 s 6 nq 8 gb 10 qb 12 q 13}
     set n 0.6
     place n ng n 0.5 0.13 1
     place n nk n 0.15 0.5 1
@@ -571,7 +571,7 @@ proc draw_relatch {} {
 
 # Coarse and fine latch
 proc draw_clatch {} {
-    begin_cell clatch {g 0 gb 1 d 2 sb 3 s 4 qb 13}
+    begin_cell clatch {g 0 d 2 sb 4 s 6 gb 10 qb 13}
     set n 0.6
     place n ng n 0.8 0.13 1
     place n nk n 0.15 0.5 1
@@ -607,6 +607,35 @@ proc draw_clatch {} {
     foreach net {g gb d qb} {
         lassign $::net_span($net) x0 x1
         label_track $net [expr {max($x0, 0.1)}]
+    }
+    label_rails 0.1
+    return $width
+}
+
+# Bench driver, a copy of the fine cell's output inverter behind a smaller one
+proc draw_drv {} {
+    begin_cell drv {in 4 n 6 out 8}
+    set n 0.6
+    place n n1 n 1.35 0.13 2
+    place n n2 n 3.51 0.13 2
+    set p 0.6
+    place p p1 p 2.4 0.13 2
+    place p p2 p 5.85 0.13 4
+    set width [snap [expr {max($p, $n) + 0.6}]]
+
+    pins n1 {vss n vss}
+    pins p1 {vdd n vdd}
+    pins n2 {vss out vss}
+    pins p2 {vdd out vdd out vdd}
+    gate n1 in
+    gate p1 in
+    gate n2 n
+    gate p2 n
+
+    finish_cell $width {}
+    foreach net {in out} {
+        lassign $::net_span($net) x0 x1
+        label_track $net $x0
     }
     label_rails 0.1
     return $width
@@ -773,9 +802,9 @@ proc draw_stage {} {
     for {set i 0} {$i < 7} {incr i} {
         set unit_x [expr {$x_rdu + $i * $w_rdu}]
         link [expr {$x_r($i) + $anchor(relatch,q)}] [row_b_y 13] \
-            [expr {$unit_x + $anchor(rdu,t)}] [track_y 13] 14.6
+            [expr {$unit_x + $anchor(rdu,t)}] [track_y 4] 14.6
         link [expr {$x_r($i) + $anchor(relatch,qb)}] [row_b_y 12] \
-            [expr {$unit_x + $anchor(rdu,tb)}] [track_y 12] 13.0
+            [expr {$unit_x + $anchor(rdu,tb)}] [track_y 6] 13.0
     }
     for {set k 0} {$k < 4} {incr k} {
         link [expr {$x_c($k) + $anchor(clatch,qb)}] [row_b_y 13] \
@@ -783,15 +812,15 @@ proc draw_stage {} {
     }
     for {set k 0} {$k < 5} {incr k} {
         link [expr {$x_f($k) + $anchor(clatch,qb)}] [row_b_y 13] \
-            $anchor(fine,fb$k) [track_y [dict get {0 11 1 10 2 9 3 7 4 6} $k]] \
+            $anchor(fine,fb$k) [track_y [dict get {0 12 1 11 2 10 3 9 4 7} $k]] \
             [expr {10.2 + 0.5 * $k}]
     }
     link $anchor(fine,out) [track_y 13] [expr {$x_tap + $anchor(tapbuf,a)}] [row_b_y 13] 15.6
 
     draw_links
 
-    # Load pulse lines along row B
-    foreach index {0 1} {
+    # Load pulse lines along row B, ten tracks apart, since they switch against each other
+    foreach index {0 10} {
         set y [row_b_y $index]
         rect metal3 0 [expr {$y - 0.1}] $x_last [expr {$y + 0.1}]
     }
@@ -799,13 +828,13 @@ proc draw_stage {} {
     # Last unit: forward enable off, exit enable on, return input high
     set unit7 [expr {$x_rdu + 7 * $w_rdu}]
     set x [expr {$unit7 - 0.3}]
-    via2_at $x [track_y 13]
-    rect metal3 [expr {$x - 0.145}] [expr {[track_y 13] - 0.1}] [expr {$unit7 + 0.3}] [expr {[track_y 13] + 0.1}]
-    rect metal2 [expr {$x - 0.1}] $vss_y [expr {$x + 0.1}] [track_y 13]
+    via2_at $x [track_y 4]
+    rect metal3 [expr {$x - 0.145}] [expr {[track_y 4] - 0.1}] [expr {$unit7 + 0.3}] [expr {[track_y 4] + 0.1}]
+    rect metal2 [expr {$x - 0.1}] $vss_y [expr {$x + 0.1}] [track_y 4]
     via1_at $x $vss_y
     set x [expr {$unit7 + 0.3}]
-    via2_at $x [track_y 12]
-    rect metal2 [expr {$x - 0.1}] [track_y 12] [expr {$x + 0.1}] $vdd_y
+    via2_at $x [track_y 6]
+    rect metal2 [expr {$x - 0.1}] [track_y 6] [expr {$x + 0.1}] $vdd_y
     via1_at $x $vdd_y
     set x [expr {$x_end + 0.4}]
     rect metal3 [expr {$x_end - 0.5}] [expr {[track_y 8] - 0.1}] $x [expr {[track_y 8] + 0.1}]
@@ -903,7 +932,7 @@ proc draw_stage {} {
     kit_pin $x_pulse_b [expr {$y0 + 1.7}] $level
     set drop_b [expr {$x_kit_end + 1.2}]
     kit_net $level [list $x_pulse_b $drop_b]
-    draw_link $drop_b $level $drop_b [row_b_y 1] $level
+    draw_link $drop_b $level $drop_b [row_b_y 10] $level
 
     # tap_early rises from the tap buffer's own NMOS column
     set level [expr {$y0 + 4.8}]
@@ -924,10 +953,10 @@ proc draw_stage {} {
     # Ports
     set x_tap_out [expr {$x_tap + $anchor(tapbuf,x)}]
     set top [expr {$kit_vdd + 2.0}]
-    via3_at $x_tap_out [row_b_y 5]
-    rect metal4 [expr {$x_tap_out - 0.1}] [row_b_y 5] [expr {$x_tap_out + 0.1}] $top
+    via3_at $x_tap_out [row_b_y 8]
+    rect metal4 [expr {$x_tap_out - 0.1}] [row_b_y 8] [expr {$x_tap_out + 0.1}] $top
     top_label tap metal4 $x_tap_out [expr {$top - 0.15}]
-    top_label in metal3 [expr {$x_rdu + 0.2}] [track_y 3]
+    top_label in metal3 [expr {$x_rdu + 0.2}] [track_y 5]
     top_label out metal3 $anchor(fine,out) [track_y 13]
     top_label ld metal1 [expr {$at(ld_hold) + 0.55}] [expr {$y0 + 1.735}]
     foreach k {0 1 2 3 4} {
@@ -946,6 +975,8 @@ proc draw_stage {} {
 # Written to the working folder
 set pdk_root $env(PDK_ROOT)
 if {![info exists cells_only]} {
+    draw_drv
+    gds write drv.gds
     draw_stage
     load stage
     gds write stage.gds
