@@ -899,3 +899,56 @@ at slow fails the estimate's own quiet-cycle check (0.186 ps between two unkicke
 0.1 ps), and the whole estimate would take about 4,100 s of CPU, so it is out of the model bench
 until both are mended (the entry above).
 
+
+Layout
+~~~~~~
+
+The drawn stage and its figures are in the notes Stage layout.
+
+**No vias in the extracted layout.** The first LVS of a range unit found 44 nets where the schematic
+has 12. The script painted each via as a 0.19 µm square, the size of the cut, and Magic writes a cut
+only into a via area of at least 0.2 µm (it keeps a 5 nm border), so no via reached the GDS. Via
+areas are now 0.2 µm squares with their metal pads around them.
+
+**Metal below the minimum area.** Single vias, short drops to the highest tracks and the contact
+metal of narrow fingers were under 0.09 µm² (metal1) or 0.144 µm² (metal2, metal3). Each via stack
+now gets a pad of the minimum area, short columns are lengthened away from their neighbours, and
+narrow fingers get metal1 and metal2 along their strip.
+
+**Gate pad of fingers under 0.3 µm.** The keepers of the latches and the fine cell's code drivers
+failed M1.b. Below 0.3 µm the generator widens the diffusion under the contacts, and its gate pad
+then comes 0.12 µm above the contact metal and 0.09 µm to the side. Those devices are drawn with
+the gate contact 0.06 µm further out (``gate_to_polycont`` 0.28 µm), and the script reads the
+strip pitch from the generated cell, since the widened contacts also move the strips.
+
+**Tie rows and shared rails.** The tie contacts ran to the end of their diffusion (Cnt.c) and the
+n-well tie came within 0.24 µm of the well edge (NW.e), so both rows are inset. Where the mirrored
+row shares the vdd rail, the ties of both rows lay over each other with misaligned contacts (458
+CntB errors), so the mirrored row's cells have no n-well tie. The kit cells first sat on the
+mirrored row's vss tie, which broke the pSD and Activ rules, and now sit 0.9 µm higher with metal1
+joining the two rails.
+
+**Coarse enables shorted.** LVS found 200 nets against 203, with the four coarse load enables on
+one net. Their metal5 jogs shared one level and their spans touched. Neighbouring jogs now alternate
+between two levels, and the script stops if metal4 columns of two jogs come within 0.6 µm where
+their heights overlap.
+
+**Latches fed through the substrate.** Signoff reported NMOS sources that reached vss only through
+the substrate. The mirrored row's vss rail stopped at the gaps between range latches, and nothing
+joined it to the delay row's vss. That rail now runs the whole row and a metal2 strap at the east
+end joins it to the delay row's.
+
+**Shortest path too slow when drawn.** With the first drawn leaf cells the shortest path took
+280.0 ps at slow, against 194.6 ps on the schematic. Each terminal reaches its track through a 2 to 7 µm column, and adjacent tracks
+of nets that switch together coupled (the fine node 6 fF to a code line, unit 0's exit node 3 fF to
+its stack node, the coarse node 3.4 fF to the return gate's stack node). Separating the path's
+tracks, placing each nearer most of its terminals and giving the fine inverters and coarse loads a
+single middle drain took the coarse node from 20.6 to 16.9 fF and the fine node from 17.4 to
+13.3 fF, and t0 to 251.9 ps at slow, still 42 ps over the row. Open: the path needs a compact,
+locally wired layout.
+
+**Load pulse too weak for the drawn lines.** On the extracted stage the latches did not switch at
+any corner, and the bench printed no figures. ``pulse_b`` fell only to 0.40 V, because the pulse
+lines run 205 µm along 16 latches and carry 35 and 34 fF, where the schematic estimates 3 fF. The
+schematic itself keeps a positive code load margin only up to about 6 fF a line. Open: smaller,
+grouped latches or a stronger pulse driver, which is a circuit change.
