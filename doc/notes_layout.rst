@@ -36,8 +36,9 @@ The stage is two mirrored rows of drawn cells that share the vdd rail, and a sho
      - inv_2, dlhq_1, inv_1, nor2_2, five inv_1, nand2_2, two inv_4
      - 30.24
 
-Each range latch sits above its own unit, the tap buffer above the east end of the fine cell, where
-the stage output leaves the fine cell, and the coarse latches above the coarse loads. The last unit
+Each range latch sits above its own unit, shifted about 8 µm east to clear the coarse latches. The
+tap buffer sits above the east end of the fine cell, where the stage output leaves it, and the coarse
+latches start above the coarse loads. The last unit
 needs no latch, and its enables and return input are tied to the rails at the east end. The stage
 input enters unit 0 from the west on the fine cell's side, and the coarse node runs west from
 unit 0 along the coarse loads into the fine cell, whose two inverters sit at its east end. The tap
@@ -141,13 +142,13 @@ Every figure here comes from the extracted layout.
 Early figure. The leaf cells of the delay path (``rdu``, ``fine`` and ``cdu``, as drawn on commit
 733d745) were extracted first and run in the stage bench with the schematic latches, tap buffer
 and top-level wire estimates (``signoff sim`` with a configuration that lists those extracted
-netlists, at slow). The bench printed no figures: at fine code 31 the stage under test's rising
-edge came after the end of the run. The same deck, cut to code 0 and run by hand with ngspice,
+netlists, at slow). The bench printed no figures, because it found no output edge at fine code 31
+(point 7 of its first run). The same deck, cut to code 0 and run by hand with ngspice,
 gave t0 = 280.0 ps at slow (284.6 ps rising, 275.4 ps falling).
 
-Whole stage. ``signoff run signoff/stage.toml`` on commits 733d745 and 8add18b passed DRC, LVS and
-extraction, but the stage bench printed no figures at any corner, so the run ended SIGNOFF OPEN on
-the row's open item. The load pulse did not load the codes: range latch 0 did not switch and the
+Whole stage. ``signoff run signoff/stage.toml`` on commits 733d745, 8add18b and 032fd09 (whose
+layout is that of 8add18b) passed DRC, LVS and extraction, but the stage bench printed no figures at
+any corner, so each run ended SIGNOFF OPEN on the row's open item. The load pulse did not load the codes: range latch 0 did not switch and the
 fine loads did not switch at point 5. A probe of the tt deck of 8add18b, run by hand, showed why.
 The pulse NAND's output fell, but ``pulse_b`` fell only to 0.40 V, so the latches' PMOS pass gates
 barely opened. The drawn pulse lines carry 35 and 34 fF of wiring on 8add18b (59 and 78 fF on
