@@ -366,6 +366,8 @@ proc draw_rdu {} {
 }
 
 # Fine cell
+# A width that halves off the 5 nm grid is drawn as two devices of unequal fingers, so the
+# merged width stays exact (the output PMOS, 2 x 2.925 um, as 2.92 plus 2.93 um).
 # Both inverters sit at the east end, where the coarse node arrives, and the 31 switched
 # loads run west from them in groups that share one gate bar.
 proc draw_fine {} {
@@ -388,14 +390,15 @@ proc draw_fine {} {
     place n n1 n 2.86 0.13 2
 
     set p_length 0
-    foreach nf {16 8 4 2 1 4 4} {
+    foreach nf {16 8 4 2 1 2 2 4} {
         set p_length [expr {$p_length + 0.86 + $nf * 0.51}]
     }
     set p [expr {$n - $p_length}]
     foreach {name m} {pd4 16 pd3 8 pd2 4 pd1 2 pd0 1} {
         place p $name p [expr {1.0 * $m}] 0.13 $m
     }
-    place p p2 p 5.85 0.13 4
+    place p p2 p 2.92 0.13 2
+    place p p2b p 2.93 0.13 2
     place p p1 p 4.68 0.13 4
     set width [snap [expr {$n + 0.6}]]
 
@@ -422,11 +425,13 @@ proc draw_fine {} {
     gate ml_on0 on0
     pins n2 {vss out vss}
     pins n1 {vss n vss}
-    pins p2 {vdd out vdd out vdd}
+    pins p2 {vdd out vdd}
+    pins p2b {vdd out vdd}
     pins p1 {vdd n vdd n vdd}
     gate n2 n
     gate n1 in
     gate p2 n
+    gate p2b n
     gate p1 in
 
     foreach i {0 1 2 3 4} {
@@ -447,16 +452,19 @@ proc draw_fine {} {
 proc draw_cdu {} {
     begin_cell cdu {on 0 s 3 a 8 enb 13}
     set n 0.6
-    place n mnd n 1.42 0.13 2
+    place n mnd n 0.71 0.13 1
+    place n mnd2 n 0.715 0.13 1
     place n mc n 3.12 0.5 2
     set p 0.6
     place p mpd p 9.5 0.13 4
     set width [snap [expr {max($p, $n) + 0.6}]]
 
-    pins mnd {on vss on}
+    pins mnd {on vss}
+    pins mnd2 {on vss}
     pins mc {s a s}
     pins mpd {vdd on vdd on vdd}
     gate mnd enb
+    gate mnd2 enb
     gate mpd enb
     gate mc on
 
@@ -620,17 +628,20 @@ proc draw_drv {} {
     place n n2 n 3.51 0.13 2
     set p 0.6
     place p p1 p 2.4 0.13 2
-    place p p2 p 5.85 0.13 4
+    place p p2 p 2.92 0.13 2
+    place p p2b p 2.93 0.13 2
     set width [snap [expr {max($p, $n) + 0.6}]]
 
     pins n1 {vss n vss}
     pins p1 {vdd n vdd}
     pins n2 {vss out vss}
-    pins p2 {vdd out vdd out vdd}
+    pins p2 {vdd out vdd}
+    pins p2b {vdd out vdd}
     gate n1 in
     gate p1 in
     gate n2 n
     gate p2 n
+    gate p2b n
 
     finish_cell $width {}
     foreach net {in out} {
@@ -799,6 +810,8 @@ proc draw_stage {} {
     rect nwell 0 [expr {$vdd_y - 0.6}] $x_last [expr {2 * $vdd_y - $::p_pad + 1.0}]
 
     # Latches to their loads
+    # A coarse latch sits east of its load, so the jog levels fall from west to east and a
+    # latch's column never passes the level of a load column further east.
     for {set i 0} {$i < 7} {incr i} {
         set unit_x [expr {$x_rdu + $i * $w_rdu}]
         link [expr {$x_r($i) + $anchor(relatch,q)}] [row_b_y 13] \
@@ -808,7 +821,7 @@ proc draw_stage {} {
     }
     for {set k 0} {$k < 4} {incr k} {
         link [expr {$x_c($k) + $anchor(clatch,qb)}] [row_b_y 13] \
-            [expr {$x_cdu + $k * $w_cdu + $anchor(cdu,enb)}] [track_y 13] [expr {12.0 + 0.5 * ($k % 2)}]
+            [expr {$x_cdu + $k * $w_cdu + $anchor(cdu,enb)}] [track_y 13] [expr {12.5 - 0.5 * $k}]
     }
     for {set k 0} {$k < 5} {incr k} {
         link [expr {$x_f($k) + $anchor(clatch,qb)}] [row_b_y 13] \

@@ -24,6 +24,7 @@ $(BUILD)/lvs/stage.spice: spice/stage.spice
 # The script also draws the stage bench's driver
 $(BUILD)/gds/stage.gds $(BUILD)/gds/drv.gds &: layout/stage.tcl
 	@mkdir -p $(@D)
+	@rm -f $(@D)/stage.gds $(@D)/drv.gds
 	cd $(@D) && nice -n 10 magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(abspath layout/stage.tcl) < /dev/null > stage.log 2>&1 \
 	  || { tail -20 $(@D)/stage.log; exit 1; }
