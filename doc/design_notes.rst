@@ -944,7 +944,8 @@ of nets that switch together coupled (the fine node 6 fF to a code line, unit 0'
 its stack node, the coarse node 3.4 fF to the return gate's stack node). Separating the path's
 tracks, placing each nearer most of its terminals and giving the fine inverters and coarse loads a
 single middle drain took the coarse node from 20.6 to 16.9 fF and the fine node from 17.4 to
-13.3 fF, and t0 to 251.9 ps at slow, still 42 ps over the row. Open: the path needs a compact,
+13.3 fF, and t0 to 251.9 ps at slow (253.4 ps once the off-grid widths were split into two
+devices), still 43 ps over the row. Open: the path needs a compact,
 locally wired layout.
 
 **Load pulse too weak for the drawn lines.** On the extracted stage the latches did not switch at

@@ -11,9 +11,9 @@ copies of the stage and leaf schematics that ``make`` writes without the wire es
 simulates are unchanged.
 
 The drawn stage is DRC clean and matches its schematic, with 437 devices after parallel fingers
-are merged and 22 ports. It is 223.1 µm by 35.2 µm (7,850 µm²). The extracted stage does not yet
+are merged and 22 ports. It is 226.6 µm by 35.2 µm (7,971 µm²). The extracted stage does not yet
 work in the stage bench, because its load pulse is too weak for the drawn pulse lines, and its
-shortest path is 42 ps slower than the row allows at slow (see the figures below).
+shortest path is 43 ps slower than the row allows at slow (see the figures below).
 
 Floorplan
 ---------
@@ -28,7 +28,7 @@ The stage is two mirrored rows of drawn cells that share the vdd rail, and a sho
      - width (µm)
    * - A (delay path)
      - ``fine``, four ``cdu``, eight ``rdu``
-     - 64.12, 4 × 5.70, 8 × 16.84
+     - 64.12, 4 × 6.56, 8 × 16.84
    * - B (mirrored onto A's vdd rail)
      - five fine latches (f4 to f0), ``tapbuf``, four coarse latches, seven range latches
      - 5 × 7.62, 12.29, 4 × 7.62, 7 × 11.89
@@ -82,10 +82,11 @@ The two load pulse lines run along row B on metal3, ten tracks apart.
 
 The code lines are ports at their latches. The line above the stage runs them along the row.
 
-Two finger widths fall between the 5 nm grid points and are drawn 2.5 nm narrower: the fine
-cell's output PMOS (2.925 µm in two fingers, drawn 2.92 µm) and the coarse load's NMOS pull-down
-(1.425 µm, drawn 1.42 µm). Both are within the 1 % that LVS allows. The same holds for the bench
-driver's output PMOS.
+Every device has its schematic width. Three widths do not split into equal fingers on the 5 nm
+grid: the fine cell's output PMOS (2.925 µm in two fingers, twice), the coarse load's NMOS pull-down
+(1.425 µm in two fingers) and the bench driver's output PMOS (5.85 µm in four fingers). Each is
+drawn as two parallel devices whose fingers differ by 5 nm (for example 2.92 µm plus 2.93 µm), which
+LVS merges into the exact width.
 
 Wire load of the shortest path
 ------------------------------
@@ -100,8 +101,9 @@ The extraction found far more, because every terminal reaches its track through 
 7 µm of metal2 or metal4, and because tracks and columns of nets that switch together couple. The
 table gives the wiring capacitance of each node of the shortest path, summed over every neighbour
 in the extracted netlist, for the first drawn stage (commit 733d745) and for the present one
-(commit 8add18b), which separates the path's tracks by empty tracks, puts each on the track nearest
-most of its terminals and gives the fine inverters and the coarse loads a single middle drain.
+(commit b841439). Commit 8add18b separated the path's tracks by empty tracks, put each on the track
+nearest most of its terminals and gave the fine inverters and the coarse loads a single middle
+drain, and b841439 split the three off-grid widths into two devices each.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +111,7 @@ most of its terminals and gives the fine inverters and the coarse loads a single
    * - node
      - schematic estimate (fF)
      - 733d745 (fF)
-     - 8add18b (fF)
+     - b841439 (fF)
    * - ``in`` (unit 0 fi)
      - none in the stage
      - 7.8
@@ -121,18 +123,18 @@ most of its terminals and gives the fine inverters and the coarse loads a single
    * - ``coarse``
      - 1
      - 20.6
-     - 16.9
+     - 17.2
    * - fine ``n``
      - 1
      - 17.4
-     - 13.3
+     - 13.7
    * - ``out``
      - 1
      - 9.0
-     - 7.7
+     - 7.9
 
-The whole stage holds 869.1 fF of wiring on 8add18b and 932.6 fF on 733d745 (figure
-``stage.wiring_fF`` of each run). The drawn bench driver holds 9.4 fF in 89.7 µm².
+The whole stage holds 869.9 fF of wiring on b841439 and 932.6 fF on 733d745 (figure
+``stage.wiring_fF`` of each run). The drawn bench driver holds 10.2 fF in 102.6 µm².
 
 Extracted figures
 -----------------
@@ -146,16 +148,17 @@ netlists, at slow). The bench printed no figures, because it found no output edg
 (point 7 of its first run). The same deck, cut to code 0 and run by hand with ngspice,
 gave t0 = 280.0 ps at slow (284.6 ps rising, 275.4 ps falling).
 
-Whole stage. ``signoff run signoff/stage.toml`` on commits 733d745, 8add18b and 032fd09 (whose
-layout is that of 8add18b) passed DRC, LVS and extraction, but the stage bench printed no figures at
-any corner, so each run ended SIGNOFF OPEN on the row's open item. The load pulse did not load the codes: range latch 0 did not switch and the
+Whole stage. ``signoff run signoff/stage.toml`` on commits 733d745, 8add18b, 032fd09 (whose
+layout is that of 8add18b) and b841439 passed DRC, LVS and extraction, but the stage bench printed
+no figures at any corner, so each run ended SIGNOFF OPEN on the row's open item. The load pulse did not load the codes: range latch 0 did not switch and the
 fine loads did not switch at point 5. A probe of the tt deck of 8add18b, run by hand, showed why.
 The pulse NAND's output fell, but ``pulse_b`` fell only to 0.40 V, so the latches' PMOS pass gates
-barely opened. The drawn pulse lines carry 35 and 34 fF of wiring on 8add18b (59 and 78 fF on
-733d745, where they ran on adjacent tracks), against 3 fF each in the schematic.
+barely opened. The drawn pulse lines carry 35 and 34 fF of wiring on 8add18b and b841439 (59 and
+78 fF on 733d745, where they ran on adjacent tracks), against 3 fF each in the schematic.
 
-The shortest path alone was timed by hand on the decks of the 8add18b run, cut to code 0 and run
-with ngspice, since the bench gives no figure while its load checks fail.
+The shortest path alone was timed by hand on the decks of the b841439 run, cut to code 0 and run
+with ngspice, since the bench gives no figure while its load checks fail. The decks of the 8add18b
+run gave 251.9, 177.4 and 127.4 ps.
 
 .. list-table::
    :header-rows: 1
@@ -166,22 +169,22 @@ with ngspice, since the bench gives no figure while its load checks fail.
      - falling (ps)
      - schematic t0 (ps)
    * - slow
-     - 251.9
-     - 255.6
-     - 248.1
+     - 253.4
+     - 257.1
+     - 249.6
      - 194.6
    * - tt
-     - 177.4
-     - 180.2
-     - 174.6
+     - 178.4
+     - 181.2
+     - 175.7
      - 138.9
    * - fast
-     - 127.4
-     - 128.7
-     - 126.1
+     - 128.1
+     - 129.4
+     - 126.8
      - 101.5
 
-The row allows 210 ps at every corner, so the path misses it at slow by 42 ps, and tt and fast
+The row allows 210 ps at every corner, so the path misses it at slow by 43 ps, and tt and fast
 would pass. The drawn wiring adds about 30 % to t0 at every corner.
 
 How much pulse wiring the circuit takes was checked on the schematic at slow, with the two pulse
