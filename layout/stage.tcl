@@ -54,8 +54,8 @@ proc span {net x} {
 }
 
 # Device placement
-# A device is centred on x with its gate pads on the row line. Returns the x of its last
-# source or drain column.
+# A device's first source or drain column sits at first, with its gate pads on the row line.
+# Returns the x of its last column.
 # Under 0.3 um a finger's contacts need a wider diffusion than its gate, and the
 # generator's gate pad then comes within 0.15 um of the contact metal. Moving the pad
 # 0.06 um further out clears it.
@@ -296,9 +296,6 @@ proc alternate {a b nf} {
     }
     return $nets
 }
-
-# Nets that meet the latch row take the highest tracks, so that a column dropped from above
-# crosses no NMOS column of another net.
 
 # Range unit
 # The return and exit gates sit at the west end, next to the coarse node, and the forward
