@@ -903,7 +903,8 @@ until both are mended (the entry above).
 Layout
 ~~~~~~
 
-The drawn stage and its figures are in the notes Stage layout.
+The drawn stage, its floorplan and its figures are described in Stage layout (Floorplan and
+Extracted figures).
 
 **No vias in the extracted layout.** The first LVS of a range unit found 44 nets where the schematic
 has 12. The script painted each via as a 0.19 µm square, the size of the cut, and Magic writes a cut
