@@ -312,8 +312,33 @@ and 533 MHz it is 0.849 ps rms on the strobe's falling edge and 0.834 ps on its 
 
 The thermal part is 0.802 ps and the flicker part 0.280 ps.
 
+Layout
+------
+
+The delay stage is drawn in Magic from the kit's MOS generators and kit cells. It passes the kit's
+KLayout DRC deck and LVS (437 devices after merged fingers, 22 ports), with capacitance-only
+extraction (``signoff run signoff/stage.toml`` on commit b841439).
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawn stage
+     - value
+   * - size
+     - 226.6 µm × 35.2 µm, 7,971 µm²
+   * - wiring capacitance (extracted)
+     - 870 fF
+   * - t0 at slow, tt and fast, extracted, stage bench's decks cut to code 0 and run by hand
+     - 253.4, 178.4 and 128.1 ps
+
+The extracted stage does not yet meet row ``stage_shortest_drawn`` (210 ps at slow), and its load
+pulse cannot drive the drawn pulse lines, so the stage bench gives no figure on it. Eight stages
+come to about 0.064 mm² before the TDC, detector, multiplexers, buffers and the controller. The
+figures of the rest of this datasheet come from the schematics.
+
 Not met or not built yet
 ------------------------
 
-Phase spacing under mismatch at tt and slow (above), the controller's flow and the IP's total
-power with it, the stretch benches and any layout; ``signoff/pending`` lists each with its reason.
+Phase spacing under mismatch at tt and slow (above), the drawn stage's shortest path and load
+pulse, the extracted stage in the loop, the controller's flow and the IP's total power with it,
+and the stretch benches; ``signoff/pending`` lists each with its reason.

@@ -209,3 +209,13 @@ but not the path's loads. Two changes are needed before the row can be met:
 
 Moving the pulse lines to metal5 over row B's PMOS was tried and made them worse (72 and 60 fF),
 because every latch then needs a metal4 column across row B's channel to its g row.
+
+Planted layout fault
+--------------------
+
+The stage's configuration plants one layout slip, a patch to a copy of the drawing script that
+leaves out the via stack joining the load-enable latch's output to the inverter after it. The
+fault run of ``signoff run signoff/stage.toml`` redraws the stage with ``make layout`` and the LVS
+check fails: the inverter's input floats, and the layout has one net more than the schematic. On
+the commit that adds it, ``signoff extract`` of the faulty copy reported 204 nets against 203, and
+the whole sign-off of the stage counted the fault as caught.

@@ -69,6 +69,12 @@ Rows not met or not built: `phase_spacing` (missed at tt and slow under mismatch
 recorded attempts in the design notes) and the seven flow rows of the controller (no flow script
 yet). The planted TDC fault moves `relock_standby` to 93 to 95 cycles at the three corners, over
 its limit of 64, and the planted logic fault fails `logic_bench`.
+
+The delay stage is drawn in Magic (7,971 µm², 870 fF of wiring) and passes DRC and LVS, and a
+planted layout slip fails its LVS. The stage bench gives no figure on the extracted stage yet: its
+load pulse cannot drive the drawn pulse lines, and t0 timed by hand on the extracted stage is
+253.4 ps at slow against 210 (row `stage_shortest_drawn`, open in `signoff/pending`). The rows of
+`signoff/walphase.toml` are still simulated on the schematics.
 `random_jitter` is a model estimate from `.noise` and charge kicks, labelled so wherever it
 appears. The reasons are in `signoff/pending`, and the design notes hold every bench's time in that
 run and the loop and multiplexer figures at the crossings of the ranges (duty error 1.73 % at ss,
@@ -88,8 +94,8 @@ The tests and the whole sign-off, as CI runs them:
 
 `make test` runs pytest (the measurements' known-answer tests, the build of the controller's
 d_cosim wrapper, synthesis in Yosys) beside `signoff run` on every configuration in `signoff/`:
-`signoff/walphase.toml` holds every row of the specification and `signoff/stage.toml` the stage
-that is to be drawn. In `signoff/walphase.toml` the `model` bench runs the stage, TDC, detector and
+`signoff/walphase.toml` holds every row of the specification and `signoff/stage.toml` the drawn
+stage: DRC in the kit's KLayout deck, LVS, extraction and the stage bench on the extracted layout. In `signoff/walphase.toml` the `model` bench runs the stage, TDC, detector and
 divider decks at the corner and then the phase-domain model with the controller RTL in Icarus; the
 `loop` bench runs the specification's split run (a probe and two ten-cycle runs on transistors, and
 a settling run in the model); the `line` bench runs one transistor run of the line a mismatch
@@ -105,7 +111,7 @@ Other jobs:
                                        # rx, pd, div4, smux, obuf, chain, line_code, loop_full),
                                        # also at the crossings slow_cold, fast_hot_low, fast_wcs and slow_bcs
 
-The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, xschem, Yosys,
+The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, xschem, Magic, Yosys,
 Python with numpy, scipy, pytest and cocotb, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`,
 the sign-off tool that judges every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
@@ -117,9 +123,10 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 |---|---|
 | `cells/` | xschem leaf cells: rdu, cdu, fine, relatch, clatch, tapbuf, drv, rx, pd, div4, load_window, smux_branch, smux_out, obuf |
 | `spice/` | SPICE levels above the leaves: stage, line, smux, tdc, walphase |
+| `layout/` | the Magic script that draws the delay stage (and the stage bench's driver) into `build/gds/` |
 | `rtl/` | controller in SystemVerilog, and its wrapper for ngspice d_cosim |
 | `benches/` | ngspice block benches, the design benches' configuration and the d_cosim wrappers |
 | `walphase/` | Python: measurements, the phase-domain model, and the model, loop, line, switch and jitter benches |
 | `tests/` | pytest, the logic bench (its own cases, the controller cases and the wrapper's starts, on the model's plant), planted faults in `tests/faults/`, test inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the list of open items |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review, the datasheet and the notes on each part |
