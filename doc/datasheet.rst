@@ -315,9 +315,10 @@ The thermal part is 0.802 ps and the flicker part 0.280 ps.
 Layout
 ------
 
-The delay stage is drawn in Magic from the kit's MOS generators and kit cells. It passes the kit's
+The delay stage is drawn in Magic from the kit's MOS generators and kit cells. It passed the kit's
 KLayout DRC deck and LVS (437 devices after merged fingers, 22 ports), with capacitance-only
-extraction (``signoff run signoff/stage.toml`` on commit b841439).
+extraction (``signoff run signoff/stage.toml`` on commit b841439, and in the CI run on commit
+995e55d). It is not in the stage's sign-off at present.
 
 .. list-table::
    :header-rows: 1

@@ -954,3 +954,11 @@ any corner, and the bench printed no figures. ``pulse_b`` fell only to 0.40 V, b
 lines run 205 µm along 16 latches and carry 35 and 34 fF, where the schematic estimates 3 fF. The
 schematic itself keeps a positive code load margin only up to about 6 fF a line. Open: smaller,
 grouped latches or a stronger pulse driver, which is a circuit change.
+
+**CI over its time with the drawn stage in sign-off.** With the layout in the stage's
+configuration, the CI run on commit 995e55d took 2,964 s against 2,546 s on commit 548ac80. The
+extracted stage bench ran 610 to 622 s at each corner beside the first benches of walphase, and
+the whole run used 322.6 CPU minutes against 282.1, though identical decks of the switch bench took
+about 19 % more CPU time than before, so part of the rise came from the machine. The stage bench
+gives no figure on the extracted stage yet, so the layout is out of the sign-off until it does, and
+``make`` still draws it.

@@ -213,9 +213,13 @@ because every latch then needs a metal4 column across row B's channel to its g r
 Planted layout fault
 --------------------
 
-The stage's configuration plants one layout slip, a patch to a copy of the drawing script that
-leaves out the via stack joining the load-enable latch's output to the inverter after it. The
-fault run of ``signoff run signoff/stage.toml`` redraws the stage with ``make layout`` and the LVS
-check fails: the inverter's input floats, and the layout has one net more than the schematic. On
-the commit that adds it, ``signoff extract`` of the faulty copy reported 204 nets against 203, and
-the whole sign-off of the stage counted the fault as caught.
+A planted layout slip, a patch to a copy of the drawing script that left out the via stack joining
+the load-enable latch's output to the inverter after it, was caught by LVS: the inverter's input
+floats, and ``signoff extract`` of the faulty copy reported 204 nets against 203. It ran as a
+``[[fault]]`` of the stage's configuration (``build = "make layout"``, ``fails = "lvs"``) in the CI
+run on commit 995e55d, which counted it as caught. It left the sign-off with the layout and comes
+back with it.
+
+In that CI run the extracted stage bench took 610 to 622 s at each corner, and the whole CI took
+2,964 s, over the 45 minutes that CI must keep to. The layout is therefore out of the stage's
+sign-off (``layout = ""``) until the stage bench gives a figure on it. ``make`` still draws it.
