@@ -37,8 +37,12 @@ SIGNOFF_RUNS := $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
 
 signoff: $(SIGNOFF_RUNS)
 
+# The stage's sign-off gives way to walphase's, whose loop and switch runs set the length of
+# make test, and takes the cores that those leave idle
+signoff-stage: SIGNOFF_NICE := nice -n 10
+
 $(SIGNOFF_RUNS): signoff-%: all
-	signoff run signoff/$*.toml
+	$(SIGNOFF_NICE) signoff run signoff/$*.toml
 
 # The tests and every configuration's sign-off run side by side, since the sign-off keeps every
 # core busy and the tests need one

@@ -583,14 +583,14 @@ proc draw_clatch {} {
     place n ns n 0.3 0.13 1
     place n nq n 1.5 0.13 1
     set p 0.6
-    place p pg p 0.8 0.13 1
+    place p pg p 2.4 0.13 2
     place p pk p 0.15 0.5 1
     place p ps p 0.6 0.13 1
     place p pq p 3.0 0.13 2
     set width [snap [expr {max($p, $n) + 0.6}]]
 
     pins ng {d sb}
-    pins pg {d sb}
+    pins pg {d sb d}
     pins nk {sb vss}
     pins pk {sb vdd}
     pins ns {s vss}
@@ -865,13 +865,13 @@ proc draw_stage {} {
     # Load pulse from kit cells, 0.9 um above row B's vss rail so that the kit cells' own
     # ties clear row B's, with metal1 joining the two rails
     set base [expr {2 * $vdd_y - $vss_y + 0.9}]
-    set x0 14.0
+    set x0 7.28
     set kit_cells {
         tap_in inv_2 ld_hold dlhq_1 ld_b inv_1 tap_copy nor2_2
-        delay1 inv_1 delay2 inv_1 delay3 inv_1 delay4 inv_1 delay5 inv_1
-        gate nand2_2 pulse inv_4 pulse_b inv_4
+        delay1 inv_1 delay2 inv_1 delay3 inv_1 delay4 inv_1 delay5 inv_1 delay6 inv_1 delay7 inv_1
+        gate nand2_2 pulse inv_4 pulse_n inv_2 pulse_b inv_8
     }
-    set widths {inv_1 1.44 inv_2 1.92 inv_4 2.88 dlhq_1 8.16 nor2_2 2.88 nand2_2 2.88}
+    set widths {inv_1 1.44 inv_2 1.92 inv_4 2.88 inv_8 4.8 dlhq_1 8.16 nor2_2 2.88 nand2_2 2.88}
     set x $x0
     foreach {name cell} $kit_cells {
         box [snap $x]um [snap $base]um [snap $x]um [snap $base]um
@@ -913,33 +913,37 @@ proc draw_stage {} {
     kit_pin [lindex $xs 2] [expr {$y0 + 1.855}] $low
     kit_net $low $xs
     # delay chain
-    foreach {from to} {delay1 delay2 delay2 delay3 delay3 delay4 delay4 delay5} {
+    foreach {from to} {delay1 delay2 delay2 delay3 delay3 delay4 delay4 delay5 delay5 delay6 delay6 delay7} {
         set xs [list [expr {$at($from) + 0.97}] [expr {$at($to) + 0.4675}]]
         kit_pin [lindex $xs 0] [expr {$y0 + 2.4}] $mid
         kit_pin [lindex $xs 1] [expr {$y0 + 1.685}] $mid
         kit_net $mid $xs
     }
-    set xs [list [expr {$at(delay5) + 0.97}] [expr {$at(gate) + 0.96}]]
+    set xs [list [expr {$at(delay7) + 0.97}] [expr {$at(gate) + 0.96}]]
     kit_pin [lindex $xs 0] [expr {$y0 + 2.4}] $mid
     kit_pin [lindex $xs 1] [expr {$y0 + 1.6675}] $mid
     kit_net $mid $xs
     # gate_b
-    set xs [list [expr {$at(gate) + 1.44}] [expr {$at(pulse) + 1.24}]]
+    set xs [list [expr {$at(gate) + 1.44}] [expr {$at(pulse) + 1.24}] [expr {$at(pulse_n) + 0.445}]]
     kit_pin [lindex $xs 0] [expr {$y0 + 2.2}] $high
     kit_pin [lindex $xs 1] [expr {$y0 + 1.71}] $high
+    kit_pin [lindex $xs 2] [expr {$y0 + 1.685}] $high
     kit_net $high $xs
+    # pulse_n
+    set xs [list [expr {$at(pulse_n) + 1.23}] [expr {$at(pulse_b) + 1.24}]]
+    kit_pin [lindex $xs 0] [expr {$y0 + 1.685}] $mid
+    kit_pin [lindex $xs 1] [expr {$y0 + 1.7}] $mid
+    kit_net $mid $xs
 
     # pulse and pulse_b drop through the empty stretch of row B to its pulse lines
     set x_pulse [expr {$at(pulse) + 2.39}]
-    set x_pulse_b [expr {$at(pulse_b) + 2.39}]
-    set xs [list $x_pulse [expr {$at(pulse_b) + 1.24}]]
-    kit_pin [lindex $xs 0] [expr {$y0 + 1.7}] $higher
-    kit_pin [lindex $xs 1] [expr {$y0 + 1.71}] $higher
+    set x_pulse_b [expr {$at(pulse_b) + 3.4}]
+    kit_pin $x_pulse [expr {$y0 + 1.7}] $higher
     set drop [expr {$x_kit_end + 0.6}]
-    kit_net $higher [concat $xs $drop]
+    kit_net $higher [list $x_pulse $drop]
     draw_link $drop $higher $drop [row_b_y 0] $higher
     set level [expr {$y0 + 4.3}]
-    kit_pin $x_pulse_b [expr {$y0 + 1.7}] $level
+    kit_pin $x_pulse_b [expr {$y0 + 1.685}] $level
     set drop_b [expr {$x_kit_end + 1.2}]
     kit_net $level [list $x_pulse_b $drop_b]
     draw_link $drop_b $level $drop_b [row_b_y 10] $level

@@ -19,7 +19,10 @@ Xunit7 fwd6 fwd7 vdd ret7 vss vdd vdd vss rdu
 * settles the fine loads 14 ps sooner at slow, since early is a slower node than
 * a kit buffer's output.
 * A nand3_1 in place of the pulse's nand2_2 was too weak to pull gate_b through
-* the inverter's threshold within the pulse. ld opens at the first reference edge
+* the inverter's threshold within the pulse. The drawn pulse lines carry about
+* 35 fF each, so pulse_b has its own inv_8 behind an inv_2 rather than hanging
+* off pulse, and seven delay inverters keep the pulse wide enough to swing
+* both lines fully at slow. ld opens at the first reference edge
 * after the codes move and closes two cycles later (load_window), so every stage
 * takes one whole code in that window and none while a code line moves. At
 * 533 MHz the switch bench, sweeping the move over the period, found the code
@@ -41,9 +44,12 @@ Xdelay2 delay2 delay1 vdd vss sg13g2_inv_1
 Xdelay3 delay3 delay2 vdd vss sg13g2_inv_1
 Xdelay4 delay4 delay3 vdd vss sg13g2_inv_1
 Xdelay5 delay5 delay4 vdd vss sg13g2_inv_1
-Xgate gate_b tap_d delay5 vdd vss sg13g2_nand2_2
+Xdelay6 delay6 delay5 vdd vss sg13g2_inv_1
+Xdelay7 delay7 delay6 vdd vss sg13g2_inv_1
+Xgate gate_b tap_d delay7 vdd vss sg13g2_nand2_2
 Xpulse pulse gate_b vdd vss sg13g2_inv_4
-Xpulse_b pulse_b pulse vdd vss sg13g2_inv_4
+Xpulse_n pulse_n gate_b vdd vss sg13g2_inv_2
+Xpulse_b pulse_b pulse_n vdd vss sg13g2_inv_8
 
 * code latches
 Xlatch0 pulse pulse_b r0 t0 tb0 vdd vss relatch
@@ -73,7 +79,7 @@ Xcoarse3 coarse coarse_b3 vdd vss cdu
 Xfine coarse out fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 vdd vss fine
 Xtap tap tap_early out vdd vss tapbuf
 
-* wire estimates
+* wire estimates (the pulse lines as drawn)
 XCcoarse coarse vss cparasitic C=1f
 XCout out vss cparasitic C=1f
 XCfwd0 fwd0 vss cparasitic C=0.5f
@@ -104,8 +110,8 @@ XCt5 t5 vss cparasitic C=1f
 XCtb5 tb5 vss cparasitic C=1f
 XCt6 t6 vss cparasitic C=1f
 XCtb6 tb6 vss cparasitic C=1f
-XCpulse pulse vss cparasitic C=3f
-XCpulse_b pulse_b vss cparasitic C=3f
+XCpulse pulse vss cparasitic C=35f
+XCpulse_b pulse_b vss cparasitic C=35f
 XCcoarse_b0 coarse_b0 vss cparasitic C=1f
 XCcoarse_b1 coarse_b1 vss cparasitic C=1f
 XCcoarse_b2 coarse_b2 vss cparasitic C=1f
