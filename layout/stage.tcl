@@ -362,43 +362,217 @@ proc draw_rdu {} {
     return $width
 }
 
-# Fine cell
-# A width that halves off the 5 nm grid is drawn as two devices of unequal fingers, so the
-# merged width stays exact (the output PMOS, 2 x 2.925 um, as 2.92 plus 2.93 um).
-# Both inverters sit at the east end, where the coarse node arrives, and the 31 switched
-# loads run west from them in groups that share one gate bar.
-proc draw_fine {} {
-    begin_cell fine {n 0 on0 2 on1 3 on2 4 on3 5 on4 6 fb4 7 in 8 fb3 9 fb2 10 fb1 11 fb0 12 out 13}
+# Stage head
+# The shortest path sits here as one group in the style of a standard cell: its NMOS
+# devices are raised to n_high, just below the n-well, so each net joins its NMOS and PMOS
+# terminals with one short metal2 column and its gates with one metal2 column at the
+# gate's own bar. Nets of the path run between the two gate bars on metal1 (levels low
+# and high below), PMOS drains of one net are joined on metal3 along the bottom of their
+# strips, and inner nodes of a NAND stack on metal2 below the devices. Static nets keep
+# the tracks of the channel, below the raised devices.
+set n_high 7.75
+set mid_low 8.675
+set mid_high 9.16
+set p_join_y [expr {$p_pad + 0.355}]
+set p_bar_y [expr {$p_pad - 0.455}]
 
-    set n 0.6
-    foreach {name m} {nd4 16 nd3 8 nd2 4 nd1 2 nd0 1} {
-        place n $name n [expr {0.15 * $m}] 0.13 $m
+proc raised {script} {
+    global n_pad n_high
+    set keep $n_pad
+    set n_pad $n_high
+    uplevel 1 $script
+    set n_pad $keep
+}
+
+# A PMOS and a raised NMOS on one first column, so that their strips line up. Both are
+# drawn without vias on their strips, which would only add metal2 beside every strip.
+proc pair {cursor_var pname wp nfp nname wn nfn} {
+    global column_gap
+    upvar $cursor_var cursor
+    set first [expr {$cursor + $column_gap}]
+    set last $first
+    if {$pname ne ""} {
+        set last [expr {max($last, [device $pname p $wp 0.13 $nfp $first 1])}]
     }
-    set groups {on4 8 on3 4 on2 2 on1 1}
-    set load 0
-    foreach {net pairs} $groups {
-        place n ml_$net n 0.66 0.5 2 1
-        for {set k 1} {$k < $pairs} {incr k} {
-            place_next n ml_${net}_$k n 0.66 0.5 2 1
+    if {$nname ne ""} {
+        raised {set last [expr {max($last, [device $nname n $wn 0.13 $nfn $first 1])}]}
+    }
+    set cursor [expr {$last + $column_gap}]
+    return $first
+}
+
+# Rails and bare ends as in pins; nets in vias get a via1 at the strip's end, and other
+# nets are wired by hand
+proc rails {name nets {vias {}}} {
+    global device_info vss_y vdd_y
+    lassign $device_info($name) kind nf pitch first strip_y pad_inner l per_finger bare
+    set away [expr {$kind eq "n" ? -1 : 1}]
+    set k 0
+    foreach net $nets {
+        set x [expr {$first + $k * $pitch}]
+        if {$net eq "vss" || $net eq "vdd"} {
+            if {$per_finger < 0.8 && !$bare} {
+                rect metal2 [expr {$x - 0.1}] $strip_y [expr {$x + 0.1}] [expr {$strip_y + $away * 0.72}]
+            }
+            set rail [expr {$net eq "vss" ? $vss_y : $vdd_y}]
+            rect metal1 [expr {$x - 0.13}] $strip_y [expr {$x + 0.13}] $rail
+        } elseif {$net eq "-"} {
+            rect metal1 [expr {$x - 0.13}] $strip_y [expr {$x + 0.13}] [expr {$strip_y + $away * 0.3}]
+        } elseif {$net in $vias} {
+            rect metal1 [expr {$x - 0.13}] $strip_y [expr {$x + 0.13}] [expr {$strip_y + $away * 0.25}]
+            via1_at $x [expr {$strip_y + $away * 0.1}]
+        }
+        incr k
+    }
+}
+
+proc strip_mid {name} {
+    return [lindex $::device_info($name) 4]
+}
+
+# Gate stubs and a bar from x0 to the last pad; returns the bar's centre
+proc bar {name x0} {
+    global device_info
+    lassign $device_info($name) kind nf pitch first strip_y pad_inner l
+    set sign [expr {$kind eq "n" ? 1 : -1}]
+    set bar_near [expr {$pad_inner + $sign * 0.31}]
+    set bar_far [expr {$pad_inner + $sign * 0.6}]
+    set half [expr {max(0.13, $l / 2.0 - 0.02)}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set gx [expr {$first + ($k + 0.5) * $pitch}]
+        rect metal1 [expr {$gx - $half}] $pad_inner [expr {$gx + $half}] $bar_near
+    }
+    rect metal1 $x0 $bar_near [expr {$gx + $half}] $bar_far
+    return [expr {($bar_near + $bar_far) / 2.0}]
+}
+
+# Gates of a pair joined by a metal2 column left of the pair; a static net also drops
+# from the NMOS bar to its track. Returns the PMOS bar's east end.
+proc gate_pair {pname nname {net ""}} {
+    global device_info column_gap
+    set column [expr {[lindex $device_info($nname) 3] - $column_gap}]
+    set n_bar [bar $nname [expr {$column - 0.145}]]
+    set p_bar [bar $pname [expr {$column - 0.145}]]
+    via1_at $column $n_bar
+    via1_at $column $p_bar
+    rect metal2 [expr {$column - 0.1}] $n_bar [expr {$column + 0.1}] $p_bar
+    if {$net ne ""} {
+        rect metal2 [expr {$column - 0.145}] [expr {$n_bar - 0.31}] [expr {$column + 0.145}] [expr {$n_bar + 0.19}]
+        drop n $column $n_bar $net -0.31
+    }
+    lassign $device_info($pname) kind nf pitch first
+    return [expr {$first + ($nf - 0.5) * $pitch + 0.13}]
+}
+
+# Ends of a bare strip, where a via1 lands
+proc strip_end {name side} {
+    lassign $::device_info($name) kind nf pitch first strip_y pad_inner l per_finger
+    set half [expr {max(0.0, $per_finger / 2.0 - 0.215)}]
+    return [expr {$side eq "top" ? $strip_y + $half : $strip_y - $half}]
+}
+
+# NMOS drain up to the PMOS drain join at one strip
+proc drain_column {nname k} {
+    set x [strip_x $nname $k]
+    set y [strip_end $nname top]
+    via1_at $x $y
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $::p_join_y
+    return $x
+}
+
+# PMOS drains joined on metal2 across the bottom of their strips, and on to reach
+proc p_join {xs {reach {}}} {
+    global p_join_y
+    foreach x $xs {
+        via1_at $x $p_join_y
+        rect metal1 [expr {$x - 0.13}] [expr {$p_join_y - 0.145}] [expr {$x + 0.13}] [expr {$p_join_y + 0.3}]
+    }
+    set xs [concat $xs $reach]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [expr {$p_join_y - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.1}] [expr {$p_join_y + 0.1}]
+}
+
+# Inner node of a stack, on metal2 below the devices: strips as {name index ...}
+proc under_join {strips} {
+    global device_info
+    set low 100
+    set xs {}
+    foreach {name k} $strips {
+        lassign $device_info($name) kind nf pitch first strip_y pad_inner l per_finger
+        set low [expr {min($low, $pad_inner - 0.14 - $per_finger)}]
+    }
+    set y [expr {$low - 0.4}]
+    foreach {name k} $strips {
+        set x [strip_x $name $k]
+        lappend xs $x
+        set end [strip_end $name bottom]
+        via1_at $x $end
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] $end
+    }
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [expr {$y - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal1 between the gate bars, with a via1 onto each metal2 column it serves
+proc mid_link {y xs} {
+    foreach x $xs {
+        via1_at $x $y
+    }
+    rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.1}]
+
+    # Pads closer than a metal1 space would leave a notch in the line: fill it
+    set xs [lsort -real $xs]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.65} {
+            rect metal1 $a [expr {$y - 0.145}] $b [expr {$y + 0.145}]
         }
     }
-    place n ml_on0 n 0.33 0.5 1 1
-    place n n2 n 3.51 0.13 2
-    place n n1 n 2.86 0.13 2
+}
 
-    set p_length 0
-    foreach nf {16 8 4 2 1 2 2 4} {
-        set p_length [expr {$p_length + 0.86 + $nf * 0.51}]
+# The coarse node crosses the coarse loads on metal3, well above their gate bars
+proc coarse_line {xs} {
+    global mid_high
+    foreach x $xs {
+        via2_at $x $mid_high
     }
-    set p [expr {$n - $p_length}]
-    foreach {name m} {pd4 16 pd3 8 pd2 4 pd1 2 pd0 1} {
-        place p $name p [expr {1.0 * $m}] 0.13 $m
-    }
-    place p p2 p 2.92 0.13 2
-    place p p2b p 2.93 0.13 2
-    place p p1 p 4.68 0.13 4
-    set width [snap [expr {$n + 0.6}]]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$mid_high - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$mid_high + 0.1}]
+}
 
+# shift moves the path east of the load drivers
+proc draw_head {{shift 0}} {
+    global mid_low mid_high p_join_y column_gap
+    begin_cell head {
+        m0 0 m1 1 m2 2 m3 3 on0 4 on1 5 on2 6 on3 7 on4 8
+        fb4 9 fb3 10 fb2 11 fb1 12 fb0 13 e0 13 e1 13 e2 13 e3 13
+        ri 1 t 4 fo 5 tb 6
+    }
+
+    # Coarse load drivers
+    # MND's 1.425 um is drawn as 0.71 plus 0.715 um, which LVS merges.
+    set n 0.6
+    set p 0.6
+    for {set k 0} {$k < 4} {incr k} {
+        place n mnd$k n 0.71 0.13 1
+        place n mndb$k n 0.715 0.13 1
+        place p mpd$k p 9.5 0.13 4
+        set n [expr {max($n, $p)}]
+        set p $n
+        pins mnd$k [list m$k vss]
+        pins mndb$k [list m$k vss]
+        pins mpd$k [list vdd m$k vdd m$k vdd]
+        gate mnd$k e$k
+        gate mndb$k e$k
+        gate mpd$k e$k
+        set ::anchor(head,e$k) [gate_x mnd$k]
+    }
+
+    # Fine load drivers
+    foreach {i m} {4 16 3 8 2 4 1 2 0 1} {
+        place n nd$i n [expr {0.15 * $m}] 0.13 $m
+        place p pd$i p [expr {1.0 * $m}] 0.13 $m
+    }
     foreach {i m} {4 16 3 8 2 4 1 2 0 1} {
         if {$m == 1} {
             pins nd$i [list on$i vss]
@@ -409,96 +583,181 @@ proc draw_fine {} {
         }
         gate nd$i fb$i
         gate pd$i fb$i
+        set ::anchor(head,fb$i) [gate_x nd$i]
     }
+    set x [expr {max($n, $p) + $shift}]
+
+    # Fine loads, raised, in groups that share one gate bar, with the n line on metal2
+    # through their drains
+    set groups {on4 8 on3 4 on2 2 on1 1}
+    raised {
+        foreach {net pairs} $groups {
+            place x ml_$net n 0.66 0.5 2 1
+            for {set k 1} {$k < $pairs} {incr k} {
+                place_next x ml_${net}_$k n 0.66 0.5 2 1
+            }
+        }
+        place x ml_on0 n 0.33 0.5 1 1
+    }
+    set drains {}
     foreach {net pairs} $groups {
-        pins ml_$net {- n -}
+        rails ml_$net {- n -} n
+        lappend drains [strip_x ml_$net 1]
         set bar_end [gate ml_$net $net]
         for {set k 1} {$k < $pairs} {incr k} {
-            pins ml_${net}_$k {- n -}
+            rails ml_${net}_$k {- n -} n
+            lappend drains [strip_x ml_${net}_$k 1]
             set bar_end [gate ml_${net}_$k $net $bar_end]
         }
     }
-    pins ml_on0 {n -}
+    rails ml_on0 {- n} n
     gate ml_on0 on0
-    pins n2 {vss out vss}
-    pins n1 {vss n vss}
-    pins p2 {vdd out vdd}
-    pins p2b {vdd out vdd}
-    pins p1 {vdd n vdd n vdd}
-    gate n2 n
-    gate n1 in
-    gate p2 n
-    gate p2b n
-    gate p1 in
+    set bus_y [expr {[strip_mid ml_on0] - 0.1}]
 
-    foreach i {0 1 2 3 4} {
-        set ::anchor(fine,fb$i) [gate_x nd$i]
+    # Fine inverters
+    # The output PMOS, 2 x 2.925 um, is drawn as 2.92 plus 2.93 um, which LVS merges.
+    set b0 [pair x p2 2.92 2 n2 3.51 2]
+    set n_gate [expr {$b0 - $column_gap}]
+    rect metal2 [expr {[lindex $drains 0] - 0.1}] [expr {$bus_y - 0.1}] [expr {$n_gate + 0.1}] [expr {$bus_y + 0.1}]
+    rect metal2 [expr {$n_gate - 0.1}] $bus_y [expr {$n_gate + 0.1}] $mid_high
+    set b0b [pair x p2b 2.93 2 "" 0 0]
+    set b1 [pair x p1 4.68 4 n1 2.86 2]
+    rails p2 {vdd out vdd}
+    rails n2 {vss out vss}
+    rails p2b {vdd out vdd}
+    rails p1 {vdd n vdd n vdd}
+    rails n1 {vss n vss}
+    set bar_end [gate_pair p2 n2]
+    gate p2b n $bar_end
+    gate_pair p1 n1
+    set out_x [drain_column n2 1]
+    p_join [list $out_x [strip_x p2b 1]]
+    set n_x [drain_column n1 1]
+    p_join [list $n_x [strip_x p1 3]]
+    mid_link $mid_high [list $n_gate $n_x]
+    set ::anchor(head,out) [strip_x p2b 1]
+    set ::anchor(head,out_y) $p_join_y
+    via2_at $::anchor(head,out) $p_join_y
+    rect metal3 [expr {$::anchor(head,out) - 0.145}] [expr {$p_join_y - 0.25}] \
+        [expr {$::anchor(head,out) + 0.145}] [expr {$p_join_y + 0.25}]
+
+    # Coarse load switches, raised, with s joined below each switch
+    set coarse [list [expr {$b1 - $column_gap}]]
+    for {set k 0} {$k < 4} {incr k} {
+        raised {place x mc$k n 3.12 0.5 2 1}
+        rails mc$k {s a s}
+        under_join [list mc$k 0 mc$k 2]
+        gate mc$k m$k
+        set a [strip_x mc$k 1]
+        set y [strip_end mc$k top]
+        via1_at $a $y
+        rect metal2 [expr {$a - 0.1}] $y [expr {$a + 0.1}] $mid_high
+        lappend coarse $a
     }
-    set ::anchor(fine,out) [strip_x n2 1]
-    finish_cell $width {in e}
-    label_track in [expr {$width - 0.1}]
-    foreach net {out fb0 fb1 fb2 fb3 fb4} {
-        lassign $::net_span($net) x0 x1
-        label_track $net $x0
-    }
-    label_rails 0.1
-    return $width
-}
 
-# Coarse load
-proc draw_cdu {} {
-    begin_cell cdu {on 0 s 3 a 8 enb 13}
-    set n 0.6
-    place n mnd n 0.71 0.13 1
-    place n mnd2 n 0.715 0.13 1
-    place n mc n 3.12 0.5 2
-    set p 0.6
-    place p mpd p 9.5 0.13 4
-    set width [snap [expr {max($p, $n) + 0.6}]]
+    # Unit 0: return, exit and forward gates
+    set d1 [pair x pr2 3.9 4 nr2 3.4 2]
+    set d2 [pair x pr1 3.9 4 nr1 3.4 2]
+    set d3 [pair x px2 0.3 1 nx2 3.9 4]
+    set d4 [pair x px1 4.0 4 nx1 2.6 2]
+    set d5 [pair x pf1 4.0 4 nf1 2.6 2]
+    set d6 [pair x pf2 1.0 1 nf2 3.9 4]
+    rails pr2 {vdd ro vdd ro vdd}
+    rails nr2 {vss nr vss}
+    rails pr1 {vdd ro vdd ro vdd}
+    rails nr1 {nr ro nr}
+    rails px2 {x vdd}
+    rails nx2 {vss nx vss nx vss}
+    rails px1 {vdd x vdd x vdd}
+    rails nx1 {nx x nx}
+    rails pf1 {vdd fo vdd fo vdd}
+    rails nf1 {nf fo nf}
+    rails pf2 {fo vdd}
+    rails nf2 {vss nf vss nf vss}
+    gate_pair pr2 nr2 ri
+    gate_pair pr1 nr1
+    gate_pair px2 nx2 tb
+    gate_pair px1 nx1
+    gate_pair pf1 nf1
+    gate_pair pf2 nf2 t
+    under_join {nr2 1 nr1 0 nr1 2}
+    under_join {nx2 1 nx2 3 nx1 0 nx1 2}
+    under_join {nf2 1 nf2 3 nf1 0 nf1 2}
 
-    pins mnd {on vss}
-    pins mnd2 {on vss}
-    pins mc {s a s}
-    pins mpd {vdd on vdd on vdd}
-    gate mnd enb
-    gate mnd2 enb
-    gate mpd enb
-    gate mc on
+    set ro_x [drain_column nr1 1]
+    p_join [list [strip_x pr2 1] [strip_x pr2 3] $ro_x [strip_x pr1 3]]
+    lappend coarse $ro_x
+    coarse_line $coarse
 
-    set ::anchor(cdu,enb) [gate_x mnd]
-    finish_cell $width {a both}
-    label_track a 0.1
-    lassign $::net_span(enb) x0 x1
-    label_track enb $x0
+    set x_x [drain_column nx1 1]
+    p_join [list [strip_x px2 0] $x_x [strip_x px1 3]]
+    mid_link $mid_high [list [expr {$d2 - $column_gap}] $x_x]
+
+    set fi [list [expr {$d4 - $column_gap}] [expr {$d5 - $column_gap}]]
+    mid_link $mid_low $fi
+    set ::anchor(head,in) [expr {([lindex $fi 0] + [lindex $fi 1]) / 2.0}]
+    set ::anchor(head,in_y) $mid_low
+
+    # fo leaves on track 5 and ri arrives on track 8 at the east edge, as rdu expects.
+    # ri runs low across the unit, clear of the path's columns.
+    set fo_x [drain_column nf1 1]
+    set edge_x [expr {[strip_x nf2 4] + 0.5}]
+    p_join [list $fo_x [strip_x pf1 3] [strip_x pf2 0]] $edge_x
+    rect metal2 [expr {$edge_x - 0.1}] [track_y 5] [expr {$edge_x + 0.1}] $p_join_y
+    via2_at $edge_x [track_y 5]
+    span fo $edge_x
+    set width [snap [expr {$edge_x + 1.1}]]
+    jog ri 8 [expr {$edge_x + 0.5}] $width
+
+    set ::anchor(head,t) [gate_x nf2]
+    set ::anchor(head,tb) [gate_x nx2]
+    set ::anchor(head,ro) $ro_x
+    set ::anchor(head,fine) $b0
+    set ::anchor(head,unit) [expr {$d1 - $column_gap}]
+    finish_cell $width {fo e}
+    label_port ri metal3 [expr {$width - 0.1}] [track_y 8]
+    label_port fo metal3 [expr {$width - 0.1}] [track_y 5]
+    label_port in metal1 $::anchor(head,in) $mid_low
+    label_port out metal3 $::anchor(head,out) $p_join_y
     label_rails 0.1
     return $width
 }
 
 # Tap buffer
 proc draw_tapbuf {} {
-    begin_cell tapbuf {early 2 xb 4 ab 6 x 8 a 13}
+    begin_cell tapbuf {early 2 xb 4 ab 6 x 8}
+
+    # The input inverter is drawn like the head's, so that out comes straight up from the
+    # head onto its gate column
     set n 0.6
-    place n n0 n 0.64 0.13 1
+    pair n p0 1.0 1 n0 0.64 1
+    set n [expr {$n + 0.3}]
+    set p $n
     place n n1 n 1.48 0.13 4
     place n n2 n 2.4 0.13 4
     place n n3 n 3.6 0.13 6
-    set p 0.6
-    place p p0 p 1.0 0.13 1
     place p p1 p 2.24 0.13 4
     place p p2 p 3.6 0.13 4
     place p p3 p 5.4 0.13 6
     set width [snap [expr {max($p, $n) + 0.6}]]
 
-    pins n0 {ab vss}
-    pins p0 {ab vdd}
+    rails n0 {ab vss}
+    rails p0 {ab vdd}
+    set column [expr {[strip_x n0 0] - $::column_gap}]
+    gate_pair p0 n0
+    via2_at $column $::p_bar_y
+    rect metal3 [expr {$column - 0.145}] [expr {$::p_bar_y - 0.25}] [expr {$column + 0.145}] [expr {$::p_bar_y + 0.25}]
+    set ab [drain_column n0 0]
+    p_join [list $ab]
+    rect metal2 [expr {$ab - 0.1}] [track_y 6] [expr {$ab + 0.1}] [strip_end n0 top]
+    via2_at $ab [track_y 6]
+    span ab $ab
     pins n1 [alternate vss early 4]
     pins p1 [alternate vdd early 4]
     pins n2 [alternate vss xb 4]
     pins p2 [alternate vdd xb 4]
     pins n3 [alternate vss x 6]
     pins p3 [alternate vdd x 6]
-    gate n0 a
-    gate p0 a
     gate n1 ab
     gate p1 ab
     gate n2 early
@@ -506,11 +765,12 @@ proc draw_tapbuf {} {
     gate n3 xb
     gate p3 xb
 
-    set ::anchor(tapbuf,a) [gate_x n0]
+    set ::anchor(tapbuf,a) $column
     set ::anchor(tapbuf,early) [strip_x n1 1]
     set ::anchor(tapbuf,x) [strip_x n3 1]
     finish_cell $width {} 0
-    foreach net {a x early} {
+    label_port a metal3 $column $::p_bar_y
+    foreach net {x early} {
         lassign $::net_span($net) x0 x1
         label_track $net $x0
     }
@@ -753,11 +1013,16 @@ proc draw_stage {} {
     global vdd_y vss_y anchor pdk_root
 
     set w_rdu [draw_rdu]
-    set w_fine [draw_fine]
-    set w_cdu [draw_cdu]
     set w_tap [draw_tapbuf]
     set w_relatch [draw_relatch]
     set w_clatch [draw_clatch]
+
+    # The head is drawn twice: the first pass finds where out falls, and the second moves
+    # the path east so that out rises straight into the tap buffer's input.
+    set x_tap [expr {47.0 + 4 * $w_clatch + 0.2}]
+    set w_head [draw_head]
+    set shift [expr {$x_tap + $anchor(tapbuf,a) - $anchor(head,out)}]
+    set w_head [draw_head [expr {max(0.0, $shift)}]]
 
     gds readonly true
     gds read $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -769,63 +1034,67 @@ proc draw_stage {} {
 
     # Row A
     set row_a [expr {$vss_y - 0.3}]
-    set x_cdu $w_fine
-    set x_rdu [expr {$w_fine + 4 * $w_cdu}]
-    place_cell fine fine 0 $row_a
-    for {set k 0} {$k < 4} {incr k} {
-        place_cell coarse$k cdu [expr {$x_cdu + $k * $w_cdu}] $row_a
+    place_cell head head 0 $row_a
+    for {set i 1} {$i < 8} {incr i} {
+        set x_u($i) [expr {$w_head + ($i - 1) * $w_rdu}]
+        place_cell unit$i rdu $x_u($i) $row_a
     }
-    for {set i 0} {$i < 8} {incr i} {
-        place_cell unit$i rdu [expr {$x_rdu + $i * $w_rdu}] $row_a
-    }
-    set x_end [expr {$x_rdu + 8 * $w_rdu}]
+    set x_end [expr {$w_head + 7 * $w_rdu}]
 
     # Row B
+    # The kit row's pulse drops and supply strap pass down just east of the kit cells, so
+    # row B leaves 38.1 to 47 um empty.
     set row_b [expr {$vdd_y - 0.6}]
-    set x_tap [expr {$w_fine - $w_tap}]
+    for {set k 0} {$k < 4} {incr k} {
+        set x_c($k) [expr {$k * $w_clatch}]
+        place_cell latch_c$k clatch $x_c($k) $row_b 1
+    }
+    set x_f(4) [expr {4 * $w_clatch}]
+    foreach k {3 2 1 0} {
+        set x_f($k) [expr {47.0 + (3 - $k) * $w_clatch}]
+    }
     for {set k 0} {$k < 5} {incr k} {
-        set x_f($k) [expr {(4 - $k) * $w_clatch}]
         place_cell latch_f$k clatch $x_f($k) $row_b 1
     }
     place_cell tap tapbuf $x_tap $row_b 1
-    for {set k 0} {$k < 4} {incr k} {
-        set x_c($k) [expr {$x_cdu + $k * $w_clatch}]
-        place_cell latch_c$k clatch $x_c($k) $row_b 1
-    }
 
     # A range latch's qb column must stay clear of its unit's t column, whose metal4
     # passes the level of the qb jog.
-    set offset [expr {$x_c(3) + $w_clatch + 0.2 - $x_rdu}]
+    set x_r(0) [expr {$x_tap + $w_tap + 0.2}]
+    set offset [expr {$x_r(0) + $w_relatch + 0.2 - $x_u(1)}]
     while {abs($offset + $anchor(relatch,qb) - $anchor(rdu,t)) < 0.8} {
         set offset [expr {$offset + 0.3}]
     }
+    for {set i 1} {$i < 7} {incr i} {
+        set x_r($i) [expr {$x_u($i) + $offset}]
+    }
     for {set i 0} {$i < 7} {incr i} {
-        set x_r($i) [expr {$x_rdu + $i * $w_rdu + $offset}]
         place_cell latch$i relatch $x_r($i) $row_b 1
     }
     set x_last [expr {$x_r(6) + $w_relatch}]
     rect nwell 0 [expr {$vdd_y - 0.6}] $x_last [expr {2 * $vdd_y - $::p_pad + 1.0}]
 
     # Latches to their loads
-    # A coarse latch sits east of its load, so the jog levels fall from west to east and a
-    # latch's column never passes the level of a load column further east.
+    set t_x(0) $anchor(head,t)
+    set tb_x(0) $anchor(head,tb)
+    for {set i 1} {$i < 7} {incr i} {
+        set t_x($i) [expr {$x_u($i) + $anchor(rdu,t)}]
+        set tb_x($i) [expr {$x_u($i) + $anchor(rdu,tb)}]
+    }
     for {set i 0} {$i < 7} {incr i} {
-        set unit_x [expr {$x_rdu + $i * $w_rdu}]
-        link [expr {$x_r($i) + $anchor(relatch,q)}] [row_b_y 13] \
-            [expr {$unit_x + $anchor(rdu,t)}] [track_y 4] 14.6
-        link [expr {$x_r($i) + $anchor(relatch,qb)}] [row_b_y 12] \
-            [expr {$unit_x + $anchor(rdu,tb)}] [track_y 6] 13.0
+        link [expr {$x_r($i) + $anchor(relatch,q)}] [row_b_y 13] $t_x($i) [track_y 4] 14.6
+        link [expr {$x_r($i) + $anchor(relatch,qb)}] [row_b_y 12] $tb_x($i) [track_y 6] 13.0
     }
     for {set k 0} {$k < 4} {incr k} {
         link [expr {$x_c($k) + $anchor(clatch,qb)}] [row_b_y 13] \
-            [expr {$x_cdu + $k * $w_cdu + $anchor(cdu,enb)}] [track_y 13] [expr {12.5 - 0.5 * $k}]
+            $anchor(head,e$k) [track_y 13] [expr {12.5 + 0.5 * $k}]
     }
     for {set k 0} {$k < 5} {incr k} {
         link [expr {$x_f($k) + $anchor(clatch,qb)}] [row_b_y 13] \
-            $anchor(fine,fb$k) [track_y [dict get {0 12 1 11 2 10 3 9 4 7} $k]] \
-            [expr {10.2 + 0.5 * $k}]
+            $anchor(head,fb$k) [track_y [expr {13 - $k}]] [expr {10.0 + 0.5 * $k}]
     }
-    link $anchor(fine,out) [track_y 13] [expr {$x_tap + $anchor(tapbuf,a)}] [row_b_y 13] 15.6
+    link $anchor(head,out) $anchor(head,out_y) [expr {$x_tap + $anchor(tapbuf,a)}] \
+        [expr {2 * $vdd_y - $::p_bar_y}] 15.6
 
     draw_links
 
@@ -836,7 +1105,7 @@ proc draw_stage {} {
     }
 
     # Last unit: forward enable off, exit enable on, return input high
-    set unit7 [expr {$x_rdu + 7 * $w_rdu}]
+    set unit7 $x_u(7)
     set x [expr {$unit7 - 0.3}]
     via2_at $x [track_y 4]
     rect metal3 [expr {$x - 0.145}] [expr {[track_y 4] - 0.1}] [expr {$unit7 + 0.3}] [expr {[track_y 4] + 0.1}]
@@ -966,8 +1235,8 @@ proc draw_stage {} {
     via3_at $x_tap_out [row_b_y 8]
     rect metal4 [expr {$x_tap_out - 0.1}] [row_b_y 8] [expr {$x_tap_out + 0.1}] $top
     top_label tap metal4 $x_tap_out [expr {$top - 0.15}]
-    top_label in metal3 [expr {$x_rdu + 0.2}] [track_y 5]
-    top_label out metal3 $anchor(fine,out) [track_y 13]
+    top_label in metal1 $anchor(head,in) $anchor(head,in_y)
+    top_label out metal3 $anchor(head,out) $anchor(head,out_y)
     top_label ld metal1 [expr {$at(ld_hold) + 0.55}] [expr {$y0 + 1.735}]
     foreach k {0 1 2 3 4} {
         top_label f$k metal3 [expr {$x_f($k) + $anchor(clatch,d)}] [row_b_y 2]
