@@ -365,14 +365,13 @@ proc draw_rdu {} {
 # Stage head
 # The shortest path sits here as one group in the style of a standard cell: its NMOS
 # devices are raised to n_high, just below the n-well, so each net joins its NMOS and PMOS
-# terminals with one short metal2 column and its gates with one metal2 column at the
-# gate's own bar. Nets of the path run between the two gate bars on metal1 (levels low
-# and high below), PMOS drains of one net are joined on metal3 along the bottom of their
-# strips, and inner nodes of a NAND stack on metal2 below the devices. Static nets keep
-# the tracks of the channel, below the raised devices.
-set n_high 7.75
-set mid_low 8.675
-set mid_high 9.16
+# terminals with one short metal2 column and its gates with one metal2 column left of the
+# pair. Nets of the path run between the two gate bars at the level mid, on metal1 or
+# metal3, PMOS drains of one net are joined on metal2 along the bottom of their strips,
+# and inner nodes of a NAND stack on metal2 below the devices. Static nets keep the tracks
+# of the channel, below the raised devices.
+set n_high 8.2
+set mid 9.25
 set p_join_y [expr {$p_pad + 0.355}]
 set p_bar_y [expr {$p_pad - 0.455}]
 
@@ -530,19 +529,19 @@ proc mid_link {y xs} {
     }
 }
 
-# The coarse node crosses the coarse loads on metal3, well above their gate bars
-proc coarse_line {xs} {
-    global mid_high
+# The same on metal3, for a net that passes over other gates' columns
+proc mid_line {xs} {
+    global mid
     foreach x $xs {
-        via2_at $x $mid_high
+        via2_at $x $mid
     }
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$mid_high - 0.1}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$mid_high + 0.1}]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$mid - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$mid + 0.1}]
 }
 
 # shift moves the path east of the load drivers
 proc draw_head {{shift 0}} {
-    global mid_low mid_high p_join_y column_gap
+    global mid p_join_y column_gap
     begin_cell head {
         m0 0 m1 1 m2 2 m3 3 on0 4 on1 5 on2 6 on3 7 on4 8
         fb4 9 fb3 10 fb2 11 fb1 12 fb0 13 e0 13 e1 13 e2 13 e3 13
@@ -619,13 +618,13 @@ proc draw_head {{shift 0}} {
     set b0 [pair x p2 2.92 2 n2 3.51 2]
     set n_gate [expr {$b0 - $column_gap}]
     rect metal2 [expr {[lindex $drains 0] - 0.1}] [expr {$bus_y - 0.1}] [expr {$n_gate + 0.1}] [expr {$bus_y + 0.1}]
-    rect metal2 [expr {$n_gate - 0.1}] $bus_y [expr {$n_gate + 0.1}] $mid_high
+    rect metal2 [expr {$n_gate - 0.1}] $bus_y [expr {$n_gate + 0.1}] $mid
     set b0b [pair x p2b 2.93 2 "" 0 0]
-    set b1 [pair x p1 4.68 4 n1 2.86 2]
+    set b1 [pair x p1 4.68 2 n1 2.86 2]
     rails p2 {vdd out vdd}
     rails n2 {vss out vss}
     rails p2b {vdd out vdd}
-    rails p1 {vdd n vdd n vdd}
+    rails p1 {vdd n vdd}
     rails n1 {vss n vss}
     set bar_end [gate_pair p2 n2]
     gate p2b n $bar_end
@@ -633,8 +632,8 @@ proc draw_head {{shift 0}} {
     set out_x [drain_column n2 1]
     p_join [list $out_x [strip_x p2b 1]]
     set n_x [drain_column n1 1]
-    p_join [list $n_x [strip_x p1 3]]
-    mid_link $mid_high [list $n_gate $n_x]
+    p_join [list $n_x]
+    mid_link $mid [list $n_gate $n_x]
     set ::anchor(head,out) [strip_x p2b 1]
     set ::anchor(head,out_y) $p_join_y
     via2_at $::anchor(head,out) $p_join_y
@@ -651,29 +650,29 @@ proc draw_head {{shift 0}} {
         set a [strip_x mc$k 1]
         set y [strip_end mc$k top]
         via1_at $a $y
-        rect metal2 [expr {$a - 0.1}] $y [expr {$a + 0.1}] $mid_high
+        rect metal2 [expr {$a - 0.1}] $y [expr {$a + 0.1}] $mid
         lappend coarse $a
     }
 
     # Unit 0: return, exit and forward gates
-    set d1 [pair x pr2 3.9 4 nr2 3.4 2]
-    set d2 [pair x pr1 3.9 4 nr1 3.4 2]
-    set d3 [pair x px2 0.3 1 nx2 3.9 4]
-    set d4 [pair x px1 4.0 4 nx1 2.6 2]
-    set d5 [pair x pf1 4.0 4 nf1 2.6 2]
-    set d6 [pair x pf2 1.0 1 nf2 3.9 4]
-    rails pr2 {vdd ro vdd ro vdd}
+    set d1 [pair x pr2 3.9 2 nr2 3.4 2]
+    set d2 [pair x pr1 3.9 2 nr1 3.4 2]
+    set d4 [pair x px1 4.0 2 nx1 2.6 2]
+    set d3 [pair x px2 0.3 1 nx2 3.9 2]
+    set d5 [pair x pf1 4.0 2 nf1 2.6 2]
+    set d6 [pair x pf2 1.0 1 nf2 3.9 2]
+    rails pr2 {vdd ro vdd}
     rails nr2 {vss nr vss}
-    rails pr1 {vdd ro vdd ro vdd}
+    rails pr1 {vdd ro vdd}
     rails nr1 {nr ro nr}
     rails px2 {x vdd}
-    rails nx2 {vss nx vss nx vss}
-    rails px1 {vdd x vdd x vdd}
+    rails nx2 {vss nx vss}
+    rails px1 {vdd x vdd}
     rails nx1 {nx x nx}
-    rails pf1 {vdd fo vdd fo vdd}
+    rails pf1 {vdd fo vdd}
     rails nf1 {nf fo nf}
     rails pf2 {fo vdd}
-    rails nf2 {vss nf vss nf vss}
+    rails nf2 {vss nf vss}
     gate_pair pr2 nr2 ri
     gate_pair pr1 nr1
     gate_pair px2 nx2 tb
@@ -681,28 +680,28 @@ proc draw_head {{shift 0}} {
     gate_pair pf1 nf1
     gate_pair pf2 nf2 t
     under_join {nr2 1 nr1 0 nr1 2}
-    under_join {nx2 1 nx2 3 nx1 0 nx1 2}
-    under_join {nf2 1 nf2 3 nf1 0 nf1 2}
+    under_join {nx2 1 nx1 0 nx1 2}
+    under_join {nf2 1 nf1 0 nf1 2}
 
     set ro_x [drain_column nr1 1]
-    p_join [list [strip_x pr2 1] [strip_x pr2 3] $ro_x [strip_x pr1 3]]
+    p_join [list [strip_x pr2 1] $ro_x]
     lappend coarse $ro_x
-    coarse_line $coarse
+    mid_line $coarse
 
     set x_x [drain_column nx1 1]
-    p_join [list [strip_x px2 0] $x_x [strip_x px1 3]]
-    mid_link $mid_high [list [expr {$d2 - $column_gap}] $x_x]
+    p_join [list [strip_x px2 0] $x_x]
+    mid_link $mid [list [expr {$d2 - $column_gap}] $x_x]
 
     set fi [list [expr {$d4 - $column_gap}] [expr {$d5 - $column_gap}]]
-    mid_link $mid_low $fi
+    mid_line $fi
     set ::anchor(head,in) [expr {([lindex $fi 0] + [lindex $fi 1]) / 2.0}]
-    set ::anchor(head,in_y) $mid_low
+    set ::anchor(head,in_y) $mid
 
     # fo leaves on track 5 and ri arrives on track 8 at the east edge, as rdu expects.
     # ri runs low across the unit, clear of the path's columns.
     set fo_x [drain_column nf1 1]
-    set edge_x [expr {[strip_x nf2 4] + 0.5}]
-    p_join [list $fo_x [strip_x pf1 3] [strip_x pf2 0]] $edge_x
+    set edge_x [expr {[strip_x nf2 2] + 0.5}]
+    p_join [list $fo_x [strip_x pf2 0]] $edge_x
     rect metal2 [expr {$edge_x - 0.1}] [track_y 5] [expr {$edge_x + 0.1}] $p_join_y
     via2_at $edge_x [track_y 5]
     span fo $edge_x
@@ -717,7 +716,7 @@ proc draw_head {{shift 0}} {
     finish_cell $width {fo e}
     label_port ri metal3 [expr {$width - 0.1}] [track_y 8]
     label_port fo metal3 [expr {$width - 0.1}] [track_y 5]
-    label_port in metal1 $::anchor(head,in) $mid_low
+    label_port in metal3 $::anchor(head,in) $mid
     label_port out metal3 $::anchor(head,out) $p_join_y
     label_rails 0.1
     return $width
@@ -741,13 +740,13 @@ proc draw_tapbuf {} {
     place p p3 p 5.4 0.13 6
     set width [snap [expr {max($p, $n) + 0.6}]]
 
-    rails n0 {ab vss}
-    rails p0 {ab vdd}
+    rails n0 {vss ab}
+    rails p0 {vdd ab}
     set column [expr {[strip_x n0 0] - $::column_gap}]
     gate_pair p0 n0
     via2_at $column $::p_bar_y
     rect metal3 [expr {$column - 0.145}] [expr {$::p_bar_y - 0.25}] [expr {$column + 0.145}] [expr {$::p_bar_y + 0.25}]
-    set ab [drain_column n0 0]
+    set ab [drain_column n0 1]
     p_join [list $ab]
     rect metal2 [expr {$ab - 0.1}] [track_y 6] [expr {$ab + 0.1}] [strip_end n0 top]
     via2_at $ab [track_y 6]
@@ -1059,10 +1058,16 @@ proc draw_stage {} {
     place_cell tap tapbuf $x_tap $row_b 1
 
     # A range latch's qb column must stay clear of its unit's t column, whose metal4
-    # passes the level of the qb jog.
+    # passes the level of the qb jog, and a jog shorter than a via pitch cannot be drawn.
     set x_r(0) [expr {$x_tap + $w_tap + 0.2}]
     set offset [expr {$x_r(0) + $w_relatch + 0.2 - $x_u(1)}]
-    while {abs($offset + $anchor(relatch,qb) - $anchor(rdu,t)) < 0.8} {
+    proc near {a b} {
+        set d [expr {abs($a - $b)}]
+        return [expr {$d > 0.01 && $d < 0.6}]
+    }
+    while {abs($offset + $anchor(relatch,qb) - $anchor(rdu,t)) < 0.8
+           || [near [expr {$offset + $anchor(relatch,qb)}] $anchor(rdu,tb)]
+           || [near [expr {$offset + $anchor(relatch,q)}] $anchor(rdu,t)]} {
         set offset [expr {$offset + 0.3}]
     }
     for {set i 1} {$i < 7} {incr i} {
@@ -1235,7 +1240,7 @@ proc draw_stage {} {
     via3_at $x_tap_out [row_b_y 8]
     rect metal4 [expr {$x_tap_out - 0.1}] [row_b_y 8] [expr {$x_tap_out + 0.1}] $top
     top_label tap metal4 $x_tap_out [expr {$top - 0.15}]
-    top_label in metal1 $anchor(head,in) $anchor(head,in_y)
+    top_label in metal3 $anchor(head,in) $anchor(head,in_y)
     top_label out metal3 $anchor(head,out) $anchor(head,out_y)
     top_label ld metal1 [expr {$at(ld_hold) + 0.55}] [expr {$y0 + 1.735}]
     foreach k {0 1 2 3 4} {
