@@ -400,8 +400,8 @@ proc pair {cursor_var pname wp nfp nname wn nfn} {
     return $first
 }
 
-# Rails and bare ends as in pins; nets in vias get a via1 at the strip's end, and other
-# nets are wired by hand
+# Rails and source ends of a bare device as in pins; nets in vias get a via1 on their
+# strip, and the rest are wired by hand
 proc rails {name nets {vias {}}} {
     global device_info vss_y vdd_y
     lassign $device_info($name) kind nf pitch first strip_y pad_inner l per_finger bare
@@ -410,9 +410,6 @@ proc rails {name nets {vias {}}} {
     foreach net $nets {
         set x [expr {$first + $k * $pitch}]
         if {$net eq "vss" || $net eq "vdd"} {
-            if {$per_finger < 0.8 && !$bare} {
-                rect metal2 [expr {$x - 0.1}] $strip_y [expr {$x + 0.1}] [expr {$strip_y + $away * 0.72}]
-            }
             set rail [expr {$net eq "vss" ? $vss_y : $vdd_y}]
             rect metal1 [expr {$x - 0.13}] $strip_y [expr {$x + 0.13}] $rail
         } elseif {$net eq "-"} {
@@ -479,7 +476,7 @@ proc drain_column {nname k} {
     return $x
 }
 
-# PMOS drains joined on metal2 across the bottom of their strips, and on to reach
+# PMOS drains joined on metal2 across the bottom of their strips, extended to reach
 proc p_join {xs {reach {}}} {
     global p_join_y
     foreach x $xs {
@@ -513,7 +510,8 @@ proc under_join {strips} {
 }
 
 # Metal1 between the gate bars, with a via1 onto each metal2 column it serves
-proc mid_link {y xs} {
+proc mid_link {xs} {
+    set y $::mid
     foreach x $xs {
         via1_at $x $y
     }
@@ -633,7 +631,7 @@ proc draw_head {{shift 0}} {
     p_join [list $out_x [strip_x p2b 1]]
     set n_x [drain_column n1 1]
     p_join [list $n_x]
-    mid_link $mid [list $n_gate $n_x]
+    mid_link [list $n_gate $n_x]
     set ::anchor(head,out) [strip_x p2b 1]
     set ::anchor(head,out_y) $p_join_y
     via2_at $::anchor(head,out) $p_join_y
@@ -690,7 +688,7 @@ proc draw_head {{shift 0}} {
 
     set x_x [drain_column nx1 1]
     p_join [list [strip_x px2 0] $x_x]
-    mid_link $mid [list [expr {$d2 - $column_gap}] $x_x]
+    mid_link [list [expr {$d2 - $column_gap}] $x_x]
 
     set fi [list [expr {$d4 - $column_gap}] [expr {$d5 - $column_gap}]]
     mid_line $fi
@@ -943,6 +941,12 @@ proc link {x_from y_from x_to y_to level} {
     lappend ::links [list $x_from $y_from $x_to $y_to $level]
 }
 
+# Two columns a link would join by a jog shorter than a via pitch
+proc near {a b} {
+    set d [expr {abs($a - $b)}]
+    return [expr {$d > 0.01 && $d < 0.6}]
+}
+
 proc draw_links {} {
     set columns {}
     set index 0
@@ -1061,10 +1065,6 @@ proc draw_stage {} {
     # passes the level of the qb jog, and a jog shorter than a via pitch cannot be drawn.
     set x_r(0) [expr {$x_tap + $w_tap + 0.2}]
     set offset [expr {$x_r(0) + $w_relatch + 0.2 - $x_u(1)}]
-    proc near {a b} {
-        set d [expr {abs($a - $b)}]
-        return [expr {$d > 0.01 && $d < 0.6}]
-    }
     while {abs($offset + $anchor(relatch,qb) - $anchor(rdu,t)) < 0.8
            || [near [expr {$offset + $anchor(relatch,qb)}] $anchor(rdu,tb)]
            || [near [expr {$offset + $anchor(relatch,q)}] $anchor(rdu,t)]} {
