@@ -1241,7 +1241,7 @@ proc draw_stage {} {
     rect metal4 [expr {$x_tap_out - 0.1}] [row_b_y 8] [expr {$x_tap_out + 0.1}] $top
     top_label tap metal4 $x_tap_out [expr {$top - 0.15}]
     top_label in metal3 $anchor(head,in) $anchor(head,in_y)
-    top_label out metal3 $anchor(head,out) $anchor(head,out_y)
+    top_label out metal3 $anchor(head,out) [expr {$anchor(head,out_y) - 0.15}]
     top_label ld metal1 [expr {$at(ld_hold) + 0.55}] [expr {$y0 + 1.735}]
     foreach k {0 1 2 3 4} {
         top_label f$k metal3 [expr {$x_f($k) + $anchor(clatch,d)}] [row_b_y 2]
