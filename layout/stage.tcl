@@ -907,7 +907,7 @@ proc draw_drv {} {
 }
 
 # Stage
-# Row A holds the delay path: the fine cell, the coarse loads and the eight range units.
+# Row A holds the delay path: the head, with unit 0, and range units 1 to 7.
 # Row B above it is mirrored onto the shared vdd rail and holds the latches and the tap
 # buffer, and a row of kit cells on row B's vss rail makes the load pulse. A latch output
 # drops on metal4 to a metal5 jog between the rows and on to its load's track.
