@@ -946,8 +946,55 @@ its stack node, the coarse node 3.4 fF to the return gate's stack node). Separat
 tracks, placing each nearer most of its terminals and giving the fine inverters and coarse loads a
 single middle drain took the coarse node from 20.6 to 16.9 fF and the fine node from 17.4 to
 13.3 fF, and t0 to 251.9 ps at slow (253.4 ps once the off-grid widths were split into two
-devices), still 43 ps over the row. Open: the path needs a compact,
-locally wired layout.
+devices), still 43 ps over the row. The path is now drawn as one group in a cell of its own, the
+head, in the style of a standard cell with local metal1 and metal2 (Stage layout, Floorplan). On
+commit 0a5b95b its five nodes hold 24.6 fF against 55.7 fF, and t0 is 202.3 ps at slow, 142.6 ps at
+tt and 102.8 ps at fast, timed on the extracted stage with a deck cut to the stage bench's first
+point (Stage layout, Extracted figures).
+
+**Notch between two vias of one link.** The first head failed M1.b at two points of the fine node's
+link, where a via onto the loads' line sat 0.43 µm from the via onto the output inverter's gate
+column. The 0.2 µm line between two 0.29 µm via pads left a notch of 0.14 µm. A link now fills the
+line to pad height between pads closer than 0.65 µm.
+
+**Vias on bare strips against the gate pads.** With the generator's strip vias left out, the head's
+own vias failed M1.b 26 times on the PMOS drain joins and 52 times on the NMOS drain columns. A
+via1 pad at the edge of the diffusion came 0.14 to 0.15 µm from the gate contact metal. The PMOS
+join now runs 0.355 µm above the pad line, and an NMOS via sits at the end of the strip's own
+metal1, 0.215 µm inside the finger.
+
+**Metal under the minimum area in the head.** The 0.3 µm exit PMOS of unit 0 and the point where
+the forward node's join reaches its column to track 5 failed M1.d, and the via stack under the
+link from ``out`` failed M3.d. Each PMOS join via now gets metal1 along its strip, a join that only
+passes a point gets no via there, and the stack under the link has a metal3 pad of 0.29 by 0.5 µm.
+
+**Coarse switches in one finger.** Drawing each coarse switch in one finger, to shorten the coarse
+node, failed M2.b (its drain column 0.185 µm from the next switch's gate column) and, once spaced,
+made t0 at slow 209.5 ps against 204.1 ps in two fingers (the t0 deck through ``signoff sim`` on
+the working copy that became commit 1f94295). In one finger the drain is an end strip
+with more junction area. The switches stay in two fingers.
+
+**Fine node on metal3.** Moving the fine node's line from metal2 to metal3 first missed the last
+load's drain, which LVS reported as one net too many, and then needed a metal2 pad of the minimum
+area under each of the 16 via stacks. The node grew from 8.9 to 9.8 fF and t0 at slow from 204.1 to
+205.6 ps on the same working copy, so the line stays on metal2.
+
+**Range latch jogs shorter than a via pitch.** Once the head changed the stage's width, six range
+latch outputs failed V4.b and M4.b at their metal5 jog. Each qb column came within 0.6 µm of its
+unit's tb column, and a jog that short puts its two via4 too close. The latch offset now also steps
+on while either jog of a latch would be shorter than 0.6 µm without being zero.
+
+**Tap buffer input drawn locally.** The raised NMOS of the tap buffer's input inverter failed V1.b,
+with two via1 0.21 µm apart on its 0.64 µm strip, and M1.b, with its vss strap 0.155 µm from the
+next inverter's gate bar. The strip now takes one via with the ``ab`` column running down from it,
+and the next inverter sits 0.3 µm further east. With its drains on the strip away from its gate
+column, the coupling from ``out`` to ``ab`` fell from 1.25 fF on b841439 to 0.17 fF on 0a5b95b.
+
+**Wire between stages.** In a line of abutting stages the wire from ``out`` to the next stage's
+``in`` is about one stage width, 204.5 µm when the line runs westward. At Magic's metal5
+coefficients it holds 11.6 fF, and with that added at ``s1`` and ``s2`` the t0 deck gave 216.9 ps
+at slow on commit 0a5b95b, 7 ps over the row, which the stage bench does not see because it joins
+its stages at their ports. Open: a narrower stage (Stage layout, What is left).
 
 **Load pulse too weak for the drawn lines.** On the extracted stage the latches did not switch at
 any corner, and the bench printed no figures. ``pulse_b`` fell only to 0.40 V, because the pulse

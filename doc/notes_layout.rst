@@ -11,9 +11,10 @@ copies of the stage and leaf schematics that ``make`` writes without the wire es
 simulates are unchanged.
 
 The drawn stage is DRC clean and matches its schematic, with 437 devices after parallel fingers
-are merged and 22 ports. It is 226.6 µm by 35.2 µm (7,971 µm²). The extracted stage does not yet
-work in the stage bench, because its load pulse is too weak for the drawn pulse lines, and its
-shortest path is 43 ps slower than the row allows at slow (see the figures below).
+are merged and 22 ports. It is 223.4 µm by 35.2 µm (7,860 µm²). The extracted stage does not yet
+work in the stage bench, because its load pulse is too weak for the drawn pulse lines. Its shortest
+path, timed on its own, takes 202.3 ps at slow against the 210 ps that the row allows (see the
+figures below).
 
 Floorplan
 ---------
@@ -27,33 +28,82 @@ The stage is two mirrored rows of drawn cells that share the vdd rail, and a sho
      - cells, west to east
      - width (µm)
    * - A (delay path)
-     - ``fine``, four ``cdu``, eight ``rdu``
-     - 64.12, 4 × 6.56, 8 × 16.84
+     - ``head``, seven ``rdu`` (units 1 to 7)
+     - 104.03, 7 × 16.84
    * - B (mirrored onto A's vdd rail)
-     - five fine latches (f4 to f0), ``tapbuf``, four coarse latches, seven range latches
-     - 5 × 7.62, 12.29, 4 × 7.62, 7 × 11.89
+     - four coarse latches, fine latch f4, an empty stretch, fine latches f3 to f0, ``tapbuf``,
+       seven range latches
+     - 4 × 7.62, 7.62, 8.90, 4 × 7.62, 12.59, 7 × 11.89
    * - kit row (0.9 µm above B's vss rail)
      - inv_2, dlhq_1, inv_1, nor2_2, five inv_1, nand2_2, two inv_4
      - 30.24
 
-Each range latch sits above its own unit, shifted about 8 µm east to clear the coarse latches. The
-tap buffer sits above the east end of the fine cell, where the stage output leaves it, and the coarse
-latches start above the coarse loads. The last unit
-needs no latch, and its enables and return input are tied to the rails at the east end. The stage
-input enters unit 0 from the west on the fine cell's side, and the coarse node runs west from
-unit 0 along the coarse loads into the fine cell, whose two inverters sit at its east end. The tap
-leaves upward on metal4 from the tap buffer's output column to the top edge, the side that faces
-the output buffers and multiplexers.
+The head holds every device that the shortest path touches, with the static drivers of its loads at
+its west end. Its parts, west to east:
 
-Every drawn cell uses one frame, so cells of a row abut on their rails and tracks. NMOS devices sit
-at the bottom with their gate pads up and PMOS devices at the top with their gate pads down. Between
-them are 14 metal3 tracks at 0.5 µm pitch, one per net. A PMOS terminal drops to its track on
-metal2 and an NMOS terminal climbs to it on metal4, so the two device rows never compete for a
-column. Sources reach the metal1 rails directly, and each rail carries a substrate or well tie.
-Row B's cells leave the n-well tie to row A, and a metal2 strap at the east end joins row B's vss
-rail to row A's. A latch output drops on metal4 from its track to a metal5 jog between the rows and
-down again to its load's track, at a column of its own net, so it crosses no other net's column.
-The two load pulse lines run along row B on metal3, ten tracks apart.
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - x (µm)
+     - devices
+   * - coarse load drivers
+     - 0 to 12.2
+     - MPD and MND of the four ``cdu``
+   * - fine load drivers
+     - 12.2 to 34.2
+     - MPD0 to MPD4 and MND0 to MND4 of ``fine``
+   * - fine loads
+     - 38.3 to 75.5
+     - ML0 to ML30
+   * - fine inverters
+     - 75.5 to 81.1
+     - MP2 and MN2 (``out``), MP1 and MN1 (``n``)
+   * - coarse load switches
+     - 81.1 to 91.6
+     - MC of the four ``cdu``
+   * - unit 0
+     - 91.6 to 104.0
+     - return, exit and forward gates of ``rdu``
+
+The drivers and their code lines are drawn in the channel style of the other cells. The rest of the
+head is drawn like a standard cell. Its NMOS devices have their gate pads 8.5 µm above the vss
+rail, just below the n-well, so the NMOS and PMOS gate bars of a gate lie 1.2 µm apart. Each
+path net joins its NMOS drain to its PMOS drains with one metal2 column, and the PMOS drains of one
+net are joined on metal2 across the bottom of their strips. The NMOS and PMOS gates of a pair are
+joined by a metal2 column just west of the pair. Links from one gate to the next run at one level
+between the gate bars, on metal1 for unit 0's exit node and the fine node, and on metal3 for the
+coarse node and ``in``, which pass over other gates' columns. The inner nodes of the NAND stacks are
+joined on metal2 below their devices. The path devices carry no vias on their strips except where a
+net is taken off, since the generator's via on every strip only adds metal2 beside each drain. The
+static nets (the load gates, ``t``, ``tb`` and ``ri``) keep the channel's tracks below the raised
+devices. The fine loads stay in one row, with the fine node on one metal2 line through their 16
+drains, and the coarse switches sit between the fine inverters and unit 0. The return, exit and
+forward PMOS of unit 0 and MP1 are drawn in two fingers, so that each of their nets has a single
+drain strip.
+
+The tap buffer's input inverter is drawn in the same way at the west end of the tap buffer. ``out``
+rises from the head on one metal4 column straight onto that inverter's gate column, and the head
+is drawn twice so that the second pass can move the path 4.1 µm east of the drivers to line the two
+up. The tap leaves upward on metal4 from the tap buffer's output column to the top edge, the side
+that faces the output buffers and multiplexers.
+
+Every drawn cell uses one frame, so cells of a row abut on their rails and tracks. In the channel
+style, NMOS devices sit at the bottom with their gate pads up and PMOS devices at the top with their
+gate pads down. Between them are 14 metal3 tracks at 0.5 µm pitch, one per net. A PMOS terminal
+drops to its track on metal2 and an NMOS terminal climbs to it on metal4, so the two device rows
+never compete for a column. Sources reach the metal1 rails directly, and each rail carries a
+substrate or well tie. Row B's cells leave the n-well tie to row A, and a metal2 strap at the east
+end joins row B's vss rail to row A's. Unit 1 meets the head on the tracks that ``rdu`` uses at its
+west edge (``fi`` on track 5, ``ro`` on track 8).
+
+Each range latch sits above its own unit, latch 0 above unit 0 in the head and latches 1 to 6
+0.87 µm west of their units. The coarse latches sit above their drivers and the fine latches east of
+them. Row B leaves 38.1 to 47.0 µm empty, since the kit row's pulse lines and supply strap come down
+there. A latch output drops on metal4 from its track to a metal5 jog between the rows and down again
+to its load's track, at a column of its own net, so it crosses no other net's column. The last unit
+needs no latch, and its enables and return input are tied to the rails at the east end. The two load
+pulse lines run along row B on metal3, ten tracks apart.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +113,10 @@ The two load pulse lines run along row B on metal3, ten tracks apart.
      - place
    * - ``in``
      - metal3
-     - unit 0's fi track at the west edge of unit 0
+     - the link between unit 0's exit and forward gates, x = 97.2 µm
    * - ``out``
      - metal3
-     - the fine cell's out track at its east end
+     - the fine inverter's output pad under the tap buffer's input, x = 78.3 µm
    * - ``tap``
      - metal4
      - top edge, above the tap buffer
@@ -82,11 +132,19 @@ The two load pulse lines run along row B on metal3, ten tracks apart.
 
 The code lines are ports at their latches. The line above the stage runs them along the row.
 
+Both ``in`` and ``out`` sit in the head, 18.9 µm apart with ``out`` to the west. In a line of
+abutting stages the wire from one stage's ``out`` to the next stage's ``in`` is therefore one stage
+width less 18.9 µm (204.5 µm) when each stage's successor abuts its west edge, and 242.4 µm when it
+abuts the east edge, so the line should run westward. The signal has to cross one stage width per
+stage, so this wire stays about as long as the stage is wide whatever is done inside the stage.
+Only a narrower stage shortens it (see What is left).
+
 Every device has its schematic width. Three widths do not split into equal fingers on the 5 nm
 grid: the fine cell's output PMOS (2.925 µm in two fingers, twice), the coarse load's NMOS pull-down
 (1.425 µm in two fingers) and the bench driver's output PMOS (5.85 µm in four fingers). Each is
 drawn as two parallel devices whose fingers differ by 5 nm (for example 2.92 µm plus 2.93 µm), which
-LVS merges into the exact width.
+LVS merges into the exact width. The head keeps the coarse switches in two fingers, because in one
+finger their drain would be an end strip with more junction area.
 
 Wire load of the shortest path
 ------------------------------
@@ -97,13 +155,15 @@ coarse node along the coarse loads and unit 0, about 35 µm for the fine cell's 
 long node, against the 0.5 to 1 fF of the schematic's estimates, which we expected to cost a few
 picoseconds at slow.
 
-The extraction found far more, because every terminal reaches its track through a column of 2 to
-7 µm of metal2 or metal4, and because tracks and columns of nets that switch together couple. The
+The extraction found far more, because every terminal reached its track through a column of 2 to
+7 µm of metal2 or metal4, and because tracks and columns of nets that switch together coupled. The
 table gives the wiring capacitance of each node of the shortest path, summed over every neighbour
-in the extracted netlist, for the first drawn stage (commit 733d745) and for the present one
-(commit b841439). Commit 8add18b separated the path's tracks by empty tracks, put each on the track
-nearest most of its terminals and gave the fine inverters and the coarse loads a single middle
-drain, and b841439 split the three off-grid widths into two devices each.
+in the extracted netlist, for the first drawn stage (commit 733d745), for the last stage in the
+channel style (commit b841439) and for the stage with the head (commit 0a5b95b). Commit 8add18b
+separated the path's tracks by empty tracks, put each on the track nearest most of its terminals
+and gave the fine inverters and the coarse loads a single middle drain, and b841439 split the three
+off-grid widths into two devices each. The figures of 0a5b95b come from ``signoff extract
+signoff/stage.toml stage`` with the layout set in a working copy of the configuration.
 
 .. list-table::
    :header-rows: 1
@@ -112,29 +172,48 @@ drain, and b841439 split the three off-grid widths into two devices each.
      - schematic estimate (fF)
      - 733d745 (fF)
      - b841439 (fF)
+     - 0a5b95b (fF)
    * - ``in`` (unit 0 fi)
      - none in the stage
      - 7.8
      - 8.9
+     - 2.9
    * - unit 0 ``x``
      - 0.5
      - 10.6
      - 8.1
+     - 3.3
    * - ``coarse``
      - 1
      - 20.6
      - 17.2
+     - 6.5
    * - fine ``n``
      - 1
      - 17.4
      - 13.7
+     - 8.7
    * - ``out``
      - 1
      - 9.0
      - 7.9
+     - 3.3
 
-The whole stage holds 869.9 fF of wiring on b841439 and 932.6 fF on 733d745 (figure
-``stage.wiring_fF`` of each run). The drawn bench driver holds 10.2 fF in 102.6 µm².
+The path's nodes hold 24.6 fF together, against 55.7 fF on b841439. Most of what is left belongs to
+the devices themselves, such as drain strips beside their own gates and beside the vdd strips of
+the same PMOS, and gate bars over the n-well. About half of the fine node is its 31 loads, whose 16
+drains sit 2.27 µm apart, since the floating source of every load needs its own diffusion (a copy
+of the script with only two loads drawn, made while the head was first drawn, left 4.2 of the
+node's 8.9 fF). On the first head (commit ce48016) the nodes held 27.0 fF. Drawing the fine node
+on metal3 instead of metal2 was tried and made it heavier (9.8 fF against 8.9 fF), because every
+via stack then needs a metal2 pad of the minimum area.
+
+With 2 fF added to one node at a time in the slow deck that ``signoff sim`` wrote for 0a5b95b (run
+by hand with ngspice), t0 grew by 2.2 ps per fF on ``x``, 2.0 on ``coarse``, 1.6 on ``n`` and 1.3
+on ``in`` and ``out``.
+
+The whole stage holds 876.4 fF of wiring on 0a5b95b, 869.9 fF on b841439 and 932.6 fF on 733d745
+(figure ``stage.wiring_fF`` of each run). The drawn bench driver holds 10.2 fF in 102.6 µm².
 
 Extracted figures
 -----------------
@@ -150,42 +229,62 @@ gave t0 = 280.0 ps at slow (284.6 ps rising, 275.4 ps falling).
 
 Whole stage. ``signoff run signoff/stage.toml`` on commits 733d745, 8add18b, 032fd09 (whose
 layout is that of 8add18b) and b841439 passed DRC, LVS and extraction, but the stage bench printed
-no figures at any corner, so each run ended SIGNOFF OPEN on the row's open item. The load pulse did not load the codes: range latch 0 did not switch and the
-fine loads did not switch at point 5. A probe of the tt deck of 8add18b, run by hand, showed why.
+no figures at any corner, so each run ended SIGNOFF OPEN on the row's open item. The load pulse
+did not load the codes: range latch 0 did not switch and the fine loads did not switch at point 5.
+On 0a5b95b only DRC (``signoff run signoff/stage.toml --only drc``) and the match of ``signoff
+extract`` were run with the layout set, and the whole stage bench was not run. A probe of the tt deck of 8add18b, run by hand, showed why.
 The pulse NAND's output fell, but ``pulse_b`` fell only to 0.40 V, so the latches' PMOS pass gates
 barely opened. The drawn pulse lines carry 35 and 34 fF of wiring on 8add18b and b841439 (59 and
-78 fF on 733d745, where they ran on adjacent tracks), against 3 fF each in the schematic.
+78 fF on 733d745, where they ran on adjacent tracks, and 34.2 and 33.4 fF on 0a5b95b), against
+3 fF each in the schematic.
 
 The shortest path alone was timed by hand on the decks of the b841439 run, cut to code 0 and run
 with ngspice, since the bench gives no figure while its load checks fail. The decks of the 8add18b
 run gave 251.9, 177.4 and 127.4 ps.
 
+On commit 0a5b95b the path was timed with a deck of our own that keeps only the stage bench's first
+point: three stages in a row (conditioning, under test, load) driven by ``drv`` through 50 Ω, all
+codes 0, the latch start states of the bench, one 1.875 ns clock period, the 6 ps step limit of the
+bench's first run, and t0 as the mean of the rising and falling delays from ``s1`` to ``s2`` at half
+supply. It ran through ``signoff sim`` with a copy of the stage's configuration that sets the layout
+and names this deck as its bench, so the models, corners and extracted netlist came from signoff
+(``drv`` from its schematic). The same deck gave 253.4 ps at slow on b841439, the figure of the
+hand run above.
+
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - t0 (ps)
+     - t0 0a5b95b (ps)
      - rising (ps)
      - falling (ps)
+     - t0 b841439 (ps)
      - schematic t0 (ps)
    * - slow
+     - 202.3
+     - 204.5
+     - 200.2
      - 253.4
-     - 257.1
-     - 249.6
      - 194.6
    * - tt
+     - 142.6
+     - 144.2
+     - 141.0
      - 178.4
-     - 181.2
-     - 175.7
      - 138.9
    * - fast
+     - 102.8
+     - 103.6
+     - 102.0
      - 128.1
-     - 129.4
-     - 126.8
      - 101.5
 
-The row allows 210 ps at every corner, so the path misses it at slow by 43 ps, and tt and fast
-would pass. The drawn wiring adds about 30 % to t0 at every corner.
+The row allows 210 ps at every corner, so the drawn path now meets it with 7.7 ps to spare at slow,
+and the drawn wiring adds 4 % to t0 at slow and 1 to 3 % at tt and fast. The bench joins its three
+stages at their ports, so these figures leave out the wire between stages. With 11.6 fF added at
+``s1`` and ``s2``, the capacitance of a 0.2 µm line of 204.5 µm at Magic's metal5 coefficients
+(7.1 aF/µm² and 27.5 aF/µm of edge), the same deck gave 216.9 ps at slow on 0a5b95b. A line of
+these stages would therefore miss the row by about 7 ps at slow.
 
 How much pulse wiring the circuit takes was checked on the schematic at slow, with the two pulse
 estimates raised (``signoff sim`` on copies of the stage deck, which were not committed). The code
@@ -196,13 +295,11 @@ so the drawn lines are about six times too heavy.
 What is left
 ------------
 
-The channel style reaches every terminal through a long column, which suits a first clean layout
-but not the path's loads. Two changes are needed before the row can be met:
+Two changes are still needed before a line of drawn stages meets its rows:
 
-* The path's devices (unit 0's exit and return gates, the coarse load switches, the fine inverters
-  and the tap buffer's input) drawn as one compact group with local metal1 and poly wiring, so that
-  each path node stays near the 1 fF of the schematic. The coarse load switches can sit next to the
-  return gate, with their static drivers elsewhere.
+* A narrower stage, so that the wire from one stage to the next shrinks with it. The 204.5 µm of
+  the present floorplan cost about 14.5 ps at slow. Range units in two rows of four, for example,
+  would take 67 µm off the width.
 * Smaller latches, drawn like kit cells and grouped beside the pulse logic, so that the two pulse
   lines reach all 16 latches within about 6 fF, or a pulse driver sized for the drawn lines. The
   second changes the circuit and is the design's decision, not the layout's.
