@@ -363,13 +363,11 @@ proc draw_rdu {} {
 }
 
 # Stage head
-# The shortest path sits here as one group in the style of a standard cell: its NMOS
-# devices are raised to n_high, just below the n-well, so each net joins its NMOS and PMOS
-# terminals with one short metal2 column and its gates with one metal2 column left of the
-# pair. Nets of the path run between the two gate bars at the level mid, on metal1 or
-# metal3, PMOS drains of one net are joined on metal2 along the bottom of their strips,
-# and inner nodes of a NAND stack on metal2 below the devices. Static nets keep the tracks
-# of the channel, below the raised devices.
+# The shortest path is drawn like a standard cell. Its NMOS are raised to n_high, just
+# below the n-well, so that each net joins its NMOS and PMOS drains with one short metal2
+# column and each pair's gates with one metal2 column west of the pair. Links between
+# gates run at the level mid, on metal1 or metal3, and the static nets keep the channel's
+# tracks below the raised devices.
 set n_high 8.2
 set mid 9.25
 set p_join_y [expr {$p_pad + 0.355}]
