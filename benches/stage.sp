@@ -54,7 +54,9 @@ let narrowest = 0
 *   run 2: ranges 1 to 7 and the longest path. From range 3 on, the conditioning
 *   stage and the stage under test, both at the code, and the code load no
 *   longer fit in a 533 MHz period at slow (the load pulse would take the next
-*   point's code), so those periods are 3.5 ns.
+*   point's code), so those periods are 3.5 ns. The run goes on 3.5 ns past the
+*   last rising clock edge, since the drawn stage's longest path at slow takes
+*   about 1.45 ns and the edge passes two stages.
 * The delay error of a run grows with its time step limit: 6 ps stays within
 * 0.25 ps of a 2.5 ps run, 10 ps gives 0.7 ps more. Run 0 sets t0 and the fine
 * steps at 6 ps; the other runs give differences from their own code 0, and
@@ -96,7 +98,7 @@ while run lt 3
     let fcodes = fine2
     let periods = period2
     let tmax = 20p
-    let tail = 2500p
+    let tail = 3500p
   end
   let npoints = length(rcodes)
 

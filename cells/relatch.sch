@@ -13,7 +13,7 @@ C {devices/iopin.sym} -600 -400 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -600 -360 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MNg
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -26,8 +26,8 @@ C {devices/lab_pin.sym} 20 -120 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {pass gate, overdrives the keeper and the NAND gate load within the pulse} 90 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPg
 l=0.13u
-w=0.5u
-ng=1
+w=2.4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 20 -330 0 1 {name=l12 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l13 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l14 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l15 sig_type=std_logic lab=vdd}
-T {pass gate, overdrives the keeper and the NAND gate load within the pulse} 90 -320 0 0 0.2 0.2 {}
+T {pass gate for a one: three times the NMOS, since the drawn sb carries about 11 fF} 90 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPs
 l=0.13u
 w=0.9u

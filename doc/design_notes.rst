@@ -998,9 +998,29 @@ its stages at their ports. Open: a narrower stage (Stage layout, What is left).
 
 **Load pulse too weak for the drawn lines.** On the extracted stage the latches did not switch at
 any corner, and the bench printed no figures. ``pulse_b`` fell only to 0.40 V, because the pulse
-lines run 205 µm along 16 latches and carry 35 and 34 fF, where the schematic estimates 3 fF. The
-schematic itself keeps a positive code load margin only up to about 6 fF a line. Open: smaller,
-grouped latches or a stronger pulse driver, which is a circuit change.
+lines run 205 µm along 16 latches and carry 35 and 34 fF, where the schematic estimated 3 fF, and
+``pulse_b`` was driven by an inv_4 from the loaded ``pulse`` line. The schematic itself kept a
+positive code load margin only up to about 6 fF a line. On the schematic with 35 fF on each line
+(``signoff sim signoff/stage.toml stage --corner slow`` with the estimates raised), range latch 0
+no longer switched. Driving both lines from ``gate_b`` through an inv_8 and a buf_8 loaded
+``gate_b`` so much that the pulse was gone before it reached the lines, and with a buf_4 in front
+they swung fully but 80 ps late, a code load margin of −62 ps at slow. Probes of the cut deck at
+slow (run 0 alone, by hand) showed where the time went: the latch's output followed the pulse only
+once its sb had been pulled up through the 0.8 µm PMOS pass gate. The pulse now takes seven delay
+inverters, ``pulse`` keeps its inv_4 on ``gate_b``, ``pulse_b`` has an inv_8 behind an inv_2 on
+``gate_b``, and the coarse and fine latches have a 2.4 µm PMOS pass gate. On the schematic at slow
+the code load margin is then 28.9 ps (23.6 ps before, with 3 fF lines) and the pulse 221 ps wide.
+On the extracted stage the fine loads then switched, but range latch 0 still did not, at any corner:
+its sb carries 11.7 fF of wiring, 4.5 fF of it to its own inverted node s, and at tt it rose only
+to 0.70 V within the pulse (probe of the tt deck of that run, by hand). The range latch now has the
+same pass gate, 0.8 µm NMOS and 2.4 µm PMOS. The drawn lines carry 34.1 and 38.5 fF, which the
+schematic now estimates as 34 and 39 fF.
+
+**Stage bench window too short for the drawn stage.** With the latches mended, the extracted stage
+bench at slow still printed nothing: the output's last rising edge (the longest path, range 7 with
+coarse 4 and fine 31) was missing. On the drawn stage that path takes about 1.45 ns at slow, and the
+edge passes the conditioning stage and the stage under test after the last clock edge, which is
+more than the 2.5 ns that the bench simulated after it. Its last run now goes on for 3.5 ns.
 
 **CI over its time with the drawn stage in sign-off.** With the layout in the stage's
 configuration, the CI run on commit 995e55d took 2,964 s against 2,546 s on commit 548ac80. The

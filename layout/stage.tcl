@@ -777,14 +777,14 @@ proc draw_tapbuf {} {
 proc draw_relatch {} {
     begin_cell relatch {g 0 d 2 sb 4 s 6 nq 8 gb 10 qb 12 q 13}
     set n 0.6
-    place n ng n 0.5 0.13 1
+    place n ng n 0.8 0.13 1
     place n nk n 0.15 0.5 1
     place n ns n 0.6 0.13 1
     place n nq n 0.5 0.13 1
     place n nqb n 0.3 0.13 1
     place n nqa n 0.3 0.13 1
     set p 0.6
-    place p pg p 0.5 0.13 1
+    place p pg p 2.4 0.13 2
     place p pk p 0.15 0.5 1
     place p ps p 0.9 0.13 2
     place p pq p 1.5 0.13 2
@@ -793,7 +793,7 @@ proc draw_relatch {} {
     set width [snap [expr {max($p, $n) + 0.6}]]
 
     pins ng {d sb}
-    pins pg {d sb}
+    pins pg {d sb d}
     pins nk {sb vss}
     pins pk {sb vdd}
     pins ns {s vss}

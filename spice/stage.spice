@@ -19,8 +19,8 @@ Xunit7 fwd6 fwd7 vdd ret7 vss vdd vdd vss rdu
 * settles the fine loads 14 ps sooner at slow, since early is a slower node than
 * a kit buffer's output.
 * A nand3_1 in place of the pulse's nand2_2 was too weak to pull gate_b through
-* the inverter's threshold within the pulse. The drawn pulse lines carry about
-* 35 fF each, so pulse_b has its own inv_8 behind an inv_2 rather than hanging
+* the inverter's threshold within the pulse. The drawn pulse lines carry 34 and
+* 39 fF, so pulse_b has its own inv_8 behind an inv_2 rather than hanging
 * off pulse, and seven delay inverters keep the pulse wide enough to swing
 * both lines fully at slow. ld opens at the first reference edge
 * after the codes move and closes two cycles later (load_window), so every stage
@@ -110,8 +110,8 @@ XCt5 t5 vss cparasitic C=1f
 XCtb5 tb5 vss cparasitic C=1f
 XCt6 t6 vss cparasitic C=1f
 XCtb6 tb6 vss cparasitic C=1f
-XCpulse pulse vss cparasitic C=35f
-XCpulse_b pulse_b vss cparasitic C=35f
+XCpulse pulse vss cparasitic C=34f
+XCpulse_b pulse_b vss cparasitic C=39f
 XCcoarse_b0 coarse_b0 vss cparasitic C=1f
 XCcoarse_b1 coarse_b1 vss cparasitic C=1f
 XCcoarse_b2 coarse_b2 vss cparasitic C=1f
