@@ -315,10 +315,11 @@ The thermal part is 0.802 ps and the flicker part 0.280 ps.
 Layout
 ------
 
-The delay stage is drawn in Magic from the kit's MOS generators and kit cells. It passed the kit's
-KLayout DRC deck and LVS (437 devices after merged fingers, 22 ports), with capacitance-only
-extraction (``signoff run signoff/stage.toml`` on commit b841439, and in the CI run on commit
-995e55d). It is not in the stage's sign-off at present.
+The delay stage is drawn in Magic from the kit's MOS generators and kit cells, and signed off on
+its own in ``signoff/stage.toml``: the kit's KLayout DRC deck, LVS (443 devices after merged
+fingers, 22 ports), capacitance-only extraction and the stage bench on the extracted stage
+(``signoff run signoff/stage.toml`` on the working copy that became commit 21f3289, with the slow
+corner by ``signoff sim``). The devices of the shortest path are drawn as one compact group.
 
 .. list-table::
    :header-rows: 1
@@ -326,20 +327,24 @@ extraction (``signoff run signoff/stage.toml`` on commit b841439, and in the CI 
    * - drawn stage
      - value
    * - size
-     - 226.6 µm × 35.2 µm, 7,971 µm²
+     - 225.5 µm × 35.2 µm, 7,931 µm²
    * - wiring capacitance (extracted)
-     - 870 fF
-   * - t0 at slow, tt and fast, extracted, stage bench's decks cut to code 0 and run by hand
-     - 253.4, 178.4 and 128.1 ps
+     - 921 fF
+   * - t0 at slow, tt and fast, extracted, stage bench (row ``stage_shortest_drawn``, at most 210 ps)
+     - 202.3, 142.5 and 102.8 ps
+   * - range unit at tt and fast, extracted (schematic)
+     - 103.4 (78.0) and 75.6 (59.0) ps
+   * - code load margin at slow, tt and fast, extracted
+     - −171.1, 173.7 and 385.8 ps
 
-The extracted stage does not yet meet row ``stage_shortest_drawn`` (210 ps at slow), and its load
-pulse cannot drive the drawn pulse lines, so the stage bench gives no figure on it. Eight stages
-come to about 0.064 mm² before the TDC, detector, multiplexers, buffers and the controller. The
-figures of the rest of this datasheet come from the schematics.
+Eight stages come to about 0.063 mm² before the TDC, detector, multiplexers, buffers and the
+controller. The drawn stage is not yet in the benches of walphase: its range units are a third
+slower than the schematic's, its code load at slow comes after the falling edge, and the wire
+between stages is not drawn. The figures of the rest of this datasheet come from the schematics.
 
 Not met or not built yet
 ------------------------
 
-Phase spacing under mismatch at tt and slow (above), the drawn stage's shortest path and load
-pulse, the extracted stage in the loop, the controller's flow and the IP's total power with it,
+Phase spacing under mismatch at tt and slow (above), the extracted stage in the benches of
+walphase, the second planted circuit fault, the controller's flow and the IP's total power with it,
 and the stretch benches; ``signoff/pending`` lists each with its reason.

@@ -1026,6 +1026,7 @@ more than the 2.5 ns that the bench simulated after it. Its last run now goes on
 configuration, the CI run on commit 995e55d took 2,964 s against 2,546 s on commit 548ac80. The
 extracted stage bench ran 610 to 622 s at each corner beside the first benches of walphase, and
 the whole run used 322.6 CPU minutes against 282.1, though identical decks of the switch bench took
-about 19 % more CPU time than before, so part of the rise came from the machine. The stage bench
-gives no figure on the extracted stage yet, so the layout is out of the sign-off until it does, and
-``make`` still draws it.
+about 19 % more CPU time than before, so part of the rise came from the machine. The layout was
+taken out of the sign-off until the bench gave a figure on it. It is back, and the stage's sign-off
+now runs at ``nice -n 10`` (Makefile), so that its extracted bench takes the cores that walphase's
+loop and switch benches leave idle rather than slowing them.

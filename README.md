@@ -70,13 +70,12 @@ recorded attempts in the design notes) and the seven flow rows of the controller
 yet). The planted TDC fault moves `relock_standby` to 93 to 95 cycles at the three corners, over
 its limit of 64, and the planted logic fault fails `logic_bench`.
 
-The delay stage is drawn in Magic (7,971 µm², 870 fF of wiring). With its layout in the stage's
-sign-off (CI run on commit 995e55d) it passed DRC and LVS, and a planted layout slip failed its LVS,
-but the stage bench gave no figure on the extracted stage: its load pulse cannot drive the drawn
-pulse lines, and t0 timed by hand on the extracted stage is 253.4 ps at slow against 210. That run
-took 49.4 minutes, so the layout is out of the sign-off again until the stage is mended (row
-`stage_shortest_drawn`, open in `signoff/pending`). Every other row is simulated on the schematics.
-`random_jitter` is a model estimate from `.noise` and charge kicks, labelled so wherever it
+The delay stage is drawn in Magic (7,931 µm², 921 fF of wiring) and signed off on its own in
+`signoff/stage.toml`: DRC, LVS, extraction, and row `stage_shortest_drawn` on the extracted stage
+(t0 202.3 ps at slow, 142.5 at tt, 102.8 at fast, against 210), with a planted layout slip that its
+LVS catches. The extracted stage is not yet in the benches of `signoff/walphase.toml`, whose rows
+are simulated on the schematics (`layout` in `signoff/pending` says what the drawn stage still
+lacks for that). `random_jitter` is a model estimate from `.noise` and charge kicks, labelled so wherever it
 appears. The reasons are in `signoff/pending`, and the design notes hold every bench's time in that
 run and the loop and multiplexer figures at the crossings of the ranges (duty error 1.73 % at ss,
 1.14 V, −40 °C and 0.20 % at ff, 1.14 V, 125 °C).
@@ -95,9 +94,8 @@ The tests and the whole sign-off, as CI runs them:
 
 `make test` runs pytest (the measurements' known-answer tests, the build of the controller's
 d_cosim wrapper, synthesis in Yosys) beside `signoff run` on every configuration in `signoff/`:
-`signoff/walphase.toml` holds every row of the specification and `signoff/stage.toml` the delay
-stage, whose layout `make` draws but which is signed off on its schematic until the stage bench
-gives a figure on the extracted stage. In `signoff/walphase.toml` the `model` bench runs the stage, TDC, detector and
+`signoff/walphase.toml` holds every row of the specification and `signoff/stage.toml` the drawn
+delay stage, which `make` draws and whose sign-off runs at `nice -n 10` beside walphase's. In `signoff/walphase.toml` the `model` bench runs the stage, TDC, detector and
 divider decks at the corner and then the phase-domain model with the controller RTL in Icarus; the
 `loop` bench runs the specification's split run (a probe and two ten-cycle runs on transistors, and
 a settling run in the model); the `line` bench runs one transistor run of the line a mismatch
