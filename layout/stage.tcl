@@ -297,71 +297,6 @@ proc alternate {a b nf} {
     return $nets
 }
 
-# Range unit
-# The return and exit gates sit at the west end, next to the coarse node, and the forward
-# gate at the east end.
-proc draw_rdu {} {
-    begin_cell rdu {nr 0 nf 1 nx 2 fo 3 t 4 fi 5 tb 6 ri 8 ro 11 x 13}
-
-    set p 1.5
-    place p pr2 p 3.9 0.13 4
-    place p pr1 p 3.9 0.13 4
-    place p px1 p 4.0 0.13 4
-    place p px2 p 0.3 0.13 1
-    place p pf1 p 4.0 0.13 4
-    place p pf2 p 1.0 0.13 1
-    set n 1.5
-    place n nr2 n 3.4 0.13 2
-    place n nr1 n 3.4 0.13 2
-    place n nx1 n 2.6 0.13 2
-    place n nx2 n 3.9 0.13 4
-    place n nf1 n 2.6 0.13 2
-    place n nf2 n 3.9 0.13 4
-    set width [snap [expr {max($p, $n) + 1.0}]]
-
-    pins pr2 {vdd ro vdd ro vdd}
-    pins pr1 {vdd ro vdd ro vdd}
-    pins px1 {vdd x vdd x vdd}
-    pins px2 {x vdd}
-    pins pf1 {vdd fo vdd fo vdd}
-    pins pf2 {fo vdd}
-    pins nr2 {vss nr vss}
-    pins nr1 {nr ro nr}
-    pins nx1 {nx x nx}
-    pins nx2 {vss nx vss nx vss}
-    pins nf1 {nf fo nf}
-    pins nf2 {vss nf vss nf vss}
-
-    gate pr2 ri
-    gate pr1 x
-    gate px1 fi
-    gate px2 tb
-    gate pf1 fi
-    gate pf2 t
-    gate nr2 ri
-    gate nr1 x
-    gate nx1 fi
-    gate nx2 tb
-    gate nf1 fi
-    gate nf2 t
-
-    # Neighbours meet on the fi and ri rows
-    jog fo 5 [expr {$width - 0.75}] $width
-    jog ro 8 0.75 0
-
-    set ::anchor(rdu,t) [gate_x nf2]
-    set ::anchor(rdu,tb) [gate_x nx2]
-    finish_cell $width {fi w ri e t w tb w}
-    label_track fi 0.1
-    label_track ri [expr {$width - 0.1}]
-    label_port fo metal3 [expr {$width - 0.1}] [track_y 5]
-    label_port ro metal3 0.1 [track_y 8]
-    label_track t 0.1
-    label_track tb 0.1
-    label_rails 0.1
-    return $width
-}
-
 # Stage head
 # The shortest path is drawn like a standard cell. Its NMOS are raised to n_high, just
 # below the n-well, so that each net joins its NMOS and PMOS drains with one short metal2
@@ -370,6 +305,7 @@ proc draw_rdu {} {
 # tracks below the raised devices.
 set n_high 8.2
 set mid 9.25
+set ret_y [expr {$mid + 0.42}]
 set p_join_y [expr {$p_pad + 0.355}]
 set p_bar_y [expr {$p_pad - 0.455}]
 
@@ -541,7 +477,7 @@ proc draw_head {{shift 0}} {
     begin_cell head {
         m0 0 m1 1 m2 2 m3 3 on0 4 on1 5 on2 6 on3 7 on4 8
         fb4 9 fb3 10 fb2 11 fb1 12 fb0 13 e0 13 e1 13 e2 13 e3 13
-        ri 1 t 4 fo 5 tb 6
+        t 4 tb 6
     }
 
     # Coarse load drivers
@@ -669,7 +605,7 @@ proc draw_head {{shift 0}} {
     rails nf1 {nf fo nf}
     rails pf2 {fo vdd}
     rails nf2 {vss nf vss}
-    gate_pair pr2 nr2 ri
+    gate_pair pr2 nr2
     gate_pair pr1 nr1
     gate_pair px2 nx2 tb
     gate_pair px1 nx1
@@ -693,27 +629,102 @@ proc draw_head {{shift 0}} {
     set ::anchor(head,in) [expr {([lindex $fi 0] + [lindex $fi 1]) / 2.0}]
     set ::anchor(head,in_y) $mid
 
-    # fo leaves on track 5 and ri arrives on track 8 at the east edge, as rdu expects.
-    # ri runs low across the unit, clear of the path's columns.
+    # fo leaves at mid and ri arrives on the return line at the east edge, as rdu expects
     set fo_x [drain_column nf1 1]
-    set edge_x [expr {[strip_x nf2 2] + 0.5}]
-    p_join [list $fo_x [strip_x pf2 0]] $edge_x
-    rect metal2 [expr {$edge_x - 0.1}] [track_y 5] [expr {$edge_x + 0.1}] $p_join_y
-    via2_at $edge_x [track_y 5]
-    span fo $edge_x
-    set width [snap [expr {$edge_x + 1.1}]]
-    jog ri 8 [expr {$edge_x + 0.5}] $width
+    p_join [list $fo_x [strip_x pf2 0]]
+    set width [snap [expr {[strip_x nf2 2] + $column_gap - 0.3}]]
+    via2_at $fo_x $mid
+    rect metal3 [expr {$fo_x - 0.145}] [expr {$mid - 0.1}] $width [expr {$mid + 0.1}]
+    set ri_x [expr {$d1 - $column_gap}]
+    via2_at $ri_x $::ret_y
+    rect metal3 [expr {$ri_x - 0.145}] [expr {$::ret_y - 0.1}] $width [expr {$::ret_y + 0.1}]
 
     set ::anchor(head,t) [gate_x nf2]
     set ::anchor(head,tb) [gate_x nx2]
     set ::anchor(head,ro) $ro_x
     set ::anchor(head,fine) $b0
     set ::anchor(head,unit) [expr {$d1 - $column_gap}]
-    finish_cell $width {fo e}
-    label_port ri metal3 [expr {$width - 0.1}] [track_y 8]
-    label_port fo metal3 [expr {$width - 0.1}] [track_y 5]
+    finish_cell $width {}
+    label_port ri metal3 [expr {$width - 0.1}] $::ret_y
+    label_port fo metal3 [expr {$width - 0.1}] $mid
     label_port in metal3 $::anchor(head,in) $mid
     label_port out metal3 $::anchor(head,out) $p_join_y
+    label_rails 0.1
+    return $width
+}
+
+# Range unit, drawn like unit 0 of the head
+# The return gates sit at the west end with the x gate first, so that ro leaves west
+# on the return line and ri comes in on it from the east. fi arrives and fo leaves on
+# metal3 at mid, so a unit's fo runs straight into its neighbour's fi.
+proc draw_rdu {} {
+    global mid ret_y column_gap
+    begin_cell rdu {t 4 tb 6}
+
+    set x 0.3
+    set d1 [pair x pr1 3.9 2 nr1 3.4 2]
+    set d2 [pair x pr2 3.9 2 nr2 3.4 2]
+    set d3 [pair x px1 4.0 2 nx1 2.6 2]
+    set d4 [pair x px2 0.3 1 nx2 3.9 2]
+    set d5 [pair x pf1 4.0 2 nf1 2.6 2]
+    set d6 [pair x pf2 1.0 1 nf2 3.9 2]
+    set width [snap [expr {$x - 0.3}]]
+
+    rails pr1 {vdd ro vdd}
+    rails nr1 {nr ro nr}
+    rails pr2 {vdd ro vdd}
+    rails nr2 {vss nr vss}
+    rails px1 {vdd x vdd}
+    rails nx1 {nx x nx}
+    rails px2 {x vdd}
+    rails nx2 {vss nx vss}
+    rails pf1 {vdd fo vdd}
+    rails nf1 {nf fo nf}
+    rails pf2 {fo vdd}
+    rails nf2 {vss nf vss}
+    gate_pair pr1 nr1
+    gate_pair pr2 nr2
+    gate_pair px1 nx1
+    gate_pair px2 nx2 tb
+    gate_pair pf1 nf1
+    gate_pair pf2 nf2 t
+    under_join {nr1 0 nr1 2 nr2 1}
+    under_join {nx2 1 nx1 0 nx1 2}
+    under_join {nf2 1 nf1 0 nf1 2}
+
+    # Return line
+    set ro_x [drain_column nr1 1]
+    p_join [list $ro_x [strip_x pr2 1]]
+    via2_at $ro_x $ret_y
+    rect metal3 0 [expr {$ret_y - 0.1}] [expr {$ro_x + 0.145}] [expr {$ret_y + 0.1}]
+    set ri_x [expr {$d2 - $column_gap}]
+    via2_at $ri_x $ret_y
+    rect metal3 [expr {$ri_x - 0.145}] [expr {$ret_y - 0.1}] $width [expr {$ret_y + 0.1}]
+
+    set x_x [drain_column nx1 1]
+    p_join [list [strip_x px2 0] $x_x]
+    mid_link [list [expr {$d1 - $column_gap}] $x_x]
+
+    # Forward line
+    set fi [list [expr {$d3 - $column_gap}] [expr {$d5 - $column_gap}]]
+    foreach column $fi {
+        via2_at $column $mid
+    }
+    rect metal3 0 [expr {$mid - 0.1}] [expr {[lindex $fi 1] + 0.145}] [expr {$mid + 0.1}]
+    set fo_x [drain_column nf1 1]
+    p_join [list $fo_x [strip_x pf2 0]]
+    via2_at $fo_x $mid
+    rect metal3 [expr {$fo_x - 0.145}] [expr {$mid - 0.1}] $width [expr {$mid + 0.1}]
+
+    set ::anchor(rdu,t) [gate_x nf2]
+    set ::anchor(rdu,tb) [gate_x nx2]
+    finish_cell $width {}
+    label_port fi metal3 0.1 $mid
+    label_port fo metal3 [expr {$width - 0.1}] $mid
+    label_port ro metal3 0.1 $ret_y
+    label_port ri metal3 [expr {$width - 0.1}] $ret_y
+    label_track t $::anchor(rdu,t)
+    label_track tb $::anchor(rdu,tb)
     label_rails 0.1
     return $width
 }
@@ -1059,17 +1070,20 @@ proc draw_stage {} {
     }
     place_cell tap tapbuf $x_tap $row_b 1
 
-    # A range latch's qb column must stay clear of its unit's t column, whose metal4
-    # passes the level of the qb jog, and a jog shorter than a via pitch cannot be drawn.
+    # Range latches are wider than the units, so each one sits as far west as its neighbour
+    # allows. A latch's qb column must stay clear of its unit's t column, whose metal4 passes
+    # the level of the qb jog, and a jog shorter than a via pitch cannot be drawn.
     set x_r(0) [expr {$x_tap + $w_tap + 0.2}]
-    set offset [expr {$x_r(0) + $w_relatch + 0.2 - $x_u(1)}]
-    while {abs($offset + $anchor(relatch,qb) - $anchor(rdu,t)) < 0.8
-           || [near [expr {$offset + $anchor(relatch,qb)}] $anchor(rdu,tb)]
-           || [near [expr {$offset + $anchor(relatch,q)}] $anchor(rdu,t)]} {
-        set offset [expr {$offset + 0.3}]
-    }
     for {set i 1} {$i < 7} {incr i} {
-        set x_r($i) [expr {$x_u($i) + $offset}]
+        set x [expr {$x_r([expr {$i - 1}]) + $w_relatch + 0.2}]
+        set t [expr {$x_u($i) + $anchor(rdu,t)}]
+        set tb [expr {$x_u($i) + $anchor(rdu,tb)}]
+        while {abs($x + $anchor(relatch,qb) - $t) < 0.8
+               || [near [expr {$x + $anchor(relatch,qb)}] $tb]
+               || [near [expr {$x + $anchor(relatch,q)}] $t]} {
+            set x [expr {$x + 0.3}]
+        }
+        set x_r($i) $x
     }
     for {set i 0} {$i < 7} {incr i} {
         place_cell latch$i relatch $x_r($i) $row_b 1
@@ -1107,21 +1121,19 @@ proc draw_stage {} {
         rect metal3 0 [expr {$y - 0.1}] $x_last [expr {$y + 0.1}]
     }
 
-    # Last unit: forward enable off, exit enable on, return input high
-    set unit7 $x_u(7)
-    set x [expr {$unit7 - 0.3}]
+    # Last unit: forward enable off, exit enable on, return input high, tied just east of it
+    set x [expr {$x_end + 0.4}]
+    set t [expr {$x_u(7) + $anchor(rdu,t)}]
+    set tb [expr {$x_u(7) + $anchor(rdu,tb)}]
+    rect metal3 [expr {$t - 0.145}] [expr {[track_y 4] - 0.1}] [expr {$x + 0.145}] [expr {[track_y 4] + 0.1}]
     via2_at $x [track_y 4]
-    rect metal3 [expr {$x - 0.145}] [expr {[track_y 4] - 0.1}] [expr {$unit7 + 0.3}] [expr {[track_y 4] + 0.1}]
     rect metal2 [expr {$x - 0.1}] $vss_y [expr {$x + 0.1}] [track_y 4]
     via1_at $x $vss_y
-    set x [expr {$unit7 + 0.3}]
+    rect metal3 [expr {$tb - 0.145}] [expr {[track_y 6] - 0.1}] [expr {$x + 0.145}] [expr {[track_y 6] + 0.1}]
     via2_at $x [track_y 6]
+    rect metal3 [expr {$x_end - 0.5}] [expr {$::ret_y - 0.1}] [expr {$x + 0.145}] [expr {$::ret_y + 0.1}]
+    via2_at $x $::ret_y
     rect metal2 [expr {$x - 0.1}] [track_y 6] [expr {$x + 0.1}] $vdd_y
-    via1_at $x $vdd_y
-    set x [expr {$x_end + 0.4}]
-    rect metal3 [expr {$x_end - 0.5}] [expr {[track_y 8] - 0.1}] $x [expr {[track_y 8] + 0.1}]
-    via2_at $x [track_y 8]
-    rect metal2 [expr {$x - 0.1}] [track_y 8] [expr {$x + 0.1}] $vdd_y
     rect metal1 [expr {$x_end - 0.5}] [expr {$vdd_y - 0.3}] [expr {$x + 0.3}] [expr {$vdd_y + 0.3}]
     via1_at $x $vdd_y
 
