@@ -305,7 +305,10 @@ proc alternate {a b nf} {
 # tracks below the raised devices.
 set n_high 8.2
 set mid 9.25
-set ret_y [expr {$mid + 0.42}]
+# The range units' return line runs on metal3 above the forward line at mid. At 0.42 um
+# above mid the two lines coupled 2.4 fF, and 0.85 um is as high as a via2 can go and
+# still land on a gate column.
+set ret_y [expr {$mid + 0.85}]
 set p_join_y [expr {$p_pad + 0.355}]
 set p_bar_y [expr {$p_pad - 0.455}]
 
