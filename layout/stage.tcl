@@ -248,18 +248,6 @@ proc label_rails {x} {
     label_port vdd metal1 $x $vdd_y
 }
 
-# Wire from a track to another track's row at one column, and on along that row
-proc jog {from_net to_y x x_end} {
-    global net_track
-    set fy [track_y $net_track($from_net)]
-    set ty [track_y $to_y]
-    via2_at $x $fy
-    via2_at $x $ty
-    rect metal2 [expr {$x - 0.1}] $fy [expr {$x + 0.1}] $ty
-    rect metal3 $x [expr {$ty - 0.1}] $x_end [expr {$ty + 0.1}]
-    span $from_net $x
-}
-
 # Placement helpers
 # place steps a cursor along a row: each device's gate column sits one column gap left of
 # its first strip, and the next device's gate column one gap right of its last strip.
@@ -595,7 +583,7 @@ proc draw_head {{shift 0}} {
     set d4 [pair x px1 4.0 2 nx1 2.6 2]
     set d3 [pair x px2 0.3 1 nx2 3.9 2]
     set d5 [pair x pf1 4.0 2 nf1 2.6 2]
-    set d6 [pair x pf2 1.0 1 nf2 3.9 2]
+    pair x pf2 1.0 1 nf2 3.9 2
     rails pr2 {vdd ro vdd}
     rails nr2 {vss nr vss}
     rails pr1 {vdd ro vdd}
@@ -668,9 +656,9 @@ proc draw_rdu {} {
     set d1 [pair x pr1 3.9 2 nr1 3.4 2]
     set d2 [pair x pr2 3.9 2 nr2 3.4 2]
     set d3 [pair x px1 4.0 2 nx1 2.6 2]
-    set d4 [pair x px2 0.3 1 nx2 3.9 2]
+    pair x px2 0.3 1 nx2 3.9 2
     set d5 [pair x pf1 4.0 2 nf1 2.6 2]
-    set d6 [pair x pf2 1.0 1 nf2 3.9 2]
+    pair x pf2 1.0 1 nf2 3.9 2
     set width [snap [expr {$x - 0.3}]]
 
     rails pr1 {vdd ro vdd}
