@@ -903,8 +903,8 @@ until both are mended (the entry above).
 Layout
 ~~~~~~
 
-The drawn stage, its floorplan and its figures are described in Stage layout (Floorplan and
-Extracted figures).
+The drawn stage, its floorplan and its figures are described in Stage layout (Floorplan, Range
+units and Extracted figures).
 
 **No vias in the extracted layout.** The first LVS of a range unit found 44 nets where the schematic
 has 12. The script painted each via as a 0.19 µm square, the size of the cut, and Magic writes a cut
@@ -994,7 +994,9 @@ column, the coupling from ``out`` to ``ab`` fell from 1.25 fF on b841439 to 0.17
 ``in`` is about one stage width, 204.5 µm when the line runs westward. At Magic's metal5
 coefficients it holds 11.6 fF, and with that added at ``s1`` and ``s2`` the t0 deck gave 216.9 ps
 at slow on commit 0a5b95b, 7 ps over the row, which the stage bench does not see because it joins
-its stages at their ports. Open: a narrower stage (Stage layout, What is left).
+its stages at their ports. With the range units redrawn (commit 09dd375) the stage is 185.1 µm
+wide and the wire 166.1 µm, about 9.4 fF at the same coefficients, which was not simulated. Open: a
+narrower stage (Stage layout, What is left).
 
 **Load pulse too weak for the drawn lines.** On the extracted stage the latches did not switch at
 any corner, and the bench printed no figures. ``pulse_b`` fell only to 0.40 V, because the pulse
@@ -1030,3 +1032,22 @@ about 19 % more CPU time than before, so part of the rise came from the machine.
 taken out of the sign-off until the bench gave a figure on it. It is back, and the stage's sign-off
 now runs at ``nice -n 10`` (Makefile), so that its extracted bench takes the cores that walphase's
 loop and switch benches leave idle rather than slowing them.
+
+**Range units a third slower when drawn.** On the extracted stage the range unit was 103.4 ps at tt
+and 75.6 ps at fast, against 78.0 and 59.0 ps on the schematic. In the channel style each forward
+net carried 16.1 fF and each return net 10.8 fF, through columns of 2 to 7 µm to their tracks, and
+the stack nodes about 5 fF each. The range units are now drawn like unit 0 of the head, with the
+forward and return nets on two metal3 lines along the row (Stage layout, Range units). On commit
+09dd375 the two nets hold 5.67 and 5.11 fF, and the range unit is 80.4 ps at tt and 59.1 ps at fast.
+
+**Return line coupled to the forward line.** With the return line first drawn 0.42 µm above the
+forward line, the forward net held 7.10 fF and the return net 6.49 fF, and 2.4 fF of the forward
+net was coupling to the two return nets beside it, since the lines run side by side for a whole
+unit. At 0.85 µm above the forward line the coupling fell to 0.9 fF and the two nets to 5.67 and
+5.11 fF.
+
+**Return line above the gate columns.** With the return line 1.05 µm above the forward line,
+``signoff extract`` found 214 nets against 206, with the ``ri`` gates of all eight units floating.
+A gate column's metal2 ends 0.74 µm above mid, and the via2 pad at that height no longer reached
+it. The line stays at 0.85 µm, where the pad still overlaps the column. It cannot go higher without
+a longer column, which would meet the PMOS drain joins 1.3 µm above mid.

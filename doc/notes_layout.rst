@@ -11,10 +11,11 @@ copies of the stage and leaf schematics that ``make`` writes without the wire es
 simulates are unchanged.
 
 The drawn stage is DRC clean and matches its schematic, with 443 devices after parallel fingers
-are merged and 22 ports. It is 225.5 µm by 35.2 µm (7,931 µm²) and holds 920.9 fF of wiring. On the
-extracted stage the stage bench meets row ``stage_shortest_drawn`` at every corner, with t0 at
-142.5 ps (tt), 202.3 ps (slow) and 102.8 ps (fast) against the 210 ps that the row allows (see
-the figures below).
+are merged and 22 ports. It is 185.1 µm by 35.2 µm (6,510 µm²) and holds 746.2 fF of wiring. On the
+extracted stage of commit 21f3289 the stage bench met row ``stage_shortest_drawn`` at every
+corner, with t0 at 142.5 ps (tt), 202.3 ps (slow) and 102.8 ps (fast) against the 210 ps that the
+row allows. With the range units redrawn (commit 09dd375), t0 is 142.9 ps at tt in the stage bench
+(see the figures below).
 
 Floorplan
 ---------
@@ -29,7 +30,7 @@ The stage is two mirrored rows of drawn cells that share the vdd rail, and a sho
      - width (µm)
    * - A (delay path)
      - ``head``, seven ``rdu`` (units 1 to 7)
-     - 106.07, 7 × 16.84
+     - 104.60, 7 × 11.28
    * - B (mirrored onto A's vdd rail)
      - four coarse latches, fine latch f4, an empty stretch, fine latches f3 to f0, ``tapbuf``,
        seven range latches
@@ -54,16 +55,16 @@ its west end. Its parts, west to east:
      - 12.2 to 34.2
      - MPD0 to MPD4 and MND0 to MND4 of ``fine``
    * - fine loads
-     - 38.3 to 75.5
+     - 40.3 to 77.5
      - ML0 to ML30
    * - fine inverters
-     - 75.5 to 81.1
+     - 77.5 to 83.1
      - MP2 and MN2 (``out``), MP1 and MN1 (``n``)
    * - coarse load switches
-     - 81.1 to 91.6
+     - 83.1 to 93.6
      - MC of the four ``cdu``
    * - unit 0
-     - 91.6 to 104.0
+     - 93.6 to 104.6
      - return, exit and forward gates of ``rdu``
 
 The drivers and their code lines are drawn in the channel style of the other cells. The rest of the
@@ -76,7 +77,7 @@ between the gate bars, on metal1 for unit 0's exit node and the fine node, and o
 coarse node and ``in``, which pass over other gates' columns. The inner nodes of the NAND stacks are
 joined on metal2 below their devices. The path devices carry no vias on their strips except where a
 net is taken off, since the generator's via on every strip only adds metal2 beside each drain. The
-static nets (the load gates, ``t``, ``tb`` and ``ri``) keep the channel's tracks below the raised
+static nets (the load gates, ``t`` and ``tb``) keep the channel's tracks below the raised
 devices. The fine loads stay in one row, with the fine node on one metal2 line through their 16
 drains, and the coarse switches sit between the fine inverters and unit 0. The return, exit and
 forward PMOS of unit 0 and MP1 are drawn in two fingers, so that each of their nets has a single
@@ -84,7 +85,7 @@ drain strip.
 
 The tap buffer's input inverter is drawn in the same way at the west end of the tap buffer. ``out``
 rises from the head on one metal4 column straight onto that inverter's gate column, and the head
-is drawn twice so that the second pass can move the path 4.1 µm east of the drivers to line the two
+is drawn twice so that the second pass can move the path 6.1 µm east of the drivers to line the two
 up. The tap leaves upward on metal4 from the tap buffer's output column to the top edge, the side
 that faces the output buffers and multiplexers.
 
@@ -94,17 +95,30 @@ gate pads down. Between them are 14 metal3 tracks at 0.5 µm pitch, one per net.
 drops to its track on metal2 and an NMOS terminal climbs to it on metal4, so the two device rows
 never compete for a column. Sources reach the metal1 rails directly, and each rail carries a
 substrate or well tie. Row B's cells leave the n-well tie to row A, and a metal2 strap at the east
-end joins row B's vss rail to row A's. Unit 1 meets the head on the tracks that ``rdu`` uses at its
-west edge (``fi`` on track 5, ``ro`` on track 8).
+end joins row B's vss rail to row A's.
 
-Each range latch sits above its own unit, latch 0 above unit 0 in the head and latches 1 to 6
-0.87 µm west of their units. The coarse latches sit above their drivers and the fine latches east of
+The range units 1 to 7 are drawn like unit 0, with the same six pairs and the same joins, and abut
+at 11.28 µm, so the gate column of each unit's first pair lies one column gap from the last strip
+of the unit to its west. In a unit the return gates come first, with the ``x`` gate west of the
+``ri`` gate, then the exit and the forward gates. Two metal3 lines run the length of the row. The
+forward line at mid takes ``fi`` from the west edge to the two ``fi`` gate columns and ``fo`` from
+the forward drain to the east edge, where it is the next unit's ``fi``. The return line, 0.85 µm
+higher, takes ``ro`` from the return drain to the west edge and ``ri`` from the east edge to the
+``ri`` gate column. Each of the two nets therefore holds about one unit width of line. The head ends
+in the same way, with unit 0's ``ri`` on the return line in place of the channel track it used
+before. The enables drop from their gate columns to tracks 4 (``t``) and 6 (``tb``), where the
+latch outputs land.
+
+Each range latch sits above its own unit, latch 0 above unit 0 in the head. The range latches are
+12.40 µm wide, wider than a unit, so latches 1 to 6 follow each other 0.2 µm apart, each moved
+east in 0.3 µm steps where its jogs would come too close to its unit's columns, and latch 6 ends
+1.2 µm short of the east end of unit 7. The coarse latches sit above their drivers and the fine latches east of
 them. Row B leaves 40.65 to 47.0 µm empty, since the kit row's pulse lines and supply strap come down
 there. The kit row runs from 7.28 to 44.24 µm, with the pulse's input inverter at its west end, so
 the tap buffer's ``early`` node runs about 75 µm to it and carries 12.1 fF of wiring. A latch output drops on metal4 from its track to a metal5 jog between the rows and down again
 to its load's track, at a column of its own net, so it crosses no other net's column. The last unit
-needs no latch, and its enables and return input are tied to the rails at the east end. The two load
-pulse lines run along row B on metal3, ten tracks apart.
+needs no latch, and its enables and return input are tied to the rails by a metal2 column 0.4 µm
+east of the row. The two load pulse lines run along row B on metal3, ten tracks apart.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +149,7 @@ The code lines are ports at their latches. The line above the stage runs them al
 
 Both ``in`` and ``out`` sit in the head, 18.9 µm apart with ``out`` to the west. In a line of
 abutting stages the wire from one stage's ``out`` to the next stage's ``in`` is therefore one stage
-width less 18.9 µm (204.5 µm) when each stage's successor abuts its west edge, and 242.4 µm when it
+width less 18.9 µm (166.1 µm) when each stage's successor abuts its west edge, and 204.0 µm when it
 abuts the east edge, so the line should run westward. The signal has to cross one stage width per
 stage, so this wire stays about as long as the stage is wide whatever is done inside the stage.
 Only a narrower stage shortens it (see What is left).
@@ -216,6 +230,89 @@ on ``in`` and ``out``.
 The whole stage holds 876.4 fF of wiring on 0a5b95b, 869.9 fF on b841439 and 932.6 fF on 733d745
 (figure ``stage.wiring_fF`` of each run). The drawn bench driver holds 10.2 fF in 102.6 µm².
 
+Range units
+-----------
+
+Up to commit 9cf9e03 the range units 1 to 7 were drawn in the channel style, 16.84 µm each, and
+every terminal reached its track through a long column. Commit 09dd375 redrew them like unit 0 of
+the head (Floorplan), 11.28 µm each, which took the stage from 225.5 µm to 185.1 µm. The table
+gives the wiring of each node of a range unit in the extracted stage, summed over every neighbour,
+from ``signoff extract signoff/stage.toml stage`` on each commit. The forward net ``fwd1`` is
+unit 1's ``fo`` and unit 2's ``fi``, and the return net ``ret2`` is unit 2's ``ro`` and unit 1's
+``ri``. The schematic's estimates are 0.5 fF on each of these three nets and none on the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - 9cf9e03 (fF)
+     - 09dd375 (fF)
+   * - forward net ``fwd1``
+     - 16.14
+     - 5.67
+   * - return net ``ret2``
+     - 10.83
+     - 5.11
+   * - unit 2 ``x``
+     - 8.07
+     - 3.70
+   * - unit 1 stack nodes ``nf``, ``nx``, ``nr``
+     - 4.97, 5.59, 4.80
+     - 1.63, 1.63, 1.64
+   * - unit 1 ``t``, ``tb``
+     - 11.54, 9.02
+     - 6.26, 5.60
+   * - whole stage
+     - 920.9
+     - 746.2
+
+A range step adds one forward net and one return net, which now hold 10.8 fF together against
+27.0 fF before. A third of what is left is capacitance to ``vdd`` (1.55 fF on ``fwd1`` and
+1.80 fF on ``ret2``), since the forward line runs along the n-well edge and the return line over
+the n-well. The first return line, 0.42 µm above mid, coupled 2.4 fF to the forward line, and at
+0.85 µm the coupling is 0.9 fF. The head's path nodes moved little: ``in`` from 2.87 to 3.05 fF and
+``coarse`` from 6.54 to 6.67 fF, where unit 0's return line now passes over them.
+
+The range unit was timed with a deck of our own, cut from the stage bench. It keeps two points of
+code 0 at the 6 ps step limit of the bench's first run, for t0, and the bench's last run without
+its longest-path point (ranges 0 to 7 at coarse 0 and fine 0, 3.5 ns periods from range 3 on, the
+20 ps step limit), with a 2.5 ns tail. Deck and configuration lie under ``build/`` and are not
+committed. The configuration is a copy of the stage's that names this deck as its bench, so models,
+corners and the extracted netlist came from signoff (``signoff sim CONFIG stage --corner tt``, and
+the same with ``fast``). The runs were made on commit 9cf9e03, whose layout is that of 21f3289, and
+on the working copy that became 09dd375. The range unit is the mean of the seven rising-edge steps,
+and the table gives the least and greatest step in brackets. Every figure comes from the extracted
+layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - range unit 9cf9e03 (ps)
+     - range unit 09dd375 (ps)
+     - schematic (ps)
+     - t0 9cf9e03 (ps)
+     - t0 09dd375 (ps)
+   * - tt
+     - 103.4 (99.9 to 107.2)
+     - 80.4 (76.7 to 85.6)
+     - 78.0
+     - 142.5
+     - 142.9
+   * - fast
+     - 75.6 (71.9 to 80.1)
+     - 59.1 (54.6 to 64.2)
+     - 59.0
+     - 102.8
+     - 103.1
+
+The drawn range unit is now 3 % over the schematic's at tt and equal to it at fast. The steps
+alternate between about 77 and 85 ps at tt, because the forward and return edges change direction
+from one unit to the next, and the NAND gates rise and fall at different speeds. The channel-style
+units alternated in the same way (100 to 107 ps). t0 grew by 0.4 ps at tt and 0.3 ps at fast,
+from the return line over ``in`` and ``coarse``. The whole stage bench gave the same range unit and
+t0 at tt on 09dd375 (Extracted figures).
+
 Extracted figures
 -----------------
 
@@ -292,44 +389,54 @@ notes' failure entries on the load pulse), ``signoff run signoff/stage.toml`` on
 that became commit 21f3289 printed figures at tt and fast, and ``signoff sim signoff/stage.toml
 stage --corner slow`` on the same working copy, with the bench's longer last run, at slow. The
 drawn stage then holds 34.1 fF on ``pulse`` and 38.5 fF on ``pulse_b``, and the path's nodes the
-wiring of 0a5b95b. The CI run in the design notes repeats these runs.
+wiring of 0a5b95b. The CI run in the design notes repeats these runs. The last column comes from
+``signoff sim signoff/stage.toml stage --corner tt`` on the working copy that became commit
+09dd375, with the range units redrawn. The bench was not run at slow and fast on that layout.
 
 .. list-table::
    :header-rows: 1
 
    * - figure (extracted stage)
-     - slow
-     - tt
-     - fast
+     - slow, 21f3289
+     - tt, 21f3289
+     - fast, 21f3289
+     - tt, 09dd375
    * - t0 (ps)
      - 202.28
      - 142.52
      - 102.75
+     - 142.94
    * - range unit (ps), schematic in brackets
      - no figure (see below)
      - 103.4 (78.0)
      - 75.6 (59.0)
+     - 80.4 (78.0)
    * - coarse step / fine step (ps)
      - 25.60 / 1.173
      - 19.16 / 0.864
      - 14.05 / 0.680
+     - 19.18 / 0.866
    * - fine range over largest coarse step
      - 1.40
      - 1.39
      - 1.47
+     - 1.40
    * - load pulse width (ps)
      - 239.8
      - 166.2
      - 114.3
+     - 166.8
    * - code load margin (ps), schematic in brackets
      - −171.1 (28.9)
      - 173.7 (274.3)
      - 385.8 (452.3)
+     - 176.4 (274.3)
 
 The row holds at every corner. The other figures show what the drawn stage still lacks before it
-can go into the benches of walphase. The drawn range units, still in the channel style, are a third
-slower than the schematic's. At slow the code load comes 171 ps after the falling edge has entered
-the stage, so in the bench's last run each range point takes the next point's code and the range
+can go into the benches of walphase. On 21f3289 the drawn range units, still in the channel style,
+were a third slower than the schematic's, and on 09dd375 they are 3 % over it at tt (Range units).
+On 21f3289 at slow the code load came 171 ps after the falling edge had entered
+the stage, so in the bench's last run each range point took the next point's code and the range
 units read from 1.9 to 293.8 ps. Part of that delay is the pulse's input: the tap buffer's
 ``early`` node runs about 75 µm to the kit row's west end.
 
@@ -343,17 +450,23 @@ changed to drive.
 What is left
 ------------
 
-Three changes are still needed before a line of drawn stages meets its rows:
+Two changes are still needed before a line of drawn stages meets its rows:
 
 * A narrower stage, so that the wire from one stage to the next shrinks with it. The 204.5 µm of
-  the present floorplan cost about 14.5 ps at slow. Range units in two rows of four, for example,
-  would take 67 µm off the width.
-* Range units drawn like the head, so that the range unit comes back near the schematic's.
+  the floorplan before commit 09dd375 cost about 14.5 ps at slow, and the 166.1 µm of the present
+  one hold about 9.4 fF, which has not been simulated. Row B now sets the width as much as row A,
+  since the seven range latches (12.40 µm each) end only 1.2 µm short of the east end of unit 7. Range units in two
+  rows of four would take about 45 µm off row A only if the range latches were narrowed or split
+  over two rows as well.
 * A code load that settles before the falling edge at slow: the kit row turned round so that the
   pulse's input inverter sits beside the tap buffer, and latches drawn like kit cells and grouped
   near their loads, whose sb nodes now carry about 11 fF each. The load pulse itself was mended in
   the circuit: ``pulse_b`` has its own inv_8, the pulse seven delay inverters, and every code latch
-  a 2.4 µm PMOS pass gate.
+  a 2.4 µm PMOS pass gate. The shorter row B took the pulse lines from 34.1 and 38.5 fF to 32.9 and
+  37.4 fF.
+
+The range unit is 3 % over the schematic's at tt. A range step still adds 10.8 fF of wiring, and
+each of its two nets runs a line about one unit long, which only a narrower unit would shorten.
 
 Moving the pulse lines to metal5 over row B's PMOS was tried and made them worse (72 and 60 fF),
 because every latch then needs a metal4 column across row B's channel to its g row.
