@@ -1038,7 +1038,8 @@ and 75.6 ps at fast, against 78.0 and 59.0 ps on the schematic. In the channel s
 net carried 16.1 fF and each return net 10.8 fF, through columns of 2 to 7 µm to their tracks, and
 the stack nodes about 5 fF each. The range units are now drawn like unit 0 of the head, with the
 forward and return nets on two metal3 lines along the row (Stage layout, Range units). On commit
-09dd375 the two nets hold 5.67 and 5.11 fF, and the range unit is 80.4 ps at tt and 59.1 ps at fast.
+09dd375 the two nets hold 5.67 and 5.11 fF, and the range unit is 80.4 ps at tt, 59.1 ps at fast and
+111.7 ps at slow (107.1 ps on the schematic), from 145.1 ps before.
 
 **Return line coupled to the forward line.** With the return line first drawn 0.42 µm above the
 forward line, the forward net held 7.10 fF and the return net 6.49 fF, and 2.4 fF of the forward

@@ -279,7 +279,8 @@ its longest-path point (ranges 0 to 7 at coarse 0 and fine 0, 3.5 ns periods fro
 20 ps step limit), with a 2.5 ns tail. Deck and configuration lie under ``build/`` and are not
 committed. The configuration is a copy of the stage's that names this deck as its bench, so models,
 corners and the extracted netlist came from signoff (``signoff sim CONFIG stage --corner tt``, and
-the same with ``fast``). The runs were made on commit 9cf9e03, whose layout is that of 21f3289, and
+the same with ``fast`` and ``slow``). At slow the layout of 9cf9e03 needed a 3.5 ns tail, since its
+last edge came after 2.5 ns. The runs were made on commit 9cf9e03, whose layout is that of 21f3289, and
 on the working copy that became 09dd375. The range unit is the mean of the seven rising-edge steps,
 and the table gives the least and greatest step in brackets. Every figure comes from the extracted
 layout.
@@ -305,13 +306,25 @@ layout.
      - 59.0
      - 102.8
      - 103.1
+   * - slow
+     - 145.1 (140.1 to 144.7)
+     - 111.7 (107.6 to 115.9)
+     - 107.1
+     - 202.3
+     - 202.9
 
-The drawn range unit is now 3 % over the schematic's at tt and equal to it at fast. The steps
-alternate between about 77 and 85 ps at tt, because the forward and return edges change direction
-from one unit to the next, and the NAND gates rise and fall at different speeds. The channel-style
-units alternated in the same way (100 to 107 ps). t0 grew by 0.4 ps at tt and 0.3 ps at fast,
-from the return line over ``in`` and ``coarse``. The whole stage bench gave the same range unit and
-t0 at tt on 09dd375 (Extracted figures).
+The drawn range unit is now 3 % over the schematic's at tt, 4 % at slow and equal to it at fast.
+The steps alternate between about 77 and 85 ps at tt, because the forward and return edges change
+direction from one unit to the next, and the NAND gates rise and fall at different speeds. The
+channel-style units alternated in the same way (100 to 107 ps at tt). t0 grew by 0.4 ps at tt,
+0.3 ps at fast and 0.6 ps at slow, from the return line over ``in`` and ``coarse``. The whole stage
+bench gave the same range unit and t0 at tt on 09dd375 (Extracted figures).
+
+At slow the range points come out of order, because the code load is late there (Extracted
+figures). Point 2 still has a 1.875 ns period, so on 09dd375 it took point 3's code, and steps 2
+and 3 read 226.5 and −0.4 ps. On 9cf9e03 three points took the next code. The mean holds all the
+same, since points 0 and 7 keep their own codes, and the brackets at slow give only the steps of
+one range.
 
 Extracted figures
 -----------------
@@ -465,7 +478,7 @@ Two changes are still needed before a line of drawn stages meets its rows:
   a 2.4 µm PMOS pass gate. The shorter row B took the pulse lines from 34.1 and 38.5 fF to 32.9 and
   37.4 fF.
 
-The range unit is 3 % over the schematic's at tt. A range step still adds 10.8 fF of wiring, and
+The range unit is 3 % over the schematic's at tt and 4 % at slow. A range step still adds 10.8 fF of wiring, and
 each of its two nets runs a line about one unit long, which only a narrower unit would shorten.
 
 Moving the pulse lines to metal5 over row B's PMOS was tried and made them worse (72 and 60 fF),
