@@ -4,7 +4,8 @@ walphase datasheet
 walphase takes a 266 to 533 MHz reference and gives eight phases 45° apart, a clock on p8 and a
 write strobe on a selected phase (p2 after reset), each driving 50 fF. It runs from one 1.2 V
 supply (±5 %) over −40 to 125 °C on IHP SG13G2 sg13_lv devices. The figures below are from the
-schematics with estimated wire loads; nothing is laid out yet.
+schematics with estimated wire loads, except the drawn delay stage's own figures (Layout below),
+which come from its extracted layout.
 
 Pins of the analog top (``spice/walphase.spice``)
 -------------------------------------------------
@@ -86,9 +87,8 @@ resets to 21.
 Figures
 -------
 
-Every figure below is from the whole CI run of 2026-12-23 on commit 548ac80 (the run on commit
-7fb5416 gave the same figures), on the schematics
-with estimated wire loads. Block figures are from the decks that the model bench runs at each
+Every figure below is from the whole CI run of 2026-12-23 on commit 65ce654, on the schematics
+with estimated wire loads (the stage's pulse lines at their drawn values). Block figures are from the decks that the model bench runs at each
 corner; the model rows are the phase-domain model fitted to those decks, with the controller RTL in
 Icarus; the loop rows are the specification's split run, whose transistor runs start in lock (a
 three-cycle probe, then ten cycles one fine step off lock and ten at lock) and whose settling run
@@ -124,13 +124,13 @@ period (no range carry at slow, where 533 MHz locks three coarse steps below one
      - 1.43
      - 1.52
    * - narrowest output pulse while the range steps (ps)
-     - 765
+     - 758
      - 872
      - 896
    * - code load margin (ps)
-     - 23.6
-     - 274.3
-     - 452.3
+     - 21.6
+     - 285.1
+     - 461.3
    * - TDC tap (ps), capture offset (ps)
      - 403.7, 126.4
      - 293.1, 90.8
@@ -164,12 +164,12 @@ period (no range carry at slow, where 533 MHz locks three coarse steps below one
      - 2967
      - 2932
    * - reference cycles from reset to lock, worst (≤ 200)
-     - 188
+     - 189
      - 176
      - 175
    * - reference cycles to relock after standby with 10 °C of drift, worst (≤ 64)
      - 23
-     - 45
+     - 46
      - 25
    * - out-of-band references without err or with a wrong lock (0), of cases (≥ 4)
      - 0 of 17
@@ -203,10 +203,10 @@ period (no range carry at slow, where 533 MHz locks three coarse steps below one
      - 10.3
      - 7.8
      - 5.8
-   * - supply power at lock (≤ 6 mW at tt)
-     - 4.66
-     - 5.73
-     - 7.01
+   * - supply power at lock (≤ 6 mW at tt, missed)
+     - 5.04
+     - 6.15
+     - 7.47
    * - strobe after the clock edge, less T/4 (±30 ps)
      - −2.3
      - 0.2
@@ -245,30 +245,31 @@ period (no range carry at slow, where 533 MHz locks three coarse steps below one
      - tt
      - fast
    * - narrowest output pulse while the codes move and the select changes (≥ 650 ps)
-     - 729.0
+     - 729.1
      - 785.0
-     - 846.7
+     - 847.8
    * - clock and strobe delay over exchanges and range carries, peak to peak (≤ 40 ps)
-     - 5.0
-     - 15.6
-     - 19.6
+     - 4.9
+     - 15.7
+     - 18.7
    * - instants of the code change swept, moves run
      - 8, 14
      - 8, 22
      - 8, 22
    * - code lines settled before ld rises (ps)
-     - 731
-     - 541
-     - 407
+     - 711
+     - 527
+     - 397
    * - ld down before the next move (ps)
-     - 1612
-     - 1805
-     - 1935
+     - 1615
+     - 1807
+     - 1936
 
 The logic bench (cocotb on Icarus around the model's plant, typed-in figures of each corner) ran
-20 cases with no failure and one listed miss (a wander across a range boundary while locked at
-tt, where lock drops for 4 of 48 updates after the range carry), two cases where calibration
-cannot succeed (err, never lock), and no unknown output bit of 38 in or after reset.
+65 cases with no failure and two listed misses (a dead fine stage at 400 MHz, where lock at one
+period is right, and a ramp step that shortens the fitted line by 1.248 coarse steps at fast), six
+cases where calibration cannot succeed (err, never lock), and no unknown output bit of 38 in or
+after reset.
 
 The whole loop on transistors for 150 ns from preset codes (``make loop-full``) ran at tt on
 2026-12-21 on commit 5c05d2d, before the load enable, the tap buffers and the present multiplexer:
@@ -277,9 +278,9 @@ it locked, with a static phase error of −2.8 ps, a dither of 7.0 ps and 4.63 m
 notes. It has not been run on this design.
 
 Phase spacing under mismatch (line bench, 20 fixed-seed samples at the corner's lock code, no
-per-phase trim): worst adjacent spacing error 16.6 ps at tt in the CI run (1 of 20 samples over
-15 ps), and 20.6 ps at slow (2 over) and 8.5 ps at fast in runs of ``signoff sim`` on commit
-71931c4; the row is missed at tt and slow.
+per-phase trim): worst adjacent spacing error 12.2 ps at tt in the CI run (none of 20 samples over
+15 ps). Slow and fast were not run on this design; on commit 71931c4, before the load pulse was
+resized, they gave 20.6 ps (2 over) and 8.5 ps.
 
 Random jitter
 -------------
@@ -316,31 +317,41 @@ Layout
 ------
 
 The delay stage is drawn in Magic from the kit's MOS generators and kit cells, and signed off on
-its own in ``signoff/stage.toml``: the kit's KLayout DRC deck, LVS (443 devices after merged
-fingers, 22 ports), capacitance-only extraction and the stage bench on the extracted stage
-(``signoff run signoff/stage.toml`` on the working copy that became commit 21f3289, with the slow
-corner by ``signoff sim``). The devices of the shortest path are drawn as one compact group.
+its own in ``signoff/stage.toml`` (SIGNOFF PASS in the CI run on commit 65ce654): the kit's KLayout
+DRC deck, LVS (443 devices after merged fingers, 22 ports), capacitance-only extraction, a planted
+layout slip that LVS catches, and the stage bench on the extracted stage. The devices of the
+shortest path and the range units are drawn in the style of standard cells.
 
 .. list-table::
    :header-rows: 1
 
-   * - drawn stage
-     - value
-   * - size
-     - 225.5 µm × 35.2 µm, 7,931 µm²
-   * - wiring capacitance (extracted)
-     - 921 fF
-   * - t0 at slow, tt and fast, extracted, stage bench (row ``stage_shortest_drawn``, at most 210 ps)
-     - 202.3, 142.5 and 102.8 ps
-   * - range unit at tt and fast, extracted (schematic)
-     - 103.4 (78.0) and 75.6 (59.0) ps
-   * - code load margin at slow, tt and fast, extracted
-     - −171.1, 173.7 and 385.8 ps
+   * - drawn stage (extracted, stage bench)
+     - slow
+     - tt
+     - fast
+   * - t0, row ``stage_shortest_drawn`` (≤ 210 ps)
+     - 202.9
+     - 142.9
+     - 103.1
+   * - range unit (ps), schematic in brackets
+     - out of order (see below)
+     - 80.4 (78.0)
+     - 59.1 (59.0)
+   * - coarse step / fine step (ps)
+     - 25.59 / 1.175
+     - 19.18 / 0.866
+     - 14.04 / 0.680
+   * - code load margin (ps)
+     - −168.5
+     - 176.3
+     - 388.0
 
-Eight stages come to about 0.063 mm² before the TDC, detector, multiplexers, buffers and the
-controller. The drawn stage is not yet in the benches of walphase: its range units are a third
-slower than the schematic's, its code load at slow comes after the falling edge, and the wire
-between stages is not drawn. The figures of the rest of this datasheet come from the schematics.
+The stage is 185.1 µm by 35.2 µm (6,510 µm²) and holds 746 fF of wiring. Eight stages come to
+about 0.052 mm² before the TDC, detector, multiplexers, buffers and the controller. At slow the
+code load of the drawn stage ends after the falling edge has entered it, so the bench's range
+points there take the next point's code; that, and the wire between stages, keep the drawn stage
+out of the benches of walphase for now. The figures of the rest of this datasheet come from the
+schematics.
 
 Not met or not built yet
 ------------------------

@@ -156,14 +156,16 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of 2026-12-23 on commit 548ac80 (``.ci/run`` in a fresh clone with an empty HOME,
-8 cores, no other simulation on the machine) took 2,546 s, 42.4 minutes, within the 45 minutes
-that CI must keep to but over the aim of 30; its verdict was SIGNOFF OPEN, with every fault caught.
-``make test`` runs pytest beside ``signoff run`` on each configuration. signoff runs the benches in
-the order of the specification's rows, eight runs at a time, and the planted faults after them.
-The spec part of the walphase run took 2,076 s and its faults 468 s. The times are wall times of
-each bench and corner, from the birth of its run folder to its last file, with the machine shared
-by everything else that ran.
+The whole CI run of 2026-12-23 on commit 65ce654 (``.ci/run`` in a fresh clone with an empty HOME,
+8 cores, no other simulation on the machine) took 2,523 s, 42.1 minutes, within the 45 minutes
+that CI must keep to but over the aim of 30. Its verdicts were SIGNOFF PASS for the stage and
+SIGNOFF OPEN for walphase, with every fault caught. ``make test`` runs pytest beside ``signoff run``
+on each configuration. signoff runs the benches in the order of the specification's rows, eight
+runs at a time, and the planted faults after them. The spec part of the walphase run took 2,093 s
+and its faults 424 s. The stage's sign-off runs at nice 10, so its extracted bench waits for the
+cores that walphase leaves idle and ends a little after walphase's loop benches. The times are wall
+times of each bench and corner, from the birth of its run folder to its last file, with the machine
+shared by everything else that ran.
 
 .. list-table::
    :header-rows: 1
@@ -171,48 +173,59 @@ by everything else that ran.
    * - bench
      - corner
      - wall time (s)
-   * - stage (stage), whole sign-off run
+   * - stage (stage), DRC of the stage and its driver, at ``nice`` 10
+     - no corner
+     - 194
+   * - stage (stage), on the extracted stage, at ``nice`` 10
      - tt, slow, fast
+     - 1,915, 1,895, 1,902
+   * - planted layout fault (stage: LVS of the faulty copy)
+     - no corner
+     - 6
+   * - model (walphase)
+     - tt
+     - 443
+   * - model (walphase), with the random jitter estimate
+     - slow
+     - 630
+   * - model (walphase)
+     - fast
      - 432
-   * - model (walphase)
-     - tt
-     - 482
-   * - model (walphase), with the random jitter estimate (``rj_wall_s`` 620 s)
-     - slow
-     - 623
-   * - model (walphase)
-     - fast
-     - 491
    * - loop (walphase)
      - tt
-     - 1,605
+     - 1,745
    * - loop (walphase)
      - slow
-     - 1,590
+     - 1,592
    * - loop (walphase)
      - fast
-     - 1,601
+     - 1,576
    * - line (walphase), 20 mismatch samples, each
      - tt
-     - 49 to 352, 2,332 in all
-   * - switch (walphase), from 710 s
+     - 59 to 452, 2,586 in all
+   * - switch (walphase), from 728 s
      - tt
-     - 1,268
-   * - switch (walphase), from 723 s
+     - 1,309
+   * - switch (walphase), from 800 s
      - slow
-     - 1,123
-   * - switch (walphase), from 754 s
+     - 1,156
+   * - switch (walphase), from 802 s
      - fast
-     - 1,322
+     - 1,291
    * - logic (walphase)
      - no corner
-     - 46
+     - 43
    * - pytest (beside the sign-off, at ``nice`` 5)
      - no corner
-     - 153
+     - 138
    * - planted faults (walphase: the model bench at three corners for the TDC fault, the logic bench for the other)
      - every corner
-     - 468
+     - 424
+
+The CI run on commit 548ac80, before the drawn stage came back into its sign-off, took 2,546 s
+(spec 2,076 s, faults 468 s), with the stage's whole sign-off on its schematic in 432 s. The run on
+commit 9cf9e03 failed on the stage bench's time-out (Layout failures above) and shared the machine
+with other simulations, so its times are not kept.
 
 The model and loop benches at a corner now share their four block decks, so the model benches at
 tt and fast end about 8 minutes in, against about 15 before. The line bench's samples, next in

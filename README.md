@@ -27,23 +27,26 @@ period drops lock at once and starts a new count.
 
 ## Results
 
-Figures of the whole CI run of 2026-12-23 on commit 548ac80 (`HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone, 2,546 s, 42.4 minutes), with the verdict SIGNOFF OPEN: every unmet row and every part
-not built yet is in `signoff/pending`, and both planted faults are caught. The earlier runs on
-commits 7fb5416 and e9c4982 gave the same figures. Transistor figures are from the schematics with estimated wire loads;
-nothing is laid out or extracted yet. Model figures come from the phase-domain model fitted to the
-block benches of the same run at each corner, with the controller RTL in Icarus.
+Figures of the whole CI run of 2026-12-23 on commit 65ce654 (`HOME=$(mktemp -d) bash .ci/run` in a
+fresh clone, 2,523 s, 42.1 minutes), with the verdicts SIGNOFF PASS for the drawn stage
+(`signoff/stage.toml`) and SIGNOFF OPEN for walphase: every unmet row and every part not built yet
+is in `signoff/pending`, and the three planted faults are caught. The stage's row is judged on its
+extracted layout. Every walphase transistor figure is from the schematics, with wire loads
+estimated, except the pulse lines of the stage, which carry their drawn values. Model figures come
+from the phase-domain model fitted to the block benches of the same run at each corner, with the
+controller RTL in Icarus.
 
 | row | limit | slow | tt | fast | from |
 |---|---|---|---|---|---|
+| stage_shortest_drawn (ps) | ≤ 210 | 202.9 | 142.9 | 103.1 | extracted layout, stage bench (`signoff/stage.toml`) |
 | stage_shortest (ps) | ≤ 210 | 194.6 | 138.9 | 101.5 | schematic, model bench's block decks |
-| stage_longest (ps) | ≥ 469 | 1094 | 796.6 | 596.8 | schematic, model bench's block decks |
-| fine_overlap | ≥ 1.1 | 1.46 | 1.43 | 1.52 | schematic, model bench's block decks |
+| stage_longest (ps) | ≥ 469 | 1094 | 796.6 | 597.0 | schematic, model bench's block decks |
+| fine_overlap | ≥ 1.1 | 1.45 | 1.43 | 1.52 | schematic, model bench's block decks |
 | update_clock | 4 | 4 | 4 | 4 | schematic, model bench's block decks |
 | one_period_model | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic), with 36 jump cases a corner |
 | lock_sweep | ≥ 51 | 2926 | 2967 | 2932 | model, fitted to the block decks (schematic) |
-| lock_time (cycles) | ≤ 200 | 188 | 176 | 175 | model, fitted to the block decks (schematic) |
-| relock_standby (cycles) | ≤ 64 | 23 | 45 | 25 | model, fitted to the block decks (schematic) |
+| lock_time (cycles) | ≤ 200 | 189 | 176 | 175 | model, fitted to the block decks (schematic) |
+| relock_standby (cycles) | ≤ 64 | 23 | 46 | 25 | model, fitted to the block decks (schematic) |
 | out_of_range | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
 | out_of_range_cases | ≥ 4 | 17 | 17 | 17 | model, fitted to the block decks (schematic) |
 | random_jitter (ps rms) | ≤ 4 | 0.849 |  |  | model estimate from `.noise` and charge kicks (schematic) |
@@ -52,30 +55,30 @@ block benches of the same run at each corner, with the controller RTL in Icarus.
 | one_period_transistors | 0.95 to 1.05 | 0.999 | 0.997 | 0.998 | schematic, loop bench (split run) |
 | static_phase_error (ps) | ±30 | −1.84 | −4.84 | −3.36 | schematic, loop bench (split run) |
 | dither (ps) | ≤ 40 | 10.27 | 7.76 | 5.84 | schematic, loop bench (split run) |
-| power (mW) | ≤ 6 |  | 5.73 |  | schematic, loop bench (split run) |
+| power (mW), missed | ≤ 6 |  | 6.15 |  | schematic with the drawn pulse lines, loop bench (split run) |
 | strobe_quarter (ps) | ±30 | −2.28 | 0.18 | −1.40 | schematic, loop bench (split run) |
 | duty_cycle (%) | ≤ 3 | 1.00 | 0.55 | 0.57 | schematic, loop bench (split run) |
-| model_agreement (%) | ≤ 20 | 0.27 | 7.30 | 8.74 | schematic, loop bench (split run) |
-| phase_spacing (ps), missed | ≤ 15 | 20.6 | 16.6 | 8.5 | schematic, line bench, 20 mismatch samples (tt in CI; slow and fast by `signoff sim` on commit 71931c4) |
-| glitch_free (ps) | ≥ 650 | 729.0 | 785.0 | 846.7 | schematic, switch bench |
-| dither_exchange (ps) | ≤ 40 | 5.04 | 15.62 | 19.55 | schematic, switch bench |
+| model_agreement (%) | ≤ 20 | 0.27 | 7.29 | 8.76 | schematic, loop bench (split run) |
+| phase_spacing (ps) | ≤ 15 |  | 12.2 |  | schematic, line bench, 20 mismatch samples at tt (slow and fast not run on this design) |
+| glitch_free (ps) | ≥ 650 | 729.1 | 785.0 | 847.8 | schematic, switch bench |
+| dither_exchange (ps) | ≤ 40 | 4.93 | 15.73 | 18.70 | schematic, switch bench |
 | logic_bench | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
 | logic_cases | ≥ 8 |  | 65 |  | RTL in Icarus, logic bench |
 | logic_calibration_fail | ≥ 1 |  | 6 |  | RTL in Icarus, logic bench |
 | logic_reset | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
 | logic_reset_coverage | ≥ 16 |  | 38 |  | RTL in Icarus, logic bench |
 
-Rows not met or not built: `phase_spacing` (missed at tt and slow under mismatch, with three
-recorded attempts in the design notes) and the seven flow rows of the controller (no flow script
-yet). The planted TDC fault moves `relock_standby` to 93 to 95 cycles at the three corners, over
-its limit of 64, and the planted logic fault fails `logic_bench`.
+Rows not met or not built: `power` (6.15 mW at tt since the schematic carries the drawn pulse
+lines and the load pulse was sized for them; 5.73 mW before) and the seven flow rows of the
+controller (no flow script yet). The planted TDC fault moves `relock_standby` over its limit of 64
+cycles, the planted logic fault fails `logic_bench`, and the planted layout slip fails the stage's
+LVS.
 
-The delay stage is drawn in Magic (7,931 µm², 921 fF of wiring) and signed off on its own in
-`signoff/stage.toml`: DRC, LVS, extraction, and row `stage_shortest_drawn` on the extracted stage
-(t0 202.3 ps at slow, 142.5 at tt, 102.8 at fast, against 210), with a planted layout slip that its
-LVS catches. The extracted stage is not yet in the benches of `signoff/walphase.toml`, whose rows
-are simulated on the schematics (`layout` in `signoff/pending` says what the drawn stage still
-lacks for that). `random_jitter` is a model estimate from `.noise` and charge kicks, labelled so wherever it
+The delay stage is drawn in Magic (6,510 µm², 746 fF of wiring) and signed off on its own in
+`signoff/stage.toml`: DRC, LVS, extraction, and row `stage_shortest_drawn` on the extracted stage.
+The extracted stage is not yet in the benches of `signoff/walphase.toml` (`layout` in
+`signoff/pending` says what the drawn stage still lacks for that, chiefly a code load at slow that
+ends after the falling edge). `random_jitter` is a model estimate from `.noise` and charge kicks, labelled so wherever it
 appears. The reasons are in `signoff/pending`, and the design notes hold every bench's time in that
 run and the loop and multiplexer figures at the crossings of the ranges (duty error 1.73 % at ss,
 1.14 V, −40 °C and 0.20 % at ff, 1.14 V, 125 °C).
