@@ -222,6 +222,10 @@ shared by everything else that ran.
      - every corner
      - 424
 
+The CI run on commit ec34903, whose changes after 65ce654 are documents and the reasons in
+``signoff/pending``, took 2,410 s (walphase's spec 1,925 s, its faults 479 s, the stage's spec
+1,721 s) with the same figures.
+
 The CI run on commit 548ac80, before the drawn stage came back into its sign-off, took 2,546 s
 (spec 2,076 s, faults 468 s), with the stage's whole sign-off on its schematic in 432 s. The run on
 commit 9cf9e03 failed on the stage bench's time-out (Layout failures above) and shared the machine
