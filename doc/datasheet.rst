@@ -87,7 +87,8 @@ resets to 21.
 Figures
 -------
 
-Every figure below is from the whole CI run of 2026-12-23 on commit 65ce654, on the schematics
+Every figure below is from the whole CI run of 2026-12-23 on commit ec34903 (the run on commit
+65ce654, with the same code, gave the same figures), on the schematics
 with estimated wire loads (the stage's pulse lines at their drawn values). Block figures are from the decks that the model bench runs at each
 corner; the model rows are the phase-domain model fitted to those decks, with the controller RTL in
 Icarus; the loop rows are the specification's split run, whose transistor runs start in lock (a
@@ -317,7 +318,7 @@ Layout
 ------
 
 The delay stage is drawn in Magic from the kit's MOS generators and kit cells, and signed off on
-its own in ``signoff/stage.toml`` (SIGNOFF PASS in the CI run on commit 65ce654): the kit's KLayout
+its own in ``signoff/stage.toml`` (SIGNOFF PASS in the CI runs on commits 65ce654 and ec34903): the kit's KLayout
 DRC deck, LVS (443 devices after merged fingers, 22 ports), capacitance-only extraction, a planted
 layout slip that LVS catches, and the stage bench on the extracted stage. The devices of the
 shortest path and the range units are drawn in the style of standard cells.

@@ -156,13 +156,13 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of 2026-12-23 on commit 65ce654 (``.ci/run`` in a fresh clone with an empty HOME,
-8 cores, no other simulation on the machine) took 2,523 s, 42.1 minutes, within the 45 minutes
+The whole CI run of 2026-12-23 on commit ec34903 (``.ci/run`` in a fresh clone with an empty HOME,
+8 cores, no other simulation on the machine) took 2,410 s, 40.2 minutes, within the 45 minutes
 that CI must keep to but over the aim of 30. Its verdicts were SIGNOFF PASS for the stage and
 SIGNOFF OPEN for walphase, with every fault caught. ``make test`` runs pytest beside ``signoff run``
 on each configuration. signoff runs the benches in the order of the specification's rows, eight
-runs at a time, and the planted faults after them. The spec part of the walphase run took 2,093 s
-and its faults 424 s. The stage's sign-off runs at nice 10, so its extracted bench waits for the
+runs at a time, and the planted faults after them. The spec part of the walphase run took 1,925 s
+and its faults 479 s. The stage's sign-off runs at nice 10, so its extracted bench waits for the
 cores that walphase leaves idle and ends a little after walphase's loop benches. The times are wall
 times of each bench and corner, from the birth of its run folder to its last file, with the machine
 shared by everything else that ran.
@@ -175,56 +175,58 @@ shared by everything else that ran.
      - wall time (s)
    * - stage (stage), DRC of the stage and its driver, at ``nice`` 10
      - no corner
-     - 194
+     - 127
+   * - stage (stage), LVS and extraction, at ``nice`` 10
+     - no corner
+     - 29, 27
    * - stage (stage), on the extracted stage, at ``nice`` 10
      - tt, slow, fast
-     - 1,915, 1,895, 1,902
+     - 1,721, 1,698, 1,705
    * - planted layout fault (stage: LVS of the faulty copy)
      - no corner
      - 6
    * - model (walphase)
      - tt
-     - 443
+     - 370
    * - model (walphase), with the random jitter estimate
      - slow
-     - 630
+     - 530
    * - model (walphase)
      - fast
-     - 432
+     - 375
    * - loop (walphase)
      - tt
-     - 1,745
+     - 1,512
    * - loop (walphase)
      - slow
-     - 1,592
+     - 1,451
    * - loop (walphase)
      - fast
-     - 1,576
+     - 1,437
    * - line (walphase), 20 mismatch samples, each
      - tt
-     - 59 to 452, 2,586 in all
-   * - switch (walphase), from 728 s
+     - 55 to 355, 2,165 in all
+   * - switch (walphase), from 603 s
      - tt
-     - 1,309
-   * - switch (walphase), from 800 s
+     - 1,276
+   * - switch (walphase), from 672 s
      - slow
-     - 1,156
-   * - switch (walphase), from 802 s
+     - 1,137
+   * - switch (walphase), from 680 s
      - fast
-     - 1,291
+     - 1,246
    * - logic (walphase)
      - no corner
-     - 43
+     - 42
    * - pytest (beside the sign-off, at ``nice`` 5)
      - no corner
-     - 138
+     - 104
    * - planted faults (walphase: the model bench at three corners for the TDC fault, the logic bench for the other)
      - every corner
-     - 424
+     - 479
 
-The CI run on commit ec34903, whose changes after 65ce654 are documents and the reasons in
-``signoff/pending``, took 2,410 s (walphase's spec 1,925 s, its faults 479 s, the stage's spec
-1,721 s) with the same figures.
+The run on commit 65ce654, whose code is that of ec34903, took 2,523 s with the same figures
+(walphase's spec 2,093 s, its faults 424 s, the stage's extracted bench 1,895 to 1,915 s).
 
 The CI run on commit 548ac80, before the drawn stage came back into its sign-off, took 2,546 s
 (spec 2,076 s, faults 468 s), with the stage's whole sign-off on its schematic in 432 s. The run on

@@ -79,8 +79,9 @@ Findings of the first review
      - The spacing budget left out the wrap interval, stage 1's input slew and quantization.
      - A drv copy of the stage output driver feeds stage 1, every stage output carries the next
        stage and one tap buffer, and the line input has a replica tap buffer with the same loads.
-     - Row ``phase_spacing`` (line bench, 20 mismatch samples). Missed under mismatch, 21.4 ps at tt
-       and 27.8 ps at slow, met at fast with 13.3 ps (design note Phase spacing of the line).
+     - Row ``phase_spacing`` (line bench, 20 mismatch samples at tt in CI): 12.2 ps worst in the CI
+       runs on commits 65ce654 and ec34903, met; slow and fast not run on this design (20.6 and
+       8.5 ps by ``signoff sim`` on commit 71931c4).
    * - R8
      - major
      - A fine end while locked fell back to half-coarse tracking and moved p8 by 93 ps with lock high.
@@ -244,9 +245,9 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - Every tap from t0 to t8 carries the same gates: the tap buffer's output loads of the phase
        output buffer, the code load pulse, both multiplexers' input inverters and the detector's
        two buffers, with copies where a tap has no such block.
-     - Row ``phase_spacing`` (line bench, pending: 16.6 ps worst of 20 mismatch samples at tt in
-       the CI run of commit c7a33cd, 20.6 ps at slow and 8.5 ps at fast by ``signoff sim`` on
-       commit 71931c4) and row ``strobe_quarter`` (loop bench).
+     - Row ``phase_spacing`` (line bench: 12.2 ps worst of 20 mismatch samples at tt in the CI run
+       on commit ec34903; slow and fast not run on this design) and row ``strobe_quarter`` (loop
+       bench, −2.28, 0.18 and −1.40 ps at slow, tt and fast in the same run).
    * - V7
      - major
      - The strobe select switched without retiming, so p2 to p3 while p2 was high left a runt.
@@ -283,8 +284,8 @@ last column are those of the CI run recorded in the design notes, unless the ent
        16 latches a stage where a thermometer fine code would take 42. The switch bench found that
        the top level's ``sg13g2_buf_1`` code lines could not write a one into eight latches within
        the load pulse; range and fine lines now have ``sg13g2_buf_4``.
-     - Row ``dither_exchange`` (switch bench, in CI): 15.6, 5.0 and 19.6 ps at tt, slow and fast
-       in the CI run of commit c7a33cd.
+     - Row ``dither_exchange`` (switch bench, in CI): 15.7, 4.9 and 18.7 ps at tt, slow and fast
+       in the CI run on commit ec34903, with the pulse and pass gates sized for the drawn stage.
    * - S5
      - major
      - After V2, 10 °C of drift still needed more fine updates than 64 cycles allow.
@@ -326,8 +327,8 @@ another; the CI run recorded in the design notes repeats those of CI.
        decks carry ``load``. Maintain skips a run only on a sample of a code that stood two
        updates, since the window can split the first edge after a move.
      - Rows ``glitch_free`` and ``dither_exchange`` (switch bench in CI, eight instants of the
-       period for the exchange and the range carry), in the CI run of commit c7a33cd: narrowest
-       pulse 729.0, 785.0 and 846.7 ps, spread 5.0, 15.6 and 19.6 ps at slow, tt and fast. The
+       period for the exchange and the range carry), in the CI run on commit ec34903: narrowest
+       pulse 729.1, 785.0 and 847.8 ps, spread 4.9, 15.7 and 18.7 ps at slow, tt and fast. The
        first sweep of the bench (the move and its way back at every instant, commit 71931c4)
        found the code lines settled at least 381 ps before ``ld`` rises and ``ld`` down at least
        1,386 ps before the next move, at 533 MHz.
@@ -339,10 +340,9 @@ another; the CI run recorded in the design notes repeats those of CI.
        stage, then repeated, tapered inverters, with the load pulse taken from its second
        inverter.
      - Row ``phase_spacing`` (line bench, 20 fixed-seed samples, one run each at the corner's
-       lock code; CI runs the row's samples at tt, and slow and fast ran with ``signoff sim``):
-       20.6, 16.6 and 8.5 ps at slow, tt and fast against 15 ps, missed at slow and tt and in
-       ``signoff/pending`` with three recorded attempts (design notes, Phase paths, multiplexer
-       and code loads).
+       lock code; CI runs the row's samples at tt): 12.2 ps at tt in the CI run on commit ec34903,
+       met. Slow and fast were not run on this design; with ``signoff sim`` on commit 71931c4 they
+       gave 20.6 and 8.5 ps (design notes, Phase paths, multiplexer and code loads).
    * - M5
      - major
      - The clock's high time parted from four stage delays by 51.8 and −48.7 ps at the crossings
@@ -363,7 +363,8 @@ another; the CI run recorded in the design notes repeats those of CI.
      - Row ``power`` of the loop bench at tt: 5.62 mW in the CI run of commit c7a33cd, against
        5.08 mW on commit 5e2238d. The tap buffers and the larger ``obuf`` add an estimated
        0.58 mW (the notes "Phase paths", decks of two output paths), and gating the pulses saves
-       some of that back; no run splits the two.
+       some of that back; no run splits the two. Since the pulse was sized for the drawn pulse
+       lines the row gives 6.15 mW (CI run on commit ec34903), missed and in ``signoff/pending``.
    * - M1
      - blocker
      - A reference that jumps to twice its frequency while locked leaves the line at two periods

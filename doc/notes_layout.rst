@@ -15,7 +15,7 @@ are merged and 22 ports. It is 185.1 µm by 35.2 µm (6,510 µm²) and holds 746
 extracted stage of commit 21f3289 the stage bench met row ``stage_shortest_drawn`` at every
 corner, with t0 at 142.5 ps (tt), 202.3 ps (slow) and 102.8 ps (fast) against the 210 ps that the
 row allows. With the range units redrawn (commit 09dd375), t0 is 142.9 ps at tt in the stage bench
-(see the figures below). In the CI run on commit 65ce654 the stage's sign-off passed, with t0 at
+(see the figures below). In the CI runs on commits 65ce654 and ec34903 the stage's sign-off passed, with t0 at
 142.9 ps (tt), 202.9 ps (slow) and 103.1 ps (fast), the range unit at 80.4 ps (tt) and 59.1 ps
 (fast), and the code load margin at 176.3, −168.5 and 388.0 ps.
 

@@ -27,11 +27,11 @@ period drops lock at once and starts a new count.
 
 ## Results
 
-Figures of the whole CI run of 2026-12-23 on commit 65ce654 (`HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone, 2,523 s, 42.1 minutes), with the verdicts SIGNOFF PASS for the drawn stage
+Figures of the whole CI run of 2026-12-23 on commit ec34903 (`HOME=$(mktemp -d) bash .ci/run` in a
+fresh clone, 2,410 s, 40.2 minutes), with the verdicts SIGNOFF PASS for the drawn stage
 (`signoff/stage.toml`) and SIGNOFF OPEN for walphase: every unmet row and every part not built yet
-is in `signoff/pending`, and the three planted faults are caught. The run on commit ec34903
-(documents only since) gave the same figures in 2,410 s. The stage's row is judged on its
+is in `signoff/pending`, and the three planted faults are caught. The run on commit 65ce654,
+whose code is the same, gave the same figures in 2,523 s. The stage's row is judged on its
 extracted layout. Every walphase transistor figure is from the schematics, with wire loads
 estimated, except the pulse lines of the stage, which carry their drawn values. Model figures come
 from the phase-domain model fitted to the block benches of the same run at each corner, with the
