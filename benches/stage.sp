@@ -18,9 +18,9 @@ Xdrv drive s0 vdd vss drv
 * All three share the code, as neighbours in the line do: the edge that reaches a stage comes
 * from a stage at its own code, whose fine loads slow that edge. The load enable is held
 * high, so the latches take the bench's code lines after every edge.
-Xcond s0 s1 tap1 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vdd vss stage
-Xdut s1 s2 tap2 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vdd vss stage
-Xload s2 s3 tap3 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vdd vss stage
+Xcond s0 s1 tap1 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vdd vdd vss stage
+Xdut s1 s2 tap2 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vdd vdd vss stage
+Xload s2 s3 tap3 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vdd vdd vss stage
 
 .include stage_lines.inc
 

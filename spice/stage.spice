@@ -1,6 +1,6 @@
 * walphase delay stage
 
-.subckt stage in out tap r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 ld vdd vss
+.subckt stage in out tap r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 ld vdd_load vdd vss
 
 * range selector
 Xunit0 in fwd0 ret1 coarse t0 tb0 vdd vss rdu
@@ -13,6 +13,7 @@ Xunit6 fwd5 fwd6 ret7 ret6 t6 tb6 vdd vss rdu
 Xunit7 fwd6 fwd7 vdd ret7 vss vdd vdd vss rdu
 
 * code load pulse, once the rising edge has left the stage, while ld is high
+* The pulse logic has its own supply, vdd_load, so that the loop deck can sense it.
 * The pulse takes the tap buffer's second inverter, so the tap carries no gate
 * whose load moves with ld, and the line input's replica tap copies this load
 * there. While ld is low the delay chain is quiet. An inv_2 there, not an inv_1,
@@ -35,21 +36,21 @@ Xunit7 fwd6 fwd7 vdd ret7 vss vdd vdd vss rdu
 * is high when ld rises waits for its next rising edge: the stages then load one
 * after another with the edge, never three or four at once, whose latches sagged
 * the coarse line and kept a rising coarse bit out.
-Xtap_in tap_b tap_early vdd vss sg13g2_inv_2
-Xld_hold ld_s ld tap_b vdd vss sg13g2_dlhq_1
-Xld_b ld_b ld_s vdd vss sg13g2_inv_1
-Xtap_copy tap_d tap_b ld_b vdd vss sg13g2_nor2_2
-Xdelay1 delay1 tap_d vdd vss sg13g2_inv_1
-Xdelay2 delay2 delay1 vdd vss sg13g2_inv_1
-Xdelay3 delay3 delay2 vdd vss sg13g2_inv_1
-Xdelay4 delay4 delay3 vdd vss sg13g2_inv_1
-Xdelay5 delay5 delay4 vdd vss sg13g2_inv_1
-Xdelay6 delay6 delay5 vdd vss sg13g2_inv_1
-Xdelay7 delay7 delay6 vdd vss sg13g2_inv_1
-Xgate gate_b tap_d delay7 vdd vss sg13g2_nand2_2
-Xpulse pulse gate_b vdd vss sg13g2_inv_4
-Xpulse_n pulse_n gate_b vdd vss sg13g2_inv_2
-Xpulse_b pulse_b pulse_n vdd vss sg13g2_inv_8
+Xtap_in tap_b tap_early vdd_load vss sg13g2_inv_2
+Xld_hold ld_s ld tap_b vdd_load vss sg13g2_dlhq_1
+Xld_b ld_b ld_s vdd_load vss sg13g2_inv_1
+Xtap_copy tap_d tap_b ld_b vdd_load vss sg13g2_nor2_2
+Xdelay1 delay1 tap_d vdd_load vss sg13g2_inv_1
+Xdelay2 delay2 delay1 vdd_load vss sg13g2_inv_1
+Xdelay3 delay3 delay2 vdd_load vss sg13g2_inv_1
+Xdelay4 delay4 delay3 vdd_load vss sg13g2_inv_1
+Xdelay5 delay5 delay4 vdd_load vss sg13g2_inv_1
+Xdelay6 delay6 delay5 vdd_load vss sg13g2_inv_1
+Xdelay7 delay7 delay6 vdd_load vss sg13g2_inv_1
+Xgate gate_b tap_d delay7 vdd_load vss sg13g2_nand2_2
+Xpulse pulse gate_b vdd_load vss sg13g2_inv_4
+Xpulse_n pulse_n gate_b vdd_load vss sg13g2_inv_2
+Xpulse_b pulse_b pulse_n vdd_load vss sg13g2_inv_8
 
 * code latches
 Xlatch0 pulse pulse_b r0 t0 tb0 vdd vss relatch

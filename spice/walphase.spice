@@ -50,7 +50,7 @@ xbuf_rst_n rst_line rst_n vdd vss sg13g2_buf_1
 
 * delay line
 xline p0 p1 p2 p3 p4 p5 p6 p7 p8 t1 t2 t3 t4 t5 t6 t7 t8 r0_line r1_line r2_line r3_line r4_line
-+ r5_line r6_line c0_line c1_line c2_line c3_line f0_line f1_line f2_line f3_line f4_line ld_line vdd vss line
++ r5_line r6_line c0_line c1_line c2_line c3_line f0_line f1_line f2_line f3_line f4_line ld_line vdd vdd vss line
 
 * replica tap on the line input, loaded as a stage tap is
 xtap0 t0 t0_early p0 vdd vss tapbuf

@@ -30,8 +30,9 @@ PORTS = {
     "obuf": ["in", "out"],
     "tapbuf": ["x", "early", "a"],
     "load_window": ["ck", "rst_n", "load", "en"],
-    "stage": ["in", "out", "tap"] + CODES + ["ld"],
-    "line": ["in"] + [f"p{index}" for index in range(1, 9)] + [f"t{index}" for index in range(1, 9)] + CODES + ["ld"],
+    "stage": ["in", "out", "tap"] + CODES + ["ld", "vdd_load"],
+    "line": ["in"] + [f"p{index}" for index in range(1, 9)] + [f"t{index}" for index in range(1, 9)] + CODES
+            + ["ld", "vdd_load"],
     "tdc": ["ck", "arm"] + [f"q{index}" for index in range(22)],
 }
 

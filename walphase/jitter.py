@@ -217,7 +217,7 @@ def code_lines(netlist, code):
         line = re.fullmatch(r"([rcf])(\d+)", port)
         if port in ("in", "out", "tap", "vdd", "vss"):
             ties.append(port)
-        elif port == "ld":
+        elif port in ("ld", "vdd_load"):
             ties.append("vdd")
         elif line and line[1] == "r":
             ties.append("vdd" if int(line[2]) < range_code else "vss")
