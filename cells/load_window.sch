@@ -23,9 +23,9 @@ C {iopin.sym} -800 -260 0 0 {name=p_vss lab=vss}
 N -800 -260 -760 -260 {lab=vss}
 C {lab_pin.sym} -760 -260 2 0 {name=l_p_vss sig_type=std_logic lab=vss}
 T {The stages take a new code only while en is high. The first flop samples the controller's load} -800 -700 0 0 0.3 0.3 {}
-T {toggle on the first ck edge after it moves, and en stays high for two reference cycles after} -800 -660 0 0 0.3 0.3 {}
-T {it. The code moved with the toggle, so it has settled on its lines when en rises, whatever the} -800 -620 0 0 0.3 0.3 {}
-T {phase of the update, and en falls two cycles before the next update can move it.} -800 -580 0 0 0.3 0.3 {}
+T {toggle on the first ck edge after it moves, and en stays high for one reference cycle after} -800 -660 0 0 0.3 0.3 {}
+T {it, so each stage's pulse fires once an update. The code moved with the toggle, so it has} -800 -620 0 0 0.3 0.3 {}
+T {settled on its lines when en rises, whatever the phase of the update.} -800 -580 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -350 0 0 0 {name=xsample VDD=vdd VSS=vss prefix=sg13g2_}
 N -440 -20 -460 -20 {lab=ck}
 C {lab_pin.sym} -460 -20 0 0 {name=l_xsample_CLK sig_type=std_logic lab=ck}
@@ -50,26 +50,14 @@ C {lab_pin.sym} 160 -20 2 0 {name=l_xdelay1_Q sig_type=std_logic lab=s2}
 N 140 0 160 0 {lab=s2_n}
 C {lab_pin.sym} 160 0 2 0 {name=l_xdelay1_Q_N sig_type=std_logic lab=s2_n}
 T {dfrbp_1: kit flop} -10 -60 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 450 0 0 0 {name=xdelay2 VDD=vdd VSS=vss prefix=sg13g2_}
-N 360 -20 340 -20 {lab=ck}
-C {lab_pin.sym} 340 -20 0 0 {name=l_xdelay2_CLK sig_type=std_logic lab=ck}
-N 360 0 340 0 {lab=s2}
-C {lab_pin.sym} 340 0 0 0 {name=l_xdelay2_D sig_type=std_logic lab=s2}
-N 360 20 340 20 {lab=rst_n}
-C {lab_pin.sym} 340 20 0 0 {name=l_xdelay2_RESET_B sig_type=std_logic lab=rst_n}
-N 540 -20 560 -20 {lab=s3}
-C {lab_pin.sym} 560 -20 2 0 {name=l_xdelay2_Q sig_type=std_logic lab=s3}
-N 540 0 560 0 {lab=s3_n}
-C {lab_pin.sym} 560 0 2 0 {name=l_xdelay2_Q_N sig_type=std_logic lab=s3_n}
-T {dfrbp_1: kit flop} 390 -60 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_xor2_1.sym} 800 0 0 0 {name=xopen VDD=vdd VSS=vss prefix=sg13g2_}
 N 740 -20 720 -20 {lab=s1}
 C {lab_pin.sym} 720 -20 0 0 {name=l_xopen_A sig_type=std_logic lab=s1}
-N 740 20 720 20 {lab=s3}
-C {lab_pin.sym} 720 20 0 0 {name=l_xopen_B sig_type=std_logic lab=s3}
+N 740 20 720 20 {lab=s2}
+C {lab_pin.sym} 720 20 0 0 {name=l_xopen_B sig_type=std_logic lab=s2}
 N 860 0 880 0 {lab=en}
 C {lab_pin.sym} 880 0 2 0 {name=l_xopen_X sig_type=std_logic lab=en}
-T {xor2_1: en high from s1's change to s3's; drives the enable line's buf_4} 740 -80 0 0 0.3 0.3 {}
+T {xor2_1: en high from s1's change to s2's; drives the enable line's buf_4} 740 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -150 200 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} -150 170 1 0 {name=l_C1_c0 sig_type=std_logic lab=s1}
 C {lab_pin.sym} -150 230 3 0 {name=l_C1_c1 sig_type=std_logic lab=vss}

@@ -24,7 +24,7 @@ Xunit7 fwd6 fwd7 vdd ret7 vss vdd vdd vss rdu
 * 39 fF, so pulse_b has its own inv_8 behind an inv_2 rather than hanging
 * off pulse, and seven delay inverters keep the pulse wide enough to swing
 * both lines fully at slow. ld opens at the first reference edge
-* after the codes move and closes two cycles later (load_window), so every stage
+* after the codes move and closes one cycle later (load_window), so every stage
 * takes one whole code in that window and none while a code line moves. At
 * 533 MHz the switch bench, sweeping the move over the period, found the code
 * lines settled at least 381 ps (fast), 499 ps (tt) and 674 ps (slow) before ld

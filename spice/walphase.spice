@@ -29,7 +29,7 @@ xbuf_f2 f2_line f2 vdd vss sg13g2_buf_4
 xbuf_f3 f3_line f3 vdd vss sg13g2_buf_4
 xbuf_f4 f4_line f4 vdd vss sg13g2_buf_4
 
-* load enable: two reference cycles from the first ck edge after the controller's toggle
+* load enable: one reference cycle from the first ck edge after the controller's toggle
 xbuf_load load_in load vdd vss sg13g2_buf_1
 xload_window ck rst_line load_in load_open vdd vss load_window
 xbuf_ld ld_line load_open vdd vss sg13g2_buf_4
