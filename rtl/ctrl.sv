@@ -7,7 +7,7 @@
 // Recounts, a watchdog and the ends of the TDC table and of the line restart the search
 // or raise err, and no update shortens the line by more than one coarse step. Every
 // update that moves the code toggles load, which opens the stages' code latches for one
-// reference cycles once the new code has settled on the lines.
+// reference cycle once the new code has settled on the lines.
 module ctrl #(
   parameter int RECHECK_UPDATES = 64,
   parameter int LOCK_UPDATES = 4,
