@@ -3,8 +3,9 @@
 // walphase_ctrl for ngspice's d_cosim on Icarus, with the host port idle and pclk low
 //
 // Inputs, in order: uclk, rst_n, early, late, win, line_long, line_short, tdc_q[0:21].
-// Outputs, in order: tdc_arm, range_t[0:6], coarse_t[0:3], fine_b[0:4], load, strobe_sel[0:7],
-// rx_en, pd_en, lock, err, range[0:2], coarse[0:2], fine[0:4], state[0:2].
+// Outputs, in order: tdc_arm, range_t[0:6], coarse_t[0:3], fine_b[0:4], load, line_run,
+// line_hold, out_en, strobe_sel[0:7], rx_en, pd_en, lock, err, range[0:2], coarse[0:2],
+// fine[0:4], state[0:2].
 //
 // d_cosim gives the instance's first node list to the inputs and the second to the
 // outputs, each in port order, and a vector's bits from its left index to its right,
@@ -34,6 +35,9 @@ module ctrl_cosim (
   output logic [0:3]  coarse_t,
   output logic [0:4]  fine_b,
   output logic        load,
+  output logic        line_run,
+  output logic        line_hold,
+  output logic        out_en,
   output logic [0:7]  strobe_sel,
   output logic        rx_en,
   output logic        pd_en,
@@ -105,6 +109,9 @@ module ctrl_cosim (
     .coarse_t   (coarse_lines),
     .fine_b     (fine_lines),
     .load,
+    .line_run,
+    .line_hold,
+    .out_en,
     .lock,
     .err,
     .pclk       (1'b0),

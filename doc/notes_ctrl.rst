@@ -687,7 +687,8 @@ Transistor-loop wrapper
 ``benches/ctrl_cosim.sv`` wraps ``walphase_ctrl`` for ngspice's d_cosim with Icarus and is built
 by make to ``build/rtl/ctrl_cosim.vvp``. Its ports, in order, are the inputs uclk, rst_n, early,
 late, win and tdc_q[0:21], and the outputs tdc_arm, range_t[0:6], coarse_t[0:3], fine_b[0:4],
-strobe_sel[0:7], rx_en, pd_en, lock, err, range[0:2], coarse[0:2], fine[0:4] and state[0:2]. Bit 0
+load, line_run, line_hold, out_en, strobe_sel[0:7], rx_en, pd_en, lock, err, range[0:2],
+coarse[0:2], fine[0:4] and state[0:2]. Bit 0
 of each vector is listed first. pclk is held low, so the register block stays in its reset.
 
 With no plusarg it starts from rst_n. ``+preset +range=R +coarse=C +fine=F`` writes the codes and

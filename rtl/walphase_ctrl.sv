@@ -20,6 +20,9 @@ module walphase_ctrl (
   output logic [3:0]  coarse_t,
   output logic [4:0]  fine_b,
   output logic        load,
+  output logic        line_run,
+  output logic        line_hold,
+  output logic        out_en,
   output logic        lock,
   output logic        err,
 
@@ -166,6 +169,11 @@ module walphase_ctrl (
     .cause,
     .count
   );
+
+  // Line gate and output enable, held open until the sequencer drives them
+  assign line_run = 1'b1;
+  assign line_hold = 1'b0;
+  assign out_en = 1'b1;
 
   // Status pins
   assign lock = ctrl_lock && !monitor_err;

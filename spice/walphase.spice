@@ -1,12 +1,13 @@
 * walphase: eight-phase DLL
 
-.subckt walphase pad rx_en rst_n pd_en arm r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 load s0 s1 s2 s3 s4
-+ s5 s6 s7 uclk early late win line_long line_short q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
+.subckt walphase pad rx_en rst_n pd_en arm r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 load line_run
++ line_hold out_en s0 s1 s2 s3 s4 s5 s6 s7 uclk early late win line_long line_short q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
 + q21 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 clock strobe vdd vss
 
-* receiver and line driver
+* receiver, line gate and line driver
 xrx pad rx_on ck vdd vss rx
-xdrv ck p0 vdd vss drv
+xlgate ck run_line hold_line line_input vdd vss lgate
+xdrv line_input p0 vdd vss drv
 
 * code lines enter through kit buffers
 * buf_4 on every code line and on the load enable: each line writes a one through the pass
@@ -31,7 +32,7 @@ xbuf_f4 f4_line f4 vdd vss sg13g2_buf_4
 
 * load enable: one reference cycle from the first ck edge after the controller's toggle
 xbuf_load load_in load vdd vss sg13g2_buf_1
-xload_window ck rst_line load_in load_open vdd vss load_window
+xload_window ck rst_line load_in run_line load_open vdd vss load_window
 xbuf_ld ld_line load_open vdd vss sg13g2_buf_4
 
 * strobe select and controls
@@ -47,6 +48,8 @@ xbuf_arm arm_line arm vdd vss sg13g2_buf_1
 xbuf_rx_en rx_on rx_en vdd vss sg13g2_buf_1
 xbuf_pd_en pd_on pd_en vdd vss sg13g2_buf_1
 xbuf_rst_n rst_line rst_n vdd vss sg13g2_buf_1
+xbuf_line_run run_line line_run vdd vss sg13g2_buf_1
+xbuf_line_hold hold_line line_hold vdd vss sg13g2_buf_1
 
 * delay line
 xline p0 p1 p2 p3 p4 p5 p6 p7 p8 t1 t2 t3 t4 t5 t6 t7 t8 r0_line r1_line r2_line r3_line r4_line

@@ -49,13 +49,14 @@ def test_top_keeps_the_line_path_and_leaves_out_the_rest():
     kept = set(instances(text))
     whole = set(instances(TOP.read_text()))
     assert not kept & set(line.LEFT_OUT)
-    assert {"xrx", "xdrv", "xline", "xtap0", "xdiv"} <= kept
+    assert {"xrx", "xlgate", "xdrv", "xline", "xtap0", "xdiv"} <= kept
     assert {f"xobuf{index}" for index in range(1, 9)} <= kept
     assert {f"xbuf_{name}" for name in loop.RANGE_LINES + loop.COARSE_LINES + loop.FINE_LINES} <= kept
     wires_gone = {name for name in whole - kept - set(line.LEFT_OUT)}
     assert wires_gone == {f"xwire_{net}" for net in ["early", "late", "win", "line_long", "line_short", "arm"] + loop.TDC_LINES
                           + loop.SELECT_LINES}
-    assert ports == ["pad", "rx_en", "rst_n"] + loop.RANGE_LINES + loop.COARSE_LINES + loop.FINE_LINES + ["load", "uclk"] \
+    assert ports == ["pad", "rx_en", "rst_n"] + loop.RANGE_LINES + loop.COARSE_LINES + loop.FINE_LINES \
+        + ["load", "line_run", "line_hold", "uclk"] \
         + loop.PHASES + ["vdd", "vss"]
 
 

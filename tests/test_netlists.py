@@ -29,7 +29,8 @@ PORTS = {
     "smux_out": [f"enb{index}" for index in range(8)] + ["idle", "out", "xset", "xclear", "set_foot", "clear_foot"],
     "obuf": ["in", "out"],
     "tapbuf": ["x", "early", "a"],
-    "load_window": ["ck", "rst_n", "load", "en"],
+    "load_window": ["ck", "rst_n", "load", "run", "en"],
+    "lgate": ["ck", "run", "hold", "out"],
     "stage": ["in", "out", "tap"] + CODES + ["ld", "vdd_load"],
     "line": ["in"] + [f"p{index}" for index in range(1, 9)] + [f"t{index}" for index in range(1, 9)] + CODES
             + ["ld", "vdd_load"],
@@ -52,7 +53,8 @@ def test_ports(name):
     assert subckt_ports(path, name) == PORTS[name] + SUPPLIES
 
 
-TOP = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + CODES + ["load"] + [f"s{index}" for index in range(8)]
+TOP = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + CODES + ["load", "line_run", "line_hold", "out_en"]
+       + [f"s{index}" for index in range(8)]
        + ["uclk", "early", "late", "win", "line_long", "line_short"] + [f"q{index}" for index in range(22)]
        + [f"ph{index}" for index in range(1, 9)] + ["clock", "strobe"])
 

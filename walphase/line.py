@@ -130,7 +130,7 @@ def compose(corner, code, stop_s, waves, gmin_stepping=False):
     levels = {f"r{index}": range_code > index for index in range(7)}
     levels |= {f"c{index}": coarse > index for index in range(4)}
     levels |= {f"f{index}": bool((fine >> index) & 1) for index in range(5)}
-    levels |= {"rx_en": True, "rst_n": True, "load": False}
+    levels |= {"rx_en": True, "rst_n": True, "load": False, "line_run": True, "line_hold": False, "out_en": True}
     watched = ["v(xdut.t0)", "v(xdut.t8)"] + [f"v({name})" for name in loop.PHASES]
     lines = [
         subckt,

@@ -18,12 +18,14 @@ CODE_BITS = ([f"range_bin{index}" for index in range(3)] + [f"coarse_bin{index}"
              + [f"fine_bin{index}" for index in range(5)])
 STATE_BITS = [f"state{index}" for index in range(3)]
 
-PORTS = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + ["load"] + SELECT_LINES
+PORTS = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES
+         + ["load", "line_run", "line_hold", "out_en"] + SELECT_LINES
          + ["uclk", "early", "late", "win", "line_long", "line_short"] + TDC_LINES + PHASES + ["clock", "strobe", "vdd", "vss"])
 
 # Controller through d_cosim, ports in the order of benches/ctrl_cosim.sv
 CONTROLLER_INPUTS = ["uclk", "rst_n", "early", "late", "win", "line_long", "line_short"] + TDC_LINES
-CONTROLLER_OUTPUTS = (["arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + ["load"] + SELECT_LINES
+CONTROLLER_OUTPUTS = (["arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + ["load", "line_run", "line_hold", "out_en"]
+                      + SELECT_LINES
                       + ["rx_en", "pd_en", "lock", "err"]
                       + CODE_BITS + STATE_BITS)
 

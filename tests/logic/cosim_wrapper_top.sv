@@ -15,6 +15,9 @@ module cosim_wrapper_top (
   output logic [3:0]  coarse_t,
   output logic [4:0]  fine_b,
   output logic        load,
+  output logic        line_run,
+  output logic        line_hold,
+  output logic        out_en,
   output logic [7:0]  strobe_sel,
   output logic        rx_en,
   output logic        pd_en,
@@ -48,7 +51,8 @@ module cosim_wrapper_top (
 
   ctrl_cosim wrapper (
     .uclk, .rst_n, .early, .late, .win, .line_long, .line_short, .tdc_q(tdc_lines), .tdc_arm, .range_t(range_lines),
-    .coarse_t(coarse_lines), .fine_b(fine_lines), .load, .strobe_sel(select_lines), .rx_en, .pd_en,
+    .coarse_t(coarse_lines), .fine_b(fine_lines), .load, .line_run, .line_hold, .out_en,
+    .strobe_sel(select_lines), .rx_en, .pd_en,
     .lock, .err, .range(range_in_use), .coarse(coarse_in_use), .fine(fine_in_use), .state(state_lines)
   );
 
