@@ -160,6 +160,7 @@ module ctrl_cosim (
       for (int i = 0; i < 4; i++)
         dut.core.coarse_t[i] = code_coarse > i;
       dut.core.lock_q = 1'b1;
+      dut.core.out_en_q = 1'b1;
       dut.core.inside_q = dut.core.LOCK_UPDATES;
       dut.core.blank_q = 2'd0;
       dut.core.timer_q = '1;

@@ -2,12 +2,13 @@
 
 // Sequencer, tracking loop and lock detector of the walphase delay line, on the
 // update clock. We count one reference period with the TDC, check kept or preset
-// codes against that count or ramp down to a start code taken from it, climb to the
-// first early-to-late turn, and then follow the detector one fine step at a time.
-// Recounts, a watchdog and the ends of the TDC table and of the line restart the search
-// or raise err, and no update shortens the line by more than one coarse step. Every
-// update that moves the code toggles load, which opens the stages' code latches for one
-// reference cycle once the new code has settled on the lines.
+// codes against that count or move to a start code taken from it, climb to the first
+// early-to-late turn, and then follow the detector one fine step at a time. Recounts, a
+// watchdog and the ends of the TDC table and of the line restart the search or raise err.
+// Every update that moves the code toggles load, which opens the stages' code latches for
+// one reference cycle once the new code has settled on the lines; a move that shortens the
+// line by more than a climb step is made with the line stopped instead. out_en opens the
+// phase outputs while lock is high, and in override once the host's code is in the line.
 module ctrl #(
   parameter int RECHECK_UPDATES = 64,
   parameter int LOCK_UPDATES = 4,
@@ -45,6 +46,11 @@ module ctrl #(
   output logic [3:0]  coarse_t,
   output logic [4:0]  fine_b,
   output logic        load,
+
+  // Line gate and output enable
+  output logic        line_run,
+  output logic        line_hold,
+  output logic        out_en,
 
   // Status
   output logic [2:0]  range,
@@ -252,27 +258,29 @@ module ctrl #(
     return {ranged, blocked, carried, r, c, x[4:0]};
   endfunction
 
-  // Next code toward a target. A move up is made at once; a move down takes one coarse
-  // step (fine kept) or three quarters of K fine steps per update, so that the pulses at
-  // the line output never lose more than a coarse step's worth. The fine steps near code 0
-  // are the largest, and K of them there come to 1.09 coarse steps at fast.
-  function automatic code_t ramp(input code_t code, input code_t target, input logic [4:0] fine_step);
-    logic [5:0] index, target_index, reach, lower;
+  // Whether a move from code to target lengthens the line or shortens it by at most a climb
+  // step, so that it can be made on the running line. K fine steps make one coarse step.
+  function automatic logic gentle(input code_t code, input code_t target, input logic [4:0] k_value,
+                                  input logic [3:0] climb);
+    logic [5:0] index, target_index;
+    logic [6:0] reach;
     index = coarse_index(code);
     target_index = coarse_index(target);
-    // (r, 4) and (r + 1, 0) share an index but differ by the range overlap, which may be
-    // negative, so a move across the range boundary first walks fine down to the target's
-    reach = (code[10:8] == target[10:8]) ? {1'b0, fine_step} : 6'd0;
-    if (index > target_index + 6'd1 || (index == target_index + 6'd1 && code[4:0] > target[4:0])) begin
-      if (code[7:5] != 3'd0)
-        return {code[10:8], code[7:5] - 3'd1, code[4:0]};
-      else
-        return {code[10:8] - 3'd1, 3'd3, code[4:0]};
-    end else if (index == target_index && {1'b0, code[4:0]} > {1'b0, target[4:0]} + reach) begin
-      lower = {1'b0, code[4:0]} - {1'b0, fine_step};
-      return {code[10:5], (code[4:0] < fine_step || lower < {1'b0, target[4:0]}) ? target[4:0] : lower[4:0]};
-    end else
-      return target;
+    reach = {2'b00, target[4:0]} + {3'b000, climb};
+    if (target_index > index + 6'd1)
+      return 1'b1;
+    else if (target_index == index + 6'd1)
+      return reach + {2'b00, k_value} >= {2'b00, code[4:0]};
+    else if (target_index == index)
+      return reach >= {2'b00, code[4:0]};
+    else
+      return 1'b0;
+  endfunction
+
+  // {stop, code}: the target at once, or the code kept while a stopped move takes over
+  function automatic logic [11:0] approach(input code_t code, input code_t target, input logic [4:0] k_value,
+                                           input logic [3:0] climb);
+    return gentle(code, target, k_value, climb) ? {1'b0, target} : {1'b1, code};
   endfunction
 
   // Settings
@@ -280,7 +288,6 @@ module ctrl #(
   logic [4:0] k_value;
   logic [6:0] inverse_k;
   logic [3:0] climb_step;
-  logic [4:0] ramp_step;
   code_t      register_code;
 
   // K and the steps taken from it are registered, which keeps them out of the sequencer's
@@ -294,11 +301,9 @@ module ctrl #(
     if (!reset_n) begin
       k_value <= 5'd21;
       climb_step <= 4'd10;
-      ramp_step <= 5'd16;
     end else begin
       k_value <= k_clamped;
       climb_step <= (k_clamped[4:1] > 4'd12) ? 4'd12 : k_clamped[4:1];
-      ramp_step <= k_clamped - {2'b00, k_clamped[4:2]};
     end
 
   assign register_code = {code_range, (code_coarse > 3'd4) ? 3'd4 : code_coarse, code_fine};
@@ -352,6 +357,11 @@ module ctrl #(
   logic                     kept_check_q, kept_check_d;
   logic [9:0]               check_position_q, check_position_d;
   logic                     maintained_q;
+  logic [2:0]               stop_q, stop_d;
+  code_t                    stop_target_q, stop_target_d;
+  logic                     line_run_q, line_run_d;
+  logic                     line_hold_q, line_hold_d;
+  logic                     out_en_q, out_en_d;
 
   // The check compares the position of the code in use one update ago with the window of
   // the count, which keeps the multiplier out of the sequencer's path. The code does not
@@ -388,6 +398,7 @@ module ctrl #(
   logic                near_start, near, judged_start, judged_above, settle;
   logic [3:0]          settle_step;
   logic                walking, exiting, entering, left, run, aimed, carry, walk, go_measure, go_range;
+  logic                stopping, counted;
   logic [RUN_BITS-1:0] inside_now, outside_now;
   logic [3:0]          step;
   code_t               range_target, reset_target;
@@ -423,12 +434,18 @@ module ctrl #(
     check_position_d = check_position_q;
     go_measure = 1'b0;
     go_range = 1'b0;
+    stopping = 1'b0;
+    stop_d = stop_q;
+    stop_target_d = stop_target_q;
+    line_run_d = line_run_q;
+    line_hold_d = line_hold_q;
 
-    // A release waits for an override ramp to settle, so that the check sees the code kept
+    // A release waits for an override move to settle, so that the check sees the code kept
     exiting = state_q == HOLD && !standby && !override && enable && fresh;
     walking = state_q == MAINTAIN || (state_q == CHECK && agreed) || exiting;
     entering = 1'b0;
     left = 1'b0;
+    counted = 1'b0;
     inside_now = inside_q;
     outside_now = outside_q;
     run = run_q;
@@ -454,367 +471,406 @@ module ctrl #(
     judged_above = judged_index > coarse_index(code_q)
                 || (judged_index == coarse_index(code_q) && previous_q[4:0] > code_q[4:0]);
 
-    case (state_q)
-      RESET: begin
-        lock_d = 1'b0;
-        arm_d = 1'b0;
-        code_d = ramp(code_q, reset_target, ramp_step);
-        if (enable && code_d == reset_target) begin
-          keep_d = preset;
-          go_measure = 1'b1;
+    // Stopped move: the line drains for two updates, the codes move, one held edge loads every
+    // stage, and the line restarts. The sequencer stands still meanwhile, requests included, and
+    // reads the detector again from the update after the restart.
+    if (stop_q != 3'd0) begin
+      blank_d = blank_q;
+      ack_d = ack_q;
+      case (stop_q)
+        3'd2: code_d = stop_target_q;
+        3'd3: line_hold_d = 1'b1;
+        3'd5: begin
+          line_run_d = 1'b1;
+          line_hold_d = 1'b0;
+          blank_d = 2'd1;
         end
-      end
-
-      MEASURE: begin
-        count_d = popcount(tdc_q);
-        arm_d = 1'b0;
-        if (keep_q)
-          state_d = CHECK;
-        else
-          go_range = 1'b1;
-      end
-
-      CHECK: begin
-        if (!agreed)
-          go_range = 1'b1;
-      end
-
-      RANGE: begin
-        if (from_count_q && table_end(count_q)) begin
-          err_d = 1'b1;
-          cause_d[TABLE_END] = 1'b1;
-          state_d = ERROR;
-        end else if (near && win_q) begin
-          // A code of the ramp judged inside the window close above the start is at one
-          // period, so maintain starts from it
-          code_d = previous_q;
-          settle = 1'b1;
-        end else if (near && up_seen) begin
-          // A ramp that reads early close above the start is already below one period, so
-          // track climbs from the code judged instead of from the start
-          code_d = resume_move[10:0];
-          target_d = range_target;
-          from_count_d = 1'b0;
-          state_d = TRACK;
-          first_d = 1'b0;
-          seen_early_d = 1'b1;
-        end else begin
-          code_d = ramp(code_q, range_target, ramp_step);
-          target_d = range_target;
-          from_count_d = 1'b0;
-          if (code_d == range_target) begin
-            state_d = TRACK;
-            first_d = 1'b1;
-            seen_early_d = 1'b0;
+        default: ;
+      endcase
+      stop_d = (stop_q == 3'd5) ? 3'd0 : stop_q + 3'd1;
+    end else begin
+      case (state_q)
+        RESET: begin
+          lock_d = 1'b0;
+          arm_d = 1'b0;
+          {stopping, code_d} = approach(code_q, reset_target, k_value, climb_step);
+          stop_target_d = reset_target;
+          if (enable && code_d == reset_target) begin
+            keep_d = preset;
+            go_measure = 1'b1;
           end
         end
-      end
 
-      // The first sample of the start code decides the step-down. Samples of the ramp's
-      // last codes arrive before it and count as in RANGE.
-      TRACK: begin
-        if (valid && first_q && judged_start && down_seen && !stepped_q && target_q != '0) begin
-          // Late at the start: the start code may lie above one period, so we step down one
-          // range, or to code 0 from inside range 0
-          first_d = 1'b0;
-          target_d = (target_q[10:8] != 3'd0) ? {target_q[10:8] - 3'd1, target_q[7:5], 5'd0} : '0;
-          stepped_d = 1'b1;
-          state_d = RANGE;
-        end else if (valid && first_q && judged_start && down_seen && !stepped_q
-                     && count_q < FIRST_REACH_COUNT) begin
-          // Late at the bottom of range 0 with a count below the line's reach: too fast
-          err_d = 1'b1;
-          cause_d[TRACK_END] = 1'b1;
-          state_d = ERROR;
-        end else if (valid && win_q && (up_seen || seen_early_q || near)) begin
-          // The code judged lies inside the window, so maintain starts from it
-          code_d = previous_q;
-          settle = 1'b1;
-        end else if (valid && down_seen && seen_early_q) begin
-          // The turn lies between the last two codes the detector has told us about;
-          // we go halfway between them and halve in from there.
-          turn_move = move(previous_q, 1'b0, {1'b0, climb_step[3:1]}, 1'b1, k_value);
-          code_d = turn_move[10:0];
-          settle = 1'b1;
-          settle_step = (climb_step + 4'd3) >> 2;
-        end else begin
-          // A late before any early is the half-period crossing, and is climbed over
-          if (valid && judged_start)
-            first_d = 1'b0;
-          if (valid && up_seen)
-            seen_early_d = 1'b1;
-          if (near && up_seen && judged_above) begin
-            first_d = 1'b0;
+        MEASURE: begin
+          count_d = popcount(tdc_q);
+          arm_d = 1'b0;
+          if (keep_q)
+            state_d = CHECK;
+          else
+            go_range = 1'b1;
+        end
+
+        CHECK: begin
+          if (!agreed)
+            go_range = 1'b1;
+        end
+
+        RANGE: begin
+          if (from_count_q && table_end(count_q)) begin
+            err_d = 1'b1;
+            cause_d[TABLE_END] = 1'b1;
+            state_d = ERROR;
+          end else if (near && win_q) begin
+            // A code judged inside the window close above the start is at one period, so
+            // maintain starts from it
+            code_d = previous_q;
+            settle = 1'b1;
+          end else if (near && up_seen) begin
+            // A code that reads early close above the start is already below one period, so
+            // track climbs from it instead of from the start
             code_d = resume_move[10:0];
-          end else if (climb_move[12]) begin
+            target_d = range_target;
+            from_count_d = 1'b0;
+            state_d = TRACK;
+            first_d = 1'b0;
+            seen_early_d = 1'b1;
+          end else begin
+            {stopping, code_d} = approach(code_q, range_target, k_value, climb_step);
+            stop_target_d = range_target;
+            target_d = range_target;
+            from_count_d = 1'b0;
+            if (code_d == range_target) begin
+              state_d = TRACK;
+              first_d = 1'b1;
+              seen_early_d = 1'b0;
+            end
+          end
+        end
+
+        // The first sample of the start code decides the step-down. Samples of the code before
+        // the move arrive before it and count as in RANGE.
+        TRACK: begin
+          if (valid && first_q && judged_start && down_seen && !stepped_q && target_q != '0) begin
+            // Late at the start: the start code may lie above one period, so we step down one
+            // range, or to code 0 from inside range 0
+            first_d = 1'b0;
+            target_d = (target_q[10:8] != 3'd0) ? {target_q[10:8] - 3'd1, target_q[7:5], 5'd0} : '0;
+            stepped_d = 1'b1;
+            state_d = RANGE;
+          end else if (valid && first_q && judged_start && down_seen && !stepped_q
+                       && count_q < FIRST_REACH_COUNT) begin
+            // Late at the bottom of range 0 with a count below the line's reach: too fast
             err_d = 1'b1;
             cause_d[TRACK_END] = 1'b1;
             state_d = ERROR;
-          end else
-            code_d = climb_move[10:0];
+          end else if (valid && win_q && (up_seen || seen_early_q || near)) begin
+            // The code judged lies inside the window, so maintain starts from it
+            code_d = previous_q;
+            settle = 1'b1;
+          end else if (valid && down_seen && seen_early_q) begin
+            // The turn lies between the last two codes the detector has told us about;
+            // we go halfway between them and halve in from there.
+            turn_move = move(previous_q, 1'b0, {1'b0, climb_step[3:1]}, 1'b1, k_value);
+            code_d = turn_move[10:0];
+            settle = 1'b1;
+            settle_step = (climb_step + 4'd3) >> 2;
+          end else begin
+            // A late before any early is the half-period crossing, and is climbed over
+            if (valid && judged_start)
+              first_d = 1'b0;
+            if (valid && up_seen)
+              seen_early_d = 1'b1;
+            if (near && up_seen && judged_above) begin
+              first_d = 1'b0;
+              code_d = resume_move[10:0];
+            end else if (climb_move[12]) begin
+              err_d = 1'b1;
+              cause_d[TRACK_END] = 1'b1;
+              state_d = ERROR;
+            end else
+              code_d = climb_move[10:0];
+          end
         end
-      end
 
-      // Maintain follows the case, since a passed check enters it in the same update
-      MAINTAIN: ;
+        // Maintain follows the case, since a passed check enters it in the same update
+        MAINTAIN: ;
 
-      HOLD: begin
-        lock_d = 1'b0;
-        arm_d = 1'b0;
-        recount_d = 1'b0;
-        if (standby)
-          ack_d = 1'b1;
-        else if (override)
-          code_d = ramp(code_q, register_code, ramp_step);
-        else if (!enable)
-          state_d = RESET;
-        // Released: maintain starts at once with a run, as after a passed check, while a
-        // count runs for the check of the codes we kept (see below)
-      end
+        HOLD: begin
+          lock_d = 1'b0;
+          arm_d = 1'b0;
+          recount_d = 1'b0;
+          if (standby)
+            ack_d = 1'b1;
+          else if (override) begin
+            {stopping, code_d} = approach(code_q, register_code, k_value, climb_step);
+            stop_target_d = register_code;
+          end
+          else if (!enable)
+            state_d = RESET;
+          // Released: maintain starts at once with a run, as after a passed check, while a
+          // count runs for the check of the codes we kept (see below)
+        end
 
-      default: begin
-        lock_d = 1'b0;
-        arm_d = 1'b0;
-        recount_d = 1'b0;
-        ack_d = standby;
-      end
-    endcase
+        default: begin
+          lock_d = 1'b0;
+          arm_d = 1'b0;
+          recount_d = 1'b0;
+          ack_d = standby;
+        end
+      endcase
 
-    // Track and the ramp hand over to maintain with a step that halves from settle_step
-    if (settle) begin
-      state_d = MAINTAIN;
-      run_d = 1'b0;
-      up_d = 1'b0;
-      step_d = settle_step;
-      swap_d = 1'b1;
-      inside_d = '0;
-      outside_d = '0;
-      timer_d = '0;
-    end
-
-    // Maintain. Codes that pass the check enter it in the same update with a run: one
-    // direction, RUN_STEP fine steps every update, until the detector turns. From then on
-    // we step only on a fresh sample, and the code settles to a dither between two
-    // neighbours. One carry is allowed before lock.
-    if (walking) begin
-      entering = state_q == CHECK || exiting;
-      inside_now = entering ? '0 : inside_q;
-      outside_now = entering ? '0 : outside_q;
-      run = entering ? 1'b1 : run_q;
-      aimed = entering ? 1'b0 : aimed_q;
-      step = entering ? 4'(RUN_STEP) : step_q;
-      carry = lock_q || (entering ? 1'b1 : swap_q);
-      state_d = MAINTAIN;
-      inside_d = inside_now;
-      outside_d = outside_now;
-      run_d = run;
-      aimed_d = aimed;
-      step_d = step;
-      swap_d = entering ? 1'b1 : swap_q;
-      if (entering)
+      // Track and range hand over to maintain with a step that halves from settle_step
+      if (settle) begin
+        state_d = MAINTAIN;
+        run_d = 1'b0;
+        up_d = 1'b0;
+        step_d = settle_step;
+        swap_d = 1'b1;
+        inside_d = '0;
+        outside_d = '0;
         timer_d = '0;
-
-      // Lock and loss of lock
-      left = valid && !win_q && outside_now == RUN_BITS'(LOCK_UPDATES - 1);
-      if (valid) begin
-        if (win_q) begin
-          outside_d = '0;
-          if (inside_now < RUN_BITS'(LOCK_UPDATES))
-            inside_d = inside_now + 1'b1;
-          if (inside_now >= RUN_BITS'(LOCK_UPDATES - 1))
-            lock_d = 1'b1;
-        end else begin
-          inside_d = '0;
-          if (outside_now < RUN_BITS'(LOCK_UPDATES))
-            outside_d = outside_now + 1'b1;
-          if (outside_now >= RUN_BITS'(LOCK_UPDATES - 1))
-            lock_d = 1'b0;
-        end
       end
 
-      // Walk
-      if (valid && (up_seen || down_seen)) begin
-        if (run && !aimed && win_q && previous_q == earlier_q) begin
-          // Already inside the window: no run. The sample in hand tells about previous_q, but
-          // where that code came with the update before, the sample's edge may be the one
-          // that the stages' load window split, old code in some stages and new in the rest
-          // (a line far from one period), and its window says nothing: we run instead.
-          run_d = 1'b0;
-          step_d = 4'd1;
-          up_d = up_seen;
-          if (fresh) begin
-            step_move = move(code_q, up_seen, 4'd1, carry, k_value);
+      // Maintain. Codes that pass the check enter it in the same update with a run: one
+      // direction, RUN_STEP fine steps every update, until the detector turns. From then on
+      // we step only on a fresh sample, and the code settles to a dither between two
+      // neighbours. One carry is allowed before lock.
+      if (walking) begin
+        entering = state_q == CHECK || exiting;
+        inside_now = entering ? '0 : inside_q;
+        outside_now = entering ? '0 : outside_q;
+        run = entering ? 1'b1 : run_q;
+        aimed = entering ? 1'b0 : aimed_q;
+        step = entering ? 4'(RUN_STEP) : step_q;
+        carry = lock_q || (entering ? 1'b1 : swap_q);
+        state_d = MAINTAIN;
+        inside_d = inside_now;
+        outside_d = outside_now;
+        run_d = run;
+        aimed_d = aimed;
+        step_d = step;
+        swap_d = entering ? 1'b1 : swap_q;
+        if (entering)
+          timer_d = '0;
+
+        // Lock and loss of lock. Before lock only fresh samples count toward a spell outside the
+        // window, since a walk that waits for them would otherwise recount on its way in.
+        counted = valid && (lock_q || fresh);
+        left = counted && !win_q && outside_now == RUN_BITS'(LOCK_UPDATES - 1);
+        if (valid) begin
+          if (win_q) begin
+            outside_d = '0;
+            if (inside_now < RUN_BITS'(LOCK_UPDATES))
+              inside_d = inside_now + 1'b1;
+            if (inside_now >= RUN_BITS'(LOCK_UPDATES - 1))
+              lock_d = 1'b1;
+          end else begin
+            inside_d = '0;
+            if (counted && outside_now < RUN_BITS'(LOCK_UPDATES))
+              outside_d = outside_now + 1'b1;
+            if (outside_now >= RUN_BITS'(LOCK_UPDATES - 1))
+              lock_d = 1'b0;
+          end
+        end
+
+        // Walk
+        if (valid && (up_seen || down_seen)) begin
+          if (run && !aimed && win_q && previous_q == earlier_q) begin
+            // Already inside the window: no run. The sample in hand tells about previous_q, but
+            // where that code came with the update before, the sample's edge may be the one
+            // that the stages' load window split, old code in some stages and new in the rest
+            // (a line far from one period), and its window says nothing: we run instead.
+            run_d = 1'b0;
+            step_d = 4'd1;
+            up_d = up_seen;
+            if (fresh) begin
+              step_move = move(code_q, up_seen, 4'd1, carry, k_value);
+              walk = 1'b1;
+            end
+          end else if (run && (!aimed || up_seen == up_q)) begin
+            aimed_d = 1'b1;
+            up_d = up_seen;
+            step_move = move(code_q, up_seen, step, carry, k_value);
+            walk = 1'b1;
+          end else if (run) begin
+            // Turn: back to whichever of the last two codes judged was inside the window,
+            // or else halfway between them. That may undo the run's carry, so one carry
+            // is allowed again.
+            run_d = 1'b0;
+            up_d = up_seen;
+            swap_d = 1'b1;
+            step_d = (step > 4'd4) ? (step + 4'd3) >> 2 : 4'd1;
+            if (win_q && !win_before_q)
+              code_d = previous_q;
+            else if (!win_q && win_before_q)
+              code_d = earlier_q;
+            else begin
+              turn_move = move(previous_q, up_seen, {1'b0, step[3:1]}, 1'b1, k_value);
+              code_d = turn_move[10:0];
+            end
+          end else if (fresh) begin
+            // A fresh sample that turns us round halves the step, down to one fine step. Inside
+            // the window we step by one, since a larger step can leave it.
+            step_move = move(code_q, up_seen, win_q ? 4'd1 : step, carry, k_value);
+            walk = 1'b1;
+            up_d = up_seen;
+            if (win_q)
+              step_d = 4'd1;
+            else if (up_seen != up_q && step > 4'd1)
+              step_d = (step + 4'd1) >> 1;
+          end else if (!win_q && up_seen == up_q && step == 4'd1) begin
+            // Outside the window, a sample that asks for the way we went last time is acted
+            // on at once: the code it tells about lay further out, so we go on at most one
+            // step past the window's edge, which is narrower than the window.
+            step_move = move(code_q, up_seen, step, carry, k_value);
             walk = 1'b1;
           end
-        end else if (run && (!aimed || up_seen == up_q)) begin
-          aimed_d = 1'b1;
-          up_d = up_seen;
-          step_move = move(code_q, up_seen, step, carry, k_value);
-          walk = 1'b1;
-        end else if (run) begin
-          // Turn: back to whichever of the last two codes judged was inside the window,
-          // or else halfway between them. That may undo the run's carry, so one carry
-          // is allowed again.
-          run_d = 1'b0;
-          up_d = up_seen;
-          swap_d = 1'b1;
-          step_d = (step > 4'd4) ? (step + 4'd3) >> 2 : 4'd1;
-          if (win_q && !win_before_q)
-            code_d = previous_q;
-          else if (!win_q && win_before_q)
-            code_d = earlier_q;
+        end
+
+        // A carry lands only within the error of K or of the range overlap, which can be
+        // more than the window. Before lock we therefore hold the in-window count back, so
+        // that lock cannot rise before the first sample of the new code. A range carry can
+        // land several fine steps off (the range units differ), so the walk after it starts
+        // with a step of four, halved on each turn.
+        if (walk) begin
+          if (step_move[12])
+            go_measure = 1'b1;
           else begin
-            turn_move = move(previous_q, up_seen, {1'b0, step[3:1]}, 1'b1, k_value);
-            code_d = turn_move[10:0];
+            code_d = step_move[10:0];
+            if (step_move[11] && !lock_q) begin
+              swap_d = 1'b0;
+              lock_d = 1'b0;
+              if (inside_d > RUN_BITS'(LOCK_UPDATES - 2))
+                inside_d = RUN_BITS'(LOCK_UPDATES - 2);
+            end
+            if (step_move[13])
+              step_d = 4'd4;
           end
-        end else if (fresh) begin
-          // A fresh sample that turns us round halves the step, down to one fine step. Inside
-          // the window we step by one, since a larger step can leave it.
-          step_move = move(code_q, up_seen, win_q ? 4'd1 : step, carry, k_value);
-          walk = 1'b1;
-          up_d = up_seen;
-          if (win_q)
-            step_d = 4'd1;
-          else if (up_seen != up_q && step > 4'd1)
-            step_d = (step + 4'd1) >> 1;
-        end else if (!win_q && up_seen == up_q && step == 4'd1) begin
-          // Outside the window, a sample that asks for the way we went last time is acted
-          // on at once: the code it tells about lay further out, so we go on at most one
-          // step past the window's edge, which is narrower than the window.
-          step_move = move(code_q, up_seen, step, carry, k_value);
-          walk = 1'b1;
         end
-      end
 
-      // A carry lands only within the error of K or of the range overlap, which can be
-      // more than the window. Before lock we therefore hold the in-window count back, so
-      // that lock cannot rise before the first sample of the new code. A range carry can
-      // land several fine steps off (the range units differ), so the walk after it starts
-      // with a step of four, halved on each turn.
-      if (walk) begin
-        if (step_move[12])
+        if (lock_d && !lock_q) begin
+          run_d = 1'b0;
+          step_d = 4'd1;
+          swap_d = 1'b0;
+        end
+
+        // Background recount, compared with the code in use at the update after. On a release
+        // from standby or override the first count starts at once, and is compared with the
+        // position of the code that was kept, since the run may have moved it meanwhile. A
+        // loss of lock, or as long a spell outside the window before lock, recounts at once:
+        // a reference that jumped past 1.5 periods reads early, and the walk would climb to
+        // two periods well before the timer ran out.
+        if (exiting) begin
+          arm_d = 1'b1;
+          recount_d = 1'b1;
+          kept_check_d = 1'b1;
+          check_position_d = position_q;
+        end else if (recount_q) begin
+          count_d = popcount(tdc_q);
+          arm_d = 1'b0;
+          recount_d = 1'b0;
+          recheck_d = 1'b1;
+        end else if (!entering && (left || timer_q == TIMER_BITS'(RECHECK_UPDATES - 1))) begin
+          timer_d = '0;
+          arm_d = 1'b1;
+          recount_d = 1'b1;
+        end else if (!entering)
+          timer_d = timer_q + 1'b1;
+
+        if (recheck_q)
+          kept_check_d = 1'b0;
+
+        if (recheck_q && !agreed) begin
+          code_d = code_q;
+          go_measure = 1'b0;
+          lock_d = 1'b0;
+          arm_d = 1'b0;
+          recount_d = 1'b0;
+          go_range = 1'b1;
+        end
+
+        // Harmonic check. Tap 3 high or tap 5 low at t0's rise puts the line outside 0.8 to
+        // 4/3 of a period, where the detector's window can pass for lock (a reference that
+        // jumped while locked), so lock drops in this update and we recount. The flags
+        // change half a period away from uclk. They count only from the second update in
+        // maintain, since after a release the line refills and its first samples read short.
+        if (state_q == MAINTAIN && maintained_q && (line_long || line_short)) begin
+          code_d = code_q;
+          go_range = 1'b0;
           go_measure = 1'b1;
-        else begin
-          code_d = step_move[10:0];
-          if (step_move[11] && !lock_q) begin
-            swap_d = 1'b0;
-            lock_d = 1'b0;
-            if (inside_d > RUN_BITS'(LOCK_UPDATES - 2))
-              inside_d = RUN_BITS'(LOCK_UPDATES - 2);
-          end
-          if (step_move[13])
-            step_d = 4'd4;
         end
       end
 
-      if (lock_d && !lock_q) begin
-        run_d = 1'b0;
-        step_d = 4'd1;
-        swap_d = 1'b0;
+      if (go_measure) begin
+        lock_d = 1'b0;
+        arm_d = 1'b1;
+        recount_d = 1'b0;
+        state_d = MEASURE;
       end
 
-      // Background recount, compared with the code in use at the update after. On a release
-      // from standby or override the first count starts at once, and is compared with the
-      // position of the code that was kept, since the run may have moved it meanwhile. A
-      // loss of lock, or as long a spell outside the window before lock, recounts at once:
-      // a reference that jumped past 1.5 periods reads early, and the walk would climb to
-      // two periods well before the timer ran out.
-      if (exiting) begin
-        arm_d = 1'b1;
-        recount_d = 1'b1;
-        kept_check_d = 1'b1;
-        check_position_d = position_q;
-      end else if (recount_q) begin
-        count_d = popcount(tdc_q);
-        arm_d = 1'b0;
-        recount_d = 1'b0;
-        recheck_d = 1'b1;
-      end else if (!entering && (left || timer_q == TIMER_BITS'(RECHECK_UPDATES - 1))) begin
-        timer_d = '0;
-        arm_d = 1'b1;
-        recount_d = 1'b1;
-      end else if (!entering)
-        timer_d = timer_q + 1'b1;
+      // A failed check starts its move at once, since the count is already in hand
+      if (go_range) begin
+        state_d = RANGE;
+        from_count_d = 1'b1;
+        stepped_d = 1'b0;
+        if (state_q != MEASURE) begin
+          {stopping, code_d} = approach(code_q, {start_q, 5'd0}, k_value, climb_step);
+          stop_target_d = {start_q, 5'd0};
+        end
+      end
 
-      if (recheck_q)
-        kept_check_d = 1'b0;
-
-      if (recheck_q && !agreed) begin
-        code_d = code_q;
-        go_measure = 1'b0;
+      // Watchdog: lock must come within WATCHDOG_UPDATES of reset, standby exit or a loss
+      // of lock, whatever falls back in between
+      if (state_d == RESET || state_d == HOLD || state_d == ERROR || lock_q)
+        watchdog_d = '0;
+      else if (watchdog_q == WATCHDOG_BITS'(WATCHDOG_UPDATES - 1)) begin
+        err_d = 1'b1;
+        cause_d[WATCHDOG] = 1'b1;
         lock_d = 1'b0;
         arm_d = 1'b0;
         recount_d = 1'b0;
-        go_range = 1'b1;
-      end
+        state_d = ERROR;
+      end else
+        watchdog_d = watchdog_q + 1'b1;
 
-      // Harmonic check. Tap 3 high or tap 5 low at t0's rise puts the line outside 0.8 to
-      // 4/3 of a period, where the detector's window can pass for lock (a reference that
-      // jumped while locked), so lock drops in this update and we recount. The flags
-      // change half a period away from uclk. They count only from the second update in
-      // maintain, since after a release the line refills and its first samples read short.
-      if (state_q == MAINTAIN && maintained_q && (line_long || line_short)) begin
+      // Requests from the register block and the monitor
+      if (!enable) begin
+        err_d = 1'b0;
+        cause_d = '0;
+        lock_d = 1'b0;
+        arm_d = 1'b0;
+        recount_d = 1'b0;
+        if (standby) begin
+          state_d = HOLD;
+          code_d = code_q;
+          stopping = 1'b0;
+          ack_d = 1'b1;
+        end else if (state_q != RESET && state_q != HOLD)
+          state_d = RESET;
+      end else if (monitor_fault && state_q != ERROR) begin
+        lock_d = 1'b0;
+        arm_d = 1'b0;
+        recount_d = 1'b0;
+        state_d = ERROR;
+      end else if ((standby || override) && state_q != HOLD && state_q != ERROR) begin
+        lock_d = 1'b0;
+        arm_d = 1'b0;
+        recount_d = 1'b0;
         code_d = code_q;
-        go_range = 1'b0;
-        go_measure = 1'b1;
-      end
-    end
-
-    if (go_measure) begin
-      lock_d = 1'b0;
-      arm_d = 1'b1;
-      recount_d = 1'b0;
-      state_d = MEASURE;
-    end
-
-    // A failed check takes its first ramp step at once, since the count is already in hand
-    if (go_range) begin
-      state_d = RANGE;
-      from_count_d = 1'b1;
-      stepped_d = 1'b0;
-      if (state_q != MEASURE)
-        code_d = ramp(code_q, {start_q, 5'd0}, ramp_step);
-    end
-
-    // Watchdog: lock must come within WATCHDOG_UPDATES of reset, standby exit or a loss
-    // of lock, whatever falls back in between
-    if (state_d == RESET || state_d == HOLD || state_d == ERROR || lock_q)
-      watchdog_d = '0;
-    else if (watchdog_q == WATCHDOG_BITS'(WATCHDOG_UPDATES - 1)) begin
-      err_d = 1'b1;
-      cause_d[WATCHDOG] = 1'b1;
-      lock_d = 1'b0;
-      arm_d = 1'b0;
-      recount_d = 1'b0;
-      state_d = ERROR;
-    end else
-      watchdog_d = watchdog_q + 1'b1;
-
-    // Requests from the register block and the monitor
-    if (!enable) begin
-      err_d = 1'b0;
-      cause_d = '0;
-      lock_d = 1'b0;
-      arm_d = 1'b0;
-      recount_d = 1'b0;
-      if (standby) begin
+        stopping = 1'b0;
         state_d = HOLD;
-        code_d = code_q;
-        ack_d = 1'b1;
-      end else if (state_q != RESET && state_q != HOLD)
-        state_d = RESET;
-    end else if (monitor_fault && state_q != ERROR) begin
-      lock_d = 1'b0;
-      arm_d = 1'b0;
-      recount_d = 1'b0;
-      state_d = ERROR;
-    end else if ((standby || override) && state_q != HOLD && state_q != ERROR) begin
-      lock_d = 1'b0;
-      arm_d = 1'b0;
-      recount_d = 1'b0;
-      code_d = code_q;
-      state_d = HOLD;
+      end
+
+      if (stopping) begin
+        stop_d = 3'd1;
+        line_run_d = 1'b0;
+      end
     end
+
+    // The outputs open with lock, and in override once the host's code has stood for an
+    // update in the running line
+    out_en_d = lock_d || (state_d == HOLD && override && enable && !standby && stop_q == 3'd0
+                          && stop_d == 3'd0 && code_q == register_code && code_d == code_q);
   end
 
   always_ff @(posedge uclk or negedge reset_n)
@@ -852,6 +908,11 @@ module ctrl #(
       kept_check_q <= 1'b0;
       check_position_q <= '0;
       maintained_q <= 1'b0;
+      stop_q <= 3'd0;
+      stop_target_q <= '0;
+      line_run_q <= 1'b1;
+      line_hold_q <= 1'b0;
+      out_en_q <= 1'b0;
     end else begin
       state_q <= state_d;
       code_q <= code_d;
@@ -886,6 +947,11 @@ module ctrl #(
       kept_check_q <= kept_check_d;
       check_position_q <= check_position_d;
       maintained_q <= state_q == MAINTAIN;
+      stop_q <= stop_d;
+      stop_target_q <= stop_target_d;
+      line_run_q <= line_run_d;
+      line_hold_q <= line_hold_d;
+      out_en_q <= out_en_d;
     end
 
   // Thermometer lines from their own flops, so that they never glitch
@@ -920,6 +986,9 @@ module ctrl #(
   assign coarse = code_q[7:5];
   assign fine = code_q[4:0];
   assign tdc_arm = arm_q;
+  assign line_run = line_run_q;
+  assign line_hold = line_hold_q;
+  assign out_en = out_en_q;
   assign lock = lock_q;
   assign err = err_q;
   assign standby_ack = ack_q;

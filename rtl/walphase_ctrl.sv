@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 // Controller of walphase: the sequencer on the update clock, the register block and the
-// frequency monitor on the host clock, and the synchronisers between them. lock and err
-// leave through one gate each, because the monitor must be able to clear lock and raise
-// err while uclk is stopped.
+// frequency monitor on the host clock, and the synchronisers between them. lock, out_en and
+// err leave through one gate each, because the monitor must be able to clear lock, close the
+// outputs and raise err while uclk is stopped.
 module walphase_ctrl (
   input  logic        rst_n,
 
@@ -134,7 +134,7 @@ module walphase_ctrl (
 
   logic [2:0] range, coarse, state, cause;
   logic [4:0] fine, count;
-  logic       ctrl_lock, ctrl_err, standby_ack;
+  logic       ctrl_lock, ctrl_err, ctrl_out_en, standby_ack;
 
   ctrl core (
     .uclk,
@@ -159,6 +159,9 @@ module walphase_ctrl (
     .coarse_t,
     .fine_b,
     .load,
+    .line_run,
+    .line_hold,
+    .out_en        (ctrl_out_en),
     .range,
     .coarse,
     .fine,
@@ -170,13 +173,9 @@ module walphase_ctrl (
     .count
   );
 
-  // Line gate and output enable, held open until the sequencer drives them
-  assign line_run = 1'b1;
-  assign line_hold = 1'b0;
-  assign out_en = 1'b1;
-
-  // Status pins
+  // Status pins, and the output enable that follows lock
   assign lock = ctrl_lock && !monitor_err;
+  assign out_en = ctrl_out_en && !monitor_err;
   assign err = ctrl_err || monitor_err;
 
   // Back into pclk

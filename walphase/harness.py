@@ -23,7 +23,8 @@ HARMONIC_SHORT_TAP = 5
 CTRL, RANGE, COARSE, FINE, STROBE, K, MON_LOW, MON_HIGH, STATUS, CAUSE, COUNT, MONITOR = range(12)
 ENABLE, STANDBY, OVERRIDE, PRESET = 1, 2, 4, 8
 
-OUTPUTS = ["tdc_arm", "range_t", "coarse_t", "fine_b", "load", "strobe_sel", "rx_en", "pd_en", "lock", "err", "rdata"]
+OUTPUTS = ["tdc_arm", "range_t", "coarse_t", "fine_b", "load", "line_run", "line_hold", "out_en", "strobe_sel", "rx_en",
+           "pd_en", "lock", "err", "rdata"]
 
 
 class CaseError(RuntimeError):
@@ -45,10 +46,11 @@ def level(signal, name):
 
 
 class Update:
-    __slots__ = ("cycle", "time", "code", "lock", "err", "periods")
+    __slots__ = ("cycle", "time", "code", "lock", "err", "periods", "out_en", "stopped")
 
-    def __init__(self, cycle, time, code, lock, err, periods):
+    def __init__(self, cycle, time, code, lock, err, periods, out_en=None, stopped=False):
         self.cycle, self.time, self.code, self.lock, self.err, self.periods = cycle, time, code, lock, err, periods
+        self.out_en, self.stopped = out_en, stopped
 
 
 class Loop:
@@ -75,6 +77,9 @@ class Loop:
         self.tdc_launch = 0.0
         self.arm = 0
         self.load = 0
+        # Line gate: run and hold as its latches hold them, changed only while the reference is low
+        self.run = True
+        self.hold = False
         self.fault = None
         self.task = None
         self.released_ns = None
@@ -119,7 +124,8 @@ class Loop:
         self.reference[index] = (time, self.period_ps)
         running = level(self.dut.rx_en, "rx_en")
         if running:
-            self.line.launch(index, time, self.period_ps)
+            if self.run and not self.hold:
+                self.line.launch(index, time, self.period_ps)
             self.line.advance(time)
             self.divide(time)
             self.count(time)
@@ -166,6 +172,7 @@ class Loop:
             self.load = load
             self.line.advance(time)
             self.line.set_code(self.load_window(time), code)
+        self.gate(time, level(dut.line_run, "line_run"), level(dut.line_hold, "line_hold"))
         self.arm = level(dut.tdc_arm, "tdc_arm")
         if not self.arm:
             self.tdc_step = 0
@@ -173,10 +180,29 @@ class Loop:
         lock, err = level(dut.lock, "lock"), level(dut.err, "err")
         delay = self.line.last_delay(time)
         periods = delay[0] / delay[1] if delay else math.nan
-        update = Update(self.cycle, time, code, lock, err, periods)
+        update = Update(self.cycle, time, code, lock, err, periods, level(dut.out_en, "out_en"),
+                        not (self.run and not self.hold))
         self.updates.append(update)
         for hook in self.update_hooks:
             hook(update)
+
+    def gate(self, time, run, hold):
+        """The line gate's latches take run and hold while the reference is low: at once in its low
+        half or while the receiver is off, else at the reference's next fall."""
+        if (run, hold) == (self.run, self.hold):
+            return
+        rise, period = self.reference[self.cycle]
+        low = time - rise >= period / 2 or not level(self.dut.rx_en, "rx_en")
+        self.at(time if low else rise + period / 2, "gate", (bool(run), bool(hold)))
+
+    def on_gate(self, time, levels):
+        """With the reference low the line input is hold itself, so a rise of hold launches one edge,
+        which stays high until the line restarts."""
+        run, hold = levels
+        if hold and not self.hold:
+            self.line.advance(time)
+            self.line.launch(self.cycle, time, self.period_ps, held=True)
+        self.run, self.hold = run, hold
 
     def load_window(self, time):
         """When the stages start to take a code that reached their lines at `time`: the window

@@ -197,12 +197,13 @@ def check_code(code):
 
 
 class Edge:
-    __slots__ = ("index", "times", "period_ps")
+    __slots__ = ("index", "times", "period_ps", "held")
 
-    def __init__(self, index, time, period_ps):
+    def __init__(self, index, time, period_ps, held=False):
         self.index = index
         self.times = [time]
         self.period_ps = period_ps
+        self.held = held
 
 
 class Line:
@@ -229,8 +230,10 @@ class Line:
     def code_at(self, time):
         return self.codes[bisect.bisect_right(self.changes, time) - 1]
 
-    def launch(self, index, time, period_ps):
-        self.flight.append(Edge(index, time, period_ps))
+    def launch(self, index, time, period_ps, held=False):
+        """A rising edge at the line input. A held edge is the single edge of a stopped move, which
+        enters while the reference is low and loads every stage; it is no reference edge."""
+        self.flight.append(Edge(index, time, period_ps, held))
 
     def advance(self, now):
         """Carry every edge through each stage that it has entered by now."""
@@ -275,4 +278,4 @@ class Line:
 
     def phase_errors(self):
         """Line delay less the period, for every edge that has left, by reference edge."""
-        return [(edge.index, edge.times[-1] - edge.times[0] - edge.period_ps) for edge in self.done]
+        return [(edge.index, edge.times[-1] - edge.times[0] - edge.period_ps) for edge in self.done if not edge.held]

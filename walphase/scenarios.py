@@ -289,6 +289,7 @@ def start_locked(dut, code):
     core.coarse_t.value = (1 << coarse) - 1
     core.state_q.value = 5
     core.lock_q.value = 1
+    core.out_en_q.value = 1
     core.code_q.value = packed
     dut.uclk_reset.pipe.value = (1 << len(dut.uclk_reset.pipe)) - 1
     core.previous_q.value = packed

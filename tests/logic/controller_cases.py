@@ -17,6 +17,11 @@ LOCK_CYCLES = 200
 WINDOW_PCLK = scenarios.MONITOR_WINDOW_NS // 10
 STATES = ("reset", "measure", "check", "range", "track", "maintain", "hold", "error")
 
+# Line gate (run, hold) at each update of a stopped move, from the update at which run falls, and
+# whether the code there is the one before the move or the move's target
+STOPPED_MOVE = ((0, 0, "before"), (0, 0, "before"), (0, 0, "target"), (0, 1, "target"), (0, 1, "target"),
+                (1, 0, "target"))
+
 # Cases that fail today, each with its cause. They run and print, and count as listed misses
 # rather than failures.
 LISTED_MISSES = {
@@ -39,6 +44,10 @@ class Bench:
         self.case = ""
         self.worst_shortening = 0.0
         self.worst_move = "none"
+        # Stopped moves as (case, code before, target), and each wrong sequence or output enable
+        self.stopped = []
+        self.stop_faults = []
+        self.out_en_faults = []
 
     def report(self, name, ok, reason):
         listed = not ok and name in LISTED_MISSES
@@ -48,27 +57,63 @@ class Bench:
         self.dut._log.warning("%s %s: %s", "PASS" if ok else "FAIL", name, reason)
 
     def watch(self, loop, sound=True):
-        """Unknown output bits and the states visited at every update. On a sound line also the
-        largest shortening of the line in one update, in steps of the line's largest coarse step,
-        from the codes at the corner's own temperature so that drift does not count."""
+        """Unknown output bits and the states visited at every update, the sequence of every stopped
+        move, and out_en against lock. On a sound line also the largest shortening of the running
+        line in one update, in steps of the line's largest coarse step, from the codes at the corner's
+        own temperature so that drift does not count."""
+        dut = self.dut
         states = set()
         line = loop.parameters.line
         coarse_step = max(high - low for low, high in zip(line.coarse_ps, line.coarse_ps[1:]))
         previous = [loop.line.codes[-1]]
+        move = []
+        overrides = [False]
 
         def hook(update):
-            self.unknown += unknown_bits(self.dut)[0]
-            state = STATES[level(self.dut.core.state, "state")]
+            self.unknown += unknown_bits(dut)[0]
+            state = STATES[level(dut.core.state, "state")]
             states.add(state)
             shortening = (line.stage_ps(previous[0]) - line.stage_ps(update.code)) / coarse_step
-            if sound and shortening > self.worst_shortening:
+            if sound and not update.stopped and shortening > self.worst_shortening:
                 self.worst_shortening = shortening
                 self.worst_move = (f"{shortening:.3f} coarse steps from {previous[0]} to {update.code} "
                                    f"in {state}, {loop.parameters.corner}, in case {self.case}")
+
+            gate = (level(dut.line_run, "line_run"), level(dut.line_hold, "line_hold"))
+            if move or gate != (1, 0):
+                move.append((gate, update.code, update.out_en))
+                if len(move) == 1:
+                    move.insert(0, previous[0])
+                if len(move) == len(STOPPED_MOVE) + 1:
+                    self.check_stopped_move(move[0], move[1:])
+                    move.clear()
             previous[0] = update.code
+
+            # override reaches the sequencer at an update edge, and out_en follows it one update later
+            override = level(dut.core.override, "override")
+            overridden = state == "hold" and (override or overrides[0])
+            overrides[0] = override
+            if not overridden and update.out_en != update.lock:
+                self.out_en_faults.append(f"out_en {update.out_en} with lock {update.lock} in {state} at cycle "
+                                          f"{update.cycle}, in case {self.case}")
 
         loop.update_hooks.append(hook)
         return states
+
+    def check_stopped_move(self, before, steps):
+        target = steps[2][1]
+        wrong = [index for index, ((gate, code, out_en), (run, hold, which)) in enumerate(zip(steps, STOPPED_MOVE))
+                 if gate != (run, hold) or code != (before if which == "before" else target) or out_en]
+        if target == before:
+            wrong.append("no move")
+        self.stopped.append((self.case, before, target))
+        if wrong:
+            self.stop_faults.append(f"{before} to {target} in case {self.case}: updates {wrong} out of sequence, "
+                                    f"{[(gate, code, out_en) for gate, code, out_en in steps]}")
+
+    def stopped_since(self, count):
+        """Stopped moves made since the bench had made count of them, as (before, target)."""
+        return [(before, target) for _, before, target in self.stopped[count:]]
 
     async def lock(self, parameters, frequency, capture_ps=None, limit=600, sound=True):
         loop = await scenarios.begin(self.dut, parameters, frequency, capture_ps=capture_ps)
@@ -332,6 +377,143 @@ async def override_near_lock(bench, parameters):
     loop.halt()
 
 
+# Stopped moves and the output enable
+
+async def harmonic_drop_stopped(bench, parameters):
+    """Locked at 266 MHz, the reference doubles: the line is near two periods, the harmonic check
+    drops lock, and the move down to the start code for 533 MHz is one stopped move."""
+    title = "stopped move after a harmonic drop, tt 266 to 533 MHz"
+    bench.case = title
+    loop, watch, _ = await bench.lock(parameters, 266.0)
+    watch.close()
+    if not good_lock(watch, loop):
+        bench.report(title, False, f"no first lock: {described(watch, loop)}")
+        loop.halt()
+        return
+    locked_code, made = loop.updates[-1].code, len(bench.stopped)
+    loop.set_frequency(533.0)
+    relock = scenarios.Watch(loop, loop.cycle)
+    await scenarios.settle(loop, relock, 600)
+    moves = bench.stopped_since(made)
+    start = (level(bench.dut.core.start_q, "start_q") >> 3, level(bench.dut.core.start_q, "start_q") & 7, 0)
+    ok = (good_lock(relock, loop) and len(moves) == 1 and moves[0][1] == start and loop.fault is None
+          and model.line_ps(parameters, moves[0][0]) > 1.8e6 / 533.0)
+    bench.report(title, ok, f"locked at {locked_code}, stopped moves {moves}, start {start}; relock: "
+                 f"{described(relock, loop)}")
+    loop.halt()
+
+
+async def failed_check_stopped(bench, parameters, preset):
+    """A preset at the top of the line fails its check at 533 MHz, and the sequencer moves to the
+    start code in one stopped move. The disable before the preset walks the codes down to zero by
+    a stopped move as well."""
+    title = f"stopped move after a failed check, tt 533 MHz, preset {tuple(preset)}"
+    bench.case = title
+    loop = await scenarios.begin(bench.dut, parameters, 533.0)
+    states = bench.watch(loop)
+    first = scenarios.Watch(loop, loop.cycle)
+    await scenarios.settle(loop, first, 600)
+    first.close()
+    made = len(bench.stopped)
+    start = await bench.preset(loop, states, preset)
+    watch = scenarios.Watch(loop, start)
+    await scenarios.settle(loop, watch, 600)
+    moves = bench.stopped_since(made)
+    down, after = moves[:1], moves[1:]
+    ok = (good_lock(watch, loop) and "check" in states and "range" in states and down and down[0][1] == (0, 0, 0)
+          and len(after) == 1 and after[0][0] == tuple(preset))
+    bench.report(title, ok, f"stopped moves {moves}, states {sorted(states)}: {described(watch, loop)}")
+    loop.halt()
+
+
+async def override_release_stopped(bench, parameters):
+    """Locked at 533 MHz, the host overrides a code two ranges up (a lengthening move, made at once)
+    and the outputs open on it; on release the check fails, the outputs close, and the move back
+    to the start code is one stopped move. An override to code 0 is then a stopped move in hold."""
+    title = "stopped move after an override release, tt 533 MHz"
+    bench.case = title
+    dut = bench.dut
+    loop, watch, states = await bench.lock(parameters, 533.0)
+    watch.close()
+    if not good_lock(watch, loop):
+        bench.report(title, False, f"no first lock: {described(watch, loop)}")
+        loop.halt()
+        return
+    locked = loop.updates[-1].code
+    code = (min(locked[0] + 2, 7), locked[1], locked[2])
+    for address, value in zip((RANGE, COARSE, FINE), code):
+        await loop.write(address, value)
+    made = len(bench.stopped)
+    await loop.write(CTRL, ENABLE | OVERRIDE)
+    await loop.cycles(64)
+    opened = loop.updates[-1].code == code and loop.updates[-1].out_en and not loop.updates[-1].lock
+    entry = bench.stopped_since(made)
+
+    states.clear()
+    made = len(bench.stopped)
+    await loop.write(CTRL, ENABLE)
+    relock = scenarios.Watch(loop, loop.cycle)
+    seen = []
+    loop.update_hooks.append(lambda update: seen.append((level(dut.core.state, "state"), update.out_en, update.lock)))
+    await scenarios.settle(loop, relock, 600)
+    release = bench.stopped_since(made)
+    left = next((index for index, (state, _, _) in enumerate(seen) if state != STATES.index("hold")), len(seen))
+    relocked = next((index for index, (_, _, lock) in enumerate(seen) if lock), len(seen))
+    closed = not any(out_en for _, out_en, _ in seen[left:relocked])
+
+    made = len(bench.stopped)
+    for address in (RANGE, COARSE, FINE):
+        await loop.write(address, 0)
+    await loop.write(CTRL, ENABLE | OVERRIDE)
+    await loop.cycles(64)
+    down = bench.stopped_since(made)
+    held = loop.updates[-1].code == (0, 0, 0) and level(dut.out_en, "out_en")
+
+    # The run after the release may walk the kept code a few fine steps before the count fails it
+    ok = (opened and not entry and good_lock(relock, loop) and "range" in states and len(release) == 1
+          and coarse_index(release[0][0]) >= coarse_index(code) - 1 and closed and len(down) == 1
+          and down[0][1] == (0, 0, 0) and held)
+    bench.report(title, ok, f"override {code} {'opened' if opened else 'not opened'} with {len(entry)} stopped moves; "
+                 f"release: stopped moves {release}, out_en {'low' if closed else 'high'} until lock, "
+                 f"{described(relock, loop)}; override to code 0: stopped moves {down}, "
+                 f"{'opened' if held else 'not opened'}")
+    loop.halt()
+
+
+async def output_enable(bench, parameters):
+    """out_en stays low from reset until lock rises, rises with it, and falls with it when the
+    reference moves 20 % while locked, until the loop has locked again."""
+    title = "out_en low until lock and low again when lock drops, tt 400 to 480 MHz"
+    bench.case = title
+    loop = await scenarios.begin(bench.dut, parameters, 400.0)
+    bench.watch(loop)
+    watch = scenarios.Watch(loop, loop.cycle)
+    await scenarios.settle(loop, watch, 600)
+    watch.close()
+    before = [update for update in loop.updates if watch.lock_cycle is None or update.cycle < watch.lock_cycle]
+    early = sum(1 for update in before if update.out_en)
+    rose = next((update for update in loop.updates if update.out_en), None)
+    mark = len(loop.updates)
+    loop.set_frequency(480.0)
+    for _ in range(100):
+        if not loop.updates[-1].lock or not await loop.cycles(4):
+            break
+    relock = scenarios.Watch(loop, loop.cycle)
+    await scenarios.settle(loop, relock, 600)
+    after = loop.updates[mark:]
+    drop = next((index for index, update in enumerate(after) if not update.lock), None)
+    back = next((index for index, update in enumerate(after) if drop is not None and index > drop and update.lock),
+                None)
+    followed = drop is not None and back is not None and not any(update.out_en for update in after[drop:back])
+    ok = (good_lock(watch, loop) and not early and rose is not None and rose.lock and followed
+          and not after[drop].out_en and after[back].out_en and good_lock(relock, loop))
+    bench.report(title, ok, f"{early} updates with out_en high before lock, out_en rose "
+                 f"{'with lock' if rose is not None and rose.lock else 'without lock'}; after the move lock fell "
+                 f"{drop} updates in, out_en {'low' if followed else 'high'} until lock rose again {back} updates in; "
+                 f"relock: {described(relock, loop)}")
+    loop.halt()
+
+
 # Standby
 
 async def standby_handshake(bench, name, parameters, frequency, drift):
@@ -509,7 +691,18 @@ async def controller_bench(dut):
         for steps in (19, 23):
             await fine_step_sweep(bench, name, parameters, steps)
 
+    await harmonic_drop_stopped(bench, tt)
+    await failed_check_stopped(bench, tt, (7, 4, 31))
+    await override_release_stopped(bench, tt)
+    await output_enable(bench, tt)
+
     bench.report("largest shortening in one update", bench.worst_shortening <= 1.0 + 1e-6, bench.worst_move)
+    bench.report("every stopped move in sequence", bench.stopped and not bench.stop_faults,
+                 f"{len(bench.stopped)} stopped moves, {len(bench.stop_faults)} out of sequence"
+                 + (f"; first: {bench.stop_faults[0]}" if bench.stop_faults else ""))
+    bench.report("out_en follows lock outside override", not bench.out_en_faults,
+                 f"{len(bench.out_en_faults)} updates with out_en unlike lock"
+                 + (f"; first: {bench.out_en_faults[0]}" if bench.out_en_faults else ""))
 
     summary = {"results": bench.results, "unknown_outputs": bench.unknown, "reset_output_bits": 0,
                "calibration_fail_cases": bench.calibration_fail_cases}
