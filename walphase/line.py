@@ -151,6 +151,7 @@ def compose(corner, code, stop_s, waves, gmin_stepping=False):
         *[f"cload_{name} {name} 0 {OUTPUT_LOAD_FF:g}f" for name in loop.PHASES],
         "",
         *loop.latch_states(code),
+        *loop.gate_states(),
         "",
         "* The first rising edge after a DC point with the line low is 1.5 ps a stage slow at tt,",
         "* because the sources of the fine loads sit at vdd and not near vdd - Vt as after a real",

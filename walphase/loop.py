@@ -135,6 +135,13 @@ def latch_states(code):
     return lines
 
 
+def gate_states():
+    """Start the line gate running: run latched high and hold low. A deck whose reference starts
+    high finds the gate's latches closed at the DC point, holding whatever ngspice found."""
+    return [".ic v(xdut.xlgate.xrun.qint)={vdd} v(xdut.xlgate.xrun.qint_b)=0",
+            ".ic v(xdut.xlgate.xhold.qint)=0 v(xdut.xlgate.xhold.qint_b)={vdd}"]
+
+
 # Multiplexer selects at the start: the clock takes phase 8, the strobe the register block's
 # reset select, phase 2
 CLOCK_SELECT = 7
@@ -177,6 +184,7 @@ def compose(corner, mode, code, period, stop_ns, waves):
         *controller_lines(mode, code, corner.vdd),
         "",
         *latch_states(code),
+        *gate_states(),
         *mux_states(),
         "",
         "* KLU factors this matrix thirty times faster than the default solver",
