@@ -54,6 +54,27 @@ def test_each_stage_takes_a_new_code_on_its_own_tap_edge():
     assert errors[4] == pytest.approx(base + STAGES * 1.0)
 
 
+def test_stopped_move_loads_every_stage_on_the_held_edge():
+    # Edges 0 and 1 run at (2, 0, 0), the line drains, and the code drops to (0, 0, 0). The held
+    # edge enters mid-period with every stage still at the old code and loads the new one as it
+    # leaves each stage, so edge 6, the first after the restart, sees the new code in all eight.
+    period = 2000.0
+    line = Line(FIT, (2, 0, 0))
+    for index in (0, 1):
+        line.launch(index, index * period, period)
+    line.advance(4 * period)
+    line.set_code(4 * period, (0, 0, 0))
+    line.launch(4, 4.5 * period, period, held=True)
+    line.advance(6 * period)
+    line.launch(6, 6 * period, period)
+    line.advance(math.inf)
+    held = line.done[2]
+    assert held.held and held.times[-1] - held.times[0] == pytest.approx(STAGES * FIT.stage_ps((2, 0, 0)))
+    errors = dict(line.phase_errors())
+    assert sorted(errors) == [0, 1, 6]
+    assert errors[6] == pytest.approx(STAGES * FIT.stage_ps((0, 0, 0)) - period)
+
+
 def test_code_history_must_run_forward():
     line = Line(FIT)
     line.set_code(100.0, (0, 0, 1))
