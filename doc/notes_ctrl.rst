@@ -53,6 +53,18 @@ reference must clear lock and raise err while uclk stands still.
      - out
      - uclk
      - fine code, binary, from flops
+   * - load
+     - out
+     - uclk
+     - toggles with every code move
+   * - line_run, line_hold
+     - out
+     - uclk
+     - line gate, from flops; high and low in normal operation
+   * - out_en
+     - out
+     - uclk, gated from pclk
+     - phase output enable: high with lock, and in override once the host's code is in the line
    * - lock, err
      - out
      - uclk, gated from pclk
@@ -139,8 +151,8 @@ reference must clear lock and raise err while uclk stands still.
      - lower 2 bits: [1:0] of MON_LOW, [3:2] of MON_HIGH, [5:4] of MONITOR (read only)
      - 3 in [1:0], 2 in [3:2]
 
-err and CAUSE clear only by reset or by clearing enable. Clearing enable also walks the codes
-down to zero, one coarse step per update.
+err and CAUSE clear only by reset or by clearing enable. Clearing enable also moves the codes to
+zero, with the line stopped.
 
 Sequencer
 ---------
@@ -162,12 +174,13 @@ Sequencer
    * - CHECK
      - 2
      - the code's position must lie in the window of the count; if it does, maintain starts in
-       the same update, otherwise RANGE with its first ramp step in this update
+       the same update, otherwise RANGE, whose move starts in this update
    * - RANGE
      - 3
-     - the code ramps to the start code the count gives (or one range lower after a late at
-       the start); a count below 3 or of 21 or more is err (table end). A ramp code close
-       above the start that reads early hands over to TRACK, one inside the window to MAINTAIN
+     - the code moves to the start code the count gives (or one range lower after a late at
+       the start), in one stopped move where that shortens the line by more than a climb step;
+       a count below 3 or of 21 or more is err (table end). A code close above the start that
+       reads early before the move hands over to TRACK, one inside the window to MAINTAIN
    * - TRACK
      - 4
      - the code climbs by K/2 fine steps (at most 12) every update, carrying into coarse and
@@ -177,9 +190,10 @@ Sequencer
      - 5
      - bang-bang walk, lock after 4 in-window samples in a row and lost after 4 out of window,
        a recount every 64 updates and at once when 4 samples in a row fall outside the window
+       (before lock, 4 fresh samples)
    * - HOLD
      - 6
-     - standby (codes held, acknowledged) or override (codes walk to the register values); on
+     - standby (codes held, acknowledged) or override (codes move to the register values); on
        release maintain starts at once while a count runs for the check
    * - ERROR
      - 7
@@ -434,12 +448,12 @@ tt and fast it is 3 and 5 taps short, so no reference inside the monitor's band 
 count 3 rather than 4, the lowest count of the band, as the limit because count 3 cannot reach two
 periods either, and the wider gap to the band leaves the stage and TDC figures room to move.
 
-While the ramp comes down toward the start it passes the one-period crossing from above. From
-count 4 on, every code up to NEAR_START (2) coarse steps above the start, at any fine code, lies
-below 1.5 T at every corner with 0.31 u to spare beyond the 0.225 u rule. An early on such a code
-therefore means the line is shorter than one period, and track climbs from that code instead of
-from the start. A code there judged inside the window is at one period, and maintain starts from
-it. Both save the rest of the ramp and the climb back, about 4 updates from the top of the line.
+From count 4 on, every code up to NEAR_START (2) coarse steps above the start, at any fine code,
+lies below 1.5 T at every corner with 0.31 u to spare beyond the 0.225 u rule. When RANGE is
+entered from such a code (a fall-back from maintain, for example), an early on it therefore means
+the line is shorter than one period, and track climbs from that code instead of from the start. A
+code there judged inside the window is at one period, and maintain starts from it. Both save the
+move and the climb back.
 
 Kept, preset and override codes
 -------------------------------
@@ -471,22 +485,72 @@ sequencer goes to range and track.
 Code moves
 ----------
 
-No update shortens the line by more than one coarse step. Codes move down by one coarse step per
-update with fine kept (from coarse 0 to coarse 3 of the range below, which is shorter than a
-coarse step by the range overlap), then by at most K - K/4 fine steps per update (18 for K = 23).
-A whole K of fine steps is not used because the fine steps near code 0 are the largest: in the
-model's fit, fine 23 less fine 0 is 1.09 coarse steps at fast and 1.01 at tt and slow, while 18
-of them come to 0.80 to 0.86. This ramp serves RANGE after a fall-back, a failed recount or a
-failed check, the step-down, override, and the walk to zero when enable is cleared. A turn in a
-run or in track goes back at most 1.5 times a step of 12 fine steps, and track's return to a code
-judged inside the window goes back one climb step. Only the asynchronous reset moves the codes
-further at once. Over every lock, relock and range case of the model bench at each corner, no
-update shortened the fitted line by more than 1.000 of its smallest coarse step.
+Moves that lengthen the line are made at once, in one update, and so are moves that shorten it by
+at most a climb step (K/2 fine steps, at most 12): track, its turns, maintain and the exchanges.
+Their load races the old code, which is short, so every stage finds its window. Every larger
+shortening is a stopped move straight to the target: after a harmonic drop, a failed check or
+recount, the step-down, a fall-back, an override to a shorter code, and the move to zero when
+enable is cleared. The first three can start with the line near two periods. On the running line
+such a move would take eight times the stage's change out of one pulse at p8, and at slow a
+stage near 469 ps leaves too little time for the code latches behind its edge.
 
-From the top of the line to a start of (0, 0) the ramp takes 34 updates at slow (32 coarse steps
-and 23 fine steps, 33.0 coarse steps of delay in all), which is the least that one coarse step
-per update allows. Of the 200 cycles of the lock-time row that leaves about 16 updates for the
-host write to cross into uclk, the count, the check and the search.
+A line gate (``lgate``) sits between the receiver and the line driver. Its output is
+(ck and run) or hold, with run and hold taken through kit latches that are open only while ck is
+low, so the line input changes only in the low half of the reference and never makes a runt.
+The load window keeps ld open while line_run is low. A stopped move runs as follows, counted
+from the update n at which the sequencer decides it:
+
+.. list-table:: Stopped move
+   :header-rows: 1
+
+   * - update
+     - line_run
+     - line_hold
+     - codes
+     - line
+   * - n
+     - falls
+     - low
+     - kept
+     - the gate closes in the next low half of the reference, and the edges in flight drain
+   * - n + 1
+     - low
+     - low
+     - kept
+     - drained: the longest line, about 8.75 ns at slow, fits in two updates (15 ns at 533 MHz)
+   * - n + 2
+     - low
+     - low
+     - target, load toggles
+     - the code lines settle, and ld is already open
+   * - n + 3
+     - low
+     - rises
+     - target
+     - one rising edge enters in the next low half; each stage loads the target behind it
+   * - n + 4
+     - low
+     - high
+     - target
+     - the input stays high, so no falling edge follows
+   * - n + 5
+     - rises
+     - falls
+     - target
+     - the input falls in the next low half, and the line restarts on the reference edge after
+
+The sequencer stands still during the move, register requests included, and the detector's
+samples are blanked until update n + 7, which reads the sample taken about three reference cycles
+after the restart. A stopped move therefore takes 5 updates (20 reference cycles) to the restart
+and 7 updates to the first sample, whatever its length; the ramp it replaced took up to 34 updates
+at slow from the top of the line. Over every update of the logic bench's controller cases, the
+largest shortening on the running line was 0.950 of the largest coarse step at tt (an exchange
+in maintain), and every stopped move kept the sequence above (61 moves on commit cee4c4b).
+
+After reset the line runs (line_run resets high), and the first update loads code 0 into latches
+that came up in any state. That load is made on the running line, before the outputs open and
+while the TDC, not the line, is measured, so nothing downstream sees it, and a stopped start would
+cost three updates of the lock-time budget.
 
 While locked a fine end is an exchange (coarse plus or minus 1, fine minus or plus K), and at a
 coarse end a range carry: coarse 4 of range r to coarse 1 of range r + 1 and back from coarse 0 to
@@ -508,6 +572,36 @@ past the target (the logic bench's case of a count two taps long at slow and 410
 recounted until the watchdog). The logic bench's wander across a range boundary now holds lock at
 every update at tt, slow and fast, and the worst relock after standby fell from 53 to 45 cycles at
 tt in the model.
+
+Output enable
+-------------
+
+out_en gates the phase outputs, the clock and the strobe. Each output buffer takes it through a
+latch that is open only while its own phase is low, so an output opens and closes only between
+pulses. It is a uclk flop, and like lock it leaves walphase_ctrl through a gate that the monitor's
+err clears.
+
+.. list-table:: out_en by mode
+   :header-rows: 1
+
+   * - mode
+     - out_en
+   * - reset, measure, check, range, track, and maintain before lock
+     - low
+   * - maintain, locked
+     - high; falls in the update in which lock falls (loss of lock, harmonic check, failed recount)
+   * - standby
+     - low, since lock is low; rises with lock after the relock
+   * - override
+     - high once the host's code has stood for one update in the running line; low while a
+       stopped move to the host's code runs, and from the release until lock
+   * - error, or the monitor's err
+     - low
+
+We open the outputs in override because override is the bypass: the host sets the code, for
+example one trimmed at boot, and expects the phases to run at it. How good they are is then the
+host's call, as in any DLL or PLL in bypass. An override that keeps the code in use does not close
+the outputs; one that moves the code closes them until the code has stood for an update.
 
 Standby, monitor and watchdog
 -----------------------------
@@ -578,7 +672,11 @@ Besides the recount every 64 updates, maintain recounts at once when 4 samples i
 outside the window, which while locked is the loss of lock. A reference that jumps far enough
 leaves the line between 1.5 and 2 periods, where the detector reads early, and the walk would
 otherwise climb to two periods and lock there before the timer ran out (533 to 1000 MHz at slow
-reaches 2 T in about 28 updates). The count then fails its check or is err.
+reaches 2 T in about 28 updates). The count then fails its check or is err. Before lock only
+fresh samples count toward such a spell, samples of a code that stood for a whole update. A walk
+after a track turn moves once every two updates and its first sample is of a track code, so
+counting every sample recounted on the way in (see Failures). The harmonic check still recounts
+at once on a line outside 0.8 to 4/3 of a period.
 
 A reference just outside the band can lock at one period before the first monitor window after
 reset or standby exit closes, or for a window and a slice after it jumps out of the band while
@@ -694,8 +792,8 @@ of each vector is listed first. pclk is held low, so the register block stays in
 With no plusarg it starts from rst_n. ``+preset +range=R +coarse=C +fine=F`` writes the codes and
 CTRL.preset into the register block at 2 ps, so the sequencer measures and checks them before it
 tracks. ``+locked +range=R +coarse=C +fine=F`` starts the sequencer in maintain, locked, with
-those codes, the in-window run full and the recount due at the first update; rst_n is not used
-then. ``make rtl`` builds the wrapper alone, and ``tests/test_rtl.py`` checks that it builds without
+those codes, out_en high, the in-window run full and the recount due at the first update; rst_n
+is not used then. ``make rtl`` builds the wrapper alone, and ``tests/test_rtl.py`` checks that it builds without
 a warning. The logic bench runs all three starts around the model's plant at tt, 533 MHz, through
 a thin top (``tests/logic/cosim_wrapper_top.sv``) that turns each vector to bit 0 on the right,
 as the plant takes them.
@@ -728,7 +826,10 @@ modules, run side by side, three simulators at most:
        frequency change across standby at each corner, the monitor through standby, a stopped
        reference flagged within one monitor window, a dead fine stage at 400 MHz and a gap of
        60 ps a stage above range 1, enable cleared after err, the band every 3 MHz with 19 and
-       23 fine steps a coarse step at K = 21, and the largest shortening of the line in one update
+       23 fine steps a coarse step at K = 21, stopped moves after a harmonic drop at 533 MHz, a
+       failed check and an override release, out_en until lock and after a loss of lock, and over
+       every update of the module the largest shortening of the running line, the sequence of
+       every stopped move and out_en against lock
    * - ``tests/logic/wrapper_cases.py``
      - the transistor-loop wrapper's reset, preset and locked starts
 
@@ -841,8 +942,8 @@ on commit f1feea1, schematic with estimated wire loads):
 The slowest locks are presets at the top of the line at 533 MHz. The runs shared the machine
 with other simulations.
 
-Design failures
----------------
+Failures
+--------
 
 **Preset codes lost in the synchronisers.** A preset start checked code 0 and tracked. The
 sequencer left reset on the second uclk edge, before the code registers had passed the bus
@@ -930,6 +1031,22 @@ bench gave 23 cycles at slow before and after the changes above, with no case ov
 line's drift forced to 0.15 %/°C in every part, ten times the fitted figure at slow, the worst
 relock was 44 (slow), 49 (tt) and 47 (fast) cycles.
 
+**Watchdog after a stopped step-down.** With the first stopped moves, the logic bench's count two
+taps long at tt, 390 MHz, ended in err (watchdog). The start (2, 3, 0) read late, the step-down
+moved to (1, 3, 0) with the line stopped, and track climbed to (2, 1, 29) and turned back to
+(2, 1, 14), six fine steps above lock. The ramp had passed codes close above the new start, and
+one of them had handed over near lock; the stopped move passes none. Maintain then walked three
+fine steps every second update, and its first sample was of a track code, so 4 samples fell
+outside the window before the code got there, maintain recounted, the count (10) failed the code
+that was right, and range started again from (2, 3, 0). Before lock only fresh samples now count
+toward a spell outside the window, and the case locks at every frequency and corner.
+
+**Line bench stopped at its start.** With the line gate in place, the line deck (bench
+``line_code`` at tt) stopped with every tap low at its start. That deck starts with the reference
+high, so the gate's latches are closed at the DC point and hold whatever ngspice finds there, here
+run low. The decks now start the gate's latches running (``gate_states`` beside the stages' latch
+states), and the bench gives the lock code (0, 4, 14) at tt with a spacing error of 0.51 ps.
+
 Design review cases
 -------------------
 
@@ -951,10 +1068,16 @@ Design review cases
    * - V3
      - early, late and win into flops with no logic in front; two updates of latency
      - ``test_detector_inputs_registered`` on the synthesised netlist
-   * - V5
-     - ramp of at most one coarse step, or K - K/4 fine steps, per update
-     - logic bench case of the largest shortening in one update, a listed miss (1.248 coarse
-       steps at fast, from a range unit longer than three coarse steps)
+   * - V5, N1
+     - every shortening of more than a climb step is one stopped move, with the line gate and
+       the load window held open; at most a climb step on the running line
+     - logic bench cases of the largest shortening in one update on the running line (0.950 coarse
+       steps), every stopped move in sequence, and stopped moves after a harmonic drop at 533 MHz,
+       a failed check and an override release
+   * - N2
+     - out_en high with lock, and in override once the host's code is in the line
+     - logic bench cases of out_en low until lock and after a loss of lock, out_en against lock at
+       every update outside override, and the override release
    * - S1
      - range carry and borrow while locked
      - logic bench wander cases at tt (a listed miss) and slow, and drift across range
