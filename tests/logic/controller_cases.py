@@ -456,6 +456,8 @@ async def override_release_stopped(bench, parameters):
     seen = []
     loop.update_hooks.append(lambda update: seen.append((level(dut.core.state, "state"), update.out_en, update.lock)))
     await scenarios.settle(loop, relock, 600)
+    relock.close()
+    relock_summary, relocked_well = described(relock, loop), good_lock(relock, loop)
     release = bench.stopped_since(made)
     left = next((index for index, (state, _, _) in enumerate(seen) if state != STATES.index("hold")), len(seen))
     relocked = next((index for index, (_, _, lock) in enumerate(seen) if lock), len(seen))
@@ -470,12 +472,12 @@ async def override_release_stopped(bench, parameters):
     held = loop.updates[-1].code == (0, 0, 0) and level(dut.out_en, "out_en")
 
     # The run after the release may walk the kept code a few fine steps before the count fails it
-    ok = (opened and not entry and good_lock(relock, loop) and "range" in states and len(release) == 1
+    ok = (opened and not entry and relocked_well and "range" in states and len(release) == 1
           and coarse_index(release[0][0]) >= coarse_index(code) - 1 and closed and len(down) == 1
           and down[0][1] == (0, 0, 0) and held)
     bench.report(title, ok, f"override {code} {'opened' if opened else 'not opened'} with {len(entry)} stopped moves; "
                  f"release: stopped moves {release}, out_en {'low' if closed else 'high'} until lock, "
-                 f"{described(relock, loop)}; override to code 0: stopped moves {down}, "
+                 f"{relock_summary}; override to code 0: stopped moves {down}, "
                  f"{'opened' if held else 'not opened'}")
     loop.halt()
 
