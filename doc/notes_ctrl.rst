@@ -13,10 +13,11 @@ two-flop synchroniser that passes a word on only when both flops agree. The sequ
 reset on the third uclk edge, so that the settings it reads have been sampled by then; the
 uclk-side synchronisers leave reset with ``rst_n`` itself.
 
-``lock`` and ``err`` are uclk flops gated by one pclk flop each: lock is the sequencer's lock
-and not the monitor's error, err is the sequencer's error or the monitor's. That is the only
-place where a pclk signal reaches a pin of the uclk domain, and it is needed because a stopped
-reference must clear lock and raise err while uclk stands still.
+``lock``, ``out_en`` and ``err`` are uclk flops gated by the monitor's error flop on pclk: lock
+and out_en are the sequencer's and not the monitor's error, err is the sequencer's error or the
+monitor's. That is the only place where a pclk signal reaches a pin of the uclk domain, and it is
+needed because a stopped reference must clear lock, close the outputs and raise err while uclk
+stands still.
 
 .. list-table:: Ports of walphase_ctrl
    :header-rows: 1
@@ -165,8 +166,8 @@ Sequencer
      - what happens
    * - RESET
      - 0
-     - codes walk down to zero, or up to the preset codes when CTRL.preset is set; with enable
-       set it arms the TDC and goes to MEASURE
+     - codes move to zero (a stopped move from a long line), or up to the preset codes when
+       CTRL.preset is set; with enable set it arms the TDC and goes to MEASURE
    * - MEASURE
      - 1
      - the count is read one update after arm; kept, preset or override codes go to CHECK,
@@ -490,9 +491,10 @@ at most a climb step (K/2 fine steps, at most 12): track, its turns, maintain an
 Their load races the old code, which is short, so every stage finds its window. Every larger
 shortening is a stopped move straight to the target: after a harmonic drop, a failed check or
 recount, the step-down, a fall-back, an override to a shorter code, and the move to zero when
-enable is cleared. The first three can start with the line near two periods. On the running line
-such a move would take eight times the stage's change out of one pulse at p8, and at slow a
-stage near 469 ps leaves too little time for the code latches behind its edge.
+enable is cleared. A harmonic drop and a failed check (after a preset or an override release)
+can start with the line near two periods. On the running line such a move would take eight times
+the stage's change out of one pulse at p8, and at slow a stage near 469 ps leaves too little time
+for the code latches behind its edge.
 
 A line gate (``lgate``) sits between the receiver and the line driver. Its output is
 (ck and run) or hold, with run and hold taken through kit latches that are open only while ck is
@@ -545,7 +547,7 @@ after the restart. A stopped move therefore takes 5 updates (20 reference cycles
 and 7 updates to the first sample, whatever its length; the ramp it replaced took up to 34 updates
 at slow from the top of the line. Over every update of the logic bench's controller cases, the
 largest shortening on the running line was 0.950 of the largest coarse step at tt (an exchange
-in maintain), and every stopped move kept the sequence above (61 moves on commit cee4c4b).
+in maintain), and every one of the 61 stopped moves kept the sequence above (commit f6320b6).
 
 After reset the line runs (line_run resets high), and the first update loads code 0 into latches
 that came up in any state. That load is made on the running line, before the outputs open and
@@ -597,6 +599,10 @@ err clears.
        stopped move to the host's code runs, and from the release until lock
    * - error, or the monitor's err
      - low
+
+On a standby request out_en falls in the update that enters HOLD, and the acknowledge follows one
+update later at the earliest, so every output closes in a low half of its phase while the line
+still runs, before the receiver stops.
 
 We open the outputs in override because override is the bypass: the host sets the code, for
 example one trimmed at boot, and expects the phases to run at it. How good they are is then the
@@ -838,45 +844,55 @@ options of the line fit, and a shifted TDC capture offset is an option of the lo
 shortening is taken from the codes of every update of ``controller_cases.py`` on a sound line, at
 the corner's own temperature, against the line's largest coarse step.
 
-On commit d0c88a9 the logic bench gave failures = 0, listed_misses = 4, cases = 59,
-calibration_fail_cases = 6, unknown_outputs = 0 and reset_output_bits = 38, in 13 s of wall time
-and 27 s of CPU. Some of its figures:
+On commit f6320b6 the logic bench gave failures = 0, listed_misses = 1, cases = 71,
+calibration_fail_cases = 6, unknown_outputs = 0 and reset_output_bits = 41 (run
+``/work/runs/ctrl-logic-final``). Before the stopped moves, on commit ac068bb, it gave 65 cases and
+2 listed misses, the second being the largest shortening in one update at 1.248 coarse steps.
+Some of its figures:
 
-.. list-table:: Logic bench, model's plant with typed-in schematic figures, commit d0c88a9
+.. list-table:: Logic bench, model's plant with typed-in schematic figures, commit f6320b6
    :header-rows: 1
 
    * - case
      - result
    * - the band every 3 MHz, 19 and 23 fine steps a coarse step, K = 21, each corner
-     - 540 of 540 lock at one period; slowest 106 reference cycles (slow, 23 steps)
+     - 540 of 540 lock at one period; slowest 118 reference cycles (tt, 23 steps)
    * - count two taps long, every 20 MHz from 270 to 530 MHz, each corner
      - 42 of 42 lock, every one after a step down
    * - standby with ±10 °C at 400 MHz, each corner
-     - 6 of 6 with the handshake right; relock in 13 to 16 reference cycles from the release that
-       the sequencer sees, 20 to 23 from rx_en
+     - 6 of 6 with the handshake right; relock in 14 to 15 reference cycles from the release that
+       the sequencer sees, 21 to 22 from rx_en
    * - reference doubled while locked, each corner
-     - lock falls 55 to 57 updates after the change; relock in 58 to 102 reference cycles
+     - lock falls 2 updates after the change; relock in 74 to 78 reference cycles
    * - 266 to 533 MHz across standby, each corner
-     - kept codes rejected every time; lock in 79 to 125 reference cycles
+     - kept codes rejected every time; lock in 96 to 102 reference cycles
+   * - harmonic drop, tt, 266 to 533 MHz
+     - locked at (3,4,29), one stopped move to the start (0,3,0), relock in 82 cycles
+   * - failed check, tt 533 MHz, preset (7,4,31)
+     - stopped moves from (0,4,20) to (0,0,0) on the disable and from (7,4,31) to (0,3,0) after
+       the check, lock in 85 cycles
+   * - override release, tt 533 MHz
+     - override (2,4,20) made at once, outputs open on it; on release one stopped move from
+       (2,4,28) to (0,3,0), out_en low until lock, relock in 90 cycles; an override to (0,0,0)
+       is one stopped move, and the outputs open on it
+   * - out_en, tt 400 to 480 MHz
+     - no update with out_en high before lock; low from the loss of lock, 5 updates after the
+       change, until the relock 28 updates after it
+   * - every update of ``controller_cases.py``
+     - largest shortening of the running line 0.950 coarse steps (an exchange in maintain at
+       tt); 61 stopped moves, none out of sequence; out_en equal to lock at every update outside
+       override
    * - wrapper starts at tt, 533 MHz
      - reset: lock in 69 reference cycles; preset (1,0,20): checked, lock in 57; locked at
        (1,0,26): lock held, recount made
 
-Four cases are listed misses, each printed with its cause:
-
-- Wander across a range boundary while locked at tt (``logic_cases.py``): the range units differ
-  by up to 10 ps a stage, so a carry lands up to 44 ps of line off, and lock is low for 4 of 48
-  updates.
-- Drift across range boundaries while locked at fast, 300 MHz: the borrow from range 5 into range
-  4 lands 36 ps of line long, and lock is low for 5 updates (worst error 38.1 ps).
-- Dead fine stage at tt, 400 MHz: without fine steps the line at (2,1,x) lies 5.3 ps from one
-  period, inside the detector window, so lock at one period is right and the case's err cannot
-  come. The logic bench's dead fine stage at 446.25 MHz, where no code is within 40 ps, raises
-  err.
-- Largest shortening in one update: a ramp step from (6,0,0) to (5,3,0) at fast shortens the line
-  by 1.248 of its largest coarse step. A step from coarse 0 of a range to coarse 3 of the range
-  below shortens it by that range unit less three coarse steps, which the stage bench's range
-  units take to 1.18 (tt), 1.19 (slow) and 1.25 (fast) coarse steps at their worst boundary.
+One case is a listed miss, printed with its cause. In the dead fine stage at tt, 400 MHz, the line
+at (2,1,x) lies 5.3 ps from one period without fine steps, inside the detector window, so lock at
+one period is right and the case's err cannot come. The dead fine stage at 446.25 MHz, where no
+code is within 40 ps, raises err. Two more cases stay in the list of misses but pass now. The
+largest shortening passes because no update on the running line shortens it by more than a climb
+step. The drift across range boundaries at fast, 300 MHz, keeps lock at every update with a worst
+error of 37.5 ps, as it did on commit ac068bb.
 
 Relock from kept codes at every TDC count boundary is the model bench's relock cases: ±10 °C at
 both ends and the middle of the TDC's capture offset, beside a grid every 6 MHz. They judge the
@@ -1080,8 +1096,8 @@ Design review cases
        every update outside override, and the override release
    * - S1
      - range carry and borrow while locked
-     - logic bench wander cases at tt (a listed miss) and slow, and drift across range
-       boundaries at fast (a listed miss)
+     - logic bench wander cases at tt, slow and fast, and drift across range boundaries at fast
+       (still in the list of misses, and met)
    * - S5
      - windows that hold every drifted code, a run of 4 fine steps to the first turn that starts
        at a release while the count runs
