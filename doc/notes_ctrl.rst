@@ -844,9 +844,9 @@ options of the line fit, and a shifted TDC capture offset is an option of the lo
 shortening is taken from the codes of every update of ``controller_cases.py`` on a sound line, at
 the corner's own temperature, against the line's largest coarse step.
 
-On commit f6320b6 the logic bench gave failures = 0, listed_misses = 1, cases = 71,
-calibration_fail_cases = 6, unknown_outputs = 0 and reset_output_bits = 41 (run
-``/work/runs/ctrl-logic-final``). Before the stopped moves, on commit ac068bb, it gave 65 cases and
+On commit f6320b6 the logic bench (``signoff sim signoff/walphase.toml logic``) gave failures = 0,
+listed_misses = 1, cases = 71, calibration_fail_cases = 6, unknown_outputs = 0 and
+reset_output_bits = 41. Before the stopped moves, on commit ac068bb, it gave 65 cases and
 2 listed misses, the second being the largest shortening in one update at 1.248 coarse steps.
 Some of its figures:
 
@@ -893,6 +893,38 @@ code is within 40 ps, raises err. Two more cases stay in the list of misses but 
 largest shortening passes because no update on the running line shortens it by more than a climb
 step. The drift across range boundaries at fast, 300 MHz, keeps lock at every update with a worst
 error of 37.5 ps, as it did on commit ac068bb.
+
+The stopped moves shortened the slowest locks of the model bench, which were ramps down from
+presets near the top of the line, and left relock after standby alone, since a kept code that
+passes its check makes no large move. The figures are from the model fitted to the block decks
+(schematic), by ``signoff sim signoff/walphase.toml model --corner C`` on commit ac068bb before
+and on commits 32c15d3 to f6320b6 after, whose controller, plant and model are the same:
+
+.. list-table:: Model bench before and after the stopped moves (reference cycles)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - lock_time (limit 200)
+     - 176, 127
+     - 189, 124
+     - 175, 172
+   * - relock_standby (limit 64)
+     - 46, 45
+     - 23, 23
+     - 25, 25
+   * - slowest relock of the jump cases
+     - 94, 90
+     - 82, 106
+     - 110, 90
+
+one_period_model stayed 0, every one of the 2967, 2926 and 2932 lock cases locked, and
+out_of_range stayed 0 of 17 at each corner. At slow the jump cases relock more slowly because the
+ramp down from two periods used to hand over to track on a code close above the start, and the
+stopped move passes none. With the planted TDC fault the model bench at tt rejects 26 of 48 kept
+codes and gives relock_standby 128 cycles.
 
 Relock from kept codes at every TDC count boundary is the model bench's relock cases: ±10 °C at
 both ends and the middle of the TDC's capture offset, beside a grid every 6 MHz. They judge the
