@@ -804,6 +804,12 @@ a warning. The logic bench runs all three starts around the model's plant at tt,
 a thin top (``tests/logic/cosim_wrapper_top.sv``) that turns each vector to bit 0 on the right,
 as the plant takes them.
 
+The loop bench at tt on commit 915fa84 (``signoff sim signoff/walphase.toml loop --corner tt``,
+schematic with estimated wire loads) ran the deck with the line gate and the controller's line_run,
+line_hold and out_en, and locked at (0,4,14): 0.9973 periods, static phase error -5.08 ps, dither
+7.80 ps, power 5.79 mW, strobe 0.79 ps, duty error 0.51 %, and the settling within 5.9 % of the
+model's.
+
 Results
 -------
 
