@@ -18,8 +18,11 @@
 //                                       block before the reset release, so the controller
 //                                       measures and checks them before it tracks
 //   +locked +range=R +coarse=C +fine=F  the controller starts in maintain, locked, with
-//                                       those codes, and recounts at its first update;
+//                                       those codes, as it runs in service: the last load
+//                                       done and the timed recount 63 updates away;
 //                                       rst_n is not used
+//   +recount                            with +locked, the timed recount falls due at the
+//                                       first update instead
 module ctrl_cosim (
   input  logic        uclk,
   input  logic        rst_n,
@@ -82,6 +85,7 @@ module ctrl_cosim (
   logic core_rst_n = 1'b1;
   bit   preset = 1'b0;
   bit   locked = 1'b0;
+  bit   recount = 1'b0;
 
   always @(uclk)
     if (uclk === 1'b0 || uclk === 1'b1)
@@ -126,6 +130,7 @@ module ctrl_cosim (
   initial begin
     preset = $test$plusargs("preset");
     locked = $test$plusargs("locked");
+    recount = $test$plusargs("recount");
     if (preset || locked)
       if (!$value$plusargs("range=%d", code_range) || !$value$plusargs("coarse=%d", code_coarse)
           || !$value$plusargs("fine=%d", code_fine)) begin
@@ -155,7 +160,8 @@ module ctrl_cosim (
       dut.core.lock_q = 1'b1;
       dut.core.inside_q = dut.core.LOCK_UPDATES;
       dut.core.blank_q = 2'd0;
-      dut.core.timer_q = '1;
+      dut.core.timer_q = recount ? '1 : '0;
+      dut.core.loaded_q = 1'b1;
     end
   end
 

@@ -89,9 +89,16 @@ def level(time, changes, initial=0):
     return values
 
 
-def short_run(tmp_path, offsets, positions, count=9, lock=True, high_time=None, strobe_extra=4e-12, tap3_late=0.0):
+# Each block's supply current (A) in the known runs, and the TDC's more while it is armed
+BLOCK_CURRENTS = {"receiver": 0.1e-3, "line": 0.5e-3, "load": 0.3e-3, "tdc": 0.2e-3, "detector": 0.15e-3,
+                  "outputs": 0.4e-3, "multiplexers": 0.25e-3, "rest": 0.1e-3}
+ARMED_CURRENT = 1e-3
+
+
+def short_run(tmp_path, offsets, positions, count=9, lock=True, high_time=None, strobe_extra=4e-12, tap3_late=0.0,
+              tap5_late=0.0, armed=True):
     """A short run: line output edges at one period plus `offsets`, the code at each update from
-    `positions`, and the TDC read at the second update."""
+    `positions`, and, when `armed`, the TDC armed at the first update and read at the second."""
     cycles = len(offsets)
     time = np.arange(0, (cycles + 2) * PERIOD, 1e-12)
     reference = np.arange(cycles + 1) * PERIOD + 1e-9
@@ -105,19 +112,21 @@ def short_run(tmp_path, offsets, positions, count=9, lock=True, high_time=None, 
         "v(lock)": np.full_like(time, VDD if lock else 0.0),
         "v(err)": np.zeros_like(time),
         "v(win)": np.full_like(time, VDD),
-        "v(arm)": level(time, [(uclk[0] + 100e-12, 1), (uclk[1] + 100e-12, 0)]),
+        "v(arm)": level(time, [(uclk[0] + 100e-12, 1), (uclk[1] + 100e-12, 0)] if armed else []),
         "v(clock)": square(time, output + 200e-12, high, VDD),
         "v(strobe)": square(time, output + 200e-12 + PERIOD / 4 + strobe_extra, high, VDD),
         "v(vdd)": np.full_like(time, VDD),
-        "i(vsupply)": np.full_like(time, -2e-3),
         "v(line_long)": np.zeros_like(time),
         "v(line_short)": np.zeros_like(time),
         loop.HARMONIC_CLOCK: square(time, reference, PERIOD / 2, VDD),
         "v(xdut.xpd.h3_d)": square(time, np.append(reference[0] - 5 * PERIOD / 8, reference + 3 * PERIOD / 8)
                                    + tap3_late, PERIOD / 2, VDD),
-        "v(xdut.xpd.h5_d)": square(time, np.append(reference[0] - 7 * PERIOD / 8, reference + PERIOD / 8),
-                                   PERIOD / 2, VDD),
+        "v(xdut.xpd.h5_d)": square(time, np.append(reference[0] - 7 * PERIOD / 8, reference + PERIOD / 8)
+                                   + tap5_late, PERIOD / 2, VDD),
     }
+    for block, current in BLOCK_CURRENTS.items():
+        columns[loop.SUPPLY_CURRENTS[block]] = np.full_like(time, -current)
+    columns[loop.SUPPLY_CURRENTS["tdc"]] -= ARMED_CURRENT * columns["v(arm)"] / VDD
     for index in range(22):
         columns[f"v(q{index})"] = level(time, [(uclk[0] + 1e-9, 1 if index < count else 0)])
     codes = [divmod(position, loop.K_FINE_PER_COARSE) for position in positions]
@@ -139,37 +148,91 @@ def short_run(tmp_path, offsets, positions, count=9, lock=True, high_time=None, 
 
 def test_hold_figures_from_a_known_dither(tmp_path):
     offsets = np.where(np.arange(16) % 2 == 0, 3e-12, -5e-12)
-    waves = short_run(tmp_path, offsets, [50] * 5)
+    waves = short_run(tmp_path, offsets, [50] * 5, armed=False)
     found = loop.hold_run_figures(waves, PERIOD, VDD)
     assert found["held"]
     assert found["line_delay_periods"] == pytest.approx(1.0, abs=0.01)
     assert found["phase_error_ps"] == pytest.approx(-1.0, abs=0.3)
     assert found["dither_pp_ps"] == pytest.approx(8.0, abs=0.3)
     assert found["strobe_shift_error_ps"] == pytest.approx(4.0, abs=0.3)
-    assert found["power_mw"] == pytest.approx(2.4, rel=0.01)
+    assert found["power_hold_mw"] == pytest.approx(2.4, rel=0.01)
     assert found["duty_error_pct"] == pytest.approx(0.0, abs=0.2)
 
 
+def test_hold_figures_split_the_power_by_block(tmp_path):
+    found = loop.hold_run_figures(short_run(tmp_path, np.zeros(16), [50] * 5, armed=False), PERIOD, VDD)
+    for block, current in BLOCK_CURRENTS.items():
+        assert found[f"power_{block}_mw"] == pytest.approx(VDD * current * 1e3, rel=1e-3)
+    assert found["power_hold_mw"] == pytest.approx(VDD * sum(BLOCK_CURRENTS.values()) * 1e3, rel=1e-3)
+
+
+def test_a_hold_run_that_recounts_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="armed"):
+        loop.hold_run_figures(short_run(tmp_path, np.zeros(16), [50] * 5), PERIOD, VDD)
+
+
+def test_recount_energy_is_the_step_run_less_the_hold_run(tmp_path):
+    (tmp_path / "step").mkdir()
+    (tmp_path / "hold").mkdir()
+    start = loop.Code(0, 2, 7).position()
+    step = loop.step_run_figures(short_run(tmp_path / "step", np.zeros(16), [start, start - 1] + [start] * 3), PERIOD,
+                                 VDD, loop.Code(0, 2, 7))
+    hold = loop.hold_run_figures(short_run(tmp_path / "hold", np.zeros(16), [start] * 5, armed=False), PERIOD, VDD)
+    # armed for one update, four periods
+    assert loop.recount_energy_pj(step, hold) == pytest.approx(VDD * ARMED_CURRENT * 4 * PERIOD * 1e12, rel=0.01)
+    with pytest.raises(measure.MeasurementError):
+        loop.recount_energy_pj(hold, step)
+    with pytest.raises(measure.MeasurementError, match="span"):
+        loop.recount_energy_pj(step | {"span": (0.0, 1e-9)}, hold)
+
+
 def test_harmonic_check_at_one_period(tmp_path):
-    found = loop.hold_run_figures(short_run(tmp_path, np.zeros(16), [50] * 5), PERIOD, VDD)
+    found = loop.hold_run_figures(short_run(tmp_path, np.zeros(16), [50] * 5, armed=False), PERIOD, VDD)
     assert found["harmonic_flags"] == 0
-    assert found["harmonic_margin_ps"] == pytest.approx(PERIOD / 8 * 1e12, abs=1.0)
+    assert found["harmonic_one_period_ps"] == pytest.approx(PERIOD / 8 * 1e12, abs=1.0)
+    assert found["harmonic_tap5_hold_ps"] == pytest.approx(PERIOD / 8 * 1e12, abs=1.0)
+    assert found["harmonic_long_ps"] == pytest.approx(loop.SHORTEST_PERIOD / 16 * 1e12, abs=1.0)
 
 
-def test_harmonic_margin_follows_a_late_tap(tmp_path):
-    waves = short_run(tmp_path, np.zeros(16), [50] * 5, tap3_late=100e-12)
-    assert loop.hold_run_figures(waves, PERIOD, VDD)["harmonic_margin_ps"] == pytest.approx(
-        PERIOD / 8 * 1e12 - 100, abs=1.0)
+def test_harmonic_margins_follow_late_taps(tmp_path):
+    waves = short_run(tmp_path, np.zeros(16), [50] * 5, tap3_late=100e-12, tap5_late=-40e-12, armed=False)
+    found = loop.hold_run_figures(waves, PERIOD, VDD)
+    assert found["harmonic_one_period_ps"] == pytest.approx(PERIOD / 8 * 1e12 - 100, abs=1.0)
+    assert found["harmonic_long_ps"] == pytest.approx(loop.SHORTEST_PERIOD / 16 * 1e12 + 100, abs=1.0)
+    assert found["harmonic_tap5_hold_ps"] == pytest.approx(PERIOD / 8 * 1e12 - 40, abs=1.0)
+
+
+def test_harmonic_input_at_the_wrong_level_gives_no_margin(tmp_path):
+    waves = short_run(tmp_path, np.zeros(16), [50] * 5, tap3_late=PERIOD / 4, armed=False)
+    found = loop.hold_run_figures(waves, PERIOD, VDD)
+    assert found["harmonic_one_period_ps"] == found["harmonic_long_ps"] == found["harmonic_tap5_hold_ps"] == 0.0
+
+
+def test_harmonic_worst_takes_the_least_of_either_run():
+    first = {"harmonic_one_period_ps": 150.0, "harmonic_long_ps": 130.0, "harmonic_tap5_hold_ps": 200.0}
+    second = {"harmonic_one_period_ps": 90.0, "harmonic_long_ps": 300.0, "harmonic_tap5_hold_ps": 180.0}
+    assert loop.harmonic_worst(first, second) == 90.0
+    assert loop.harmonic_worst(second, first) == 90.0
+    assert loop.harmonic_worst(first) == 130.0
+    with pytest.raises(KeyError):
+        loop.harmonic_worst({"harmonic_one_period_ps": 1.0})
+
+
+def test_harmonic_run_figures(tmp_path):
+    found = loop.harmonic_run_figures(short_run(tmp_path, np.zeros(8), [50] * 3, armed=False), PERIOD, VDD)
+    assert found["held"]
+    assert found["line_delay_periods"] == pytest.approx(1.0, abs=0.01)
+    assert found["harmonic_one_period_ps"] == pytest.approx(PERIOD / 8 * 1e12, abs=1.0)
 
 
 def test_hold_figures_see_a_long_high_time(tmp_path):
     offsets = np.zeros(16)
-    waves = short_run(tmp_path, offsets, [50] * 5, high_time=0.56 * PERIOD)
+    waves = short_run(tmp_path, offsets, [50] * 5, high_time=0.56 * PERIOD, armed=False)
     assert loop.hold_run_figures(waves, PERIOD, VDD)["duty_error_pct"] == pytest.approx(6.0, abs=0.2)
 
 
 def test_lock_dropped_in_a_hold_run_is_seen(tmp_path):
-    waves = short_run(tmp_path, np.zeros(16), [50] * 5, lock=False)
+    waves = short_run(tmp_path, np.zeros(16), [50] * 5, lock=False, armed=False)
     assert not loop.hold_run_figures(waves, PERIOD, VDD)["held"]
 
 
@@ -281,3 +344,18 @@ def test_model_lock_code_is_the_nearest_with_room_to_dither():
     assert loop.model_lock_code(line, 2 * PERIOD, room=4).position() > code.position()
     with pytest.raises(deck.SimulationError):
         loop.model_lock_code(line, PERIOD, room=20)
+
+
+class OffsetLine(LinearLine):
+    def line_ps(self, code):
+        return 1500.0 + super().line_ps(code)
+
+
+def test_harmonic_code_keeps_the_reference_in_the_band():
+    # 1682 ps at (0, 0, 26) and 147 ps more a coarse step: (0, 2, 26) is the first in the band
+    assert loop.harmonic_code(OffsetLine(), 0.0) == ((0, 2, loop.HARMONIC_FINE), pytest.approx(1976e-12))
+    # the probe's offset moves the line, and with it the code
+    assert loop.harmonic_code(OffsetLine(), 60.0)[0] == (0, 1, loop.HARMONIC_FINE)
+    # a short line reaches the band at no coarse code of range 0, so coarse is 4
+    code, period = loop.harmonic_code(LinearLine(step_ps=2.0), 0.0)
+    assert code == (0, 4, loop.HARMONIC_FINE) and period < loop.SHORTEST_PERIOD

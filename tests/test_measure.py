@@ -383,6 +383,36 @@ def test_supply_power_rejects_wrong_sign_and_window():
         measure.supply_power_mw(time, voltage, np.full_like(time, -2.5e-3), 5 * NS, 12 * NS)
 
 
+def test_supply_energy_over_a_window():
+    time = np.array([0.0, 1.0, 2.0]) * NS
+    current = np.array([-1e-3, -2e-3, -3e-3])
+    # 1.2 V at 1.5 to 2.5 mA: 2.4 mW over 1 ns
+    assert measure.supply_energy_pj(time, np.full(3, 1.2), current, 0.5 * NS, 1.5 * NS) == pytest.approx(2.4)
+    with pytest.raises(MeasurementError, match="negative"):
+        measure.supply_energy_pj(time, np.full(3, 1.2), -current)
+
+
+def test_event_energy_is_the_difference_of_two_windows():
+    assert measure.event_energy_pj(36.5, 12.0) == pytest.approx(24.5)
+    with pytest.raises(MeasurementError, match="less"):
+        measure.event_energy_pj(12.0, 36.5)
+    for garbled in (float("nan"), -3.0):
+        with pytest.raises(MeasurementError):
+            measure.event_energy_pj(garbled, 12.0)
+        with pytest.raises(MeasurementError):
+            measure.event_energy_pj(36.5, garbled)
+
+
+def test_average_power_spreads_an_event_over_its_interval():
+    # 40 pJ over 256 periods of 2 ns is 78.125 uW
+    assert measure.average_power_mw(5.0, 40.0, 2e-9, 256) == pytest.approx(5.078125)
+    assert measure.average_power_mw(5.0, 0.0, 2e-9, 256) == pytest.approx(5.0)
+    for window, event, period, cycles in ((5.0, 40.0, 0.0, 256), (5.0, 40.0, 2e-9, 0), (float("nan"), 40.0, 2e-9, 256),
+                                          (5.0, -1.0, 2e-9, 256)):
+        with pytest.raises(MeasurementError):
+            measure.average_power_mw(window, event, period, cycles)
+
+
 # Sampled logic
 
 def test_logic_samples():

@@ -54,7 +54,8 @@ def test_ports(name):
 
 TOP = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + CODES + ["load"] + [f"s{index}" for index in range(8)]
        + ["uclk", "early", "late", "win", "line_long", "line_short"] + [f"q{index}" for index in range(22)]
-       + [f"ph{index}" for index in range(1, 9)] + ["clock", "strobe"])
+       + [f"ph{index}" for index in range(1, 9)] + ["clock", "strobe"]
+       + ["vdd_rx", "vdd_line", "vdd_load", "vdd_tdc", "vdd_pd", "vdd_out", "vdd_mux"])
 
 
 def test_top_ports():

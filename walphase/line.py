@@ -95,6 +95,12 @@ def cut_top(path, bench, left_out, copied):
         raise deck.SimulationError(f"{path} has no .subckt walphase")
     ports, body = found[1].split(), found[2].split("\n")
 
+    # These decks have one supply, so every block's supply port is tied to vdd.
+    tied = set(loop.SUPPLIES) - {"vdd", "vss"}
+    body = [line if line.startswith("*") else " ".join("vdd" if word in tied else word for word in line.split())
+            for line in body]
+    ports = [port for port in ports if port not in tied]
+
     def name(line):
         return line.split()[0].lower() if line.split() else ""
 

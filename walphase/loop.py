@@ -18,8 +18,16 @@ CODE_BITS = ([f"range_bin{index}" for index in range(3)] + [f"coarse_bin{index}"
              + [f"fine_bin{index}" for index in range(5)])
 STATE_BITS = [f"state{index}" for index in range(3)]
 
+# Each block's supply port of the top level, fed by a source of its own in the loop deck
+BLOCK_SUPPLIES = {"receiver": "vdd_rx", "line": "vdd_line", "load": "vdd_load", "tdc": "vdd_tdc",
+                  "detector": "vdd_pd", "outputs": "vdd_out", "multiplexers": "vdd_mux", "rest": "vdd"}
+SUPPLIES = [*BLOCK_SUPPLIES.values(), "vss"]
+SUPPLY_CURRENTS = {block: f"i(vsupply_{block})" for block in BLOCK_SUPPLIES}
+
+
 PORTS = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + ["load"] + SELECT_LINES
-         + ["uclk", "early", "late", "win", "line_long", "line_short"] + TDC_LINES + PHASES + ["clock", "strobe", "vdd", "vss"])
+         + ["uclk", "early", "late", "win", "line_long", "line_short"] + TDC_LINES + PHASES + ["clock", "strobe"]
+         + SUPPLIES)
 
 # Controller through d_cosim, ports in the order of benches/ctrl_cosim.sv
 CONTROLLER_INPUTS = ["uclk", "rst_n", "early", "late", "win", "line_long", "line_short"] + TDC_LINES
@@ -40,8 +48,8 @@ SETTLED_CYCLES = 16
 FULL_RESET_RELEASE_NS = 4.0
 FULL_STOP_NS = 150.0
 
-# Short runs on transistors: the step run starts STEP_FINE_STEPS above the lock code, the hold
-# run at it; both start locked with the background recount due at the first update
+# Short runs on transistors, both started locked: the step run STEP_FINE_STEPS above the lock code
+# with the timed recount due at its first update, the hold run at the lock code as in service
 STEP_FINE_STEPS = 1
 PROBE_CYCLES = 3
 PROBE_ROOM_STEPS = 4
@@ -49,13 +57,25 @@ SHORT_CYCLES = 10
 HOLD_WINDOW_CYCLES = 8
 FIRST_EDGE_NS = 1.0
 
+# In service a timed recount comes once in 64 updates of four reference cycles
+RECOUNT_INTERVAL_CYCLES = 256
+
+# Harmonic run: a short hold run at the fine-heavy lock code of range 0, whose stage has the largest
+# rise-fall difference that range 0 reaches. Coarse is the least that keeps the reference in the band,
+# or 4 where none does.
+HARMONIC_FINE = 26
+HARMONIC_CYCLES = 6
+HARMONIC_WINDOW_CYCLES = 4
+SHORTEST_PERIOD = 1 / 533e6
+
 # The harmonic check's clock in the detector and its flops' inputs from tap 3 and from tap 5,
 # inverted, with their levels at one period
 HARMONIC_CLOCK = "v(xdut.xpd.rc)"
 HARMONIC_INPUTS = {"v(xdut.xpd.h3_d)": "low", "v(xdut.xpd.h5_d)": "low"}
 
 WATCHED = (["v(xdut.p0)", "v(xdut.p8)", "v(uclk)", "v(lock)", "v(err)", "v(win)", "v(arm)", "v(clock)", "v(strobe)",
-            "v(vdd)", "i(vsupply)", "v(line_long)", "v(line_short)", HARMONIC_CLOCK, *HARMONIC_INPUTS]
+            "v(vdd)", *SUPPLY_CURRENTS.values(), "v(line_long)", "v(line_short)", HARMONIC_CLOCK,
+            *HARMONIC_INPUTS]
            + [f"v({name})" for name in CODE_BITS + TDC_LINES])
 
 
@@ -101,9 +121,11 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def controller_lines(mode, code, vdd):
+def controller_lines(mode, code, vdd, recount=False):
     range_code, coarse, fine = code
     arguments = ["./ctrl_cosim.vvp", f"+{mode}", f"+range={range_code}", f"+coarse={coarse}", f"+fine={fine}"]
+    if recount:
+        arguments.append("+recount")
     quoted = " ".join(f'"{argument}"' for argument in arguments)
     return [
         "* controller: RTL in Icarus through d_cosim",
@@ -148,15 +170,16 @@ def mux_states(selects=(("xmux_clock", CLOCK_SELECT), ("xmux_strobe", STROBE_RES
             for instance, select in selects for branch in range(8)]
 
 
-def compose(corner, mode, code, period, stop_ns, waves):
+def compose(corner, mode, code, period, stop_ns, waves, recount=False):
     half = period / 2
     if mode == "preset":
         reset = [f"vreset reset_source 0 pwl(0 0 {FULL_RESET_RELEASE_NS}n 0 {FULL_RESET_RELEASE_NS + 0.1}n {{vdd}})"]
     else:
         reset = ["vreset reset_source 0 {vdd}"]
     lines = [
-        "* supply, sensed for power",
-        "vsupply vdd 0 {vdd}",
+        "* Each block's supply has a source of its own, for its current. One source with 0 V sense",
+        "* sources in series left the operating point without convergence.",
+        *[f"vsupply_{block} {port} 0 {{vdd}}" for block, port in BLOCK_SUPPLIES.items()],
         "",
         "* reference pad: 50 ohm source, 100 ps edges",
         f"vreference source 0 pulse(0 {{vdd}} {FIRST_EDGE_NS}n 100p 100p {half - 100e-12:.6g} {period:.6g})",
@@ -167,12 +190,12 @@ def compose(corner, mode, code, period, stop_ns, waves):
         *reset,
         "rreset reset_source rst_n 1k",
         "",
-        f"xdut {' '.join(PORTS[:-2])} vdd 0 walphase",
+        f"xdut {' '.join(PORTS[:-1])} 0 walphase",
         "",
         "* pins of the PHY",
         *[f"cload_{name} {name} 0 {OUTPUT_LOAD_FF}f" for name in PHASES + ["clock", "strobe"]],
         "",
-        *controller_lines(mode, code, corner.vdd),
+        *controller_lines(mode, code, corner.vdd, recount),
         "",
         *latch_states(code),
         *mux_states(),
@@ -290,28 +313,68 @@ def lock_held(time, columns, vdd):
     return bool(locked.size and locked.all() and not flagged.any())
 
 
-def harmonic_figures(time, columns, vdd, start, stop):
+def harmonic_figures(time, columns, vdd, start, stop, period):
     """The harmonic check at one period: updates after the first at which either flag was high (the
-    first samples a line still filling, and the controller skips it), and the least time from a
-    sampling edge to an edge of a flop's input, each input at its right level."""
+    first samples a line still filling, and the controller skips it), and its flops' margins at the
+    clock edges in [start, stop].
+
+    At one period tap 3's copy is low at the clock, and its last edge before it is tap 3's fall: the
+    one-period margin is the time from that edge to the clock. With the line at 1.5 periods of a
+    reference of period P, tap 3's fall lands P/16 + (T/8 - margin) after the clock, since the skew of
+    the line's falling edges and of the copy against the clock stays what it is at this code; P is no
+    shorter than the band's shortest period, which we take. Tap 5's copy is inverted and low at the
+    clock, and rises with tap 5's fall after it: that time is tap 5's hold."""
     flags = (measure.logic_samples(time, columns["v(uclk)"], columns["v(line_long)"], vdd)
              | measure.logic_samples(time, columns["v(uclk)"], columns["v(line_short)"], vdd))[1:]
     clock = measure.crossings(time, columns[HARMONIC_CLOCK], vdd / 2, "rise")
     clock = clock[(clock >= start) & (clock <= stop)]
     if clock.size == 0:
-        raise measure.MeasurementError("no harmonic check clock edge in the hold window")
-    margin = np.inf
+        raise measure.MeasurementError("no harmonic check clock edge in the window")
+    found = {"harmonic_flags": float(flags.sum())}
+    edges = {}
     for name, expected in HARMONIC_INPUTS.items():
         levels = measure.sample(time, columns[name], clock) > vdd / 2
         if np.any(levels != (expected == "high")):
-            return {"harmonic_flags": float(flags.sum()), "harmonic_margin_ps": 0.0}
-        edges = np.sort(np.concatenate([measure.crossings(time, columns[name], vdd / 2, edge)
-                                        for edge in ("rise", "fall")]))
-        if edges.size == 0:
-            raise measure.MeasurementError(f"{name} never moved in the hold run")
-        nearest = np.min(np.abs(edges[None, :] - clock[:, None]), axis=1)
-        margin = min(margin, float(nearest.min()))
-    return {"harmonic_flags": float(flags.sum()), "harmonic_margin_ps": margin * 1e12}
+            return found | {"harmonic_one_period_ps": 0.0, "harmonic_long_ps": 0.0, "harmonic_tap5_hold_ps": 0.0}
+        edges[name] = np.sort(np.concatenate([measure.crossings(time, columns[name], vdd / 2, edge)
+                                              for edge in ("rise", "fall")]))
+
+    tap3, tap5 = edges["v(xdut.xpd.h3_d)"], edges["v(xdut.xpd.h5_d)"]
+    before = np.searchsorted(tap3, clock) - 1
+    after = np.searchsorted(tap5, clock)
+    if before.min() < 0 or after.max() >= tap5.size:
+        raise measure.MeasurementError("a harmonic check clock edge without a tap edge on both sides")
+    one_period = clock - tap3[before]
+    long = SHORTEST_PERIOD / 16 + period / 8 - one_period
+    return found | {"harmonic_one_period_ps": float(one_period.min()) * 1e12,
+                    "harmonic_long_ps": float(long.min()) * 1e12,
+                    "harmonic_tap5_hold_ps": float((tap5[after] - clock).min()) * 1e12}
+
+
+def harmonic_worst(*figures):
+    """The least harmonic check margin of the runs' figures."""
+    parts = ("harmonic_one_period_ps", "harmonic_long_ps", "harmonic_tap5_hold_ps")
+    return min(found[part] for found in figures for part in parts)
+
+
+def block_powers(time, columns, start, stop):
+    """Power (mW) of each block's supply over the window."""
+    return {block: measure.supply_power_mw(time, columns["v(vdd)"], columns[current], start, stop)
+            for block, current in SUPPLY_CURRENTS.items()}
+
+
+def tdc_energy_pj(time, columns):
+    """Energy (pJ) of a whole run on the TDC's supply, which also feeds its arm buffer."""
+    return measure.supply_energy_pj(time, columns["v(vdd)"], columns[SUPPLY_CURRENTS["tdc"]])
+
+
+def recount_energy_pj(step, hold):
+    """A recount's energy: the step run recounts at its first update and the hold run does not, and
+    their reference and TDC are the same, so the TDC supply's energy over the same span of both
+    differs by the recount alone."""
+    if not np.allclose(step["span"], hold["span"], rtol=0, atol=1e-12):
+        raise measure.MeasurementError(f"the step and hold runs span {step['span']} and {hold['span']} s")
+    return measure.event_energy_pj(step["tdc_energy_pj"], hold["tdc_energy_pj"])
 
 
 def step_run_figures(waves, period, vdd, start):
@@ -323,6 +386,8 @@ def step_run_figures(waves, period, vdd, start):
         "count": tdc_count(time, columns, vdd),
         "sign": correction_sign(positions, start.position()),
         "held": lock_held(time, columns, vdd),
+        "span": (time[0], time[-1]),
+        "tdc_energy_pj": tdc_energy_pj(time, columns),
     }
 
 
@@ -331,21 +396,54 @@ def hold_run_figures(waves, period, vdd):
     entering, leaving = measure.line_edges(time, columns["v(xdut.p0)"], columns["v(xdut.p8)"], vdd / 2)
     if len(leaving) < HOLD_WINDOW_CYCLES + 1:
         raise measure.MeasurementError(f"only {len(leaving)} edges left the line")
+    if columns["v(arm)"].max() > vdd / 2:
+        raise measure.MeasurementError("the TDC was armed in the hold run, which starts with no recount due")
     start = entering[len(leaving) - HOLD_WINDOW_CYCLES]
     stop = entering[len(leaving) - 1] + period / 2
     clock = [measure.crossings(time, columns["v(clock)"], vdd / 2, edge) for edge in ("rise", "fall")]
     strobe = [measure.crossings(time, columns["v(strobe)"], vdd / 2, edge) for edge in ("rise", "fall")]
     duty = max(measure.duty_error(*clock, period, start, stop), measure.duty_error(*strobe, period, start, stop))
+    blocks = block_powers(time, columns, start, stop)
     return {
         "held": lock_held(time, columns, vdd),
         "in_window": in_window(time, columns, vdd),
         "line_delay_periods": measure.line_delay_periods(entering, leaving, start, stop),
         "phase_error_ps": measure.static_phase_error(entering, leaving, start, stop) * 1e12,
         "dither_pp_ps": measure.dither_peak_to_peak(entering, leaving, start, stop) * 1e12,
-        "power_mw": measure.supply_power_mw(time, columns["v(vdd)"], columns["i(vsupply)"], start, stop),
+        **{f"power_{block}_mw": value for block, value in blocks.items()},
+        "power_hold_mw": sum(blocks.values()),
         "strobe_shift_error_ps": measure.strobe_shift_error(clock[0], strobe[0], period, start, stop) * 1e12,
         "duty_error_pct": duty * 100,
-    } | harmonic_figures(time, columns, vdd, start, stop)
+        "span": (time[0], time[-1]),
+        "tdc_energy_pj": tdc_energy_pj(time, columns),
+    } | harmonic_figures(time, columns, vdd, start, stop, period)
+
+
+def harmonic_run_figures(waves, period, vdd):
+    time, columns = measure.read_waveforms(waves, WATCHED)
+    entering, leaving = measure.line_edges(time, columns["v(xdut.p0)"], columns["v(xdut.p8)"], vdd / 2)
+    if len(leaving) < HARMONIC_WINDOW_CYCLES + 1:
+        raise measure.MeasurementError(f"only {len(leaving)} edges left the line in the harmonic run")
+    start = entering[len(leaving) - HARMONIC_WINDOW_CYCLES]
+    stop = entering[len(leaving) - 1] + period / 2
+    return {
+        "held": lock_held(time, columns, vdd),
+        "line_delay_periods": measure.line_delay_periods(entering, leaving, start, stop),
+    } | harmonic_figures(time, columns, vdd, start, stop, period)
+
+
+def harmonic_code(line, line_offset_ps):
+    """The fine-heavy code of range 0 for the harmonic run, and the period (s) at which it is the lock
+    code: the fitted line's delay there plus the offset that the probe found."""
+    chosen = None
+    for coarse in range(5):
+        code = Code(0, coarse, HARMONIC_FINE)
+        chosen = code, (line.line_ps(code) + line_offset_ps) * 1e-12
+        if chosen[1] >= SHORTEST_PERIOD:
+            break
+    if not chosen[1] > 0:
+        raise deck.SimulationError(f"the line at {tuple(chosen[0])} is {chosen[1] * 1e12:.1f} ps long")
+    return chosen
 
 
 def settling_error_pct(transistor_errors, model_errors, final_error, model_final_error):
@@ -356,7 +454,7 @@ def settling_error_pct(transistor_errors, model_errors, final_error, model_final
 
 def run(corner, frequency=REFERENCE_HZ):
     """Probe run on transistors at the model's lock code, settling run in the model corrected by the
-    probe, then the step and hold runs on transistors, side by side."""
+    probe, then the step, hold and harmonic runs on transistors, side by side."""
     from . import model
 
     period = 1 / frequency
@@ -388,13 +486,22 @@ def run(corner, frequency=REFERENCE_HZ):
 
     settling = model.settling_run(parameters, frequency, lock.shifted(PRESET_OFFSET_STEPS))
     start = lock.shifted(STEP_FINE_STEPS)
+    harmonic_lock, harmonic_period = harmonic_code(line, line_offset_ps)
+    harmonic_stop_ns = FIRST_EDGE_NS + HARMONIC_CYCLES * harmonic_period * 1e9
     logs = run_decks(corner, {
-        "step": compose(corner, "locked", start, period, stop_ns, "step.txt"),
+        "step": compose(corner, "locked", start, period, stop_ns, "step.txt", recount=True),
         "hold": compose(corner, "locked", lock, period, stop_ns, "hold.txt"),
+        "harmonic": compose(corner, "locked", harmonic_lock, harmonic_period, harmonic_stop_ns, "harmonic.txt"),
     })
     logs |= probe_logs
     step = step_run_figures(corner.folder / "step.txt", period, corner.vdd, start)
     hold = hold_run_figures(corner.folder / "hold.txt", period, corner.vdd)
+    harmonic = harmonic_run_figures(corner.folder / "harmonic.txt", harmonic_period, corner.vdd)
+
+    # Power in service: the hold window, with one recount's energy spread over the cycles between
+    # recounts
+    recount_pj = recount_energy_pj(step, hold)
+    power_mw = measure.average_power_mw(hold["power_hold_mw"], recount_pj, period, RECOUNT_INTERVAL_CYCLES)
 
     expected_count = model.tdc_count(parameters, period)
     model_errors = model.phase_step(parameters, frequency, start, SHORT_CYCLES)
@@ -406,8 +513,18 @@ def run(corner, frequency=REFERENCE_HZ):
     right_sign = step["sign"] == -int(np.sign(STEP_FINE_STEPS))
     locked = (bool(settling["locked"]) and step["held"] and hold["held"] and hold["in_window"]
               and hold["harmonic_flags"] == 0 and right_count and right_sign)
-    found = {key: value for key, value in hold.items() if key not in ("held", "in_window")}
+    found = {key: value for key, value in hold.items() if key not in ("held", "in_window", "span", "tdc_energy_pj")}
+    found |= {f"harmonic_run_{key.removeprefix('harmonic_')}": value for key, value in harmonic.items()
+              if key.startswith("harmonic_")}
     found |= {
+        "power_mw": power_mw,
+        "recount_energy_pj": recount_pj,
+        "harmonic_margin_worst_ps": harmonic_worst(hold, harmonic),
+        "harmonic_run_lock_held": 1.0 if harmonic["held"] else 0.0,
+        "harmonic_run_line_delay_periods": harmonic["line_delay_periods"],
+        "harmonic_run_reference_mhz": 1e-6 / harmonic_period,
+        "harmonic_run_range": float(harmonic_lock[0]), "harmonic_run_coarse": float(harmonic_lock[1]),
+        "harmonic_run_fine": float(harmonic_lock[2]),
         "locked": 1.0 if locked else 0.0,
         "settling_error_pct": error_pct,
         "settling_run_locked": 1.0 if settling["locked"] else 0.0,
@@ -486,7 +603,7 @@ def full_run_figures(waves, period, vdd):
         "line_delay_periods": measure.line_delay_periods(entering, leaving, start, stop),
         "phase_error_ps": measure.static_phase_error(entering, leaving, start, stop) * 1e12,
         "dither_pp_ps": measure.dither_peak_to_peak(entering, leaving, start, stop) * 1e12,
-        "power_mw": measure.supply_power_mw(time, columns["v(vdd)"], columns["i(vsupply)"], start, stop),
+        "power_mw": sum(block_powers(time, columns, start, stop).values()),
         "strobe_shift_error_ps": measure.strobe_shift_error(clock[0], strobe[0], period, start, stop) * 1e12,
         "duty_error_pct": duty * 100,
         "lock_updates": float(sum(updates)),

@@ -387,8 +387,8 @@ def peak_to_peak(values):
 
 # Supply and logic
 
-def supply_power_mw(time, voltage, current, start=None, stop=None):
-    """Time-averaged power (mW) from a supply's voltage and its source current.
+def supply_energy_pj(time, voltage, current, start=None, stop=None):
+    """Energy (pJ) that a supply delivers over [start, stop], from its voltage and its source current.
 
     ngspice gives a source's current as negative while it delivers power.
     """
@@ -396,13 +396,42 @@ def supply_power_mw(time, voltage, current, start=None, stop=None):
     _, current = _trace(time, current)
     time, power = _cut(time, -voltage * current, start, stop)
 
-    # Time steps are uneven, so the mean is taken over time, not samples.
-    energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(time))
-    mean = energy / (time[-1] - time[0])
-    if mean < 0:
+    # Time steps are uneven, so the sum is taken over time, not samples.
+    energy = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(time)))
+    if energy < 0:
         raise MeasurementError(
-            f"mean supply power is {mean * 1e3:.6g} mW, negative; check the current's sign")
-    return mean * 1e3
+            f"supply energy is {energy * 1e12:.6g} pJ, negative; check the current's sign")
+    return energy * 1e12
+
+
+def supply_power_mw(time, voltage, current, start=None, stop=None):
+    """Time-averaged power (mW) from a supply's voltage and its source current."""
+    time, voltage = _trace(time, voltage)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    energy = supply_energy_pj(time, voltage, current, start, stop)
+    return energy * 1e-12 / (stop - start) * 1e3
+
+
+def event_energy_pj(with_event_pj, without_pj):
+    """Energy (pJ) of an event, from a window that holds it less the same window without it."""
+    for name, value in (("with the event", with_event_pj), ("without it", without_pj)):
+        if not np.isfinite(value) or value < 0:
+            raise MeasurementError(f"the window {name} holds {value} pJ")
+    energy = with_event_pj - without_pj
+    if energy <= 0:
+        raise MeasurementError(f"the event's window holds {-energy:.6g} pJ less than the window without it")
+    return float(energy)
+
+
+def average_power_mw(window_mw, event_pj, period, cycles):
+    """Power (mW) averaged over an interval of `cycles` periods that holds one event of `event_pj` and
+    otherwise draws `window_mw`."""
+    if not period > 0 or cycles < 1:
+        raise MeasurementError(f"an interval of {cycles} periods of {period} s")
+    if not window_mw >= 0 or not event_pj >= 0:
+        raise MeasurementError(f"window power {window_mw} mW, event energy {event_pj} pJ")
+    return float(window_mw + event_pj * 1e-12 / (cycles * period) * 1e3)
 
 
 def duty_error(rises, falls, period, start=None, stop=None):
