@@ -356,6 +356,8 @@ def test_harmonic_code_keeps_the_reference_in_the_band():
     assert loop.harmonic_code(OffsetLine(), 0.0) == ((0, 2, loop.HARMONIC_FINE), pytest.approx(1976e-12))
     # the probe's offset moves the line, and with it the code
     assert loop.harmonic_code(OffsetLine(), 60.0)[0] == (0, 1, loop.HARMONIC_FINE)
-    # a short line reaches the band at no coarse code of range 0, so coarse is 4
-    code, period = loop.harmonic_code(LinearLine(step_ps=2.0), 0.0)
-    assert code == (0, 4, loop.HARMONIC_FINE) and period < loop.SHORTEST_PERIOD
+    # a line that range 0 cannot bring into the band takes the first range that can
+    code, period = loop.harmonic_code(LinearLine(), 0.0)
+    assert code == (2, 4, loop.HARMONIC_FINE) and period == pytest.approx(1946e-12)
+    with pytest.raises(deck.SimulationError):
+        loop.harmonic_code(LinearLine(step_ps=2.0), 0.0)

@@ -60,9 +60,8 @@ FIRST_EDGE_NS = 1.0
 # In service a timed recount comes once in 64 updates of four reference cycles
 RECOUNT_INTERVAL_CYCLES = 256
 
-# Harmonic run: a short hold run at the fine-heavy lock code of range 0, whose stage has the largest
-# rise-fall difference that range 0 reaches. Coarse is the least that keeps the reference in the band,
-# or 4 where none does.
+# Harmonic run: a short hold run at a fine-heavy lock code, where the stage's falling edge lags its
+# rising edge most, in range 0 where the band reaches it
 HARMONIC_FINE = 26
 HARMONIC_CYCLES = 6
 HARMONIC_WINDOW_CYCLES = 4
@@ -433,17 +432,16 @@ def harmonic_run_figures(waves, period, vdd):
 
 
 def harmonic_code(line, line_offset_ps):
-    """The fine-heavy code of range 0 for the harmonic run, and the period (s) at which it is the lock
-    code: the fitted line's delay there plus the offset that the probe found."""
-    chosen = None
-    for coarse in range(5):
-        code = Code(0, coarse, HARMONIC_FINE)
-        chosen = code, (line.line_ps(code) + line_offset_ps) * 1e-12
-        if chosen[1] >= SHORTEST_PERIOD:
-            break
-    if not chosen[1] > 0:
-        raise deck.SimulationError(f"the line at {tuple(chosen[0])} is {chosen[1] * 1e12:.1f} ps long")
-    return chosen
+    """The fine-heavy code for the harmonic run and the period (s) at which it is the lock code: the
+    fitted line's delay there plus the offset that the probe found. It is the shortest such code
+    whose reference lies in the band, which is in range 0 where range 0 reaches the band."""
+    for range_code in range(8):
+        for coarse in range(5):
+            code = Code(range_code, coarse, HARMONIC_FINE)
+            period = (line.line_ps(code) + line_offset_ps) * 1e-12
+            if period >= SHORTEST_PERIOD:
+                return code, period
+    raise deck.SimulationError(f"no code with fine {HARMONIC_FINE} reaches a period of {SHORTEST_PERIOD * 1e12:.0f} ps")
 
 
 def settling_error_pct(transistor_errors, model_errors, final_error, model_final_error):
