@@ -436,19 +436,9 @@ C {lab_pin.sym} 860 600 2 0 {name=l_xh3_1_Y sig_type=std_logic lab=h3_1}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 950 600 0 0 {name=xh3_2 VDD=vdd VSS=vss prefix=sg13g2_}
 N 910 600 890 600 {lab=h3_1}
 C {lab_pin.sym} 890 600 0 0 {name=l_xh3_2_A sig_type=std_logic lab=h3_1}
-N 990 600 1010 600 {lab=h3_2}
-C {lab_pin.sym} 1010 600 2 0 {name=l_xh3_2_Y sig_type=std_logic lab=h3_2}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 600 0 0 {name=xh3_3 VDD=vdd VSS=vss prefix=sg13g2_}
-N 1060 600 1040 600 {lab=h3_2}
-C {lab_pin.sym} 1040 600 0 0 {name=l_xh3_3_A sig_type=std_logic lab=h3_2}
-N 1140 600 1160 600 {lab=h3_3}
-C {lab_pin.sym} 1160 600 2 0 {name=l_xh3_3_Y sig_type=std_logic lab=h3_3}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1250 600 0 0 {name=xh3_4 VDD=vdd VSS=vss prefix=sg13g2_}
-N 1210 600 1190 600 {lab=h3_3}
-C {lab_pin.sym} 1190 600 0 0 {name=l_xh3_4_A sig_type=std_logic lab=h3_3}
-N 1290 600 1310 600 {lab=h3_d}
-C {lab_pin.sym} 1310 600 2 0 {name=l_xh3_4_Y sig_type=std_logic lab=h3_d}
-T {four inv_1: the tap copies reach the flops as late as rc, which drives the detector's delay line too} 800 520 0 0 0.3 0.3 {}
+N 990 600 1010 600 {lab=h3_d}
+C {lab_pin.sym} 1010 600 2 0 {name=l_xh3_2_Y sig_type=std_logic lab=h3_d}
+T {two inv_1: tap 3 lands about an inverter pair ahead of rc, so that its fall clears the flop by 145 ps at one period at fine-heavy codes} 800 520 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 900 0 0 {name=xh5_1 VDD=vdd VSS=vss prefix=sg13g2_}
 N 760 900 740 900 {lab=h5}
 C {lab_pin.sym} 740 900 0 0 {name=l_xh5_1_A sig_type=std_logic lab=h5}
