@@ -192,6 +192,76 @@ kit buf_2 and ``obuf`` 13 µW more than the small one, load pulse input and pin 
 nine tap buffers and eleven output buffers of the top level that is about 0.58 mW, an estimate
 from those decks and not a run of the whole IP.
 
+The harmonic check's tap copies
+-------------------------------
+
+The detector's harmonic flops are clocked by its buffer of t0 (``rc``) and sample copies of taps 3
+and 5 (``h3_d`` in phase with tap 3, ``h5_d`` inverted from tap 5). At one period tap 3 is low at
+t0's rise and its last edge before it is its fall, so the one-period margin is the time from that
+fall to the clock edge. Tap 5 is high there and falls after the clock, so ``h5_d`` rises after it:
+that time is tap 5's hold. With the reference at 1.5 times the frequency the line lies at 1.5
+periods, tap 3 is high at the clock and its fall comes after it. With T the period of the run, P
+the period after the jump and m the one-period margin, that fall lands P/16 + (T/8 − m) after the
+clock, since T/8 − m is the skew of the line's falling edges and of the copy against the clock,
+which the jump does not change. P is at least the band's shortest period (1,876 ps), which the loop
+bench takes. Each margin is the least over the clock edges of the window, and
+``harmonic_margin_worst_ps`` is the least of the three over the hold run and the harmonic run.
+
+The skew T/8 − m grows with the stage's rise-fall difference, three times over up to tap 3, so it
+is largest at fine-heavy codes. At the 533 MHz lock codes and at fine-heavy codes it was, before
+the trim, 42 and about 88 ps at tt, 113 and 177 ps at slow, and 86 and 95 ps at fast (table below).
+The one-period margin needs a skew of at most T/8 − 145 ps (90 to 110 ps over these periods), and
+the 1.5-period margin needs more than 3 ps, so the skew must stay within those bounds at every
+code. At slow the fine-heavy code needed 67 ps less skew. Two of the four ``sg13g2_inv_1`` of the
+tap 3 copy were taken out, which takes 85 ps at slow, 61 ps at tt and 44 ps at fast (a deck of the
+two chains driven like a tap, run by hand). Inverter delays scale alike over the corners, so no
+count of inverters takes 67 ps at slow and less than 39 ps at tt, which tt's 533 MHz code would
+need to keep its 1.5-period margin over 120 ps. We chose the one-period margin, whose loss at slow
+makes a locked loop recount and raise err with the reference in band.
+
+The 1.5-period case happens only after a jump from a reference of at most 355 MHz, whose lock
+codes lie in higher ranges. The bench takes the run's own skew for it, a stand-in for those codes,
+which no transistor run covers yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, code, reference
+     - one period before / after (ps)
+     - 1.5 periods before / after (ps)
+     - tap 5 hold before / after (ps)
+   * - tt, (0, 4, 14), 533 MHz
+     - 192.3 / 245.5
+     - 155.0 / 101.8
+     - 213.2 / 213.2
+   * - tt, (0, 4, 26), 512 / 510 MHz
+     - 154.0 / 210.6
+     - 207.3 / 151.7
+     - 311.9 / 308.0
+   * - slow, (0, 1, 9), 533 MHz
+     - 121.5 / 196.1
+     - 223.0 / 150.7
+     - 293.9 / 296.3
+   * - slow, (0, 1, 26), 490 / 489 MHz
+     - 78.2 / 155.8
+     - 293.8 / 216.9
+     - 432.7 / 429.4
+   * - fast, (2, 0, 22), 533 MHz
+     - 148.3 / FAST533_M1
+     - 199.8 / FAST533_M15
+     - 314.9 / FAST533_T5
+   * - fast, FASTFH_CODE
+     - 142.9 / FASTFH_M1
+     - 211.7 / FASTFH_M15
+     - 336.9 / FASTFH_T5
+
+The "before" figures at 533 MHz are the loop bench's hold run at commit ac068bb (``signoff sim
+signoff/walphase.toml loop --corner C``), measured afresh from its waveforms with the method above.
+The "before" fine-heavy figures come from a six-cycle hold deck of the loop bench's kind run by hand
+on the same netlists, at 1,953, 2,039 and 1,899 ps. The "after" figures at tt and slow are the loop
+bench at commit 423d28b (hold run and harmonic run), and at fast the loop bench at commit 0225a58.
+All are from the schematics with estimated wire loads.
+
 Design failures
 ---------------
 

@@ -20,8 +20,9 @@ position as before.
      - contains
      - devices
    * - ``smux_branch`` (eight)
-     - the tap chain, a set stack and a clear stack, the ask and hold latches, the enable drivers
-     - 3 kit inverters, 40 transistors
+     - the tap chain, a set stack and a clear stack, the ask and hold latches, the enable drivers,
+       the chain's stop latch
+     - 2 kit inverters, a kit NOR, 50 transistors
    * - ``smux_out``
      - feet, restores and keepers of the two shared nodes, the output latch and readout, the idle
        detector
@@ -30,8 +31,8 @@ position as before.
 Set and clear
 -------------
 
-Each branch has a tap chain of three inverters, ``sg13g2_inv_1`` on the tap (pb), then
-``sg13g2_inv_2`` (pd, in phase with the tap) and ``sg13g2_inv_1`` (pe, inverted). The branch of tap
+Each branch has a tap chain of three gates, ``sg13g2_inv_1`` on the tap (pb), then
+``sg13g2_nor2_2`` (pd, in phase with the tap) and ``sg13g2_inv_1`` (pe, inverted). The branch of tap
 p(k) pulls the shared node ``xset`` low through a stack of three NMOS while ``en`` is high, pd(k) is
 high and pe(k+2) is high, that is, from p(k) rising to p(k+2) rising. It pulls ``xclear`` low
 through a stack of the same three devices from p(k+4) rising to p(k+6) rising. The edge that counts
@@ -101,14 +102,43 @@ that ``hold`` gives it. A bench that starts every ``hold`` at its select with ``
 more in the branches. The output latch has two equal sides, and the operating point can leave it
 halfway, which gives a first pulse of any width. The smux bench starts ``q`` low with ``.ic``.
 
+Stopped tap chains
+------------------
+
+A branch of tap p(k) reads only the chains of p(k+2), p(k+4) and p(k+6), all of the same parity as
+its own. The chains of one parity therefore serve only the four branches of that parity, and they
+can stop whenever none of those branches is selected or still enabled. The clock multiplexer, with
+p8 selected for good, never runs its odd chains, and the strobe multiplexer runs only the chains of
+the parity it passes, and both parities for the few periods of a select change that crosses
+parity.
+
+Four kit gates in ``spice/smux.spice`` make ``off`` for each parity: no select of that parity
+(``sg13g2_nor4_1``) and no enable of it (``sg13g2_and4_1`` of the ``enb`` lines), joined in an
+``sg13g2_and2_1``. In each branch the chain's second gate is an ``sg13g2_nor2_2`` of ``pb`` and the
+branch's ``stop``, so a stopped chain holds pd low and pe high, as if its tap stayed low. ``stop``
+is a small latch that is written only while pb is high, that is while the tap is low, through two
+NMOS in series on each side, and held by a cross-coupled pair. A chain therefore starts and stops
+only between pulses of its tap, and its first pd edge after a start is a true tap edge. A stopped
+parity has no enabled branch, so its stacks are off, its ask latches read no select and its hold
+latches keep their branches disabled. When a select of that parity arrives, the chains start within
+a period, well before the old branch has dropped ``en`` and ``idle`` lets the new one ask.
+
+The NOR's input that pb drives has the inv_2's devices, so each tap's inverter sees the load it saw
+before plus the two 0.5 µm gates of the stop latch. pb is on the NOR's PMOS next to the output. The
+NOR's two PMOS in series still make pd rise more slowly than the inv_2 did, and the multiplexer's
+delay grows by about 53 ps at tt. Clock and strobe pass the same cell, so the strobe shift and the
+high time keep their figures (below).
+
 What a tap carries
 ------------------
 
 A multiplexer puts exactly one gate on each tap: the branch's ``sg13g2_inv_1``, whose output pb
-drives one ``sg13g2_inv_2`` and 2 fF of wire (the estimate in ``spice/smux.spice``). All other loads
-of the branch hang on pd and pe. Every tap carries the same, and the copies of this gate on the line
-input's replica tap (and in the line bench) are one ``sg13g2_inv_1`` driving one ``sg13g2_inv_2``
-for each multiplexer.
+drives one input of the ``sg13g2_nor2_2``, the stop latch's two 0.5 µm gates and 2 fF of wire (the
+estimate in ``spice/smux.spice``). All other loads of the branch hang on pd and pe. Every tap
+carries the same, stopped chain or not. The copies of this gate on the line input's replica tap
+(and in the line bench) are still one ``sg13g2_inv_1`` driving one ``sg13g2_inv_2`` for each
+multiplexer, whose input has the NOR input's devices. They leave out the latch's two gates on pb,
+which reach the tap only through the inverter's own overlap capacitance.
 
 The bench
 ---------
@@ -265,6 +295,52 @@ netlists of commit b0cb5bf), the clock's high time was −7.5 ps from four stage
 
 The line, switch and loop benches and the jitter estimate have not been run with this cell, and no
 mismatch samples were run. Row ``duty_cycle`` is judged by the loop bench.
+
+With stopped chains
+~~~~~~~~~~~~~~~~~~~
+
+The smux bench (``signoff sim benches/design.toml smux --corner C``, schematics with estimated wire
+loads) before the stopped chains at commit ac068bb and after at commit 524aca4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, before / after
+     - tt
+     - slow
+     - fast
+   * - clock multiplexer's supply (µW)
+     - 421.5 / 323.4
+     - 366.6 / 277.6
+     - 485.6 / 374.2
+   * - clock high time less four stage delays (ps), within ±18.76
+     - −2.28 / −3.40
+     - −13.35 / −14.28
+     - 1.80 / 2.73
+   * - duty error, worst of clock and strobe (% of the period)
+     - 0.20 / 0.18
+     - 0.75 / 0.79
+     - 0.14 / 0.16
+   * - delay, tap to multiplexer output (ps)
+     - 490 / 543
+     - 699 / 775
+     - 354 / 392
+   * - strobe shift error (ps)
+     - 0.58 / −0.02
+     - 0.76 / 0.03
+     - −0.24 / 0.04
+   * - narrowest strobe pulse across select changes (ps)
+     - 934.1 / 933.9
+     - 923.9 / 922.4
+     - 935.2 / 934.8
+   * - longest / shortest strobe high time (ps)
+     - 940.2, 934.1 / 937.3, 933.9
+     - 932.9, 923.9 / 930.2, 922.4
+     - 941.6, 939.5 / 941.8, 939.7
+
+The bench's select walk crosses parity at most of its changes, so the strobe's figures cover the
+stop and the start of either parity. The loop bench's figures with both multiplexers are in the
+notes "Power by block".
 
 Design failures
 ---------------

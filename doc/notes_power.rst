@@ -1,0 +1,136 @@
+Power by block
+==============
+
+The top level has one supply port for each block, so the loop bench can tell where the power goes.
+Every other deck of the project ties these ports to its one supply. The loop deck gives each port a
+1.2 V source of its own and reads each source's current, in the step, hold and harmonic runs on
+transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - feeds
+     - figure
+   * - ``vdd_rx``
+     - the receiver
+     - ``power_receiver_mw``
+   * - ``vdd_line``
+     - the line driver, the stages' delay paths, code latches and tap buffers, the replica tap
+     - ``power_line_mw``
+   * - ``vdd_load``
+     - the stages' load pulse logic (the line's ``vdd_load``), the code line buffers, the load
+       window and the buffers of ``load`` and ``ld``
+     - ``power_load_mw``
+   * - ``vdd_tdc``
+     - the TDC and the buffer of ``arm``
+     - ``power_tdc_mw``
+   * - ``vdd_pd``
+     - the detector and the copies of its input buffers on t1 to t7
+     - ``power_detector_mw``
+   * - ``vdd_out``
+     - the ten output buffers and the dummy ``obuf`` on t0
+     - ``power_outputs_mw``
+   * - ``vdd_mux``
+     - both multiplexers
+     - ``power_multiplexers_mw``
+   * - ``vdd``
+     - the rest: divider, line gate, select and control buffers, tie cells, the dummies on t0
+     - ``power_rest_mw``
+
+The ports follow the controller's in the port list of ``walphase``, ahead of ``vdd`` and ``vss``.
+The line bench and the switch bench cut the top level down and tie every block supply to ``vdd``
+there, so their decks keep one supply.
+
+Power in service
+----------------
+
+The controller of a locked loop recounts the period once every 64 updates, that is once in 256
+reference cycles, and loads the stages only when the code moves. The hold run therefore starts as
+the loop runs in service: locked, the last load done and the timed recount 63 updates away (the
+cosim wrapper's ``+locked`` start). Its window of 7.5 cycles holds the dither's own code moves and
+loads, and no recount. The step run starts with the recount due (``+locked +recount``), since it
+checks the TDC's count.
+
+A recount's energy is taken from the TDC supply alone, which is the only block that the recount
+works: the step run's energy on ``vdd_tdc`` over the whole run, less the hold run's over the same
+span. Both runs have the same reference and the same TDC, so what is left is the launch, the chain,
+the sampling and the reset of one count. Row ``power`` is then
+
+   power = P(hold window) + E(recount) / (256 T)
+
+and the bench prints both parts (``power_hold_mw``, ``recount_energy_pj``) beside it. The
+controller itself runs in Icarus, so no figure here holds its power.
+
+Results
+-------
+
+The loop bench (``signoff sim signoff/walphase.toml loop --corner C``) at 533 MHz, on the schematics
+with estimated wire loads, at commit 0225a58. Each block's figure is its supply over the hold run's
+window at the lock code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply (mW)
+     - tt
+     - slow
+     - fast
+TABLE_ROWS
+
+Before the split the row gave 5.70, 4.66 and 6.98 mW at tt, slow and fast at commit ac068bb, from
+one supply over a window that held a recount and a load without a code change. The same bench at
+commit 423d28b, before the line gate came in, gave 4.671 mW for the hold window and 4.688 mW in
+service at tt (receiver 0.082, line 2.025, load 0.414, TDC 0.048, detector 0.480, outputs 0.889,
+multiplexers 0.646, rest 0.087), and 3.813 and 3.827 mW at slow.
+
+A recount costs about 8 pJ at tt, which adds only 0.017 mW over its 256 cycles. The line is half
+of the total. The output buffers draw 0.89 mW at tt, of which their 50 fF pins take about
+0.38 mW (ten pins at 533 MHz). The detector's 0.48 mW includes the fourteen copies of its input
+buffers on t1 to t7, which keep the taps' loads equal and drive nothing.
+
+The multiplexers' waste
+-----------------------
+
+Of the blocks that the split shows, the multiplexers held the plainest waste. The clock multiplexer
+has p8 selected for good, yet every branch's tap chain switched every cycle and drove the gates of
+branches that never pass a phase. A branch reads only the chains of its own parity, so the chains of
+a parity that no select and no enable uses now stop (notes "Clock and strobe multiplexer", section
+Stopped tap chains). The clock multiplexer stops its odd chains for good, and the strobe
+multiplexer on p2 stops the same four.
+
+In the smux bench the clock multiplexer's supply went from 421.5 to 323.4 µW at tt, from 366.6 to
+277.6 µW at slow and from 485.6 to 374.2 µW at fast, with its rows kept. In the loop the strobe
+multiplexer stops the same chains, so the two together save about 0.2 mW at tt. That figure is an
+estimate from the smux bench, since no loop run with the split supplies holds the old multiplexer.
+The multiplexers draw 0.646 mW at tt in the loop bench now.
+
+Failures
+--------
+
+**No operating point with sense sources in series.** Symptom: the first loop deck with a 0 V sense
+source between the one supply and each block supply found no operating point at tt. Dynamic and
+true gmin stepping and source stepping failed, with singular matrices at internal nodes of the
+clock multiplexer's stacks and a TDC flop, after 290 s. Cause: the extra branch equations changed
+the factorisation that the deck had only just converged with before (its dynamic gmin stepping
+already had to help). Fix: each block supply has a source of its own to ground, which is how the
+one supply was fed before. Dynamic gmin stepping then completes as it did.
+
+**A row that counted a recount and a load the loop does not make in service.** Symptom: row
+``power`` gave 6.15 mW at tt in CI against 6 mW. Cause: the hold run started with the background
+recount due and with the controller's ``loaded_q`` low, so its short window held a TDC count and
+a load without a code change, each about once in 256 cycles in service. Fix: the hold run starts as
+in service and the recount's energy is spread over its interval, as above.
+
+**Chain latches that cost what the chains saved.** Symptom: with a kit ``sg13g2_dlhq_1`` as the
+stop latch of each tap chain, the clock multiplexer drew 396.5 µW at tt in the smux bench against
+421.5 µW before. Cause: the kit latch's two internal inverters on ``GATE`` switch with the tap in
+every branch, stopped or not. Fix: a latch of two small NMOS stacks and a cross-coupled pair, which
+puts two 0.5 µm gates on ``pb`` and nothing that switches with the tap (323.4 µW).
+
+**Harmonic flops flagging a correct lock at slow.** Symptom: at 489 MHz at slow, lock code
+(0, 1, 26), tap 3's copy fell 78 ps before the harmonic flops' clock at one period (a hand run of
+the hold deck), against a setup of 150 to 190 ps for ``sg13g2_dfrbp_1`` in the kit's slow Liberty.
+Cause: the copy's four inverters reached the flop about 126 ps after the loaded clock buffer at
+slow, and fine-heavy codes delay every falling edge. Fix: two inverters, which gives 155.8 ps there
+(notes "Phase paths", section on the harmonic check's tap copies).
