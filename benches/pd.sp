@@ -57,9 +57,9 @@ xfb_strobe_d fb_strobe_d fb_strobe_b vdd 0 sg13g2_inv_2
 xfb_strobe_w fb_strobe_b 0 cparasitic c=2f
 xwirefb fb 0 cparasitic c=8f
 
-* harmonic check inputs held at one period (tap 3 low, tap 5 high); its flops still
-* load the detector's clocks
-xdut ref fb en 0 vdd early late win line_long line_short vdd 0 pd
+* harmonic check inputs held as tap 3 and tap 5 stand at one period while their flops
+* sample (both high); the flops still load the detector's clocks
+xdut ref fb en vdd vdd early late win line_long line_short vdd 0 pd
 
 * decision wires to the controller's input flops
 xwire_early early 0 cparasitic c=10f

@@ -427,18 +427,29 @@ C {lab_pin.sym} 2520 140 0 0 {name=l_xlate_B sig_type=std_logic lab=en}
 N 2660 120 2680 120 {lab=late}
 C {lab_pin.sym} 2680 120 2 0 {name=l_xlate_X sig_type=std_logic lab=late}
 T {and2_1: late low in standby} 2660 80 0 0 0.3 0.3 {}
-T {harmonic check: tap 3 high or tap 5 low on t0's rise puts the line outside 0.8 to 4/3 of a period} 1400 460 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 600 0 0 {name=xh3_1 VDD=vdd VSS=vss prefix=sg13g2_}
+T {harmonic check: tap 3 low on t0's fall or tap 5 low on t0's rise puts the line outside 0.8 to 4/3 of a period} 1400 460 0 0 0.4 0.4 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 800 600 0 0 {name=xh3_1 VDD=vdd VSS=vss prefix=sg13g2_}
 N 760 600 740 600 {lab=h3}
 C {lab_pin.sym} 740 600 0 0 {name=l_xh3_1_A sig_type=std_logic lab=h3}
 N 840 600 860 600 {lab=h3_1}
-C {lab_pin.sym} 860 600 2 0 {name=l_xh3_1_Y sig_type=std_logic lab=h3_1}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 950 600 0 0 {name=xh3_2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 860 600 2 0 {name=l_xh3_1_X sig_type=std_logic lab=h3_1}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 950 600 0 0 {name=xh3_2 VDD=vdd VSS=vss prefix=sg13g2_}
 N 910 600 890 600 {lab=h3_1}
 C {lab_pin.sym} 890 600 0 0 {name=l_xh3_2_A sig_type=std_logic lab=h3_1}
-N 990 600 1010 600 {lab=h3_d}
-C {lab_pin.sym} 1010 600 2 0 {name=l_xh3_2_Y sig_type=std_logic lab=h3_d}
-T {two inv_1: tap 3 lands about an inverter pair ahead of rc, so that its fall clears the flop by 145 ps at one period at fine-heavy codes} 800 520 0 0 0.3 0.3 {}
+N 990 600 1010 600 {lab=h3_2}
+C {lab_pin.sym} 1010 600 2 0 {name=l_xh3_2_X sig_type=std_logic lab=h3_2}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 600 0 0 {name=xh3_3 VDD=vdd VSS=vss prefix=sg13g2_}
+N 1060 600 1040 600 {lab=h3_2}
+C {lab_pin.sym} 1040 600 0 0 {name=l_xh3_3_A sig_type=std_logic lab=h3_2}
+N 1140 600 1160 600 {lab=h3_d}
+C {lab_pin.sym} 1160 600 2 0 {name=l_xh3_3_Y sig_type=std_logic lab=h3_d}
+T {dlygate4sd1, dlygate4sd1, inv_1: tap 3 inverted, through the same kind of cells as ck2 comes through from t0} 800 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1020 700 0 0 {name=ch3 model=cap_cmim w=1.6u l=2.2u m=1 spiceprefix=X}
+N 1020 670 1020 650 {lab=h3_2}
+C {lab_pin.sym} 1020 650 1 0 {name=l_ch3_c0 sig_type=std_logic lab=h3_2}
+N 1020 730 1020 750 {lab=vss}
+C {lab_pin.sym} 1020 750 3 0 {name=l_ch3_c1 sig_type=std_logic lab=vss}
+T {MIM 5 fF: trim, so that tap 3's rise clears ck2 by about 190 ps at one period and 160 ps at 1.5 periods at tt} 1060 700 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 900 0 0 {name=xh5_1 VDD=vdd VSS=vss prefix=sg13g2_}
 N 760 900 740 900 {lab=h5}
 C {lab_pin.sym} 740 900 0 0 {name=l_xh5_1_A sig_type=std_logic lab=h5}
@@ -456,8 +467,8 @@ N 1140 900 1160 900 {lab=h5_d}
 C {lab_pin.sym} 1160 900 2 0 {name=l_xh5_3_Y sig_type=std_logic lab=h5_d}
 T {three inv_1: a low tap 5 reads 1, so a cleared flop means no news} 800 820 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 600 0 0 {name=xharm1_long VDD=vdd VSS=vss prefix=sg13g2_}
-N 1510 580 1490 580 {lab=rc}
-C {lab_pin.sym} 1490 580 0 0 {name=l_xharm1_long_CLK sig_type=std_logic lab=rc}
+N 1510 580 1490 580 {lab=ck2}
+C {lab_pin.sym} 1490 580 0 0 {name=l_xharm1_long_CLK sig_type=std_logic lab=ck2}
 N 1510 600 1490 600 {lab=h3_d}
 C {lab_pin.sym} 1490 600 0 0 {name=l_xharm1_long_D sig_type=std_logic lab=h3_d}
 N 1510 620 1490 620 {lab=en}
@@ -466,7 +477,7 @@ N 1690 580 1710 580 {lab=long1}
 C {lab_pin.sym} 1710 580 2 0 {name=l_xharm1_long_Q sig_type=std_logic lab=long1}
 N 1690 600 1710 600 {lab=nc5}
 C {lab_pin.sym} 1710 600 2 0 {name=l_xharm1_long_Q_N sig_type=std_logic lab=nc5}
-T {dfrbp_1: samples on the detector's own t0 clock} 1660 560 0 0 0.3 0.3 {}
+T {dfrbp_1: samples on ck2, t0's fall, where only rising tap edges lie near, so the stage's rise-fall difference stays out} 1660 560 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 600 0 0 {name=xharm2_long VDD=vdd VSS=vss prefix=sg13g2_}
 N 2010 580 1990 580 {lab=ck2}
 C {lab_pin.sym} 1990 580 0 0 {name=l_xharm2_long_CLK sig_type=std_logic lab=ck2}
@@ -478,7 +489,7 @@ N 2190 580 2210 580 {lab=line_long}
 C {lab_pin.sym} 2210 580 2 0 {name=l_xharm2_long_Q sig_type=std_logic lab=line_long}
 N 2190 600 2210 600 {lab=nc6}
 C {lab_pin.sym} 2210 600 2 0 {name=l_xharm2_long_Q_N sig_type=std_logic lab=nc6}
-T {dfrbp_1: moves half a period from uclk, like win} 2160 560 0 0 0.3 0.3 {}
+T {dfrbp_1: a period behind rank 1 on the same clock, moves half a period from uclk like win} 2160 560 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 900 0 0 {name=xharm1_short VDD=vdd VSS=vss prefix=sg13g2_}
 N 1510 880 1490 880 {lab=rc}
 C {lab_pin.sym} 1490 880 0 0 {name=l_xharm1_short_CLK sig_type=std_logic lab=rc}

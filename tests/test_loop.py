@@ -96,7 +96,7 @@ ARMED_CURRENT = 1e-3
 
 
 def short_run(tmp_path, offsets, positions, count=9, lock=True, high_time=None, strobe_extra=4e-12, tap3_late=0.0,
-              tap5_late=0.0, armed=True):
+              tap5_late=0.0, armed=True, ck2_late=0.0):
     """A short run: line output edges at one period plus `offsets`, the code at each update from
     `positions`, and, when `armed`, the TDC armed at the first update and read at the second."""
     cycles = len(offsets)
@@ -118,8 +118,9 @@ def short_run(tmp_path, offsets, positions, count=9, lock=True, high_time=None, 
         "v(vdd)": np.full_like(time, VDD),
         "v(line_long)": np.zeros_like(time),
         "v(line_short)": np.zeros_like(time),
-        loop.HARMONIC_CLOCK: square(time, reference, PERIOD / 2, VDD),
-        "v(xdut.xpd.h3_d)": square(time, np.append(reference[0] - 5 * PERIOD / 8, reference + 3 * PERIOD / 8)
+        "v(xdut.xpd.rc)": square(time, reference, PERIOD / 2, VDD),
+        "v(xdut.xpd.ck2)": square(time, reference + PERIOD / 2 + ck2_late, PERIOD / 2, VDD),
+        "v(xdut.xpd.h3_d)": square(time, np.append(reference[0] - PERIOD / 8, reference + 7 * PERIOD / 8)
                                    + tap3_late, PERIOD / 2, VDD),
         "v(xdut.xpd.h5_d)": square(time, np.append(reference[0] - 7 * PERIOD / 8, reference + PERIOD / 8)
                                    + tap5_late, PERIOD / 2, VDD),
@@ -200,6 +201,14 @@ def test_harmonic_margins_follow_late_taps(tmp_path):
     assert found["harmonic_one_period_ps"] == pytest.approx(PERIOD / 8 * 1e12 - 100, abs=1.0)
     assert found["harmonic_long_ps"] == pytest.approx(loop.SHORTEST_PERIOD / 16 * 1e12 + 100, abs=1.0)
     assert found["harmonic_tap5_hold_ps"] == pytest.approx(PERIOD / 8 * 1e12 - 40, abs=1.0)
+
+
+def test_tap3_margin_is_taken_on_ck2_and_tap5_hold_on_rc(tmp_path):
+    waves = short_run(tmp_path, np.zeros(16), [50] * 5, ck2_late=30e-12, armed=False)
+    found = loop.hold_run_figures(waves, PERIOD, VDD)
+    assert found["harmonic_one_period_ps"] == pytest.approx(PERIOD / 8 * 1e12 + 30, abs=1.0)
+    assert found["harmonic_long_ps"] == pytest.approx(loop.SHORTEST_PERIOD / 16 * 1e12 - 30, abs=1.0)
+    assert found["harmonic_tap5_hold_ps"] == pytest.approx(PERIOD / 8 * 1e12, abs=1.0)
 
 
 def test_harmonic_input_at_the_wrong_level_gives_no_margin(tmp_path):

@@ -69,14 +69,13 @@ HARMONIC_CYCLES = 6
 HARMONIC_WINDOW_CYCLES = 4
 SHORTEST_PERIOD = 1 / 533e6
 
-# The harmonic check's clock in the detector and its flops' inputs from tap 3 and from tap 5,
-# inverted, with their levels at one period
-HARMONIC_CLOCK = "v(xdut.xpd.rc)"
-HARMONIC_INPUTS = {"v(xdut.xpd.h3_d)": "low", "v(xdut.xpd.h5_d)": "low"}
+# The harmonic check's flops in the detector: tap 3's copy, inverted, sampled on ck2 (t0's fall), and
+# tap 5's copy, inverted, sampled on rc (t0's rise). Both copies are low at their clock at one period.
+HARMONIC_INPUTS = {"v(xdut.xpd.h3_d)": "v(xdut.xpd.ck2)", "v(xdut.xpd.h5_d)": "v(xdut.xpd.rc)"}
 
 WATCHED = (["v(xdut.p0)", "v(xdut.p8)", "v(uclk)", "v(lock)", "v(err)", "v(win)", "v(arm)", "v(clock)", "v(strobe)",
-            "v(vdd)", *SUPPLY_CURRENTS.values(), "v(line_long)", "v(line_short)", HARMONIC_CLOCK,
-            *HARMONIC_INPUTS]
+            "v(vdd)", *SUPPLY_CURRENTS.values(), "v(line_long)", "v(line_short)",
+            *HARMONIC_INPUTS, *HARMONIC_INPUTS.values()]
            + [f"v({name})" for name in CODE_BITS + TDC_LINES])
 
 
@@ -327,37 +326,39 @@ def harmonic_figures(time, columns, vdd, start, stop, period):
     first samples a line still filling, and the controller skips it), and its flops' margins at the
     clock edges in [start, stop].
 
-    At one period tap 3's copy is low at the clock, and its last edge before it is tap 3's fall: the
-    one-period margin is the time from that edge to the clock. With the line at 1.5 periods of a
-    reference of period P, tap 3's fall lands P/16 + (T/8 - margin) after the clock, since the skew of
-    the line's falling edges and of the copy against the clock stays what it is at this code; P is no
-    shorter than the band's shortest period, which we take. Tap 5's copy is inverted and low at the
-    clock, and rises with tap 5's fall after it: that time is tap 5's hold."""
+    Tap 3's flop samples tap 3 inverted on t0's fall. At one period tap 3 rises T/8 before t0 falls,
+    so the copy's last edge before the clock is that rise, and the one-period margin is the time from
+    that edge to the clock. With the line at 1.5 periods of a reference of period P, tap 3 rises 9P/16
+    after t0 and so lands P/16 + (T/8 - margin) after t0's fall at P/2, since the copy and the clock
+    keep their skew and no falling edge of a tap enters. P is no shorter than the band's shortest
+    period, which we take. Tap 5's copy is inverted and low at t0's rise, and rises with tap 5's fall
+    after it: that time is tap 5's hold."""
     flags = (measure.logic_samples(time, columns["v(uclk)"], columns["v(line_long)"], vdd)
              | measure.logic_samples(time, columns["v(uclk)"], columns["v(line_short)"], vdd))[1:]
-    clock = measure.crossings(time, columns[HARMONIC_CLOCK], vdd / 2, "rise")
-    clock = clock[(clock >= start) & (clock <= stop)]
-    if clock.size == 0:
-        raise measure.MeasurementError("no harmonic check clock edge in the window")
     found = {"harmonic_flags": float(flags.sum())}
-    edges = {}
-    for name, expected in HARMONIC_INPUTS.items():
-        levels = measure.sample(time, columns[name], clock) > vdd / 2
-        if np.any(levels != (expected == "high")):
+    clocks, edges = {}, {}
+    for name, clock_name in HARMONIC_INPUTS.items():
+        clock = measure.crossings(time, columns[clock_name], vdd / 2, "rise")
+        clock = clock[(clock >= start) & (clock <= stop)]
+        if clock.size == 0:
+            raise measure.MeasurementError(f"no edge of {clock_name} in the window")
+        if np.any(measure.sample(time, columns[name], clock) > vdd / 2):
             return found | {"harmonic_one_period_ps": 0.0, "harmonic_long_ps": 0.0, "harmonic_tap5_hold_ps": 0.0}
+        clocks[name] = clock
         edges[name] = np.sort(np.concatenate([measure.crossings(time, columns[name], vdd / 2, edge)
                                               for edge in ("rise", "fall")]))
 
     tap3, tap5 = edges["v(xdut.xpd.h3_d)"], edges["v(xdut.xpd.h5_d)"]
-    before = np.searchsorted(tap3, clock) - 1
-    after = np.searchsorted(tap5, clock)
+    clock3, clock5 = clocks["v(xdut.xpd.h3_d)"], clocks["v(xdut.xpd.h5_d)"]
+    before = np.searchsorted(tap3, clock3) - 1
+    after = np.searchsorted(tap5, clock5)
     if before.min() < 0 or after.max() >= tap5.size:
-        raise measure.MeasurementError("a harmonic check clock edge without a tap edge on both sides")
-    one_period = clock - tap3[before]
+        raise measure.MeasurementError("a harmonic check clock edge without its tap edge")
+    one_period = clock3 - tap3[before]
     long = SHORTEST_PERIOD / 16 + period / 8 - one_period
     return found | {"harmonic_one_period_ps": float(one_period.min()) * 1e12,
                     "harmonic_long_ps": float(long.min()) * 1e12,
-                    "harmonic_tap5_hold_ps": float((tap5[after] - clock).min()) * 1e12}
+                    "harmonic_tap5_hold_ps": float((tap5[after] - clock5).min()) * 1e12}
 
 
 def harmonic_worst(*figures):
