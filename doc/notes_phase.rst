@@ -215,9 +215,15 @@ the 1.5-period margin needs more than 3 ps, so the skew must stay within those b
 code. At slow the fine-heavy code needed 67 ps less skew. Two of the four ``sg13g2_inv_1`` of the
 tap 3 copy were taken out, which takes 85 ps at slow, 61 ps at tt and 44 ps at fast (a deck of the
 two chains driven like a tap, run by hand). Inverter delays scale alike over the corners, so no
-count of inverters takes 67 ps at slow and less than 39 ps at tt, which tt's 533 MHz code would
-need to keep its 1.5-period margin over 120 ps. We chose the one-period margin, whose loss at slow
+count of inverters took 67 ps at slow and less than 39 ps at tt, which tt's 533 MHz code needed
+then to keep its 1.5-period margin over 120 ps. We chose the one-period margin, whose loss at slow
 makes a locked loop recount and raise err with the reference in band.
+
+The line gate, which came in between the two "after" runs, moved both sides: the one-period margin
+fell by 27 ps at tt and by 35 ps at slow, so at slow's fine-heavy code it is 121 ps again, under
+the 145 ps asked, while tt's 533 MHz code now keeps 126 ps at 1.5 periods. We have not traced which
+edge the gate moves. The trim must be set again on the design with the gate (at slow about 25 ps
+less skew), and the bounds above leave room for that only if tt's skew moves less than slow's.
 
 The 1.5-period case happens only after a jump from a reference of at most 355 MHz, whose lock
 codes lie in higher ranges. The bench takes the run's own skew for it, a stand-in for those codes,
@@ -227,40 +233,40 @@ which no transistor run covers yet.
    :header-rows: 1
 
    * - corner, code, reference
-     - one period before / after (ps)
-     - 1.5 periods before / after (ps)
-     - tap 5 hold before / after (ps)
+     - one period (ps)
+     - 1.5 periods (ps)
+     - tap 5 hold (ps)
    * - tt, (0, 4, 14), 533 MHz
-     - 192.3 / 245.5
-     - 155.0 / 101.8
-     - 213.2 / 213.2
-   * - tt, (0, 4, 26), 512 / 510 MHz
-     - 154.0 / 210.6
-     - 207.3 / 151.7
-     - 311.9 / 308.0
+     - 192.3 / 245.5 / 218.7
+     - 155.0 / 101.8 / 126.4
+     - 213.2 / 213.2 / 237.6
+   * - tt, (0, 4, 26), 512 / 510 / 510 MHz
+     - 154.0 / 210.6 / 183.9
+     - 207.3 / 151.7 / 178.4
+     - 311.9 / 308.0 / 335.1
    * - slow, (0, 1, 9), 533 MHz
-     - 121.5 / 196.1
-     - 223.0 / 150.7
-     - 293.9 / 296.3
-   * - slow, (0, 1, 26), 490 / 489 MHz
-     - 78.2 / 155.8
-     - 293.8 / 216.9
-     - 432.7 / 429.4
+     - 121.5 / 196.1 / 161.6
+     - 223.0 / 150.7 / 182.8
+     - 293.9 / 296.3 / 328.8
+   * - slow, (0, 1, 26), 490 / 489 / 489 MHz
+     - 78.2 / 155.8 / 121.2
+     - 293.8 / 216.9 / 251.6
+     - 432.7 / 429.4 / 464.4
    * - fast, (2, 0, 22), 533 MHz
-     - 148.3 / FAST533_M1
-     - 199.8 / FAST533_M15
-     - 314.9 / FAST533_T5
-   * - fast, FASTFH_CODE
-     - 142.9 / FASTFH_M1
-     - 211.7 / FASTFH_M15
-     - 336.9 / FASTFH_T5
+     - 148.3 / not run / 172.0
+     - 199.8 / not run / 172.05
+     - 314.9 / not run / 328.8
+   * - fast, (2, 0, 26), 527 MHz
+     - 142.9 / not run / 165.7
+     - 211.7 / not run / 165.75
+     - 336.9 / not run / 352.0
 
-The "before" figures at 533 MHz are the loop bench's hold run at commit ac068bb (``signoff sim
-signoff/walphase.toml loop --corner C``), measured afresh from its waveforms with the method above.
-The "before" fine-heavy figures come from a six-cycle hold deck of the loop bench's kind run by hand
-on the same netlists, at 1,953, 2,039 and 1,899 ps. The "after" figures at tt and slow are the loop
-bench at commit 423d28b (hold run and harmonic run), and at fast the loop bench at commit 0225a58.
-All are from the schematics with estimated wire loads.
+Each cell gives three figures: before the trim, after it (commit 423d28b) and after it with the
+line gate (commit 0225a58). The figures before the trim at 533 MHz are the loop bench's hold run
+at commit ac068bb (``signoff sim signoff/walphase.toml loop --corner C``), measured afresh from its
+waveforms with the method above. Those at the fine-heavy codes come from a six-cycle hold deck of
+the loop bench's kind, run by hand on the same netlists at 1,953, 2,039 and 1,899 ps. The others
+are the loop bench's hold and harmonic runs. All are from the schematics with estimated wire loads.
 
 Design failures
 ---------------

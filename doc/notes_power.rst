@@ -72,11 +72,54 @@ window at the lock code.
 .. list-table::
    :header-rows: 1
 
-   * - supply (mW)
+   * - supply (mW) or energy
      - tt
      - slow
      - fast
-TABLE_ROWS
+   * - receiver
+     - 0.084
+     - 0.075
+     - 0.095
+   * - line
+     - 2.026
+     - 1.525
+     - 2.800
+   * - load pulses and code lines
+     - 0.438
+     - 0.370
+     - 0.487
+   * - TDC
+     - 0.048
+     - 0.043
+     - 0.055
+   * - detector
+     - 0.480
+     - 0.411
+     - 0.546
+   * - output buffers
+     - 0.889
+     - 0.787
+     - 0.992
+   * - multiplexers
+     - 0.646
+     - 0.552
+     - 0.746
+   * - rest
+     - 0.120
+     - 0.107
+     - 0.136
+   * - hold window, sum (mW)
+     - 4.732
+     - 3.869
+     - 5.858
+   * - recount energy (pJ)
+     - 8.34
+     - 7.02
+     - 9.68
+   * - row power, in service (mW)
+     - 4.749
+     - 3.884
+     - 5.878
 
 Before the split the row gave 5.70, 4.66 and 6.98 mW at tt, slow and fast at commit ac068bb, from
 one supply over a window that held a recount and a load without a code change. The same bench at
@@ -88,6 +131,13 @@ A recount costs about 8 pJ at tt, which adds only 0.017 mW over its 256 cycles. 
 of the total. The output buffers draw 0.89 mW at tt, of which their 50 fF pins take about
 0.38 mW (ten pins at 533 MHz). The detector's 0.48 mW includes the fourteen copies of its input
 buffers on t1 to t7, which keep the taps' loads equal and drive nothing.
+
+The harmonic run of six cycles (notes "Phase paths") runs beside the step and hold runs and ends
+before them: its analysis took 315 to 680 s against 430 to 890 s for the step and hold runs in the
+runs above. The loop bench took 792, 812 and 942 s at tt, slow and fast at commit ac068bb, 865 and
+938 s at tt and slow at commit 423d28b, and 1,423, 1,096 and 1,019 s at commit 0225a58, each from
+its first deck to its last figure. The machine carried other runs beside every one of them, most
+of all beside the last three, so these times compare only roughly.
 
 The multiplexers' waste
 -----------------------
@@ -132,5 +182,6 @@ puts two 0.5 Âµm gates on ``pb`` and nothing that switches with the tap (323.4 Â
 (0, 1, 26), tap 3's copy fell 78 ps before the harmonic flops' clock at one period (a hand run of
 the hold deck), against a setup of 150 to 190 ps for ``sg13g2_dfrbp_1`` in the kit's slow Liberty.
 Cause: the copy's four inverters reached the flop about 126 ps after the loaded clock buffer at
-slow, and fine-heavy codes delay every falling edge. Fix: two inverters, which gives 155.8 ps there
+slow, and fine-heavy codes delay every falling edge. Fix: two inverters, which gave 155.8 ps there at
+commit 423d28b. With the line gate (commit 0225a58) it is 121.2 ps, so the trim is still open
 (notes "Phase paths", section on the harmonic check's tap copies).
