@@ -26,7 +26,7 @@ C {iopin.sym} -800 -260 0 0 {name=p_vss lab=vss}
 N -800 -260 -760 -260 {lab=vss}
 C {lab_pin.sym} -760 -260 2 0 {name=l_p_vss sig_type=std_logic lab=vss}
 T {The stages take a new code only while en is high. The first flop samples the controller's load} -800 -700 0 0 0.3 0.3 {}
-T {toggle on the first ck edge after it moves, and en stays high for one reference cycle after} -800 -660 0 0 0.3 0.3 {}
+T {toggle on the first ck edge after it moves, and en stays high for a little over one reference cycle after} -800 -660 0 0 0.3 0.3 {}
 T {it, so each stage's pulse fires once an update. The code moved with the toggle, so it has} -800 -620 0 0 0.3 0.3 {}
 T {settled on its lines when en rises, whatever the phase of the update. While run is low the} -800 -580 0 0 0.3 0.3 {}
 T {line is stopped and en stays high, so the single edge of a stopped move loads every stage.} -800 -540 0 0 0.3 0.3 {}
@@ -57,11 +57,19 @@ T {dfrbp_1: kit flop} -10 -60 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_xnor2_1.sym} 700 0 0 0 {name=xopen VDD=vdd VSS=vss prefix=sg13g2_}
 N 640 -20 620 -20 {lab=s1}
 C {lab_pin.sym} 620 -20 0 0 {name=l_xopen_A sig_type=std_logic lab=s1}
-N 640 20 620 20 {lab=s2}
-C {lab_pin.sym} 620 20 0 0 {name=l_xopen_B sig_type=std_logic lab=s2}
+N 640 20 620 20 {lab=s2_late}
+C {lab_pin.sym} 620 20 0 0 {name=l_xopen_B sig_type=std_logic lab=s2_late}
 N 760 0 780 0 {lab=shut}
 C {lab_pin.sym} 780 0 2 0 {name=l_xopen_Y sig_type=std_logic lab=shut}
-T {xnor2_1: shut low from s1's change to s2's} 640 -80 0 0 0.3 0.3 {}
+T {xnor2_1: shut low from s1's change to s2_late's} 640 -80 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 150 0 0 {name=xlate VDD=vdd VSS=vss prefix=sg13g2_}
+N 360 150 340 150 {lab=s2}
+C {lab_pin.sym} 340 150 0 0 {name=l_xlate_A sig_type=std_logic lab=s2}
+N 440 150 460 150 {lab=s2_late}
+C {lab_pin.sym} 460 150 2 0 {name=l_xlate_X sig_type=std_logic lab=s2_late}
+T {dlygate4sd3_1: the window closes one cycle and about a third of a period after it opens, so a stage} 340 80 0 0 0.3 0.3 {}
+T {whose tap rises as en opens, and misses that edge, takes the next one; a stage at the close loads} 340 110 0 0 0.3 0.3 {}
+T {the same code twice} 340 125 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1000 0 0 0 {name=xstopped VDD=vdd VSS=vss prefix=sg13g2_}
 N 940 -20 920 -20 {lab=shut}
 C {lab_pin.sym} 920 -20 0 0 {name=l_xstopped_A sig_type=std_logic lab=shut}
