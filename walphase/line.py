@@ -130,7 +130,7 @@ def compose(corner, code, stop_s, waves, gmin_stepping=False):
     levels = {f"r{index}": range_code > index for index in range(7)}
     levels |= {f"c{index}": coarse > index for index in range(4)}
     levels |= {f"f{index}": bool((fine >> index) & 1) for index in range(5)}
-    levels |= {"rx_en": True, "rst_n": True, "load": False}
+    levels |= {"rx_en": True, "rst_n": True, "load": False, "line_run": True, "line_hold": False, "out_en": True}
     watched = ["v(xdut.t0)", "v(xdut.t8)"] + [f"v({name})" for name in loop.PHASES]
     lines = [
         subckt,
@@ -151,6 +151,7 @@ def compose(corner, code, stop_s, waves, gmin_stepping=False):
         *[f"cload_{name} {name} 0 {OUTPUT_LOAD_FF:g}f" for name in loop.PHASES],
         "",
         *loop.latch_states(code),
+        *loop.gate_states(),
         "",
         "* The first rising edge after a DC point with the line low is 1.5 ps a stage slow at tt,",
         "* because the sources of the fine loads sit at vdd and not near vdd - Vt as after a real",

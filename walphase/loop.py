@@ -18,12 +18,14 @@ CODE_BITS = ([f"range_bin{index}" for index in range(3)] + [f"coarse_bin{index}"
              + [f"fine_bin{index}" for index in range(5)])
 STATE_BITS = [f"state{index}" for index in range(3)]
 
-PORTS = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + ["load"] + SELECT_LINES
+PORTS = (["pad", "rx_en", "rst_n", "pd_en", "arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES
+         + ["load", "line_run", "line_hold", "out_en"] + SELECT_LINES
          + ["uclk", "early", "late", "win", "line_long", "line_short"] + TDC_LINES + PHASES + ["clock", "strobe", "vdd", "vss"])
 
 # Controller through d_cosim, ports in the order of benches/ctrl_cosim.sv
 CONTROLLER_INPUTS = ["uclk", "rst_n", "early", "late", "win", "line_long", "line_short"] + TDC_LINES
-CONTROLLER_OUTPUTS = (["arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + ["load"] + SELECT_LINES
+CONTROLLER_OUTPUTS = (["arm"] + RANGE_LINES + COARSE_LINES + FINE_LINES + ["load", "line_run", "line_hold", "out_en"]
+                      + SELECT_LINES
                       + ["rx_en", "pd_en", "lock", "err"]
                       + CODE_BITS + STATE_BITS)
 
@@ -133,6 +135,13 @@ def latch_states(code):
     return lines
 
 
+def gate_states():
+    """Start the line gate running: run latched high and hold low. A deck whose reference starts
+    high finds the gate's latches closed at the DC point, holding whatever ngspice found."""
+    return [".ic v(xdut.xlgate.xrun.qint)={vdd} v(xdut.xlgate.xrun.qint_b)=0",
+            ".ic v(xdut.xlgate.xhold.qint)=0 v(xdut.xlgate.xhold.qint_b)={vdd}"]
+
+
 # Multiplexer selects at the start: the clock takes phase 8, the strobe the register block's
 # reset select, phase 2
 CLOCK_SELECT = 7
@@ -175,6 +184,7 @@ def compose(corner, mode, code, period, stop_ns, waves):
         *controller_lines(mode, code, corner.vdd),
         "",
         *latch_states(code),
+        *gate_states(),
         *mux_states(),
         "",
         "* KLU factors this matrix thirty times faster than the default solver",
