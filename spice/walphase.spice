@@ -57,7 +57,7 @@ xline p0 p1 p2 p3 p4 p5 p6 p7 p8 t1 t2 t3 t4 t5 t6 t7 t8 r0_line r1_line r2_line
 
 * replica tap on the line input, loaded as a stage tap is
 xtap0 t0 t0_early p0 vdd vss tapbuf
-xdummy_obuf t0 dummy_phase vdd vss obuf
+xdummy_obuf t0 dummy_phase vdd vdd vss obuf
 * The code load pulse meets the tap buffer's second inverter, and each multiplexer
 * meets a tap, with one kit inverter, so their copies here stop at that inverter
 * and its own load (the pulse's NOR held open, as its stage's is while ld is high).
@@ -94,23 +94,26 @@ xpd t0 t8 pd_on dummy_pd_r3 dummy_pd_r5 early late win line_long line_short vdd 
 xdiv ck rst_line uclk vdd vss div4
 xtdc ck arm_line q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 vdd vss tdc
 
-* phase outputs
-xobuf1 t1 ph1 vdd vss obuf
-xobuf2 t2 ph2 vdd vss obuf
-xobuf3 t3 ph3 vdd vss obuf
-xobuf4 t4 ph4 vdd vss obuf
-xobuf5 t5 ph5 vdd vss obuf
-xobuf6 t6 ph6 vdd vss obuf
-xobuf7 t7 ph7 vdd vss obuf
-xobuf8 t8 ph8 vdd vss obuf
+* phase outputs, open while out_en is high
+* One line runs past the ten buffers, about 200 um of wire. Each buffer retimes it on its own phase.
+xbuf_out_en out_en_line out_en vdd vss sg13g2_buf_1
+xwire_out_en out_en_line vss cparasitic c=20f
+xobuf1 t1 ph1 out_en_line vdd vss obuf
+xobuf2 t2 ph2 out_en_line vdd vss obuf
+xobuf3 t3 ph3 out_en_line vdd vss obuf
+xobuf4 t4 ph4 out_en_line vdd vss obuf
+xobuf5 t5 ph5 out_en_line vdd vss obuf
+xobuf6 t6 ph6 out_en_line vdd vss obuf
+xobuf7 t7 ph7 out_en_line vdd vss obuf
+xobuf8 t8 ph8 out_en_line vdd vss obuf
 
 * clock and strobe through identical multiplexers
 xtie_high select_high vdd vss sg13g2_tiehi
 xtie_low select_low vdd vss sg13g2_tielo
 xmux_clock t1 t2 t3 t4 t5 t6 t7 t8 select_low select_low select_low select_low select_low select_low select_low select_high clock_mux vdd vss smux
 xmux_strobe t1 t2 t3 t4 t5 t6 t7 t8 s0_line s1_line s2_line s3_line s4_line s5_line s6_line s7_line strobe_mux vdd vss smux
-xobuf_clock clock_mux clock vdd vss obuf
-xobuf_strobe strobe_mux strobe vdd vss obuf
+xobuf_clock clock_mux clock out_en_line vdd vss obuf
+xobuf_strobe strobe_mux strobe out_en_line vdd vss obuf
 
 * wire estimates for a first floorplan: the line of eight stages is about 160 um long,
 * the TDC lies beside it, and the controller at one end
