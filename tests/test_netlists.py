@@ -27,7 +27,7 @@ PORTS = {
     "smux_branch": ["tap", "pe2", "pd4", "pe4", "pd6", "pe6", "s", "idle", "pb", "pd", "pe", "enb", "hold", "xset",
                     "xclear", "set_foot", "clear_foot"],
     "smux_out": [f"enb{index}" for index in range(8)] + ["idle", "out", "xset", "xclear", "set_foot", "clear_foot"],
-    "obuf": ["in", "out"],
+    "obuf": ["in", "out", "en"],
     "tapbuf": ["x", "early", "a"],
     "load_window": ["ck", "rst_n", "load", "run", "en"],
     "lgate": ["ck", "run", "hold", "out"],
