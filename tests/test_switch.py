@@ -26,7 +26,7 @@ FAST = switch.corner_figures("fast")
 # The controller's arithmetic
 
 def test_controller_settings_after_reset():
-    assert (switch.K, switch.CLIMB_STEP, switch.RAMP_STEP) == (21, 10, 16)
+    assert (switch.K, switch.CLIMB_STEP) == (21, 10)
 
 
 @pytest.mark.parametrize("code, up, size, moved", [
@@ -48,16 +48,20 @@ def test_move_without_carry_stops_at_the_fine_end():
     assert switch.move(Code(1, 2, 2), False, 4, carry=False) == (1, 2, 0)
 
 
-@pytest.mark.parametrize("code, target, stepped", [
-    ((1, 2, 10), (0, 0, 0), (1, 1, 10)),     # one coarse step, fine kept
-    ((1, 0, 10), (0, 0, 0), (0, 3, 10)),     # across the range boundary
-    ((0, 1, 0), (1, 2, 5), (1, 2, 5)),       # up at once
-    ((1, 2, 30), (1, 2, 0), (1, 2, 14)),     # ramp_step fine steps
-    ((1, 2, 10), (1, 2, 0), (1, 2, 0)),      # fine step past the target stops there
-    ((1, 1, 12), (0, 4, 31), (0, 4, 31)),    # back from a range carry: at once
+@pytest.mark.parametrize("code, target, running", [
+    ((0, 1, 9), (0, 4, 0), True),            # lengthening, at once
+    ((0, 1, 19), (0, 1, 9), True),           # one climb down
+    ((0, 1, 20), (0, 1, 9), False),          # one fine step more than a climb
+    ((0, 2, 0), (0, 1, 20), False),          # a coarse index down stops, however short
+    ((0, 1, 5), (0, 2, 20), True),           # a coarse index up
+    ((1, 0, 0), (0, 1, 9), False),           # a range down
+    ((0, 4, 0), (0, 1, 9), False),           # three coarse steps down
+    ((1, 0, 0), (0, 4, 14), True),           # the same coarse index, fine up
 ])
-def test_ramp_as_the_controller_makes_it(code, target, stepped):
-    assert switch.ramp(Code(*code), Code(*target)) == stepped
+def test_gentle_as_the_controller_judges_it(code, target, running):
+    assert switch.gentle(Code(*code), Code(*target)) == running
+    stopped, after = switch.approach(Code(*code), Code(*target))
+    assert stopped != running and after == (target if running else code)
 
 
 # Codes near lock
@@ -85,14 +89,42 @@ def test_glitch_moves_at_tt_step_the_range():
     plan = switch.glitch_plan(TT)
     codes = [each.code for index, each in enumerate(plan.moves) if switch.is_code_move(plan, index)]
     assert plan.code == (0, 4, 22)
-    assert codes == [(1, 1, 12), (0, 4, 22), (0, 3, 22)]
+    # climb across the boundary, turn 15 fine steps back across it, climb again
+    assert codes == [(1, 1, 12), (0, 4, 17), (0, 4, 27)]
     assert [each.select for each in plan.moves] == [1, 2, 2, 1, 1, 5]
+    assert all(each.run and not each.hold and each.open for each in plan.moves) and plan.open
 
 
 def test_glitch_moves_keep_to_the_lock_code_far_from_a_range_carry():
     plan = switch.glitch_plan(SLOW)
     assert plan.code == SLOW.lock
-    assert [each.code for each in plan.moves][::2] == [(0, 1, 19), (0, 1, 9), (0, 0, 9)]
+    assert [each.code for each in plan.moves][::2] == [(0, 1, 19), (0, 1, 4), (0, 1, 14)]
+
+
+def test_ramp_at_slow_is_a_stopped_move_with_the_outputs_closed():
+    plan = switch.ramp_plan("ramp_range", SLOW, Code(1, 0, 0))
+    assert not plan.open and plan.kind == "ramp"
+    steps = [(each.edge, tuple(each.code), each.run, each.hold, each.open) for each in plan.moves]
+    assert steps == [(3, (1, 0, 0), False, False, False), (11, (0, 1, 9), False, False, False),
+                     (15, (0, 1, 9), False, True, False), (23, (0, 1, 9), True, False, False),
+                     (27, (0, 1, 9), True, False, True)]
+    assert plan.stop_edge == pytest.approx(27 + switch.RAMP_INSTANT + switch.OPEN_CYCLES)
+    changes = switch.changes(plan)
+    # the load toggles once, with the codes, while the line is stopped
+    assert [at for net, at, _ in changes if net == "load"] == [switch.move_time(11, switch.RAMP_INSTANT)]
+    assert [(net, level) for net, _, level in changes if net in ("line_run", "line_hold", "out_en")] == [
+        ("line_run", False), ("line_hold", True), ("line_run", True), ("line_hold", False), ("out_en", True)]
+    assert switch.stops(plan) == {1: switch.move_time(3, switch.RAMP_INSTANT)}
+
+
+def test_ramp_at_tt_and_fast_goes_at_once():
+    for figures in (TT, FAST):
+        plans = switch.ramp_plans(figures)
+        assert [plan.code for plan in plans] == [(1, 0, 0), (0, 4, 0)]
+        for plan in plans:
+            assert [(tuple(each.code), each.run, each.open) for each in plan.moves] == [
+                (tuple(figures.lock), True, False), (tuple(figures.lock), True, True)]
+            assert switch.stops(plan) == {0: None}
 
 
 def test_select_changes_come_between_updates_while_p2_is_high():
@@ -191,8 +223,8 @@ def test_top_keeps_what_the_outputs_see_and_copies_the_rest():
     assert {f"xbuf_{net}" for net in switch.CODE_LINES + loop.SELECT_LINES} <= set(kept)
     assert {name for name in instances(TOP.read_text()) if name.startswith("xwire_")} - set(kept) == {
         f"xwire_{net}" for net in ["early", "late", "win", "line_long", "line_short", "arm"] + loop.TDC_LINES}
-    assert ports == (["pad", "rx_en", "rst_n", "pd_en"] + switch.CODE_LINES + ["load"] + loop.SELECT_LINES
-                     + ["uclk"] + loop.PHASES + ["clock", "strobe", "vdd", "vss"])
+    assert ports == (["pad", "rx_en", "rst_n", "pd_en"] + switch.CODE_LINES + ["load", "line_run", "line_hold", "out_en"]
+                     + loop.SELECT_LINES + ["uclk"] + loop.PHASES + ["clock", "strobe", "vdd", "vss"])
     # the copies are the line bench's for the TDC and the detector
     assert switch.copies() == line.copies()[:len(switch.copies())]
 
@@ -227,6 +259,19 @@ def test_select_latches_are_read_from_the_multiplexer():
         switch.select_states(netlist.replace("hold3", "keep3"), [("xmux_strobe", 1)])
     with pytest.raises(deck.SimulationError, match="no .subckt smux"):
         switch.select_states("* nothing\n", [("xmux_strobe", 1)])
+
+
+def test_output_latches_start_open_or_closed():
+    netlist = TOP.read_text() + "\n" + (ROOT / "build" / "netlist" / "obuf.spice").read_text()
+    closed = switch.output_states(netlist, False)
+    opened = switch.output_states(netlist, True)
+    assert len(closed) == len(opened) == 11 * 3
+    assert ".ic v(xdut.xobuf8.xlow.qint)=0 v(xdut.xobuf8.xlow.qint_b)={vdd}" in closed
+    assert ".ic v(xdut.xobuf8.xlow.qint)={vdd} v(xdut.xobuf8.xlow.qint_b)=0" in opened
+    # the dummy on t0 has en tied high
+    assert ".ic v(xdut.xdummy_obuf.xcatch.qint)={vdd} v(xdut.xdummy_obuf.xcatch.qint_b)=0" in closed
+    with pytest.raises(deck.SimulationError, match="xlow"):
+        switch.output_states(netlist.replace("xlow ", "xpass "), True)
 
 
 def test_latches_are_read_before_the_next_code_move():
@@ -463,3 +508,72 @@ def test_tables_checked_against_every_deck(errors, worst):
     stale = {plan.name: {"lock_error": 40 * PS} for plan in plans}
     with pytest.raises(measure.MeasurementError, match="lock code has moved"):
         switch.check_tables(stale, plans, TT)
+
+
+# Stopped moves and closed outputs
+
+def square(time, edges, width):
+    """High for `width` from each edge, with 30 ps edges."""
+    wave = np.zeros_like(time)
+    for at in edges:
+        wave += ramp_wave(time, at, 30 * PS, 0.0, VDD) - ramp_wave(time, at + width, 30 * PS, 0.0, VDD)
+    return wave
+
+
+def stopped_columns(plan, held_edges=1, stray=None, leak=None):
+    """t0 running until the stop, drained, `held_edges` edges while hold is high, running again
+    after the restart; ld open from the stop to a period after the restart; the outputs low until
+    two periods after they open."""
+    times = [switch.move_time(each.edge, each.instant) for each in plan.moves]
+    stop, codes, hold, restart, opened = times
+    time = np.arange(0, int(round(switch.move_time(plan.stop_edge, 0) / PS)) + 1) * PS
+    running = [switch.FIRST_EDGE_NS * NS + index * PERIOD for index in range(60)]
+    entries = [edge for edge in running if edge < stop or edge > restart + PERIOD]
+    entries += [hold + 0.5 * PERIOD + index * PERIOD / 4 for index in range(held_edges)]
+    entries += [stray] if stray else []
+    columns = {"v(pad)": square(time, running, PERIOD / 2),
+               "v(xdut.t0)": square(time, sorted(entries), PERIOD / 8)}
+    levels = switch.levels(plan.code, plan.select)
+    after = switch.levels(plan.moves[1].code, 0)
+    for net in switch.CODE_LINES:
+        columns[f"v(xdut.{net}_line)"] = ramp_wave(time, codes, 50 * PS, VDD if levels[net] else 0.0,
+                                                   VDD if after[net] else 0.0)
+    columns["v(xdut.ld_line)"] = square(time, [stop + 300 * PS], restart + PERIOD - stop)
+    pulses = [edge for edge in running if edge > opened + 2 * PERIOD] + ([leak] if leak else [])
+    for name in switch.OUTPUTS:
+        columns[f"v({name})"] = square(time, sorted(pulses), PERIOD / 2)
+    return time, columns
+
+
+def test_stopped_move_drains_and_holds_one_edge():
+    plan = switch.ramp_plan("ramp_range", SLOW, Code(1, 0, 0))
+    time, columns = stopped_columns(plan)
+    assert switch.stopped_line(time, columns, VDD, plan) == 1
+    windows = switch.load_windows(time, columns, VDD, plan)
+    codes, hold = switch.move_time(11, switch.RAMP_INSTANT), switch.move_time(15, switch.RAMP_INSTANT)
+    assert len(windows) == 1
+    assert windows[0].entered == pytest.approx(hold + 0.5 * PERIOD + 15 * PS, abs=1 * PS)
+    assert windows[0].settled == pytest.approx(codes + 45 * PS, abs=1 * PS)
+    switch.closed_outputs(time, columns, VDD, plan)
+
+
+@pytest.mark.parametrize("held_edges, stray, match", [(2, None, "2 edges enter"), (0, None, "0 edges enter"),
+                                                      (1, 20 * NS, "enters the stopped line")])
+def test_stopped_move_with_a_stray_or_missing_edge_fails(held_edges, stray, match):
+    plan = switch.ramp_plan("ramp_range", SLOW, Code(1, 0, 0))
+    time, columns = stopped_columns(plan, held_edges, stray)
+    with pytest.raises(measure.MeasurementError, match=match):
+        switch.stopped_line(time, columns, VDD, plan)
+        switch.load_windows(time, columns, VDD, plan)
+
+
+def test_an_output_that_leaks_while_closed_fails():
+    plan = switch.ramp_plan("ramp_range", SLOW, Code(1, 0, 0))
+    time, columns = stopped_columns(plan, leak=20 * NS)
+    with pytest.raises(measure.MeasurementError, match="while out_en is low"):
+        switch.closed_outputs(time, columns, VDD, plan)
+    time, columns = stopped_columns(plan)
+    for name in switch.OUTPUTS:
+        columns[f"v({name})"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasurementError, match="no rise crossing"):
+        switch.closed_outputs(time, columns, VDD, plan)

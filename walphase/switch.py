@@ -22,11 +22,10 @@ TMAX_PS = 20.0
 OUTPUTS = loop.PHASES + ["clock", "strobe"]
 CODE_LINES = loop.RANGE_LINES + loop.COARSE_LINES + loop.FINE_LINES
 
-# Controller settings after reset (rtl/ctrl.sv): K, climb_step = min(K / 2, 12),
-# ramp_step = K - K / 4, and the range overlap that a range carry corrects by
+# Controller settings after reset (rtl/ctrl.sv): K, climb_step = min(K / 2, 12), and the range
+# overlap that a range carry corrects by
 K = loop.K_FINE_PER_COARSE
 CLIMB_STEP = min(K // 2, 12)
-RAMP_STEP = K - K // 4
 RANGE_OVERLAP = 1
 FINE_TOP = loop.FINE_CODES - 1
 
@@ -44,6 +43,19 @@ SWEEP_DECKS = 1
 FIRST_MOVE_EDGE = 3
 TAIL_CYCLES = 4.0
 GLITCH_INSTANTS = (0, 3 / 8, 6 / 8)
+
+# A stopped move in updates from the one that stops the line: the codes move at the second, hold
+# rises at the third, and the line restarts at the fifth. The ramp decks open the outputs one
+# update after the restart and hold them open for OPEN_CYCLES, of which the output buffers' three
+# latches take up to two.
+STOP_CODES = 2
+STOP_HOLD = 3
+STOP_RESTART = 5
+OPEN_CYCLES = 6
+# The line gate's latches and the output buffers' latches retime these controls, so the instant
+# of a ramp deck's moves only decides which reference edge takes them.
+RAMP_INSTANT = 1 / 4
+RAMP_STARTS = {"ramp_range": Code(1, 0, 0), "ramp_coarse": Code(0, 4, 0)}
 SELECT_START = loop.STROBE_RESET_SELECT  # p2
 CLOCK_SELECT = loop.CLOCK_SELECT  # p8, tied in the top level
 
@@ -106,14 +118,14 @@ def line_offset_ps(figures, code):
     return 8 * (stage_delay_ps(figures, code) - stage_delay_ps(figures, figures.lock))
 
 
-# The controller's moves (move() and ramp() of rtl/ctrl.sv). Its largest, with K = 21:
+# The controller's moves (move(), gentle() and approach() of rtl/ctrl.sv). Its largest, with K = 21:
 #   exchange at a fine end: coarse +1 with fine -K, and coarse -1 with fine +K
-#   ramp down: one coarse step an update with fine kept, across a range boundary as
-#     (r, 0, f) to (r - 1, 3, f), or RAMP_STEP fine steps within a coarse step
 #   carry into the range code at coarse 4: range +1, coarse 1, fine + size + 1 - K, and back
-#     by the ramp at once (range -1, coarse 4) or by a borrow at coarse 0 (range -1, coarse 3)
-#   lengthening: a climb of CLIMB_STEP fine steps, a range step up where coarse is at 4; a ramp
-#     up to a target goes at once, but only in acquisition, from below the count's start code
+#     by a borrow at coarse 0 (range -1, coarse 3)
+#   on the running line: a climb of CLIMB_STEP fine steps (a range step up where coarse is at 4),
+#     and a turn back to half a climb below the code judged, 1.5 climbs down
+#   any move that shortens the line by more than a climb: stopped, straight to its target
+#   lengthening to a target (a range set, a preset): at once on the running line
 #   strobe select: any phase to any other at any instant, from the host's clock domain
 
 def move(code, up, size, carry=True):
@@ -138,18 +150,28 @@ def move(code, up, size, carry=True):
     return Code(range_code, coarse, fine)
 
 
-def ramp(code, target, fine_step=RAMP_STEP):
-    """Next code toward a target: up at once, down by one coarse step or `fine_step` fine steps."""
-    index, target_index = 4 * code[0] + code[1], 4 * target[0] + target[1]
-    reach = fine_step if code[0] == target[0] else 0
-    if index > target_index + 1 or (index == target_index + 1 and code[2] > target[2]):
-        if code[1] != 0:
-            return Code(code[0], code[1] - 1, code[2])
-        return Code(code[0] - 1, 3, code[2])
-    if index == target_index and code[2] > target[2] + reach:
-        lower = code[2] - fine_step
-        return Code(code[0], code[1], target[2] if lower < target[2] else lower)
-    return Code(*target)
+def coarse_index(code):
+    return 4 * code[0] + code[1]
+
+
+def gentle(code, target, climb=CLIMB_STEP):
+    """Whether a move lengthens the line or shortens it by at most a climb, so that the controller
+    makes it on the running line."""
+    index, target_index = coarse_index(code), coarse_index(target)
+    reach = target[2] + climb
+    if target_index > index + 1:
+        return True
+    if target_index == index + 1:
+        return reach + K >= code[2]
+    if target_index == index:
+        return reach >= code[2]
+    return False
+
+
+def approach(code, target):
+    """(stopped, code after this update): the target at once, or the code kept while a stopped
+    move takes over."""
+    return (False, Code(*target)) if gentle(code, target) else (True, Code(*code))
 
 
 def nearest(figures, codes, target_ps):
@@ -167,6 +189,9 @@ class Move(NamedTuple):
     code: Code  # after the move; a select change keeps the code
     select: int  # strobe select after the move
     name: str
+    run: bool = True  # line_run after the move
+    hold: bool = False  # line_hold
+    open: bool = True  # out_en
 
 
 class Plan(NamedTuple):
@@ -175,7 +200,8 @@ class Plan(NamedTuple):
     select: int
     moves: list
     stop_edge: float
-    kind: str  # glitch, exchange or carry
+    kind: str  # glitch, exchange, carry or ramp
+    open: bool = True  # out_en at the start
 
 
 def move_time(edge, instant):
@@ -259,11 +285,12 @@ def p2_high_instant(figures):
 
 
 def glitch_plan(figures):
-    """A climb of CLIMB_STEP fine steps (the largest lengthening step), the ramp back, and the
-    ramp's largest shortening step, with the strobe select moving between updates. The climb
-    starts from the code nearest the lock code at which it carries into the next range, if that
-    lies within a coarse step of it; otherwise the loop never steps its range at 533 MHz, and
-    the climb starts at the lock code."""
+    """A climb of CLIMB_STEP fine steps (the largest lengthening step), the turn back to half a
+    climb below the code climbed from (the largest shortening step on the running line), and a
+    climb from there, with the strobe select moving between updates. The first climb starts from
+    the code nearest the lock code at which it carries into the next range, if that lies within a
+    coarse step of it; otherwise the loop never steps its range at 533 MHz, and the climb starts
+    at the lock code."""
     lock = figures.lock
     target = stage_delay_ps(figures, lock)
     start = nearest(figures, (Code(r, 4, f) for r in range(7) for f in range(loop.FINE_CODES - CLIMB_STEP,
@@ -271,28 +298,19 @@ def glitch_plan(figures):
     if abs(stage_delay_ps(figures, start) - target) > figures.coarse_step_ps:
         start = lock
     climbed = move(start, True, CLIMB_STEP)
-    back = ramp(climbed, start)
-    if back != start:
-        raise deck.SimulationError(f"a ramp back from {tuple(climbed)} gives {tuple(back)}, not {tuple(start)}")
+    turned = move(start, False, CLIMB_STEP // 2)
+    again = move(turned, True, CLIMB_STEP)
     crossing = "across the range boundary " if climbed[0] != start[0] else ""
-
-    # The larger of the ramp's two shortening steps: one coarse step, or RAMP_STEP fine steps
-    # at the bottom of the fine code.
-    if figures.coarse_step_ps >= RAMP_STEP * figures.fine_step_ps:
-        shorter = ramp(start, Code(0, 0, 0))
-        shortening = f"ramp one coarse step down to {tuple(shorter)}"
-    else:
-        shorter = ramp(start, Code(start[0], start[1], 0))
-        shortening = f"ramp {start[2] - shorter[2]} fine steps down to {tuple(shorter)}"
 
     # Each select change comes between two updates, in the middle of p2's high time
     edges = [FIRST_MOVE_EDGE + update * UPDATE_CYCLES for update in range(3)]
     select_instant = p2_high_instant(figures)
     moves = []
     select = SELECT_START
-    steps = zip(edges, GLITCH_INSTANTS, [climbed, back, shorter],
-                [f"climb of {CLIMB_STEP} fine steps {crossing}to {tuple(climbed)}", f"ramp back to {tuple(back)}",
-                 shortening],
+    steps = zip(edges, GLITCH_INSTANTS, [climbed, turned, again],
+                [f"climb of {CLIMB_STEP} fine steps {crossing}to {tuple(climbed)}",
+                 f"turn of {CLIMB_STEP + CLIMB_STEP // 2} fine steps down to {tuple(turned)}",
+                 f"climb of {CLIMB_STEP} fine steps to {tuple(again)}"],
                 [(2, "select p2 to p3 while p2 is high"), (1, "select p3 back to p2"),
                  (5, "select p2 to p6 while p2 is high")])
     for edge, instant, code, name, (new_select, select_name) in steps:
@@ -303,8 +321,40 @@ def glitch_plan(figures):
     return Plan("glitch", start, SELECT_START, moves, last.edge + last.instant + TAIL_CYCLES, "glitch")
 
 
+def stopped_moves(edge, code, target):
+    """A stopped move as the controller makes it, from the update that stops the line."""
+    at = [edge + updates * UPDATE_CYCLES for updates in (0, STOP_CODES, STOP_HOLD, STOP_RESTART)]
+    closed = dict(select=SELECT_START, open=False)
+    return [Move(at[0], RAMP_INSTANT, code, name=f"line stopped at {tuple(code)}", run=False, **closed),
+            Move(at[1], RAMP_INSTANT, target, name=f"codes to {tuple(target)}", run=False, **closed),
+            Move(at[2], RAMP_INSTANT, target, name="hold: one edge loads every stage", run=False, hold=True,
+                 **closed),
+            Move(at[3], RAMP_INSTANT, target, name="line restarted", **closed)]
+
+
+def ramp_plan(name, figures, start):
+    """The controller's way from a start code to the lock code with the outputs closed, a stopped
+    move where it shortens the line by more than a climb and a move at once otherwise, then the
+    outputs opened at the lock code."""
+    stopped, _ = approach(start, figures.lock)
+    edge = FIRST_MOVE_EDGE
+    if stopped:
+        moves = stopped_moves(edge, start, figures.lock)
+        edge += STOP_RESTART * UPDATE_CYCLES
+    else:
+        moves = [Move(edge, RAMP_INSTANT, figures.lock, SELECT_START, f"at once to {tuple(figures.lock)}",
+                      open=False)]
+    edge += UPDATE_CYCLES
+    moves.append(Move(edge, RAMP_INSTANT, figures.lock, SELECT_START, "outputs opened"))
+    return Plan(name, start, SELECT_START, moves, edge + RAMP_INSTANT + OPEN_CYCLES, "ramp", open=False)
+
+
+def ramp_plans(figures):
+    return [ramp_plan(name, figures, start) for name, start in RAMP_STARTS.items()]
+
+
 def plans(figures):
-    return [glitch_plan(figures)] + exchange_plans(figures) + carry_plans(figures)
+    return [glitch_plan(figures)] + exchange_plans(figures) + carry_plans(figures) + ramp_plans(figures)
 
 
 # Deck
@@ -345,24 +395,55 @@ def select_states(netlist, selects):
     return loop.mux_states(selects)
 
 
-def levels(code, select):
+OUTPUT_LATCHES = ("xcatch", "xhigh", "xlow")
+
+
+def output_states(netlist, opened):
+    """.ic lines that start every output buffer's enable latches open or closed. At the DC point
+    the taps are low, and the latch open only while its input is high holds whatever ngspice
+    found. A buffer whose en is tied to vdd starts open. The latch names are read from obuf's own
+    subcircuit, so a redesign that renames them fails here."""
+    _, body = subcircuit(netlist, "obuf")
+    found = set(re.findall(r"(?im)^\s*(x\w+)\s", body))
+    if not set(OUTPUT_LATCHES) <= {name.lower() for name in found}:
+        raise deck.SimulationError(f"obuf holds no latches {list(OUTPUT_LATCHES)}; the switch bench must follow it")
+    _, top = subcircuit(netlist, "walphase")
+    lines = []
+    for words in (line.split() for line in top.split("\n")):
+        if len(words) < 6 or words[-1].lower() != "obuf":
+            continue
+        high = opened or words[3].startswith("vdd")
+        for latch in OUTPUT_LATCHES:
+            node = f"xdut.{words[0].lower()}.{latch}"
+            lines.append(f".ic v({node}.qint)={'{vdd}' if high else '0'} v({node}.qint_b)={'0' if high else '{vdd}'}")
+    if not lines:
+        raise deck.SimulationError("the top level holds no obuf")
+    return lines
+
+
+def levels(code, select, run=True, hold=False, opened=True):
     range_code, coarse, fine = code
     found = {f"r{index}": range_code > index for index in range(7)}
     found |= {f"c{index}": coarse > index for index in range(4)}
     found |= {f"f{index}": bool((fine >> index) & 1) for index in range(5)}
     found |= {f"s{index}": index == select for index in range(8)}
+    found |= {"line_run": run, "line_hold": hold, "out_en": opened}
     return found
+
+
+def move_levels(each):
+    return levels(each.code, each.select, each.run, each.hold, each.open)
 
 
 def changes(plan):
     """Every change of a controller output as (net, time, new level), the load toggle with
     each code move."""
     found = []
-    now = levels(plan.code, plan.select)
+    now = levels(plan.code, plan.select, opened=plan.open)
     load = False
     for index, each in enumerate(plan.moves):
         at = move_time(each.edge, each.instant)
-        after = levels(each.code, each.select)
+        after = move_levels(each)
         found += [(net, at, after[net]) for net in after if after[net] != now[net]]
         if is_code_move(plan, index):
             load = not load
@@ -381,7 +462,7 @@ def pwl(start, steps):
 
 
 def source_lines(plan):
-    start = levels(plan.code, plan.select) | {"load": False, "rx_en": True, "pd_en": True}
+    start = levels(plan.code, plan.select, opened=plan.open) | {"load": False, "rx_en": True, "pd_en": True}
     steps = {net: [] for net in start}
     for net, at, level in changes(plan):
         steps[net].append((at, level))
@@ -455,6 +536,8 @@ def compose(corner, plan, top=None, gmin_stepping=False):
         "",
         *loop.latch_states(plan.code),
         *select_states(netlist, [("xmux_clock", CLOCK_SELECT), ("xmux_strobe", plan.select)]),
+        *loop.gate_states(),
+        *output_states(netlist, plan.open),
         "",
         "* The receiver's enable passes a master-slave latch on the pad's edges, and would let the",
         "* first reference edge by. It starts on, as after a real reset.",
@@ -568,10 +651,29 @@ class Window(NamedTuple):
     opened: float  # ld rises (s)
     closed: float  # ld falls (s)
     next_move: float  # first code line leaves its level for the next move, or None (s)
+    entered: float = None  # the held edge enters the line, for a stopped move (s)
+
+
+def stops(plan):
+    """For each code move, the instant at which the line was stopped for it, or None where the
+    line runs."""
+    found = {}
+    stopped = None
+    for index, each in enumerate(plan.moves):
+        at = move_time(each.edge, each.instant)
+        if not each.run and stopped is None:
+            stopped = at
+        elif each.run:
+            stopped = None
+        if is_code_move(plan, index):
+            found[index] = stopped
+    return found
 
 
 def load_windows(time, columns, vdd, plan):
-    """The load window of each code move, against the code lines at the stages' latch inputs."""
+    """The load window of each code move, against the code lines at the stages' latch inputs. On
+    the running line ld must open after the move, once the lines have settled. For a stopped move
+    ld opens with the stop, and the lines must settle before the held edge enters the line."""
     level, band = vdd / 2, SETTLE_BAND * vdd
     rises = measure.crossings(time, columns["v(xdut.ld_line)"], level, "rise")
     falls = measure.crossings(time, columns["v(xdut.ld_line)"], level, "fall")
@@ -579,17 +681,30 @@ def load_windows(time, columns, vdd, plan):
     if rises.size != len(moves) or falls.size != len(moves):
         raise measure.MeasurementError(f"{plan.name} deck: ld rose {rises.size} and fell {falls.size} times "
                                        f"for {len(moves)} code moves")
+    stopped = stops(plan)
+    if any(since is not None for since in stopped.values()):
+        entries = measure.crossings(time, columns["v(xdut.t0)"], level, "rise")
     windows = []
     before = plan.code
     starts = [move_time(each.edge, each.instant) for _, each in moves]
     for number, (index, each) in enumerate(moves):
         at = starts[number]
-        if not at < rises[number] < falls[number]:
+        since = stopped[index]
+        if not (since if since is not None else at) < rises[number] < falls[number]:
             raise measure.MeasurementError(f"{plan.name} deck: ld does not open after the move at {at * 1e9:.3f} ns")
+        entered = None
+        if since is not None:
+            if rises[number] > at:
+                raise measure.MeasurementError(f"{plan.name} deck: ld opens after the stopped move at {at * 1e9:.3f} ns")
+            held = entries[(entries > at) & (entries < falls[number])]
+            if held.size == 0:
+                raise measure.MeasurementError(f"{plan.name} deck: no edge enters the line while ld is open after "
+                                               f"the stopped move at {at * 1e9:.3f} ns")
+            entered = float(held[0])
         lines = moving_lines(before, each.code)
         wanted = levels(each.code, 0)
         settled = max(settled_at(time, columns[f"v(xdut.{net}_line)"], vdd if wanted[net] else 0.0, band, at,
-                                 rises[number]) for net in lines)
+                                 entered if since is not None else rises[number]) for net in lines)
         following = None
         if number + 1 < len(moves):
             later = moves[number + 1][1]
@@ -597,9 +712,52 @@ def load_windows(time, columns, vdd, plan):
             following = min(left_at(time, columns[f"v(xdut.{net}_line)"], vdd if wanted[net] else 0.0, band,
                                     then - PERIOD / 8, then + PERIOD)
                             for net in moving_lines(each.code, later.code))
-        windows.append(Window(settled, float(rises[number]), float(falls[number]), following))
+        windows.append(Window(settled, float(rises[number]), float(falls[number]), following, entered))
         before = each.code
     return windows
+
+
+def stopped_line(time, columns, vdd, plan):
+    """A stopped move must drain the line and put exactly one edge into it: from the update after
+    the stop until hold rises no edge enters, and from then until the restart exactly one."""
+    level = vdd / 2
+    entries = measure.crossings(time, columns["v(xdut.t0)"], level, "rise")
+    checked = 0
+    for index, each in enumerate(plan.moves):
+        if each.run or (index and not plan.moves[index - 1].run):
+            continue
+        later = [move_time(other.edge, other.instant) for other in plan.moves[index + 1:]]
+        hold = next((move_time(other.edge, other.instant) for other in plan.moves[index + 1:] if other.hold), None)
+        restart = next((move_time(other.edge, other.instant) for other in plan.moves[index + 1:] if other.run), None)
+        if hold is None or restart is None or not later:
+            raise measure.MeasurementError(f"{plan.name} deck: the stop at move {index + 1} has no hold or restart")
+        drained = move_time(each.edge, each.instant) + UPDATE_CYCLES * PERIOD
+        stray = entries[(entries > drained) & (entries < hold)]
+        if stray.size:
+            raise measure.MeasurementError(f"{plan.name} deck: an edge enters the stopped line at {stray[0] * 1e9:.3f} ns")
+        held = entries[(entries > hold) & (entries < restart)]
+        if held.size != 1:
+            raise measure.MeasurementError(f"{plan.name} deck: {held.size} edges enter the line while it is held")
+        checked += 1
+    return checked
+
+
+def closed_outputs(time, columns, vdd, plan):
+    """While out_en is low, from the third reference edge until two periods after the outputs
+    open, no output may leave its low level; after that every output must pass pulses."""
+    opening = [move_time(each.edge, each.instant) for each in plan.moves if each.open]
+    if plan.open or not opening:
+        return
+    start = measure.crossings(time, columns["v(pad)"], vdd / 2, "rise")[SETTLE_EDGES]
+    for name in OUTPUTS:
+        values = np.asarray(columns[f"v({name})"], dtype=float)
+        closed = (np.asarray(time) >= start) & (np.asarray(time) <= opening[0])
+        if values[closed].max() > vdd / 2:
+            raise measure.MeasurementError(f"{plan.name} deck: {name} passes an edge while out_en is low")
+        rises = measure.crossings(time, values, vdd / 2, "rise")
+        if np.count_nonzero(rises > opening[0]) < OPEN_CYCLES - 3:
+            raise measure.MeasurementError(f"{plan.name} deck: {name} passes {np.count_nonzero(rises > opening[0])} "
+                                           f"rising edges after out_en opens")
 
 
 def state_delays(entering, leaving, windows, stop):
@@ -668,15 +826,21 @@ def deck_figures(path, values, plan, figures, vdd):
     found["windows"] = windows
     entering, leaving = measure.line_edges(time, columns["v(xdut.t0)"], columns["v(xdut.t8)"], level)
     states = state_delays(entering, leaving, windows, time[-1])
-    if states[0] is None:
-        raise measure.MeasurementError(f"{plan.name} deck: no transit of the line at the start code")
     found["states"] = states
-    found["lock_error"] = states[0] - PERIOD - line_offset_ps(figures, plan.code) * 1e-12
+
+    # A ramp deck's start code lies far from lock, so its end at the lock code is held to the tables
+    checked, code = (-1, plan.moves[-1].code) if plan.kind == "ramp" else (0, plan.code)
+    if states[checked] is None:
+        raise measure.MeasurementError(f"{plan.name} deck: no transit of the line at {tuple(code)}")
+    found["lock_error"] = states[checked] - PERIOD - line_offset_ps(figures, code) * 1e-12
 
     found["narrowest"] = {name: measure.narrowest_pulse(time, columns[f"v({name})"], level, start)
                           for name in OUTPUTS}
     if plan.kind == "glitch":
         select_checks(time, columns, vdd, plan)
+    elif plan.kind == "ramp":
+        closed_outputs(time, columns, vdd, plan)
+        found["stops"] = stopped_line(time, columns, vdd, plan)
     else:
         spreads = {}
         for name, phase in (("clock", loop.PHASES[CLOCK_SELECT]), ("strobe", loop.PHASES[plan.select])):
@@ -735,7 +899,7 @@ def run(corner):
 
     plan, name, pulse = narrowest(found, planned)
     cause = move_before(plan, pulse.start + pulse.width)
-    swept = [each for each in planned if each.kind != "glitch"]
+    swept = [each for each in planned if each.kind in ("exchange", "carry")]
     kinds = sorted({each.kind for each in swept})
     spreads = {kind: max(max(found[each.name]["spreads"].values()) for each in swept if each.kind == kind)
                for kind in kinds}
@@ -756,7 +920,12 @@ def run(corner):
         results[f"{kind}_moves_pp_ps"] = spread * 1e12
     for kind, count in instants.items():
         results[f"{kind}_instants"] = float(count)
-    results["settled_to_ld_ps"] = min(window.opened - window.settled for window in windows) * 1e12
+    running = [window for window in windows if window.entered is None]
+    held = [window for window in windows if window.entered is not None]
+    results["settled_to_ld_ps"] = min(window.opened - window.settled for window in running) * 1e12
+    if held:
+        results["stopped_settled_to_edge_ps"] = min(window.entered - window.settled for window in held) * 1e12
+    results["stopped_moves"] = float(sum(found[each.name].get("stops", 0) for each in planned))
     results["ld_to_next_move_ps"] = min(window.next_move - window.closed for window in windows
                                         if window.next_move is not None) * 1e12
     results["ld_high_min_ps"] = min(window.closed - window.opened for window in windows) * 1e12
@@ -764,7 +933,10 @@ def run(corner):
     results["lock_error_ps"] = lock_error * 1e12
     for each in planned:
         deck_found = found[each.name]
-        results[f"{each.name}_min_pulse_ps"] = min(entry.width for entry in deck_found["narrowest"].values()) * 1e12
+        output, narrowest_there = min(deck_found["narrowest"].items(), key=lambda entry: entry[1].width)
+        results[f"{each.name}_min_pulse_ps"] = narrowest_there.width * 1e12
+        results[f"{each.name}_min_pulse_output"] = float(OUTPUTS.index(output) + 1)
+        results[f"{each.name}_min_pulse_high"] = 1.0 if narrowest_there.high else 0.0
         for key, spread in deck_found.get("spreads", {}).items():
             results[f"{each.name}_{key}_pp_ps"] = spread * 1e12
         states = deck_found["states"]
@@ -781,7 +953,9 @@ def run(corner):
         print("no range carry lies within a coarse step of the lock code, so the loop never carries its range "
               "at 533 MHz at this corner and no carry deck runs", file=sys.stderr)
     for each in planned:
-        print(f"{each.name} deck from {tuple(each.code)}:", file=sys.stderr)
+        output, narrowest_there = min(found[each.name]["narrowest"].items(), key=lambda entry: entry[1].width)
+        print(f"{each.name} deck from {tuple(each.code)}, narrowest pulse {narrowest_there.width * 1e12:.1f} ps "
+              f"{'high' if narrowest_there.high else 'low'} at {output}:", file=sys.stderr)
         for number, step in enumerate(each.moves, 1):
             print(f"  move {number} at reference edge {step.edge} + {step.instant:.3f} T: {step.name}",
                   file=sys.stderr)
