@@ -109,6 +109,7 @@ def test_ramp_at_slow_is_a_stopped_move_with_the_outputs_closed():
                      (15, (0, 1, 9), False, True, False), (23, (0, 1, 9), True, False, False),
                      (27, (0, 1, 9), True, False, True)]
     assert plan.stop_edge == pytest.approx(27 + switch.RAMP_INSTANT + switch.OPEN_CYCLES)
+    assert switch.OPEN_CYCLES == 4
     changes = switch.changes(plan)
     # the load toggles once, with the codes, while the line is stopped
     assert [at for net, at, _ in changes if net == "load"] == [switch.move_time(11, switch.RAMP_INSTANT)]
@@ -508,6 +509,9 @@ def test_tables_checked_against_every_deck(errors, worst):
     stale = {plan.name: {"lock_error": 40 * PS} for plan in plans}
     with pytest.raises(measure.MeasurementError, match="lock code has moved"):
         switch.check_tables(stale, plans, TT)
+    # a ramp deck starts far from lock and gives no lock error
+    ramps = switch.ramp_plans(TT)
+    assert switch.check_tables(found, plans + ramps, TT) == pytest.approx(worst * PS)
 
 
 # Stopped moves and closed outputs

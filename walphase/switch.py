@@ -19,6 +19,11 @@ FIRST_EDGE_NS = 1.0
 # spreads within 2 ps and every narrowest pulse within 7 ps of a 10 ps limit, on 45 % fewer
 # time points, and a line 18 ps longer in all. A limit of 30 or 40 ps saved no time point.
 TMAX_PS = 20.0
+# The ramp decks hold the line stopped or the outputs closed for most of their cycles, where the
+# limit alone sets the step (107 points a cycle at slow with 20 ps). Their figures are whole
+# pulses at the opening, edge counts and latch reads, so they run at 40 ps, and their lock code is
+# held to the tables by the glitch deck, which starts there.
+RAMP_TMAX_PS = 40.0
 OUTPUTS = loop.PHASES + ["clock", "strobe"]
 CODE_LINES = loop.RANGE_LINES + loop.COARSE_LINES + loop.FINE_LINES
 
@@ -51,7 +56,7 @@ GLITCH_INSTANTS = (0, 3 / 8, 6 / 8)
 STOP_CODES = 2
 STOP_HOLD = 3
 STOP_RESTART = 5
-OPEN_CYCLES = 6
+OPEN_CYCLES = 4
 # The line gate's latches and the output buffers' latches retime these controls, so the instant
 # of a ramp deck's moves only decides which reference edge takes them.
 RAMP_INSTANT = 1 / 4
@@ -546,7 +551,7 @@ def compose(corner, plan, top=None, gmin_stepping=False):
         "* Source stepping first, as in the line bench, and gmin stepping where it misses",
         ".option method=trap klu noopiter" + ("" if gmin_stepping else " gminsteps=0"),
         ".control",
-        f"tran 1p {stop_ns:.6g}n 0 {TMAX_PS:g}p",
+        f"tran 1p {stop_ns:.6g}n 0 {RAMP_TMAX_PS if plan.kind == 'ramp' else TMAX_PS:g}p",
         "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -828,11 +833,10 @@ def deck_figures(path, values, plan, figures, vdd):
     states = state_delays(entering, leaving, windows, time[-1])
     found["states"] = states
 
-    # A ramp deck's start code lies far from lock, so its end at the lock code is held to the tables
-    checked, code = (-1, plan.moves[-1].code) if plan.kind == "ramp" else (0, plan.code)
-    if states[checked] is None:
-        raise measure.MeasurementError(f"{plan.name} deck: no transit of the line at {tuple(code)}")
-    found["lock_error"] = states[checked] - PERIOD - line_offset_ps(figures, code) * 1e-12
+    if states[0] is None:
+        raise measure.MeasurementError(f"{plan.name} deck: no transit of the line at the start code")
+    if plan.kind != "ramp":
+        found["lock_error"] = states[0] - PERIOD - line_offset_ps(figures, plan.code) * 1e-12
 
     found["narrowest"] = {name: measure.narrowest_pulse(time, columns[f"v({name})"], level, start)
                           for name in OUTPUTS}
@@ -866,11 +870,12 @@ def children_cpu_s():
 
 
 def check_tables(found, planned, figures):
-    """Every deck's start code against the lock code of the tables; a line too far from what
-    they give means the lock code has moved. Returns the worst error (s)."""
+    """Every deck's start code against the lock code of the tables, the ramp decks' far codes
+    left out; a line too far from what they give means the lock code has moved. Returns the worst
+    error (s)."""
     limit = STALE_LINE_STEPS * 8 * figures.fine_step_ps * 1e-12
     worst = 0.0
-    for plan in planned:
+    for plan in (each for each in planned if each.kind != "ramp"):
         error = found[plan.name]["lock_error"]
         if abs(error) > limit:
             raise measure.MeasurementError(
