@@ -833,9 +833,14 @@ def deck_figures(path, values, plan, figures, vdd):
     states = state_delays(entering, leaving, windows, time[-1])
     found["states"] = states
 
-    if states[0] is None:
+    # A ramp deck stops a long line before a transit fits at its start code, so it must show one
+    # at its end, the lock code
+    if plan.kind == "ramp":
+        if states[-1] is None:
+            raise measure.MeasurementError(f"{plan.name} deck: no transit of the line at the lock code")
+    elif states[0] is None:
         raise measure.MeasurementError(f"{plan.name} deck: no transit of the line at the start code")
-    if plan.kind != "ramp":
+    else:
         found["lock_error"] = states[0] - PERIOD - line_offset_ps(figures, plan.code) * 1e-12
 
     found["narrowest"] = {name: measure.narrowest_pulse(time, columns[f"v({name})"], level, start)
