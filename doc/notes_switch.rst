@@ -4,12 +4,15 @@ Code moves on a running line
 Every stage takes its range, coarse and fine code through pulsed latches. The pulse follows the
 stage's own rising edge, and fires only while the load enable ``ld`` is high. The controller
 toggles ``load`` at every update that moves the code, and ``load_window`` opens ``ld`` on the next
-reference edge for two reference cycles. So a stage should change its code only after its edge has
-left it, and only once the code lines have settled. The switch bench checks what that buys on the
+reference edge for one reference cycle. So a stage should change its code only after its edge has
+left it, and only once the code lines have settled. A move that shortens the line by more than a
+climb is made with the line stopped, and the phase outputs, clock and strobe stay closed until
+lock (Output gate, below). The switch bench checks what that buys on the
 top level at 533 MHz: no runt on any output while the codes make the controller's largest moves and
 the strobe select changes (row ``glitch_free``), and no edge moved by a seamless exchange or a range
 carry, whatever the instant of the move within the period (row ``dither_exchange``, design review
-M3).
+M3). Since design review N2 the row ``glitch_free`` also covers the controller's way to the lock
+code from far codes, (1, 0, 0) and (0, 4, 0), with the outputs closed, and their opening at lock.
 
 The bench is ``python3 -m walphase.switch``, bench ``switch`` of ``signoff/walphase.toml``, so it
 runs in CI at tt, slow and fast. While designing, run it one corner at a time with ``signoff sim
@@ -31,8 +34,8 @@ net are the top level's own, so a change to a cell or to ``walphase.spice`` reac
 without an edit. ``tests/test_switch.py`` checks that every tap from t0 to t8 carries the same
 gates.
 
-The controller's outputs (range, coarse and fine lines, ``load``, strobe select, ``rx_en``,
-``pd_en``, ``rst_n``) are PWL sources with 30 ps edges through 100 Ω into the top level's kit
+The controller's outputs (range, coarse and fine lines, ``load``, ``line_run``, ``line_hold``,
+``out_en``, strobe select, ``rx_en``, ``pd_en``, ``rst_n``) are PWL sources with 30 ps edges through 100 Ω into the top level's kit
 buffers, as the controller's flops would drive them. A code move changes its lines and toggles
 ``load`` at the same instant. The reference comes from a 50 Ω source with 100 ps edges, and every
 phase, clock and strobe pin carries 50 fF.
@@ -40,7 +43,10 @@ phase, clock and strobe pin carries 50 fF.
 Every stage latch starts at the deck's first code and both multiplexers' enable latches at their
 selects, with ``.ic``. ``select_states()`` reads the multiplexer's latch nodes (``hold0`` to
 ``hold7``) from its own subcircuit and fails if they are not there, so a redesigned multiplexer
-shows up at once. The receiver's enable latch starts on, since it passes the enable only on the
+shows up at once. The line gate's latches start running (``line_run`` high, ``line_hold`` low), and
+each output buffer's three enable latches start open, or closed in a ramp deck, whose ``out_en``
+starts low. ``output_states()`` reads the latch names from ``obuf`` and fails if they are not
+there. The dummy buffer on t0 has its enable tied high and starts open. The receiver's enable latch starts on, since it passes the enable only on the
 pad's edges and would otherwise let the first reference edge by. The host reset is let go half a
 nanosecond before the first reference edge, which clears the load window and the divider.
 
@@ -48,15 +54,42 @@ The deck is run with a 20 ps step limit. A deck of three updates at tt gave the 
 strobe's delay spreads within 2 ps and every narrowest pulse within 7 ps of the same deck at 10 ps,
 on 45 % fewer time points. The line came out 18 ps longer in all. A limit of 30 or 40 ps saved no
 time point, and ``trtol`` at 14 made the line 70 ps longer and the strobe's spread 10 ps wider.
+In the present top level the limit sets the step almost everywhere (107 points a cycle in a ramp
+deck at slow on commit 190a135). The ramp decks run at 40 ps, because for most of their cycles the
+line is stopped or the outputs are closed, and what they measure is whole pulses, edge counts and
+latch reads. Their start codes are far from lock, so the tables' check below leaves them out.
 
 The moves
 ---------
 
 ``rtl/ctrl.sv`` changes the codes at most once per update, four reference cycles. With K = 21
-after reset its largest moves are the exchange at a fine end (coarse +1 with fine −K, and back), the
-carry into the range code at coarse 4 (range +1, coarse 1, fine corrected by the range overlap),
-the ramp down by one coarse step, and the climb of 10 fine steps. ``move()`` and ``ramp()`` of
-the bench follow the RTL's functions, and the tests hold them to the controller's arithmetic.
+after reset its largest moves on the running line are the exchange at a fine end (coarse +1 with
+fine −K, and back), the carry into the range code at coarse 4 (range +1, coarse 1, fine corrected
+by the range overlap), the climb of 10 fine steps, and the turn back to half a climb below the code
+judged, 15 fine steps down. A move to a target that shortens the line by more than a climb, or
+lowers its coarse index at all, is a stopped move (``gentle()`` and ``approach()`` in the RTL):
+
+.. list-table:: A stopped move, in updates from the one that stops the line
+   :header-rows: 1
+
+   * - update
+     - controller outputs
+     - line
+   * - 0
+     - ``line_run`` low
+     - drains, ``ld`` opens and stays open
+   * - 2
+     - codes to the target, ``load`` toggles
+     - empty
+   * - 3
+     - ``line_hold`` high
+     - one rising edge enters and loads every stage
+   * - 5
+     - ``line_run`` high, ``line_hold`` low
+     - restarts on the next reference edge, ``ld`` closes
+
+``move()``, ``gentle()`` and ``approach()`` of the bench follow the RTL's functions, and the tests
+hold them to the controller's arithmetic.
 
 The codes are taken near the lock code of the line bench's nominal run at the corner (its table
 ``START``), with the stage bench's range unit, coarse step and fine step from CI:
@@ -67,28 +100,37 @@ The codes are taken near the lock code of the line bench's nominal run at the co
   coarse 1 of range 0, three coarse steps below any range carry, so the loop never carries its
   range there at this frequency and no carry deck runs.
 * The climb starts at the code nearest the lock code from which it carries into the next range,
-  if that lies within a coarse step of it, and at the lock code otherwise. The ramp takes it back,
-  and then one coarse step down.
+  if that lies within a coarse step of it, and at the lock code otherwise. The turn takes it 15
+  fine steps down, and a second climb follows.
+* The ramp decks start at (1, 0, 0) and (0, 4, 0) with ``out_en`` low and go to the lock code as
+  ``approach()`` does: a stopped move at slow, where both lie above the lock code (0, 1, 9), and a
+  move at once at tt and fast, where the lock code is longer. One update after the restart (or
+  the move) ``out_en`` rises, and the deck runs four more cycles, two of which the buffers'
+  latches may take to open.
 
 .. list-table:: Codes of each deck, (range, coarse, fine)
    :header-rows: 1
 
    * - corner
      - glitch deck
-     - exchange decks
-     - carry decks
+     - exchange deck
+     - carry deck
+     - ramp decks
    * - tt
-     - (0, 4, 22), climb to (1, 1, 12), back, then (0, 3, 22)
-     - (1, 0, 21) to (1, 1, 0) and back
+     - (0, 4, 22), climb to (1, 1, 12), turn to (0, 4, 17), climb to (0, 4, 27)
+     - (0, 3, 31) to (0, 4, 10) and back
      - (0, 4, 31) to (1, 1, 12) and back
+     - at once to (0, 4, 14)
    * - slow
-     - (0, 1, 12), climb to (0, 1, 22), back, then (0, 0, 12)
-     - (0, 0, 31) to (0, 1, 10) and back
+     - (0, 1, 9), climb to (0, 1, 19), turn to (0, 1, 4), climb to (0, 1, 14)
+     - (0, 0, 30) to (0, 1, 9) and back
      - none
+     - stopped, to (0, 1, 9)
    * - fast
-     - (1, 4, 28), climb to (2, 1, 18), back, then (1, 3, 28)
-     - (2, 0, 28) to (2, 1, 7) and back
+     - (1, 4, 22), climb to (2, 1, 12), turn to (1, 4, 17), climb to (1, 4, 27)
+     - (2, 0, 21) to (2, 1, 0) and back
      - (1, 4, 31) to (2, 1, 12) and back
+     - at once to (2, 0, 17)
 
 Instants are counted in periods from the start of a reference edge at the source. The first move
 of every deck comes at reference edge 3, and the others follow at the controller's update rate.
@@ -100,8 +142,8 @@ of every deck comes at reference edge 3, and the others follow at the controller
      - moves
      - reference edges
    * - glitch
-     - climb, ramp back and ramp down at instants 0, 3/8 and 6/8; the strobe select from p2 to p3,
-       back, and from p2 to p6, each two cycles after an update, in the middle of p2's high time
+     - climb, turn and climb at instants 0, 3/8 and 6/8; the strobe select from p2 to p3, back,
+       and from p2 to p6, each two cycles after an update, in the middle of p2's high time
      - 3 to 17.8
    * - exchange
      - one code change at each of the instants 0 to 7/8, an update and an eighth of a period
@@ -110,6 +152,10 @@ of every deck comes at reference edge 3, and the others follow at the controller
    * - carry
      - the same for the range carry
      - 3 to 35.9
+   * - ramp_range, ramp_coarse
+     - from (1, 0, 0) and from (0, 4, 0), outputs closed, to the lock code at instant 1/4, then
+       ``out_en`` high an update later
+     - 3 to 31.25 at slow, 3 to 11.25 at tt and fast
 
 ``load_window`` samples the toggle on ``ck``, so ``ld`` opens at the same point of the reference
 cycle whatever the instant of the move. The instant sets only which reference edge opens it and
@@ -118,6 +164,103 @@ each way of the move meets four instants spread over the period. The first versi
 made the move and its way back at every instant (sixteen changes a kind, in two decks a kind); the
 runs of that version are under Results. One change an instant halves the sweep's cycles, and one
 deck a kind saves a second deck's first cycles, tail and DC point, for the time that CI can give the bench.
+The line gate and the output buffers retime ``line_run``, ``line_hold`` and ``out_en`` on the
+reference and on each phase, so the ramp decks need no sweep of their own.
+
+Output gate
+-----------
+
+``obuf`` passes its input only while its enable, retimed, is high. The input stage is a NAND: the
+six input NMOS (0.5 µm, against 0.45 µm before) stand on a shared foot of six 3 µm NMOS gated by
+``en_gate``, and while ``en_gate`` is low a 0.3 µm PMOS holds ``mid`` high and another keeps the
+foot high, so that ``mid`` shares no charge with it. The output stage is unchanged. ``en`` passes
+three kit latches clocked by a small inverter on the input: open while the input is low, while it
+is high, and while it is low again (``sg13g2_dlhq_1``, ``sg13g2_dllrq_1``, ``sg13g2_dlhq_1``), then
+an ``sg13g2_buf_2`` onto the foot gates. ``en_gate`` therefore moves only early in a low time of
+the buffer's own input, and the output opens and closes on whole pulses. The first two latches
+give an ``en`` that changes right at an input edge half a period to settle. All ten outputs take
+``out_en`` through one ``sg13g2_buf_1``, and the dummy buffer on t0 has ``en`` tied high, so every
+tap carries the same buffer.
+
+The obuf bench (``signoff sim benches/design.toml obuf --corner C``) measures the buffer with
+``en`` high, then toggles ``en`` every four periods and 1/64 of a period, so that closings and
+openings each meet 32 instants of the period. It fails when a closing does not hold the output low
+from two and a half periods on, when an opening passes no rising edge by then, when ``en_gate``
+does not settle inside the input's low time, and when any pulse is narrower than half a period less
+the buffer's own duty error and 2 ps. The figures below are from the schematic, on commit 83c5dab
+(after) and on the parent of the change, ac068bb, with the bench's rise and fall times printed
+(before).
+
+.. list-table:: obuf bench, tap buffer into obuf into 50 fF, 533 MHz
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - delay, rising (ps)
+     - 87.8
+     - 88.5
+     - 125.6
+     - 126.0
+     - 62.2
+     - 63.1
+   * - delay, falling (ps)
+     - 83.1
+     - 84.2
+     - 118.0
+     - 119.7
+     - 59.4
+     - 60.3
+   * - rise, 20 to 80 % (ps)
+     - 34.5
+     - 34.7
+     - 48.7
+     - 48.9
+     - 24.6
+     - 25.0
+   * - fall, 80 to 20 % (ps)
+     - 33.7
+     - 33.7
+     - 48.9
+     - 49.0
+     - 24.7
+     - 24.6
+   * - supply power, load included (µW)
+     - 84.7
+     - 116.0
+     - 75.7
+     - 103.2
+     - 94.6
+     - 130.7
+   * - narrowest pulse over the enable sweep (ps)
+     - 
+     - 937.1
+     - 
+     - 937.2
+     - 
+     - 936.3
+   * - ``en_gate`` from the input's fall, latest (ps)
+     - 
+     - 375.3
+     - 
+     - 526.0
+     - 
+     - 265.8
+   * - ``en_gate`` settled before the input's rise, least (ps)
+     - 
+     - 449.0
+     - 
+     - 259.1
+     - 
+     - 591.1
+
+The input carries 8.85 µm of gate against 8.1 µm before (the wider input NMOS and the clock
+inverter's 0.45 µm). The three latches cost about 31 µW a buffer at tt, about 0.34 mW for the
+eleven buffers of the top level (an estimate from the bench, not a run of the whole IP).
 
 Figures
 -------
@@ -143,11 +286,14 @@ point, where the open sources of the fine loads sit near vdd.
      - instants swept for each kind of move, and moves run (code moves and select changes)
    * - ``min_pulse_output``, ``min_pulse_high``, ``min_pulse_deck``, ``min_pulse_move``
      - where the narrowest pulse is: output 1 to 10 (ph1 to ph8, clock, strobe), its level, the
-       deck (glitch, exchange1, carry1) and the last move before it; the log
-       names them
+       deck in the order glitch, exchange1, carry1 (where it runs), ramp_range, ramp_coarse, and
+       the last move before it; the log names them
    * - ``settled_to_ld_ps``
      - the least time from the last moving code line within 10 % of the supply of its new level,
        at the stages' latch inputs, to ``ld`` rising
+   * - ``stopped_settled_to_edge_ps``, ``stopped_moves``
+     - for stopped moves, the least time from the code lines settled to the held edge entering the
+       line (t0 rising), and the count of stopped moves checked
    * - ``ld_to_next_move_ps``
      - the least time from ``ld`` falling to the first code line leaving its level for the next move
    * - ``lock_error_ps``
@@ -155,17 +301,23 @@ point, where the open sources of the fine loads sit near vdd.
    * - ``DECK_timepoints``, ``DECK_analysis_s``, ``cpu_s``
      - each deck's time points and ngspice analysis time, and the bench's CPU time
 
-Each deck also gives its narrowest pulse, its four spreads and its largest step of line delay
+Each deck also gives its narrowest pulse with its output and level, its four spreads and its largest step of line delay
 from one code to the next. The log lists the moves and the line delay of each code state.
 
 The bench fails when a deck fails or a move does not land:
 
 * Every stage's sixteen latches are read (``meas``) just before the next code move and at the end
   of the deck, and must hold the move's code.
-* ``ld`` must rise once after each code move and fall once.
+* ``ld`` must rise once after each code move on the running line and fall once. For a stopped
+  move it must rise once after the stop and before the codes move, and fall after the restart.
+* A stopped move must drain the line: from an update after the stop until ``line_hold`` rises no
+  edge may enter the line, and from then until the restart exactly one.
+* In a ramp deck no output may leave its low level from the third reference edge until ``out_en``
+  rises, and every output must then pass at least one rising edge.
 * A select change must come while the old phase is high, and two periods later the strobe must
   follow the new phase with the multiplexer's delay of the old one, within T/16.
-* The line delay at each deck's start code must lie within four line fine steps of what the
+* The line delay at each deck's start code (the ramp decks left out, which must show a transit
+  at the lock code instead) must lie within four line fine steps of what the
   tables give, from the lock code and the stage figures. Otherwise the lock code has moved and the
   tables must follow it.
 
@@ -173,7 +325,7 @@ The bench fails when a deck fails or a move does not land:
 ``tests/test_measure.py``. ``tests/test_switch.py`` checks the moves against the controller's
 arithmetic, the instant schedule, the deck's top level and selects, and holds the bench's own
 measures (settling, leaving, load windows, state delays, latch reads, select checks, the narrowest
-pulse over decks, the tables' check) to known answers, with inputs in ``tests/cases/switch/``.
+pulse over decks, the tables' check, the stopped line and the closed outputs) to known answers, with inputs in ``tests/cases/switch/``.
 
 Results
 -------
@@ -292,8 +444,38 @@ The bench's CPU time was 2,080, 1,155 and 2,269 s at tt, slow and fast, against 
 machine with the rest of CI. The decks of a corner run side by side, and the whole CI run's time of
 each corner is in the design notes.
 
-Failures found
---------------
+Failures
+--------
+
+**Stage 1 misses its load at slow.** Symptom: with the one-cycle load window, the switch bench at
+slow on commit 190a135 failed in the glitch deck (the turn to (0, 1, 4), stage 1 still holding
+(0, 1, 19)) and in the exchange deck (stage 1 still holding the start code (0, 0, 30) after the
+way back); the first climb of the glitch deck landed, and both stopped moves landed in every
+stage. Cause: ``ld`` rises at ``ld_line`` about 105 ps after t0 rises (16.915 against 16.812 ns),
+which is about when stage 1's own rising edge closes its ``ld`` latch, so stage 1 may miss its
+first pulse. Its next rising edge comes about 150 ps after ``ld`` has fallen, because ``ld`` is
+high for 1,851 ps, 25 ps less than the period. A stage whose edge meets the window's start can thus
+get no pulse at all. Fix (not made here, the load window is not part of this bench): hold ``ld``
+high for a little more than one reference cycle, so that a stage at the window's edge loads twice
+with the same code rather than never. Until then the bench fails at slow on the running moves.
+
+**Charge sharing through the first output gate.** Symptom: the first gate, a header PMOS in the
+output stage with the output pulled low while closed, passed a 489 ps high pulse at tt while
+closed (obuf bench, 6 × 24 µm header). Cause: the header's drain node kept its charge, lifted to
+1.49 V by the header's gate edge, and shared it with the 50 fF pin on the next input edge. Fix: a
+pull-down on that node, and then the gate moved into the input stage (next).
+
+**Late enable with a wide header.** Symptom: at slow the header gate left a 365 ps pulse. Cause:
+its driver took about 1 ns to turn 144 µm of header off, well into the next high time. Fix: the
+gate is the input stage's foot, 18 µm of NMOS on an ``sg13g2_buf_2``, with the output stage as
+before.
+
+**Enable near an input edge.** Symptom: with two latches, an ``en`` that changed 228 ps before
+the source edge settled ``en_gate`` only 20 ps before the next input rise at slow (766 ps after the
+fall, against 465 to 491 ps at the other instants). Cause: the latch open while the input is high
+closed just as ``en`` moved, and took about 300 ps more to resolve, while the next latch was open.
+Fix: a third latch in front, open while the input is low, so that a slow resolution has half a
+period of its own. The least margin at slow is now 259 ps.
 
 **Stages that open on ld's edge latch a mixed code.** Symptom: at tt every exchange shortened
 one transit of the line by 58 ps and the next by 20 ps, at every instant of the move, so the clock's
