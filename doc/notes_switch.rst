@@ -330,6 +330,22 @@ pulse over decks, the tables' check, the stopped line and the closed outputs) to
 Results
 -------
 
+With the stopped moves, the output gate and the one-cycle load window, the bench does not pass
+yet (schematics with estimated wire loads, ``signoff sim signoff/walphase.toml switch --corner C``
+on a machine shared with other simulations). At slow on commit 190a135 (ramp decks at 20 ps and
+six cycles open) the glitch and exchange decks failed because stage 1 did not load (Failures),
+while both ramp decks landed their stopped moves in every stage, kept every output closed and
+opened it on whole pulses: narrowest pulse 913.9 ps (ph1, low) in each, 3,722 and 3,723 time
+points against 2,072 for the glitch deck and 4,051 for the exchange deck. At tt on commit 5791b27
+stage 1 missed the exchange to (0, 4, 10) and both ramp decks' moves at once to (0, 4, 14). The
+narrowest pulses that the bench's own measures give on that run's waveforms, with the latch reads
+left out, are 826.5 ps (clock, high) in the glitch deck, 809.6 ps (ph8, high) in the exchange deck
+with spreads of 3.0 to 4.5 ps, and 861.0 and 834.2 ps (ph8, high) in the ramp decks, whose 1,184
+and 1,203 time points compare with 2,224 for the glitch deck and 4,413 to 4,447 for the sweeps.
+These are not figures of the rows, which need every move to land.
+
+The figures below are from before these changes.
+
 Every figure below is from the schematics with estimated wire loads, from ``signoff sim
 signoff/walphase.toml switch --corner C``, the three corners side by side on an otherwise idle
 machine, on commit 87177c7 (one change an instant, one deck a kind). Both rows are met at every
