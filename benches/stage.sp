@@ -22,6 +22,10 @@ Xcond s0 s1 tap1 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vdd vdd vss
 Xdut s1 s2 tap2 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vdd vdd vss stage
 Xload s2 s3 tap3 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vdd vdd vss stage
 
+* planned wire from one stage's out to the next stage's in (line floorplan)
+XCwire_in s1 vss cparasitic c=3.3f
+XCwire_out s2 vss cparasitic c=3.3f
+
 .include stage_lines.inc
 
 .control
@@ -36,7 +40,6 @@ let rise1 = 0
 let fall1 = 0
 let rise2 = 0
 let fall2 = 0
-let load_margin = 0
 let load_pulse = 0
 let overlap_up = 0
 let overlap_down = 0
@@ -223,8 +226,7 @@ while run lt 3
     let const.rise0 = rise
     let const.fall0 = fall
 
-    * Fine bits 3 and 4 switch at point 5: the load gates must have settled
-    * before the falling edge enters the stage.
+    * fine bits 3 and 4 switch at point 5
     let from = rise_at[4]
     let pulse_up = -1
     let pulse_down = -1
@@ -232,19 +234,14 @@ while run lt 3
     let on3_down = -1
     let high90 = 0.9 * vsup
     let low10 = 0.1 * vsup
-    meas tran pulse_up when v(xdut.pulse)=$&half rise=1 td=$&from > /dev/null
-    meas tran pulse_down when v(xdut.pulse)=$&half fall=1 td=$&from > /dev/null
+    meas tran pulse_up when v(xdut.pulse_fine)=$&half rise=1 td=$&from > /dev/null
+    meas tran pulse_down when v(xdut.pulse_fine)=$&half fall=1 td=$&from > /dev/null
     meas tran on4_up when v(xdut.xfine.on4)=$&high90 rise=1 td=$&from > /dev/null
     meas tran on3_down when v(xdut.xfine.on3)=$&low10 fall=1 td=$&from > /dev/null
     if pulse_up le 0 or pulse_down le pulse_up or on4_up le 0 or on3_down le 0
       echo "stage bench: the fine loads did not switch at point 5"
       let const.failed = const.failed + 1
     end
-    let settled = on4_up
-    if on3_down gt settled
-      let settled = on3_down
-    end
-    let const.load_margin = in_fall[5] - settled
     let const.load_pulse = pulse_down - pulse_up
   end
 
@@ -294,6 +291,329 @@ while run lt 3
     let const.fall2 = fall
   end
   let run = run + 1
+end
+
+setplot const
+* Code load by latch group. Each group's code must land after out's rise and before
+* the falling edge that follows reaches the group's own node: range at in, coarse at
+* coarse, fine at the fine node n (a rising edge there). A latch has landed when
+* the gate it drives is past 90 % (rising) or 10 % (falling) of the supply.
+let lock_range = 0
+let lock_coarse = 0
+let lock_fine = 0
+let lock_estimate = 0
+let lock_rise = 0
+let lock_fall = 0
+let lock_margins = vector(3) * 0
+let stop_margins = vector(3) * 0
+if failed eq 0
+  * 533 MHz lock code, the code whose rising delay is nearest T/8 by runs 0 to 2
+  let period = 1.875e-9
+  let target = period * 1e12 / 8
+  let range_add = rise2[0,7] - rise2[0]
+  let coarse_add = vector(5)
+  let coarse_add[0] = 0
+  let coarse_add[1] = rise1[1] - rise1[0]
+  let coarse_add[2] = rise1[2] - rise1[0]
+  let coarse_add[3] = rise1[3] - rise1[0]
+  let coarse_add[4] = rise1[6] - rise1[0]
+  let fine_add = vector(32)
+  let k = 0
+  let f = 0
+  while f lt 32
+    if f gt fine0[k + 1]
+      let k = k + 1
+    end
+    let share = (f - fine0[k]) / (fine0[k + 1] - fine0[k])
+    let fine_add[f] = rise0[k] - rise0[0] + share * (rise0[k + 1] - rise0[k])
+    let f = f + 1
+  end
+  let best = 1e6
+  let r = 0
+  while r lt 8
+    let c = 0
+    while c lt 5
+      let f = 0
+      while f lt 32
+        let estimate = rise0[0] + range_add[r] + coarse_add[c] + fine_add[f]
+        if abs(estimate - target) lt best
+          let best = abs(estimate - target)
+          let lock_range = r
+          let lock_coarse = c
+          let lock_fine = f
+          let lock_estimate = estimate
+        end
+        let f = f + 1
+      end
+      let c = c + 1
+    end
+    let r = r + 1
+  end
+
+  * Codes of run 3 as bits, 16 a code in code line order (r0 to r6, c0 to c3,
+  * f0 to f4): code 0, the longest code, the lock code, then moves out of the lock
+  * code and back that switch every latch both ways without a long code: A
+  * inverts the coarse and fine bits and every range bit but the lock code's
+  * first zero, B steps the range up by one.
+  let bits = vector(7 * 16)
+  let point = 0
+  while point lt 7
+    let code_r = lock_range
+    let code_c = lock_coarse
+    let code_f = lock_fine
+    if point eq 0
+      let code_r = 0
+      let code_c = 0
+      let code_f = 0
+    end
+    if point eq 1
+      let code_r = 7
+      let code_c = 4
+      let code_f = 31
+    end
+    if point eq 5
+      let code_r = lock_range + 1
+    end
+    let line = 0
+    while line lt 16
+      if line lt 7
+        let bit = code_r gt line
+        if point eq 3 and line ne lock_range
+          let bit = 1 - bit
+        end
+      else
+        if line lt 11
+          let bit = code_c gt (line - 7)
+        else
+          let k = line - 11
+          let bit = floor(code_f / weights[k]) - 2 * floor(code_f / weights[k + 1])
+        end
+        if point eq 3
+          let bit = 1 - bit
+        end
+      end
+      let bits[16 * point + line] = bit
+      let line = line + 1
+    end
+    let point = point + 1
+  end
+
+  * Clock, starting high: a period that loads the longest code with room for its
+  * edge to pass all three stages, a period at that code, then the stopped move
+  * (low for four periods, long enough to drain the three stages at the longest
+  * code, while the codes move to the lock code, then one rising edge and high for
+  * two updates) and eleven half periods running at the lock code.
+  * Note that ngspice's vector(n) holds 0 to n - 1, not zeros.
+  let edges = 18
+  let after = vector(edges) * 0 + period / 2
+  let after[1] = 3.5n
+  let after[4] = 4 * period
+  let after[5] = 8 * period
+  let edge_time = vector(edges)
+  let clock = vector(4 * edges + 2)
+  let clock[0] = 0
+  let clock[1] = vsup
+  let edge_at = 50p
+  let j = 0
+  while j lt edges
+    let edge_time[j] = edge_at
+    let level = vsup * (j - 2 * floor(j / 2))
+    let clock[4 * j + 2] = edge_at
+    let clock[4 * j + 3] = vsup - level
+    let clock[4 * j + 4] = edge_at + 30p
+    let clock[4 * j + 5] = level
+    let edge_at = edge_at + after[j]
+    let j = j + 1
+  end
+  alter vclk pwl = clock
+
+  * code changes: the longest code before edge 1, the lock code a period before the
+  * single edge, A, the lock code, B and the lock code a quarter period before edges
+  * 9, 11, 13 and 15
+  let change_at = vector(7)
+  let change_at[0] = 0
+  let change_at[1] = edge_time[1] - period / 4
+  let change_at[2] = edge_time[5] - period
+  let change_at[3] = edge_time[9] - period / 4
+  let change_at[4] = edge_time[11] - period / 4
+  let change_at[5] = edge_time[13] - period / 4
+  let change_at[6] = edge_time[15] - period / 4
+  let line = 0
+  while line lt 16
+    let wave = vector(26)
+    let wave[0] = 0
+    let wave[1] = bits[line] * vsup
+    let point = 1
+    while point lt 7
+      let wave[4 * point - 2] = change_at[point]
+      let wave[4 * point - 1] = bits[16 * (point - 1) + line] * vsup
+      let wave[4 * point] = change_at[point] + 20p
+      let wave[4 * point + 1] = bits[16 * point + line] * vsup
+      let point = point + 1
+    end
+    if line lt 7
+      let k = line
+      set source = vr$&k
+    else
+      if line lt 11
+        let k = line - 7
+        set source = vc$&k
+      else
+        let k = line - 11
+        set source = vf$&k
+      end
+    end
+    alter $source pwl = wave
+    let line = line + 1
+  end
+
+  let tstop = edge_time[edges - 1] + 1.2n
+  tran 2p $&tstop 0 20p
+
+  let high90 = 0.9 * vsup
+  let low10 = 0.1 * vsup
+
+  * the lock code's steady period: out's rise on edge 7, then edge 8's fall at
+  * each node; edge 9 still passes at the lock code
+  let out_rise = -1
+  let at_in = -1
+  let at_coarse = -1
+  let at_fine = -1
+  let in_rise = -1
+  let in_fall = -1
+  let out_fall = -1
+  let out_rise9 = -1
+  let from = edge_time[7] - 10p
+  meas tran out_rise when v(s2)=$&half rise=1 td=$&from > /dev/null
+  let from = edge_time[8] - 10p
+  meas tran at_in when v(s1)=$&half fall=1 td=$&from > /dev/null
+  meas tran at_coarse when v(xdut.coarse)=$&half fall=1 td=$&from > /dev/null
+  meas tran at_fine when v(xdut.xfine.n)=$&half rise=1 td=$&from > /dev/null
+  meas tran in_fall when v(s1)=$&half fall=1 td=$&from > /dev/null
+  meas tran out_fall when v(s2)=$&half fall=1 td=$&from > /dev/null
+  let from = edge_time[9] - 10p
+  meas tran in_rise when v(s1)=$&half rise=1 td=$&from > /dev/null
+  meas tran out_rise9 when v(s2)=$&half rise=1 td=$&from > /dev/null
+  if out_rise le 0 or at_in le out_rise or at_coarse le at_in or at_fine le at_coarse or out_fall le at_fine or in_rise le out_fall or out_rise9 le in_rise
+    echo "stage bench: the lock code's period is out of order in run 3"
+    let const.failed = const.failed + 1
+  end
+  let const.lock_rise = out_rise9 - in_rise
+  let const.lock_fall = out_fall - in_fall
+  let node_after = vector(3)
+  let node_after[0] = at_in - out_rise
+  let node_after[1] = at_coarse - out_rise
+  let node_after[2] = at_fine - out_rise
+
+  * the restart's first falling edge (edge 6) at each node
+  let restart = vector(3) * 0 - 1
+  let from = edge_time[6] - 10p
+  let found = -1
+  meas tran found when v(s1)=$&half fall=1 td=$&from > /dev/null
+  let restart[0] = found
+  let found = -1
+  meas tran found when v(xdut.coarse)=$&half fall=1 td=$&from > /dev/null
+  let restart[1] = found
+  let found = -1
+  meas tran found when v(xdut.xfine.n)=$&half rise=1 td=$&from > /dev/null
+  let restart[2] = found
+  if restart[0] le edge_time[6] or restart[1] le restart[0] or restart[2] le restart[1]
+    echo "stage bench: the restart's falling edge is missing in run 3"
+    let const.failed = const.failed + 1
+  end
+
+  * Each move: the rising edge that loads it, out's rise on that edge, and every
+  * latch whose bit changes. The stopped move is set against the restart's edge,
+  * the moves at the lock code against their own node times after out's rise.
+  let lock_margins = vector(3) * 0 + 1
+  let stop_margins = vector(3) * 0 + 1
+  compose loading values 5 9 11 13 15
+  let move = 0
+  while move lt 5
+    let edge = loading[move]
+    let before = move + 1
+    let from = edge_time[edge] - 10p
+    let rise_out = -1
+    meas tran rise_out when v(s2)=$&half rise=1 td=$&from > /dev/null
+    if rise_out le edge_time[edge]
+      echo "stage bench: no output edge for move $&move of run 3"
+      let const.failed = const.failed + 1
+    end
+    let line = 0
+    while line lt 16
+      let old = bits[16 * before + line]
+      let new = bits[16 * (move + 2) + line]
+      if old ne new
+        if line lt 7
+          let group = 0
+          let k = line
+          set node = xdut.t$&k
+          set node_b = xdut.tb$&k
+        else
+          if line lt 11
+            let group = 1
+            let k = line - 7
+            if k eq 0
+              set node = xdut.xcoarse0.on
+            end
+            if k eq 1
+              set node = xdut.xcoarse1.on
+            end
+            if k eq 2
+              set node = xdut.xcoarse2.on
+            end
+            if k eq 3
+              set node = xdut.xcoarse3.on
+            end
+          else
+            let group = 2
+            let k = line - 11
+            set node = xdut.xfine.on$&k
+          end
+        end
+        let landed = -1
+        if new gt 0
+          meas tran landed when v($node)=$&high90 rise=1 td=$&from > /dev/null
+        else
+          meas tran landed when v($node)=$&low10 fall=1 td=$&from > /dev/null
+        end
+        if group eq 0
+          let landed_b = -1
+          if new gt 0
+            meas tran landed_b when v($node_b)=$&low10 fall=1 td=$&from > /dev/null
+          else
+            meas tran landed_b when v($node_b)=$&high90 rise=1 td=$&from > /dev/null
+          end
+          if landed_b le 0
+            let landed = -1
+          end
+          if landed_b gt landed
+            let landed = landed_b
+          end
+        end
+        if landed le rise_out
+          echo "stage bench: latch $&line did not switch in move $&move of run 3"
+          let const.failed = const.failed + 1
+        else
+          if move eq 0
+            let margin = restart[group] - landed
+            if margin lt stop_margins[group]
+              let stop_margins[group] = margin
+            end
+          else
+            let margin = node_after[group] - (landed - rise_out)
+            if margin lt lock_margins[group]
+              let lock_margins[group] = margin
+            end
+          end
+        end
+      end
+      let line = line + 1
+    end
+    let move = move + 1
+  end
+  let const.lock_margins = lock_margins
+  let const.stop_margins = stop_margins
 end
 
 setplot const
@@ -347,7 +667,28 @@ if failed eq 0
   let relatch_overlap_down_ps = overlap_down * 1e12
   let code_step_min_pulse_ps = narrowest * 1e12
   let load_pulse_ps = load_pulse * 1e12
-  let code_load_margin_ps = load_margin * 1e12
+  let lock_margins_ps = lock_margins * 1e12
+  let stop_margins_ps = stop_margins * 1e12
+  let margins_ps = lock_margins_ps
+  let k = 0
+  while k lt 3
+    if stop_margins_ps[k] lt margins_ps[k]
+      let margins_ps[k] = stop_margins_ps[k]
+    end
+    let k = k + 1
+  end
+  let range_load_margin_ps = margins_ps[0]
+  let coarse_load_margin_ps = margins_ps[1]
+  let fine_load_margin_ps = margins_ps[2]
+  let code_load_margin_ps = vecmin(margins_ps)
+  let lock_range_load_margin_ps = lock_margins_ps[0]
+  let lock_coarse_load_margin_ps = lock_margins_ps[1]
+  let lock_fine_load_margin_ps = lock_margins_ps[2]
+  let stop_range_load_margin_ps = stop_margins_ps[0]
+  let stop_coarse_load_margin_ps = stop_margins_ps[1]
+  let stop_fine_load_margin_ps = stop_margins_ps[2]
+  let lock_rise_ps = lock_rise * 1e12
+  let lock_fall_ps = lock_fall * 1e12
 
   echo "t0_ps = $&t0_ps"
   echo "t0_rise_ps = $&t0_rise_ps"
@@ -377,6 +718,21 @@ if failed eq 0
   echo "relatch_overlap_down_ps = $&relatch_overlap_down_ps"
   echo "code_step_min_pulse_ps = $&code_step_min_pulse_ps"
   echo "load_pulse_ps = $&load_pulse_ps"
+  echo "lock_range = $&lock_range"
+  echo "lock_coarse = $&lock_coarse"
+  echo "lock_fine = $&lock_fine"
+  echo "lock_estimate_ps = $&lock_estimate"
+  echo "lock_rise_ps = $&lock_rise_ps"
+  echo "lock_fall_ps = $&lock_fall_ps"
+  echo "lock_range_load_margin_ps = $&lock_range_load_margin_ps"
+  echo "lock_coarse_load_margin_ps = $&lock_coarse_load_margin_ps"
+  echo "lock_fine_load_margin_ps = $&lock_fine_load_margin_ps"
+  echo "stop_range_load_margin_ps = $&stop_range_load_margin_ps"
+  echo "stop_coarse_load_margin_ps = $&stop_coarse_load_margin_ps"
+  echo "stop_fine_load_margin_ps = $&stop_fine_load_margin_ps"
+  echo "range_load_margin_ps = $&range_load_margin_ps"
+  echo "coarse_load_margin_ps = $&coarse_load_margin_ps"
+  echo "fine_load_margin_ps = $&fine_load_margin_ps"
   echo "code_load_margin_ps = $&code_load_margin_ps"
 
   * every code point, both edges, for the model's fit

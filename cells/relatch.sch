@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 2020 -300 0 1 {name=l47 sig_type=std_logic lab=vdd}
 T {as MPqa} 2090 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -120 0 0 {name=MNqa
 l=0.13u
-w=0.3u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -153,10 +153,10 @@ C {devices/lab_pin.sym} 1620 -150 0 1 {name=l48 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1580 -120 0 0 {name=l49 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1620 -90 0 1 {name=l50 sig_type=std_logic lab=nq}
 C {devices/lab_pin.sym} 1620 -120 0 1 {name=l51 sig_type=std_logic lab=vss}
-T {narrow stack: slow fall of tb after t is up} 1690 -140 0 0 0.2 0.2 {}
+T {tb falls after t is up, through the NAND; a 0.3 um stack took 200 ps at slow, past the falling edge at in} 1690 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=MNqb
 l=0.13u
-w=0.3u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_nmos

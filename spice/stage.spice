@@ -16,22 +16,22 @@ Xunit7 fwd6 fwd7 vdd ret7 vss vdd vdd vss rdu
 * The pulse logic has its own supply, vdd_load, so that the loop deck can sense it.
 * The pulse takes the tap buffer's second inverter, so the tap carries no gate
 * whose load moves with ld, and the line input's replica tap copies this load
-* there. While ld is low the delay chain is quiet. An inv_2 there, not an inv_1,
-* settles the fine loads 14 ps sooner at slow, since early is a slower node than
-* a kit buffer's output.
-* A nand3_1 in place of the pulse's nand2_2 was too weak to pull gate_b through
-* the inverter's threshold within the pulse. The drawn pulse lines carry 34 and
-* 39 fF, so pulse_b has its own inv_8 behind an inv_2 rather than hanging
-* off pulse, and seven delay inverters keep the pulse wide enough to swing
-* both lines fully at slow. ld opens at the first reference edge
-* after the codes move and closes one cycle later (load_window), so every stage
-* takes one whole code in that window and none while a code line moves. At
-* 533 MHz the switch bench, sweeping the move over the period, found the code
-* lines settled at least 381 ps (fast), 499 ps (tt) and 674 ps (slow) before ld
-* rises, and ld down at least 1,386 ps (slow) before the next move. The codes
-* settle a fixed time after the update edge while the window is counted in
-* reference edges, so at 266 MHz each margin grows by the 1.88 ns that the period
-* grows.
+* there. An inv_2 there, not an inv_1, settles the loads 14 ps sooner at slow,
+* since early is a slower node than a kit buffer's output.
+* ld enters at both ends of the delay chain and not on the edge's own path, which
+* then reaches the pulse gates through two inverters and no NOR stack (62 ps
+* sooner at slow than through a NOR). While ld is low the delay chain is quiet
+* and armed holds every pulse gate shut. A nand3_1 gate that took ld as well was
+* too weak to swing its output within the pulse. The chain's seven gates keep the
+* pulse wide enough to swing every pulse line fully at slow.
+* ld opens at the first reference edge after the codes move and closes one cycle
+* later (load_window), so every stage takes one whole code in that window and
+* none while a code line moves. At 533 MHz the switch bench, sweeping the move
+* over the period, found the code lines settled at least 381 ps (fast), 499 ps
+* (tt) and 674 ps (slow) before ld rises, and ld down at least 1,386 ps (slow)
+* before the next move. The codes settle a fixed time after the update edge while
+* the window is counted in reference edges, so at 266 MHz each margin grows by
+* the 1.88 ns that the period grows.
 * ld passes a latch that is open only while the tap is low, so a stage whose tap
 * is high when ld rises waits for its next rising edge: the stages then load one
 * after another with the edge, never three or four at once, whose latches sagged
@@ -39,36 +39,45 @@ Xunit7 fwd6 fwd7 vdd ret7 vss vdd vdd vss rdu
 Xtap_in tap_b tap_early vdd_load vss sg13g2_inv_2
 Xld_hold ld_s ld tap_b vdd_load vss sg13g2_dlhq_1
 Xld_b ld_b ld_s vdd_load vss sg13g2_inv_1
-Xtap_copy tap_d tap_b ld_b vdd_load vss sg13g2_nor2_2
-Xdelay1 delay1 tap_d vdd_load vss sg13g2_inv_1
+Xtap_copy tap_d tap_b vdd_load vss sg13g2_inv_4
+Xdelay1 delay1 tap_d ld_s vdd_load vss sg13g2_nand2_1
 Xdelay2 delay2 delay1 vdd_load vss sg13g2_inv_1
 Xdelay3 delay3 delay2 vdd_load vss sg13g2_inv_1
 Xdelay4 delay4 delay3 vdd_load vss sg13g2_inv_1
 Xdelay5 delay5 delay4 vdd_load vss sg13g2_inv_1
 Xdelay6 delay6 delay5 vdd_load vss sg13g2_inv_1
-Xdelay7 delay7 delay6 vdd_load vss sg13g2_inv_1
-Xgate gate_b tap_d delay7 vdd_load vss sg13g2_nand2_2
-Xpulse pulse gate_b vdd_load vss sg13g2_inv_4
-Xpulse_n pulse_n gate_b vdd_load vss sg13g2_inv_2
-Xpulse_b pulse_b pulse_n vdd_load vss sg13g2_inv_8
+Xarmed armed delay6 ld_b vdd_load vss sg13g2_nor2_1
+
+* pulse drivers, one pair for each latch group beside its latches
+* Each group has its own pulse gate, which drives pulse_b, and an inverter behind it
+* for pulse. The pass PMOS that writes a one then opens one stage after the edge
+* reaches the gate, not three, and each gate drives only its own group's lines.
+* The range latches have the least time (their code must land before the
+* falling edge reaches in) and the longest lines.
+Xpulse_b_range pulse_b_range tap_d armed vdd_load vss sg13g2_nand2_2
+Xpulse_range pulse_range pulse_b_range vdd_load vss sg13g2_inv_2
+Xpulse_b_coarse pulse_b_coarse tap_d armed vdd_load vss sg13g2_nand2_2
+Xpulse_coarse pulse_coarse pulse_b_coarse vdd_load vss sg13g2_inv_1
+Xpulse_b_fine pulse_b_fine tap_d armed vdd_load vss sg13g2_nand2_2
+Xpulse_fine pulse_fine pulse_b_fine vdd_load vss sg13g2_inv_1
 
 * code latches
-Xlatch0 pulse pulse_b r0 t0 tb0 vdd vss relatch
-Xlatch1 pulse pulse_b r1 t1 tb1 vdd vss relatch
-Xlatch2 pulse pulse_b r2 t2 tb2 vdd vss relatch
-Xlatch3 pulse pulse_b r3 t3 tb3 vdd vss relatch
-Xlatch4 pulse pulse_b r4 t4 tb4 vdd vss relatch
-Xlatch5 pulse pulse_b r5 t5 tb5 vdd vss relatch
-Xlatch6 pulse pulse_b r6 t6 tb6 vdd vss relatch
-Xlatch_c0 pulse pulse_b c0 coarse_b0 vdd vss clatch
-Xlatch_c1 pulse pulse_b c1 coarse_b1 vdd vss clatch
-Xlatch_c2 pulse pulse_b c2 coarse_b2 vdd vss clatch
-Xlatch_c3 pulse pulse_b c3 coarse_b3 vdd vss clatch
-Xlatch_f0 pulse pulse_b f0 fine_b0 vdd vss clatch
-Xlatch_f1 pulse pulse_b f1 fine_b1 vdd vss clatch
-Xlatch_f2 pulse pulse_b f2 fine_b2 vdd vss clatch
-Xlatch_f3 pulse pulse_b f3 fine_b3 vdd vss clatch
-Xlatch_f4 pulse pulse_b f4 fine_b4 vdd vss clatch
+Xlatch0 pulse_range pulse_b_range r0 t0 tb0 vdd vss relatch
+Xlatch1 pulse_range pulse_b_range r1 t1 tb1 vdd vss relatch
+Xlatch2 pulse_range pulse_b_range r2 t2 tb2 vdd vss relatch
+Xlatch3 pulse_range pulse_b_range r3 t3 tb3 vdd vss relatch
+Xlatch4 pulse_range pulse_b_range r4 t4 tb4 vdd vss relatch
+Xlatch5 pulse_range pulse_b_range r5 t5 tb5 vdd vss relatch
+Xlatch6 pulse_range pulse_b_range r6 t6 tb6 vdd vss relatch
+Xlatch_c0 pulse_coarse pulse_b_coarse c0 coarse_b0 vdd vss clatch
+Xlatch_c1 pulse_coarse pulse_b_coarse c1 coarse_b1 vdd vss clatch
+Xlatch_c2 pulse_coarse pulse_b_coarse c2 coarse_b2 vdd vss clatch
+Xlatch_c3 pulse_coarse pulse_b_coarse c3 coarse_b3 vdd vss clatch
+Xlatch_f0 pulse_fine pulse_b_fine f0 fine_b0 vdd vss clatch
+Xlatch_f1 pulse_fine pulse_b_fine f1 fine_b1 vdd vss clatch
+Xlatch_f2 pulse_fine pulse_b_fine f2 fine_b2 vdd vss clatch
+Xlatch_f3 pulse_fine pulse_b_fine f3 fine_b3 vdd vss clatch
+Xlatch_f4 pulse_fine pulse_b_fine f4 fine_b4 vdd vss clatch
 
 * coarse loads
 Xcoarse0 coarse coarse_b0 vdd vss cdu
@@ -111,8 +120,14 @@ XCt5 t5 vss cparasitic C=1f
 XCtb5 tb5 vss cparasitic C=1f
 XCt6 t6 vss cparasitic C=1f
 XCtb6 tb6 vss cparasitic C=1f
-XCpulse pulse vss cparasitic C=34f
-XCpulse_b pulse_b vss cparasitic C=39f
+XCtap_d tap_d vss cparasitic C=3f
+XCarmed armed vss cparasitic C=3f
+XCpulse_range pulse_range vss cparasitic C=10f
+XCpulse_b_range pulse_b_range vss cparasitic C=12f
+XCpulse_coarse pulse_coarse vss cparasitic C=4f
+XCpulse_b_coarse pulse_b_coarse vss cparasitic C=5f
+XCpulse_fine pulse_fine vss cparasitic C=5f
+XCpulse_b_fine pulse_b_fine vss cparasitic C=6f
 XCcoarse_b0 coarse_b0 vss cparasitic C=1f
 XCcoarse_b1 coarse_b1 vss cparasitic C=1f
 XCcoarse_b2 coarse_b2 vss cparasitic C=1f
