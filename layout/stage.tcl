@@ -783,8 +783,8 @@ proc draw_relatch {} {
     place n nk n 0.15 0.5 1
     place n ns n 0.6 0.13 1
     place n nq n 0.5 0.13 1
-    place n nqb n 0.3 0.13 1
-    place n nqa n 0.3 0.13 1
+    place n nqb n 1.0 0.13 1
+    place n nqa n 1.0 0.13 1
     set p 0.6
     place p pg p 2.4 0.13 2
     place p pk p 0.15 0.5 1
@@ -947,6 +947,17 @@ proc near {a b} {
     return [expr {$d > 0.01 && $d < 0.6}]
 }
 
+# A latch column within reach of another unit's load column
+proc clash {x i} {
+    upvar t_x t_x tb_x tb_x
+    foreach j [array names t_x] {
+        if {$j != $i && (abs($x - $t_x($j)) < 0.6 || abs($x - $tb_x($j)) < 0.6)} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc draw_links {} {
     set columns {}
     set index 0
@@ -1045,33 +1056,43 @@ proc draw_stage {} {
     set x_end [expr {$w_head + 7 * $w_rdu}]
 
     # Row B
-    # The kit row's pulse drops and supply strap pass down just east of the kit cells, so
-    # row B leaves 38.1 to 47 um empty.
+    # Row B leaves a gap between the coarse and fine latches, where both groups' pulse
+    # lines come down from the kit row, and another east of the tap buffer for the range
+    # group's.
     set row_b [expr {$vdd_y - 0.6}]
     for {set k 0} {$k < 4} {incr k} {
         set x_c($k) [expr {$k * $w_clatch}]
         place_cell latch_c$k clatch $x_c($k) $row_b 1
     }
-    set x_f(4) [expr {4 * $w_clatch}]
-    foreach k {3 2 1 0} {
-        set x_f($k) [expr {47.0 + (3 - $k) * $w_clatch}]
-    }
     for {set k 0} {$k < 5} {incr k} {
+        set x_f($k) [expr {$x_tap - 2.6 - ($k + 1) * $w_clatch}]
         place_cell latch_f$k clatch $x_f($k) $row_b 1
     }
     place_cell tap tapbuf $x_tap $row_b 1
 
     # Range latches are wider than the units, so each one sits as far west as its neighbour
     # allows. A latch's qb column must stay clear of its unit's t column, whose metal4 passes
-    # the level of the qb jog, and a jog shorter than a via pitch cannot be drawn.
-    set x_r(0) [expr {$x_tap + $w_tap + 0.2}]
+    # the level of the qb jog, and of every other unit's load columns, and a jog shorter
+    # than a via pitch cannot be drawn.
+    set t_x(0) $anchor(head,t)
+    set tb_x(0) $anchor(head,tb)
     for {set i 1} {$i < 7} {incr i} {
-        set x [expr {$x_r([expr {$i - 1}]) + $w_relatch + 0.2}]
-        set t [expr {$x_u($i) + $anchor(rdu,t)}]
-        set tb [expr {$x_u($i) + $anchor(rdu,tb)}]
+        set t_x($i) [expr {$x_u($i) + $anchor(rdu,t)}]
+        set tb_x($i) [expr {$x_u($i) + $anchor(rdu,tb)}]
+    }
+    for {set i 0} {$i < 7} {incr i} {
+        if {$i == 0} {
+            set x [expr {$x_tap + $w_tap + 2.2}]
+        } else {
+            set x [expr {$x_r([expr {$i - 1}]) + $w_relatch + 0.2}]
+        }
+        set t $t_x($i)
+        set tb $tb_x($i)
         while {abs($x + $anchor(relatch,qb) - $t) < 0.8
                || [near [expr {$x + $anchor(relatch,qb)}] $tb]
-               || [near [expr {$x + $anchor(relatch,q)}] $t]} {
+               || [near [expr {$x + $anchor(relatch,q)}] $t]
+               || [clash [expr {$x + $anchor(relatch,q)}] $i]
+               || [clash [expr {$x + $anchor(relatch,qb)}] $i]} {
             set x [expr {$x + 0.3}]
         }
         set x_r($i) $x
@@ -1083,15 +1104,12 @@ proc draw_stage {} {
     rect nwell 0 [expr {$vdd_y - 0.6}] $x_last [expr {2 * $vdd_y - $::p_pad + 1.0}]
 
     # Latches to their loads
-    set t_x(0) $anchor(head,t)
-    set tb_x(0) $anchor(head,tb)
-    for {set i 1} {$i < 7} {incr i} {
-        set t_x($i) [expr {$x_u($i) + $anchor(rdu,t)}]
-        set tb_x($i) [expr {$x_u($i) + $anchor(rdu,tb)}]
-    }
+    # The range latches drift east of their units, so neighbours take their jogs at
+    # alternate levels.
     for {set i 0} {$i < 7} {incr i} {
-        link [expr {$x_r($i) + $anchor(relatch,q)}] [row_b_y 13] $t_x($i) [track_y 4] 14.6
-        link [expr {$x_r($i) + $anchor(relatch,qb)}] [row_b_y 12] $tb_x($i) [track_y 6] 13.0
+        set down [expr {0.5 * ($i % 2)}]
+        link [expr {$x_r($i) + $anchor(relatch,q)}] [row_b_y 13] $t_x($i) [track_y 4] [expr {14.6 - $down}]
+        link [expr {$x_r($i) + $anchor(relatch,qb)}] [row_b_y 12] $tb_x($i) [track_y 6] [expr {13.0 - $down}]
     }
     for {set k 0} {$k < 4} {incr k} {
         link [expr {$x_c($k) + $anchor(clatch,qb)}] [row_b_y 13] \
@@ -1105,12 +1123,6 @@ proc draw_stage {} {
         [expr {2 * $vdd_y - $::p_bar_y}] 15.6
 
     draw_links
-
-    # Load pulse lines along row B, ten tracks apart, since they switch against each other
-    foreach index {0 10} {
-        set y [row_b_y $index]
-        rect metal3 0 [expr {$y - 0.1}] $x_last [expr {$y + 0.1}]
-    }
 
     # Last unit: forward enable off, exit enable on, return input high, tied just east of it
     set x [expr {$x_end + 0.4}]
@@ -1129,7 +1141,7 @@ proc draw_stage {} {
     via1_at $x $vdd_y
 
     # Row B's vss rail runs across its gaps and joins row A's at the east end
-    set strap [expr {$x_end + 1.2}]
+    set strap [expr {max($x_end, $x_last) + 1.2}]
     set vss_b [expr {2 * $vdd_y - $vss_y}]
     rect metal1 [expr {$x_end - 0.5}] [expr {$vss_y - 0.3}] [expr {$strap + 0.3}] [expr {$vss_y + 0.3}]
     rect metal1 0 [expr {$vss_b - 0.3}] [expr {$strap + 0.3}] [expr {$vss_b + 0.3}]
@@ -1138,15 +1150,24 @@ proc draw_stage {} {
     via1_at $strap $vss_b
 
     # Load pulse from kit cells, 0.9 um above row B's vss rail so that the kit cells' own
-    # ties clear row B's, with metal1 joining the two rails
+    # ties clear row B's, with metal1 joining the two rails. The row ends at the tap
+    # buffer's early column, and each group's driver drops its two pulse lines into a gap
+    # of row B beside its latches.
     set base [expr {2 * $vdd_y - $vss_y + 0.9}]
-    set x0 7.28
+    set x_early [expr {$x_tap + $anchor(tapbuf,early)}]
     set kit_cells {
-        tap_in inv_2 ld_hold dlhq_1 ld_b inv_1 tap_copy nor2_2
-        delay1 inv_1 delay2 inv_1 delay3 inv_1 delay4 inv_1 delay5 inv_1 delay6 inv_1 delay7 inv_1
-        gate nand2_2 pulse inv_4 pulse_n inv_2 pulse_b inv_8
+        pulse_b_coarse nand2_2 pulse_coarse inv_1 pulse_b_fine nand2_2 pulse_fine inv_1
+        armed nor2_1 delay6 inv_1 delay5 inv_1 delay4 inv_1 delay3 inv_1 delay2 inv_1
+        delay1 nand2_1 tap_copy inv_4 ld_b inv_1 ld_hold dlhq_1 tap_in inv_2
+        pulse_b_range nand2_2 pulse_range inv_2
     }
-    set widths {inv_1 1.44 inv_2 1.92 inv_4 2.88 inv_8 4.8 dlhq_1 8.16 nor2_2 2.88 nand2_2 2.88}
+    set widths {inv_1 1.44 inv_2 1.92 inv_4 2.88 dlhq_1 8.16 nor2_1 1.92 nand2_1 1.92 nand2_2 2.88}
+    set west 0
+    foreach {name cell} $kit_cells {
+        if {$name eq "tap_in"} break
+        set west [expr {$west + [dict get $widths $cell]}]
+    }
+    set x0 [snap [expr {$x_early - 1.245 - $west}]]
     set x $x0
     foreach {name cell} $kit_cells {
         box [snap $x]um [snap $base]um [snap $x]um [snap $base]um
@@ -1160,84 +1181,116 @@ proc draw_stage {} {
     rect metal1 [expr {$x0 - 0.3}] [expr {$base - 0.9}] [expr {$x_kit_end + 0.3}] $base
 
     set y0 $base
-    set high [expr {$y0 + 3.3}]
-    set higher [expr {$y0 + 3.8}]
-    set mid [expr {$y0 + 2.8}]
-    set low [expr {$y0 + 0.3}]
+    proc level {offset} {
+        return [expr {$::kit_y0 + $offset}]
+    }
+    set ::kit_y0 $y0
 
     # tap_b
-    set xs [list [expr {$at(tap_in) + 1.23}] [expr {$at(ld_hold) + 6.74}] [expr {$at(tap_copy) + 0.94}]]
-    kit_pin [lindex $xs 0] [expr {$y0 + 1.685}] $high
-    kit_pin [lindex $xs 1] [expr {$y0 + 1.785}] $high
-    kit_pin [lindex $xs 2] [expr {$y0 + 1.685}] $high
-    kit_net $high $xs
+    set xs [list [expr {$at(tap_in) + 1.23}] [expr {$at(ld_hold) + 6.74}] [expr {$at(tap_copy) + 1.24}]]
+    kit_pin [lindex $xs 0] [expr {$y0 + 1.685}] [level 4.3]
+    kit_pin [lindex $xs 1] [expr {$y0 + 1.785}] [level 4.3]
+    kit_pin [lindex $xs 2] [expr {$y0 + 1.71}] [level 4.3]
+    kit_net [level 4.3] $xs
     # ld_s
-    set xs [list [expr {$at(ld_hold) + 7.6175}] [expr {$at(ld_b) + 0.4675}]]
-    kit_pin [lindex $xs 0] [expr {$y0 + 2.6}] $higher
-    kit_pin [lindex $xs 1] [expr {$y0 + 1.685}] $higher
-    kit_net $higher $xs
-    # ld_b
-    set xs [list [expr {$at(ld_b) + 0.97}] [expr {$at(tap_copy) + 1.96}]]
-    kit_pin [lindex $xs 0] [expr {$y0 + 2.4}] $mid
-    kit_pin [lindex $xs 1] [expr {$y0 + 1.685}] $mid
-    kit_net $mid $xs
+    set xs [list [expr {$at(ld_hold) + 7.6175}] [expr {$at(ld_b) + 0.4675}] [expr {$at(delay1) + 0.475}]]
+    kit_pin [lindex $xs 0] [expr {$y0 + 2.6}] [level 4.8]
+    kit_pin [lindex $xs 1] [expr {$y0 + 1.685}] [level 4.8]
+    kit_pin [lindex $xs 2] [expr {$y0 + 1.685}] [level 4.8]
+    kit_net [level 4.8] $xs
+    # ld_b runs low, since armed's output column stands above its B pin
+    set xs [list [expr {$at(ld_b) + 0.97}] [expr {$at(armed) + 1.4125}]]
+    kit_pin [lindex $xs 0] [expr {$y0 + 2.4}] [level 0.8]
+    kit_pin [lindex $xs 1] [expr {$y0 + 1.685}] [level 0.8]
+    kit_net [level 0.8] $xs
     # tap_d
-    set xs [list [expr {$at(tap_copy) + 1.9575}] [expr {$at(delay1) + 0.4675}] [expr {$at(gate) + 1.98}]]
-    kit_pin [lindex $xs 0] [expr {$y0 + 0.915}] $low
-    kit_pin [lindex $xs 1] [expr {$y0 + 1.685}] $low
-    kit_pin [lindex $xs 2] [expr {$y0 + 1.855}] $low
-    kit_net $low $xs
-    # delay chain
-    foreach {from to} {delay1 delay2 delay2 delay3 delay3 delay4 delay4 delay5 delay5 delay6 delay6 delay7} {
-        set xs [list [expr {$at($from) + 0.97}] [expr {$at($to) + 0.4675}]]
-        kit_pin [lindex $xs 0] [expr {$y0 + 2.4}] $mid
-        kit_pin [lindex $xs 1] [expr {$y0 + 1.685}] $mid
-        kit_net $mid $xs
+    set xs [list [expr {$at(tap_copy) + 2.39}] [expr {$at(delay1) + 1.435}]]
+    kit_pin [lindex $xs 0] [expr {$y0 + 1.7}] [level 0.3]
+    kit_pin [lindex $xs 1] [expr {$y0 + 1.685}] [level 0.3]
+    foreach group {coarse fine range} {
+        set x [expr {$at(pulse_b_$group) + 1.98}]
+        kit_pin $x [expr {$y0 + 1.855}] [level 0.3]
+        lappend xs $x
     }
-    set xs [list [expr {$at(delay7) + 0.97}] [expr {$at(gate) + 0.96}]]
-    kit_pin [lindex $xs 0] [expr {$y0 + 2.4}] $mid
-    kit_pin [lindex $xs 1] [expr {$y0 + 1.6675}] $mid
-    kit_net $mid $xs
-    # gate_b
-    set xs [list [expr {$at(gate) + 1.44}] [expr {$at(pulse) + 1.24}] [expr {$at(pulse_n) + 0.445}]]
-    kit_pin [lindex $xs 0] [expr {$y0 + 2.2}] $high
-    kit_pin [lindex $xs 1] [expr {$y0 + 1.71}] $high
-    kit_pin [lindex $xs 2] [expr {$y0 + 1.685}] $high
-    kit_net $high $xs
-    # pulse_n
-    set xs [list [expr {$at(pulse_n) + 1.23}] [expr {$at(pulse_b) + 1.24}]]
-    kit_pin [lindex $xs 0] [expr {$y0 + 1.685}] $mid
-    kit_pin [lindex $xs 1] [expr {$y0 + 1.7}] $mid
-    kit_net $mid $xs
+    kit_net [level 0.3] $xs
+    # delay chain, westward, its links on alternate levels since they overlap
+    set chain {delay1 0.96 delay2 delay2 0.97 delay3 delay3 0.97 delay4 delay4 0.97 delay5 delay5 0.97 delay6}
+    set k 0
+    foreach {from out to} $chain {
+        set lv [level [expr {$k % 2 ? 1.3 : 2.8}]]
+        set xs [list [expr {$at($from) + $out}] [expr {$at($to) + 0.4675}]]
+        kit_pin [lindex $xs 0] [expr {$y0 + 2.4}] $lv
+        kit_pin [lindex $xs 1] [expr {$y0 + 1.685}] $lv
+        kit_net $lv $xs
+        incr k
+    }
+    set xs [list [expr {$at(delay6) + 0.97}] [expr {$at(armed) + 0.515}]]
+    kit_pin [lindex $xs 0] [expr {$y0 + 2.4}] [level 1.3]
+    kit_pin [lindex $xs 1] [expr {$y0 + 1.685}] [level 1.3]
+    kit_net [level 1.3] $xs
+    # armed
+    set xs [list [expr {$at(armed) + 1.41}]]
+    kit_pin [lindex $xs 0] [expr {$y0 + 2.7}] [level 3.3]
+    foreach group {coarse fine range} {
+        set x [expr {$at(pulse_b_$group) + 0.96}]
+        kit_pin $x [expr {$y0 + 1.6675}] [level 3.3]
+        lappend xs $x
+    }
+    kit_net [level 3.3] $xs
 
-    # pulse and pulse_b drop through the empty stretch of row B to its pulse lines
-    set x_pulse [expr {$at(pulse) + 2.39}]
-    set x_pulse_b [expr {$at(pulse_b) + 3.4}]
-    kit_pin $x_pulse [expr {$y0 + 1.7}] $higher
-    set drop [expr {$x_kit_end + 0.6}]
-    kit_net $higher [list $x_pulse $drop]
-    draw_link $drop $higher $drop [row_b_y 0] $higher
-    set level [expr {$y0 + 4.3}]
-    kit_pin $x_pulse_b [expr {$y0 + 1.685}] $level
-    set drop_b [expr {$x_kit_end + 1.2}]
-    kit_net $level [list $x_pulse_b $drop_b]
-    draw_link $drop_b $level $drop_b [row_b_y 10] $level
+    # Pulse drivers: pulse_b from the gate to its inverter and down to track 10 of row B,
+    # pulse from the inverter down to track 0
+    set gap_west [expr {$x_c(3) + $w_clatch}]
+    set gap_east $x_r(0)
+    set drops [list \
+        coarse [expr {$gap_west + 1.4}] [expr {$gap_west + 0.7}] 3.8 4.3 \
+        fine [expr {$x_f(4) - 1.37}] [expr {$x_f(4) - 0.67}] 4.8 5.3 \
+        range [expr {$gap_east - 1.5}] [expr {$gap_east - 0.8}] 3.8 4.3]
+    foreach {group drop_b drop level_b level_p} $drops {
+        set inv $at(pulse_$group)
+        if {$group eq "range"} {
+            set inv_in [expr {$inv + 0.445}]
+            set inv_out [expr {$inv + 1.23}]
+            set out_y [expr {$y0 + 1.685}]
+        } else {
+            set inv_in [expr {$inv + 0.4675}]
+            set inv_out [expr {$inv + 0.97}]
+            set out_y [expr {$y0 + 2.4}]
+        }
+        set gate_out [expr {$at(pulse_b_$group) + 1.44}]
+        kit_pin $gate_out [expr {$y0 + 2.2}] [level $level_b]
+        kit_pin $inv_in [expr {$y0 + 1.685}] [level $level_b]
+        kit_net [level $level_b] [list $gate_out $inv_in $drop_b]
+        draw_link $drop_b [level $level_b] $drop_b [row_b_y 10] [level $level_b]
+        kit_pin $inv_out $out_y [level $level_p]
+        kit_net [level $level_p] [list $inv_out $drop]
+        draw_link $drop [level $level_p] $drop [row_b_y 0] [level $level_p]
+        set pulse_drop($group) [list $drop $drop_b]
+    }
+
+    # Pulse lines of each group along its own latches, ten tracks apart, since they switch
+    # against each other
+    set spans [list coarse 0 $x_c(3) fine $x_f(4) [expr {$x_f(0) + $w_clatch}] range $x_r(0) $x_last]
+    foreach {group x_a x_b} $spans {
+        lassign $pulse_drop($group) drop drop_b
+        foreach {index x_drop} [list 0 $drop 10 $drop_b] {
+            set y [row_b_y $index]
+            set x_from [expr {min($x_a, $x_drop - 0.145)}]
+            set x_to [expr {max($x_b + ($group eq "coarse" ? $w_clatch : 0), $x_drop + 0.145)}]
+            rect metal3 $x_from [expr {$y - 0.1}] $x_to [expr {$y + 0.1}]
+        }
+    }
 
     # tap_early rises from the tap buffer's own NMOS column
-    set level [expr {$y0 + 4.8}]
-    set x_early [expr {$x_tap + $anchor(tapbuf,early)}]
     set x_in [expr {$at(tap_in) + 0.445}]
-    kit_pin $x_in [expr {$y0 + 1.685}] $level
-    kit_net $level [list $x_in $x_early]
-    draw_link $x_early [row_b_y 2] $x_early $level $level
+    kit_pin $x_in [expr {$y0 + 1.685}] [level 5.3]
+    kit_net [level 5.3] [list $x_in $x_early]
+    draw_link $x_early [row_b_y 2] $x_early [level 5.3] [level 5.3]
 
-    # Kit row supply: vss is row B's rail, vdd comes down a strap beside the row
-    set strap [expr {$x_kit_end + 2.0}]
+    # The kit row's supply is vdd_load, its own rail along the whole stage
     set kit_vdd [expr {$y0 + 3.78}]
-    rect metal1 [expr {$x_kit_end - 0.5}] [expr {$kit_vdd - 0.22}] [expr {$strap + 0.3}] [expr {$kit_vdd + 0.22}]
-    via1_at $strap $kit_vdd
-    via1_at $strap $vdd_y
-    rect metal2 [expr {$strap - 0.3}] $vdd_y [expr {$strap + 0.3}] $kit_vdd
+    set x_east [expr {max($x_end, $x_last) + 1.5}]
+    rect metal1 0 [expr {$kit_vdd - 0.22}] $x_east [expr {$kit_vdd + 0.22}]
 
     # Ports
     set x_tap_out [expr {$x_tap + $anchor(tapbuf,x)}]
@@ -1248,6 +1301,7 @@ proc draw_stage {} {
     top_label in metal3 $anchor(head,in) $anchor(head,in_y)
     top_label out metal3 $anchor(head,out) [expr {$anchor(head,out_y) - 0.15}]
     top_label ld metal1 [expr {$at(ld_hold) + 0.55}] [expr {$y0 + 1.735}]
+    top_label vdd_load metal1 0.2 $kit_vdd
     foreach k {0 1 2 3 4} {
         top_label f$k metal3 [expr {$x_f($k) + $anchor(clatch,d)}] [row_b_y 2]
     }
