@@ -23,8 +23,8 @@ Xdut s1 s2 tap2 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vdd vdd vss 
 Xload s2 s3 tap3 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 vdd vdd vdd vss stage
 
 * planned wire from one stage's out to the next stage's in (line floorplan)
-XCwire_in s1 vss cparasitic c=3.3f
-XCwire_out s2 vss cparasitic c=3.3f
+XCwire_in s1 vss cparasitic c=3.4f
+XCwire_out s2 vss cparasitic c=3.4f
 
 .include stage_lines.inc
 

@@ -163,6 +163,71 @@ drawn as two parallel devices whose fingers differ by 5 nm (for example 2.92 µm
 LVS merges into the exact width. The head keeps the coarse switches in two fingers, because in one
 finger their drain would be an end strip with more junction area.
 
+Line floorplan
+--------------
+
+The eight stages are stacked in one column, all in the same orientation, at a pitch of 36.0 µm.
+The drawn stage is 35.18 µm tall, so 0.82 µm is left between one stage's ``vdd_load`` rail and the
+next stage's ``vss`` rail. The column is 185.5 µm wide and 288 µm tall. The line driver ``drv`` sits
+one pitch below stage 1, where a stage 0 would be, and the ninth stage's range unit that loads
+``p8`` sits one pitch above stage 8, so every stage input sees the same wire. The replica tap
+buffer of the line input sits beside the driver. The detector and both multiplexers are placed
+west of the column at mid-height, and the code line buffers and the load window below the driver.
+
+Every wire of the plan is costed at the magic extraction deck's high-capacitance coefficients for
+an isolated line of minimum width, because t0 at slow is the tightest figure. The table gives the
+coefficients we used (area and perimeter terms to substrate, no neighbours).
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - width (µm)
+     - area (aF/µm²)
+     - perimeter (aF/µm)
+     - per length (aF/µm)
+   * - metal4
+     - 0.2
+     - 9.736
+     - 31.977
+     - 65.9
+   * - metal5
+     - 0.2
+     - 7.782
+     - 30.269
+     - 62.1
+   * - TopMetal1
+     - 1.64
+     - 6.170
+     - 40.652
+     - 91.4
+
+Stage to stage. ``out`` lies at (80.32, 10.51) µm and ``in`` at (99.26, 9.25) µm in the stage.
+The wire leaves ``out``'s metal4 column on metal5, rises over its own stage at x = 80.32 µm
+(24.0 µm), crosses 18.9 µm east on metal4 in the gap between the stages and drops on metal5 at
+x = 99.26 µm into row A of the next stage (10.3 µm), where no metal5 is drawn below the latch
+jogs. That is 53.2 µm and 3.4 fF, the figure that ``spice/line.spice`` puts on ``in`` and ``p1``
+to ``p8`` and that the stage bench puts on the stage under test's input and output. Neither
+column meets a metal5 jog of the stage, since the coarse and fine latches jog west of x = 78 µm
+and the range latches east of x = 94 µm.
+
+Taps. The tap leaves each stage at (88.73, 34.43) µm on metal4. Its route runs on metal5 in the
+channel from x = 81 to 94 µm, which no stage uses on metal5, up or down the column to row A of
+stage 5, and there turns west on metal5 below stage 5's latch jogs to the detector and the
+multiplexers, about 93 µm away. The line input's replica tap starts one pitch below stage 1. The
+vertical runs are then 149.6 µm (``t0``), 113.6, 77.6, 41.6, 5.6, 30.4, 66.4, 102.4 and
+138.4 µm (``t8``). Every route, both detector inputs included, is padded to the longest,
+``t0``'s 243 µm, which holds 15.1 fF. The lanes are 2.6 µm apart, and their coupling to each
+other is left to the extraction of the drawn line.
+
+Code lines and ``ld``. The latches and the load-enable latch sit at the same place in every
+stage, so each code line climbs the column on TopMetal1 straight over its latches (metal5 there
+would cross the latch jogs) and drops to the latch's data track in each stage. From the buffers
+20 µm below stage 1 to stage 8 a code line is 295 µm long and holds 27.0 fF, and ``ld`` 303 µm
+and 27.7 fF. The block of wire estimates in ``spice/walphase.spice`` takes these figures for
+``t0`` to ``t8``, the code lines and ``ld``. Its other estimates belong to the blocks around the
+line and are not part of this plan.
+
 Wire load of the shortest path
 ------------------------------
 

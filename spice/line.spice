@@ -16,15 +16,15 @@ Xstage8 p7 p8 t8 r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 f0 f1 f2 f3 f4 ld vdd_load vdd
 * p8 sees the input of a ninth stage, held at range 0
 Xreplica p8 replica_fwd vdd replica_ret vss vdd vdd vss rdu
 
-* stage-to-stage wire of the floorplan: 53.3 um of metal5 from one stage's out to the
+* stage-to-stage wire of the floorplan: 53.2 um of metal4 and metal5 from one stage's out to the
 * next stage's in, and the same from the driver to stage 1 and from stage 8 to the replica
-XCwire_in in vss cparasitic c=3.3f
-XCwire_p1 p1 vss cparasitic c=3.3f
-XCwire_p2 p2 vss cparasitic c=3.3f
-XCwire_p3 p3 vss cparasitic c=3.3f
-XCwire_p4 p4 vss cparasitic c=3.3f
-XCwire_p5 p5 vss cparasitic c=3.3f
-XCwire_p6 p6 vss cparasitic c=3.3f
-XCwire_p7 p7 vss cparasitic c=3.3f
-XCwire_p8 p8 vss cparasitic c=3.3f
+XCwire_in in vss cparasitic c=3.4f
+XCwire_p1 p1 vss cparasitic c=3.4f
+XCwire_p2 p2 vss cparasitic c=3.4f
+XCwire_p3 p3 vss cparasitic c=3.4f
+XCwire_p4 p4 vss cparasitic c=3.4f
+XCwire_p5 p5 vss cparasitic c=3.4f
+XCwire_p6 p6 vss cparasitic c=3.4f
+XCwire_p7 p7 vss cparasitic c=3.4f
+XCwire_p8 p8 vss cparasitic c=3.4f
 .ends line

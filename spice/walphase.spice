@@ -109,35 +109,36 @@ xmux_strobe t1 t2 t3 t4 t5 t6 t7 t8 s0_line s1_line s2_line s3_line s4_line s5_l
 xobuf_clock clock_mux clock vdd vss obuf
 xobuf_strobe strobe_mux strobe vdd vss obuf
 
-* wire estimates for a first floorplan: the line of eight stages is about 160 um long,
-* the TDC lies beside it, and the controller at one end
+* wire estimates: taps, code lines and ld from the line's floorplan (taps padded to 243 um of
+* metal5, code lines 295 um and ld 303 um of TopMetal1 up the column of stages); the rest for a
+* first floorplan with the TDC beside the line and the controller at one end
 xwire_ck ck vss cparasitic c=15f
-xwire_r0 r0_line vss cparasitic c=16f
-xwire_r1 r1_line vss cparasitic c=16f
-xwire_r2 r2_line vss cparasitic c=16f
-xwire_r3 r3_line vss cparasitic c=16f
-xwire_r4 r4_line vss cparasitic c=16f
-xwire_r5 r5_line vss cparasitic c=16f
-xwire_r6 r6_line vss cparasitic c=16f
-xwire_c0 c0_line vss cparasitic c=16f
-xwire_c1 c1_line vss cparasitic c=16f
-xwire_c2 c2_line vss cparasitic c=16f
-xwire_c3 c3_line vss cparasitic c=16f
-xwire_f0 f0_line vss cparasitic c=16f
-xwire_f1 f1_line vss cparasitic c=16f
-xwire_f2 f2_line vss cparasitic c=16f
-xwire_f3 f3_line vss cparasitic c=16f
-xwire_f4 f4_line vss cparasitic c=16f
-xwire_ld ld_line vss cparasitic c=16f
-xwire_t0 t0 vss cparasitic c=8f
-xwire_t1 t1 vss cparasitic c=8f
-xwire_t2 t2 vss cparasitic c=8f
-xwire_t3 t3 vss cparasitic c=8f
-xwire_t4 t4 vss cparasitic c=8f
-xwire_t5 t5 vss cparasitic c=8f
-xwire_t6 t6 vss cparasitic c=8f
-xwire_t7 t7 vss cparasitic c=8f
-xwire_t8 t8 vss cparasitic c=8f
+xwire_r0 r0_line vss cparasitic c=27f
+xwire_r1 r1_line vss cparasitic c=27f
+xwire_r2 r2_line vss cparasitic c=27f
+xwire_r3 r3_line vss cparasitic c=27f
+xwire_r4 r4_line vss cparasitic c=27f
+xwire_r5 r5_line vss cparasitic c=27f
+xwire_r6 r6_line vss cparasitic c=27f
+xwire_c0 c0_line vss cparasitic c=27f
+xwire_c1 c1_line vss cparasitic c=27f
+xwire_c2 c2_line vss cparasitic c=27f
+xwire_c3 c3_line vss cparasitic c=27f
+xwire_f0 f0_line vss cparasitic c=27f
+xwire_f1 f1_line vss cparasitic c=27f
+xwire_f2 f2_line vss cparasitic c=27f
+xwire_f3 f3_line vss cparasitic c=27f
+xwire_f4 f4_line vss cparasitic c=27f
+xwire_ld ld_line vss cparasitic c=27.7f
+xwire_t0 t0 vss cparasitic c=15.1f
+xwire_t1 t1 vss cparasitic c=15.1f
+xwire_t2 t2 vss cparasitic c=15.1f
+xwire_t3 t3 vss cparasitic c=15.1f
+xwire_t4 t4 vss cparasitic c=15.1f
+xwire_t5 t5 vss cparasitic c=15.1f
+xwire_t6 t6 vss cparasitic c=15.1f
+xwire_t7 t7 vss cparasitic c=15.1f
+xwire_t8 t8 vss cparasitic c=15.1f
 xwire_s0 s0_line vss cparasitic c=2f
 xwire_s1 s1_line vss cparasitic c=2f
 xwire_s2 s2_line vss cparasitic c=2f
