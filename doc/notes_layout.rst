@@ -551,6 +551,30 @@ each of its two nets runs a line about one unit long, which only a narrower unit
 Moving the pulse lines to metal5 over row B's PMOS was tried and made them worse (72 and 60 fF),
 because every latch then needs a metal4 column across row B's channel to its g row.
 
+Failures
+--------
+
+Each entry gives the symptom, its cause and the fix.
+
+* The stage bench's stopped move never finished: a run at slow was still going after 30 minutes.
+  The clock of that run was built from ``vector(edges)`` plus half a period, and ngspice's
+  ``vector(n)`` holds 0 to n − 1, not zeros, so edge j came j seconds late and the run aimed at
+  126 s. Every vector that the bench means as zeros is now ``vector(n) * 0``.
+* With one pulse gate and driver for each latch group, the schematic at slow still missed the
+  range group's rule by 108 ps at the 533 MHz lock code (0, 1, 5), while the coarse and fine
+  groups kept 152 and 135 ps (``signoff sim benches/design.toml stage --corner slow`` on commit
+  52287b1). A range latch lands only when both ``t`` and ``tb`` have settled, and its output
+  stage takes about 100 ps from one to the other, so the last range latch landed 803 ps after
+  ``out`` rose, against 695 ps for the falling edge to reach ``in``. The range group's pulse and
+  its latches' output stage were then made faster (see the design notes on the code load).
+* Once range latch 0 was moved 2 µm east to make room for its group's pulse drops, LVS found two
+  nets merged at unit 5. The range latches drift east of their units (12.40 µm against
+  11.28 µm), so the metal5 jogs of two neighbours at the same level overlapped. Neighbouring
+  range latches now jog at levels 0.5 µm apart, and every range latch is kept clear of the
+  other units' load columns as well as its own.
+* DRC flagged three metal2 areas under the minimum of 0.144 µm² in the kit row, where a delay
+  link ran at a level 0.1 µm from its output pin. Those links moved to a level 1.1 µm away.
+
 Planted layout fault
 --------------------
 
