@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 20 -300 0 1 {name=l15 sig_type=std_logic lab=vdd}
 T {pass gate for a one: three times the NMOS, since the drawn sb carries about 11 fF} 90 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPs
 l=0.13u
-w=0.9u
+w=1.8u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 420 -300 0 1 {name=l19 sig_type=std_logic lab=vdd}
 T {drives the t gate and the keeper} 490 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=MNs
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 820 -120 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {weak keeper, long L} 890 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPq
 l=0.13u
-w=1.5u
+w=2.4u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1220 -300 0 1 {name=l35 sig_type=std_logic lab=vdd}
 T {fast rise into the t gate} 1290 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=MNq
 l=0.13u
-w=0.5u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 1620 -120 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {tb falls after t is up, through the NAND; a 0.3 um stack took 200 ps at slow, past the falling edge at in} 1690 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=MNqb
 l=0.13u
-w=1.0u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos

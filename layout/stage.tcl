@@ -781,15 +781,15 @@ proc draw_relatch {} {
     set n 0.6
     place n ng n 0.8 0.13 1
     place n nk n 0.15 0.5 1
-    place n ns n 0.6 0.13 1
-    place n nq n 0.5 0.13 1
-    place n nqb n 1.0 0.13 1
+    place n ns n 1.2 0.13 1
+    place n nq n 1.0 0.13 1
+    place n nqb n 1.5 0.13 1
     place n nqa n 1.0 0.13 1
     set p 0.6
     place p pg p 2.4 0.13 2
     place p pk p 0.15 0.5 1
-    place p ps p 0.9 0.13 2
-    place p pq p 1.5 0.13 2
+    place p ps p 1.8 0.13 2
+    place p pq p 2.4 0.13 2
     place p pqb p 1.5 0.13 2
     place p pqa p 1.5 0.13 2
     set width [snap [expr {max($p, $n) + 0.6}]]
@@ -1159,9 +1159,9 @@ proc draw_stage {} {
         pulse_b_coarse nand2_2 pulse_coarse inv_1 pulse_b_fine nand2_2 pulse_fine inv_1
         armed nor2_1 delay6 inv_1 delay5 inv_1 delay4 inv_1 delay3 inv_1 delay2 inv_1
         delay1 nand2_1 tap_copy inv_4 ld_b inv_1 ld_hold dlhq_1 tap_in inv_2
-        pulse_b_range nand2_2 pulse_range inv_2
+        pulse_b_range nand2_2 pulse_range and2_2
     }
-    set widths {inv_1 1.44 inv_2 1.92 inv_4 2.88 dlhq_1 8.16 nor2_1 1.92 nand2_1 1.92 nand2_2 2.88}
+    set widths {inv_1 1.44 inv_2 1.92 inv_4 2.88 dlhq_1 8.16 nor2_1 1.92 nand2_1 1.92 nand2_2 2.88 and2_2 2.88}
     set west 0
     foreach {name cell} $kit_cells {
         if {$name eq "tap_in"} break
@@ -1212,6 +1212,9 @@ proc draw_stage {} {
         kit_pin $x [expr {$y0 + 1.855}] [level 0.3]
         lappend xs $x
     }
+    set x [expr {$at(pulse_range) + 0.4425}]
+    kit_pin $x [expr {$y0 + 0.6825}] [level 0.3]
+    lappend xs $x
     kit_net [level 0.3] $xs
     # delay chain, westward, its links on alternate levels since they overlap
     set chain {delay1 0.96 delay2 delay2 0.97 delay3 delay3 0.97 delay4 delay4 0.97 delay5 delay5 0.97 delay6}
@@ -1236,6 +1239,9 @@ proc draw_stage {} {
         kit_pin $x [expr {$y0 + 1.6675}] [level 3.3]
         lappend xs $x
     }
+    set x [expr {$at(pulse_range) + 0.975}]
+    kit_pin $x [expr {$y0 + 1.67}] [level 3.3]
+    lappend xs $x
     kit_net [level 3.3] $xs
 
     # Pulse drivers: pulse_b from the gate to its inverter and down to track 10 of row B,
@@ -1248,19 +1254,19 @@ proc draw_stage {} {
         range [expr {$gap_east - 1.5}] [expr {$gap_east - 0.8}] 3.8 4.3]
     foreach {group drop_b drop level_b level_p} $drops {
         set inv $at(pulse_$group)
+        set gate_out [expr {$at(pulse_b_$group) + 1.44}]
+        kit_pin $gate_out [expr {$y0 + 2.2}] [level $level_b]
         if {$group eq "range"} {
-            set inv_in [expr {$inv + 0.445}]
-            set inv_out [expr {$inv + 1.23}]
-            set out_y [expr {$y0 + 1.685}]
+            set inv_out [expr {$inv + 1.94}]
+            set out_y [expr {$y0 + 2.69}]
+            kit_net [level $level_b] [list $gate_out $drop_b]
         } else {
             set inv_in [expr {$inv + 0.4675}]
             set inv_out [expr {$inv + 0.97}]
             set out_y [expr {$y0 + 2.4}]
+            kit_pin $inv_in [expr {$y0 + 1.685}] [level $level_b]
+            kit_net [level $level_b] [list $gate_out $inv_in $drop_b]
         }
-        set gate_out [expr {$at(pulse_b_$group) + 1.44}]
-        kit_pin $gate_out [expr {$y0 + 2.2}] [level $level_b]
-        kit_pin $inv_in [expr {$y0 + 1.685}] [level $level_b]
-        kit_net [level $level_b] [list $gate_out $inv_in $drop_b]
         draw_link $drop_b [level $level_b] $drop_b [row_b_y 10] [level $level_b]
         kit_pin $inv_out $out_y [level $level_p]
         kit_net [level $level_p] [list $inv_out $drop]

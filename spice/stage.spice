@@ -53,9 +53,11 @@ Xarmed armed delay6 ld_b vdd_load vss sg13g2_nor2_1
 * for pulse. The pass PMOS that writes a one then opens one stage after the edge
 * reaches the gate, not three, and each gate drives only its own group's lines.
 * The range latches have the least time (their code must land before the
-* falling edge reaches in) and the longest lines.
+* falling edge reaches in) and the longest lines, so their pulse comes from an
+* and2_2 of its own rather than behind the heavy pulse_b line (104 ps sooner at
+* slow, which a zero passes through the NMOS).
 Xpulse_b_range pulse_b_range tap_d armed vdd_load vss sg13g2_nand2_2
-Xpulse_range pulse_range pulse_b_range vdd_load vss sg13g2_inv_2
+Xpulse_range pulse_range tap_d armed vdd_load vss sg13g2_and2_2
 Xpulse_b_coarse pulse_b_coarse tap_d armed vdd_load vss sg13g2_nand2_2
 Xpulse_coarse pulse_coarse pulse_b_coarse vdd_load vss sg13g2_inv_1
 Xpulse_b_fine pulse_b_fine tap_d armed vdd_load vss sg13g2_nand2_2
