@@ -2,7 +2,7 @@ Stage layout
 ============
 
 The delay stage is drawn by one Magic script, ``layout/stage.tcl``, from the kit's MOS
-generators (``sg13g2::sg13_lv_nmos`` and ``sg13g2::sg13_lv_pmos``) and seven kinds of kit cell for
+generators (``sg13g2::sg13_lv_nmos`` and ``sg13g2::sg13_lv_pmos``) and eight kinds of kit cell for
 the load pulse. ``make layout``, which ``make all`` runs, writes ``build/gds/stage.gds`` and the bench
 driver ``build/gds/drv.gds`` in about 2 s. Sign-off (``signoff run signoff/stage.toml``) runs the
 kit's KLayout DRC deck, extracts the flattened layout with Magic and matches it with netgen against
@@ -34,12 +34,13 @@ The stage is two mirrored rows of drawn cells that share the vdd rail, and a sho
      - ``head``, seven ``rdu`` (units 1 to 7)
      - 104.60, 7 × 11.28
    * - B (mirrored onto A's vdd rail)
-     - four coarse latches, fine latch f4, an empty stretch, fine latches f3 to f0, ``tapbuf``,
-       seven range latches
-     - 4 × 8.13, 8.13, 6.35, 4 × 8.13, 12.59, 7 × 12.40
+     - four coarse latches, a gap, fine latches f4 to f0, a gap, ``tapbuf``, a gap, seven range
+       latches
+     - 4 × 8.13, 3.95, 5 × 8.13, 2.60, 12.59, 2.80, 7 × 12.40
    * - kit row (0.9 µm above B's vss rail)
-     - inv_2, dlhq_1, inv_1, nor2_2, seven inv_1, nand2_2, inv_4, inv_2, inv_8
-     - 36.96
+     - coarse driver (nand2_2, inv_1), fine driver (nand2_2, inv_1), nor2_1, five inv_1, nand2_1,
+       inv_4, inv_1, dlhq_1, inv_2, range driver (nand2_2, and2_2)
+     - 39.84
 
 The head holds every device that the shortest path touches, with the static drivers of its loads at
 its west end. Its parts, west to east:
@@ -114,13 +115,21 @@ latch outputs land.
 Each range latch sits above its own unit, latch 0 above unit 0 in the head. The range latches are
 12.40 µm wide, wider than a unit, so latches 1 to 6 follow each other 0.2 µm apart, each moved
 east in 0.3 µm steps where its jogs would come too close to its unit's columns, and latch 6 ends
-1.2 µm short of the east end of unit 7. The coarse latches sit above their drivers and the fine latches east of
-them. Row B leaves 40.65 to 47.0 µm empty, since the kit row's pulse lines and supply strap come down
-there. The kit row runs from 7.28 to 44.24 µm, with the pulse's input inverter at its west end, so
-the tap buffer's ``early`` node runs about 75 µm to it and carries 12.1 fF of wiring. A latch output drops on metal4 from its track to a metal5 jog between the rows and down again
-to its load's track, at a column of its own net, so it crosses no other net's column. The last unit
-needs no latch, and its enables and return input are tied to the rails by a metal2 column 0.4 µm
-east of the row. The two load pulse lines run along row B on metal3, ten tracks apart.
+0.4 µm past the east end of unit 7. Latch 0 starts 2.8 µm east of the tap buffer, and neighbouring
+range latches jog at levels 0.5 µm apart, since a latch can drift more than a unit east of its own.
+The coarse latches sit above their drivers and the fine latches east of them. A latch output drops
+on metal4 from its track to a metal5 jog between the rows and down again to its load's track, at a
+column of its own net, so it crosses no other net's column. The last unit needs no latch, and its
+enables and return input are tied to the rails by a metal2 column 0.4 µm east of the row.
+
+The kit row runs from 49.29 to 89.13 µm and ends with the pulse's input inverter (inv_2) right
+above the tap buffer's ``early`` column, which rises to it on metal4. West of that inverter lie
+the load-enable latch and the common pulse logic, with the delay chain running west, and then the
+fine and coarse drivers. The range driver sits east of it. Each group has its own two load pulse
+lines along its own latches on metal3, ten tracks apart, since they switch against each other. The
+coarse and fine lines come down from the kit row in the 3.95 µm gap between the two groups, the
+range lines in the gap east of the tap buffer. The kit row's supply is ``vdd_load``, a metal1 rail
+along the whole top edge of the stage.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +155,9 @@ east of the row. The two load pulse lines run along row B on metal3, ten tracks 
    * - ``vdd``, ``vss``
      - metal1
      - the rails at the west edge
+   * - ``vdd_load``
+     - metal1
+     - the kit row's rail at the west edge
 
 The code lines are ports at their latches. The line above the stage runs them along the row.
 
