@@ -122,8 +122,8 @@ on metal4 from its track to a metal5 jog between the rows and down again to its 
 column of its own net, so it crosses no other net's column. The last unit needs no latch, and its
 enables and return input are tied to the rails by a metal2 column 0.4 µm east of the row.
 
-The kit row runs from 49.29 to 89.13 µm and ends with the pulse's input inverter (inv_2) right
-above the tap buffer's ``early`` column, which rises to it on metal4. West of that inverter lie
+The kit row runs from 49.29 to 89.13 µm. The pulse's input inverter (inv_2) sits right above the
+tap buffer's ``early`` column, which rises to it on metal4. West of that inverter lie
 the load-enable latch and the common pulse logic, with the delay chain running west, and then the
 fine and coarse drivers. The range driver sits east of it. Each group has its own two load pulse
 lines along its own latches on metal3, ten tracks apart, since they switch against each other. The
