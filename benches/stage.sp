@@ -428,16 +428,18 @@ if failed eq 0
   alter vclk pwl = clock
 
   * code changes: the longest code before edge 1, the lock code a period before the
-  * single edge, A, the lock code, B and the lock code a quarter period before edges
-  * 9, 11, 13 and 15
+  * single edge, then A, the lock code, B and the lock code 100 ps before edges 9, 11,
+  * 13 and 15. The load enable is held high here, and at slow the stage under test's
+  * pulse from the edge before was still open a quarter period before the next edge,
+  * so a code moved then was taken one edge early.
   let change_at = vector(7)
   let change_at[0] = 0
   let change_at[1] = edge_time[1] - period / 4
   let change_at[2] = edge_time[5] - period
-  let change_at[3] = edge_time[9] - period / 4
-  let change_at[4] = edge_time[11] - period / 4
-  let change_at[5] = edge_time[13] - period / 4
-  let change_at[6] = edge_time[15] - period / 4
+  let change_at[3] = edge_time[9] - 100p
+  let change_at[4] = edge_time[11] - 100p
+  let change_at[5] = edge_time[13] - 100p
+  let change_at[6] = edge_time[15] - 100p
   let line = 0
   while line lt 16
     let wave = vector(26)
