@@ -46,10 +46,14 @@ let overlap_down = 0
 let narrowest = 0
 
 * Each run steps the codes once a period on a running stage, as the controller
-* does: the code lines change a quarter period before a rising clock edge, the
-* stage's own latches take them as that edge leaves the stage, and the next
-* falling and rising edges are timed at half supply. Point 0 of each run is
-* code 0 from the DC point.
+* does: the code lines change 50 ps after a rising clock edge, the stage's own
+* latches take them as that edge leaves the stage, and the next falling and
+* rising edges are timed at half supply. Point 0 of each run is code 0 from the
+* DC point. The load enable is held high, so a code must not move while a pulse
+* of the edge before is still open: on the drawn stage at slow the pulse of the
+* stage under test closed up to 890 ps after its out rose, past a change a quarter
+* period before the next edge, and all three stages' pulses have closed by the
+* next edge.
 *   run 0, 533 MHz: code 0 and the fine points for the model
 *   run 1, 533 MHz: coarse 1 to 3, a range step up, and back down to coarse 4
 *   for two periods, the first of which shows whether the range selector has
@@ -149,7 +153,7 @@ while run lt 3
       if j eq 0
         let wave[1] = bit * vsup
       else
-        let change = rise_at[j - 1] - periods[j - 1] / 4
+        let change = rise_at[j - 1] + 50p
         let wave[4 * j - 2] = change
         let wave[4 * j - 1] = wave[4 * j - 3]
         let wave[4 * j] = change + 20p
@@ -427,19 +431,17 @@ if failed eq 0
   end
   alter vclk pwl = clock
 
-  * code changes: the longest code before edge 1, the lock code a period before the
-  * single edge, then A, the lock code, B and the lock code 100 ps before edges 9, 11,
-  * 13 and 15. The load enable is held high here, and at slow the stage under test's
-  * pulse from the edge before was still open a quarter period before the next edge,
-  * so a code moved then was taken one edge early.
+  * code changes: the longest code after edge 1, the lock code a period before the
+  * single edge, then A, the lock code, B and the lock code just after edges 9, 11,
+  * 13 and 15, as in the other runs
   let change_at = vector(7)
   let change_at[0] = 0
-  let change_at[1] = edge_time[1] - period / 4
+  let change_at[1] = edge_time[1] + 50p
   let change_at[2] = edge_time[5] - period
-  let change_at[3] = edge_time[9] - 100p
-  let change_at[4] = edge_time[11] - 100p
-  let change_at[5] = edge_time[13] - 100p
-  let change_at[6] = edge_time[15] - 100p
+  let change_at[3] = edge_time[9] + 50p
+  let change_at[4] = edge_time[11] + 50p
+  let change_at[5] = edge_time[13] + 50p
+  let change_at[6] = edge_time[15] + 50p
   let line = 0
   while line lt 16
     let wave = vector(26)
