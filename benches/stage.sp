@@ -731,9 +731,16 @@ if failed eq 0
   echo "lock_range_load_margin_ps = $&lock_range_load_margin_ps"
   echo "lock_coarse_load_margin_ps = $&lock_coarse_load_margin_ps"
   echo "lock_fine_load_margin_ps = $&lock_fine_load_margin_ps"
-  echo "stop_range_load_margin_ps = $&stop_range_load_margin_ps"
-  echo "stop_coarse_load_margin_ps = $&stop_coarse_load_margin_ps"
-  echo "stop_fine_load_margin_ps = $&stop_fine_load_margin_ps"
+  * a group none of whose latches changes in the stopped move has no figure there
+  if stop_range_load_margin_ps lt 1e11
+    echo "stop_range_load_margin_ps = $&stop_range_load_margin_ps"
+  end
+  if stop_coarse_load_margin_ps lt 1e11
+    echo "stop_coarse_load_margin_ps = $&stop_coarse_load_margin_ps"
+  end
+  if stop_fine_load_margin_ps lt 1e11
+    echo "stop_fine_load_margin_ps = $&stop_fine_load_margin_ps"
+  end
   echo "range_load_margin_ps = $&range_load_margin_ps"
   echo "coarse_load_margin_ps = $&coarse_load_margin_ps"
   echo "fine_load_margin_ps = $&fine_load_margin_ps"
