@@ -542,20 +542,20 @@ changed to drive.
 What is left
 ------------
 
-Two changes are still needed before a line of drawn stages meets its rows:
+The stacked floorplan (Line floorplan) takes the stage-to-stage wire from the 166.1 µm of a row of
+stages to 53.2 µm, and the extracted stage met row ``stage_shortest_drawn`` at slow with that wire
+(t0 207.6 ps, ``signoff sim signoff/stage.toml stage --corner slow`` on commit 03963c4). The wire
+leaves only 2.4 ps of the row at slow, so nothing may be added to the path's nodes.
 
-* A narrower stage, so that the wire from one stage to the next shrinks with it. The 204.5 µm of
-  the floorplan before commit 09dd375 cost about 14.5 ps at slow, and the 166.1 µm of the present
-  one hold about 9.4 fF, which has not been simulated. Row B now sets the width as much as row A,
-  since the seven range latches (12.40 µm each) end only 1.2 µm short of the east end of unit 7. Range units in two
-  rows of four would take about 45 µm off row A only if the range latches were narrowed or split
-  over two rows as well.
-* A code load that settles before the falling edge at slow: the kit row turned round so that the
-  pulse's input inverter sits beside the tap buffer, and latches drawn like kit cells and grouped
-  near their loads, whose sb nodes now carry about 11 fF each. The load pulse itself was mended in
-  the circuit: ``pulse_b`` has its own inv_8, the pulse seven delay inverters, and every code latch
-  a 2.4 µm PMOS pass gate. The shorter row B took the pulse lines from 34.1 and 38.5 fF to 32.9 and
-  37.4 fF.
+The code load is still too late on the drawn stage at slow. The same run put the last range,
+coarse and fine latches 159.0, 71.6 and 88.9 ps after the falling edge at their own nodes, at the
+533 MHz lock code (0, 0, 20), against 168.5 ps for the whole load before the pulse logic moved. At
+tt (commit 4670f96) the three groups kept 99.2, 248.0 and 233.6 ps. The extraction of the tt deck
+shows where the drawn stage is heavy against its schematic: the sb node of every code latch holds
+11.2 to 11.8 fF of wiring, the range group's pulse lines 16.9 and 19.7 fF (10 and 12 fF in the
+schematic), and ``tap_d`` and ``armed`` 10.0 and 9.0 fF (3 fF each). The next steps are latches
+drawn in the head's style, whose sb node would lose most of its channel tracks and columns, and
+the sb and pulse wiring carried in the schematic so that its sizes see the drawn loads.
 
 The range unit is 3 % over the schematic's at tt and 4 % at slow. A range step still adds 10.8 fF of wiring, and
 each of its two nets runs a line about one unit long, which only a narrower unit would shorten.
@@ -577,8 +577,14 @@ Each entry gives the symptom, its cause and the fix.
   groups kept 152 and 135 ps (``signoff sim benches/design.toml stage --corner slow`` on commit
   52287b1). A range latch lands only when both ``t`` and ``tb`` have settled, and its output
   stage takes about 100 ps from one to the other, so the last range latch landed 803 ps after
-  ``out`` rose, against 695 ps for the falling edge to reach ``in``. The range group's pulse and
-  its latches' output stage were then made faster (see the design notes on the code load).
+  ``out`` rose, against 695 ps for the falling edge to reach ``in``. The range group's pulse now
+  comes from an and2_2 of its own rather than behind its pulse_b line, and the range latch's
+  output stage is wider, which left the range group 7.1 ps at slow on the schematic (commit
+  4670f96).
+* On the drawn stage at slow every group still missed its rule (range −159.0, coarse −71.6, fine
+  −88.9 ps on commit 03963c4), while tt kept 99 ps or more. The drawn wiring on the load path is
+  about twice the schematic's (What is left), most of it on the latches' sb nodes. This is not
+  mended yet.
 * Once range latch 0 was moved 2 µm east to make room for its group's pulse drops, LVS found two
   nets merged at unit 5. The range latches drift east of their units (12.40 µm against
   11.28 µm), so the metal5 jogs of two neighbours at the same level overlapped. Neighbouring
