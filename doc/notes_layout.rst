@@ -10,8 +10,11 @@ copies of the stage and leaf schematics that ``make`` writes without the wire es
 (``build/lvs/``). Extraction is capacitance only. The netlists that ``signoff/walphase.toml``
 simulates are unchanged.
 
-The drawn stage is DRC clean and matches its schematic, with 443 devices after parallel fingers
-are merged and 22 ports. It is 185.1 µm by 35.2 µm (6,510 µm²) and holds 746.2 fF of wiring. On the
+The drawn stage is DRC clean and matches its schematic, with 457 devices after parallel fingers
+are merged and 23 ports. It is 185.5 µm by 35.2 µm (6,526 µm²) and holds 790.7 fF of wiring
+(``signoff run signoff/stage.toml`` on commit 03963c4, SIGNOFF PASS, t0 207.6 ps at slow with the
+planned stage-to-stage wire). Before the pulse logic moved beside the tap buffer it was 185.1 µm
+wide and held 746.2 fF. On the
 extracted stage of commit 21f3289 the stage bench met row ``stage_shortest_drawn`` at every
 corner, with t0 at 142.5 ps (tt), 202.3 ps (slow) and 102.8 ps (fast) against the 210 ps that the
 row allows. With the range units redrawn (commit 09dd375), t0 is 142.9 ps at tt in the stage bench
