@@ -604,9 +604,14 @@ the load-enable latch's output to the inverter after it, is caught by LVS: the i
 floats, and ``signoff extract`` of the faulty copy reported 204 nets against 203 when it was first
 built. It runs as a ``[[fault]]`` of the stage's configuration (``build = "make layout"``,
 ``fails = "lvs"``), which counted it as caught in the CI run on commit 995e55d and in
-``signoff run signoff/stage.toml`` on the working copy that became commit 21f3289.
+``signoff run signoff/stage.toml`` on the working copy that became commit 21f3289. With the pulse
+logic in the new kit row, the patch was regenerated against the ``ld_s`` pins there, and
+``signoff run signoff/stage.toml`` on commit 03963c4 counted it as caught.
 
 With the layout in the stage's sign-off, the extracted stage bench took 610 to 622 s at each corner
 in the CI run on commit 995e55d, and the whole CI took 2,964 s, over 45 minutes. The stage's
 sign-off now runs at ``nice -n 10`` beside walphase's, so it takes the cores that walphase's loop
-and switch benches leave idle.
+and switch benches leave idle. The bench's stopped move and lock-code moves add one transient of
+about 47 ns. On commit 03963c4 the three corners of the extracted stage bench took 599 s together
+in ``signoff run signoff/stage.toml`` on a busy machine, and the schematic bench takes about 5
+minutes at slow.
