@@ -612,6 +612,6 @@ With the layout in the stage's sign-off, the extracted stage bench took 610 to 6
 in the CI run on commit 995e55d, and the whole CI took 2,964 s, over 45 minutes. The stage's
 sign-off now runs at ``nice -n 10`` beside walphase's, so it takes the cores that walphase's loop
 and switch benches leave idle. The bench's stopped move and lock-code moves add one transient of
-about 47 ns. On commit 03963c4 the three corners of the extracted stage bench took 599 s together
+about 40 ns. On commit 03963c4 the three corners of the extracted stage bench took 599 s together
 in ``signoff run signoff/stage.toml`` on a busy machine, and the schematic bench takes about 5
 minutes at slow.
