@@ -542,6 +542,68 @@ load margin, 23.6 ps with the 3 fF estimates, falls to −9.5 ps with 8 fF on ea
 so the drawn lines were about six times too heavy for that pulse, which the circuit was then
 changed to drive.
 
+Extracted figures of the grouped code load
+------------------------------------------
+
+The stage bench now times the code load by latch group. At the 533 MHz lock code, the code whose
+rising stage delay lies nearest 234.4 ps at the bench's corner, it moves every latch both ways
+and takes, for each group, the last latch to land against the falling edge at the group's node
+(``in`` for the range latches, ``coarse`` for the coarse latches, the fine node ``n`` for the fine
+latches). It also plays a stopped move from the longest code (7, 4, 31) to the lock code, whose
+margins are taken against the restart's first falling edge and come out near 12 ns. The extracted
+figures come from ``signoff run signoff/stage.toml`` on commit 03963c4 (SIGNOFF PASS), the
+schematic figures from ``signoff sim benches/design.toml stage --corner C`` on the same circuit
+and bench. Both carry the planned 3.4 fF stage-to-stage wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic
+     - tt, extracted
+     - slow, schematic
+     - slow, extracted
+     - fast, schematic
+     - fast, extracted
+   * - t0 (ps)
+     - 141.95
+     - 145.93
+     - 199.41
+     - 207.61
+     - 103.33
+     - 104.91
+   * - lock code
+     - (0, 4, 12)
+     - (1, 0, 8)
+     - (0, 1, 5)
+     - (0, 0, 20)
+     - (1, 4, 16)
+     - (1, 4, 16)
+   * - range load margin (ps)
+     - 197.6
+     - 100.2
+     - 6.9
+     - −159.0
+     - 340.9
+     - 253.9
+   * - coarse load margin (ps)
+     - 312.9
+     - 247.8
+     - 146.3
+     - −71.6
+     - 490.4
+     - 375.1
+   * - fine load margin (ps)
+     - 343.2
+     - 233.3
+     - 128.8
+     - −88.9
+     - 524.6
+     - 340.9
+
+Every group meets its rule on the schematic at the three corners, the range group by only 6.9 ps
+at slow. On the drawn stage the groups meet at tt and fast and miss at slow (What is left).
+
 What is left
 ------------
 
