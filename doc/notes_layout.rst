@@ -2,7 +2,7 @@ Stage layout
 ============
 
 The delay stage is drawn by one Magic script, ``layout/stage.tcl``, from the kit's MOS
-generators (``sg13g2::sg13_lv_nmos`` and ``sg13g2::sg13_lv_pmos``) and seven kinds of kit cell for
+generators (``sg13g2::sg13_lv_nmos`` and ``sg13g2::sg13_lv_pmos``) and eight kinds of kit cell for
 the load pulse. ``make layout``, which ``make all`` runs, writes ``build/gds/stage.gds`` and the bench
 driver ``build/gds/drv.gds`` in about 2 s. Sign-off (``signoff run signoff/stage.toml``) runs the
 kit's KLayout DRC deck, extracts the flattened layout with Magic and matches it with netgen against
@@ -10,8 +10,11 @@ copies of the stage and leaf schematics that ``make`` writes without the wire es
 (``build/lvs/``). Extraction is capacitance only. The netlists that ``signoff/walphase.toml``
 simulates are unchanged.
 
-The drawn stage is DRC clean and matches its schematic, with 443 devices after parallel fingers
-are merged and 22 ports. It is 185.1 µm by 35.2 µm (6,510 µm²) and holds 746.2 fF of wiring. On the
+The drawn stage is DRC clean and matches its schematic, with 457 devices after parallel fingers
+are merged and 23 ports. It is 185.5 µm by 35.2 µm (6,526 µm²) and holds 790.7 fF of wiring
+(``signoff run signoff/stage.toml`` on commit 03963c4, SIGNOFF PASS, t0 207.6 ps at slow with the
+planned stage-to-stage wire). Before the pulse logic moved beside the tap buffer it was 185.1 µm
+wide and held 746.2 fF. On the
 extracted stage of commit 21f3289 the stage bench met row ``stage_shortest_drawn`` at every
 corner, with t0 at 142.5 ps (tt), 202.3 ps (slow) and 102.8 ps (fast) against the 210 ps that the
 row allows. With the range units redrawn (commit 09dd375), t0 is 142.9 ps at tt in the stage bench
@@ -34,12 +37,13 @@ The stage is two mirrored rows of drawn cells that share the vdd rail, and a sho
      - ``head``, seven ``rdu`` (units 1 to 7)
      - 104.60, 7 × 11.28
    * - B (mirrored onto A's vdd rail)
-     - four coarse latches, fine latch f4, an empty stretch, fine latches f3 to f0, ``tapbuf``,
-       seven range latches
-     - 4 × 8.13, 8.13, 6.35, 4 × 8.13, 12.59, 7 × 12.40
+     - four coarse latches, a gap, fine latches f4 to f0, a gap, ``tapbuf``, a gap, seven range
+       latches
+     - 4 × 8.13, 3.95, 5 × 8.13, 2.60, 12.59, 2.80, 7 × 12.40
    * - kit row (0.9 µm above B's vss rail)
-     - inv_2, dlhq_1, inv_1, nor2_2, seven inv_1, nand2_2, inv_4, inv_2, inv_8
-     - 36.96
+     - coarse driver (nand2_2, inv_1), fine driver (nand2_2, inv_1), nor2_1, five inv_1, nand2_1,
+       inv_4, inv_1, dlhq_1, inv_2, range driver (nand2_2, and2_2)
+     - 39.84
 
 The head holds every device that the shortest path touches, with the static drivers of its loads at
 its west end. Its parts, west to east:
@@ -114,13 +118,21 @@ latch outputs land.
 Each range latch sits above its own unit, latch 0 above unit 0 in the head. The range latches are
 12.40 µm wide, wider than a unit, so latches 1 to 6 follow each other 0.2 µm apart, each moved
 east in 0.3 µm steps where its jogs would come too close to its unit's columns, and latch 6 ends
-1.2 µm short of the east end of unit 7. The coarse latches sit above their drivers and the fine latches east of
-them. Row B leaves 40.65 to 47.0 µm empty, since the kit row's pulse lines and supply strap come down
-there. The kit row runs from 7.28 to 44.24 µm, with the pulse's input inverter at its west end, so
-the tap buffer's ``early`` node runs about 75 µm to it and carries 12.1 fF of wiring. A latch output drops on metal4 from its track to a metal5 jog between the rows and down again
-to its load's track, at a column of its own net, so it crosses no other net's column. The last unit
-needs no latch, and its enables and return input are tied to the rails by a metal2 column 0.4 µm
-east of the row. The two load pulse lines run along row B on metal3, ten tracks apart.
+0.4 µm past the east end of unit 7. Latch 0 starts 2.8 µm east of the tap buffer, and neighbouring
+range latches jog at levels 0.5 µm apart, since a latch can drift more than a unit east of its own.
+The coarse latches sit above their drivers and the fine latches east of them. A latch output drops
+on metal4 from its track to a metal5 jog between the rows and down again to its load's track, at a
+column of its own net, so it crosses no other net's column. The last unit needs no latch, and its
+enables and return input are tied to the rails by a metal2 column 0.4 µm east of the row.
+
+The kit row runs from 49.29 to 89.13 µm. The pulse's input inverter (inv_2) sits right above the
+tap buffer's ``early`` column, which rises to it on metal4. West of that inverter lie
+the load-enable latch and the common pulse logic, with the delay chain running west, and then the
+fine and coarse drivers. The range driver sits east of it. Each group has its own two load pulse
+lines along its own latches on metal3, ten tracks apart, since they switch against each other. The
+coarse and fine lines come down from the kit row in the 3.95 µm gap between the two groups, the
+range lines in the gap east of the tap buffer. The kit row's supply is ``vdd_load``, a metal1 rail
+along the whole top edge of the stage.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +158,9 @@ east of the row. The two load pulse lines run along row B on metal3, ten tracks 
    * - ``vdd``, ``vss``
      - metal1
      - the rails at the west edge
+   * - ``vdd_load``
+     - metal1
+     - the kit row's rail at the west edge
 
 The code lines are ports at their latches. The line above the stage runs them along the row.
 
@@ -162,6 +177,71 @@ grid: the fine cell's output PMOS (2.925 µm in two fingers, twice), the coarse 
 drawn as two parallel devices whose fingers differ by 5 nm (for example 2.92 µm plus 2.93 µm), which
 LVS merges into the exact width. The head keeps the coarse switches in two fingers, because in one
 finger their drain would be an end strip with more junction area.
+
+Line floorplan
+--------------
+
+The eight stages are stacked in one column, all in the same orientation, at a pitch of 36.0 µm.
+The drawn stage is 35.18 µm tall, so 0.82 µm is left between one stage's ``vdd_load`` rail and the
+next stage's ``vss`` rail. The column is 185.5 µm wide and 288 µm tall. The line driver ``drv`` sits
+one pitch below stage 1, where a stage 0 would be, and the ninth stage's range unit that loads
+``p8`` sits one pitch above stage 8, so every stage input sees the same wire. The replica tap
+buffer of the line input sits beside the driver. The detector and both multiplexers are placed
+west of the column at mid-height, and the code line buffers and the load window below the driver.
+
+Every wire of the plan is costed at the magic extraction deck's high-capacitance coefficients for
+an isolated line of minimum width, because t0 at slow is the tightest figure. The table gives the
+coefficients we used (area and perimeter terms to substrate, no neighbours).
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - width (µm)
+     - area (aF/µm²)
+     - perimeter (aF/µm)
+     - per length (aF/µm)
+   * - metal4
+     - 0.2
+     - 9.736
+     - 31.977
+     - 65.9
+   * - metal5
+     - 0.2
+     - 7.782
+     - 30.269
+     - 62.1
+   * - TopMetal1
+     - 1.64
+     - 6.170
+     - 40.652
+     - 91.4
+
+Stage to stage. ``out`` lies at (80.32, 10.51) µm and ``in`` at (99.26, 9.25) µm in the stage.
+The wire leaves ``out``'s metal4 column on metal5, rises over its own stage at x = 80.32 µm
+(24.0 µm), crosses 18.9 µm east on metal4 in the gap between the stages and drops on metal5 at
+x = 99.26 µm into row A of the next stage (10.3 µm), where no metal5 is drawn below the latch
+jogs. That is 53.2 µm and 3.4 fF, the figure that ``spice/line.spice`` puts on ``in`` and ``p1``
+to ``p8`` and that the stage bench puts on the stage under test's input and output. Neither
+column meets a metal5 jog of the stage, since the coarse and fine latches jog west of x = 78 µm
+and the range latches east of x = 94 µm.
+
+Taps. The tap leaves each stage at (88.73, 34.43) µm on metal4. Its route runs on metal5 in the
+channel from x = 81 to 94 µm, which no stage uses on metal5, up or down the column to row A of
+stage 5, and there turns west on metal5 below stage 5's latch jogs to the detector and the
+multiplexers, about 93 µm away. The line input's replica tap starts one pitch below stage 1. The
+vertical runs are then 149.6 µm (``t0``), 113.6, 77.6, 41.6, 5.6, 30.4, 66.4, 102.4 and
+138.4 µm (``t8``). Every route, both detector inputs included, is padded to the longest,
+``t0``'s 243 µm, which holds 15.1 fF. The lanes are 2.6 µm apart, and their coupling to each
+other is left to the extraction of the drawn line.
+
+Code lines and ``ld``. The latches and the load-enable latch sit at the same place in every
+stage, so each code line climbs the column on TopMetal1 straight over its latches (metal5 there
+would cross the latch jogs) and drops to the latch's data track in each stage. From the buffers
+20 µm below stage 1 to stage 8 a code line is 295 µm long and holds 27.0 fF, and ``ld`` 303 µm
+and 27.7 fF. The block of wire estimates in ``spice/walphase.spice`` takes these figures for
+``t0`` to ``t8``, the code lines and ``ld``. Its other estimates belong to the blocks around the
+line and are not part of this plan.
 
 Wire load of the shortest path
 ------------------------------
@@ -462,29 +542,121 @@ load margin, 23.6 ps with the 3 fF estimates, falls to −9.5 ps with 8 fF on ea
 so the drawn lines were about six times too heavy for that pulse, which the circuit was then
 changed to drive.
 
+Extracted figures of the grouped code load
+------------------------------------------
+
+The stage bench now times the code load by latch group. At the 533 MHz lock code, the code whose
+rising stage delay lies nearest 234.4 ps at the bench's corner, it moves every latch both ways
+and takes, for each group, the last latch to land against the falling edge at the group's node
+(``in`` for the range latches, ``coarse`` for the coarse latches, the fine node ``n`` for the fine
+latches). It also plays a stopped move from the longest code (7, 4, 31) to the lock code, whose
+margins are taken against the restart's first falling edge and come out near 12 ns. The extracted
+figures come from ``signoff run signoff/stage.toml`` on commit 03963c4 (SIGNOFF PASS), the
+schematic figures from ``signoff sim benches/design.toml stage --corner C`` on the same circuit
+and bench. Both carry the planned 3.4 fF stage-to-stage wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic
+     - tt, extracted
+     - slow, schematic
+     - slow, extracted
+     - fast, schematic
+     - fast, extracted
+   * - t0 (ps)
+     - 141.95
+     - 145.93
+     - 199.41
+     - 207.61
+     - 103.33
+     - 104.91
+   * - lock code
+     - (0, 4, 12)
+     - (1, 0, 8)
+     - (0, 1, 5)
+     - (0, 0, 20)
+     - (1, 4, 16)
+     - (1, 4, 16)
+   * - range load margin (ps)
+     - 197.6
+     - 100.2
+     - 6.9
+     - −159.0
+     - 340.9
+     - 253.9
+   * - coarse load margin (ps)
+     - 312.9
+     - 247.8
+     - 146.3
+     - −71.6
+     - 490.4
+     - 375.1
+   * - fine load margin (ps)
+     - 343.2
+     - 233.3
+     - 128.8
+     - −88.9
+     - 524.6
+     - 340.9
+
+Every group meets its rule on the schematic at the three corners, the range group by only 6.9 ps
+at slow. On the drawn stage the groups meet at tt and fast and miss at slow (What is left).
+
 What is left
 ------------
 
-Two changes are still needed before a line of drawn stages meets its rows:
+The stacked floorplan (Line floorplan) takes the stage-to-stage wire from the 166.1 µm of a row of
+stages to 53.2 µm, and the extracted stage met row ``stage_shortest_drawn`` at slow with that wire
+(t0 207.6 ps, ``signoff sim signoff/stage.toml stage --corner slow`` on commit 03963c4). The wire
+leaves only 2.4 ps of the row at slow, so nothing may be added to the path's nodes.
 
-* A narrower stage, so that the wire from one stage to the next shrinks with it. The 204.5 µm of
-  the floorplan before commit 09dd375 cost about 14.5 ps at slow, and the 166.1 µm of the present
-  one hold about 9.4 fF, which has not been simulated. Row B now sets the width as much as row A,
-  since the seven range latches (12.40 µm each) end only 1.2 µm short of the east end of unit 7. Range units in two
-  rows of four would take about 45 µm off row A only if the range latches were narrowed or split
-  over two rows as well.
-* A code load that settles before the falling edge at slow: the kit row turned round so that the
-  pulse's input inverter sits beside the tap buffer, and latches drawn like kit cells and grouped
-  near their loads, whose sb nodes now carry about 11 fF each. The load pulse itself was mended in
-  the circuit: ``pulse_b`` has its own inv_8, the pulse seven delay inverters, and every code latch
-  a 2.4 µm PMOS pass gate. The shorter row B took the pulse lines from 34.1 and 38.5 fF to 32.9 and
-  37.4 fF.
+The code load is still too late on the drawn stage at slow. The same run put the last range,
+coarse and fine latches 159.0, 71.6 and 88.9 ps after the falling edge at their own nodes, at the
+533 MHz lock code (0, 0, 20), against 168.5 ps for the whole load before the pulse logic moved. At
+tt (commit 4670f96) the three groups kept 99.2, 248.0 and 233.6 ps. The extraction of the tt deck
+shows where the drawn stage is heavy against its schematic: the sb node of every code latch holds
+11.2 to 11.8 fF of wiring, the range group's pulse lines 16.9 and 19.7 fF (10 and 12 fF in the
+schematic), and ``tap_d`` and ``armed`` 10.0 and 9.0 fF (3 fF each). The next steps are latches
+drawn in the head's style, whose sb node would lose most of its channel tracks and columns, and
+the sb and pulse wiring carried in the schematic so that its sizes see the drawn loads.
 
 The range unit is 3 % over the schematic's at tt and 4 % at slow. A range step still adds 10.8 fF of wiring, and
 each of its two nets runs a line about one unit long, which only a narrower unit would shorten.
 
 Moving the pulse lines to metal5 over row B's PMOS was tried and made them worse (72 and 60 fF),
 because every latch then needs a metal4 column across row B's channel to its g row.
+
+Failures
+--------
+
+Each entry gives the symptom, its cause and the fix.
+
+* The stage bench's stopped move never finished: a run at slow was still going after 30 minutes.
+  The clock of that run was built from ``vector(edges)`` plus half a period, and ngspice's
+  ``vector(n)`` holds 0 to n − 1, not zeros, so edge j came j seconds late and the run aimed at
+  126 s. Every vector that the bench means as zeros is now ``vector(n) * 0``.
+* With one pulse gate and driver for each latch group, the schematic at slow still missed the
+  range group's rule by 108 ps at the 533 MHz lock code (0, 1, 5), while the coarse and fine
+  groups kept 152 and 135 ps (``signoff sim benches/design.toml stage --corner slow`` on commit
+  52287b1). A range latch lands only when both ``t`` and ``tb`` have settled, and its output
+  stage takes about 100 ps from one to the other, so the last range latch landed 803 ps after
+  ``out`` rose, against 695 ps for the falling edge to reach ``in``. The range group's pulse now
+  comes from an and2_2 of its own rather than behind its pulse_b line, and the range latch's
+  output stage is wider, which left the range group 7.1 ps at slow on the schematic (commit
+  4670f96).
+* On the drawn stage at slow every group still missed its rule (range −159.0, coarse −71.6, fine
+  −88.9 ps on commit 03963c4), while tt kept 99 ps or more. The drawn wiring on the load path is
+  about twice the schematic's (What is left), most of it on the latches' sb nodes. This is not
+  mended yet.
+* Once range latch 0 was moved 2 µm east to make room for its group's pulse drops, LVS found two
+  nets merged at unit 5. The range latches drift east of their units (12.40 µm against
+  11.28 µm), so the metal5 jogs of two neighbours at the same level overlapped. Neighbouring
+  range latches now jog at levels 0.5 µm apart, and every range latch is kept clear of the
+  other units' load columns as well as its own.
+* DRC flagged three metal2 areas under the minimum of 0.144 µm² in the kit row, where a delay
+  link ran at a level 0.1 µm from its output pin. Those links moved to a level 1.1 µm away.
 
 Planted layout fault
 --------------------
@@ -494,9 +666,14 @@ the load-enable latch's output to the inverter after it, is caught by LVS: the i
 floats, and ``signoff extract`` of the faulty copy reported 204 nets against 203 when it was first
 built. It runs as a ``[[fault]]`` of the stage's configuration (``build = "make layout"``,
 ``fails = "lvs"``), which counted it as caught in the CI run on commit 995e55d and in
-``signoff run signoff/stage.toml`` on the working copy that became commit 21f3289.
+``signoff run signoff/stage.toml`` on the working copy that became commit 21f3289. With the pulse
+logic in the new kit row, the patch was regenerated against the ``ld_s`` pins there, and
+``signoff run signoff/stage.toml`` on commit 03963c4 counted it as caught.
 
 With the layout in the stage's sign-off, the extracted stage bench took 610 to 622 s at each corner
 in the CI run on commit 995e55d, and the whole CI took 2,964 s, over 45 minutes. The stage's
 sign-off now runs at ``nice -n 10`` beside walphase's, so it takes the cores that walphase's loop
-and switch benches leave idle.
+and switch benches leave idle. The bench's stopped move and lock-code moves add one transient of
+about 40 ns. On commit 03963c4 the three corners of the extracted stage bench took 599 s together
+in ``signoff run signoff/stage.toml`` on a busy machine, and the schematic bench takes about 5
+minutes at slow.
