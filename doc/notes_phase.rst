@@ -195,39 +195,119 @@ from those decks and not a run of the whole IP.
 The harmonic check's tap copies
 -------------------------------
 
-The detector's harmonic flops are clocked by its buffer of t0 (``rc``) and sample copies of taps 3
-and 5 (``h3_d`` in phase with tap 3, ``h5_d`` inverted from tap 5). At one period tap 3 is low at
-t0's rise and its last edge before it is its fall, so the one-period margin is the time from that
-fall to the clock edge. Tap 5 is high there and falls after the clock, so ``h5_d`` rises after it:
-that time is tap 5's hold. With the reference at 1.5 times the frequency the line lies at 1.5
-periods, tap 3 is high at the clock and its fall comes after it. With T the period of the run, P
-the period after the jump and m the one-period margin, that fall lands P/16 + (T/8 − m) after the
-clock, since T/8 − m is the skew of the line's falling edges and of the copy against the clock,
-which the jump does not change. P is at least the band's shortest period (1,876 ps), which the loop
-bench takes. Each margin is the least over the clock edges of the window, and
-``harmonic_margin_worst_ps`` is the least of the three over the hold run and the harmonic run.
+The harmonic check has two flops in the detector, each followed by a second flop on ``ck2`` so that
+``line_long`` and ``line_short`` move half a period away from an update edge, as the detector's
+other outputs do. Tap 3's flop samples ``h3_d``, tap 3 inverted through two
+``sg13g2_dlygate4sd1_1`` and an ``sg13g2_inv_1``, on ``ck2``. That clock rises after t0's fall,
+through the detector's clock buffer, a ``dlygate4sd1`` and an inverter, so the copy passes the same
+kinds of cells as its clock. At one period tap 3 rises T/8 before t0 falls and stays high for half a
+period, so ``h3_d`` is low at the clock. At 1.5 periods tap 3 rises P/16 after t0 falls, ``h3_d`` is
+still high, and the flop flags the line. The threshold lies at 4/3 of a period, as before. Tap 5's
+flop is unchanged: it samples ``h5_d``, tap 5 inverted through three inverters, on t0's rise
+(``rc``), and flags a line shorter than 0.8 of a period.
 
-The skew T/8 − m grows with the stage's rise-fall difference, three times over up to tap 3, so it
-is largest at fine-heavy codes. At the 533 MHz lock codes and at fine-heavy codes it was, before
-the trim, 42 and about 88 ps at tt, 113 and 177 ps at slow, and 86 and 95 ps at fast (table below).
-The one-period margin needs a skew of at most T/8 − 145 ps (90 to 110 ps over these periods), and
-the 1.5-period margin needs more than 3 ps, so the skew must stay within those bounds at every
-code. At slow the fine-heavy code needed 67 ps less skew. Two of the four ``sg13g2_inv_1`` of the
-tap 3 copy were taken out, which takes 85 ps at slow, 61 ps at tt and 44 ps at fast (a deck of the
-two chains driven like a tap, run by hand). Inverter delays scale alike over the corners, so no
-count of inverters took 67 ps at slow and less than 39 ps at tt, which tt's 533 MHz code needed
-then to keep its 1.5-period margin over 120 ps. We chose the one-period margin, whose loss at slow
-makes a locked loop recount and raise err with the reference in band.
+The only tap edges near tap 3's clock are rising edges. Up to commit 0225a58 the flop sampled tap 3
+in phase on t0's rise, where the nearest edge at one period is tap 3's fall. That fall carries three
+times the stage's rise-fall difference, which in the loop bench's runs goes from −14 ps a stage at
+tt's 533 MHz code (0, 4, 14) to +19 ps at slow's fine-heavy code (0, 1, 26), taken from the line's
+rise and fall delays. Its spread of about 100 ps at tap 3 was more than the 87 ps that the two
+bounds below leave at 533 MHz, so no trim of the copy met both at every code (first table). The
+rise-fall difference now stays out of every margin.
 
-The line gate, which came in between the two "after" runs, moved both sides: the one-period margin
-fell by 27 ps at tt and by 35 ps at slow, so at slow's fine-heavy code it is 121 ps again, under
-the 145 ps asked, while tt's 533 MHz code now keeps 126 ps at 1.5 periods. We have not traced which
-edge the gate moves. The trim must be set again on the design with the gate (at slow about 25 ps
-less skew), and the bounds above leave room for that only if tt's skew moves less than slow's.
+How each margin is measured
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 1.5-period case happens only after a jump from a reference of at most 355 MHz, whose lock
-codes lie in higher ranges. The bench takes the run's own skew for it, a stand-in for those codes,
-which no transistor run covers yet.
+With T the period of the run, P the reference period after a jump and m the one-period margin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measured as
+     - bound
+   * - ``harmonic_one_period_ps``
+     - m, the time from the last edge of ``h3_d`` before a rise of ``ck2`` (tap 3's rise) to that
+       rise
+     - at least 145 ps
+   * - ``harmonic_long_ps``
+     - P/16 + T/8 − m, with P = 1,876 ps
+     - over 120 ps
+   * - ``harmonic_tap5_hold_ps``
+     - the time from a rise of ``rc`` to the next edge of ``h5_d`` (tap 5's fall)
+     - over 120 ps
+
+At 1.5 periods tap 3 rises 9P/16 after t0 rises, that is P/16 after t0 falls. The copy keeps its
+skew against the clock, T/8 − m, which holds the copy's and the clock's paths and the line input's
+high time over T/2, so the copy's edge lands P/16 + T/8 − m after ``ck2``. P is at least the band's
+shortest period, which the bench takes. Each figure is the least over the clock edges of the run's
+window, and ``harmonic_margin_worst_ps`` is the least of the three over the hold run and the
+harmonic run. At a given T the one-period and 1.5-period margins add up to P/16 + T/8 (352 ps at
+533 MHz), so the skew at 533 MHz must lie between 3 and 89 ps.
+
+The trim
+~~~~~~~~
+
+The line gate makes the line input's high time longer than half a period, by 25 ps at tt, 31 ps at
+slow and 10 ps at fast (``p0`` in the hold runs at commit 0225a58). That moves t0's fall, so it adds
+to the one-period margin and takes from the 1.5-period margin. We set the trim so that both bounds
+hold with or without it. In a deck of the detector whose ref and tap 3 come from sources of exactly
+half a period through the line's driver, tap buffer and tap loads (run by hand on the netlists of
+commit c314399), the 5 fF MIM capacitor on the copy's second delay cell gave, at 533 MHz, one-period
+margins of 187.9, 158.3 and 202.0 ps and 1.5-period margins of 163.9, 193.5 and 149.7 ps at tt,
+slow and fast. Two more ``sg13g2_inv_1`` in its place gave 114 ps of skew at slow, more than the
+89 ps allowed, and no trim at all gave 18 ps at fast, which leaves the 1.5-period margin about 125
+ps with the gate.
+
+The 1.5-period case happens only after a jump from a reference of at most 355 MHz, whose lock codes
+lie in higher ranges. The bench takes the run's own skew for it. With only rising tap edges in the
+margin that skew no longer depends on the code, apart from the line input's high time, but no
+transistor run covers those codes yet.
+
+Figures
+~~~~~~~
+
+From the loop bench (``signoff sim signoff/walphase.toml loop --corner C``) at commit c314399, on
+the schematics with estimated wire loads. The 533 MHz rows are the hold run and the others the
+harmonic run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, code, reference
+     - one period (ps)
+     - 1.5 periods (ps)
+     - tap 5 hold (ps)
+   * - tt, (0, 4, 14), 533 MHz
+     - 211.7
+     - 137.2
+     - 245.6
+   * - tt, (0, 4, 26), 510 MHz
+     - 218.6
+     - 143.7
+     - 343.0
+   * - slow, (0, 1, 9), 533 MHz
+     - 189.5
+     - 159.6
+     - 339.6
+   * - slow, (0, 1, 26), 489 MHz
+     - 208.6
+     - 164.3
+     - 475.1
+   * - fast, (2, 0, 22), 533 MHz
+     - 211.0
+     - 138.2
+     - 334.5
+   * - fast, (2, 0, 26), 527 MHz
+     - 212.6
+     - 141.7
+     - 357.7
+
+Earlier designs, sampling tap 3 in phase on t0's rise, gave the figures below. Each cell gives three
+figures: four inverters in the copy, two (commit 423d28b), and two with the line gate (commit
+0225a58). The four-inverter figures at 533 MHz are the loop bench's hold run at commit ac068bb,
+measured afresh from its waveforms with the method of that design. Those at the fine-heavy codes
+come from a six-cycle hold deck of the loop bench's kind, run by hand on the same netlists at
+1,953, 2,039 and 1,899 ps. The others are the loop bench's hold and harmonic runs.
 
 .. list-table::
    :header-rows: 1
@@ -253,20 +333,13 @@ which no transistor run covers yet.
      - 293.8 / 216.9 / 251.6
      - 432.7 / 429.4 / 464.4
    * - fast, (2, 0, 22), 533 MHz
-     - 148.3 / not run / 172.0
-     - 199.8 / not run / 172.05
+     - 148.3 / not run / 172.1
+     - 199.8 / not run / 175.9
      - 314.9 / not run / 328.8
    * - fast, (2, 0, 26), 527 MHz
-     - 142.9 / not run / 165.7
-     - 211.7 / not run / 165.75
+     - 142.9 / not run / 165.8
+     - 211.7 / not run / 188.5
      - 336.9 / not run / 352.0
-
-Each cell gives three figures: before the trim, after it (commit 423d28b) and after it with the
-line gate (commit 0225a58). The figures before the trim at 533 MHz are the loop bench's hold run
-at commit ac068bb (``signoff sim signoff/walphase.toml loop --corner C``), measured afresh from its
-waveforms with the method above. Those at the fine-heavy codes come from a six-cycle hold deck of
-the loop bench's kind, run by hand on the same netlists at 1,953, 2,039 and 1,899 ps. The others
-are the loop bench's hold and harmonic runs. All are from the schematics with estimated wire loads.
 
 Design failures
 ---------------

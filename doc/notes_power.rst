@@ -127,6 +127,11 @@ commit 423d28b, before the line gate came in, gave 4.671 mW for the hold window 
 service at tt (receiver 0.082, line 2.025, load 0.414, TDC 0.048, detector 0.480, outputs 0.889,
 multiplexers 0.646, rest 0.087), and 3.813 and 3.827 mW at slow.
 
+At commit c314399, with the harmonic check's new tap copy, the same bench gave the same figures
+within 0.01 mW for every block but the detector, whose two delay cells and trim capacitor add
+0.027 mW at tt: detector 0.507, 0.436 and 0.576 mW, hold window 4.759, 3.894 and 5.889
+mW, and row ``power`` 4.776, 3.908 and 5.909 mW at tt, slow and fast.
+
 A recount costs about 8 pJ at tt, which adds only 0.017 mW over its 256 cycles. The line is half
 of the total. The output buffers draw 0.89 mW at tt, of which their 50 fF pins take about
 0.38 mW (ten pins at 533 MHz). The detector's 0.48 mW includes the fourteen copies of its input
@@ -136,8 +141,13 @@ The harmonic run of six cycles (notes "Phase paths") runs beside the step and ho
 before them: its analysis took 315 to 680 s against 430 to 890 s for the step and hold runs in the
 runs above. The loop bench took 792, 812 and 942 s at tt, slow and fast at commit ac068bb, 865 and
 938 s at tt and slow at commit 423d28b, and 1,423, 1,096 and 1,019 s at commit 0225a58, each from
-its first deck to its last figure. The machine carried other runs beside every one of them, most
-of all beside the last three, so these times compare only roughly.
+its first deck to its last figure. The machine carried other runs beside every one of them, most of
+all beside the last three, so these times compare only roughly. At commit c314399 it took 931, 933
+and 1,041 s at tt, slow and fast, one corner after the other with other runs on the machine beside
+them. Against commit ac068bb, before the harmonic run came in, that is 17.5 %, 14.9 % and 10.5 %
+more. The harmonic run (350 and 340 s of analysis at tt and slow) still ends before the step and
+hold runs (480 to 491 s), whose own analysis grew by 14 % at tt, so the growth comes from those
+decks and the machine's load and not from the harmonic run.
 
 The multiplexers' waste
 -----------------------
@@ -182,6 +192,10 @@ puts two 0.5 Âµm gates on ``pb`` and nothing that switches with the tap (323.4 Â
 (0, 1, 26), tap 3's copy fell 78 ps before the harmonic flops' clock at one period (a hand run of
 the hold deck), against a setup of 150 to 190 ps for ``sg13g2_dfrbp_1`` in the kit's slow Liberty.
 Cause: the copy's four inverters reached the flop about 126 ps after the loaded clock buffer at
-slow, and fine-heavy codes delay every falling edge. Fix: two inverters, which gave 155.8 ps there at
-commit 423d28b. With the line gate (commit 0225a58) it is 121.2 ps, so the trim is still open
-(notes "Phase paths", section on the harmonic check's tap copies).
+slow, and fine-heavy codes delay every falling edge. Two inverters gave 155.8 ps there (commit
+423d28b) but left 101.8 ps at 1.5 periods at tt's 533 MHz code, and with the line gate (commit
+0225a58) the slow figure fell to 121.2 ps. The stage's rise-fall difference spread the skew further
+than the bounds allowed, so no trim could mend it. Fix: tap 3's flop samples tap 3 inverted on t0's
+fall (``ck2``), where only rising tap edges lie near the clock (commit c314399, notes "Phase paths",
+section on the harmonic check's tap copies). The least margin is now 137.2 ps at tt, 159.6 ps at
+slow and 138.2 ps at fast.
