@@ -1156,7 +1156,7 @@ proc draw_stage {} {
     set base [expr {2 * $vdd_y - $vss_y + 0.9}]
     set x_early [expr {$x_tap + $anchor(tapbuf,early)}]
     set kit_cells {
-        pulse_b_coarse nand2_2 pulse_coarse inv_1 pulse_b_fine nand2_2 pulse_fine inv_1
+        pulse_b_coarse nand2_2 pulse_coarse and2_2 pulse_b_fine nand2_2 pulse_fine and2_2
         armed nor2_1 delay6 inv_1 delay5 inv_1 delay4 inv_1 delay3 inv_1 delay2 inv_1
         delay1 nand2_1 tap_copy inv_4 ld_b inv_1 ld_hold dlhq_1 tap_in inv_2
         pulse_b_range nand2_2 pulse_range and2_2
@@ -1211,10 +1211,10 @@ proc draw_stage {} {
         set x [expr {$at(pulse_b_$group) + 1.98}]
         kit_pin $x [expr {$y0 + 1.855}] [level 0.3]
         lappend xs $x
+        set x [expr {$at(pulse_$group) + 0.4425}]
+        kit_pin $x [expr {$y0 + 0.6825}] [level 0.3]
+        lappend xs $x
     }
-    set x [expr {$at(pulse_range) + 0.4425}]
-    kit_pin $x [expr {$y0 + 0.6825}] [level 0.3]
-    lappend xs $x
     kit_net [level 0.3] $xs
     # delay chain, westward, its links on alternate levels since they overlap
     set chain {delay1 0.96 delay2 delay2 0.97 delay3 delay3 0.97 delay4 delay4 0.97 delay5 delay5 0.97 delay6}
@@ -1238,14 +1238,14 @@ proc draw_stage {} {
         set x [expr {$at(pulse_b_$group) + 0.96}]
         kit_pin $x [expr {$y0 + 1.6675}] [level 3.3]
         lappend xs $x
+        set x [expr {$at(pulse_$group) + 0.975}]
+        kit_pin $x [expr {$y0 + 1.67}] [level 3.3]
+        lappend xs $x
     }
-    set x [expr {$at(pulse_range) + 0.975}]
-    kit_pin $x [expr {$y0 + 1.67}] [level 3.3]
-    lappend xs $x
     kit_net [level 3.3] $xs
 
-    # Pulse drivers: pulse_b from the gate to its inverter and down to track 10 of row B,
-    # pulse from the inverter down to track 0
+    # Pulse drivers: pulse_b from the gate down to track 10 of row B, pulse from the and2
+    # down to track 0
     set gap_west [expr {$x_c(3) + $w_clatch}]
     set gap_east $x_r(0)
     set drops [list \
@@ -1253,23 +1253,13 @@ proc draw_stage {} {
         fine [expr {$x_f(4) - 1.37}] [expr {$x_f(4) - 0.67}] 4.8 5.3 \
         range [expr {$gap_east - 1.5}] [expr {$gap_east - 0.8}] 3.8 4.3]
     foreach {group drop_b drop level_b level_p} $drops {
-        set inv $at(pulse_$group)
         set gate_out [expr {$at(pulse_b_$group) + 1.44}]
         kit_pin $gate_out [expr {$y0 + 2.2}] [level $level_b]
-        if {$group eq "range"} {
-            set inv_out [expr {$inv + 1.94}]
-            set out_y [expr {$y0 + 2.69}]
-            kit_net [level $level_b] [list $gate_out $drop_b]
-        } else {
-            set inv_in [expr {$inv + 0.4675}]
-            set inv_out [expr {$inv + 0.97}]
-            set out_y [expr {$y0 + 2.4}]
-            kit_pin $inv_in [expr {$y0 + 1.685}] [level $level_b]
-            kit_net [level $level_b] [list $gate_out $inv_in $drop_b]
-        }
+        kit_net [level $level_b] [list $gate_out $drop_b]
         draw_link $drop_b [level $level_b] $drop_b [row_b_y 10] [level $level_b]
-        kit_pin $inv_out $out_y [level $level_p]
-        kit_net [level $level_p] [list $inv_out $drop]
+        set and_out [expr {$at(pulse_$group) + 1.94}]
+        kit_pin $and_out [expr {$y0 + 2.69}] [level $level_p]
+        kit_net [level $level_p] [list $and_out $drop]
         draw_link $drop [level $level_p] $drop [row_b_y 0] [level $level_p]
         set pulse_drop($group) [list $drop $drop_b]
     }

@@ -49,19 +49,19 @@ Xdelay6 delay6 delay5 vdd_load vss sg13g2_inv_1
 Xarmed armed delay6 ld_b vdd_load vss sg13g2_nor2_1
 
 * pulse drivers, one pair for each latch group beside its latches
-* Each group has its own pulse gate, which drives pulse_b, and an inverter behind it
+* Each group has its own pulse gate, which drives pulse_b, and an and2_2 beside it
 * for pulse. The pass PMOS that writes a one then opens one stage after the edge
 * reaches the gate, not three, and each gate drives only its own group's lines.
-* The range latches have the least time (their code must land before the
-* falling edge reaches in) and the longest lines, so their pulse comes from an
-* and2_2 of its own rather than behind the heavy pulse_b line (104 ps sooner at
-* slow, which a zero passes through the NMOS).
+* Every group's pulse comes from an and2_2 of its own rather than from an
+* inverter behind its heavy pulse_b line. A zero passes through the NMOS, so it
+* is written that much sooner (104 ps at slow for the range group, 120 to 160 ps
+* for the coarse and fine groups with the drawn lines).
 Xpulse_b_range pulse_b_range tap_d armed vdd_load vss sg13g2_nand2_2
 Xpulse_range pulse_range tap_d armed vdd_load vss sg13g2_and2_2
 Xpulse_b_coarse pulse_b_coarse tap_d armed vdd_load vss sg13g2_nand2_2
-Xpulse_coarse pulse_coarse pulse_b_coarse vdd_load vss sg13g2_inv_1
+Xpulse_coarse pulse_coarse tap_d armed vdd_load vss sg13g2_and2_2
 Xpulse_b_fine pulse_b_fine tap_d armed vdd_load vss sg13g2_nand2_2
-Xpulse_fine pulse_fine pulse_b_fine vdd_load vss sg13g2_inv_1
+Xpulse_fine pulse_fine tap_d armed vdd_load vss sg13g2_and2_2
 
 * code latches
 Xlatch0 pulse_range pulse_b_range r0 t0 tb0 vdd vss relatch
@@ -91,7 +91,9 @@ Xcoarse3 coarse coarse_b3 vdd vss cdu
 Xfine coarse out fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 vdd vss fine
 Xtap tap tap_early out vdd vss tapbuf
 
-* wire estimates (the pulse lines as drawn)
+* wire estimates
+* The load path (latch outputs, pulse logic and lines) carries the drawn stage's wiring, so
+* that the schematic times the code load as the layout does.
 XCcoarse coarse vss cparasitic C=1f
 XCout out vss cparasitic C=1f
 XCfwd0 fwd0 vss cparasitic C=0.5f
@@ -108,35 +110,37 @@ XCret4 ret4 vss cparasitic C=0.5f
 XCret5 ret5 vss cparasitic C=0.5f
 XCret6 ret6 vss cparasitic C=0.5f
 XCret7 ret7 vss cparasitic C=0.5f
-XCt0 t0 vss cparasitic C=1f
-XCtb0 tb0 vss cparasitic C=1f
-XCt1 t1 vss cparasitic C=1f
-XCtb1 tb1 vss cparasitic C=1f
-XCt2 t2 vss cparasitic C=1f
-XCtb2 tb2 vss cparasitic C=1f
-XCt3 t3 vss cparasitic C=1f
-XCtb3 tb3 vss cparasitic C=1f
-XCt4 t4 vss cparasitic C=1f
-XCtb4 tb4 vss cparasitic C=1f
-XCt5 t5 vss cparasitic C=1f
-XCtb5 tb5 vss cparasitic C=1f
-XCt6 t6 vss cparasitic C=1f
-XCtb6 tb6 vss cparasitic C=1f
-XCtap_d tap_d vss cparasitic C=3f
-XCarmed armed vss cparasitic C=3f
-XCpulse_range pulse_range vss cparasitic C=10f
-XCpulse_b_range pulse_b_range vss cparasitic C=12f
-XCpulse_coarse pulse_coarse vss cparasitic C=4f
-XCpulse_b_coarse pulse_b_coarse vss cparasitic C=5f
-XCpulse_fine pulse_fine vss cparasitic C=5f
-XCpulse_b_fine pulse_b_fine vss cparasitic C=6f
-XCcoarse_b0 coarse_b0 vss cparasitic C=1f
-XCcoarse_b1 coarse_b1 vss cparasitic C=1f
-XCcoarse_b2 coarse_b2 vss cparasitic C=1f
-XCcoarse_b3 coarse_b3 vss cparasitic C=1f
-XCfine_b0 fine_b0 vss cparasitic C=1f
-XCfine_b1 fine_b1 vss cparasitic C=1f
-XCfine_b2 fine_b2 vss cparasitic C=1f
-XCfine_b3 fine_b3 vss cparasitic C=1f
-XCfine_b4 fine_b4 vss cparasitic C=1f
+XCt0 t0 vss cparasitic C=6.7f
+XCtb0 tb0 vss cparasitic C=5.8f
+XCt1 t1 vss cparasitic C=6.6f
+XCtb1 tb1 vss cparasitic C=5.8f
+XCt2 t2 vss cparasitic C=6.5f
+XCtb2 tb2 vss cparasitic C=5.9f
+XCt3 t3 vss cparasitic C=6.6f
+XCtb3 tb3 vss cparasitic C=6.0f
+XCt4 t4 vss cparasitic C=6.7f
+XCtb4 tb4 vss cparasitic C=6.1f
+XCt5 t5 vss cparasitic C=6.9f
+XCtb5 tb5 vss cparasitic C=6.5f
+XCt6 t6 vss cparasitic C=7.0f
+XCtb6 tb6 vss cparasitic C=6.6f
+XCtap_early tap_early vss cparasitic C=6.2f
+XCtap_b tap_b vss cparasitic C=6.1f
+XCtap_d tap_d vss cparasitic C=10f
+XCarmed armed vss cparasitic C=9f
+XCpulse_range pulse_range vss cparasitic C=16.9f
+XCpulse_b_range pulse_b_range vss cparasitic C=19.7f
+XCpulse_coarse pulse_coarse vss cparasitic C=13.8f
+XCpulse_b_coarse pulse_b_coarse vss cparasitic C=14.8f
+XCpulse_fine pulse_fine vss cparasitic C=13.6f
+XCpulse_b_fine pulse_b_fine vss cparasitic C=19.2f
+XCcoarse_b0 coarse_b0 vss cparasitic C=7.5f
+XCcoarse_b1 coarse_b1 vss cparasitic C=9.4f
+XCcoarse_b2 coarse_b2 vss cparasitic C=11.5f
+XCcoarse_b3 coarse_b3 vss cparasitic C=10.9f
+XCfine_b0 fine_b0 vss cparasitic C=13.3f
+XCfine_b1 fine_b1 vss cparasitic C=16.6f
+XCfine_b2 fine_b2 vss cparasitic C=15.4f
+XCfine_b3 fine_b3 vss cparasitic C=15.5f
+XCfine_b4 fine_b4 vss cparasitic C=15.2f
 .ends stage
