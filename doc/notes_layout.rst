@@ -10,10 +10,11 @@ copies of the stage and leaf schematics that ``make`` writes without the wire es
 (``build/lvs/``). Extraction is capacitance only. The netlists that ``signoff/walphase.toml``
 simulates are unchanged.
 
-The drawn stage is DRC clean and matches its schematic, with 457 devices after parallel fingers
-are merged and 23 ports. It is 185.5 µm by 35.2 µm (6,526 µm²) and holds 790.7 fF of wiring
-(``signoff run signoff/stage.toml`` on commit 03963c4, SIGNOFF PASS, t0 207.6 ps at slow with the
-planned stage-to-stage wire). Before the pulse logic moved beside the tap buffer it was 185.1 µm
+The drawn stage is DRC clean and matches its schematic, with 412 devices and 218 nets in netgen's
+final count and 23 ports. It is 185.5 µm by 35.2 µm (6,526 µm²) and holds 792.1 fF of wiring
+(``signoff run signoff/stage.toml`` on commit ad1f96d, SIGNOFF PASS, t0 207.6 ps at slow with the
+planned stage-to-stage wire). With an inverter in place of each coarse and fine and2_2 (commit
+03963c4) it held 790.7 fF, and before the pulse logic moved beside the tap buffer it was 185.1 µm
 wide and held 746.2 fF. On the
 extracted stage of commit 21f3289 the stage bench met row ``stage_shortest_drawn`` at every
 corner, with t0 at 142.5 ps (tt), 202.3 ps (slow) and 102.8 ps (fast) against the 210 ps that the
@@ -41,9 +42,9 @@ The stage is two mirrored rows of drawn cells that share the vdd rail, and a sho
        latches
      - 4 × 8.13, 3.95, 5 × 8.13, 2.60, 12.59, 2.80, 7 × 12.40
    * - kit row (0.9 µm above B's vss rail)
-     - coarse driver (nand2_2, inv_1), fine driver (nand2_2, inv_1), nor2_1, five inv_1, nand2_1,
-       inv_4, inv_1, dlhq_1, inv_2, range driver (nand2_2, and2_2)
-     - 39.84
+     - coarse driver (nand2_2, and2_2), fine driver (nand2_2, and2_2), nor2_1, five inv_1,
+       nand2_1, inv_4, inv_1, dlhq_1, inv_2, range driver (nand2_2, and2_2)
+     - 42.72
 
 The head holds every device that the shortest path touches, with the static drivers of its loads at
 its west end. Its parts, west to east:
@@ -125,7 +126,7 @@ on metal4 from its track to a metal5 jog between the rows and down again to its 
 column of its own net, so it crosses no other net's column. The last unit needs no latch, and its
 enables and return input are tied to the rails by a metal2 column 0.4 µm east of the row.
 
-The kit row runs from 49.29 to 89.13 µm. The pulse's input inverter (inv_2) sits right above the
+The kit row runs from 46.41 to 89.13 µm. The pulse's input inverter (inv_2) sits right above the
 tap buffer's ``early`` column, which rises to it on metal4. West of that inverter lie
 the load-enable latch and the common pulse logic, with the delay chain running west, and then the
 fine and coarse drivers. The range driver sits east of it. Each group has its own two load pulse
@@ -602,7 +603,179 @@ and bench. Both carry the planned 3.4 fF stage-to-stage wire.
      - 340.9
 
 Every group meets its rule on the schematic at the three corners, the range group by only 6.9 ps
-at slow. On the drawn stage the groups meet at tt and fast and miss at slow (What is left).
+at slow. On the drawn stage the groups meet at tt and fast and miss at slow (Code load at slow on
+the drawn stage).
+
+Code load at slow on the drawn stage
+------------------------------------
+
+Every group's pulse now comes from an and2_2 of its own, beside the nand2_2 that drives the
+group's pulse_b line, so the NMOS pass gates of every latch open one gate after ``tap_d`` rises.
+The schematic carries the drawn wiring of the load path: the latches' ``sb``, ``s`` and ``nq``
+nodes in the leaf cells, the coarse and fine ``on`` lines in ``cdu`` and ``fine``, and the latch
+outputs, pulse lines, ``tap_early``, ``tap_b``, ``tap_d`` and ``armed`` in the stage's wire
+estimates. Each value is the summed wiring of that net in the extraction of commit 03963c4 (for
+example 11.8 fF on a range latch's ``sb``, 30 fF on a coarse ``on`` line and 19.7 fF on
+``pulse_b_range``). LVS still matches against copies without these estimates.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+We probed the extracted slow deck of commit 03963c4 with the stage bench's last run alone (the
+stopped move and the moves at the lock code (0, 0, 20)), cut from the deck that ``signoff sim
+signoff/stage.toml stage --corner slow`` wrote and run by hand with ngspice. The table gives each
+node's crossing of half supply after ``out`` rose, in move A, where every latch but ``r0``
+switches and the range latches take a one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - after out's rise (ps)
+   * - tap buffer ``ab``, ``tap_early``
+     - 64, 135
+   * - ``tap_b``, ``tap_d``
+     - 209, 272
+   * - ``pulse_b_coarse``, ``pulse_b_fine``, ``pulse_b_range``
+     - 392, 411, 432
+   * - ``pulse_range``
+     - 452
+   * - ``pulse_coarse``, ``pulse_fine`` (inv_1 behind pulse_b)
+     - 577, 610
+   * - range latch ``sb``, ``s``, ``t``, ``tb``
+     - 551, 651, 719, 814
+   * - falling edge at ``in``
+     - 719
+
+The pulse opens 432 ps after ``out`` rises, of which 272 ps are spent before ``tap_d``. A range
+latch that takes a one then needs three gates in series after ``sb`` (``s``, ``t`` and the NAND
+that drives ``tb``), each about 100 ps with the drawn loads, and lands at the 10 % point of ``tb``
+about 870 ps after ``out`` rose. The last coarse and fine latches were the ones taking a zero,
+which passes through the NMOS, whose pulse came from an inverter 185 to 200 ps behind the heavy
+pulse_b line.
+
+Attempts
+~~~~~~~~
+
+Each figure below is from ``signoff run signoff/stage.toml`` (SIGNOFF PASS) on the commit
+named, extracted stage at slow, lock code (0, 0, 20), with the planned 3.4 fF stage-to-stage wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - commit
+     - range (ps)
+     - coarse (ps)
+     - fine (ps)
+     - t0 (ps)
+   * - 1
+     - grouped code load, a pulse gate and driver for each latch group
+     - 03963c4
+     - −159.0
+     - −71.6
+     - −88.9
+     - 207.61
+   * - 2
+     - coarse and fine pulses from their own and2_2, drawn load-path wiring in the schematic
+     - ad1f96d
+     - −171.2
+     - 64.7
+     - 6.1
+     - 207.61
+
+Attempt 2 moved the coarse and fine groups by 136 and 95 ps and cost the range group 12 ps,
+because ``tap_d`` now drives two more gates. Only the range group still misses.
+
+For the range group we tried three changes on the schematic only, with the same hand-run probe on
+decks that hold the schematic netlists of ad1f96d and the change. None was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - schematic at slow, probe
+     - range (ps)
+     - coarse (ps)
+     - fine (ps)
+   * - ad1f96d as committed
+     - −256.7
+     - −94.8
+     - −303.2
+   * - a second nand2_2 and and2_2 on the range lines, from ``tap_d``
+     - −168.1
+     - −123.4
+     - −328.7
+   * - the same, with ``tap_copy`` an inv_8
+     - −159.2
+     - −113.7
+     - −320.1
+   * - the same pair, from an inv_4 of its own on ``tap_b``
+     - −151.9
+     - −135.3
+     - −339.1
+
+Paired range gates gain 89 to 105 ps for the range group, but every variant loads ``tap_d`` or
+``tap_b`` and costs the other groups 17 to 41 ps. On the drawn stage that would take the fine
+group below zero, so none of them is enough alone.
+
+Figures of attempt 2 at the three corners. The extracted figures are from ``signoff run
+signoff/stage.toml`` on commit ad1f96d (SIGNOFF PASS), the schematic figures from ``signoff sim
+benches/design.toml stage --corner C`` on the same commit, each at the lock code that the bench
+found at its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic
+     - tt, extracted
+     - slow, schematic
+     - slow, extracted
+     - fast, schematic
+     - fast, extracted
+   * - t0 (ps)
+     - 141.92
+     - 145.93
+     - 199.37
+     - 207.61
+     - 103.31
+     - 104.91
+   * - lock code
+     - (1, 0, 14)
+     - (1, 0, 8)
+     - (0, 1, 5)
+     - (0, 0, 20)
+     - (2, 0, 10)
+     - (1, 4, 16)
+   * - range load margin (ps)
+     - 54.1
+     - 93.5
+     - −278.2
+     - −171.2
+     - 241.8
+     - 250.3
+   * - coarse load margin (ps)
+     - 245.9
+     - 338.3
+     - −112.3
+     - 64.7
+     - 439.0
+     - 424.9
+   * - fine load margin (ps)
+     - 126.3
+     - 336.7
+     - −341.0
+     - 6.1
+     - 362.8
+     - 356.1
+
+The schematic with the drawn wiring is pessimistic against the extraction, by 86, 160 and 309 ps
+for the three groups on ad1f96d. Most of the carried wiring on the load lines is coupling between
+neighbouring lines of one group (12 fF to each neighbour of a coarse ``on`` line, 5 to 6 fF
+between fine ``on`` lines), which the schematic puts to ground while the neighbours in the bench's
+moves mostly switch with it, and the kit's ``cparasitic`` adds 10 % at slow. The schematic
+therefore bounds the drawn code load rather than predicting it.
 
 What is left
 ------------
@@ -612,15 +785,26 @@ stages to 53.2 µm, and the extracted stage met row ``stage_shortest_drawn`` at 
 (t0 207.6 ps, ``signoff sim signoff/stage.toml stage --corner slow`` on commit 03963c4). The wire
 leaves only 2.4 ps of the row at slow, so nothing may be added to the path's nodes.
 
-The code load is still too late on the drawn stage at slow. The same run put the last range,
-coarse and fine latches 159.0, 71.6 and 88.9 ps after the falling edge at their own nodes, at the
-533 MHz lock code (0, 0, 20), against 168.5 ps for the whole load before the pulse logic moved. At
-tt (commit 4670f96) the three groups kept 99.2, 248.0 and 233.6 ps. The extraction of the tt deck
-shows where the drawn stage is heavy against its schematic: the sb node of every code latch holds
-11.2 to 11.8 fF of wiring, the range group's pulse lines 16.9 and 19.7 fF (10 and 12 fF in the
-schematic), and ``tap_d`` and ``armed`` 10.0 and 9.0 fF (3 fF each). The next steps are latches
-drawn in the head's style, whose sb node would lose most of its channel tracks and columns, and
-the sb and pulse wiring carried in the schematic so that its sizes see the drawn loads.
+The range group's code load is still too late on the drawn stage at slow (−171.2 ps on commit
+ad1f96d, Code load at slow on the drawn stage), while the coarse and fine groups keep 64.7 and
+6.1 ps, the fine group too little to pay for any extra load on ``tap_d``. The range latch needs
+about 170 ps more, from a pulse that opens sooner and from fewer gates after it.
+
+We tried one such latch on the schematic only (same probe as above, on ad1f96d). A small inverter
+on its code line gives the complement, a second pair of pass gates writes it into ``s`` while the
+first writes ``sb``, both inverters of the loop are weak keepers, and ``t`` and ``tb`` come from
+two cross-coupled NAND gates (``t`` from ``s`` and ``tb``, ``tb`` from ``sb`` and ``t``), so
+they stay both high while they change and land two gates after the write instead of three. It
+gave −379.2 ps for the range group against −256.7 ps, because the second pair of pass gates
+doubles the load on both range pulse lines (``pulse_b_range`` crossed half supply 56 ps later and
+``sb`` 52 ps later). Such a latch needs pulse drivers of its own, and a compact drawing in the
+head's style, which would also lose most of the 11.8 fF and 9.0 fF that ``sb`` and ``s`` carry in
+channel tracks and columns. In the channel style it would hold 18 devices a row against 12, and
+seven such latches would not fit in row B east of the tap buffer.
+
+With the coupling between neighbouring lines of one group left out of the carried wiring, the
+same probe gave −256.7, −9.7 and −106.1 ps, still 74 to 112 ps under the extraction for the coarse
+and fine groups. We left the full drawn values in the schematic.
 
 The range unit is 3 % over the schematic's at tt and 4 % at slow. A range step still adds 10.8 fF of wiring, and
 each of its two nets runs a line about one unit long, which only a narrower unit would shorten.
@@ -647,9 +831,16 @@ Each entry gives the symptom, its cause and the fix.
   output stage is wider, which left the range group 7.1 ps at slow on the schematic (commit
   4670f96).
 * On the drawn stage at slow every group still missed its rule (range −159.0, coarse −71.6, fine
-  −88.9 ps on commit 03963c4), while tt kept 99 ps or more. The drawn wiring on the load path is
-  about twice the schematic's (What is left), most of it on the latches' sb nodes. This is not
-  mended yet.
+  −88.9 ps on commit 03963c4), while tt kept 99 ps or more. The coarse and fine pulses came from
+  an inv_1 behind their pulse_b lines, 185 to 200 ps late, and the last latch of each of those
+  groups was one taking a zero through its NMOS. Both pulses now come from an and2_2 of their own
+  (commit ad1f96d, coarse 64.7 and fine 6.1 ps). The range group is not mended yet (What is
+  left).
+* With the drawn wiring of the load path carried into the schematic, the schematic at slow gave
+  −256.7, −94.8 and −303.2 ps for the three groups where the extracted stage gives −171.2, 64.7
+  and 6.1 ps (commit ad1f96d). Most of the carried wiring is coupling between neighbouring lines
+  that switch together in the bench, which the schematic puts to ground. This is kept as a bound,
+  and the schematic is no longer read as a prediction of the drawn code load.
 * Once range latch 0 was moved 2 µm east to make room for its group's pulse drops, LVS found two
   nets merged at unit 5. The range latches drift east of their units (12.40 µm against
   11.28 µm), so the metal5 jogs of two neighbours at the same level overlapped. Neighbouring
@@ -668,12 +859,12 @@ built. It runs as a ``[[fault]]`` of the stage's configuration (``build = "make 
 ``fails = "lvs"``), which counted it as caught in the CI run on commit 995e55d and in
 ``signoff run signoff/stage.toml`` on the working copy that became commit 21f3289. With the pulse
 logic in the new kit row, the patch was regenerated against the ``ld_s`` pins there, and
-``signoff run signoff/stage.toml`` on commit 03963c4 counted it as caught.
+``signoff run signoff/stage.toml`` on commits 03963c4 and ad1f96d counted it as caught.
 
 With the layout in the stage's sign-off, the extracted stage bench took 610 to 622 s at each corner
 in the CI run on commit 995e55d, and the whole CI took 2,964 s, over 45 minutes. The stage's
 sign-off now runs at ``nice -n 10`` beside walphase's, so it takes the cores that walphase's loop
 and switch benches leave idle. The bench's stopped move and lock-code moves add one transient of
 about 40 ns. On commit 03963c4 the three corners of the extracted stage bench took 599 s together
-in ``signoff run signoff/stage.toml`` on a busy machine, and the schematic bench takes about 5
+in ``signoff run signoff/stage.toml`` on a busy machine, and 482 s on commit ad1f96d, and the schematic bench takes about 5
 minutes at slow.
