@@ -866,5 +866,5 @@ in the CI run on commit 995e55d, and the whole CI took 2,964 s, over 45 minutes.
 sign-off now runs at ``nice -n 10`` beside walphase's, so it takes the cores that walphase's loop
 and switch benches leave idle. The bench's stopped move and lock-code moves add one transient of
 about 40 ns. On commit 03963c4 the three corners of the extracted stage bench took 599 s together
-in ``signoff run signoff/stage.toml`` on a busy machine, and 482 s on commit ad1f96d, and the schematic bench takes about 5
-minutes at slow.
+in ``signoff run signoff/stage.toml`` on a busy machine, and 482 s on commit ad1f96d. The
+schematic bench takes about 5 minutes at slow.
