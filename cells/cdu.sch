@@ -34,10 +34,10 @@ C {devices/lab_pin.sym} -420 0 0 0 {name=l10 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} -380 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -380 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {as 9.5 fine units} -310 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 -70 0 0 {name=Con model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -200 -70 0 0 {name=Con model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} -200 -100 0 1 {name=l13 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} -200 -40 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {drawn gate wire, from the drivers at the head's west end} -160 -80 0 0 0.2 0.2 {}
+T {gate wire} -160 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MC
 l=0.5u
 w=3.12u

@@ -115,10 +115,3 @@ C {devices/lab_pin.sym} 1220 -90 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -120 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {ratio as MPq} 1290 -140 0 0 0.2 0.2 {}
 T {transparent while g is high; qb = not d} 0 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=Csb model=cparasitic C=11.2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 370 0 1 {name=l39 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 0 430 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {drawn sb, tracks and columns} 40 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=Cs model=cparasitic C=7.2f spiceprefix=X}
-C {devices/lab_pin.sym} 400 370 0 1 {name=l41 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 400 430 0 1 {name=l42 sig_type=std_logic lab=vss}

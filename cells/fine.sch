@@ -97,10 +97,10 @@ C {devices/lab_pin.sym} 980 -400 0 0 {name=l33 sig_type=std_logic lab=fb0}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {0.15u per unit: only turns the loads off} 1090 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 -470 0 0 {name=Con0 model=cparasitic C=16.2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 -470 0 0 {name=Con0 model=cparasitic C=0.2f spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -500 0 1 {name=l36 sig_type=std_logic lab=on0}
 C {devices/lab_pin.sym} 1200 -440 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {drawn group line, from the drivers at the head's west end} 1240 -480 0 0 0.2 0.2 {}
+T {group line, 0.2 fF a unit} 1240 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -550 0 0 {name=MPD1
 l=0.13u
 w=1u
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1520 -430 0 1 {name=l42 sig_type=std_logic lab=on1}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l43 sig_type=std_logic lab=fb1}
 C {devices/lab_pin.sym} 1520 -370 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 -400 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 -470 0 0 {name=Con1 model=cparasitic C=15.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1700 -470 0 0 {name=Con1 model=cparasitic C=0.4f spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -500 0 1 {name=l46 sig_type=std_logic lab=on1}
 C {devices/lab_pin.sym} 1700 -440 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -550 0 0 {name=MPD2
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 2020 -430 0 1 {name=l52 sig_type=std_logic lab=on2}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l53 sig_type=std_logic lab=fb2}
 C {devices/lab_pin.sym} 2020 -370 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 -470 0 0 {name=Con2 model=cparasitic C=16.2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2200 -470 0 0 {name=Con2 model=cparasitic C=0.8f spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -500 0 1 {name=l56 sig_type=std_logic lab=on2}
 C {devices/lab_pin.sym} 2200 -440 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -550 0 0 {name=MPD3
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 2520 -430 0 1 {name=l62 sig_type=std_logic lab=on3}
 C {devices/lab_pin.sym} 2480 -400 0 0 {name=l63 sig_type=std_logic lab=fb3}
 C {devices/lab_pin.sym} 2520 -370 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2520 -400 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 -470 0 0 {name=Con3 model=cparasitic C=17.4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2700 -470 0 0 {name=Con3 model=cparasitic C=1.6f spiceprefix=X}
 C {devices/lab_pin.sym} 2700 -500 0 1 {name=l66 sig_type=std_logic lab=on3}
 C {devices/lab_pin.sym} 2700 -440 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -550 0 0 {name=MPD4
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 3020 -430 0 1 {name=l72 sig_type=std_logic lab=on4}
 C {devices/lab_pin.sym} 2980 -400 0 0 {name=l73 sig_type=std_logic lab=fb4}
 C {devices/lab_pin.sym} 3020 -370 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3020 -400 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3200 -470 0 0 {name=Con4 model=cparasitic C=20.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3200 -470 0 0 {name=Con4 model=cparasitic C=3.2f spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -500 0 1 {name=l76 sig_type=std_logic lab=on4}
 C {devices/lab_pin.sym} 3200 -440 0 1 {name=l77 sig_type=std_logic lab=vss}
 T {ML0..ML30: L = 0.5u for the on/off ratio, W = 0.33u for 31 steps of about 1.3 coarse steps on the rising edge. Each load keeps its own source, so every unit is drawn alike.} 1000 -240 0 0 0.25 0.25 {}

@@ -168,13 +168,3 @@ C {devices/lab_pin.sym} 2020 -90 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 -120 0 1 {name=l55 sig_type=std_logic lab=vss}
 T {as MNqa} 2090 -140 0 0 0.2 0.2 {}
 T {transparent while g is high; q = d and qb = NAND(sb, q): when a range unit changes, its t and tb are both high for a while, so the return gate never sees both low} 0 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=Csb model=cparasitic C=11.8f spiceprefix=X}
-C {devices/lab_pin.sym} 0 370 0 1 {name=l56 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 0 430 0 1 {name=l57 sig_type=std_logic lab=vss}
-T {drawn sb, tracks and columns} 40 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=Cs model=cparasitic C=9f spiceprefix=X}
-C {devices/lab_pin.sym} 400 370 0 1 {name=l58 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 400 430 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=Cnq model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 800 370 0 1 {name=l60 sig_type=std_logic lab=nq}
-C {devices/lab_pin.sym} 800 430 0 1 {name=l61 sig_type=std_logic lab=vss}

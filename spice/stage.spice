@@ -92,8 +92,10 @@ Xfine coarse out fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 vdd vss fine
 Xtap tap tap_early out vdd vss tapbuf
 
 * wire estimates
-* The load path (latch outputs, pulse logic and lines) carries the drawn stage's wiring, so
-* that the schematic times the code load as the layout does.
+* The load path keeps the estimates of the first grouped drawing, below the drawn values:
+* most of the drawn group lines' capacitance couples neighbouring lines of one group, and
+* put to ground here it timed the code load 74 to 309 ps later than the extracted stage at
+* slow. The stage's own sign-off times the code load on the extracted stage.
 XCcoarse coarse vss cparasitic C=1f
 XCout out vss cparasitic C=1f
 XCfwd0 fwd0 vss cparasitic C=0.5f
@@ -110,37 +112,35 @@ XCret4 ret4 vss cparasitic C=0.5f
 XCret5 ret5 vss cparasitic C=0.5f
 XCret6 ret6 vss cparasitic C=0.5f
 XCret7 ret7 vss cparasitic C=0.5f
-XCt0 t0 vss cparasitic C=6.7f
-XCtb0 tb0 vss cparasitic C=5.8f
-XCt1 t1 vss cparasitic C=6.6f
-XCtb1 tb1 vss cparasitic C=5.8f
-XCt2 t2 vss cparasitic C=6.5f
-XCtb2 tb2 vss cparasitic C=5.9f
-XCt3 t3 vss cparasitic C=6.6f
-XCtb3 tb3 vss cparasitic C=6.0f
-XCt4 t4 vss cparasitic C=6.7f
-XCtb4 tb4 vss cparasitic C=6.1f
-XCt5 t5 vss cparasitic C=6.9f
-XCtb5 tb5 vss cparasitic C=6.5f
-XCt6 t6 vss cparasitic C=7.0f
-XCtb6 tb6 vss cparasitic C=6.6f
-XCtap_early tap_early vss cparasitic C=6.2f
-XCtap_b tap_b vss cparasitic C=6.1f
-XCtap_d tap_d vss cparasitic C=10f
-XCarmed armed vss cparasitic C=9f
-XCpulse_range pulse_range vss cparasitic C=16.9f
-XCpulse_b_range pulse_b_range vss cparasitic C=19.7f
-XCpulse_coarse pulse_coarse vss cparasitic C=13.8f
-XCpulse_b_coarse pulse_b_coarse vss cparasitic C=14.8f
-XCpulse_fine pulse_fine vss cparasitic C=13.6f
-XCpulse_b_fine pulse_b_fine vss cparasitic C=19.2f
-XCcoarse_b0 coarse_b0 vss cparasitic C=7.5f
-XCcoarse_b1 coarse_b1 vss cparasitic C=9.4f
-XCcoarse_b2 coarse_b2 vss cparasitic C=11.5f
-XCcoarse_b3 coarse_b3 vss cparasitic C=10.9f
-XCfine_b0 fine_b0 vss cparasitic C=13.3f
-XCfine_b1 fine_b1 vss cparasitic C=16.6f
-XCfine_b2 fine_b2 vss cparasitic C=15.4f
-XCfine_b3 fine_b3 vss cparasitic C=15.5f
-XCfine_b4 fine_b4 vss cparasitic C=15.2f
+XCt0 t0 vss cparasitic C=1f
+XCtb0 tb0 vss cparasitic C=1f
+XCt1 t1 vss cparasitic C=1f
+XCtb1 tb1 vss cparasitic C=1f
+XCt2 t2 vss cparasitic C=1f
+XCtb2 tb2 vss cparasitic C=1f
+XCt3 t3 vss cparasitic C=1f
+XCtb3 tb3 vss cparasitic C=1f
+XCt4 t4 vss cparasitic C=1f
+XCtb4 tb4 vss cparasitic C=1f
+XCt5 t5 vss cparasitic C=1f
+XCtb5 tb5 vss cparasitic C=1f
+XCt6 t6 vss cparasitic C=1f
+XCtb6 tb6 vss cparasitic C=1f
+XCtap_d tap_d vss cparasitic C=3f
+XCarmed armed vss cparasitic C=3f
+XCpulse_range pulse_range vss cparasitic C=10f
+XCpulse_b_range pulse_b_range vss cparasitic C=12f
+XCpulse_coarse pulse_coarse vss cparasitic C=4f
+XCpulse_b_coarse pulse_b_coarse vss cparasitic C=5f
+XCpulse_fine pulse_fine vss cparasitic C=5f
+XCpulse_b_fine pulse_b_fine vss cparasitic C=6f
+XCcoarse_b0 coarse_b0 vss cparasitic C=1f
+XCcoarse_b1 coarse_b1 vss cparasitic C=1f
+XCcoarse_b2 coarse_b2 vss cparasitic C=1f
+XCcoarse_b3 coarse_b3 vss cparasitic C=1f
+XCfine_b0 fine_b0 vss cparasitic C=1f
+XCfine_b1 fine_b1 vss cparasitic C=1f
+XCfine_b2 fine_b2 vss cparasitic C=1f
+XCfine_b3 fine_b3 vss cparasitic C=1f
+XCfine_b4 fine_b4 vss cparasitic C=1f
 .ends stage
