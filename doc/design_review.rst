@@ -232,12 +232,12 @@ last column are those of the CI run recorded in the design notes, unless the ent
      - major
      - A code move that shortens the line by Δ a stage takes 8Δ from one high pulse at p8; a range
        step down left a 522 ps pulse.
-     - The controller ramps down: at most one coarse step, or three quarters of K fine steps, in
-       one update.
-     - Controller case 12 of the logic bench (a listed miss at 1.248 coarse steps at fast on the
-       model's plant, whose range units differ by up to 9 ps a stage) and row
-       ``glitch_free`` with the controller's own largest moves in the switch bench (in CI, met at
-       tt, slow and fast in the CI run of commit c7a33cd).
+     - The controller shortens the running line by at most a climb step (K/2 fine steps, at most
+       12) in one update. Every larger shortening is a stopped move (N1 below), and the outputs
+       stay closed until lock (N2 below).
+     - Controller case 12 of the logic bench, which scans every update of the controller cases
+       (0.950 of a coarse step at most on the running line, logic bench on commit f6320b6), and
+       row ``glitch_free`` in the switch bench.
    * - V6
      - major
      - t0 and t8 carried the detector's buffers and t1 to t7 did not, and the dummy multiplexer on
@@ -430,3 +430,88 @@ another; the CI run recorded in the design notes repeats those of CI.
      - ``make plots`` imported matplotlib, which ``requirements.txt`` did not list.
      - Listed; the imports of every module were read against ``requirements.txt``.
      - ``tests/test_plots.py`` imports the plot script in CI's fresh install.
+
+Review of the stage drawn for the loop, the power row and the harmonic check
+----------------------------------------------------------------------------
+
+The landed design (CI on commit a22ba77) was read again by one reviewer with no part in it, who
+worked five cases through the drawn stage, its latches, the load window, the hold run's start
+state, the detector's harmonic flops against the kit's slow Liberty and the power budget. The
+runs named are ``signoff sim`` or ``signoff run`` on the commits given, on the schematics with
+estimated wire loads unless the entry says extracted; the CI run recorded in the design notes
+repeats those of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - N1
+     - blocker
+     - The drawn stage loads its codes too late at slow: the last fine load lands about 15 ps after
+       the falling edge reaches the fine node at the 533 MHz lock code, and after a harmonic drop
+       the quiet window is shorter than the load.
+     - A rule for each latch group (its code lands before the falling edge reaches its own node),
+       a pulse gate and driver for each group from its own and2_2 and nand2_2, the pulse logic
+       beside the tap buffer on its own supply, and ld kept off the edge's path. Every shortening
+       larger than a climb step is a stopped move: the line input is held low through the line
+       gate (``lgate``, latches open only while the reference is low), the codes move, one rising
+       edge enters and the input is held high while every stage loads, then the line restarts
+       (five updates from decision to restart).
+     - The stage bench prints ``range_load_margin_ps``, ``coarse_load_margin_ps`` and
+       ``fine_load_margin_ps`` at the 533 MHz lock code and through a stopped move from (7,4,31).
+       On the extracted stage (``signoff run signoff/stage.toml``, commit ad1f96d): range, coarse
+       and fine 93.5, 338.3 and 336.7 ps at tt, 250.3, 424.9 and 356.1 ps at fast, and at slow
+       −171.2, 64.7 and 6.1 ps. The range group at slow is not met after two drawn attempts
+       (``signoff/pending``). The logic bench's stopped-move cases (harmonic drop at 533 MHz, failed
+       check, override release) and its scan of all 61 stopped moves of the controller cases.
+   * - N2
+     - major
+     - Narrow pulses at the phase outputs on codes far from lock (ph8 605 ps high at (0,4,0) at
+       slow, ph7 534 ps low and the strobe 647 ps low during a ramp), which the switch bench did not
+       play.
+     - Every output buffer passes its phase only while ``out_en`` is high, retimed through kit
+       latches so that it opens and closes only while its phase is low; the controller raises
+       ``out_en`` with lock (and in override once the host's code has stood one update). The
+       stopped move of N1 replaces the ramp, so no far code runs on the line with the outputs open.
+       Gating was chosen over coarse steps that move both edges, because it also covers every
+       start code and needs no change to the stage.
+     - The obuf bench's sweep of the enable over 64 instants (narrowest pulse 937.1, 937.2 and
+       936.3 ps at tt, slow and fast, commit 83c5dab). The switch bench's ramp decks from (1,0,0)
+       and (0,4,0) to the lock code at every corner, in row ``glitch_free``.
+   * - N3
+     - major
+     - No floorplan of the line, so the decks' wire estimates matched none, and a side-by-side row
+       would take t0 over 210 ps at slow.
+     - The eight stages stacked in one column at a 36.0 µm pitch, out to the next stage's in over
+       53.2 µm (3.4 fF), the detector and multiplexers at mid-height, every tap route, the
+       replica tap and both detector inputs padded to 243 µm (15.1 fF), code lines 27 fF. The
+       line, the top level and the stage bench carry these loads.
+     - The stage bench on the extracted stage with the planned wire: t0 207.6 ps at slow (row
+       ``stage_shortest_drawn``, commit ad1f96d). The line and loop benches with the planned tap
+       loads.
+   * - N4
+     - major
+     - Row power (6.15 mW) was averaged over a window with a recount and two firings of every
+       pulse, and no bench said where the power went.
+     - A supply for each block in the top level, sensed on its own in the loop deck. A load window
+       of one reference cycle and a third of a period. The hold run starts in service, and row
+       power is its window with one recount's energy spread over 256 cycles. The clock
+       multiplexer's branches of an unused parity stop.
+     - Row ``power`` and the loop bench's ``power_*_mw`` figures: 4.776 mW at tt in service before
+       the output gate (loop bench, commit c314399); the figures of the CI run are in the
+       datasheet.
+   * - N5
+     - major
+     - The harmonic check could flag a correct lock at slow: 83.8 ps of separation at 488 MHz,
+       lock code (0,1,26).
+     - The flop for tap 3 samples tap 3 inverted on the reference's falling edge, so only rising
+       tap edges, which the stage's rise-fall difference does not move, lie near its clock. The
+       copy is two delay cells and an inverter with a 5 fF trim.
+     - The loop bench's hold run and a six-cycle harmonic run at the shortest fine-heavy lock code
+       in the band, at every corner (``harmonic_margin_worst_ps``): 137.2, 159.6 and 138.2 ps at
+       tt, slow and fast (commit c314399), with the one-period margin at slow's (0,1,26) 208.6 ps.
