@@ -32,7 +32,7 @@ xwire_ck ck 0 cparasitic c=15f
 * replica tap on the line input; its dummy multiplexer, seven dummy latches
 * and the detector input are lumped
 xtap0 t0 t0_early p0 vdd 0 tapbuf
-xobuf0 t0 ph0 vdd 0 obuf
+xobuf0 t0 ph0 vdd vdd 0 obuf
 cload_ph0 ph0 0 50f
 xwire_t0 t0 0 cparasitic c=8f
 xpins_t0 t0 0 cparasitic c=25f
@@ -44,7 +44,7 @@ xstage p0 p2 t2 vdd 0 path_stage
 xnext p2 vdd 0 next_input
 
 * t2 loads as in the IP: phase output, detector input copies, both multiplexers, wire
-xobuf2 t2 ph2 vdd 0 obuf
+xobuf2 t2 ph2 vdd vdd 0 obuf
 cload_ph2 ph2 0 50f
 xpd_copy_in2 pd_copy_r2 t2 vdd 0 sg13g2_buf_1
 xpd_copy_clock2 pd_copy_c2 t2 vdd 0 sg13g2_buf_1
@@ -94,7 +94,7 @@ xwire_s5 s5_line 0 cparasitic c=2f
 xwire_s6 s6_line 0 cparasitic c=2f
 xwire_s7 s7_line 0 cparasitic c=2f
 xmux_strobe t1 t2 t3 t4 t5 t6 t7 t8 s0_line s1_line s2_line s3_line s4_line s5_line s6_line s7_line strobe_mux vdd 0 smux
-xobuf_strobe strobe_mux strobe vdd 0 obuf
+xobuf_strobe strobe_mux strobe vdd vdd 0 obuf
 cload_strobe strobe 0 50f
 
 * The clock multiplexer (on t8 in the IP) is a load only: each tap sees the input

@@ -22,10 +22,10 @@ rsrc src tapin 50
 xtap tap tap_early tapin vdd 0 tapbuf
 xwire tap 0 cparasitic c=8f
 
-* the code load pulse's input on the tap buffer's second inverter, its NOR held open
-* and the gate of its ld latch
+* the code load pulse's input on the tap buffer's second inverter, the inverter behind
+* it and the gate of its ld latch
 xpulse_in tap_b tap_early vdd 0 sg13g2_inv_2
-xpulse_copy tap_d tap_b 0 vdd 0 sg13g2_nor2_2
+xpulse_copy tap_d tap_b vdd 0 sg13g2_inv_4
 xld_hold ld_s 0 tap_b vdd 0 sg13g2_dlhq_1
 
 * the rest of a tap's load: the input inverters of both multiplexers and the

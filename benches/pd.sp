@@ -28,13 +28,13 @@ xtapref ref ref_early pref vdd 0 tapbuf
 xtapfb fb fb_early pfb vdd 0 tapbuf
 
 * Every tap carries what t0 carries in walphase.spice: on the tap buffer's second
-* inverter the code load pulse's inverter, its NOR held open and its ld latch's gate;
-* on the tap an output buffer into the pin, the input inverters of the clock and
+* inverter the code load pulse's inverter, the inverter behind it and its ld latch's gate;
+* on the tap an output buffer into the pin (enabled), the input inverters of the clock and
 * strobe multiplexers with their own loads, the detector's input, and its wire.
-xref_obuf ref phref vdd 0 obuf
+xref_obuf ref phref vdd vdd 0 obuf
 cpinref phref 0 50f
 xref_pulse_in ref_pulse_b ref_early vdd 0 sg13g2_inv_2
-xref_pulse_copy ref_pulse_d ref_pulse_b 0 vdd 0 sg13g2_nor2_2
+xref_pulse_copy ref_pulse_d ref_pulse_b vdd 0 sg13g2_inv_4
 xref_ld_hold ref_ld_s 0 ref_pulse_b vdd 0 sg13g2_dlhq_1
 xref_clock_in ref_clock_b ref vdd 0 sg13g2_inv_1
 xref_clock_d ref_clock_d ref_clock_b vdd 0 sg13g2_inv_2
@@ -44,10 +44,10 @@ xref_strobe_d ref_strobe_d ref_strobe_b vdd 0 sg13g2_inv_2
 xref_strobe_w ref_strobe_b 0 cparasitic c=2f
 xwireref ref 0 cparasitic c=8f
 
-xfb_obuf fb phfb vdd 0 obuf
+xfb_obuf fb phfb vdd vdd 0 obuf
 cpinfb phfb 0 50f
 xfb_pulse_in fb_pulse_b fb_early vdd 0 sg13g2_inv_2
-xfb_pulse_copy fb_pulse_d fb_pulse_b 0 vdd 0 sg13g2_nor2_2
+xfb_pulse_copy fb_pulse_d fb_pulse_b vdd 0 sg13g2_inv_4
 xfb_ld_hold fb_ld_s 0 fb_pulse_b vdd 0 sg13g2_dlhq_1
 xfb_clock_in fb_clock_b fb vdd 0 sg13g2_inv_1
 xfb_clock_d fb_clock_d fb_clock_b vdd 0 sg13g2_inv_2

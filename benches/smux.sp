@@ -36,77 +36,77 @@ r8 src8 a8 50
 
 * Tap buffers as in the stage (tapbuf), with every other load that a tap
 * carries in the IP: on the buffer's second inverter the load pulse's inverter,
-* the NOR behind it and the ld latch's gate (ld low); on the tap the phase output
-* buffer with its pin, the detector's two input buffers (copies on t1 to t7),
+* the inverter behind it and the ld latch's gate (ld low); on the tap the phase output
+* buffer with its pin (enabled), the detector's two input buffers (copies on t1 to t7),
 * and the tap wire.
 xtap1 t1 early1 a1 vdd 0 tapbuf
 xpulse_in1 pulse_b1 early1 vdd 0 sg13g2_inv_2
-xpulse_copy1 pulse_d1 pulse_b1 vdd vdd 0 sg13g2_nor2_2
+xpulse_copy1 pulse_d1 pulse_b1 vdd 0 sg13g2_inv_4
 xld_hold1 ld_s1 0 pulse_b1 vdd 0 sg13g2_dlhq_1
-xphase1 t1 ph1 vdd 0 obuf
+xphase1 t1 ph1 vdd vdd 0 obuf
 cphase1 ph1 0 50f
 xdetector_in1 detector_r1 t1 vdd 0 sg13g2_buf_1
 xdetector_clk1 detector_c1 t1 vdd 0 sg13g2_buf_1
 xwire1 t1 0 cparasitic c=8f
 xtap2 t2 early2 a2 vdd 0 tapbuf
 xpulse_in2 pulse_b2 early2 vdd 0 sg13g2_inv_2
-xpulse_copy2 pulse_d2 pulse_b2 vdd vdd 0 sg13g2_nor2_2
+xpulse_copy2 pulse_d2 pulse_b2 vdd 0 sg13g2_inv_4
 xld_hold2 ld_s2 0 pulse_b2 vdd 0 sg13g2_dlhq_1
-xphase2 t2 ph2 vdd 0 obuf
+xphase2 t2 ph2 vdd vdd 0 obuf
 cphase2 ph2 0 50f
 xdetector_in2 detector_r2 t2 vdd 0 sg13g2_buf_1
 xdetector_clk2 detector_c2 t2 vdd 0 sg13g2_buf_1
 xwire2 t2 0 cparasitic c=8f
 xtap3 t3 early3 a3 vdd 0 tapbuf
 xpulse_in3 pulse_b3 early3 vdd 0 sg13g2_inv_2
-xpulse_copy3 pulse_d3 pulse_b3 vdd vdd 0 sg13g2_nor2_2
+xpulse_copy3 pulse_d3 pulse_b3 vdd 0 sg13g2_inv_4
 xld_hold3 ld_s3 0 pulse_b3 vdd 0 sg13g2_dlhq_1
-xphase3 t3 ph3 vdd 0 obuf
+xphase3 t3 ph3 vdd vdd 0 obuf
 cphase3 ph3 0 50f
 xdetector_in3 detector_r3 t3 vdd 0 sg13g2_buf_1
 xdetector_clk3 detector_c3 t3 vdd 0 sg13g2_buf_1
 xwire3 t3 0 cparasitic c=8f
 xtap4 t4 early4 a4 vdd 0 tapbuf
 xpulse_in4 pulse_b4 early4 vdd 0 sg13g2_inv_2
-xpulse_copy4 pulse_d4 pulse_b4 vdd vdd 0 sg13g2_nor2_2
+xpulse_copy4 pulse_d4 pulse_b4 vdd 0 sg13g2_inv_4
 xld_hold4 ld_s4 0 pulse_b4 vdd 0 sg13g2_dlhq_1
-xphase4 t4 ph4 vdd 0 obuf
+xphase4 t4 ph4 vdd vdd 0 obuf
 cphase4 ph4 0 50f
 xdetector_in4 detector_r4 t4 vdd 0 sg13g2_buf_1
 xdetector_clk4 detector_c4 t4 vdd 0 sg13g2_buf_1
 xwire4 t4 0 cparasitic c=8f
 xtap5 t5 early5 a5 vdd 0 tapbuf
 xpulse_in5 pulse_b5 early5 vdd 0 sg13g2_inv_2
-xpulse_copy5 pulse_d5 pulse_b5 vdd vdd 0 sg13g2_nor2_2
+xpulse_copy5 pulse_d5 pulse_b5 vdd 0 sg13g2_inv_4
 xld_hold5 ld_s5 0 pulse_b5 vdd 0 sg13g2_dlhq_1
-xphase5 t5 ph5 vdd 0 obuf
+xphase5 t5 ph5 vdd vdd 0 obuf
 cphase5 ph5 0 50f
 xdetector_in5 detector_r5 t5 vdd 0 sg13g2_buf_1
 xdetector_clk5 detector_c5 t5 vdd 0 sg13g2_buf_1
 xwire5 t5 0 cparasitic c=8f
 xtap6 t6 early6 a6 vdd 0 tapbuf
 xpulse_in6 pulse_b6 early6 vdd 0 sg13g2_inv_2
-xpulse_copy6 pulse_d6 pulse_b6 vdd vdd 0 sg13g2_nor2_2
+xpulse_copy6 pulse_d6 pulse_b6 vdd 0 sg13g2_inv_4
 xld_hold6 ld_s6 0 pulse_b6 vdd 0 sg13g2_dlhq_1
-xphase6 t6 ph6 vdd 0 obuf
+xphase6 t6 ph6 vdd vdd 0 obuf
 cphase6 ph6 0 50f
 xdetector_in6 detector_r6 t6 vdd 0 sg13g2_buf_1
 xdetector_clk6 detector_c6 t6 vdd 0 sg13g2_buf_1
 xwire6 t6 0 cparasitic c=8f
 xtap7 t7 early7 a7 vdd 0 tapbuf
 xpulse_in7 pulse_b7 early7 vdd 0 sg13g2_inv_2
-xpulse_copy7 pulse_d7 pulse_b7 vdd vdd 0 sg13g2_nor2_2
+xpulse_copy7 pulse_d7 pulse_b7 vdd 0 sg13g2_inv_4
 xld_hold7 ld_s7 0 pulse_b7 vdd 0 sg13g2_dlhq_1
-xphase7 t7 ph7 vdd 0 obuf
+xphase7 t7 ph7 vdd vdd 0 obuf
 cphase7 ph7 0 50f
 xdetector_in7 detector_r7 t7 vdd 0 sg13g2_buf_1
 xdetector_clk7 detector_c7 t7 vdd 0 sg13g2_buf_1
 xwire7 t7 0 cparasitic c=8f
 xtap8 t8 early8 a8 vdd 0 tapbuf
 xpulse_in8 pulse_b8 early8 vdd 0 sg13g2_inv_2
-xpulse_copy8 pulse_d8 pulse_b8 vdd vdd 0 sg13g2_nor2_2
+xpulse_copy8 pulse_d8 pulse_b8 vdd 0 sg13g2_inv_4
 xld_hold8 ld_s8 0 pulse_b8 vdd 0 sg13g2_dlhq_1
-xphase8 t8 ph8 vdd 0 obuf
+xphase8 t8 ph8 vdd vdd 0 obuf
 cphase8 ph8 0 50f
 xdetector_in8 detector_r8 t8 vdd 0 sg13g2_buf_1
 xdetector_clk8 detector_c8 t8 vdd 0 sg13g2_buf_1
@@ -114,14 +114,14 @@ xwire8 t8 0 cparasitic c=8f
 
 * clock multiplexer, p8 tied
 xclock t1 t2 t3 t4 t5 t6 t7 t8 0 0 0 0 0 0 0 vdd clock vdd_clock 0 smux
-xclockbuf clock clock_out vdd 0 obuf
+xclockbuf clock clock_out vdd vdd 0 obuf
 cclock clock_out 0 50f
 
 * strobe multiplexer: its select walks every phase and every kind of change
 * (one phase on or back, half a period, across p8 to p1), and each change
 * lands at another eighth of the period
 xs t1 t2 t3 t4 t5 t6 t7 t8 s0 s1 s2 s3 s4 s5 s6 s7 strobe vdd_strobe 0 smux
-xstrobebuf strobe strobe_out vdd 0 obuf
+xstrobebuf strobe strobe_out vdd vdd 0 obuf
 cstrobe strobe_out 0 50f
 vs0 s0 0 pwl(0 0)
 vs1 s1 0 pwl(0 {vdd})

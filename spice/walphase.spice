@@ -60,9 +60,9 @@ xtap0 t0 t0_early p0 vdd_line vss tapbuf
 xdummy_obuf t0 dummy_phase vdd vdd_out vss obuf
 * The code load pulse meets the tap buffer's second inverter, and each multiplexer
 * meets a tap, with one kit inverter, so their copies here stop at that inverter
-* and its own load (the pulse's NOR held open, as its stage's is while ld is high).
+* and its own load (the stage's tap_copy inverter and ld latch on tap_b).
 xdummy_pulse_in dummy_tap_b t0_early vdd vss sg13g2_inv_2
-xdummy_pulse_copy dummy_tap_d dummy_tap_b vss vdd vss sg13g2_nor2_2
+xdummy_pulse_copy dummy_tap_d dummy_tap_b vdd vss sg13g2_inv_4
 xdummy_ld_hold dummy_ld_s vss dummy_tap_b vdd vss sg13g2_dlhq_1
 xdummy_clock_in dummy_clock_b t0 vdd vss sg13g2_inv_1
 xdummy_clock_d dummy_clock_d dummy_clock_b vdd vss sg13g2_inv_2

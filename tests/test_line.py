@@ -56,7 +56,7 @@ def test_top_keeps_the_line_path_and_leaves_out_the_rest():
     assert wires_gone == {f"xwire_{net}" for net in ["early", "late", "win", "line_long", "line_short", "arm"] + loop.TDC_LINES
                           + loop.SELECT_LINES}
     assert ports == ["pad", "rx_en", "rst_n"] + loop.RANGE_LINES + loop.COARSE_LINES + loop.FINE_LINES \
-        + ["load", "line_run", "line_hold", "uclk"] \
+        + ["load", "line_run", "line_hold", "out_en", "uclk"] \
         + loop.PHASES + ["vdd", "vss"]
 
 

@@ -1,5 +1,7 @@
 """The loop bench's own arithmetic: lock code, start codes and figures from known waveforms."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -68,6 +70,18 @@ def test_latch_states_follow_the_code():
     assert ".ic v(xdut.xline.xstage1.xlatch_f0.s)=0" in lines
     assert ".ic v(xdut.xline.xstage1.xlatch_f1.s)={vdd}" in lines
     assert ".ic v(xdut.xline.xstage1.xlatch_f2.s)=0" in lines
+
+
+def test_output_latches_start_as_the_outputs_and_skip_what_is_left_out():
+    root = Path(__file__).resolve().parent.parent
+    netlist = (root / "spice" / "walphase.spice").read_text() + (root / "build" / "netlist" / "obuf.spice").read_text()
+    opened = loop.output_latch_states(netlist, opened=True)
+    closed = loop.output_latch_states(netlist, opened=False, left_out=["xobuf_clock", "xobuf_strobe"])
+    assert len(opened) == 11 * 3 and len(closed) == 9 * 3
+    assert ".ic v(xdut.xobuf_clock.xhigh.qint)={vdd} v(xdut.xobuf_clock.xhigh.qint_b)=0" in opened
+    assert ".ic v(xdut.xobuf3.xhigh.qint)=0 v(xdut.xobuf3.xhigh.qint_b)={vdd}" in closed
+    assert ".ic v(xdut.xdummy_obuf.xlow.qint)={vdd} v(xdut.xdummy_obuf.xlow.qint_b)=0" in closed
+    assert not any("xobuf_strobe" in line for line in closed)
 
 
 # Known waveforms

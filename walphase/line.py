@@ -158,6 +158,7 @@ def compose(corner, code, stop_s, waves, gmin_stepping=False):
         "",
         *loop.latch_states(code),
         *loop.gate_states(),
+        *loop.output_latch_states(corner.netlist.read_text(), opened=True, left_out=LEFT_OUT),
         "",
         "* The first rising edge after a DC point with the line low is 1.5 ps a stage slow at tt,",
         "* because the sources of the fine loads sit at vdd and not near vdd - Vt as after a real",

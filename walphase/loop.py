@@ -162,6 +162,16 @@ def gate_states():
             ".ic v(xdut.xlgate.xhold.qint)=0 v(xdut.xlgate.xhold.qint_b)={vdd}"]
 
 
+def output_latch_states(netlist, opened, left_out=()):
+    """Start the enable latches of every output buffer open or closed, less those of the
+    instances left out. Whichever way the deck starts, one of the three latches is closed at the DC
+    point and holds whatever ngspice found."""
+    from .switch import output_states
+
+    return [line for line in output_states(netlist, opened)
+            if not any(f"v(xdut.{name}." in line for name in left_out)]
+
+
 # Multiplexer selects at the start: the clock takes phase 8, the strobe the register block's
 # reset select, phase 2
 CLOCK_SELECT = 7
@@ -207,6 +217,7 @@ def compose(corner, mode, code, period, stop_ns, waves, recount=False):
         *latch_states(code),
         *gate_states(),
         *mux_states(),
+        *output_latch_states(corner.netlist.read_text(), opened=mode != "preset"),
         "",
         "* KLU factors this matrix thirty times faster than the default solver",
         ".option method=trap klu",
