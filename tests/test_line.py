@@ -44,6 +44,14 @@ def test_every_tap_carries_the_same_gates():
     assert reference[("obuf", 0)] == 1 and reference[("cparasitic", 0)] == 1
 
 
+def test_the_replica_tap_copies_the_pulse_input():
+    stage = instances((ROOT / "spice" / "stage.spice").read_text())
+    replica = instances(TOP.read_text())
+    inside = tap_loads(stage, "tap_b")
+    assert inside[("sg13g2_inv_4", 1)] == 1
+    assert tap_loads(replica, "dummy_tap_b") == inside
+
+
 def test_top_keeps_the_line_path_and_leaves_out_the_rest():
     text, ports = line.line_top(TOP)
     kept = set(instances(text))
