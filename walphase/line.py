@@ -28,9 +28,9 @@ LEFT_OUT = ["xtdc", "xpd", "xmux_clock", "xmux_strobe", "xobuf_clock", "xobuf_st
 # Lock code of the nominal design at each corner, and the time (ns) from the rising edge at the
 # reference source to its arrival at ph8, less the line delay. Both come from bench line_code.
 LOCK_CODES = {
-    "tt": (loop.Code(0, 4, 14), 0.526),
-    "slow": (loop.Code(0, 1, 9), 0.728),
-    "fast": (loop.Code(2, 1, 1), 0.389),
+    "tt": (loop.Code(0, 4, 10), 0.641),
+    "slow": (loop.Code(0, 1, 5), 0.892),
+    "fast": (loop.Code(2, 0, 17), 0.474),
 }
 RENEW = ("renew LOCK_CODES in walphase/line.py from bench line_code of benches/design.toml "
          "(python3 -m walphase.line code) at each corner")
