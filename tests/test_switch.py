@@ -98,16 +98,16 @@ def test_glitch_moves_at_tt_step_the_range():
 def test_glitch_moves_keep_to_the_lock_code_far_from_a_range_carry():
     plan = switch.glitch_plan(SLOW)
     assert plan.code == SLOW.lock
-    assert [each.code for each in plan.moves][::2] == [(0, 1, 19), (0, 1, 4), (0, 1, 14)]
+    assert [each.code for each in plan.moves][::2] == [(0, 1, 15), (0, 1, 0), (0, 1, 10)]
 
 
 def test_ramp_at_slow_is_a_stopped_move_with_the_outputs_closed():
     plan = switch.ramp_plan("ramp_range", SLOW, Code(1, 0, 0))
     assert not plan.open and plan.kind == "ramp"
     steps = [(each.edge, tuple(each.code), each.run, each.hold, each.open) for each in plan.moves]
-    assert steps == [(3, (1, 0, 0), False, False, False), (11, (0, 1, 9), False, False, False),
-                     (15, (0, 1, 9), False, True, False), (23, (0, 1, 9), True, False, False),
-                     (27, (0, 1, 9), True, False, True)]
+    assert steps == [(3, (1, 0, 0), False, False, False), (11, (0, 1, 5), False, False, False),
+                     (15, (0, 1, 5), False, True, False), (23, (0, 1, 5), True, False, False),
+                     (27, (0, 1, 5), True, False, True)]
     assert plan.stop_edge == pytest.approx(27 + switch.RAMP_INSTANT + switch.OPEN_CYCLES)
     assert switch.OPEN_CYCLES == 4
     changes = switch.changes(plan)
@@ -116,6 +116,19 @@ def test_ramp_at_slow_is_a_stopped_move_with_the_outputs_closed():
     assert [(net, level) for net, _, level in changes if net in ("line_run", "line_hold", "out_en")] == [
         ("line_run", False), ("line_hold", True), ("line_run", True), ("line_hold", False), ("out_en", True)]
     assert switch.stops(plan) == {1: switch.move_time(3, switch.RAMP_INSTANT)}
+
+
+def test_one_stopped_ramp_deck_from_the_longest_start(monkeypatch):
+    # at slow both starts lie above the lock code, so only the range start runs
+    assert [plan.name for plan in switch.ramp_plans(SLOW)] == ["ramp_range"]
+    assert [plan.name for plan in switch.ramp_plans(TT)] == ["ramp_range", "ramp_coarse"]
+
+    # a start below the lock code goes at once and keeps its deck
+    monkeypatch.setattr(switch, "RAMP_STARTS", {"ramp_low": Code(0, 0, 0), "ramp_range": Code(1, 0, 0),
+                                                "ramp_coarse": Code(0, 4, 0)})
+    plans = switch.ramp_plans(SLOW)
+    assert [plan.name for plan in plans] == ["ramp_low", "ramp_range"]
+    assert [plan.moves[0].run for plan in plans] == [True, False]
 
 
 def test_ramp_at_tt_and_fast_goes_at_once():

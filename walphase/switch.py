@@ -81,16 +81,17 @@ NICENESS = 0
 JOBS_VARIABLE = "WALPHASE_SWITCH_JOBS"
 
 # The moves are placed near the lock code at each corner, the code whose line delay in these
-# decks lies nearest one period. The line bench's nominal runs (line_code) gave the codes at tt
-# and slow. At fast these decks found its code about four fine steps long (27 to 33 ps at
-# (2, 1, 8), where line_code then gave (2, 1, 7)), so they take four fine steps less than its
-# (2, 1, 1). The stage figures (ps) are the range unit, coarse step and fine step of the stage
-# bench, and the arrival (ns) runs from a rising edge at the pad to ph1, less whole periods,
-# moved with the line bench's arrival.
+# decks lies nearest one period. On the line with the drawn stage's wiring, line_code gives
+# (0, 4, 10) at tt, (0, 1, 5) at slow and (2, 0, 20) at fast, four fine steps shorter than on the
+# line before. These decks take its codes at tt and slow and four fine steps less at fast, where
+# they found its code about four fine steps long before (27 to 33 ps at (2, 1, 8), where
+# line_code then gave (2, 1, 7)). The stage figures (ps) are the range unit, coarse step and fine
+# step of the stage bench, and the arrival (ns) runs from a rising edge at the pad to ph1, less
+# whole periods (at slow from these decks, at tt and fast moved with the line bench's arrival).
 CORNERS = {
-    "tt": (Code(0, 4, 14), 77.98, 19.66, 0.914, 0.83),
-    "slow": (Code(0, 1, 9), 107.09, 25.95, 1.233, 1.04),
-    "fast": (Code(2, 0, 17), 58.96, 14.40, 0.722, 0.70),
+    "tt": (Code(0, 4, 10), 77.98, 19.66, 0.914, 0.83),
+    "slow": (Code(0, 1, 5), 107.09, 25.95, 1.233, 1.14),
+    "fast": (Code(2, 0, 16), 58.96, 14.40, 0.722, 0.70),
 }
 
 # A deck whose start code's line delay is further than this from what the tables predict
@@ -355,7 +356,15 @@ def ramp_plan(name, figures, start):
 
 
 def ramp_plans(figures):
-    return [ramp_plan(name, figures, start) for name, start in RAMP_STARTS.items()]
+    """A ramp deck for each start, but one stopped move at most: it goes straight to its target from
+    a drained line whatever its start, so the first start, the longest line, stands for the rest."""
+    found = []
+    for name, start in RAMP_STARTS.items():
+        stopped, _ = approach(start, figures.lock)
+        if stopped and any(plan.moves[0].run is False for plan in found):
+            continue
+        found.append(ramp_plan(name, figures, start))
+    return found
 
 
 def plans(figures):
@@ -511,7 +520,7 @@ def watched():
             + [f"v(xdut.{net}_line)" for net in CODE_LINES] + [f"v({name})" for name in OUTPUTS])
 
 
-def compose(corner, plan, top=None, gmin_stepping=False):
+def compose(corner, plan, top=None, source_stepping=False):
     subckt, ports = top or switch_top(corner.netlist)
     netlist = corner.netlist.read_text()
     stop_ns = move_time(plan.stop_edge, 0) * 1e9
@@ -548,8 +557,8 @@ def compose(corner, plan, top=None, gmin_stepping=False):
         "* first reference edge by. It starts on, as after a real reset.",
         ".ic v(xdut.xrx.m)=0 v(xdut.xrx.s)={vdd}",
         "",
-        "* Source stepping first, as in the line bench, and gmin stepping where it misses",
-        ".option method=trap klu noopiter" + ("" if gmin_stepping else " gminsteps=0"),
+        "* Gmin stepping first, and source stepping where it misses",
+        ".option method=trap klu noopiter" + (" gminsteps=0" if source_stepping else ""),
         ".control",
         f"tran 1p {stop_ns:.6g}n 0 {RAMP_TMAX_PS if plan.kind == 'ramp' else TMAX_PS:g}p",
         "rusage all",
@@ -563,12 +572,14 @@ def compose(corner, plan, top=None, gmin_stepping=False):
 
 
 def run_deck(corner, plan, top):
+    # Source stepping gave up on the top level with the gated outputs after about 250 s at slow,
+    # where gmin stepping found the operating point in about 90 s, so gmin stepping goes first.
     try:
         return deck.run(corner, plan.name, compose(corner, plan, top), NICENESS)
     except deck.SimulationError:
         if "operating point could not be simulated" not in (corner.folder / f"{plan.name}.log").read_text():
             raise
-        return deck.run(corner, plan.name, compose(corner, plan, top, gmin_stepping=True), NICENESS)
+        return deck.run(corner, plan.name, compose(corner, plan, top, source_stepping=True), NICENESS)
 
 
 def run_decks(corner, planned, top):
