@@ -181,6 +181,7 @@ def test_one_code_change_at_every_instant_each_way_at_alternate_ones(plans):
         assert np.allclose(gaps, switch.UPDATE_CYCLES + 1 / 8)
         assert plan.moves[0].edge == switch.FIRST_MOVE_EDGE
         assert plan.moves[-1].code == start
+        assert plan.stop_edge == pytest.approx(plan.moves[-1].edge + 7 / 8 + 2.5)
         made.update((each.instant, each.code == start) for each in plan.moves)
     instants = switch.sweep_instants()
     assert made == Counter({(instant, index % 2 == 1): 1 for index, instant in enumerate(instants)})

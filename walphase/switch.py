@@ -47,6 +47,10 @@ INSTANTS = 8
 SWEEP_DECKS = 1
 FIRST_MOVE_EDGE = 3
 TAIL_CYCLES = 4.0
+# A sweep deck ends two and a half cycles after its last move, once ld has closed and the
+# stages' latches are read. Cut from four cycles on the slow run's waveforms, its narrowest pulse
+# and spreads did not move, and ld fell 1.16 ns before the end.
+SWEEP_TAIL_CYCLES = 2.5
 GLITCH_INSTANTS = (0, 3 / 8, 6 / 8)
 
 # A stopped move in updates from the one that stops the line: the codes move at the second, hold
@@ -242,7 +246,7 @@ def sweep(name, kind, start, moved, instants, first_edge=FIRST_MOVE_EDGE):
             moves.append(Move(edge, instant, start, SELECT_START, f"{kind} back to {tuple(start)}"))
         edge += UPDATE_CYCLES
     last = moves[-1]
-    return Plan(name, start, SELECT_START, moves, last.edge + last.instant + TAIL_CYCLES, kind)
+    return Plan(name, start, SELECT_START, moves, last.edge + last.instant + SWEEP_TAIL_CYCLES, kind)
 
 
 def split(instants, parts=SWEEP_DECKS):
