@@ -89,6 +89,7 @@ def test_glitch_moves_at_tt_step_the_range():
     plan = switch.glitch_plan(TT)
     codes = [each.code for index, each in enumerate(plan.moves) if switch.is_code_move(plan, index)]
     assert plan.code == (0, 4, 22)
+    assert plan.moves[0].edge == 4 and switch.ramp_plans(TT)[0].moves[0].edge == 3
     # climb across the boundary, turn 15 fine steps back across it, climb again
     assert codes == [(1, 1, 12), (0, 4, 17), (0, 4, 27)]
     assert [each.select for each in plan.moves] == [1, 2, 2, 1, 1, 5]

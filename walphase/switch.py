@@ -45,7 +45,11 @@ INSTANTS = 8
 # deck would add its own first cycles, tail and DC point (about 7.5 cycles) for a shorter wall time that CI,
 # with every core busy, does not get; glitch, exchange and carry then make eight decks in all.
 SWEEP_DECKS = 1
-FIRST_MOVE_EDGE = 3
+# The first move of a glitch or sweep deck comes at reference edge 4, so that a transit from the
+# third edge on clears the line before ld opens at its start code, up to a range carry's start about
+# 150 ps above one period. A ramp deck needs a transit at its end only, and moves at edge 3.
+FIRST_MOVE_EDGE = 4
+RAMP_FIRST_EDGE = 3
 TAIL_CYCLES = 4.0
 # A sweep deck ends two and a half cycles after its last move, once ld has closed and the
 # stages' latches are read. Cut from four cycles on the slow run's waveforms, its narrowest pulse
@@ -347,7 +351,7 @@ def ramp_plan(name, figures, start):
     move where it shortens the line by more than a climb and a move at once otherwise, then the
     outputs opened at the lock code."""
     stopped, _ = approach(start, figures.lock)
-    edge = FIRST_MOVE_EDGE
+    edge = RAMP_FIRST_EDGE
     if stopped:
         moves = stopped_moves(edge, start, figures.lock)
         edge += STOP_RESTART * UPDATE_CYCLES
