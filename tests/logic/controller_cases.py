@@ -25,13 +25,8 @@ STOPPED_MOVE = ((0, 0, "before"), (0, 0, "before"), (0, 0, "target"), (0, 1, "ta
 # Cases that fail today, each with its cause. They run and print, and count as listed misses
 # rather than failures.
 LISTED_MISSES = {
-    "drift across range boundaries while locked, fast 300 MHz": "the range units at fast differ by up to 9 ps a "
-    "stage, so the borrow from range 5 into range 4 lands 36 ps of line long and lock drops while maintain walks back",
     "dead fine stage, tt 400 MHz": "without fine steps the line at (2, 1, x) lies 5.3 ps from one period at 400 MHz, "
     "inside the detector window, so lock at one period is right and the err that the case asks for cannot come",
-    "largest shortening in one update": "a ramp step from coarse 0 of a range to coarse 3 of the range below "
-    "shortens the line by the difference of that range unit and three coarse steps, up to 1.25 of the largest "
-    "coarse step at fast (range 6 to 5), because the range units differ by up to 9 ps a stage",
 }
 
 

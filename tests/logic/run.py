@@ -19,6 +19,7 @@ WRAPPER_STARTS = {
     "reset": [],
     "preset": ["+preset", "+range=1", "+coarse=0", "+fine=20"],
     "locked": ["+locked", "+range=1", "+coarse=0", "+fine=26"],
+    "recount": ["+locked", "+recount", "+range=1", "+coarse=0", "+fine=26"],
 }
 
 
@@ -46,7 +47,7 @@ def simulate(module, folder, build, top=cosim.TOP, plusargs=()):
 
 
 def wrapper(folder):
-    """Build the wrapper of the transistor runs and run its three starts one after another."""
+    """Build the wrapper of the transistor runs and run its four starts one after another."""
     build = folder / "build"
     sources = [ROOT / "benches" / "ctrl_cosim.sv", HERE / f"{WRAPPER_TOP}.sv", *cosim.controller_sources()]
     try:

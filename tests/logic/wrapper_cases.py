@@ -1,5 +1,6 @@
 """The transistor loop's wrapper of walphase_ctrl around the model's plant, at tt and 533 MHz, started
-as its plusargs say: from a reset at 4 ns, from preset codes or locked."""
+as its plusargs say: from a reset at 4 ns, from preset codes, locked in service, or locked with the
+timed recount due."""
 
 import json
 import os
@@ -27,7 +28,8 @@ def start_code():
 async def wrapper_start(dut):
     parameters = corner_parameters("tt")
     locked, preset = "locked" in cocotb.plusargs, "preset" in cocotb.plusargs
-    start = "locked" if locked else "preset" if preset else "reset"
+    recount = "recount" in cocotb.plusargs
+    start = "locked, recount due," if recount else "locked" if locked else "preset" if preset else "reset"
 
     # The line starts at the code that the wrapper puts on the code lines at time 0
     for name in ("uclk", "early", "late", "win", "tdc_q"):
@@ -68,8 +70,9 @@ async def wrapper_start(dut):
     sound = loop.fault is None and unlocked == 0 and inside
 
     if locked:
-        ok = sound and cycles <= 2 and armed[0] and TRACK not in states
-        reason = (f"lock from cycle {cycles}, recount {'made' if armed[0] else 'missing'}, {unlocked} of "
+        # In service the timed recount is 63 updates away, past the hold
+        ok = sound and cycles <= 2 and armed[0] == recount and TRACK not in states
+        reason = (f"lock from cycle {cycles}, recount {'made' if armed[0] else 'not made'}, {unlocked} of "
                   f"{HOLD_UPDATES} updates unlocked, worst error {worst:.1f} ps, at {code}")
     elif preset:
         ok = sound and cycles <= 100 and CHECK in states and TRACK not in states
