@@ -12,7 +12,6 @@ C {devices/ipin.sym} -1000 -540 0 0 {name=p5 lab=pd6}
 C {devices/ipin.sym} -1000 -500 0 0 {name=p6 lab=pe6}
 C {devices/ipin.sym} -1000 -460 0 0 {name=p7 lab=s}
 C {devices/ipin.sym} -1000 -420 0 0 {name=p8 lab=idle}
-C {devices/ipin.sym} -1000 -400 0 0 {name=p8a lab=off}
 C {devices/opin.sym} -1000 -380 0 0 {name=p9 lab=pb}
 C {devices/opin.sym} -1000 -340 0 0 {name=p10 lab=pd}
 C {devices/opin.sym} -1000 -300 0 0 {name=p11 lab=pe}
@@ -32,143 +31,10 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 -660 0 0 {name=xin VDD=vdd VSS=vss pre
 C {devices/lab_pin.sym} -640 -660 0 0 {name=l1 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} -560 -660 0 1 {name=l2 sig_type=std_logic lab=pb}
 T {inv_1: the only gate on the tap} -640 -630 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} -600 -560 0 0 {name=xd VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} -660 -580 0 0 {name=l3 sig_type=std_logic lab=stop}
-C {devices/lab_pin.sym} -660 -540 0 0 {name=l3a sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} -540 -560 0 1 {name=l4 sig_type=std_logic lab=pd}
-T {nor2_2: pd opens a set and a clear alike, and times the latches; pb on the PMOS at the output, and the same input load as an inv_2} -640 -510 0 0 0.2 0.2 {}
-T {Chains of the parity that no select and no enable use stop with pd low, as if the tap stayed low. stop changes only while the tap is low, so pd never starts or ends mid-pulse.} -700 980 0 0 0.2 0.2 {}
-T {stop latch: written only while pb is high, through two NMOS in series on either side, and held by a small cross-coupled pair, so pb carries two small gates and nothing in it switches with the tap} -700 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 1140 0 0 {name=MNWS
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -580 1110 0 1 {name=ls1a sig_type=std_logic lab=stop}
-C {devices/lab_pin.sym} -620 1140 0 0 {name=ls1b sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} -580 1170 0 1 {name=ls1c sig_type=std_logic lab=ws}
-C {devices/lab_pin.sym} -580 1140 0 1 {name=ls1d sig_type=std_logic lab=vss}
-T {0.5u: two in series pull against the 0.3u pair} -510 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 1240 0 0 {name=MNRS
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -580 1210 0 1 {name=ls2a sig_type=std_logic lab=ws}
-C {devices/lab_pin.sym} -620 1240 0 0 {name=ls2b sig_type=std_logic lab=run}
-C {devices/lab_pin.sym} -580 1270 0 1 {name=ls2c sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -580 1240 0 1 {name=ls2d sig_type=std_logic lab=vss}
-T {0.5u: stop low while off is low} -510 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1140 0 0 {name=MNWB
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -80 1110 0 1 {name=ls3a sig_type=std_logic lab=stop_b}
-C {devices/lab_pin.sym} -120 1140 0 0 {name=ls3b sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} -80 1170 0 1 {name=ls3c sig_type=std_logic lab=wb}
-C {devices/lab_pin.sym} -80 1140 0 1 {name=ls3d sig_type=std_logic lab=vss}
-T {0.5u: the other side} -10 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1240 0 0 {name=MNRB
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -80 1210 0 1 {name=ls4a sig_type=std_logic lab=wb}
-C {devices/lab_pin.sym} -120 1240 0 0 {name=ls4b sig_type=std_logic lab=off}
-C {devices/lab_pin.sym} -80 1270 0 1 {name=ls4c sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -80 1240 0 1 {name=ls4d sig_type=std_logic lab=vss}
-T {0.5u: stop high while off is high} -10 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1140 0 0 {name=MPKS
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 1110 0 1 {name=ls5a sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 1140 0 0 {name=ls5b sig_type=std_logic lab=stop_b}
-C {devices/lab_pin.sym} 420 1170 0 1 {name=ls5c sig_type=std_logic lab=stop}
-C {devices/lab_pin.sym} 420 1140 0 1 {name=ls5d sig_type=std_logic lab=vdd}
-T {0.3u: pair, loses to the write stacks} 490 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1240 0 0 {name=MNKS
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 1210 0 1 {name=ls6a sig_type=std_logic lab=stop}
-C {devices/lab_pin.sym} 380 1240 0 0 {name=ls6b sig_type=std_logic lab=stop_b}
-C {devices/lab_pin.sym} 420 1270 0 1 {name=ls6c sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 1240 0 1 {name=ls6d sig_type=std_logic lab=vss}
-T {0.3u: pair} 490 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1140 0 0 {name=MPKB
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 1110 0 1 {name=ls7a sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 880 1140 0 0 {name=ls7b sig_type=std_logic lab=stop}
-C {devices/lab_pin.sym} 920 1170 0 1 {name=ls7c sig_type=std_logic lab=stop_b}
-C {devices/lab_pin.sym} 920 1140 0 1 {name=ls7d sig_type=std_logic lab=vdd}
-T {0.3u: pair} 990 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1240 0 0 {name=MNKB
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 1210 0 1 {name=ls8a sig_type=std_logic lab=stop_b}
-C {devices/lab_pin.sym} 880 1240 0 0 {name=ls8b sig_type=std_logic lab=stop}
-C {devices/lab_pin.sym} 920 1270 0 1 {name=ls8c sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 1240 0 1 {name=ls8d sig_type=std_logic lab=vss}
-T {0.3u: pair} 990 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1140 0 0 {name=MPRN
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 1110 0 1 {name=ls9a sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1380 1140 0 0 {name=ls9b sig_type=std_logic lab=off}
-C {devices/lab_pin.sym} 1420 1170 0 1 {name=ls9c sig_type=std_logic lab=run}
-C {devices/lab_pin.sym} 1420 1140 0 1 {name=ls9d sig_type=std_logic lab=vdd}
-T {0.3u: off changes rarely} 1490 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1240 0 0 {name=MNRN
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 1210 0 1 {name=ls10a sig_type=std_logic lab=run}
-C {devices/lab_pin.sym} 1380 1240 0 0 {name=ls10b sig_type=std_logic lab=off}
-C {devices/lab_pin.sym} 1420 1270 0 1 {name=ls10c sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 1240 0 1 {name=ls10d sig_type=std_logic lab=vss}
-T {0.3u: off changes rarely} 1490 1220 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -600 -560 0 0 {name=xd VDD=vdd VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} -640 -560 0 0 {name=l3 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} -560 -560 0 1 {name=l4 sig_type=std_logic lab=pd}
+T {inv_2: pd opens a set and a clear alike, and times the latches} -640 -530 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 -460 0 0 {name=xe VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} -640 -460 0 0 {name=l5 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} -560 -460 0 1 {name=l6 sig_type=std_logic lab=pe}

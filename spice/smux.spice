@@ -3,23 +3,14 @@
 .subckt smux p1 p2 p3 p4 p5 p6 p7 p8 s0 s1 s2 s3 s4 s5 s6 s7 out vdd vss
 
 * one branch on each tap; branch j takes its select s(j-1) and the tap chains of the taps after it
-xbranch1 p1 pe3 pd5 pe5 pd7 pe7 s0 idle off_odd pb1 pd1 pe1 enb0 hold0 xset xclear set_foot clear_foot vdd vss smux_branch
-xbranch2 p2 pe4 pd6 pe6 pd8 pe8 s1 idle off_even pb2 pd2 pe2 enb1 hold1 xset xclear set_foot clear_foot vdd vss smux_branch
-xbranch3 p3 pe5 pd7 pe7 pd1 pe1 s2 idle off_odd pb3 pd3 pe3 enb2 hold2 xset xclear set_foot clear_foot vdd vss smux_branch
-xbranch4 p4 pe6 pd8 pe8 pd2 pe2 s3 idle off_even pb4 pd4 pe4 enb3 hold3 xset xclear set_foot clear_foot vdd vss smux_branch
-xbranch5 p5 pe7 pd1 pe1 pd3 pe3 s4 idle off_odd pb5 pd5 pe5 enb4 hold4 xset xclear set_foot clear_foot vdd vss smux_branch
-xbranch6 p6 pe8 pd2 pe2 pd4 pe4 s5 idle off_even pb6 pd6 pe6 enb5 hold5 xset xclear set_foot clear_foot vdd vss smux_branch
-xbranch7 p7 pe1 pd3 pe3 pd5 pe5 s6 idle off_odd pb7 pd7 pe7 enb6 hold6 xset xclear set_foot clear_foot vdd vss smux_branch
-xbranch8 p8 pe2 pd4 pe4 pd6 pe6 s7 idle off_even pb8 pd8 pe8 enb7 hold7 xset xclear set_foot clear_foot vdd vss smux_branch
-
-* Chains of one parity serve only the branches of that parity, so they stop while no branch of
-* that parity is selected or still enabled (the clock multiplexer's odd chains for good)
-xnone_odd none_odd s0 s2 s4 s6 vdd vss sg13g2_nor4_1
-xnone_even none_even s1 s3 s5 s7 vdd vss sg13g2_nor4_1
-xdropped_odd dropped_odd enb0 enb2 enb4 enb6 vdd vss sg13g2_and4_1
-xdropped_even dropped_even enb1 enb3 enb5 enb7 vdd vss sg13g2_and4_1
-xoff_odd off_odd none_odd dropped_odd vdd vss sg13g2_and2_1
-xoff_even off_even none_even dropped_even vdd vss sg13g2_and2_1
+xbranch1 p1 pe3 pd5 pe5 pd7 pe7 s0 idle pb1 pd1 pe1 enb0 hold0 xset xclear set_foot clear_foot vdd vss smux_branch
+xbranch2 p2 pe4 pd6 pe6 pd8 pe8 s1 idle pb2 pd2 pe2 enb1 hold1 xset xclear set_foot clear_foot vdd vss smux_branch
+xbranch3 p3 pe5 pd7 pe7 pd1 pe1 s2 idle pb3 pd3 pe3 enb2 hold2 xset xclear set_foot clear_foot vdd vss smux_branch
+xbranch4 p4 pe6 pd8 pe8 pd2 pe2 s3 idle pb4 pd4 pe4 enb3 hold3 xset xclear set_foot clear_foot vdd vss smux_branch
+xbranch5 p5 pe7 pd1 pe1 pd3 pe3 s4 idle pb5 pd5 pe5 enb4 hold4 xset xclear set_foot clear_foot vdd vss smux_branch
+xbranch6 p6 pe8 pd2 pe2 pd4 pe4 s5 idle pb6 pd6 pe6 enb5 hold5 xset xclear set_foot clear_foot vdd vss smux_branch
+xbranch7 p7 pe1 pd3 pe3 pd5 pe5 s6 idle pb7 pd7 pe7 enb6 hold6 xset xclear set_foot clear_foot vdd vss smux_branch
+xbranch8 p8 pe2 pd4 pe4 pd6 pe6 s7 idle pb8 pd8 pe8 enb7 hold7 xset xclear set_foot clear_foot vdd vss smux_branch
 
 * latch, readout and idle detector
 xout enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 idle out xset xclear set_foot clear_foot vdd vss smux_out
@@ -30,8 +21,6 @@ xwire_xclear xclear vss cparasitic c=4f
 xwire_set_foot set_foot vss cparasitic c=4f
 xwire_clear_foot clear_foot vss cparasitic c=4f
 xwire_idle idle vss cparasitic c=4f
-xwire_off_odd off_odd vss cparasitic c=4f
-xwire_off_even off_even vss cparasitic c=4f
 xwire_pb1 pb1 vss cparasitic c=2f
 xwire_pd1 pd1 vss cparasitic c=2f
 xwire_pe1 pe1 vss cparasitic c=2f

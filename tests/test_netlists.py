@@ -24,7 +24,7 @@ PORTS = {
     "pd": ["ref", "fb", "en", "h3", "h5", "early", "late", "win", "line_long", "line_short"],
     "div4": ["ck", "rst_n", "uclk"],
     "smux": [f"p{index}" for index in range(1, 9)] + [f"s{index}" for index in range(8)] + ["out"],
-    "smux_branch": ["tap", "pe2", "pd4", "pe4", "pd6", "pe6", "s", "idle", "off", "pb", "pd", "pe", "enb", "hold", "xset",
+    "smux_branch": ["tap", "pe2", "pd4", "pe4", "pd6", "pe6", "s", "idle", "pb", "pd", "pe", "enb", "hold", "xset",
                     "xclear", "set_foot", "clear_foot"],
     "smux_out": [f"enb{index}" for index in range(8)] + ["idle", "out", "xset", "xclear", "set_foot", "clear_foot"],
     "obuf": ["in", "out", "en"],
