@@ -4,7 +4,8 @@ Code moves on a running line
 Every stage takes its range, coarse and fine code through pulsed latches. The pulse follows the
 stage's own rising edge, and fires only while the load enable ``ld`` is high. The controller
 toggles ``load`` at every update that moves the code, and ``load_window`` opens ``ld`` on the next
-reference edge for one reference cycle. So a stage should change its code only after its edge has
+reference edge for about a third of a period more than one reference cycle, so a stage whose edge
+meets the opening takes its next edge. So a stage should change its code only after its edge has
 left it, and only once the code lines have settled. A move that shortens the line by more than a
 climb is made with the line stopped, and the phase outputs, clock and strobe stay closed until
 lock (Output gate, below). The switch bench checks what that buys on the
@@ -59,6 +60,11 @@ deck at slow on commit 190a135). The ramp decks run at 40 ps, because for most o
 line is stopped or the outputs are closed, and what they measure is whole pulses, edge counts and
 latch reads. Their start codes are far from lock, so the tables' check below leaves them out.
 
+The operating point is found by gmin stepping, with source stepping as the fallback. On the top
+level with the gated outputs source stepping gave up after 249 s at slow, where gmin stepping took
+92 s (the glitch deck of the slow run on commit ecc1330, run by hand up to its operating point), and
+until then every deck paid for both.
+
 The moves
 ---------
 
@@ -94,6 +100,10 @@ hold them to the controller's arithmetic.
 The codes are taken near the lock code of the line bench's nominal run at the corner (its table
 ``START``), with the stage bench's range unit, coarse step and fine step from CI:
 
+* The lock codes are those of ``line_code`` on the line with the drawn stage's wiring at tt and
+  slow, (0, 4, 10) and (0, 1, 5), and four fine steps less than its (2, 0, 20) at fast, (2, 0, 16).
+  Before that wiring the line was four fine steps shorter at every corner, and the slow run on
+  commit ecc1330 found the line 63.1 ps long at the old code (0, 1, 9).
 * The exchange starts at the code nearest the lock code at which fine has K steps to give.
 * The range carry starts at the nearest code (r, 4, 31), from which one fine step up carries.
   It runs only where that lies within a coarse step of the lock code. At slow, 533 MHz locks at
@@ -103,10 +113,12 @@ The codes are taken near the lock code of the line bench's nominal run at the co
   if that lies within a coarse step of it, and at the lock code otherwise. The turn takes it 15
   fine steps down, and a second climb follows.
 * The ramp decks start at (1, 0, 0) and (0, 4, 0) with ``out_en`` low and go to the lock code as
-  ``approach()`` does: a stopped move at slow, where both lie above the lock code (0, 1, 9), and a
+  ``approach()`` does: a stopped move at slow, where both lie above the lock code (0, 1, 5), and a
   move at once at tt and fast, where the lock code is longer. One update after the restart (or
   the move) ``out_en`` rises, and the deck runs four more cycles, two of which the buffers'
-  latches may take to open.
+  latches may take to open. A stopped move drains the line and goes straight to its target
+  whatever the start, so where both starts stop (at slow) only the first, (1, 0, 0), runs. It is
+  the longer line to drain.
 
 .. list-table:: Codes of each deck, (range, coarse, fine)
    :header-rows: 1
@@ -120,20 +132,24 @@ The codes are taken near the lock code of the line bench's nominal run at the co
      - (0, 4, 22), climb to (1, 1, 12), turn to (0, 4, 17), climb to (0, 4, 27)
      - (0, 3, 31) to (0, 4, 10) and back
      - (0, 4, 31) to (1, 1, 12) and back
-     - at once to (0, 4, 14)
+     - at once to (0, 4, 10), from both starts
    * - slow
-     - (0, 1, 9), climb to (0, 1, 19), turn to (0, 1, 4), climb to (0, 1, 14)
-     - (0, 0, 30) to (0, 1, 9) and back
+     - (0, 1, 5), climb to (0, 1, 15), turn to (0, 1, 0), climb to (0, 1, 10)
+     - (0, 0, 26) to (0, 1, 5) and back
      - none
-     - stopped, to (0, 1, 9)
+     - stopped, to (0, 1, 5), from (1, 0, 0) only
    * - fast
      - (1, 4, 22), climb to (2, 1, 12), turn to (1, 4, 17), climb to (1, 4, 27)
      - (2, 0, 21) to (2, 1, 0) and back
      - (1, 4, 31) to (2, 1, 12) and back
-     - at once to (2, 0, 17)
+     - at once to (2, 0, 16), from both starts
 
 Instants are counted in periods from the start of a reference edge at the source. The first move
-of every deck comes at reference edge 3, and the others follow at the controller's update rate.
+of a glitch or sweep deck comes at reference edge 4 and that of a ramp deck at edge 3, and the
+others follow at the controller's update rate. The glitch and sweep decks need a whole transit at
+their start code, from the third edge on, before ``ld`` opens. At tt the carry deck's start code
+gives a line of 2,034 ps, and with its first move at edge 3 that transit left the line after ``ld``
+had opened.
 
 .. list-table:: Decks
    :header-rows: 1
@@ -144,14 +160,14 @@ of every deck comes at reference edge 3, and the others follow at the controller
    * - glitch
      - climb, turn and climb at instants 0, 3/8 and 6/8; the strobe select from p2 to p3, back,
        and from p2 to p6, each two cycles after an update, in the middle of p2's high time
-     - 3 to 17.8
+     - 4 to 18.8
    * - exchange
      - one code change at each of the instants 0 to 7/8, an update and an eighth of a period
        apart: the exchange at 0, 2/8, 4/8 and 6/8, its way back at 1/8, 3/8, 5/8 and 7/8
-     - 3 to 35.9
+     - 4 to 35.4
    * - carry
      - the same for the range carry
-     - 3 to 35.9
+     - 4 to 35.4
    * - ramp_range, ramp_coarse
      - from (1, 0, 0) and from (0, 4, 0), outputs closed, to the lock code at instant 1/4, then
        ``out_en`` high an update later
@@ -286,8 +302,8 @@ point, where the open sources of the fine loads sit near vdd.
      - instants swept for each kind of move, and moves run (code moves and select changes)
    * - ``min_pulse_output``, ``min_pulse_high``, ``min_pulse_deck``, ``min_pulse_move``
      - where the narrowest pulse is: output 1 to 10 (ph1 to ph8, clock, strobe), its level, the
-       deck in the order glitch, exchange1, carry1 (where it runs), ramp_range, ramp_coarse, and
-       the last move before it; the log names them
+       deck in the order glitch, exchange1, carry1, ramp_range, ramp_coarse, counting the decks
+       that run, and the last move before it; the log names them
    * - ``settled_to_ld_ps``
      - the least time from the last moving code line within 10 % of the supply of its new level,
        at the stages' latch inputs, to ``ld`` rising
@@ -330,19 +346,103 @@ pulse over decks, the tables' check, the stopped line and the closed outputs) to
 Results
 -------
 
-With the stopped moves, the output gate and the one-cycle load window, the bench does not pass
-yet (schematics with estimated wire loads, ``signoff sim signoff/walphase.toml switch --corner C``
-on a machine shared with other simulations). At slow on commit 190a135 (ramp decks at 20 ps and
-six cycles open) the glitch and exchange decks failed because stage 1 did not load (Failures),
-while both ramp decks landed their stopped moves in every stage, kept every output closed and
-opened it on whole pulses: narrowest pulse 913.9 ps (ph1, low) in each, 3,722 and 3,723 time
-points against 2,072 for the glitch deck and 4,051 for the exchange deck. At tt on commit 5791b27
-stage 1 missed the exchange to (0, 4, 10) and both ramp decks' moves at once to (0, 4, 14). The
-narrowest pulses that the bench's own measures give on that run's waveforms, with the latch reads
-left out, are 826.5 ps (clock, high) in the glitch deck, 809.6 ps (ph8, high) in the exchange deck
-with spreads of 3.0 to 4.5 ps, and 861.0 and 834.2 ps (ph8, high) in the ramp decks, whose 1,184
-and 1,203 time points compare with 2,224 for the glitch deck and 4,413 to 4,447 for the sweeps.
-These are not figures of the rows, which need every move to land.
+With the longer load window every move of every deck lands at every corner, and stage 1 no longer
+misses a load. The bench does not pass yet. At slow the strobe multiplexer does not hand the
+strobe from p2 to p3 (Failures), so the glitch deck fails and neither row has a value there. The
+runs below are from the schematics with estimated wire loads, ``signoff sim signoff/walphase.toml
+switch --corner C``, one corner at a time on a machine that other simulations shared (often more
+ngspice runs than its eight cores). The slow run is on commit ecc1330, with the old lock code
+(0, 1, 9) and both ramp decks. The tt run is on commit a12ed38 and the fast run on commit dc2d5c5,
+both with the first move at edge 3, so their carry decks (and the tt glitch deck) had no transit
+at the start code and the bench stopped there. The figures are what the bench's own measures give
+on each run's waveforms, with the failed checks left out. They are not values of the rows.
+
+.. list-table:: Narrowest pulse and spreads by deck
+   :header-rows: 1
+
+   * - corner
+     - narrowest pulse over every deck (ps, ≥ 650)
+     - largest spread (ps, ≤ 40)
+     - exchange deck: pulse, spread (ps)
+     - carry deck: pulse, spread (ps)
+     - glitch deck: pulse (ps)
+     - ``ramp_range``, ``ramp_coarse``: pulse (ps)
+   * - tt
+     - 798.8, ph8 high, ``ramp_range`` at the opening
+     - 16.7 (carry, clock rising)
+     - 805.5 (ph8 high), 4.0
+     - 845.9 (clock high), 16.7
+     - 821.5 (clock high)
+     - 798.8 (ph8 high), 806.8 (ph8 high), both at the opening
+   * - slow
+     - 708.2, ph8 low, exchange deck after its seventh move
+     - 8.9 (exchange, clock falling)
+     - 708.2 (ph8 low), 8.9
+     - not run
+     - 806.6 (clock high)
+     - 877.1 (clock high), 877.5 (clock high), both at the opening
+   * - fast
+     - 843.3, ph8 low, carry deck after its third move
+     - 15.0 (exchange, clock rising)
+     - 858.0 (ph8 low), 15.0
+     - 843.3 (ph8 low), 13.5
+     - 850.5 (clock high)
+     - 868.4 (ph8 low), 872.2 (ph8 low), both at the opening
+
+At slow the single edge of each stopped move entered the line 8,817 ps after the code lines had
+settled, exactly one edge entered while ``line_hold`` was high, and every output stayed low until
+``out_en`` rose. The line at the exchange deck's start code (0, 0, 30) was 63.1 ps longer than the
+tables gave for (0, 1, 9), more than the four fine steps (39.5 ps) the bench allows, so the tables
+now take (0, 1, 5). At tt the exchange deck's start code lies 11.1 ps from the tables, and at fast
+11.9 ps (limit 29.2 and 23.1 ps).
+
+.. list-table:: Load window, least or range over every running move
+   :header-rows: 1
+
+   * - corner
+     - code lines settled to ``ld`` rising (ps)
+     - ``ld`` high (ps)
+     - ``ld`` falling to the next code move (ps)
+   * - tt
+     - 515.6
+     - 2,219.5 to 2,229.2
+     - 3,270.8
+   * - slow
+     - 696.6
+     - 2,372.5 to 2,378.6
+     - 2,893.9
+   * - fast
+     - 393.4
+     - 2,119.1 to 2,138.3
+     - 3,515.9
+
+At tt the bench passes on commit 1e7825a, with the first move of the glitch and sweep decks at edge
+4 and the lock code (0, 4, 10). Every move landed, and the start codes lie within 18.5 ps of the
+tables (limit 29.2 ps).
+
+.. list-table:: tt on commit 1e7825a
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - ``min_pulse_ps`` (row ``glitch_free``, ≥ 650)
+     - 798.8, ph8 high, ``ramp_range`` deck at the opening of the outputs
+   * - ``exchange_pp_ps`` (row ``dither_exchange``, ≤ 40)
+     - 16.4, carry deck, clock rising
+   * - exchange deck: narrowest pulse, largest spread (ps)
+     - 805.5 (ph8 high), 4.4
+   * - carry deck: narrowest pulse, largest spread (ps)
+     - 846.0 (clock high), 16.4
+   * - glitch deck: narrowest pulse (ps)
+     - 821.5 (clock high)
+   * - ``ramp_range``, ``ramp_coarse``: narrowest pulse (ps)
+     - 798.8 (ph8 high), 806.8 (ph8 high)
+   * - codes settled to ``ld`` rising, ``ld`` falling to the next move (ps)
+     - 516.2, 3,270.8
+   * - time points: glitch, exchange, carry, ``ramp_range``, ``ramp_coarse``
+     - 2,335, 4,338, 4,244, 1,300, 1,280 (13,497 in all)
+   * - ``cpu_s``, wall time (s)
+     - 3,159, 1,844 with two decks at a time
 
 The figures below are from before these changes.
 
@@ -452,6 +552,57 @@ commit 15e9c5c, fast on commit 9bd8cef), missed both rows: narrowest pulse 562.6
 Run time
 ~~~~~~~~
 
+The ramp decks add time points at every corner, most at slow, where the stopped move keeps the
+deck about 28 cycles long. Against the three decks of commit 87177c7 (11,108 time points at tt,
+6,128 at slow, 13,842 at fast), the runs above gave:
+
+.. list-table:: Time points by deck, and wall time of the corner
+   :header-rows: 1
+
+   * - corner
+     - glitch
+     - exchange
+     - carry
+     - ``ramp_range``
+     - ``ramp_coarse``
+     - all decks
+     - wall (s)
+   * - tt, a12ed38
+     - 2,223
+     - 4,396
+     - 4,303
+     - 1,300
+     - 1,280
+     - 13,502 (+21.6 %)
+     - 1,079, four decks at a time
+   * - slow, ecc1330
+     - 2,072
+     - 4,051
+     - not run
+     - 2,428
+     - 2,413
+     - 10,964 (+79 %)
+     - 1,097
+   * - fast, dc2d5c5
+     - 2,874
+     - 5,399
+     - 5,634
+     - 1,592
+     - 1,542
+     - 17,041 (+23.1 %)
+     - 1,622, three decks at a time
+
+The ramp decks ran at 40 ps. Three changes followed. At slow only one stopped ramp deck runs, which
+on the slow run's decks gives 8,551 points (+40 %). The operating point is found by gmin stepping
+first, which saves each deck the 250 s at slow that source stepping spent before it gave up (the
+slow run's wall time above includes it). The sweep decks end 2.5 cycles after their last move
+rather than 4. Cut on the slow run's waveforms, the exchange deck's narrowest pulse (708.2 ps) and
+its four spreads did not move, and ``ld`` fell 1,163 ps before the end. The fast run already had
+the shorter tail (5,399 points in the exchange deck against 5,532). Moving the first move of the
+glitch and sweep decks to edge 4 costs a cycle each. The analysis times of these runs are about
+1.6 times those of commit 87177c7 for the same time points (1,036 against 641 s for the exchange
+deck at tt), because the machine was overloaded.
+
 ngspice's time points and analysis time of each deck on commit 87177c7: at tt glitch 2,248 and
 359 s, exchange 4,395 and 641 s, carry 4,465 and 640 s; at slow glitch 2,076 and 319 s, exchange
 4,052 and 557 s; at fast glitch 2,791 and 482 s, exchange 5,532 and 861 s, carry 5,519 and 807 s.
@@ -463,6 +614,32 @@ each corner is in the design notes.
 Failures
 --------
 
+**The strobe multiplexer does not hand over at slow.** Symptom: at slow on commit ecc1330 the
+glitch deck failed its select check. After the select moved from p2 to p3 the strobe still rose
+791 to 811 ps after ph2, which is 577 ps after ph3, until the select came back. Cause: a probe of
+the strobe multiplexer in the same deck (run by hand to 20 ns) showed that branch 2 is never
+released. Its ``hold`` rises for about 100 ps once a cycle, in the window where ``pe8`` has fallen
+and ``pd2`` has not yet risen, and its keeper pulls it back, so its ``en`` dips only to 0.81 V.
+``enb1`` stays low and ``enb2`` high, so branch 3 is never asked. The odd tap chains did restart
+(``pd3``, ``pd5``, ``pd7`` and ``pd1`` run from the first cycle after the change). The window is
+set by ``pd``, which passes a ``sg13g2_nor2_2`` since the chains of an unused parity can stop
+(commit 524aca4), where it passed a ``sg13g2_inv_2`` before. Every earlier run of this bench
+predates that commit. At tt the same change hands over (glitch deck of the tt run on commit
+a12ed38). Fix: not made here, since the multiplexer is not part of this bench. The branch must
+release within the window at slow. Until then the glitch deck fails at slow, and neither row has
+a value there.
+
+**Operating point by source stepping.** Symptom: at slow every deck of commit ecc1330 spent about
+250 s before source stepping gave up and gmin stepping took over. Cause: source stepping met a
+singular matrix in the coarse units of stage 2 on the top level with the gated outputs. Fix: gmin
+stepping first (92 s), source stepping as the fallback.
+
+**No transit at the start code.** Symptom: at tt on commit a12ed38 the glitch and carry decks gave
+no line delay at their start codes, (0, 4, 22) and (0, 4, 31). Cause: with the drawn stage's
+wiring their lines are 1,979 and 2,034 ps long, so the transit from the third reference edge left
+the line 25 ps or more after ``ld`` had opened for the first move at edge 3. Fix: the glitch and
+sweep decks make their first move at edge 4.
+
 **Stage 1 misses its load at slow.** Symptom: with the one-cycle load window, the switch bench at
 slow on commit 190a135 failed in the glitch deck (the turn to (0, 1, 4), stage 1 still holding
 (0, 1, 19)) and in the exchange deck (stage 1 still holding the start code (0, 0, 30) after the
@@ -471,9 +648,11 @@ stage. Cause: ``ld`` rises at ``ld_line`` about 105 ps after t0 rises (16.915 ag
 which is about when stage 1's own rising edge closes its ``ld`` latch, so stage 1 may miss its
 first pulse. Its next rising edge comes about 150 ps after ``ld`` has fallen, because ``ld`` is
 high for 1,851 ps, 25 ps less than the period. A stage whose edge meets the window's start can thus
-get no pulse at all. Fix (not made here, the load window is not part of this bench): hold ``ld``
-high for a little more than one reference cycle, so that a stage at the window's edge loads twice
-with the same code rather than never. Until then the bench fails at slow on the running moves.
+get no pulse at all. Fix: ``load_window`` holds ``ld`` high a third of a period past one cycle
+(a ``sg13g2_dlygate4sd3_1`` after its second flop), so that a stage at the window's edge loads
+twice with the same code rather than never. On commit ecc1330 ``ld`` was high for 2,372 to
+2,379 ps at slow, and every move of every deck landed at slow, tt (commit a12ed38) and fast
+(commit dc2d5c5).
 
 **Charge sharing through the first output gate.** Symptom: the first gate, a header PMOS in the
 output stage with the output pulled low while closed, passed a 489 ps high pulse at tt while
