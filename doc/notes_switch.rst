@@ -347,8 +347,8 @@ Results
 -------
 
 With the longer load window every move of every deck lands at every corner, and stage 1 no longer
-misses a load. The bench does not pass yet. At slow the strobe multiplexer does not hand the
-strobe from p2 to p3 (Failures), so the glitch deck fails and neither row has a value there. The
+misses a load. On the slow run of commit ecc1330 the strobe multiplexer did not hand the strobe
+from p2 to p3 (Failures), which a later run at slow did at another instant. The
 runs below are from the schematics with estimated wire loads, ``signoff sim signoff/walphase.toml
 switch --corner C``, one corner at a time on a machine that other simulations shared (often more
 ngspice runs than its eight cores). The slow run is on commit ecc1330, with the old lock code
@@ -415,6 +415,15 @@ now take (0, 1, 5). At tt the exchange deck's start code lies 11.1 ps from the t
      - 393.4
      - 2,119.1 to 2,138.3
      - 3,515.9
+
+At slow the bench passes on commit 1e7825a, with the lock code (0, 1, 5) and one ramp deck: row
+``glitch_free`` 743.2 ps (ph8 low, exchange deck after its fifth move) and row
+``dither_exchange`` 9.7 ps (exchange deck, clock rising). The glitch deck's narrowest pulse was
+806.3 ps and ``ramp_range``'s 895.9 ps (ph8 high, at the opening). The start codes lie within
+23.1 ps of the tables (limit 39.5 ps), the held edge entered the line 8,817 ps after the code
+lines had settled, and the codes settled 696.4 ps before ``ld`` rose. Time points were 2,195,
+4,000 and 2,433 (8,628 in all), ``cpu_s`` 1,923 s and the wall time 1,106 s with two decks at a
+time.
 
 At tt the bench passes on commit 1e7825a, with the first move of the glitch and sweep decks at edge
 4 and the lock code (0, 4, 10). Every move landed, and the start codes lie within 18.5 ps of the
@@ -599,7 +608,9 @@ slow run's wall time above includes it). The sweep decks end 2.5 cycles after th
 rather than 4. Cut on the slow run's waveforms, the exchange deck's narrowest pulse (708.2 ps) and
 its four spreads did not move, and ``ld`` fell 1,163 ps before the end. The fast run already had
 the shorter tail (5,399 points in the exchange deck against 5,532). Moving the first move of the
-glitch and sweep decks to edge 4 costs a cycle each. The analysis times of these runs are about
+glitch and sweep decks to edge 4 costs a cycle each. With all of these the tt run on commit
+1e7825a took 13,497 points (+21.5 %) and the slow run 8,628 (+41 %), so the ramp decks still stand
+above the aim of 15 %. The analysis times of these runs are about
 1.6 times those of commit 87177c7 for the same time points (1,036 against 641 s for the exchange
 deck at tt), because the machine was overloaded.
 
@@ -625,9 +636,11 @@ and ``pd2`` has not yet risen, and its keeper pulls it back, so its ``en`` dips 
 set by ``pd``, which passes a ``sg13g2_nor2_2`` since the chains of an unused parity can stop
 (commit 524aca4), where it passed a ``sg13g2_inv_2`` before. Every earlier run of this bench
 predates that commit. At tt the same change hands over (glitch deck of the tt run on commit
-a12ed38). Fix: not made here, since the multiplexer is not part of this bench. The branch must
-release within the window at slow. Until then the glitch deck fails at slow, and neither row has
-a value there.
+a12ed38), and so it does at slow on commit 1e7825a, where the select changes about 100 ps later in
+p2's high time (the arrival in the tables moved from 1.04 to 1.14 ns) and the line is 40 ps
+shorter. The hand-over therefore depends on the instant of the change within the high time, which
+the glitch deck does not sweep. Fix: not made here, since the multiplexer is not part of this
+bench. The branch must release within the window at slow for any instant of the change.
 
 **Operating point by source stepping.** Symptom: at slow every deck of commit ecc1330 spent about
 250 s before source stepping gave up and gmin stepping took over. Cause: source stepping met a
