@@ -1066,7 +1066,8 @@ kernel shares the CPU between sessions before nice applies), so its times are no
 loop bench against the 6 mW of row ``power``, where the run on commit 548ac80 gave 5.73 mW. The
 schematic now carries the drawn pulse lines (34 and 39 fF against 3 fF), larger pass gates and a
 stronger pulse driver, and every stage's pulse fires on each rising edge of its tap while the load
-window is open, two reference cycles of every update. The row is open in ``signoff/pending``.
+window is open, two reference cycles of every update. Mended in the next round (Code load by group,
+stopped moves, gated outputs and power, below).
 
 **Range units a third slower when drawn.** On the extracted stage the range unit was 103.4 ps at tt
 and 75.6 ps at fast, against 78.0 and 59.0 ps on the schematic. In the channel style each forward
@@ -1087,3 +1088,70 @@ unit. At 0.85 µm above the forward line the coupling fell to 0.9 fF and the two
 A gate column's metal2 ends 0.74 µm above mid, and the via2 pad at that height no longer reached
 it. The line stays at 0.85 µm, where the pad still overlaps the column. It cannot go higher without
 a longer column, which would meet the PMOS drain joins 1.3 µm above mid.
+
+Code load by group, stopped moves, gated outputs and power
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The parts' own notes hold the details (Stage layout, Controller, Switch bench, Power, Phase
+detector). The failures, in short:
+
+**Range latches late with one pulse driver per group.** On the schematic at slow the range group
+still missed its rule by 108 ps, because a range latch lands only once both ``t`` and ``tb`` have
+settled, about 100 ps apart. The range pulse now comes from its own and2_2 and the latch's output
+stage is wider (+6.9 ps on the schematic at slow).
+
+**Coarse and fine late on the drawn stage.** Their pulses came from an inv_1 behind the heavy
+pulse_b line, 185 to 200 ps after it, so the last latches to land were those writing a zero. Each
+group's pulse now comes from an and2_2 of its own: on the extracted stage at slow the coarse and
+fine margins went from −71.6 and −88.9 ps to +64.7 and +6.1 ps.
+
+**Range group still late on the drawn stage at slow.** The range pulse opens 432 ps after out's
+rise, and the latch needs three gates after its write, so it lands about 870 ps after out's rise
+against 719 ps for the falling edge to reach ``in`` (−171.2 ps). Not mended: two drawn attempts and
+schematic trials of paired range gates did not reach it, and the item is open in
+``signoff/pending``.
+
+**Drawn wiring put to ground in the schematic.** Carrying the drawn stage's load path into the
+schematic as capacitance to ground made the schematic's code load 74 to 309 ps later than the
+extracted stage's at slow, because most of that capacitance couples neighbouring lines of one group.
+The schematic keeps the first grouped drawing's estimates, and the stage's own sign-off times the
+code load on the extracted stage.
+
+**Stage 1 missed its load.** With a load window of exactly one reference cycle, ``ld`` opened just
+as stage 1's own edge closed its ld latch and fell 25 ps before the period was over, so stage 1
+could miss both edges and hold its old code (switch bench at tt and slow). The window now closes a
+third of a period after one cycle (a ``dlygate4sd3_1`` behind its second flop), so a stage at the
+opening takes its next edge, and a stage at the close loads the same code twice.
+
+**Watchdog after a stopped step-down.** A count two taps long at 390 MHz, tt, ended in err once the
+step-down became a stopped move: the ramp had handed over near lock, the stopped move does not, and
+stale detector samples recounted before the walk arrived. Before lock only fresh samples now count
+towards the spell outside the window.
+
+**Line gate latches closed at the start.** Decks whose reference starts high left the line gate's
+latches holding run low, and the line bench stopped at its first step. The decks start them with
+``.ic``, as they do the output buffers' enable latches.
+
+**Charge sharing in the first output gate.** A header PMOS in the output stage passed a 489 ps pulse
+at tt while closed, from the charge left on its drain. The gate is now in the output buffer's input
+stage, behind three kit latches.
+
+**Sense sources in series.** A 0 V source in series with each block's supply left the loop deck at
+tt without an operating point after 290 s. Each block has its own 1.2 V source.
+
+**Power row counted events of no service cycle.** The hold run started with the timed recount due
+and a load with no code change, and the window was 7.5 cycles, so 6.15 mW held a recount and two
+firings of every pulse. The hold run now starts in service, and the row adds one recount's energy
+spread over the 256 cycles between recounts.
+
+**Stopped multiplexer chains and the strobe's hand-over.** Stopping the tap chains of a parity that
+no select uses saved about 0.1 mW a multiplexer, but the stop passes the chain's ``pd`` through a
+``nor2_2`` where an ``inv_2`` was, which narrows the window in which a branch is released. At slow a
+select change from p2 to p3 early in p2's high time was never taken (switch bench, glitch deck).
+The branches run every chain again; row ``power`` holds without the saving.
+
+**Harmonic flop set by a falling tap edge.** Tap 3's falling edge carries three times the stage's
+rise-fall difference, which spans −14 to +19 ps a stage over the lock codes, so no trim of its copy
+met both the 145 ps and the 120 ps bounds at every code (121.2 ps at slow's fine-heavy code with the
+line gate). Tap 3's flop now samples tap 3 inverted on the reference's falling edge, so only rising
+tap edges lie near its clock.

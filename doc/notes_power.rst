@@ -152,6 +152,10 @@ decks and the machine's load and not from the harmonic run.
 The multiplexers' waste
 -----------------------
 
+The cut below was taken out again before it landed, because it narrowed the strobe multiplexer's
+hand-over at slow (Clock and strobe multiplexer, Stopped tap chains). Row ``power`` is met without
+it; the figures of the CI run are in the datasheet.
+
 Of the blocks that the split shows, the multiplexers held the plainest waste. The clock multiplexer
 has p8 selected for good, yet every branch's tap chain switched every cycle and drove the gates of
 branches that never pass a phase. A branch reads only the chains of its own parity, so the chains of

@@ -105,6 +105,12 @@ halfway, which gives a first pulse of any width. The smux bench starts ``q`` low
 Stopped tap chains
 ------------------
 
+The stopped chains are not in the design. They passed each chain's ``pd`` through a ``nor2_2``
+where an ``inv_2`` was, which narrowed the window in which a branch is released, and at slow the
+switch bench's glitch deck found a select change from p2 to p3 early in p2's high time never taken.
+The branches run every chain again (``cells/smux_branch.sch`` and ``spice/smux.spice`` as before
+the stop), and what follows records the trial and its figures.
+
 A branch of tap p(k) reads only the chains of p(k+2), p(k+4) and p(k+6), all of the same parity as
 its own. The chains of one parity therefore serve only the four branches of that parity, and they
 can stop whenever none of those branches is selected or still enabled. The clock multiplexer, with
