@@ -42,9 +42,22 @@ Pins of the analog top (``spice/walphase.spice``)
      - fine code, binary (f0 least significant)
    * - ``load``
      - in
-     - load enable: a toggle with each code move opens every stage's code latches for two
-       reference cycles, from the first reference edge after it; the codes must stand still from
-       the toggle until the window closes
+     - load enable: a toggle with each code move opens every stage's code latches for one
+       reference cycle and a third of a period, from the first reference edge after it; the codes
+       must stand still from the toggle until the window closes
+   * - ``line_run``
+     - in
+     - low stops the line: its input is held low from the next low half of the reference (the
+       line gate's latches are open only while the reference is low), and the load window stays
+       open
+   * - ``line_hold``
+     - in
+     - high holds the line's input high from the next low half of the reference, so one rising
+       edge enters and every stage loads behind it; used with ``line_run`` low for a stopped move
+   * - ``out_en``
+     - in
+     - output enable: every phase output, the clock and the strobe open and close only while their
+       own phase is low; the controller raises it with lock
    * - ``s0`` to ``s7``
      - in
      - strobe select, one-hot (s1 selects p2)
@@ -63,9 +76,14 @@ Pins of the analog top (``spice/walphase.spice``)
    * - ``clock``, ``strobe``
      - out
      - through two identical multiplexers
+   * - ``vdd_rx``, ``vdd_line``, ``vdd_load``, ``vdd_tdc``, ``vdd_pd``, ``vdd_out``, ``vdd_mux``
+     - supply
+     - 1.2 V for each block (receiver; line driver, stages and tap buffers; the stages' pulse
+       logic, code line buffers and load window; TDC; detector; output buffers; multiplexers), so
+       that each can be sensed on its own; tied together in the IP
    * - ``vdd``, ``vss``
      - supply
-     - 1.2 V
+     - 1.2 V for the rest (divider, line gate, control buffers), and ground
 
 The controller (``rtl/walphase_ctrl.sv`` around ``rtl/ctrl.sv``) runs on ``uclk`` and drives the
 code, arm and select pins through kit buffers inside the top. Its register block, standby and
@@ -79,9 +97,13 @@ when they place the line outside 0.8 to 4/3 of a period (a reference that jumped
 a half times or half its frequency while locked), lock falls in that update and the controller
 recounts, so lock is never held at other than one period. Each stage takes every code through latches of
 its own, loaded after its rising edge has left it, and only inside the load window that ``load``
-opens: the controller toggles ``load`` with the code at an update, a window of two reference
-cycles opens at the next reference edge, and each stage then loads on its own first rising edge in
-that window, so the stages load one after another and never while a code line moves. K, the fine steps per coarse step of an exchange,
+opens: the controller toggles ``load`` with the code at an update, a window of one reference cycle
+and a third of a period opens at the next reference edge, and each stage then loads on its own
+rising edge in that window, so the stages load one after another and never while a code line
+moves. A move that shortens the line by more than a climb step is made with the line stopped: the
+controller holds the line's input low for two updates, moves the codes, lets one rising edge in and
+holds the input high for two updates while every stage loads behind it, and restarts the line, five
+updates from decision to restart. The outputs stay closed until lock. K, the fine steps per coarse step of an exchange,
 resets to 21.
 
 Figures
