@@ -308,12 +308,12 @@ def test_fitted_step():
     assert line.fitted_step(dict(list(measured.items())[:1])) is None
 
 
-# A DC point that source stepping misses
+# A DC point that gmin stepping misses
 
 ANALYSIS_LOG = "Total analysis time (seconds) = 21.5\n"
 
 
-def test_a_missed_dc_point_is_tried_again_with_gmin_stepping(tmp_path, monkeypatch):
+def test_a_missed_dc_point_is_tried_again_with_source_stepping(tmp_path, monkeypatch):
     runs = []
 
     def run(corner, name, text):
@@ -323,13 +323,13 @@ def test_a_missed_dc_point_is_tried_again_with_gmin_stepping(tmp_path, monkeypat
             raise deck.SimulationError(f"{name}: Error")
         return ANALYSIS_LOG
 
-    monkeypatch.setattr(line, "compose", lambda corner, code, stop_s, waves, gmin_stepping=False: (
-        "gminsteps=0" if not gmin_stepping else "gmin", ["v(ph1)"]))
+    monkeypatch.setattr(line, "compose", lambda corner, code, stop_s, waves, source_stepping=False: (
+        "gminsteps=0" if source_stepping else "gmin", ["v(ph1)"]))
     monkeypatch.setattr(deck, "run", run)
     monkeypatch.setattr(line, "spacing_figures", lambda waves, watched, vdd, period: {"waves": waves.name})
     found = line.measure_code(FakeCorner(tmp_path), loop.Code(0, 4, 17), "line", 3.5 * NS)
-    assert runs == [("line", True), ("line_gmin", False)]
-    assert found["waves"] == "line_gmin.txt" and found["analysis_s"] == 21.5
+    assert runs == [("line", False), ("line_source", True)]
+    assert found["waves"] == "line_source.txt" and found["analysis_s"] == 21.5
 
 
 def test_any_other_failure_is_not_tried_again(tmp_path, monkeypatch):
@@ -337,14 +337,14 @@ def test_any_other_failure_is_not_tried_again(tmp_path, monkeypatch):
         (tmp_path / f"{name}.log").write_text("Error: timestep too small\n")
         raise deck.SimulationError(f"{name}: Error")
 
-    monkeypatch.setattr(line, "compose", lambda corner, code, stop_s, waves, gmin_stepping=False: ("", []))
+    monkeypatch.setattr(line, "compose", lambda corner, code, stop_s, waves, source_stepping=False: ("", []))
     monkeypatch.setattr(deck, "run", run)
     with pytest.raises(deck.SimulationError, match="line: Error"):
         line.measure_code(FakeCorner(tmp_path), loop.Code(0, 4, 17), "line", 3.5 * NS)
 
 
 def test_a_log_without_its_analysis_time_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(line, "compose", lambda corner, code, stop_s, waves, gmin_stepping=False: ("", []))
+    monkeypatch.setattr(line, "compose", lambda corner, code, stop_s, waves, source_stepping=False: ("", []))
     monkeypatch.setattr(deck, "run", lambda corner, name, text: "Total iterations = 2012\n")
     with pytest.raises(deck.SimulationError, match="no analysis time"):
         line.measure_code(FakeCorner(tmp_path), loop.Code(0, 4, 17), "line", 3.5 * NS)

@@ -128,7 +128,7 @@ def source_rise(period):
     return FIRST_FALL_PS * 1e-12 + period / 2
 
 
-def compose(corner, code, stop_s, waves, gmin_stepping=False):
+def compose(corner, code, stop_s, waves, source_stepping=False):
     period = 1 / REFERENCE_HZ
     half = period / 2
     subckt, ports = line_top(corner.netlist)
@@ -166,8 +166,8 @@ def compose(corner, code, stop_s, waves, gmin_stepping=False):
         "* first rising edge follows a real low half period as every later one does.",
         ".ic v(xdut.xrx.s)={vdd}",
         "",
-        "* Source stepping finds the DC point in a third of the iterations of gmin stepping.",
-        ".option method=trap klu noopiter" + ("" if gmin_stepping else " gminsteps=0"),
+        "* Gmin stepping first, and source stepping where it misses",
+        ".option method=trap klu noopiter" + (" gminsteps=0" if source_stepping else ""),
         ".control",
         f"tran 1p {stop_s * 1e9:.6g}n 0 {TMAX_PS:g}p",
         "rusage all",
@@ -256,12 +256,13 @@ def measure_code(corner, code, name, stop_s):
     try:
         output = deck.run(corner, name, text)
     except deck.SimulationError:
-        # Where source stepping alone misses the DC point (fast sample 16 did), gmin stepping goes first
-        # in a second try.
+        # Source stepping missed the DC point of 2 of 20 samples at tt after 2,700 to 2,800
+        # iterations, where gmin stepping found it in about 500, as many as source stepping takes
+        # where it succeeds. So gmin stepping goes first, and source stepping is the second try.
         if "operating point could not be simulated" not in (corner.folder / f"{name}.log").read_text():
             raise
-        name = f"{name}_gmin"
-        text, watched = compose(corner, code, stop_s, f"{name}.txt", gmin_stepping=True)
+        name = f"{name}_source"
+        text, watched = compose(corner, code, stop_s, f"{name}.txt", source_stepping=True)
         output = deck.run(corner, name, text)
     after = os.times()
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
