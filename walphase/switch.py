@@ -96,10 +96,13 @@ JOBS_VARIABLE = "WALPHASE_SWITCH_JOBS"
 # line_code then gave (2, 1, 7)). The stage figures (ps) are the range unit, coarse step and fine
 # step of the stage bench, and the arrival (ns) runs from a rising edge at the pad to ph1, less
 # whole periods (at slow from these decks, at tt and fast moved with the line bench's arrival).
+# The fast row's stage figures come from the stage bench of the CI run on commit 1b4cf9f: with
+# the earlier ones (58.96, 14.40 and 0.722 ps) the carry deck's start code (1, 4, 31) came out
+# 23.7 ps longer than they gave, over the 23.1 ps that the check allows.
 CORNERS = {
     "tt": (Code(0, 4, 10), 77.98, 19.66, 0.914, 0.83),
     "slow": (Code(0, 1, 5), 107.09, 25.95, 1.233, 1.14),
-    "fast": (Code(2, 0, 16), 58.96, 14.40, 0.722, 0.70),
+    "fast": (Code(2, 0, 16), 58.93, 14.50, 0.751, 0.70),
 }
 
 # A deck whose start code's line delay is further than this from what the tables predict
