@@ -20,15 +20,15 @@ Vf3 f3 0 pwl(0 0)
 Vf4 f4 0 pwl(0 0)
 
 * The clock starts high, so the latches are closed at the DC point and their
-* state would be arbitrary. Every run starts at code 0, and the latch node sb
-* holds its bit.
-.ic v(xcond.xlatch0.sb)=0 v(xdut.xlatch0.sb)=0 v(xload.xlatch0.sb)=0
-.ic v(xcond.xlatch1.sb)=0 v(xdut.xlatch1.sb)=0 v(xload.xlatch1.sb)=0
-.ic v(xcond.xlatch2.sb)=0 v(xdut.xlatch2.sb)=0 v(xload.xlatch2.sb)=0
-.ic v(xcond.xlatch3.sb)=0 v(xdut.xlatch3.sb)=0 v(xload.xlatch3.sb)=0
-.ic v(xcond.xlatch4.sb)=0 v(xdut.xlatch4.sb)=0 v(xload.xlatch4.sb)=0
-.ic v(xcond.xlatch5.sb)=0 v(xdut.xlatch5.sb)=0 v(xload.xlatch5.sb)=0
-.ic v(xcond.xlatch6.sb)=0 v(xdut.xlatch6.sb)=0 v(xload.xlatch6.sb)=0
+* state would be arbitrary. Every run starts at code 0. A range latch holds its
+* bit on t, the others on their node sb.
+.ic v(xcond.t0)=0 v(xdut.t0)=0 v(xload.t0)=0
+.ic v(xcond.t1)=0 v(xdut.t1)=0 v(xload.t1)=0
+.ic v(xcond.t2)=0 v(xdut.t2)=0 v(xload.t2)=0
+.ic v(xcond.t3)=0 v(xdut.t3)=0 v(xload.t3)=0
+.ic v(xcond.t4)=0 v(xdut.t4)=0 v(xload.t4)=0
+.ic v(xcond.t5)=0 v(xdut.t5)=0 v(xload.t5)=0
+.ic v(xcond.t6)=0 v(xdut.t6)=0 v(xload.t6)=0
 .ic v(xcond.xlatch_c0.sb)=0 v(xdut.xlatch_c0.sb)=0 v(xload.xlatch_c0.sb)=0
 .ic v(xcond.xlatch_c1.sb)=0 v(xdut.xlatch_c1.sb)=0 v(xload.xlatch_c1.sb)=0
 .ic v(xcond.xlatch_c2.sb)=0 v(xdut.xlatch_c2.sb)=0 v(xload.xlatch_c2.sb)=0

@@ -776,54 +776,62 @@ proc draw_tapbuf {} {
 }
 
 # Range latch
+# Two OAI gates, cross-coupled, with the pulse's PMOS next to each output, and the
+# inverter for db
 proc draw_relatch {} {
-    begin_cell relatch {g 0 d 2 sb 4 s 6 nq 8 gb 10 qb 12 q 13}
+    begin_cell relatch {nq 0 nb 1 d 2 db 4 pq 6 pb 7 gb 9 qb 11 q 13}
     set n 0.6
-    place n ng n 0.8 0.13 1
-    place n nk n 0.15 0.5 1
-    place n ns n 1.2 0.13 1
-    place n nq n 1.0 0.13 1
-    place n nqb n 1.5 0.13 1
-    place n nqa n 1.0 0.13 1
+    place n ni n 0.3 0.13 1
+    place n nqk n 3.5 0.13 2
+    place n nqd n 3.5 0.13 2
+    place n nqw n 0.15 0.5 1
+    place n nbk n 3.5 0.13 2
+    place n nbd n 3.5 0.13 2
+    place n nbw n 0.15 0.5 1
     set p 0.6
-    place p pg p 2.4 0.13 2
-    place p pk p 0.15 0.5 1
-    place p ps p 1.8 0.13 2
-    place p pq p 2.4 0.13 2
-    place p pqb p 1.5 0.13 2
-    place p pqa p 1.5 0.13 2
+    place p pi p 0.6 0.13 1
+    place p pqd p 4.6 0.13 2
+    place p pqp p 4.6 0.13 2
+    place p pqk p 0.3 0.13 1
+    place p pbd p 4.6 0.13 2
+    place p pbp p 4.6 0.13 2
+    place p pbk p 0.3 0.13 1
     set width [snap [expr {max($p, $n) + 0.6}]]
 
-    pins ng {d sb}
-    pins pg {d sb d}
-    pins nk {sb vss}
-    pins pk {sb vdd}
-    pins ns {s vss}
-    pins ps {vdd s vdd}
-    pins nq {q vss}
-    pins pq {vdd q vdd}
-    pins nqb {vss nq}
-    pins nqa {nq qb}
-    pins pqb {vdd qb vdd}
-    pins pqa {vdd qb vdd}
-    gate ng g
-    gate pg gb
-    gate nk s
-    gate pk s
-    gate ns sb
-    gate ps sb
-    gate nq s
-    gate pq s
-    gate nqb q
-    gate nqa sb
-    gate pqb q
-    gate pqa sb
+    pins ni {db vss}
+    pins nqk {nq q nq}
+    pins nqd {vss nq vss}
+    pins nqw {vss nq}
+    pins nbk {nb qb nb}
+    pins nbd {vss nb vss}
+    pins nbw {vss nb}
+    pins pi {db vdd}
+    pins pqd {vdd pq vdd}
+    pins pqp {pq q pq}
+    pins pqk {q vdd}
+    pins pbd {vdd pb vdd}
+    pins pbp {pb qb pb}
+    pins pbk {qb vdd}
+    gate ni d
+    gate nqk qb
+    gate nqd db
+    gate nqw qb
+    gate nbk q
+    gate nbd d
+    gate nbw q
+    gate pi d
+    gate pqd db
+    gate pqp gb
+    gate pqk qb
+    gate pbd d
+    gate pbp gb
+    gate pbk q
 
-    set ::anchor(relatch,q) [strip_x nq 0]
-    set ::anchor(relatch,qb) [strip_x nqa 1]
-    set ::anchor(relatch,d) [strip_x ng 0]
-    finish_cell $width {g both gb both} 0
-    foreach net {g gb d q qb} {
+    set ::anchor(relatch,q) [strip_x nqk 1]
+    set ::anchor(relatch,qb) [strip_x nbk 1]
+    set ::anchor(relatch,d) [gate_x ni]
+    finish_cell $width {gb both} 0
+    foreach net {gb d q qb} {
         lassign $::net_span($net) x0 x1
         label_track $net [expr {max($x0, 0.1)}]
     }
@@ -1109,7 +1117,7 @@ proc draw_stage {} {
     for {set i 0} {$i < 7} {incr i} {
         set down [expr {0.5 * ($i % 2)}]
         link [expr {$x_r($i) + $anchor(relatch,q)}] [row_b_y 13] $t_x($i) [track_y 4] [expr {14.6 - $down}]
-        link [expr {$x_r($i) + $anchor(relatch,qb)}] [row_b_y 12] $tb_x($i) [track_y 6] [expr {13.0 - $down}]
+        link [expr {$x_r($i) + $anchor(relatch,qb)}] [row_b_y 11] $tb_x($i) [track_y 6] [expr {13.0 - $down}]
     }
     for {set k 0} {$k < 4} {incr k} {
         link [expr {$x_c($k) + $anchor(clatch,qb)}] [row_b_y 13] \
@@ -1159,9 +1167,9 @@ proc draw_stage {} {
         pulse_b_coarse nand2_2 pulse_coarse and2_2 pulse_b_fine nand2_2 pulse_fine and2_2
         armed nor2_1 delay6 inv_1 delay5 inv_1 delay4 inv_1 delay3 inv_1 delay2 inv_1
         delay1 nand2_1 tap_copy inv_4 ld_b inv_1 ld_hold dlhq_1 tap_in inv_2
-        pulse_b_range nand2_2 pulse_range and2_2
+        pulse_on and2_2 pulse_b_range inv_8
     }
-    set widths {inv_1 1.44 inv_2 1.92 inv_4 2.88 dlhq_1 8.16 nor2_1 1.92 nand2_1 1.92 nand2_2 2.88 and2_2 2.88}
+    set widths {inv_1 1.44 inv_2 1.92 inv_4 2.88 inv_8 4.8 dlhq_1 8.16 nor2_1 1.92 nand2_1 1.92 nand2_2 2.88 and2_2 2.88}
     set west 0
     foreach {name cell} $kit_cells {
         if {$name eq "tap_in"} break
@@ -1207,7 +1215,7 @@ proc draw_stage {} {
     set xs [list [expr {$at(tap_copy) + 2.39}] [expr {$at(delay1) + 1.435}]]
     kit_pin [lindex $xs 0] [expr {$y0 + 1.7}] [level 0.3]
     kit_pin [lindex $xs 1] [expr {$y0 + 1.685}] [level 0.3]
-    foreach group {coarse fine range} {
+    foreach group {coarse fine} {
         set x [expr {$at(pulse_b_$group) + 1.98}]
         kit_pin $x [expr {$y0 + 1.855}] [level 0.3]
         lappend xs $x
@@ -1234,7 +1242,7 @@ proc draw_stage {} {
     # armed
     set xs [list [expr {$at(armed) + 1.41}]]
     kit_pin [lindex $xs 0] [expr {$y0 + 2.7}] [level 3.3]
-    foreach group {coarse fine range} {
+    foreach group {coarse fine} {
         set x [expr {$at(pulse_b_$group) + 0.96}]
         kit_pin $x [expr {$y0 + 1.6675}] [level 3.3]
         lappend xs $x
@@ -1242,16 +1250,24 @@ proc draw_stage {} {
         kit_pin $x [expr {$y0 + 1.67}] [level 3.3]
         lappend xs $x
     }
+    set x [expr {$at(pulse_on) + 0.975}]
+    kit_pin $x [expr {$y0 + 1.67}] [level 3.3]
+    lappend xs $x
     kit_net [level 3.3] $xs
 
+    # Range pulse: the and2 into the inv_8, east of tap_b's level
+    set xs [list [expr {$at(pulse_on) + 1.94}] [expr {$at(pulse_b_range) + 1.3}]]
+    kit_pin [lindex $xs 0] [expr {$y0 + 2.69}] [level 4.3]
+    kit_pin [lindex $xs 1] [expr {$y0 + 1.7}] [level 4.3]
+    kit_net [level 4.3] $xs
+
     # Pulse drivers: pulse_b from the gate down to track 10 of row B, pulse from the and2
-    # down to track 0
+    # down to track 0. The range latches take pulse_b alone, from the inv_8.
     set gap_west [expr {$x_c(3) + $w_clatch}]
     set gap_east $x_r(0)
     set drops [list \
         coarse [expr {$gap_west + 1.4}] [expr {$gap_west + 0.7}] 3.8 4.3 \
-        fine [expr {$x_f(4) - 1.37}] [expr {$x_f(4) - 0.67}] 4.8 5.3 \
-        range [expr {$gap_east - 1.5}] [expr {$gap_east - 0.8}] 3.8 4.3]
+        fine [expr {$x_f(4) - 1.37}] [expr {$x_f(4) - 0.67}] 4.8 5.3]
     foreach {group drop_b drop level_b level_p} $drops {
         set gate_out [expr {$at(pulse_b_$group) + 1.44}]
         kit_pin $gate_out [expr {$y0 + 2.2}] [level $level_b]
@@ -1263,13 +1279,23 @@ proc draw_stage {} {
         draw_link $drop [level $level_p] $drop [row_b_y 0] [level $level_p]
         set pulse_drop($group) [list $drop $drop_b]
     }
+    set drop_b [expr {$gap_east - 1.5}]
+    set gate_out [expr {$at(pulse_b_range) + 3.905}]
+    kit_pin $gate_out [expr {$y0 + 2.7}] [level 3.8]
+    kit_net [level 3.8] [list $gate_out $drop_b]
+    draw_link $drop_b [level 3.8] $drop_b [row_b_y 9] [level 3.8]
+    set pulse_drop(range) [list {} $drop_b]
 
     # Pulse lines of each group along its own latches, ten tracks apart, since they switch
     # against each other
     set spans [list coarse 0 $x_c(3) fine $x_f(4) [expr {$x_f(0) + $w_clatch}] range $x_r(0) $x_last]
     foreach {group x_a x_b} $spans {
         lassign $pulse_drop($group) drop drop_b
-        foreach {index x_drop} [list 0 $drop 10 $drop_b] {
+        set lines [list 0 $drop 10 $drop_b]
+        if {$group eq "range"} {
+            set lines [list 9 $drop_b]
+        }
+        foreach {index x_drop} $lines {
             set y [row_b_y $index]
             set x_from [expr {min($x_a, $x_drop - 0.145)}]
             set x_to [expr {max($x_b + ($group eq "coarse" ? $w_clatch : 0), $x_drop + 0.145)}]
@@ -1277,10 +1303,12 @@ proc draw_stage {} {
         }
     }
 
-    # tap_early rises from the tap buffer's own NMOS column
+    # tap_early rises from the tap buffer's own NMOS column to tap_in and the range and2
     set x_in [expr {$at(tap_in) + 0.445}]
+    set x_range [expr {$at(pulse_on) + 0.4425}]
     kit_pin $x_in [expr {$y0 + 1.685}] [level 5.3]
-    kit_net [level 5.3] [list $x_in $x_early]
+    kit_pin $x_range [expr {$y0 + 0.6825}] [level 5.3]
+    kit_net [level 5.3] [list $x_in $x_early $x_range]
     draw_link $x_early [row_b_y 2] $x_early [level 5.3] [level 5.3]
 
     # The kit row's supply is vdd_load, its own rail along the whole stage

@@ -48,29 +48,36 @@ Xdelay5 delay5 delay4 vdd_load vss sg13g2_inv_1
 Xdelay6 delay6 delay5 vdd_load vss sg13g2_inv_1
 Xarmed armed delay6 ld_b vdd_load vss sg13g2_nor2_1
 
-* pulse drivers, one pair for each latch group beside its latches
+* pulse drivers, one pair for each coarse and fine group beside its latches
 * Each group has its own pulse gate, which drives pulse_b, and an and2_2 beside it
 * for pulse. The pass PMOS that writes a one then opens one stage after the edge
 * reaches the gate, not three, and each gate drives only its own group's lines.
 * Every group's pulse comes from an and2_2 of its own rather than from an
 * inverter behind its heavy pulse_b line. A zero passes through the NMOS, so it
-* is written that much sooner (104 ps at slow for the range group, 120 to 160 ps
-* for the coarse and fine groups with the drawn lines).
-Xpulse_b_range pulse_b_range tap_d armed vdd_load vss sg13g2_nand2_2
-Xpulse_range pulse_range tap_d armed vdd_load vss sg13g2_and2_2
+* is written that much sooner (120 to 160 ps at slow for the coarse and fine
+* groups with the drawn lines).
 Xpulse_b_coarse pulse_b_coarse tap_d armed vdd_load vss sg13g2_nand2_2
 Xpulse_coarse pulse_coarse tap_d armed vdd_load vss sg13g2_and2_2
 Xpulse_b_fine pulse_b_fine tap_d armed vdd_load vss sg13g2_nand2_2
 Xpulse_fine pulse_fine tap_d armed vdd_load vss sg13g2_and2_2
 
+* range pulse, straight from early
+* The range latches take only pulse_b. An and2_2 on early and an inv_8 pull the
+* line down through one wide NMOS. The nand2_2 on tap_d came after tap_in and
+* tap_copy, which also drive the ld latch and the delay chain, and pulled its line
+* down through a stack. The and2_2 adds a gate to early, so the line input's
+* replica tap carries one too.
+Xpulse_on pulse_on tap_early armed vdd_load vss sg13g2_and2_2
+Xpulse_b_range pulse_b_range pulse_on vdd_load vss sg13g2_inv_8
+
 * code latches
-Xlatch0 pulse_range pulse_b_range r0 t0 tb0 vdd vss relatch
-Xlatch1 pulse_range pulse_b_range r1 t1 tb1 vdd vss relatch
-Xlatch2 pulse_range pulse_b_range r2 t2 tb2 vdd vss relatch
-Xlatch3 pulse_range pulse_b_range r3 t3 tb3 vdd vss relatch
-Xlatch4 pulse_range pulse_b_range r4 t4 tb4 vdd vss relatch
-Xlatch5 pulse_range pulse_b_range r5 t5 tb5 vdd vss relatch
-Xlatch6 pulse_range pulse_b_range r6 t6 tb6 vdd vss relatch
+Xlatch0 pulse_b_range r0 t0 tb0 vdd vss relatch
+Xlatch1 pulse_b_range r1 t1 tb1 vdd vss relatch
+Xlatch2 pulse_b_range r2 t2 tb2 vdd vss relatch
+Xlatch3 pulse_b_range r3 t3 tb3 vdd vss relatch
+Xlatch4 pulse_b_range r4 t4 tb4 vdd vss relatch
+Xlatch5 pulse_b_range r5 t5 tb5 vdd vss relatch
+Xlatch6 pulse_b_range r6 t6 tb6 vdd vss relatch
 Xlatch_c0 pulse_coarse pulse_b_coarse c0 coarse_b0 vdd vss clatch
 Xlatch_c1 pulse_coarse pulse_b_coarse c1 coarse_b1 vdd vss clatch
 Xlatch_c2 pulse_coarse pulse_b_coarse c2 coarse_b2 vdd vss clatch
@@ -95,7 +102,9 @@ Xtap tap tap_early out vdd vss tapbuf
 * The load path keeps the estimates of the first grouped drawing, below the drawn values:
 * most of the drawn group lines' capacitance couples neighbouring lines of one group, and
 * put to ground here it timed the code load 74 to 309 ps later than the extracted stage at
-* slow. The stage's own sign-off times the code load on the extracted stage.
+* slow. The stage's own sign-off times the code load on the extracted stage. The range
+* group carries the drawn capacitance of its pulse line and latch outputs to the rails
+* and code lines only, and leaves out their coupling to t, tb and the latches' own nodes.
 XCcoarse coarse vss cparasitic C=1f
 XCout out vss cparasitic C=1f
 XCfwd0 fwd0 vss cparasitic C=0.5f
@@ -112,23 +121,23 @@ XCret4 ret4 vss cparasitic C=0.5f
 XCret5 ret5 vss cparasitic C=0.5f
 XCret6 ret6 vss cparasitic C=0.5f
 XCret7 ret7 vss cparasitic C=0.5f
-XCt0 t0 vss cparasitic C=1f
-XCtb0 tb0 vss cparasitic C=1f
-XCt1 t1 vss cparasitic C=1f
-XCtb1 tb1 vss cparasitic C=1f
-XCt2 t2 vss cparasitic C=1f
-XCtb2 tb2 vss cparasitic C=1f
-XCt3 t3 vss cparasitic C=1f
-XCtb3 tb3 vss cparasitic C=1f
-XCt4 t4 vss cparasitic C=1f
-XCtb4 tb4 vss cparasitic C=1f
-XCt5 t5 vss cparasitic C=1f
-XCtb5 tb5 vss cparasitic C=1f
-XCt6 t6 vss cparasitic C=1f
-XCtb6 tb6 vss cparasitic C=1f
+XCt0 t0 vss cparasitic C=3f
+XCtb0 tb0 vss cparasitic C=3f
+XCt1 t1 vss cparasitic C=3f
+XCtb1 tb1 vss cparasitic C=3f
+XCt2 t2 vss cparasitic C=3f
+XCtb2 tb2 vss cparasitic C=3f
+XCt3 t3 vss cparasitic C=3f
+XCtb3 tb3 vss cparasitic C=3f
+XCt4 t4 vss cparasitic C=3f
+XCtb4 tb4 vss cparasitic C=3f
+XCt5 t5 vss cparasitic C=3f
+XCtb5 tb5 vss cparasitic C=3f
+XCt6 t6 vss cparasitic C=3f
+XCtb6 tb6 vss cparasitic C=3f
 XCtap_d tap_d vss cparasitic C=3f
 XCarmed armed vss cparasitic C=3f
-XCpulse_range pulse_range vss cparasitic C=10f
+XCpulse_on pulse_on vss cparasitic C=2f
 XCpulse_b_range pulse_b_range vss cparasitic C=12f
 XCpulse_coarse pulse_coarse vss cparasitic C=4f
 XCpulse_b_coarse pulse_b_coarse vss cparasitic C=5f

@@ -58,10 +58,13 @@ xline p0 p1 p2 p3 p4 p5 p6 p7 p8 t1 t2 t3 t4 t5 t6 t7 t8 r0_line r1_line r2_line
 * replica tap on the line input, loaded as a stage tap is
 xtap0 t0 t0_early p0 vdd_line vss tapbuf
 xdummy_obuf t0 dummy_phase vdd vdd_out vss obuf
-* The code load pulse meets the tap buffer's second inverter, and each multiplexer
-* meets a tap, with one kit inverter, so their copies here stop at that inverter
-* and its own load (the stage's tap_copy inverter and ld latch on tap_b).
+* The code load pulse meets the tap buffer's second inverter with an inverter and
+* the range group's and2, and each multiplexer meets a tap with one kit inverter,
+* so their copies here stop at those gates and the inverter's own load (the
+* stage's tap_copy inverter and ld latch on tap_b). The and2's other input, armed,
+* is low outside the load window.
 xdummy_pulse_in dummy_tap_b t0_early vdd vss sg13g2_inv_2
+xdummy_pulse_range dummy_pulse_on t0_early vss vdd vss sg13g2_and2_2
 xdummy_pulse_copy dummy_tap_d dummy_tap_b vdd vss sg13g2_inv_4
 xdummy_ld_hold dummy_ld_s vss dummy_tap_b vdd vss sg13g2_dlhq_1
 xdummy_clock_in dummy_clock_b t0 vdd vss sg13g2_inv_1

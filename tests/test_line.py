@@ -50,6 +50,7 @@ def test_the_replica_tap_copies_the_pulse_input():
     inside = tap_loads(stage, "tap_b")
     assert inside[("sg13g2_inv_4", 1)] == 1
     assert tap_loads(replica, "dummy_tap_b") == inside
+    assert tap_loads(replica, "t0_early") == tap_loads(stage, "tap_early")
 
 
 def test_top_keeps_the_line_path_and_leaves_out_the_rest():

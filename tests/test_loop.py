@@ -63,8 +63,8 @@ def test_a_clean_log_has_no_error():
 def test_latch_states_follow_the_code():
     lines = loop.latch_states(loop.Code(2, 1, 5))
     assert len(lines) == 8 * 16
-    assert ".ic v(xdut.xline.xstage3.xlatch1.s)=0" in lines
-    assert ".ic v(xdut.xline.xstage3.xlatch2.s)={vdd}" in lines
+    assert ".ic v(xdut.xline.xstage3.tb1)=0" in lines
+    assert ".ic v(xdut.xline.xstage3.tb2)={vdd}" in lines
     assert ".ic v(xdut.xline.xstage8.xlatch_c0.s)=0" in lines
     assert ".ic v(xdut.xline.xstage8.xlatch_c1.s)={vdd}" in lines
     assert ".ic v(xdut.xline.xstage1.xlatch_f0.s)=0" in lines

@@ -140,10 +140,18 @@ def controller_lines(mode, code, vdd, recount=False):
     ]
 
 
+def latch_low_node(stage, name):
+    """The node of one stage's code latch that is low for a one: a range latch's own tb output in
+    the stage, node s inside every other latch."""
+    if name.removeprefix("xlatch").isdigit():
+        return f"xdut.xline.xstage{stage}.tb{name.removeprefix('xlatch')}"
+    return f"xdut.xline.xstage{stage}.{name}.s"
+
+
 def latch_states(code):
     """Start every stage's code latches at the start code. At the DC point the taps are low, so the
     latches hold whatever ngspice found, and a first edge through range 7 would be overtaken by the
-    second. A latch's node s holds the inverse of its code bit."""
+    second."""
     range_code, coarse, fine = code
     levels = {f"xlatch{unit}": range_code > unit for unit in range(7)}
     levels |= {f"xlatch_c{unit}": coarse > unit for unit in range(4)}
@@ -151,7 +159,7 @@ def latch_states(code):
     lines = []
     for stage in range(1, 9):
         for name, high in levels.items():
-            lines.append(f".ic v(xdut.xline.xstage{stage}.{name}.s)={'0' if high else '{vdd}'}")
+            lines.append(f".ic v({latch_low_node(stage, name)})={'0' if high else '{vdd}'}")
     return lines
 
 

@@ -499,7 +499,7 @@ def source_lines(plan):
 
 
 def latch_node(stage, latch):
-    return f"v(xdut.xline.xstage{stage}.{latch}.s)"
+    return f"v({loop.latch_low_node(stage, latch)})"
 
 
 LATCHES = ([f"xlatch{unit}" for unit in range(7)] + [f"xlatch_c{unit}" for unit in range(4)]
@@ -637,7 +637,7 @@ def left_at(time, values, level, band, start, stop):
 
 
 def held_code(values, number, stage, vdd):
-    """The code that one stage's latches held at read `number`; a latch's node s is low for a one."""
+    """The code that one stage's latches held at read `number`; each latch's read node is low for a one."""
     bits = {latch: values[read_name(number, stage, latch)] < vdd / 2 for latch in LATCHES}
     found = {f"r{unit}": bits[f"xlatch{unit}"] for unit in range(7)}
     found |= {f"c{unit}": bits[f"xlatch_c{unit}"] for unit in range(4)}
