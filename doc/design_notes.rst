@@ -1089,6 +1089,22 @@ A gate column's metal2 ends 0.74 µm above mid, and the via2 pad at that height 
 it. The line stays at 0.85 µm, where the pad still overlaps the column. It cannot go higher without
 a longer column, which would meet the PMOS drain joins 1.3 µm above mid.
 
+**OAI range latch slower behind a nor2_1.** The first schematic of the OAI range latch missed the
+range group's rule by 137.9 ps at slow, against 6.4 ps for the latch it replaced. Its pulse came
+from a nor2_1 on ``tap_b`` and an inv_8, and the NOR's series PMOS took the inv_8's 15 µm of gate
+up so slowly that ``pulse_b_range`` fell 553 ps after ``out`` rose (a probe of the slow deck, run
+by hand). The pulse now comes from an and2_2 on ``early`` ahead of the inv_8, and with the
+latch's stacks widened from 2.4 and 1.5 µm to 3.6 and 2.5 µm the schematic at slow gave +86.8 ps.
+
+**Range pulse line loaded by the holding devices.** On the first drawing of the OAI latch the range
+group kept only −8.7 ps on the extracted stage at slow, and ``pulse_b_range`` held 51.6 fF of
+wiring. The two NMOS that hold the low output between pulses took the pulse line, and their
+metal4 columns climbed across the whole channel to its track, while the stack nodes lay on tracks
+far from their own devices and one of them ran beside the pulse line. The holding NMOS are now
+weak devices gated by the other output, the stack nodes sit on the tracks beside their own
+devices, and the pulse line has empty tracks on both sides: 33.4 fF and +43.5 ps (Stage layout,
+Attempt 3).
+
 Code load by group, stopped moves, gated outputs and power
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1105,11 +1121,13 @@ pulse_b line, 185 to 200 ps after it, so the last latches to land were those wri
 group's pulse now comes from an and2_2 of its own: on the extracted stage at slow the coarse and
 fine margins went from −71.6 and −88.9 ps to +64.7 and +6.1 ps.
 
-**Range group still late on the drawn stage at slow.** The range pulse opens 432 ps after out's
-rise, and the latch needs three gates after its write, so it lands about 870 ps after out's rise
-against 719 ps for the falling edge to reach ``in`` (−171.2 ps). Not mended: two drawn attempts and
-schematic trials of paired range gates did not reach it, and the item is open in
-``signoff/pending``.
+**Range group still late on the drawn stage at slow.** The range pulse opened 432 ps after out's
+rise, and the latch needed three gates after its write, so it landed about 870 ps after out's rise
+against 719 ps for the falling edge to reach ``in`` (−171.2 ps on commit ad1f96d). Two drawn
+attempts and schematic trials of paired range gates did not reach it. The third attempt (commit
+c66f1fe) made the range latch two cross-coupled OAI gates on its pulse_b line alone, which land
+two gates after the pulse, and took the range pulse from an and2_2 on ``early`` and an inv_8. The
+extracted stage now keeps 43.5 ps at slow (Stage layout, Attempt 3).
 
 **Drawn wiring put to ground in the schematic.** Carrying the drawn stage's load path into the
 schematic as capacitance to ground made the schematic's code load 74 to 309 ps later than the

@@ -10,10 +10,11 @@ copies of the stage and leaf schematics that ``make`` writes without the wire es
 (``build/lvs/``). Extraction is capacitance only. The netlists that ``signoff/walphase.toml``
 simulates are unchanged.
 
-The drawn stage is DRC clean and matches its schematic, with 412 devices and 218 nets in netgen's
-final count and 23 ports. It is 185.5 µm by 35.2 µm (6,526 µm²) and holds 792.1 fF of wiring
-(``signoff run signoff/stage.toml`` on commit ad1f96d, SIGNOFF PASS, t0 207.6 ps at slow with the
-planned stage-to-stage wire). With an inverter in place of each coarse and fine and2_2 (commit
+The drawn stage is DRC clean and matches its schematic, with 424 devices and 231 nets in netgen's
+final count and 23 ports. It is 194.5 µm by 35.2 µm (6,843.9 µm²) and holds 872.1 fF of wiring
+(``signoff run signoff/stage.toml`` on commit c66f1fe, SIGNOFF PASS, t0 207.5 ps at slow with the
+planned stage-to-stage wire). With the range latches of the second grouped drawing (commit
+ad1f96d) it was 185.5 µm wide (6,526 µm²) and held 792.1 fF. With an inverter in place of each coarse and fine and2_2 (commit
 03963c4) it held 790.7 fF, and before the pulse logic moved beside the tap buffer it was 185.1 µm
 wide and held 746.2 fF. On the
 extracted stage of commit 21f3289 the stage bench met row ``stage_shortest_drawn`` at every
@@ -40,11 +41,11 @@ The stage is two mirrored rows of drawn cells that share the vdd rail, and a sho
    * - B (mirrored onto A's vdd rail)
      - four coarse latches, a gap, fine latches f4 to f0, a gap, ``tapbuf``, a gap, seven range
        latches
-     - 4 × 8.13, 3.95, 5 × 8.13, 2.60, 12.59, 2.80, 7 × 12.40
+     - 4 × 8.13, 3.95, 5 × 8.13, 2.60, 12.59, 3.10, 7 × 13.69
    * - kit row (0.9 µm above B's vss rail)
      - coarse driver (nand2_2, and2_2), fine driver (nand2_2, and2_2), nor2_1, five inv_1,
-       nand2_1, inv_4, inv_1, dlhq_1, inv_2, range driver (nand2_2, and2_2)
-     - 42.72
+       nand2_1, inv_4, inv_1, dlhq_1, inv_2, range driver (and2_2, inv_8)
+     - 44.64
 
 The head holds every device that the shortest path touches, with the static drivers of its loads at
 its west end. Its parts, west to east:
@@ -117,22 +118,25 @@ before. The enables drop from their gate columns to tracks 4 (``t``) and 6 (``tb
 latch outputs land.
 
 Each range latch sits above its own unit, latch 0 above unit 0 in the head. The range latches are
-12.40 µm wide, wider than a unit, so latches 1 to 6 follow each other 0.2 µm apart, each moved
+13.69 µm wide, wider than a unit, so latches 1 to 6 follow each other 0.2 µm apart, each moved
 east in 0.3 µm steps where its jogs would come too close to its unit's columns, and latch 6 ends
-0.4 µm past the east end of unit 7. Latch 0 starts 2.8 µm east of the tap buffer, and neighbouring
-range latches jog at levels 0.5 µm apart, since a latch can drift more than a unit east of its own.
+9.5 µm past the east end of unit 7, which sets the stage's width. Latch 0 starts 3.1 µm east of the
+tap buffer, and neighbouring range latches jog at levels 0.5 µm apart, since a latch can drift more
+than a unit east of its own.
 The coarse latches sit above their drivers and the fine latches east of them. A latch output drops
 on metal4 from its track to a metal5 jog between the rows and down again to its load's track, at a
 column of its own net, so it crosses no other net's column. The last unit needs no latch, and its
 enables and return input are tied to the rails by a metal2 column 0.4 µm east of the row.
 
-The kit row runs from 46.41 to 89.13 µm. The pulse's input inverter (inv_2) sits right above the
+The kit row runs from 46.41 to 91.05 µm. The pulse's input inverter (inv_2) sits right above the
 tap buffer's ``early`` column, which rises to it on metal4. West of that inverter lie
 the load-enable latch and the common pulse logic, with the delay chain running west, and then the
-fine and coarse drivers. The range driver sits east of it. Each group has its own two load pulse
-lines along its own latches on metal3, ten tracks apart, since they switch against each other. The
-coarse and fine lines come down from the kit row in the 3.95 µm gap between the two groups, the
-range lines in the gap east of the tap buffer. The kit row's supply is ``vdd_load``, a metal1 rail
+fine and coarse drivers. The range driver sits east of it, and ``early`` runs on to its and2_2 on
+the same metal3 level. The coarse and fine groups each have two load pulse lines along their own
+latches on metal3, ten tracks apart, since they switch against each other, and the range group has
+only ``pulse_b_range``, on track 9 with the tracks beside it empty. The coarse and fine lines come
+down from the kit row in the 3.95 µm gap between the two groups, the range line in the gap east of
+the tap buffer. The kit row's supply is ``vdd_load``, a metal1 rail
 along the whole top edge of the stage.
 
 .. list-table::
@@ -184,7 +188,7 @@ Line floorplan
 
 The eight stages are stacked in one column, all in the same orientation, at a pitch of 36.0 µm.
 The drawn stage is 35.18 µm tall, so 0.82 µm is left between one stage's ``vdd_load`` rail and the
-next stage's ``vss`` rail. The column is 185.5 µm wide and 288 µm tall. The line driver ``drv`` sits
+next stage's ``vss`` rail. The column is 194.5 µm wide and 288 µm tall. The line driver ``drv`` sits
 one pitch below stage 1, where a stage 0 would be, and the ninth stage's range unit that loads
 ``p8`` sits one pitch above stage 8, so every stage input sees the same wire. The replica tap
 buffer of the line input sits beside the driver. The detector and both multiplexers are placed
@@ -609,8 +613,10 @@ the drawn stage).
 Code load at slow on the drawn stage
 ------------------------------------
 
-Every group's pulse now comes from an and2_2 of its own, beside the nand2_2 that drives the
-group's pulse_b line, so the NMOS pass gates of every latch open one gate after ``tap_d`` rises.
+In the second grouped drawing every group's pulse came from an and2_2 of its own, beside the
+nand2_2 that drove the group's pulse_b line, so the NMOS pass gates of every latch opened one gate
+after ``tap_d`` rose. The coarse and fine groups keep that driver, and the range group has had its
+own latch and driver since attempt 3 (below).
 The schematic carries the drawn wiring of the load path: the latches' ``sb``, ``s`` and ``nq``
 nodes in the leaf cells, the coarse and fine ``on`` lines in ``cdu`` and ``fine``, and the latch
 outputs, pulse lines, ``tap_early``, ``tap_b``, ``tap_d`` and ``armed`` in the stage's wire
@@ -684,6 +690,14 @@ named, extracted stage at slow, lock code (0, 0, 20), with the planned 3.4 fF st
      - 64.7
      - 6.1
      - 207.61
+   * - 3
+     - range latch of two cross-coupled OAI gates on ``pulse_b_range`` alone, range pulse from an
+       and2_2 on ``early`` and an inv_8
+     - c66f1fe
+     - 43.5
+     - 71.8
+     - 14.3
+     - 207.53
 
 Attempt 2 moved the coarse and fine groups by 136 and 95 ps and cost the range group 12 ps,
 because ``tap_d`` now drives two more gates. Only the range group still misses.
@@ -777,6 +791,148 @@ between fine ``on`` lines), which the schematic puts to ground while the neighbo
 moves mostly switch with it, and the kit's ``cparasitic`` adds 10 % at slow. The schematic
 therefore bounds the drawn code load rather than predicting it.
 
+Attempt 3: the OAI range latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The range latch is now two cross-coupled OAI gates, ``t`` = OAI(``pulse_b_range``, ``db``, ``tb``)
+and ``tb`` = OAI(``pulse_b_range``, ``d``, ``t``), where ``db`` comes from a small inverter on the
+code line. While the pulse line is high each gate inverts the other's output, so the pair holds its
+bit. While it is low, the output whose series PMOS sees a low code input rises one gate after the
+pulse line falls, and the other output falls only after it, through the NMOS that the first one
+drives. For example, a one written over a zero raises ``t`` first and then pulls ``tb`` down, so
+``t`` and ``tb`` still pass through both high while a range unit changes. No output fights the
+write, because the rising output's pull-down is open for the whole pulse. A weak NMOS
+(0.15 µm by 0.5 µm), gated by the other output, holds the low output while the code line differs
+from the stored bit between pulses. The latch lands two gates after the pulse instead of four
+(pass gate, ``s``, ``t`` and the NAND for ``tb``), and it takes no ``pulse_range`` line. It has
+no node ``sb`` or ``s``, so the stage bench starts the range latches on ``t``, and the loop and
+switch decks start and read them on the stage's ``tb`` nets.
+
+The range pulse now comes from an and2_2 on ``early`` and ``armed`` and an inv_8, which pulls the
+line down through one wide NMOS. The nand2_2 on ``tap_d`` came after ``tap_in`` and ``tap_copy``
+and pulled the line down through a stack. ``tap_d`` now drives only the coarse and fine gates,
+which gained 7 and 8 ps at slow. The and2_2 adds one gate to ``early`` and so to the tap buffer's
+second inverter. In a probe of the schematic at slow, run by hand, ``early`` crossed half supply
+4.2 ps later and the tap 7.2 ps later after ``out`` rose than on ad1f96d. The line input's replica
+tap in the top level carries the same and2_2 (its ``armed`` input tied low, as it is outside the
+load window), and the line test checks that the replica's gates on its ``early`` match the
+stage's.
+
+The latch is drawn in the channel style with 14 devices and is 13.69 µm wide. The stack nodes of
+the NMOS side sit on tracks 0 and 1 and those of the PMOS side on tracks 6 and 7, each beside its
+own devices. The pulse line is on track 9 with tracks 8 and 10 empty, ``tb`` on track 11 and ``t``
+on track 13. The drawing went through three versions, all run with ``signoff sim
+signoff/stage.toml stage --corner slow`` on working copies (extracted, range group at slow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - ``pulse_b_range`` (fF)
+     - ``t0`` (fF)
+     - range (ps)
+   * - stacks 3.6 µm (PMOS) and 2.5 µm (NMOS), holding NMOS gated by the pulse line, stack nodes
+       on the old latch's tracks
+     - 51.6
+     - 13.2
+     - −8.7
+   * - stacks 4.6 µm and 3.5 µm, holding NMOS gated by the other output
+     - 35.8
+     - 15.6
+     - 21.3
+   * - the same, with the tracks as above (commit c66f1fe)
+     - 33.4
+     - 12.2
+     - 43.5
+
+The holding NMOS first took the pulse line, and their two metal4 columns per latch climbed across
+the whole channel to it. The stack nodes first lay on the tracks of the old latch's ``sb``, ``s``
+and ``nq``, far from their own devices, and ``nb`` ran beside the pulse line (6.0 fF of coupling).
+
+Extracted figures of attempt 3 come from ``signoff run signoff/stage.toml`` on commit c66f1fe
+(SIGNOFF PASS), schematic figures from ``signoff sim benches/design.toml stage --corner C`` on the
+same commit, each at the lock code that the bench found at its corner, with the planned 3.4 fF
+stage-to-stage wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic
+     - tt, extracted
+     - slow, schematic
+     - slow, extracted
+     - fast, schematic
+     - fast, extracted
+   * - t0 (ps)
+     - 141.90
+     - 145.88
+     - 199.34
+     - 207.53
+     - 103.29
+     - 104.87
+   * - lock code
+     - (0, 4, 12)
+     - (0, 4, 11)
+     - (0, 1, 5)
+     - (0, 0, 20)
+     - (2, 0, 13)
+     - (1, 4, 16)
+   * - range load margin (ps)
+     - 241.3
+     - 201.4
+     - 74.5
+     - 43.5
+     - 377.1
+     - 344.5
+   * - coarse load margin (ps)
+     - 345.7
+     - 240.6
+     - 198.7
+     - 71.8
+     - 565.6
+     - 426.5
+   * - fine load margin (ps)
+     - 395.0
+     - 236.8
+     - 212.3
+     - 14.3
+     - 573.8
+     - 358.0
+   * - ``t`` and ``tb`` both high, rising and falling code (ps)
+     - 56.4, 54.8
+     - 72.2, 71.5
+     - 77.7, 75.4
+     - 100.4, 99.0
+     - 41.5, 40.2
+     - 52.3, 52.1
+
+A probe of the extracted slow stage of c66f1fe, run by hand on a deck of our own (the bench's three
+stages, every range latch taking a one at once), shows where the time now goes, each figure after
+``out`` rose: ``tap_early`` 135 ps, ``pulse_on`` 322 ps, ``pulse_b_range`` 408 ps (at half
+supply), every ``t`` past 90 % by 664 ps and every ``tb`` below 10 % by 671 ps. On ad1f96d the range
+pulse line crossed half supply at 432 ps and ``tb`` at 814 ps (Where the time goes).
+
+At slow the range group gains 214.7 ps on the drawn stage, and every group meets its rule at the
+three corners. The fine group keeps only 14.3 ps at slow. The coarse and fine figures at tt moved
+from 338.3 and 336.7 ps (commit ad1f96d) because the bench found another lock code there, (0, 4, 11)
+against (1, 0, 8). The schematic carries the range group's drawn capacitance to the rails and code
+lines only (the wire estimates of the stage netlist), and at slow it gives the range group 31.0 ps
+more than the extracted stage. The coarse and fine groups keep the first grouped drawing's
+estimates and gain 126.9 and 198.0 ps on the schematic at slow, where the bench also finds another
+lock code, so the schematic is no bound on the drawn code load.
+
+The drawn stage now holds 424 devices and 231 nets in netgen's final count. It is 194.5 µm by
+35.2 µm (6,843.9 µm²) and holds 872.1 fF of wiring, against 6,526 µm² and 792.1 fF on ad1f96d.
+Most of the growth is the range latches, each 1.29 µm wider and with two more devices, whose
+outputs also carry more wiring (12.2 and 13.0 fF on ``t0`` and ``tb0``, against 6.3 and 5.6 fF on
+unit 1's enables on commit 09dd375). The path's nodes hold 3.05 fF (``in``), 6.67 fF
+(``coarse``), 8.65 fF (``n``) and 3.19 fF (``out``), and t0 at slow is 207.53 ps against
+207.61 ps on ad1f96d, so the delay path took no load.
+
+In that run the stage bench took 544 s (tt), 500 s (slow) and 526 s (fast), the three corners side
+by side, and the whole sign-off 9 minutes 14 seconds.
+
 What is left
 ------------
 
@@ -785,22 +941,12 @@ stages to 53.2 µm, and the extracted stage met row ``stage_shortest_drawn`` at 
 (t0 207.6 ps, ``signoff sim signoff/stage.toml stage --corner slow`` on commit 03963c4). The wire
 leaves only 2.4 ps of the row at slow, so nothing may be added to the path's nodes.
 
-The range group's code load is still too late on the drawn stage at slow (−171.2 ps on commit
-ad1f96d, Code load at slow on the drawn stage), while the coarse and fine groups keep 64.7 and
-6.1 ps, the fine group too little to pay for any extra load on ``tap_d``. The range latch needs
-about 170 ps more, from a pulse that opens sooner and from fewer gates after it.
-
-We tried one such latch on the schematic only (same probe as above, on ad1f96d). A small inverter
-on its code line gives the complement, a second pair of pass gates writes it into ``s`` while the
-first writes ``sb``, both inverters of the loop are weak keepers, and ``t`` and ``tb`` come from
-two cross-coupled NAND gates (``t`` from ``s`` and ``tb``, ``tb`` from ``sb`` and ``t``), so
-they stay both high while they change and land two gates after the write instead of three. It
-gave −379.2 ps for the range group against −256.7 ps, because the second pair of pass gates
-doubles the load on both range pulse lines (``pulse_b_range`` crossed half supply 56 ps later and
-``sb`` 52 ps later). Such a latch needs pulse drivers of its own, and a compact drawing in the
-head's style, which would also lose most of the 11.8 fF and 9.0 fF that ``sb`` and ``s`` carry in
-channel tracks and columns. In the channel style it would hold 18 devices a row against 12, and
-seven such latches would not fit in row B east of the tap buffer.
+The range group meets its rule on the drawn stage at slow with 43.5 ps since attempt 3 (commit
+c66f1fe). The fine group is now the tightest, with 14.3 ps at slow, so ``tap_d`` must not take
+more gates. A pass-gate latch that wrote both storage nodes and took its outputs from two
+cross-coupled NAND gates was tried on the schematic of ad1f96d and lost 123 ps to the doubled load
+on both pulse lines. The OAI latch of attempt 3 reaches the same two gates with one pulse line that
+sees only gates.
 
 With the coupling between neighbouring lines of one group left out of the carried wiring, the
 same probe gave −256.7, −9.7 and −106.1 ps, still 74 to 112 ps under the extraction for the coarse
