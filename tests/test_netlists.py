@@ -17,7 +17,7 @@ PORTS = {
     "rdu": ["fi", "fo", "ri", "ro", "t", "tb"],
     "cdu": ["a", "enb"],
     "fine": ["in", "out"] + [f"fb{index}" for index in range(5)],
-    "relatch": ["g", "gb", "d", "q", "qb"],
+    "relatch": ["gb", "d", "q", "qb"],
     "clatch": ["g", "gb", "d", "qb"],
     "drv": ["in", "out"],
     "rx": ["pad", "en", "ck"],
