@@ -192,4 +192,4 @@ C {devices/lab_pin.sym} 5180 -120 0 0 {name=l60 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 5220 -90 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5220 -120 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {as MNqw} 5290 -140 0 0 0.2 0.2 {}
-T {Loads while gb is low: q = OAI(gb, db, qb) and qb = OAI(gb, d, q), cross-coupled inverters in between. The output that rises comes first and the other falls after it, so t and tb are both high while a range unit changes.} 0 150 0 0 0.25 0.25 {}
+T {Loads while gb is low: q = OAI(gb, db, qb) and qb = OAI(gb, d, q), which act as cross-coupled inverters between pulses. The output that rises comes first and the other falls after it, so t and tb are both high while a range unit changes.} 0 150 0 0 0.25 0.25 {}
