@@ -109,15 +109,18 @@ resets to 21.
 Figures
 -------
 
-Every figure below is from the whole CI run of 2026-12-23 on commit ec34903 (the run on commit
-65ce654, with the same code, gave the same figures), on the schematics
-with estimated wire loads (the stage's pulse lines at their drawn values). Block figures are from the decks that the model bench runs at each
-corner; the model rows are the phase-domain model fitted to those decks, with the controller RTL in
-Icarus; the loop rows are the specification's split run, whose transistor runs start in lock (a
-three-cycle probe, then ten cycles one fine step off lock and ten at lock) and whose settling run
-is the model's; the switch rows are short decks of the top level at 533 MHz in which the codes make
-the controller's largest moves, and the exchange and a range carry come at eight instants of the
-period (no range carry at slow, where 533 MHz locks three coarse steps below one).
+Every figure below is from the whole CI run of 2026-12-23 on commit 1b4cf9f, on the schematics with
+estimated wire loads, except the switch bench at fast, which comes from ``signoff sim`` on commit
+08052af after its table was renewed. Block figures are from the decks that the model bench runs at
+each corner. The model rows are the phase-domain model fitted to those decks, with the controller
+RTL in Icarus. The loop rows are the specification's split run, whose transistor runs start in lock
+(a three-cycle probe, then ten cycles one fine step off lock with the timed recount due, ten cycles
+at lock in service, and six cycles at the fine-heavy lock code of range 0 for the harmonic check),
+and whose settling run is the model's. The switch rows are short decks of the top level at 533 MHz
+in which the codes make the controller's largest moves. The exchange and a range carry come at
+eight instants of the period (no range carry at slow, where 533 MHz locks below a range step), and
+two ramp decks play the controller's way from (1, 0, 0) and (0, 4, 0) to the lock code with the
+outputs closed (one at slow, where both are stopped moves).
 
 .. list-table:: Block figures (model bench's decks, schematic)
    :header-rows: 1
@@ -127,49 +130,45 @@ period (no range carry at slow, where 533 MHz locks three coarse steps below one
      - tt
      - fast
    * - stage shortest path t0, mean of both edges (ps)
-     - 194.61
-     - 138.93
-     - 101.47
+     - 199.41
+     - 141.95
+     - 103.33
    * - stage longest path (ps)
-     - 1093.8
-     - 796.6
-     - 596.8
+     - 1101
+     - 801.3
+     - 599.7
    * - range unit / coarse step / fine step (ps)
-     - 107.1 / 25.95 / 1.233
-     - 78.0 / 19.66 / 0.914
-     - 59.0 / 14.40 / 0.722
+     - 107.3 / 26.00 / 1.291
+     - 78.4 / 19.70 / 0.950
+     - 58.9 / 14.50 / 0.751
    * - fine steps per coarse step
-     - 21.1
-     - 21.5
-     - 19.9
+     - 20.1
+     - 20.7
+     - 19.3
    * - fine range over largest coarse step
-     - 1.46
-     - 1.43
      - 1.52
-   * - narrowest output pulse while the range steps (ps)
-     - 758
-     - 872
-     - 896
-   * - code load margin (ps)
-     - 21.6
-     - 285.1
-     - 461.3
-   * - TDC tap (ps), capture offset (ps)
-     - 403.7, 126.4
-     - 293.1, 90.8
-     - 216.6, 61.8
-   * - TDC count at 533 / 400 / 266 MHz
-     - 4 / 5 / 8
-     - 6 / 8 / 12
-     - 8 / 11 / 17
+     - 1.48
+     - 1.58
+   * - code load margin, range / coarse / fine (ps), before the OAI range latch
+     - −6.4 / 192.6 / 205.3
+     - 185.9 / 341.8 / 393.6
+     - 331.8 / 510.0 / 557.1
+   * - TDC tap (ps), count at 533 MHz
+     - 403.7, 4
+     - 293.1, 6
+     - 216.6, 8
    * - detector offset, window (ps)
      - −0.5, −16.5 to 17.5
      - −0.5, −16.5 to 17.5
-     - 0.5, −16.5 to 16.5
+     - 0.5, −15.5 to 16.5
    * - update clock divide ratio
      - 4
      - 4
      - 4
+
+With the OAI range latch (commit c66f1fe, stage bench of ``benches/design.toml``, schematic) the
+code load margins are 74.5 / 198.7 / 212.3 ps at slow, 241.3 / 345.7 / 395.0 ps at tt and
+377.1 / 565.6 / 573.8 ps at fast.
 
 .. list-table:: Phase-domain model (model bench)
    :header-rows: 1
@@ -183,25 +182,21 @@ period (no range carry at slow, where 533 MHz locks three coarse steps below one
      - 0
      - 0
    * - cases of frequency and preset code (≥ 51)
-     - 2926
-     - 2967
-     - 2932
+     - 2923
+     - 2968
+     - 2934
    * - reference cycles from reset to lock, worst (≤ 200)
-     - 189
-     - 176
-     - 175
+     - 124
+     - 133
+     - 172
    * - reference cycles to relock after standby with 10 °C of drift, worst (≤ 64)
      - 23
-     - 46
-     - 25
+     - 44
+     - 39
    * - out-of-band references without err or with a wrong lock (0), of cases (≥ 4)
      - 0 of 17
      - 0 of 17
      - 0 of 17
-   * - line drift of the stage over temperature (ppm/°C)
-     - 183
-     - 328
-     - 186
 
 .. list-table:: Closed loop, split run (loop bench)
    :header-rows: 1
@@ -215,50 +210,112 @@ period (no range carry at slow, where 533 MHz locks three coarse steps below one
      - 1
      - 1
    * - line delay in periods (0.95 to 1.05)
-     - 0.9990
-     - 0.9974
-     - 0.9982
+     - 0.9992
+     - 0.9971
+     - 0.9971
    * - static phase error, mean over the dither (±30 ps)
-     - −1.8
-     - −4.8
-     - −3.4
+     - −1.6
+     - −5.4
+     - −5.5
    * - dither at the line output, peak to peak (≤ 40 ps)
-     - 10.3
+     - 10.1
      - 7.8
-     - 5.8
-   * - supply power at lock (≤ 6 mW at tt, missed)
-     - 5.04
-     - 6.15
-     - 7.47
+     - 5.9
+   * - supply power in service (≤ 6 mW at tt)
+     - 4.74
+     - 5.66
+     - 6.85
    * - strobe after the clock edge, less T/4 (±30 ps)
-     - −2.3
-     - 0.2
-     - −1.4
+     - −4.3
+     - 0.8
+     - 0.7
    * - duty cycle error of clock and strobe (≤ 3 %)
-     - 1.00
-     - 0.55
-     - 0.57
+     - 1.36
+     - 0.46
+     - 0.44
    * - model against transistors on a one-step phase step (≤ 20 %)
-     - 0.3
-     - 7.3
-     - 8.7
+     - 1.3
+     - 8.1
+     - 7.8
    * - TDC count read on transistors / in the model
      - 4 / 4
      - 6 / 6
      - 8 / 8
    * - probe: line error at the model's lock code (ps)
-     - 10.8
-     - 12.5
-     - −24.9
-   * - harmonic check at lock: flags raised after the first update / least time from its clock
-       to an edge of a flop's input (ps)
-     - 0 / 122
-     - 0 / 192
-     - 0 / 148
+     - −9.3
+     - 4.3
+     - −51.7
+   * - harmonic check: one-period margin / 1.5-period margin / tap 5 hold, worst of the hold
+       and harmonic runs (ps)
+     - 185.4 / 165.1 / 447.5
+     - 210.4 / 138.5 / 343.7
+     - 211.7 / 138.5 / 317.5
+   * - fine-heavy lock code of the harmonic run, and its reference (MHz)
+     - (0, 0, 26), 529.9
+     - (0, 4, 26), 503.3
+     - (2, 0, 26), 520.8
    * - lock code (range, coarse, fine)
-     - (0, 1, 9)
-     - (0, 4, 14)
-     - (2, 0, 22)
+     - (0, 0, 25)
+     - (1, 0, 14)
+     - (2, 0, 18)
+
+Power in service is the hold window at lock with one recount's energy spread over the 256
+reference cycles between recounts. Each block has its own supply in the top level, sensed on its
+own in the loop deck:
+
+.. list-table:: Supply power by block at 533 MHz in service (loop bench, hold window, mW)
+   :header-rows: 1
+
+   * - block
+     - slow
+     - tt
+     - fast
+   * - line driver, stages and tap buffers (``vdd_line``)
+     - 1.661
+     - 2.122
+     - 2.846
+   * - output buffers into 50 fF (``vdd_out``)
+     - 1.085
+     - 1.230
+     - 1.388
+   * - multiplexers (``vdd_mux``)
+     - 0.729
+     - 0.844
+     - 0.971
+   * - load pulses, code line buffers, load window (``vdd_load``)
+     - 0.592
+     - 0.683
+     - 0.760
+   * - detector (``vdd_pd``)
+     - 0.436
+     - 0.504
+     - 0.570
+   * - divider, line gate and control buffers (``vdd``)
+     - 0.109
+     - 0.124
+     - 0.141
+   * - receiver (``vdd_rx``)
+     - 0.075
+     - 0.084
+     - 0.095
+   * - TDC, idle (``vdd_tdc``)
+     - 0.043
+     - 0.048
+     - 0.055
+   * - hold window in all
+     - 4.729
+     - 5.640
+     - 6.826
+   * - recount energy (pJ), spread over 256 cycles
+     - 7.02
+     - 8.34
+     - 9.68
+   * - in service, row ``power``
+     - 4.744
+     - 5.657
+     - 6.846
+
+The controller's power is not in these figures; it comes with its routed design.
 
 .. list-table:: Code moves at 533 MHz (switch bench)
    :header-rows: 1
@@ -267,32 +324,35 @@ period (no range carry at slow, where 533 MHz locks three coarse steps below one
      - slow
      - tt
      - fast
-   * - narrowest output pulse while the codes move and the select changes (≥ 650 ps)
-     - 729.1
-     - 785.0
-     - 847.8
+   * - narrowest output pulse while the codes move, the select changes and the ramps run (≥ 650 ps)
+     - 743.2
+     - 795.5
+     - 844.6
+   * - narrowest pulse in the ramp decks (ps)
+     - 895.4
+     - 795.5
+     - at least 844.6
    * - clock and strobe delay over exchanges and range carries, peak to peak (≤ 40 ps)
-     - 4.9
-     - 15.7
-     - 18.7
+     - 11.6
+     - 16.8
+     - 13.5
    * - instants of the code change swept, moves run
-     - 8, 14
-     - 8, 22
-     - 8, 22
+     - 8, 19
+     - 8, 26
+     - 8, 26
    * - code lines settled before ld rises (ps)
-     - 711
-     - 527
-     - 397
+     - 696
+     - 516
+     - 393
    * - ld down before the next move (ps)
-     - 1615
-     - 1807
-     - 1936
+     - 2894
+     - 3272
+     - 3516
 
 The logic bench (cocotb on Icarus around the model's plant, typed-in figures of each corner) ran
-65 cases with no failure and two listed misses (a dead fine stage at 400 MHz, where lock at one
-period is right, and a ramp step that shortens the fitted line by 1.248 coarse steps at fast), six
-cases where calibration cannot succeed (err, never lock), and no unknown output bit of 38 in or
-after reset.
+72 cases with no failure and one listed miss (a dead fine stage at 400 MHz, where lock at one
+period is right), six cases where calibration cannot succeed (err, never lock), and no unknown
+output bit of 41 in or after reset.
 
 The whole loop on transistors for 150 ns from preset codes (``make loop-full``) ran at tt on
 2026-12-21 on commit 5c05d2d, before the load enable, the tap buffers and the present multiplexer:
@@ -301,18 +361,18 @@ it locked, with a static phase error of −2.8 ps, a dither of 7.0 ps and 4.63 m
 notes. It has not been run on this design.
 
 Phase spacing under mismatch (line bench, 20 fixed-seed samples at the corner's lock code, no
-per-phase trim): worst adjacent spacing error 12.2 ps at tt in the CI run (none of 20 samples over
-15 ps). Slow and fast were not run on this design; on commit 71931c4, before the load pulse was
-resized, they gave 20.6 ps (2 over) and 8.5 ps.
+per-phase trim): worst adjacent spacing error 12.9 ps at tt in the CI run (none of 20 samples over
+15 ps). Slow and fast were not run on this design.
 
 Random jitter
 -------------
 
 Added random jitter at the strobe output is an estimate, not a simulated jitter: device noise from
-``.noise`` at the bias points of a cycle, weighted by the impulse sensitivity from 46 charge kicks
-in one transient, integrated from 10 kHz to half the reference (the notes "Random jitter at the strobe output"). At slow
-and 533 MHz it is 0.849 ps rms on the strobe's falling edge and 0.834 ps on its rising edge
-(limit 4 ps), on the schematic with estimated wire loads. The blocks add in power:
+``.noise`` at the bias points of a cycle, weighted by the impulse sensitivity from 48 charge kicks
+in one transient, integrated from 10 kHz to half the reference (the notes "Random jitter at the
+strobe output"). At slow and 533 MHz it is 0.837 ps rms on the strobe's falling edge and 0.828 ps
+on its rising edge (limit 4 ps), on the schematic with estimated wire loads, in the CI run on
+commit 1b4cf9f. The blocks add in power:
 
 .. list-table:: Random jitter estimate by block, slow, strobe fall (model bench)
    :header-rows: 1
@@ -324,61 +384,50 @@ and 533 MHz it is 0.849 ps rms on the strobe's falling edge and 0.834 ps on its 
    * - line driver (drv)
      - 0.121
    * - six stages
-     - 0.459
+     - 0.438
    * - tap buffer (t6)
-     - 0.242
+     - 0.238
    * - strobe multiplexer (smux)
-     - 0.623
+     - 0.624
    * - output buffer (obuf)
      - 0.059
    * - strobe, fall
-     - 0.849
+     - 0.837
 
-The thermal part is 0.802 ps and the flicker part 0.280 ps.
+The thermal part is 0.791 ps and the flicker part 0.276 ps.
 
 Layout
 ------
 
 The delay stage is drawn in Magic from the kit's MOS generators and kit cells, and signed off on
-its own in ``signoff/stage.toml`` (SIGNOFF PASS in the CI runs on commits 65ce654 and ec34903): the kit's KLayout
-DRC deck, LVS (443 devices after merged fingers, 22 ports), capacitance-only extraction, a planted
-layout slip that LVS catches, and the stage bench on the extracted stage. The devices of the
-shortest path and the range units are drawn in the style of standard cells.
+its own in ``signoff/stage.toml`` (``signoff run`` on commit c66f1fe, SIGNOFF PASS): the kit's
+KLayout DRC deck, LVS (424 devices, 231 nets), capacitance-only extraction, a planted layout slip
+that LVS catches, and the stage bench on the extracted stage with the planned stage-to-stage wire.
 
 .. list-table::
    :header-rows: 1
 
-   * - drawn stage (extracted, stage bench)
+   * - drawn stage (extracted, stage bench, commit c66f1fe)
      - slow
      - tt
      - fast
    * - t0, row ``stage_shortest_drawn`` (≤ 210 ps)
-     - 202.9
-     - 142.9
-     - 103.1
-   * - range unit (ps), schematic in brackets
-     - out of order (see below)
-     - 80.4 (78.0)
-     - 59.1 (59.0)
-   * - coarse step / fine step (ps)
-     - 25.59 / 1.175
-     - 19.18 / 0.866
-     - 14.04 / 0.680
-   * - code load margin (ps)
-     - −168.5
-     - 176.3
-     - 388.0
+     - 207.5
+     - 145.9
+     - 104.9
+   * - code load margin, range / coarse / fine (ps)
+     - 43.5 / 71.8 / 14.3
+     - 201.4 / 240.6 / 236.8
+     - 344.5 / 426.5 / 358.0
 
-The stage is 185.1 µm by 35.2 µm (6,510 µm²) and holds 746 fF of wiring. Eight stages come to
-about 0.052 mm² before the TDC, detector, multiplexers, buffers and the controller. At slow the
-code load of the drawn stage ends after the falling edge has entered it, so the bench's range
-points there take the next point's code; that, and the wire between stages, keep the drawn stage
-out of the benches of walphase for now. The figures of the rest of this datasheet come from the
+The stage is 194.5 µm by 35.2 µm (6,843.9 µm²) and holds 872.1 fF of wiring. Eight stages come to
+about 0.055 mm² before the TDC, detector, multiplexers, buffers and the controller. The drawn stage
+is not yet in the benches of walphase, so the figures of the rest of this datasheet come from the
 schematics.
 
 Not met or not built yet
 ------------------------
 
-Phase spacing under mismatch at tt and slow (above), the extracted stage in the benches of
-walphase, the second planted circuit fault, the controller's flow and the IP's total power with it,
-and the stretch benches; ``signoff/pending`` lists each with its reason.
+The extracted stage in the benches of walphase, the controller's flow and the IP's total power with
+it, the stretch benches, and CI within 45 minutes (85 minutes in the run on commit 1b4cf9f);
+``signoff/pending`` lists the rows with their reasons.

@@ -156,74 +156,73 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of 2026-12-23 on commit ec34903 (``.ci/run`` in a fresh clone with an empty HOME,
-8 cores, no other simulation on the machine) took 2,410 s, 40.2 minutes, within the 45 minutes
-that CI must keep to but over the aim of 30. Its verdicts were SIGNOFF PASS for the stage and
-SIGNOFF OPEN for walphase, with every fault caught. ``make test`` runs pytest beside ``signoff run``
-on each configuration. signoff runs the benches in the order of the specification's rows, eight
-runs at a time, and the planted faults after them. The spec part of the walphase run took 1,925 s
-and its faults 479 s. The stage's sign-off runs at nice 10, so its extracted bench waits for the
-cores that walphase leaves idle and ends a little after walphase's loop benches. The times are wall
-times of each bench and corner, from the birth of its run folder to its last file, with the machine
-shared by everything else that ran.
+The whole CI run of 2026-12-23 on commit 1b4cf9f (``.ci/run`` in a fresh clone with an empty
+HOME, 8 cores) took 5,097 s, 85.0 minutes, far over the 45 minutes that CI must keep to. It used
+32,180 s of CPU in all, and a stage drawing run of 1 to 3 ngspice threads shared the machine for
+most of it, so its wall times are long by roughly that share. Its verdicts were SIGNOFF PASS for
+the stage and SIGNOFF FAIL for walphase, whose switch bench stopped at fast on a stale table (Switch
+bench below). The spec part of the walphase run took 3,635 s and its faults 1,444 s, with every
+fault caught. signoff runs the benches in the order of the specification's rows, eight runs at a
+time, and the planted faults after them; the two circuit faults rerun the model bench at tt and
+slow side by side and then at fast. The times are wall times of each bench and corner, from the
+birth of its run folder to its last file.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - corner
+     - start (s)
      - wall time (s)
-   * - stage (stage), DRC of the stage and its driver, at ``nice`` 10
-     - no corner
-     - 127
-   * - stage (stage), LVS and extraction, at ``nice`` 10
-     - no corner
-     - 29, 27
    * - stage (stage), on the extracted stage, at ``nice`` 10
      - tt, slow, fast
-     - 1,721, 1,698, 1,705
-   * - planted layout fault (stage: LVS of the faulty copy)
+     - 1
+     - 3,519, 3,470, 3,490
+   * - stage (stage), DRC, LVS and extraction
      - no corner
-     - 6
+     - 0
+     - 199, 35
    * - model (walphase)
-     - tt
-     - 370
-   * - model (walphase), with the random jitter estimate
-     - slow
-     - 530
-   * - model (walphase)
-     - fast
-     - 375
+     - tt, slow (with the jitter estimate), fast
+     - 0
+     - 574, 702, 603
    * - loop (walphase)
+     - tt, slow, fast
+     - 0
+     - 3,222, 2,973, 3,070
+   * - line (walphase), 20 mismatch samples
      - tt
-     - 1,512
-   * - loop (walphase)
-     - slow
-     - 1,451
-   * - loop (walphase)
-     - fast
-     - 1,437
-   * - line (walphase), 20 mismatch samples, each
-     - tt
-     - 55 to 355, 2,165 in all
-   * - switch (walphase), from 603 s
-     - tt
-     - 1,276
-   * - switch (walphase), from 672 s
-     - slow
-     - 1,137
-   * - switch (walphase), from 680 s
-     - fast
-     - 1,246
+     - from 574
+     - 84 to 961 each, 4,032 in all, the last ending at 1,782
+   * - switch (walphase)
+     - tt, slow, fast
+     - 906, 921, 1,008
+     - 2,392, 2,272, 2,627
    * - logic (walphase)
      - no corner
-     - 42
-   * - pytest (beside the sign-off, at ``nice`` 5)
-     - no corner
-     - 104
-   * - planted faults (walphase: the model bench at three corners for the TDC fault, the logic bench for the other)
+     - 1,299
+     - 100
+   * - planted faults (walphase: the model bench at three corners for each circuit fault, the logic
+       bench for the logic fault)
      - every corner
-     - 479
+     - 3,635
+     - 1,444
+
+The loop's step and hold decks took 725 to 877 s of CPU each, the switch's sweep decks about
+1,200 s and its glitch deck about 720 s, and a model bench about 830 s at a corner (stage deck
+255 s, detector 205 s, TDC 200 s). The time grew from the 2,410 s of the run on commit ec34903
+through the harmonic run in the loop bench, the two ramp decks a corner in the switch bench, the
+second circuit fault (three more model benches) and two line samples whose DC points source stepping
+missed after 173 and 572 s. The line bench now takes gmin stepping first. A loop deck with its step
+limit at 20 ps in place of 10 ps took 42 % fewer time points, but moved the phase error at tt from
+−5.4 to +12.9 ps and the strobe's quarter from 0.8 to −12.1 ps (hold run of that CI run, rerun
+alone), so the loop decks keep 10 ps. CI over 45 minutes is open: the next step is to cut the cost
+of a time point (the TDC is left out of the decks that do not count) and to share decks between
+the faults' model benches.
+
+The CI run of 2026-12-23 on commit ec34903 took 2,410 s (spec 1,925 s, faults 479 s), with the
+loop benches at 1,437 to 1,512 s, the switch bench at 1,137 to 1,276 s, the line samples at 2,165 s
+in all and the stage's extracted bench at 1,698 to 1,721 s.
 
 The run on commit 65ce654, whose code is that of ec34903, took 2,523 s with the same figures
 (walphase's spec 2,093 s, its faults 424 s, the stage's extracted bench 1,895 to 1,915 s).
@@ -1173,3 +1172,25 @@ rise-fall difference, which spans −14 to +19 ps a stage over the lock codes, s
 met both the 145 ps and the 120 ps bounds at every code (121.2 ps at slow's fine-heavy code with the
 line gate). Tap 3's flop now samples tap 3 inverted on the reference's falling edge, so only rising
 tap edges lie near its clock.
+
+CI runs on the grouped code load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Planted coarse switch fault not in the netlist.** The fault patches the coarse unit's schematic,
+but its copy of the project carries the netlists already built, so the CI run on commit dfa5e3b
+simulated the unchanged coarse unit and ``fine_overlap`` passed at every corner. The fault now
+remakes that netlist in its copy, and the CI run on commit 1b4cf9f caught it (0.755 to 0.812).
+
+**Switch tables stale at fast.** In the CI run on commit 1b4cf9f the carry deck's start code
+(1, 4, 31) came out 23.7 ps longer than the fast row of the switch bench's tables gave, over the
+23.1 ps that the bench allows, once the multiplexer branches ran every chain again. The fast row
+now holds the stage figures of that run's stage bench, and the switch bench at fast on commit
+08052af passed with 16.8 ps (narrowest pulse 844.6 ps, exchange 13.5 ps).
+
+**Line samples without a DC point.** Source stepping missed the DC point of 2 of the 20 line
+samples at tt after 2,720 and 2,837 iterations (173 and 572 s), where gmin stepping found it in
+about 500, as many as source stepping takes where it succeeds. Gmin stepping now goes first.
+
+**A longer step limit in the loop decks.** At 20 ps in place of 10 ps the hold run at tt moved its
+phase error by 18 ps and the strobe's quarter by 13 ps, so the loop decks keep 10 ps (Time of
+each bench in CI).

@@ -464,11 +464,13 @@ repeats those of CI.
        (five updates from decision to restart).
      - The stage bench prints ``range_load_margin_ps``, ``coarse_load_margin_ps`` and
        ``fine_load_margin_ps`` at the 533 MHz lock code and through a stopped move from (7,4,31).
-       On the extracted stage (``signoff run signoff/stage.toml``, commit ad1f96d): range, coarse
-       and fine 93.5, 338.3 and 336.7 ps at tt, 250.3, 424.9 and 356.1 ps at fast, and at slow
-       −171.2, 64.7 and 6.1 ps. The range group at slow is not met after two drawn attempts
-       (``signoff/pending``). The logic bench's stopped-move cases (harmonic drop at 533 MHz, failed
-       check, override release) and its scan of all 61 stopped moves of the controller cases.
+       The range latch is now two cross-coupled OAI gates written by ``pulse_b`` alone, from an
+       and2_2 on ``early`` and an inv_8 (the third drawn attempt). On the extracted stage
+       (``signoff run signoff/stage.toml``, commit c66f1fe): range, coarse and fine 201.4, 240.6
+       and 236.8 ps at tt, 43.5, 71.8 and 14.3 ps at slow, and 344.5, 426.5 and 358.0 ps at fast;
+       the two attempts before it left the range group at −159.0 and −171.2 ps at slow. The logic
+       bench's stopped-move cases (harmonic drop at 533 MHz, failed check, override release) and its
+       scan of all 61 stopped moves of the controller cases.
    * - N2
      - major
      - Narrow pulses at the phase outputs on codes far from lock (ph8 605 ps high at (0,4,0) at
@@ -482,7 +484,9 @@ repeats those of CI.
        start code and needs no change to the stage.
      - The obuf bench's sweep of the enable over 64 instants (narrowest pulse 937.1, 937.2 and
        936.3 ps at tt, slow and fast, commit 83c5dab). The switch bench's ramp decks from (1,0,0)
-       and (0,4,0) to the lock code at every corner, in row ``glitch_free``.
+       and (0,4,0) to the lock code at every corner, in row ``glitch_free``: the narrowest ramp
+       pulse was 795.5 ps at tt and 895.4 ps at slow (CI run on commit 1b4cf9f) and no pulse at fast
+       was under 844.6 ps (``signoff sim`` of the switch bench on commit 08052af).
    * - N3
      - major
      - No floorplan of the line, so the decks' wire estimates matched none, and a side-by-side row
@@ -500,11 +504,12 @@ repeats those of CI.
        pulse, and no bench said where the power went.
      - A supply for each block in the top level, sensed on its own in the loop deck. A load window
        of one reference cycle and a third of a period. The hold run starts in service, and row
-       power is its window with one recount's energy spread over 256 cycles. The clock
-       multiplexer's branches of an unused parity stop.
-     - Row ``power`` and the loop bench's ``power_*_mw`` figures: 4.776 mW at tt in service before
-       the output gate (loop bench, commit c314399); the figures of the CI run are in the
-       datasheet.
+       power is its window with one recount's energy spread over 256 cycles. Stopping the
+       multiplexer chains of an unused parity was tried and taken out again, since it narrowed the
+       strobe's hand-over at slow.
+     - Row ``power`` and the loop bench's ``power_*_mw`` figures: 5.657 mW at tt in service (hold
+       window 5.640 mW and a recount of 8.34 pJ), of which the line takes 2.122 mW and the outputs
+       1.230 mW (CI run on commit 1b4cf9f, schematic); power by block is in the datasheet.
    * - N5
      - major
      - The harmonic check could flag a correct lock at slow: 83.8 ps of separation at 488 MHz,
@@ -513,5 +518,7 @@ repeats those of CI.
        tap edges, which the stage's rise-fall difference does not move, lie near its clock. The
        copy is two delay cells and an inverter with a 5 fF trim.
      - The loop bench's hold run and a six-cycle harmonic run at the shortest fine-heavy lock code
-       in the band, at every corner (``harmonic_margin_worst_ps``): 137.2, 159.6 and 138.2 ps at
-       tt, slow and fast (commit c314399), with the one-period margin at slow's (0,1,26) 208.6 ps.
+       in the band, at every corner (``harmonic_margin_worst_ps``): 138.5, 165.1 and 138.5 ps at
+       tt, slow and fast, set by the 1.5-period margin against its 120 ps bound, with the
+       one-period margin at least 185.4 ps and tap 5's hold at least 317.5 ps (CI run on commit
+       1b4cf9f, schematic).

@@ -11,9 +11,11 @@ measuring the period first: a TDC built from replica range units counts one refe
 range code is set from the count so that the line starts below one period, and a fixed-step search
 climbs to the first early-to-late crossing. A bang-bang detector then holds the line there one fine
 step at a time, and its dead-zone window tells lock. Codes the controller did not find itself are
-checked against a fresh count first. While locked, a harmonic check in the detector samples taps 3
-and 5 on the line input's rise, and a reference that jumps so that the line no longer spans one
-period drops lock at once and starts a new count.
+checked against a fresh count first. While locked, a harmonic check in the detector samples tap 5
+on the line input's rise and tap 3, inverted, on its fall, and a reference that jumps so that the
+line no longer spans one period drops lock at once and starts a new count. A move that shortens
+the line by more than a climb step is made with the line stopped, and the outputs stay closed
+until lock.
 
 ```
  ref_in ──► rx ──┬──► drv ─► stage1 ─► stage2 ─► … ─► stage8
@@ -27,65 +29,68 @@ period drops lock at once and starts a new count.
 
 ## Results
 
-Figures of the whole CI run of 2026-12-23 on commit ec34903 (`HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone, 2,410 s, 40.2 minutes), with the verdicts SIGNOFF PASS for the drawn stage
-(`signoff/stage.toml`) and SIGNOFF OPEN for walphase: every unmet row and every part not built yet
-is in `signoff/pending`, and the three planted faults are caught. The run on commit 65ce654,
-whose code is the same, gave the same figures in 2,523 s. The stage's row is judged on its
-extracted layout. Every walphase transistor figure is from the schematics, with wire loads
-estimated, except the pulse lines of the stage, which carry their drawn values. Model figures come
-from the phase-domain model fitted to the block benches of the same run at each corner, with the
-controller RTL in Icarus.
+Figures of the whole CI run of 2026-12-23 on commit 1b4cf9f (`HOME=$(mktemp -d) bash .ci/run` in a
+fresh clone, 5,097 s, 85.0 minutes, over the 45 minutes that CI must keep to; see the design notes,
+Time of each bench in CI). Its verdicts were SIGNOFF PASS for the drawn stage
+(`signoff/stage.toml`) and SIGNOFF FAIL for walphase, because the switch bench stopped at fast on a
+stale table; with the table renewed, the switch bench at fast (`signoff sim`, commit 08052af) met
+both of its rows, and that run's figures stand in the fast column. The three planted faults were
+caught. Every walphase transistor figure is from the schematics, with wire loads estimated. Model
+figures come from the phase-domain model fitted to the block benches of the same run at each
+corner, with the controller RTL in Icarus. The drawn stage's row is from its extracted layout with
+the OAI range latch (`signoff run signoff/stage.toml`, commit c66f1fe), which the CI run above did
+not yet hold.
 
 | row | limit | slow | tt | fast | from |
 |---|---|---|---|---|---|
-| stage_shortest_drawn (ps) | ≤ 210 | 202.9 | 142.9 | 103.1 | extracted layout, stage bench (`signoff/stage.toml`) |
-| stage_shortest (ps) | ≤ 210 | 194.6 | 138.9 | 101.5 | schematic, model bench's block decks |
-| stage_longest (ps) | ≥ 469 | 1094 | 796.6 | 597.0 | schematic, model bench's block decks |
-| fine_overlap | ≥ 1.1 | 1.45 | 1.43 | 1.52 | schematic, model bench's block decks |
+| stage_shortest_drawn (ps) | ≤ 210 | 207.5 | 145.9 | 104.9 | extracted layout, stage bench (`signoff/stage.toml`, c66f1fe) |
+| stage_shortest (ps) | ≤ 210 | 199.4 | 142.0 | 103.3 | schematic, model bench's block decks |
+| stage_longest (ps) | ≥ 469 | 1101 | 801.3 | 599.7 | schematic, model bench's block decks |
+| fine_overlap | ≥ 1.1 | 1.52 | 1.48 | 1.58 | schematic, model bench's block decks |
 | update_clock | 4 | 4 | 4 | 4 | schematic, model bench's block decks |
 | one_period_model | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic), with 36 jump cases a corner |
-| lock_sweep | ≥ 51 | 2926 | 2967 | 2932 | model, fitted to the block decks (schematic) |
-| lock_time (cycles) | ≤ 200 | 189 | 176 | 175 | model, fitted to the block decks (schematic) |
-| relock_standby (cycles) | ≤ 64 | 23 | 46 | 25 | model, fitted to the block decks (schematic) |
+| lock_sweep | ≥ 51 | 2923 | 2968 | 2934 | model, fitted to the block decks (schematic) |
+| lock_time (cycles) | ≤ 200 | 124 | 133 | 172 | model, fitted to the block decks (schematic) |
+| relock_standby (cycles) | ≤ 64 | 23 | 44 | 39 | model, fitted to the block decks (schematic) |
 | out_of_range | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
 | out_of_range_cases | ≥ 4 | 17 | 17 | 17 | model, fitted to the block decks (schematic) |
-| random_jitter (ps rms) | ≤ 4 | 0.849 |  |  | model estimate from `.noise` and charge kicks (schematic) |
+| random_jitter (ps rms) | ≤ 4 | 0.837 |  |  | model estimate from `.noise` and charge kicks (schematic) |
 | lock_tt | ≥ 1 |  | 1 |  | schematic, loop bench (split run) |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | schematic, loop bench (split run) |
-| one_period_transistors | 0.95 to 1.05 | 0.999 | 0.997 | 0.998 | schematic, loop bench (split run) |
-| static_phase_error (ps) | ±30 | −1.84 | −4.84 | −3.36 | schematic, loop bench (split run) |
-| dither (ps) | ≤ 40 | 10.27 | 7.76 | 5.84 | schematic, loop bench (split run) |
-| power (mW), missed | ≤ 6 |  | 6.15 |  | schematic with the drawn pulse lines, loop bench (split run) |
-| strobe_quarter (ps) | ±30 | −2.28 | 0.18 | −1.40 | schematic, loop bench (split run) |
-| duty_cycle (%) | ≤ 3 | 1.00 | 0.55 | 0.57 | schematic, loop bench (split run) |
-| model_agreement (%) | ≤ 20 | 0.27 | 7.29 | 8.76 | schematic, loop bench (split run) |
-| phase_spacing (ps) | ≤ 15 |  | 12.2 |  | schematic, line bench, 20 mismatch samples at tt (slow and fast not run on this design) |
-| glitch_free (ps) | ≥ 650 | 729.1 | 785.0 | 847.8 | schematic, switch bench |
-| dither_exchange (ps) | ≤ 40 | 4.93 | 15.73 | 18.70 | schematic, switch bench |
+| one_period_transistors | 0.95 to 1.05 | 0.999 | 0.997 | 0.997 | schematic, loop bench (split run) |
+| static_phase_error (ps) | ±30 | −1.58 | −5.36 | −5.49 | schematic, loop bench (split run) |
+| dither (ps) | ≤ 40 | 10.10 | 7.85 | 5.93 | schematic, loop bench (split run) |
+| power (mW) | ≤ 6 |  | 5.66 |  | schematic, loop bench: hold window in service and one recount a 256 cycles |
+| strobe_quarter (ps) | ±30 | −4.29 | 0.84 | 0.67 | schematic, loop bench (split run) |
+| duty_cycle (%) | ≤ 3 | 1.36 | 0.46 | 0.44 | schematic, loop bench (split run) |
+| model_agreement (%) | ≤ 20 | 1.30 | 8.08 | 7.85 | schematic, loop bench (split run) |
+| phase_spacing (ps) | ≤ 15 |  | 12.9 |  | schematic, line bench, 20 mismatch samples at tt |
+| glitch_free (ps) | ≥ 650 | 743.2 | 795.5 | 844.6 | schematic, switch bench (fast: 08052af) |
+| dither_exchange (ps) | ≤ 40 | 11.63 | 16.77 | 13.55 | schematic, switch bench (fast: 08052af) |
 | logic_bench | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
-| logic_cases | ≥ 8 |  | 65 |  | RTL in Icarus, logic bench |
+| logic_cases | ≥ 8 |  | 72 |  | RTL in Icarus, logic bench |
 | logic_calibration_fail | ≥ 1 |  | 6 |  | RTL in Icarus, logic bench |
 | logic_reset | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
-| logic_reset_coverage | ≥ 16 |  | 38 |  | RTL in Icarus, logic bench |
+| logic_reset_coverage | ≥ 16 |  | 41 |  | RTL in Icarus, logic bench |
 
-Rows not met or not built: `power` (6.15 mW at tt since the schematic carries the drawn pulse
-lines and the load pulse was sized for them; 5.73 mW before) and the seven flow rows of the
-controller (no flow script yet). The planted TDC fault moves `relock_standby` over its limit of 64
-cycles, the planted logic fault fails `logic_bench`, and the planted layout slip fails the stage's
-LVS.
+Rows not built: the seven flow rows of the controller (no flow script yet) and the two stretch rows.
+The planted TDC fault moves `relock_standby` over its limit of 64 cycles, the planted coarse switch
+of twice its width takes `fine_overlap` under 1.1, the planted logic fault fails `logic_bench`, and
+the planted layout slip fails the stage's LVS. Power at tt by block, from the same run: line
+2.12 mW, outputs 1.23 mW, multiplexers 0.84 mW, load pulses and code lines 0.68 mW, detector
+0.50 mW, receiver, TDC and the rest 0.26 mW.
 
-The delay stage is drawn in Magic (6,510 µm², 746 fF of wiring) and signed off on its own in
-`signoff/stage.toml`: DRC, LVS, extraction, and row `stage_shortest_drawn` on the extracted stage.
-The extracted stage is not yet in the benches of `signoff/walphase.toml` (`layout` in
-`signoff/pending` says what the drawn stage still lacks for that, chiefly a code load at slow that
-ends after the falling edge). `random_jitter` is a model estimate from `.noise` and charge kicks, labelled so wherever it
-appears. The reasons are in `signoff/pending`, and the design notes hold every bench's time in that
-run and the loop and multiplexer figures at the crossings of the ranges (duty error 1.73 % at ss,
-1.14 V, −40 °C and 0.20 % at ff, 1.14 V, 125 °C).
+The delay stage is drawn in Magic (6,843.9 µm², 872.1 fF of wiring) and signed off on its own in
+`signoff/stage.toml`: DRC, LVS, extraction, and row `stage_shortest_drawn` on the extracted stage,
+where every latch group's code also lands before the falling edge reaches its node at tt, slow and
+fast (least margin 14.3 ps, the fine group at slow). The extracted stage is not yet in the benches
+of `signoff/walphase.toml` (`layout` in `signoff/pending`). `random_jitter` is a model estimate
+from `.noise` and charge kicks, labelled so wherever it appears. The reasons are in
+`signoff/pending`, and the design notes hold every bench's time in that run.
 
 The loop figures are the specification's split run: a three-cycle probe and two ten-cycle runs on
-transistors, started in lock, and a settling run in the model. The whole 150 ns run on transistors
+transistors, started in lock, a six-cycle run at the fine-heavy lock code of range 0 for the
+harmonic check's margins, and a settling run in the model. The whole 150 ns run on transistors
 (`make loop-full`) locked at tt on commit 5c05d2d, before the load enable, the tap buffers and the
 present multiplexer, with a static phase error of −2.8 ps and a dither of 7.0 ps (schematic); it
 is recorded in the design notes and has not been run on this design.
@@ -101,7 +106,7 @@ d_cosim wrapper, synthesis in Yosys) beside `signoff run` on every configuration
 `signoff/walphase.toml` holds every row of the specification and `signoff/stage.toml` the drawn
 delay stage, which `make` draws and whose sign-off runs at `nice -n 10` beside walphase's. In `signoff/walphase.toml` the `model` bench runs the stage, TDC, detector and
 divider decks at the corner and then the phase-domain model with the controller RTL in Icarus; the
-`loop` bench runs the specification's split run (a probe and two ten-cycle runs on transistors, and
+`loop` bench runs the specification's split run (a probe, two ten-cycle runs and a six-cycle harmonic run on transistors, and
 a settling run in the model); the `line` bench runs one transistor run of the line a mismatch
 sample; the `switch` bench runs short decks of the top level in which the codes move; the `logic`
 bench runs the cocotb cases around the model.
