@@ -109,9 +109,8 @@ resets to 21.
 Figures
 -------
 
-Every figure below is from the whole CI run of 2026-12-23 on commit 1b4cf9f, on the schematics with
-estimated wire loads, except the switch bench at fast, which comes from ``signoff sim`` on commit
-08052af after its table was renewed. Block figures are from the decks that the model bench runs at
+Every figure below is from the whole CI run of 2026-12-24 on commit b81fa6c, on the schematics with
+estimated wire loads. Block figures are from the decks that the model bench runs at
 each corner. The model rows are the phase-domain model fitted to those decks, with the controller
 RTL in Icarus. The loop rows are the specification's split run, whose transistor runs start in lock
 (a three-cycle probe, then ten cycles one fine step off lock with the timed recount due, ten cycles
@@ -130,29 +129,29 @@ outputs closed (one at slow, where both are stopped moves).
      - tt
      - fast
    * - stage shortest path t0, mean of both edges (ps)
-     - 199.41
-     - 141.95
-     - 103.33
+     - 199.34
+     - 141.90
+     - 103.29
    * - stage longest path (ps)
-     - 1101
-     - 801.3
+     - 1100
+     - 799.8
      - 599.7
    * - range unit / coarse step / fine step (ps)
-     - 107.3 / 26.00 / 1.291
-     - 78.4 / 19.70 / 0.950
-     - 58.9 / 14.50 / 0.751
+     - 107.2 / 25.98 / 1.291
+     - 78.2 / 19.71 / 0.951
+     - 58.9 / 14.49 / 0.752
    * - fine steps per coarse step
      - 20.1
      - 20.7
      - 19.3
    * - fine range over largest coarse step
-     - 1.52
-     - 1.48
+     - 1.51
+     - 1.47
      - 1.58
-   * - code load margin, range / coarse / fine (ps), before the OAI range latch
-     - −6.4 / 192.6 / 205.3
-     - 185.9 / 341.8 / 393.6
-     - 331.8 / 510.0 / 557.1
+   * - code load margin, range / coarse / fine (ps)
+     - 74.5 / 198.7 / 212.3
+     - 241.3 / 345.7 / 395.0
+     - 377.1 / 565.6 / 573.8
    * - TDC tap (ps), count at 533 MHz
      - 403.7, 4
      - 293.1, 6
@@ -165,10 +164,6 @@ outputs closed (one at slow, where both are stopped moves).
      - 4
      - 4
      - 4
-
-With the OAI range latch (commit c66f1fe, stage bench of ``benches/design.toml``, schematic) the
-code load margins are 74.5 / 198.7 / 212.3 ps at slow, 241.3 / 345.7 / 395.0 ps at tt and
-377.1 / 565.6 / 573.8 ps at fast.
 
 .. list-table:: Phase-domain model (model bench)
    :header-rows: 1
@@ -186,13 +181,13 @@ code load margins are 74.5 / 198.7 / 212.3 ps at slow, 241.3 / 345.7 / 395.0 ps 
      - 2968
      - 2934
    * - reference cycles from reset to lock, worst (≤ 200)
-     - 124
-     - 133
-     - 172
-   * - reference cycles to relock after standby with 10 °C of drift, worst (≤ 64)
+     - 122
+     - 137
+     - 176
+   * - reference cycles to relock after standby with 10 °C of drift, worst (≤ 64, missed at fast)
      - 23
      - 44
-     - 39
+     - 74
    * - out-of-band references without err or with a wrong lock (0), of cases (≥ 4)
      - 0 of 17
      - 0 of 17
@@ -210,54 +205,54 @@ code load margins are 74.5 / 198.7 / 212.3 ps at slow, 241.3 / 345.7 / 395.0 ps 
      - 1
      - 1
    * - line delay in periods (0.95 to 1.05)
-     - 0.9992
-     - 0.9971
-     - 0.9971
+     - 0.9986
+     - 1.0000
+     - 0.9998
    * - static phase error, mean over the dither (±30 ps)
-     - −1.6
-     - −5.4
-     - −5.5
+     - −2.7
+     - 0.1
+     - −0.5
    * - dither at the line output, peak to peak (≤ 40 ps)
-     - 10.1
-     - 7.8
-     - 5.9
+     - 10.2
+     - 8.2
+     - 6.4
    * - supply power in service (≤ 6 mW at tt)
-     - 4.74
-     - 5.66
-     - 6.85
+     - 4.78
+     - 5.65
+     - 6.86
    * - strobe after the clock edge, less T/4 (±30 ps)
-     - −4.3
-     - 0.8
-     - 0.7
+     - −3.4
+     - −3.2
+     - −3.1
    * - duty cycle error of clock and strobe (≤ 3 %)
-     - 1.36
-     - 0.46
-     - 0.44
+     - 1.31
+     - 0.54
+     - 0.58
    * - model against transistors on a one-step phase step (≤ 20 %)
-     - 1.3
-     - 8.1
-     - 7.8
+     - 1.1
+     - 2.3
+     - 0.4
    * - TDC count read on transistors / in the model
      - 4 / 4
      - 6 / 6
      - 8 / 8
    * - probe: line error at the model's lock code (ps)
-     - −9.3
-     - 4.3
-     - −51.7
+     - −10.3
+     - 10.4
+     - −34.3
    * - harmonic check: one-period margin / 1.5-period margin / tap 5 hold, worst of the hold
        and harmonic runs (ps)
-     - 185.4 / 165.1 / 447.5
-     - 210.4 / 138.5 / 343.7
-     - 211.7 / 138.5 / 317.5
+     - 185.1 / 166.6 / 447.1
+     - 206.5 / 143.4 / 223.5
+     - 208.3 / 141.3 / 323.7
    * - fine-heavy lock code of the harmonic run, and its reference (MHz)
-     - (0, 0, 26), 529.9
-     - (0, 4, 26), 503.3
-     - (2, 0, 26), 520.8
+     - (0, 0, 26), 530.2
+     - (0, 4, 26), 501.9
+     - (2, 0, 26), 521.1
    * - lock code (range, coarse, fine)
      - (0, 0, 25)
-     - (1, 0, 14)
-     - (2, 0, 18)
+     - (0, 4, 11)
+     - (2, 0, 19)
 
 Power in service is the hold window at lock with one recount's energy spread over the 256
 reference cycles between recounts. Each block has its own supply in the top level, sensed on its
@@ -271,29 +266,29 @@ own in the loop deck:
      - tt
      - fast
    * - line driver, stages and tap buffers (``vdd_line``)
-     - 1.661
-     - 2.122
-     - 2.846
+     - 1.679
+     - 2.105
+     - 2.877
    * - output buffers into 50 fF (``vdd_out``)
      - 1.085
-     - 1.230
+     - 1.232
      - 1.388
    * - multiplexers (``vdd_mux``)
      - 0.729
-     - 0.844
-     - 0.971
+     - 0.848
+     - 0.972
    * - load pulses, code line buffers, load window (``vdd_load``)
-     - 0.592
-     - 0.683
-     - 0.760
+     - 0.610
+     - 0.692
+     - 0.761
    * - detector (``vdd_pd``)
      - 0.436
-     - 0.504
-     - 0.570
+     - 0.495
+     - 0.557
    * - divider, line gate and control buffers (``vdd``)
      - 0.109
-     - 0.124
-     - 0.141
+     - 0.123
+     - 0.140
    * - receiver (``vdd_rx``)
      - 0.075
      - 0.084
@@ -303,17 +298,17 @@ own in the loop deck:
      - 0.048
      - 0.055
    * - hold window in all
-     - 4.729
-     - 5.640
-     - 6.826
+     - 4.765
+     - 5.628
+     - 6.845
    * - recount energy (pJ), spread over 256 cycles
      - 7.02
      - 8.34
      - 9.68
    * - in service, row ``power``
-     - 4.744
-     - 5.657
-     - 6.846
+     - 4.779
+     - 5.646
+     - 6.865
 
 The controller's power is not in these figures; it comes with its routed design.
 
@@ -326,24 +321,24 @@ The controller's power is not in these figures; it comes with its routed design.
      - fast
    * - narrowest output pulse while the codes move, the select changes and the ramps run (≥ 650 ps)
      - 743.2
-     - 795.5
-     - 844.6
+     - 801.6
+     - 843.3
    * - narrowest pulse in the ramp decks (ps)
-     - 895.4
-     - 795.5
-     - at least 844.6
+     - 898.9
+     - 801.6
+     - 873.2
    * - clock and strobe delay over exchanges and range carries, peak to peak (≤ 40 ps)
-     - 11.6
-     - 16.8
-     - 13.5
+     - 12.4
+     - 16.1
+     - 14.0
    * - instants of the code change swept, moves run
      - 8, 19
      - 8, 26
      - 8, 26
    * - code lines settled before ld rises (ps)
      - 696
-     - 516
-     - 393
+     - 383
+     - 293
    * - ld down before the next move (ps)
      - 2894
      - 3272
@@ -361,7 +356,7 @@ it locked, with a static phase error of −2.8 ps, a dither of 7.0 ps and 4.63 m
 notes. It has not been run on this design.
 
 Phase spacing under mismatch (line bench, 20 fixed-seed samples at the corner's lock code, no
-per-phase trim): worst adjacent spacing error 12.9 ps at tt in the CI run (none of 20 samples over
+per-phase trim): worst adjacent spacing error 10.8 ps at tt in the CI run (none of 20 samples over
 15 ps). Slow and fast were not run on this design.
 
 Random jitter
@@ -370,9 +365,9 @@ Random jitter
 Added random jitter at the strobe output is an estimate, not a simulated jitter: device noise from
 ``.noise`` at the bias points of a cycle, weighted by the impulse sensitivity from 48 charge kicks
 in one transient, integrated from 10 kHz to half the reference (the notes "Random jitter at the
-strobe output"). At slow and 533 MHz it is 0.837 ps rms on the strobe's falling edge and 0.828 ps
+strobe output"). At slow and 533 MHz it is 0.839 ps rms on the strobe's falling edge and 0.833 ps
 on its rising edge (limit 4 ps), on the schematic with estimated wire loads, in the CI run on
-commit 1b4cf9f. The blocks add in power:
+commit b81fa6c. The blocks add in power:
 
 .. list-table:: Random jitter estimate by block, slow, strobe fall (model bench)
    :header-rows: 1
@@ -380,27 +375,27 @@ commit 1b4cf9f. The blocks add in power:
    * - block
      - ps rms
    * - receiver (rx)
-     - 0.214
+     - 0.215
    * - line driver (drv)
-     - 0.121
+     - 0.118
    * - six stages
-     - 0.438
+     - 0.443
    * - tap buffer (t6)
-     - 0.238
+     - 0.240
    * - strobe multiplexer (smux)
-     - 0.624
+     - 0.622
    * - output buffer (obuf)
      - 0.059
    * - strobe, fall
-     - 0.837
+     - 0.839
 
-The thermal part is 0.791 ps and the flicker part 0.276 ps.
+The thermal part is 0.792 ps and the flicker part 0.278 ps.
 
 Layout
 ------
 
 The delay stage is drawn in Magic from the kit's MOS generators and kit cells, and signed off on
-its own in ``signoff/stage.toml`` (``signoff run`` on commit c66f1fe, SIGNOFF PASS): the kit's
+its own in ``signoff/stage.toml`` (``signoff run`` on commit c66f1fe and in the CI run on commit b81fa6c, SIGNOFF PASS): the kit's
 KLayout DRC deck, LVS (424 devices, 231 nets), capacitance-only extraction, a planted layout slip
 that LVS catches, and the stage bench on the extracted stage with the planned stage-to-stage wire.
 
@@ -429,5 +424,6 @@ Not met or not built yet
 ------------------------
 
 The extracted stage in the benches of walphase, the controller's flow and the IP's total power with
-it, the stretch benches, and CI within 45 minutes (85 minutes in the run on commit 1b4cf9f);
+it, the stretch benches, row ``relock_standby`` at fast (74 cycles), and CI within 45 minutes
+(@TIME@ in the run on commit b81fa6c);
 ``signoff/pending`` lists the rows with their reasons.

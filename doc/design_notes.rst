@@ -1194,3 +1194,10 @@ about 500, as many as source stepping takes where it succeeds. Gmin stepping now
 **A longer step limit in the loop decks.** At 20 ps in place of 10 ps the hold run at tt moved its
 phase error by 18 ps and the strobe's quarter by 13 ps, so the loop decks keep 10 ps (Time of
 each bench in CI).
+
+**Relock after standby at fast with the OAI range latch.** In the CI run on commit b150ebf, the
+first with the OAI range latch, row ``relock_standby`` went from 39 to 74 cycles at fast. The
+worst case is a count boundary at 267.11 MHz after −10 °C of drift: the check against the fresh
+count rejects the kept code, and a range search follows. The stage's fitted drift at fast moved from
+169.4 to 163.9 ppm/°C between the two runs, and the kept codes that the check rejected at fast from
+0 to 2. Not mended yet; the row is open in ``signoff/pending`` with its figures.

@@ -29,56 +29,55 @@ until lock.
 
 ## Results
 
-Figures of the whole CI run of 2026-12-23 on commit 1b4cf9f (`HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone, 5,097 s, 85.0 minutes, over the 45 minutes that CI must keep to; see the design notes,
-Time of each bench in CI). Its verdicts were SIGNOFF PASS for the drawn stage
-(`signoff/stage.toml`) and SIGNOFF FAIL for walphase, because the switch bench stopped at fast on a
-stale table; with the table renewed, the switch bench at fast (`signoff sim`, commit 08052af) met
-both of its rows, and that run's figures stand in the fast column. The three planted faults were
-caught. Every walphase transistor figure is from the schematics, with wire loads estimated. Model
-figures come from the phase-domain model fitted to the block benches of the same run at each
-corner, with the controller RTL in Icarus. The drawn stage's row is from its extracted layout with
-the OAI range latch (`signoff run signoff/stage.toml`, commit c66f1fe), which the CI run above did
-not yet hold.
+Figures of the whole CI run of 2026-12-24 on commit b81fa6c (`HOME=$(mktemp -d) bash .ci/run` in a
+fresh clone, @TIME@, over the 45 minutes that CI must keep to; see the design notes, Time of each
+bench in CI), with the verdicts SIGNOFF PASS for the drawn stage (`signoff/stage.toml`) and
+SIGNOFF OPEN for walphase: every unmet row and every part not built yet is in `signoff/pending`,
+and the four planted faults are caught. Every walphase transistor figure is from the schematics,
+with wire loads estimated. Model figures come from the phase-domain model fitted to the block
+benches of the same run at each corner, with the controller RTL in Icarus. The stage's row is
+judged on its extracted layout.
 
 | row | limit | slow | tt | fast | from |
 |---|---|---|---|---|---|
-| stage_shortest_drawn (ps) | ≤ 210 | 207.5 | 145.9 | 104.9 | extracted layout, stage bench (`signoff/stage.toml`, c66f1fe) |
-| stage_shortest (ps) | ≤ 210 | 199.4 | 142.0 | 103.3 | schematic, model bench's block decks |
-| stage_longest (ps) | ≥ 469 | 1101 | 801.3 | 599.7 | schematic, model bench's block decks |
-| fine_overlap | ≥ 1.1 | 1.52 | 1.48 | 1.58 | schematic, model bench's block decks |
+| stage_shortest_drawn (ps) | ≤ 210 | 207.5 | 145.9 | 104.9 | extracted layout, stage bench (`signoff/stage.toml`) |
+| stage_shortest (ps) | ≤ 210 | 199.3 | 141.9 | 103.3 | schematic, model bench's block decks |
+| stage_longest (ps) | ≥ 469 | 1100 | 799.8 | 599.7 | schematic, model bench's block decks |
+| fine_overlap | ≥ 1.1 | 1.51 | 1.47 | 1.58 | schematic, model bench's block decks |
 | update_clock | 4 | 4 | 4 | 4 | schematic, model bench's block decks |
 | one_period_model | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic), with 36 jump cases a corner |
 | lock_sweep | ≥ 51 | 2923 | 2968 | 2934 | model, fitted to the block decks (schematic) |
-| lock_time (cycles) | ≤ 200 | 124 | 133 | 172 | model, fitted to the block decks (schematic) |
-| relock_standby (cycles) | ≤ 64 | 23 | 44 | 39 | model, fitted to the block decks (schematic) |
+| lock_time (cycles) | ≤ 200 | 122 | 137 | 176 | model, fitted to the block decks (schematic) |
+| relock_standby (cycles), missed at fast | ≤ 64 | 23 | 44 | 74 | model, fitted to the block decks (schematic) |
 | out_of_range | ≤ 0 | 0 | 0 | 0 | model, fitted to the block decks (schematic) |
 | out_of_range_cases | ≥ 4 | 17 | 17 | 17 | model, fitted to the block decks (schematic) |
-| random_jitter (ps rms) | ≤ 4 | 0.837 |  |  | model estimate from `.noise` and charge kicks (schematic) |
+| random_jitter (ps rms) | ≤ 4 | 0.839 |  |  | model estimate from `.noise` and charge kicks (schematic) |
 | lock_tt | ≥ 1 |  | 1 |  | schematic, loop bench (split run) |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | schematic, loop bench (split run) |
-| one_period_transistors | 0.95 to 1.05 | 0.999 | 0.997 | 0.997 | schematic, loop bench (split run) |
-| static_phase_error (ps) | ±30 | −1.58 | −5.36 | −5.49 | schematic, loop bench (split run) |
-| dither (ps) | ≤ 40 | 10.10 | 7.85 | 5.93 | schematic, loop bench (split run) |
-| power (mW) | ≤ 6 |  | 5.66 |  | schematic, loop bench: hold window in service and one recount a 256 cycles |
-| strobe_quarter (ps) | ±30 | −4.29 | 0.84 | 0.67 | schematic, loop bench (split run) |
-| duty_cycle (%) | ≤ 3 | 1.36 | 0.46 | 0.44 | schematic, loop bench (split run) |
-| model_agreement (%) | ≤ 20 | 1.30 | 8.08 | 7.85 | schematic, loop bench (split run) |
-| phase_spacing (ps) | ≤ 15 |  | 12.9 |  | schematic, line bench, 20 mismatch samples at tt |
-| glitch_free (ps) | ≥ 650 | 743.2 | 795.5 | 844.6 | schematic, switch bench (fast: 08052af) |
-| dither_exchange (ps) | ≤ 40 | 11.63 | 16.77 | 13.55 | schematic, switch bench (fast: 08052af) |
+| one_period_transistors | 0.95 to 1.05 | 0.999 | 1.000 | 1.000 | schematic, loop bench (split run) |
+| static_phase_error (ps) | ±30 | −2.68 | 0.08 | −0.45 | schematic, loop bench (split run) |
+| dither (ps) | ≤ 40 | 10.20 | 8.20 | 6.36 | schematic, loop bench (split run) |
+| power (mW) | ≤ 6 |  | 5.65 |  | schematic, loop bench: hold window in service and one recount a 256 cycles |
+| strobe_quarter (ps) | ±30 | −3.43 | −3.20 | −3.10 | schematic, loop bench (split run) |
+| duty_cycle (%) | ≤ 3 | 1.31 | 0.54 | 0.58 | schematic, loop bench (split run) |
+| model_agreement (%) | ≤ 20 | 1.08 | 2.34 | 0.38 | schematic, loop bench (split run) |
+| phase_spacing (ps) | ≤ 15 |  | 10.8 |  | schematic, line bench, 20 mismatch samples at tt |
+| glitch_free (ps) | ≥ 650 | 743.2 | 801.6 | 843.3 | schematic, switch bench, with the ramp decks |
+| dither_exchange (ps) | ≤ 40 | 12.38 | 16.13 | 13.95 | schematic, switch bench |
 | logic_bench | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
 | logic_cases | ≥ 8 |  | 72 |  | RTL in Icarus, logic bench |
 | logic_calibration_fail | ≥ 1 |  | 6 |  | RTL in Icarus, logic bench |
 | logic_reset | ≤ 0 |  | 0 |  | RTL in Icarus, logic bench |
 | logic_reset_coverage | ≥ 16 |  | 41 |  | RTL in Icarus, logic bench |
 
-Rows not built: the seven flow rows of the controller (no flow script yet) and the two stretch rows.
-The planted TDC fault moves `relock_standby` over its limit of 64 cycles, the planted coarse switch
-of twice its width takes `fine_overlap` under 1.1, the planted logic fault fails `logic_bench`, and
-the planted layout slip fails the stage's LVS. Power at tt by block, from the same run: line
-2.12 mW, outputs 1.23 mW, multiplexers 0.84 mW, load pulses and code lines 0.68 mW, detector
-0.50 mW, receiver, TDC and the rest 0.26 mW.
+Rows not met or not built: `relock_standby` at fast (one count-boundary case of 162 at 267 MHz, in
+which the check rejects the kept code and a range search follows), the seven flow rows of the
+controller (no flow script yet) and the two stretch rows. The planted TDC fault moves
+`relock_standby` over its limit at tt and slow, the planted coarse switch of twice its width takes
+`fine_overlap` under 1.1, the planted logic fault fails `logic_bench`, and the planted layout slip
+fails the stage's LVS. Power at tt by block, from the same run: line 2.10 mW, outputs 1.23 mW,
+multiplexers 0.85 mW, load pulses and code lines 0.69 mW, detector 0.49 mW, receiver, TDC and the
+rest 0.26 mW.
 
 The delay stage is drawn in Magic (6,843.9 µm², 872.1 fF of wiring) and signed off on its own in
 `signoff/stage.toml`: DRC, LVS, extraction, and row `stage_shortest_drawn` on the extracted stage,
