@@ -425,5 +425,5 @@ Not met or not built yet
 
 The extracted stage in the benches of walphase, the controller's flow and the IP's total power with
 it, the stretch benches, row ``relock_standby`` at fast (74 cycles), and CI within 45 minutes
-(@TIME@ in the run on commit b81fa6c);
+(72.2 minutes in the run on commit b81fa6c);
 ``signoff/pending`` lists the rows with their reasons.

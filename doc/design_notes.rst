@@ -156,7 +156,55 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of 2026-12-23 on commit 1b4cf9f (``.ci/run`` in a fresh clone with an empty
+The whole CI run of 2026-12-24 on commit b81fa6c (``.ci/run`` in a fresh clone with an empty
+HOME, 8 cores, nothing else running) took 4,331 s, 72.2 minutes, far over the 45 minutes that CI
+must keep to, with 31,714 s of CPU. Its verdicts were SIGNOFF PASS for the stage and SIGNOFF FAIL
+for walphase: its spec part was OPEN (3,250 s) and its faults took 1,074 s, of which the TDC fault
+could not be judged, because its row ``relock_standby`` fails at fast without it. The times are
+wall times of each bench and corner, from the birth of its run folder to its last file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - start (s)
+     - wall time (s)
+   * - stage (stage), on the extracted stage, at ``nice`` 10
+     - tt, slow, fast
+     - 0
+     - 3,098, 3,037, 3,058
+   * - stage (stage), DRC
+     - no corner
+     - 0
+     - 173
+   * - model (walphase)
+     - tt, slow (with the jitter estimate), fast
+     - 0
+     - 510, 601, 507
+   * - loop (walphase)
+     - tt, slow, fast
+     - 0
+     - 2,866, 2,579, 2,689
+   * - line (walphase), 20 mismatch samples, no DC point missed
+     - tt
+     - from 507
+     - 98 to 373 each, 3,293 in all, the last ending at 1,130
+   * - switch (walphase)
+     - tt, slow, fast
+     - 867, 886, 937
+     - 2,095, 1,892, 2,313
+   * - logic (walphase)
+     - no corner
+     - 1,098
+     - 76
+   * - planted faults (walphase: the model bench at three corners for each circuit fault, the logic
+       bench for the logic fault)
+     - every corner
+     - 3,250
+     - 1,074
+
+The CI run of 2026-12-23 on commit 1b4cf9f (``.ci/run`` in a fresh clone with an empty
 HOME, 8 cores) took 5,097 s, 85.0 minutes, far over the 45 minutes that CI must keep to. It used
 32,180 s of CPU in all, and a stage drawing run of 1 to 3 ngspice threads shared the machine for
 most of it, so its wall times are long by roughly that share. Its verdicts were SIGNOFF PASS for
@@ -1200,4 +1248,6 @@ first with the OAI range latch, row ``relock_standby`` went from 39 to 74 cycles
 worst case is a count boundary at 267.11 MHz after −10 °C of drift: the check against the fresh
 count rejects the kept code, and a range search follows. The stage's fitted drift at fast moved from
 169.4 to 163.9 ppm/°C between the two runs, and the kept codes that the check rejected at fast from
-0 to 2. Not mended yet; the row is open in ``signoff/pending`` with its figures.
+0 to 2. Not mended yet; the row is open in ``signoff/pending`` with its figures. With the row
+failing at fast, the planted TDC fault, which is aimed at it, can no longer be judged (CI run on
+commit b81fa6c), so that fault is listed in ``signoff/pending`` too until the row holds again.

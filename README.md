@@ -30,10 +30,13 @@ until lock.
 ## Results
 
 Figures of the whole CI run of 2026-12-24 on commit b81fa6c (`HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone, @TIME@, over the 45 minutes that CI must keep to; see the design notes, Time of each
+fresh clone, 4,331 s, 72.2 minutes, over the 45 minutes that CI must keep to; see the design notes, Time of each
 bench in CI), with the verdicts SIGNOFF PASS for the drawn stage (`signoff/stage.toml`) and
-SIGNOFF OPEN for walphase: every unmet row and every part not built yet is in `signoff/pending`,
-and the four planted faults are caught. Every walphase transistor figure is from the schematics,
+SIGNOFF FAIL for walphase: its spec part was OPEN (every unmet row and every part not built yet
+is in `signoff/pending`), and of its faults the coarse switch and logic faults were caught, while the
+TDC fault, aimed at `relock_standby`, could not be judged because that row now fails at fast
+without it; it is listed in `signoff/pending` since that run. The layout slip was caught in the
+stage's sign-off. Every walphase transistor figure is from the schematics,
 with wire loads estimated. Model figures come from the phase-domain model fitted to the block
 benches of the same run at each corner, with the controller RTL in Icarus. The stage's row is
 judged on its extracted layout.
@@ -72,8 +75,8 @@ judged on its extracted layout.
 
 Rows not met or not built: `relock_standby` at fast (one count-boundary case of 162 at 267 MHz, in
 which the check rejects the kept code and a range search follows), the seven flow rows of the
-controller (no flow script yet) and the two stretch rows. The planted TDC fault moves
-`relock_standby` over its limit at tt and slow, the planted coarse switch of twice its width takes
+controller (no flow script yet) and the two stretch rows. The planted TDC fault moved
+`relock_standby` over its limit at every corner in the run on commit 1b4cf9f, the planted coarse switch of twice its width takes
 `fine_overlap` under 1.1, the planted logic fault fails `logic_bench`, and the planted layout slip
 fails the stage's LVS. Power at tt by block, from the same run: line 2.10 mW, outputs 1.23 mW,
 multiplexers 0.85 mW, load pulses and code lines 0.69 mW, detector 0.49 mW, receiver, TDC and the
