@@ -357,7 +357,10 @@ notes. It has not been run on this design.
 
 Phase spacing under mismatch (line bench, 20 fixed-seed samples at the corner's lock code, no
 per-phase trim): worst adjacent spacing error 10.8 ps at tt in the CI run (none of 20 samples over
-15 ps). Slow and fast were not run on this design.
+15 ps), on the schematic stage; the schematic samples at slow and fast were not run on this design.
+With the drawn stage in the line the row fails at tt: the drawn stage's tap buffer is slower than
+the replica tap on the line input, so the line locks short of one period and the gap from ph8 to
+ph1 carries the difference.
 
 Random jitter
 -------------

@@ -1152,6 +1152,15 @@ weak devices gated by the other output, the stack nodes sit on the tracks beside
 devices, and the pulse line has empty tracks on both sides: 33.4 fF and +43.5 ps (Stage layout,
 Attempt 3).
 
+**Drawn stage's tap slower than the replica tap.** With the drawn, extracted stage in the line,
+row ``phase_spacing`` fails at tt. Even without mismatch the spacings are uneven at tt and at slow,
+where the schematic stage keeps them nearly even, and at tt nearly all of the error lies in the gap
+from ph8 to the next ph1. The drawn stage's tap buffer takes longer from its stage's output to its
+tap than the replica tap on the line input takes from the line's input to t0. The detector aligns
+t8 with t0, so the line locks short of one period by that difference, and the gap from ph8 to ph1
+carries it. The line bench runs the schematic stage, whose tap and replica tap match, so it does
+not show this. Not mended yet; open under ``layout`` in ``signoff/pending``.
+
 Code load by group, stopped moves, gated outputs and power
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

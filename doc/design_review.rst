@@ -522,3 +522,22 @@ repeats those of CI.
        tt, slow and fast, set by the 1.5-period margin against its 120 ps bound, with the
        one-period margin at least 185.4 ps and tap 5's hold at least 317.5 ps (CI run on commit
        1b4cf9f, schematic).
+
+Found on the drawn stage in the line
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - D1
+     - major
+     - Drawn stage in the line fails ``phase_spacing`` at tt: its tap buffer is slower than the
+       replica tap, so the line locks short and the ph8-to-ph1 gap carries it.
+     - None yet.
+     - Not covered: line bench runs the schematic stage.

@@ -75,12 +75,14 @@ judged on its extracted layout.
 
 Rows not met or not built: `relock_standby` at fast (one count-boundary case of 162 at 267 MHz, in
 which the check rejects the kept code and a range search follows), the seven flow rows of the
-controller (no flow script yet) and the two stretch rows. The planted TDC fault moved
-`relock_standby` over its limit at every corner in the run on commit 1b4cf9f, the planted coarse switch of twice its width takes
-`fine_overlap` under 1.1, the planted logic fault fails `logic_bench`, and the planted layout slip
-fails the stage's LVS. Power at tt by block, from the same run: line 2.10 mW, outputs 1.23 mW,
-multiplexers 0.85 mW, load pulses and code lines 0.69 mW, detector 0.49 mW, receiver, TDC and the
-rest 0.26 mW.
+controller (no flow script yet), the two stretch rows, and `phase_spacing` with the drawn stage in
+the line, which fails at tt because the drawn stage's tap buffer is slower than the replica tap on
+the line input, so the line locks short and the gap from ph8 to ph1 carries the difference. The
+planted TDC fault moved `relock_standby` over its limit at every corner in the run on commit
+1b4cf9f, the planted coarse switch of twice its width takes `fine_overlap` under 1.1, the planted
+logic fault fails `logic_bench`, and the planted layout slip fails the stage's LVS. Power at tt by
+block, from the same run: line 2.10 mW, outputs 1.23 mW, multiplexers 0.85 mW, load pulses and code
+lines 0.69 mW, detector 0.49 mW, receiver, TDC and the rest 0.26 mW.
 
 The delay stage is drawn in Magic (6,843.9 µm², 872.1 fF of wiring) and signed off on its own in
 `signoff/stage.toml`: DRC, LVS, extraction, and row `stage_shortest_drawn` on the extracted stage,
