@@ -428,5 +428,5 @@ Not met or not built yet
 
 The extracted stage in the benches of walphase, the controller's flow and the IP's total power with
 it, the stretch benches, row ``relock_standby`` at fast (74 cycles), and CI within 45 minutes
-(72.2 minutes in the run on commit b81fa6c);
+(74.2 minutes in the run on commit 9e33a86);
 ``signoff/pending`` lists the rows with their reasons.

@@ -156,12 +156,14 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of 2026-12-24 on commit b81fa6c (``.ci/run`` in a fresh clone with an empty
-HOME, 8 cores, nothing else running) took 4,331 s, 72.2 minutes, far over the 45 minutes that CI
-must keep to, with 31,714 s of CPU. Its verdicts were SIGNOFF PASS for the stage and SIGNOFF FAIL
-for walphase: its spec part was OPEN (3,250 s) and its faults took 1,074 s, of which the TDC fault
-could not be judged, because its row ``relock_standby`` fails at fast without it. The times are
-wall times of each bench and corner, from the birth of its run folder to its last file.
+The whole CI run of 2026-12-24 on commit 9e33a86 (``.ci/run`` in a fresh clone with an empty
+HOME, 8 cores, nothing else running) took 4,449 s, 74.2 minutes, far over the 45 minutes that CI
+must keep to; its CPU time was not recorded. Its verdicts were SIGNOFF PASS for the stage and
+SIGNOFF OPEN for walphase: its spec part was OPEN (3,419 s) and its faults took 1,006 s, with the
+coarse switch and logic faults caught and the TDC fault listed as open, because its row
+``relock_standby`` fails at fast without it. Its report's figures, and the relock, phase error and
+power read at each corner, are those of the run on commit b81fa6c, whose circuits are the same. The times are wall times of each bench and corner, from the birth of
+its run folder to its last file.
 
 .. list-table::
    :header-rows: 1
@@ -172,37 +174,43 @@ wall times of each bench and corner, from the birth of its run folder to its las
      - wall time (s)
    * - stage (stage), on the extracted stage, at ``nice`` 10
      - tt, slow, fast
-     - 0
-     - 3,098, 3,037, 3,058
-   * - stage (stage), DRC
+     - 1
+     - 3,283, 3,243, 3,245
+   * - stage (stage), DRC, LVS and extraction
      - no corner
      - 0
-     - 173
+     - 278, 51, 49
    * - model (walphase)
      - tt, slow (with the jitter estimate), fast
      - 0
-     - 510, 601, 507
+     - 680, 848, 678
    * - loop (walphase)
      - tt, slow, fast
      - 0
-     - 2,866, 2,579, 2,689
+     - 3,091, 2,770, 2,885
    * - line (walphase), 20 mismatch samples, no DC point missed
      - tt
-     - from 507
-     - 98 to 373 each, 3,293 in all, the last ending at 1,130
+     - 0
+     - 111 to 368 each, 3,505 in all, the last ending at 1,197
    * - switch (walphase)
      - tt, slow, fast
-     - 867, 886, 937
-     - 2,095, 1,892, 2,313
+     - 1,072, 1,099, 1,144
+     - 2,152, 1,867, 2,275
    * - logic (walphase)
      - no corner
-     - 1,098
-     - 76
+     - 1,193
+     - 70
    * - planted faults (walphase: the model bench at three corners for each circuit fault, the logic
        bench for the logic fault)
      - every corner
-     - 3,250
-     - 1,074
+     - 3,419
+     - 1,006 (coarse switch 995, TDC 1,006, logic 62)
+
+The CI run of 2026-12-24 on commit b81fa6c, with the same circuits and nothing else running, took
+4,331 s with 31,714 s of CPU: stage 3,037 to 3,098 s, model 507 to 601 s, loop 2,579 to 2,866 s,
+line samples 3,293 s in all, switch 1,892 to 2,313 s, walphase spec 3,250 s and faults 1,074 s.
+Its walphase verdict was SIGNOFF FAIL, because the TDC fault, which could not be judged, was not
+yet listed as open.
 
 The CI run of 2026-12-23 on commit 1b4cf9f (``.ci/run`` in a fresh clone with an empty
 HOME, 8 cores) took 5,097 s, 85.0 minutes, far over the 45 minutes that CI must keep to. It used

@@ -29,17 +29,17 @@ until lock.
 
 ## Results
 
-Figures of the whole CI run of 2026-12-24 on commit b81fa6c (`HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone, 4,331 s, 72.2 minutes, over the 45 minutes that CI must keep to; see the design notes, Time of each
-bench in CI), with the verdicts SIGNOFF PASS for the drawn stage (`signoff/stage.toml`) and
-SIGNOFF FAIL for walphase: its spec part was OPEN (every unmet row and every part not built yet
-is in `signoff/pending`), and of its faults the coarse switch and logic faults were caught, while the
-TDC fault, aimed at `relock_standby`, could not be judged because that row now fails at fast
-without it; it is listed in `signoff/pending` since that run. The layout slip was caught in the
-stage's sign-off. Every walphase transistor figure is from the schematics,
-with wire loads estimated. Model figures come from the phase-domain model fitted to the block
-benches of the same run at each corner, with the controller RTL in Icarus. The stage's row is
-judged on its extracted layout.
+Figures of the whole CI run of 2026-12-24 on commit 9e33a86 (`HOME=$(mktemp -d) bash .ci/run` in a
+fresh clone, 4,449 s, 74.2 minutes, over the 45 minutes that CI must keep to; see the design notes,
+Time of each bench in CI), the same figures as the run on commit b81fa6c, whose circuits are the
+same. Its verdicts were SIGNOFF PASS for the drawn stage (`signoff/stage.toml`) and SIGNOFF OPEN for
+walphase, which is not signed off: every row that failed and every part not built yet is in
+`signoff/pending`. Of the walphase faults the coarse switch and logic faults were caught, while the
+TDC fault, aimed at `relock_standby`, cannot be judged while that row fails at fast without it, and
+is listed in `signoff/pending`. The layout slip was caught in the stage's sign-off. Every walphase
+transistor figure is from the schematics, with wire loads estimated. Model figures come from the
+phase-domain model fitted to the block benches of the same run at each corner, with the controller
+RTL in Icarus. The stage's row is judged on its extracted layout.
 
 | row | limit | slow | tt | fast | from |
 |---|---|---|---|---|---|
