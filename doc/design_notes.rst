@@ -156,14 +156,14 @@ stage at code 0 (see the failures below); with that fixed, 16 ps of it is left, 
 Time of each bench in CI
 ------------------------
 
-The whole CI run of 2026-12-24 on commit 9e33a86 (``.ci/run`` in a fresh clone with an empty
-HOME, 8 cores, nothing else running) took 4,449 s, 74.2 minutes, far over the 45 minutes that CI
-must keep to; its CPU time was not recorded. Its verdicts were SIGNOFF PASS for the stage and
-SIGNOFF OPEN for walphase: its spec part was OPEN (3,419 s) and its faults took 1,006 s, with the
-coarse switch and logic faults caught and the TDC fault listed as open, because its row
-``relock_standby`` fails at fast without it. Its report's figures, and the relock, phase error and
-power read at each corner, are those of the run on commit b81fa6c, whose circuits are the same. The times are wall times of each bench and corner, from the birth of
-its run folder to its last file.
+The whole CI run of 2026-12-24 on commit 9e33a86 (``.ci/run`` in a fresh clone with an empty HOME, 8
+cores, nothing else running) took 4,449 s, 74.2 minutes, far over the 45 minutes that CI must keep
+to; its CPU time was not recorded. Its verdicts were SIGNOFF PASS for the stage and SIGNOFF OPEN for
+walphase: its spec part was OPEN (3,419 s) and its faults took 1,006 s, with the coarse switch and
+logic faults caught and the TDC fault listed as open, because its row ``relock_standby`` fails at
+fast without it. Every figure of the results table, read at each corner, is that of the run on
+commit b81fa6c, whose circuits are the same. The times are wall times of each bench and corner, from
+the birth of its run folder to its last file.
 
 .. list-table::
    :header-rows: 1
